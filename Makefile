@@ -1,0 +1,27 @@
+# Builds and tests of the PLL's logic. Build output goes to build/ (not committed).
+
+RTL   := rtl/pll_fc.sv rtl/pll_ctrl.sv
+COSIM := build/cosim/pll_ctrl_cosim.so
+
+.PHONY: cosim test-fc
+
+# pll_ctrl as a d_cosim model: Verilator through ngspice's vlnggen script. vlnggen names its output after a *.v
+# source; given *.sv sources it writes ".so", renamed here.
+cosim: $(COSIM)
+
+$(COSIM): rtl/pll_ctrl_cosim.sv $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim $(abspath $^)
+	mv build/cosim/.so $@
+
+# The comparator's self-checking test: lint, then the same bench in Icarus (four-state: the reset check sees X)
+# and in Verilator.
+test-fc:
+	mkdir -p build/tb
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim rtl/pll_ctrl_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -o build/tb/tb_pll_fc.vvp tb/tb_pll_fc.sv $(RTL)
+	vvp -n build/tb/tb_pll_fc.vvp
+	verilator --binary --timing --x-initial-edge -Wno-lint -Wno-style -Wno-ZERODLY -Mdir build/tb/vobj --top-module tb_pll_fc \
+	  tb/tb_pll_fc.sv $(RTL) >build/tb/verilator.log
+	build/tb/vobj/Vtb_pll_fc

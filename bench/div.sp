@@ -1,0 +1,197 @@
+* div: bench of the divider, pll_div23 + pll_swallow (transistors)
+*
+* CK comes from a pulse source through two inverters of the kit's smallest standard-cell size (inv_1 widths,
+* 0.74/1.12 um): real edges (~50-60 ps at the CK pin, like the ring buffer's CKD) and a real source impedance.
+* NDIV comes from sources through 1 kOhm; FB drives 10 fF. The divider has its own supply (vdiv) for the power.
+* For each run (from power-up, uic): FB rising edges (interpolated at VDD/2) after two FB periods of settling,
+* over the next three;
+* measured N = (last edge - first edge) / (edges - 1) / input period.
+* Prints
+*   count_error   largest |measured N - N| over N = 10..16 at 800 MHz and at 1100 MHz in
+*   fmax_mhz      highest input frequency of the sweep (1000..1400 MHz in 100 MHz steps, then 200 MHz steps to
+*                 2400 MHz) at which N = 10 and N = 16 both count right (|error| < 0.01), every lower step too
+*   div_mw        power of both blocks from vdiv at 800 MHz in, N = 16
+*   fb_high_ns    FB high time at 800 MHz, N = 16; fb_high_min_ns / fb_low_min_ns: shortest over N = 10..16
+*   ckfb_delay_ps CK pin rising edge to FB rising edge at 800 MHz, N = 16 (through CK23)
+* Run by hand: copy the kit's .spiceinit beside this deck's working folder, PDK=ihp-sg13g2, ngspice -b div.sp.
+
+*** models, corner and cells: remove this block when signoff supplies them ***
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
+.include ../spice/pll_div23.spice
+.include ../spice/pll_swallow.spice
+*** end of the removable block ***
+
+.param fin=800e6 b0=0 b1=0 b2=0 b3=0 b4=1
+
+Vdiv vdiv 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* clock: ideal pulse, then two inverters of the bench's own
+Vck ckin 0 pulse(0 {vdd} 0.3n 40p 40p {0.5/fin-40p} {1/fin})
+XPd1 ckm ckin vbench vbench sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNd1 ckm ckin 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XPd2 ck ckm vbench vbench sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNd2 ck ckm 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+
+* NDIV[4:0] through a source resistance
+Vn0 s0 0 {vdd*b0}
+Rn0 s0 nd0 1k
+Vn1 s1 0 {vdd*b1}
+Rn1 s1 nd1 1k
+Vn2 s2 0 {vdd*b2}
+Rn2 s2 nd2 1k
+Vn3 s3 0 {vdd*b3}
+Rn3 s3 nd3 1k
+Vn4 s4 0 {vdd*b4}
+Rn4 s4 nd4 1k
+
+Xpre ck mc ck23 vdiv 0 pll_div23
+Xsw ck23 nd0 nd1 nd2 nd3 nd4 fb mc vdiv 0 pll_swallow
+Cfb fb 0 10f
+
+.control
+set num_threads=1
+let vd = @vdiv[dc]
+let th = vd/2
+* jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
+compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
+compose jn values 10 11 12 13 14 15 16 10 11 12 13 14 15 16
+compose sf values 1000e6 1100e6 1200e6 1300e6 1400e6 1600e6 1800e6 2000e6 2200e6 2400e6
+let nchk = length(jf)
+let nsw = length(sf)
+let njob = nchk + 2*nsw
+let cerr = 0
+let fmax = 0
+let sweepok = 1
+let hmin = 1
+let lmin = 1
+let pdiv = 0
+let dckfb = 0
+let hi16 = 0
+let k = 0
+while k lt njob
+  if k lt nchk
+    let fv = jf[k]
+    let nn = jn[k]
+  else
+    let ks = floor((k - nchk)/2)
+    let fv = sf[ks]
+    let nn = 10 + 6*(k - nchk - 2*ks)
+  end
+  let run = 1
+  if k ge nchk
+    if sweepok eq 0
+      let run = 0
+    end
+  end
+  if run eq 1
+    let pp = floor(nn/2)
+    let v0 = nn - 2*pp
+    let v1 = pp - 2*floor(pp/2)
+    let v2 = floor(pp/2) - 2*floor(pp/4)
+    let v3 = floor(pp/4) - 2*floor(pp/8)
+    let v4 = floor(pp/8)
+    alterparam fin = $&fv
+    alterparam b0 = $&v0
+    alterparam b1 = $&v1
+    alterparam b2 = $&v2
+    alterparam b3 = $&v3
+    alterparam b4 = $&v4
+    reset
+    let tin = 1/fv
+    let t0 = 2*nn*tin + 0.3n
+    let tstop = 5*nn*tin + 0.6n
+    let tstep = tin/40
+    tran $&tstep $&tstop 0 $&tstep uic
+    let n1 = length(time) - 1
+    let n2 = n1 - 1
+    let tl = time[0,$&n2]
+    let tr = time[1,$&n1]
+    let dt = tr - tl
+    * FB rising edges in the window, interpolated at VDD/2
+    let vf = v(fb)
+    let vl = vf[0,$&n2]
+    let vr = vf[1,$&n1]
+    let r = (vl lt th) & (vr ge th) & (tl ge t0)
+    let te = tl + (th - vl)*dt/(vr - vl + 1 - r)
+    let cnt = mean(r)*length(r)
+    let nm = 0
+    let thigh = 0
+    let tfirst = 0
+    let tlast = 0
+    if cnt ge 2
+      let tfirst = vecmin(te*r + (1 - r))
+      let tlast = vecmax(te*r)
+      let nm = (tlast - tfirst)/((cnt - 1)*tin)
+      let w = (tl ge tfirst) & (tr le tlast)
+      let thigh = mean((vl ge th)*dt*w)*length(w)/(cnt - 1)
+    end
+    let err = abs(nm - nn)
+    let tper = nm*tin
+    let tlow = tper - thigh
+    echo "run: fin_mhz $&fv N $&nn measured $&nm high_s $&thigh low_s $&tlow"
+    if k lt nchk
+      if err gt cerr
+        let cerr = err
+      end
+      if fv lt 900e6
+        if thigh lt hmin
+          let hmin = thigh
+        end
+        if tlow lt lmin
+          let lmin = tlow
+        end
+        if nn eq 16
+          let hi16 = thigh
+          * power of both blocks over whole FB periods
+          let iv = -i(vdiv)
+          let ivl = iv[0,$&n2]
+          let pdiv = vd*mean(ivl*dt*w)*length(w)/(tlast - tfirst)
+          * delay: the CK pin edge that launched the last FB edge, through CK23
+          let vc = v(ck23)
+          let cl = vc[0,$&n2]
+          let cr = vc[1,$&n1]
+          let rc = (cl lt th) & (cr ge th) & (tl lt tlast)
+          let tc = tl + (th - cl)*dt/(cr - cl + 1 - rc)
+          let t23 = vecmax(tc*rc)
+          let vk = v(ck)
+          let kl = vk[0,$&n2]
+          let kr = vk[1,$&n1]
+          let rk = (kl lt th) & (kr ge th) & (tl lt t23)
+          let tk = tl + (th - kl)*dt/(kr - kl + 1 - rk)
+          let tck = vecmax(tk*rk)
+          let dckfb = tlast - tck
+          let d23 = t23 - tck
+          echo "run: CK to CK23 $&d23 s, CK to FB $&dckfb s"
+        end
+      end
+    else
+      if err gt 0.01
+        let sweepok = 0
+      end
+      if nn eq 16
+        if sweepok eq 1
+          let fmax = fv
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+let fmax_mhz = fmax/1e6
+let div_mw = pdiv*1e3
+let fb_high_ns = hi16*1e9
+let fb_high_min_ns = hmin*1e9
+let fb_low_min_ns = lmin*1e9
+let ckfb_delay_ps = dckfb*1e12
+echo "count_error = $&cerr"
+echo "fmax_mhz = $&fmax_mhz"
+echo "div_mw = $&div_mw"
+echo "fb_high_ns = $&fb_high_ns"
+echo "fb_high_min_ns = $&fb_high_min_ns"
+echo "fb_low_min_ns = $&fb_low_min_ns"
+echo "ckfb_delay_ps = $&ckfb_delay_ps"
+.endc
+.end

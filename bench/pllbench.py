@@ -1,0 +1,257 @@
+"""Decks and ngspice runs shared by the loop and locked benches.
+
+A command bench of signoff starts in the project's root with SIGNOFF_HEADER (models, .temp, .param vdd),
+SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set, and with ngspice's start-up
+file (OSDI models, one thread) found through SPICE_USERINIT_DIR. Everything here runs inside that folder.
+
+Characterisation runs the oscillator path (bias, V-to-I, ring, buffer, prescaler as load) alone; the loop decks run
+pll_core whole, with the logic as a d_cosim model of pll_ctrl reaching the core through the kit's buffer cells.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = ROOT / "build/cosim/pll_ctrl_cosim.so"
+
+F_REF = 50e6
+W_LO, W_MID, W_HI = 0.35, 0.575, 0.80     # tuning window W and its middle (docs/design.md)
+REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's source to the PFD (approximate)
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed; a bench that meets one exits non-zero."""
+
+
+def env():
+    """The signoff variables this bench needs; a missing one is an error, never a default."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def run(deck, name, folder, minutes=30):
+    """Run one deck with ngspice in batch mode; returns its log, raises SimError on any error line or exit code."""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    start = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{name}: ngspice timed out after {minutes} minutes") from exc
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    bad = [m.group(0) for m in _ERROR.finditer(log)]
+    if done.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {done.returncode}): {bad[:3]}; see {log_path}")
+    return log, time.time() - start
+
+
+def values(log, key):
+    """Lines 'key a b c' that a deck echoed, as tuples of floats."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == key:
+            try:
+                rows.append(tuple(float(w) for w in words[1:]))
+            except ValueError as exc:
+                raise SimError(f"unparsed line: {line!r}") from exc
+    return rows
+
+
+def bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+# ---- characterisation of the oscillator path -------------------------------------------------------------------
+
+def char_deck(e, band, vctrls, t_settle=15e-9, cycles=12):
+    """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load."""
+    vdd = e["vdd"]
+    b = bits(band, 4)
+    lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],
+             "vdd vdd 0 {vdd}", "vctl vctrl 0 0.5",
+             "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
+             "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
+             "* IREF_CP and IB_CP loaded as in pll_cp (NMOS diode; PMOS diode)",
+             "xmd iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+             "xmp ib_cp ib_cp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+             "xring vbp vbn b0 b1 b2 b3 ph vdd 0 pll_ring",
+             "xbuf ph clkout ckd vdd 0 pll_buf",
+             "cload clkout 0 100f",
+             "xdiv ckd 0 ck23 vdd 0 pll_div23"]
+    for i, v in enumerate(b):
+        lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k")
+    stop = t_settle + cycles * 2.5e-9
+    ctl = [".control", "set num_threads=1", "option method=trap"]
+    for v in vctrls:
+        ctl += [f"alter vctl dc={v}",
+                f"tran 20p {stop:.4g}",
+                f"meas tran ta when v(clkout)={vdd / 2} rise=3 from={t_settle:.4g}",
+                f"meas tran tb when v(clkout)={vdd / 2} rise={3 + cycles // 2} from={t_settle:.4g}",
+                f"let fchar = {cycles // 2}/(tb-ta)",
+                f'echo "fchar {band} {v} $&fchar"']
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def band_freqs(e, band, vctrls, tag):
+    log, _ = run(char_deck(e, band, vctrls), f"char_{tag}_b{band}", e["dir"], minutes=5)
+    rows = values(log, "fchar")
+    if len(rows) != len(vctrls):
+        raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
+    return [r[2] for r in rows]
+
+
+def find_lock_band(e, f_target):
+    """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        f = band_freqs(e, trial, [W_MID], "search")[0]
+        if f >= f_target:          # still fast enough with more cap: keep the bit
+            band = trial
+    return band
+
+
+def quad_fit(xs, ys):
+    """The parabola through three points, as a function."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    def f(x):
+        return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+    return f
+
+
+def solve(f, target, lo, hi):
+    """Bisection for f(x) = target on [lo, hi], f increasing; fails if target is outside."""
+    if not f(lo) <= target <= f(hi):
+        raise SimError(f"target {target:.4g} outside [{f(lo):.4g}, {f(hi):.4g}]")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f(mid) < target else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def lock_point(e, n):
+    """The lock band and the VCTRL that gives n * F_REF there, from three points across W."""
+    target = n * F_REF
+    band = find_lock_band(e, target)
+    pts = [W_LO, W_MID, W_HI]
+    freqs = band_freqs(e, band, pts, "lock")
+    fit = quad_fit(pts, freqs)
+    v_lock = solve(fit, target, W_LO, W_HI)
+    return band, v_lock, dict(zip(pts, freqs))
+
+
+# ---- the whole loop ------------------------------------------------------------------------------------------
+
+def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra=""):
+    """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF."""
+    vdd = e["vdd"]
+    if not COSIM.exists():
+        raise SimError(f"{COSIM} is missing: run 'make cosim' first")
+    ndiv = n                               # NDIV[4:0] = {P, S} with P = n >> 1, S = n & 1: n itself
+    cfg = bits(band, 4)[::-1] + bits(trim, 3)[::-1] + bits(ndiv, 5)[::-1]
+    half = 0.5 / F_REF
+    lines = [f"* whole PLL, N = {n}, band {band}", e["header"], e["netlist"],
+             f".include {STDCELLS}", f".include {ROOT / 'spice/pll_core.spice'}",
+             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
+             "* REF: a 50 MHz source with 50 ps edges, through a kit buffer (real edges, real source impedance)",
+             f"vref refs 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
+             "xrefbuf ref refs vddd 0 sg13g2_buf_2",
+             "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers",
+             "xfbbuf fbl fb vddd 0 sg13g2_buf_1",
+             "* reset: a falling edge at 0.1 ns resets the logic (its flops start at 0, so reset needs an edge);",
+             "* then the host's write strobe at 0.5 ns loads band, trim and N before the ring has run a cycle",
+             f"vrst rsts 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
+             f"vwe wes 0 pwl(0 0 0.5n 0 0.52n {vdd})"]
+    din = ["ref", "fbl", "rsts", "wes"]
+    for i, v in enumerate(cfg):
+        lines.append(f"vcfg{i} cfg{i} 0 {vdd * v}")
+        din.append(f"cfg{i}")
+    dout = ["fcup_d", "fcdn_d", "pre1_d", "pre0_d"] + [f"band{i}_d" for i in (3, 2, 1, 0)] \
+        + [f"trim{i}_d" for i in (2, 1, 0)] + [f"ndiv{i}_d" for i in (4, 3, 2, 1, 0)] + ["fcact_d", "stuck_d"]
+    lines += [
+        f"aadc [{' '.join(din)}] [{' '.join(d + '_q' for d in din)}] adcb",
+        f".model adcb adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1e-12 fall_delay=1e-12)",
+        f"actrl [{' '.join(d + '_q' for d in din)}] [{' '.join(dout)}] ctrl",
+        f".model ctrl d_cosim(simulation=\"{COSIM}\")",
+        f"adac [{' '.join(dout)}] [{' '.join(d[:-2] + 'a' for d in dout)}] dacb",
+        f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)"]
+    pins = {"fcup": "FCUP", "fcdn": "FCDN", "pre1": "PRE1", "pre0": "PRE0"}
+    pins.update({f"band{i}": f"B{i}" for i in range(4)})
+    pins.update({f"trim{i}": f"TRIM{i}" for i in range(3)})
+    pins.update({f"ndiv{i}": f"NDIV{i}" for i in range(5)})
+    for d in pins:
+        lines.append(f"x{d}buf {pins[d].lower()} {d}a vddd 0 sg13g2_buf_1")
+    lines += [
+        "xcore vdd 0 ref clkout fb b0 b1 b2 b3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 trim0 trim1 trim2 pre0 pre1 fcup fcdn "
+        "vctrl pll_core",
+        "cload clkout 0 100f",
+        f".ic v(vctrl)={v_start:.5f} v(xcore.vc)={v_start:.5f}",
+        extra,
+        ".control", "set num_threads=1", "option method=trap",
+        f"tran 25p {t_stop:.6g}",
+        f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn)",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ref_delay_for(e, *, band, n, trim, v_start, phase):
+    """REF's delay that puts its first edge `phase` ahead of the first FB edge (FB lagging by `phase`).
+
+    A short probe of the same deck, with REF held low past its end, finds the first FB edge; up to that edge the
+    probe and the real run are the same circuit from the same start, so the edge falls at the same time.
+    """
+    import pllmeas as pm
+    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=80e-9, t_stop=60e-9,
+                      save="probe.txt")
+    run(probe, "probe", e["dir"], minutes=10)
+    t, vecs = pm.read_wrdata(e["dir"] / "probe.txt", 8)
+    fb_edges = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")
+    if len(fb_edges) == 0:
+        raise SimError("probe: no FB edge within 60 ns")
+    delay = fb_edges[0] - phase - 25e-12 - REF_BUF_DELAY   # 50% of REF's source edge, then its kit buffer
+    while delay < 1e-9:
+        delay += 1 / F_REF
+    return delay
+
+
+def refine_lock(e, band, v, target, tol=2e-4, steps=4):
+    """Secant steps on the oscillator path until the frequency at v is within tol of target."""
+    dv = 0.01
+    f0 = band_freqs(e, band, [v], "refine")[0]
+    for _ in range(steps):
+        if abs(f0 / target - 1) < tol:
+            return v
+        f1 = band_freqs(e, band, [v + dv], "refine")[0]
+        slope = (f1 - f0) / dv
+        if slope <= 0:
+            raise SimError(f"band {band}: frequency does not rise with VCTRL near {v:.3f} V")
+        v_new = v + (target - f0) / slope
+        dv = v_new - v if abs(v_new - v) > 1e-4 else 1e-3
+        v, f0 = v_new, band_freqs(e, band, [v_new], "refine")[0]
+    if abs(f0 / target - 1) >= tol:
+        raise SimError(f"band {band}: VCTRL not found within {tol:.0e} of {target / 1e6:.1f} MHz")
+    return v

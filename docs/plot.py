@@ -1,0 +1,118 @@
+"""The datasheet's two plots, drawn from files the benches leave.
+
+    python3 docs/plot.py tuning TABLE --source "RUN" [-o docs/tuning_tt.png]
+        TABLE: text lines `band vctrl f_mhz` (lines starting with # or * are comments): frequency against VCTRL,
+        one curve a band.
+    python3 docs/plot.py lock WRDATA --source "RUN" [-o docs/lock_tt.png]
+        WRDATA: ngspice wrdata columns `t vctrl t phase_err_ps`: VCTRL and phase error against time.
+
+RUN names the run that made the data (deck, corner, and schematic or layout); it goes in the plot's title.
+Needs matplotlib (drawn with the Agg backend, no display).
+"""
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import pllmeas  # noqa: E402
+
+WINDOW_V = (0.35, 0.80)                                # tuning window of VCTRL (docs/design.md)
+RANGE_MHZ = (500, 800)                                 # CLKOUT range
+PHASE_TOL_PS = 100                                     # lock criterion
+
+
+def read_tuning(path):
+    """{band: ([vctrl], [f_mhz])} from `band vctrl f_mhz` lines; raises ValueError on a garbled line."""
+    bands = defaultdict(lambda: ([], []))
+    for lineno, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text[0] in "#*":
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            band, vctrl, f_mhz = int(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ValueError(f"{path}:{lineno}: expected `band vctrl f_mhz`, got {text!r}") from None
+        bands[band][0].append(vctrl)
+        bands[band][1].append(f_mhz)
+    if not bands:
+        raise ValueError(f"{path}: no data lines")
+    return dict(bands)
+
+
+def plot_tuning(table, out, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bands = read_tuning(table)
+    fig, ax = plt.subplots(figsize=(7, 4), dpi=100)
+    ax.axvspan(*WINDOW_V, color="0.92", label="tuning window")
+    for f in RANGE_MHZ:
+        ax.axhline(f, color="0.5", lw=0.8, ls="--")
+    order = sorted(bands)
+    for k, band in enumerate(order):
+        v, f = zip(*sorted(zip(*bands[band])))
+        color = plt.cm.viridis(k / max(1, len(order) - 1))
+        ax.plot(v, f, marker=".", ms=3, lw=1, color=color, label=f"B={band}")
+    ax.set_xlabel("VCTRL (V)")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_title(f"Ring frequency against VCTRL, every band\n{source}", fontsize=9)
+    ax.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_lock(wrdata, out, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t, (vctrl, phase_ps) = pllmeas.read_wrdata(wrdata, 2)
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    ax1.plot(t * 1e6, vctrl, lw=0.8)
+    ax1.set_ylabel("VCTRL (V)")
+    ax1.grid(True, lw=0.3)
+    ax2.plot(t * 1e6, phase_ps, lw=0.8, color="C1")
+    for y in (-PHASE_TOL_PS, PHASE_TOL_PS):
+        ax2.axhline(y, color="0.5", lw=0.8, ls="--")
+    ax2.set_ylabel("phase error (ps)")
+    ax2.set_xlabel("time (us)")
+    ax2.grid(True, lw=0.3)
+    ax1.set_title(f"Lock transient\n{source}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("kind", choices=("tuning", "lock"))
+    parser.add_argument("input", help="the bench's output file")
+    parser.add_argument("--source", required=True, help="the run that made the data: deck, corner, schematic/layout")
+    parser.add_argument("-o", "--output", help="PNG to write (default docs/tuning_tt.png or docs/lock_tt.png)")
+    args = parser.parse_args(argv)
+    src = Path(args.input)
+    if not src.is_file():
+        sys.exit(f"plot.py: input file not found: {src}")
+    out = Path(args.output) if args.output else ROOT / "docs" / f"{args.kind}_tt.png"
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        sys.exit("plot.py: matplotlib is not installed (pip install matplotlib==3.10.8)")
+    try:
+        (plot_tuning if args.kind == "tuning" else plot_lock)(src, out, args.source)
+    except ValueError as err:
+        sys.exit(f"plot.py: {err}")
+    print(f"plot.py: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

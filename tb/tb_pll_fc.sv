@@ -1,0 +1,255 @@
+// tb_pll_fc: self-checking test of the lock-aid comparator through pll_ctrl (Icarus and Verilator --binary).
+//
+// REF is 50 MHz. FB runs at f_ref * (1 + e): e > 0 is FB fast (expect FCDN), e < 0 FB slow (expect FCUP).
+// The test reads the top's pins (FCUP, FCDN, fc_active, stuck, the registers) and, for its printout, the
+// comparator's round strobe and d. The expected d is (K + 2.5)(T_fb/T_ref - 1) +- 1, capped at 16 (pll_fc.sv).
+// One line a case, then "N passed, M failed"; the run ends with $fatal when a case failed.
+
+`timescale 1ps / 1ps
+
+module tb_pll_fc;
+
+  localparam int  TREF = 20000;         // ps, 50 MHz
+  localparam real KEFF = 66.5;          // K + 2.5 (pll_fc.sv header)
+
+  logic       ref_clk = 1'b0;
+  logic       fb_clk  = 1'b0;
+  logic       rst_n;
+  logic       cfg_we;
+  logic [3:0] cfg_band;
+  logic [2:0] cfg_trim;
+  logic [4:0] cfg_ndiv;
+  wire        fcup, fcdn, fc_active, stuck;
+  wire  [1:0] pre;
+  wire  [3:0] band;
+  wire  [2:0] trim;
+  wire  [4:0] ndiv;
+
+  pll_ctrl dut (.ref_clk, .fb_clk, .rst_n, .cfg_we, .cfg_band, .cfg_trim, .cfg_ndiv,
+                .fcup, .fcdn, .pre, .band, .trim, .ndiv, .fc_active, .stuck);
+
+  // ---- clocks ---------------------------------------------------------------------------------------------------
+  logic ref_on = 1'b0;
+  logic fb_on  = 1'b0;
+  int   fb_half = TREF / 2;             // ps
+
+  always begin
+    #(TREF / 2);
+    if (ref_on) ref_clk = ~ref_clk;
+  end
+  always begin
+    if (fb_on) begin
+      #(fb_half);
+      fb_clk = ~fb_clk;
+    end else begin
+      #1000;
+    end
+  end
+
+  // ---- observation at the REF falling edge (away from the flops' updates) ----------------------------------------
+  int n_rounds, up_cyc, dn_cyc, last_d;
+  int r_up[$], r_dn[$], r_d[$];
+  bit r_stuck[$];                      // stuck as it stands after each round
+
+  always @(negedge ref_clk) begin
+    if (fcup) up_cyc++;
+    if (fcdn) dn_cyc++;
+    if (dut.u_fc.round_end) begin
+      last_d = int'(dut.u_fc.round_d);
+      r_up.push_back(up_cyc);
+      r_dn.push_back(dn_cyc);
+      r_d.push_back(last_d);
+      r_stuck.push_back(stuck);
+      up_cyc = 0;
+      dn_cyc = 0;
+      n_rounds++;
+    end
+  end
+
+  // ---- bookkeeping ---------------------------------------------------------------------------------------------
+  int passed = 0, failed = 0;
+  real mean_slow[3], mean_fast[3];
+
+  task automatic verdict(input bit ok, input string line);
+    if (ok) passed++; else failed++;
+    $display("%s  %s", ok ? "PASS" : "FAIL", line);
+  endtask
+
+  task automatic clear_log();
+    r_up.delete(); r_dn.delete(); r_d.delete(); r_stuck.delete();
+    n_rounds = 0; up_cyc = 0; dn_cyc = 0;
+  endtask
+
+  // Reset with REF running and FB at f_ref (1 + e) (or stopped), then release.
+  task automatic start(input real e, input bit fb_runs);
+    rst_n  = 1'b0;
+    fb_on  = 1'b0;
+    fb_clk = 1'b0;
+    fb_half = int'($floor(TREF / 2.0 / (1.0 + e) + 0.5));
+    repeat (4) @(posedge ref_clk);
+    #3700;                                // FB starts off REF's edges
+    fb_on = fb_runs;
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    clear_log();
+  endtask
+
+  task automatic wait_rounds(input int n, input int max_ref);
+    int i;
+    for (i = 0; i < max_ref && n_rounds < n && fc_active; i++) @(negedge ref_clk);
+    #1;                                   // let the observer log a round that ended at this same edge
+  endtask
+
+  function automatic int expect_d(input real e);
+    real x;
+    x = KEFF * (1.0 / (1.0 + e) - 1.0);
+    if (x > 16.0) x = 16.0;
+    if (x < -16.0) x = -16.0;
+    return int'($floor(x + 0.5));
+  endfunction
+
+  // One error: rounds pump only in the right direction, each packet |d| long, d within 1 of its expectation.
+  task automatic freq_case(input real e, input int slot);
+    int  i, wrong, bad_len, bad_d, packets, total, dexp, dmin, dmax;
+    bit  ok;
+    real mean;
+    string dl;
+    start(e, 1'b1);
+    wait_rounds(6, 6 * 200);
+    dexp = expect_d(e);
+    wrong = 0; bad_len = 0; bad_d = 0; packets = 0; total = 0; dmin = 99; dmax = -99;
+    for (i = 0; i < r_d.size(); i++) begin
+      if (e < 0.0 ? r_dn[i] != 0 : r_up[i] != 0) wrong++;
+      if (r_up[i] + r_dn[i] != ((r_d[i] > 1 || r_d[i] < -1) ? (r_d[i] < 0 ? -r_d[i] : r_d[i]) : 0)) bad_len++;
+      if (r_d[i] > dexp + 1 || r_d[i] < dexp - 1) bad_d++;
+      if (r_up[i] + r_dn[i] > 0) packets++;
+      total += r_up[i] + r_dn[i];
+      if (r_d[i] < dmin) dmin = r_d[i];
+      if (r_d[i] > dmax) dmax = r_d[i];
+    end
+    mean = (r_d.size() > 0) ? real'(total) / r_d.size() : 0.0;
+    if (e < 0.0) mean_slow[slot] = mean; else mean_fast[slot] = mean;
+    ok = (r_d.size() >= 2) && wrong == 0 && bad_len == 0 && bad_d == 0 && packets >= 1;
+    $sformat(dl, "FB %5.1f%%: %0d rounds, d in [%0d, %0d] (expect %0d +-1), %0d packets on %s, %.2f REF periods of pump a round",
+             100.0 * e, r_d.size(), dmin, dmax, dexp, packets, e < 0.0 ? "FCUP" : "FCDN", mean);
+    verdict(ok, dl);
+  endtask
+
+  // Small errors: quiet rounds, no pumping, the comparator hands over after two.
+  task automatic quiet_case(input real e);
+    int  i, pumped;
+    bit  ok;
+    string dl;
+    start(e, 1'b1);
+    wait_rounds(5, 5 * 200);
+    pumped = 0;
+    for (i = 0; i < r_d.size(); i++) pumped += r_up[i] + r_dn[i];
+    ok = (pumped == 0) && !fc_active && r_d.size() == 2;
+    $sformat(dl, "FB %5.1f%%: %0d rounds, d = %0d, %0d, %0d REF periods pumped, fc_active = %0d (hand-over after 2 quiet rounds)",
+             100.0 * e, r_d.size(), r_d.size() > 0 ? r_d[0] : 99, r_d.size() > 1 ? r_d[1] : 99, pumped, fc_active);
+    verdict(ok, dl);
+  endtask
+
+  initial begin
+    int    i, n_val;
+    bit    ok, xfree;
+    string dl;
+
+    // ---- reset: no unknown output, reset values (ndiv decodes to N = 16) ------------------------------------
+    rst_n = 1'b0; cfg_we = 1'b0; cfg_band = 4'd0; cfg_trim = 3'd0; cfg_ndiv = 5'd0;
+    #1000;
+    xfree = !$isunknown({fcup, fcdn, pre, band, trim, ndiv, fc_active, stuck});   // no clock yet
+    ref_on = 1'b1;
+    fb_half = TREF / 2;
+    #3700 fb_on = 1'b1;
+    repeat (3) @(negedge ref_clk);
+    rst_n = 1'b1;
+    for (i = 0; i < 200; i++) begin
+      @(negedge ref_clk);
+      if ($isunknown({fcup, fcdn, pre, band, trim, ndiv, fc_active, stuck})) xfree = 1'b0;
+    end
+    n_val = 2 * ndiv[4:1] + ndiv[0];
+    ok = xfree && n_val == 16 && band == 4'd8 && trim == 3'd4 && pre == 2'b00;
+    $sformat(dl, "reset: outputs known = %0d, ndiv = %b (N = %0d), band = %0d, trim = %0d, pre = %b",
+             xfree, ndiv, n_val, band, trim, pre);
+    verdict(ok, dl);
+
+    // ---- exact frequency: the subtracted latency leaves d = 0 -----------------------------------------------
+    start(0.0, 1'b1);
+    wait_rounds(5, 5 * 200);
+    ok = r_d.size() == 2 && r_d[0] == 0 && r_d[1] == 0 && !fc_active;
+    $sformat(dl, "FB   0.0%%: %0d rounds, d = %0d, %0d (latency equalised and subtracted)", r_d.size(),
+             r_d.size() > 0 ? r_d[0] : 99, r_d.size() > 1 ? r_d[1] : 99);
+    verdict(ok, dl);
+
+    // ---- small errors: quiet, hand-over --------------------------------------------------------------------
+    quiet_case(+0.005);
+    quiet_case(-0.005);
+
+    // ---- re-arm by a write, then a second hand-over ----------------------------------------------------------
+    @(negedge ref_clk);
+    cfg_band = 4'd5; cfg_trim = 3'd6; cfg_ndiv = 5'b01010;       // N = 10
+    cfg_we = 1'b1;
+    @(negedge ref_clk);
+    cfg_we = 1'b0;
+    repeat (4) @(negedge ref_clk);                               // the write's toggle crosses in two flops
+    ok = fc_active && band == 4'd5 && trim == 3'd6 && ndiv == 5'b01010;
+    clear_log();
+    wait_rounds(5, 5 * 200);
+    ok = ok && !fc_active && r_d.size() == 2;
+    $sformat(dl, "re-arm on write: registers band %0d trim %0d ndiv %b, %0d more quiet rounds, fc_active = %0d",
+             band, trim, ndiv, r_d.size(), fc_active);
+    verdict(ok, dl);
+
+    // ---- errors that pump ----------------------------------------------------------------------------------
+    freq_case(-0.03, 0);
+    freq_case(+0.03, 0);
+    freq_case(-0.10, 1);
+    freq_case(+0.10, 1);
+    freq_case(-0.30, 2);
+    freq_case(+0.30, 2);
+    ok = mean_slow[0] < mean_slow[1] && mean_slow[1] < mean_slow[2]
+      && mean_fast[0] < mean_fast[1] && mean_fast[1] < mean_fast[2];
+    $sformat(dl, "pump a round grows with the error: FB slow %.2f < %.2f < %.2f, FB fast %.2f < %.2f < %.2f REF periods",
+             mean_slow[0], mean_slow[1], mean_slow[2], mean_fast[0], mean_fast[1], mean_fast[2]);
+    verdict(ok, dl);
+
+    // ---- FB near half speed: FB rounds end about when the time-out does; no stale FB count may act -------
+    begin : slow_tout
+      real ev[3];
+      int  j, bad;
+      ev[0] = -0.48; ev[1] = -0.50; ev[2] = -0.52;
+      bad = 0;
+      for (j = 0; j < 3; j++) begin
+        start(ev[j], 1'b1);
+        wait_rounds(8, 8 * 200);
+        for (i = 0; i < r_d.size(); i++) if (r_d[i] != 16 || r_up[i] != 16 || r_dn[i] != 0) bad++;
+        if (r_d.size() < 8) bad++;
+      end
+      $sformat(dl, "FB -48, -50, -52%%: 8 rounds each, %0d not a full-scale FCUP round (FB counts of abandoned rounds ignored)", bad);
+      verdict(bad == 0, dl);
+    end
+
+    // ---- stopped FB: rounds end on the time-out, full-scale FCUP, stuck after 8 ------------------------------
+    start(0.0, 1'b0);
+    begin : stopped
+      int  k, stuck_at, full;
+      stuck_at = -1;
+      for (k = 0; k < 12 * 200 && n_rounds < 10; k++) @(negedge ref_clk);
+      full = 0;
+      for (i = 0; i < r_d.size(); i++) begin
+        if (r_d[i] == 16 && r_up[i] == 16 && r_dn[i] == 0) full++;
+        if (r_stuck[i] && stuck_at < 0) stuck_at = i + 1;
+      end
+      ok = r_d.size() >= 10 && full == r_d.size() && stuck_at == 8 && stuck && fc_active;
+      $sformat(dl, "FB stopped: %0d rounds ended on the time-out, %0d of them full-scale FCUP (16 REF periods), stuck raised after round %0d",
+               r_d.size(), full, stuck_at);
+      verdict(ok, dl);
+    end
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "pll_fc test failed");
+    $finish;
+  end
+
+endmodule
