@@ -25,3 +25,25 @@ test-fc:
 	verilator --binary --timing --x-initial-edge -Wno-lint -Wno-style -Wno-ZERODLY -Mdir build/tb/vobj --top-module tb_pll_fc \
 	  tb/tb_pll_fc.sv $(RTL) >build/tb/verilator.log
 	build/tb/vobj/Vtb_pll_fc
+
+# ---- the project's tests and sign-off -------------------------------------------------------------------------
+.PHONY: test unit signoff pending plots
+
+# The README's test command: unit tests, the comparator's test, the whole sign-off run, and the pending list.
+test: unit test-fc cosim signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+# signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
+signoff: cosim
+	signoff run signoff/pll.toml
+
+pending:
+	@echo "---- signoff/pending: rows not met and parts not built yet ----"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# Plots for the docs, from the files that the ring and loop benches leave in build/ (matplotlib, not needed by CI).
+plots:
+	python3 docs/plot.py tuning build/signoff/pll.sim.ring/tuning_tt.txt --source "bench ring, tt, schematic" -o docs/tuning_tt.png
+	python3 docs/plot.py lock build/signoff/pll.sim.loop/lock_tt.txt --source "bench loop, tt, schematic" -o docs/lock_tt.png

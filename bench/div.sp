@@ -7,21 +7,15 @@
 * over the next three;
 * measured N = (last edge - first edge) / (edges - 1) / input period.
 * Prints
-*   count_error   largest |measured N - N| over N = 10..16 at 800 MHz and at 1100 MHz in
-*   fmax_mhz      highest input frequency of the sweep (1000..1400 MHz in 100 MHz steps, then 200 MHz steps to
-*                 2400 MHz) at which N = 10 and N = 16 both count right (|error| < 0.01), every lower step too
+*   count_error   largest |round(measured N) - N| over N = 10..16 at 800 MHz and at 1100 MHz in (a count)
+*   count_resid   largest |measured N - round(measured N)| over the same runs (clean counting reads ~1e-6)
+*   fmax_mhz      highest input frequency of the sweep (1300, 1600, then 400 MHz steps to 4000 MHz) at which
+*                 N = 10 and N = 16 both count right (count exact, residue < 0.01), every lower step too
 *   div_mw        power of both blocks from vdiv at 800 MHz in, N = 16
 *   fb_high_ns    FB high time at 800 MHz, N = 16; fb_high_min_ns / fb_low_min_ns: shortest over N = 10..16
 *   ckfb_delay_ps CK pin rising edge to FB rising edge at 800 MHz, N = 16 (through CK23)
-* Run by hand: copy the kit's .spiceinit beside this deck's working folder, PDK=ihp-sg13g2, ngspice -b div.sp.
+* Run by signoff (models, .temp, .param vdd and the cells come from it): signoff sim signoff/pll.toml div --corner tt
 
-*** models, corner and cells: remove this block when signoff supplies them ***
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 27
-.param vdd=1.2
-.include ../spice/pll_div23.spice
-.include ../spice/pll_swallow.spice
-*** end of the removable block ***
 
 .param fin=800e6 b0=0 b1=0 b2=0 b3=0 b4=1
 
@@ -58,11 +52,12 @@ let th = vd/2
 * jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
 compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
 compose jn values 10 11 12 13 14 15 16 10 11 12 13 14 15 16
-compose sf values 1000e6 1100e6 1200e6 1300e6 1400e6 1600e6 1800e6 2000e6 2200e6 2400e6
+compose sf values 1300e6 1600e6 2000e6 2400e6 2800e6 3200e6 3600e6 4000e6
 let nchk = length(jf)
 let nsw = length(sf)
 let njob = nchk + 2*nsw
 let cerr = 0
+let cres = 0
 let fmax = 0
 let sweepok = 1
 let hmin = 1
@@ -128,13 +123,18 @@ while k lt njob
       let w = (tl ge tfirst) & (tr le tlast)
       let thigh = mean((vl ge th)*dt*w)*length(w)/(cnt - 1)
     end
-    let err = abs(nm - nn)
+    let nr = floor(nm + 0.5)
+    let err = abs(nr - nn)
+    let res = abs(nm - nr)
     let tper = nm*tin
     let tlow = tper - thigh
     echo "run: fin_mhz $&fv N $&nn measured $&nm high_s $&thigh low_s $&tlow"
     if k lt nchk
       if err gt cerr
         let cerr = err
+      end
+      if res gt cres
+        let cres = res
       end
       if fv lt 900e6
         if thigh lt hmin
@@ -168,7 +168,10 @@ while k lt njob
         end
       end
     else
-      if err gt 0.01
+      if err gt 0
+        let sweepok = 0
+      end
+      if res gt 0.01
         let sweepok = 0
       end
       if nn eq 16
@@ -187,6 +190,7 @@ let fb_high_min_ns = hmin*1e9
 let fb_low_min_ns = lmin*1e9
 let ckfb_delay_ps = dckfb*1e12
 echo "count_error = $&cerr"
+echo "count_resid = $&cres"
 echo "fmax_mhz = $&fmax_mhz"
 echo "div_mw = $&div_mw"
 echo "fb_high_ns = $&fb_high_ns"

@@ -18,9 +18,13 @@ TRIM = 4
 V_OFFSET = 0.020        # start VCTRL above its lock value
 PHASE_ERR = 1e-9        # start with FB lagging REF by this much
 LOOP_US = 2.5
+# CK-to-FB delay of the divider (bench/div.sp at each corner's own temperature, schematic), for the behavioural
+# stand-in of the settling run only.
+DIV_DELAY = {"tt": 452e-12, "slow": 631e-12, "fast": 329e-12}
 
 
 def main():
+    behav_mode = "--behav" in sys.argv[1:]
     e = pb.env()
     start = time.time()
     band, v_lock, freqs = pb.lock_point(e, N)
@@ -29,11 +33,14 @@ def main():
     for v, f in freqs.items():
         print(f"f_band_at_{int(round(v * 1000))}mv_mhz = {f / 1e6:.2f}")
     v0 = v_lock + V_OFFSET
+    behav = (freqs, DIV_DELAY[e["corner"]]) if behav_mode else None
+    if behav_mode:
+        print("# settling run with the behavioural oscillator and divider (bench/behav), fitted at this corner")
 
-    ref_delay = pb.ref_delay_for(e, band=band, n=N, trim=TRIM, v_start=v0, phase=PHASE_ERR)
+    ref_delay = pb.ref_delay_for(e, band=band, n=N, trim=TRIM, v_start=v0, phase=PHASE_ERR, behav=behav)
     deck = pb.core_deck(e, band=band, n=N, trim=TRIM, v_start=v0, ref_delay=ref_delay,
-                        t_stop=LOOP_US * 1e-6, save="loop.txt")
-    _, wall = pb.run(deck, "loop", e["dir"], minutes=25)
+                        t_stop=LOOP_US * 1e-6, save="loop.txt", behav=behav)
+    _, wall = pb.run(deck, "loop", e["dir"], minutes=38)
     t, vecs = pm.read_wrdata(e["dir"] / "loop.txt", 8)
     ref, fb, vctrl = vecs[0], vecs[1], vecs[2]
     ref_edges = pm.crossings(t, ref, e["vdd"] / 2, "rise")

@@ -20,11 +20,12 @@ COSIM = ROOT / "build/cosim/pll_ctrl_cosim.so"
 
 F_REF = 50e6
 W_LO, W_MID, W_HI = 0.35, 0.575, 0.80     # tuning window W and its middle (docs/design.md)
+RING_KICK = "n1"                           # a ring node held low in the operating point, so the ring starts at once
 REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's source to the PFD (approximate)
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
-                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+                    r"^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node", re.M)
 
 
 class SimError(RuntimeError):
@@ -98,7 +99,8 @@ def char_deck(e, band, vctrls, t_settle=15e-9, cycles=12):
              "xring vbp vbn b0 b1 b2 b3 ph vdd 0 pll_ring",
              "xbuf ph clkout ckd vdd 0 pll_buf",
              "cload clkout 0 100f",
-             "xdiv ckd 0 ck23 vdd 0 pll_div23"]
+             "xdiv ckd 0 ck23 vdd 0 pll_div23",
+             f".ic v(xring.{RING_KICK})=0"]
     for i, v in enumerate(b):
         lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k")
     stop = t_settle + cycles * 2.5e-9
@@ -166,8 +168,30 @@ def lock_point(e, n):
 
 # ---- the whole loop ------------------------------------------------------------------------------------------
 
-def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra=""):
-    """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF."""
+def behav_models(vdd, fit_points, n, div_delay):
+    """XSPICE models of the behavioural oscillator and divider: f(VCTRL) through the characterised points (linear
+    beyond them), and divide by n with the measured clock-to-FB delay."""
+    pts = sorted(fit_points.items())
+    (v0, f0), (v1, f1) = pts[0], pts[1]
+    (va, fa), (vb, fb) = pts[-2], pts[-1]
+    lo = (0.0, f0 - (f1 - f0) / (v1 - v0) * v0)
+    hi = (vdd, fb + (fb - fa) / (vb - va) * (vdd - vb))
+    pts = [lo] + pts + [hi]
+    cntl = " ".join(f"{v:.5g}" for v, _ in pts)
+    freq = " ".join(f"{max(f, 1e6):.6g}" for _, f in pts)
+    return "\n".join([
+        f".model behav_osc d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        f".model behav_div d_fdiv(div_factor={n} high_cycles={n // 2} i_count=0 rise_delay={div_delay:.4g} "
+        f"fall_delay={div_delay:.4g})",
+        f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)"])
+
+
+def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", behav=None):
+    """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
+
+    With behav = (fit_points, div_delay) the oscillator and dividers are the fitted behavioural stand-ins of
+    bench/behav/pll_core_behav.spice (the specification's two-run form)."""
     vdd = e["vdd"]
     if not COSIM.exists():
         raise SimError(f"{COSIM} is missing: run 'make cosim' first")
@@ -175,7 +199,9 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra=""):
     cfg = bits(band, 4)[::-1] + bits(trim, 3)[::-1] + bits(ndiv, 5)[::-1]
     half = 0.5 / F_REF
     lines = [f"* whole PLL, N = {n}, band {band}", e["header"], e["netlist"],
-             f".include {STDCELLS}", f".include {ROOT / 'spice/pll_core.spice'}",
+             f".include {STDCELLS}",
+             f".include {ROOT / ('bench/behav/pll_core_behav.spice' if behav else 'spice/pll_core.spice')}",
+             behav_models(vdd, behav[0], n, behav[1]) if behav else "",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
              "* REF: a 50 MHz source with 50 ps edges, through a kit buffer (real edges, real source impedance)",
              f"vref refs 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
@@ -207,18 +233,20 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra=""):
         lines.append(f"x{d}buf {pins[d].lower()} {d}a vddd 0 sg13g2_buf_1")
     lines += [
         "xcore vdd 0 ref clkout fb b0 b1 b2 b3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 trim0 trim1 trim2 pre0 pre1 fcup fcdn "
-        "vctrl pll_core",
+        "vctrl " + ("pll_core_behav" if behav else "pll_core"),
         "cload clkout 0 100f",
-        f".ic v(vctrl)={v_start:.5f} v(xcore.vc)={v_start:.5f}",
+        f".ic v(vctrl)={v_start:.5f} v(xcore.vc)={v_start:.5f}"
+        + ("" if behav else f" v(xcore.xring.{RING_KICK})=0"),
         extra,
         ".control", "set num_threads=1", "option method=trap",
-        f"tran 25p {t_stop:.6g}",
+        # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
+        f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
         f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn)",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ref_delay_for(e, *, band, n, trim, v_start, phase):
+def ref_delay_for(e, *, band, n, trim, v_start, phase, behav=None):
     """REF's delay that puts its first edge `phase` ahead of the first FB edge (FB lagging by `phase`).
 
     A short probe of the same deck, with REF held low past its end, finds the first FB edge; up to that edge the
@@ -226,7 +254,7 @@ def ref_delay_for(e, *, band, n, trim, v_start, phase):
     """
     import pllmeas as pm
     probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=80e-9, t_stop=60e-9,
-                      save="probe.txt")
+                      save="probe.txt", behav=behav)
     run(probe, "probe", e["dir"], minutes=10)
     t, vecs = pm.read_wrdata(e["dir"] / "probe.txt", 8)
     fb_edges = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")

@@ -1,6 +1,7 @@
 * ring: tuning table of the oscillator side (pll_bias, pll_vi, pll_ring, pll_buf, with pll_div23 as load)
 * Every band 0..15 over the tuning window W = [0.35, 0.80] V. Signoff supplies models, .temp and .param vdd.
-* Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw.
+* Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw. Frequency: trap,
+* >= 55 steps a cycle, period over 6 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP (through VIREF).
 .param code=0 vc=0.575
 * supplies: VDDR feeds ring and buffer alone, so its current is their power
 VDD  VDD  0 {vdd}
@@ -27,52 +28,51 @@ XLCP IB_CP IB_CP VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 VIREF IREF_CP IRD 0
 XLIR IRD IRD 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * start kick: ring nodes held apart at the operating point, then released
-.ic v(xr.n1)=0 v(xr.n2)=1.1 v(xr.n3)=0
+.ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0
 .control
 set num_threads=1
 option method=trap
-let vcs = vector(7)
+* W points: both ends twice (k near each end), VMID once; 5 x 16 runs
+let vcs = vector(5)
 let vcs[0] = 0.35
 let vcs[1] = 0.40
-let vcs[2] = 0.55
-let vcs[3] = 0.575
-let vcs[4] = 0.60
-let vcs[5] = 0.75
-let vcs[6] = 0.80
-let fm = unitvec(16*7)
-let im = unitvec(16*7)
+let vcs[2] = 0.575
+let vcs[3] = 0.75
+let vcs[4] = 0.80
+let fm = unitvec(16*5)
+let im = unitvec(16*5)
 let pr = unitvec(16)
-let per = 0.7e-9
+let per = 1.0e-9
 let b = 0
 while b < 16
   let j = 0
-  while j < 7
+  while j < 5
     let v = vcs[j]
     alterparam code = $&b
     alterparam vc = $&v
     reset
-    let tstep = per/60
-    let tstop = 13*per
+    let tstep = per/55
+    let tstop = 12*per
     tran $&tstep $&tstop
-    meas tran ta when v(xr.n3)=0.55 rise=4
-    meas tran tb when v(xr.n3)=0.55 rise=12
+    meas tran ta when v(ph)=0.55 rise=3
+    meas tran tb when v(ph)=0.55 rise=9
     meas tran iv avg i(VIREF) from=ta to=tb
     meas tran ir avg i(VDDR) from=ta to=tb
-    let per = (tb-ta)/8
-    let idx = b*7+j
+    let per = (tb-ta)/6
+    let idx = b*5+j
     let fm[idx] = 1e-6/per
     let im[idx] = 4*iv
-    if j = 6
+    if j = 4
       let pr[b] = -ir*v(vdd)[0]*1e3
     end
     let j = j + 1
   end
-  let per = 1e-6/fm[b*7]*1.05
+  let per = 1.3e-6/fm[b*5]
   let b = b + 1
 end
 * figures
-let fmin = fm[15*7]
-let fmax = fm[6]
+let fmin = fm[15*5]
+let fmax = fm[4]
 let ov = 1e9
 let klo = 10
 let khi = 10
@@ -80,28 +80,32 @@ let pbest = 0
 let dbest = 1e9
 let b = 0
 while b < 16
-  let f0 = fm[b*7]
-  let f1 = fm[b*7+1]
-  let f2 = fm[b*7+2]
-  let f4 = fm[b*7+4]
-  let f5 = fm[b*7+5]
-  let f6 = fm[b*7+6]
-  let i0 = im[b*7]
-  let i1 = im[b*7+1]
-  let i5 = im[b*7+5]
-  let i6 = im[b*7+6]
+  let f0 = fm[b*5]
+  let f1 = fm[b*5+1]
+  let f2 = fm[b*5+2]
+  let f3 = fm[b*5+3]
+  let f4 = fm[b*5+4]
+  let i0 = im[b*5]
+  let i1 = im[b*5+1]
+  let i2 = im[b*5+2]
+  let i3 = im[b*5+3]
+  let i4 = im[b*5+4]
+  let pb = pr[b]
   if f0 < fmin
     let fmin = f0
   end
-  if f6 > fmax
-    let fmax = f6
+  if f4 > fmax
+    let fmax = f4
   end
-  let kb = ln(f6/f0)/ln(i6/i0)
+  let kb = ln(f4/f0)/ln(i4/i0)
   let kl = ln(f1/f0)/ln(i1/i0)
-  let kh = ln(f6/f5)/ln(i6/i5)
-  let kv = (f4-f2)/0.05
+  let kh = ln(f4/f3)/ln(i4/i3)
+* Kvco at VMID (design.md): k*f*g_vi/I_vi, k and g_vi over 0.40..0.75 V around VMID
+  let km = ln(f3/f1)/ln(i3/i1)
+  let gvi = (i3-i1)/0.35
+  let kv = km*f2*gvi/i2
   echo "k_b$&b = $&kb"
-  echo "kvco_b$&b""_mhzv = $&kv"
+  echo kvco_b{$&b}_mhzv = $&kv
   if kl < klo
     let klo = kl
   end
@@ -109,17 +113,19 @@ while b < 16
     let khi = kh
   end
   if b < 15
-    let o = 100*(fm[(b+1)*7+6]/f0 - 1)
+    let fn = fm[(b+1)*5+4]
+    let o = 100*(fn/f0 - 1)
     if o < ov
       let ov = o
     end
   end
-  let d = abs(f6 - 800)
+  let d = abs(f4 - 800)
   if d < dbest
     let dbest = d
-    let pbest = pr[b]
+    let pbest = pb
   end
-  echo "table b$&b f035 $&f0 f0575 $&fm[b*7+3] f080 $&f6 ivi035 $&i0 ivi080 $&i6 kl $&kl kh $&kh p_mw $&pr[b]"
+  let gu = gvi*1e6
+  echo "table b$&b f035 $&f0 f040 $&f1 f0575 $&f2 f075 $&f3 f080 $&f4 ivi035_ua $&i0 ivi080_ua $&i4 kl $&kl kh $&kh gvi_us $&gu p_mw $&pb"
   let b = b + 1
 end
 echo "fmin_mhz = $&fmin"

@@ -36,5 +36,5 @@ XTH1 DH TH SH VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u 
 XTH2 VHI VHI SH VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u       ; - input tied to the output
 XTH3 DH DH VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; mirror load
 XTH4 VHI DH VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; output device
-CCF NG VSS 0.1p
+XCCF NG VSS cap_cmim w=8u l=8u                                                               ; 0.1 pF on the mirror gate
 .ends

@@ -1,11 +1,11 @@
 * pll_ring: three-stage current-starved inverter ring with a 4-bit binary cap_cmim band bank on every stage.
 * Starving devices at the rails (gates VBP, VBN from pll_vi, 3x its diodes at L = 0.3u: ring current 3*I_vi,
 * 0.45..0.6 mA), inverters inside. Bank: cap_cmim in series with an NMOS switch to VSS, 15/30/60/120 fF
-* (B0 the LSB .. B3 the MSB); code 0 is the fastest. PH is node N3 (the buffer's first inverter, ~4 fF).
+* (B0 the LSB .. B3 the MSB); code 0 is the fastest. PH is the third ring node (the buffer's first inverter, ~4 fF).
 .subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS
 XMPS1 SP1 VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; 3x the VBP diode: starving source; L=0.3u (2.3x min) for flicker, wide for low Vdsat
-XMPI1 N1 N3 SP1 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
-XMNI1 N1 N3 SN1 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
+XMPI1 N1 PH SP1 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
+XMNI1 N1 PH SN1 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
 XMNS1 SN1 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 3x the VBN diode: starving sink
 XC10 N1 BC10 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
 XMW10 BC10 B0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                ; switch, Ron*C ~15 ps, scaled with the cap
@@ -30,17 +30,16 @@ XC23 N2 BC23 cap_cmim w=8.83u l=8.83u                                           
 XMW23 BC23 B3 VSS VSS sg13_lv_nmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u            ; switch, Ron*C ~15 ps, scaled with the cap
 Cw_N2 N2 VSS 3f                                                                                      ; * wire load (estimate), 25 um
 XMPS3 SP3 VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; 3x the VBP diode: starving source; L=0.3u (2.3x min) for flicker, wide for low Vdsat
-XMPI3 N3 N2 SP3 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
-XMNI3 N3 N2 SN3 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
+XMPI3 PH N2 SP3 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
+XMNI3 PH N2 SN3 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
 XMNS3 SN3 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 3x the VBN diode: starving sink
-XC30 N3 BC30 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
+XC30 PH BC30 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
 XMW30 BC30 B0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC31 N3 BC31 cap_cmim w=4.41u l=4.41u                                                                ; 30 fF band cap, bit 1
+XC31 PH BC31 cap_cmim w=4.41u l=4.41u                                                                ; 30 fF band cap, bit 1
 XMW31 BC31 B1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                  ; switch, Ron*C ~15 ps, scaled with the cap
-XC32 N3 BC32 cap_cmim w=6.24u l=6.24u                                                                ; 60 fF band cap, bit 2
+XC32 PH BC32 cap_cmim w=6.24u l=6.24u                                                                ; 60 fF band cap, bit 2
 XMW32 BC32 B2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC33 N3 BC33 cap_cmim w=8.83u l=8.83u                                                                ; 120 fF band cap, bit 3
+XC33 PH BC33 cap_cmim w=8.83u l=8.83u                                                                ; 120 fF band cap, bit 3
 XMW33 BC33 B3 VSS VSS sg13_lv_nmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u            ; switch, Ron*C ~15 ps, scaled with the cap
-Cw_N3 N3 VSS 3f                                                                                      ; * wire load (estimate), 25 um
-RPH N3 PH 1                                                                                          ; PH is N3 (a 1 Ohm link names the port)
+Cw_N3 PH VSS 3f                                                                                      ; * wire load (estimate), 25 um
 .ends pll_ring

@@ -5,20 +5,25 @@
 * state T = 0000 (J3 = J0 = 0, an adjacent pair: decoded without a hazard) reloads it with the first state of a run
 * of P states that ends at T:
 *   P = 5: 1111   P = 6: 0111   P = 7: 0011   P = 8: 0001 (the plain Johnson successor)
+*   T   = /J3 /J0
 *   J0' = /J3 + J1 /J2              (the J1 /J2 term makes the counter self-correcting for P = 8)
-*   J1' = J0 + T /P3                (J0 = 0 in T, and T is the only state with J0 = J3 = 0 reached with J0 = 0)
+*   J1' = J0 + T /P3 = J0 + /J3 /P3 (the /J0 of T is absorbed by the J0 term)
 *   J2' = J1 + T c2,  c2 = (P = 5 or 6) = NOR(P3, P1 P0)
 *   J3' = J2 + T c3,  c3 = (P = 5)      = P0 /P1
+* Outside T the plain Johnson shift runs (J1 = 0 and J2 = 0 in T, so the T terms are the whole reload).
 * NDIV enters only through the T terms and the MC flop, so the whole NDIV word is sampled at one CK23 edge, the
-* reload edge that ends T (DR-6): a change in mid-count takes effect at the next FB period. NDIV3 (P2) is not needed to tell 5..8 apart and is left unused.
+* reload edge that ends T (DR-6): a change in mid-count takes effect at the next counter run. NDIV3 (P2) is not
+* needed to tell 5..8 apart and is left unused.
 * Every one of the 16 start states joins the P-cycle for each P in 5..8 (checked by enumeration).
 * MC = S & T registered at the CK23 edge that ends T (the reload edge): when S = 1 the prescaler divides by 3 in
 * the first cycle of each run and by 2 in the other P - 1, so the FB period is 3S + 2(P - S) = 2P + S input periods.
 * FB = J1 buffered: high for 2..4 prescaler cycles (4..8 input periods), low for at least 3 cycles (6 input
-* periods): >= 3 ns high and low up to 1.3 GHz in. FB rises at the reload edge for P = 5..7, one cycle later for 8.
+* periods): >= 3 ns high and low up to 1.3 GHz in. FB rises at the reload edge for P = 5..7 and one prescaler
+* cycle (2 input periods) later for P = 8, so the one FB period that straddles a change of N to or from 16 is
+* 2 input periods short or long; the counter's runs themselves are exact.
 * TSPC flops (clocked-PMOS gate stage, precharged N stage, clocked-N output stage); each registers the value of
 * its first-stage complex gate. Stored polarities: A0 = /J0, J1, A2 = /J2, J3; I0 = J0 and I3 = /J3 by inverters.
-* The clock never stops in use, so the dynamic nodes are refreshed every CK23 period (<= 4.5 ns at 660 MHz in).
+* The clock never stops in use, so every dynamic node is refreshed each CK23 period (2 or 3 input periods).
 * Sizes: L = 0.13 um; N 0.3 um (one more 0.15 um per series device above two), P stacks 0.6-0.8 um so that a
 * 4-high P stack lifts its node within the shortest CK23 low time (one input period, 770 ps at 1.3 GHz); from
 * docs/tables/delay_tt.txt (2x row: ~50 ps into 5 fF). 91 devices.

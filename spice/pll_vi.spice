@@ -1,11 +1,11 @@
 * pll_vi: V-to-I converter of the ring oscillator.
 * I_vi = (VCTRL + 0.96*VDD)/R_vi, R_vi = 10 kOhm rppd (design.md). Two loops:
 *  - signal: OTA A forces X = VCTRL across R_vi (MFA sources VCTRL/R_vi);
-*  - floor:  OTA B forces Y = VDD/2 (rppd divider) across R_fl = 0.521*R_vi (MFB sources 0.96*VDD/R_vi),
+*  - floor:  OTA B forces Y = VDD/2 (rppd divider) across R_fl (rppd, R_vi's width; MFB sources ~0.96*VDD/R_vi),
 *    so the floor tracks R_vi (same rppd width) and scales with VDD (DR-3).
 * Copies of both (MCA, MCB) sum in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/4 (IREF_CP).
-* Clamp (DR-5): MLA/MLC, in series with MFA/MCA, carry at most 0.77 of the floor current, the signal part at
-* VCTRL = 0.84 V when VDD = 1.14 V (0.88 V at 1.2 V); above it X stops following VCTRL.
+* Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.17x MFB on the floor's gate: in triode below the clamp,
+* they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL.
 * Ring: its starving devices are 3x MND (NMOS) and 3x MPD (PMOS), same L: ring current 3*I_vi.
 .subckt pll_vi VCTRL IB_VI VBP VBN IREF_CP VDD VSS
 * bias: IB_VI (10 uA sink from pll_bias) -> PMOS diode -> NMOS diode for the OTA tails
@@ -18,10 +18,10 @@ XM1A DA X TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.6
 XM2A GA VCTRL TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; VCTRL input (gate only: no load on the filter)
 XM3A DA DA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; mirror load
 XM4A GA DA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; mirror load, output node GA
-XMLA SA NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp: 0.77 x MFB, triode below the clamp
+XMLA SA NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp: 1.17 x MFB (floor gate), triode inside W
 XMFA X GA SA VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; sources VCTRL/R_vi (35..84 uA)
 XRVI X VSS VSS rppd w=1u l=38.7u                                                            ; R_vi = 10 kOhm
-CCA GA VDD 0.2p
+XCCA GA VDD cap_cmim w=11.4u l=11.4u                                                        ; 0.2 pF: OTA A dominant pole
 * OTA B (floor): same cell at Y = VDD/2
 XRD1 VDD VH VSS rppd w=1u l=155u                                                            ; divider 40k+40k, 15 uA
 XRD2 VH VSS VSS rppd w=1u l=155u
@@ -31,8 +31,8 @@ XM2B NGB VH TB VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20
 XM3B DB DB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4B NGB DB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFB Y NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u         ; sources 0.96*VDD/R_vi (115 uA)
-XRFL Y VSS VSS rppd w=1u l=23.0u                                                           ; R_fl = 0.521 R_vi, same width
-CCB NGB VDD 0.2p
+XRFL Y VSS VSS rppd w=1u l=23.0u                                                           ; R_fl = 0.594 R_vi, same width (0.521 ideal; lengthened to cancel the copies' VDS error, dc sweep)
+XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                                       ; 0.2 pF: OTA B dominant pole
 * copies and outputs
 XMLC SC NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp copy of MLA
 XMCA VBN GA SC VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; copy of MFA

@@ -1,0 +1,25 @@
+* pll_core_behav: pll_core with the oscillator and the dividers behavioural, for the specification's two-run form
+* (the settling run) and for closing the loop before the transistor ring and dividers are swapped in.
+* Ring, buffer, prescaler and swallow counter become an XSPICE d_osc (frequency against VCTRL) and d_fdiv
+* (divide by N); the deck that includes this file defines their models, fitted at the same corner to the
+* oscillator-path characterisation (three VCTRL points of the band) and to the divider's measured delay.
+* Bias, V-to-I, PFD, pumps and loop filter stay transistors. B0..B3 and NDIV0..4 are taken for the fit, unused here.
+.subckt pll_core_behav VDD VSS REF CLKOUT FB B0 B1 B2 B3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 TRIM0 TRIM1 TRIM2
++ PRE0 PRE1 FCUP FCDN VCTRL
+xbias IB_VI IB_CP VLO VMID VHI VDD VSS pll_bias
+xvi VCTRL IB_VI VBP VBN IREF_CP VDD VSS pll_vi
+aosc VCTRL ckd_d behav_osc
+adiv ckd_d fb_d behav_div
+adac [ckd_d fb_d] [CLKOUT fbb] behav_dac
+xfbbuf FB fbb VDD VSS sg13g2_buf_2
+xpfd REF FB PRE UP UPN DN DNN VDD VSS pll_pfd
+xcp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS pll_cp
+xfc FCUP FCDN IREF_CP VC VDD VSS pll_fcpump
+xlf VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS pll_lf
+* The ring's starving gates still load the V-to-I as in pll_core (estimated gate and wire capacitance).
+Cvbp VBP VDD 60f
+Cvbn VBN VSS 60f
+Cw_vctrl VCTRL VSS 8f   $ wire load (estimate), as in pll_core
+Cw_fb FB VSS 5f         $ wire load (estimate), as in pll_core
+Cw_vc VC VSS 3f         $ wire load (estimate), as in pll_core
+.ends pll_core_behav
