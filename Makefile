@@ -44,6 +44,17 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # Plots for the docs, from the files that the ring and loop benches leave in build/ (matplotlib, not needed by CI).
+# Run after `signoff sim signoff/pll.toml ring --corner tt` and `... loop --corner tt`.
+RINGLOG := build/signoff/pll.sim.ring/spec/ring/tt_temp_-40/run.log
+LOOPDIR := build/signoff/pll.sim.loop/spec/loop/tt
 plots:
-	python3 docs/plot.py tuning build/signoff/pll.sim.ring/tuning_tt.txt --source "bench ring, tt, schematic" -o docs/tuning_tt.png
-	python3 docs/plot.py lock build/signoff/pll.sim.loop/lock_tt.txt --source "bench loop, tt, schematic" -o docs/lock_tt.png
+	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
+	  $(RINGLOG) > build/tuning_tt.txt
+	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt -40 C, schematic" -o docs/tuning_tt.png
+	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run" -o docs/lock_tt.png
+
+# The whole transistor loop at the typical corner (about 40 minutes; the loop bench's settling run stands in for it
+# in CI, as the specification's two-run form allows). Its result is recorded in the datasheet.
+.PHONY: loop-full
+loop-full: cosim
+	LOOP_FORM=full signoff sim signoff/pll.toml loop --corner tt

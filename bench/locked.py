@@ -22,16 +22,18 @@ def main():
     v_lock = pb.refine_lock(e, band, v_lock, N * pb.F_REF)
     print(f"lock_band = {band}")
     print(f"v_lock_mv = {v_lock * 1e3:.1f}")
-    ref_delay = pb.ref_delay_for(e, band=band, n=N, trim=TRIM, v_start=v_lock, phase=PHASE_ERR)
+    t_sw, ref_delay = pb.start_timing(e, band=band, n=N, trim=TRIM, v_start=v_lock, phase=PHASE_ERR)
     t_stop = ref_delay + (CYCLES + 0.5) / pb.F_REF
     deck = pb.core_deck(e, band=band, n=N, trim=TRIM, v_start=v_lock, ref_delay=ref_delay, t_stop=t_stop,
-                        save="locked.txt")
+                        save="locked.txt", t_sw=t_sw)
     pb.run(deck, "locked", e["dir"], minutes=15)
     t, vecs = pm.read_wrdata(e["dir"] / "locked.txt", 8)
     ref, fb, idd, clk = vecs[0], vecs[1], vecs[4], vecs[5]
     half = e["vdd"] / 2
     ref_edges = pm.crossings(t, ref, half, "rise")
+    ref_edges = ref_edges[ref_edges > t_sw]          # earlier REF edges are the pre-roll's copies of FB
     fb_edges = pm.crossings(t, fb, half, "rise")
+    fb_edges = fb_edges[fb_edges > t_sw]
     clk_edges = pm.crossings(t, clk, half, "rise")
     _, pe = pm.phase_error(ref_edges, fb_edges)
     if len(pe) < CYCLES:

@@ -187,7 +187,7 @@ def behav_models(vdd, fit_points, n, div_delay):
         f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)"])
 
 
-def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", behav=None):
+def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", behav=None, t_sw=1.0):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
     With behav = (fit_points, div_delay) the oscillator and dividers are the fitted behavioural stand-ins of
@@ -203,8 +203,12 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", b
              f".include {ROOT / ('bench/behav/pll_core_behav.spice' if behav else 'spice/pll_core.spice')}",
              behav_models(vdd, behav[0], n, behav[1]) if behav else "",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
-             "* REF: a 50 MHz source with 50 ps edges, through a kit buffer (real edges, real source impedance)",
-             f"vref refs 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
+             "* REF: a 50 MHz source with 50 ps edges, through a kit buffer (real edges, real source impedance).",
+             "* Until t_sw (a time when both are low) the buffer is fed a copy of FB instead, so that the PFD sees",
+             "* matched edges (and pumps next to nothing) while the divider comes out of its power-up states; the",
+             "* clock's first edge then leads FB's next edge by the start's phase error.",
+             f"vrefc refc 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
+             f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : v(refc)",
              "xrefbuf ref refs vddd 0 sg13g2_buf_2",
              "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers",
              "xfbbuf fbl fb vddd 0 sg13g2_buf_1",
@@ -237,6 +241,9 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", b
         "cload clkout 0 100f",
         f".ic v(vctrl)={v_start:.5f} v(xcore.vc)={v_start:.5f}"
         + ("" if behav else f" v(xcore.xring.{RING_KICK})=0"),
+        "* the PFD starts idle (both flops reset: A precharged, B high), as after PRE, so it pumps nothing",
+        "* before the first edges",
+        f".ic v(xcore.xpfd.au)={vdd} v(xcore.xpfd.ad)={vdd} v(xcore.xpfd.bu)={vdd} v(xcore.xpfd.bd)={vdd}",
         extra,
         ".control", "set num_threads=1", "option method=trap",
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
@@ -246,24 +253,38 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", b
     return "\n".join(lines) + "\n"
 
 
-def ref_delay_for(e, *, band, n, trim, v_start, phase, behav=None):
-    """REF's delay that puts its first edge `phase` ahead of the first FB edge (FB lagging by `phase`).
+def start_timing(e, *, band, n, trim, v_start, phase, behav=None):
+    """(t_sw, ref_delay): when REF stops copying FB, and when the clock's first edge comes, so that it leads the
+    next FB edge by `phase` (FB lagging), after the divider has settled from its power-up states.
 
-    A short probe of the same deck, with REF held low past its end, finds the first FB edge; up to that edge the
-    probe and the real run are the same circuit from the same start, so the edge falls at the same time.
+    A first probe, with REF copying FB throughout, gives FB's edges; up to the clock's first edge the probe and
+    the real run are the same circuit from the same start. A second probe with that timing reads the first
+    phase error, and the delay is corrected by the difference (REF's buffer, the B-source's switch).
     """
     import pllmeas as pm
-    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=80e-9, t_stop=60e-9,
-                      save="probe.txt", behav=behav)
+    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=1.0, t_stop=100e-9,
+                      save="probe.txt", behav=behav, t_sw=1.0)
     run(probe, "probe", e["dir"], minutes=10)
     t, vecs = pm.read_wrdata(e["dir"] / "probe.txt", 8)
+    fb = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")
+    late = [k for k in range(len(fb) - 1) if fb[k] >= 40e-9]
+    if not late:
+        raise SimError(f"probe: FB edges {fb} give no settled pair after 40 ns")
+    k = late[0]
+    t_sw = fb[k] + 12e-9                  # FB is high for 10 ns at N = 16 (divider bench): both low here
+    delay = fb[k + 1] - phase - 25e-12 - REF_BUF_DELAY
+    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=delay, t_stop=fb[k + 1] + 3e-9,
+                      save="probe2.txt", behav=behav, t_sw=t_sw)
+    run(probe, "probe2", e["dir"], minutes=10)
+    t, vecs = pm.read_wrdata(e["dir"] / "probe2.txt", 8)
+    ref_edges = pm.crossings(t, vecs[0], e["vdd"] / 2, "rise")
     fb_edges = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")
-    if len(fb_edges) == 0:
-        raise SimError("probe: no FB edge within 60 ns")
-    delay = fb_edges[0] - phase - 25e-12 - REF_BUF_DELAY   # 50% of REF's source edge, then its kit buffer
-    while delay < 1e-9:
-        delay += 1 / F_REF
-    return delay
+    ref_edges = ref_edges[ref_edges > t_sw]
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise SimError("probe2: no REF clock edge or no FB edge")
+    j = int(abs(fb_edges - ref_edges[0]).argmin())
+    measured = fb_edges[j] - ref_edges[0]
+    return t_sw, delay - (phase - measured)
 
 
 def refine_lock(e, band, v, target, tol=2e-4, steps=4):

@@ -1,7 +1,7 @@
 * ring: tuning table of the oscillator side (pll_bias, pll_vi, pll_ring, pll_buf, with pll_div23 as load)
 * Every band 0..15 over the tuning window W = [0.35, 0.80] V. Signoff supplies models, .temp and .param vdd.
 * Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw. Frequency: trap,
-* >= 55 steps a cycle, period over 6 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP (through VIREF).
+* >= 55 steps a cycle, period over 5 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP (through VIREF).
 .param code=0 vc=0.575
 * supplies: VDDR feeds ring and buffer alone, so its current is their power
 VDD  VDD  0 {vdd}
@@ -32,40 +32,47 @@ XLIR IRD IRD 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .control
 set num_threads=1
 option method=trap
-* W points: both ends twice (k near each end), VMID once; 5 x 16 runs
+* W points: both ends twice (k near each end, Kvco around VMID from 0.40..0.75 V); 4 x 16 runs
+* (slot 2 of each band's five is not simulated: VMID's frequency is read off the band's fit where needed)
 let vcs = vector(5)
 let vcs[0] = 0.35
 let vcs[1] = 0.40
 let vcs[2] = 0.575
 let vcs[3] = 0.75
 let vcs[4] = 0.80
+let slot = vector(4)
+let slot[0] = 0
+let slot[1] = 1
+let slot[2] = 3
+let slot[3] = 4
 let fm = unitvec(16*5)
 let im = unitvec(16*5)
 let pr = unitvec(16)
 let per = 1.0e-9
 let b = 0
 while b < 16
-  let j = 0
-  while j < 5
+  let jj = 0
+  while jj < 4
+    let j = slot[jj]
     let v = vcs[j]
     alterparam code = $&b
     alterparam vc = $&v
     reset
     let tstep = per/55
-    let tstop = 12*per
+    let tstop = 10*per
     tran $&tstep $&tstop
     meas tran ta when v(ph)=0.55 rise=3
-    meas tran tb when v(ph)=0.55 rise=9
+    meas tran tb when v(ph)=0.55 rise=8
     meas tran iv avg i(VIREF) from=ta to=tb
     meas tran ir avg i(VDDR) from=ta to=tb
-    let per = (tb-ta)/6
+    let per = (tb-ta)/5
     let idx = b*5+j
     let fm[idx] = 1e-6/per
     let im[idx] = 4*iv
     if j = 4
       let pr[b] = -ir*v(vdd)[0]*1e3
     end
-    let j = j + 1
+    let jj = jj + 1
   end
   let per = 1.3e-6/fm[b*5]
   let b = b + 1
@@ -100,10 +107,9 @@ while b < 16
   let kb = ln(f4/f0)/ln(i4/i0)
   let kl = ln(f1/f0)/ln(i1/i0)
   let kh = ln(f4/f3)/ln(i4/i3)
-* Kvco at VMID (design.md): k*f*g_vi/I_vi, k and g_vi over 0.40..0.75 V around VMID
-  let km = ln(f3/f1)/ln(i3/i1)
+* Kvco around VMID: the measured slope over 0.40..0.75 V (MHz/V); g_vi over the same span
   let gvi = (i3-i1)/0.35
-  let kv = km*f2*gvi/i2
+  let kv = (f3-f1)/0.35
   echo "k_b$&b = $&kb"
   echo kvco_b{$&b}_mhzv = $&kv
   if kl < klo
@@ -125,7 +131,7 @@ while b < 16
     let pbest = pb
   end
   let gu = gvi*1e6
-  echo "table b$&b f035 $&f0 f040 $&f1 f0575 $&f2 f075 $&f3 f080 $&f4 ivi035_ua $&i0 ivi080_ua $&i4 kl $&kl kh $&kh gvi_us $&gu p_mw $&pb"
+  echo "table b$&b f035 $&f0 f040 $&f1 f075 $&f3 f080 $&f4 ivi035_ua $&i0 ivi080_ua $&i4 kl $&kl kh $&kh gvi_us $&gu p_mw $&pb"
   let b = b + 1
 end
 echo "fmin_mhz = $&fmin"
