@@ -131,7 +131,9 @@ while b < 16
     let pbest = pb
   end
   let gu = gvi*1e6
-  echo "table b$&b f035 $&f0 f040 $&f1 f075 $&f3 f080 $&f4 ivi035_ua $&i0 ivi080_ua $&i4 kl $&kl kh $&kh gvi_us $&gu p_mw $&pb"
+  let i0u = i0*1e6
+  let i4u = i4*1e6
+  echo "table b$&b f035 $&f0 f040 $&f1 f075 $&f3 f080 $&f4 ivi035_ua $&i0u ivi080_ua $&i4u kl $&kl kh $&kh gvi_us $&gu p_mw $&pb"
   let b = b + 1
 end
 echo "fmin_mhz = $&fmin"

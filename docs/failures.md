@@ -60,6 +60,17 @@ unless a line says otherwise; the run is named where one made the figure.
 - **FC pump leakage.** The sink switch above an always-on mirror leaked 2.9 nA at the slow corner. Fix: the switch
   under the mirror, where it also cuts the mirror off, and the source mirror's gate parked at VDD (0.84 nA worst).
 
+- **In the loop the pump delivers about 60% of its ideal charge for a short net pulse (open, owed to a later
+  issue).** Whole transistor PLL in lock at tt (the `locked` bench's deck with 0 V meters in series with the pump's
+  output and the V-to-I's input, 110 ns): with FB lagging 0.5 ns the PFD's pulses are right (UP 707 ps, DN 189 ps,
+  net 518 ps: 13 fC at 25 uA), but the pump puts 7.8 fC a cycle into VCTRL; its output current lags UP and DN by
+  about 0.5 ns and is pulled the wrong way (+3 uA) while only UP is high. The V-to-I's input takes 0.05 fC. The
+  loop's gain near lock is therefore lower than designed: the `locked` bench's error reduction over ten cycles is
+  25% at tt and 21% at the slow corner (limit 20%), where the design's 1.41 MHz crossover would take out about 80%.
+  Cause, from that run: the pair's level-converted gates and its tail's common node settle in about half a
+  nanosecond, longer than the pulses near lock. Fix owed: a faster pump switch (the polish that follows the first
+  loop), then the model's gain figure from the measured charge.
+
 ## Logic (pll_fc, pll_ctrl)
 
 - **FB counts from abandoned rounds.** Near the time-out (FB at about half speed) an FB terminal count of an
