@@ -44,14 +44,15 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # Plots for the docs, from the files that the ring and loop benches leave in build/ (matplotlib, not needed by CI).
-# Run after `signoff sim signoff/pll.toml ring --corner tt` and `... loop --corner tt`.
-RINGLOG := build/signoff/pll.sim.ring/spec/ring/tt_temp_-40/run.log
+# Run after `make signoff` (the ring bench's tt table) and `make loop-full` (the whole transistor loop's trace).
+RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
 LOOPDIR := build/signoff/pll.sim.loop/spec/loop/tt
 plots:
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt -40 C, schematic" -o docs/tuning_tt.png
-	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run" -o docs/lock_tt.png
+	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (signoff run)" -o docs/tuning_tt.png
+	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "make loop-full: whole transistor PLL, tt, schematic" \
+	  -o docs/lock_tt.png
 
 # The whole transistor loop at the typical corner (about 40 minutes; the loop bench's settling run stands in for it
 # in CI, as the specification's two-run form allows). Its result is recorded in the datasheet.

@@ -27,7 +27,7 @@ N = 16
 TRIM = 4
 V_OFFSET = 0.020        # start VCTRL above its lock value
 PHASE_ERR = 1e-9        # start with FB lagging REF by this much
-LOOP_US = 3.0
+LOOP_US = 3.5
 # CK-to-FB delay of the divider (bench/div.sp at each corner's own temperature, schematic), for the behavioural
 # stand-in of the settling run only.
 DIV_DELAY = {"tt": 452e-12, "slow": 631e-12, "fast": 329e-12}
