@@ -51,7 +51,7 @@ def main():
     print(f"start_ns = {ref_delay * 1e9:.2f}")
     deck = pb.core_deck(e, band=band, n=N, trim=TRIM, v_start=v0, ref_delay=ref_delay,
                         t_stop=ref_delay + LOOP_US * 1e-6, save="loop.txt", behav=behav, t_sw=t_sw)
-    _, wall = pb.run(deck, "loop", e["dir"], minutes=25 if behav_mode else 55)
+    _, wall = pb.run(deck, "loop", e["dir"], minutes=25 if behav_mode else 85)
     t, vecs = pm.read_wrdata(e["dir"] / "loop.txt", 8)
     ref, fb, vctrl = vecs[0], vecs[1], vecs[2]
     # The run starts at the clock's first edge: earlier REF edges are the pre-roll's copies of FB.

@@ -34,14 +34,47 @@ their fixes in `docs/failures.md`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (transistor netlists with junction areas and estimated wire loads; nothing is
+laid out yet). "Run" names the command that made it; `whole run` is `signoff run signoff/pll.toml` of 2026-12-21
+(the loop benches there ran 3.0 us; they now run 3.5 us). Rows not listed here are not measured yet and stand in
+`signoff/pending`. The full table, with every corner, is in `docs/datasheet.md`.
+
+| row | limit | tt | slow | fast | source | run |
+|---|---|---|---|---|---|---|
+| 1 coverage: lowest band at 0.35 V | <= 500 MHz | 341 / 372 | 250 / 285 | 448 / 463 | transistors, ring bench (-40 / 125 C) | whole run |
+| 1 coverage: highest band at 0.80 V | >= 800 MHz | 1390 / 1608 | 1054 / 1270 | 1771 / 1860 | transistors, ring bench (-40 / 125 C) | whole run |
+| 1 band overlap | >= 1% | 6.05 / 8.97 | 7.41 / 8.89 | 7.14 / 8.71 | transistors, ring bench (-40 / 125 C) | whole run |
+| 4 static phase error, loop | <= 100 ps | 4.3 | 46.2 | 18.0 | settling run: behavioural ring and dividers, the rest transistors | whole run |
+| 4 static phase error, whole transistor loop | <= 100 ps | 77 | - | - | transistors (2.5 us run, not settled to its end) | `make loop-full` |
+| 8 power at 800 MHz | <= 9 mW | 1.95 | 1.61 | 2.35 | transistors, locked bench | whole run |
+| lock_tt / lock_corners | <= 4 us | 1.50 | 2.30 | 1.08 | settling run (two-run form) | whole run |
+| lock, whole transistor loop | <= 4 us | 1.88 | - | - | transistors, pll_ctrl RTL in d_cosim | `make loop-full` |
+| lock_held (3.0 us run) | >= 1 us | 1.50 | 0.70 | 1.92 | settling run; the slow corner's miss is why the run is now 3.5 us | whole run |
+| locked_count | 0 | 0 | 0 | 0 | transistors, ten REF cycles in lock | whole run |
+| locked_correction | >= 20% | 25.2 | 21.2 | 39.6 | transistors, ten REF cycles, 0.5 ns start | whole run |
+| divider count, N = 10..16 (own row) | 0 | 0 | 0 | 0 | transistors, divider bench | whole run |
+| divider speed (own row) | >= 2200 MHz | >= 4000 | 3200 | >= 4000 | transistors, divider bench | whole run |
+| lock-aid comparator test | all pass | 14 passed, 0 failed | | | RTL (Icarus and Verilator) | `make test-fc` |
+
+The whole transistor deck takes about 45 minutes a corner on this machine (the kit's PSP devices cost about 10 us a
+device and Newton iteration, and the PLL is about 380 of them), more than the specification's 30 minutes; so the
+loop rows come from its two-run form: the `loop` bench's settling run, with the oscillator and dividers
+behavioural (fitted at each corner to the oscillator path's transistor characterisation and the divider's delay),
+and the `locked` bench, ten REF cycles of the whole transistor PLL started in lock. `make loop-full` runs the whole
+transistor deck at tt through the same bench.
+
+![tuning curves at tt](docs/tuning_tt.png) ![lock transient of the whole transistor loop at tt](docs/lock_tt.png)
 
 ## Commands
 
 The main job, the whole transistor loop locking at the typical corner (the logic runs as a d_cosim model of the
-Verilated RTL):
+Verilated RTL; about 45 minutes):
 
-    make cosim && signoff sim signoff/pll.toml loop --corner tt
+    make loop-full
+
+and its two-run form, as CI runs it (the settling run, then ten REF cycles on transistors):
+
+    make cosim && signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
 
 The tests (the unit tests, the comparator's test, then `signoff run signoff/pll.toml` whole and the pending list):
 

@@ -92,3 +92,22 @@ unless a line says otherwise; the run is named where one made the figure.
   cells, so 2.5 us of transient at 25 ps steps is about 100k steps. Larger steps do not help: at 100 ps a ring cycle
   the Newton iterations per step rise and the ring's frequency moves by 1.6% (ring at band 4, tt, 20/50/100 ps steps:
   817/813/804 MHz, 7.2/6.4/6.2 s).
+- **The whole transistor loop runs over the specification's 30 minutes a corner.** 2.5 us of the whole deck took
+  45 minutes at tt (`make loop-full`, on a machine running other benches), 28 s for 30 ns unloaded; the issue's
+  budget was 15 minutes. Fix: the specification's two-run form in CI (the `loop` bench's settling run with the
+  behavioural ring and dividers, about 15-20 minutes a corner, and the `locked` bench on transistors); the whole
+  deck stays a make target whose result is recorded in the datasheet.
+- **A start with an unpaired FB edge dumped charge.** The first loop runs started with the PFD in whatever state
+  the operating point left and with the divider's power-up edges (2.7 and 7.6 ns at tt, then 28.9 ns) reaching the
+  PFD with no REF edge: DN stayed high until the first REF edge and pulled VCTRL down by 180 mV, so the "20 mV, 1 ns"
+  start was really a 10% frequency step (lock at 2.36 us, static phase error still 126 ps at 2.5 us, behavioural
+  settling run). Fix in the bench: the PFD starts idle (.ic on its flops), REF copies FB until the divider has
+  settled (after 40 ns), and the clock's first edge is placed by two probes to lead the next FB edge by 1 ns
+  (start_phase_ps = 1000 at every corner in the whole run).
+- **The ring bench runs over its 3 minutes.** 80 transients took about 5 minutes a run; cut to 64 (VMID's point
+  dropped, Kvco taken from the 0.40-0.75 V slope) and 5 measured cycles, it took 4.5-5 minutes beside seven other
+  runs in the whole run. Still over the budget (DR-10); a run per band from a saved operating point is the next
+  step.
+- **The slow corner held lock for 0.7 us of a 3.0 us run.** The settling run at the slow corner locked at 2.3 us
+  (whole run), so `lock_held` (>= 1 us) missed. Fix: the run is 3.5 us; the cause, a loop slower than designed
+  near lock, is the pump's short-pulse charge (above), owed to the pump's polish.
