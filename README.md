@@ -37,19 +37,20 @@ their fixes in `docs/failures.md`.
 Every figure is from the schematic (transistor netlists with junction areas and estimated wire loads; nothing is
 laid out yet). "Run" names the command that made it; `whole run` is `signoff run signoff/pll.toml` of 2026-12-21
 (the loop benches there ran 3.0 us; they now run 3.5 us). Rows not listed here are not measured yet and stand in
-`signoff/pending`. The full table, with every corner, is in `docs/datasheet.md`.
+`signoff/pending`. The loop rows are from the 3.5 us runs (`signoff sim signoff/pll.toml loop --corner C`) made
+after that change. The full table, with every corner, is in `docs/datasheet.md`.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | 1 coverage: lowest band at 0.35 V | <= 500 MHz | 341 / 372 | 250 / 285 | 448 / 463 | transistors, ring bench (-40 / 125 C) | whole run |
 | 1 coverage: highest band at 0.80 V | >= 800 MHz | 1390 / 1608 | 1054 / 1270 | 1771 / 1860 | transistors, ring bench (-40 / 125 C) | whole run |
 | 1 band overlap | >= 1% | 6.05 / 8.97 | 7.41 / 8.89 | 7.14 / 8.71 | transistors, ring bench (-40 / 125 C) | whole run |
-| 4 static phase error, loop | <= 100 ps | 4.3 | 46.2 | 18.0 | settling run: behavioural ring and dividers, the rest transistors | whole run |
+| 4 static phase error, loop | <= 100 ps | 11.0 | 8.9 | 16.7 | settling run: behavioural ring and dividers, the rest transistors | 3.5 us runs |
 | 4 static phase error, whole transistor loop | <= 100 ps | 77 | - | - | transistors (2.5 us run, not settled to its end) | `make loop-full` |
 | 8 power at 800 MHz | <= 9 mW | 1.95 | 1.61 | 2.35 | transistors, locked bench | whole run |
-| lock_tt / lock_corners | <= 4 us | 1.50 | 2.30 | 1.08 | settling run (two-run form) | whole run |
+| lock_tt / lock_corners | <= 4 us | 1.50 | 2.30 | 1.08 | settling run (two-run form) | 3.5 us runs |
 | lock, whole transistor loop | <= 4 us | 1.88 | - | - | transistors, pll_ctrl RTL in d_cosim | `make loop-full` |
-| lock_held (3.0 us run) | >= 1 us | 1.50 | 0.70 | 1.92 | settling run; the slow corner's miss is why the run is now 3.5 us | whole run |
+| lock_held | >= 1 us | 2.00 | 1.20 | 2.42 | settling run (0.70 at slow in the whole run's 3.0 us, docs/attempts) | 3.5 us runs |
 | locked_count | 0 | 0 | 0 | 0 | transistors, ten REF cycles in lock | whole run |
 | locked_correction | >= 20% | 25.2 | 21.2 | 39.6 | transistors, ten REF cycles, 0.5 ns start | whole run |
 | divider count, N = 10..16 (own row) | 0 | 0 | 0 | 0 | transistors, divider bench | whole run |
