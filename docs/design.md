@@ -33,6 +33,12 @@ by hand from the loop equations below; measured figures live in the datasheet an
   rounds (second review, case 1). K = 64 and IS ~ Icp replace the plan's K = 16 and IS ~ 5 Icp: with K = 16 one
   count is 6.25%, and a one-count dead band would leave a 3% error unpumped.
 
+- Logic (pll_ctrl, first cut): the lock-aid comparator and a register block of band, trim and N. The register block
+  is written on the host's strobe (cfg_we's rising edge, reset by rst_n alone), so a write right after reset is
+  never lost in the REF domain's reset release; the write re-arms the comparator through a two-flop synchroniser.
+  Reset values: N = 16, band 8, trim 4, comparator armed, PRE = 00. In decks it runs as a d_cosim model of the
+  Verilated RTL (one input and one output vector) and reaches the core through kit sg13g2_buf_1 cells.
+
 ## Ports (each leaf also has VDD VSS, last)
 
 | cell | ports in order | notes |
