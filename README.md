@@ -46,10 +46,10 @@ after that change. The full table, with every corner, is in `docs/datasheet.md`.
 | 1 coverage: highest band at 0.80 V | >= 800 MHz | 1390 / 1608 | 1054 / 1270 | 1771 / 1860 | transistors, ring bench (-40 / 125 C) | whole run |
 | 1 band overlap | >= 1% | 6.05 / 8.97 | 7.41 / 8.89 | 7.14 / 8.71 | transistors, ring bench (-40 / 125 C) | whole run |
 | 4 static phase error, loop | <= 100 ps | 11.0 | 8.9 | 16.7 | settling run: behavioural ring and dividers, the rest transistors | 3.5 us runs |
-| 4 static phase error, whole transistor loop | <= 100 ps | 77 | - | - | transistors (2.5 us run, not settled to its end) | `make loop-full` |
+| 4 static phase error, whole transistor loop | <= 100 ps | 53.6 | - | - | transistors, pll_ctrl RTL in d_cosim (3.5 us run) | `make loop-full` |
 | 8 power at 800 MHz | <= 9 mW | 1.95 | 1.61 | 2.35 | transistors, locked bench | whole run |
 | lock_tt / lock_corners | <= 4 us | 1.50 | 2.30 | 1.08 | settling run (two-run form) | 3.5 us runs |
-| lock, whole transistor loop | <= 4 us | 1.88 | - | - | transistors, pll_ctrl RTL in d_cosim | `make loop-full` |
+| lock, whole transistor loop (held 1.62 us) | <= 4 us | 1.88 | - | - | transistors, pll_ctrl RTL in d_cosim (3.5 us run) | `make loop-full` |
 | lock_held | >= 1 us | 2.00 | 1.20 | 2.42 | settling run (0.70 at slow in the whole run's 3.0 us, docs/attempts) | 3.5 us runs |
 | locked_count | 0 | 0 | 0 | 0 | transistors, ten REF cycles in lock | whole run |
 | locked_correction | >= 20% | 25.2 | 21.2 | 39.6 | transistors, ten REF cycles, 0.5 ns start | whole run |
@@ -57,10 +57,11 @@ after that change. The full table, with every corner, is in `docs/datasheet.md`.
 | divider speed (own row) | >= 2200 MHz | >= 4000 | 3200 | >= 4000 | transistors, divider bench | whole run |
 | lock-aid comparator test | all pass | 14 passed, 0 failed | | | RTL (Icarus and Verilator) | `make test-fc` |
 
-The whole transistor deck takes about 45 minutes a corner on this machine (the kit's PSP devices cost about 10 us a
+The whole transistor deck takes about an hour a corner on this machine (3.5 us in 62 minutes at tt) (the kit's PSP devices cost about 10 us a
 device and Newton iteration, and the PLL is about 380 of them), more than the specification's 30 minutes; so the
 loop rows come from its two-run form: the `loop` bench's settling run, with the oscillator and dividers
-behavioural (fitted at each corner to the oscillator path's transistor characterisation and the divider's delay),
+behavioural (fitted at each corner to the oscillator path's transistor characterisation, made in the same
+run, and to the divider's CK-to-FB delay, typed in from the divider bench at that corner),
 and the `locked` bench, ten REF cycles of the whole transistor PLL started in lock. `make loop-full` runs the whole
 transistor deck at tt through the same bench.
 
@@ -69,9 +70,12 @@ transistor deck at tt through the same bench.
 ## Commands
 
 The main job, the whole transistor loop locking at the typical corner (the logic runs as a d_cosim model of the
-Verilated RTL; about 45 minutes):
+Verilated RTL; about an hour):
 
     make loop-full
+
+(its exit status stays non-zero while the loop bench's model_agreement row, which waits for the model, is
+unmeasured; the figures it prints are the run's.)
 
 and its two-run form, as CI runs it (the settling run, then ten REF cycles on transistors):
 

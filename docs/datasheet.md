@@ -23,14 +23,14 @@ Runs:
 | 2 | lock time (model) | <= 5 us | not measured | | | model bench not built |
 | 3 | bandwidth, phase margin (model) | 1-2 MHz, >= 55 deg | not measured | | | model bench not built |
 | 4 | static phase error, loop (settling run) | <= 100 ps | 11.0 | 8.9 | 16.7 | 3.5 us runs (whole run, 3.0 us: 4.3, 46.2, 18.0) |
-| 4 | static phase error, whole transistor loop | <= 100 ps | 77.3 (FB leading) | | | loop-full (2.5 us) |
+| 4 | static phase error, whole transistor loop | <= 100 ps | 53.6 (FB leading) | | | loop-full (3.5 us) |
 | 4 | static phase error, pump bench with mismatch | <= 100 ps | not measured | | | pump bench not built |
 | 5 | reference spur | <= -35 dBc | not measured | | | pump bench not built |
 | 6 | random jitter (estimate, model) | <= 15 ps rms | not measured | | | model bench not built |
 | 7 | frequency monitor | 0 missed, 0 false | not measured | | | monitor not built |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 1.95 | 1.61 | 2.35 | whole run, locked |
 | - | lock, two-run form (settling run) | <= 4 us | 1.50 | 2.30 | 1.08 | 3.5 us runs (the same in the whole run) |
-| - | lock, whole transistor loop | <= 4 us | 1.88 | | | loop-full (2.5 us) |
+| - | lock, whole transistor loop | <= 4 us | 1.88 (held 1.62 us) | | | loop-full (3.5 us, 62 min) |
 | - | lock held at the end of the run | >= 1 us | 2.00 | 1.20 | 2.42 | 3.5 us runs (whole run, 3.0 us: 1.50, 0.70, 1.92) |
 | - | count in lock (ring cycles per FB cycle - 16) | 0 | 0 | 0 | 0 | whole run, locked |
 | - | 0.5 ns phase error taken out in ten REF cycles | >= 20% | 25.2 | 21.2 | 39.6 | whole run, locked |

@@ -93,8 +93,8 @@ unless a line says otherwise; the run is named where one made the figure.
   the Newton iterations per step rise and the ring's frequency moves by 1.6% (ring at band 4, tt, 20/50/100 ps steps:
   817/813/804 MHz, 7.2/6.4/6.2 s).
 - **The whole transistor loop runs over the specification's 30 minutes a corner.** 2.5 us of the whole deck took
-  45 minutes at tt (`make loop-full`, on a machine running other benches), 28 s for 30 ns unloaded; the issue's
-  budget was 15 minutes. Fix: the specification's two-run form in CI (the `loop` bench's settling run with the
+  45 minutes at tt and 3.5 us took 62 minutes (`make loop-full`, on a machine running other benches), 28 s for
+  30 ns unloaded; the issue's budget was 15 minutes. Fix: the specification's two-run form in CI (the `loop` bench's settling run with the
   behavioural ring and dividers, about 15-20 minutes a corner, and the `locked` bench on transistors); the whole
   deck stays a make target whose result is recorded in the datasheet.
 - **A start with an unpaired FB edge dumped charge.** The first loop runs started with the PFD in whatever state
