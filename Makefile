@@ -54,7 +54,7 @@ plots:
 	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "make loop-full: whole transistor PLL, tt, schematic" \
 	  -o docs/lock_tt.png
 
-# The whole transistor loop at the typical corner (about 40 minutes; the loop bench's settling run stands in for it
+# The whole transistor loop at the typical corner (about an hour: 62 minutes for 3.5 us; the loop bench's settling run stands in for it
 # in CI, as the specification's two-run form allows). Its result is recorded in the datasheet.
 .PHONY: loop-full
 loop-full: cosim

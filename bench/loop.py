@@ -7,8 +7,8 @@
 3. Prints lock_us (FB period within 0.1% and |phase error| <= 100 ps from then on), held_us, spe_ps (mean phase
    error over the last 0.5 us, magnitude) and the run's wall time.
 
-The whole transistor deck takes about 40 minutes a corner here (28 s for 30 ns at tt: ~380 PSP devices at ~10 us
-a device and Newton iteration), over the specification's 30 minutes. So, as the specification allows, two runs
+The whole transistor deck takes about an hour a corner here (3.5 us in 62 minutes at tt; ~380 PSP devices at
+~10 us a device and Newton iteration), over the specification's 30 minutes. So, as the specification allows, two runs
 serve in its place: this bench's settling run, with the oscillator and the dividers behavioural (bench/behav,
 fitted at the same corner to the oscillator path's three points and the divider's delay) and everything else
 transistors; and bench `locked`, ten REF cycles of the whole transistor PLL started in lock. LOOP_FORM=full runs
@@ -60,7 +60,7 @@ def main():
     fb_edges = pm.crossings(t, fb, e["vdd"] / 2, "rise")
     fb_edges = fb_edges[fb_edges > t_sw]
     t_lock = pm.lock_time(fb_edges, ref_edges, N, pb.F_REF)
-    _, pe = pm.phase_error(ref_edges, fb_edges)
+    t_pe, pe = pm.phase_error(ref_edges, fb_edges)
     print(f"start_phase_ps = {pe[0] * 1e12:.1f}")
     if t_lock is None:
         # Not locked: lock_us and held_us are left unprinted, so their rows fail as unmeasured.
@@ -70,10 +70,9 @@ def main():
         print(f"lock_us = {(t_lock - ref_edges[0]) * 1e6:.3f}")
         print(f"held_us = {(t[-1] - t_lock) * 1e6:.3f}")
     # The lock trace for the datasheet's plot: VCTRL and the phase error at each paired FB edge.
-    t_pe, pe_all = pm.phase_error(ref_edges, fb_edges)
     v_at = [vctrl[min(int(i), len(vctrl) - 1)] for i in np.searchsorted(t, t_pe)]
     with open(e["dir"] / "lock_trace.txt", "w") as out:
-        for tk, vk, pk in zip(t_pe, v_at, pe_all):
+        for tk, vk, pk in zip(t_pe, v_at, pe):
             out.write(f"{tk:.6e} {vk:.6e} {tk:.6e} {pk * 1e12:.3f}\n")
     spe = pm.static_phase_error(ref_edges, fb_edges, n_last=25)   # the last 0.5 us
     print(f"spe_ps = {abs(spe) * 1e12:.1f}")

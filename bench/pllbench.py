@@ -187,7 +187,7 @@ def behav_models(vdd, fit_points, n, div_delay):
         f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)"])
 
 
-def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", behav=None, t_sw=1.0):
+def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, behav=None, t_sw=1.0):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
     With behav = (fit_points, div_delay) the oscillator and dividers are the fitted behavioural stand-ins of
@@ -244,7 +244,6 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, extra="", b
         "* the PFD starts idle (both flops reset: A precharged, B high), as after PRE, so it pumps nothing",
         "* before the first edges",
         f".ic v(xcore.xpfd.au)={vdd} v(xcore.xpfd.ad)={vdd} v(xcore.xpfd.bu)={vdd} v(xcore.xpfd.bd)={vdd}",
-        extra,
         ".control", "set num_threads=1", "option method=trap",
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
         f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
