@@ -47,13 +47,13 @@ XBT0 t0 0 vdd 0 sg13g2_buf_1
 XBT2 t2 t2i vdd 0 sg13g2_buf_1
 * three PFD + pump pairs: zero phase (0), FB late by 1 ns (l: UP wider), FB early by 1 ns (e: DN wider);
 * VCTRL held at VMID by sources that measure the pump's current (> 0 into VCTRL)
-XP0 ref fb0 pre up0 upn0 dn0 dnn0 vdd 0 pll_pfd
+XP0 ref fb0 pre 0 up0 upn0 dn0 dnn0 vdd 0 pll_pfd
 XC0 up0 upn0 dn0 dnn0 iref0 ib0 t0 t0 t2 vc0 vdd 0 pll_cp
 Vc0 vc0 0 0.575
-XPL refl fbl pre upl upnl dnl dnnl vdd 0 pll_pfd
+XPL refl fbl pre 0 upl upnl dnl dnnl vdd 0 pll_pfd
 XCL upl upnl dnl dnnl iref1 ib1 t0 t0 t2 vcl vdd 0 pll_cp
 Vcl vcl 0 0.575
-XPE refe fbe pre upe upne dne dnne vdd 0 pll_pfd
+XPE refe fbe pre 0 upe upne dne dnne vdd 0 pll_pfd
 XCE upe upne dne dnne iref2 ib2 t0 t0 t2 vce vdd 0 pll_cp
 Vce vce 0 0.575
 

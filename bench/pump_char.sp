@@ -44,7 +44,7 @@ XBFD fcdn fdi vdd 0 sg13g2_buf_1
 Vctl vctrl 0 0.575
 Vvc vc 0 0.575
 XCP up upn dn dnn iref ib t0 t1 t2 vctrl vdd 0 pll_cp
-XFC fcup fcdn iref vc vdd 0 pll_fcpump
+XFC fcup fcdn 0 iref vc vdd 0 pll_fcpump
 * loop filter 1: preset test. Taps from sources through 1 kOhm (the bias block's buffered taps); VC and VCTRL
 * start at 0.30 V (a 1 GOhm hold sets the operating point), PRE1 rises at 10 ns ({PRE1,PRE0} = 10: VMID)
 Vtlo tlos 0 0.475

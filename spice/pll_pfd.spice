@@ -1,12 +1,12 @@
 * pll_pfd: tri-state phase-frequency detector with delay cells (after the reference's III.B).
 * Two dynamic resettable flip-flops with D = 1 catch the rising edges of REF (UP) and FB (DN). Each has a
 * precharge node A (charged while its clock is low, unless RST) and an output node B = not(A and clock).
-* RST = (UP and DN) or PRE, taken from the B nodes (NOR) through a delay inverter and a NAND with not PRE:
+* RST = (UP and DN) or PRE or HOLD, taken from the B nodes (NOR) through a delay inverter and a NAND with not PRE:
 * the loop keeps both outputs high for a reset pulse of 150-300 ps at every corner, so a small phase error
 * still gives full pulses (no dead zone). PRE = 1 holds A low and blocks its precharge.
 * Outputs: B -> inverter -> U; UPN = inverter(U); UP = transmission gate(U), the TG's delay matching the
 * inverter's so that UP and UPN cross within 20 ps. The same for DN and DNN.
-.subckt pll_pfd REF FB PRE UP UPN DN DNN VDD VSS
+.subckt pll_pfd REF FB PRE HOLD UP UPN DN DNN VDD VSS
 * UP flip-flop, clocked by REF
 XMPUA1 XAU REF VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ precharge while the clock is low
 XMPUA2 AU RST XAU VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ no precharge during reset or PRE (no fight with MN_A)
@@ -41,8 +41,10 @@ XMNY1 Y BU VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNY2 Y BD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                     $ NOR2
 XMPYI ZD Y VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                     $ delay cell: inverter, its size sets the reset pulse width
 XMNYI ZD Y VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                   $ delay cell
-XMPP PREN PRE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ PRE inverter
-XMNP PREN PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ PRE inverter
+XMPP XPH PRE VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ NOR2 (PRE, HOLD) = PREN: series PMOS twice as wide
+XMPH PREN HOLD XPH VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ NOR2: HOLD is the logic's own hold of the PFD while the lock aid acts (RV-3)
+XMNP PREN PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ NOR2
+XMNH PREN HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ NOR2
 XMPR1 RST ZD VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                   $ NAND2 (ZD, PREN): drives the four reset gates
 XMPR2 RST PREN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                 $ NAND2
 XMNR1 RST ZD XR VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ NAND2

@@ -5,16 +5,16 @@
 * oscillator-path characterisation (three VCTRL points of the band) and to the divider's measured delay.
 * Bias, V-to-I, PFD, pumps and loop filter stay transistors. B0..B3 and NDIV0..4 are taken for the fit, unused here.
 .subckt pll_core_behav VDD VSS REF CLKOUT FB B0 B1 B2 B3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 TRIM0 TRIM1 TRIM2
-+ PRE0 PRE1 FCUP FCDN VCTRL
++ PRE0 PRE1 HOLD FCUP FCDN VCTRL
 xbias IB_VI IB_CP VLO VMID VHI VDD VSS pll_bias
 xvi VCTRL IB_VI VBP VBN IREF_CP VDD VSS pll_vi
 aosc VCTRL ckd_d behav_osc
 adiv ckd_d fb_d behav_div
 adac [ckd_d fb_d] [CLKOUT fbb] behav_dac
 xfbbuf FB fbb VDD VSS sg13g2_buf_2
-xpfd REF FB PRE UP UPN DN DNN VDD VSS pll_pfd
+xpfd REF FB PRE HOLD UP UPN DN DNN VDD VSS pll_pfd
 xcp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS pll_cp
-xfc FCUP FCDN IREF_CP VC VDD VSS pll_fcpump
+xfc FCUP FCDN PRE IREF_CP VC VDD VSS pll_fcpump
 xlf VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS pll_lf
 * The ring's starving gates still load the V-to-I as in pll_core (estimated gate and wire capacitance).
 Cvbp VBP VDD 60f
