@@ -1,23 +1,98 @@
-// pll_ctrl: the PLL's logic, first top: the lock-aid comparator (pll_fc) and the register block.
+// pll_ctrl: the PLL's logic: register block, start-up sequencer, FB counts and monitor, lock aid (DR-4 to DR-7).
 //
-// Two clock domains: REF (50 MHz, 20 ns) and FB (the divided oscillator, <= 8 ns period at the clamped top).
-// rst_n is active low and asynchronous; each domain releases it through its own two-flop synchroniser.
-// The write port is the host's strobe: each rising edge of cfg_we loads band, trim and ndiv (a third clock domain,
-// reset by rst_n alone), so a write needs no REF edge; the write toggles a flag that a two-flop synchroniser
-// takes into the REF domain, where it re-arms an idle comparator (a new N or band needs a new acquisition, DR-4).
-// Reset values: N = 16 (NDIV[4:0] = {P, S} = 5'b10000, DR-6), band 8, trim 4, comparator armed, PRE = 00
-// (loop filter free). PRE is held here for the start-up sequencer that is still to come.
+// This comment is the block's specification; the model and the benches rely on it.
+//
+// Clock domains. REF (50 MHz, 20 ns): the sequencer, the window timing, the lock aid's decisions, every output
+// except the FB-domain counters inside. FB (the divided oscillator; <= 200 MHz at N = 10 and the clamped top): the
+// aid's FB counter and the free-running FB edge counter. The host's write strobe cfg_we: the register block.
+// Crossings: the write is a toggle taken into REF by a two-flop synchroniser; the held register values are copied
+// into REF two periods later (a handshake of a held value: the host must not write again within 4 REF periods).
+// FB counts cross in Gray code through two flops (pll_cnt); the aid's round toggles cross both ways through two
+// flops (pll_fc). rst_n is asynchronous, active low; each domain releases it through its own two-flop synchroniser
+// (the write domain is reset by rst_n alone). Every output is a flop of the REF domain (ndiv, band, trim, pre,
+// pfd_hold, fcup, fcdn and the status), so none glitches and none is unknown after reset.
+//
+// Reset values: N = 16 (ndiv = 5'b10000 = {P, S}, DR-6), band 8, trim 4, aid enabled, no overrides, direct 0;
+// the sequencer starts in BIAS (pre = VMID, pfd_hold = 1, aid held), lock = lol = mon = calfail = 0.
+//
+// The register block: each rising edge of cfg_we loads every cfg_ field. A write restarts acquisition with a fresh
+// try count and clears lol and mon (DR-4). With cfg_direct = 1 it goes straight to ACQ (through one HOLD period)
+// with band = cfg_band and trim = cfg_trim: no bias wait, preset, search or calibration (from any state, BIAS
+// included). With cfg_direct = 0 it goes to PRESET (a write during BIAS lets BIAS finish, then runs with the new
+// registers). ndiv follows a write two or three REF periods after the strobe.
+//
+// Sequencer states (seq_state) and what they drive (pre: 00 free, 01 VLO, 10 VMID, 11 VHI):
+//   0 BIAS      after reset: pre = VMID, pfd_hold = 1, aid held, band 8, trim 4, for BIAS_CYC REF periods (2 us).
+//               Then SEARCH, or with cfg_band_ovr band = cfg_band and CAL_LO, or with both overrides (band, trim
+//               from the registers) ACQ.
+//   1 PRESET    a retry or a non-direct write: pre = VMID, pfd_hold = 1, aid held, SETTLE_TAP periods; then as BIAS.
+//   2 SEARCH    pre = VMID. Binary, MSB first, from band 0: trial band = band | bit; SETTLE_BAND periods, then FB
+//               edges over SEARCH_CYC REF periods; the bit stays if count >= SEARCH_CYC. Four steps (~300 periods):
+//               band = the slowest band whose VMID frequency is at or above N * f_ref (0 if none is). Then CAL_LO
+//               (or ACQ with cfg_trim_ovr, trim = cfg_trim).
+//   3 CAL_LO    pre = VLO, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_lo.
+//   4 CAL_HI    pre = VHI, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_hi. cnt_hi <= cnt_lo or a count of 0
+//               is a failed try (HOLD); else CAL_TRIM.
+//   5 CAL_TRIM  pre = VMID (the loop starts from VMID, where the band was chosen), SETTLE_TAP periods, during
+//               which trim = the t in 0..7 minimising |(6 + t)(cnt_hi - cnt_lo) * 1000 - CAL_G_MILLI * (cnt_hi +
+//               cnt_lo)| (the first such t) is found; trim takes it on leaving for ACQ.
+//   6 ACQ       pre = 00, the lock aid acts with pfd_hold = 1 (RV-3) until it hands over (QUIET quiet rounds);
+//               then TRACK. With cfg_aid_en = 0: one period, pfd_hold = 0, aid held, then TRACK. The aid stuck one
+//               way for 8 rounds, or ACQ_WINS monitor windows from ACQ entry without lock: a failed try.
+//   7 TRACK     pre = 00, pfd_hold = 0, aid held: the PFD alone. Windows of CAL_CYC REF periods (restarted at
+//               entry); LOCK_WINS windows in a row with |count - CAL_CYC| <= LOCK_TOL: LOCKED. The windows count on
+//               from ACQ's: the ACQ_WINS-th without lock is a failed try.
+//   8 LOCKED    lock = 1; pre = 00, pfd_hold = 0, aid held. The monitor: a window with |count - CAL_CYC| >=
+//               MON_TOL sets mon and lol and drops lock; a window below MON_TOL clears mon and raises lock again
+//               (lol stays: sticky until a write or reset); LOL_WINS bad windows in a row: a failed try.
+//   9 HOLD      one period: aid held, pfd_hold = 1, pre unchanged, then ACQ (direct write), PRESET (a write, or a
+//               failed try that is not the TRIES-th) or CALFAIL (the TRIES-th failed try).
+//  10 CALFAIL   calfail = 1, parked: pre = VMID, pfd_hold = 1, aid held, no windows, until a write or reset.
+//
+// Outputs:
+//   fcup, fcdn   lock-aid pump lines (pll_fc): only in ACQ; REF-domain flops.
+//   pre[1:0]     the filter preset, as above; changes one period after the aid's hold rises (HOLD) on a retry.
+//   pfd_hold     holds the PFD idle: 1 in every state but TRACK, LOCKED and ACQ with the aid off.
+//   band, trim   as above; ndiv = the register (N = 2P + S).
+//   lock         in LOCKED, the last window good (see LOCKED).
+//   lol          sticky: a bad window in LOCKED since the last write or reset.
+//   mon          the monitor: set by a bad window in LOCKED, cleared by a good one and on entering LOCKED; set by
+//                any window in any state that counts no FB edge (FB stopped: second review, case 1); cleared by
+//                a write.
+//   calfail      in CALFAIL.
+//   last_count   the FB edges of the last window that ended (any state; 64 or 256 REF periods; 0: FB stopped).
+//   seq_state    the state number above.
+// FB counts are windows timed in the REF domain alone (pll_cnt), so no state waits on FB: a stopped FB gives
+// count 0, flags mon, fails the calibration, makes the aid's rounds end on their time-out (stuck), and the
+// sequencer ends in CALFAIL after TRIES tries; it never hangs.
 
-module pll_ctrl (
+module pll_ctrl #(
+  parameter int K           = 64,     // lock aid: counter length (REF periods a round, about)
+  parameter int PMAX        = 16,     // lock aid: packet cap, REF periods
+  parameter int DEADBAND    = 1,      // lock aid: |d| <= DEADBAND pumps nothing
+  parameter int QUIET       = 1,      // lock aid: quiet rounds that hand over
+  parameter int BIAS_CYC    = 100,    // bias settle after reset, REF periods
+  parameter int SEARCH_CYC  = 64,     // band-search window
+  parameter int CAL_CYC     = 256,    // calibration and monitor window; lock target count
+  parameter int SETTLE_TAP  = 48,     // wait after a tap change (C1 = 32 pF, a few kOhm of gates)
+  parameter int SETTLE_BAND = 8,      // wait after a band change at a held VCTRL
+  parameter int CAL_G_MILLI = 522,    // k = 0.9 at trim 4: (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.9 * 0.058
+  parameter int LOCK_TOL    = 1,      // lock: |count - CAL_CYC| <= LOCK_TOL
+  parameter int LOCK_WINS   = 2,      // ... in this many windows in a row
+  parameter int MON_TOL     = 3,      // monitor: |count - CAL_CYC| >= MON_TOL (2% is 5.1 counts)
+  parameter int LOL_WINS    = 2,      // bad windows in a row in LOCKED that start a retry
+  parameter int ACQ_WINS    = 8,      // windows from ACQ entry without lock that start a retry
+  parameter int TRIES       = 3       // failed tries before CALFAIL
+) (
   input  logic        ref_clk,
   input  logic        fb_clk,
   input  logic        rst_n,
   // host register port: each rising edge of cfg_we loads every field (a write; DR-4: a write restarts acquisition)
   input  logic        cfg_we,
   input  logic [4:0]  cfg_ndiv,      // {P[3:0], S}, N = 2P + S (DR-6)
-  input  logic [3:0]  cfg_band,      // band used when cfg_band_ovr = 1
+  input  logic [3:0]  cfg_band,      // band used when cfg_band_ovr = 1 or cfg_direct = 1
   input  logic        cfg_band_ovr,  // 1: band from cfg_band, no band search
-  input  logic [2:0]  cfg_trim,      // pump trim used when cfg_trim_ovr = 1
+  input  logic [2:0]  cfg_trim,      // pump trim used when cfg_trim_ovr = 1 or cfg_direct = 1
   input  logic        cfg_trim_ovr,  // 1: trim from cfg_trim, no gain calibration
   input  logic        cfg_aid_en,    // 1: the lock aid acts before the PFD; 0: the PFD alone
   input  logic        cfg_direct,    // 1: acquire at once from the filter as it is (no bias wait, preset, search
@@ -26,17 +101,17 @@ module pll_ctrl (
   output logic        fcup,          // lock-aid pump: IS into VC
   output logic        fcdn,          // lock-aid pump: IS out of VC
   output logic [1:0]  pre,           // {PRE1, PRE0}: 00 free, 01 VLO, 10 VMID, 11 VHI
-  output logic        pfd_hold,      // holds the PFD idle while the aid acts (RV-3), apart from the preset
+  output logic        pfd_hold,      // holds the PFD idle (while the aid acts, RV-3, and outside the loop states)
   output logic [3:0]  band,          // B3..B0, 0 is the fastest band
   output logic [2:0]  trim,          // pump trim, Icp = 25 uA * (6 + trim)/10
   output logic [4:0]  ndiv,          // {P[3:0], S}
   // status, for the host
-  output logic        lock,          // two windows of 256 REF cycles with |count - 256| <= 1
-  output logic        lol,           // loss of lock: a window with |count - 256| >= 3 after lock (sticky)
-  output logic        mon,           // frequency monitor: a window with |count - 256| >= 3 (2% is 5.1 counts)
+  output logic        lock,          // LOCKED and the last window good
+  output logic        lol,           // loss of lock: a bad window in LOCKED since the last write (sticky)
+  output logic        mon,           // frequency monitor (see above)
   output logic        calfail,       // three tries failed; the loop is parked
-  output logic [10:0] last_count,    // FB edges in the last 256-REF-cycle window (0 when FB stopped)
-  output logic [3:0]  seq_state      // the sequencer's state (see the state list below)
+  output logic [10:0] last_count,    // FB edges in the last window (0 when FB stopped)
+  output logic [3:0]  seq_state      // the sequencer's state (see the state list above)
 );
 
   // ---- reset release, one synchroniser a domain -----------------------------------------------------------------
@@ -51,54 +126,134 @@ module pll_ctrl (
   wire rst_fb_n  = rs_fb[1];
 
   // ---- register block (write-strobe domain) ----------------------------------------------------------------------
-  logic wr_tog;                       // toggles on every write
+  logic       wr_tog;                 // toggles on every write
+  logic [4:0] r_ndiv;
+  logic [3:0] r_band;
+  logic [2:0] r_trim;
+  logic       r_band_ovr, r_trim_ovr, r_aid_en, r_direct;
   always_ff @(posedge cfg_we or negedge rst_n) begin
     if (!rst_n) begin
-      wr_tog <= 1'b0;
-      band   <= 4'd8;
-      trim   <= 3'd4;
-      ndiv   <= 5'b10000;             // N = 16
+      wr_tog     <= 1'b0;
+      r_ndiv     <= 5'b10000;         // N = 16
+      r_band     <= 4'd8;
+      r_trim     <= 3'd4;
+      r_band_ovr <= 1'b0;
+      r_trim_ovr <= 1'b0;
+      r_aid_en   <= 1'b1;
+      r_direct   <= 1'b0;
     end else begin
-      wr_tog <= ~wr_tog;
-      band   <= cfg_band;
-      trim   <= cfg_trim;
-      ndiv   <= cfg_ndiv;
+      wr_tog     <= ~wr_tog;
+      r_ndiv     <= cfg_ndiv;
+      r_band     <= cfg_band;
+      r_trim     <= cfg_trim;
+      r_band_ovr <= cfg_band_ovr;
+      r_trim_ovr <= cfg_trim_ovr;
+      r_aid_en   <= cfg_aid_en;
+      r_direct   <= cfg_direct;
     end
   end
 
-  // SKELETON (to be replaced by the sequencer and monitor): PRE free, no hold, no status.
-  assign pre = 2'b00;
-  assign pfd_hold = 1'b0;
-  assign lock = 1'b0;
-  assign lol = 1'b0;
-  assign mon = 1'b0;
-  assign calfail = 1'b0;
-  assign last_count = '0;
-  assign seq_state = '0;
-
-  // The write's toggle into the REF domain: two flops, then an edge detector gives one arm pulse.
+  // The write's toggle into the REF domain: two flops and an edge detector; the held registers are copied at the
+  // detected edge (they have been still for at least a REF period), and the sequencer sees the write one period on.
   logic [2:0] wr_sync;
-  always_ff @(posedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) wr_sync <= '0;
-    else            wr_sync <= {wr_sync[1:0], wr_tog};
-  wire arm = wr_sync[2] ^ wr_sync[1];
+  logic       wr_seq;
+  logic [4:0] s_ndiv;
+  logic [3:0] s_band;
+  logic [2:0] s_trim;
+  logic       s_band_ovr, s_trim_ovr, s_aid_en, s_direct;
+  wire        wr_edge = wr_sync[2] ^ wr_sync[1];
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      wr_sync    <= '0;
+      wr_seq     <= 1'b0;
+      s_ndiv     <= 5'b10000;
+      s_band     <= 4'd8;
+      s_trim     <= 3'd4;
+      s_band_ovr <= 1'b0;
+      s_trim_ovr <= 1'b0;
+      s_aid_en   <= 1'b1;
+      s_direct   <= 1'b0;
+    end else begin
+      wr_sync <= {wr_sync[1:0], wr_tog};
+      wr_seq  <= wr_edge;
+      if (wr_edge) begin
+        s_ndiv     <= r_ndiv;
+        s_band     <= r_band;
+        s_trim     <= r_trim;
+        s_band_ovr <= r_band_ovr;
+        s_trim_ovr <= r_trim_ovr;
+        s_aid_en   <= r_aid_en;
+        s_direct   <= r_direct;
+      end
+    end
+  end
+  assign ndiv = s_ndiv;
 
-  // ---- lock-aid comparator ----------------------------------------------------------------------------------
-  pll_fc #(.K(64), .PMAX(16)) u_fc (
+  // ---- FB window counter ------------------------------------------------------------------------------------------
+  logic        cnt_start, cnt_long, cnt_done;
+  logic [10:0] cnt_count;
+  pll_cnt #(.SHORT_CYC(SEARCH_CYC), .LONG_CYC(CAL_CYC)) u_cnt (
     .ref_clk   (ref_clk),
     .rst_ref_n (rst_ref_n),
     .fb_clk    (fb_clk),
     .rst_fb_n  (rst_fb_n),
-    .arm       (arm),
+    .start     (cnt_start),
+    .long      (cnt_long),
+    .done      (cnt_done),
+    .count     (cnt_count)
+  );
+
+  // ---- lock-aid comparator ----------------------------------------------------------------------------------------
+  logic fc_hold, fc_active, fc_stuck;
+  pll_fc #(.K(K), .PMAX(PMAX), .DEADBAND(DEADBAND), .QUIET(QUIET)) u_fc (
+    .ref_clk   (ref_clk),
+    .rst_ref_n (rst_ref_n),
+    .fb_clk    (fb_clk),
+    .rst_fb_n  (rst_fb_n),
+    .hold      (fc_hold),
     .fcup      (fcup),
     .fcdn      (fcdn),
+    .fc_active (fc_active),
+    .stuck     (fc_stuck),
     /* verilator lint_off PINCONNECTEMPTY */
-    .fc_active (),
-    .stuck     (),
-    .stuck_cnt (),                    // observed by the test; the sequencer to come will read it
+    .stuck_cnt (),                    // observed by the tests
     .round_end (),
     .round_d   ()
     /* verilator lint_on PINCONNECTEMPTY */
+  );
+
+  // ---- sequencer and monitor --------------------------------------------------------------------------------------
+  pll_seq #(
+    .BIAS_CYC (BIAS_CYC), .SEARCH_CYC (SEARCH_CYC), .CAL_CYC (CAL_CYC), .SETTLE_TAP (SETTLE_TAP),
+    .SETTLE_BAND (SETTLE_BAND), .CAL_G_MILLI (CAL_G_MILLI), .LOCK_TOL (LOCK_TOL), .LOCK_WINS (LOCK_WINS),
+    .MON_TOL (MON_TOL), .LOL_WINS (LOL_WINS), .ACQ_WINS (ACQ_WINS), .TRIES (TRIES)
+  ) u_seq (
+    .ref_clk      (ref_clk),
+    .rst_ref_n    (rst_ref_n),
+    .wr           (wr_seq),
+    .cfg_band     (s_band),
+    .cfg_band_ovr (s_band_ovr),
+    .cfg_trim     (s_trim),
+    .cfg_trim_ovr (s_trim_ovr),
+    .cfg_aid_en   (s_aid_en),
+    .cfg_direct   (s_direct),
+    .cnt_start    (cnt_start),
+    .cnt_long     (cnt_long),
+    .cnt_done     (cnt_done),
+    .cnt_count    (cnt_count),
+    .fc_hold      (fc_hold),
+    .fc_active    (fc_active),
+    .fc_stuck     (fc_stuck),
+    .pre          (pre),
+    .pfd_hold     (pfd_hold),
+    .band         (band),
+    .trim         (trim),
+    .lock         (lock),
+    .lol          (lol),
+    .mon          (mon),
+    .calfail      (calfail),
+    .last_count   (last_count),
+    .seq_state    (seq_state)
   );
 
 endmodule

@@ -10,36 +10,43 @@
 // Both paths have the same synchroniser structure. A flop sampling a toggle of its own clock sees it one whole
 // period later; one sampling the other clock's toggle sees it after a fraction of a period, half on average. So
 // the REF path (two own-clock crossings) is longer by LAT = 1 REF period on average, and that is subtracted:
-// d = 0 when FB = REF, and d = (K + 2.5)(T_fb/T_ref - 1) +- 1 otherwise (one count is about 1.5 % of frequency). At |d| <= 1 the round is quiet. Otherwise the winner's line pumps a packet of
+// d = 0 when FB = REF, and d = (K + 2.5)(T_fb/T_ref - 1) +- 1 otherwise (one count is 1/(K + 2.5) of frequency).
+// At |d| <= DEADBAND the round is quiet and pumps nothing. Otherwise the winner's line pumps a packet of
 // min(|d|, PMAX) REF periods: FCUP when FB is slow (REF counter first), FCDN when FB is fast. The packet starts as
-// soon as |d| >= 2 is certain, grows by one period for each period the loser is late, and ends one period after
-// the loser is seen: the charge per round is proportional to the error, as in the paper, and is delivered while
-// the loser is still counting. The loser's terminal count ends the round and restarts both counters (the next `go`).
+// soon as |d| > DEADBAND is certain, grows by one period for each period the loser is late, and ends one period
+// after the loser is seen: the charge per round is proportional to the error, as in the paper, and is delivered
+// while the loser is still counting. The loser's terminal count ends the round and restarts both counters.
 //
 // A round whose FB terminal count has not come within 2K REF periods of its `go` ends on that time-out as a
-// full-scale FB-slow round (d = +PMAX), so a stopped FB still ends rounds. Two consecutive quiet rounds hand over
-// (fc_active falls); `arm` re-arms an idle comparator. stuck_cnt counts consecutive non-quiet rounds of one
-// direction (saturating at 8; a quiet round clears it); `stuck` is raised at 8 for the sequencer.
+// full-scale FB-slow round (d = +PMAX), so a stopped FB still ends rounds (second review, case 1). QUIET quiet
+// rounds in a row hand over (fc_active falls). stuck_cnt counts consecutive non-quiet rounds of one direction
+// (saturating at 8; a quiet round clears it); `stuck` is raised at 8 for the sequencer.
 //
-// FB done events carry no round number: one from an abandoned round (a time-out while FB was still counting) is
-// told apart by the FB domain's acknowledge (its copy of `go`, taken at its restart), which must already show the
-// current round, through its own synchroniser and one flop more, before an FB event counts.
+// hold (REF domain, from the sequencer): while it is 1 the comparator runs no rounds and pumps nothing (FCUP and
+// FCDN low from the first REF edge that sees it), and it is re-armed: fc_active = 1, counts cleared. The REF edge
+// after hold falls starts the first round. The sequencer holds the aid outside its acquisition state (RV-3, RV-5).
+//
+// FB done events carry no round number: one from an abandoned round (a time-out, or a hold, while FB was still
+// counting) is told apart by the FB domain's acknowledge (its copy of `go`, taken at its restart), which must
+// already show the current round, through its own synchroniser and one flop more, before an FB event counts.
 //
 // FCUP and FCDN are flops of the REF domain (no decoding after the flop): they change only on REF edges.
 // Resets are asynchronous assert, synchronous release, supplied per domain by the top (pll_ctrl).
 
 module pll_fc #(
-  parameter int K    = 64,            // counter length: one count = 1/64 of the REF period (DR-7)
-  parameter int PMAX = 16             // packet cap, REF periods
+  parameter int K        = 64,        // counter length: one count is about 1/(K + 2.5) of frequency (DR-7)
+  parameter int PMAX     = 16,        // packet cap, REF periods (1..31)
+  parameter int DEADBAND = 1,         // |d| <= DEADBAND: a quiet round, no packet (0..PMAX-1)
+  parameter int QUIET    = 1          // quiet rounds in a row that hand over to the PFD (1..15)
 ) (
   input  logic              ref_clk,
   input  logic              rst_ref_n,  // REF-domain reset, released synchronously to ref_clk
   input  logic              fb_clk,
   input  logic              rst_fb_n,   // FB-domain reset, released synchronously to fb_clk
-  input  logic              arm,        // REF domain: start an idle comparator again (ignored while active)
+  input  logic              hold,       // REF domain: no rounds, no packets; re-armed (see header)
   output logic              fcup,       // pump IS into VC: FB slow
   output logic              fcdn,       // pump IS out of VC: FB fast
-  output logic              fc_active,  // comparator running (falls after two quiet rounds)
+  output logic              fc_active,  // armed or running; falls at the hand-over (QUIET quiet rounds)
   output logic              stuck,      // stuck_cnt has reached 8
   output logic [3:0]        stuck_cnt,  // consecutive same-direction rounds, saturating at 8
   output logic              round_end,  // one REF period at each round's end
@@ -126,12 +133,12 @@ module pll_fc #(
   end
 
   // ---- REF domain: the round ------------------------------------------------------------------------------------
-  logic          kick;                // start a round in this period (after reset or arm)
+  logic          kick;                // start a round in this period (after reset or a hold)
   logic [TW-1:0] tc;                  // REF periods since this round's go
   logic          seen_r, seen_f;      // terminal counts already seen this round
   logic [TW-1:0] n_r, n_f;            // the periods they were seen in
   logic [4:0]    pk;                  // REF periods pumped (decided) this round
-  logic [1:0]    quiet_cnt;           // consecutive quiet rounds
+  logic [3:0]    quiet_cnt;           // consecutive quiet rounds
   logic          last_up;             // direction of the last non-quiet round
 
   wire ev_r = rd[2] ^ rd[1];
@@ -141,7 +148,7 @@ module pll_fc #(
   wire           kf = seen_f | ev_f;
   wire [TW-1:0]  tr = seen_r ? n_r : tc;
   wire [TW-1:0]  tf = seen_f ? n_f : tc;
-  wire           tout = fc_active & ~kick & ~kf & (tc == TW'(TOUT));
+  wire           tout = fc_active & ~kick & ~hold & ~kf & (tc == TW'(TOUT));
 
   // d, or while only one terminal count is known, the bound on it that is already certain: the other one comes
   // in the next period at the earliest.
@@ -161,12 +168,12 @@ module pll_fc #(
 
   wire [TW+1:0] mag_raw = d[TW+1] ? -d : d;
   wire [4:0]    mag     = (mag_raw > (TW+2)'(PMAX)) ? 5'(PMAX) : mag_raw[4:0];
-  wire [4:0]    want    = (mag >= 5'd2) ? mag : 5'd0;                 // |d| <= 1: no pumping
+  wire          quiet   = (mag <= 5'(DEADBAND));                      // |d| <= DEADBAND: no pumping
+  wire [4:0]    want    = quiet ? 5'd0 : mag;
   wire          up      = ~d[TW+1];
-  wire          pump    = fc_active & ~kick & (pk < want);
+  wire          pump    = fc_active & ~kick & ~hold & (pk < want);
   wire          known   = (kr & kf) | tout;                           // d is known
-  wire          rend    = fc_active & ~kick & known & ~pump;          // round over, its packet delivered
-  wire          quiet   = (mag < 5'd2);
+  wire          rend    = fc_active & ~kick & ~hold & known & ~pump;  // round over, its packet delivered
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -195,7 +202,16 @@ module pll_fc #(
       if (ev_f && !seen_f) begin seen_f <= 1'b1; n_f <= tc; end
       if (tc != TW'(TOUT)) tc <= tc + 1'b1;
 
-      if (kick || (arm && !fc_active)) begin       // start the first round
+      if (hold) begin                               // held: no round, re-armed for the release
+        kick      <= 1'b1;
+        fc_active <= 1'b1;
+        seen_r    <= 1'b0;
+        seen_f    <= 1'b0;
+        pk        <= '0;
+        tc        <= '0;
+        quiet_cnt <= '0;
+        stuck_cnt <= '0;
+      end else if (kick) begin                      // start the first round
         kick      <= 1'b0;
         fc_active <= 1'b1;
         go        <= ~go;
@@ -214,15 +230,15 @@ module pll_fc #(
         tc        <= '0;
         if (quiet) begin
           stuck_cnt <= '0;
-          quiet_cnt <= quiet_cnt + 1'b1;
+          if (quiet_cnt != 4'd15) quiet_cnt <= quiet_cnt + 1'b1;
         end else begin
           quiet_cnt <= '0;
           last_up   <= up;
           if (stuck_cnt == 4'd0 || up != last_up) stuck_cnt <= 4'd1;
           else if (stuck_cnt != 4'd8)             stuck_cnt <= stuck_cnt + 1'b1;
         end
-        if (quiet && quiet_cnt == 2'd1) fc_active <= 1'b0;   // the second quiet round in a row: hand over
-        else                            go        <= ~go;
+        if (quiet && quiet_cnt == 4'(QUIET - 1)) fc_active <= 1'b0;   // the QUIET-th quiet round: hand over
+        else                                     go        <= ~go;
       end
     end
   end

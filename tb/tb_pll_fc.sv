@@ -1,8 +1,10 @@
 // tb_pll_fc: self-checking test of the lock-aid comparator through pll_ctrl (Icarus and Verilator --binary).
 //
 // REF is 50 MHz. FB runs at f_ref * (1 + e): e > 0 is FB fast (expect FCDN), e < 0 FB slow (expect FCUP).
-// The test reads the top's pins (FCUP, FCDN, fc_active, stuck, the registers) and, for its printout, the
-// comparator's round strobe and d. The expected d is (K + 2.5)(T_fb/T_ref - 1) +- 1, capped at 16 (pll_fc.sv).
+// Each case resets pll_ctrl and writes it in direct mode (cfg_direct = 1: straight to ACQ, where the aid acts).
+// The test reads the top's pins (FCUP, FCDN, the registers, seq_state) and the comparator's fc_active, stuck,
+// round strobe and d. The expected d is (K + 2.5)(T_fb/T_ref - 1) +- 1, capped at PMAX (pll_fc.sv). pll_ctrl runs
+// with its default parameters (K = 64, PMAX = 16, DEADBAND = 1, QUIET = 1), named here for the expectations.
 // One line a case, then "N passed, M failed"; the run ends with $fatal when a case failed.
 
 `timescale 1ps / 1ps
@@ -11,6 +13,8 @@ module tb_pll_fc;
 
   localparam int  TREF = 20000;         // ps, 50 MHz
   localparam real KEFF = 66.5;          // K + 2.5 (pll_fc.sv header)
+  localparam int  QUIET = 1;            // pll_ctrl's default: quiet rounds that hand over
+  localparam logic [3:0] S_ACQ = 4'd6;  // seq_state of ACQ (pll_ctrl.sv)
 
   logic       ref_clk = 1'b0;
   logic       fb_clk  = 1'b0;
@@ -19,14 +23,24 @@ module tb_pll_fc;
   logic [3:0] cfg_band;
   logic [2:0] cfg_trim;
   logic [4:0] cfg_ndiv;
-  wire        fcup, fcdn, fc_active, stuck;
+  logic       cfg_band_ovr = 1'b0, cfg_trim_ovr = 1'b0, cfg_aid_en = 1'b1, cfg_direct = 1'b0;
+  wire        fcup, fcdn, pfd_hold, lock, lol, mon, calfail;
   wire  [1:0] pre;
   wire  [3:0] band;
   wire  [2:0] trim;
   wire  [4:0] ndiv;
+  wire [10:0] last_count;
+  wire  [3:0] seq_state;
 
-  pll_ctrl dut (.ref_clk, .fb_clk, .rst_n, .cfg_we, .cfg_band, .cfg_trim, .cfg_ndiv,
-                .fcup, .fcdn, .pre, .band, .trim, .ndiv, .fc_active, .stuck);
+  pll_ctrl dut (.ref_clk, .fb_clk, .rst_n, .cfg_we, .cfg_ndiv, .cfg_band, .cfg_band_ovr, .cfg_trim, .cfg_trim_ovr,
+                .cfg_aid_en, .cfg_direct, .fcup, .fcdn, .pre, .pfd_hold, .band, .trim, .ndiv, .lock, .lol, .mon,
+                .calfail, .last_count, .seq_state);
+
+  wire fc_active = dut.u_fc.fc_active;
+  wire stuck     = dut.u_fc.stuck;
+  wire acq       = (seq_state == S_ACQ);
+  // every output in one vector: its XOR is x when a bit is x or z (Icarus 13 misreads $isunknown of a concatenation)
+  wire [38:0] outs = {fcup, fcdn, pre, pfd_hold, band, trim, ndiv, lock, lol, mon, calfail, last_count, seq_state};
 
   // ---- clocks ---------------------------------------------------------------------------------------------------
   logic ref_on = 1'b0;
@@ -80,7 +94,20 @@ module tb_pll_fc;
     n_rounds = 0; up_cyc = 0; dn_cyc = 0;
   endtask
 
-  // Reset with REF running and FB at f_ref (1 + e) (or stopped), then release.
+  // A direct write (band, trim, N): pll_ctrl goes straight to ACQ, where the aid acts; the log starts there.
+  task automatic write_direct(input logic [3:0] b, input logic [2:0] t, input logic [4:0] n);
+    int i;
+    @(negedge ref_clk);
+    cfg_band = b; cfg_trim = t; cfg_ndiv = n; cfg_direct = 1'b1; cfg_aid_en = 1'b1;
+    cfg_we = 1'b1;
+    @(negedge ref_clk);
+    cfg_we = 1'b0;
+    for (i = 0; i < 4 && !acq; i++) @(negedge ref_clk);   // the toggle crosses in two flops, then HOLD
+    while (!acq) @(negedge ref_clk);
+    clear_log();
+  endtask
+
+  // Reset with REF running and FB at f_ref (1 + e) (or stopped), release, and a direct write into ACQ.
   task automatic start(input real e, input bit fb_runs);
     rst_n  = 1'b0;
     fb_on  = 1'b0;
@@ -91,12 +118,14 @@ module tb_pll_fc;
     fb_on = fb_runs;
     @(negedge ref_clk);
     rst_n = 1'b1;
-    clear_log();
+    repeat (3) @(negedge ref_clk);
+    write_direct(4'd8, 3'd4, 5'b10000);
   endtask
 
+  // Rounds of the aid until n are logged or the sequencer leaves ACQ (hand-over, or a retry on `stuck`).
   task automatic wait_rounds(input int n, input int max_ref);
     int i;
-    for (i = 0; i < max_ref && n_rounds < n && fc_active; i++) @(negedge ref_clk);
+    for (i = 0; i < max_ref && n_rounds < n && acq; i++) @(negedge ref_clk);
     #1;                                   // let the observer log a round that ended at this same edge
   endtask
 
@@ -135,7 +164,7 @@ module tb_pll_fc;
     verdict(ok, dl);
   endtask
 
-  // Small errors: quiet rounds, no pumping, the comparator hands over after two.
+  // Small errors: quiet rounds, no pumping, the comparator hands over after QUIET (the sequencer leaves ACQ).
   task automatic quiet_case(input real e);
     int  i, pumped;
     bit  ok;
@@ -144,9 +173,9 @@ module tb_pll_fc;
     wait_rounds(5, 5 * 200);
     pumped = 0;
     for (i = 0; i < r_d.size(); i++) pumped += r_up[i] + r_dn[i];
-    ok = (pumped == 0) && !fc_active && r_d.size() == 2;
-    $sformat(dl, "FB %5.1f%%: %0d rounds, d = %0d, %0d, %0d REF periods pumped, fc_active = %0d (hand-over after 2 quiet rounds)",
-             100.0 * e, r_d.size(), r_d.size() > 0 ? r_d[0] : 99, r_d.size() > 1 ? r_d[1] : 99, pumped, fc_active);
+    ok = (pumped == 0) && !acq && r_d.size() == QUIET;
+    $sformat(dl, "FB %5.1f%%: %0d rounds, first d = %0d, %0d REF periods pumped, left ACQ = %0d (hand-over after %0d quiet rounds)",
+             100.0 * e, r_d.size(), r_d.size() > 0 ? r_d[0] : 99, pumped, !acq, QUIET);
     verdict(ok, dl);
   endtask
 
@@ -155,31 +184,40 @@ module tb_pll_fc;
     bit    ok, xfree;
     string dl;
 
-    // ---- reset: no unknown output, reset values (ndiv decodes to N = 16) ------------------------------------
-    rst_n = 1'b0; cfg_we = 1'b0; cfg_band = 4'd0; cfg_trim = 3'd0; cfg_ndiv = 5'd0;
+    // ---- reset: no unknown output, reset values (ndiv decodes to N = 16), BIAS holds the aid ------------------
+    // (reset asserted after time 0: an edge that every flop's process is already waiting for)
+    rst_n = 1'b1; cfg_we = 1'b0; cfg_band = 4'd0; cfg_trim = 3'd0; cfg_ndiv = 5'd0;
+    #100 rst_n = 1'b0;
     #1000;
-    xfree = !$isunknown({fcup, fcdn, pre, band, trim, ndiv, fc_active, stuck});   // no clock yet
+    xfree = ((^outs) !== 1'bx);             // no clock yet
     ref_on = 1'b1;
     fb_half = TREF / 2;
     #3700 fb_on = 1'b1;
     repeat (3) @(negedge ref_clk);
     rst_n = 1'b1;
+    ok = 1'b1;
     for (i = 0; i < 200; i++) begin
       @(negedge ref_clk);
-      if ($isunknown({fcup, fcdn, pre, band, trim, ndiv, fc_active, stuck})) xfree = 1'b0;
+      if ((^{outs, fc_active, stuck}) === 1'bx) xfree = 1'b0;
+      if (i < 90 && (fcup || fcdn)) ok = 1'b0;                       // the aid is held in BIAS
+      if (i == 50) begin
+        n_val = 2 * ndiv[4:1] + ndiv[0];
+        ok = ok && n_val == 16 && band == 4'd8 && trim == 3'd4 && pre == 2'b10 && pfd_hold && seq_state == 4'd0;
+        $sformat(dl, "reset: ndiv = %b (N = %0d), band = %0d, trim = %0d, pre = %b, pfd_hold = %0d, state %0d (BIAS), aid quiet",
+                 ndiv, n_val, band, trim, pre, pfd_hold, seq_state);
+      end
     end
-    n_val = 2 * ndiv[4:1] + ndiv[0];
-    ok = xfree && n_val == 16 && band == 4'd8 && trim == 3'd4 && pre == 2'b00;
-    $sformat(dl, "reset: outputs known = %0d, ndiv = %b (N = %0d), band = %0d, trim = %0d, pre = %b",
-             xfree, ndiv, n_val, band, trim, pre);
+    ok = ok && xfree;
+    dl = {dl, $sformatf(", outputs known = %0d", xfree)};
     verdict(ok, dl);
 
     // ---- exact frequency: the subtracted latency leaves d = 0 -----------------------------------------------
     start(0.0, 1'b1);
     wait_rounds(5, 5 * 200);
-    ok = r_d.size() == 2 && r_d[0] == 0 && r_d[1] == 0 && !fc_active;
-    $sformat(dl, "FB   0.0%%: %0d rounds, d = %0d, %0d (latency equalised and subtracted)", r_d.size(),
-             r_d.size() > 0 ? r_d[0] : 99, r_d.size() > 1 ? r_d[1] : 99);
+    ok = r_d.size() == QUIET && !acq;
+    for (i = 0; i < r_d.size(); i++) if (r_d[i] != 0) ok = 1'b0;
+    $sformat(dl, "FB   0.0%%: %0d rounds, first d = %0d (latency equalised and subtracted), hand-over", r_d.size(),
+             r_d.size() > 0 ? r_d[0] : 99);
     verdict(ok, dl);
 
     // ---- small errors: quiet, hand-over --------------------------------------------------------------------
@@ -187,18 +225,12 @@ module tb_pll_fc;
     quiet_case(-0.005);
 
     // ---- re-arm by a write, then a second hand-over ----------------------------------------------------------
-    @(negedge ref_clk);
-    cfg_band = 4'd5; cfg_trim = 3'd6; cfg_ndiv = 5'b01010;       // N = 10
-    cfg_we = 1'b1;
-    @(negedge ref_clk);
-    cfg_we = 1'b0;
-    repeat (4) @(negedge ref_clk);                               // the write's toggle crosses in two flops
+    write_direct(4'd5, 3'd6, 5'b01010);                          // N = 10; back in ACQ, the aid re-armed
     ok = fc_active && band == 4'd5 && trim == 3'd6 && ndiv == 5'b01010;
-    clear_log();
     wait_rounds(5, 5 * 200);
-    ok = ok && !fc_active && r_d.size() == 2;
-    $sformat(dl, "re-arm on write: registers band %0d trim %0d ndiv %b, %0d more quiet rounds, fc_active = %0d",
-             band, trim, ndiv, r_d.size(), fc_active);
+    ok = ok && !acq && r_d.size() == QUIET;
+    $sformat(dl, "re-arm on write: registers band %0d trim %0d ndiv %b, %0d more quiet rounds, left ACQ = %0d",
+             band, trim, ndiv, r_d.size(), !acq);
     verdict(ok, dl);
 
     // ---- errors that pump ----------------------------------------------------------------------------------
@@ -230,20 +262,21 @@ module tb_pll_fc;
       verdict(bad == 0, dl);
     end
 
-    // ---- stopped FB: rounds end on the time-out, full-scale FCUP, stuck after 8 ------------------------------
+    // ---- stopped FB: rounds end on the time-out, full-scale FCUP, stuck after 8: the sequencer retries ---------
     start(0.0, 1'b0);
     begin : stopped
       int  k, stuck_at, full;
       stuck_at = -1;
-      for (k = 0; k < 12 * 200 && n_rounds < 10; k++) @(negedge ref_clk);
+      for (k = 0; k < 12 * 200 && n_rounds < 10 && acq; k++) @(negedge ref_clk);
+      repeat (4) @(negedge ref_clk);
       full = 0;
       for (i = 0; i < r_d.size(); i++) begin
         if (r_d[i] == 16 && r_up[i] == 16 && r_dn[i] == 0) full++;
         if (r_stuck[i] && stuck_at < 0) stuck_at = i + 1;
       end
-      ok = r_d.size() >= 10 && full == r_d.size() && stuck_at == 8 && stuck && fc_active;
-      $sformat(dl, "FB stopped: %0d rounds ended on the time-out, %0d of them full-scale FCUP (16 REF periods), stuck raised after round %0d",
-               r_d.size(), full, stuck_at);
+      ok = r_d.size() == 8 && full == r_d.size() && stuck_at == 8 && !acq && pre == 2'b10 && !fcup && !fcdn;
+      $sformat(dl, "FB stopped: %0d rounds ended on the time-out, %0d of them full-scale FCUP (16 REF periods), stuck raised after round %0d, then a retry (state %0d, pre %b)",
+               r_d.size(), full, stuck_at, seq_state, pre);
       verdict(ok, dl);
     end
 
