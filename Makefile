@@ -1,9 +1,9 @@
 # Builds and tests of the PLL's logic. Build output goes to build/ (not committed).
 
-RTL   := rtl/pll_fc.sv rtl/pll_ctrl.sv
+RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
-.PHONY: cosim test-fc
+.PHONY: cosim lint test-fc test-seq test-rtl reset
 
 # pll_ctrl as a d_cosim model: Verilator through ngspice's vlnggen script. vlnggen names its output after a *.v
 # source; given *.sv sources it writes ".so", renamed here.
@@ -15,22 +15,46 @@ $(COSIM): rtl/pll_ctrl_cosim.sv $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim $(abspath $^)
 	mv build/cosim/.so $@
 
-# The comparator's self-checking test: lint, then the same bench in Icarus (four-state: the reset check sees X)
-# and in Verilator.
-test-fc:
+# Lint: Verilator -Wall on the cosim top (every module) and on pll_ctrl with the model's kind of overrides; Icarus -Wall.
+lint:
 	mkdir -p build/tb
 	verilator --lint-only -Wall --top-module pll_ctrl_cosim rtl/pll_ctrl_cosim.sv $(RTL)
+	verilator --lint-only -Wall --top-module pll_ctrl -GK=16 -GDEADBAND=0 -GQUIET=2 $(RTL)
+	iverilog -g2012 -Wall -o build/tb/lint.vvp rtl/pll_ctrl_cosim.sv $(RTL)
+
+# The comparator's self-checking test: lint, then the same bench in Icarus (four-state: the reset check sees X)
+# and in Verilator.
+test-fc: lint
 	iverilog -g2012 -Wall -Wno-timescale -o build/tb/tb_pll_fc.vvp tb/tb_pll_fc.sv $(RTL)
 	vvp -n build/tb/tb_pll_fc.vvp
 	verilator --binary --timing --x-initial-edge -Wno-lint -Wno-style -Wno-ZERODLY -Mdir build/tb/vobj --top-module tb_pll_fc \
 	  tb/tb_pll_fc.sv $(RTL) >build/tb/verilator.log
 	build/tb/vobj/Vtb_pll_fc
 
+# The sequencer's self-checking test (behavioural FB source in the bench), in Icarus and in Verilator.
+test-seq: lint
+	iverilog -g2012 -Wall -Wno-timescale -o build/tb/tb_pll_seq.vvp tb/tb_pll_seq.sv $(RTL)
+	vvp -n build/tb/tb_pll_seq.vvp
+	verilator --binary --timing --x-initial-edge -Wno-lint -Wno-style -Wno-ZERODLY -Mdir build/tb/vobj_seq --top-module tb_pll_seq \
+	  tb/tb_pll_seq.sv $(RTL) >build/tb/verilator_seq.log
+	build/tb/vobj_seq/Vtb_pll_seq
+
+# Every RTL test.
+test-rtl: test-fc test-seq reset
+
+# The reset test (Icarus, four-state), as the sign-off bench `reset` runs it; prints unknown_outputs.
+reset:
+	mkdir -p build/reset
+	SIGNOFF_DIR=build/reset python3 bench/reset.py
+
+# The loop model, its tests and the logic bench: model/model.mk.
+include model/model.mk
+
 # ---- the project's tests and sign-off -------------------------------------------------------------------------
 .PHONY: test unit signoff pending plots
 
 # The README's test command: unit tests, the comparator's test, the whole sign-off run, and the pending list.
-test: unit test-fc cosim signoff pending
+test: unit test-rtl cosim signoff pending
 
 unit:
 	python3 -m pytest -q tests

@@ -1,0 +1,27 @@
+#include "oscillator.h"
+
+#include "table.h"
+
+#include <algorithm>
+
+double Oscillator::freq(double v, int band) const { return interp_flat(p.osc_v, p.osc_f.at(band), v); }
+
+double Oscillator::kvco(double v, int band) const {
+  // half a millivolt either side: inside one segment the exact slope, at a point the mean of its two segments
+  const double dv = 0.5e-3;
+  return (freq(v + dv, band) - freq(v - dv, band)) / (2 * dv);
+}
+
+bool Oscillator::lock_point(double f, int band, double& v) const {
+  double lo = p.osc_v.front(), hi = p.osc_v.back();
+  double flo = freq(lo, band), fhi = freq(hi, band);
+  if (f < std::min(flo, fhi) || f > std::max(flo, fhi)) return false;
+  bool rising = fhi >= flo;
+  for (int i = 0; i < 100; ++i) {
+    double m = 0.5 * (lo + hi);
+    if ((freq(m, band) < f) == rising) lo = m;
+    else hi = m;
+  }
+  v = 0.5 * (lo + hi);
+  return true;
+}
