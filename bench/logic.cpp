@@ -305,7 +305,7 @@ int main(int argc, char** argv) {
             raised, left, still, L.out().lock, L.out().last_count);
     }
 
-    // ---- the lock aid at +-0.5, 3, 10, 30%: no packet at 0.5%, the right sign elsewhere (first 5 rounds) -----------
+    // ---- the lock aid at +-0.5, 3, 10, 30%: no packet at 0.5%, the right sign elsewhere (its rounds in 6.5 us) -------
     for (double e : {0.005, 0.03, 0.10, 0.30}) {
       for (int sgn : {+1, -1}) {
         Loop L(p);

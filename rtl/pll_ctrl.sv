@@ -10,7 +10,8 @@
 // FB counts cross in Gray code through two flops (pll_cnt); the aid's round toggles cross both ways through two
 // flops (pll_fc). rst_n is asynchronous, active low; each domain releases it through its own two-flop synchroniser
 // (the write domain is reset by rst_n alone). Every output is a flop of the REF domain (ndiv, band, trim, pre,
-// pfd_hold, fcup, fcdn and the status), so none glitches and none is unknown after reset.
+// pfd_hold, fcup, fcdn and the status), so none glitches and none is unknown after reset; pfd_hold's flop is on
+// REF's falling edge, every other on its rising edge.
 //
 // Reset values: N = 16 (ndiv = 5'b10000 = {P, S}, DR-6), band 8, trim 4, aid enabled, no overrides, direct 0;
 // the sequencer starts in BIAS (pre = VMID, pfd_hold = 1, aid held), lock = lol = mon = calfail = 0.
@@ -36,9 +37,10 @@
 //   5 CAL_TRIM  pre = VMID (the loop starts from VMID, where the band was chosen), SETTLE_TAP periods, during
 //               which trim = the t in 0..7 minimising |(6 + t)(cnt_hi - cnt_lo) * 1000 - CAL_G_MILLI * (cnt_hi +
 //               cnt_lo)| (the first such t) is found; trim takes it on leaving for ACQ.
-//   6 ACQ       pre = 00, the lock aid acts with pfd_hold = 1 (RV-3) until it hands over (QUIET quiet rounds);
-//               then TRACK. With cfg_aid_en = 0: one period, pfd_hold = 0, aid held, then TRACK. The aid stuck one
-//               way for 8 rounds, or ACQ_WINS monitor windows from ACQ entry without lock: a failed try.
+//   6 ACQ       pre = 00, the lock aid acts with pfd_hold = 1 (RV-3) until it hands over (QUIET quiet rounds, or
+//               a round with |d| <= DHAND at its packet's end: see the aid's parameters); then TRACK. With
+//               cfg_aid_en = 0: one period, pfd_hold = 0, aid held, then TRACK. The aid stuck one way for 8 rounds
+//               (rounds at the packet cap), or ACQ_WINS monitor windows from ACQ entry without lock: a failed try.
 //   7 TRACK     pre = 00, pfd_hold = 0, aid held: the PFD alone. Windows of CAL_CYC REF periods (restarted at
 //               entry); LOCK_WINS windows in a row with |count - CAL_CYC| <= LOCK_TOL: LOCKED. The windows count on
 //               from ACQ's: the ACQ_WINS-th without lock is a failed try.
@@ -52,7 +54,9 @@
 // Outputs:
 //   fcup, fcdn   lock-aid pump lines (pll_fc): only in ACQ; REF-domain flops.
 //   pre[1:0]     the filter preset, as above; changes one period after the aid's hold rises (HOLD) on a retry.
-//   pfd_hold     holds the PFD idle: 1 in every state but TRACK, LOCKED and ACQ with the aid off.
+//   pfd_hold     holds the PFD idle: 1 in every state but TRACK, LOCKED and ACQ with the aid off. It changes at
+//                the REF falling edge after the state's rising edge (pll_seq), so the PFD is released half a period
+//                before its first REF edge and pairs each FB edge with the nearest REF edge at the hand-over.
 //   band, trim   as above; ndiv = the register (N = 2P + S).
 //   lock         in LOCKED, the last window good (see LOCKED).
 //   lol          sticky: a bad window in LOCKED since the last write or reset.
@@ -67,10 +71,16 @@
 // sequencer ends in CALFAIL after TRIES tries; it never hangs.
 
 module pll_ctrl #(
+  // The lock aid (pll_fc), chosen with the model (RV-3; model/explore.sh): a K = 64 round measures the error, its
+  // packet of min(|d|, PMAX) REF periods of IS (2 Icp: about one error's worth a round) corrects it, and the aid
+  // hands over at that packet's end; a capped round (|d| >= PMAX, an error above about 45%) is followed by another,
+  // and a quiet round (|d| <= DEADBAND) hands over without a packet. K = 64 and DEADBAND = 1: no packet at 0.5%,
+  // a packet of the right sign at 3% (DR-7).
   parameter int K           = 64,     // lock aid: counter length (REF periods a round, about)
-  parameter int PMAX        = 16,     // lock aid: packet cap, REF periods
+  parameter int PMAX        = 31,     // lock aid: packet cap, REF periods (1..31)
   parameter int DEADBAND    = 1,      // lock aid: |d| <= DEADBAND pumps nothing
-  parameter int QUIET       = 1,      // lock aid: quiet rounds that hand over
+  parameter int QUIET       = 1,      // lock aid: quiet rounds in a row that hand over
+  parameter int DHAND       = PMAX - 1, // lock aid: a round with DEADBAND < |d| <= DHAND hands over after its packet
   parameter int BIAS_CYC    = 100,    // bias settle after reset, REF periods
   parameter int SEARCH_CYC  = 64,     // band-search window
   parameter int CAL_CYC     = 256,    // calibration and monitor window; lock target count
@@ -205,7 +215,7 @@ module pll_ctrl #(
 
   // ---- lock-aid comparator ----------------------------------------------------------------------------------------
   logic fc_hold, fc_active, fc_stuck;
-  pll_fc #(.K(K), .PMAX(PMAX), .DEADBAND(DEADBAND), .QUIET(QUIET)) u_fc (
+  pll_fc #(.K(K), .PMAX(PMAX), .DEADBAND(DEADBAND), .QUIET(QUIET), .DHAND(DHAND)) u_fc (
     .ref_clk   (ref_clk),
     .rst_ref_n (rst_ref_n),
     .fb_clk    (fb_clk),

@@ -18,9 +18,16 @@
 // while the loser is still counting. The loser's terminal count ends the round and restarts both counters.
 //
 // A round whose FB terminal count has not come within 2K REF periods of its `go` ends on that time-out as a
-// full-scale FB-slow round (d = +PMAX), so a stopped FB still ends rounds (second review, case 1). QUIET quiet
-// rounds in a row hand over (fc_active falls). stuck_cnt counts consecutive non-quiet rounds of one direction
-// (saturating at 8; a quiet round clears it); `stuck` is raised at 8 for the sequencer.
+// full-scale FB-slow round (d = +PMAX), so a stopped FB still ends rounds (second review, case 1).
+//
+// Hand-over (fc_active falls; RV-3): after QUIET quiet rounds in a row, or at the end of the packet of a round
+// with DEADBAND < |d| <= DHAND. With IS about 2 Icp one packet corrects about the whole error (gain ~1 a round at
+// K = 64 on the model's design point), so a round whose packet is not capped leaves a small residual, which the
+// PFD pulls in faster than a confirming quiet round (K REF periods more with the PFD idle) would take
+// (model/explore.sh). DHAND = DEADBAND restores the hand-over on quiet rounds alone. stuck_cnt counts consecutive
+// non-quiet rounds of one direction (saturating at 8; a quiet round clears it); `stuck` is raised at 8 for the
+// sequencer: with DHAND = PMAX - 1 only rounds at the cap (|d| >= PMAX, a time-out, a stopped FB) can follow one
+// another.
 //
 // hold (REF domain, from the sequencer): while it is 1 the comparator runs no rounds and pumps nothing (FCUP and
 // FCDN low from the first REF edge that sees it), and it is re-armed: fc_active = 1, counts cleared. The REF edge
@@ -35,9 +42,11 @@
 
 module pll_fc #(
   parameter int K        = 64,        // counter length: one count is about 1/(K + 2.5) of frequency (DR-7)
-  parameter int PMAX     = 16,        // packet cap, REF periods (1..31)
+  parameter int PMAX     = 31,        // packet cap, REF periods (1..31)
   parameter int DEADBAND = 1,         // |d| <= DEADBAND: a quiet round, no packet (0..PMAX-1)
-  parameter int QUIET    = 1          // quiet rounds in a row that hand over to the PFD (1..15)
+  parameter int QUIET    = 1,         // quiet rounds in a row that hand over to the PFD (1..15)
+  parameter int DHAND    = PMAX - 1   // a round with DEADBAND < |d| <= DHAND hands over at its packet's end
+                                      // (DEADBAND..PMAX-1; DEADBAND: on quiet rounds alone)
 ) (
   input  logic              ref_clk,
   input  logic              rst_ref_n,  // REF-domain reset, released synchronously to ref_clk
@@ -237,8 +246,11 @@ module pll_fc #(
           if (stuck_cnt == 4'd0 || up != last_up) stuck_cnt <= 4'd1;
           else if (stuck_cnt != 4'd8)             stuck_cnt <= stuck_cnt + 1'b1;
         end
-        if (quiet && quiet_cnt == 4'(QUIET - 1)) fc_active <= 1'b0;   // the QUIET-th quiet round: hand over
-        else                                     go        <= ~go;
+        if ((quiet && quiet_cnt == 4'(QUIET - 1)) ||             // the QUIET-th quiet round, or
+            (!quiet && mag <= 5'(DHAND)))                        // a packet below the cap delivered: hand over
+          fc_active <= 1'b0;
+        else
+          go <= ~go;
       end
     end
   end

@@ -4,6 +4,12 @@
 // flops, set from the next state at the same REF edge as the state (no decoding after the flop): PRE, the PFD
 // hold, the aid's hold, band and trim change only on REF edges.
 //
+// The PFD hold alone is set at the rising edge (hold_nx) and passed on at the falling edge that follows
+// (pfd_hold), so the PFD is released half a REF period before its first REF edge: its first comparison then pairs
+// each FB edge with the nearest REF edge. Released at the rising edge itself, the PFD would miss that REF edge, and
+// an FB edge lagging it by a little would read as FB leading by almost a period: a DN pulse of nearly 20 ns, the
+// wrong way, at every hand-over with FB lagging (the model: up to 0.6 us more to lock from a tap).
+//
 // FB is counted by pll_cnt in windows the REF domain times: the sequencer raises cnt_start for one period and takes
 // the window's count at cnt_done. A done seen in the period in which cnt_start is high belongs to an abandoned
 // window (pll_cnt restarts at that edge) and is ignored.
@@ -95,6 +101,7 @@ module pll_seq #(
   logic [1:0]     run;                // good windows in a row (TRACK) or bad windows in a row (LOCKED)
   logic           hold_direct;        // S_HOLD goes to ACQ (a direct write)
   logic           hold_fail;          // S_HOLD counts a failed try
+  logic           hold_nx;            // the PFD hold as set at the rising edge; pfd_hold follows at the falling
 
   // |count - CAL_CYC| of the window just ended
   wire [11:0] c_ext = {1'b0, cnt_count};
@@ -142,7 +149,7 @@ module pll_seq #(
       cnt_long    <= 1'b0;
       fc_hold     <= 1'b1;
       pre         <= PRE_VMID;
-      pfd_hold    <= 1'b1;
+      hold_nx     <= 1'b1;
       band        <= 4'd8;
       trim        <= 3'd4;
       lock        <= 1'b0;
@@ -334,10 +341,14 @@ module pll_seq #(
 
       state    <= ns;
       pre      <= pre_of(ns, pre);
-      pfd_hold <= !(ns == S_TRACK || ns == S_LOCKED || (ns == S_ACQ && !cfg_aid_en));
+      hold_nx  <= !(ns == S_TRACK || ns == S_LOCKED || (ns == S_ACQ && !cfg_aid_en));
       fc_hold  <= !(ns == S_ACQ && cfg_aid_en);
     end
   end
+
+  always_ff @(negedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) pfd_hold <= 1'b1;
+    else            pfd_hold <= hold_nx;
 
   assign seq_state = state;
 

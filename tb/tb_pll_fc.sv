@@ -4,7 +4,9 @@
 // Each case resets pll_ctrl and writes it in direct mode (cfg_direct = 1: straight to ACQ, where the aid acts).
 // The test reads the top's pins (FCUP, FCDN, the registers, seq_state) and the comparator's fc_active, stuck,
 // round strobe and d. The expected d is (K + 2.5)(T_fb/T_ref - 1) +- 1, capped at PMAX (pll_fc.sv). pll_ctrl runs
-// with its default parameters (K = 64, PMAX = 16, DEADBAND = 1, QUIET = 1), named here for the expectations.
+// with its default parameters (K = 64, PMAX = 31, DEADBAND = 1, QUIET = 1, DHAND = 30), named here for the
+// expectations: a round with 1 < |d| <= 30 pumps its packet and hands over; a capped round (|d| >= 31) is followed
+// by another.
 // One line a case, then "N passed, M failed"; the run ends with $fatal when a case failed.
 
 `timescale 1ps / 1ps
@@ -14,6 +16,8 @@ module tb_pll_fc;
   localparam int  TREF = 20000;         // ps, 50 MHz
   localparam real KEFF = 66.5;          // K + 2.5 (pll_fc.sv header)
   localparam int  QUIET = 1;            // pll_ctrl's default: quiet rounds that hand over
+  localparam int  PMAX  = 31;           // pll_ctrl's default: packet cap
+  localparam int  DHAND = 30;           // pll_ctrl's default: a round with |d| <= DHAND hands over after its packet
   localparam logic [3:0] S_ACQ = 4'd6;  // seq_state of ACQ (pll_ctrl.sv)
 
   logic       ref_clk = 1'b0;
@@ -80,6 +84,16 @@ module tb_pll_fc;
     end
   end
 
+  // ---- the PFD's release: pfd_hold falls half a REF period after a rising edge (at the falling edge) --------------
+  time t_rise, t_release;
+  int  rel_bad = 0, rel_n = 0;
+  always @(posedge ref_clk) t_rise = $time;
+  always @(negedge pfd_hold) if ($time > 0) begin     // (Verilator's --x-initial-edge gives one at time 0)
+    t_release = $time;
+    rel_n++;
+    if (ref_clk !== 1'b0 || t_release - t_rise != TREF / 2) begin rel_bad++; $display("# release at %0t, last REF rise %0t", t_release, t_rise); end
+  end
+
   // ---- bookkeeping ---------------------------------------------------------------------------------------------
   int passed = 0, failed = 0;
   real mean_slow[3], mean_fast[3];
@@ -132,12 +146,13 @@ module tb_pll_fc;
   function automatic int expect_d(input real e);
     real x;
     x = KEFF * (1.0 / (1.0 + e) - 1.0);
-    if (x > 16.0) x = 16.0;
-    if (x < -16.0) x = -16.0;
+    if (x > PMAX) x = PMAX;
+    if (x < -PMAX) x = -PMAX;
     return int'($floor(x + 0.5));
   endfunction
 
-  // One error: rounds pump only in the right direction, each packet |d| long, d within 1 of its expectation.
+  // One error: rounds pump only in the right direction, each packet |d| long, d within 1 of its expectation; the
+  // first round with |d| <= DHAND is the last: the aid hands over at its packet's end (the sequencer leaves ACQ).
   task automatic freq_case(input real e, input int slot);
     int  i, wrong, bad_len, bad_d, packets, total, dexp, dmin, dmax;
     bit  ok;
@@ -158,9 +173,9 @@ module tb_pll_fc;
     end
     mean = (r_d.size() > 0) ? real'(total) / r_d.size() : 0.0;
     if (e < 0.0) mean_slow[slot] = mean; else mean_fast[slot] = mean;
-    ok = (r_d.size() >= 2) && wrong == 0 && bad_len == 0 && bad_d == 0 && packets >= 1;
-    $sformat(dl, "FB %5.1f%%: %0d rounds, d in [%0d, %0d] (expect %0d +-1), %0d packets on %s, %.2f REF periods of pump a round",
-             100.0 * e, r_d.size(), dmin, dmax, dexp, packets, e < 0.0 ? "FCUP" : "FCDN", mean);
+    ok = (r_d.size() == 1) && wrong == 0 && bad_len == 0 && bad_d == 0 && packets == 1 && !acq && !fcup && !fcdn;
+    $sformat(dl, "FB %5.1f%%: %0d rounds, d in [%0d, %0d] (expect %0d +-1), %0d packets on %s, %.2f REF periods of pump a round, then hand-over (left ACQ = %0d)",
+             100.0 * e, r_d.size(), dmin, dmax, dexp, packets, e < 0.0 ? "FCUP" : "FCDN", mean, !acq);
     verdict(ok, dl);
   endtask
 
@@ -255,10 +270,10 @@ module tb_pll_fc;
       for (j = 0; j < 3; j++) begin
         start(ev[j], 1'b1);
         wait_rounds(8, 8 * 200);
-        for (i = 0; i < r_d.size(); i++) if (r_d[i] != 16 || r_up[i] != 16 || r_dn[i] != 0) bad++;
+        for (i = 0; i < r_d.size(); i++) if (r_d[i] != PMAX || r_up[i] != PMAX || r_dn[i] != 0) bad++;
         if (r_d.size() < 8) bad++;
       end
-      $sformat(dl, "FB -48, -50, -52%%: 8 rounds each, %0d not a full-scale FCUP round (FB counts of abandoned rounds ignored)", bad);
+      $sformat(dl, "FB -48, -50, -52%%: 8 capped rounds each (no hand-over), %0d not a full-scale FCUP round (FB counts of abandoned rounds ignored)", bad);
       verdict(bad == 0, dl);
     end
 
@@ -271,14 +286,19 @@ module tb_pll_fc;
       repeat (4) @(negedge ref_clk);
       full = 0;
       for (i = 0; i < r_d.size(); i++) begin
-        if (r_d[i] == 16 && r_up[i] == 16 && r_dn[i] == 0) full++;
+        if (r_d[i] == PMAX && r_up[i] == PMAX && r_dn[i] == 0) full++;
         if (r_stuck[i] && stuck_at < 0) stuck_at = i + 1;
       end
       ok = r_d.size() == 8 && full == r_d.size() && stuck_at == 8 && !acq && pre == 2'b10 && !fcup && !fcdn;
-      $sformat(dl, "FB stopped: %0d rounds ended on the time-out, %0d of them full-scale FCUP (16 REF periods), stuck raised after round %0d, then a retry (state %0d, pre %b)",
+      $sformat(dl, "FB stopped: %0d rounds ended on the time-out, %0d of them full-scale FCUP (PMAX = 31 REF periods), stuck raised after round %0d, then a retry (state %0d, pre %b)",
                r_d.size(), full, stuck_at, seq_state, pre);
       verdict(ok, dl);
     end
+
+    // ---- every release of the PFD (each hand-over above) at a REF falling edge --------------------------------
+    $sformat(dl, "PFD released %0d times (hand-overs), %0d of them not at a REF falling edge (half a period after the rising edge)",
+             rel_n, rel_bad);
+    verdict(rel_n >= 8 && rel_bad == 0, dl);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "pll_fc test failed");

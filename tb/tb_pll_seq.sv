@@ -307,6 +307,9 @@ module tb_pll_seq;
     verdict(ok, dl);
 
     // ---- 8. aid stuck one way: three tries, then CALFAIL, parked ----------------------------------------------
+    // FB twice as fast (d = -33, beyond the packet cap PMAX = 31): capped rounds follow one another, no hand-over
+    // (a round that is not capped would hand over after its packet)
+    e_acq = 1.0;
     write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
     wait_state(S_CALFAIL, 20000, k);
     begin : stuck3
@@ -317,7 +320,7 @@ module tb_pll_seq;
         if (trail[j] == S_PRESET) n_pre++;
       end
       ok = k >= 0 && n_acq == 3 && n_pre == 3 && calfail && !lock && dn_cyc > 0 && up_cyc == 0;
-      $sformat(dl, "aid stuck (FB 10%% fast in ACQ, no response): CALFAIL after %0d periods, %0d tries, FCDN %0d periods; calfail %0d",
+      $sformat(dl, "aid stuck (FB 100%% fast in ACQ, capped rounds, no response): CALFAIL after %0d periods, %0d tries, FCDN %0d periods; calfail %0d",
                k, n_acq, dn_cyc, calfail);
       verdict(ok, dl);
     end
