@@ -191,13 +191,14 @@ int main(int argc, char** argv) {
             us(tl).c_str(), us(t_flag).c_str(), dropped, L.out().lock);
     }
 
-    // ---- drift past a band edge after lock: the table falls 20% over 100 us; the logic searches again and relocks --
+    // ---- drift past a band edge after lock: the table falls 35% over 100 us (beyond one band's fine range at any
+    //      lock point); the logic searches again and relocks --
     {
       Loop L(p);
       double tl = cold(L, 16, 300e-6);
       int band0 = L.out().band;
       double t0 = now(L);
-      L.hooks.scale = {{t0 + 5e-6, 1.0}, {t0 + 105e-6, 0.80}};
+      L.hooks.scale = {{t0 + 5e-6, 1.0}, {t0 + 105e-6, 0.65}};
       bool lost = false;
       double since = -1;
       L.run(t0 + 800e-6, [&](const Loop& l) {
@@ -207,9 +208,14 @@ int main(int argc, char** argv) {
         return now(l) - since >= 20e-6;
       });
       double v = 0;
-      bool fits = band_fits(p, L.out().band, 16 * p.f_ref / 0.80, v);   // the lock point on the shifted table
+      // The lock point on the final table. The search ran while the table was still falling (until t0 + 105 us), so
+      // the band it chose may end with its lock point a little above W: the case asks that it stays within the
+      // loop's tracking range, below the V-to-I clamp (0.84 V: the top of W + 5% of current), and that the loop
+      // relocked there. A lock point above the clamp would mean the search chose a band that cannot hold lock.
+      Oscillator o16(p);
+      bool fits = o16.lock_point(16 * p.f_ref / 0.65, L.out().band, v) && v >= W_LO && v <= 0.84;
       check(tl > 0 && lost && L.out().lock && !L.out().calfail && L.out().band < band0 && fits, "drift_band_edge",
-            "locked in band %d at %s; lost lock %d; relocked %d in band %d (lock point %.3f V on the shifted table) at %s",
+            "locked in band %d at %s; lost lock %d; relocked %d in band %d (lock point %.3f V on the final table) at %s",
             band0, us(tl).c_str(), lost, L.out().lock, L.out().band, v, us(since).c_str());
     }
 

@@ -47,10 +47,12 @@ def main():
     print(f"# {'settling run: behavioural oscillator and dividers (bench/behav), fitted at this corner' if behav_mode else 'whole transistor deck'}")
     print(f"osc_behavioural = {int(behav_mode)}")
 
-    t_sw, ref_delay = pb.start_timing(e, band=band, n=N, trim=TRIM, v_start=v0, phase=PHASE_ERR, behav=behav)
+    # the logic in direct mode with the lock band and TRIM written (the host's quick start from a known band)
+    cfg = dict(n=N, band=band, trim=TRIM, v_vc=v0, v_vctrl=v0, aid=True, direct=True, behav=behav)
+    t_sw, ref_delay = pb.start_timing(e, phase=PHASE_ERR, **cfg)
     print(f"start_ns = {ref_delay * 1e9:.2f}")
-    deck = pb.core_deck(e, band=band, n=N, trim=TRIM, v_start=v0, ref_delay=ref_delay,
-                        t_stop=ref_delay + LOOP_US * 1e-6, save="loop.txt", behav=behav, t_sw=t_sw)
+    deck = pb.core_deck(e, ref_delay=ref_delay, t_stop=ref_delay + LOOP_US * 1e-6, save="loop.txt", t_sw=t_sw,
+                        **cfg)
     _, wall = pb.run(deck, "loop", e["dir"], minutes=25 if behav_mode else 85)
     t, vecs = pm.read_wrdata(e["dir"] / "loop.txt", 8)
     ref, fb, vctrl = vecs[0], vecs[1], vecs[2]

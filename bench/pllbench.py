@@ -187,18 +187,59 @@ def behav_models(vdd, fit_points, n, div_delay):
         f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)"])
 
 
-def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, behav=None, t_sw=1.0):
+def cfg_bits(*, n, band, trim, aid, direct):
+    """The host's configuration, in the order of pll_ctrl_cosim's din[15:0] (MSB first): cfg_ndiv[4:0],
+    cfg_band[3:0], cfg_band_ovr, cfg_trim[2:0], cfg_trim_ovr, cfg_aid_en, cfg_direct.
+
+    band or trim None: no override (the logic searches or calibrates; the field is written as its reset value,
+    band 8 or trim 4). NDIV[4:0] = {P, S} with P = n >> 1, S = n & 1: n itself (DR-6)."""
+    if not (isinstance(n, int) and 10 <= n <= 16):
+        raise SimError(f"N = {n!r} is outside 10..16")
+    if band is not None and not (isinstance(band, int) and 0 <= band <= 15):
+        raise SimError(f"band {band!r} is outside 0..15")
+    if trim is not None and not (isinstance(trim, int) and 0 <= trim <= 7):
+        raise SimError(f"trim {trim!r} is outside 0..7")
+    return (bits(n, 5)[::-1] + bits(8 if band is None else band, 4)[::-1] + [int(band is not None)]
+            + bits(4 if trim is None else trim, 3)[::-1] + [int(trim is not None)] + [int(bool(aid)), int(bool(direct))])
+
+
+# pll_ctrl_cosim's outputs, dout[20:0] MSB first; each but the STATUS lines drives the pll_core pin of its name
+# through a kit buffer (the status lines stay in the logic, seen through the DAC bridge: lock is saved)
+DOUT = (["fcup", "fcdn", "pre1", "pre0", "hold"] + [f"b{i}" for i in (3, 2, 1, 0)]
+        + [f"trim{i}" for i in (2, 1, 0)] + [f"ndiv{i}" for i in (4, 3, 2, 1, 0)] + ["lock", "lol", "mon", "calfail"])
+STATUS = ("lock", "lol", "mon", "calfail")
+# the logic's start: rst_n falls at 0.1 ns and rises at 0.3 ns, the host writes at 0.5 ns; a burst of fast clock
+# edges into the logic's REF and FB inputs alike (BOOT_EDGES at BOOT_PERIOD from 0.7 ns) takes the reset release
+# and the write through both domains' synchronisers within a few ns, so the sequencer's own start (bias wait,
+# preset) does not pull the filter off its start for several REF periods; equal edges on both inputs give the
+# lock aid's race no head start. The PFD and the divider never see this burst (it stands for the host's start-up
+# clocking before the run; the run proper starts at t_sw).
+BOOT_EDGES = 12
+BOOT_PERIOD = 0.25e-9
+T_BOOT = 0.7e-9 + (BOOT_EDGES + 1) * BOOT_PERIOD
+
+
+def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=True, direct=True, behav=None,
+              t_sw=1.0):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
+    The logic is reset and then written once (cfg_ndiv = n; band and trim overridden unless None; aid enable;
+    direct mode) before the ring's first cycles; VC and VCTRL start at v_vc and v_vctrl.
     With behav = (fit_points, div_delay) the oscillator and dividers are the fitted behavioural stand-ins of
-    bench/behav/pll_core_behav.spice (the specification's two-run form)."""
+    bench/behav/pll_core_behav.spice (the specification's two-run form).
+
+    Saved (wrdata, in this order): v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold)
+    v(pre0) v(pre1) v(lock_a)."""
     vdd = e["vdd"]
     if not COSIM.exists():
         raise SimError(f"{COSIM} is missing: run 'make cosim' first")
-    ndiv = n                               # NDIV[4:0] = {P, S} with P = n >> 1, S = n & 1: n itself
-    cfg = bits(band, 4)[::-1] + bits(trim, 3)[::-1] + bits(ndiv, 5)[::-1]
+    cfg = cfg_bits(n=n, band=band, trim=trim, aid=aid, direct=direct)
     half = 0.5 / F_REF
-    lines = [f"* whole PLL, N = {n}, band {band}", e["header"], e["netlist"],
+    boot = " ".join(f"{0.7e-9 + k * BOOT_PERIOD:.4g} 0 {0.7e-9 + k * BOOT_PERIOD + 20e-12:.4g} {vdd} "
+                    f"{0.7e-9 + (k + 0.5) * BOOT_PERIOD:.4g} {vdd} {0.7e-9 + (k + 0.5) * BOOT_PERIOD + 20e-12:.4g} 0"
+                    for k in range(BOOT_EDGES))
+    lines = [f"* whole PLL, N = {n}, band {band}, trim {trim}, aid {int(bool(aid))}, direct {int(bool(direct))}",
+             e["header"], e["netlist"],
              f".include {STDCELLS}",
              f".include {ROOT / ('bench/behav/pll_core_behav.spice' if behav else 'spice/pll_core.spice')}",
              behav_models(vdd, behav[0], n, behav[1]) if behav else "",
@@ -210,36 +251,37 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, behav=None,
              f"vrefc refc 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
              f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : v(refc)",
              "xrefbuf ref refs vddd 0 sg13g2_buf_2",
-             "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers",
-             "xfbbuf fbl fb vddd 0 sg13g2_buf_1",
+             "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers;",
+             "* its REF and FB inputs get the boot burst first, then the buffered REF and FB",
+             "xfbbuf fbb fb vddd 0 sg13g2_buf_1",
+             f"vboot boot 0 pwl(0 0 {boot} {T_BOOT:.4g} 0)",
+             f"blref refl 0 v = time < {T_BOOT:.6g} ? v(boot) : v(ref)",
+             f"blfb fbl 0 v = time < {T_BOOT:.6g} ? v(boot) : v(fbb)",
              "* reset: a falling edge at 0.1 ns resets the logic (its flops start at 0, so reset needs an edge);",
-             "* then the host's write strobe at 0.5 ns loads band, trim and N before the ring has run a cycle",
+             "* then the host's write strobe at 0.5 ns loads N, band, trim and the mode",
              f"vrst rsts 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
              f"vwe wes 0 pwl(0 0 0.5n 0 0.52n {vdd})"]
-    din = ["ref", "fbl", "rsts", "wes"]
+    din = ["refl", "fbl", "rsts", "wes"]
     for i, v in enumerate(cfg):
         lines.append(f"vcfg{i} cfg{i} 0 {vdd * v}")
         din.append(f"cfg{i}")
-    dout = ["fcup_d", "fcdn_d", "pre1_d", "pre0_d"] + [f"band{i}_d" for i in (3, 2, 1, 0)] \
-        + [f"trim{i}_d" for i in (2, 1, 0)] + [f"ndiv{i}_d" for i in (4, 3, 2, 1, 0)] + ["fcact_d", "stuck_d"]
+    if len(din) != 20 or len(DOUT) != 21:
+        raise SimError(f"cosim vectors of {len(din)} and {len(DOUT)} bits, 20 and 21 expected")
     lines += [
         f"aadc [{' '.join(din)}] [{' '.join(d + '_q' for d in din)}] adcb",
         f".model adcb adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1e-12 fall_delay=1e-12)",
-        f"actrl [{' '.join(d + '_q' for d in din)}] [{' '.join(dout)}] ctrl",
+        f"actrl [{' '.join(d + '_q' for d in din)}] [{' '.join(d + '_d' for d in DOUT)}] ctrl",
         f".model ctrl d_cosim(simulation=\"{COSIM}\")",
-        f"adac [{' '.join(dout)}] [{' '.join(d[:-2] + 'a' for d in dout)}] dacb",
+        f"adac [{' '.join(d + '_d' for d in DOUT)}] [{' '.join(d + '_a' for d in DOUT)}] dacb",
         f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)"]
-    pins = {"fcup": "FCUP", "fcdn": "FCDN", "pre1": "PRE1", "pre0": "PRE0"}
-    pins.update({f"band{i}": f"B{i}" for i in range(4)})
-    pins.update({f"trim{i}": f"TRIM{i}" for i in range(3)})
-    pins.update({f"ndiv{i}": f"NDIV{i}" for i in range(5)})
-    for d in pins:
-        lines.append(f"x{d}buf {pins[d].lower()} {d}a vddd 0 sg13g2_buf_1")
+    for d in DOUT:
+        if d not in STATUS:
+            lines.append(f"x{d}buf {d} {d}_a vddd 0 sg13g2_buf_1")
     lines += [
-        "xcore vdd 0 ref clkout fb b0 b1 b2 b3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 trim0 trim1 trim2 pre0 pre1 fcup fcdn "
-        "vctrl " + ("pll_core_behav" if behav else "pll_core"),
+        "xcore vdd 0 ref clkout fb b0 b1 b2 b3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 trim0 trim1 trim2 pre0 pre1 hold "
+        "fcup fcdn vctrl " + ("pll_core_behav" if behav else "pll_core"),
         "cload clkout 0 100f",
-        f".ic v(vctrl)={v_start:.5f} v(xcore.vc)={v_start:.5f}"
+        f".ic v(vctrl)={v_vctrl:.5f} v(xcore.vc)={v_vc:.5f}"
         + ("" if behav else f" v(xcore.xring.{RING_KICK})=0"),
         "* the PFD starts idle (both flops reset: A precharged, B high), as after PRE, so it pumps nothing",
         "* before the first edges",
@@ -247,22 +289,21 @@ def core_deck(e, *, band, n, trim, v_start, ref_delay, t_stop, save, behav=None,
         ".control", "set num_threads=1", "option method=trap",
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
         f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
-        f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn)",
+        f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold) v(pre0) "
+        "v(pre1) v(lock_a)",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_timing(e, *, band, n, trim, v_start, phase, behav=None):
-    """(t_sw, ref_delay): when REF stops copying FB, and when the clock's first edge comes, so that it leads the
-    next FB edge by `phase` (FB lagging), after the divider has settled from its power-up states.
-
-    A first probe, with REF copying FB throughout, gives FB's edges; up to the clock's first edge the probe and
-    the real run are the same circuit from the same start. A second probe with that timing reads the first
-    phase error, and the delay is corrected by the difference (REF's buffer, the B-source's switch).
+def fb_timing(e, **deck):
+    """(t_sw, t_fb): a probe of 100 ns with REF copying FB throughout gives FB's edges; t_fb is the first FB
+    rising edge after 40 ns whose predecessor is also there (the divider is out of its power-up states), t_sw
+    12 ns after that predecessor (FB is high for 10 ns at N = 16, divider bench: REF and FB both low there).
+    Up to the clock's first edge the probe and a run with the same `deck` (core_deck's configuration) are the
+    same circuit from the same start, so a run whose clock's first edge comes at t_fb - phase starts `phase` off.
     """
     import pllmeas as pm
-    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=1.0, t_stop=100e-9,
-                      save="probe.txt", behav=behav, t_sw=1.0)
+    probe = core_deck(e, ref_delay=1.0, t_stop=100e-9, save="probe.txt", t_sw=1.0, **deck)
     run(probe, "probe", e["dir"], minutes=10)
     t, vecs = pm.read_wrdata(e["dir"] / "probe.txt", 8)
     fb = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")
@@ -270,10 +311,27 @@ def start_timing(e, *, band, n, trim, v_start, phase, behav=None):
     if not late:
         raise SimError(f"probe: FB edges {fb} give no settled pair after 40 ns")
     k = late[0]
-    t_sw = fb[k] + 12e-9                  # FB is high for 10 ns at N = 16 (divider bench): both low here
-    delay = fb[k + 1] - phase - 25e-12 - REF_BUF_DELAY
-    probe = core_deck(e, band=band, n=n, trim=trim, v_start=v_start, ref_delay=delay, t_stop=fb[k + 1] + 3e-9,
-                      save="probe2.txt", behav=behav, t_sw=t_sw)
+    return fb[k] + 12e-9, fb[k + 1]
+
+
+def ref_delay_for(t_fb, phase):
+    """The REF source's delay that puts its first buffered edge `phase` before the FB edge at t_fb (FB lagging
+    positive): the source's 50 ps edge to mid-rail and the kit buffer's delay taken off (approximate)."""
+    return t_fb - phase - 25e-12 - REF_BUF_DELAY
+
+
+def start_timing(e, *, phase, **deck):
+    """(t_sw, ref_delay): when REF stops copying FB, and when the clock's first edge comes, so that it leads the
+    next FB edge by `phase` (FB lagging), after the divider has settled from its power-up states. `deck` holds
+    core_deck's configuration (n, band, trim, v_vc, v_vctrl, aid, direct, behav), the same as the run's.
+
+    fb_timing gives FB's edges; a second probe with that timing reads the first phase error, and the delay is
+    corrected by the difference (REF's buffer, the B-source's switch).
+    """
+    import pllmeas as pm
+    t_sw, t_fb = fb_timing(e, **deck)
+    delay = ref_delay_for(t_fb, phase)
+    probe = core_deck(e, ref_delay=delay, t_stop=t_fb + 3e-9, save="probe2.txt", t_sw=t_sw, **deck)
     run(probe, "probe2", e["dir"], minutes=10)
     t, vecs = pm.read_wrdata(e["dir"] / "probe2.txt", 8)
     ref_edges = pm.crossings(t, vecs[0], e["vdd"] / 2, "rise")

@@ -252,6 +252,77 @@ def static_phase_error(t_ref_edges, t_fb_edges, n_last=20):
     return float(np.mean(err[-n_last:]))
 
 
+def _slope(x, y):
+    """Least-squares slope of y against x."""
+    x = x - x.mean()
+    return float(np.dot(x, y - y.mean()) / np.dot(x, x))
+
+
+def settled_phase_error(t_ref_edges, t_fb_edges, t, vctrl, n_last=25, max_slope=2e-6, max_drift=2e3,
+                        grid=200):
+    """Static phase error from a settled record only (RV-2).
+
+    The record is the last n_last paired FB edges (phase_error). It is settled when both
+      - the least-squares slope of their phase errors against time is within max_slope (s/s; 2e-6 = 2 ps/us), and
+      - VCTRL's drift over the same span (first to last of those FB edges), the least-squares slope of VCTRL's
+        mean over each FB period (taken on a uniform grid of `grid` points a period, so that the pump's ripple,
+        the same each period, drops out and the solver's uneven steps weigh nothing) against the periods'
+        middles, is within max_drift (V/s; 2e3 = 2 mV/us).
+    Returns a dict: settled (bool), slope (s/s), drift (V/s), span (s), n (edges used), and spe (s, signed, FB
+    lagging positive: the mean of those phase errors) when settled, None when not: an unsettled record has no
+    static phase error. Raises ValueError on too few edges, a VCTRL record that does not cover the span, or
+    garbled input.
+    """
+    if not isinstance(n_last, (int, np.integer)) or n_last < 3:
+        raise ValueError(f"n_last must be an integer >= 3, got {n_last!r}")
+    if not (max_slope > 0 and max_drift > 0 and math.isfinite(max_slope) and math.isfinite(max_drift)):
+        raise ValueError(f"bounds must be positive: max_slope={max_slope}, max_drift={max_drift}")
+    t, vctrl = _waveform(t, vctrl)
+    t_fb, err = phase_error(t_ref_edges, t_fb_edges)
+    if err.size < n_last:
+        raise ValueError(f"{err.size} paired FB edges, {n_last} needed for the settling test")
+    t_fb, err = t_fb[-n_last:], err[-n_last:]
+    t0, t1 = float(t_fb[0]), float(t_fb[-1])
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"VCTRL record [{t[0]}, {t[-1]}] does not cover the span [{t0}, {t1}]")
+    means = [float(np.mean(np.interp(np.linspace(a, b, grid), t, vctrl))) for a, b in zip(t_fb[:-1], t_fb[1:])]
+    slope = _slope(t_fb, err)
+    drift = _slope(0.5 * (t_fb[:-1] + t_fb[1:]), np.array(means))
+    settled = abs(slope) <= max_slope and abs(drift) <= max_drift
+    return {"settled": bool(settled), "slope": slope, "drift": drift, "span": t1 - t0, "n": int(n_last),
+            "spe": float(np.mean(err)) if settled else None}
+
+
+def two_run_reduction(err_plus, err_minus, cycles):
+    """Error reduction of a loop started in lock from +phi and from -phi (RV-4), over `cycles` REF cycles.
+
+    err_plus, err_minus: the phase errors (s, FB lagging positive) of the two runs at successive REF cycles, the
+    first at the start. The loop's part of each is the half difference d_k/2, d_k = err_plus[k] - err_minus[k];
+    a common drift (a residual frequency error) is the half sum, and cancels in d. Returns a dict:
+      diff, drift (arrays over the cycles), reduction_pct = 100 (1 - d_last/d_first),
+      sign_plus, sign_minus: True when that run's own phase error moved towards zero from its start (the plus run
+      down, the minus run up): a correction of the right sign.
+    Raises ValueError when a run has fewer than `cycles` points (at least 2), or when the runs do not start on
+    opposite sides (err_plus[0] > 0 > err_minus[0]).
+    """
+    if not isinstance(cycles, (int, np.integer)) or cycles < 2:
+        raise ValueError(f"cycles must be an integer >= 2, got {cycles!r}")
+    p = np.asarray(err_plus, dtype=float)
+    m = np.asarray(err_minus, dtype=float)
+    for name, a in (("plus", p), ("minus", m)):
+        if a.ndim != 1 or a.size < cycles:
+            raise ValueError(f"{name} run: {a.size} phase errors, {cycles} needed")
+        if not np.all(np.isfinite(a)):
+            raise ValueError(f"{name} run holds a non-finite value")
+    p, m = p[:cycles], m[:cycles]
+    if not p[0] > 0 > m[0]:
+        raise ValueError(f"the runs start at {p[0]:.3g} s and {m[0]:.3g} s: not the plus and minus starts")
+    diff = p - m
+    drift = 0.5 * (p + m)
+    return {"diff": diff, "drift": drift, "reduction_pct": float(100 * (1 - diff[-1] / diff[0])),
+            "sign_plus": bool(p[-1] < p[0]), "sign_minus": bool(m[-1] > m[0])}
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # power and count
 

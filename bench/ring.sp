@@ -1,17 +1,22 @@
 * ring: tuning table of the oscillator side (pll_bias, pll_vi, pll_ring, pll_buf, with pll_div23 as load)
 * Every band 0..15 over the tuning window W = [0.35, 0.80] V. Signoff supplies models, .temp and .param vdd.
-* Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw. Frequency: trap,
-* >= 55 steps a cycle, period over 5 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP (through VIREF).
-.param code=0 vc=0.575
+* Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw; then the supply
+* push at the lock point of 800 MHz (RV-6, DR-3): the band whose 0.40 and 0.75 V points straddle 800 MHz nearest
+* their middle, VCTRL by linear interpolation between them, and the frequency there at VDD = 1.14, the corner's
+* own and 1.26 V (VCTRL held): vdd_push_pct = 100 (f(1.26)/f(1.14) - 1), vdd_sens_mhz_v over the same span.
+* Frequency: trap, >= 55 steps a cycle, period over 5 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP
+* (through VIREF). Every meas is checked: each starts from a sentinel that a failed meas would leave in place
+* (ngspice keeps a failed meas's old value); any failure is counted and printed, and then no figure is printed.
+.param code=0 vc=0.575 vdds={vdd}
 * supplies: VDDR feeds ring and buffer alone, so its current is their power
-VDD  VDD  0 {vdd}
-VDDR VDDR 0 {vdd}
+VDD  VDD  0 {vdds}
+VDDR VDDR 0 {vdds}
 * control voltage and band bits (static levels through 1 kOhm)
 VC  VCTRL 0 {vc}
-VB0 B0S 0 {vdd*(floor(code/1)%2)}
-VB1 B1S 0 {vdd*(floor(code/2)%2)}
-VB2 B2S 0 {vdd*(floor(code/4)%2)}
-VB3 B3S 0 {vdd*(floor(code/8)%2)}
+VB0 B0S 0 {vdds*(floor(code/1)%2)}
+VB1 B1S 0 {vdds*(floor(code/2)%2)}
+VB2 B2S 0 {vdds*(floor(code/4)%2)}
+VB3 B3S 0 {vdds*(floor(code/8)%2)}
 RB0 B0S B0 1k
 RB1 B1S B1 1k
 RB2 B2S B2 1k
@@ -48,11 +53,23 @@ let slot[3] = 4
 let fm = unitvec(16*5)
 let im = unitvec(16*5)
 let pr = unitvec(16)
-let per = 1.0e-9
+let per = 2.0e-9
+let bad = 0
+* vectors that must outlive the runs live in the const plot, so they are made here, before the first run
+let vnom = 0
+let lb = -1
+let lbest = 1e9
+let vlock = 0
+let vds = vector(3)
+let fp = vector(3)
+let vv = 0
+let f1 = 0
+let f3 = 0
+let dm = 0
 let b = 0
-while b < 16
+while b lt 16
   let jj = 0
-  while jj < 4
+  while jj lt 4
     let j = slot[jj]
     let v = vcs[j]
     alterparam code = $&b
@@ -61,11 +78,21 @@ while b < 16
     let tstep = per/55
     let tstop = 10*per
     tran $&tstep $&tstop
+    let ta = -1
+    let tb = -1
+    let iv = -1
+    let ir = 1
     meas tran ta when v(ph)=0.55 rise=3
     meas tran tb when v(ph)=0.55 rise=8
     meas tran iv avg i(VIREF) from=ta to=tb
     meas tran ir avg i(VDDR) from=ta to=tb
-    let per = (tb-ta)/5
+    if ta lt 0 or tb lt 0 or iv lt 0 or ir gt 0
+      let bad = bad + 1
+      echo "meas failed: band $&b vctrl $&v"
+    end
+    if tb gt ta
+      let per = (tb-ta)/5
+    end
     let idx = b*5+j
     let fm[idx] = 1e-6/per
     let im[idx] = 4*iv
@@ -77,6 +104,70 @@ while b < 16
   let per = 1.3e-6/fm[b*5]
   let b = b + 1
 end
+* the corner's own supply, from the last run (all of the table's runs are at it)
+let vnom = v(vdd)[0]
+* the lock point of 800 MHz: the band whose 0.40 and 0.75 V points straddle it nearest their middle
+let b = 0
+while b lt 16
+  let f1 = fm[b*5+1]
+  let f3 = fm[b*5+3]
+  if f1 le 800 and f3 ge 800
+    let dm = abs(800 - (f1+f3)/2)
+    if dm lt lbest
+      let lbest = dm
+      let lb = b
+    end
+  end
+  let b = b + 1
+end
+if lb lt 0
+  let bad = bad + 1
+  echo "no band holds 800 MHz between 0.40 and 0.75 V"
+  let lb = 0
+end
+let f1 = fm[lb*5+1]
+let f3 = fm[lb*5+3]
+let vlock = 0.40 + 0.35*(800 - f1)/(f3 - f1)
+* the push: VCTRL held at vlock in band lb, VDD at 1.14 V, the corner's own, 1.26 V
+let vds[0] = 1.14
+let vds[1] = vnom
+let vds[2] = 1.26
+let per = 1e-6/800
+let jj = 0
+while jj lt 3
+  let vv = vds[jj]
+  alterparam code = $&lb
+  alterparam vc = $&vlock
+  alterparam vdds = $&vv
+  reset
+  let tstep = per/55
+  let tstop = 10*per
+  tran $&tstep $&tstop
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph)=0.55 rise=3
+  meas tran tb when v(ph)=0.55 rise=8
+  if ta lt 0 or tb lt 0
+    let bad = bad + 1
+    echo "meas failed: push at vdd $&vv"
+  end
+  if tb gt ta
+    let fp[jj] = 5e-6/(tb-ta)
+  end
+  let jj = jj + 1
+end
+let fpl = fp[0]
+let fpn = fp[1]
+let fph = fp[2]
+let push = 100*(fph/fpl - 1)
+let sens = (fph - fpl)/0.12
+let vlmv = 1000*vlock
+echo "push band $&lb vctrl_mv $&vlmv f114 $&fpl fnom $&fpn f126 $&fph"
+echo "meas_failures = $&bad"
+if bad gt 0
+  echo "ERROR: $&bad failed measurements: no figure is printed"
+  quit 1
+end
 * figures
 let fmin = fm[15*5]
 let fmax = fm[4]
@@ -86,7 +177,7 @@ let khi = 10
 let pbest = 0
 let dbest = 1e9
 let b = 0
-while b < 16
+while b lt 16
   let f0 = fm[b*5]
   let f1 = fm[b*5+1]
   let f2 = fm[b*5+2]
@@ -98,10 +189,10 @@ while b < 16
   let i3 = im[b*5+3]
   let i4 = im[b*5+4]
   let pb = pr[b]
-  if f0 < fmin
+  if f0 lt fmin
     let fmin = f0
   end
-  if f4 > fmax
+  if f4 gt fmax
     let fmax = f4
   end
   let kb = ln(f4/f0)/ln(i4/i0)
@@ -112,21 +203,21 @@ while b < 16
   let kv = (f3-f1)/0.35
   echo "k_b$&b = $&kb"
   echo kvco_b{$&b}_mhzv = $&kv
-  if kl < klo
+  if kl lt klo
     let klo = kl
   end
-  if kh < khi
+  if kh lt khi
     let khi = kh
   end
-  if b < 15
+  if b lt 15
     let fn = fm[(b+1)*5+4]
     let o = 100*(fn/f0 - 1)
-    if o < ov
+    if o lt ov
       let ov = o
     end
   end
   let d = abs(f4 - 800)
-  if d < dbest
+  if d lt dbest
     let dbest = d
     let pbest = pb
   end
@@ -142,5 +233,12 @@ echo "overlap_pct = $&ov"
 echo "kmin_lo = $&klo"
 echo "kmin_hi = $&khi"
 echo "ring_mw = $&pbest"
+echo "lock_band = $&lb"
+echo "lock_vctrl_mv = $&vlmv"
+echo "f_lock_mhz = $&fpn"
+echo "f_vdd114_mhz = $&fpl"
+echo "f_vdd126_mhz = $&fph"
+echo "vdd_sens_mhz_v = $&sens"
+echo "vdd_push_pct = $&push"
 .endc
 .end

@@ -22,7 +22,7 @@
 // TRIES 1..4; CAL_G_MILLI < 2^14.
 
 module pll_seq #(
-  parameter int BIAS_CYC    = 100,    // bias settle after reset, REF periods (2 us)
+  parameter int BIAS_CYC    = 800,    // bias settle after reset, REF periods (16 us: the V-to-I floor filter)
   parameter int SEARCH_CYC  = 64,     // band-search window, REF periods; keep a band bit if count >= SEARCH_CYC
   parameter int CAL_CYC     = 256,    // calibration and monitor window, REF periods; lock target count = CAL_CYC
   parameter int SETTLE_TAP  = 48,     // wait after a tap (PRE) change: C1 = 32 pF through a few kOhm of gates

@@ -1,11 +1,20 @@
 * pll_vi: V-to-I converter of the ring oscillator.
-* I_vi = (VCTRL + 0.96*VDD)/R_vi, R_vi = 10 kOhm rppd (design.md). Two loops:
+* I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm rppd (design.md). Two loops:
 *  - signal: OTA A forces X = VCTRL across R_vi (MFA sources VCTRL/R_vi);
-*  - floor:  OTA B forces Y = VDD/2 (rppd divider) across R_fl (rppd, R_vi's width; MFB sources ~0.96*VDD/R_vi),
-*    so the floor tracks R_vi (same rppd width) and scales with VDD (DR-3).
+*  - floor:  OTA B forces Y = VH across R_fl (rppd, R_vi's width), and R_X from VDD into Y takes its share, so MFB
+*    sources I_fl = VH/R_fl - (VDD - VH)/R_X (~100 uA at tt; VCTRL over 0.35..0.80 V adds 35..80 uA).
+*    VH is the VGS of the diode MDR at a copy of the bias block's 10 uA, RC-filtered (R_F, C_F: 50 kHz typical,
+*    62 kHz at the fast resistor and cap corner, <= f_c/20 = 70 kHz; DR-3): nearly free of VDD and of temperature,
+*    and it follows the NMOS threshold (higher at ss, lower at ff: against the ring's own process spread).
+*    Supply (RV-6): with its diode currents held (ideal sources), the ring alone moves -5.0% (ff, 125 C) to +6.3%
+*    (ss, -40 C) over 1.14..1.26 V at the 800 MHz lock point (it is only partly starved at ss, -40 C); the floor
+*    scaled with VDD added about +6% to that everywhere (+12% at ss, -40 C). R_X sets the floor's slope at about
+*    -2.8% of I_vi over that span (tt), which centres the corners' push: -5.9% (ff, 125 C) to +5.8% (ss, -40 C),
+*    ring bench. The +-5% of DR-3 at those two ends needs a ring that is starved at ss, -40 C as well.
 * Copies of both (MCA, MCB) sum in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/4 (IREF_CP).
 * Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.17x MFB on the floor's gate: in triode below the clamp,
-* they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL.
+* they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL:
+* I_vi at VCTRL = VDD is at most 1.11x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V).
 * Ring: its starving devices are 3x MND (NMOS) and 3x MPD (PMOS), same L: ring current 3*I_vi.
 .subckt pll_vi VCTRL IB_VI VBP VBN IREF_CP VDD VSS
 * bias: IB_VI (10 uA sink from pll_bias) -> PMOS diode -> NMOS diode for the OTA tails
@@ -16,22 +25,26 @@ XMN6 NBT NBT VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XM5A TA NBT VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; 10 uA tail
 XM1A DA X TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; feedback input, gm/ID ~25
 XM2A GA VCTRL TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; VCTRL input (gate only: no load on the filter)
-XM3A DA DA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; mirror load
-XM4A GA DA VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; mirror load, output node GA
+XM3A DA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; mirror load, weak inversion: low VSG keeps M1A saturated up to VCTRL = 0.8 V at 1.14 V, 125 C
+XM4A GA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; mirror load, output node GA
 XMLA SA NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp: 1.17 x MFB (floor gate), triode inside W
 XMFA X GA SA VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; sources VCTRL/R_vi (35..84 uA)
 XRVI X VSS VSS rppd w=1u l=38.7u                                                            ; R_vi = 10 kOhm
 XCCA GA VDD cap_cmim w=11.4u l=11.4u                                                        ; 0.2 pF: OTA A dominant pole
-* OTA B (floor): same cell at Y = VDD/2
-XRD1 VDD VH VSS rppd w=1u l=155u                                                            ; divider 40k+40k, 15 uA
-XRD2 VH VSS VSS rppd w=1u l=155u
+* floor reference: VGS of MDR at 10 uA (a copy of IB_VI), then the RC filter into OTA B
+XMP8 VR IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; 10 uA copy of the bias current
+XMDR VR VR VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; VH ~0.42 V at tt (0.39 ff..0.46 ss): moderate inversion, near its zero-TC point
+XRF VR VH VSS rppd w=0.5u l=1150u                                                           ; R_F ~600 kOhm (2300 sq)
+XCF VH VSS cap_cmim w=59.5u l=59.5u                                                         ; C_F 5.3 pF: pole 50 kHz (tau 3.2 us: the floor settles ~16 us after power-up)
+* OTA B (floor): same cell at Y = VH
 XM5B TB NBT VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1B DB Y TB VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM2B NGB VH TB VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM3B DB DB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4B NGB DB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMFB Y NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u         ; sources 0.96*VDD/R_vi (115 uA)
-XRFL Y VSS VSS rppd w=1u l=23.0u                                                           ; R_fl = 0.594 R_vi, same width (0.521 ideal; lengthened to cancel the copies' VDS error, dc sweep)
+XM3B DB DB VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4B NGB DB VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMFB Y NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u         ; sources I_fl (~100 uA at tt)
+XRFL Y VSS VSS rppd w=1u l=9.8u                                                            ; R_fl ~2.5 kOhm, R_vi's width: I_vi at VCTRL = 0.575 V, tt, 27 C, 1.2 V as before (159 uA in MND)
+XRX VDD Y VSS rppd w=1u l=50u                                                               ; R_X ~12.9 kOhm: the floor's supply slope (RV-6), -2.8% of I_vi over 1.14..1.26 V at tt
 XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                                       ; 0.2 pF: OTA B dominant pole
 * copies and outputs
 XMLC SC NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp copy of MLA

@@ -171,7 +171,7 @@ module tb_pll_seq;
       int t_bias, t_lock;
       bit bias_ok;
       bias_ok = 1'b1;
-      for (i = 0; i < 95; i++) begin
+      for (i = 0; i < 795; i++) begin          // BIAS_CYC = 800: held until the V-to-I floor has settled
         @(negedge ref_clk);
         if (seq_state != S_BIAS || pre != 2'b10 || !pfd_hold || fcup || fcdn || band != 4'd8 || trim != 3'd4)
           bias_ok = 1'b0;
@@ -183,7 +183,7 @@ module tb_pll_seq;
         && trail[0] == S_BIAS && trail[1] == S_SEARCH && trail[2] == S_CAL_LO && trail[3] == S_CAL_HI
         && trail[4] == S_CAL_TRIM && trail[5] == S_ACQ && trail[6] == S_TRACK && trail[7] == S_LOCKED;
       $sformat(dl, "cold start N = 16: BIAS %0d periods (pre VMID, PFD and aid held), band %0d (expect 10), trim %0d (expect 2), lock %0d after %0d more periods, states %s",
-               95 + t_bias, band, trim, lock, t_lock, trail_str());
+               795 + t_bias, band, trim, lock, t_lock, trail_str());
       verdict(ok, dl);
     end
 

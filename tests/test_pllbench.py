@@ -1,10 +1,13 @@
-"""Short tests of the lock-point arithmetic and the log reader of bench/pllbench.py (no ngspice needed)."""
+"""Short tests of bench/pllbench.py (no ngspice needed): the lock-point arithmetic, the log reader, and the
+whole-PLL deck's ports and the logic's configuration."""
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import pllbench as pb  # noqa: E402
 
 
@@ -60,3 +63,85 @@ def test_run_fails_on_an_error_line(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(pb.SimError):
         pb.run("* deck\n.end\n", "t", tmp_path)
+
+
+# ---- the whole-PLL deck: the logic's configuration and the ports (pll_core, pll_ctrl_cosim) -------------------
+
+def test_cfg_bits_order_and_overrides():
+    # din[15:0] = cfg_ndiv[4:0], cfg_band[3:0], cfg_band_ovr, cfg_trim[2:0], cfg_trim_ovr, cfg_aid_en, cfg_direct
+    assert pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True) == \
+        [1, 0, 0, 0, 0] + [0, 1, 0, 1] + [1] + [1, 0, 0] + [1] + [0] + [1]
+    # N = 11 is {P, S} = {5, 1}: 01011; no overrides: the fields carry the reset values (band 8, trim 4)
+    assert pb.cfg_bits(n=11, band=None, trim=None, aid=True, direct=False) == \
+        [0, 1, 0, 1, 1] + [1, 0, 0, 0] + [0] + [1, 0, 0] + [0] + [1] + [0]
+    # band 1 and band 8 differ in the right places (MSB first)
+    assert pb.cfg_bits(n=16, band=1, trim=3, aid=True, direct=True)[5:9] == [0, 0, 0, 1]
+    assert pb.cfg_bits(n=16, band=8, trim=3, aid=True, direct=True)[5:9] == [1, 0, 0, 0]
+    assert pb.cfg_bits(n=16, band=8, trim=3, aid=True, direct=True)[10:13] == [0, 1, 1]
+
+
+@pytest.mark.parametrize("kw", [dict(n=9), dict(n=17), dict(band=16), dict(band=-1), dict(trim=8), dict(n=16.0)])
+def test_cfg_bits_refuses_out_of_range(kw):
+    args = dict(n=16, band=4, trim=4, aid=True, direct=True)
+    args.update(kw)
+    with pytest.raises(pb.SimError):
+        pb.cfg_bits(**args)
+
+
+def test_dout_matches_the_cosim_vector():
+    # dout[20:0] = {fcup, fcdn, pre[1:0], pfd_hold, band[3:0], trim[2:0], ndiv[4:0], lock, lol, mon, calfail}
+    assert len(pb.DOUT) == 21
+    assert pb.DOUT[:5] == ["fcup", "fcdn", "pre1", "pre0", "hold"]
+    assert pb.DOUT[5:9] == ["b3", "b2", "b1", "b0"] and pb.DOUT[9:12] == ["trim2", "trim1", "trim0"]
+    assert pb.DOUT[12:17] == ["ndiv4", "ndiv3", "ndiv2", "ndiv1", "ndiv0"]
+    assert pb.DOUT[17:] == ["lock", "lol", "mon", "calfail"]
+    # the cosim wrapper's own comment table says the same (bit numbers of pfd_hold and calfail)
+    text = (ROOT / "rtl/pll_ctrl_cosim.sv").read_text()
+    assert re.search(r"dout\[16\]\s+pfd_hold", text) and re.search(r"dout\[0\]\s+calfail", text)
+    assert re.search(r"din\[0\]\s+cfg_direct", text) and re.search(r"din\[19\]\s+ref", text)
+
+
+def fake_env(tmp_path):
+    return {"header": "* header", "netlist": "* cells", "dir": tmp_path, "vdd": 1.2, "corner": "tt"}
+
+
+def test_core_deck_wires_pll_core_by_its_ports(tmp_path, monkeypatch):
+    fake = tmp_path / "cosim.so"
+    fake.write_text("")
+    monkeypatch.setattr(pb, "COSIM", fake)
+    deck = pb.core_deck(fake_env(tmp_path), n=16, band=5, trim=4, v_vc=0.55, v_vctrl=0.61, ref_delay=60e-9,
+                        t_stop=300e-9, save="x.txt", aid=False, direct=True, t_sw=52e-9)
+    # the instance's nodes follow pll_core's port list, name for name
+    sub = (ROOT / "spice/pll_core.spice").read_text()
+    m = re.search(r"^\.subckt pll_core (.*?)\n(?!\+)", sub.replace("\n+", " "), re.M | re.S)
+    ports = m.group(1).split()
+    inst = next(line for line in deck.splitlines() if line.startswith("xcore ")).split()
+    assert inst[-1] == "pll_core" and len(inst) - 2 == len(ports)
+    nodes = dict(zip(ports, inst[1:-1]))
+    assert nodes["HOLD"] == "hold" and nodes["PRE1"] == "pre1" and nodes["FCUP"] == "fcup"
+    assert nodes["VDD"] == "vdd" and nodes["VSS"] == "0" and nodes["VCTRL"] == "vctrl"
+    # the logic's vectors: 20 in, 21 out, in the cosim's order; the configuration sources carry cfg_bits
+    ctrl = next(line for line in deck.splitlines() if line.startswith("actrl "))
+    din, dout = re.findall(r"\[([^\]]*)\]", ctrl)
+    assert din.split()[:4] == ["refl_q", "fbl_q", "rsts_q", "wes_q"] and len(din.split()) == 20
+    assert len(dout.split()) == 21 and dout.split()[4] == "hold_d"
+    levels = [float(re.search(rf"^vcfg{i} cfg{i} 0 (\S+)$", deck, re.M).group(1)) for i in range(16)]
+    assert [round(v / 1.2) for v in levels] == pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True)
+    # HOLD reaches the core through a kit buffer; the status lines do not drive the core
+    assert "xholdbuf hold hold_a vddd 0 sg13g2_buf_1" in deck
+    assert "xlockbuf" not in deck
+    # VC and VCTRL start apart, as asked
+    assert ".ic v(vctrl)=0.61000 v(xcore.vc)=0.55000" in deck
+
+
+def test_core_deck_refuses_without_the_cosim(tmp_path, monkeypatch):
+    monkeypatch.setattr(pb, "COSIM", tmp_path / "absent.so")
+    with pytest.raises(pb.SimError, match="make cosim"):
+        pb.core_deck(fake_env(tmp_path), n=16, band=5, trim=4, v_vc=0.5, v_vctrl=0.5, ref_delay=60e-9,
+                     t_stop=300e-9, save="x.txt")
+
+
+def test_ref_delay_for_leads_or_lags():
+    # the clock's edge comes `phase` before FB's edge, less the source's half edge and the buffer
+    assert pb.ref_delay_for(100e-9, 0.5e-9) == pytest.approx(100e-9 - 0.5e-9 - 25e-12 - pb.REF_BUF_DELAY)
+    assert pb.ref_delay_for(100e-9, -0.5e-9) - pb.ref_delay_for(100e-9, 0.5e-9) == pytest.approx(1e-9)

@@ -130,6 +130,106 @@ def test_static_phase_error_last_stretch():
         pllmeas.static_phase_error(REF, fb[:10], 20)
 
 
+# settled static phase error (RV-2): the last 25 FB edges (0.5 us), slope <= 2 ps/us, VCTRL drift <= 2 mV/us
+
+def vctrl_record(rate, v0=0.55, ripple=3e-3):
+    """VCTRL over the REF record: a ramp of `rate` V/s plus a pump-like ripple once a REF cycle, sampled unevenly."""
+    t = np.sort(np.concatenate((np.linspace(0, 3.2e-6, 4001), REF + 0.2e-9, REF + 0.4e-9)))
+    phase = (t - 5e-9) % T_REF
+    return t, v0 + rate * t + ripple * np.exp(-phase / 1e-9)
+
+
+@pytest.mark.parametrize("spe", [37e-12, -37e-12])
+def test_settled_phase_error_settled_ramp_keeps_its_sign(spe):
+    # 1 ps/us of phase creep and 1 mV/us of VCTRL drift: settled; spe is the signed mean of the last 25 edges
+    fb = REF + spe + 1e-6 * (REF - REF[-1])                       # 1e-6 s/s = 1 ps/us, ending at spe
+    t, v = vctrl_record(1e3)
+    r = pllmeas.settled_phase_error(REF, fb, t, v)
+    assert r["settled"] and r["n"] == 25
+    assert r["slope"] == pytest.approx(1e-6, rel=1e-3)
+    assert r["drift"] == pytest.approx(1e3, rel=0.01)              # the ripple drops out
+    assert r["span"] == pytest.approx(24 * T_REF, rel=1e-9)
+    assert r["spe"] == pytest.approx(spe - 12 * T_REF * 1e-6, rel=1e-6)   # the mean lies mid-record
+    assert np.sign(r["spe"]) == np.sign(spe)
+
+
+@pytest.mark.parametrize("creep, rate", [(3e-6, 0.0), (-3e-6, 0.0), (0.0, 3e3), (0.0, -3e3)])
+def test_settled_phase_error_unsettled_says_so(creep, rate):
+    # a phase still creeping 3 ps/us, or VCTRL still drifting 3 mV/us (either sign): no spe
+    fb = REF + 37e-12 + creep * (REF - REF[-1])
+    t, v = vctrl_record(rate)
+    r = pllmeas.settled_phase_error(REF, fb, t, v)
+    assert r["settled"] is False and r["spe"] is None
+    if creep:
+        assert r["slope"] == pytest.approx(creep, rel=1e-3)
+    else:
+        assert r["drift"] == pytest.approx(rate, rel=0.05)
+
+
+def test_settled_phase_error_bounds_are_the_stated_ones():
+    # 1.9 ps/us passes and 2.1 ps/us fails at the default bound; a tighter bound fails 1.9
+    t, v = vctrl_record(0.0)
+    ok = pllmeas.settled_phase_error(REF, REF + 1.9e-6 * (REF - REF[-1]), t, v)
+    bad = pllmeas.settled_phase_error(REF, REF + 2.1e-6 * (REF - REF[-1]), t, v)
+    assert ok["settled"] and not bad["settled"]
+    assert not pllmeas.settled_phase_error(REF, REF + 1.9e-6 * (REF - REF[-1]), t, v, max_slope=1e-6)["settled"]
+
+
+def test_settled_phase_error_refuses():
+    t, v = vctrl_record(0.0)
+    with pytest.raises(ValueError, match="needed"):
+        pllmeas.settled_phase_error(REF[:30], REF[:20] + 37e-12, t, v)       # 20 edges for 25
+    with pytest.raises(ValueError, match="cover"):
+        pllmeas.settled_phase_error(REF, REF + 37e-12, t[t < 2e-6], v[t < 2e-6])
+    with pytest.raises(ValueError):
+        pllmeas.settled_phase_error(REF, REF + 37e-12, t, v[:-1])
+    with pytest.raises(ValueError):
+        pllmeas.settled_phase_error(REF, REF + 37e-12, t, v, n_last=2)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# locked bench, two runs (RV-4): drift cancels in the difference
+
+def two_runs(reduction=0.4, drift_per_cycle=4e-12, cycles=10):
+    k = np.arange(cycles)
+    loop = 0.5e-9 * (1 - reduction) ** (k / (cycles - 1))          # the loop's part, down by `reduction`
+    drift = drift_per_cycle * k
+    return loop + drift, -loop + drift
+
+
+def test_two_run_reduction_cancels_drift_in_both_signs():
+    for d in (4e-12, -4e-12):
+        plus, minus = two_runs(0.4, d)
+        r = pllmeas.two_run_reduction(plus, minus, 10)
+        assert r["reduction_pct"] == pytest.approx(40.0, rel=1e-9)
+        np.testing.assert_allclose(r["drift"], d * np.arange(10), atol=1e-18)
+        assert r["sign_plus"] and r["sign_minus"]
+    # one run alone would read 40% +- the drift: 500 ps to 300 + 36 ps is 32.8%, not 40%
+    plus, _ = two_runs(0.4, 4e-12)
+    assert 100 * (1 - plus[-1] / plus[0]) == pytest.approx(32.8, abs=0.01)
+
+
+def test_two_run_reduction_wrong_sign_and_growth():
+    plus, minus = two_runs(-0.3, 0.0)                               # the error grows: wrong sign
+    r = pllmeas.two_run_reduction(plus, minus, 10)
+    assert r["reduction_pct"] == pytest.approx(-30.0, rel=1e-9)
+    assert not r["sign_plus"] and not r["sign_minus"]
+    plus, minus = two_runs(0.05, 40e-12)                            # a drift larger than the correction
+    r = pllmeas.two_run_reduction(plus, minus, 10)
+    assert r["sign_plus"] is False and r["sign_minus"] is True
+    assert r["reduction_pct"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_two_run_reduction_refuses():
+    plus, minus = two_runs()
+    with pytest.raises(ValueError, match="needed"):
+        pllmeas.two_run_reduction(plus[:9], minus, 10)
+    with pytest.raises(ValueError, match="plus and minus"):
+        pllmeas.two_run_reduction(minus, plus, 10)                  # swapped runs
+    with pytest.raises(ValueError, match="non-finite"):
+        pllmeas.two_run_reduction(np.append(plus[:9], np.nan), minus, 10)
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # lock: FB settles at edge 60 (1.205000037 us)
 

@@ -23,21 +23,36 @@ by hand from the loop equations below; measured figures live in the datasheet an
 - Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 1.3 pF cap_cmim (C1/C2 = 25, DR-2). Zero 1/(2 pi R C1) = 0.355 MHz.
 - Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 57 deg with
   e^(-sT/2) and the measured PFD and divider delays.
-- Lock aid (DR-7): two counters of length K = 64 (REF and FB), restarted together each round through synchronisers
-  of equal latency on both sides. d = the count difference at the first terminal count, in REF periods; one count
-  is 1/64 = 1.56% of frequency. |d| <= 1 pumps nothing (so 0.5% never pumps and 3% does); otherwise a packet of
-  |d| REF periods of IS into VC (C1's top plate, never through R), capped at 16 periods. With IS = 25 uA (= Icp
-  nominal, mirrored from IREF_CP) a packet moves VC by 15.6 mV a count against the 29.5 mV a count needs: 0.53 of
-  the error a round. Two quiet rounds (|d| <= 1) hand over to the PFD. A round whose FB terminal count has not come
-  within 2K REF periods ends on that time-out as a full-scale "FB slow" round, so a stopped FB clock still ends
-  rounds (second review, case 1). K = 64 and IS ~ Icp replace the plan's K = 16 and IS ~ 5 Icp: with K = 16 one
-  count is 6.25%, and a one-count dead band would leave a 3% error unpumped.
+- Lock aid (DR-7, RV-3): two counters of length K = 64 (REF and FB), restarted together each round through
+  synchronisers of equal latency on both sides. d = the count difference at the first terminal count, in REF
+  periods; one count is 1/64 = 1.56% of frequency. |d| <= 1 (DEADBAND) pumps nothing (so 0.5% never pumps and 3%
+  does); otherwise a packet of min(|d|, PMAX = 31) REF periods of IS into VC (C1's top plate, never through R). IS =
+  1.5 Icp (37.5 uA at tt, VMID; mirrored from IREF_CP): per round the packet corrects 66.5 x 20 ns x IS x Kvco /
+  (C1 f) = 0.77 of the error (Kvco = 394 MHz/V, C1 = 32 pF, f = 800 MHz). Hand-over: the first round measures; a
+  quiet round, or a round with |d| <= DHAND = 30 once its packet ends, hands over to the PFD, which the logic holds
+  idle by its own line (pfd_hold, pll_pfd's HOLD) from the start of acquisition and releases on a falling REF edge,
+  half a period before the PFD's first REF edge (released on a rising edge it missed that edge and gave a
+  wrong-sign DN pulse of nearly a period). Rounds at the cap (|d| >= PMAX, the REF-domain time-out of 2K REF
+  periods that a stopped FB gives) follow one another, and 8 such rounds one way raise `stuck`.
+  Chosen with the model (model/explore.sh on the design-point test input, table in docs/review.md, RV-3): a
+  confirming quiet round (the first build) gave a worst lock of 4.86 us from the taps and 7.86 us from the rails,
+  one measuring round and one packet gives 2.92 and 3.56 us; the PFD alone gives 1.70 and 2.62 us. No rule that
+  holds the PFD while the aid acts is faster than the PFD alone here: a K = 64 decision costs about 1.36 us with
+  the PFD idle, while the PFD alone pulls in from any tap within 1.7 us. K = 64 with a dead band of one count is what
+  DR-7's cases ask (no packet at 0.5%, a packet of the right sign at 3%); K = 32 is faster but misses the 3% case.
 
-- Logic (pll_ctrl, first cut): the lock-aid comparator and a register block of band, trim and N. The register block
-  is written on the host's strobe (cfg_we's rising edge, reset by rst_n alone), so a write right after reset is
-  never lost in the REF domain's reset release; the write re-arms the comparator through a two-flop synchroniser.
-  Reset values: N = 16, band 8, trim 4, comparator armed, PRE = 00. In decks it runs as a d_cosim model of the
-  Verilated RTL (one input and one output vector) and reaches the core through kit sg13g2_buf_1 cells.
+- Logic (pll_ctrl; its top comment is its specification): a register block written on the host's strobe (cfg_we's
+  rising edge, reset by rst_n alone) with N, band and trim and their overrides, aid enable and direct start; a
+  sequencer (pll_seq): BIAS (100 REF cycles, PRE = VMID, PFD and aid held) -> PRESET -> SEARCH (binary, MSB first,
+  count FB over 64 REF cycles at each trial band, keep the bit if the count >= 64) -> CAL (counts over 256 REF cycles
+  at VLO and VHI; trim t minimising |(6 + t)(hi - lo) 1000 - 522 (hi + lo)|, the design's k = 0.9 at trim 4) ->
+  ACQ (PRE = 00, aid, PFD held) -> TRACK (two windows with |count - 256| <= 1: lock) -> LOCKED (monitor: a window
+  with |count - 256| >= 3 sets mon and lol; two in a row, the aid stuck, or no lock within 8 windows: a retry; after
+  3 tries CALFAIL, parked with PRE = VMID). FB counts (pll_cnt) are windows timed in the REF domain: a Gray-coded FB
+  counter sampled through two flops, so a stopped FB reads 0 and is flagged (second review, case 1). A write
+  restarts acquisition; with cfg_direct it goes straight to ACQ with the band and trim written (the start the loop
+  bench and the model use). Reset values: N = 16, band 8, trim 4, aid enabled. In decks it runs as a d_cosim model of
+  the Verilated RTL (one input and one output vector) and reaches the core through kit sg13g2_buf_1 cells.
 
 ## Ports (each leaf also has VDD VSS, last)
 
@@ -49,9 +64,9 @@ by hand from the loop equations below; measured figures live in the datasheet an
 | pll_buf | PH CLKOUT CKD VDD VSS | CLKOUT drives 100 fF; CKD is the divider's copy |
 | pll_div23 | CK MC CK23 VDD VSS | MC = 1 divides by 3, MC = 0 by 2 |
 | pll_swallow | CK23 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 FB MC VDD VSS | FB period = N CK periods exactly (N = 2P + S) |
-| pll_pfd | REF FB PRE UP UPN DN DNN VDD VSS | PRE = 1 holds both flops in reset |
+| pll_pfd | REF FB PRE HOLD UP UPN DN DNN VDD VSS | PRE or HOLD = 1 holds both flops in reset; HOLD is the logic's own hold while the lock aid acts (RV-3) |
 | pll_cp | UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS | UP sources into VCTRL, DN sinks |
-| pll_fcpump | FCUP FCDN IREF_CP VC VDD VSS | FCUP sources IS = 25 uA into VC, FCDN sinks it |
+| pll_fcpump | FCUP FCDN PRE IREF_CP VC VDD VSS | FCUP sources IS into VC, FCDN sinks it; PRE = 1 (the filter's preset) gates both off, a backstop to the logic's own hold (RV-5) |
 | pll_lf | VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS | {PRE1,PRE0}: 00 free, 01 VLO, 10 VMID, 11 VHI (ties VCTRL and VC); PRE = PRE0 or PRE1 out, to the PFD |
 
 Polarity: UP and FCUP raise VCTRL; higher VCTRL gives higher frequency (checked in the review).
