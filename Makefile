@@ -51,17 +51,28 @@ reset:
 include model/model.mk
 
 # ---- the project's tests and sign-off -------------------------------------------------------------------------
-.PHONY: test unit signoff pending plots
+.PHONY: test unit signoff pending times plots
 
-# The README's test command: unit tests, the comparator's test, the whole sign-off run, and the pending list.
-test: unit test-rtl cosim signoff pending
+# The README's test command: the unit tests, the RTL's tests, the model's tests, the builds that the benches use
+# (made here once, so that benches running side by side never build them at the same time), the whole sign-off
+# run, each bench run's wall time, and the pending list.
+test: unit test-rtl test-model cosim model logic signoff times pending
 
 unit:
 	python3 -m pytest -q tests
 
 # signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
-signoff: cosim
+signoff: cosim model logic
 	signoff run signoff/pll.toml
+
+# Wall time of each bench run of the last whole run, in seconds: from the run folder's first file (the header
+# signoff writes at the run's start) to its newest file. Read from file times; a report, it gates nothing.
+times:
+	@echo "---- wall time of each bench run (s), from its run folder's file times ----"
+	@for d in build/signoff/pll/spec/*/*/; do \
+	  s=$$(stat -c %Y $$d/header.spice 2>/dev/null || stat -c %Y $$d/cells.spice); \
+	  e=$$(find $$d -type f -printf '%T@\n' | sort -n | tail -1 | cut -d. -f1); \
+	  echo "$$d $$((e - s))"; done | sed 's|build/signoff/pll/spec/||; s|/ | |' | sort
 
 pending:
 	@echo "---- signoff/pending: rows not met and parts not built yet ----"

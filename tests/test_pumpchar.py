@@ -1,0 +1,181 @@
+"""Tests of the arithmetic that reads the pump bench's figures (bench/pumpchar.py)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import pllbench as pb  # noqa: E402
+import pumpchar as pc  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+P = np.array(pc.PHASES)
+ICP = 25e-6
+
+
+def line(p0, slope=ICP):
+    return slope * (P - p0)
+
+
+# ---- zero crossing ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("p0", [37e-12, -37e-12, 0.0, -140e-12, 260e-12])
+def test_zero_crossing_known(p0):
+    assert pc.zero_crossing(P, line(p0)) == pytest.approx(p0, abs=1e-16)
+
+
+def test_zero_crossing_sign_and_scale():
+    # a crossing at +60 ps: neither -60 (sign) nor 30 or 120 (factor 2)
+    z = pc.zero_crossing(P, line(60e-12))
+    assert z == pytest.approx(60e-12, rel=1e-9)
+
+
+def test_zero_crossing_nearest_zero_of_several():
+    q = line(0.0) * 1.0
+    q = np.where(P < -200e-12, -q, q)        # a second crossing near -212 ps
+    assert pc.zero_crossing(P, q) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_zero_crossing_none():
+    with pytest.raises(ValueError):
+        pc.zero_crossing(P, line(-400e-12))  # all positive: the offset is outside the sweep
+
+
+@pytest.mark.parametrize("bad", [
+    (P[:-1], line(0.0)),                     # lengths differ
+    (P[::-1], line(0.0)),                    # phases descend
+    (P, np.where(P == 0, np.nan, line(1e-12))),
+    (P[:2], line(0.0)[:2]),
+])
+def test_zero_crossing_garbled(bad):
+    with pytest.raises(ValueError):
+        pc.zero_crossing(*bad)
+
+
+# ---- slope ----------------------------------------------------------------------------------------------------
+
+def test_slope_known():
+    assert pc.fit_slope(P, line(20e-12)) == pytest.approx(ICP, rel=1e-9)
+    assert pc.fit_slope(P, line(20e-12, 2 * ICP)) == pytest.approx(2 * ICP, rel=1e-9)
+
+
+def test_slope_ignores_dead_zone():
+    q = line(0.0)
+    q = np.where(np.abs(P) < 75e-12, 0.0, np.sign(P) * (np.abs(q) - ICP * 50e-12))
+    assert pc.fit_slope(P, q) == pytest.approx(ICP, rel=1e-9)
+
+
+def test_slope_wrong_sign():
+    with pytest.raises(ValueError):
+        pc.fit_slope(P, -line(0.0))
+
+
+# ---- dead zone ------------------------------------------------------------------------------------------------
+
+def test_dead_zone_none():
+    assert pc.dead_zone(P, line(10e-12), ICP) == 0.0
+
+
+def test_dead_zone_known():
+    # flat from -50 to +50 ps (a 100 ps dead zone), linear with the full slope outside
+    q = np.where(np.abs(P) <= 50e-12, 0.0, ICP * (P - np.sign(P) * 50e-12))
+    q = np.where(P == 0, 1e-21, q)           # crosses inside the flat part
+    assert pc.dead_zone(P, q, ICP) == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_dead_zone_unequal_sides():
+    # flat from -75 to +25 ps: 100 ps, both orders of the sides
+    q = np.where((P >= -75e-12) & (P <= 25e-12), 0.0, ICP * (P - np.where(P > 0, 25e-12, -75e-12)))
+    q = np.where(P == 0, 1e-21, q)
+    assert pc.dead_zone(P, q, ICP) == pytest.approx(100e-12, abs=1e-15)
+    assert pc.dead_zone(-P[::-1], -q[::-1], ICP) == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_dead_zone_bad_slope():
+    with pytest.raises(ValueError):
+        pc.dead_zone(P, line(0.0), 0.0)
+
+
+# ---- ripple tone and spur -------------------------------------------------------------------------------------
+
+def test_tone_known_with_drift():
+    f = 50e6
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.55 + 2e3 * t + 1e-4 * np.sin(2 * math.pi * f * t + 0.3) + 3e-5 * np.sin(4 * math.pi * f * t)
+    assert pc.tone(t, v, f, 40e-9, 4) == pytest.approx(1e-4, rel=0.01)
+
+
+def test_tone_window_outside():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        pc.tone(t, np.zeros_like(t), 50e6, 40e-9, 4)
+
+
+def test_tone_garbled():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.zeros_like(t)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        pc.tone(t, v, 50e6, 0.0, 2)
+
+
+def test_spur_known():
+    # beta = 400 MHz/V * 100 uV / 50 MHz = 8e-4; one sideband beta/2 = 4e-4: -67.96 dBc
+    assert pc.spur_dbc(400e6, 1e-4, 50e6) == pytest.approx(20 * math.log10(4e-4), abs=1e-9)
+    assert pc.spur_dbc(400e6, 1e-4, 50e6) == pytest.approx(-67.96, abs=0.01)
+    assert pc.spur_dbc(400e6, 2e-4, 50e6) - pc.spur_dbc(400e6, 1e-4, 50e6) == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-4, 50e6), (400e6, -1e-4, 50e6), (400e6, 1e-4, 0.0)])
+def test_spur_bad(args):
+    with pytest.raises(ValueError):
+        pc.spur_dbc(*args)
+
+
+# ---- the sweep deck's log -------------------------------------------------------------------------------------
+
+def test_parse_sweep_case():
+    """A recorded sweep (pump bench, fast corner, nominal devices, VCTRL at the lock point 553 mV): the figures
+    the bench printed from it (icp_ua 27.732, slope_pct 99.4, spe_signed_ps -12.55, deadzone_ps 0)."""
+    q, iup, idn, times = pc.parse_sweep((CASES / "pump_sweep_fast.log").read_text())
+    assert len(q) == 25
+    assert iup == pytest.approx(27.732e-6)
+    assert idn == pytest.approx(27.8088e-6)      # DN's meter current is negative: its sign is turned
+    slope = pc.fit_slope(pc.PHASES, q)
+    assert 100 * slope / iup == pytest.approx(99.38, abs=0.05)     # the mean of the two sides' slopes
+    assert pc.zero_crossing(pc.PHASES, q) * 1e12 == pytest.approx(-12.545, abs=0.01)
+    assert pc.dead_zone(pc.PHASES, q, slope) == 0.0
+
+
+@pytest.mark.parametrize("name", ["pump_sweep_garbled.log", "pump_sweep_missing.log", "pump_sweep_failedmeas.log"])
+def test_parse_sweep_bad(name):
+    with pytest.raises(pb.SimError):
+        pc.parse_sweep((CASES / name).read_text())
+
+
+def test_parse_sweep_empty():
+    with pytest.raises(pb.SimError):
+        pc.parse_sweep("")
+
+
+def test_check_end():
+    pc.check_end("tend 6.1E-07\n", 6.1e-7, "x")
+    with pytest.raises(pb.SimError):
+        pc.check_end("tend 6.4725E-08\n", 6.1e-7, "x")
+    with pytest.raises(pb.SimError):
+        pc.check_end("", 6.1e-7, "x")
+
+
+# ---- the mismatch sample of signoff's header ------------------------------------------------------------------
+
+def test_mismatch_seed():
+    import pump
+    head = (".lib /x/cornerMOSlv.lib mos_ss_mismatch\n.option seed=17 \n.temp 125\n")
+    assert pump.mismatch_seed(head) == 17
+    assert pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_ss\n.option seed=1 \n") is None
+    with pytest.raises(pb.SimError):
+        pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n")
