@@ -79,18 +79,38 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # Plots for the docs, from the files that the ring and loop benches leave in build/ (matplotlib, not needed by CI).
-# Run after `make signoff` (the ring bench's tt table) and `make loop-full` (the whole transistor loop's trace).
+# Run after `make signoff`: the ring bench's tt table and the loop bench's tt lock trace (its settling run).
 RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
-LOOPDIR := build/signoff/pll.sim.loop/spec/loop/tt
+LOOPDIR := build/signoff/pll/spec/loop/tt
 plots:
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
 	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (signoff run)" -o docs/tuning_tt.png
-	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "make loop-full: whole transistor PLL, tt, schematic" \
+	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt: settling run (behavioural ring and dividers, the rest transistors), signoff run" \
 	  -o docs/lock_tt.png
 
-# The whole transistor loop at the typical corner (about an hour: 62 minutes for 3.5 us; the loop bench's settling run stands in for it
-# in CI, as the specification's two-run form allows). Its result is recorded in the datasheet.
-.PHONY: loop-full
-loop-full: cosim
-	LOOP_FORM=full signoff sim signoff/pll.toml loop --corner tt
+# ---- corner crossings, outside CI -----------------------------------------------------------------------------
+# Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow
+# transistors cold (slow at -40 C), (b) fast transistors hot at the low supply (fast at 125 C, 1.14 V), (c) R and C
+# opposite the transistors (corners ss_rcbcs and ff_rcwcs of bench/crossings.toml). The ring and the divider at
+# (a) are CI's own slow runs at -40 C and are not repeated. One bench at a time, at most two ngspice runs at once;
+# about 70 minutes. signoff sim exits non-zero on a missed row: every run goes on (make says 'ignored'), and each
+# run's summary is its last lines. Each run's folder is build/crossings/BENCH_CROSSING (report in spec/table.md).
+.PHONY: crossings
+XSIM := signoff sim -j 2
+crossings: cosim
+	-$(XSIM) signoff/pll.toml pump --corner slow --at temp=-40 --samples 0 --out build/crossings/pump_a
+	-$(XSIM) signoff/pll.toml search --corner slow --at temp=-40 --out build/crossings/search_a
+	-$(XSIM) signoff/pll.toml locked --corner slow --at temp=-40 --out build/crossings/locked_a
+	-$(XSIM) signoff/pll.toml ring --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/ring_b
+	-$(XSIM) signoff/pll.toml div --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/div_b
+	-$(XSIM) signoff/pll.toml pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/crossings/pump_b
+	-$(XSIM) signoff/pll.toml search --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/search_b
+	-$(XSIM) signoff/pll.toml locked --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/locked_b
+	-for c in ss_rcbcs ff_rcwcs; do \
+	  $(XSIM) bench/crossings.toml ring --corner $$c --out build/crossings/ring_$$c; \
+	  $(XSIM) bench/crossings.toml div --corner $$c --out build/crossings/div_$$c; \
+	  $(XSIM) bench/crossings.toml pump --corner $$c --samples 0 --out build/crossings/pump_$$c; \
+	  $(XSIM) bench/crossings.toml search --corner $$c --out build/crossings/search_$$c; \
+	  $(XSIM) bench/crossings.toml locked --corner $$c --out build/crossings/locked_$$c; \
+	done

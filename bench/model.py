@@ -1,0 +1,497 @@
+"""Benches `model` and `loop`: the PLL's loop model from its blocks at one corner, then the corner's transistor loop.
+
+python3 bench/model.py model
+  1. Characterises every block at this corner in this command (bench/modelchar.py; schematic, transistors): the
+     oscillator path's CLKOUT frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
+     measured, 0.95 V and VDD: the clamp); the PFD and pump's net charge per REF cycle against phase at VMID, trim
+     4, and its slope at W's ends (pump_icp); the trim gains (static pump currents at trim 0..7); IS up and down
+     (pll_fcpump into VC held at VMID); the PFD's reset pulse and delay; the divider's CK-to-FB delay at 800 MHz,
+     N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates.
+  2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`.
+  3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
+     every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
+     with a hand calculation of the bandwidth at N = 16 beside the model's.
+  A failed simulation, a missing figure or a start of the lock sweep that does not lock exits non-zero.
+
+python3 bench/model.py loop
+  The model bench (above), then the corner's loop on transistors in the two-run form's settling run: pll_core_behav
+  (bench/behav: oscillator and dividers behavioural, fitted to this command's oscillator table of the band and its
+  measured divider delay; bias, V-to-I, PFD, pumps and filter transistors), the logic as the RTL of pll_ctrl in
+  d_cosim. Started from a product preset: N = 16, the band and trim of the model's cold start at N = 16, VC = VCTRL
+  at the tap (VLO or VHI) the aid must act from (the start of the two from which the model pumped more packets; on
+  a tie, the one further from 800 MHz), FB lagging 1 ns, direct mode, aid enabled. The run lasts 1.3 x the model's
+  lock time from that start + 2 us, within 4.5..9.5 us. Prints
+    fcup_pulses, fcdn_pulses   the aid's packets in the record; handover_us: the PFD's hold released for good;
+    lock_us, held_us           pllmeas.lock_time on the record (transistors, settling run);
+    spe_ps, spe_signed_ps      pllmeas.settled_phase_error over the last 25 FB edges, printed only when settled,
+                               with its slope, VCTRL's drift and the span beside it (RV-2);
+    step_error_pct             the model's agreement: the model's trace from the same start (pllmodel trace) and
+                               the transistor record, each as the phase error (FB edge minus REF edge) of REF cycle
+                               k counted from the common first REF edge; over the cycles from the transistor run's
+                               hand-over (its HOLD's last fall) to the record's end, the largest |model -
+                               transistors| relative to the largest |transistors| phase error, in %;
+    model_lock_us              the model's lock time from the same start;
+    model_reduction_pct        the model from the locked bench's start (lock band at VMID's search, VCTRL of 800
+                               MHz in the model's table, trim 4, +-0.5 ns, ten REF cycles, aid off), read as
+                               pllmeas.two_run_reduction reads the locked bench's two runs.
+"""
+import concurrent.futures as cf
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import modelchar as mc  # noqa: E402
+import pllbench as pb  # noqa: E402
+import pllmeas as pm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PLLMODEL = ROOT / "build/model/pllmodel"
+# phases of the pump's sweep at VMID: the ends past +-300 ps, so that the pins' phases cover +-300 ps
+PHASES = [p * 1e-12 for p in (-320, -200, -150, -100, -50, -25, 0, 25, 50, 100, 150, 200, 320)]
+PHASES_END = [-150e-12, 150e-12]        # at W's ends: the slope over the same +-150 ps as at VMID
+ICP_SPAN = 150e-12
+N_RANGE = range(10, 17)
+MODEL_MINUTES = 5
+
+
+def pump_points(e, vctrl, trim, phases, tag):
+    """Net charge per REF cycle against phase (bench/modelchar.py's stand-in of bench/pumpchar.py's sweep):
+    rows (phase at the PFD's pins, charge, UP width, DN width, REF-to-UP delay, FB-to-DN delay)."""
+    log, _ = pb.run(mc.pump_deck(e, vctrl, trim, phases), tag, e["dir"], minutes=10)
+    return mc.parse_pump(log, vctrl, trim, phases)
+
+
+def characterise(e):
+    """Every block at this corner; returns (params for the model, extra figures)."""
+    t0 = time.time()
+    vdd = e["vdd"]
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:      # at most two ngspice runs at once
+        f_div = pool.submit(pb.run, mc.div_deck(e), "mc_div", e["dir"], 5)
+        log_blocks, _ = pb.run(mc.blocks_deck(e), "mc_blocks", e["dir"], minutes=5)
+        blk = mc.parse_blocks(log_blocks)
+        vlo, vmid, vhi = blk["taps"]
+        osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
+        # the longest run first; two decks of interleaved bands, each starting from its fastest band
+        f_mid = pool.submit(pump_points, e, vmid, 4, PHASES, "mc_pump_mid")
+        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, 2)), osc_v, per0), f"mc_osc{k}",
+                             e["dir"], 8) for k, per0 in ((0, 1.0e-9), (1, 1.15e-9))]
+        f_ends = [pool.submit(pump_points, e, v, 4, PHASES_END, f"mc_pump_{tag}")
+                  for v, tag in ((mc.W_LO, "lo"), (mc.W_HI, "hi"))]
+        log_div, _ = f_div.result()
+        osc = {}
+        for k, f in enumerate(f_osc):
+            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, 2)), osc_v))
+        mid = f_mid.result()
+        ends = [f.result() for f in f_ends]
+    t_div, vecs = pm.read_wrdata(e["dir"] / "div.txt", 3)
+    h = vdd / 2
+    div_delay = mc.launch_delay(pm.crossings(t_div, vecs[0], h, "rise"), pm.crossings(t_div, vecs[1], h, "rise"),
+                                pm.crossings(t_div, vecs[2], h, "rise"), 16, 800e6)
+    curve = [(p, q) for p, q, *_ in mid]
+    icp_mid = mc.icp_from_points(curve, ICP_SPAN)
+    icp_lo = mc.icp_from_points([(p, q) for p, q, *_ in ends[0]], ICP_SPAN)
+    icp_hi = mc.icp_from_points([(p, q) for p, q, *_ in ends[1]], ICP_SPAN)
+    icp_small = mc.icp_from_points(curve, 25e-12)
+    pfd_reset, pfd_delay = mc.pfd_figures(mid)
+    params = {"corner": e["corner"], "vdd": vdd, "f_ref": pb.F_REF, "r_ohm": blk["r_ohm"], "c1_f": blk["c1_f"],
+              "c2_f": blk["c2_f"], "taps": blk["taps"], "tap_r": blk["tap_r"], "osc_v": osc_v, "osc_band": osc,
+              "pump_v": [mc.W_LO, vmid, mc.W_HI], "pump_icp": [icp_lo, icp_mid, icp_hi],
+              "pump_phase": [p for p, _ in curve], "pump_charge": [q for _, q in curve],
+              "trim_gain": blk["trim_gain"], "is_up": blk["is_up"], "is_dn": blk["is_dn"],
+              "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div_delay": div_delay}
+    extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"],
+             "char_s": time.time() - t0}
+    return params, extra
+
+
+def lock_band_point(params, n):
+    """The band a binary search at VMID picks for n * f_ref (as the logic's search: keep a bit while the trial
+    band still runs at least at the target), the VCTRL of lock there and Kvco at it, from the osc table."""
+    vs = np.array(params["osc_v"])
+    vmid = params["taps"][1]
+    target = n * params["f_ref"]
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if np.interp(vmid, vs, params["osc_band"][trial]) >= target:
+            band = trial
+    fs = np.array(params["osc_band"][band])
+    if not fs[0] <= target <= fs[-1]:
+        raise mc.ModelCharError(f"N = {n}: {target / 1e6:.0f} MHz outside band {band}'s range")
+    k = int(np.searchsorted(fs, target))
+    k = min(max(k, 1), len(fs) - 1)
+    kvco = (fs[k] - fs[k - 1]) / (vs[k] - vs[k - 1])
+    v_lock = vs[k - 1] + (target - fs[k - 1]) / kvco
+    return band, float(v_lock), float(kvco)
+
+
+def hand_loop(params, n, kvco, trim=4):
+    """(f_c, PM) by hand: the open loop L(s) = Icp Kvco Z(s) / (s N) of a charge pump (mean current Icp theta/2pi)
+    into Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2))), with Icp the pump's slope at VMID times the
+    trim gain and Kvco at the lock point; f_c where |L| = 1 (bisection on a log scale), PM = 180 + arg L there.
+    No sampling delay and no PFD or divider delay: an estimate to hold the model against."""
+    icp = params["pump_icp"][1] * params["trim_gain"][trim]
+    r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
+    cs = c1 * c2 / (c1 + c2)
+
+    def loop(f):
+        s = 2j * math.pi * f
+        return icp * kvco * (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * cs)) / (s * n)
+
+    lo, hi = 1e3, 1e9
+    if not abs(loop(lo)) > 1 > abs(loop(hi)):
+        raise mc.ModelCharError("the open loop does not cross unity between 1 kHz and 1 GHz")
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(loop(mid)) > 1 else (lo, mid)
+    fc = math.sqrt(lo * hi)
+    return fc, 180 + math.degrees(np.angle(loop(fc)))
+
+
+def run_model(e, params_path, args, minutes=MODEL_MINUTES):
+    if not PLLMODEL.is_file():
+        raise pb.SimError(f"{PLLMODEL} is missing: run 'make model' first")
+    try:
+        done = subprocess.run([str(PLLMODEL), str(params_path), *args], cwd=e["dir"], capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise pb.SimError(f"pllmodel {' '.join(args)} timed out after {minutes} minutes") from exc
+    (e["dir"] / f"pllmodel_{args[0]}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise pb.SimError(f"pllmodel {' '.join(args)} failed (exit {done.returncode}): {done.stderr[-500:]}")
+    return done.stdout
+
+
+def sweep_figures(out):
+    """The sweep's figures, checked: coldstart_us at each N, three lock_us at each N unless a start did not lock,
+    bw_mhz and pm_deg. Returns (figures, problems)."""
+    figs = mc.model_figures(out)
+    count = {}
+    for name, _ in figs:
+        count[name] = count.get(name, 0) + 1
+    problems = []
+    n_n = len(N_RANGE)
+    for name, need in (("coldstart_us", n_n), ("lock_us", 3 * n_n), ("bw_mhz", n_n), ("pm_deg", n_n)):
+        if count.get(name, 0) < need:
+            problems.append(f"{name}: {count.get(name, 0)} figures, {need} expected")
+    not_locked = [line for line in out.splitlines() if line.startswith("# not locked")]
+    for line in not_locked:
+        if "noaid" not in line and "aid off" not in line:
+            problems.append(line)
+    return figs, problems
+
+
+def model_bench(e, figures=True):
+    """The model bench. With figures=False (the loop bench) the model's own figures print as comments, so that
+    no loop row judges a figure of the model (loop.lock_us is the transistor loop's)."""
+    params, extra = characterise(e)
+    path = e["dir"] / "pll_params.txt"
+    mc.write_params(path, params)
+    mc.read_params(path.read_text())             # the file reads back as the contract states
+    t0 = time.time()
+    out = run_model(e, path, ["sweep"])
+    figs, problems = sweep_figures(out)
+    print("# figures of the model (build/model/pllmodel sweep), from the characterisation below")
+    for line in out.splitlines():
+        if line.startswith("#"):
+            print(line)
+    for name, v in figs:
+        print(f"{'' if figures else '# model: '}{name} = {v:.6g}")
+    print(f"model_s = {time.time() - t0:.1f}")
+    print("# characterisation at this corner (schematic, transistors)")
+    vlo, vmid, vhi = params["taps"]
+    print(f"r_kohm = {params['r_ohm'] / 1e3:.4g}")
+    print(f"c1_pf = {params['c1_f'] * 1e12:.4g}")
+    print(f"c2_pf = {params['c2_f'] * 1e12:.4g}")
+    print(f"vlo_v = {vlo:.4f}\nvmid_v = {vmid:.4f}\nvhi_v = {vhi:.4f}")
+    print(f"tap_r_kohm = {params['tap_r'] / 1e3:.4g}")
+    print(f"icp_ua = {params['pump_icp'][1] * 1e6:.4g}")
+    print(f"icp_lo_ua = {params['pump_icp'][0] * 1e6:.4g}\nicp_hi_ua = {params['pump_icp'][2] * 1e6:.4g}")
+    print(f"icp_small_ua = {extra['icp_small'] * 1e6:.4g}")
+    print(f"icp_dc_ua = {extra['icp_dc'] * 1e6:.4g}")
+    print(f"icp_gain_pct = {100 * params['pump_icp'][1] / extra['icp_dc']:.1f}")
+    print(f"is_up_ua = {params['is_up'] * 1e6:.4g}\nis_dn_ua = {params['is_dn'] * 1e6:.4g}")
+    for t, g in enumerate(params["trim_gain"]):
+        print(f"trim_gain_{t} = {g:.4f}")
+    print(f"pfd_reset_ps = {params['pfd_reset'] * 1e12:.1f}\npfd_delay_ps = {params['pfd_delay'] * 1e12:.1f}")
+    print(f"div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    trims = {int(m.group(1)): int(m.group(2)) for m in
+             re.finditer(r"^# N = (\d+): cold start chose band \d+, trim (\d+)", out, re.M)}
+    for n in (10, 16):
+        band, v_lock, kvco = lock_band_point(params, n)
+        trim = trims.get(n, 4)
+        bw, pmh = hand_loop(params, n, kvco, trim)
+        print(f"# N = {n}: search band {band}, lock at {v_lock:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V (osc table), "
+              f"trim {trim} (the cold start's): by hand, no delays")
+        print(f"bw_hand_n{n}_mhz = {bw / 1e6:.3f}\npm_hand_n{n}_deg = {pmh:.1f}")
+    print(f"char_s = {extra['char_s']:.0f}")
+    if problems:
+        for p in problems:
+            print(f"model bench: {p}", file=sys.stderr)
+        if figures:
+            raise pb.SimError("the model's sweep left figures missing")
+    return params, path, out
+
+
+# ---- bench `loop`: the transistor loop from a product preset, and the model beside it ---------------------------
+
+N_LOOP = 16
+PHASE_START = 1e-9          # FB lagging REF at the first REF edge
+LOOP_US_MIN = 4.5           # settling run: at least this long, and 1.3 x the model's lock time + LOOP_HELD_US
+LOOP_US_MAX = 9.5           # ... but no longer (the run's wall time: 2.5-3 minutes a microsecond)
+LOOP_HELD_US = 2.0          # (slow, first cut: locked 24% after the model and still settling 1.2 us later)
+LOCKED_PHASE = 0.5e-9
+LOCKED_CYCLES = 10
+
+
+def sweep_starts(out, n):
+    """From the sweep's comments at N = n: the cold start's band and trim, and {tap: (packets up, down)} of the
+    aided starts. Raises when a line is missing."""
+    band = trim = None
+    starts = {}
+    cold = re.compile(rf"^# N = {n}: cold start chose band (\d+), trim (\d+)")
+    start = re.compile(rf"^# N = {n}, band (\d+), trim (\d+), start (VLO|VMID|VHI) = \S+ V, aid on: "
+                       r"packets (\d+) up, (\d+) down")
+    for line in out.splitlines():
+        m = cold.match(line)
+        if m:
+            band, trim = int(m.group(1)), int(m.group(2))
+        m = start.match(line)
+        if m:
+            starts[m.group(3)] = (int(m.group(4)), int(m.group(5)))
+    if band is None or sorted(starts) != ["VHI", "VLO", "VMID"]:
+        raise mc.ModelCharError(f"the sweep's comments at N = {n} lack the cold start or a start: {starts}")
+    return band, trim, starts
+
+
+def aid_tap(params, band, n, starts):
+    """VLO or VHI: the tap the aid must act from. The one whose start the model pumped more packets from; on a
+    tie, the one whose frequency lies further from n * f_ref (osc table)."""
+    vs, fs = params["osc_v"], params["osc_band"][band]
+    err = {tap: abs(np.interp(params["taps"][k], vs, fs) / (n * params["f_ref"]) - 1)
+           for k, tap in ((0, "VLO"), (2, "VHI"))}
+    return max(("VLO", "VHI"), key=lambda tap: (sum(starts[tap]), err[tap]))
+
+
+def read_trace(path):
+    """pllmodel's trace: rows t, phase error, VCTRL, VC, fcup, fcdn (one a REF edge) as an array. The phase error
+    is nan at a REF edge with no FB edge near it (a slipped cycle); any other non-finite value is an error."""
+    rows = []
+    for lineno, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            row = [float(w) for w in line.split()]
+        except ValueError:
+            raise mc.ModelCharError(f"{path}:{lineno}: unparsed line {line!r}") from None
+        if len(row) != 6 or not all(math.isfinite(x) for k, x in enumerate(row) if k != 1) \
+                or math.isinf(row[1]):
+            raise mc.ModelCharError(f"{path}:{lineno}: {len(row)} values, 6 finite expected (phase may be nan)")
+        rows.append(row)
+    if len(rows) < 2:
+        raise mc.ModelCharError(f"{path}: {len(rows)} rows")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise mc.ModelCharError(f"{path}: time does not ascend")
+    return a
+
+
+def trace_lock(tr, tol_freq=1e-3, tol_phase=100e-12):
+    """Index of the REF edge from which on a model trace stays locked (as pllmeas.lock_time: every |phase error|
+    <= tol_phase and every FB period within tol_freq of the REF period, i.e. the phase error moves by at most
+    tol_freq * T_REF a cycle), or None."""
+    pe = tr[:, 1]
+    t_ref = np.diff(tr[:, 0])
+    bad = np.nonzero(~(np.abs(pe) <= tol_phase))[0]                       # nan (no FB edge) is bad too
+    bad_p = np.nonzero(~(np.abs(np.diff(pe)) <= tol_freq * t_ref))[0]
+    k = max(bad[-1] + 1 if bad.size else 0, bad_p[-1] + 1 if bad_p.size else 0)
+    return None if k > len(pe) - 2 else int(k)
+
+
+def step_error_pct(pe_model, pe_tr, k0):
+    """Agreement of the phase-error responses (the row model_agreement): over REF cycles k >= k0 (after the aid
+    hands over) that both records hold, the largest |model - transistors| relative to the largest |transistors|,
+    in %. pe_model and pe_tr: phase errors (s, FB lagging positive) indexed by REF cycle from the common start
+    (None where a record has no paired edge)."""
+    n = min(len(pe_model), len(pe_tr))
+    pairs = [(m, t) for m, t in zip(pe_model[k0:n], pe_tr[k0:n]) if m is not None and t is not None]
+    if len(pairs) < 5:
+        raise mc.ModelCharError(f"{len(pairs)} REF cycles after the hand-over to compare, 5 needed")
+    scale = max(abs(t) for _, t in pairs)
+    if not scale > 0:
+        raise mc.ModelCharError("the transistor loop's phase error is zero throughout: nothing to compare")
+    return 100 * max(abs(m - t) for m, t in pairs) / scale
+
+
+def compare_after_handover(e, path, band, trim, t, vc, ref_edges, fb_edges, t_hand):
+    """The model's phase-error response against the transistor run's, after the aid hands over (model_agreement).
+
+    The model is started from the transistor run's state at its first REF edge k0 after the hand-over (the PFD's
+    hold released for good) with a paired FB edge: VC = VCTRL = the run's VC there (C1's voltage; VCTRL follows
+    within R C2, one REF cycle), FB lagging by the run's phase error there, the same band and trim, aid off; it runs
+    to the record's end. The two phase errors are compared REF cycle by REF cycle (step_error_pct). So the
+    comparison holds the PFD loop of the model against that of the transistors from the same state, and the aid's
+    timing (which the settling run's pre-roll shifts by a few REF cycles: its counters run from the write, before
+    the first REF edge) does not enter it. Returns (step_error_pct, k0, VC, phase)."""
+    pe_tr = per_cycle(ref_edges, fb_edges)
+    k0 = next((k for k in range(len(ref_edges)) if ref_edges[k] > t_hand and pe_tr[k] is not None), None)
+    if k0 is None or len(ref_edges) - k0 < 6:
+        raise mc.ModelCharError("fewer than six REF cycles with FB edges after the hand-over")
+    v_h = float(np.interp(ref_edges[k0], t, vc))
+    p_h = pe_tr[k0]
+    out = e["dir"] / "model_handover.txt"
+    t_stop = ref_edges[-1] - ref_edges[k0] + 0.5 / pb.F_REF
+    run_model(e, path, ["trace", str(N_LOOP), str(band), str(trim), f"{v_h:.6f}", f"{p_h:.6g}", f"{t_stop:.6g}",
+                        str(out), "0"])
+    pe_m = [None if math.isnan(x) else float(x) for x in read_trace(out)[:, 1]]
+    with open(e["dir"] / "compare_trace.txt", "w") as fh:
+        fh.write("# REF cycle, model phase error (ps), transistor phase error (ps), from the hand-over\n")
+        for j, (a, b) in enumerate(zip(pe_m, pe_tr[k0:])):
+            fh.write(f"{k0 + j} {'nan' if a is None else f'{a * 1e12:.3f}'} "
+                     f"{'nan' if b is None else f'{b * 1e12:.3f}'}\n")
+    return step_error_pct(pe_m, pe_tr[k0:], 0), k0, v_h, p_h
+
+
+def per_cycle(ref_edges, fb_edges):
+    """Phase error of each REF cycle k (the FB edge nearest REF edge k, within half a period), else None."""
+    out = []
+    half = 0.5 / pb.F_REF
+    for r in ref_edges:
+        j = int(np.argmin(np.abs(fb_edges - r))) if fb_edges.size else None
+        out.append(float(fb_edges[j] - r) if j is not None and abs(fb_edges[j] - r) < half else None)
+    return out
+
+
+def pulses(t, v, level, t0):
+    """Rising crossings of `level` after t0."""
+    c = pm.crossings(t, v, level, "rise")
+    return c[c > t0]
+
+
+def model_reduction(e, path, band, trim, v_lock):
+    """The locked bench's start in the model: in lock, +-0.5 ns, ten REF cycles, aid off; reduction as
+    pllmeas.two_run_reduction reads the transistor runs."""
+    pes = []
+    for sign, tag in ((1, "plus"), (-1, "minus")):
+        out = e["dir"] / f"model_locked_{tag}.txt"
+        run_model(e, path, ["trace", str(N_LOOP), str(band), str(trim), f"{v_lock:.6f}",
+                            f"{sign * LOCKED_PHASE:.4g}", f"{(LOCKED_CYCLES + 0.5) / pb.F_REF:.6g}", str(out), "0"])
+        pes.append(read_trace(out)[:, 1])
+    return pm.two_run_reduction(pes[0], pes[1], LOCKED_CYCLES)
+
+
+def loop_bench(e, params, path, sweep_out):
+    band, trim, starts = sweep_starts(sweep_out, N_LOOP)
+    tap = aid_tap(params, band, N_LOOP, starts)
+    v0 = params["taps"][{"VLO": 0, "VHI": 2}[tap]]
+    print(f"# loop: N = {N_LOOP}, band {band} and trim {trim} of the model's cold start, VC = VCTRL = {tap} "
+          f"= {v0:.4f} V, FB lagging {PHASE_START * 1e9:.1f} ns, direct mode, aid enabled")
+    print(f"loop_band = {band}\nloop_trim = {trim}\nloop_v0_mv = {v0 * 1e3:.1f}")
+    # the model from the same start: its lock time sets the run's length
+    tr_path = e["dir"] / "model_trace.txt"
+    run_model(e, path, ["trace", str(N_LOOP), str(band), str(trim), f"{v0:.6f}", f"{PHASE_START:.4g}",
+                        f"{20e-6:.6g}", str(tr_path), "1"])
+    tr = read_trace(tr_path)
+    k_lock = trace_lock(tr)
+    if k_lock is None:
+        raise pb.SimError("the model's trace from the loop's start does not lock within 20 us")
+    m_lock_us = (tr[k_lock, 0] + tr[k_lock, 1] - tr[0, 0]) * 1e6
+    print(f"model_lock_us = {m_lock_us:.3f}")
+    loop_us = min(max(LOOP_US_MIN, 1.3 * m_lock_us + LOOP_HELD_US), LOOP_US_MAX)
+    print(f"loop_run_us = {loop_us:.2f}")
+    # the settling run: oscillator and dividers behavioural, fitted to this corner's table of the band (VDD, the
+    # clamp, left out: d_osc wants distinct points, and behav_models extends the last slope to VDD)
+    fit = {v: f for v, f in zip(params["osc_v"][:-1], params["osc_band"][band])}
+    behav = (fit, params["div_delay"])
+    cfg = dict(n=N_LOOP, band=band, trim=trim, v_vc=v0, v_vctrl=v0, aid=True, direct=True, behav=behav)
+    t_sw, ref_delay = pb.start_timing(e, phase=PHASE_START, **cfg)
+    deck = pb.core_deck(e, ref_delay=ref_delay, t_stop=ref_delay + loop_us * 1e-6, save="loop.txt", t_sw=t_sw,
+                        **cfg)
+    _, wall = pb.run(deck, "loop", e["dir"], minutes=28)
+    t, vecs = pm.read_wrdata(e["dir"] / "loop.txt", 12)
+    ref, fb, vctrl, fcup, fcdn, hold = vecs[0], vecs[1], vecs[2], vecs[6], vecs[7], vecs[8]
+    h = e["vdd"] / 2
+    ref_edges = pulses(t, ref, h, t_sw)
+    fb_edges = pulses(t, fb, h, t_sw)
+    n_up, n_dn = pulses(t, fcup, h, t_sw).size, pulses(t, fcdn, h, t_sw).size
+    print(f"fcup_pulses = {n_up}\nfcdn_pulses = {n_dn}")
+    if n_up + n_dn == 0:
+        print("# the aid did not act in the transistor run", file=sys.stderr)
+    hold_falls = pm.crossings(t, hold, h, "fall")
+    hold_falls = hold_falls[hold_falls > t_sw]
+    t_hand = None
+    if hold_falls.size == 0 or hold[-1] > h:
+        # not a failed simulation: the loop did not hand over within the run, so it did not lock either, and
+        # lock_us and step_error_pct are left unprinted (their rows fail as unmeasured)
+        print(f"# the aid did not hand over within {loop_us} us (the PFD's hold still set)", file=sys.stderr)
+    else:
+        t_hand = float(hold_falls[-1])
+        print(f"handover_us = {(t_hand - ref_edges[0]) * 1e6:.3f}")
+    t_pe, pe0 = pm.phase_error(ref_edges, fb_edges)
+    print(f"start_phase_ps = {pe0[0] * 1e12:.1f}")
+    # the lock trace for the datasheet's plot (make plots): VCTRL and the phase error at each paired FB edge
+    v_at = np.interp(t_pe, t, vctrl)
+    with open(e["dir"] / "lock_trace.txt", "w") as fh:
+        for tk, vk, pk in zip(t_pe, v_at, pe0):
+            fh.write(f"{tk:.6e} {vk:.6e} {tk:.6e} {pk * 1e12:.3f}\n")
+    t_lock = pm.lock_time(fb_edges, ref_edges, N_LOOP, pb.F_REF)
+    if t_lock is None:
+        print(f"# the transistor loop did not lock within {loop_us} us", file=sys.stderr)
+        print("locked = 0")
+    else:
+        print(f"lock_us = {(t_lock - ref_edges[0]) * 1e6:.3f}")
+        print(f"held_us = {(t[-1] - t_lock) * 1e6:.3f}")
+    st = pm.settled_phase_error(ref_edges, fb_edges, t, vctrl)
+    print(f"spe_slope_ps_per_us = {st['slope'] * 1e6:.3f}")
+    print(f"spe_drift_mv_per_us = {st['drift'] * 1e-3:.3f}")
+    print(f"spe_span_us = {st['span'] * 1e6:.3f}")
+    if st["settled"]:
+        print(f"spe_ps = {abs(st['spe']) * 1e12:.2f}")
+        print(f"spe_signed_ps = {st['spe'] * 1e12:.2f}")
+    else:
+        print("# not settled: spe_ps unprinted (RV-2)", file=sys.stderr)
+    # the model against the transistors, REF cycle by REF cycle from the common first REF edge
+    if t_hand is not None:
+        step, k0, v_h, p_h = compare_after_handover(e, path, band, trim, t, vecs[3], ref_edges, fb_edges, t_hand)
+        print(f"# model against transistors from REF cycle {k0} (the first after the hand-over): VC {v_h:.4f} V, "
+              f"phase {p_h * 1e12:.0f} ps, aid off")
+        print(f"step_error_pct = {step:.1f}")
+    # the locked bench's start in the model
+    vs = params["osc_v"]
+    band_l, v_lock, _ = lock_band_point(params, N_LOOP)
+    red = model_reduction(e, path, band_l, 4, v_lock)
+    print(f"# model, locked start: band {band_l}, VCTRL {v_lock:.4f} V, trim 4, +-{LOCKED_PHASE * 1e9:.1f} ns, aid off")
+    print(f"model_reduction_pct = {red['reduction_pct']:.1f}")
+    print(f"loop_sim_s = {wall:.0f}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("model", "loop"):
+        raise SystemExit("usage: python3 bench/model.py model|loop")
+    if mode == "loop" and os.environ.get("LOOP_FORM", "two-run") != "two-run":
+        # the whole transistor deck (the old bench/loop.py's LOOP_FORM=full) is not built into this bench: refuse
+        # rather than run the settling run under its name
+        raise SystemExit(f"LOOP_FORM={os.environ['LOOP_FORM']}: this bench runs the two-run form's settling run only")
+    e = pb.env()
+    e["stdcells"] = pb.STDCELLS
+    start = time.time()
+    params, path, sweep_out = model_bench(e, figures=(mode == "model"))
+    if mode == "loop":
+        loop_bench(e, params, path, sweep_out)
+    print(f"bench_wall_s = {time.time() - start:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (pb.SimError, mc.ModelCharError, ValueError, FileNotFoundError) as exc:
+        print(f"{' '.join(sys.argv[1:]) or 'model'} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

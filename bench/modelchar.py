@@ -1,0 +1,550 @@
+"""Characterisation of the PLL's blocks at one corner, for the loop model (bench `model`), and the model's
+parameter file.
+
+Decks (each a plain ngspice deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one thread, run by pllbench.run):
+- blocks_deck: operating points and an AC point, no transient.
+    taps:   pll_bias + pll_lf with PRE = VLO, VMID, VHI; a current of -5, 0, +5 uA forced into VC: the tap
+            voltage at 0 uA and the tap's source resistance through the preset gates, dV/dI at VC;
+    filter: pll_lf free (PRE = 00), VCTRL held and VC driven, then VC held and VCTRL driven, at 100 kHz:
+            R = 1/Re(I through the held side), C1 = Im(Y at VC)/w, C2 = Im(Y at VCTRL)/w;
+    pumps:  pll_bias + pll_vi + pll_cp + pll_fcpump with VC and VCTRL held at the measured VMID: IS up and down
+            (pll_fcpump into the held VC, its idle current subtracted), and the pump's static UP and DN currents at
+            trim 0..7 (the trim gains: (Iup - Idn)(t) / (Iup - Idn)(4), idle subtracted).
+- osc_deck: the oscillator path (pll_bias, pll_vi, pll_ring, pll_buf into 100 fF, pll_div23 as load) at each band
+  and VCTRL point, in one .control loop: the CLKOUT frequency over 5 periods after 3 (the ring bench's method).
+- pump_deck (the stand-in for bench/pumpchar.py's sweep until it lands): pll_pfd driving pll_cp, IREF_CP from
+  pll_vi, VCTRL held by a source that meters the pump's current; REF and FB through kit buffers, FB delayed by the
+  phase; the net charge into VCTRL over the second REF period; at each phase also the PFD's UP and DN widths and
+  its REF-to-UP and FB-to-DN delays (pin to pin, VDD/2).
+- div_deck: pll_div23 + pll_swallow at N = 16 from an 800 MHz clock through two inverters: CK pin to FB delay,
+  traced back through CK23 to the CK edge that launched it (launch_delay).
+
+Every echoed figure is parsed strictly: a missing or unparsed value is an error (ModelCharError), never a default.
+"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+F_REF = 50e6
+W_LO, W_HI = 0.35, 0.80           # tuning window W (docs/design.md)
+N_BANDS = 16
+TAP_I = 5e-6                      # current forced into VC to read a tap's source resistance
+PIN_TOL = 10e-12                  # phase at the PFD's pins against the set phase (matched buffers)
+AC_F = 100e3                      # frequency of the filter's admittance reads
+PMOS_DIODE = "sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+REQUIRED_KEYS = ("corner", "vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "taps", "tap_r", "osc_v", "osc_band",
+                 "pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain", "is_up", "is_dn", "pfd_reset",
+                 "pfd_delay", "div_delay")
+
+
+class ModelCharError(ValueError):
+    """A characterisation figure that is missing, garbled or impossible."""
+
+
+def echoed(log, key, width):
+    """Rows 'key a b c ...' echoed by a deck, each of exactly `width` numbers; an unparsed row is an error."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == key:
+            if len(words) != width + 1:
+                raise ModelCharError(f"{key}: {len(words) - 1} values where {width} expected: {line!r}")
+            try:
+                row = tuple(float(w) for w in words[1:])
+            except ValueError:
+                raise ModelCharError(f"{key}: unparsed row {line!r}") from None
+            if not all(math.isfinite(x) for x in row):
+                raise ModelCharError(f"{key}: non-finite value in {line!r}")
+            rows.append(row)
+    return rows
+
+
+def one(log, key, width):
+    rows = echoed(log, key, width)
+    if len(rows) != 1:
+        raise ModelCharError(f"{key}: {len(rows)} rows, one expected")
+    return rows[0]
+
+
+def _bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+# ---- blocks deck ------------------------------------------------------------------------------------------------
+
+def blocks_deck(e):
+    """Taps, their resistance, R, C1, C2, IS and the trim currents (see the module's docstring)."""
+    vdd = e["vdd"]
+    lines = ["* model characterisation: taps, filter, lock-aid pump, pump trim currents", e["header"], e["netlist"],
+             "vdd vdd 0 {vdd}"]
+    # taps: one bias and one filter for each preset (01 VLO, 10 VMID, 11 VHI), current forced into VC
+    for k, (p1, p0) in enumerate(((0, 1), (1, 0), (1, 1)), start=1):
+        lines += [f"xb{k} ibvi{k} ibcp{k} vlo{k} vmid{k} vhi{k} vdd 0 pll_bias",
+                  f"xdv{k} ibvi{k} ibvi{k} vdd vdd {PMOS_DIODE}",
+                  f"xdc{k} ibcp{k} ibcp{k} vdd vdd {PMOS_DIODE}",
+                  f"vp0_{k} pre0_{k} 0 {vdd * p0}", f"vp1_{k} pre1_{k} 0 {vdd * p1}",
+                  f"xlf{k} vctrl{k} vc{k} vlo{k} vmid{k} vhi{k} pre0_{k} pre1_{k} pre{k} vdd 0 pll_lf",
+                  f"cpre{k} pre{k} 0 5f",
+                  f"it{k} 0 vc{k} dc 0"]
+    # the filter, free: A drives VC (VCTRL held), B drives VCTRL (VC held); taps from bias 2
+    lines += ["vq0 q0 0 0",
+              "xlfa vctrla vca vlo2 vmid2 vhi2 q0 q0 prea vdd 0 pll_lf", "cprea prea 0 5f",
+              "eva vas 0 vmid2 0 1", "vaa vca vas dc 0 ac 1", "ehca vhca 0 vmid2 0 1", "vha vctrla vhca 0",
+              "xlfb vctrlb vcb vlo2 vmid2 vhi2 q0 q0 preb vdd 0 pll_lf", "cpreb preb 0 5f",
+              "evb vbs 0 vmid2 0 1", "vab vctrlb vbs dc 0 ac 1", "ehcb vhcb 0 vmid2 0 1", "vhb vcb vhcb 0"]
+    # pumps at VMID: VC and VCTRL held at bias 5's VMID through meters (i > 0: current the pump puts in)
+    lines += ["xb5 ibvi5 ibcp5 vlo5 vmid5 vhi5 vdd 0 pll_bias",
+              "xvi5 vctrl5 ibvi5 vbp5 vbn5 iref5 vdd 0 pll_vi",
+              "cvbp5 vbp5 vdd 60f", "cvbn5 vbn5 0 60f",
+              "xcp5 up5 upn5 dn5 dnn5 iref5 ibcp5 t0_5 t1_5 t2_5 vctrl5 vdd 0 pll_cp",
+              "xfc5 fcup5 fcdn5 0 iref5 vc5 vdd 0 pll_fcpump",
+              "eh5 hold5 0 vmid5 0 1", "vmcp vctrl5 hold5 0", "vmfc vc5 hold5 0",
+              "vup5 up5 0 0", f"vupn5 upn5 0 {vdd}", "vdn5 dn5 0 0", f"vdnn5 dnn5 0 {vdd}",
+              "vfu5 fcup5 0 0", "vfd5 fcdn5 0 0",
+              "vt0 t0_5 0 0", "vt1 t1_5 0 0", f"vt2 t2_5 0 {vdd}"]
+    ctl = [".control", "set num_threads=1",
+           "op",
+           'echo "taps $&v(vlo2) $&v(vmid2) $&v(vhi2)"',
+           'echo "tapv $&v(vc1) $&v(vc2) $&v(vc3)"',
+           "let ifc0 = i(vmfc)", "let icp0 = i(vmcp)",
+           'echo "idle $&ifc0 $&icp0"']
+    for k in (1, 2, 3):
+        ctl += [f"dc it{k} -{TAP_I:.3g} {TAP_I:.3g} {TAP_I:.3g}",
+                f"let dv = v(vc{k})", "let d0 = dv[0]", "let d1 = dv[1]", "let d2 = dv[2]",
+                f'echo "tapdc {k} $&d0 $&d1 $&d2"']
+    ctl += [f"ac lin 1 {AC_F:.6g} {AC_F:.6g}",
+            "let y1 = real(-i(vaa))", "let y2 = imag(-i(vaa))", "let y3 = real(i(vha))", "let y4 = imag(i(vha))",
+            "let y5 = real(-i(vab))", "let y6 = imag(-i(vab))", "let y7 = real(i(vhb))", "let y8 = imag(i(vhb))",
+            'echo "acy $&y1 $&y2 $&y3 $&y4 $&y5 $&y6 $&y7 $&y8"',
+            f"alter vfu5 dc={vdd}", "op", 'echo "isup $&i(vmfc)"', "alter vfu5 dc=0",
+            f"alter vfd5 dc={vdd}", "op", 'echo "isdn $&i(vmfc)"', "alter vfd5 dc=0"]
+    for t in range(8):
+        b = _bits(t, 3)
+        ctl += [f"alter vt{i} dc={vdd * b[i]}" for i in range(3)]
+        # each op is a plot of its own: echo its current at once
+        ctl += [f"alter vup5 dc={vdd}", "alter vupn5 dc=0", "op", f'echo "trimup {t} $&i(vmcp)"',
+                "alter vup5 dc=0", f"alter vupn5 dc={vdd}",
+                f"alter vdn5 dc={vdd}", "alter vdnn5 dc=0", "op", f'echo "trimdn {t} $&i(vmcp)"',
+                "alter vdn5 dc=0", f"alter vdnn5 dc={vdd}"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def tap_resistance(v_minus, v_zero, v_plus, di=TAP_I):
+    """Source resistance of a tap: the slope of VC against the current forced into it (-di, 0, +di)."""
+    if not di > 0:
+        raise ModelCharError(f"forced current must be positive, got {di}")
+    r = (v_plus - v_minus) / (2 * di)
+    if not r > 0:
+        raise ModelCharError(f"tap resistance {r:.4g} Ohm is not positive (VC {v_minus}, {v_zero}, {v_plus} V)")
+    # a tap that is not linear over +-di (a gate near its edge) is no source resistance
+    r_lo, r_hi = (v_zero - v_minus) / di, (v_plus - v_zero) / di
+    if abs(r_hi - r_lo) > 0.2 * r:
+        raise ModelCharError(f"tap not linear over +-{di:.2g} A: {r_lo:.4g} and {r_hi:.4g} Ohm")
+    return r
+
+
+def filter_rc(acy, f=AC_F):
+    """R, C1, C2 from the AC reads: acy = (Re, Im) of Y at VC (VCTRL held), of the current through the held
+    VCTRL, of Y at VCTRL (VC held), of the current through the held VC (1 V drive).
+
+    R = 1/Re(current through the held side), the mean of both reads (which must agree within 2%); C1 = Im(Y_VC)/w,
+    C2 = Im(Y_VCTRL)/w."""
+    if len(acy) != 8:
+        raise ModelCharError(f"{len(acy)} AC values, 8 expected")
+    ya_re, ya_im, ia_re, _, yb_re, yb_im, ib_re, _ = acy
+    w = 2 * math.pi * f
+    if not (ia_re > 0 and ib_re > 0):
+        raise ModelCharError(f"current through R not positive: {ia_re}, {ib_re}")
+    ra, rb = 1 / ia_re, 1 / ib_re
+    if abs(ra - rb) > 0.02 * max(ra, rb):
+        raise ModelCharError(f"R read from VC ({ra:.5g}) and from VCTRL ({rb:.5g}) disagree")
+    c1, c2 = ya_im / w, yb_im / w
+    if not (c1 > 0 and c2 > 0):
+        raise ModelCharError(f"capacitance not positive: C1 {c1}, C2 {c2}")
+    return 0.5 * (ra + rb), c1, c2
+
+
+def trim_gains(rows):
+    """Pump gain at trim 0..7 relative to trim 4 from rows (t, Iup, Idn), the metered currents into VCTRL
+    (Iup > 0, Idn < 0, idle already subtracted): gain = (Iup - Idn)(t) / (Iup - Idn)(4)."""
+    by = {}
+    for t, iu, idn in rows:
+        if t != int(t) or not 0 <= t <= 7 or int(t) in by:
+            raise ModelCharError(f"trim row {t} unexpected or repeated")
+        if not (iu > 0 and idn < 0):
+            raise ModelCharError(f"trim {int(t)}: UP current {iu} or DN current {idn} of the wrong sign")
+        by[int(t)] = iu - idn
+    if sorted(by) != list(range(8)):
+        raise ModelCharError(f"trims {sorted(by)}, 0..7 expected")
+    g = [by[t] / by[4] for t in range(8)]
+    if any(b <= a for a, b in zip(g, g[1:])):
+        raise ModelCharError(f"trim gains not rising: {g}")
+    return g
+
+
+def parse_blocks(log):
+    taps = one(log, "taps", 3)
+    tapv = one(log, "tapv", 3)
+    ifc0, icp0 = one(log, "idle", 2)
+    rs = {}
+    for k, vm, v0, vp in echoed(log, "tapdc", 4):
+        rs[int(k)] = tap_resistance(vm, v0, vp)
+    if sorted(rs) != [1, 2, 3]:
+        raise ModelCharError(f"tap sweeps {sorted(rs)}, three expected")
+    # the preset must land VC on its tap (no load but the filter): within 2 mV
+    for name, a, b in zip(("VLO", "VMID", "VHI"), taps, tapv):
+        if abs(a - b) > 2e-3:
+            raise ModelCharError(f"{name}: VC {b:.4f} V under preset, tap {a:.4f} V")
+    if not taps[0] < taps[1] < taps[2]:
+        raise ModelCharError(f"taps not ascending: {taps}")
+    r, c1, c2 = filter_rc(one(log, "acy", 8))
+    is_up = one(log, "isup", 1)[0] - ifc0
+    is_dn = -(one(log, "isdn", 1)[0] - ifc0)
+    if not (is_up > 0 and is_dn > 0):
+        raise ModelCharError(f"lock-aid currents of the wrong sign: up {is_up}, down {is_dn}")
+    ups, dns = echoed(log, "trimup", 2), echoed(log, "trimdn", 2)
+    if len(ups) != 8 or len(dns) != 8 or [r[0] for r in ups] != [r[0] for r in dns]:
+        raise ModelCharError(f"trim rows: {len(ups)} UP and {len(dns)} DN, 8 each in the same order expected")
+    trims = [(t, iu - icp0, idn - icp0) for (t, iu), (_, idn) in zip(ups, dns)]
+    gains = trim_gains(trims)
+    return {"taps": list(taps), "tap_r": max(rs.values()), "tap_rs": [rs[k] for k in (1, 2, 3)],
+            "r_ohm": r, "c1_f": c1, "c2_f": c2, "is_up": is_up, "is_dn": is_dn, "trim_gain": gains,
+            "icp_dc_trim4": 0.5 * (trims[4][1] - trims[4][2])}
+
+
+# ---- oscillator deck ---------------------------------------------------------------------------------------------
+
+def osc_deck(e, bands, vs, per0, band_ratio=1.4):
+    """CLKOUT frequency of each band at each VCTRL point (ascending), one transient a point; per0 is an estimate
+    of the first point's period. Each next band starts band_ratio x slower than the last band's first (slowest)
+    point; then each point (faster) starts from the last measured period: 60 steps a period and 14 periods."""
+    if list(vs) != sorted(vs):
+        raise ModelCharError("osc points must be ascending")
+    vdd = e["vdd"]
+    lines = ["* model characterisation: oscillator path, CLKOUT frequency against band and VCTRL",
+             e["header"], e["netlist"], f".param code={bands[0]} vc={vs[0]}",
+             "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
+    for i in range(4):
+        lines += [f"vb{i} b{i}s 0 {{vdd*(floor(code/{2 ** i})%2)}}", f"rb{i} b{i}s b{i} 1k"]
+    lines += ["xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
+              "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
+              "xr vbp vbn b0 b1 b2 b3 ph vddr 0 pll_ring",
+              "xbuf ph clkout ckd vddr 0 pll_buf",
+              "xdiv ckd mc ck23 vdd 0 pll_div23", "vmc mc 0 0",
+              "cl clkout 0 100f",
+              f"xlcp ib_cp ib_cp vdd vdd {PMOS_DIODE}",
+              "xlir iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+              ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0",
+              ".control", "set num_threads=1", "option method=trap",
+              f"let pfirst = {per0 / band_ratio:.4g}"]
+    ctl = []
+    for b in bands:
+        ctl.append(f"let per = {band_ratio}*pfirst")
+        for j, v in enumerate(vs):
+            ctl += [f"alterparam code = {b}", f"alterparam vc = {v:.5f}", "reset",
+                    "let tstep = per/60", "let tstop = 14*per",
+                    "tran $&tstep $&tstop",
+                    f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3",
+                    f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8",
+                    "let pm = (tb-ta)/5", "let spc = pm/tstep",
+                    f'echo "osc {b} {v:.5f} $&pm $&spc"',
+                    "let per = pm"]
+            if j == 0:
+                ctl.append("let pfirst = pm")
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
+
+
+def parse_osc(log, bands, vs):
+    """{band: [f at each v]} from the 'osc b v period steps_per_cycle' rows; every point must be there once,
+    with at least 40 steps a cycle, and each band's frequency must rise with VCTRL up to the clamp."""
+    rows = echoed(log, "osc", 4)
+    table = {}
+    for b, v, per, spc in rows:
+        key = (int(b), round(v, 5))
+        if key in table:
+            raise ModelCharError(f"osc point {key} repeated")
+        if not per > 0:
+            raise ModelCharError(f"osc point {key}: period {per}")
+        if spc < 40:
+            raise ModelCharError(f"osc point {key}: {spc:.1f} steps a cycle, 40 needed")
+        table[key] = 1.0 / per
+    out = {}
+    for b in bands:
+        fs = []
+        for v in vs:
+            key = (b, round(v, 5))
+            if key not in table:
+                raise ModelCharError(f"osc point band {b}, {v} V missing")
+            fs.append(table[key])
+        if any(f1 < f0 * 0.999 for f0, f1 in zip(fs, fs[1:])):
+            raise ModelCharError(f"band {b}: frequency falls with VCTRL: {fs}")
+        out[b] = fs
+    return out
+
+
+# ---- pump deck (stand-in for bench/pumpchar.py) ------------------------------------------------------------------
+
+def pump_deck(e, vctrl, trim, phases):
+    """Net charge per REF cycle into VCTRL held at vctrl, at each phase (s, REF leading FB positive)."""
+    vdd = e["vdd"]
+    b = _bits(trim, 3)
+    lines = ["* model characterisation: PFD and pump, net charge per REF cycle against phase", e["header"],
+             e["netlist"], f".include {e['stdcells']}", ".param ph=0",
+             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
+             "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
+             f"vhold vh 0 {vctrl:.5f}", "vm vctrl vh 0",
+             "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi", "cvbp vbp vdd 60f", "cvbn vbn 0 60f",
+             "* REF and FB: 50 MHz, 50 ps edges, each through a kit buffer (the core's REF buffer)",
+             f"vrs refs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)",
+             f"vfs fbs 0 pulse(0 {vdd} {{10n+ph}} 50p 50p 9.95n 20n)",
+             "xbr ref refs vddd 0 sg13g2_buf_2", "xbf fb fbs vddd 0 sg13g2_buf_2",
+             "cwr ref 0 4f", "cwf fb 0 5f",
+             "xpfd ref fb 0 0 up upn dn dnn vdd 0 pll_pfd",
+             "cwu up 0 2f", "cwun upn 0 2f", "cwd dn 0 2f", "cwdn dnn 0 2f",
+             f"vt0 t0 0 {vdd * b[0]}", f"vt1 t1 0 {vdd * b[1]}", f"vt2 t2 0 {vdd * b[2]}",
+             "xcp up upn dn dnn iref_cp ib_cp t0 t1 t2 vctrl vdd 0 pll_cp",
+             ".control", "set num_threads=1", "option method=trap"]
+    h = vdd / 2
+    ctl = []
+    for p in phases:
+        ctl += [f"alterparam ph = {p:.4g}", "reset", "tran 5p 46n",
+                # the second REF edge at 30 ns: phase at the PFD's pins, charge over one REF period around it
+                f"meas tran tr when v(ref)={h:.4f} rise=1 td=25n",
+                f"meas tran tf when v(fb)={h:.4f} rise=1 td=25n",
+                f"meas tran tur when v(up)={h:.4f} rise=1 td=25n",
+                f"meas tran tuf when v(up)={h:.4f} fall=1 td=25n",
+                f"meas tran tdr when v(dn)={h:.4f} rise=1 td=25n",
+                f"meas tran tdf when v(dn)={h:.4f} fall=1 td=25n",
+                "meas tran q integ i(vm) from=25n to=45n",
+                "let pp = tf - tr", "let wu = tuf - tur", "let wd = tdf - tdr",
+                "let du = tur - tr", "let dd = tdr - tf",
+                f'echo "pq {vctrl:.5f} {trim} {p:.4g} $&pp $&q $&wu $&wd $&du $&dd"']
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
+
+
+def parse_pump(log, vctrl, trim, phases):
+    """Rows (phase at the pins, charge, UP width, DN width, REF-to-UP, FB-to-DN) in the order of `phases`."""
+    rows = [r for r in echoed(log, "pq", 9) if round(r[0], 5) == round(vctrl, 5) and int(r[1]) == trim]
+    if len(rows) != len(phases):
+        raise ModelCharError(f"pump at {vctrl} V, trim {trim}: {len(rows)} points for {len(phases)} phases")
+    out = []
+    for (_, _, p_set, pp, q, wu, wd, du, dd), p in zip(rows, phases):
+        if abs(p_set - p) > 1e-15:
+            raise ModelCharError(f"pump point {p_set} where {p} expected")
+        # the buffers are matched: the pins' phase is the set one within 10 ps
+        if abs(pp - p) > PIN_TOL:
+            raise ModelCharError(f"phase at the pins {pp:.4g} s for a set phase of {p:.4g} s")
+        out.append((pp, q, wu, wd, du, dd))
+    return out
+
+
+def slope(x, y):
+    """Least-squares slope of y against x (at least two distinct x)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size or np.ptp(x) == 0:
+        raise ModelCharError("a slope needs two or more distinct points")
+    xm = x - x.mean()
+    return float(np.dot(xm, y - y.mean()) / np.dot(xm, xm))
+
+
+def icp_from_points(points, span):
+    """Pump gain (A = C/s): the slope of charge against phase over the points with |phase| <= span (at least two,
+    on both sides of zero; phases as read at the pins, within PIN_TOL of the set ones). Positive: UP longer (REF
+    leading) puts charge in."""
+    sel = [(p, q) for p, q in points if abs(p) <= span + PIN_TOL]
+    if not (any(p < 0 for p, _ in sel) and any(p > 0 for p, _ in sel)):
+        raise ModelCharError(f"no points on both sides of zero within +-{span:.3g} s")
+    g = slope([p for p, _ in sel], [q for _, q in sel])
+    if not g > 0:
+        raise ModelCharError(f"pump gain {g:.4g} A is not positive")
+    return g
+
+
+def pfd_figures(rows):
+    """PFD reset pulse (mean of the UP and DN widths) and delay (mean of REF-to-UP and FB-to-DN) at the point of
+    smallest |phase|, which must be within 30 ps of zero."""
+    pp, _, wu, wd, du, dd = min(rows, key=lambda r: abs(r[0]))
+    if abs(pp) > 30e-12:
+        raise ModelCharError(f"no zero-phase point (nearest {pp:.3g} s)")
+    if not (wu > 0 and wd > 0 and du > 0 and dd > 0):
+        raise ModelCharError(f"PFD widths or delays not positive: {wu}, {wd}, {du}, {dd}")
+    return 0.5 * (wu + wd), 0.5 * (du + dd)
+
+
+# ---- divider deck ------------------------------------------------------------------------------------------------
+
+def div_deck(e, f_in=800e6, n=16):
+    vdd = e["vdd"]
+    nd = _bits(n, 5)
+    tin = 1 / f_in
+    lines = ["* model characterisation: divider delay, CK pin to FB at N = 16", e["header"], e["netlist"],
+             "vdiv vdiv 0 {vdd}", "vbench vbench 0 {vdd}",
+             f"vck ckin 0 pulse(0 {vdd} 0.3n 40p 40p {tin / 2 - 40e-12:.5g} {tin:.5g})",
+             "xpd1 ckm ckin vbench vbench sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+             "xnd1 ckm ckin 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+             "xpd2 ck ckm vbench vbench sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+             "xnd2 ck ckm 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u"]
+    for i in range(5):
+        lines += [f"vn{i} s{i} 0 {vdd * nd[i]}", f"rn{i} s{i} nd{i} 1k"]
+    t_stop = 4 * n * tin + 0.6e-9
+    lines += ["xpre ck mc ck23 vdiv 0 pll_div23",
+              "xsw ck23 nd0 nd1 nd2 nd3 nd4 fb mc vdiv 0 pll_swallow",
+              "cfb fb 0 10f",
+              ".control", "set num_threads=1",
+              f"tran {tin / 40:.4g} {t_stop:.4g} 0 {tin / 40:.4g} uic",
+              "wrdata div.txt v(ck) v(ck23) v(fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def launch_delay(ck_edges, ck23_edges, fb_edges, n, f_in):
+    """CK-to-FB delay: the last FB edge, the last CK23 edge before it, the last CK edge before that one.
+
+    The FB edges must come every n CK periods (within 1%), so the counter counts what it was set to."""
+    ck, c23, fb = (np.asarray(a, dtype=float) for a in (ck_edges, ck23_edges, fb_edges))
+    if fb.size < 3:
+        raise ModelCharError(f"{fb.size} FB edges, 3 needed")
+    per = np.diff(fb[-3:])
+    if np.any(np.abs(per * f_in / n - 1) > 0.01):
+        raise ModelCharError(f"FB periods {per} are not {n} input periods")
+    t_fb = fb[-1]
+    c = c23[c23 < t_fb]
+    if c.size == 0:
+        raise ModelCharError("no CK23 edge before the last FB edge")
+    k = ck[ck < c[-1]]
+    if k.size == 0:
+        raise ModelCharError("no CK edge before the CK23 edge")
+    d = t_fb - k[-1]
+    if not 0 < d < 2 * n / f_in:
+        raise ModelCharError(f"divider delay {d} s out of range")
+    return float(d)
+
+
+# ---- parameter file ----------------------------------------------------------------------------------------------
+
+def _num(x):
+    if not (isinstance(x, (int, float, np.floating, np.integer)) and math.isfinite(x)):
+        raise ModelCharError(f"not a finite number: {x!r}")
+    return f"{float(x):.9g}"
+
+
+def write_params(path, p):
+    """Write the model's parameter file (the lead's contract, read by build/model/pllmodel) from dict p."""
+    lines = ["# PLL model parameters, characterised at one corner by bench/model.py (schematic, transistors)"]
+    vs = list(p["osc_v"])
+    if len(vs) < 3 or vs != sorted(vs) or len(set(vs)) != len(vs):
+        raise ModelCharError(f"osc_v must be ascending, 3 or more points: {vs}")
+    if sorted(p["osc_band"]) != list(range(N_BANDS)):
+        raise ModelCharError("osc_band must hold bands 0..15")
+    for k in ("pump_v", "pump_phase"):
+        if list(p[k]) != sorted(p[k]):
+            raise ModelCharError(f"{k} must be ascending")
+    if len(p["pump_v"]) != len(p["pump_icp"]) or len(p["pump_phase"]) != len(p["pump_charge"]):
+        raise ModelCharError("pump tables of unequal lengths")
+    if len(p["trim_gain"]) != 8 or len(p["taps"]) != 3:
+        raise ModelCharError("trim_gain needs 8 values and taps 3")
+    if not re.fullmatch(r"[A-Za-z0-9_]+", str(p["corner"])):
+        raise ModelCharError(f"corner {p['corner']!r} is not a word")
+    lines.append(f"corner {p['corner']}")
+    for k in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f"):
+        lines.append(f"{k} {_num(p[k])}")
+    lines.append("taps " + " ".join(_num(x) for x in p["taps"]))
+    lines.append(f"tap_r {_num(p['tap_r'])}")
+    lines.append("osc_v " + " ".join(_num(x) for x in vs))
+    for b in range(N_BANDS):
+        fs = p["osc_band"][b]
+        if len(fs) != len(vs):
+            raise ModelCharError(f"band {b}: {len(fs)} frequencies for {len(vs)} points")
+        lines.append(f"osc_band {b} " + " ".join(_num(x) for x in fs))
+    for k in ("pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain"):
+        lines.append(f"{k} " + " ".join(_num(x) for x in p[k]))
+    for k in ("is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay"):
+        lines.append(f"{k} {_num(p[k])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(text):
+    """Read a parameter file as the contract states (the model's reader does the same): '#' starts a comment;
+    a key, then numbers; every key required once; an unknown, repeated or missing key or an unparsed number is
+    an error. Returns a dict (osc_band as {band: [f...]})."""
+    out = {}
+    bands = {}
+    for lineno, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        key, *rest = line.split()
+        if key not in REQUIRED_KEYS:
+            raise ModelCharError(f"line {lineno}: unknown key {key!r}")
+        if key == "corner":
+            if len(rest) != 1 or "corner" in out:
+                raise ModelCharError(f"line {lineno}: corner needs one word, once")
+            out["corner"] = rest[0]
+            continue
+        try:
+            nums = [float(w) for w in rest]
+        except ValueError:
+            raise ModelCharError(f"line {lineno}: unparsed number in {raw!r}") from None
+        if not nums or not all(math.isfinite(x) for x in nums):
+            raise ModelCharError(f"line {lineno}: no value or a non-finite one in {raw!r}")
+        if key == "osc_band":
+            b = nums[0]
+            if b != int(b) or not 0 <= b < N_BANDS or int(b) in bands:
+                raise ModelCharError(f"line {lineno}: band {b} out of range or repeated")
+            bands[int(b)] = nums[1:]
+            continue
+        if key in out:
+            raise ModelCharError(f"line {lineno}: key {key} repeated")
+        out[key] = nums
+    if bands:
+        out["osc_band"] = bands
+    missing = [k for k in REQUIRED_KEYS if k not in out]
+    if missing:
+        raise ModelCharError(f"missing keys: {missing}")
+    if sorted(bands) != list(range(N_BANDS)):
+        raise ModelCharError(f"bands {sorted(bands)}, 0..15 needed")
+    scalars = ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "tap_r", "is_up", "is_dn", "pfd_reset", "pfd_delay",
+               "div_delay")
+    for k in scalars:
+        if len(out[k]) != 1:
+            raise ModelCharError(f"{k} needs one value, got {len(out[k])}")
+        out[k] = out[k][0]
+    m = len(out["osc_v"])
+    if m < 3 or out["osc_v"] != sorted(out["osc_v"]):
+        raise ModelCharError("osc_v must be ascending, 3 or more points")
+    if any(len(fs) != m for fs in bands.values()):
+        raise ModelCharError("an osc_band line's length differs from osc_v's")
+    if len(out["taps"]) != 3 or len(out["trim_gain"]) != 8:
+        raise ModelCharError("taps needs 3 values and trim_gain 8")
+    if len(out["pump_v"]) != len(out["pump_icp"]) or len(out["pump_phase"]) != len(out["pump_charge"]):
+        raise ModelCharError("pump tables of unequal lengths")
+    return out
+
+
+# ---- the model's output ------------------------------------------------------------------------------------------
+
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def model_figures(text):
+    """Figures 'name = number' printed by pllmodel, in order, as (name, value); comment lines ('#') and blank
+    lines skipped; any other line, or a value that is not a finite number, is an error."""
+    figs = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        m = _FIG.match(s)
+        if not m:
+            raise ModelCharError(f"pllmodel: unparsed line {line!r}")
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise ModelCharError(f"pllmodel: unparsed value in {line!r}") from None
+        if not math.isfinite(v):
+            raise ModelCharError(f"pllmodel: non-finite value in {line!r}")
+        figs.append((m.group(1), v))
+    return figs

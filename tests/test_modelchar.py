@@ -1,0 +1,294 @@
+"""Tests of the model bench's arithmetic (bench/modelchar.py, bench/model.py): known answers, both orders where a
+worst is picked, and garbled or missing input, which must fail."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import model as mb  # noqa: E402
+import modelchar as mc  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---- echoed rows --------------------------------------------------------------------------------------------------
+
+def test_echoed_rows_and_garbage():
+    log = "junk\ntaps 0.48 0.58 0.67\nnote\n"
+    assert mc.one(log, "taps", 3) == (0.48, 0.58, 0.67)
+    with pytest.raises(mc.ModelCharError):
+        mc.one("taps 0.48 0.58\n", "taps", 3)              # a value missing (a failed meas echoes nothing)
+    with pytest.raises(mc.ModelCharError):
+        mc.one("taps 0.48 x 0.67\n", "taps", 3)
+    with pytest.raises(mc.ModelCharError):
+        mc.one("", "taps", 3)
+    with pytest.raises(mc.ModelCharError):
+        mc.one("taps 1 2 3\ntaps 1 2 3\n", "taps", 3)
+
+
+# ---- taps, filter, trims ------------------------------------------------------------------------------------------
+
+def test_tap_resistance_known_and_bad():
+    r = 6000.0
+    v0 = 0.575
+    assert mc.tap_resistance(v0 - r * 5e-6, v0, v0 + r * 5e-6) == pytest.approx(r)
+    with pytest.raises(mc.ModelCharError):                  # swapped: VC falls as current goes in
+        mc.tap_resistance(v0 + r * 5e-6, v0, v0 - r * 5e-6)
+    with pytest.raises(mc.ModelCharError):                  # not linear over the span
+        mc.tap_resistance(v0 - 1000 * 5e-6, v0, v0 + 9000 * 5e-6)
+
+
+def test_filter_rc_known_answer_and_signs():
+    w = 2 * math.pi * mc.AC_F
+    r, c1, c2 = 14e3, 32e-12, 1.3e-12
+    acy = (1 / r, w * c1, 1 / r, 0.0, 1 / r, w * c2, 1 / r, 0.0)
+    got = mc.filter_rc(acy)
+    assert got == pytest.approx((r, c1, c2), rel=1e-9)
+    # C1 and C2 are told apart by which side is driven: swapping the reads swaps them
+    acy_sw = (1 / r, w * c2, 1 / r, 0.0, 1 / r, w * c1, 1 / r, 0.0)
+    assert mc.filter_rc(acy_sw)[1:] == pytest.approx((c2, c1), rel=1e-9)
+    with pytest.raises(mc.ModelCharError):                  # a drive turned round
+        mc.filter_rc((-1 / r, -w * c1, -1 / r, 0.0, 1 / r, w * c2, 1 / r, 0.0))
+    with pytest.raises(mc.ModelCharError):                  # the two reads of R disagree
+        mc.filter_rc((1 / r, w * c1, 1 / r, 0.0, 1 / r, w * c2, 1 / (2 * r), 0.0))
+    with pytest.raises(mc.ModelCharError):
+        mc.filter_rc(acy[:7])
+
+
+def test_trim_gains_known_and_bad():
+    icp = 25e-6
+    rows = [(t, icp * (6 + t) / 10, -icp * (6 + t) / 10) for t in range(8)]
+    g = mc.trim_gains(rows)
+    assert g == pytest.approx([(6 + t) / 10 for t in range(8)])
+    assert mc.trim_gains(list(reversed(rows))) == pytest.approx(g)          # order of the rows does not matter
+    with pytest.raises(mc.ModelCharError):
+        mc.trim_gains(rows[:7])
+    with pytest.raises(mc.ModelCharError):                                   # DN current of the wrong sign
+        mc.trim_gains([(t, a, -b) for t, a, b in rows])
+    with pytest.raises(mc.ModelCharError):                                   # not rising with the code
+        mc.trim_gains([(7 - t, a, b) for t, a, b in rows])
+
+
+# ---- oscillator ---------------------------------------------------------------------------------------------------
+
+def _osc_log(bands, vs, f, spc=60.0):
+    return "\n".join(f"osc {b} {v:.5f} {1 / f(b, v):.6e} {spc}" for b in bands for v in vs) + "\n"
+
+
+def test_parse_osc_known_and_bad():
+    vs = [0.3, 0.5, 0.8]
+    f = lambda b, v: (1e9 - 5e7 * b) * (1 + v)          # noqa: E731
+    out = mc.parse_osc(_osc_log([0, 2], vs, f), [0, 2], vs)
+    assert out[2] == pytest.approx([f(2, v) for v in vs], rel=1e-6)
+    log = _osc_log([0], vs, f)
+    with pytest.raises(mc.ModelCharError):                   # a band missing
+        mc.parse_osc(log, [0, 2], vs)
+    with pytest.raises(mc.ModelCharError):                   # too few steps a cycle
+        mc.parse_osc(_osc_log([0], vs, f, spc=20), [0], vs)
+    with pytest.raises(mc.ModelCharError):                   # falls with VCTRL
+        mc.parse_osc(_osc_log([0], vs, lambda b, v: 1e9 * (2 - v)), [0], vs)
+    with pytest.raises(mc.ModelCharError):                   # repeated point
+        mc.parse_osc(log + log, [0], vs)
+
+
+# ---- pump and PFD -------------------------------------------------------------------------------------------------
+
+def test_icp_slope_known_and_sign():
+    icp = 25e-6
+    pts = [(p, icp * p + 1e-16) for p in (-150e-12, -50e-12, 0.0, 50e-12, 150e-12)]
+    assert mc.icp_from_points(pts, 150e-12) == pytest.approx(icp, rel=1e-9)
+    assert mc.icp_from_points(pts, 50e-12) == pytest.approx(icp, rel=1e-9)
+    with pytest.raises(mc.ModelCharError):                   # swapped edge: charge falls with phase
+        mc.icp_from_points([(p, -q) for p, q in pts], 150e-12)
+    with pytest.raises(mc.ModelCharError):                   # one side only
+        mc.icp_from_points([(p, q) for p, q in pts if p >= 0], 150e-12)
+
+
+def test_parse_pump_rows_and_pins():
+    phases = [-1e-10, 0.0, 1e-10]
+    log = "".join(f"pq 0.57900 4 {p:.4g} {p + 1e-12:.6e} {25e-6 * p:.6e} 2e-10 2e-10 1.5e-10 1.4e-10\n"
+                  for p in phases)
+    rows = mc.parse_pump(log, 0.579, 4, phases)
+    assert [r[0] for r in rows] == pytest.approx([p + 1e-12 for p in phases])
+    with pytest.raises(mc.ModelCharError):
+        mc.parse_pump(log, 0.579, 4, phases + [2e-10])       # a point missing
+    bad = log.replace(f"{1e-10 + 1e-12:.6e}", f"{1e-10 + 30e-12:.6e}")
+    with pytest.raises(mc.ModelCharError):                   # the pins' phase far off the set one
+        mc.parse_pump(bad, 0.579, 4, phases)
+
+
+def test_pfd_figures_picks_zero_phase_either_order():
+    rows = [(-1e-10, -2e-15, 2e-10, 3e-10, 1.5e-10, 1.4e-10),
+            (2e-12, 0.0, 2.1e-10, 2.3e-10, 1.6e-10, 1.2e-10),
+            (1e-10, 2e-15, 3e-10, 2e-10, 1.5e-10, 1.4e-10)]
+    want = (2.2e-10, 1.4e-10)
+    assert mc.pfd_figures(rows) == pytest.approx(want)
+    assert mc.pfd_figures(rows[::-1]) == pytest.approx(want)
+    with pytest.raises(mc.ModelCharError):
+        mc.pfd_figures([rows[0], rows[2]])                   # no point near zero
+
+
+# ---- divider ------------------------------------------------------------------------------------------------------
+
+def test_launch_delay_known_answer():
+    tin = 1.25e-9
+    ck = 0.3e-9 + tin * np.arange(70)
+    ck23 = ck[::2] + 0.1e-9                                  # a CK23 edge 100 ps after every other CK edge
+    fb = ck23[np.arange(4, 32, 8)] + 0.35e-9                 # FB 350 ps after every 8th CK23 edge: N = 16
+    assert mc.launch_delay(ck, ck23, fb, 16, 800e6) == pytest.approx(0.45e-9, rel=1e-9)
+    with pytest.raises(mc.ModelCharError):                   # the counter does not count 16
+        mc.launch_delay(ck, ck23, fb, 12, 800e6)
+    with pytest.raises(mc.ModelCharError):
+        mc.launch_delay(ck, ck23, fb[:2], 16, 800e6)
+
+
+# ---- parameter file -----------------------------------------------------------------------------------------------
+
+def test_read_params_accepts_the_models_test_input():
+    p = mc.read_params((CASES / "model_params_tt.txt").read_text())
+    assert p["corner"] == "tt" and p["c1_f"] == pytest.approx(32e-12)
+    assert len(p["osc_band"]) == 16 and len(p["osc_band"][15]) == len(p["osc_v"])
+    assert p["trim_gain"][4] == 1
+
+
+@pytest.mark.parametrize("name", ["garbled", "missing", "repeated", "short"])
+def test_read_params_rejects_bad_files(name):
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params((CASES / f"model_params_{name}.txt").read_text())
+
+
+def test_read_params_unknown_key():
+    text = (CASES / "model_params_tt.txt").read_text() + "kvco 1e9\n"
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params(text)
+
+
+def test_write_params_round_trip(tmp_path):
+    p = mc.read_params((CASES / "model_params_tt.txt").read_text())
+    out = tmp_path / "p.txt"
+    mc.write_params(out, p)
+    q = mc.read_params(out.read_text())
+    for k in mc.REQUIRED_KEYS:
+        if k == "osc_band":
+            for b in range(16):
+                assert q[k][b] == pytest.approx(p[k][b], rel=1e-8)
+        elif k == "corner":
+            assert q[k] == p[k]
+        else:
+            assert q[k] == pytest.approx(p[k], rel=1e-8)
+    bad = dict(p, osc_v=list(reversed(p["osc_v"])))
+    with pytest.raises(mc.ModelCharError):
+        mc.write_params(tmp_path / "bad.txt", bad)
+    bad = dict(p, r_ohm=float("nan"))
+    with pytest.raises(mc.ModelCharError):
+        mc.write_params(tmp_path / "bad.txt", bad)
+
+
+# ---- the model's output -------------------------------------------------------------------------------------------
+
+def test_model_figures_and_garbage():
+    figs = mc.model_figures("# N = 16\nlock_us = 2.5\n\nbw_mhz = 1.42\n")
+    assert figs == [("lock_us", 2.5), ("bw_mhz", 1.42)]
+    for bad in ("lock_us = x\n", "lock_us 2.5\n", "pm_deg = nan\n"):
+        with pytest.raises(mc.ModelCharError):
+            mc.model_figures(bad)
+
+
+def test_sweep_starts_and_aid_tap():
+    out = (CASES / "model_sweep_n16.txt").read_text()
+    band, trim, starts = mb.sweep_starts(out, 16)
+    assert (band, trim) == (4, 6)
+    assert starts == {"VLO": (1, 0), "VMID": (0, 0), "VHI": (0, 1)}
+    with pytest.raises(mc.ModelCharError):
+        mb.sweep_starts(out, 15)                             # no lines for that N
+    vs = [0.3, 0.5, 0.7, 1.2]
+    p = {"osc_v": vs, "osc_band": {4: [700e6, 780e6, 860e6, 900e6]}, "taps": [0.45, 0.55, 0.65], "f_ref": 50e6}
+    # on a tie of packets the tap further from 800 MHz wins: VLO is 740 MHz (7.5%), VHI 840 MHz (5%)
+    assert mb.aid_tap(p, 4, 16, {"VLO": (1, 0), "VHI": (0, 1)}) == "VLO"
+    assert mb.aid_tap(p, 4, 16, {"VLO": (0, 0), "VHI": (0, 2)}) == "VHI"
+    assert mb.aid_tap(p, 4, 16, {"VLO": (3, 0), "VHI": (0, 2)}) == "VLO"
+
+
+def test_lock_band_point_and_hand_bandwidth():
+    vs = [0.3, 0.5, 0.7]
+    bands = {b: [f * (1.1 ** -b) for f in (900e6, 1000e6, 1100e6)] for b in range(16)}
+    p = {"osc_v": vs, "osc_band": bands, "taps": [0.45, 0.55, 0.65], "f_ref": 50e6,
+         "pump_icp": [20e-6, 25e-6, 30e-6], "trim_gain": [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3],
+         "r_ohm": 14e3, "c1_f": 32e-12, "c2_f": 1.3e-12}
+    band, v, kvco = mb.lock_band_point(p, 16)
+    # the search keeps a bit while the band still runs at >= 800 MHz at VMID (0.55 V)
+    f_mid = [np.interp(0.55, vs, bands[b]) for b in range(16)]
+    assert f_mid[band] >= 800e6 and f_mid[band + 1] < 800e6
+    assert np.interp(v, vs, bands[band]) == pytest.approx(800e6, rel=1e-9)
+    assert kvco == pytest.approx((bands[band][2] - bands[band][1]) / 0.2, rel=1e-9) or \
+        kvco == pytest.approx((bands[band][1] - bands[band][0]) / 0.2, rel=1e-9)
+    fc, pm_deg = mb.hand_loop(p, 16, 400e6)
+    # |L| = 1 at f_c, and with the zero well below and the pole well above, f_c and PM are the textbook ones
+    c1, c2, r, icp = 32e-12, 1.3e-12, 14e3, 25e-6
+    s = 2j * math.pi * fc
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    assert abs(icp * 400e6 * z / (s * 16)) == pytest.approx(1, rel=1e-6)
+    p_far = dict(p, c2_f=1e-15, r_ohm=1e6, pump_icp=[1e-6, 1e-6, 1e-6])
+    fc2, pm2 = mb.hand_loop(p_far, 16, 400e6)
+    assert fc2 == pytest.approx(1e-6 * 1e6 * 400e6 / (2 * math.pi * 16), rel=0.01)
+    assert pm2 > 80
+    # the trim scales Icp: a higher trim, a higher f_c
+    assert mb.hand_loop(p, 16, 400e6, trim=7)[0] > fc
+    with pytest.raises(mc.ModelCharError):
+        mb.hand_loop(dict(p, pump_icp=[0.0, 0.0, 0.0]), 16, 400e6)
+
+
+# ---- the model against the transistors ----------------------------------------------------------------------------
+
+def test_step_error_known_and_both_orders():
+    tr = [None, 1e-9, 0.5e-9, 0.2e-9, 0.1e-9, 0.05e-9, 0.0]
+    m = [None, 1e-9, 0.4e-9, 0.2e-9, 0.15e-9, 0.05e-9, 0.0]
+    # from cycle 1: largest difference 0.1 ns at cycle 2, largest transistor error 1 ns: 10%
+    assert mb.step_error_pct(m, tr, 1) == pytest.approx(10.0)
+    assert mb.step_error_pct(tr, m, 1) == pytest.approx(10.0)          # symmetric difference, same scale here
+    # from cycle 2: difference 0.1 ns at cycle 2 against the largest there, 0.5 ns: 20%
+    assert mb.step_error_pct(m, tr, 2) == pytest.approx(20.0)
+    with pytest.raises(mc.ModelCharError):
+        mb.step_error_pct(m, tr, 4)                                     # fewer than five cycles to compare
+    with pytest.raises(mc.ModelCharError):
+        mb.step_error_pct([0.0] * 8, [0.0] * 8, 0)                      # nothing to compare against
+
+
+def test_trace_lock_known_answer():
+    t = np.arange(40) * 20e-9
+    pe = np.where(np.arange(40) < 12, 1e-9 * 0.7 ** np.arange(40), 50e-12)
+    tr = np.column_stack([t, pe, np.zeros(40), np.zeros(40), np.zeros(40), np.zeros(40)])
+    # |pe| <= 100 ps from cycle 7 (0.7^7 = 82 ps) on, but the phase moves by more than 0.1% of a REF period
+    # (20 ps) in a cycle up to the step from cycle 11 (20 ps) to 12 (50 ps): lock at 12
+    assert mb.trace_lock(tr) == 12
+    tr[20, 1] = np.nan                                                  # a slipped cycle: lock after it
+    assert mb.trace_lock(tr) == 21
+    tr[-1, 1] = 200e-12                                                 # lost at the end: no lock
+    assert mb.trace_lock(tr) is None
+
+
+def test_read_trace_nan_phase_and_garbage(tmp_path):
+    good = "# header\n0 1e-9 0.6 0.6 0 0\n2e-8 nan 0.6 0.6 1 0\n4e-8 5e-10 0.6 0.6 0 0\n"
+    f = tmp_path / "t.txt"
+    f.write_text(good)
+    a = mb.read_trace(f)
+    assert a.shape == (3, 6) and np.isnan(a[1, 1]) and a[2, 1] == 5e-10
+    for bad in (good.replace("0.6 0.6 1 0", "nan 0.6 1 0"), good.replace("5e-10 0.6", "5e-10"),
+                good.replace("4e-8", "1e-8"), good.replace("5e-10", "x")):
+        f.write_text(bad)
+        with pytest.raises(mc.ModelCharError):
+            mb.read_trace(f)
+
+
+def test_per_cycle_pairs_within_half_period():
+    ref = np.array([0.0, 20e-9, 40e-9, 60e-9])
+    fb = np.array([1e-9, 19.5e-9, 52e-9])
+    got = mb.per_cycle(ref, fb)
+    assert got[0] == pytest.approx(1e-9) and got[1] == pytest.approx(-0.5e-9)
+    assert got[2] is None                                               # 12 ns away: no pair
+    assert got[3] == pytest.approx(-8e-9)

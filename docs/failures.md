@@ -25,6 +25,19 @@ unless a line says otherwise; the run is named where one made the figure.
   0.70 and 0.80 V, which takes kmin_hi at the slow corner down to 0.67; k >= 0.85 at the slow corner holds only in the
   lower bands; the floor mirror's RC filter (DR-3) is not built.
 
+- **The signal OTA of the V-to-I lost control at 125 C, 1.14 V** (RV-6 work): for VCTRL >= 0.7 V, X ran to
+  0.92-0.95 V at every corner, the input pair in triode under loads of about 0.5 V VSG. Fix: 8u/0.5u loads; X follows
+  VCTRL within 6-11 mV up to 0.8 V. (The first cut's hot-corner coverage and overlap figures rested on this fault.)
+- **Supply push of +9.6% to +12% at -40 C (RV-6).** Cause: a floor scaled with VDD added about 6% to the ring's own
+  push. Fix: the floor from a VDD-free VGS reference (a diode fed by a copy of the bias current, RC-filtered: 600 kOhm
+  rppd and 5.3 pF cap_cmim, pole 42-63 kHz over corners) and a resistor R_X from VDD; residual +5.77% at slow -40 C
+  and -5.92% at fast 125 C against the +-5% budget (open: with ideal bias currents the ring alone moves -5.0% to
+  +6.3%, an 11% spread that no floor law common to every corner puts inside +-5%; the ring must change).
+- **Overlap fell to 0.57% at slow 125 C** after those two fixes. Fix: a fixed 12 fF cap_cmim on each ring node: 3.30%.
+- **Ring bench: a meas failed at slow -40 C** (the first-period guess of 1 ns too short for band 0 at 0.35 V once the
+  ring slowed); the new meas check caught it. Fix: 2 ns. Vectors made in a `.control` loop vanished at the next
+  run: fix, created before the first run.
+
 ## Divider (pll_div23, pll_swallow)
 
 - **The counter could lock up.** The first counter merged the reload into a plain Johnson shift; a Python
@@ -60,18 +73,51 @@ unless a line says otherwise; the run is named where one made the figure.
 - **FC pump leakage.** The sink switch above an always-on mirror leaked 2.9 nA at the slow corner. Fix: the switch
   under the mirror, where it also cuts the mirror off, and the source mirror's gate parked at VDD (0.84 nA worst).
 
-- **In the loop the pump delivers about 60% of its ideal charge for a short net pulse (open, owed to a later
-  issue).** Whole transistor PLL in lock at tt (the `locked` bench's deck with 0 V meters in series with the pump's
-  output and the V-to-I's input, 110 ns): with FB lagging 0.5 ns the PFD's pulses are right (UP 707 ps, DN 189 ps,
-  net 518 ps: 13 fC at 25 uA), but the pump puts 7.8 fC a cycle into VCTRL; its output current lags UP and DN by
-  about 0.5 ns and is pulled the wrong way (+3 uA) while only UP is high. The V-to-I's input takes 0.05 fC. The
-  loop's gain near lock is therefore lower than designed: the `locked` bench's error reduction over ten cycles is
-  25% at tt and 21% at the slow corner (limit 20%), where the design's 1.41 MHz crossover would take out about 80%.
-  Cause, from that run: the pair's level-converted gates and its tail's common node settle in about half a
-  nanosecond, longer than the pulses near lock. Fix owed: a faster pump switch (the polish that follows the first
-  loop), then the model's gain figure from the measured charge.
+- **In the loop the pump delivered about 60% of its ideal charge for a short net pulse (RV-1, closed).** Cause: the
+  pair's level-converted gates and its tail's common node settled in about half a nanosecond, longer than the pulses
+  near lock; the pump's own sweep (bench `pump`, first-cut pump, nominal devices) gave a slope of 72.7% of Icp with a
+  225 ps dead zone at tt and 57.2% with 150 ps at slow, the current lagging the REF edge by about 1 ns. Fix: each
+  tail has a cascode of its own (the twin of its reference stack's), so the pair devices are small switches (UP 4 um,
+  DN 2 um, l = 0.13 um, 3-5 fF of gate) driven rail to rail by the converters (UP between VSS and VHP, DN between
+  VLN and VDD); slope 99.4-101.2% of Icp, no dead zone, current 186-388 ps after the REF edge at every corner (pump
+  bench, nominal devices).
+- **A DN switch driven only to VHP left its cascode in triode**: Idn 8% low, offset -101 ps at tt. Fix: DN's gate is
+  driven to VDD.
+- **An UP switch driven only to VLN stayed saturated**, so its common node moved at each swap: -45 to -50 ps at slow
+  (wider converters made it worse, -73 to -85 ps). Fix: the UP converter pulls to VSS: -9 ps.
+- **The VDMP follower ran out of headroom at VCTRL = 0.8 V at slow** (71 mV short: the charge never crossed zero).
+  Fix: its PMOS loads three times wider (m = 3).
+- **Open: the pump's offset at the ends of the tuning window at the slow corner** (nominal devices): -95 ps at
+  VCTRL = 0.35 V and +61 ps at 0.80 V, slope 94-96% there (the VDMP follower's 15 mV offset at 0.35 V and the DN
+  cascode near triode are the likely causes). The rows read the pump at the lock point; mismatch could push an end
+  of the window past 100 ps.
+- **Pump bench traps.** ngspice stopped with "timestep too small" at an FB edge with 10 ps steps, and with 50-200 ps
+  steps the integrated charge was noisy (1 fC): fix, a 20 ps step forced around each edge (a breakpoint source
+  that drives nothing) and 500 ps elsewhere, with one retry on another grid. A `meas integ` over a transient that
+  stopped early returned 0 with no error: every deck now checks its end time. A kit sg13g2_buf_2 on FB stalled
+  ngspice: buf_1.
 
 ## Logic (pll_fc, pll_ctrl)
+
+- **The aid made lock slower than the PFD alone (RV-3, analysed, not curable in this structure).** With a confirming
+  quiet round the model (design-point test input) gave a worst lock of 4.86 us from the taps against 1.70 us with
+  the PFD alone; a K = 64 decision costs about 1.36 us with the PFD held, and the PFD then still pulls in the phase.
+  Fix (partial): one measuring round and one packet, then hand-over at the packet's end: 2.92 us worst from the
+  taps (model, design point); no held rule beats the PFD alone here (table in docs/review.md).
+- **The PFD missed its first REF edge at hand-over.** Released on a rising REF edge, the PFD missed that edge, and a
+  lagging FB edge read as FB leading by almost a period: a wrong-sign DN pulse of nearly 20 ns at each hand-over,
+  up to 0.6 us of lock time in the model. Fix: pfd_hold falls on REF's falling edge.
+- **The bias wait was shorter than the V-to-I floor's filter.** BIAS_CYC = 100 (2 us) against the floor filter's
+  tau of 3.1 us: a cold start would search on a half-settled floor. Fix: BIAS_CYC = 800 (16 us).
+- **A weak gain passes calibration.** With no gain at all, the one-count quantisation can still give cnt_hi > cnt_lo,
+  which passes the failure test and picks trim 7 (sequencer test, found by its author). Open: a floor on the
+  measured gain as a failed try.
+- **DR-7's 3% case is marginal at K = 64 with a one-count dead band**: over 40 FB phases in a scratch test bench, +3%
+  gave d = -1 (no packet) once; the expected count is 1.94-2.06 with one count of quantisation. A robust margin
+  needs K of about 98. Open (the logic bench's case passes at its own phase).
+- **Test-bench traps.** Icarus 13's `$isunknown` reported a fully known concatenation as unknown (fix: reduce a
+  declared vector, `^v === 1'bx`); a reset asserted at time 0 raced the start of the always blocks (fix: 100 ps in);
+  Verilator and Icarus ordered an observer and the checks at one edge differently (fix: log on each state change).
 
 - **FB counts from abandoned rounds.** Near the time-out (FB at about half speed) an FB terminal count of an
   abandoned round could arrive in the next round; a copy of pll_fc without the check mis-scored 4 of 24 rounds at
@@ -111,3 +157,28 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The slow corner held lock for 0.7 us of a 3.0 us run.** The settling run at the slow corner locked at 2.3 us
   (whole run), so `lock_held` (>= 1 us) missed. Fix: the run is 3.5 us; the cause, a loop slower than designed
   near lock, is the pump's short-pulse charge (above), owed to the pump's polish.
+
+- **The whole-PLL deck's operating point fails at ss, 1.14 V, -40 C** (corner crossing, `make crossings`): every node
+  NaN, "timestep too small", even with 200 gmin and source steps; at every other corner the deck converges only by
+  source stepping. `option rshunt=1e12` makes it converge (locked bench in a diagnostic copy: count 0, 73.1%).
+  Open: the fix belongs in the whole-PLL deck (rshunt or nodesets); listed in signoff/pending.
+- **Pump offset at slow, -40 C** (corner crossing): slope 89.0% of Icp and 116.6 ps of static phase error with
+  nominal devices; the UP converter's pull-up, fed from VHP = 0.64 V there, turns its switch off in about 1.3 ns
+  (2.20 fC of extra UP charge a cycle, 110 ps at 20 uA). Wider pull-ups halve it and then stop helping. Open: more
+  pull-up drive (from VDD, clamped at VHP); listed in signoff/pending.
+- **Model bench traps.** ngspice cannot echo `$&v[0]`, and each `op` makes a new plot, so a value saved before the
+  next `op` was lost (fix: scalars echoed right after each analysis); an AC source written `V a b ac 1` drives node b,
+  so R came out negative (the sign check caught it; fix: nodes swapped); phases of +-300 ps arrive at the pins as
+  +-298.4 ps, short of the model's table (fix: +-320 ps); `pllmodel trace` writes nan for a slipped cycle (the
+  reader accepts nan in the phase column only).
+- **The first model agreement figure measured the bench, not the model.** Started from the same preset, the settling
+  run's pre-roll shifts the aid's timing by about 4 REF cycles: 447%. Fix: the model restarts from the transistor
+  run's state at its first REF edge after the hand-over (VC and phase), and the two responses are compared from there
+  (1.6 / 1.7 / 3.4% at tt / slow / fast, bench runs).
+- **The settling run at slow ended unsettled** (11 ps/us against the 2 ps/us bound, 4.34 us run), so spe_ps was not
+  printed (RV-2). Fix: the run lasts 1.3 x the model's lock time from the same start + 2 us, at least 4.5 us.
+- **The locked bench's sign check was confounded** by the common frequency pull-in (VCTRL ended +8 mV in the minus
+  run at fast). Fix: each run's sign is judged by its first VCTRL step and its last phase.
+- **The model's reader refused a phase of exactly -3.000e-10 s** as not covering +-300 ps (rounding): fix, an absolute
+  tolerance of 1e-16 s. A pump-off event of one PFD pulse could end the next one if an edge came during the reset:
+  fix, edges during the reset pulse are lost, as in the circuit.
