@@ -156,14 +156,33 @@ def solve(f, target, lo, hi):
 
 
 def lock_point(e, n):
-    """The lock band and the VCTRL that gives n * F_REF there, from three points across W."""
+    """The lock band and the VCTRL that gives n * F_REF there, from three points across W.
+
+    The search (as the logic's) picks the slowest band still at or above the target at VMID, so the lock point lies
+    at or below VMID; where a band step is wider than the band's range below VMID (seen at the slow corner with
+    mismatch: the band's 0.35 V end at 814 MHz), the target lies below W in that band and inside W in the next
+    slower one, which is then taken (and the faster one for a target above W). No band holding it fails."""
     target = n * F_REF
     band = find_lock_band(e, target)
     pts = [W_LO, W_MID, W_HI]
     freqs = band_freqs(e, band, pts, "lock")
+    step = next_band(freqs[0], freqs[-1], target)
+    if step and 0 <= band + step <= 15:
+        band += step
+        freqs = band_freqs(e, band, pts, "lock_next")
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))
+
+
+def next_band(f_lo, f_hi, target):
+    """+1 (the next slower band: more cap) when the target lies below the band's range over W (f_lo at W's low
+    end), -1 when above it (f_hi at the high end), 0 when the band holds it."""
+    if target < f_lo:
+        return 1
+    if target > f_hi:
+        return -1
+    return 0
 
 
 # ---- the whole loop ------------------------------------------------------------------------------------------

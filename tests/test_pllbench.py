@@ -145,3 +145,21 @@ def test_ref_delay_for_leads_or_lags():
     # the clock's edge comes `phase` before FB's edge, less the source's half edge and the buffer
     assert pb.ref_delay_for(100e-9, 0.5e-9) == pytest.approx(100e-9 - 0.5e-9 - 25e-12 - pb.REF_BUF_DELAY)
     assert pb.ref_delay_for(100e-9, -0.5e-9) - pb.ref_delay_for(100e-9, 0.5e-9) == pytest.approx(1e-9)
+
+
+def test_next_band_picks_the_slower_band_below_the_window_and_the_faster_above():
+    # band over W from 814 to 965 MHz: 800 lies below it, so the next slower band (+1, more cap); 1000 above (-1)
+    assert pb.next_band(814e6, 965e6, 800e6) == 1
+    assert pb.next_band(814e6, 965e6, 1000e6) == -1
+    assert pb.next_band(814e6, 965e6, 900e6) == 0
+    assert pb.next_band(814e6, 965e6, 814e6) == 0       # at the window's end: held
+
+
+def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
+    # made-up bands at W's low end, VMID and high end: the search picks band 3 (880 MHz at VMID), whose 0.35 V end
+    # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
+    table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target: 3)
+    monkeypatch.setattr(pb, "band_freqs", lambda e, band, pts, tag: table[band])
+    band, v, freqs = pb.lock_point({}, 16)
+    assert band == 4 and pb.W_LO < v < pb.W_MID and freqs[pb.W_LO] == 760e6
