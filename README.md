@@ -8,15 +8,18 @@ pulse-swallow counter, and a lock-aid frequency comparator of two cross-coupled 
 the filter's main capacitor until the frequencies agree and then hands over to the PFD (after "Fast Locking and High
 Accurate Current Matching Phase-Locked Loop", Liu and Shi, Institute of Semiconductors, Chinese Academy of Sciences).
 
-This is a first cut: every analog block is transistors, and the whole loop locks at the typical corner. Rows not
-met yet, and parts not built yet, are listed in `signoff/pending` (printed by every CI run).
+Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
+calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
+the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet, and parts
+not built yet (the random-jitter estimate, the logic's flow, the drawn pump), are listed in `signoff/pending`, which
+every CI run prints.
 
 ## Block diagram
 
 ```
   REF 50 MHz --+-------------------------------------------------------------+
-               |   pll_ctrl (SystemVerilog: lock-aid comparator, registers)  |
-               |     FCUP FCDN   PRE1:0   B3:0   TRIM2:0   NDIV4:0           |
+               | pll_ctrl (SystemVerilog: sequencer, counts, monitor, aid)   |
+               |   FCUP FCDN  PRE1:0  HOLD  B3:0  TRIM2:0  NDIV4:0          |
                |        |          |        |       |         |   (kit buffer cells)
                v        v          v        |       v         |
            pll_pfd   pll_fcpump   pll_lf    |    pll_cp       |
@@ -30,66 +33,83 @@ met yet, and parts not built yet, are listed in `signoff/pending` (printed by ev
 
 Leaf cells are in `spice/` (one a file), wired by `spice/pll_core.spice`; the logic is in `rtl/`; benches in
 `bench/`; the design point and ports in `docs/design.md`; the review table in `docs/review.md`; design failures and
-their fixes in `docs/failures.md`.
+their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossings run outside CI in
+`docs/crossings.md`.
 
 ## Results
 
-Every figure is from the schematic (transistor netlists with junction areas and estimated wire loads; nothing is
-laid out yet). "Run" names the command that made it; `whole run` is `signoff run signoff/pll.toml` of 2026-12-21
-(the loop benches there ran 3.0 us; they now run 3.5 us). Rows not listed here are not measured yet and stand in
-`signoff/pending`. The loop rows are from the 3.5 us runs (`signoff sim signoff/pll.toml loop --corner C`) made
-after that change. The full table, with every corner, is in `docs/datasheet.md`.
+"Source" says whether a figure comes from the model (the C++ loop model around the Verilated logic, fed with block
+characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
+areas and estimated wire loads; nothing is laid out yet) or both. "CI run" is `signoff run signoff/pll.toml` by
+`.ci/run` in a clean clone on 2026-12-22; every bench and corner is in docs/datasheet.md, and the review findings
+with their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 coverage: lowest band at 0.35 V | <= 500 MHz | 341 / 372 | 250 / 285 | 448 / 463 | transistors, ring bench (-40 / 125 C) | whole run |
-| 1 coverage: highest band at 0.80 V | >= 800 MHz | 1390 / 1608 | 1054 / 1270 | 1771 / 1860 | transistors, ring bench (-40 / 125 C) | whole run |
-| 1 band overlap | >= 1% | 6.05 / 8.97 | 7.41 / 8.89 | 7.14 / 8.71 | transistors, ring bench (-40 / 125 C) | whole run |
-| 4 static phase error, loop | <= 100 ps | 11.0 | 8.9 | 16.7 | settling run: behavioural ring and dividers, the rest transistors | 3.5 us runs |
-| 4 static phase error, whole transistor loop | <= 100 ps | 53.6 | - | - | transistors, pll_ctrl RTL in d_cosim (3.5 us run) | `make loop-full` |
-| 8 power at 800 MHz | <= 9 mW | 1.95 | 1.61 | 2.35 | transistors, locked bench | whole run |
-| lock_tt / lock_corners | <= 4 us | 1.50 | 2.30 | 1.08 | settling run (two-run form) | 3.5 us runs |
-| lock, whole transistor loop (held 1.62 us) | <= 4 us | 1.88 | - | - | transistors, pll_ctrl RTL in d_cosim (3.5 us run) | `make loop-full` |
-| lock_held | >= 1 us | 2.00 | 1.20 | 2.42 | settling run (0.70 at slow in the whole run's 3.0 us, docs/attempts) | 3.5 us runs |
-| locked_count | 0 | 0 | 0 | 0 | transistors, ten REF cycles in lock | whole run |
-| locked_correction | >= 20% | 25.2 | 21.2 | 39.6 | transistors, ten REF cycles, 0.5 ns start | whole run |
-| divider count, N = 10..16 (own row) | 0 | 0 | 0 | 0 | transistors, divider bench | whole run |
-| divider speed (own row) | >= 2200 MHz | >= 4000 | 3200 | >= 4000 | transistors, divider bench | whole run |
-| lock-aid comparator test | all pass | 14 passed, 0 failed | | | RTL (Icarus and Verilator) | `make test-fc` |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 322 / 367 | 269 / 308 | 366 / 414 | schematic, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1203 / 1362 | 998 / 1127 | 1386 / 1526 | schematic, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 9.23 / 6.61 | 7.15 / 3.30 | 14.4 / 12.9 | schematic, ring bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.94 | 3.44 | 2.66 | model | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.53-1.61 | 1.39-1.52 | 1.55-1.61 | model | CI run |
+| 3 phase margin, every N | >= 55 deg | 61.3 | 61.6 | 60.4 | model | CI run |
+| 4 static phase error, settled loop | <= 100 ps | -17.0 | -30.3 | -15.1 | schematic, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 52.3 | 50.7 | 33.7 | schematic, pump bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -77.3 | -74.2 | -81.9 | schematic, pump bench | CI run |
+| 6 random jitter (estimate) | <= 15 ps | pending | | | | not built |
+| 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
+| 8 power at 800 MHz | <= 9 mW | 2.02 | 1.81 | 2.32 | schematic, locked bench | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.68 | 3.14 | 2.46 | schematic, settling run | CI run |
+| lock held | >= 1 us | 3.14 | 2.16 | 2.82 | schematic, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 94.1 | 0; 82.8 | 0; 103.6 | schematic, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 1.6 | 1.7 | 3.4 | model and schematic, loop bench | CI run |
+| logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
+| flow: route, setup, hold | 0, >= 0, >= 0 | pending | | | | not built |
+| supply push at lock (own row, -40 / 125 C) | +-5% | +2.1 / -1.6 | +5.8 / +3.0 | -2.6 / -5.9 | schematic, ring bench | CI run (pending) |
+| pump slope, 20 samples (own row) | 90-110% | 97.3-102.0 | 99.0-102.9 | 96.8-101.4 | schematic, pump bench | CI run |
 
-The whole transistor deck takes about an hour a corner on this machine (3.5 us in 62 minutes at tt) (the kit's PSP devices cost about 10 us a
-device and Newton iteration, and the PLL is about 380 of them), more than the specification's 30 minutes; so the
-loop rows come from its two-run form: the `loop` bench's settling run, with the oscillator and dividers
-behavioural (fitted at each corner to the oscillator path's transistor characterisation, made in the same
-run, and to the divider's CK-to-FB delay, typed in from the divider bench at that corner),
-and the `locked` bench, ten REF cycles of the whole transistor PLL started in lock. `make loop-full` runs the whole
-transistor deck at tt through the same bench.
+The transistor loop runs in the specification's two-run form: the whole transistor deck takes about an hour a
+corner here (the kit's PSP devices cost about 10 us a device and Newton iteration, and the PLL is about 380 of
+them), so the `loop` bench's settling run has the oscillator and dividers behavioural (fitted at each corner to the
+oscillator path's transistor characterisation and the divider's delay, both made in the same command) and the
+`locked` bench runs ten REF cycles of the whole transistor PLL started in lock. From a tap preset the lock aid
+pumps one packet and hands over at 1.27 us; with the PFD held while it acts, it is slower than the PFD alone from
+the taps (model: 2.94 against 1.70 us worst at tt; docs/review.md, RV-3).
 
-![tuning curves at tt](docs/tuning_tt.png) ![lock transient of the whole transistor loop at tt](docs/lock_tt.png)
+![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
 
 ## Commands
 
-The main job, the whole transistor loop locking at the typical corner (the logic runs as a d_cosim model of the
-Verilated RTL; about an hour):
+The main job, within minutes on a fresh machine: the loop model at the typical corner, from the blocks'
+characterisation made in the same command (every block simulated at tt, then the model's cold start, lock from the
+three preset taps with and without the aid, and bandwidth and phase margin at every N = 10..16; about 6 minutes):
 
-    make loop-full
+    make model cosim && signoff sim signoff/pll.toml model --corner tt
 
-(its exit status stays non-zero while the loop bench's model_agreement row, which waits for the model, is
-unmeasured; the figures it prints are the run's.)
+The transistor loop in the two-run form, as CI runs it (the loop bench: the same characterisation, then the
+settling run from a tap preset with the aid acting, about 20 minutes; then ten REF cycles of the whole transistor
+PLL from +-0.5 ns, about 5 minutes):
 
-and its two-run form, as CI runs it (the settling run, then ten REF cycles on transistors):
+    signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
 
-    make cosim && signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
-
-The tests (the unit tests, the comparator's test, then `signoff run signoff/pll.toml` whole and the pending list):
+The tests (the unit tests, the RTL's tests, the model's tests, the whole `signoff run signoff/pll.toml` with its
+faults, each bench run's wall time, and the pending list; about 40 minutes on 8 cores):
 
     make test
 
+Other targets: `make test-rtl` (lint, the comparator and sequencer tests in Icarus and Verilator, the reset test),
+`make test-model` (the model's unit tests), `make logic` (the logic bench), `make model-variant K= DEADBAND= QUIET=
+PMAX= DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make crossings` (the corner crossings, outside CI,
+about an hour), `make plots`.
+
 `signoff` is a tool the project needs: the sign-off command installed on the design machine (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list. Also needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3.11 with
+the pending list. Also needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, g++, Python 3.11 with
 numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
 `make test`.
 
+The whole transistor deck (every block transistors, about an hour a corner) is not part of the loop bench as now
+built; its last run (the first loop, 2026-12-21: lock 1.88 us, held 1.62 us at tt) predates the repaired pump and
+the new logic.
+
 Plots (`docs/tuning_tt.png`, `docs/lock_tt.png`) are drawn by `make plots` from the files that the ring and loop
-benches leave in `build/`; they are committed with their script, `docs/plot.py`.
+benches of the whole run leave in `build/`; they are committed with their script, `docs/plot.py`.

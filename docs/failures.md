@@ -182,3 +182,8 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The model's reader refused a phase of exactly -3.000e-10 s** as not covering +-300 ps (rounding): fix, an absolute
   tolerance of 1e-16 s. A pump-off event of one PFD pulse could end the next one if an edge came during the reset:
   fix, edges during the reset pulse are lost, as in the circuit.
+- **A mismatch sample put the searched band's lock point below W** (pump bench, slow corner, sample 16 of 20, CI run
+  of 2026-12-22): the search keeps a bit when the band at VMID is at or above the target, so the lock point lies at
+  or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target outside"). Fix in the
+  benches: pllbench.lock_point takes the next band when the target lies outside the searched band's window. Open in
+  the logic (listed in signoff/pending): the product's search has the same blind spot.
