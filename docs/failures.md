@@ -187,3 +187,12 @@ unless a line says otherwise; the run is named where one made the figure.
   or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target outside"). Fix in the
   benches: pllbench.lock_point takes the next band when the target lies outside the searched band's window. Open in
   the logic (listed in signoff/pending): the product's search has the same blind spot.
+- **CI ran 46 minutes on 8 cores, over the 45 asked (open).** CI run of 2026-12-22: 300 CPU-minutes in all; the
+  spec step 2067 s (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
+  load: its lock-point search, lock point and two-point gain are six decks of about 12 s of model loading each, before
+  its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).
+  Next: one deck for the pump bench's oscillator runs, and the model bench's characterisation shared with the loop
+  bench's by one deck a block.
+- **Two pump sweeps.** The model bench's characterisation has its own pump deck (bench/modelchar.py), beside the pump
+  bench's bench/pumpchar.py sweep: that sweep took about 3 minutes when tried inside the model bench, past its
+  budget. Open: one sweep serving both.
