@@ -10,15 +10,19 @@ by hand from the loop equations below; measured figures live in the datasheet an
   NDIV0 = S, NDIV1..NDIV4 = P[0..3]. N = 16 is NDIV = 5'b10000.
 - Tuning window W = [0.35, 0.80] V of VCTRL. VMID = 0.575 V, VLO = VMID - 0.1 V, VHI = VMID + 0.1 V, each a fixed
   fraction of VDD at 1.2 V (0.396, 0.479, 0.563 of VDD), buffered, source resistance <= 1 kOhm (DR-8).
-- V-to-I: I_vi = (VCTRL + V_fl)/R_vi, R_vi = 10 kOhm rppd, so g_vi = 1/R_vi = 100 uS. The floor V_fl/R_vi is built
-  from a like rppd resistor and scales with VDD (V_fl = 0.96 VDD, 1.15 V at 1.2 V; DR-3), so I_vi = 150..195 uA
-  over W (172 uA at VMID). The current is clamped at its value at VCTRL = 0.80 V + 5% (DR-5).
+- V-to-I: I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm rppd, so g_vi = 1/R_vi = 100 uS. The floor I_fl = VH/R_fl -
+  (VDD - VH)/R_X (about 100 uA at tt) is set by VH, the VGS of a diode at a copy of the bias current, RC-filtered
+  (pole 42-63 kHz, below f_c/20; DR-3), across an rppd like R_vi; R_X from VDD sets the floor's supply slope so as
+  to centre the ring's own supply push over the corners (RV-6; pll_vi's header has the figures). I_vi is about 135..180 uA
+  over W at tt (the floor plus 35..80 uA). The current is clamped near its value at VCTRL = 0.80 V: at VCTRL = VDD it
+  is at most 1.11x that (DR-5).
 - The ring runs on a mirrored copy A * I_vi (VBP for its PMOS starving devices, VBN for its NMOS ones); A is the
   ring designer's, since the loop gain does not depend on it.
 - k = d ln f / d ln I_vi at the lock point (measured, ring bench); Kvco = k * f * g_vi / I_vi in Hz/V.
-- IREF_CP = I_vi / 4 (43 uA at VMID, tt), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
+- IREF_CP = I_vi / 4 (about 40 uA at VMID, tt), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
   the same diode's gate.
-- Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, so Icp = 25 uA at VMID, tt, TRIM = 4 (reset value). M = I_vi/Icp
+- Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.8 uA
+  measured as the charge sweep's slope in the CI run). M = I_vi/Icp
   = 6.9 at TRIM = 4. TRIM steps are 10% of nominal, 0.6x to 1.3x.
 - Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 1.3 pF cap_cmim (C1/C2 = 25, DR-2). Zero 1/(2 pi R C1) = 0.355 MHz.
 - Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 57 deg with
