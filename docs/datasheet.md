@@ -7,10 +7,11 @@ the C++ loop model around the Verilated logic, fed with block characterisations 
 same corner (schematic). Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/pll.toml` in a clean clone by `.ci/run`, 2026-12-22 (commit b1e0858; its spec step
-  took 2067 s). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs
+- **CI run**: `signoff run signoff/pll.toml` in a clean clone by `.ci/run`, 2026-12-22, commit cf30078 (its spec step
+  took 2241 s). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs
   R and C); the ring and divider benches at -40 and 125 C of each corner; the pump bench at 20 mismatch samples a
-  corner (one slow sample stopped in that run: its band search, mended in the next commit, docs/failures.md).
+  corner. (An earlier clean-clone run of the same benches, commit b1e0858, gave the same figures but for one slow
+  pump sample whose band search stopped it; mended in between, docs/failures.md.)
 - **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-22.
 - **crossings**: `make crossings` (docs/crossings.md).
 
@@ -25,7 +26,7 @@ Runs:
 | 3 | bandwidth, every N and lock point | 1-2 MHz | 1.53-1.61 | 1.39-1.52 | 1.55-1.61 | model, CI run |
 | 3 | phase margin, every N and lock point | >= 55 deg | 61.3-61.5 | 61.6-62.1 | 60.4 | model, CI run |
 | 4 | static phase error, settled transistor loop (signed) | <= 100 ps | -17.0 | -30.3 | -15.1 | schematic (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -52.3..+1.6 | -50.7..+3.3 (19) | -33.7..-1.5 | schematic, pump, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -52.3..+1.6 | -50.7..+3.3 | -33.7..-1.5 | schematic, pump, CI run |
 | 5 | reference spur, 20 mismatch samples | <= -35 dBc | -79.9..-77.3 | -77.3..-74.2 | -85.9..-81.9 | schematic with the ring's measured gain, pump, CI run |
 | 6 | random jitter (estimate) | <= 15 ps rms | not built | | | pending |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
@@ -80,7 +81,7 @@ beside spe: slope -0.23 / 1.80 / -0.00 ps/us and VCTRL drift -0.007 / 0.059 / 0.
 k is below the DR-1 budget of 0.85 at the slow corner's high end; the gain calibration covers it (trim 7 at slow in
 the CI run's cold start, and the model's bandwidth stays inside 1-2 MHz).
 
-## Pump (pump bench, CI run, 20 mismatch samples a corner; slow: 19, see above)
+## Pump (pump bench, CI run, 20 mismatch samples a corner)
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -182,13 +182,13 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The model's reader refused a phase of exactly -3.000e-10 s** as not covering +-300 ps (rounding): fix, an absolute
   tolerance of 1e-16 s. A pump-off event of one PFD pulse could end the next one if an edge came during the reset:
   fix, edges during the reset pulse are lost, as in the circuit.
-- **A mismatch sample put the searched band's lock point below W** (pump bench, slow corner, sample 16 of 20, CI run
-  of 2026-12-22): the search keeps a bit when the band at VMID is at or above the target, so the lock point lies at
+- **A mismatch sample put the searched band's lock point below W** (pump bench, slow corner, sample 16 of 20, clean-clone
+  run of 2026-12-22, commit b1e0858): the search keeps a bit when the band at VMID is at or above the target, so the lock point lies at
   or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target outside"). Fix in the
   benches: pllbench.lock_point takes the next band when the target lies outside the searched band's window. Open in
   the logic (listed in signoff/pending): the product's search has the same blind spot.
-- **CI ran 46 minutes on 8 cores, over the 45 asked (open).** CI run of 2026-12-22: 300 CPU-minutes in all; the
-  spec step 2067 s (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
+- **CI ran 46 minutes on 8 cores, over the 45 asked (open).** Clean-clone run of 2026-12-22 (commit b1e0858): 300
+  CPU-minutes in all; the spec step 2067 s (2241 s in the run of commit cf30078) (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
   load: its lock-point search, lock point and two-point gain are six decks of about 12 s of model loading each, before
   its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).
   Next: one deck for the pump bench's oscillator runs, and the model bench's characterisation shared with the loop
