@@ -187,7 +187,7 @@ unless a line says otherwise; the run is named where one made the figure.
   or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target outside"). Fix in the
   benches: pllbench.lock_point takes the next band when the target lies outside the searched band's window. Open in
   the logic (listed in signoff/pending): the product's search has the same blind spot.
-- **CI ran 46 minutes on 8 cores, over the 45 asked (open).** Clean-clone run of 2026-12-22 (commit b1e0858): 300
+- **CI ran 46 and 50 minutes on 8 cores, over the 45 asked (open).** Clean-clone run of 2026-12-22 (commit b1e0858): 300
   CPU-minutes in all; the spec step 2067 s (2241 s in the run of commit cf30078) (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
   load: its lock-point search, lock point and two-point gain are six decks of about 12 s of model loading each, before
   its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).

@@ -32,7 +32,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
 | DR-8 | band search ran with the pump pushing into the PRE tie | PRE and HOLD hold the PFD in reset; the aid held outside acquisition and gated by PRE in pll_fcpump | search bench: VCTRL - VMID <= 0.0084 mV at every corner (row `search_step`) |
 | DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units) on every stage | ring bench on a patched copy at tt (bench run): overlap_pct -24.4% at 125 C and -22.6% at -40 C against >= 1%; a [[fault]] in CI |
-| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form | CI prints each bench run's wall time (`make times`); the CI run took 46 minutes on 8 cores (spec step 2067 s, faults 622 s), over the 30 aimed at and the 45 allowed (docs/failures.md) |
+| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form | CI prints each bench run's wall time (`make times`); the clean-clone runs took 46 and 50 minutes on 8 cores (spec step 2067 and 2241 s, faults 622 and 688 s), over the 30 aimed at and the 45 allowed (docs/failures.md) |
 
 ## Second review of the plan
 
