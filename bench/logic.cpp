@@ -10,6 +10,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <exception>
+#include <stdexcept>
 #include <string>
 
 #include "linear.h"
@@ -100,6 +101,35 @@ int main(int argc, char** argv) {
       check(tl > 0 && ta > 0 && !o.calfail && fits && bw > 1e6 && bw < 2e6 && o.ndiv == n, name,
             "lock flag at %s, analog lock at %s, band %d (lock point %.3f V), trim %d, f_c %.2f MHz (model), ndiv %d",
             us(tl).c_str(), us(ta).c_str(), o.band, v, o.trim, bw * 1e-6, o.ndiv);
+    }
+
+    // ---- a band step wider than the band's range below VMID (seen at the slow corner with mismatch): the table is
+    // scaled so that the band the search picks at N = 16 (b, the slowest at or above the target at VMID) reaches the
+    // target only at 0.30 V, below W, and the slower bands are lowered so that b + 1 runs 3% below the target at VMID.
+    // The logic must see the count at VLO above the target and take b + 1, whose lock point lies inside W.
+    {
+      const double target = 16 * p.f_ref;
+      Oscillator o0(p);
+      int b = 0;
+      for (int bit = 8; bit >= 1; bit >>= 1)
+        if (o0.freq(p.tap[1], b | bit) >= target) b |= bit;
+      if (b >= 15) throw std::runtime_error("search_below_w: band 15 picked on the design table");
+      Params q = p;
+      const double k = target / o0.freq(0.30, b);
+      const double m = 0.97 * target / (k * o0.freq(p.tap[1], b + 1));
+      for (int c = 0; c < 16; ++c)
+        for (double& f : q.osc_f[c]) f *= k * (c > b ? m : 1.0);
+      Oscillator oq(q);
+      int want = 0;
+      for (int bit = 8; bit >= 1; bit >>= 1)
+        if (oq.freq(q.tap[1], want | bit) >= target) want |= bit;
+      Loop L(q);
+      double tl = cold(L, 16, 300e-6);
+      double v = 0;
+      bool fits = band_fits(q, L.out().band, target, v);
+      check(want == b && tl > 0 && L.out().band == b + 1 && fits && !L.out().calfail, "search_below_w",
+            "the search's band %d (lock point 0.30 V, below W); lock flag at %s in band %d (lock point %.3f V), trim %d",
+            want, us(tl).c_str(), L.out().band, v, L.out().trim);
     }
 
     // ---- the trim must move (DR-1): the oscillator's gain slope k = d ln f/d ln I set to 0.75 and 1.1 in place of

@@ -4,8 +4,10 @@ python3 bench/model.py model
   1. Characterises every block at this corner in this command (bench/modelchar.py; schematic, transistors): the
      oscillator path's CLKOUT frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
      measured, 0.95 V and VDD: the clamp); the PFD and pump's net charge per REF cycle against phase at VMID, trim
-     4, and its slope at W's ends (pump_icp); the trim gains (static pump currents at trim 0..7); IS up and down
-     (pll_fcpump into VC held at VMID); the PFD's reset pulse and delay; the divider's CK-to-FB delay at 800 MHz,
+     4, by the pump bench's own sweep (bench/pumpchar.py), its slope over +-150 ps, scaled to W's ends by the
+     held currents there (pump_icp); the PFD's reset pulse and delay (REF edge to the pump's current at half) from
+     that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
+     (pll_fcpump into VC held at VMID); the divider's CK-to-FB delay at 800 MHz,
      N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates.
   2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`.
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
@@ -50,22 +52,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modelchar as mc  # noqa: E402
 import pllbench as pb  # noqa: E402
 import pllmeas as pm  # noqa: E402
+import pumpchar as pc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLLMODEL = ROOT / "build/model/pllmodel"
-# phases of the pump's sweep at VMID: the ends past +-300 ps, so that the pins' phases cover +-300 ps
-PHASES = [p * 1e-12 for p in (-320, -200, -150, -100, -50, -25, 0, 25, 50, 100, 150, 200, 320)]
-PHASES_END = [-150e-12, 150e-12]        # at W's ends: the slope over the same +-150 ps as at VMID
-ICP_SPAN = 150e-12
+ICP_SPAN = 150e-12                      # the pump gain: the slope of charge against phase over +-150 ps
+# the sweep's phases (ps) that the model's pump table takes: every 25 ps within +-50 ps (the reset pulse's bend),
+# wider steps out to +-300 ps, so that the end segments span 100 ps. The model extends the table past +-300 ps
+# along its end segment, and a 25 ps end segment carries the points' scatter into it: at tt the settling run's
+# 2.7 ns excursion after the hand-over read 7.6% against the transistors with every point, 3.8% with these
+# (one record of the loop bench, the model rerun on each table).
+MODEL_PHASES_PS = (-300, -200, -150, -100, -50, -25, 0, 25, 50, 100, 150, 200, 300)
 N_RANGE = range(10, 17)
 MODEL_MINUTES = 5
-
-
-def pump_points(e, vctrl, trim, phases, tag):
-    """Net charge per REF cycle against phase (bench/modelchar.py's stand-in of bench/pumpchar.py's sweep):
-    rows (phase at the PFD's pins, charge, UP width, DN width, REF-to-UP delay, FB-to-DN delay)."""
-    log, _ = pb.run(mc.pump_deck(e, vctrl, trim, phases), tag, e["dir"], minutes=10)
-    return mc.parse_pump(log, vctrl, trim, phases)
 
 
 def characterise(e):
@@ -78,28 +77,29 @@ def characterise(e):
         blk = mc.parse_blocks(log_blocks)
         vlo, vmid, vhi = blk["taps"]
         osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
-        # the longest run first; two decks of interleaved bands, each starting from its fastest band
-        f_mid = pool.submit(pump_points, e, vmid, 4, PHASES, "mc_pump_mid")
+        # the longest runs first: two decks of interleaved bands, each starting from its fastest band; then the
+        # pump bench's sweep at VMID (bench/pumpchar.py) and its held currents at W's ends and VMID
         f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, 2)), osc_v, per0), f"mc_osc{k}",
                              e["dir"], 8) for k, per0 in ((0, 1.0e-9), (1, 1.15e-9))]
-        f_ends = [pool.submit(pump_points, e, v, 4, PHASES_END, f"mc_pump_{tag}")
-                  for v, tag in ((mc.W_LO, "lo"), (mc.W_HI, "hi"))]
+        f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
+        f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         log_div, _ = f_div.result()
         osc = {}
         for k, f in enumerate(f_osc):
             osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, 2)), osc_v))
-        mid = f_mid.result()
-        ends = [f.result() for f in f_ends]
+        sw = f_sweep.result()
+        held = {v: iu_id for (_, v), iu_id in f_held.result().items()}
     t_div, vecs = pm.read_wrdata(e["dir"] / "div.txt", 3)
     h = vdd / 2
     div_delay = mc.launch_delay(pm.crossings(t_div, vecs[0], h, "rise"), pm.crossings(t_div, vecs[1], h, "rise"),
                                 pm.crossings(t_div, vecs[2], h, "rise"), 16, 800e6)
-    curve = [(p, q) for p, q, *_ in mid]
+    curve = [(ph, q) for ph, q in zip(sw["phases"], sw["charges"]) if round(ph * 1e12) in MODEL_PHASES_PS]
+    if len(curve) != len(MODEL_PHASES_PS):
+        raise mc.ModelCharError(f"the pump sweep lacks some of the model's phases {MODEL_PHASES_PS} ps")
     icp_mid = mc.icp_from_points(curve, ICP_SPAN)
-    icp_lo = mc.icp_from_points([(p, q) for p, q, *_ in ends[0]], ICP_SPAN)
-    icp_hi = mc.icp_from_points([(p, q) for p, q, *_ in ends[1]], ICP_SPAN)
+    icp_lo, icp_hi = mc.icp_against_v(icp_mid, held, [mc.W_LO, mc.W_HI], vmid)
     icp_small = mc.icp_from_points(curve, 25e-12)
-    pfd_reset, pfd_delay = mc.pfd_figures(mid)
+    pfd_reset, pfd_delay = sw["pfd_reset"], sw["pfd_delay"]
     params = {"corner": e["corner"], "vdd": vdd, "f_ref": pb.F_REF, "r_ohm": blk["r_ohm"], "c1_f": blk["c1_f"],
               "c2_f": blk["c2_f"], "taps": blk["taps"], "tap_r": blk["tap_r"], "osc_v": osc_v, "osc_band": osc,
               "pump_v": [mc.W_LO, vmid, mc.W_HI], "pump_icp": [icp_lo, icp_mid, icp_hi],
@@ -111,17 +111,45 @@ def characterise(e):
     return params, extra
 
 
+def drift_figures(e, params):
+    """drift_margin_pct at every N (model, from a measurement of the schematic): the N = 16 lock band's frequency at
+    W's ends and VMID at both temperature ends and both supply ends (two decks, one a temperature, run side by
+    side), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them."""
+    band, _, _ = lock_band_point(params, 16)
+    pts = [mc.W_LO, params["taps"][1], mc.W_HI]
+    base = [float(np.interp(v, params["osc_v"], params["osc_band"][band])) for v in pts]
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [(t, pool.submit(pb.run, mc.drift_deck(e, band, pts, t), f"mc_drift{t}", e["dir"], 5))
+                for t in mc.DRIFT_TEMPS]
+        table = {}
+        for t, f in runs:
+            table.update(mc.parse_drift(f.result()[0], t, pts))
+    ratios = {end: [f / f0 for f, f0 in zip(fs, base)] for end, fs in table.items()}
+    print(f"# drift (schematic): band {band}, f at W_LO, VMID, W_HI against this corner's table, at each end")
+    for (t, vdd), r in sorted(ratios.items()):
+        tag = f"{'m' if t < 0 else ''}{abs(t)}c_{int(round(vdd * 100))}"
+        print(f"drift_vmid_pct_{tag} = {100 * (r[1] - 1):.2f}")
+    print("# drift margin (model): calibrated at end A, run at end B, worst pair; the band the logic picks at A")
+    for n in N_RANGE:
+        m, a, b, bd = mc.drift_margin(params, ratios, n)
+        print(f"# N = {n}: calibrated at {a[0]} C, {a[1]} V in band {bd}, run at {b[0]} C, {b[1]} V: {m:.2f}%")
+        print(f"drift_margin_pct = {m:.2f}")
+
+
 def lock_band_point(params, n):
-    """The band a binary search at VMID picks for n * f_ref (as the logic's search: keep a bit while the trial
-    band still runs at least at the target), the VCTRL of lock there and Kvco at it, from the osc table."""
+    """The band the logic picks for n * f_ref (a binary search at VMID that keeps a bit while the trial band still
+    runs at least at the target; then the next slower band if this one runs above the target at VLO), the VCTRL of
+    lock there and Kvco at it, from the osc table."""
     vs = np.array(params["osc_v"])
-    vmid = params["taps"][1]
+    vlo, vmid = params["taps"][0], params["taps"][1]
     target = n * params["f_ref"]
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
         if np.interp(vmid, vs, params["osc_band"][trial]) >= target:
             band = trial
+    if band < 15 and np.interp(vlo, vs, params["osc_band"][band]) > target:
+        band += 1
     fs = np.array(params["osc_band"][band])
     if not fs[0] <= target <= fs[-1]:
         raise mc.ModelCharError(f"N = {n}: {target / 1e6:.0f} MHz outside band {band}'s range")
@@ -232,6 +260,8 @@ def model_bench(e, figures=True):
               f"trim {trim} (the cold start's): by hand, no delays")
         print(f"bw_hand_n{n}_mhz = {bw / 1e6:.3f}\npm_hand_n{n}_deg = {pmh:.1f}")
     print(f"char_s = {extra['char_s']:.0f}")
+    if figures:
+        drift_figures(e, params)
     if problems:
         for p in problems:
             print(f"model bench: {p}", file=sys.stderr)

@@ -12,10 +12,8 @@ Decks (each a plain ngspice deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on
             trim 0..7 (the trim gains: (Iup - Idn)(t) / (Iup - Idn)(4), idle subtracted).
 - osc_deck: the oscillator path (pll_bias, pll_vi, pll_ring, pll_buf into 100 fF, pll_div23 as load) at each band
   and VCTRL point, in one .control loop: the CLKOUT frequency over 5 periods after 3 (the ring bench's method).
-- pump_deck (the stand-in for bench/pumpchar.py's sweep until it lands): pll_pfd driving pll_cp, IREF_CP from
-  pll_vi, VCTRL held by a source that meters the pump's current; REF and FB through kit buffers, FB delayed by the
-  phase; the net charge into VCTRL over the second REF period; at each phase also the PFD's UP and DN widths and
-  its REF-to-UP and FB-to-DN delays (pin to pin, VDD/2).
+- the PFD and pump are read with the pump bench's own sweep (bench/pumpchar.py: sweep at VMID, icp_at at W's
+  ends and VMID); icp_from_points and icp_against_v turn them into the model's pump_icp.
 - div_deck: pll_div23 + pll_swallow at N = 16 from an 800 MHz clock through two inverters: CK pin to FB delay,
   traced back through CK23 to the CK edge that launched it (launch_delay).
 
@@ -285,61 +283,94 @@ def parse_osc(log, bands, vs):
     return out
 
 
-# ---- pump deck (stand-in for bench/pumpchar.py) ------------------------------------------------------------------
+# ---- drift of the oscillator over temperature and supply (drift_margin_pct) -------------------------------------
 
-def pump_deck(e, vctrl, trim, phases):
-    """Net charge per REF cycle into VCTRL held at vctrl, at each phase (s, REF leading FB positive)."""
-    vdd = e["vdd"]
-    b = _bits(trim, 3)
-    lines = ["* model characterisation: PFD and pump, net charge per REF cycle against phase", e["header"],
-             e["netlist"], f".include {e['stdcells']}", ".param ph=0",
-             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
-             "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
-             f"vhold vh 0 {vctrl:.5f}", "vm vctrl vh 0",
-             "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi", "cvbp vbp vdd 60f", "cvbn vbn 0 60f",
-             "* REF and FB: 50 MHz, 50 ps edges, each through a kit buffer (the core's REF buffer)",
-             f"vrs refs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)",
-             f"vfs fbs 0 pulse(0 {vdd} {{10n+ph}} 50p 50p 9.95n 20n)",
-             "xbr ref refs vddd 0 sg13g2_buf_2", "xbf fb fbs vddd 0 sg13g2_buf_2",
-             "cwr ref 0 4f", "cwf fb 0 5f",
-             "xpfd ref fb 0 0 up upn dn dnn vdd 0 pll_pfd",
-             "cwu up 0 2f", "cwun upn 0 2f", "cwd dn 0 2f", "cwdn dnn 0 2f",
-             f"vt0 t0 0 {vdd * b[0]}", f"vt1 t1 0 {vdd * b[1]}", f"vt2 t2 0 {vdd * b[2]}",
-             "xcp up upn dn dnn iref_cp ib_cp t0 t1 t2 vctrl vdd 0 pll_cp",
-             ".control", "set num_threads=1", "option method=trap"]
-    h = vdd / 2
-    ctl = []
-    for p in phases:
-        ctl += [f"alterparam ph = {p:.4g}", "reset", "tran 5p 46n",
-                # the second REF edge at 30 ns: phase at the PFD's pins, charge over one REF period around it
-                f"meas tran tr when v(ref)={h:.4f} rise=1 td=25n",
-                f"meas tran tf when v(fb)={h:.4f} rise=1 td=25n",
-                f"meas tran tur when v(up)={h:.4f} rise=1 td=25n",
-                f"meas tran tuf when v(up)={h:.4f} fall=1 td=25n",
-                f"meas tran tdr when v(dn)={h:.4f} rise=1 td=25n",
-                f"meas tran tdf when v(dn)={h:.4f} fall=1 td=25n",
-                "meas tran q integ i(vm) from=25n to=45n",
-                "let pp = tf - tr", "let wu = tuf - tur", "let wd = tdf - tdr",
-                "let du = tur - tr", "let dd = tdr - tf",
-                f'echo "pq {vctrl:.5f} {trim} {p:.4g} $&pp $&q $&wu $&wd $&du $&dd"']
-    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
+DRIFT_TEMPS = (-40, 125)               # the specification's temperature ends
+DRIFT_VDDS = (1.14, 1.26)              # and its supply ends
 
 
-def parse_pump(log, vctrl, trim, phases):
-    """Rows (phase at the pins, charge, UP width, DN width, REF-to-UP, FB-to-DN) in the order of `phases`."""
-    rows = [r for r in echoed(log, "pq", 9) if round(r[0], 5) == round(vctrl, 5) and int(r[1]) == trim]
-    if len(rows) != len(phases):
-        raise ModelCharError(f"pump at {vctrl} V, trim {trim}: {len(rows)} points for {len(phases)} phases")
-    out = []
-    for (_, _, p_set, pp, q, wu, wd, du, dd), p in zip(rows, phases):
-        if abs(p_set - p) > 1e-15:
-            raise ModelCharError(f"pump point {p_set} where {p} expected")
-        # the buffers are matched: the pins' phase is the set one within 10 ps
-        if abs(pp - p) > PIN_TOL:
-            raise ModelCharError(f"phase at the pins {pp:.4g} s for a set phase of {p:.4g} s")
-        out.append((pp, q, wu, wd, du, dd))
-    return out
+def drift_deck(e, band, vs, temp, per0=1.25e-9):
+    """The oscillator path of osc_deck at one band, at each VCTRL in vs and each supply end, at temperature `temp`
+    (the header's .temp line replaced: the corner's process, R and C models stay): CLKOUT's period as in osc_deck."""
+    header, n = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", e["header"], flags=re.M)
+    if n != 1:
+        raise ModelCharError(f"the header has {n} .temp lines, one expected")
+    lines = [f"* oscillator drift: band {band} at {temp} C, VDD {DRIFT_VDDS}", header, e["netlist"],
+             f".param code={band} vc={vs[0]}", "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
+    for i in range(4):
+        lines += [f"vb{i} b{i}s 0 {{vdd*(floor(code/{2 ** i})%2)}}", f"rb{i} b{i}s b{i} 1k"]
+    lines += ["xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
+              "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
+              "xr vbp vbn b0 b1 b2 b3 ph vddr 0 pll_ring",
+              "xbuf ph clkout ckd vddr 0 pll_buf",
+              "xdiv ckd mc ck23 vdd 0 pll_div23", "vmc mc 0 0",
+              "cl clkout 0 100f",
+              f"xlcp ib_cp ib_cp vdd vdd {PMOS_DIODE}",
+              "xlir iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+              ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0",
+              ".control", "set num_threads=1", "option method=trap", f"let per = {per0:.4g}"]
+    for vdd in DRIFT_VDDS:
+        for v in vs:
+            lines += [f"alterparam vdd = {vdd}", f"alterparam vc = {v:.5f}", "reset",
+                      "let tstep = per/60", "let tstop = 14*per", "tran $&tstep $&tstop",
+                      f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3",
+                      f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8",
+                      "let pm = (tb-ta)/5", "let spc = pm/tstep",
+                      f'echo "drift {temp} {vdd} {v:.5f} $&pm $&spc"', "let per = pm"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
+
+def parse_drift(log, temp, vs):
+    """{(temp, vdd): [f at each v in vs]} from a drift deck's rows; every point once, 40 steps a cycle or more."""
+    rows = echoed(log, "drift", 5)
+    out = {}
+    for t, vdd, v, per, spc in rows:
+        if round(t) != temp:
+            raise ModelCharError(f"drift row at {t} C in the {temp} C deck")
+        if not per > 0 or spc < 40:
+            raise ModelCharError(f"drift point {t} C, {vdd} V, {v} V: period {per}, {spc:.1f} steps a cycle")
+        out.setdefault((temp, round(vdd, 3)), {})[round(v, 5)] = 1.0 / per
+    table = {}
+    for vdd in DRIFT_VDDS:
+        pts = out.get((temp, round(vdd, 3)), {})
+        if sorted(pts) != sorted(round(v, 5) for v in vs) or len(rows) != len(DRIFT_VDDS) * len(vs):
+            raise ModelCharError(f"drift at {temp} C, {vdd} V: points {sorted(pts)} for {list(vs)}")
+        table[(temp, vdd)] = [pts[round(v, 5)] for v in vs]
+    return table
+
+
+def drift_margin(params, ratios, n):
+    """Fine range left (% of frequency) after calibrating at one end A and running at another B, worst over every
+    pair of the four ends: (margin, A, B, band). ratios[end] = f_end(v) / f_corner(v) at v = W_LO, VMID, W_HI of the
+    band measured (linear between, flat outside), applied to every band. At A the logic picks its band from the
+    scaled table (search at VMID, the next slower band if it runs above the target at VLO); at B that band must
+    still reach the target inside W: margin = min(f_B(W_HI)/target - 1, 1 - f_B(W_LO)/target), negative when the
+    target lies outside the band's W at B."""
+    vs = np.asarray(params["osc_v"], dtype=float)
+    vlo, vmid = params["taps"][0], params["taps"][1]
+    pts = [W_LO, vmid, W_HI]
+    target = n * params["f_ref"]
+
+    def f_at(end, band, v):
+        r = np.interp(v, pts, ratios[end])
+        return float(np.interp(v, vs, params["osc_band"][band])) * float(r)
+
+    worst = None
+    for a in ratios:
+        band = 0
+        for bit in (3, 2, 1, 0):
+            if f_at(a, band | (1 << bit), vmid) >= target:
+                band |= 1 << bit
+        if band < 15 and f_at(a, band, vlo) > target:
+            band += 1
+        for b in ratios:
+            m = 100 * min(f_at(b, band, W_HI) / target - 1, 1 - f_at(b, band, W_LO) / target)
+            if worst is None or m < worst[0]:
+                worst = (m, a, b, band)
+    return worst
+
+
+# ---- the pump's gain against VCTRL -------------------------------------------------------------------------------
 
 def slope(x, y):
     """Least-squares slope of y against x (at least two distinct x)."""
@@ -353,7 +384,7 @@ def slope(x, y):
 
 def icp_from_points(points, span):
     """Pump gain (A = C/s): the slope of charge against phase over the points with |phase| <= span (at least two,
-    on both sides of zero; phases as read at the pins, within PIN_TOL of the set ones). Positive: UP longer (REF
+    on both sides of zero; phases as set at the sources, whose matched buffers keep the pins' phase within PIN_TOL). Positive: UP longer (REF
     leading) puts charge in."""
     sel = [(p, q) for p, q in points if abs(p) <= span + PIN_TOL]
     if not (any(p < 0 for p, _ in sel) and any(p > 0 for p, _ in sel)):
@@ -364,15 +395,22 @@ def icp_from_points(points, span):
     return g
 
 
-def pfd_figures(rows):
-    """PFD reset pulse (mean of the UP and DN widths) and delay (mean of REF-to-UP and FB-to-DN) at the point of
-    smallest |phase|, which must be within 30 ps of zero."""
-    pp, _, wu, wd, du, dd = min(rows, key=lambda r: abs(r[0]))
-    if abs(pp) > 30e-12:
-        raise ModelCharError(f"no zero-phase point (nearest {pp:.3g} s)")
-    if not (wu > 0 and wd > 0 and du > 0 and dd > 0):
-        raise ModelCharError(f"PFD widths or delays not positive: {wu}, {wd}, {du}, {dd}")
-    return 0.5 * (wu + wd), 0.5 * (du + dd)
+def icp_against_v(icp_mid, held, vs, v_mid):
+    """The pump's gain (A = C/s) at each VCTRL in vs: the slope at v_mid (from the charge-against-phase sweep there)
+    scaled by the held currents, icp_mid (Iup + Idn)(v) / (Iup + Idn)(v_mid). held maps each VCTRL (v_mid among
+    them) to (Iup, Idn) held on (pumpchar.icp_at); every current must be positive."""
+    if not icp_mid > 0:
+        raise ModelCharError(f"pump gain {icp_mid!r} A at VMID is not positive")
+    keys = {round(v, 5): iu_id for v, iu_id in held.items()}
+    out = []
+    for v in list(vs) + [v_mid]:
+        pair = keys.get(round(v, 5))
+        if pair is None:
+            raise ModelCharError(f"no held currents at {v} V")
+        if not (pair[0] > 0 and pair[1] > 0):
+            raise ModelCharError(f"held currents {pair} at {v} V must be positive")
+    ref = sum(keys[round(v_mid, 5)])
+    return [icp_mid * sum(keys[round(v, 5)]) / ref for v in vs]
 
 
 # ---- divider deck ------------------------------------------------------------------------------------------------

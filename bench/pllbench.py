@@ -85,8 +85,10 @@ def bits(code, width):
 
 # ---- characterisation of the oscillator path -------------------------------------------------------------------
 
-def char_deck(e, band, vctrls, t_settle=15e-9, cycles=12):
-    """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load."""
+def char_deck(e, band, vctrls, t_settle=4e-9, cycles=12):
+    """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; CLKOUT's
+    period over cycles/2 periods from the 3rd rising edge after t_settle, in a run long enough for 400 MHz. (At tt,
+    band 3, 0.35-0.80 V, a 4 ns start read within 0.03% of a 15 ns one.)"""
     vdd = e["vdd"]
     b = bits(band, 4)
     lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],
@@ -103,11 +105,13 @@ def char_deck(e, band, vctrls, t_settle=15e-9, cycles=12):
              f".ic v(xring.{RING_KICK})=0"]
     for i, v in enumerate(b):
         lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k")
-    stop = t_settle + cycles * 2.5e-9
+    stop = t_settle + (cycles // 2 + 4) * 2.5e-9
     ctl = [".control", "set num_threads=1", "option method=trap"]
     for v in vctrls:
         ctl += [f"alter vctl dc={v}",
                 f"tran 20p {stop:.4g}",
+                "let vlotap = v(vlo)[0]",
+                'echo "vlotap $&vlotap"',
                 f"meas tran ta when v(clkout)={vdd / 2} rise=3 from={t_settle:.4g}",
                 f"meas tran tb when v(clkout)={vdd / 2} rise={3 + cycles // 2} from={t_settle:.4g}",
                 f"let fchar = {cycles // 2}/(tb-ta)",
@@ -116,12 +120,20 @@ def char_deck(e, band, vctrls, t_settle=15e-9, cycles=12):
     return "\n".join(lines + ctl) + "\n"
 
 
-def band_freqs(e, band, vctrls, tag):
+def band_freqs(e, band, vctrls, tag, with_vlo=False):
+    """The band's frequency at each VCTRL (oscillator path); with_vlo: also the bias block's VLO tap (V, at the
+    operating point of the first run)."""
     log, _ = run(char_deck(e, band, vctrls), f"char_{tag}_b{band}", e["dir"], minutes=5)
     rows = values(log, "fchar")
     if len(rows) != len(vctrls):
         raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
-    return [r[2] for r in rows]
+    freqs = [r[2] for r in rows]
+    if not with_vlo:
+        return freqs
+    taps = values(log, "vlotap")
+    if len(taps) != len(vctrls) or len(taps[0]) != 1 or not 0 < taps[0][0] < e["vdd"]:
+        raise SimError(f"band {band}: the VLO tap was not read ({taps})")
+    return freqs, taps[0][0]
 
 
 def find_lock_band(e, f_target):
@@ -158,31 +170,27 @@ def solve(f, target, lo, hi):
 def lock_point(e, n):
     """The lock band and the VCTRL that gives n * F_REF there, from three points across W.
 
-    The search (as the logic's) picks the slowest band still at or above the target at VMID, so the lock point lies
-    at or below VMID; where a band step is wider than the band's range below VMID (seen at the slow corner with
-    mismatch: the band's 0.35 V end at 814 MHz), the target lies below W in that band and inside W in the next
-    slower one, which is then taken (and the faster one for a target above W). No band holding it fails."""
+    As the logic: the search picks the slowest band still at or above the target at VMID, so the lock point lies at
+    or below VMID; where that band runs above the target even at the VLO tap (its lock point below VLO, and below W
+    where a band step is wider than the band's range below VMID: seen at the slow corner with mismatch, the band's
+    0.35 V end at 814 MHz), the calibration's count at VLO takes the next slower band, whose lock point lies above
+    VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails."""
     target = n * F_REF
     band = find_lock_band(e, target)
     pts = [W_LO, W_MID, W_HI]
-    freqs = band_freqs(e, band, pts, "lock")
-    step = next_band(freqs[0], freqs[-1], target)
-    if step and 0 <= band + step <= 15:
-        band += step
+    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True)
+    if next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
+        band += 1
         freqs = band_freqs(e, band, pts, "lock_next")
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))
 
 
-def next_band(f_lo, f_hi, target):
-    """+1 (the next slower band: more cap) when the target lies below the band's range over W (f_lo at W's low
-    end), -1 when above it (f_hi at the high end), 0 when the band holds it."""
-    if target < f_lo:
-        return 1
-    if target > f_hi:
-        return -1
-    return 0
+def next_band(f_vlo, target):
+    """1 (take the next slower band: more cap) when the band runs above the target at the VLO tap, as the logic's
+    calibration decides from its count at VLO; 0 when it does not."""
+    return 1 if f_vlo > target else 0
 
 
 # ---- the whole loop ------------------------------------------------------------------------------------------
@@ -305,7 +313,10 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
         "* the PFD starts idle (both flops reset: A precharged, B high), as after PRE, so it pumps nothing",
         "* before the first edges",
         f".ic v(xcore.xpfd.au)={vdd} v(xcore.xpfd.ad)={vdd} v(xcore.xpfd.bu)={vdd} v(xcore.xpfd.bd)={vdd}",
-        ".control", "set num_threads=1", "option method=trap",
+        # rshunt: 1 TOhm from every node to ground (1 pA at 1 V, far below any current a bench reads). The whole
+        # deck's operating point needs source stepping at every corner and failed outright at ss, 1.14 V, -40 C
+        # (every node NaN); with it, it converges by gmin stepping (docs/crossings.md, section 3).
+        ".control", "set num_threads=1", "option method=trap", "option rshunt=1e12",
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
         f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
         f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold) v(pre0) "

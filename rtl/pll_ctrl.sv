@@ -32,7 +32,9 @@
 //               edges over SEARCH_CYC REF periods; the bit stays if count >= SEARCH_CYC. Four steps (~300 periods):
 //               band = the slowest band whose VMID frequency is at or above N * f_ref (0 if none is). Then CAL_LO
 //               (or ACQ with cfg_trim_ovr, trim = cfg_trim).
-//   3 CAL_LO    pre = VLO, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_lo.
+//   3 CAL_LO    pre = VLO, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_lo. A searched band (not cfg_band_ovr)
+//               whose count at VLO is above CAL_CYC locks below VLO, perhaps below W: band + 1 (up to 15), and after
+//               SETTLE_BAND periods the count at VLO again.
 //   4 CAL_HI    pre = VHI, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_hi. cnt_hi <= cnt_lo or a count of 0
 //               is a failed try (HOLD); else CAL_TRIM.
 //   5 CAL_TRIM  pre = VMID (the loop starts from VMID, where the band was chosen), SETTLE_TAP periods, during

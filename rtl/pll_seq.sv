@@ -212,10 +212,19 @@ module pll_seq #(
           if (!sub) begin
             if (timer == '0) begin sub <= 1'b1; cnt_start <= 1'b1; cnt_long <= 1'b1; end
           end else if (done) begin
-            cnt_lo <= cnt_count;
-            ns = S_CAL_HI;
-            sub   <= 1'b0;
-            timer <= WTW'(SETTLE_TAP - 1);
+            if (!cfg_band_ovr && band != 4'd15 && cnt_count > 11'(CAL_CYC)) begin
+              // the searched band runs above the target even at VLO: its lock point lies below the tap, and below
+              // W where a band step is wider than the band's range below VMID. The next slower band (below the
+              // target at VMID, by the search) holds it above VMID: take it and count at VLO again.
+              band  <= band + 1'b1;
+              sub   <= 1'b0;
+              timer <= WTW'(SETTLE_BAND - 1);
+            end else begin
+              cnt_lo <= cnt_count;
+              ns = S_CAL_HI;
+              sub   <= 1'b0;
+              timer <= WTW'(SETTLE_TAP - 1);
+            end
           end
 
         S_CAL_HI:

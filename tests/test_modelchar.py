@@ -109,28 +109,20 @@ def test_icp_slope_known_and_sign():
         mc.icp_from_points([(p, q) for p, q in pts if p >= 0], 150e-12)
 
 
-def test_parse_pump_rows_and_pins():
-    phases = [-1e-10, 0.0, 1e-10]
-    log = "".join(f"pq 0.57900 4 {p:.4g} {p + 1e-12:.6e} {25e-6 * p:.6e} 2e-10 2e-10 1.5e-10 1.4e-10\n"
-                  for p in phases)
-    rows = mc.parse_pump(log, 0.579, 4, phases)
-    assert [r[0] for r in rows] == pytest.approx([p + 1e-12 for p in phases])
-    with pytest.raises(mc.ModelCharError):
-        mc.parse_pump(log, 0.579, 4, phases + [2e-10])       # a point missing
-    bad = log.replace(f"{1e-10 + 1e-12:.6e}", f"{1e-10 + 30e-12:.6e}")
-    with pytest.raises(mc.ModelCharError):                   # the pins' phase far off the set one
-        mc.parse_pump(bad, 0.579, 4, phases)
-
-
-def test_pfd_figures_picks_zero_phase_either_order():
-    rows = [(-1e-10, -2e-15, 2e-10, 3e-10, 1.5e-10, 1.4e-10),
-            (2e-12, 0.0, 2.1e-10, 2.3e-10, 1.6e-10, 1.2e-10),
-            (1e-10, 2e-15, 3e-10, 2e-10, 1.5e-10, 1.4e-10)]
-    want = (2.2e-10, 1.4e-10)
-    assert mc.pfd_figures(rows) == pytest.approx(want)
-    assert mc.pfd_figures(rows[::-1]) == pytest.approx(want)
-    with pytest.raises(mc.ModelCharError):
-        mc.pfd_figures([rows[0], rows[2]])                   # no point near zero
+def test_icp_against_v_scales_by_held_currents():
+    held = {0.35: (20e-6, 22e-6), 0.55: (25e-6, 25e-6), 0.8: (30e-6, 28e-6)}
+    # known answer: 24 uA at VMID, (42 / 50) and (58 / 50) of it at the ends
+    assert mc.icp_against_v(24e-6, held, [0.35, 0.8], 0.55) == pytest.approx([20.16e-6, 27.84e-6], rel=1e-9)
+    # the ends in the other order come back in that order
+    assert mc.icp_against_v(24e-6, held, [0.8, 0.35], 0.55) == pytest.approx([27.84e-6, 20.16e-6], rel=1e-9)
+    with pytest.raises(mc.ModelCharError):                   # a point not measured
+        mc.icp_against_v(24e-6, held, [0.35, 0.9], 0.55)
+    with pytest.raises(mc.ModelCharError):                   # VMID not measured
+        mc.icp_against_v(24e-6, {0.35: (2e-5, 2e-5)}, [0.35], 0.55)
+    with pytest.raises(mc.ModelCharError):                   # a held current of the wrong sign
+        mc.icp_against_v(24e-6, {**held, 0.8: (30e-6, -28e-6)}, [0.35, 0.8], 0.55)
+    with pytest.raises(mc.ModelCharError):                   # a negative gain at VMID
+        mc.icp_against_v(-24e-6, held, [0.35, 0.8], 0.55)
 
 
 # ---- divider ------------------------------------------------------------------------------------------------------
@@ -221,9 +213,14 @@ def test_lock_band_point_and_hand_bandwidth():
          "pump_icp": [20e-6, 25e-6, 30e-6], "trim_gain": [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3],
          "r_ohm": 14e3, "c1_f": 32e-12, "c2_f": 1.3e-12}
     band, v, kvco = mb.lock_band_point(p, 16)
-    # the search keeps a bit while the band still runs at >= 800 MHz at VMID (0.55 V)
+    # the search keeps a bit while the band still runs at >= 800 MHz at VMID (0.55 V): band 2 (847 MHz); band 2 runs
+    # 806 MHz at VLO (0.45 V), above the target, so the next slower band is taken (band 3, 770 MHz at VMID)
     f_mid = [np.interp(0.55, vs, bands[b]) for b in range(16)]
-    assert f_mid[band] >= 800e6 and f_mid[band + 1] < 800e6
+    assert f_mid[2] >= 800e6 > f_mid[3] and np.interp(0.45, vs, bands[2]) > 800e6
+    assert band == 3 and 0.55 < v < 0.7
+    # with VLO at 0.35 V band 2 runs 764 MHz there: it holds the target below VMID and stays
+    band_b, v_b, _ = mb.lock_band_point(dict(p, taps=[0.35, 0.55, 0.65]), 16)
+    assert band_b == 2 and 0.35 < v_b < 0.55
     assert np.interp(v, vs, bands[band]) == pytest.approx(800e6, rel=1e-9)
     assert kvco == pytest.approx((bands[band][2] - bands[band][1]) / 0.2, rel=1e-9) or \
         kvco == pytest.approx((bands[band][1] - bands[band][0]) / 0.2, rel=1e-9)
@@ -292,3 +289,52 @@ def test_per_cycle_pairs_within_half_period():
     assert got[0] == pytest.approx(1e-9) and got[1] == pytest.approx(-0.5e-9)
     assert got[2] is None                                               # 12 ns away: no pair
     assert got[3] == pytest.approx(-8e-9)
+
+
+# ---- drift margin -------------------------------------------------------------------------------------------------
+
+def _drift_params():
+    bands = {b: [f * 1.1 ** -b for f in (700e6, 800e6, 900e6)] for b in range(16)}
+    return {"osc_v": [0.35, 0.55, 0.8], "osc_band": bands, "taps": [0.45, 0.55, 0.65], "f_ref": 50e6}
+
+
+def test_drift_margin_known_answers_either_order():
+    p = _drift_params()
+    # no drift: band 0 holds 800 MHz at VMID, 700..900 MHz over W: 12.5% either way
+    m, *_ = mc.drift_margin(p, {(27, 1.2): [1.0, 1.0, 1.0]}, 16)
+    assert m == pytest.approx(12.5, rel=1e-9)
+    # cold end 10% slow, hot end 10% fast: calibrated hot the logic picks band 1 (880/1.1 = 800 MHz at VMID); run
+    # cold, band 1 tops out at 900/1.1 * 0.9 = 736 MHz at W's high end: -7.95%
+    cold, hot = (-40, 1.14), (125, 1.26)
+    ratios = {cold: [0.9, 0.9, 0.9], hot: [1.1, 1.1, 1.1]}
+    want = (100 * (900e6 / 1.1 * 0.9 / 800e6 - 1), hot, cold, 1)
+    got = mc.drift_margin(p, ratios, 16)
+    assert got[0] == pytest.approx(want[0], rel=1e-9) and got[1:] == want[1:]
+    got_rev = mc.drift_margin(p, dict(reversed(list(ratios.items()))), 16)
+    assert got_rev[0] == pytest.approx(want[0], rel=1e-9) and got_rev[1:] == want[1:]
+
+
+def test_parse_drift_rows_and_refusals():
+    vs = [0.35, 0.55, 0.8]
+    log = "".join(f"drift -40 {vdd} {v:.5f} {1 / (7e8 + 1e8 * v + 1e7 * (vdd > 1.2)):.6e} 55.0\n"
+                  for vdd in (1.14, 1.26) for v in vs)
+    t = mc.parse_drift(log, -40, vs)
+    assert t[(-40, 1.14)] == pytest.approx([7.35e8, 7.55e8, 7.8e8], rel=1e-6)
+    assert t[(-40, 1.26)] == pytest.approx([7.45e8, 7.65e8, 7.9e8], rel=1e-6)
+    with pytest.raises(mc.ModelCharError):                   # a point missing
+        mc.parse_drift("".join(log.splitlines(True)[:-1]), -40, vs)
+    with pytest.raises(mc.ModelCharError):                   # rows of the other temperature
+        mc.parse_drift(log, 125, vs)
+    with pytest.raises(mc.ModelCharError):                   # too few steps a cycle
+        mc.parse_drift(log.replace(" 55.0\n", " 30.0\n"), -40, vs)
+    with pytest.raises(mc.ModelCharError):                   # a failed meas (empty field)
+        mc.parse_drift(log.replace(" 55.0\n", "\n", 1), -40, vs)
+
+
+def test_drift_deck_sets_the_temperature_and_needs_one_temp_line():
+    e = {"header": "* tt\n.temp 27\n.param vdd=1.2\n", "netlist": ""}
+    deck = mc.drift_deck(e, 4, [0.35, 0.55, 0.8], -40)
+    assert "\n.temp -40\n" in deck and ".temp 27" not in deck
+    assert deck.count("alterparam vdd = 1.14") == 3 and deck.count("alterparam vdd = 1.26") == 3
+    with pytest.raises(mc.ModelCharError):
+        mc.drift_deck({"header": "* tt\n.param vdd=1.2\n", "netlist": ""}, 4, [0.35], -40)

@@ -147,12 +147,16 @@ def test_ref_delay_for_leads_or_lags():
     assert pb.ref_delay_for(100e-9, -0.5e-9) - pb.ref_delay_for(100e-9, 0.5e-9) == pytest.approx(1e-9)
 
 
-def test_next_band_picks_the_slower_band_below_the_window_and_the_faster_above():
-    # band over W from 814 to 965 MHz: 800 lies below it, so the next slower band (+1, more cap); 1000 above (-1)
-    assert pb.next_band(814e6, 965e6, 800e6) == 1
-    assert pb.next_band(814e6, 965e6, 1000e6) == -1
-    assert pb.next_band(814e6, 965e6, 900e6) == 0
-    assert pb.next_band(814e6, 965e6, 814e6) == 0       # at the window's end: held
+def test_next_band_takes_the_slower_band_when_the_band_runs_above_the_target_at_vlo():
+    assert pb.next_band(814e6, 800e6) == 1
+    assert pb.next_band(790e6, 800e6) == 0
+    assert pb.next_band(800e6, 800e6) == 0              # at the target at VLO: the band holds it at the tap
+
+
+def _table_freqs(table, vlo):
+    def band_freqs(e, band, pts, tag, with_vlo=False):
+        return (table[band], vlo) if with_vlo else table[band]
+    return band_freqs
 
 
 def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
@@ -160,6 +164,33 @@ def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
     # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
     monkeypatch.setattr(pb, "find_lock_band", lambda e, target: 3)
-    monkeypatch.setattr(pb, "band_freqs", lambda e, band, pts, tag: table[band])
+    monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, freqs = pb.lock_point({}, 16)
     assert band == 4 and pb.W_LO < v < pb.W_MID and freqs[pb.W_LO] == 760e6
+
+
+def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
+    # band 3 holds 800 MHz at about 0.40 V, inside W but below VLO (0.48 V): the logic's count at VLO takes band 4;
+    # with VLO at 0.38 V the lock point lies above the tap and band 3 stays
+    table = {3: [780e6, 880e6, 965e6], 4: [700e6, 790e6, 880e6]}
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target: 3)
+    monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
+    band, v, _ = pb.lock_point({}, 16)
+    assert band == 4 and pb.W_MID < v < pb.W_HI
+    monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.38))
+    band, v, _ = pb.lock_point({}, 16)
+    assert band == 3 and pb.W_LO < v < 0.48
+
+
+def test_band_freqs_refuses_a_missing_vlo_tap(monkeypatch, tmp_path):
+    e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
+    good = "fchar 3 0.35 7.2e8\nvlotap 0.4842\nfchar 3 0.575 8.1e8\nvlotap 0.4842\n"
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (good, 1.0))
+    assert pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True) == ([7.2e8, 8.1e8], 0.4842)
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (good.replace("vlotap 0.4842\n", ""), 1.0))
+    with pytest.raises(pb.SimError):
+        pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)
+    garbled = good.replace("vlotap 0.4842", "vlotap")
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (garbled, 1.0))
+    with pytest.raises(pb.SimError):
+        pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)

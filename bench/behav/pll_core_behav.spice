@@ -1,8 +1,9 @@
 * pll_core_behav: pll_core with the oscillator and the dividers behavioural, for the specification's two-run form
 * (the settling run) and for closing the loop before the transistor ring and dividers are swapped in.
 * Ring, buffer, prescaler and swallow counter become an XSPICE d_osc (frequency against VCTRL) and d_fdiv
-* (divide by N); the deck that includes this file defines their models, fitted at the same corner to the
-* oscillator-path characterisation (three VCTRL points of the band) and to the divider's measured delay.
+* (divide by N), whose FB leaves through a dac bridge; the deck that includes this file defines their models,
+* fitted at the same corner to the oscillator-path characterisation (the band's VCTRL points) and to the
+* divider's measured delay.
 * Bias, V-to-I, PFD, pumps and loop filter stay transistors. B0..B3 and NDIV0..4 are taken for the fit, unused here.
 .subckt pll_core_behav VDD VSS REF CLKOUT FB B0 B1 B2 B3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 TRIM0 TRIM1 TRIM2
 + PRE0 PRE1 HOLD FCUP FCDN VCTRL
@@ -10,7 +11,10 @@ xbias IB_VI IB_CP VLO VMID VHI VDD VSS pll_bias
 xvi VCTRL IB_VI VBP VBN IREF_CP VDD VSS pll_vi
 aosc VCTRL ckd_d behav_osc
 adiv ckd_d fb_d behav_div
-adac [ckd_d fb_d] [CLKOUT fbb] behav_dac
+adac [fb_d] [fbb] behav_dac
+* CLKOUT is not driven: an 800 MHz analog edge pair every 1.25 ns holds ngspice to short steps throughout
+* (2.4 times the run time in a 0.6 us trial), and the settling run reads REF, FB, VCTRL and VC only.
+rclkout CLKOUT VSS 10k
 xfbbuf FB fbb VDD VSS sg13g2_buf_2
 xpfd REF FB PRE HOLD UP UPN DN DNN VDD VSS pll_pfd
 xcp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS pll_cp

@@ -160,8 +160,8 @@ unless a line says otherwise; the run is named where one made the figure.
 
 - **The whole-PLL deck's operating point fails at ss, 1.14 V, -40 C** (corner crossing, `make crossings`): every node
   NaN, "timestep too small", even with 200 gmin and source steps; at every other corner the deck converges only by
-  source stepping. `option rshunt=1e12` makes it converge (locked bench in a diagnostic copy: count 0, 73.1%).
-  Open: the fix belongs in the whole-PLL deck (rshunt or nodesets); listed in signoff/pending.
+  source stepping. Fix: the whole-PLL deck (bench/pllbench.py, core_deck) sets `option rshunt=1e12` (1 pA at 1 V,
+  far below any current a bench reads), with which it converges by gmin stepping.
 - **Pump offset at slow, -40 C** (corner crossing): slope 89.0% of Icp and 116.6 ps of static phase error with
   nominal devices; the UP converter's pull-up, fed from VHP = 0.64 V there, turns its switch off in about 1.3 ns
   (2.20 fC of extra UP charge a cycle, 110 ps at 20 uA). Wider pull-ups halve it and then stop helping. Open: more
@@ -183,16 +183,24 @@ unless a line says otherwise; the run is named where one made the figure.
   tolerance of 1e-16 s. A pump-off event of one PFD pulse could end the next one if an edge came during the reset:
   fix, edges during the reset pulse are lost, as in the circuit.
 - **A mismatch sample put the searched band's lock point below W** (pump bench, slow corner, sample 16 of 20, clean-clone
-  run of 2026-12-22, commit b1e0858): the search keeps a bit when the band at VMID is at or above the target, so the lock point lies at
-  or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target outside"). Fix in the
-  benches: pllbench.lock_point takes the next band when the target lies outside the searched band's window. Open in
-  the logic (listed in signoff/pending): the product's search has the same blind spot.
+  run of 2026-12-22, commit b1e0858): the search keeps a bit when the band at VMID is at or above the target, so the
+  lock point lies at or below VMID, and there the band's 0.35 V end was 814 MHz: the bench stopped ("target
+  outside"). Fix in the logic (rtl/pll_seq.sv, CAL_LO): a searched band whose count at VLO is above the target locks
+  below VLO, perhaps below W, so the sequencer takes the next slower band (below the target at VMID, by the search)
+  and counts at VLO again. Logic bench case `search_below_w` (a table whose searched band reaches 800 MHz only at
+  0.30 V): on the old RTL band 3 with its lock point at 0.300 V (FAIL), on the new band 4 at 0.634 V.
+  pllbench.lock_point (the pump and locked benches) and the model bench's lock_band_point take the same rule.
 - **CI ran 46 and 50 minutes on 8 cores, over the 45 asked (open).** Clean-clone run of 2026-12-22 (commit b1e0858): 300
   CPU-minutes in all; the spec step 2067 s (2241 s in the run of commit cf30078) (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
   load: its lock-point search, lock point and two-point gain are six decks of about 12 s of model loading each, before
   its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).
   Next: one deck for the pump bench's oscillator runs, and the model bench's characterisation shared with the loop
   bench's by one deck a block.
-- **Two pump sweeps.** The model bench's characterisation has its own pump deck (bench/modelchar.py), beside the pump
-  bench's bench/pumpchar.py sweep: that sweep took about 3 minutes when tried inside the model bench, past its
-  budget. Open: one sweep serving both.
+- **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
+  phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
+  bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
+- **The model's pump table carried the sweep's scatter past +-300 ps.** With every point of the 25 ps sweep, the
+  model extends the table along a 25 ps end segment, whose slope scatters by several % (27.0 uA at tt against 25.9
+  over 100 ps); the settling run's 2.7 ns excursion after the hand-over then read 7.6% against the transistors. Fix:
+  the model's table takes the sweep's points at 25 ps steps within +-50 ps and 100 ps end segments: 3.8% on the same
+  record (the model rerun on each table).
