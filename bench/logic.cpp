@@ -166,6 +166,28 @@ int main(int argc, char** argv) {
       }
     }
 
+    // ---- a gain too weak to calibrate: every band's tuning flattened about VMID (f' = f_m (f/f_m)^(0.15/0.9): the
+    // gain slope k = 0.15 in place of 0.9, (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) about 0.009, under half of what trim
+    // 7 serves, 0.020): every try fails in CAL_HI, then CALFAIL, parked, no hang ----
+    {
+      Params q = p;
+      Oscillator o0(p);
+      for (int b = 0; b < 16; ++b) {
+        double fm = o0.freq(p.tap[1], b);
+        for (double& f : q.osc_f[b]) f = fm * std::pow(f / fm, 0.15 / 0.9);
+      }
+      Loop L(q);
+      cold(L, 16, 2e-3);
+      const Outputs& o = L.out();
+      double t_cf = now(L);
+      int up = L.packets_up, dn = L.packets_dn;
+      L.run(t_cf + 20e-6);
+      bool parked = L.out().calfail && L.out().pre == 2 && L.out().pfd_hold && L.packets_up == up && L.packets_dn == dn;
+      check(o.calfail && !o.lock && parked && up + dn == 0 && L.out().seq_state == S_CALFAIL, "calfail_weak_gain",
+            "calfail %d at %.1f us, lock %d, trim %d, packets %d, parked %d", o.calfail, t_cf * 1e6, o.lock, o.trim,
+            up + dn, parked);
+    }
+
     // ---- calibration that cannot succeed: no band fits (every frequency x0.3, or x4): CALFAIL, parked, no hang -----
     for (double k : {0.3, 4.0}) {
       Loop L(p);

@@ -85,10 +85,11 @@ def bits(code, width):
 
 # ---- characterisation of the oscillator path -------------------------------------------------------------------
 
-def char_deck(e, band, vctrls, t_settle=4e-9, cycles=12):
+def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12):
     """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; CLKOUT's
-    period over cycles/2 periods from the 3rd rising edge after t_settle, in a run long enough for 400 MHz. (At tt,
-    band 3, 0.35-0.80 V, a 4 ns start read within 0.03% of a 15 ns one.)"""
+    period over cycles/2 periods from the 3rd rising edge after t_settle, in a run long enough for 400 MHz. The
+    ring's rail VR (2 pF) settles after the start: at ss, -40 C, band 0, 0.35-0.80 V, a 12 ns start read within
+    0.03% of a 60 ns one (4 ns: 0.1%)."""
     vdd = e["vdd"]
     b = bits(band, 4)
     lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],

@@ -3,7 +3,8 @@
 * Prints fmin_mhz fmax_mhz overlap_pct, k_b<b>, kmin_lo, kmin_hi, kvco_b<b>_mhzv and ring_mw; then the supply
 * push at the lock point of 800 MHz (RV-6, DR-3): the band whose 0.40 and 0.75 V points straddle 800 MHz nearest
 * their middle, VCTRL by linear interpolation between them, and the frequency there at VDD = 1.14, the corner's
-* own and 1.26 V (VCTRL held): vdd_push_pct = 100 (f(1.26)/f(1.14) - 1), vdd_sens_mhz_v over the same span.
+* own and 1.26 V (VCTRL held): vdd_push_pct = 100 (f(1.26)/f(1.14) - 1), vdd_sens_mhz_v over the same span;
+* duty_pct, CLKOUT's duty at VDD/2 over 4 cycles of the corner's own run (pll_buf's 45-55%, gates nothing).
 * Frequency: trap, >= 55 steps a cycle, period over 5 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP
 * (through VIREF). Every meas is checked: each starts from a sentinel that a failed meas would leave in place
 * (ngspice keeps a failed meas's old value); any failure is counted and printed, and then no figure is printed.
@@ -66,6 +67,10 @@ let vv = 0
 let f1 = 0
 let f3 = 0
 let dm = 0
+let duty = 0
+let vh = 0
+let hsum = 0
+let c = 0
 let b = 0
 while b lt 16
   let jj = 0
@@ -154,6 +159,33 @@ while jj lt 3
   if tb gt ta
     let fp[jj] = 5e-6/(tb-ta)
   end
+* CLKOUT's duty at VDD/2 on the corner's own supply: high time over its rises 3..6 against their span
+  if jj = 1
+    let vh = vv/2
+    let hsum = 0
+    let tc0 = -1
+    let tc4 = -1
+    meas tran tc0 when v(clkout)=$&vh rise=3
+    meas tran tc4 when v(clkout)=$&vh rise=7
+    if tc0 lt 0 or tc4 lt 0
+      let bad = bad + 1
+      echo "meas failed: duty span"
+    end
+    let c = 3
+    while c lt 7
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(clkout)=$&vh rise=$&c
+      meas tran tf when v(clkout)=$&vh fall=1 td=$&tr
+      if tr lt 0 or tf lt tr
+        let bad = bad + 1
+        echo "meas failed: duty cycle $&c"
+      end
+      let hsum = hsum + tf - tr
+      let c = c + 1
+    end
+    let duty = 100*hsum/(tc4 - tc0)
+  end
   let jj = jj + 1
 end
 let fpl = fp[0]
@@ -240,5 +272,6 @@ echo "f_vdd114_mhz = $&fpl"
 echo "f_vdd126_mhz = $&fph"
 echo "vdd_sens_mhz_v = $&sens"
 echo "vdd_push_pct = $&push"
+echo "duty_pct = $&duty"
 .endc
 .end

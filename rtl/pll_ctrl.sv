@@ -35,7 +35,8 @@
 //   3 CAL_LO    pre = VLO, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_lo. A searched band (not cfg_band_ovr)
 //               whose count at VLO is above CAL_CYC locks below VLO, perhaps below W: band + 1 (up to 15), and after
 //               SETTLE_BAND periods the count at VLO again.
-//   4 CAL_HI    pre = VHI, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_hi. cnt_hi <= cnt_lo or a count of 0
+//   4 CAL_HI    pre = VHI, SETTLE_TAP periods, FB over CAL_CYC periods = cnt_hi. cnt_hi <= cnt_lo, a count of 0,
+//               or a gain under half of what trim 7 serves (26000 (cnt_hi - cnt_lo) < CAL_G_MILLI (cnt_hi + cnt_lo))
 //               is a failed try (HOLD); else CAL_TRIM.
 //   5 CAL_TRIM  pre = VMID (the loop starts from VMID, where the band was chosen), SETTLE_TAP periods, during
 //               which trim = the t in 0..7 minimising |(6 + t)(cnt_hi - cnt_lo) * 1000 - CAL_G_MILLI * (cnt_hi +

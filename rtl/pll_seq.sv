@@ -83,7 +83,7 @@ module pll_seq #(
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
   localparam int WTW = 16;            // settle timer width
-  localparam int EW  = 27;            // calibration arithmetic width: 13 * 2047 * 1000 < 2^25
+  localparam int EW  = 27;            // calibration arithmetic width: 26000 * 2047 < 2^26, 1023 * 4094 < 2^22
 
   logic [3:0]     state;
   logic           sub;                // 0: settling (timer), 1: waiting for the window's count
@@ -233,6 +233,10 @@ module pll_seq #(
           end else if (done) begin
             if (cnt_count == '0 || cnt_lo == '0 || cnt_count <= cnt_lo) begin
               fail = 1'b1;                                  // a failed calibration is a failed try
+            end else if (EW'(cnt_count - cnt_lo) * EW'(26000) < EW'(CAL_G_MILLI) * (EW'(cnt_count) + EW'(cnt_lo))) begin
+              // a gain under half of what trim 7 serves ((6 + 7) * 2 = 26): the one-count quantisation alone can give
+              // cnt_hi > cnt_lo with no tuning at all; the loop could not reach its bandwidth: a failed try
+              fail = 1'b1;
             end else begin
               ns = S_CAL_TRIM;
               cal_d    <= EW'(cnt_count - cnt_lo) * EW'(1000);

@@ -109,9 +109,11 @@ unless a line says otherwise; the run is named where one made the figure.
   up to 0.6 us of lock time in the model. Fix: pfd_hold falls on REF's falling edge.
 - **The bias wait was shorter than the V-to-I floor's filter.** BIAS_CYC = 100 (2 us) against the floor filter's
   tau of 3.1 us: a cold start would search on a half-settled floor. Fix: BIAS_CYC = 800 (16 us).
-- **A weak gain passes calibration.** With no gain at all, the one-count quantisation can still give cnt_hi > cnt_lo,
-  which passes the failure test and picks trim 7 (sequencer test, found by its author). Open: a floor on the
-  measured gain as a failed try.
+- **A weak gain passed calibration.** With no gain at all, the one-count quantisation can still give cnt_hi > cnt_lo,
+  which passed the failure test and picked trim 7 (sequencer test, found by its author). Fix: CAL_HI fails a try
+  whose gain is under half of what trim 7 serves (26000 (cnt_hi - cnt_lo) < CAL_G_MILLI (cnt_hi + cnt_lo)). Logic
+  bench case `calfail_weak_gain` (every band's tuning flattened to k = 0.15): on the old RTL it locked at trim 7
+  (FAIL), on the new one CALFAIL at 77.8 us, parked.
 - **DR-7's 3% case is marginal at K = 64 with a one-count dead band**: over 40 FB phases in a scratch test bench, +3%
   gave d = -1 (no packet) once; the expected count is 1.94-2.06 with one count of quantisation. A robust margin
   needs K of about 98. Open (the logic bench's case passes at its own phase).
@@ -162,10 +164,15 @@ unless a line says otherwise; the run is named where one made the figure.
   NaN, "timestep too small", even with 200 gmin and source steps; at every other corner the deck converges only by
   source stepping. Fix: the whole-PLL deck (bench/pllbench.py, core_deck) sets `option rshunt=1e12` (1 pA at 1 V,
   far below any current a bench reads), with which it converges by gmin stepping.
-- **Pump offset at slow, -40 C** (corner crossing): slope 89.0% of Icp and 116.6 ps of static phase error with
-  nominal devices; the UP converter's pull-up, fed from VHP = 0.64 V there, turns its switch off in about 1.3 ns
-  (2.20 fC of extra UP charge a cycle, 110 ps at 20 uA). Wider pull-ups halve it and then stop helping. Open: more
-  pull-up drive (from VDD, clamped at VHP); listed in signoff/pending.
+- **The UP level converter turned its switch off late at ss, -40 C** (corner crossing, pump bench at the slow corner
+  at -40 C, nominal devices: slope 89.0%, static phase error -116.3 ps, spur -61.6 dBc). Cause: the converter's
+  pull-up PMOS (MPLU1/2) had its source on VHP, 0.64 V there, where |Vtp| is highest; with only that much gate
+  drive PHU1 reached VHP/2 1.28 ns after UP fell (0.12 ns on the DN side), and the UP switch kept sharing its tail
+  current with VDMP: 2.2 fC a cycle, 110 ps at 20 uA. A wider PMOS only halved it. Fix: an NMOS from VHP beside
+  each pull-up PMOS (MNHU1/2, 1u/0.13u) with its gate on the opposite input, so the pull-up is a transmission gate
+  driven with VDD - PHU1; the off level stays VHP with no static current; PHU1 now takes 58 ps. Pump bench,
+  schematic, nominal: slope 100.7%, spe +16.7 ps, spur -86.3 dBc at slow -40 C; 20 mismatch samples there: worst
+  spe 58.7 ps, spur -81.9 dBc (helper runs under build/h_pump, 2026-12-22).
 - **Model bench traps.** ngspice cannot echo `$&v[0]`, and each `op` makes a new plot, so a value saved before the
   next `op` was lost (fix: scalars echoed right after each analysis); an AC source written `V a b ac 1` drives node b,
   so R came out negative (the sign check caught it; fix: nodes swapped); phases of +-300 ps arrive at the pins as
@@ -196,6 +203,14 @@ unless a line says otherwise; the run is named where one made the figure.
   its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).
   Next: one deck for the pump bench's oscillator runs, and the model bench's characterisation shared with the loop
   bench's by one deck a block.
+- **The supply push's spread was the ring's inverters, not its starving devices (RV-6).** With the starving devices
+  replaced by ideal sources, the starved ring still moved -0.4% (ss -40 C) to -11.4% (ff 125 C); its starving nodes
+  added about +7% everywhere (hand decks, docs/attempts/vdd_push-2.md). Fix: a current-fed ring, where one PMOS
+  source (2 I_vi) feeds the ring's own rail VR (2 pF) and a level shifter brings PH back to full VDD swing. Push now
+  +1.0..+4.7% at every corner, both temperature ends and the crossings (ring bench). Open: Kvco 29% lower at fast
+  125 C (the ring's frequency rises more slowly with its current; the gain calibration's trim takes it up), band
+  overlap 1.43% at slow 125 C, and the ring's frequency at fixed VCTRL moves more over temperature (+18 to +21% from
+  -40 to 125 C at the fast corner's process, model bench's drift figures).
 - **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
   phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
   bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
