@@ -59,10 +59,16 @@ XCVLN VLN VSS cap_cmim w=25.8u l=25.8u                                          
 * level converters: inverters on the pump's inputs. UP side, between VHP and VSS: PHU1 = VSS while UP (switch to
 * VCTRL on), PHU2 = VSS while UPN. DN side, between VDD and VLN: PHD1 = VDD while DN (input DNN), PHD2 while DNN.
 * Each drives 3-5 fF of switch gate in 50-100 ps at the slow corner (pump bench), inside the 290 ps reset pulse.
+* The UP side's pull-up is a transmission gate from VHP: the PMOS alone has only VHP of gate drive (0.64 V at ss,
+* -40 C, where |Vtp| is highest), and there PHU1 reached VHP/2 1.28 ns after UP fell (static phase error -116 ps);
+* the NMOS, gate on the complementary input (drive VDD - PHU1), lifts PHU1 through the switch's turn-off, and the
+* PMOS finishes it. Both sit between VHP and PHU1, so the off level stays VHP and no static current flows.
 XMPLU1 PHU1 UP VHP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU1 = VHP while UP low: turns the switch off (its Vsg <= 0.1 V at VCTRL = 0.8 V); a 4 um pull-up made the offset worse
 XMNLU1 PHU1 UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU1 = VSS while UP: the switch hard on, CU stays near VCTRL through the swap (VLN here gave -50 ps at slow)
+XMNHU1 VHP UPN PHU1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU1's fast pull-up while UPN high: 1 um: PHU1 at VHP/2 58 ps after UP falls at ss -40 C (1.28 ns without it), offset +17 ps there; 0.5 um: 87 ps, +23 ps; 2 um: 43 ps, +14 ps
 XMPLU2 PHU2 UPN VHP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU2 = VHP while UPN low (as MPLU1)
 XMNLU2 PHU2 UPN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU2 = VSS while UPN (as MNLU1)
+XMNHU2 VHP UP PHU2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU2's fast pull-up while UP high (as MNHU1): same load on UP and UPN, so the PFD's UP/UPN crossing stays matched
 XMPLD1 PHD1 DNN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHD1 = VDD while DN (DNN low): the switch hard on, CD follows VCTRL above the cascode's knee
 XMNLD1 PHD1 DNN VLN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHD1 = VLN while DNN
 XMPLD2 PHD2 DN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHD2 = VDD while DNN (DN low)

@@ -1,50 +1,71 @@
-* pll_ring: three-stage current-starved inverter ring with a 4-bit binary cap_cmim band bank on every stage.
-* Starving devices at the rails (gates VBP, VBN from pll_vi, 3x its diodes at L = 0.3u: ring current 3*I_vi,
-* 0.45..0.6 mA), inverters inside. Bank: cap_cmim in series with an NMOS switch to VSS, 15/30/60/120 fF
-* (B0 the LSB .. B3 the MSB); code 0 is the fastest. PH is the third ring node (the buffer's first inverter, ~4 fF).
-* A fixed 12 fF on every node keeps code 0 -> 1 (the largest step, 15 fF on the least fixed load) inside a band's
-* tuning range: overlap >= 3% at every corner and temperature (ring bench); without it, 0.6% at ss, 125 C.
+* pll_ring: three-stage inverter ring fed from one PMOS current source (a current-fed ring), with a 4-bit binary
+* cap_cmim band bank on every stage and an ac-coupled output stage to full VDD swing on PH.
+* Supply (RV-6, DR-3): the source MS (gate VBP, the V-to-I's PMOS diode at VDD) feeds the ring's own rail VR; the
+* ring settles VR where it draws that current (0.7-0.85 V), so VDD reaches the ring only through the source's output
+* conductance. With ideal bias currents the ring moves +0.3..+2.4% over 1.14..1.26 V at the 800 MHz lock point, at
+* tt, ss and ff, -40 and 125 C, and with R/C opposite (hand decks, build/h_ring/hand), against -5.0..+6.3% for the
+* starved ring it replaces (whose spread was its inverters' own: +-0 at ss -40 C to -11% at ff 125 C with ideal
+* starving sources, so better starving sources could not close it).
+* Frequency by hand: each node is charged once a cycle from VR, so f = I_MS / (VR * sum C_node); crowbar is no term
+* (of a stage's charge a cycle, 0.6 of 124 fC at tt -40 C and 1.2 of 156 fC at ff 125 C pass both devices at once,
+* build/h_duty/gap). C_node at tt -40 C, band 1: next stage's gates 60, own drains and Cgd (Miller) 44, bit on 23, bits
+* off (through their switches) 26, fixed and wire 15 = 168 fF; N3 189. 308 uA / (0.75 V * 525 fF) = 783 MHz against 791
+* simulated (the earlier 1.08 GHz took ~127 fF a node).
+* Bank: cap_cmim in series with an NMOS switch to VSS, 22.5/45/90/180 fF (B0 the LSB .. B3 the MSB); code 0 is the
+* fastest. A fixed 12 fF on every node keeps code 0 -> 1 inside a band's tuning range. VBN is not used here (the
+* source alone sets the ring's current; the port stays for pll_core's wiring).
+* Output: N3 (0..VR) -> 40 fF cap_cmim -> G, held by 20 kOhm at VM, the trip point of a replica of the output
+* inverter -> output inverter on VDD -> PH (0..VDD, inverted N3), so pll_buf's PMOS turns fully off (VR is 0.3-0.5 V
+* below VDD). Both of PH's edges are the same event (G crossing the inverter's own trip point on N3's ramp), so PH
+* keeps N3's duty (49.4-50.6%): CLKOUT 48.4-50.5% at tt/ss/ff, -40/125 C, 1.14/1.26 V (hand decks, nominal devices,
+* build/h_duty), against 42.3-53.3% for the cross-coupled shifter it replaces, whose rising edge went through a VDD
+* PMOS and its falling edge through an inverter on VR (86 ps apart at tt -40 C). R*C about 1 ns: settled a few
+* cycles after the benches' start (the .ic leaves N3 at 0, its running mean is VR/2), and at fmin (219 MHz, ss
+* -40 C) G still swings +-0.36 V about VM, PH 0..VDD.
 .subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS
-XMPS1 SP1 VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; 3x the VBP diode: starving source; L=0.3u (2.3x min) for flicker, wide for low Vdsat
-XMPI1 N1 PH SP1 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
-XMNI1 N1 PH SN1 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
-XMNS1 SN1 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 3x the VBN diode: starving sink
-XC10 N1 BC10 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
-XMW10 BC10 B0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC11 N1 BC11 cap_cmim w=4.41u l=4.41u                                                                ; 30 fF band cap, bit 1
-XMW11 BC11 B1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                  ; switch, Ron*C ~15 ps, scaled with the cap
-XC12 N1 BC12 cap_cmim w=6.24u l=6.24u                                                                ; 60 fF band cap, bit 2
-XMW12 BC12 B2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC13 N1 BC13 cap_cmim w=8.83u l=8.83u                                                                ; 120 fF band cap, bit 3
-XMW13 BC13 B3 VSS VSS sg13_lv_nmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u            ; switch, Ron*C ~15 ps, scaled with the cap
+XMS VR VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u                ; ring source, 2x the VBP diode (m=3): 2*I_vi (0.27..0.45 mA), sized for 800 MHz in the middle bands; L=0.3u as the diode
+XCVR VR VSS cap_cmim w=36.5u l=36.5u                                                                  ; 2 pF on the ring rail: a transition's ~80 fC (hand estimate) moves VR about 40 mV
+XMPI1 N1 N3 VR VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u                  ; inverter from the rail VR (P:N 2.4:1 for mid-rail trip)
+XMNI1 N1 N3 VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; inverter; its width sets VR at the ring's current
+XC10 N1 BC10 cap_cmim w=3.83u l=3.83u                    ; 22.5 fF band cap, bit 0 (1.5x the starved ring's: wider range per band)
+XMW10 BC10 B0 VSS VSS sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC11 N1 BC11 cap_cmim w=5.42u l=5.42u                    ; 45 fF band cap, bit 1 (1.5x the starved ring's: wider range per band)
+XMW11 BC11 B1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC12 N1 BC12 cap_cmim w=7.67u l=7.67u                    ; 90 fF band cap, bit 2 (1.5x the starved ring's: wider range per band)
+XMW12 BC12 B2 VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC13 N1 BC13 cap_cmim w=10.84u l=10.84u                    ; 180 fF band cap, bit 3 (1.5x the starved ring's: wider range per band)
+XMW13 BC13 B3 VSS VSS sg13_lv_nmos w=9u l=0.13u m=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
 XCF1 N1 VSS cap_cmim w=2.8u l=2.8u                                                             ; fixed 12 fF (band overlap at the top codes)
 Cw_N1 N1 VSS 3f                                                                                      ; * wire load (estimate), 25 um
-XMPS2 SP2 VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; 3x the VBP diode: starving source; L=0.3u (2.3x min) for flicker, wide for low Vdsat
-XMPI2 N2 N1 SP2 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
-XMNI2 N2 N1 SN2 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
-XMNS2 SN2 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 3x the VBN diode: starving sink
-XC20 N2 BC20 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
-XMW20 BC20 B0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC21 N2 BC21 cap_cmim w=4.41u l=4.41u                                                                ; 30 fF band cap, bit 1
-XMW21 BC21 B1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                  ; switch, Ron*C ~15 ps, scaled with the cap
-XC22 N2 BC22 cap_cmim w=6.24u l=6.24u                                                                ; 60 fF band cap, bit 2
-XMW22 BC22 B2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC23 N2 BC23 cap_cmim w=8.83u l=8.83u                                                                ; 120 fF band cap, bit 3
-XMW23 BC23 B3 VSS VSS sg13_lv_nmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u            ; switch, Ron*C ~15 ps, scaled with the cap
+XMPI2 N2 N1 VR VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u                  ; inverter from the rail VR (P:N 2.4:1 for mid-rail trip)
+XMNI2 N2 N1 VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; inverter; its width sets VR at the ring's current
+XC20 N2 BC20 cap_cmim w=3.83u l=3.83u                    ; 22.5 fF band cap, bit 0 (1.5x the starved ring's: wider range per band)
+XMW20 BC20 B0 VSS VSS sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC21 N2 BC21 cap_cmim w=5.42u l=5.42u                    ; 45 fF band cap, bit 1 (1.5x the starved ring's: wider range per band)
+XMW21 BC21 B1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC22 N2 BC22 cap_cmim w=7.67u l=7.67u                    ; 90 fF band cap, bit 2 (1.5x the starved ring's: wider range per band)
+XMW22 BC22 B2 VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC23 N2 BC23 cap_cmim w=10.84u l=10.84u                    ; 180 fF band cap, bit 3 (1.5x the starved ring's: wider range per band)
+XMW23 BC23 B3 VSS VSS sg13_lv_nmos w=9u l=0.13u m=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
 XCF2 N2 VSS cap_cmim w=2.8u l=2.8u                                                             ; fixed 12 fF (band overlap at the top codes)
 Cw_N2 N2 VSS 3f                                                                                      ; * wire load (estimate), 25 um
-XMPS3 SP3 VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; 3x the VBP diode: starving source; L=0.3u (2.3x min) for flicker, wide for low Vdsat
-XMPI3 PH N2 SP3 VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; inverter, strong so the starving devices set the speed
-XMNI3 PH N2 SN3 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; inverter, strong so the starving devices set the speed
-XMNS3 SN3 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 3x the VBN diode: starving sink
-XC30 PH BC30 cap_cmim w=3.12u l=3.12u                                                                ; 15 fF band cap, bit 0
-XMW30 BC30 B0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC31 PH BC31 cap_cmim w=4.41u l=4.41u                                                                ; 30 fF band cap, bit 1
-XMW31 BC31 B1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                  ; switch, Ron*C ~15 ps, scaled with the cap
-XC32 PH BC32 cap_cmim w=6.24u l=6.24u                                                                ; 60 fF band cap, bit 2
-XMW32 BC32 B2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u                ; switch, Ron*C ~15 ps, scaled with the cap
-XC33 PH BC33 cap_cmim w=8.83u l=8.83u                                                                ; 120 fF band cap, bit 3
-XMW33 BC33 B3 VSS VSS sg13_lv_nmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u            ; switch, Ron*C ~15 ps, scaled with the cap
-XCF3 PH VSS cap_cmim w=2.8u l=2.8u                                                             ; fixed 12 fF (band overlap at the top codes)
-Cw_N3 PH VSS 3f                                                                                      ; * wire load (estimate), 25 um
+XMPI3 N3 N2 VR VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u                  ; inverter from the rail VR (P:N 2.4:1 for mid-rail trip)
+XMNI3 N3 N2 VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; inverter; its width sets VR at the ring's current
+XC30 N3 BC30 cap_cmim w=3.83u l=3.83u                    ; 22.5 fF band cap, bit 0 (1.5x the starved ring's: wider range per band)
+XMW30 BC30 B0 VSS VSS sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC31 N3 BC31 cap_cmim w=5.42u l=5.42u                    ; 45 fF band cap, bit 1 (1.5x the starved ring's: wider range per band)
+XMW31 BC31 B1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC32 N3 BC32 cap_cmim w=7.67u l=7.67u                    ; 90 fF band cap, bit 2 (1.5x the starved ring's: wider range per band)
+XMW32 BC32 B2 VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XC33 N3 BC33 cap_cmim w=10.84u l=10.84u                    ; 180 fF band cap, bit 3 (1.5x the starved ring's: wider range per band)
+XMW33 BC33 B3 VSS VSS sg13_lv_nmos w=9u l=0.13u m=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u      ; switch, Ron*C ~15 ps, scaled with the cap
+XCF3 N3 VSS cap_cmim w=4.1u l=4.1u                                                             ; fixed 26 fF: the 12 fF of N1/N2 plus 14 fF for the old shifter's gate load, so the bands stay where they were (lock-point f within 0.5%, hand decks)
+Cw_N3 N3 VSS 3f                                                                                      ; * wire load (estimate), 25 um
+* output stage (ac-coupled, self-centred)
+XCC N3 G cap_cmim w=5.1u l=5.1u                                                                      ; 40 fF coupling: G swings ~0.8 of N3 (~0.6 V pk-pk) about VM
+XRB G VM VSS rhigh w=0.5u l=6.8u                                                                      ; ~20 kOhm: R*C ~1 ns, settles within the benches' first cycles, no droop at fmin
+XMPR VM VM VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                    ; replica of XMPO/XMNO, input tied to output: VM = their trip point
+XMNR VM VM VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPO PH G VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                     ; output inverter on VDD, P:N 2:1 as pll_buf's first stage; drives its ~5 fF
+XMNO PH G VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pll_ring

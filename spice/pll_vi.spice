@@ -6,16 +6,16 @@
 *    VH is the VGS of the diode MDR at a copy of the bias block's 10 uA, RC-filtered (R_F, C_F: 50 kHz typical,
 *    62 kHz at the fast resistor and cap corner, <= f_c/20 = 70 kHz; DR-3): nearly free of VDD and of temperature,
 *    and it follows the NMOS threshold (higher at ss, lower at ff: against the ring's own process spread).
-*    Supply (RV-6): with its diode currents held (ideal sources), the ring alone moves -5.0% (ff, 125 C) to +6.3%
-*    (ss, -40 C) over 1.14..1.26 V at the 800 MHz lock point (it is only partly starved at ss, -40 C); the floor
-*    scaled with VDD added about +6% to that everywhere (+12% at ss, -40 C). R_X sets the floor's slope at about
-*    -2.8% of I_vi over that span (tt), which centres the corners' push: -5.9% (ff, 125 C) to +5.8% (ss, -40 C),
-*    ring bench. The +-5% of DR-3 at those two ends needs a ring that is starved at ss, -40 C as well.
+*    Supply (RV-6): R_X sets the floor's slope at about -2.8% of I_vi over 1.14..1.26 V (tt). With the starved
+*    ring it centred the corners' push at -5.9% (ff, 125 C) to +5.8% (ss, -40 C); with the current-fed ring
+*    (pll_ring, vdd_push attempt 2; ring alone +0.3..+2.4% with ideal bias) the push is +1.0..+4.7% at every
+*    corner, both temperature ends and the crossings (ring bench). R_X was not changed for it.
 * Copies of both (MCA, MCB) sum in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/4 (IREF_CP).
 * Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.17x MFB on the floor's gate: in triode below the clamp,
 * they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL:
 * I_vi at VCTRL = VDD is at most 1.11x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V).
-* Ring: its starving devices are 3x MND (NMOS) and 3x MPD (PMOS), same L: ring current 3*I_vi.
+* Ring (vdd_push attempt 2): one PMOS source, 2x MPD at the same L, feeds the ring's rail: ring current 2*I_vi. VBN
+* now serves MN2 only (the ring leaves its VBN port unused).
 .subckt pll_vi VCTRL IB_VI VBP VBN IREF_CP VDD VSS
 * bias: IB_VI (10 uA sink from pll_bias) -> PMOS diode -> NMOS diode for the OTA tails
 XMPB IB_VI IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 10 uA diode, L=1u for matching
@@ -50,11 +50,11 @@ XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                           
 XMLC SC NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp copy of MLA
 XMCA VBN GA SC VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; copy of MFA
 XMCB VBN NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; copy of MFB
-XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; VBN diode, I_vi (ring NMOS is 3x)
+XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; VBN diode, I_vi (gate of MN2)
 XMN2 VBP VBN VSS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 1:1, I_vi into the PMOS diode
-XMPD VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; VBP diode, I_vi (ring PMOS is 3x)
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; VBP diode, I_vi (the ring's source is 2x)
 XMCP IREF_CP VBP VDD VDD sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u     ; I_vi/4 to the pump's diode
-* decoupling of the ring's bias gates (Cgd kicks of the starving devices)
+* decoupling of the ring's bias gates (Cgd kicks of the ring's source on VBP)
 XCDN VBN VSS cap_cmim w=20u l=20u                                                           ; 0.6 pF
 XCDP VDD VBP cap_cmim w=20u l=20u                                                           ; 0.6 pF
 .ends

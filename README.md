@@ -2,11 +2,12 @@
 
 Clocking IP for the SAR ADC of a sensor-interface chip: an integer-N charge-pump PLL that makes 500 to 800 MHz in
 50 MHz steps from a 50 MHz reference (N = 10 to 16), in IHP SG13G2 1.2 V CMOS, designed at transistor level. A
-three-stage current-starved ring with a 4-bit band bank, a differential current-matched charge pump with level
-converters, a tri-state PFD with delay cells, a passive second-order filter, a TSPC 2/3 prescaler with a
-pulse-swallow counter, and a lock-aid frequency comparator of two cross-coupled counters in SystemVerilog that pumps
-the filter's main capacitor until the frequencies agree and then hands over to the PFD (after "Fast Locking and High
-Accurate Current Matching Phase-Locked Loop", Liu and Shi, Institute of Semiconductors, Chinese Academy of Sciences).
+three-stage current-fed ring (inverters on a rail fed by one current source) with a 4-bit band bank, a differential
+current-matched charge pump with level converters, a tri-state PFD with delay cells, a passive second-order filter, a
+TSPC 2/3 prescaler with a pulse-swallow counter, and a lock-aid frequency comparator of two cross-coupled counters in
+SystemVerilog that pumps the filter's main capacitor until the frequencies agree and then hands over to the PFD
+(after "Fast Locking and High Accurate Current Matching Phase-Locked Loop", Liu and Shi, Institute of Semiconductors,
+Chinese Academy of Sciences).
 
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around

@@ -45,6 +45,23 @@ Run time is the wall time of the one `signoff sim` command (from `date` before a
 | locked | (c) ss_rcbcs | count_error 0, error_reduction 81.1 %, power 2.188 mW | met | 225 s | `signoff sim bench/crossings.toml locked --corner ss_rcbcs --out build/crossings/locked_ss_rcbcs` |
 | locked | (c) ff_rcwcs | count_error 0, error_reduction 103.8 %, power 1.937 mW | met | 329 s | `signoff sim bench/crossings.toml locked --corner ff_rcwcs --out build/crossings/locked_ff_rcwcs` |
 
+## Since these runs: the three misses mended
+
+Each item below was mended after the runs above, and the crossing rerun with the same command (schematic):
+
+- Pump at (a): the UP converter's pull-up is now a transmission gate from VHP (docs/failures.md). Pump bench at slow
+  -40 C, nominal devices: slope 100.7%, spe +16.7 ps, spur -86.3 dBc; 20 mismatch samples: worst spe 58.7 ps, worst
+  spur -81.9 dBc. At (b), ss_rcbcs and ff_rcwcs, nominal: slope 100.8 / 99.8 / 100.3%, spe -4.6 / -4.4 / -7.4 ps
+  (runs of 2026-12-22, `--out build/h_pump/...`).
+- Ring supply push: the ring is now current-fed (docs/attempts/vdd_push-2.md): +1.74% at (b), +4.72 / +4.12% at
+  ss_rcbcs and +1.99 / +1.00% at ff_rcwcs (-40 / 125 C), all inside +-5% (runs of 2026-12-22,
+  `--out build/h_ring/a2_xb`, `a2_xss`, `a2_xff`).
+- Locked bench at (a): the whole-PLL deck sets `option rshunt=1e12` and its operating point converges; with the
+  current-fed ring and the mended pump: count_error 0, error_reduction_pct 83.0, power 1.573 mW
+  (`signoff sim signoff/pll.toml locked --corner slow --at temp=-40 --out build/lead/locked_a2`, 2026-12-22).
+
+The sections below are the analysis as it was made on the runs of the table above.
+
 ## Misses and failures: causes found
 
 No circuit was changed; each fix below is a proposal for the lead.

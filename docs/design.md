@@ -16,8 +16,11 @@ by hand from the loop equations below; measured figures live in the datasheet an
   to centre the ring's own supply push over the corners (RV-6; pll_vi's header has the figures). I_vi is about 135..180 uA
   over W at tt (the floor plus 35..80 uA). The current is clamped near its value at VCTRL = 0.80 V: at VCTRL = VDD it
   is at most 1.11x that (DR-5).
-- The ring runs on a mirrored copy A * I_vi (VBP for its PMOS starving devices, VBN for its NMOS ones); A is the
-  ring designer's, since the loop gain does not depend on it.
+- The ring is current-fed: one PMOS source (gate VBP, 2x the V-to-I's PMOS diode) feeds 2 * I_vi into the ring's own
+  rail VR (2 pF), and three inverters run between VR and VSS; a level shifter brings the third node to PH at full
+  VDD swing. VDD reaches the ring only through the source's output conductance (RV-6: supply push +1.0..+4.7% at
+  every corner, ring bench). VBN is not used by the ring (the port stays). The loop gain does not depend on the
+  ring's current ratio.
 - k = d ln f / d ln I_vi at the lock point (measured, ring bench); Kvco = k * f * g_vi / I_vi in Hz/V.
 - IREF_CP = I_vi / 4 (about 40 uA at VMID, tt), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
   the same diode's gate.
@@ -63,7 +66,7 @@ by hand from the loop equations below; measured figures live in the datasheet an
 | cell | ports in order | notes |
 |---|---|---|
 | pll_bias | IB_VI IB_CP VLO VMID VHI VDD VSS | IB_* are 10 uA sinks (NMOS mirror drains) into the user's PMOS diode; taps as above |
-| pll_vi | VCTRL IB_VI VBP VBN IREF_CP VDD VSS | VBP, VBN: gate voltages of the ring's starving mirrors; IREF_CP sources I_vi/4 |
+| pll_vi | VCTRL IB_VI VBP VBN IREF_CP VDD VSS | VBP: gate voltage of the ring's current source (VBN: its NMOS copy, unused by the ring); IREF_CP sources I_vi/4 |
 | pll_ring | VBP VBN B0 B1 B2 B3 PH VDD VSS | B = 0 is the fastest band; each code adds cap (binary, B3 the MSB) |
 | pll_buf | PH CLKOUT CKD VDD VSS | CLKOUT drives 100 fF; CKD is the divider's copy |
 | pll_div23 | CK MC CK23 VDD VSS | MC = 1 divides by 3, MC = 0 by 2 |

@@ -211,6 +211,17 @@ unless a line says otherwise; the run is named where one made the figure.
   125 C (the ring's frequency rises more slowly with its current; the gain calibration's trim takes it up), band
   overlap 1.43% at slow 125 C, and the ring's frequency at fixed VCTRL moves more over temperature (+18 to +21% from
   -40 to 125 C at the fast corner's process, model bench's drift figures).
+- **The level shifter after the current-fed ring put CLKOUT's duty at 42.3-53.3%** (hand decks, 14 points of
+  tt/ss/ff, -40/125 C, 1.14/1.26 V), against pll_buf's 45-55%: PH's rising edge went through a weak VDD PMOS, its
+  falling edge through an inverter on VR and an NMOS with its gate at VR, 86 ps apart at -40 C. Fix: N3 is
+  AC-coupled (40 fF) into a VDD inverter held at its own trip point by a replica through about 20 kOhm, so both
+  edges are the same trip-point crossing: 48.4-50.5% (hand decks); duty_pct 49.1-50.4 in the ring bench at
+  tt/slow/fast.
+- **The ring's frequency hand estimate was 35% high (explained).** A charge-per-cycle estimate gave 1.08 GHz against
+  about 800 MHz. Crowbar current is 0.5-1% of each stage's charge (VR lies under the two thresholds); the estimate
+  had left out capacitance: 168 fF per node (gates 60, own drains and Miller 44, bit on 23, bits off through their
+  switches 26, fixed and wire 15). With it, 308 uA / (0.75 V x 525 fF) = 783 MHz against 791 MHz simulated (tt,
+  -40 C, band 1).
 - **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
   phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
   bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
