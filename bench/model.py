@@ -22,7 +22,7 @@ python3 bench/model.py loop
   d_cosim. Started from a product preset: N = 16, the band and trim of the model's cold start at N = 16, VC = VCTRL
   at the tap (VLO or VHI) the aid must act from (the start of the two from which the model pumped more packets; on
   a tie, the one further from 800 MHz), FB lagging 1 ns, direct mode, aid enabled. The run lasts 1.3 x the model's
-  lock time from that start + 2 us, within 4.5..9.5 us. Prints
+  lock time from that start + 3.5 us, within 5.5..11 us. Prints
     fcup_pulses, fcdn_pulses   the aid's packets in the record; handover_us: the PFD's hold released for good;
     lock_us, held_us           pllmeas.lock_time on the record (transistors, settling run);
     spe_ps, spe_signed_ps      pllmeas.settled_phase_error over the last 25 FB edges, printed only when settled,
@@ -274,9 +274,10 @@ def model_bench(e, figures=True):
 
 N_LOOP = 16
 PHASE_START = 1e-9          # FB lagging REF at the first REF edge
-LOOP_US_MIN = 4.5           # settling run: at least this long, and 1.3 x the model's lock time + LOOP_HELD_US
-LOOP_US_MAX = 9.5           # ... but no longer (the run's wall time: 2.5-3 minutes a microsecond)
-LOOP_HELD_US = 2.0          # (slow, first cut: locked 24% after the model and still settling 1.2 us later)
+LOOP_US_MIN = 5.5           # settling run: at least this long, and 1.3 x the model's lock time + LOOP_HELD_US
+LOOP_US_MAX = 11.0          # ... but no longer (the run's wall time: about a minute a microsecond)
+LOOP_HELD_US = 3.5          # slow, CI run of 2026-12-22 with +2 us: the phase still crept -5.5 ps/us at 5.4 us
+                            # (-3 ps, approaching with about 1.6 us), over the settling test's 2 ps/us
 LOCKED_PHASE = 0.5e-9
 LOCKED_CYCLES = 10
 

@@ -215,6 +215,24 @@ def parse_blocks(log):
 
 # ---- oscillator deck ---------------------------------------------------------------------------------------------
 
+def osc_path():
+    """The oscillator path of osc_deck and drift_deck: band bits from the parameter `code` (at VDD), pll_bias,
+    pll_vi at VCTRL = source vc, pll_ring on its own supply vddr, pll_buf into 100 fF, pll_div23 as its load, the
+    pump's IREF_CP and IB_CP diodes as the V-to-I's and bias's loads, and the ring's start kick."""
+    lines = []
+    for i in range(4):
+        lines += [f"vb{i} b{i}s 0 {{vdd*(floor(code/{2 ** i})%2)}}", f"rb{i} b{i}s b{i} 1k"]
+    return lines + ["xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
+                    "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
+                    "xr vbp vbn b0 b1 b2 b3 ph vddr 0 pll_ring",
+                    "xbuf ph clkout ckd vddr 0 pll_buf",
+                    "xdiv ckd mc ck23 vdd 0 pll_div23", "vmc mc 0 0",
+                    "cl clkout 0 100f",
+                    f"xlcp ib_cp ib_cp vdd vdd {PMOS_DIODE}",
+                    "xlir iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+                    ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0"]
+
+
 def osc_deck(e, bands, vs, per0, band_ratio=1.4):
     """CLKOUT frequency of each band at each VCTRL point (ascending), one transient a point; per0 is an estimate
     of the first point's period. Each next band starts band_ratio x slower than the last band's first (slowest)
@@ -225,19 +243,8 @@ def osc_deck(e, bands, vs, per0, band_ratio=1.4):
     lines = ["* model characterisation: oscillator path, CLKOUT frequency against band and VCTRL",
              e["header"], e["netlist"], f".param code={bands[0]} vc={vs[0]}",
              "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
-    for i in range(4):
-        lines += [f"vb{i} b{i}s 0 {{vdd*(floor(code/{2 ** i})%2)}}", f"rb{i} b{i}s b{i} 1k"]
-    lines += ["xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
-              "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
-              "xr vbp vbn b0 b1 b2 b3 ph vddr 0 pll_ring",
-              "xbuf ph clkout ckd vddr 0 pll_buf",
-              "xdiv ckd mc ck23 vdd 0 pll_div23", "vmc mc 0 0",
-              "cl clkout 0 100f",
-              f"xlcp ib_cp ib_cp vdd vdd {PMOS_DIODE}",
-              "xlir iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-              ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0",
-              ".control", "set num_threads=1", "option method=trap",
-              f"let pfirst = {per0 / band_ratio:.4g}"]
+    lines += osc_path() + [".control", "set num_threads=1", "option method=trap",
+                           f"let pfirst = {per0 / band_ratio:.4g}"]
     ctl = []
     for b in bands:
         ctl.append(f"let per = {band_ratio}*pfirst")
@@ -297,18 +304,7 @@ def drift_deck(e, band, vs, temp, per0=1.25e-9):
         raise ModelCharError(f"the header has {n} .temp lines, one expected")
     lines = [f"* oscillator drift: band {band} at {temp} C, VDD {DRIFT_VDDS}", header, e["netlist"],
              f".param code={band} vc={vs[0]}", "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
-    for i in range(4):
-        lines += [f"vb{i} b{i}s 0 {{vdd*(floor(code/{2 ** i})%2)}}", f"rb{i} b{i}s b{i} 1k"]
-    lines += ["xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
-              "xvi vctrl ib_vi vbp vbn iref_cp vdd 0 pll_vi",
-              "xr vbp vbn b0 b1 b2 b3 ph vddr 0 pll_ring",
-              "xbuf ph clkout ckd vddr 0 pll_buf",
-              "xdiv ckd mc ck23 vdd 0 pll_div23", "vmc mc 0 0",
-              "cl clkout 0 100f",
-              f"xlcp ib_cp ib_cp vdd vdd {PMOS_DIODE}",
-              "xlir iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-              ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0",
-              ".control", "set num_threads=1", "option method=trap", f"let per = {per0:.4g}"]
+    lines += osc_path() + [".control", "set num_threads=1", "option method=trap", f"let per = {per0:.4g}"]
     for vdd in DRIFT_VDDS:
         for v in vs:
             lines += [f"alterparam vdd = {vdd}", f"alterparam vc = {v:.5f}", "reset",

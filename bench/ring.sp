@@ -89,6 +89,30 @@ while b lt 16
     let ir = 1
     meas tran ta when v(ph)=0.55 rise=3
     meas tran tb when v(ph)=0.55 rise=8
+    * a period longer than this run allows (a band step wider than 1.3x the last band's period, as with the MSB
+    * cap doubled): again with a window 2.5x as long, then once more at the period found (>= 55 steps a cycle);
+    * ta and tb are the bench's may_fail, and a point still unmeasured counts as failed below
+    if ta lt 0 or tb lt 0
+      echo "window too short: band $&b vctrl $&v, run again"
+      let per = 2.5*per
+      let tstep = per/55
+      let tstop = 10*per
+      tran $&tstep $&tstop
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(ph)=0.55 rise=3
+      meas tran tb when v(ph)=0.55 rise=8
+      if ta gt 0 and tb gt ta
+        let per = (tb-ta)/5
+        let tstep = per/55
+        let tstop = 10*per
+        tran $&tstep $&tstop
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(ph)=0.55 rise=3
+        meas tran tb when v(ph)=0.55 rise=8
+      end
+    end
     meas tran iv avg i(VIREF) from=ta to=tb
     meas tran ir avg i(VDDR) from=ta to=tb
     if ta lt 0 or tb lt 0 or iv lt 0 or ir gt 0
