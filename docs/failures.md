@@ -222,6 +222,20 @@ unless a line says otherwise; the run is named where one made the figure.
   had left out capacitance: 168 fF per node (gates 60, own drains and Miller 44, bit on 23, bits off through their
   switches 26, fixed and wire 15). With it, 308 uA / (0.75 V x 525 fF) = 783 MHz against 791 MHz simulated (tt,
   -40 C, band 1).
+- **With the current-fed ring the gain calibration runs at the end of its range (open).** The calibration sets
+  the trim so that (6 + trim)(cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.522, a target drawn for the starved ring's
+  k = 0.9. The current-fed ring's frequency rises more slowly with its current over VLO..VHI, so the cold start
+  picks trim 7 at tt and slow (CI run of 2026-12-22, model bench's cold starts and the loop bench's start), where
+  the starved ring took 4-5. The bandwidth rows hold (model: 1.53-1.66 MHz at tt, 1.44-1.47 at slow), but a slower
+  process or a colder die has no trim left. Fix owed: a target drawn for this ring (CAL_G_MILLI about 400, trim 4
+  at tt) with the pump's base current raised to keep f_c (pll_cp's mirror ratio), checked at every corner.
+- **The lock point does not stay in W after calibration over temperature (open; DR-3, stretch row drift_margin).**
+  The model bench's drift figures (schematic: the lock band at both temperature and supply ends, against the
+  corner's table) put the frequency at fixed VCTRL between -7.1% and +13.2% of the corner's own over the four ends
+  (-40 and 125 C, 1.14 and 1.26 V) at tt, -13.8% and +3.5% at slow, -2.3% and +20.6% at fast; drift_margin_pct, the fine range left in W after calibrating at one end and
+  running at the other, is -7.7 to -14.5% (CI run). A loop calibrated hot and cooled (or the reverse) leaves W and
+  relies on the logic's search on loss of lock (DR-4: a relock). Fix owed: a ring current that tracks temperature
+  (the floor's temperature law) or a wider fine range.
 - **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
   phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
   bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
