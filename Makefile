@@ -86,7 +86,7 @@ plots:
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
 	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (CI run)" -o docs/tuning_tt.png
-	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from VHI (CI run)" \
+	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset (CI run)" \
 	  -o docs/lock_tt.png
 
 # ---- corner crossings, outside CI -----------------------------------------------------------------------------

@@ -42,39 +42,41 @@ their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossi
 "Source" says whether a figure comes from the model (the C++ loop model around the Verilated logic, fed with block
 characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
 areas and estimated wire loads; nothing is laid out yet) or both. "CI run" is `signoff run signoff/pll.toml` by
-`.ci/run` in a clean clone on 2026-12-22 (commit cf30078); every bench and corner is in docs/datasheet.md, and the review findings
-with their tests in docs/review.md. Rows on the pending list are marked so.
+`.ci/run` in a clean clone on 2026-12-22 (commit 2c0c607; SIGNOFF OPEN, every failure on the pending list); every
+bench and corner is in docs/datasheet.md, and the review findings with their tests in docs/review.md. Rows on the
+pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 322 / 367 | 269 / 308 | 366 / 414 | schematic, ring bench | CI run |
-| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1203 / 1362 | 998 / 1127 | 1386 / 1526 | schematic, ring bench | CI run |
-| 1 band overlap (-40 / 125 C) | >= 1% | 9.23 / 6.61 | 7.15 / 3.30 | 14.4 / 12.9 | schematic, ring bench | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 2.94 | 3.44 | 2.66 | model | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.53-1.61 | 1.39-1.52 | 1.55-1.61 | model | CI run |
-| 3 phase margin, every N | >= 55 deg | 61.3 | 61.6 | 60.4 | model | CI run |
-| 4 static phase error, settled loop | <= 100 ps | -17.0 | -30.3 | -15.1 | schematic, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 52.3 | 50.7 | 33.7 | schematic, pump bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -77.3 | -74.2 | -81.9 | schematic, pump bench | CI run |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 272 / 324 | 219 / 255 | 338 / 414 | schematic, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1037 / 1221 | 884 / 1012 | 1210 / 1464 | schematic, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 8.47 / 3.90 | 6.18 / 2.11 | 10.9 / 5.66 | schematic, ring bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 3.00 | 3.58 | 2.56 | model | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.53-1.66 | 1.44-1.47 | 1.41-1.61 | model | CI run |
+| 3 phase margin, every N | >= 55 deg | 61.1 | 61.7 | 60.1 | model | CI run |
+| 4 static phase error, settled loop | <= 100 ps | -1.9 | -4.0 | -8.8 | schematic, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 27.7 | 33.7 | 13.7 | schematic, pump bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -88.7 | -89.7 | -79.3 | schematic, pump bench | CI run |
 | 6 random jitter (estimate) | <= 15 ps | pending | | | | not built |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz | <= 9 mW | 2.02 | 1.81 | 2.32 | schematic, locked bench | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.68 | 3.14 | 2.46 | schematic, settling run | CI run |
-| lock held | >= 1 us | 3.14 | 2.16 | 2.82 | schematic, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 94.1 | 0; 82.8 | 0; 103.6 | schematic, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 1.6 | 1.7 | 3.4 | model and schematic, loop bench | CI run |
+| 8 power at 800 MHz | <= 9 mW | 1.93 | 1.73 | 2.13 | schematic, locked bench | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.72 | 2.96 | 2.48 | schematic, settling run | CI run |
+| lock held | >= 1 us | 3.87 | 3.95 | 3.75 | schematic, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 90.4 | 0; 83.6 | 0; 97.1 | schematic, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 4.2 | 3.1 | 4.6 | model and schematic, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
 | flow: route, setup, hold | 0, >= 0, >= 0 | pending | | | | not built |
-| supply push at lock (own row, -40 / 125 C) | +-5% | +2.1 / -1.6 | +5.8 / +3.0 | -2.6 / -5.9 | schematic, ring bench | CI run (pending) |
-| pump slope, 20 samples (own row) | 90-110% | 97.3-102.0 | 99.0-102.9 | 96.8-101.4 | schematic, pump bench | CI run |
+| supply push at lock (own row, -40 / 125 C) | +-5% | +3.3 / +2.6 | +4.4 / +3.4 | +2.3 / +1.8 | schematic, ring bench | CI run |
+| pump slope, 20 samples (own row) | 90-110% | 98.3-102.5 | 99.4-102.6 | 97.1-102.1 | schematic, pump bench | CI run |
+| drift margin after calibration (stretch, gates nothing) | >= 0% | -13.7 | -11.0 | -14.5 | model | CI run (missed; pending `drift_after_calibration`) |
 
 The transistor loop runs in the specification's two-run form: the whole transistor deck takes about an hour a
 corner here (the kit's PSP devices cost about 10 us a device and Newton iteration, and the PLL is about 380 of
 them), so the `loop` bench's settling run has the oscillator and dividers behavioural (fitted at each corner to the
 oscillator path's transistor characterisation and the divider's delay, both made in the same command) and the
 `locked` bench runs ten REF cycles of the whole transistor PLL started in lock. From a tap preset the lock aid
-pumps one packet and hands over at 1.27 us; with the PFD held while it acts, it is slower than the PFD alone from
-the taps (model: 2.94 against 1.70 us worst at tt; docs/review.md, RV-3).
+pumps one packet and hands over at 1.27-1.37 us; with the PFD held while it acts, it is slower than the PFD alone
+from the taps (model: 3.00 against 1.62 us worst at tt; docs/review.md, RV-3).
 
 ![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
 
@@ -82,18 +84,18 @@ the taps (model: 2.94 against 1.70 us worst at tt; docs/review.md, RV-3).
 
 The main job, within minutes on a fresh machine: the loop model at the typical corner, from the blocks'
 characterisation made in the same command (every block simulated at tt, then the model's cold start, lock from the
-three preset taps with and without the aid, and bandwidth and phase margin at every N = 10..16; about 6 minutes):
+three preset taps with and without the aid, and bandwidth and phase margin at every N = 10..16; about 4 minutes):
 
     make model cosim && signoff sim signoff/pll.toml model --corner tt
 
 The transistor loop in the two-run form, as CI runs it (the loop bench: the same characterisation, then the
-settling run from a tap preset with the aid acting, about 20 minutes; then ten REF cycles of the whole transistor
+settling run from a tap preset with the aid acting, about 10 minutes; then ten REF cycles of the whole transistor
 PLL from +-0.5 ns, about 5 minutes):
 
     signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
 
 The tests (the unit tests, the RTL's tests, the model's tests, the whole `signoff run signoff/pll.toml` with its
-faults, each bench run's wall time, and the pending list; about 40 minutes on 8 cores):
+faults, each bench run's wall time, and the pending list; about 35 minutes on 8 cores):
 
     make test
 

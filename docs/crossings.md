@@ -47,18 +47,18 @@ Run time is the wall time of the one `signoff sim` command (from `date` before a
 
 ## Since these runs: the three misses mended
 
-Each item below was mended after the runs above, and the crossing rerun with the same command (schematic):
+Each item below was mended after the runs above, and the crossings were run again on the circuits of commit
+2c0c607 (the CI run's) with the same commands, `--out build/crossings2/...`, 2026-12-22, 18:50 UTC (schematic):
 
 - Pump at (a): the UP converter's pull-up is now a transmission gate from VHP (docs/failures.md). Pump bench at slow
-  -40 C, nominal devices: slope 100.7%, spe +16.7 ps, spur -86.3 dBc; 20 mismatch samples: worst spe 58.7 ps, worst
-  spur -81.9 dBc. At (b), ss_rcbcs and ff_rcwcs, nominal: slope 100.8 / 99.8 / 100.3%, spe -4.6 / -4.4 / -7.4 ps
-  (runs of 2026-12-22, `--out build/h_pump/...`).
-- Ring supply push: the ring is now current-fed (docs/attempts/vdd_push-2.md): +1.74% at (b), +4.72 / +4.12% at
-  ss_rcbcs and +1.99 / +1.00% at ff_rcwcs (-40 / 125 C), all inside +-5% (runs of 2026-12-22,
-  `--out build/h_ring/a2_xb`, `a2_xss`, `a2_xff`).
-- Locked bench at (a): the whole-PLL deck sets `option rshunt=1e12` and its operating point converges; with the
-  current-fed ring and the mended pump: count_error 0, error_reduction_pct 83.0, power 1.573 mW
-  (`signoff sim signoff/pll.toml locked --corner slow --at temp=-40 --out build/lead/locked_a2`, 2026-12-22).
+  -40 C, nominal devices: slope 100.7%, dead zone 0, spe +18.1 ps, spur -85.9 dBc (`pump_a`). With 20 mismatch
+  samples there (a bench run of the pump change, before the ring's output stage was replaced): worst spe 58.7 ps,
+  worst spur -81.9 dBc.
+- Ring supply push: the ring is now current-fed (docs/attempts/vdd_push-2.md): +1.82% at (b) (`ring_b`; fmin 407.6,
+  fmax 1437.1 MHz, overlap 5.27%), +4.71 / +4.19% at ss_rcbcs (-40 / 125 C, `ring_ss`; overlap >= 3.33%) and +2.12 / +1.18%
+  at ff_rcwcs (`ring_ff`; overlap >= 3.07%), all inside +-5%; every ring row met.
+- Locked bench at (a): the whole-PLL deck sets `option rshunt=1e12` and its operating point converges: count_error 0,
+  error_reduction_pct 83.0, power 1.55 mW (`locked_a`).
 
 The sections below are the analysis as it was made on the runs of the table above.
 

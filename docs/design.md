@@ -24,7 +24,7 @@ by hand from the loop equations below; measured figures live in the datasheet an
 - k = d ln f / d ln I_vi at the lock point (measured, ring bench); Kvco = k * f * g_vi / I_vi in Hz/V.
 - IREF_CP = I_vi / 4 (about 40 uA at VMID, tt), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
   the same diode's gate.
-- Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.8 uA
+- Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.7 uA
   measured as the charge sweep's slope in the CI run). M = I_vi/Icp
   = 6.9 at TRIM = 4. TRIM steps are 10% of nominal, 0.6x to 1.3x.
 - Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 1.3 pF cap_cmim (C1/C2 = 25, DR-2). Zero 1/(2 pi R C1) = 0.355 MHz.
@@ -50,9 +50,10 @@ by hand from the loop equations below; measured figures live in the datasheet an
 
 - Logic (pll_ctrl; its top comment is its specification): a register block written on the host's strobe (cfg_we's
   rising edge, reset by rst_n alone) with N, band and trim and their overrides, aid enable and direct start; a
-  sequencer (pll_seq): BIAS (100 REF cycles, PRE = VMID, PFD and aid held) -> PRESET -> SEARCH (binary, MSB first,
+  sequencer (pll_seq): BIAS (800 REF cycles, PRE = VMID, PFD and aid held) -> PRESET -> SEARCH (binary, MSB first,
   count FB over 64 REF cycles at each trial band, keep the bit if the count >= 64) -> CAL (counts over 256 REF cycles
-  at VLO and VHI; trim t minimising |(6 + t)(hi - lo) 1000 - 522 (hi + lo)|, the design's k = 0.9 at trim 4) ->
+  at VLO and VHI; the next slower band if the count at VLO is above 256; a gain under half of what trim 7 serves
+  fails the try; trim t minimising |(6 + t)(hi - lo) 1000 - 522 (hi + lo)|, the design's k = 0.9 at trim 4) ->
   ACQ (PRE = 00, aid, PFD held) -> TRACK (two windows with |count - 256| <= 1: lock) -> LOCKED (monitor: a window
   with |count - 256| >= 3 sets mon and lol; two in a row, the aid stuck, or no lock within 8 windows: a retry; after
   3 tries CALFAIL, parked with PRE = VMID). FB counts (pll_cnt) are windows timed in the REF domain: a Gray-coded FB

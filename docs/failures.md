@@ -197,12 +197,17 @@ unless a line says otherwise; the run is named where one made the figure.
   and counts at VLO again. Logic bench case `search_below_w` (a table whose searched band reaches 800 MHz only at
   0.30 V): on the old RTL band 3 with its lock point at 0.300 V (FAIL), on the new band 4 at 0.634 V.
   pllbench.lock_point (the pump and locked benches) and the model bench's lock_band_point take the same rule.
-- **CI ran 46 and 50 minutes on 8 cores, over the 45 asked (open).** Clean-clone run of 2026-12-22 (commit b1e0858): 300
-  CPU-minutes in all; the spec step 2067 s (2241 s in the run of commit cf30078) (the loop bench 22 minutes a corner, the long pole; the pump bench 60 runs of 100-180 s under
-  load: its lock-point search, lock point and two-point gain are six decks of about 12 s of model loading each, before
-  its 30-60 s sweep), the faults 622 s (the mirror fault reruns the model bench, about 8 minutes a corner under load).
-  Next: one deck for the pump bench's oscillator runs, and the model bench's characterisation shared with the loop
-  bench's by one deck a block.
+- **CI ran 46 and 50 minutes on 8 cores, over the 45 asked (mended: 34 minutes).** Clean-clone runs of 2026-12-22
+  (commits b1e0858 and cf30078): 300 CPU-minutes in all, the spec step 2067 and 2241 s, the faults 622 and 688 s.
+  Causes, each measured: (1) the behavioural core's CLKOUT, an 800 MHz dac-bridge edge pair every 1.25 ns, held
+  ngspice to short steps through the whole settling run (a 0.6 us trial: 79 s with it, 33 s without, FB edges the
+  same within 2 ps); the settling run reads REF, FB, VCTRL and VC only, so CLKOUT is no longer driven there (2.5-3
+  minutes a us before, about one now). (2) The oscillator-path runs of the pump and locked benches ran 45 ns for 6
+  cycles (a pump run: 96 s at tt, 76 s with 29 ns; 37 ns once the current-fed ring's rail needed 12 ns to settle).
+  (3) The model's own pump sweep (13 runs of 46 ns, 169 s at tt) gave way to the pump bench's one-transient sweep
+  (30 s). (Model loading, thought to cost 12 s a deck, costs about 1 s: the runs were the cost.) Clean-clone run of
+  commit 2c0c607: 34.0 minutes in all (227 CPU-minutes), spec step 1588 s, faults 396 s; the pump bench's 60
+  mismatch runs are the largest share (94 run-minutes side by side), then the loop bench (10 minutes a corner).
 - **The supply push's spread was the ring's inverters, not its starving devices (RV-6).** With the starving devices
   replaced by ideal sources, the starved ring still moved -0.4% (ss -40 C) to -11.4% (ff 125 C); its starving nodes
   added about +7% everywhere (hand decks, docs/attempts/vdd_push-2.md). Fix: a current-fed ring, where one PMOS
@@ -222,11 +227,11 @@ unless a line says otherwise; the run is named where one made the figure.
   had left out capacitance: 168 fF per node (gates 60, own drains and Miller 44, bit on 23, bits off through their
   switches 26, fixed and wire 15). With it, 308 uA / (0.75 V x 525 fF) = 783 MHz against 791 MHz simulated (tt,
   -40 C, band 1).
-- **With the current-fed ring the gain calibration runs at the end of its range (open).** The calibration sets
+- **The gain calibration runs at the top of its range at slow, and now near it at tt (open).** The calibration sets
   the trim so that (6 + trim)(cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.522, a target drawn for the starved ring's
-  k = 0.9. The current-fed ring's frequency rises more slowly with its current over VLO..VHI, so the cold start
-  picks trim 7 at tt and slow (CI run of 2026-12-22, model bench's cold starts and the loop bench's start), where
-  the starved ring took 4-5. The bandwidth rows hold (model: 1.53-1.66 MHz at tt, 1.44-1.47 at slow), but a slower
+  k = 0.9. The current-fed ring's frequency rises more slowly with its current over VLO..VHI, so the model's cold
+  starts pick trim 6-7 at tt, 7 at slow and 4-5 at fast over N = 10..16 (CI run of 2026-12-22); the starved ring
+  took 5, 7 and 3 at N = 16 (CI run of commit cf30078), already at the top at slow. The bandwidth rows hold (model: 1.53-1.66 MHz at tt, 1.44-1.47 at slow), but a slower
   process or a colder die has no trim left. Fix owed: a target drawn for this ring (CAL_G_MILLI about 400, trim 4
   at tt) with the pump's base current raised to keep f_c (pll_cp's mirror ratio), checked at every corner.
 - **The lock point does not stay in W after calibration over temperature (open; DR-3, stretch row drift_margin).**
