@@ -141,15 +141,9 @@ def lock_band_point(params, n):
     runs at least at the target; then the next slower band if this one runs above the target at VLO), the VCTRL of
     lock there and Kvco at it, from the osc table."""
     vs = np.array(params["osc_v"])
-    vlo, vmid = params["taps"][0], params["taps"][1]
     target = n * params["f_ref"]
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if np.interp(vmid, vs, params["osc_band"][trial]) >= target:
-            band = trial
-    if band < 15 and np.interp(vlo, vs, params["osc_band"][band]) > target:
-        band += 1
+    band = mc.logic_band(lambda bd, v: float(np.interp(v, vs, params["osc_band"][bd])), params["taps"][0],
+                         params["taps"][1], target)
     fs = np.array(params["osc_band"][band])
     if not fs[0] <= target <= fs[-1]:
         raise mc.ModelCharError(f"N = {n}: {target / 1e6:.0f} MHz outside band {band}'s range")

@@ -335,6 +335,19 @@ def parse_drift(log, temp, vs):
     return table
 
 
+def logic_band(freq, vlo, vmid, target):
+    """The band the logic picks for `target` (pll_seq): a binary search at VMID, MSB first, that keeps a bit while
+    the trial band still runs at least at the target, then the next slower band if that one runs above the target
+    at VLO (the calibration's count at VLO). freq(band, v) gives a band's frequency at VCTRL = v."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if freq(band | (1 << bit), vmid) >= target:
+            band |= 1 << bit
+    if band < 15 and freq(band, vlo) > target:
+        band += 1
+    return band
+
+
 def drift_margin(params, ratios, n):
     """Fine range left (% of frequency) after calibrating at one end A and running at another B, worst over every
     pair of the four ends: (margin, A, B, band). ratios[end] = f_end(v) / f_corner(v) at v = W_LO, VMID, W_HI of the
@@ -353,12 +366,7 @@ def drift_margin(params, ratios, n):
 
     worst = None
     for a in ratios:
-        band = 0
-        for bit in (3, 2, 1, 0):
-            if f_at(a, band | (1 << bit), vmid) >= target:
-                band |= 1 << bit
-        if band < 15 and f_at(a, band, vlo) > target:
-            band += 1
+        band = logic_band(lambda bd, v: f_at(a, bd, v), vlo, vmid, target)
         for b in ratios:
             m = 100 * min(f_at(b, band, W_HI) / target - 1, 1 - f_at(b, band, W_LO) / target)
             if worst is None or m < worst[0]:

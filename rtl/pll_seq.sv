@@ -83,7 +83,7 @@ module pll_seq #(
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
   localparam int WTW = 16;            // settle timer width
-  localparam int EW  = 27;            // calibration arithmetic width: 26000 * 2047 < 2^26, 1023 * 4094 < 2^22
+  localparam int EW  = 27;            // calibration arithmetic width: 26000 * 2047 and CAL_G_MILLI * 4094 < 2^26
 
   logic [3:0]     state;
   logic           sub;                // 0: settling (timer), 1: waiting for the window's count

@@ -338,3 +338,15 @@ def test_drift_deck_sets_the_temperature_and_needs_one_temp_line():
     assert deck.count("alterparam vdd = 1.14") == 3 and deck.count("alterparam vdd = 1.26") == 3
     with pytest.raises(mc.ModelCharError):
         mc.drift_deck({"header": "* tt\n.param vdd=1.2\n", "netlist": ""}, 4, [0.35], -40)
+
+
+def test_logic_band_search_then_vlo_step():
+    # bands 10% apart: band b runs 1000 / 1.1^b MHz at VMID (0.55 V) and 0.95 of that at VLO (0.45 V)
+    def freq(band, v):
+        return 1000e6 * 1.1 ** -band * (0.95 if v == 0.45 else 1.0)
+    # 800 MHz: the search keeps band 2 (826 MHz at VMID); at VLO it runs 785 MHz, below the target: band 2 stays
+    assert mc.logic_band(freq, 0.45, 0.55, 800e6) == 2
+    # 780 MHz: band 2 runs 785 MHz at VLO, above the target: the next slower band, 3
+    assert mc.logic_band(freq, 0.45, 0.55, 780e6) == 3
+    # a target above every band: band 0, and no step
+    assert mc.logic_band(freq, 0.45, 0.55, 2e9) == 0
