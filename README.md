@@ -42,7 +42,8 @@ their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossi
 "Source" says whether a figure comes from the model (the C++ loop model around the Verilated logic, fed with block
 characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
 areas and estimated wire loads; nothing is laid out yet) or both. "CI run" is `signoff run signoff/pll.toml` by
-`.ci/run` in a clean clone on 2026-12-22 (commit 2c0c607; SIGNOFF OPEN, every failure on the pending list); every
+`.ci/run` in a clean clone on 2026-12-22 (commit 2c0c607, and again on 05a03e6 with the same figures; SIGNOFF OPEN,
+every failure on the pending list); every
 bench and corner is in docs/datasheet.md, and the review findings with their tests in docs/review.md. Rows on the
 pending list are marked so.
 

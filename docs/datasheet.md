@@ -8,7 +8,8 @@ same corner (schematic). Each figure names its run and its source.
 
 Runs:
 - **CI run**: `signoff run signoff/pll.toml` in a clean clone by `.ci/run`, 2026-12-22, commit 2c0c607 (34.0 minutes
-  in all; spec step 1588 s, faults 396 s; SIGNOFF OPEN). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
+  in all; spec step 1588 s, faults 396 s; SIGNOFF OPEN). The run of commit 05a03e6 (a refactor of the model
+  bench's band rule, checked to give the same bands) gave every figure the same (36.3 minutes). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
   wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring and divider benches at -40 and 125 C of each corner;
   the pump bench at 20 mismatch samples a corner. (A clean-clone run of commit 99e8d87 an hour before gave the same
   figures but for the loop bench, whose settling run was then 1.5 us shorter and left spe unsettled at slow, and for
