@@ -3,7 +3,18 @@
 RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
-.PHONY: cosim lint test-fc test-seq test-rtl reset
+.PHONY: cosim lint test-fc test-seq test-rtl reset layout layout-png
+
+# The drawn charge pump: its GDS from the layout script (gdstk), into build/ (never committed); the layout's PNG in
+# the docs from that GDS (KLayout's Python, $PYTHON_EXE; not run by CI).
+layout: build/layout/pll_cp.gds
+
+build/layout/pll_cp.gds: layout/pll_cp.py
+	mkdir -p build/layout
+	python3 layout/pll_cp.py $@
+
+layout-png: build/layout/pll_cp.gds
+	$(PYTHON_EXE) layout/png.py $< docs/pll_cp_layout.png
 
 # pll_ctrl as a d_cosim model: Verilator through ngspice's vlnggen script. vlnggen names its output after a *.v
 # source; given *.sv sources it writes ".so", renamed here.
@@ -56,13 +67,14 @@ include model/model.mk
 # The README's test command: the unit tests, the RTL's tests, the model's tests, the builds that the benches use
 # (made here once, so that benches running side by side never build them at the same time), the whole sign-off
 # run, each bench run's wall time, and the pending list.
-test: unit test-rtl test-model cosim model logic signoff times pending
+test: unit test-rtl test-model cosim model logic layout signoff times pending
 
 unit:
 	python3 -m pytest -q tests
 
 # signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
-signoff: cosim model logic
+signoff: cosim model logic layout
+	signoff run signoff/cp.toml
 	signoff run signoff/pll.toml
 
 # Wall time of each bench run of the last whole run, in seconds: from the run folder's first file (the header

@@ -18,9 +18,9 @@
 * reference diode and trim bank
 XMNREF IREF_CP IREF_CP VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ IREF_CP diode (fixed: the FC pump mirrors its gate), 10.8 uA/sq
 XMNT6 PB IREF_CP VSS VSS sg13_lv_nmos w=1.495u l=1u as=0.5083p ad=0.5083p ps=3.67u pd=3.67u          $ 0.6 Icp always on: 6 x 0.2326 um = 1.396 um, +7% for W offset and CLM (tt)
-XMNT1 T0 IREF_CP VSS VSS sg13_lv_nmos w=0.252u l=1u as=0.08568p ad=0.08568p ps=1.184u pd=1.184u      $ 0.1 Icp (TRIM0): 0.2326 um, +8% narrow-width correction (tt)
-XMNT2 T1 IREF_CP VSS VSS sg13_lv_nmos w=0.534u l=1u as=0.1816p ad=0.1816p ps=1.748u pd=1.748u        $ 0.2 Icp (TRIM1): 0.4651 um, +15% (tt)
-XMNT4 T2 IREF_CP VSS VSS sg13_lv_nmos w=1.068u l=1u as=0.3631p ad=0.3631p ps=2.816u pd=2.816u        $ 0.4 Icp (TRIM2): 0.9302 um, +15% (tt)
+XMNT1 T0 IREF_CP VSS VSS sg13_lv_nmos w=0.25u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u                $ 0.1 Icp (TRIM0): 0.2326 um, +8% narrow-width correction (tt); 0.25 on the drawn grid
+XMNT2 T1 IREF_CP VSS VSS sg13_lv_nmos w=0.53u l=1u as=0.1802p ad=0.1802p ps=1.74u pd=1.74u          $ 0.2 Icp (TRIM1): 0.4651 um, +15% (tt); 0.53 on the drawn grid
+XMNT4 T2 IREF_CP VSS VSS sg13_lv_nmos w=1.07u l=1u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u          $ 0.4 Icp (TRIM2): 0.9302 um, +15% (tt); 1.07 on the drawn grid
 XMST0 PB TRIM0 T0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ trim switch: < 5 mV drop
 XMST1 PB TRIM1 T1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ trim switch
 XMST2 PB TRIM2 T2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ trim switch
@@ -40,7 +40,7 @@ XMNTD SD NT VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  
 XMNCD CD VCN SD VSS sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u                 $ DN tail's cascode: MNTC's twin, so SD sits at XNT
 XMND1 VCTRL PHD1 CD VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ DN switch from VCTRL: 2 um keeps its drop < 20 mV at VCTRL = 0.35 V (cascode headroom), 2.5 fF of gate
 XMND2 VDMP PHD2 CD VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ DN switch, unused branch from VDMP
-* bias: IB_CP's PMOS diode; VCP = IB_CP = VDD - Vsg - 10 uA x 18.6 kOhm; VCN = Vgs + 10 uA x 12.4 kOhm;
+* bias: IB_CP's PMOS diode; VCP = IB_CP = VDD - Vsg - 10 uA x 18.6 kOhm; VCN = Vgs + 10 uA x 1.56 kOhm;
 * rails VHP = VCP + 0.3 V and VLN = VCN - 0.3 V (10 uA x 30 kOhm). Every branch carries 10 uA.
 XMPIB PG PG VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u                     $ IB_CP diode near its zero-TC density (1.7 uA/sq)
 XRCP PG IB_CP VSS rppd w=0.5u l=36u                                                                  $ 18.6 kOhm: sets the PMOS mirrors' Vsd ~0.2 V
@@ -48,7 +48,9 @@ XMPVH VHP PG VDD VDD sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68
 XRHP VHP IB_CP VSS rppd w=0.5u l=58.2u                                                               $ 30 kOhm: VHP - VCP = 0.30 V
 XMNCS IB_CP NG VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u                    $ takes VHP's 10 uA back out of IB_CP
 XMPCN VCN PG VDD VDD sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u                   $ 20 uA into VCN: 10 for its diode, 10 for the VLN rail
-XRCN VCN NG VSS rppd w=0.5u l=24u                                                                    $ 12.4 kOhm: sets the NMOS mirrors' Vds ~0.2 V
+XRCN VCN NG VSS rppd w=0.5u l=3u                                                                    $ 1.56 kOhm: VCN = Vgs(NG) + 16 mV; SD 0.26 V at 125 C, 0.14 V at -40 C (tt, cp bench deck)
+* XRCN: 12.4 kOhm left SD at 0.32 V, so at VCTRL = 0.35 V, 125 C the DN cascode had 33 mV across it and the DN tail fell
+* from 24 to 15 uA while it switched (spe -143 ps at fast 125 C); now it keeps 21.5 uA (spe within 40 ps, extracted)
 XMNNG NG NG VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u                       $ 10 uA diode, 3.3 uA/sq: Vgs flat within 25 mV over corners
 XRLN VCN VLN VSS rppd w=0.5u l=58.2u                                                                 $ 30 kOhm: VCN - VLN = 0.30 V
 XMNLS VLN NG VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u                      $ 10 uA sink of the VLN rail
@@ -80,11 +82,4 @@ XMPO1 O1 O1 VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPO2 VDMP O1 VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=3                   $ mirror load (as MPO1): sources up to 40 uA into VDMP
 XMNOT OT NG VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=4                   $ 40 uA tail: VDMP sources or sinks a whole held-on Icp (<= 37 uA)
 XCDMP VDMP VSS cap_cmim w=25.8u l=25.8u                                                              $ 1 pF: a 25 uA, 300 ps mismatch moves VDMP 7.5 mV
-* wire load (estimate)
-Cw_VCTRL VCTRL VSS 5f                                                                                $ 45 um of route
-Cw_SU SU VSS 1f                                                                                      $ 5 um
-Cw_SD SD VSS 1f                                                                                      $ 5 um
-Cw_CU CU VSS 1f                                                                                      $ 5 um
-Cw_CD CD VSS 1f                                                                                      $ 5 um
-Cw_VDMP VDMP VSS 2f                                                                                  $ 15 um
 .ends pll_cp

@@ -1,0 +1,148 @@
+"""Short tests of bench/cp.py (no ngspice needed): the worst of the two ends, the netlist it assembles around the
+configuration's pll_cp, and its refusals (a missing variable, a garbled log, a crossing outside the sweep)."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import cp  # noqa: E402
+import pllbench as pb  # noqa: E402
+import pumpchar as pc  # noqa: E402
+
+PS = 1e-12
+
+
+# ---- the figures ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("z035, z080", [(30 * PS, -70 * PS), (-70 * PS, 30 * PS)])
+def test_worst_is_the_larger_magnitude_in_either_order(z035, z080):
+    f = cp.figures(z035, z080)
+    assert f["spe_ps"] == pytest.approx(70.0)
+    assert f["spe_035_ps"] == pytest.approx(z035 / PS)      # signs kept
+    assert f["spe_080_ps"] == pytest.approx(z080 / PS)
+
+
+def test_worst_of_two_negatives_is_positive_and_ties():
+    assert cp.figures(-120 * PS, -5 * PS)["spe_ps"] == pytest.approx(120.0)   # never met by being negative
+    assert cp.figures(-40 * PS, 40 * PS)["spe_ps"] == pytest.approx(40.0)
+    assert cp.figures(0.0, 0.0)["spe_ps"] == 0.0
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf, -math.inf, "30e-12", True, [30e-12]])
+def test_figures_refuse_a_missing_or_garbled_crossing(bad):
+    with pytest.raises(ValueError):
+        cp.figures(bad, 10 * PS)
+    with pytest.raises(ValueError):
+        cp.figures(10 * PS, bad)
+
+
+# ---- the netlist ----------------------------------------------------------------------------------------------
+
+CP_TEXT = (ROOT / "spice/pll_cp.spice").read_text()
+
+
+def test_assemble_adds_the_other_blocks_once_and_pll_cp_only_from_the_configuration():
+    text = cp.assemble(CP_TEXT)
+    names = cp.subckts(text)
+    assert names[0] == "pll_cp" and names.count("pll_cp") == 1
+    assert sorted(names) == sorted(["pll_cp", *cp.OTHERS])
+    assert text.startswith(CP_TEXT)                           # the configuration's pump, as given
+
+
+def test_assemble_keeps_a_block_that_the_configuration_already_holds():
+    pfd = (ROOT / "spice/pll_pfd.spice").read_text()
+    names = cp.subckts(cp.assemble(CP_TEXT + pfd))
+    assert names.count("pll_pfd") == 1
+
+
+def test_assemble_follows_an_include(tmp_path):
+    f = tmp_path / "pll_cp_extracted.spice"
+    f.write_text(".subckt pll_cp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS\n.ends\n")
+    assert "pll_cp" in cp.subckts(cp.assemble(f'* cells\n.include "{f}"\n'))
+    with pytest.raises(pb.SimError):
+        cp.assemble(f'.include "{tmp_path / "absent.spice"}"\n')
+
+
+@pytest.mark.parametrize("netlist", ["* nothing\n", CP_TEXT + CP_TEXT,
+                                     "* .subckt pll_cp in a comment\n"])
+def test_assemble_refuses_a_netlist_without_one_pll_cp(netlist):
+    with pytest.raises(pb.SimError):
+        cp.assemble(netlist)
+
+
+def test_assemble_refuses_a_block_file_that_defines_pll_cp(tmp_path):
+    for cell in cp.OTHERS:
+        (tmp_path / f"{cell}.spice").write_text((ROOT / f"spice/{cell}.spice").read_text())
+    (tmp_path / "pll_lf.spice").write_text((ROOT / "spice/pll_lf.spice").read_text() + CP_TEXT)
+    with pytest.raises(pb.SimError):
+        cp.assemble(CP_TEXT, tmp_path)
+
+
+# ---- the bench's run, with ngspice replaced by a known log ---------------------------------------------------
+
+def fake_log(p0, icp=25e-6, tend=None, garble=False):
+    """A sweep deck's log whose charge crosses zero at p0 (s)."""
+    rows = [f"qcyc {k} {p:.4g} {icp * (p - p0):.6g}" for k, p in enumerate(pc.PHASES)]
+    if garble:
+        rows[5] = "qcyc 5 -1.75e-10 "                         # a failed meas prints an empty field
+    t_stop = pc.sweep_plan()[-1]
+    rows += [f"tend {t_stop if tend is None else tend:.6g}", f"icp {icp:.6g} {-icp:.6g}",
+             "pfdt 2.85e-07 2.852e-07 2.85e-07 2.852e-07 5.45e-07 5.4523e-07"]
+    return "\n".join(rows) + "\n"
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(CP_TEXT)
+    for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                       ("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    return tmp_path
+
+
+def figures_of(out):
+    rows = dict(line.split(" = ") for line in out.strip().splitlines())
+    return {k: float(v) for k, v in rows.items()}
+
+
+def test_main_prints_signed_ends_and_the_worst(signoff_env, monkeypatch, capsys):
+    logs = iter([fake_log(30 * PS), fake_log(-70 * PS)])
+    decks = []
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (decks.append(deck), (next(logs), 1.0))[1])
+    cp.main()
+    f = figures_of(capsys.readouterr().out)
+    assert f["spe_035_ps"] == pytest.approx(30.0, abs=0.01)
+    assert f["spe_080_ps"] == pytest.approx(-70.0, abs=0.01)
+    assert f["spe_ps"] == pytest.approx(70.0, abs=0.01)
+    assert f["trim"] == 4
+    assert ["vhold vh 0 0.35000" in decks[0], "vhold vh 0 0.80000" in decks[1]] == [True, True]
+    assert all(d.lower().count(".subckt pll_cp ") == 1 for d in decks)
+
+
+@pytest.mark.parametrize("log", [fake_log(0.0, garble=True),            # an unparsed line
+                                 fake_log(400 * PS),                    # the crossing outside the sweep
+                                 fake_log(0.0, tend=1e-7)])             # a transient that stopped early
+def test_main_fails_on_a_bad_log(signoff_env, monkeypatch, log):
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (log, 1.0))
+    with pytest.raises((pb.SimError, ValueError)):
+        cp.main()
+
+
+def test_main_fails_on_a_simulation_error(signoff_env, monkeypatch):
+    def failing(deck, name, folder, minutes=30):
+        raise pb.SimError(f"{name}: ngspice failed")
+    monkeypatch.setattr(pb, "run", failing)
+    with pytest.raises(pb.SimError):
+        cp.main()
+
+
+def test_the_bench_exits_non_zero_outside_signoff():
+    env = {"PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "bench/cp.py")], cwd=ROOT, env=env, capture_output=True,
+                          text=True)
+    assert done.returncode != 0 and "SIGNOFF_" in done.stderr
