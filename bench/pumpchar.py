@@ -17,7 +17,9 @@ import numpy as np
 import pllbench as pb
 
 T_REF = 1.0 / pb.F_REF
-PHASES = [k * 25e-12 for k in range(-12, 13)]      # -300 .. +300 ps in 25 ps steps
+# -300 .. +300 ps: 25 ps steps within +-100 ps (the crossing, the dead zone, the model's small-signal points), 50 ps
+# beyond (the slope's fit over |p| >= 100 ps); 17 REF cycles instead of 25 (CI time, the pump drawn)
+PHASES = [k * 25e-12 for k in (-12, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 10, 12)]
 EDGE = 50e-12                                       # the sources' edges, ahead of the kit buffers
 T_HELD = 12e-9                                      # UP (or DN) held on this long for Icp
 TMAX = "500p"                                       # largest time step, between the pulses
@@ -284,15 +286,17 @@ def sweep_deck(e, vctrl, trim, tstep="20p"):
     return "\n".join(lines) + "\n"
 
 
-def parse_sweep(log):
+def parse_sweep(log, phases=None):
     """(charges, Iup, Idn, PFD times) from a sweep deck's log: one `qcyc k phase q` line a phase, in order, one
     `icp` line (UP held, DN held: the meter's currents) and one `pfdt` line of six times. A missing, repeated,
-    garbled or out-of-order line (a failed meas prints an empty field) is an error."""
+    garbled or out-of-order line (a failed meas prints an empty field) is an error. `phases`: the deck's phases
+    (PHASES unless the log came from a deck with others, such as a recorded one)."""
+    phases = PHASES if phases is None else phases
     rows = pb.values(log, "qcyc")
-    if len(rows) != len(PHASES) or any(len(r) != 3 for r in rows):
-        raise pb.SimError(f"sweep: {len(rows)} charge lines for {len(PHASES)} phases (a failed meas)")
+    if len(rows) != len(phases) or any(len(r) != 3 for r in rows):
+        raise pb.SimError(f"sweep: {len(rows)} charge lines for {len(phases)} phases (a failed meas)")
     for k, (kk, p, _) in enumerate(rows):
-        if int(kk) != k or abs(p - PHASES[k]) > 1e-15:
+        if int(kk) != k or abs(p - phases[k]) > 1e-15:
             raise pb.SimError(f"sweep: charge line {k} out of order")
     q = [r[2] for r in rows]
     icp = pb.values(log, "icp")

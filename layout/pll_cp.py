@@ -196,7 +196,7 @@ ROWS = [
               "XMNO1/XMNO2 as ABBA ABBA around their tail OT: common centroid"),
             dummy("n", 6000, 1000, "VSS"),
             Tap("ptap", 3000, "VSS"),
-            n(1000, 130, ["PHD1", "VLN", "PHD2"], ["DNN", "DN"], "DN-side converters' NMOS XMNLD1 | XMNLD2"),
+            n(2000, 130, ["PHD1", "VLN", "PHD2"], ["DNN", "DN"], "DN-side converters' NMOS XMNLD1 | XMNLD2"),
             Tap("ptap", 3000, "VSS")]),
     # N1: trim bank and its switches, the DN mirror (ABBA), the cascodes (pairs TC CD CD TC), the DN pair (ABBA),
     # the UP converters' NMOS (their outputs cross P1 to the UP pair's gates); gates below, drains above.
@@ -222,7 +222,7 @@ ROWS = [
               "DN pair XMND1 | XMND2 as A B B A: under the UP pair, column for column", anchor="pairs"),
             dummy("n", 1000, 130, "VSS"),
             Tap("ptap", 4000, "VSS"),
-            n(1000, 130, ["VSS", "PHU1", "VHP", "PHU2", "VSS"], ["UP", "UPN", "UP", "UPN"],
+            n(2000, 130, ["VSS", "PHU1", "VHP", "PHU2", "VSS"], ["UP", "UPN", "UP", "UPN"],
               "UP-side converters' NMOS, mirror-symmetric: XMNLU1 XMNHU1 | XMNHU2 XMNLU2"),
             Tap("ptap", 4000, "VSS")]),
     # P1 (flipped: drains below, facing N1's across one channel, gates above): mirrors (pairs A B C C B A, dummies on
@@ -241,7 +241,7 @@ ROWS = [
               "UP pair XMPU1 | XMPU2 as A B B A: VCTRL and VDMP drop straight to the DN pair's", anchor="pairs"),
             dummy("p", 2000, 130, "VDD"),
             Tap("ntap", 4000, "VDD"),
-            p(1000, 130, ["PHD1", "VDD", "PHD2"], ["DNN", "DN"], "XMPLD1 | XMPLD2"),
+            p(2000, 130, ["PHD1", "VDD", "PHD2"], ["DNN", "DN"], "XMPLD1 | XMPLD2"),
             Tap("ntap", 4000, "VDD")]),
     # P2 (flipped: drains below, gates above): the PG mirrors, the amplifier's loads, the UP converters' PMOS (their
     # outputs meet the UP pair's gates in the channel below).
@@ -254,7 +254,7 @@ ROWS = [
               "XMPO1 | XMPO2 as A B B A A B (three 8 um fingers each)"),
             dummy("p", 8000, 1000, "VDD"),
             Tap("ntap", 3000, "VDD"),
-            p(1000, 130, ["PHU1", "VHP", "PHU2"], ["UP", "UPN"], "XMPLU1 | XMPLU2 from VHP"),
+            p(2000, 130, ["PHU1", "VHP", "PHU2"], ["UP", "UPN"], "XMPLU1 | XMPLU2 from VHP"),
             Tap("ntap", 3000, "VDD")]),
 ]
 FLIPPED = {"P1", "P2"}           # rows whose gates face up

@@ -58,23 +58,25 @@ XCVHP VHP VSS cap_cmim w=25.8u l=25.8u                                          
 XCVCP IB_CP VSS cap_cmim w=25.8u l=25.8u                                                             $ 1 pF: holds VCP while the converters switch
 XCVCN VCN VSS cap_cmim w=25.8u l=25.8u                                                               $ 1 pF: holds VCN while the converters switch
 XCVLN VLN VSS cap_cmim w=25.8u l=25.8u                                                               $ 1 pF: holds VLN while the converters switch
-* level converters: inverters on the pump's inputs. UP side, between VHP and VSS: PHU1 = VSS while UP (switch to
+* level converters: inverters on the pump's inputs, 2 um each (1 um before the pump was drawn left the charge's slope
+* near zero phase 40% above Icp once the drawn wiring loaded PHU1/2 and PHD1/2 with 9-10 fF: docs/failures.md).
+* UP side, between VHP and VSS: PHU1 = VSS while UP (switch to
 * VCTRL on), PHU2 = VSS while UPN. DN side, between VDD and VLN: PHD1 = VDD while DN (input DNN), PHD2 while DNN.
 * Each drives 3-5 fF of switch gate in 50-100 ps at the slow corner (pump bench), inside the 290 ps reset pulse.
 * The UP side's pull-up is a transmission gate from VHP: the PMOS alone has only VHP of gate drive (0.64 V at ss,
 * -40 C, where |Vtp| is highest), and there PHU1 reached VHP/2 1.28 ns after UP fell (static phase error -116 ps);
 * the NMOS, gate on the complementary input (drive VDD - PHU1), lifts PHU1 through the switch's turn-off, and the
 * PMOS finishes it. Both sit between VHP and PHU1, so the off level stays VHP and no static current flows.
-XMPLU1 PHU1 UP VHP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU1 = VHP while UP low: turns the switch off (its Vsg <= 0.1 V at VCTRL = 0.8 V); a 4 um pull-up made the offset worse
-XMNLU1 PHU1 UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU1 = VSS while UP: the switch hard on, CU stays near VCTRL through the swap (VLN here gave -50 ps at slow)
-XMNHU1 VHP UPN PHU1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU1's fast pull-up while UPN high: 1 um: PHU1 at VHP/2 58 ps after UP falls at ss -40 C (1.28 ns without it), offset +17 ps there; 0.5 um: 87 ps, +23 ps; 2 um: 43 ps, +14 ps
-XMPLU2 PHU2 UPN VHP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU2 = VHP while UPN low (as MPLU1)
-XMNLU2 PHU2 UPN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHU2 = VSS while UPN (as MNLU1)
-XMNHU2 VHP UP PHU2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHU2's fast pull-up while UP high (as MNHU1): same load on UP and UPN, so the PFD's UP/UPN crossing stays matched
-XMPLD1 PHD1 DNN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHD1 = VDD while DN (DNN low): the switch hard on, CD follows VCTRL above the cascode's knee
-XMNLD1 PHD1 DNN VLN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ PHD1 = VLN while DNN
-XMPLD2 PHD2 DN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHD2 = VDD while DNN (DN low)
-XMNLD2 PHD2 DN VLN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ PHD2 = VLN while DN
+XMPLU1 PHU1 UP VHP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ PHU1 = VHP while UP low: turns the switch off (its Vsg <= 0.1 V at VCTRL = 0.8 V); a 4 um pull-up made the offset worse
+XMNLU1 PHU1 UP VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ PHU1 = VSS while UP: the switch hard on, CU stays near VCTRL through the swap (VLN here gave -50 ps at slow)
+XMNHU1 VHP UPN PHU1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ PHU1's fast pull-up while UPN high: before the pump was drawn, 1 um put PHU1 at VHP/2 58 ps after UP fell at ss -40 C (1.28 ns without it); 2 um for the drawn pump's wiring (PHU1 9 fF)
+XMPLU2 PHU2 UPN VHP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ PHU2 = VHP while UPN low (as MPLU1)
+XMNLU2 PHU2 UPN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ PHU2 = VSS while UPN (as MNLU1)
+XMNHU2 VHP UP PHU2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ PHU2's fast pull-up while UP high (as MNHU1): same load on UP and UPN, so the PFD's UP/UPN crossing stays matched
+XMPLD1 PHD1 DNN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ PHD1 = VDD while DN (DNN low): the switch hard on, CD follows VCTRL above the cascode's knee
+XMNLD1 PHD1 DNN VLN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ PHD1 = VLN while DNN
+XMPLD2 PHD2 DN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ PHD2 = VDD while DNN (DN low)
+XMNLD2 PHD2 DN VLN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ PHD2 = VLN while DN
 * VDMP follower: five-transistor amplifier in unity gain, NMOS inputs (work down to VCTRL = 0.35 V)
 XMNO1 O1 VCTRL OT VSS sg13_lv_nmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u                  $ input: 0.8 uA/sq, Vgs ~0.33 V, so it works down to VCTRL ~0.4 V
 XMNO2 VDMP VDMP OT VSS sg13_lv_nmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u                 $ feedback input

@@ -138,23 +138,33 @@ def test_spur_bad(args):
 
 # ---- the sweep deck's log -------------------------------------------------------------------------------------
 
+# the phases of the deck that recorded pump_sweep_fast.log (25 ps steps over +-300 ps)
+PHASES_25 = [k * 25e-12 for k in range(-12, 13)]
+
+
 def test_parse_sweep_case():
     """A recorded sweep (pump bench, fast corner, nominal devices, VCTRL at the lock point 553 mV): the figures
     the bench printed from it (icp_ua 27.732, slope_pct 99.4, spe_signed_ps -12.55, deadzone_ps 0)."""
-    q, iup, idn, times = pc.parse_sweep((CASES / "pump_sweep_fast.log").read_text())
+    q, iup, idn, times = pc.parse_sweep((CASES / "pump_sweep_fast.log").read_text(), PHASES_25)
     assert len(q) == 25
     assert iup == pytest.approx(27.732e-6)
     assert idn == pytest.approx(27.8088e-6)      # DN's meter current is negative: its sign is turned
-    slope = pc.fit_slope(pc.PHASES, q)
+    slope = pc.fit_slope(PHASES_25, q)
     assert 100 * slope / iup == pytest.approx(99.38, abs=0.05)     # the mean of the two sides' slopes
-    assert pc.zero_crossing(pc.PHASES, q) * 1e12 == pytest.approx(-12.545, abs=0.01)
-    assert pc.dead_zone(pc.PHASES, q, slope) == 0.0
+    assert pc.zero_crossing(PHASES_25, q) * 1e12 == pytest.approx(-12.545, abs=0.01)
+    assert pc.dead_zone(PHASES_25, q, slope) == 0.0
+
+
+def test_parse_sweep_wrong_phases():
+    """The recorded 25-phase log read against the deck's present 17 phases: a mismatch, refused."""
+    with pytest.raises(pb.SimError):
+        pc.parse_sweep((CASES / "pump_sweep_fast.log").read_text())
 
 
 @pytest.mark.parametrize("name", ["pump_sweep_garbled.log", "pump_sweep_missing.log", "pump_sweep_failedmeas.log"])
 def test_parse_sweep_bad(name):
     with pytest.raises(pb.SimError):
-        pc.parse_sweep((CASES / name).read_text())
+        pc.parse_sweep((CASES / name).read_text(), PHASES_25)
 
 
 def test_parse_sweep_empty():

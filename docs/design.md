@@ -89,3 +89,25 @@ Polarity: UP and FCUP raise VCTRL; higher VCTRL gives higher frequency (checked 
   0.1 fF per um of estimated route.
 - A short comment beside each device gives the reason for its size (from the gm/ID and delay tables of
   `bench/char_tables.py` or the block's own bench).
+
+## The drawn pump (`layout/pll_cp.py`)
+
+pll_cp is the IP's one drawn block: a gdstk script draws it to the kit's rules (`make layout` writes
+build/layout/pll_cp.gds; the GDS is never committed) and signoff/cp.toml signs it off (the kit's KLayout DRC,
+Magic's extraction and netgen's LVS, and the cp bench's row); signoff/pll.toml gives pll_cp its `layout` key, so
+the pump, loop, locked, model and search benches simulate the extracted netlist (devices as drawn, wiring
+capacitance; no wire resistance). Its estimated wire loads are gone from the schematic.
+
+- Rows, bottom to top: the four rppd resistors; N2 (NG mirrors, the VDMP amplifier's input pair ABBA ABBA, the DN
+  converters' NMOS); N1 (trim bank, DN mirror ABBA, cascodes TC CD CD TC, the DN pair ABBA, the UP converters' NMOS);
+  P1, flipped so that its drains face N1's (mirrors as pairs A B C C B A with VDD dummies, cascodes beside their
+  references, the UP pair ABBA, the DN converters' PMOS); P2, flipped (PG mirrors, the amplifier's loads, the UP
+  converters' PMOS). The five 1 pF MIM capacitors stand in a column on the left. Dummies at the arrays' ends have
+  every terminal on their rail (LVS drops them).
+- Wiring: each device terminal reaches its net's Metal2 track in the channel beside its row by a straight Metal1
+  stub and a Via1; a net in two channels, or on a capacitor, has a Metal3 riser near its terminals. The switching
+  nets (UP, UPN, DN, DNN, PHU1/2, PHD1/2) keep an empty track and twice the riser pitch to their neighbours, and the
+  switching cluster is lined up: the DN pair sits column for column under the UP pair, so VCTRL and VDMP drop
+  straight between them, and each converter sits beside its pair (docs/failures.md: the first extraction's slope
+  of 120%). `python3 layout/pll_cp.py OUT.gds --wires` prints each net's wire length.
+- Device widths in the schematic are those drawn, on the kit's 5 nm grid (the trim bank's 0.25, 0.53 and 1.07 um).

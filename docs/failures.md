@@ -87,10 +87,41 @@ unless a line says otherwise; the run is named where one made the figure.
   (wider converters made it worse, -73 to -85 ps). Fix: the UP converter pulls to VSS: -9 ps.
 - **The VDMP follower ran out of headroom at VCTRL = 0.8 V at slow** (71 mV short: the charge never crossed zero).
   Fix: its PMOS loads three times wider (m = 3).
-- **Open: the pump's offset at the ends of the tuning window at the slow corner** (nominal devices): -95 ps at
-  VCTRL = 0.35 V and +61 ps at 0.80 V, slope 94-96% there (the VDMP follower's 15 mV offset at 0.35 V and the DN
-  cascode near triode are the likely causes). The rows read the pump at the lock point; mismatch could push an end
-  of the window past 100 ps.
+- **The pump's offset at the low end of the tuning window, hot (fixed; was open at the slow corner).** The cp bench
+  (the drawn pump's row, spe at VCTRL = 0.35 and 0.80 V) read -119 ps at tt and -143 ps at fast, 125 C, 0.35 V on
+  the schematic (nominal devices, trim 4), against -1 ps at the lock point; it grew as VCTRL fell (-13, -40, -69 ps
+  at 0.55, 0.45, 0.40 V). Cause, seen with meters on the switches and the tail (tt, 125 C, 0.35 V): VCN held the DN
+  mirror's drain SD at 0.315 V, so the DN cascode had 33 mV across it (in triode) and the DN tail fell from 24 to
+  15 uA while the pair switched it from VDMP (18 mV higher: the follower is out of its range at 0.35 V) to VCTRL,
+  while UP passed its full current. Fix: XRCN 12.4 -> 1.56 kOhm (VCN = Vgs(NG) + 16 mV): SD 0.26 V at 125 C and
+  0.14 V at -40 C, the DN tail keeps 21.5 uA through the overlap; RCN at 8.3, 5.2, 3.1 kOhm gave -124, -106, -90 ps
+  at fast 125 C (schematic). Extracted, the worst is now -39.7 ps (fast, 125 C, 0.35 V; was -106).
+- **The first extraction of the drawn pump: slope 120-123%, then an offset of -42 ps (fixed).** With the first
+  layout (channel tracks in name order, one riser pitch, switching cluster spread over 26 um), the pump bench read
+  slope 119.8 / 123.3 / 110.0% at tt / slow / fast (90-110% own row), spe 2.3 ps at tt but a charge jump of 2.5 fC
+  between -150 and +50 ps. Cause: the switching nets' wiring. UP and UPN carried 15 fF each inside the pump with
+  10.7 fF between them, PHU1 and PHU2 17 fF with 7.5 fF between them (a capacitance between nets that swing
+  oppositely counts twice), against the estimate's 1-5 fF; the PFD's transmission-gate outputs UP and DN rose in
+  250 ps instead of 100, and the converters' far outputs (PHU2, PHD2) reached only 0.41 and 0.82 V inside the
+  190 ps reset pulse, so the steering pairs were half-switched for the short pulse and the charge depended on which
+  edge came first. A second layout, with an empty track and a double riser pitch beside each switching net, halved
+  the couplings (UP-UPN 4.6 fF) and put slope at 106.6% but spe at -41.8 ps (tt). Fix: the switching cluster lined
+  up (rows right-aligned, the DN pair placed column for column under the UP pair so that VCTRL and VDMP drop straight
+  down, the converters beside their pairs), tracks packed by span: PHU1 9.2 fF (was 17.4), UP 6.7 fF (was 15.1);
+  slope 103.6 / 105.8 / 101.8%, spe -14 / -16 / -6 ps (pump bench, nominal devices, extracted), and with XRCN as
+  above slope 105.0 / 104.9 / 102.8%, spe -9.3 / -1.4 / -3.7 ps.
+- **The drawn pump's charge slope near zero phase, and the bandwidth at tt within 0.5% of its limit (fixed).** The
+  clean-clone CI run of commit 057f717 (the pump drawn, every row met) read bandwidth 1.83-1.99 MHz at tt (limit
+  1-2 MHz; 1.53-1.66 on the schematic pump): the model's pump gain was 126% of the held current (icp_ua 32.5 against
+  icp_dc 25.8 uA) and its small-signal figure 150% (38.8 uA over +-25 ps). The extracted sweep rose 39-41 uA a ps
+  between -50 and +50 ps against 28-29 beyond +-100 ps (the schematic pump: 30 against 27). Cause: the short pulses
+  of near-zero phase end while the steering pairs are still switching, so a few ps more of the leading pulse buys
+  more than Icp; the PFD's transmission-gate outputs (UP, DN) and the 1 um converters, sized for the schematic's
+  few fF, drive 6-10 fF of drawn wiring. Fix: the PFD's UB/DB drivers, UPN/DNN inverters and TGs twice as wide, the
+  converters 2 um: the slope near zero 32-33 uA against 27-28 (tt), icp_gain 110.7%, bandwidth 1.63-1.76 MHz at tt
+  (model bench, tt, extracted pump); the PFD's reset pulse 161 / 220 / 306 ps (fast / tt / slow). The cp bench's
+  worst moved from -40 to -60 ps (fast, 125 C, 0.35 V), within its 100 ps: the first layout's slow UP edges had hidden
+  part of the DN tail's loss.
 - **Pump bench traps.** ngspice stopped with "timestep too small" at an FB edge with 10 ps steps, and with 50-200 ps
   steps the integrated charge was noisy (1 fC): fix, a 20 ps step forced around each edge (a breakpoint source
   that drives nothing) and 500 ps elsewhere, with one retry on another grid. A `meas integ` over a transient that
