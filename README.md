@@ -12,8 +12,9 @@ Chinese Academy of Sciences).
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
 the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet, and parts
-not built yet (the random-jitter estimate, the logic's flow, the drawn pump), are listed in `signoff/pending`, which
-every CI run prints.
+not built yet (the random-jitter estimate, the logic's flow), are listed in `signoff/pending`, which every CI run
+prints. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the kit's rules; DRC clean in the kit's
+deck, LVS matched), and every bench that uses it simulates its extracted netlist.
 
 ## Block diagram
 
@@ -41,9 +42,11 @@ their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossi
 
 "Source" says whether a figure comes from the model (the C++ loop model around the Verilated logic, fed with block
 characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
-areas and estimated wire loads; nothing is laid out yet) or both. "CI run" is `signoff run signoff/pll.toml` by
-`.ci/run` in a clean clone on 2026-12-22 (commit 2c0c607, and again on 05a03e6 with the same figures; SIGNOFF OPEN,
-every failure on the pending list); every
+areas and estimated wire loads) or the extracted layout. The charge pump alone is drawn: wherever pll_cp appears
+(pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
+capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
+signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN, every failure on the pending list)
+by `.ci/run` in a clean clone of commit dbc8fa3 on 2026-12-22; every
 bench and corner is in docs/datasheet.md, and the review findings with their tests in docs/review.md. Rows on the
 pending list are marked so.
 
@@ -52,24 +55,36 @@ pending list are marked so.
 | 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 272 / 324 | 219 / 255 | 338 / 414 | schematic, ring bench | CI run |
 | 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1037 / 1221 | 884 / 1012 | 1210 / 1464 | schematic, ring bench | CI run |
 | 1 band overlap (-40 / 125 C) | >= 1% | 8.47 / 3.90 | 6.18 / 2.11 | 10.9 / 5.66 | schematic, ring bench | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 3.00 | 3.58 | 2.56 | model | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.53-1.66 | 1.44-1.47 | 1.41-1.61 | model | CI run |
-| 3 phase margin, every N | >= 55 deg | 61.1 | 61.7 | 60.1 | model | CI run |
-| 4 static phase error, settled loop | <= 100 ps | -1.9 | -4.0 | -8.8 | schematic, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 27.7 | 33.7 | 13.7 | schematic, pump bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -88.7 | -89.7 | -79.3 | schematic, pump bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 3.00 | 3.60 | 2.54 | model (extracted pump) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.64-1.78 | 1.55-1.59 | 1.50-1.72 | model (extracted pump) | CI run |
+| 3 phase margin, every N | >= 55 deg | 60.7 | 61.2 | 60.3 | model (extracted pump) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | 2.8 | 6.1 | -1.3 | schematic, extracted pump, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 25.3 | 35.5 | 15.5 | schematic, extracted pump, pump bench | CI run |
+| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.2 | 18.3 / 51.3 | 12.8 / 59.5 | extracted layout, cp bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -76.5 | -78.3 | -73.0 | schematic, extracted pump, pump bench | CI run |
 | 6 random jitter (estimate) | <= 15 ps | pending | | | | not built |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz | <= 9 mW | 1.93 | 1.73 | 2.13 | schematic, locked bench | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.72 | 2.96 | 2.48 | schematic, settling run | CI run |
-| lock held | >= 1 us | 3.87 | 3.95 | 3.75 | schematic, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 90.4 | 0; 83.6 | 0; 97.1 | schematic, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 4.2 | 3.1 | 4.6 | model and schematic, loop bench | CI run |
+| 8 power at 800 MHz | <= 9 mW | 1.97 | 1.77 | 2.18 | schematic, extracted pump, locked bench | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.70 | 2.96 | 2.46 | schematic, extracted pump, settling run | CI run |
+| lock held | >= 1 us | 3.82 | 3.97 | 3.69 | schematic, extracted pump, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 92.5 | 0; 85.8 | 0; 99.1 | schematic, extracted pump, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 3.7 | 3.8 | 4.7 | model and schematic, extracted pump, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
 | flow: route, setup, hold | 0, >= 0, >= 0 | pending | | | | not built |
 | supply push at lock (own row, -40 / 125 C) | +-5% | +3.3 / +2.6 | +4.4 / +3.4 | +2.3 / +1.8 | schematic, ring bench | CI run |
-| pump slope, 20 samples (own row) | 90-110% | 98.3-102.5 | 99.4-102.6 | 97.1-102.1 | schematic, pump bench | CI run |
+| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.6; 99.6-103.6 | 102.5; 100.4-103.3 | 101.6; 98.0-102.9 | schematic, extracted pump, pump bench | CI run |
+| drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
 | drift margin after calibration (stretch, gates nothing) | >= 0% | -13.7 | -11.0 | -14.5 | model | CI run (missed; pending `drift_after_calibration`) |
+
+The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
+benches; schematic: the same benches of the same commit with `--schematic`; docs/datasheet.md has the rest):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| pump slope at the lock point, schematic / extracted layout | 100.7 / 102.6% | 101.1 / 102.5% | 100.3 / 101.6% |
+| static phase error at the lock point, schematic / extracted layout | +9.2 / +6.5 ps | +13.4 / +13.3 ps | -4.6 / -0.1 ps |
+| reference spur, schematic / extracted layout | -81.4 / -77.4 dBc | -86.9 / -79.3 dBc | -80.2 / -74.0 dBc |
+| pump alone, worst of W's ends and -40 / 125 C, schematic / extracted layout | 57.9 / 39.2 ps | 65.4 / 51.3 ps | 83.0 / 59.5 ps |
 
 The transistor loop runs in the specification's two-run form: the whole transistor deck takes about an hour a
 corner here (the kit's PSP devices cost about 10 us a device and Newton iteration, and the PLL is about 380 of
@@ -77,9 +92,14 @@ them), so the `loop` bench's settling run has the oscillator and dividers behavi
 oscillator path's transistor characterisation and the divider's delay, both made in the same command) and the
 `locked` bench runs ten REF cycles of the whole transistor PLL started in lock. From a tap preset the lock aid
 pumps one packet and hands over at 1.27-1.37 us; with the PFD held while it acts, it is slower than the PFD alone
-from the taps (model: 3.00 against 1.62 us worst at tt; docs/review.md, RV-3).
+from the taps (docs/review.md, RV-3).
 
 ![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
+
+The drawn charge pump (`make layout`, then `make layout-png`: KLayout's view of build/layout/pll_cp.gds, the wells,
+active, poly, Metal1 to Metal4 and the MIM shown; 90 x 146 um with its five 1 pF capacitors on the left):
+
+![pll_cp layout](docs/pll_cp_layout.png)
 
 ## Commands
 
@@ -95,8 +115,14 @@ PLL from +-0.5 ns, about 5 minutes):
 
     signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
 
-The tests (the unit tests, the RTL's tests, the model's tests, the whole `signoff run signoff/pll.toml` with its
-faults, each bench run's wall time, and the pending list; about 35 minutes on 8 cores):
+The drawn pump: its GDS (`make layout`, gdstk, into build/layout/) and its sign-off (the kit's DRC, Magic's extraction,
+netgen's LVS, the cp bench at every corner and both temperature ends, the layout fault; about 2 minutes):
+
+    make layout && signoff run signoff/cp.toml
+
+The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; about 45
+minutes on 8 cores):
 
     make test
 
@@ -108,7 +134,7 @@ about an hour), `make plots`.
 `signoff` is a tool the project needs: the sign-off command installed on the design machine (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list. Also needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, g++, Python 3.11 with
-numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
+numpy, pytest and gdstk, Magic, Netgen and KLayout (signoff's DRC, extraction and LVS), and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
 `make test`.
 
 The whole transistor deck (every block transistors, about an hour a corner) is not part of the loop bench as now

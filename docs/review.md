@@ -13,7 +13,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
 | RV-1 | near lock the pump did not finish switching within the PFD's pulses: the loop ran at about a fifth of its gain | each pump tail has a cascode of its own, so the pair devices are small switches (3-5 fF of gate) driven rail to rail by the level converters; the differential structure, converters, cascoded mirrors and VDMP follower kept; the UP converter's pull-up is a transmission gate from VHP, so it also switches at ss, -40 C (spice/pll_cp.spice) | pump bench, charge against phase -300..+300 ps in 25 ps steps with the PFD, drivers and IREF_CP from the V-to-I at the corner (schematic): first-cut pump 72.7% of Icp with a 225 ps dead zone (tt), 57.2% and 150 ps (slow); now 100.3 / 100.8 / 99.7% at tt / slow / fast with nominal devices and 97.1-102.6% over 20 mismatch samples a corner, no dead zone (CI); at the crossing ss, -40 C 100.7% (bench run; 89.0% before the pull-up). Locked bench (whole transistor PLL, ten REF cycles, both signs): 90.4 / 83.6 / 97.1% of 0.5 ns taken out (CI), against 25% in the first loop; the model from the same start 91.7 / 84.1 / 98.9% (loop bench, CI) |
-| RV-2 | static phase error read from a loop still moving; the pump's figure read where a dead zone makes it zero | spe only from a settled record (bench/pllmeas.py `settled_phase_error`: the last 25 phase errors within 2 ps/us of slope and VCTRL within 2 mV/us of drift, printed beside it; otherwise no figure, and the row fails as unmeasured), signed; the pump's spe is the zero crossing of its charge sweep with mismatch | loop bench prints spe_signed_ps with its slope and drift (CI figures in the README); the settling test held spe back at slow in a CI run of this change with a 5.4 us run (-5.5 ps/us), and the run was lengthened by 1.5 us (docs/failures.md); pump bench spe_signed_ps at 20 mismatch samples a corner: -10.2..+27.7 / -16.0..+33.7 / -13.7..+11.4 ps at tt / slow / fast (CI) |
+| RV-2 | static phase error read from a loop still moving; the pump's figure read where a dead zone makes it zero | spe only from a settled record (bench/pllmeas.py `settled_phase_error`: the last 25 phase errors within 2 ps/us of slope and VCTRL within 2 mV/us of drift, printed beside it; otherwise no figure, and the row fails as unmeasured), signed; the pump's spe is the zero crossing of its charge sweep with mismatch | loop bench prints spe_signed_ps with its slope and drift (CI figures in the README); the settling test held spe back at slow in a CI run of this change with a 5.4 us run (-5.5 ps/us), and the run was lengthened by 1.5 us (docs/failures.md); pump bench spe_signed_ps at 20 mismatch samples a corner, extracted pump: -8.2..+25.3 / -6.8..+35.5 / -15.5..+10.1 ps at tt / slow / fast (CI run of commit dbc8fa3) |
 | RV-3 | the aid and the PFD acted at once with no hand-over; the aid never acted in the loop bench; its rounds did not fit the budget | the PFD is held by a line of its own (pfd_hold into pll_pfd's HOLD) from the start of acquisition until the aid hands over, and released on a falling REF edge; the aid measures one round, pumps one proportional packet and hands over at its end (DHAND); K = 64, dead band one count, IS = 1.5 Icp, chosen with the model | model/explore.sh on the design-point test input (model): worst lock over N = 10..16 from VLO, VMID, VHI and from 0 V and VDD: with a confirming quiet round 4.86 us (taps) and 7.86 us (rails); one packet and hand-over 2.92 and 3.56 us; PFD alone 1.70 and 2.62 us. No rule that holds the PFD while the aid acts was faster than the PFD alone: a K = 64 decision costs about 1.36 us with the PFD idle, and the PFD alone pulls in from any tap within 1.7 us (open: the aid is slower than no aid from the taps). Model bench at each corner prints lock_us and lock_noaid_us from the same starts (CI: 1.96-3.00 / 2.46-3.58 / 1.90-2.56 us with the aid at tt / slow / fast, 0.28-1.62 / 0.28-2.14 / 0.30-1.18 us without); the loop bench starts from a tap so that the aid acts: one packet at every corner, hand-over at 1.37 / 1.33 / 1.27 us (CI) |
 | RV-4 | the locked bench's reduction could not decide its row at the slow corner | two runs, from +0.5 ns and -0.5 ns; the reduction from their difference (drift cancels); each run's sign checked by its first VCTRL step and its last phase; the drift printed | locked bench (CI): reduction 90.4 / 83.6 / 97.1% at tt / slow / fast; drift at cycle 9 +137 / +201 / +29 ps; first VCTRL steps +7.7/-7.7, +6.4/-6.7, +9.0/-8.7 mV |
 | RV-5 | the armed aid pushed into the preset tie | the aid is held (no rounds, no packets) outside acquisition, and pll_fcpump gates FCUP and FCDN with PRE as a backstop | search bench (one band-search step, real taps, PFD held, trial band 25% fast, FCUP pulsing): VCTRL - VMID = 0.00026 / 0.0084 / 0.00004 mV at tt / slow / fast (CI; row `search_step` <= 5 mV); with the backstop disconnected by hand at tt (an earlier bench run): 22.3 mV (52 mV at most), so the row can fail |
@@ -32,11 +32,11 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
 | DR-8 | band search ran with the pump pushing into the PRE tie | PRE and HOLD hold the PFD in reset; the aid held outside acquisition and gated by PRE in pll_fcpump | search bench: VCTRL - VMID <= 0.0084 mV at every corner (row `search_step`) |
 | DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units of 22.5 fF) on every stage; the ring bench runs a point again with a longer window when its period outgrows the run (with the fault, band 8 at slow -40 C first left its meas unmeasured and the row errored) | CI faults step: overlap_pct -23.6 to -30.4% at every corner and both temperature ends against >= 1%, caught; `mirror_ratio` 2.47-2.97 MHz against 1-2 MHz; `monitor_sign` 2 missed |
-| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before |
+| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717, unshared machine), then the pump sweep cut from 25 phases to 17; commit dbc8fa3 took 47.9 minutes on a machine two other simulation jobs shared |
 
 ## Second review of the plan
 
 | case | finding | status |
 |---|---|---|
 | 1 | a stopped FB clock is never flagged and hangs the sequencer | every FB count is a window timed in the REF domain (a Gray-coded FB counter sampled through two flops), so a stopped FB reads 0 and sets mon; the aid's rounds end on a REF-domain time-out; the sequencer's retries end in CALFAIL. Sequencer test (stopped FB flagged in LOCKED and in the search, then CALFAIL) and logic bench (model): FB stopped at start, CALFAIL at 72.5 us; stopped in lock, flagged after 0.30 us |
-| 2 | static phase error and spur are never read with the extracted pump | not built yet: the pump's layout, its configuration of kind analog (DRC, LVS, extraction) and the benches on the extracted netlist stand on the pending list (`pll_cp_layout`, `pll_cp_analog`) |
+| 2 | static phase error and spur are never read with the extracted pump | closed: pll_cp is drawn (layout/pll_cp.py; DRC clean, LVS matched, signoff/cp.toml SIGNOFF PASS in CI) and signoff/pll.toml gives it its layout key, so the pump, loop, locked, model and search benches simulate its extraction. CI run of commit dbc8fa3, extracted pump: static phase error at the lock point over 20 mismatch samples -8.2..+25.3 / -6.8..+35.5 / -15.5..+10.1 ps (tt / slow / fast), spur <= -76.5 / -78.3 / -73.0 dBc, settled loop +2.8 / +6.1 / -1.3 ps; the drawn pump alone at VCTRL = 0.35 and 0.80 V (cp bench, -40 and 125 C) within 59.5 ps (spe_drawn, fast 125 C, 0.35 V). The first extraction missed the pump's slope row (120-123%) and then put the bandwidth at 1.99 MHz at tt: both traced to the switching nets' wiring and mended (docs/failures.md) |
