@@ -3,7 +3,11 @@
 RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
-.PHONY: cosim lint test-fc test-seq test-rtl reset layout layout-png
+.PHONY: cosim lint test-fc test-seq test-rtl reset layout layout-png flow
+
+# The logic through the kit's stock OpenROAD flow into build/flow/ (about 7 minutes on 2 cores), as bench `flow` runs it.
+flow:
+	python3 flow/run.py
 
 # The drawn charge pump: its GDS from the layout script (gdstk), into build/ (never committed); the layout's PNG in
 # the docs from that GDS (KLayout's Python, $PYTHON_EXE; not run by CI).
@@ -94,12 +98,15 @@ pending:
 # Run after `make signoff`: the ring bench's tt table and the loop bench's tt lock trace (its settling run).
 RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
+MODELDIR := build/signoff/pll/spec/model/slow
 plots:
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
 	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (CI run)" -o docs/tuning_tt.png
 	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset (CI run)" \
 	  -o docs/lock_tt.png
+	python3 docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate (CI run)" \
+	  -o docs/phase_noise_slow.png
 
 # ---- corner crossings, outside CI -----------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow

@@ -13,6 +13,9 @@ python3 bench/model.py model
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
      every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
      with a hand calculation of the bandwidth at N = 16 beside the model's.
+  4. The random jitter estimate at N = 16 (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise,
+     each through the linear loop; about 2 minutes): rj_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f)
+     by source). Not in the loop bench's run.
   A failed simulation, a missing figure or a start of the lock sweep that does not lock exits non-zero.
 
 python3 bench/model.py loop
@@ -53,6 +56,7 @@ import modelchar as mc  # noqa: E402
 import pllbench as pb  # noqa: E402
 import pllmeas as pm  # noqa: E402
 import pumpchar as pc  # noqa: E402
+import rj  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLLMODEL = ROOT / "build/model/pllmodel"
@@ -256,6 +260,7 @@ def model_bench(e, figures=True):
     print(f"char_s = {extra['char_s']:.0f}")
     if figures:
         drift_figures(e, params)
+        rj.estimate(e, params, out)            # random jitter, estimated (bench/rj.py): the model bench only
     if problems:
         for p in problems:
             print(f"model bench: {p}", file=sys.stderr)

@@ -1,10 +1,15 @@
-"""The datasheet's two plots, drawn from files the benches leave.
+"""The datasheet's plots, drawn from files the benches leave.
 
     python3 docs/plot.py tuning TABLE --source "RUN" [-o docs/tuning_tt.png]
         TABLE: text lines `band vctrl f_mhz` (lines starting with # or * are comments): frequency against VCTRL,
         one curve a band.
     python3 docs/plot.py lock WRDATA --source "RUN" [-o docs/lock_tt.png]
         WRDATA: ngspice wrdata columns `t vctrl t phase_err_ps`: VCTRL and phase error against time.
+
+    python3 docs/plot.py phase_noise TABLE --source "RUN" [-o docs/phase_noise_slow.png]
+        TABLE: the model bench's rj_pn.txt (bench/rj.py): a header line `# f_hz L_total L_<source>... L_ring_free`,
+        then one row an offset frequency (dBc/Hz): the closed loop's phase noise by source, the total and the ring's
+        free-running phase noise, model estimate.
 
 RUN names the run that made the data (deck, corner, and schematic or layout); it goes in the plot's title.
 Needs matplotlib (drawn with the Agg backend, no display).
@@ -92,23 +97,75 @@ def plot_lock(wrdata, out, source):
     plt.close(fig)
 
 
+def read_phase_noise(path):
+    """(names, f, {name: L}) from rj_pn.txt: the `# f_hz ...` line names the columns; other comment lines are
+    skipped; a row of the wrong length or an unparsed number raises ValueError."""
+    names = None
+    rows = []
+    for lineno, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if text.startswith("# f_hz"):
+            names = text[1:].split()[1:]
+            names = [n for n in names if n != "(dBc/Hz)"]
+            continue
+        if not text or text[0] in "#*":
+            continue
+        fields = text.split()
+        try:
+            if names is None or len(fields) != len(names) + 1:
+                raise ValueError
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{lineno}: expected f and {len(names or [])} values, got {text!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data lines")
+    cols = list(zip(*rows))
+    return names, cols[0], {n: cols[k + 1] for k, n in enumerate(names)}
+
+
+def plot_phase_noise(table, out, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names, f, curves = read_phase_noise(table)
+    fig, ax = plt.subplots(figsize=(7, 4), dpi=100)
+    for k, name in enumerate(n for n in names if n not in ("L_total", "L_ring_free")):
+        ax.semilogx(f, curves[name], lw=1, color=f"C{k}", label=name[2:])
+    if "L_ring_free" in curves:
+        ax.semilogx(f, curves["L_ring_free"], lw=0.8, ls="--", color="0.5", label="ring, free-running")
+    ax.semilogx(f, curves["L_total"], lw=2, color="k", label="total")
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    import textwrap
+    title = "Phase noise by source, closed loop (model estimate)\n" + "\n".join(textwrap.wrap(source, 90))
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("kind", choices=("tuning", "lock"))
+    parser.add_argument("kind", choices=("tuning", "lock", "phase_noise"))
     parser.add_argument("input", help="the bench's output file")
     parser.add_argument("--source", required=True, help="the run that made the data: deck, corner, schematic/layout")
-    parser.add_argument("-o", "--output", help="PNG to write (default docs/tuning_tt.png or docs/lock_tt.png)")
+    parser.add_argument("-o", "--output", help="PNG to write (default docs/tuning_tt.png, docs/lock_tt.png or "
+                        "docs/phase_noise_slow.png)")
     args = parser.parse_args(argv)
     src = Path(args.input)
     if not src.is_file():
         sys.exit(f"plot.py: input file not found: {src}")
-    out = Path(args.output) if args.output else ROOT / "docs" / f"{args.kind}_tt.png"
+    default = "phase_noise_slow.png" if args.kind == "phase_noise" else f"{args.kind}_tt.png"
+    out = Path(args.output) if args.output else ROOT / "docs" / default
     try:
         import matplotlib  # noqa: F401
     except ImportError:
         sys.exit("plot.py: matplotlib is not installed (pip install matplotlib==3.10.8)")
     try:
-        (plot_tuning if args.kind == "tuning" else plot_lock)(src, out, args.source)
+        {"tuning": plot_tuning, "lock": plot_lock, "phase_noise": plot_phase_noise}[args.kind](src, out, args.source)
     except ValueError as err:
         sys.exit(f"plot.py: {err}")
     print(f"plot.py: wrote {out}")

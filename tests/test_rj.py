@@ -1,0 +1,282 @@
+"""Tests of the random-jitter estimate's arithmetic (bench/rj.py): known answers, and garbled or missing input,
+which must fail."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import rj  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F0 = 800e6
+
+
+# ---- the jitter integral ------------------------------------------------------------------------------------------
+
+def test_flat_phase_noise_against_closed_form():
+    f = np.logspace(3, 9, 61)
+    l_dbc = np.full(f.size, -100.0)
+    want = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * F0)
+    assert rj.jitter_rms(f, l_dbc, F0) == pytest.approx(want, rel=1e-9)
+
+
+def test_power_laws_integrate_exactly():
+    f = np.logspace(3, 9, 13)                               # coarse: exact only if each stretch is a power law
+    a = 1e-4
+    assert rj.power_law_integral(f, a / f ** 2, 1e4, 25e6) == pytest.approx(a * (1 / 1e4 - 1 / 25e6), rel=1e-9)
+    assert rj.power_law_integral(f, a / f, 1e4, 25e6) == pytest.approx(a * math.log(25e6 / 1e4), rel=1e-9)
+    assert rj.power_law_integral(f, a / f ** 3, 1e4, 1e5) == pytest.approx(a / 2 * (1e-8 - 1e-10), rel=1e-9)
+
+
+def test_jitter_of_white_fm_under_a_first_order_high_pass():
+    # S_phi = s_f / (f^2 + f_c^2): sqrt(s_f (atan(f_hi/f_c) - atan(f_lo/f_c)) / f_c) / (2 pi f0); the hand figure's
+    # pi / 2 is its limit over all offsets
+    s_f, f_c = 1e4, 1.5e6
+    f = np.logspace(3, 9, 2001)
+    l_dbc = 10 * np.log10(s_f / (f ** 2 + f_c ** 2) / 2)
+    band = math.sqrt(s_f * (math.atan(25e6 / f_c) - math.atan(1e4 / f_c)) / f_c) / (2 * math.pi * F0)
+    assert rj.jitter_rms(f, l_dbc, F0) == pytest.approx(band, rel=1e-4)
+    wide = math.sqrt(s_f * math.pi / (2 * f_c)) / (2 * math.pi * F0)
+    assert rj.white_fm_jitter(s_f, f_c, F0) == pytest.approx(wide, rel=1e-12)
+
+
+@pytest.mark.parametrize("f, s, lo, hi", [
+    ([1e3, 1e9], [1.0, 1.0], 1e4, 2e9),                    # band beyond the table
+    ([1e3, 1e9], [1.0, 1.0], 1e2, 1e6),
+    ([1e9, 1e3], [1.0, 1.0], 1e4, 1e5),                    # descending
+    ([1e3, 1e9], [1.0, float("nan")], 1e4, 1e5),
+    ([1e3, 1e9], [1.0, 0.0], 1e4, 1e5),                     # a zero density (log of it)
+    ([1e3, 1e6, 1e9], [1.0, 1.0], 1e4, 1e5),                # lengths differ
+    ([1e3], [1.0], 1e4, 1e5),
+])
+def test_integral_refuses_bad_tables(f, s, lo, hi):
+    with pytest.raises(rj.RjError):
+        rj.power_law_integral(f, s, lo, hi)
+
+
+def test_jitter_refuses_bad_output_frequency():
+    with pytest.raises(rj.RjError):
+        rj.jitter_rms([1e3, 1e9], [-100, -100], 0.0)
+
+
+# ---- crossings and the ISF from a phase-shift table ---------------------------------------------------------------
+
+def test_cubic_crossings_of_a_sine():
+    t_per = 1.25e-9
+    t = np.arange(0, 10 * t_per, t_per / 40) + 3e-12        # 40 samples a cycle, off the crossings
+    v = 0.4 + 0.4 * np.sin(2 * math.pi * t / t_per)
+    got = rj.crossings_cubic(t, v, 0.4)
+    want = np.arange(1, 10) * t_per
+    assert got.size == want.size
+    assert np.max(np.abs(got - want)) < 1e-4 * t_per / 40     # far inside a step (linear errs by ~1e-3 of one)
+
+
+def test_cubic_crossings_refuse_garbage():
+    with pytest.raises(rj.RjError):
+        rj.crossings_cubic([0, 1, 2], [0, 1, 0], 0.5)
+    with pytest.raises(rj.RjError):
+        rj.crossings_cubic([0, 2, 1, 3], [0, 1, 0, 1], 0.5)
+
+
+def synthetic_run(gamma, n_kicks, dq, qmax, per=1.25e-9, cycles=8, settle=1.2e-9):
+    """Reference crossings every `per`; kicks at phases (j + 1/2)/n; each kick shifts the later crossings by
+    -dphi per / 2 pi, approached as 1 - exp(-t/settle) (the rail's settling)."""
+    ref = np.arange(400) * per
+    kicks, want_x, want_d = [], [], []
+    for j in range(n_kicks):
+        x = 2 * math.pi * (j + 0.5) / n_kicks
+        kicks.append((j + 1) * cycles * per + x / (2 * math.pi) * per)
+        want_x.append(x)
+        want_d.append(gamma(x) * dq / qmax)
+    off = np.zeros(ref.size)
+    for tk, d in zip(kicks, want_d):
+        later = ref > tk
+        off[later] += -d * per / (2 * math.pi) * (1 - np.exp(-(ref[later] - tk) / settle))
+    return ref, ref + off, np.array(kicks), np.array(want_x), np.array(want_d), per
+
+
+def test_isf_read_from_a_synthetic_phase_shift_table():
+    def gamma(x):
+        return 0.3 + 0.8 * math.cos(x) + 0.2 * math.sin(2 * x)
+    dq, qmax = 0.5e-15, 130e-15
+    ref, kicked, kicks, want_x, want_d, per = synthetic_run(gamma, 40, dq, qmax, settle=1e-10)
+    x, dphi, settle = rj.kick_shifts(ref, kicked, kicks, per)
+    assert np.allclose(x, want_x, atol=1e-9)
+    assert np.allclose(dphi, want_d, rtol=1e-6)
+    assert np.max(settle) < 1e-9 * per
+    _, g_rms, g_dc = rj.isf_figures(x, dphi, dq, qmax)
+    assert g_dc == pytest.approx(0.3, abs=2e-3)              # linear interpolation of 40 points
+    assert g_rms == pytest.approx(math.sqrt(0.3 ** 2 + 0.8 ** 2 / 2 + 0.2 ** 2 / 2), rel=3e-3)
+
+
+def test_unsettled_kicks_show_in_settle():
+    dq, qmax = 0.5e-15, 130e-15
+    ref, kicked, kicks, _, want_d, per = synthetic_run(lambda x: 1.0, 10, dq, qmax, settle=5e-9)
+    _, dphi, settle = rj.kick_shifts(ref, kicked, kicks, per)
+    big = max(abs(d) for d in want_d) * per / (2 * math.pi)
+    assert np.max(settle) > rj.SETTLE_FRAC * big             # the bench refuses this run
+
+
+def test_kick_shifts_refuse_unpaired_or_garbled():
+    ref = np.arange(100) * 1e-9
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(ref, ref[:90], [20e-9], 1e-9)         # crossings missing from the kicked run
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(ref, ref + 0.4e-9, [20e-9], 1e-9)     # moved by more than T/4: not the same edges
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(ref, ref, [30e-9, 20e-9], 1e-9)       # kicks out of order
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(ref, ref, [0.5e-9], 1e-9)             # no crossings before the kick
+    with pytest.raises(rj.RjError):
+        rj.isf_figures([0.1, 0.2], [1e-3, 1e-3], 0.0, 1e-13)
+
+
+def test_periodic_interpolation_wraps():
+    x = [0.5, 2.0, 4.0]
+    y = [1.0, 3.0, 2.0]
+    # between 4.0 and 0.5 + 2 pi the line runs from 2.0 to 1.0
+    mid = (4.0 + 0.5 + 2 * math.pi) / 2
+    assert rj.periodic(x, y, [mid])[0] == pytest.approx(1.5)
+    assert rj.periodic(x, y, [mid - 2 * math.pi])[0] == pytest.approx(1.5)
+    with pytest.raises(rj.RjError):
+        rj.periodic([0.5, 0.5 + 2 * math.pi], [1, 2], [0.0])   # the same phase twice
+
+
+# ---- the loop's transfers -----------------------------------------------------------------------------------------
+
+HAND_LOOP = dict(icp=25e-6, kvco=394e6, n=16, r=14e3, c1=32e-12, c2=1.3e-12, t_ref=20e-9, tau=0.6e-9)
+
+
+def test_loop_gain_matches_the_models_hand_worked_loop():
+    # model/test_model.cpp: f_c = 1.3484 MHz, PM = 61.67 deg
+    fc = rj.crossover(**HAND_LOOP)
+    assert fc == pytest.approx(1.3484e6, rel=2e-3)
+    pm = 180 + math.degrees(np.angle(rj.loop_gain(fc, **HAND_LOOP)))
+    assert pm == pytest.approx(61.67, rel=2e-3)
+
+
+def test_closed_loop_high_passes_the_oscillator_and_low_passes_the_pump():
+    f = np.array([1e3, 1e4, 100e6, 1e9])
+    g = rj.loop_gain(f, **HAND_LOOP)
+    hp = np.abs(1 / (1 + g))
+    # far below f_c the loop holds the ring's phase, 40 dB/decade (two integrators); far above it lets it through
+    assert hp[0] < 1e-4 and hp[1] / hp[0] == pytest.approx(100, rel=0.02)
+    assert hp[3] == pytest.approx(1, abs=1e-3)
+    # the pump's current into the filter reaches the output phase as G/(1+G) (times 2 pi N / Icp): flat below f_c
+    lp = np.abs(g / (1 + g))
+    assert lp[0] == pytest.approx(1, abs=1e-3) and lp[3] < 1e-3
+    z = rj.filter_z(1e3, HAND_LOOP["r"], HAND_LOOP["c1"], HAND_LOOP["c2"])
+    assert abs(z) == pytest.approx(1 / (2 * math.pi * 1e3 * 33.3e-12), rel=1e-3)   # the capacitors below the zero
+
+
+def test_gated_pump_noise():
+    s = np.array([4e-22, 2e-22, 1e-22])                    # white 1e-22 and a flicker part above it
+    g = rj.gated_psd(s, 0.01, 1e-22)
+    assert np.allclose(g, [1e-24 + 1e-4 * 3e-22, 1e-24 + 1e-4 * 1e-22, 1e-24])
+    with pytest.raises(rj.RjError):
+        rj.gated_psd(s, 1.5, 1e-22)
+
+
+def test_ring_phase_noise_from_flat_isf_and_one_over_f_noise():
+    fn = np.logspace(3, 9, 61)
+    a, b = 1e-18, 1e-22                                     # S = a/f + b at every bias point
+    s = np.tile(a / fn + b, (4, 1))
+    g = np.full(4, 2e13)                                    # dphi/dq (rad/C)
+    f = np.array([1e4, 1e6])
+    tot, white, flick = rj.ring_sphi(f, g, g, s, s, fn, stages=3)
+    w = (2 * math.pi * f) ** 2
+    # both devices: white 2 g^2 b (top of the sweep: b + a/1e9), flicker 2 g^2 a/f; times three stages
+    assert np.allclose(white, 3 * 2 * g[0] ** 2 * (b + a / 1e9) / w, rtol=1e-9)
+    assert np.allclose(flick, 3 * 2 * g[0] ** 2 * (a / f - a / 1e9) / w, rtol=1e-6)
+    assert np.allclose(tot, white + flick)
+    with pytest.raises(rj.RjError):
+        rj.ring_sphi(f, g, g, s[:3], s, fn)                  # a bias point missing
+
+
+# ---- ngspice's files and the sweep's lines ------------------------------------------------------------------------
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xa.m1.nmos\tvoltage-density
+\t3\tonoise_n.xa.m1.nmos_flicker\tvoltage-density
+\t4\tonoise_n.xb.r1\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e3
+\t1.0
+\t3.0
+\t2.0
+\t4.0
+\t5.0
+ 1\t1.0e6
+\t1.0
+\t0.6
+\t0.0
+\t0.8
+\t1.0
+"""
+
+
+def test_raw_file_and_grouping():
+    names, data = rj.read_raw(RAW)
+    assert names[2] == "onoise_n.xa.m1.nmos" and data.shape == (2, 6)
+    psd, f = rj.device_psd(names, data, {"xa": "one", "xb": "two"})
+    assert list(f) == [1e3, 1e6]
+    assert np.allclose(psd["one"], [9.0, 0.36]) and np.allclose(psd["two"], [16.0, 0.64])   # 3-4-5, components left out
+    with pytest.raises(rj.RjError):
+        rj.device_psd(names, data, {"xa": "one"})             # a generator in no group
+    bad = data.copy()
+    bad[0, 5] = 6.0
+    with pytest.raises(rj.RjError):
+        rj.device_psd(names, bad, {"xa": "one", "xb": "two"})  # the groups do not add up to the total
+
+
+@pytest.mark.parametrize("cut", [
+    lambda s: s.replace("\t1.0e6\n", "\tx\n"),
+    lambda s: s.replace("No. Points: 2", "No. Points: 3"),
+    lambda s: s.replace("Values:\n", ""),
+    lambda s: s.replace("Flags: real", "Flags: complex"),
+])
+def test_raw_file_refuses_garbage(cut):
+    with pytest.raises(rj.RjError):
+        rj.read_raw(cut(RAW))
+
+
+def test_subckt_device():
+    net = ".subckt pll_ring VBP VBN\nXMS VR VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=6\n.ends\n"
+    assert rj.subckt_device(net, "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"]) == "sg13_lv_pmos w=8u l=0.3u m=6"
+    with pytest.raises(rj.RjError):
+        rj.subckt_device(net, "pll_ring", "XMS", ["VR", "VBN", "VDD", "VDD"])   # the cell changed
+    with pytest.raises(rj.RjError):
+        rj.subckt_device(net, "pll_ring", "XMQ", ["VR", "VBP", "VDD", "VDD"])
+    with pytest.raises(rj.RjError):
+        rj.subckt_device(net, "pll_vi", "XMS", ["VR", "VBP", "VDD", "VDD"])
+
+
+def test_sweep_lines():
+    lines = rj.sweep_lines((CASES / "model_sweep_n16.txt").read_text())
+    band, v, icp, kvco, trim = lines[16]
+    assert (band, trim) == (4, 6)
+    assert v == pytest.approx(0.5524) and icp == pytest.approx(8.74e-6) and kvco == pytest.approx(397.3e6)
+    with pytest.raises(rj.RjError):
+        rj.sweep_lines("# N = 16: cold start chose band 4, trim 6; lock\n")       # no linear line
+    with pytest.raises(rj.RjError):
+        rj.sweep_lines("# N = 16 linear: lock point 0.55 V in band 4, Icp 8.74 uA, Kvco 397.3 MHz/V\n")  # no trim
+
+
+def test_header_temperature():
+    assert rj.header_temp("* slow\n.temp 125\n.param vdd=1.14\n") == 125.0
+    with pytest.raises(rj.RjError):
+        rj.header_temp("* no temperature\n")

@@ -148,8 +148,14 @@ Exact N for 10..16 at every corner and both temperature ends; top input frequenc
 Verilator each), reset test unknown_outputs = 0. Logic bench around the model (`logic`, CI run): 0 failed checks,
 monitor_missed 0, monitor_false 0 (110 locked windows at N = 16 and 10), CALFAIL where calibration cannot succeed
 (no band fits, or a gain too weak to trim), relock after a drift past a band edge and after writes of N, recovery
-from VCTRL = VDD in the top band, the next band taken when the searched band's lock point lies below VLO. The
-logic's area and power through the flow are not measured yet (pending).
+from VCTRL = VDD in the top band, the next band taken when the searched band's lock point lies below VLO. Through
+the kit's stock OpenROAD flow (bench `flow`, `signoff sim signoff/pll.toml flow`, 2026-12-22; placed and routed,
+extracted parasitics, 5% derate): route violations 0, worst setup slack +1.70 ns (slow corner, the FB counter's
+increment at FB = 200 MHz), worst hold slack +0.096 ns (fast corner); 4,486 cells, 55,733 um2 of standard cells
+(370 flops; pll_seq's single-cycle calibration arithmetic is about two thirds of it); power 1.80 mW at slow, 2.74 mW
+at fast, with every clock at its SDC period (FB at 200 MHz, its acquisition worst case: about 0.7 mW of the fast
+figure is the FB domain) and OpenSTA's default activity. The decks run the logic as a model, so the power row's
+1.97 mW leaves it out: with it, lock power is about 3.5-4.5 mW (estimate), under the 9 mW row.
 
 ## Corner crossings (make crossings, schematic, docs/crossings.md)
 

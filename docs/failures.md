@@ -38,6 +38,21 @@ unless a line says otherwise; the run is named where one made the figure.
   ring slowed); the new meas check caught it. Fix: 2 ns. Vectors made in a `.control` loop vanished at the next
   run: fix, created before the first run.
 
+- **Random jitter misses its row (open): 24.1 ps rms at slow against 15 ps** (model estimate, bench/rj.py, N = 16;
+  tt 21.5, fast 20.8 ps; `signoff sim signoff/pll.toml model --corner slow`, 2026-12-22). By source at slow: the
+  V-to-I 22.1 ps, the ring's current source XMS 8.5, the ring's own devices 2.7, the pump 2.5, the bias 2.1, the
+  filter's resistor 1.2. Per device, the V-to-I's output mirror chain (MPD, MN2, MND, XMS, all L = 0.3 um) gives
+  19.5 ps together and its floor path (MCB, MFB, OTA B) 11.9; of the control path, 19.2 ps is flicker and 14.0 white.
+  Meeting 15 ps needs the ring-current noise power cut about 2.7 times (4.4 for the 12 ps stretch). Hand checks: the
+  control path 23.8 ps against 18.7 by a white-FM, first-order hand figure (+27%: its flicker below f_c and the
+  loop's peaking); the filter 1.16 against 1.11 ps (4kTR); the ring's white phase noise at 1 MHz -103.6 against
+  -105.2 dBc/Hz. isf_rms is 1.25, not the rule of thumb 0.41: the ring is current-fed, so charge put on a node
+  while it is high lands on the rail, whose own kicks agree with Kvco/g_vi within 1%. Fix owed: fewer mirror
+  copies between the V-to-I and the ring (PMOS copies feeding VR directly), longer L and lower gm/ID in those left,
+  a quieter floor. An early version of the estimate had 2 pi too many in the loop gain (f_c 7.6 MHz against the
+  model's 1.7) and read 15.5 ps; holding its crossover against bw_mhz found it, and tests/test_rj.py checks the
+  loop gain against the model's hand-worked loop.
+
 ## Divider (pll_div23, pll_swallow)
 
 - **The counter could lock up.** The first counter merged the reload into a plain Johnson shift; a Python
@@ -163,6 +178,15 @@ unless a line says otherwise; the run is named where one made the figure.
   never appear. Fix in the decks: reset has a falling edge at 0.1 ns; the Verilator build of the test uses
   `--x-initial-edge`.
 - **vlnggen names its output after a `.v` source.** Given `.sv` sources it writes `.so`; the `cosim` target renames it.
+
+- **The logic's clock tree took half its power (fixed).** The first flow run of pll_ctrl spent 1.07 of its 2.25 mW
+  (slow corner) on the clock: the tree builder had put sg13g2_buf_16 at all 108 clock buffers, for leaves of 8 flops
+  at 50 MHz. CTS_BUF_LIST of the 2x, 4x and 8x buffers: 0.62 of 1.80 mW, slack unchanged.
+- **The logic's area was 37% over its hand estimate (explained).** 35,000 um2 estimated against 55,700 routed:
+  pll_seq's single-cycle 27-bit calibration arithmetic (constant multiplies and a compare) is 64% of the cells; the
+  flops agree exactly (370 x 49 um2). Spreading it over several cycles would shrink it (an RTL change, not made).
+- **The flow's stale logs.** A failed flow step leaves its log, and the flow's make then takes the step as done:
+  flow/run.py always starts from an empty build/flow/.
 
 ## Loop and benches
 
