@@ -11,10 +11,11 @@ Chinese Academy of Sciences).
 
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
-the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet, and parts
-not built yet (the random-jitter estimate, the logic's flow), are listed in `signoff/pending`, which every CI run
-prints. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the kit's rules; DRC clean in the kit's
-deck, LVS matched), and every bench that uses it simulates its extracted netlist.
+the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
+in `signoff/pending`, which every CI run prints: random jitter, estimated at 24.1 ps at the slow corner against 15,
+is the one row of the specification missed. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
+netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -46,7 +47,8 @@ areas and estimated wire loads) or the extracted layout. The charge pump alone i
 (pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
 capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
 signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN, every failure on the pending list)
-by `.ci/run` in a clean clone of commit dbc8fa3 on 2026-12-22; every
+by `.ci/run` in a clean clone of commit a6579d0 on 2026-12-22 (44.2 minutes on 8 cores; the run of dbc8fa3 before
+it, without the flow and the jitter estimate, gave every other figure the same); every
 bench and corner is in docs/datasheet.md, and the review findings with their tests in docs/review.md. Rows on the
 pending list are marked so.
 
@@ -62,7 +64,7 @@ pending list are marked so.
 | 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 25.3 | 35.5 | 15.5 | schematic, extracted pump, pump bench | CI run |
 | 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.2 | 18.3 / 51.3 | 12.8 / 59.5 | extracted layout, cp bench | CI run |
 | 5 reference spur, 20 samples | <= -35 dBc | -76.5 | -78.3 | -73.0 | schematic, extracted pump, pump bench | CI run |
-| 6 random jitter (estimate) | <= 15 ps | pending | | | | not built |
+| 6 random jitter (estimate, N = 16; worst N scaled) | <= 15 ps | 21.5 (24.4) | 24.1 (25.6) | 20.8 (21.2) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run (missed; pending) |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
 | 8 power at 800 MHz | <= 9 mW | 1.97 | 1.77 | 2.18 | schematic, extracted pump, locked bench | CI run |
 | lock on transistors from a tap, aid acting | <= 4 us | 2.70 | 2.96 | 2.46 | schematic, extracted pump, settling run | CI run |
@@ -70,7 +72,7 @@ pending list are marked so.
 | count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 92.5 | 0; 85.8 | 0; 99.1 | schematic, extracted pump, locked bench | CI run |
 | model against transistors (phase response) | <= 20% | 3.7 | 3.8 | 4.7 | model and schematic, extracted pump, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
-| flow: route, setup, hold | 0, >= 0, >= 0 | pending | | | | not built |
+| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.70 ns, +0.096 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
 | supply push at lock (own row, -40 / 125 C) | +-5% | +3.3 / +2.6 | +4.4 / +3.4 | +2.3 / +1.8 | schematic, ring bench | CI run |
 | pump slope, nominal devices (own row); 20 samples | 90-110% | 102.6; 99.6-103.6 | 102.5; 100.4-103.3 | 101.6; 98.0-102.9 | schematic, extracted pump, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
@@ -101,6 +103,13 @@ active, poly, Metal1 to Metal4 and the MIM shown; 90 x 146 um with its five 1 pF
 
 ![pll_cp layout](docs/pll_cp_layout.png)
 
+Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impulse sensitivity function from charge
+kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
+linear loop and integrated over 10 kHz to 25 MHz. It misses its row: the ring's supply current (the V-to-I's mirror
+chain and floor) gives 22 of the 24 ps at slow (docs/failures.md).
+
+![phase noise by source, slow](docs/phase_noise_slow.png)
+
 ## Commands
 
 The main job, within minutes on a fresh machine: the loop model at the typical corner, from the blocks'
@@ -121,15 +130,16 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; about 45
-minutes on 8 cores):
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 44 minutes
+on 8 cores, the 63 pump runs on the extracted pump over 40% of its CPU time):
 
     make test
 
-Other targets: `make test-rtl` (lint, the comparator and sequencer tests in Icarus and Verilator, the reset test),
-`make test-model` (the model's unit tests), `make logic` (the logic bench), `make model-variant K= DEADBAND= QUIET=
-PMAX= DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make crossings` (the corner crossings, outside CI,
-about an hour), `make plots`.
+Other targets: `make flow` (the logic through the kit's stock OpenROAD flow into build/flow/, about 7 minutes on 2
+cores), `make test-rtl` (lint, the comparator and sequencer tests in Icarus and Verilator, the reset test), `make
+test-model` (the model's unit tests), `make logic` (the logic bench), `make model-variant K= DEADBAND= QUIET= PMAX=
+DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make crossings` (the corner crossings, outside CI, about
+an hour), `make plots`.
 
 `signoff` is a tool the project needs: the sign-off command installed on the design machine (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on

@@ -8,14 +8,15 @@ separate capacitors). Model figures come from the C++ loop model around the Veri
 characterisations made in the same bench run at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN) in a
-  clean clone by `.ci/run`, 2026-12-22, commit dbc8fa3 (47.9 minutes in all, on a machine that two other
-  simulation jobs shared for most of it; spec step 2268 s, faults 469 s). Corners: tt (tt, 1.2 V, 27 C), slow (ss,
-  1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider and cp benches at -40 and
-  125 C of each corner; the pump bench at 20 mismatch samples a corner. The clean-clone run of commit 057f717 an
-  hour before (the pump first drawn, the PFD and converters as before) met every row but read the bandwidth at
-  1.83-1.99 MHz at tt (docs/failures.md); 43.6 minutes on an unshared machine.
-- **schematic pump**: the pump and cp benches of commit dbc8fa3 with `--schematic` (pll_cp as its schematic),
+- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN, the
+  one failure random jitter, pending) in a clean clone by `.ci/run`, 2026-12-22, commit a6579d0 (44.2 minutes in
+  all on 8 cores; spec step 1879 s, faults 646 s). Its figures but the flow's and the jitter estimate's are the same
+  as the clean-clone run of commit dbc8fa3 an hour before (47.9 minutes on a machine that two other simulation jobs
+  shared). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
+  C); the ring, divider and cp benches at -40 and 125 C of each corner; the pump bench at 20 mismatch samples a
+  corner. The clean-clone run of commit 057f717 (the pump first drawn, the PFD and converters as before) met every
+  row but read the bandwidth at 1.83-1.99 MHz at tt (docs/failures.md); 43.6 minutes.
+- **schematic pump**: the pump and cp benches of commit dbc8fa3 (the same circuits) with `--schematic` (pll_cp as its schematic),
   nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-22.
 - **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-22.
 - **crossings**: `make crossings` (docs/crossings.md) and the reruns named there.
@@ -35,7 +36,7 @@ Runs:
 | 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.5 / +11.3 | +3.8 / +18.3 | -12.8 / +1.0 | extracted layout, cp (signoff/cp.toml), CI run |
 | 4 | the same at 125 C | <= 100 ps | -39.2 / +26.2 | -22.5 / +51.3 | -59.5 / +11.6 | extracted layout, cp, CI run |
 | 5 | reference spur, 20 mismatch samples | <= -35 dBc | -78.0..-76.5 | -81.7..-78.3 | -76.5..-73.0 | extracted pump with the ring's measured gain, pump, CI run |
-| 6 | random jitter (estimate) | <= 15 ps rms | not built | | | pending |
+| 6 | random jitter, rms 10 kHz-25 MHz, N = 16 (worst N, scaled from N = 16's sources) | <= 15 ps rms | 21.5 (24.4) | 24.1 (25.6) | 20.8 (21.2) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run: missed (pending) |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 1.97 | 1.77 | 2.18 | schematic and extracted pump, locked, CI run |
 | - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.70 | 2.96 | 2.46 | schematic and extracted pump (settling run), loop, CI run |
@@ -44,7 +45,7 @@ Runs:
 | - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 92.5 | 85.8 | 99.1 | schematic and extracted pump, locked, CI run (model, same start: 94.3 / 86.9 / 101.0) |
 | - | model against transistors, phase response after the hand-over | <= 20% | 3.7 | 3.8 | 4.7 | model and transistors (extracted pump), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
-| - | flow (route, setup, hold) | 0, >= 0, >= 0 | not built | | | pending |
+| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.70 ns, +0.096 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
 | - | drift margin after calibration (stretch, gates nothing) | >= 0% | -13.7..-9.1 | -11.0..-7.7 | -14.5..-9.0 | model from the ring measured at both temperature and supply ends, CI run: missed (pending `drift_after_calibration`) |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
 | own | divider top input frequency, -40 / 125 C | >= 2200 MHz | >= 4000 | 3200 | >= 4000 | schematic, div, CI run |
@@ -79,6 +80,25 @@ The hand figure leaves out the REF sampling delay and the loop's delays (6.4 deg
 the model's cold start (tt band 2 trim 7, slow band 1 trim 7, fast band 3 trim 5), VC = VCTRL at VLO (tt, slow) or
 VHI (fast), FB lagging 1 ns, direct mode; the aid pumped one packet and handed over at 1.37 / 1.33 / 1.27 us; the
 settling test beside spe: slope 0.045 / -0.041 / -0.008 ps/us (bound 2).
+
+## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| rj at N = 16, rms 10 kHz-25 MHz | 21.5 ps | 24.1 ps | 20.8 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 19.8 | 22.1 | 19.3 |
+| the ring's current source XMS | 7.4 | 8.5 | 7.1 |
+| the ring's own devices (white / flicker) | 2.1 (1.7 / 1.2) | 2.7 (2.2 / 1.6) | 1.8 (1.5 / 1.0) |
+| pump; bias; filter's resistor | 2.1; 1.6; 1.0 | 2.5; 2.1; 1.2 | 2.1; 1.6; 1.0 |
+| control path against its hand figure (white FM, first-order loop) | 21.2 / 16.7 | 23.8 / 18.7 | 20.6 / 16.6 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.27 | 1.25 | 1.27 |
+
+An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
+into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
+point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the filter), each shaped by the linear
+loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2 and delays. Phase noise by source at
+slow: docs/phase_noise_slow.png (drawn from a bench run of the same design, `signoff sim signoff/pll.toml model
+--corner slow`, 2026-12-22: the same figures).
 
 ## Oscillator (ring bench, CI run, -40 / 125 C)
 
@@ -149,7 +169,7 @@ Verilator each), reset test unknown_outputs = 0. Logic bench around the model (`
 monitor_missed 0, monitor_false 0 (110 locked windows at N = 16 and 10), CALFAIL where calibration cannot succeed
 (no band fits, or a gain too weak to trim), relock after a drift past a band edge and after writes of N, recovery
 from VCTRL = VDD in the top band, the next band taken when the searched band's lock point lies below VLO. Through
-the kit's stock OpenROAD flow (bench `flow`, `signoff sim signoff/pll.toml flow`, 2026-12-22; placed and routed,
+the kit's stock OpenROAD flow (bench `flow`, CI run; placed and routed,
 extracted parasitics, 5% derate): route violations 0, worst setup slack +1.70 ns (slow corner, the FB counter's
 increment at FB = 200 MHz), worst hold slack +0.096 ns (fast corner); 4,486 cells, 55,733 um2 of standard cells
 (370 flops; pll_seq's single-cycle calibration arithmetic is about two thirds of it); power 1.80 mW at slow, 2.74 mW

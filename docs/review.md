@@ -32,7 +32,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
 | DR-8 | band search ran with the pump pushing into the PRE tie | PRE and HOLD hold the PFD in reset; the aid held outside acquisition and gated by PRE in pll_fcpump | search bench: VCTRL - VMID <= 0.0084 mV at every corner (row `search_step`) |
 | DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units of 22.5 fF) on every stage; the ring bench runs a point again with a longer window when its period outgrows the run (with the fault, band 8 at slow -40 C first left its meas unmeasured and the row errored) | CI faults step: overlap_pct -23.6 to -30.4% at every corner and both temperature ends against >= 1%, caught; `mirror_ratio` 2.47-2.97 MHz against 1-2 MHz; `monitor_sign` 2 missed |
-| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717, unshared machine), then the pump sweep cut from 25 phases to 17; commit dbc8fa3 took 47.9 minutes on a machine two other simulation jobs shared |
+| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717, unshared machine), then the pump sweep cut from 25 phases to 17; commit dbc8fa3 took 47.9 minutes on a machine two other simulation jobs shared; with the flow and the jitter estimate added (commit a6579d0) 44.2 minutes unshared, the pump bench's 63 runs 44% of the spec step's CPU time: not near 30 minutes yet |
 
 ## Second review of the plan
 
