@@ -25,7 +25,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 |---|---|---|---|
 | DR-1 | bandwidth cancellation assumed f proportional to I | ring bench prints k and Kvco per band; pump current a fixed fraction of IREF_CP; gain calibration in pll_seq (counts at VLO and VHI set the trim; a gain under half of what trim 7 serves fails the try); model bw_mhz and pm_deg at every N and lock point, with the measured Kvco | model bench (CI): bw_mhz 1.53-1.66 / 1.44-1.47 / 1.41-1.61 MHz at tt / slow / fast; hand check at N = 16 (tt): 1.60 MHz without delays against the model's 1.66 with them; the logic bench's cases where the trim must move (k = 0.75: trim 7; k = 1.10: trim 2) and where the gain is too weak (k = 0.15: CALFAIL). Open: the cold starts pick trim 7 at slow and 6-7 at tt (the current-fed ring's k is 0.75-0.85), so no trim is left for a slower die (pending `trim_centre`) |
 | DR-2 | phase margin left out the REF sampling delay and R-C corners | the model's linear analysis with e^(-sT/2), the measured PFD and divider delays, and R, C1, C2 measured at the corner; its unit test against a hand-worked case | `make test-model` (51 passed): f_c 1.3484 MHz and PM 61.67 deg against the hand calculation in the test's comment; model bench pm_deg 61.1-61.4 deg at tt (CI) |
-| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the lock band measured at both temperature and supply ends, CI): -13.7..-9.1 / -11.0..-7.7 / -14.5..-9.0% at tt / slow / fast: a loop calibrated at one temperature end leaves W at the other and relocks through the search (stretch row; pending `drift_after_calibration`); the noise by source is owed by the random-jitter estimate (pending) |
+| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the lock band measured at both temperature and supply ends, CI): -13.7..-9.1 / -11.0..-7.7 / -14.5..-9.0% at tt / slow / fast: a loop calibrated at one temperature end leaves W at the other and relocks through the search (stretch row; pending `drift_after_calibration`); the noise by source (random-jitter estimate, model bench, CI run of commit a6579d0): the V-to-I, floor path included, gives 22.1 of the 24.1 ps at slow, the floor path (MCB, MFB, OTA B) 11.9 ps of it by device: random_jitter missed, pending |
 | DR-4 | no recovery from drift, loss of lock or a change of N | pll_seq: retries on two bad windows, the aid stuck or no lock within 8 windows; a write restarts; CALFAIL after 3 tries | sequencer test (`make test-seq`, 19 passed) and logic bench cases (model): drift of -35% after lock relocks (band 3 to 1), N written 16 -> 12 -> 10 -> 16 relocks each time, calibration that cannot succeed ends in CALFAIL and stays parked, FB stopped at start and in lock |
 | DR-5 | VCTRL above W lets the ring outrun the divider | pll_vi clamps its current; divider rows at the clamped top + 10%; logic-bench case starting at VCTRL = VDD in the top band | logic bench (model): the start at VDD in band 0 recovers (lock at 74.6 us); divider rows `div_speed` and `div_count` at every corner and both temperature ends (CI) |
 | DR-6 | NDIV0..3 could not encode N = 16 | NDIV[4:0] = {P, S}; reset value 5'b10000 | reset test (Icarus, `reset` bench): unknown_outputs = 0, reset_value_errors = 0, ndiv decodes to 16 in BIAS; divider rows (CI); logic bench writes N while locked |
