@@ -4,13 +4,14 @@
 Usage: python3 layout/pll_cp.py OUT.gds [--wires]   (make layout: build/layout/pll_cp.gds; --wires prints each net's
 wire length)
 
-Floor plan, bottom to top: the four rppd resistors (row R), the NMOS bias row with the VDMP amplifier's input pair and
-the level converters (N2), the NMOS trim bank, DN mirror, cascodes and DN pair (N1), the PMOS mirrors, cascodes and UP
-pair (P1, flipped so that its drains face N1's across one channel: VCTRL, CU/CD and VDMP stay short), and the PMOS
-bias, converter and load row (P2). The five 1 pF MIM capacitors stand in a column on the left. Between each two rows
-is a channel of horizontal Metal2 tracks, one a net; each device terminal reaches its track by a straight vertical
-Metal1 stub and a Via1. A net in more than one channel, or on a capacitor or a port, has a vertical Metal3 line in the
-spine between the capacitors and the rows. Each port is labelled on its spine line.
+Floor plan, bottom to top: the four rppd resistors (row R); N2 (NG mirrors, the VDMP amplifier's input pair, the DN
+converters' NMOS); N1 (trim bank, DN mirror, cascodes, the DN pair, the UP converters' NMOS); P1, flipped so that
+its drains face N1's across one channel (mirrors, cascodes, the UP pair column for column over the DN pair, the DN
+converters' PMOS); P2, flipped (PG mirrors, the amplifier's loads, the UP converters' PMOS). The five 1 pF MIM
+capacitors stand in a column on the left. Between each two rows is a channel of horizontal Metal2 tracks (nets whose
+spans do not meet share one); each device terminal reaches its track by a straight vertical Metal1 stub and a Via1.
+A net in more than one channel, or on a capacitor, has a vertical Metal3 riser near its terminals. A port is
+labelled on its riser, or on its track where it has none.
 
 Devices are drawn to the kit's rules as its PCells draw them (contact column 0.30 um, gate 0.04 um from it, poly end
 cap 0.18 um; dog-bone for a finger under 0.30 um), each finger's gate with its own poly pad below (or above) the
@@ -34,8 +35,8 @@ PORTS = ["UP", "UPN", "DN", "DNN", "IREF_CP", "IB_CP", "TRIM0", "TRIM1", "TRIM2"
 
 TRACK_PITCH = 600          # Metal2 tracks: 300 wide, 300 apart
 TRACK_W = 300
-SPINE_PITCH = 700          # Metal3 risers: 300 wide, 400 apart
-SPINE_W = 300
+RISER_PITCH = 700          # Metal3 risers: 300 wide, 400 apart
+RISER_W = 300
 # The nets that switch with the PFD's pulses, complementary in pairs (UP and UPN swing oppositely, so a capacitance
 # between them counts twice): each keeps an empty track and twice the riser pitch to its neighbours.
 SWITCHING = {"UP", "UPN", "DN", "DNN", "PHU1", "PHU2", "PHD1", "PHD2"}
@@ -261,10 +262,6 @@ FLIPPED = {"P1", "P2"}           # rows whose gates face up
 CAPS = ["VHP", "IB_CP", "VCN", "VLN", "VDMP"]     # 1 pF cap_cmim each, top plate on the net, bottom on VSS
 
 
-def row_items(name):
-    return dict(ROWS)[name]
-
-
 def main(out, report=False):
     d = Drawing()
     caps_x1 = 25800 + 600 + 1000 + 2400                 # the capacitors' column with their top-plate islands
@@ -324,7 +321,7 @@ def main(out, report=False):
                     key=lambda net: (sum(xs_of[net]) / len(xs_of[net]), net))
     riser_x, last, prev = {}, -10 ** 9, None
     for net in risers:
-        gap = 2 * SPINE_PITCH if net in SWITCHING or prev in SWITCHING else SPINE_PITCH
+        gap = 2 * RISER_PITCH if net in SWITCHING or prev in SWITCHING else RISER_PITCH
         x = max(sum(xs_of[net]) // len(xs_of[net]) // 5 * 5, last + gap)
         riser_x[net], last, prev = x, x, net
     # tracks: the nets from below on the lowest tracks, then those from both rows, then those from above, so that
@@ -446,7 +443,7 @@ def main(out, report=False):
         yc += 25800 + 3000
     for net in risers:
         x = riser_x[net]
-        d.rect(M3, x - SPINE_W // 2, min(conn[net]) - 400, x + SPINE_W // 2, max(conn[net]) + 400)
+        d.rect(M3, x - RISER_W // 2, min(conn[net]) - 400, x + RISER_W // 2, max(conn[net]) + 400)
         wire[net] = wire.get(net, 0) + max(conn[net]) - min(conn[net]) + 800
         if net in PORTS:
             d.label(M3, net, x, max(conn[net]) + 200)
