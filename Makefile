@@ -77,9 +77,16 @@ unit:
 	python3 -m pytest -q tests
 
 # signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
+# The pump's own configuration (a few minutes, mostly one core) runs beside the PLL's; its output is printed whole
+# after the PLL's, and either run's failure fails the target.
 signoff: cosim model logic layout
-	signoff run signoff/cp.toml
-	signoff run signoff/pll.toml
+	mkdir -p build
+	signoff run signoff/cp.toml >build/signoff_cp.log 2>&1 & cp=$$!; \
+	  signoff run signoff/pll.toml; pll=$$?; \
+	  wait $$cp; cpst=$$?; \
+	  echo "---- signoff run signoff/cp.toml (run beside the PLL's) ----"; cat build/signoff_cp.log; \
+	  echo "signoff/cp.toml exit $$cpst, signoff/pll.toml exit $$pll"; \
+	  test $$cpst -eq 0 -a $$pll -eq 0
 
 # Wall time of each bench run of the last whole run, in seconds: from the run folder's first file (the header
 # signoff writes at the run's start) to its newest file. Read from file times; a report, it gates nothing.
@@ -94,19 +101,43 @@ pending:
 	@echo "---- signoff/pending: rows not met and parts not built yet ----"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-# Plots for the docs, from the files that the ring and loop benches leave in build/ (matplotlib, not needed by CI).
-# Run after `make signoff`: the ring bench's tt table and the loop bench's tt lock trace (its settling run).
+# The main job, within minutes on a fresh machine: the model bench at tt (every block characterised at tt on
+# transistors, the model's cold start, lock from the taps, bandwidth and phase margin at every N, the jitter
+# estimate; about 6 minutes), then the cold start's lock plot, build/start/cold_start_tt.png. signoff sim exits
+# non-zero on a missed row (random_jitter is one): make goes on to the plot; a failed bench leaves no trace and the
+# plot then fails.
+.PHONY: start
+PLOTPY := build/venv/bin/python3
+MPL    := build/venv/.matplotlib
+start: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+start: $(MPL) cosim model layout
+	-signoff sim signoff/pll.toml model --corner tt --out build/start
+	$(PLOTPY) docs/plot.py cold build/start/spec/model/tt/cold_trace.txt \
+	  --source "make start: bench model, tt, N = 16, blocks' schematics and extracted pump" -o build/start/cold_start_tt.png
+
+# matplotlib for the plots (docs/plot.py imports it; CI draws no plot) and gdstk for the layout, pinned, in the
+# project's venv (.ci/run makes the same venv with pytest and gdstk).
+$(MPL):
+	python3 -m venv --system-site-packages build/venv
+	build/venv/bin/pip install -q gdstk==1.0.2 matplotlib==3.10.8
+	touch $@
+
+# Plots for the docs, from the files that the ring, loop and model benches leave in build/ (matplotlib, not needed
+# by CI). Run after `make signoff`: the ring bench's tt table, the loop bench's tt lock trace (its settling run),
+# the model bench's cold start at tt and its phase noise at slow.
 RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
 MODELDIR := build/signoff/pll/spec/model/slow
-plots:
+plots: $(MPL)
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	python3 docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (CI run)" -o docs/tuning_tt.png
-	python3 docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset (CI run)" \
+	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (CI run)" -o docs/tuning_tt.png
+	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset (CI run)" \
 	  -o docs/lock_tt.png
-	python3 docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate (CI run)" \
+	$(PLOTPY) docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate (CI run)" \
 	  -o docs/phase_noise_slow.png
+	$(PLOTPY) docs/plot.py cold build/signoff/pll/spec/model/tt/cold_trace.txt \
+	  --source "bench model, tt, N = 16, blocks' schematics and extracted pump (CI run)" -o docs/cold_start_tt.png
 
 # ---- corner crossings, outside CI -----------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow
@@ -133,3 +164,12 @@ crossings: cosim
 	  $(XSIM) bench/crossings.toml search --corner $$c --out build/crossings/search_$$c; \
 	  $(XSIM) bench/crossings.toml locked --corner $$c --out build/crossings/locked_$$c; \
 	done
+
+# ---- the whole transistor loop, outside CI ----------------------------------------------------------------------
+# bench loop_full of bench/full.toml at tt, slow and fast side by side: the model bench's characterisation, then the
+# loop bench's start as the whole transistor deck (every block transistors), 4-7 us; about 1.5-2.5 hours a corner
+# on one core each. signoff sim exits non-zero on a missed row: make goes on. Each corner's figures are the last
+# lines of build/loop_full/spec/loop_full/CORNER/run.log; the datasheet records them, failures too.
+.PHONY: loop-full
+loop-full: cosim model
+	-signoff sim -j 3 bench/full.toml loop_full --out build/loop_full

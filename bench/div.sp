@@ -9,8 +9,9 @@
 * Prints
 *   count_error   largest |round(measured N) - N| over N = 10..16 at 800 MHz and at 1100 MHz in (a count)
 *   count_resid   largest |measured N - round(measured N)| over the same runs (clean counting reads ~1e-6)
-*   fmax_mhz      highest input frequency of the sweep (1300, 1600, then 400 MHz steps to 4000 MHz) at which
-*                 N = 10 and N = 16 both count right (count exact, residue < 0.01), every lower step too
+*   fmax_mhz      highest input frequency of the sweep (1300, 1600, then 400 MHz steps to 2800 MHz: the row's
+*                 2.2 GHz with a step above it; 2800 reads ">= 2800") at which N = 10 and N = 16 both count right
+*                 (count exact, residue < 0.01), every lower step too
 *   div_mw        power of both blocks from vdiv at 800 MHz in, N = 16
 *   fb_high_ns    FB high time at 800 MHz, N = 16; fb_high_min_ns / fb_low_min_ns: shortest over N = 10..16
 *   ckfb_delay_ps CK pin rising edge to FB rising edge at 800 MHz, N = 16 (through CK23)
@@ -52,7 +53,7 @@ let th = vd/2
 * jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
 compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
 compose jn values 10 11 12 13 14 15 16 10 11 12 13 14 15 16
-compose sf values 1300e6 1600e6 2000e6 2400e6 2800e6 3200e6 3600e6 4000e6
+compose sf values 1300e6 1600e6 2000e6 2400e6 2800e6
 let nchk = length(jf)
 let nsw = length(sf)
 let njob = nchk + 2*nsw

@@ -9,7 +9,8 @@ python3 bench/model.py model
      that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
      (pll_fcpump into VC held at VMID); the divider's CK-to-FB delay at 800 MHz,
      N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates.
-  2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`.
+  2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`, then
+     `pllmodel PARAMS cold 16 cold_trace.txt`: the cold start at N = 16 as a trace (docs/plot.py cold draws it).
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
      every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
      with a hand calculation of the bandwidth at N = 16 beside the model's.
@@ -39,10 +40,14 @@ python3 bench/model.py loop
     model_reduction_pct        the model from the locked bench's start (lock band at VMID's search, VCTRL of 800
                                MHz in the model's table, trim 4, +-0.5 ns, ten REF cycles, aid off), read as
                                pllmeas.two_run_reduction reads the locked bench's two runs.
+
+python3 bench/model.py full
+  As `loop`, from the same start, but the run is the whole transistor deck (pll_core: every block transistors, the
+  logic in d_cosim), 1.3 x the model's lock time + 1.5 us within 4..7 us; the same figures, with loop_form = full.
+  About 20 minutes a microsecond at tt, so outside CI: bench `loop_full` of bench/full.toml, `make loop-full`.
 """
 import concurrent.futures as cf
 import math
-import os
 import re
 import subprocess
 import sys
@@ -230,6 +235,10 @@ def model_bench(e, figures=True):
             print(line)
     for name, v in figs:
         print(f"{'' if figures else '# model: '}{name} = {v:.6g}")
+    # the cold start at N = 16 as a trace, for its plot (docs/plot.py cold; `make start`): its figure is the sweep's
+    cold = run_model(e, path, ["cold", str(N_LOOP), str(e["dir"] / "cold_trace.txt")])
+    print(f"# cold-start trace at N = {N_LOOP} in cold_trace.txt (model): "
+          + " ".join(ln for ln in cold.splitlines() if ln.startswith("coldstart_us")))
     print(f"model_s = {time.time() - t0:.1f}")
     print("# characterisation at this corner (schematic, transistors)")
     vlo, vmid, vhi = params["taps"]
@@ -277,6 +286,10 @@ LOOP_US_MIN = 5.5           # settling run: at least this long, and 1.3 x the mo
 LOOP_US_MAX = 11.0          # ... but no longer (the run's wall time: about a minute a microsecond)
 LOOP_HELD_US = 3.5          # slow, CI run of 2026-12-22 with +2 us: the phase still crept -5.5 ps/us at 5.4 us
                             # (-3 ps, approaching with about 1.6 us), over the settling test's 2 ps/us
+FULL_US_MIN = 4.0           # the whole transistor deck (mode full): 1.3 x the model's lock time + FULL_HELD_US,
+FULL_US_MAX = 7.0           # within these (about 20 minutes a microsecond at tt: a whole run in 1.5-2.5 hours);
+FULL_HELD_US = 1.5          # held_us >= 1 us is then readable, the settling test of spe_ps mostly is not
+FULL_MINUTES = 175          # ngspice's time-out for the whole deck (the bench's own minutes in bench/full.toml: 180)
 LOCKED_PHASE = 0.5e-9
 LOCKED_CYCLES = 10
 
@@ -417,7 +430,9 @@ def model_reduction(e, path, band, trim, v_lock):
     return pm.two_run_reduction(pes[0], pes[1], LOCKED_CYCLES)
 
 
-def loop_bench(e, params, path, sweep_out):
+def loop_bench(e, params, path, sweep_out, full=False):
+    """The settling run (full False: oscillator and dividers behavioural) or the whole transistor deck (full True,
+    every block transistors), from the same start; the same figures from either record."""
     band, trim, starts = sweep_starts(sweep_out, N_LOOP)
     tap = aid_tap(params, band, N_LOOP, starts)
     v0 = params["taps"][{"VLO": 0, "VHI": 2}[tap]]
@@ -434,17 +449,22 @@ def loop_bench(e, params, path, sweep_out):
         raise pb.SimError("the model's trace from the loop's start does not lock within 20 us")
     m_lock_us = (tr[k_lock, 0] + tr[k_lock, 1] - tr[0, 0]) * 1e6
     print(f"model_lock_us = {m_lock_us:.3f}")
-    loop_us = min(max(LOOP_US_MIN, 1.3 * m_lock_us + LOOP_HELD_US), LOOP_US_MAX)
+    if full:
+        loop_us = min(max(FULL_US_MIN, 1.3 * m_lock_us + FULL_HELD_US), FULL_US_MAX)
+        behav = None
+        print("loop_form = full\n# the whole transistor deck: every block transistors (pll_core), the logic in d_cosim")
+    else:
+        loop_us = min(max(LOOP_US_MIN, 1.3 * m_lock_us + LOOP_HELD_US), LOOP_US_MAX)
+        # the settling run: oscillator and dividers behavioural, fitted to this corner's table of the band (VDD,
+        # the clamp, left out: d_osc wants distinct points, and behav_models extends the last slope to VDD)
+        fit = {v: f for v, f in zip(params["osc_v"][:-1], params["osc_band"][band])}
+        behav = (fit, params["div_delay"])
     print(f"loop_run_us = {loop_us:.2f}")
-    # the settling run: oscillator and dividers behavioural, fitted to this corner's table of the band (VDD, the
-    # clamp, left out: d_osc wants distinct points, and behav_models extends the last slope to VDD)
-    fit = {v: f for v, f in zip(params["osc_v"][:-1], params["osc_band"][band])}
-    behav = (fit, params["div_delay"])
     cfg = dict(n=N_LOOP, band=band, trim=trim, v_vc=v0, v_vctrl=v0, aid=True, direct=True, behav=behav)
     t_sw, ref_delay = pb.start_timing(e, phase=PHASE_START, **cfg)
     deck = pb.core_deck(e, ref_delay=ref_delay, t_stop=ref_delay + loop_us * 1e-6, save="loop.txt", t_sw=t_sw,
                         **cfg)
-    _, wall = pb.run(deck, "loop", e["dir"], minutes=28)
+    _, wall = pb.run(deck, "loop", e["dir"], minutes=FULL_MINUTES if full else 28)
     t, vecs = pm.read_wrdata(e["dir"] / "loop.txt", 12)
     ref, fb, vctrl, fcup, fcdn, hold = vecs[0], vecs[1], vecs[2], vecs[6], vecs[7], vecs[8]
     h = e["vdd"] / 2
@@ -504,18 +524,14 @@ def loop_bench(e, params, path, sweep_out):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "loop"):
-        raise SystemExit("usage: python3 bench/model.py model|loop")
-    if mode == "loop" and os.environ.get("LOOP_FORM", "two-run") != "two-run":
-        # the whole transistor deck (the old bench/loop.py's LOOP_FORM=full) is not built into this bench: refuse
-        # rather than run the settling run under its name
-        raise SystemExit(f"LOOP_FORM={os.environ['LOOP_FORM']}: this bench runs the two-run form's settling run only")
+    if mode not in ("model", "loop", "full"):
+        raise SystemExit("usage: python3 bench/model.py model|loop|full")
     e = pb.env()
     e["stdcells"] = pb.STDCELLS
     start = time.time()
     params, path, sweep_out = model_bench(e, figures=(mode == "model"))
-    if mode == "loop":
-        loop_bench(e, params, path, sweep_out)
+    if mode in ("loop", "full"):
+        loop_bench(e, params, path, sweep_out, full=(mode == "full"))
     print(f"bench_wall_s = {time.time() - start:.0f}")
 
 

@@ -20,6 +20,7 @@ COSIM = ROOT / "build/cosim/pll_ctrl_cosim.so"
 
 F_REF = 50e6
 W_LO, W_MID, W_HI = 0.35, 0.575, 0.80     # tuning window W and its middle (docs/design.md)
+COARSE_TMAX = "50p"                       # char_deck's time step where 0.05% in frequency does no harm
 RING_KICK = "n1"                           # a ring node held low in the operating point, so the ring starts at once
 REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's source to the PFD (approximate)
 
@@ -85,11 +86,13 @@ def bits(code, width):
 
 # ---- characterisation of the oscillator path -------------------------------------------------------------------
 
-def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12):
+def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12, tmax=None):
     """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; CLKOUT's
     period over cycles/2 periods from the 3rd rising edge after t_settle, in a run long enough for 400 MHz. The
     ring's rail VR (2 pF) settles after the start: at ss, -40 C, band 0, 0.35-0.80 V, a 12 ns start read within
-    0.03% of a 60 ns one (4 ns: 0.1%)."""
+    0.03% of a 60 ns one (4 ns: 0.1%). tmax: the largest time step (default: ngspice's, the 20 ps print step);
+    COARSE_TMAX reads a frequency about 0.04% low in 60% of the time (band 8 at 0.575 V, tt: 470.71 against
+    470.91 MHz at 20 ps and 470.94 at 10 ps)."""
     vdd = e["vdd"]
     b = bits(band, 4)
     lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],
@@ -110,7 +113,7 @@ def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12):
     ctl = [".control", "set num_threads=1", "option method=trap"]
     for v in vctrls:
         ctl += [f"alter vctl dc={v}",
-                f"tran 20p {stop:.4g}",
+                f"tran 20p {stop:.4g}" + (f" 0 {tmax}" if tmax else ""),
                 "let vlotap = v(vlo)[0]",
                 'echo "vlotap $&vlotap"',
                 f"meas tran ta when v(clkout)={vdd / 2} rise=3 from={t_settle:.4g}",
@@ -121,10 +124,10 @@ def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12):
     return "\n".join(lines + ctl) + "\n"
 
 
-def band_freqs(e, band, vctrls, tag, with_vlo=False):
+def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None):
     """The band's frequency at each VCTRL (oscillator path); with_vlo: also the bias block's VLO tap (V, at the
-    operating point of the first run)."""
-    log, _ = run(char_deck(e, band, vctrls), f"char_{tag}_b{band}", e["dir"], minutes=5)
+    operating point of the first run). tmax as char_deck's."""
+    log, _ = run(char_deck(e, band, vctrls, tmax=tmax), f"char_{tag}_b{band}", e["dir"], minutes=5)
     rows = values(log, "fchar")
     if len(rows) != len(vctrls):
         raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
@@ -137,12 +140,12 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False):
     return freqs, taps[0][0]
 
 
-def find_lock_band(e, f_target):
+def find_lock_band(e, f_target, tmax=None):
     """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID."""
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        f = band_freqs(e, trial, [W_MID], "search")[0]
+        f = band_freqs(e, trial, [W_MID], "search", tmax=tmax)[0]
         if f >= f_target:          # still fast enough with more cap: keep the bit
             band = trial
     return band
@@ -158,6 +161,14 @@ def quad_fit(xs, ys):
     return f
 
 
+def quad_slope(xs, ys, x):
+    """The slope at x of the parabola through the three points (xs, ys)."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    return (y0 * (2 * x - x1 - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (2 * x - x0 - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+
+
 def solve(f, target, lo, hi):
     """Bisection for f(x) = target on [lo, hi], f increasing; fails if target is outside."""
     if not f(lo) <= target <= f(hi):
@@ -168,21 +179,22 @@ def solve(f, target, lo, hi):
     return 0.5 * (lo + hi)
 
 
-def lock_point(e, n):
+def lock_point(e, n, tmax=None):
     """The lock band and the VCTRL that gives n * F_REF there, from three points across W.
 
     As the logic: the search picks the slowest band still at or above the target at VMID, so the lock point lies at
     or below VMID; where that band runs above the target even at the VLO tap (its lock point below VLO, and below W
     where a band step is wider than the band's range below VMID: seen at the slow corner with mismatch, the band's
     0.35 V end at 814 MHz), the calibration's count at VLO takes the next slower band, whose lock point lies above
-    VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails."""
+    VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails.
+    tmax: as char_deck's (COARSE_TMAX where a frequency 0.05% low does no harm)."""
     target = n * F_REF
-    band = find_lock_band(e, target)
+    band = find_lock_band(e, target, tmax)
     pts = [W_LO, W_MID, W_HI]
-    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True)
+    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax)
     if next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
         band += 1
-        freqs = band_freqs(e, band, pts, "lock_next")
+        freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax)
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))

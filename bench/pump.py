@@ -1,8 +1,10 @@
 """Bench `pump`: the PFD and charge pump at the lock point, with mismatch (transistors, schematic).
 
 At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with samples), in $SIGNOFF_DIR:
-1. the lock point at N = 16 (pllbench.lock_point: band search and VCTRL on the oscillator path) and the ring's
-   gain Kvco there from a two-point run (VCTRL +- 20 mV) of the oscillator path;
+1. the lock point at N = 16 (pllbench.lock_point: band search and VCTRL on the oscillator path, with the coarser
+   time step COARSE_TMAX: frequencies about 0.05% low, the lock point about 1 mV high, against which the pump's
+   figures do not move) and the ring's gain Kvco there: the slope at the lock point of the parabola through the
+   lock band's three points over W (within 0.5% of a two-point run at +-20 mV: tt, 339.4 against 341.0 MHz/V);
 2. the charge-against-phase sweep at that VCTRL (pumpchar.sweep): spe_ps (magnitude of the zero crossing),
    spe_signed_ps (REF leading positive), slope_pct (slope in % of Icp), deadzone_ps, icp_ua, pfd_reset_ps;
 3. Iup and Idn held on at VCTRL = 0.35, 0.575 and 0.80 V: mismatch_pct, the largest |Iup - Idn| / Icp over W;
@@ -21,7 +23,6 @@ import pumpchar as pc
 
 N = 16
 TRIM = 4
-DV = 0.02                        # half-step of the two-point Kvco run (V)
 W_POINTS = (pb.W_LO, pb.W_MID, pb.W_HI)
 
 
@@ -40,9 +41,9 @@ def main():
     start = time.time()
     e = pb.env()
     seed = mismatch_seed(e["header"])
-    band, v_lock, _ = pb.lock_point(e, N)
-    f_lo, f_hi = pb.band_freqs(e, band, [v_lock - DV, v_lock + DV], "kvco")
-    kvco = (f_hi - f_lo) / (2 * DV)
+    band, v_lock, freqs = pb.lock_point(e, N, tmax=pb.COARSE_TMAX)
+    pts = sorted(freqs)
+    kvco = pb.quad_slope(pts, [freqs[v] for v in pts], v_lock)
     if not kvco > 0:
         raise pb.SimError(f"Kvco {kvco:.4g} Hz/V: the frequency does not rise with VCTRL at the lock point")
     r = pc.sweep(e, v_lock, TRIM)

@@ -6,6 +6,11 @@
     python3 docs/plot.py lock WRDATA --source "RUN" [-o docs/lock_tt.png]
         WRDATA: ngspice wrdata columns `t vctrl t phase_err_ps`: VCTRL and phase error against time.
 
+    python3 docs/plot.py cold TRACE --source "RUN" [-o build/start/cold_start_tt.png]
+        TRACE: the model's cold start (pllmodel PARAMS cold N OUT; the model bench's cold_trace.txt), one row a REF
+        edge `t_s phase_error_s vctrl_v vc_v band trim fcup fcdn hold lock` (phase error nan where no FB edge lies
+        within half a REF period): VCTRL and VC, band and trim, and the phase error against time.
+
     python3 docs/plot.py phase_noise TABLE --source "RUN" [-o docs/phase_noise_slow.png]
         TABLE: the model bench's rj_pn.txt (bench/rj.py): a header line `# f_hz L_total L_<source>... L_ring_free`,
         then one row an offset frequency (dBc/Hz): the closed loop's phase noise by source, the total and the ring's
@@ -97,6 +102,62 @@ def plot_lock(wrdata, out, source):
     plt.close(fig)
 
 
+COLD_COLUMNS = ("t", "pe", "vctrl", "vc", "band", "trim", "fcup", "fcdn", "hold", "lock")
+
+
+def read_cold(path):
+    """{column: [values]} from a pllmodel cold-start trace (COLD_COLUMNS, comment lines skipped); a row of the
+    wrong length or an unparsed number raises ValueError, as does a file without rows or with time going back."""
+    rows = []
+    for lineno, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text[0] == "#":
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != len(COLD_COLUMNS):
+                raise ValueError
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{lineno}: expected {len(COLD_COLUMNS)} values, got {text!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data lines")
+    cols = {name: [r[k] for r in rows] for k, name in enumerate(COLD_COLUMNS)}
+    if any(b <= a for a, b in zip(cols["t"], cols["t"][1:])):
+        raise ValueError(f"{path}: time does not rise row by row")
+    return cols
+
+
+def plot_cold(trace, out, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    c = read_cold(trace)
+    t = [x * 1e6 for x in c["t"]]
+    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, figsize=(6.5, 6), dpi=100, sharex=True)
+    ax1.plot(t, c["vctrl"], lw=0.9, label="VCTRL")
+    ax1.plot(t, c["vc"], lw=0.9, ls="--", label="VC")
+    ax1.set_ylabel("V")
+    ax1.legend(fontsize=7, loc="lower right")
+    ax2.step(t, c["band"], where="post", lw=0.9, label="band")
+    ax2.step(t, c["trim"], where="post", lw=0.9, label="trim")
+    ax2.set_ylabel("code")
+    ax2.legend(fontsize=7, loc="upper right")
+    ax3.plot(t, [x * 1e9 for x in c["pe"]], ".", ms=1.5, color="C2")
+    ax3.set_ylabel("phase error (ns)")
+    ax3.set_xlabel("time from reset (us)")
+    locked = [tk for tk, lk in zip(t, c["lock"]) if lk]
+    for ax in (ax1, ax2, ax3):
+        ax.grid(True, lw=0.3)
+        if locked:
+            ax.axvspan(locked[0], t[-1], color="0.9", zorder=0)
+    ax1.set_title(f"Cold start (model; shaded: lock flag raised)\n{source}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def read_phase_noise(path):
     """(names, f, {name: L}) from rj_pn.txt: the `# f_hz ...` line names the columns; other comment lines are
     skipped; a row of the wrong length or an unparsed number raises ValueError."""
@@ -149,7 +210,7 @@ def plot_phase_noise(table, out, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("kind", choices=("tuning", "lock", "phase_noise"))
+    parser.add_argument("kind", choices=("tuning", "lock", "phase_noise", "cold"))
     parser.add_argument("input", help="the bench's output file")
     parser.add_argument("--source", required=True, help="the run that made the data: deck, corner, schematic/layout")
     parser.add_argument("-o", "--output", help="PNG to write (default docs/tuning_tt.png, docs/lock_tt.png or "
@@ -165,7 +226,8 @@ def main(argv=None):
     except ImportError:
         sys.exit("plot.py: matplotlib is not installed (pip install matplotlib==3.10.8)")
     try:
-        {"tuning": plot_tuning, "lock": plot_lock, "phase_noise": plot_phase_noise}[args.kind](src, out, args.source)
+        {"tuning": plot_tuning, "lock": plot_lock, "phase_noise": plot_phase_noise,
+         "cold": plot_cold}[args.kind](src, out, args.source)
     except ValueError as err:
         sys.exit(f"plot.py: {err}")
     print(f"plot.py: wrote {out}")

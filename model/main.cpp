@@ -2,6 +2,7 @@
 //
 //   pllmodel PARAMS sweep
 //   pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]
+//   pllmodel PARAMS cold N OUT
 //
 // Every figure printed is the model's, on the parameter file given.
 #include <cmath>
@@ -30,7 +31,8 @@ const double COLD_HELD = 10e-6;      // and stops once the logic's lock flag has
 int usage() {
   std::fprintf(stderr,
                "usage: pllmodel PARAMS sweep\n"
-               "       pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]\n");
+               "       pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]\n"
+               "       pllmodel PARAMS cold N OUT\n");
   return 2;
 }
 
@@ -58,26 +60,31 @@ double tap_start(const Params& p, int n, int band, int trim, double v0, double p
   return lock_time(L.ref_edges, L.fb_edges, p.f_ref);
 }
 
+// The cold start: reset, the host writes N (no overrides), the logic searches and calibrates; run until the lock
+// flag has stood COLD_HELD, CALFAIL, or COLD_MAX.
+void cold_start(int n, Loop& cold) {
+  Config c;
+  c.ndiv = n;
+  cold.start_cold(0.0, START_PHASE, c);
+  cold.hooks.writes.push_back({0.0, c});
+  double lock_since = -1;
+  cold.run(COLD_MAX, [&](const Loop& L) {
+    const Outputs& o = L.out();
+    if (o.calfail) return true;
+    if (!o.lock) { lock_since = -1; return false; }
+    if (lock_since < 0) lock_since = L.now();
+    return L.now() - lock_since >= COLD_HELD;
+  });
+}
+
 int sweep(const Params& p) {
   Oscillator osc(p);
   Pump pump(p);
   const char* tap_name[3] = {"VLO", "VMID", "VHI"};
   std::printf("# pllmodel sweep: parameters of corner %s (model figures)\n", p.corner.c_str());
   for (int n = 10; n <= 16; ++n) {
-    // cold start: reset, the host writes N (no overrides), the logic searches and calibrates
     Loop cold(p);
-    Config c;
-    c.ndiv = n;
-    cold.start_cold(0.0, START_PHASE, c);
-    cold.hooks.writes.push_back({0.0, c});
-    double lock_since = -1;
-    cold.run(COLD_MAX, [&](const Loop& L) {
-      const Outputs& o = L.out();
-      if (o.calfail) return true;
-      if (!o.lock) { lock_since = -1; return false; }
-      if (lock_since < 0) lock_since = L.now();
-      return L.now() - lock_since >= COLD_HELD;
-    });
+    cold_start(n, cold);
     const Outputs& o = cold.out();
     double tl = lock_time(cold.ref_edges, cold.fb_edges, p.f_ref);
     int band = o.band, trim = o.trim;
@@ -146,6 +153,34 @@ int trace(const Params& p, int argc, char** argv) {
   return 0;
 }
 
+// The cold start at N as a trace, one row a REF edge: what the lock plot of the README's first command draws.
+int cold(const Params& p, int argc, char** argv) {
+  if (argc != 5) return usage();
+  int n = arg_int(argv[3], "N", 10, 16);
+  Loop L(p);
+  cold_start(n, L);
+  std::ofstream out(argv[4]);
+  if (!out) throw std::runtime_error(std::string("cannot write ") + argv[4]);
+  out << "# pllmodel cold start (model): N " << n << ", corner " << p.corner
+      << "\n# t_s phase_error_s vctrl_v vc_v band trim fcup fcdn hold lock\n";
+  auto err = ref_phase_errors(L.ref_edges, L.fb_edges);
+  char line[200];
+  for (size_t i = 0; i < L.samples.size(); ++i) {
+    const RefSample& s = L.samples[i];
+    std::snprintf(line, sizeof line, "%.6e %.6e %.6f %.6f %d %d %d %d %d %d\n", s.t, err[i], s.vctrl, s.vc,
+                  s.out.band, s.out.trim, s.out.fcup, s.out.fcdn, s.out.pfd_hold, s.out.lock);
+    out << line;
+  }
+  if (!out) throw std::runtime_error(std::string("write failed: ") + argv[4]);
+  const Outputs& o = L.out();
+  double tl = lock_time(L.ref_edges, L.fb_edges, p.f_ref);
+  std::printf("# N = %d: cold start chose band %d, trim %d; lock flag %s, calfail %d\n", n, o.band, o.trim,
+              o.lock ? "raised" : "not raised", o.calfail);
+  if (tl < 0 || !o.lock) std::printf("# not locked: N = %d cold start within %.0f us\n", n, COLD_MAX * 1e6);
+  else std::printf("coldstart_us = %.3f\n", tl * 1e6);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -155,6 +190,7 @@ int main(int argc, char** argv) {
     std::string cmd = argv[2];
     if (cmd == "sweep" && argc == 3) return sweep(p);
     if (cmd == "trace") return trace(p, argc, argv);
+    if (cmd == "cold") return cold(p, argc, argv);
     return usage();
   } catch (const std::exception& e) {
     std::fprintf(stderr, "pllmodel: %s\n", e.what());

@@ -19,6 +19,23 @@ def test_quad_fit_passes_through_its_points_and_a_known_parabola():
         assert fit(v) == pytest.approx(f(v), rel=1e-12)
 
 
+def test_quad_slope_is_the_parabola_s_derivative():
+    # f(v) = 600 + 400 v - 200 v^2 (MHz): f'(v) = 400 - 400 v, 160 at 0.6 V (not 320, not -160); a line's own slope
+    f = lambda v: 600 + 400 * v - 200 * v * v  # noqa: E731
+    xs = [0.35, 0.575, 0.80]
+    assert pb.quad_slope(xs, [f(x) for x in xs], 0.6) == pytest.approx(160.0, rel=1e-12)
+    assert pb.quad_slope(xs, [f(x) for x in xs], 0.35) == pytest.approx(260.0, rel=1e-12)
+    assert pb.quad_slope(xs, [700 + 300 * x for x in xs], 0.5) == pytest.approx(300.0, rel=1e-12)
+    # the points in another order give the same parabola
+    assert pb.quad_slope(xs[::-1], [f(x) for x in xs[::-1]], 0.6) == pytest.approx(160.0, rel=1e-12)
+
+
+def test_char_deck_steps_at_most_tmax_when_given():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    assert "tran 20p 3.7e-08\n" in pb.char_deck(e, 3, [0.5])
+    assert "tran 20p 3.7e-08 0 50p\n" in pb.char_deck(e, 3, [0.5], tmax=pb.COARSE_TMAX)
+
+
 def test_solve_finds_the_lock_voltage():
     # 700 + 200 v = 800 at v = 0.5 V; a lower target gives a lower VCTRL
     v = pb.solve(lambda x: 700 + 200 * x, 800.0, 0.35, 0.80)
@@ -154,7 +171,7 @@ def test_next_band_takes_the_slower_band_when_the_band_runs_above_the_target_at_
 
 
 def _table_freqs(table, vlo):
-    def band_freqs(e, band, pts, tag, with_vlo=False):
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None):
         return (table[band], vlo) if with_vlo else table[band]
     return band_freqs
 
@@ -163,7 +180,7 @@ def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
     # made-up bands at W's low end, VMID and high end: the search picks band 3 (880 MHz at VMID), whose 0.35 V end
     # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, freqs = pb.lock_point({}, 16)
     assert band == 4 and pb.W_LO < v < pb.W_MID and freqs[pb.W_LO] == 760e6
@@ -173,7 +190,7 @@ def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
     # band 3 holds 800 MHz at about 0.40 V, inside W but below VLO (0.48 V): the logic's count at VLO takes band 4;
     # with VLO at 0.38 V the lock point lies above the tap and band 3 stays
     table = {3: [780e6, 880e6, 965e6], 4: [700e6, 790e6, 880e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, _ = pb.lock_point({}, 16)
     assert band == 4 and pb.W_MID < v < pb.W_HI
