@@ -134,9 +134,11 @@ int main(int argc, char** argv) {
 
     // ---- the trim must move (DR-1): the oscillator's gain slope k = d ln f/d ln I set to 0.75 and 1.1 in place of
     // the design point's 0.9 (each band's table bent about VMID: f' = f_m (f/f_m)^(k'/0.9)); the calibration must
-    // move the trim (to about 522/(58 k') - 6: 6 and 2) and hold f_c within 15% of the design point's
+    // move the trim off the design point's (about 455/(58 k') - 6, CAL_G_MILLI = 455: 3 at 0.9, 4 at 0.75, 1 at 1.1)
+    // and hold f_c within 15% of the design point's
     {
       double bw_ref = 0;
+      int trim_ref = -1;
       for (double kk : {0.9, 0.75, 1.1}) {
         Params q = p;
         Oscillator o0(p);
@@ -155,20 +157,20 @@ int main(int argc, char** argv) {
                      q.pfd_delay + q.div_delay};
           bw = g.crossover();
         }
-        if (kk == 0.9) { bw_ref = bw; continue; }
-        int want = int(std::lround(522.0 / (58.0 * kk))) - 6;
+        if (kk == 0.9) { bw_ref = bw; trim_ref = L.out().trim; continue; }
+        int want = int(std::lround(455.0 / (58.0 * kk))) - 6;
         char name[32];
         std::snprintf(name, sizeof name, "trim_moves_k%.2f", kk);
-        check(tl > 0 && fits && std::abs(L.out().trim - want) <= 1 && L.out().trim != 4 && bw_ref > 0 &&
+        check(tl > 0 && fits && std::abs(L.out().trim - want) <= 1 && L.out().trim != trim_ref && bw_ref > 0 &&
                   std::fabs(bw / bw_ref - 1) <= 0.15,
-              name, "lock flag at %s, band %d, trim %d (about %d expected, 4 at k = 0.9), f_c %.3f MHz against %.3f (model)",
-              us(tl).c_str(), L.out().band, L.out().trim, want, bw * 1e-6, bw_ref * 1e-6);
+              name, "lock flag at %s, band %d, trim %d (about %d expected, %d at k = 0.9), f_c %.3f MHz against %.3f (model)",
+              us(tl).c_str(), L.out().band, L.out().trim, want, trim_ref, bw * 1e-6, bw_ref * 1e-6);
       }
     }
 
     // ---- a gain too weak to calibrate: every band's tuning flattened about VMID (f' = f_m (f/f_m)^(0.15/0.9): the
     // gain slope k = 0.15 in place of 0.9, (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) about 0.009, under half of what trim
-    // 7 serves, 0.020): every try fails in CAL_HI, then CALFAIL, parked, no hang ----
+    // 7 serves, 0.0175 at CAL_G_MILLI = 455): every try fails in CAL_HI, then CALFAIL, parked, no hang ----
     {
       Params q = p;
       Oscillator o0(p);

@@ -90,7 +90,8 @@ module pll_ctrl #(
   parameter int CAL_CYC     = 256,    // calibration and monitor window; lock target count
   parameter int SETTLE_TAP  = 48,     // wait after a tap change (C1 = 32 pF, a few kOhm of gates)
   parameter int SETTLE_BAND = 8,      // wait after a band change at a held VCTRL
-  parameter int CAL_G_MILLI = 522,    // k = 0.9 at trim 4: (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.9 * 0.058
+  parameter int CAL_G_MILLI = 455,    // trim 4 at tt: (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.0455 for the current-fed
+                                     // ring (model, N = 10..16); IREF_CP = I_vi/3.69 keeps f_c (was 522 and I_vi/4)
   parameter int LOCK_TOL    = 1,      // lock: |count - CAL_CYC| <= LOCK_TOL
   parameter int LOCK_WINS   = 2,      // ... in this many windows in a row
   parameter int MON_TOL     = 3,      // monitor: |count - CAL_CYC| >= MON_TOL (2% is 5.1 counts)

@@ -27,7 +27,7 @@ module pll_seq #(
   parameter int CAL_CYC     = 256,    // calibration and monitor window, REF periods; lock target count = CAL_CYC
   parameter int SETTLE_TAP  = 48,     // wait after a tap (PRE) change: C1 = 32 pF through a few kOhm of gates
   parameter int SETTLE_BAND = 8,      // wait after a band change at a held VCTRL
-  parameter int CAL_G_MILLI = 522,    // design (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) * (6 + trim), times 1000
+  parameter int CAL_G_MILLI = 455,    // design (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) * (6 + trim) * 1000; trim 4 at tt
   parameter int LOCK_TOL    = 1,      // a window with |count - CAL_CYC| <= LOCK_TOL counts toward lock
   parameter int LOCK_WINS   = 2,      // good windows in a row that raise lock
   parameter int MON_TOL     = 3,      // a window with |count - CAL_CYC| >= MON_TOL in LOCKED: mon, lol

@@ -6,6 +6,9 @@
 * tt, ss and ff, -40 and 125 C, and with R/C opposite (hand decks, build/h_ring/hand), against -5.0..+6.3% for the
 * starved ring it replaces (whose spread was its inverters' own: +-0 at ss -40 C to -11% at ff 125 C with ideal
 * starving sources, so better starving sources could not close it).
+* Source at L=2u (random_jitter attempts 1-3: its noise was 8.5 ps of the 24 ps estimate at L=0.3u): its output
+* conductance no longer adds to the push, now -0.9..-2.1% at tt, slow and fast, -40/125 C (ring bench,
+* build/rjf_ring_C), against +1.8..+4.4% with the L=0.3u source (datasheet).
 * Frequency by hand: each node is charged once a cycle from VR, so f = I_MS / (VR * sum C_node); crowbar is no term
 * (of a stage's charge a cycle, 0.6 of 124 fC at tt -40 C and 1.2 of 156 fC at ff 125 C pass both devices at once,
 * build/h_duty/gap). C_node at tt -40 C, band 1: next stage's gates 60, own drains and Cgd (Miller) 44, bit on 23, bits
@@ -23,7 +26,7 @@
 * cycles after the benches' start (the .ic leaves N3 at 0, its running mean is VR/2), and at fmin (219 MHz, ss
 * -40 C) G still swings +-0.36 V about VM, PH 0..VDD.
 .subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS
-XMS VR VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u                ; ring source, 2x the VBP diode (m=3): 2*I_vi (0.27..0.45 mA), sized for 800 MHz in the middle bands; L=0.3u as the diode
+XMS VR VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 m=8 as=11.52p ad=9.12p ps=66.88u pd=50.28u                  ; ring source, 1:1 copy of the VBP diode (pll_vi XMPD, same unit: 8 x six 8u fingers): 2*I_vi (0.27..0.45 mA); L=2u, W*L 768 um^2: 1/50 of the 8u/0.3u m=6 source's flicker at the same gm/ID (~7.4, set by headroom: VR 0.75 V, VDD 1.14 V)
 XCVR VR VSS cap_cmim w=36.5u l=36.5u                                                                  ; 2 pF on the ring rail: a transition's ~80 fC (hand estimate) moves VR about 40 mV
 XMPI1 N1 N3 VR VDD sg13_lv_pmos w=8u l=0.13u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u                  ; inverter from the rail VR (P:N 2.4:1 for mid-rail trip)
 XMNI1 N1 N3 VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; inverter; its width sets VR at the ring's current

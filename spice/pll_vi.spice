@@ -10,12 +10,19 @@
 *    ring it centred the corners' push at -5.9% (ff, 125 C) to +5.8% (ss, -40 C); with the current-fed ring
 *    (pll_ring, vdd_push attempt 2; ring alone +0.3..+2.4% with ideal bias) the push is +1.0..+4.7% at every
 *    corner, both temperature ends and the crossings (ring bench). R_X was not changed for it.
-* Copies of both (MCA, MCB) sum in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/4 (IREF_CP).
-* Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.17x MFB on the floor's gate: in triode below the clamp,
+* Copies of both (MCA, MCB, each 2x) sum 2*I_vi in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/3.69
+* (IREF_CP: 13/12 of one unit of MPD's eight, I_vi/3.69).
+* Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.18x MFB/MCB on the floor's gate: in triode below the clamp,
 * they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL:
-* I_vi at VCTRL = VDD is at most 1.11x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V).
-* Ring (vdd_push attempt 2): one PMOS source, 2x MPD at the same L, feeds the ring's rail: ring current 2*I_vi. VBN
-* now serves MN2 only (the ring leaves its VBN port unused).
+* I_vi at VCTRL = VDD is at most 1.11x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V; with the
+* sizes below 1.05-1.10x, seven corner points, build/rj0_scratch/corners.py).
+* Ring (vdd_push attempt 2): one PMOS source, a 1:1 copy of MPD (same 48u/2u unit of six fingers), feeds the ring's
+* rail: ring current 2*I_vi. VBN now serves MN2 only (the ring leaves its VBN port unused).
+* Noise (random_jitter attempts 1-3, docs/attempts): the ring's current noise is the relative noise of every device
+* between VCTRL and the ring (white ~ gm/I^2, flicker ~ (gm/I)^2/(W*L)); with L=0.3u mirrors it was 22 ps of the
+* 24 ps estimate at slow. Now: mirror chain MND/MN2 (L=3u) and MPD (L=2u) at 2*I_vi, copies MCA/MCB/MLC at 2x, floor
+* devices at L=2u, OTA B at 8x current with long loads. About 1.02 mA from VDD at tt, VCTRL 0.575 V (was 0.64 mA;
+* IREF_CP included).
 .subckt pll_vi VCTRL IB_VI VBP VBN IREF_CP VDD VSS
 * bias: IB_VI (10 uA sink from pll_bias) -> PMOS diode -> NMOS diode for the OTA tails
 XMPB IB_VI IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 10 uA diode, L=1u for matching
@@ -27,7 +34,7 @@ XM1A DA X TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.6
 XM2A GA VCTRL TA VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; VCTRL input (gate only: no load on the filter)
 XM3A DA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; mirror load, weak inversion: low VSG keeps M1A saturated up to VCTRL = 0.8 V at 1.14 V, 125 C
 XM4A GA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; mirror load, output node GA
-XMLA SA NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp: 1.17 x MFB (floor gate), triode inside W
+XMLA SA NGB VDD VDD sg13_lv_pmos w=8u l=2u m=26 as=2.72p ad=2.72p ps=16.68u pd=16.68u                      ; clamp: 26/22 = 1.18 x MFB (floor gate, same unit), triode inside W
 XMFA X GA SA VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; sources VCTRL/R_vi (35..84 uA)
 XRVI X VSS VSS rppd w=1u l=38.7u                                                            ; R_vi = 10 kOhm
 XCCA GA VDD cap_cmim w=11.4u l=11.4u                                                        ; 0.2 pF: OTA A dominant pole
@@ -36,24 +43,24 @@ XMP8 VR IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDR VR VR VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; VH ~0.42 V at tt (0.39 ff..0.46 ss): moderate inversion, near its zero-TC point
 XRF VR VH VSS rppd w=0.5u l=1150u                                                           ; R_F ~600 kOhm (2300 sq)
 XCF VH VSS cap_cmim w=59.5u l=59.5u                                                         ; C_F 5.3 pF: pole 50 kHz (tau 3.2 us: the floor settles ~16 us after power-up)
-* OTA B (floor): same cell at Y = VH
-XM5B TB NBT VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1B DB Y TB VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2B NGB VH TB VSS sg13_lv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM3B DB DB VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4B NGB DB VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMFB Y NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u         ; sources I_fl (~100 uA at tt)
+* OTA B (floor): the cell at Y = VH, at 8x current and longer devices (its input noise enters as v/R_fl)
+XM5B TB NBT VSS VSS sg13_lv_nmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; 80 uA tail (8x XMN6): gm of the pair 8x, its white noise 1/8 (OTA B's input noise enters as v/R_fl)
+XM1B DB Y TB VSS sg13_lv_nmos w=10u l=1u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; weak inversion (gm/ID ~19), W*L 160 um^2: flicker 1/16 of the 10u/0.5u m=2 pair
+XM2B NGB VH TB VSS sg13_lv_nmos w=10u l=1u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; as XM1B
+XM3B DB DB VDD VDD sg13_lv_pmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u                       ; mirror load, gm/ID ~7.5 (gm3/gm1 0.4): its noise at the input small; VSG near MFB's so DB ~ NGB (offset ~7 mV at ss)
+XM4B NGB DB VDD VDD sg13_lv_pmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u                      ; mirror load, output node NGB
+XMFB Y NGB VDD VDD sg13_lv_pmos w=8u l=2u m=22 as=2.72p ad=2.72p ps=16.68u pd=16.68u                       ; sources I_fl (~100 uA at tt); L=2u, W*L 352 um^2: flicker 1/12 of the 10u/0.5u m=6 (gm/ID ~8.4 kept: MLA's triode drop)
 XRFL Y VSS VSS rppd w=1u l=9.8u                                                            ; R_fl ~2.5 kOhm, R_vi's width: I_vi at VCTRL = 0.575 V, tt, 27 C, 1.2 V as before (159 uA in MND)
 XRX VDD Y VSS rppd w=1u l=50u                                                               ; R_X ~12.9 kOhm: the floor's supply slope (RV-6), -2.8% of I_vi over 1.14..1.26 V at tt
 XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                                       ; 0.2 pF: OTA B dominant pole
 * copies and outputs
-XMLC SC NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; clamp copy of MLA
-XMCA VBN GA SC VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; copy of MFA
-XMCB VBN NGB VDD VDD sg13_lv_pmos w=10u l=0.5u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; copy of MFB
-XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; VBN diode, I_vi (gate of MN2)
-XMN2 VBP VBN VSS VSS sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 1:1, I_vi into the PMOS diode
-XMPD VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; VBP diode, I_vi (the ring's source is 2x)
-XMCP IREF_CP VBP VDD VDD sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u     ; I_vi/4 to the pump's diode
+XMLC SC NGB VDD VDD sg13_lv_pmos w=8u l=2u m=52 as=2.72p ad=2.72p ps=16.68u pd=16.68u                      ; clamp copy of MLA, 2x (MCA carries 2x MFA's current)
+XMCA VBN GA SC VDD sg13_lv_pmos w=10u l=0.3u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; 2x MFA: the copies run at 2*I_vi, so each copy's relative noise (white gm/I^2, flicker 1/(W*L)) is half
+XMCB VBN NGB VDD VDD sg13_lv_pmos w=8u l=2u m=44 as=2.72p ad=2.72p ps=16.68u pd=16.68u                     ; 2x MFB (same reason)
+XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; VBN diode, 2*I_vi; L=3u, gm/ID ~3.9 (VGS ~0.67 V at ss, 125 C: MCA/MCB keep 0.2 V to saturation), W*L 120 um^2
+XMN2 VBP VBN VSS VSS sg13_lv_nmos w=10u l=3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; 1:1, 2*I_vi into the PMOS diode (0.17 V to saturation at ss, 125 C, the lock point)
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 m=8 as=11.52p ad=9.12p ps=66.88u pd=50.28u                    ; VBP diode, 2*I_vi: the ring's source is 1:1; L=2u, W*L 768 um^2, gm/ID ~7.4 (the source's headroom); unit of six 8u fingers (one 48u finger wants 0.13 V more VSG in PSP and left MN2 in triode)
+XMCP IREF_CP VBP VDD VDD sg13_lv_pmos w=52u l=2u ng=6 as=12.48p ad=9.88p ps=70.88u pd=53.28u                    ; 13/12 of one unit of MPD's eight: I_vi/3.69 to the pump's diode (the gain calibration's CAL_G_MILLI = 455 with it keeps f_c)
 * decoupling of the ring's bias gates (Cgd kicks of the ring's source on VBP)
 XCDN VBN VSS cap_cmim w=20u l=20u                                                           ; 0.6 pF
 XCDP VDD VBP cap_cmim w=20u l=20u                                                           ; 0.6 pF

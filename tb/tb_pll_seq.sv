@@ -7,7 +7,8 @@
 // and fb_stop stops it. f_band is a made-up table of VMID frequencies, 1500 to 600 MHz, falling with the band
 // code, with at least 2.5% between each band and N * f_ref at the N used here. The calibration sees
 // (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.1 V * slope, so the trim expected is the t minimising
-// |(6 + t) * 100 * slope - 522| (pll_ctrl.sv, CAL_TRIM): slope 0.6525/V gives trim 2, 0.4015 gives 7, 0.87 gives 0.
+// |(6 + t) * 100 * slope - 455| (pll_ctrl.sv: CAL_TRIM, CAL_G_MILLI = 455): slope 0.56875/V gives trim 2 and 0.7583
+// gives 0 (each at its trim's centre, 4.55/(6 + t)); 0.355 gives 7 (trim 7 below 0.364/V).
 // One line a case, then "N passed, M failed"; a failed case exits with $fatal at the end.
 
 `timescale 1ps / 1ps
@@ -40,7 +41,7 @@ module tb_pll_seq;
                 .calfail, .last_count, .seq_state);
 
   // ---- the made-up oscillator and loop ----------------------------------------------------------------------------
-  real slope  = 0.6525;                 // relative frequency change a volt of VCTRL
+  real slope  = 0.56875;                 // relative frequency change a volt of VCTRL
   real e_acq  = 0.001;                  // FB error while the aid acts
   real e_lock = 0.0;                    // FB error while the PFD tracks
   bit  fb_stop = 1'b0;
@@ -152,7 +153,7 @@ module tb_pll_seq;
     trim_expect = 0;
     best = 1.0e9;
     for (int t = 0; t < 8; t++) begin
-      err = (6 + t) * 100.0 * s - 522.0;
+      err = (6 + t) * 100.0 * s - 455.0;
       if (err < 0.0) err = -err;
       if (err < best) begin best = err; trim_expect = t; end
     end
@@ -241,7 +242,9 @@ module tb_pll_seq;
     end
 
     // ---- 3. a write restarts: N = 14 and a new slope: band 12, trim 7 ---------------------------------------
-    slope = 0.4015;
+    // The search takes band 12 (725 MHz at VMID); at this slope its count at VLO stays under 256 (725 x (1 -
+    // 0.0355) = 699.3 MHz against 700: band 12 stays above 0.345/V) and trim 7 serves it (below 0.364/V).
+    slope = 0.355;
     write_cfg(5'b01110, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
     wait_state(S_PRESET, 10, w);
     wait_state(S_LOCKED, 6000, k);
@@ -252,13 +255,13 @@ module tb_pll_seq;
     verdict(ok, dl);
 
     // ---- 4. trim 0 from other counts, N = 16 ------------------------------------------------------------------
-    slope = 0.87;
+    slope = 0.7583;
     write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
     wait_state(S_LOCKED, 6000, k);
     ok = k >= 0 && band == 4'd10 && trim == 3'd0 && trim_expect(slope) == 0;
-    $sformat(dl, "calibration, slope 0.87/V: band %0d, trim %0d (expect 0), lock %0d", band, trim, lock);
+    $sformat(dl, "calibration, slope 0.7583/V: band %0d, trim %0d (expect 0), lock %0d", band, trim, lock);
     verdict(ok, dl);
-    slope = 0.6525;
+    slope = 0.56875;
 
     // ---- 5. direct mode: straight to ACQ with the band and trim written --------------------------------------
     write_cfg(5'b10000, 4'd5, 1'b0, 3'd3, 1'b0, 1'b1, 1'b1);
@@ -349,7 +352,7 @@ module tb_pll_seq;
                k, n_hi, trail_str());
       verdict(ok, dl);
     end
-    slope = 0.6525;
+    slope = 0.56875;
     write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
     wait_state(S_LOCKED, 6000, k);
     ok = k >= 0 && !calfail && band == 4'd10 && trim == 3'd2;

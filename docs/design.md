@@ -53,7 +53,7 @@ by hand from the loop equations below; measured figures live in the datasheet an
   sequencer (pll_seq): BIAS (800 REF cycles, PRE = VMID, PFD and aid held) -> PRESET -> SEARCH (binary, MSB first,
   count FB over 64 REF cycles at each trial band, keep the bit if the count >= 64) -> CAL (counts over 256 REF cycles
   at VLO and VHI; the next slower band if the count at VLO is above 256; a gain under half of what trim 7 serves
-  fails the try; trim t minimising |(6 + t)(hi - lo) 1000 - 522 (hi + lo)|, the design's k = 0.9 at trim 4) ->
+  fails the try; trim t minimising |(6 + t)(hi - lo) 1000 - 455 (hi + lo)|: trim 4 at tt for the current-fed ring, 522 before it) ->
   ACQ (PRE = 00, aid, PFD held) -> TRACK (two windows with |count - 256| <= 1: lock) -> LOCKED (monitor: a window
   with |count - 256| >= 3 sets mon and lol; two in a row, the aid stuck, or no lock within 8 windows: a retry; after
   3 tries CALFAIL, parked with PRE = VMID). FB counts (pll_cnt) are windows timed in the REF domain: a Gray-coded FB
@@ -67,7 +67,7 @@ by hand from the loop equations below; measured figures live in the datasheet an
 | cell | ports in order | notes |
 |---|---|---|
 | pll_bias | IB_VI IB_CP VLO VMID VHI VDD VSS | IB_* are 10 uA sinks (NMOS mirror drains) into the user's PMOS diode; taps as above |
-| pll_vi | VCTRL IB_VI VBP VBN IREF_CP VDD VSS | VBP: gate voltage of the ring's current source (VBN: its NMOS copy, unused by the ring); IREF_CP sources I_vi/4 |
+| pll_vi | VCTRL IB_VI VBP VBN IREF_CP VDD VSS | VBP: gate voltage of the ring's current source (VBN: its NMOS copy, unused by the ring); IREF_CP sources I_vi/3.69 |
 | pll_ring | VBP VBN B0 B1 B2 B3 PH VDD VSS | B = 0 is the fastest band; each code adds cap (binary, B3 the MSB) |
 | pll_buf | PH CLKOUT CKD VDD VSS | CLKOUT drives 100 fF; CKD is the divider's copy |
 | pll_div23 | CK MC CK23 VDD VSS | MC = 1 divides by 3, MC = 0 by 2 |
