@@ -148,7 +148,8 @@ plots: $(MPL)
 # run's summary is its last lines. Each run's folder is build/crossings/BENCH_CROSSING (report in spec/table.md).
 .PHONY: crossings
 XSIM := signoff sim -j 2
-crossings: cosim
+crossings: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+crossings: $(MPL) cosim layout
 	-$(XSIM) signoff/pll.toml pump --corner slow --at temp=-40 --samples 0 --out build/crossings/pump_a
 	-$(XSIM) signoff/pll.toml search --corner slow --at temp=-40 --out build/crossings/search_a
 	-$(XSIM) signoff/pll.toml locked --corner slow --at temp=-40 --out build/crossings/locked_a
@@ -167,9 +168,10 @@ crossings: cosim
 
 # ---- the whole transistor loop, outside CI ----------------------------------------------------------------------
 # bench loop_full of bench/full.toml at tt, slow and fast side by side: the model bench's characterisation, then the
-# loop bench's start as the whole transistor deck (every block transistors), 4-7 us; about 1.5-2.5 hours a corner
-# on one core each. signoff sim exits non-zero on a missed row: make goes on. Each corner's figures are the last
+# loop bench's start as the whole transistor deck (every block transistors), 4-7 us; about 45-50 minutes a corner
+# on one core each (about 9 minutes a simulated microsecond). signoff sim exits non-zero on a missed row: make goes on. Each corner's figures are the last
 # lines of build/loop_full/spec/loop_full/CORNER/run.log; the datasheet records them, failures too.
 .PHONY: loop-full
-loop-full: cosim model
+loop-full: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+loop-full: $(MPL) cosim model layout
 	-signoff sim -j 3 bench/full.toml loop_full --out build/loop_full

@@ -44,7 +44,8 @@ python3 bench/model.py loop
 python3 bench/model.py full
   As `loop`, from the same start, but the run is the whole transistor deck (pll_core: every block transistors, the
   logic in d_cosim), 1.3 x the model's lock time + 1.5 us within 4..7 us; the same figures, with loop_form = full.
-  About 20 minutes a microsecond at tt, so outside CI: bench `loop_full` of bench/full.toml, `make loop-full`.
+  About 9 minutes a microsecond (38-43 minutes for 4.3-5.2 us, three corners side by side, 2026-12-23), so outside
+  CI: bench `loop_full` of bench/full.toml, `make loop-full`.
 """
 import concurrent.futures as cf
 import math
@@ -287,7 +288,7 @@ LOOP_US_MAX = 11.0          # ... but no longer (the run's wall time: about a mi
 LOOP_HELD_US = 3.5          # slow, CI run of 2026-12-22 with +2 us: the phase still crept -5.5 ps/us at 5.4 us
                             # (-3 ps, approaching with about 1.6 us), over the settling test's 2 ps/us
 FULL_US_MIN = 4.0           # the whole transistor deck (mode full): 1.3 x the model's lock time + FULL_HELD_US,
-FULL_US_MAX = 7.0           # within these (about 20 minutes a microsecond at tt: a whole run in 1.5-2.5 hours);
+FULL_US_MAX = 7.0           # within these (about 9 minutes a microsecond: a whole run in 40-65 minutes);
 FULL_HELD_US = 1.5          # held_us >= 1 us is then readable, the settling test of spe_ps mostly is not
 FULL_MINUTES = 175          # ngspice's time-out for the whole deck (the bench's own minutes in bench/full.toml: 180)
 LOCKED_PHASE = 0.5e-9

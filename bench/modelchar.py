@@ -233,10 +233,18 @@ def osc_path():
                     ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0"]
 
 
+# The ring's rail VR starts high (the operating point holds the ring still) and settles within about 10 ns: read
+# from the start, rises 3..8 gave a frequency 2.3-2.4% high at slow, band 1 (0.35 and 0.80 V; rises 11..16 within
+# 0.2% of rises 30..35), and the model's lock point at N = 16 sat 55 mV below the whole transistor loop's (make
+# loop-full, docs/failures.md). The oscillator-path decks of bench/pllbench.py wait 12 ns for the same reason.
+OSC_SETTLE = 12e-9
+
+
 def osc_deck(e, bands, vs, per0, band_ratio=1.4):
     """CLKOUT frequency of each band at each VCTRL point (ascending), one transient a point; per0 is an estimate
     of the first point's period. Each next band starts band_ratio x slower than the last band's first (slowest)
-    point; then each point (faster) starts from the last measured period: 60 steps a period and 14 periods."""
+    point; then each point (faster) starts from the last measured period: 60 steps a period, OSC_SETTLE and then
+    14 periods, the period read over rises 3..8 after OSC_SETTLE."""
     if list(vs) != sorted(vs):
         raise ModelCharError("osc points must be ascending")
     vdd = e["vdd"]
@@ -250,10 +258,10 @@ def osc_deck(e, bands, vs, per0, band_ratio=1.4):
         ctl.append(f"let per = {band_ratio}*pfirst")
         for j, v in enumerate(vs):
             ctl += [f"alterparam code = {b}", f"alterparam vc = {v:.5f}", "reset",
-                    "let tstep = per/60", "let tstop = 14*per",
+                    "let tstep = per/60", f"let tstop = {OSC_SETTLE:.3g} + 14*per",
                     "tran $&tstep $&tstop",
-                    f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3",
-                    f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8",
+                    f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3 from={OSC_SETTLE:.3g}",
+                    f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8 from={OSC_SETTLE:.3g}",
                     "let pm = (tb-ta)/5", "let spc = pm/tstep",
                     f'echo "osc {b} {v:.5f} $&pm $&spc"',
                     "let per = pm"]
@@ -308,9 +316,9 @@ def drift_deck(e, band, vs, temp, per0=1.25e-9):
     for vdd in DRIFT_VDDS:
         for v in vs:
             lines += [f"alterparam vdd = {vdd}", f"alterparam vc = {v:.5f}", "reset",
-                      "let tstep = per/60", "let tstop = 14*per", "tran $&tstep $&tstop",
-                      f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3",
-                      f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8",
+                      "let tstep = per/60", f"let tstop = {OSC_SETTLE:.3g} + 14*per", "tran $&tstep $&tstop",
+                      f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3 from={OSC_SETTLE:.3g}",
+                      f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8 from={OSC_SETTLE:.3g}",
                       "let pm = (tb-ta)/5", "let spc = pm/tstep",
                       f'echo "drift {temp} {vdd} {v:.5f} $&pm $&spc"', "let per = pm"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"

@@ -326,10 +326,13 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
         "* the PFD starts idle (both flops reset: A precharged, B high), as after PRE, so it pumps nothing",
         "* before the first edges",
         f".ic v(xcore.xpfd.au)={vdd} v(xcore.xpfd.ad)={vdd} v(xcore.xpfd.bu)={vdd} v(xcore.xpfd.bd)={vdd}",
-        # rshunt: 1 TOhm from every node to ground (1 pA at 1 V, far below any current a bench reads). The whole
-        # deck's operating point needs source stepping at every corner and failed outright at ss, 1.14 V, -40 C
-        # (every node NaN); with it, it converges by gmin stepping (docs/crossings.md, section 3).
-        ".control", "set num_threads=1", "option method=trap", "option rshunt=1e12",
+        # rshunt: 10 GOhm from every node to ground (100 pA at 1 V, far below any current a bench reads: on
+        # VCTRL about 0.06 ps of static phase error at Icp = 25 uA). The whole deck's operating point needs source
+        # stepping at every corner and failed outright at ss, 1.14 V, -40 C (every node NaN); 1 TOhm brought it
+        # back by gmin stepping until the V-to-I's long-L mirrors (random_jitter attempts), then failed there
+        # again (transient op past the bench's 10 minutes); with 10 GOhm it converges by gmin stepping in
+        # seconds (docs/crossings.md, section 3).
+        ".control", "set num_threads=1", "option method=trap", "option rshunt=1e10",
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
         f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
         f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold) v(pre0) "

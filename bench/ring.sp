@@ -5,7 +5,10 @@
 * their middle, VCTRL by linear interpolation between them, and the frequency there at VDD = 1.14, the corner's
 * own and 1.26 V (VCTRL held): vdd_push_pct = 100 (f(1.26)/f(1.14) - 1), vdd_sens_mhz_v over the same span;
 * duty_pct, CLKOUT's duty at VDD/2 over 4 cycles of the corner's own run (pll_buf's 45-55%, gates nothing).
-* Frequency: trap, >= 55 steps a cycle, period over 5 cycles after 3 (start kick by .ic). I_vi = 4 * IREF_CP
+* Frequency: trap, >= 55 steps a cycle, period over 5 cycles after 11 (start kick by .ic): the ring's rail VR
+* starts high (the operating point holds the ring still) and settles within about 8 cycles; over cycles 3..8
+* the frequency read 2.3-2.4% high at slow (band 1, 0.35 and 0.80 V; cycles 11..16 within 0.2% of cycles
+* 30..35; docs/failures.md). I_vi = 48/13 * IREF_CP (pll_vi: XMCP is 13/12 of one of MPD's eight units at 2 I_vi)
 * (through VIREF). Every meas is checked: each starts from a sentinel that a failed meas would leave in place
 * (ngspice keeps a failed meas's old value); any failure is counted and printed, and then no figure is printed.
 .param code=0 vc=0.575 vdds={vdd}
@@ -81,14 +84,14 @@ while b lt 16
     alterparam vc = $&v
     reset
     let tstep = per/55
-    let tstop = 10*per
+    let tstop = 18*per
     tran $&tstep $&tstop
     let ta = -1
     let tb = -1
     let iv = -1
     let ir = 1
-    meas tran ta when v(ph)=0.55 rise=3
-    meas tran tb when v(ph)=0.55 rise=8
+    meas tran ta when v(ph)=0.55 rise=11
+    meas tran tb when v(ph)=0.55 rise=16
     * a period longer than this run allows (a band step wider than 1.3x the last band's period, as with the MSB
     * cap doubled): again with a window 2.5x as long, then once more at the period found (>= 55 steps a cycle);
     * ta and tb are the bench's may_fail, and a point still unmeasured counts as failed below
@@ -96,21 +99,21 @@ while b lt 16
       echo "window too short: band $&b vctrl $&v, run again"
       let per = 2.5*per
       let tstep = per/55
-      let tstop = 10*per
+      let tstop = 18*per
       tran $&tstep $&tstop
       let ta = -1
       let tb = -1
-      meas tran ta when v(ph)=0.55 rise=3
-      meas tran tb when v(ph)=0.55 rise=8
+      meas tran ta when v(ph)=0.55 rise=11
+      meas tran tb when v(ph)=0.55 rise=16
       if ta gt 0 and tb gt ta
         let per = (tb-ta)/5
         let tstep = per/55
-        let tstop = 10*per
+        let tstop = 18*per
         tran $&tstep $&tstop
         let ta = -1
         let tb = -1
-        meas tran ta when v(ph)=0.55 rise=3
-        meas tran tb when v(ph)=0.55 rise=8
+        meas tran ta when v(ph)=0.55 rise=11
+        meas tran tb when v(ph)=0.55 rise=16
       end
     end
     meas tran iv avg i(VIREF) from=ta to=tb
@@ -124,7 +127,7 @@ while b lt 16
     end
     let idx = b*5+j
     let fm[idx] = 1e-6/per
-    let im[idx] = 4*iv
+    let im[idx] = 3.6923*iv
     if j = 4
       let pr[b] = -ir*v(vdd)[0]*1e3
     end
@@ -170,12 +173,12 @@ while jj lt 3
   alterparam vdds = $&vv
   reset
   let tstep = per/55
-  let tstop = 10*per
+  let tstop = 18*per
   tran $&tstep $&tstop
   let ta = -1
   let tb = -1
-  meas tran ta when v(ph)=0.55 rise=3
-  meas tran tb when v(ph)=0.55 rise=8
+  meas tran ta when v(ph)=0.55 rise=11
+  meas tran tb when v(ph)=0.55 rise=16
   if ta lt 0 or tb lt 0
     let bad = bad + 1
     echo "meas failed: push at vdd $&vv"
@@ -183,20 +186,20 @@ while jj lt 3
   if tb gt ta
     let fp[jj] = 5e-6/(tb-ta)
   end
-* CLKOUT's duty at VDD/2 on the corner's own supply: high time over its rises 3..6 against their span
+* CLKOUT's duty at VDD/2 on the corner's own supply: high time over its rises 11..14 against their span
   if jj = 1
     let vh = vv/2
     let hsum = 0
     let tc0 = -1
     let tc4 = -1
-    meas tran tc0 when v(clkout)=$&vh rise=3
-    meas tran tc4 when v(clkout)=$&vh rise=7
+    meas tran tc0 when v(clkout)=$&vh rise=11
+    meas tran tc4 when v(clkout)=$&vh rise=15
     if tc0 lt 0 or tc4 lt 0
       let bad = bad + 1
       echo "meas failed: duty span"
     end
-    let c = 3
-    while c lt 7
+    let c = 11
+    while c lt 15
       let tr = -1
       let tf = -1
       meas tran tr when v(clkout)=$&vh rise=$&c

@@ -11,7 +11,62 @@ outside CI, with each block's shortest bench:
   `signoff/pll.toml` whole (same cells, benches and rows; no limit changed) and only adds the two corners. The
   included file fixes its name to `pll`, so every run of it gives `--out`.
 
-`make crossings` runs them all (one bench at a time, at most two ngspice runs at once). The figures below come from
+`make crossings` runs them all (one bench at a time, at most two ngspice runs at once).
+
+## Run of 23 Dec 2026 on the circuits of commit 4af3642 (the design as it stands)
+
+`make crossings` in a clean worktree of commit 4af3642, 03:53-05:03 UTC, with the Makefile of this commit (which
+builds the drawn pump first; docs/failures.md), beside a CI run and `make loop-full` (load 6-15 on 8 cores, so the
+run times below are loaded ones). Every figure is from the **schematic**, with the drawn pump's **extracted**
+netlist wherever pll_cp is simulated (pump, search, locked). Run time: the run folder's wall time, from its header
+to its newest file. The ring and the divider at (a) are CI's own slow runs at -40 C and were not repeated; the pump
+ran with `--samples 0` (nominal devices), so `spe_pump` and `ref_spur` (20 samples a corner) are shown for
+information; `power` is a tt row, shown as the crossing's run judged it. The divider's sweep now stops at 2800 MHz,
+so its top frequency reads "2800" where the circuit counts right at every point of the sweep.
+
+| Bench | Crossing | Figures the rows read (limit) | Met | Run time |
+|---|---|---|---|---|
+| ring | (b) fast 125 C 1.14 V | fmin 387.7 MHz (<= 500), fmax 1430.6 MHz (>= 800), overlap 7.18 % (>= 1), vdd_push -1.73 % (-5..5) | met | 181 s |
+| ring | (c) ss_rcbcs, -40 / 125 C | fmin 331.8 / 371.8 MHz, fmax 1181.7 / 1300.9 MHz, overlap 9.23 / 4.70 %, vdd_push -0.59 / -0.33 % | met | 217 / 185 s |
+| ring | (c) ff_rcwcs, -40 / 125 C | fmin 222.4 / 258.5 MHz, fmax 979.4 / 1154.8 MHz, overlap 11.18 / 5.12 %, vdd_push -2.47 / -2.41 % | met | 121 / 110 s |
+| div | (b) | count_error 0 (<= 0), fmax >= 2800 MHz (>= 2200) | met | 236 s |
+| div | (c) ss_rcbcs, -40 / 125 C | count_error 0 / 0, fmax >= 2800 / >= 2800 MHz | met | 227 / 228 s |
+| div | (c) ff_rcwcs, -40 / 125 C | count_error 0 / 0, fmax >= 2800 / >= 2800 MHz | met | 159 / 155 s |
+| pump | (a) slow -40 C | slope 100.2 % (90..110), dead zone 0 ps (<= 0); nominal: spe 12.2 ps, mismatch 2.67 %, spur -76.3 dBc | met | 221 s |
+| pump | (b) | slope 100.7 %, dead zone 0 ps; nominal: spe 0.13 ps, mismatch 2.41 %, spur -75.7 dBc | met | 100 s |
+| pump | (c) ss_rcbcs | slope 100.9 %, dead zone 0 ps; nominal: spe 16.4 ps, mismatch 1.96 %, spur -74.0 dBc | met | 98 s |
+| pump | (c) ff_rcwcs | slope 101.6 %, dead zone 0 ps; nominal: spe 2.46 ps, mismatch 1.70 %, spur -78.1 dBc | met | 70 s |
+| search | (a) / (b) / ss_rcbcs / ff_rcwcs | search_step 1.0e-5 / 0.034 / 0.0086 / 4.9e-5 mV (<= 5) | met | 86 / 41 / 39 / 24 s |
+| locked | (a) slow -40 C | **none**: the probe's operating point ran past the bench's 10 minutes (transient op) | **failed** (not measured) | 737 s |
+| locked | (a), rerun with rshunt 10 GOhm (05:03-05:07 UTC) | count_error 0 (<= 0), error_reduction 94.4 % (>= 20), power 2.161 mW; the probe's operating point by gmin stepping | met | 255 s |
+| locked | (b) | count_error 0 (<= 0), error_reduction 100.5 % (>= 20), power 2.610 mW (<= 9, a tt row) | met | 526 s |
+| locked | (c) ss_rcbcs | count_error 0, error_reduction 93.2 %, power 2.832 mW | met | 243 s |
+| locked | (c) ff_rcwcs | count_error 0, error_reduction 101.8 %, power 2.124 mW | met | 292 s |
+
+The ring bench of this run read each frequency over the ring's rises 3..8, before its rail had settled: up to
+2.4% high in the fastest bands (docs/failures.md); the ring bench now reads rises 11..16, and these ring figures
+were not run again with it (the margins above are 23% and more on fmin and fmax, 3.7% on the overlap).
+
+Commands: as in the Makefile's `crossings` target, each with `--out build/crossings/BENCH_CROSSING`; the rerun at
+(a) is `signoff sim -j 2 signoff/pll.toml locked --corner slow --at temp=-40 --out build/crossings/locked_a2` on
+this commit's bench/pllbench.py (rshunt 10 GOhm).
+
+An earlier run, on the circuits of commit a2bbc04 (before the random-jitter V-to-I and the new calibration target;
+2026-12-23, its run folders lost with the machine that ran it, its figures as read from its logs then), met every
+row but one: the locked bench at (b) could not judge error_reduction_pct (a common drift of -20 to -647 ps over the
+ten cycles, and the minus run not moving toward zero); the locked bench read 85.1 % at (a), 86.6 % at ss_rcbcs and
+95.1 % at ff_rcwcs, power 1.58-2.20 mW; pump slopes 100.2-102.5 %. On the present circuits (b) reads 100.5 %, both
+runs moving toward zero.
+
+The failure at (a): the whole-PLL deck's operating point at ss, 1.14 V, -40 C failed every stepping again once the
+V-to-I's mirrors went to long L (random_jitter attempts), as it had before rshunt (section 3 below); the same
+happened to `make loop-full` at the fast corner (ff, -40 C). Copies of both probe decks cut to 50 ps converge by
+gmin stepping in seconds with rshunt 10 or 100 GOhm and not with 1 TOhm; the whole-PLL deck now uses 10 GOhm
+(100 pA at 1 V; on VCTRL about 0.06 ps of static phase error). docs/failures.md has the entry.
+
+## Runs of 22 Dec 2026
+
+The figures below come from
 the runs of 22 Dec 2026, 05:24-06:05 UTC, each through the same `signoff sim` command as the target's (with `-j 1`
 and two benches side by side instead of `-j 2`, one at a time). Every figure is from the **schematic** (transistors,
 kit models at the crossing; no layout). The ring and divider rows hold at -40 and 125 C at every corner, so at the

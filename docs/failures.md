@@ -10,6 +10,11 @@ unless a line says otherwise; the run is named where one made the figure.
   (m = 4) carry (an op run at tt by hand); an earlier ring sized with 40 um starving devices ran at about a quarter
   of its intended current. Fix: mirrors and current sources are built from copies of one unit (w <= 10 um, `m=`),
   so that a ratio is a count of units.
+- **One 48 um PMOS finger left the V-to-I's MN2 in triode (random_jitter attempt 3, fixed).** The ring's source
+  XMS and its diode MPD went to L = 2 um as a unit of 48u (so that IREF_CP stays one unit of MPD's eight). As one
+  finger (w=48u, ng=1) the PMOS needed about 0.13 V more VSG at 2*I_vi than two 24u fingers: VBP fell, MN2 went
+  0.01 V into triode at slow and g_vi fell from 166 to 148 uA/V (scratch control deck, build/rj0_scratch/t3c). Fix:
+  the same 48u unit drawn as six 8u fingers (ng=6), as the rule above wants: MN2 0.17 V from saturation.
 - **Starving devices next to the output made a slow ring.** With the switches at the rails and the starving devices
   at the output, their drain and Miller capacitance loaded the ring nodes: 400-570 MHz and k = 0.47. Fix: starving
   devices at the rails, strong inverters inside.
@@ -38,7 +43,7 @@ unless a line says otherwise; the run is named where one made the figure.
   ring slowed); the new meas check caught it. Fix: 2 ns. Vectors made in a `.control` loop vanished at the next
   run: fix, created before the first run.
 
-- **Random jitter misses its row (open): 24.1 ps rms at slow against 15 ps** (model estimate, bench/rj.py, N = 16;
+- **Random jitter missed its row: 24.1 ps rms at slow against 15 ps (fixed: 12.2 ps)** (model estimate, bench/rj.py, N = 16;
   tt 21.5, fast 20.8 ps; `signoff sim signoff/pll.toml model --corner slow`, 2026-12-22). By source at slow: the
   V-to-I 22.1 ps, the ring's current source XMS 8.5, the ring's own devices 2.7, the pump 2.5, the bias 2.1, the
   filter's resistor 1.2. Per device, the V-to-I's output mirror chain (MPD, MN2, MND, XMS, all L = 0.3 um) gives
@@ -49,7 +54,12 @@ unless a line says otherwise; the run is named where one made the figure.
   -105.2 dBc/Hz. isf_rms is 1.25, not the rule of thumb 0.41: the ring is current-fed, so charge put on a node
   while it is high lands on the rail, whose own kicks agree with Kvco/g_vi within 1%. Fix owed: fewer mirror
   copies between the V-to-I and the ring (PMOS copies feeding VR directly), longer L and lower gm/ID in those left,
-  a quieter floor. An early version of the estimate had 2 pi too many in the loop gain (f_c 7.6 MHz against the
+  a quieter floor. Fixed in three recorded attempts (docs/attempts/random_jitter-1..3.md, model bench at slow): the
+  mirror chain at long L (MND/MN2 10u/3u, MPD and XMS 48u/2u units), the copies at 2 I_vi with XMS a 1:1 copy of
+  MPD, the floor devices at L = 2 um and OTA B at eight times its current: 24.1 -> 18.0 -> 12.5 -> 12.2 ps (vi 10.5,
+  ringsrc 4.3, pump 2.7, ring 2.5, bias 2.4, filter 1.3). What is left is white noise of MFB (its gm/ID tied to the
+  clamp MLA, a same-unit copy), XMS (its gm/ID set by the rail's headroom, 0.39 V at slow) and MPD. The cost: pll_vi
+  draws 1.23 mW at tt (0.77 mW before; its architecture budget of 0.3 mW was already missed), inside the 9 mW row. An early version of the estimate had 2 pi too many in the loop gain (f_c 7.6 MHz against the
   model's 1.7) and read 15.5 ps; holding its crossover against bw_mhz found it, and tests/test_rj.py checks the
   loop gain against the model's hand-worked loop.
 
@@ -219,6 +229,33 @@ unless a line says otherwise; the run is named where one made the figure.
   NaN, "timestep too small", even with 200 gmin and source steps; at every other corner the deck converges only by
   source stepping. Fix: the whole-PLL deck (bench/pllbench.py, core_deck) sets `option rshunt=1e12` (1 pA at 1 V,
   far below any current a bench reads), with which it converges by gmin stepping.
+- **The whole-PLL deck's operating point failed again at the cold corners after the V-to-I's long-L mirrors**
+  (random_jitter attempts). `make loop-full` at fast (ff, 1.26 V, -40 C): every stepping failed, then "Transient op
+  failed, timestep too small" (bench loop_full, 2026-12-23); `make crossings`, locked bench at slow -40 C: the
+  probe's transient op ran past the bench's 10 minutes. Copies of both probe decks cut to 50 ps (build/diag_f,
+  build/diag_la): with rshunt 1 TOhm the same failure; with 100 GOhm or 10 GOhm, gmin stepping converges in seconds.
+  Fix: rshunt 10 GOhm (100 pA at 1 V: on VCTRL about 0.06 ps of static phase error at Icp = 25 uA).
+- **The model's oscillator table and the ring bench read the ring before its rail settled (found by `make
+  loop-full`).** The whole transistor loop at slow (bench loop_full, 2026-12-23, commit 4af3642's circuits) read
+  step_error_pct 52.0% against the model (144.6% on commit a2bbc04's circuits, where a cycle slipped), far past
+  the 30% that asks for a cause. Its phase record after the hand-over (compare_trace.txt) decays at the model's
+  rate but from a smaller frequency error: -495 against the model's -784 ps in the first REF cycle, the ratio
+  model/transistors 1.8 throughout. The loop settled at VCTRL = 0.553 V where the model's table put 800 MHz at
+  0.497 V (band 1, N = 16). Cause: the model's characterisation (modelchar.osc_deck and drift_deck) and the ring
+  bench start each point from an operating point that holds the ring still, so the ring's rail VR starts high
+  (0.837 V against 0.759 V running, slow, band 1, 0.553 V) and settles within about 10 ns, and both read the
+  period over rises 3..8 from the start: 819.3 MHz against 800.6 MHz settled there (a hand deck, build/diag_osc:
+  rises 3..8, 20..25 and 40..45), 2.3-2.4% high at 0.35 and 0.80 V in band 1, 0.5% in band 8, none in band 15.
+  The oscillator-path decks of bench/pllbench.py (pump, locked, search benches) already waited 12 ns. Fix: the
+  model's decks read rises 3..8 after 12 ns (OSC_SETTLE), the ring bench rises 11..16 (its duty rises 11..14);
+  the ring bench's I_vi column also used I_vi = 4 IREF_CP, left from before IREF_CP became I_vi/3.69.
+- **`make loop-full` and `make crossings` had no drawn pump.** Both ran their benches without building the pump's
+  GDS, which every bench with pll_cp now reads: on a fresh checkout each bench failed at once ("there is no file
+  build/layout/pll_cp.gds"). Fix: both targets build the layout first, in the project's venv (gdstk).
+- **The model bench timed out on a shared machine.** A clean-clone CI run of commit 4af3642 beside `make
+  loop-full` and `make crossings` (load 12-15 on 8 cores; 56 minutes) stopped the model bench at its 12 minutes at
+  every corner, in the jitter estimate's ISF run, so the model's rows and the bandwidth fault read nothing and the
+  run failed; every other bench met its rows. Fix: the bench's budget 16 minutes (6.0-8.5 on an unshared machine).
 - **The UP level converter turned its switch off late at ss, -40 C** (corner crossing, pump bench at the slow corner
   at -40 C, nominal devices: slope 89.0%, static phase error -116.3 ps, spur -61.6 dBc). Cause: the converter's
   pull-up PMOS (MPLU1/2) had its source on VHP, 0.64 V there, where |Vtp| is highest; with only that much gate
@@ -282,13 +319,21 @@ unless a line says otherwise; the run is named where one made the figure.
   had left out capacitance: 168 fF per node (gates 60, own drains and Miller 44, bit on 23, bits off through their
   switches 26, fixed and wire 15). With it, 308 uA / (0.75 V x 525 fF) = 783 MHz against 791 MHz simulated (tt,
   -40 C, band 1).
-- **The gain calibration runs at the top of its range at slow, and now near it at tt (open).** The calibration sets
+- **The gain calibration ran at the top of its range at slow, and near it at tt (mended in part, open).** The calibration sets
   the trim so that (6 + trim)(cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.522, a target drawn for the starved ring's
   k = 0.9. The current-fed ring's frequency rises more slowly with its current over VLO..VHI, so the model's cold
   starts pick trim 6-7 at tt, 7 at slow and 4-5 at fast over N = 10..16 (CI run of 2026-12-22); the starved ring
   took 5, 7 and 3 at N = 16 (CI run of commit cf30078), already at the top at slow. The bandwidth rows hold (model: 1.53-1.66 MHz at tt, 1.44-1.47 at slow), but a slower
   process or a colder die has no trim left. Fix owed: a target drawn for this ring (CAL_G_MILLI about 400, trim 4
   at tt) with the pump's base current raised to keep f_c (pll_cp's mirror ratio), checked at every corner.
+  Mended in part (after the random-jitter V-to-I, whose more exact mirrors raised the gain figure r at every corner):
+  CAL_G_MILLI 455 (r = 0.0455 at tt gives trim 4) with XMCP at 13/12 of one MPD unit (IREF_CP = I_vi/3.69, was
+  I_vi/4) to keep f_c. A first cut at 410 with I_vi/3.2 (a helper's run on the older V-to-I: trims 4 at tt, 6-7 at
+  slow, 2-3 at fast) read 1.90 MHz at slow, N = 10, 5% from the bandwidth row; on the new V-to-I it gave trims 2-3,
+  5 and 1-2 (model bench runs). Now (model bench runs of commit 4af3642's design): trims 3-4 at tt, 6-7 at slow (7 at
+  N = 12 and 16), 2 at fast; bandwidth 1.42-1.58, 1.70-1.84 and 1.37-1.40 MHz. Still open: at slow one count of the
+  256-period calibration window is about 6% of r, as large as a trim step, so two N still land on trim 7; a finer
+  count (a longer window) would centre it.
 - **The lock point does not stay in W after calibration over temperature (open; DR-3, stretch row drift_margin).**
   The model bench's drift figures (schematic: the lock band at both temperature and supply ends, against the
   corner's table) put the frequency at fixed VCTRL between -7.1% and +13.2% of the corner's own over the four ends
