@@ -128,16 +128,17 @@ $(MPL):
 RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
 MODELDIR := build/signoff/pll/spec/model/slow
+RUN      ?= CI run
 plots: $(MPL)
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic (CI run)" -o docs/tuning_tt.png
-	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset (CI run)" \
+	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic ($(RUN))" -o docs/tuning_tt.png
+	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset ($(RUN))" \
 	  -o docs/lock_tt.png
-	$(PLOTPY) docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate (CI run)" \
+	$(PLOTPY) docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate ($(RUN))" \
 	  -o docs/phase_noise_slow.png
 	$(PLOTPY) docs/plot.py cold build/signoff/pll/spec/model/tt/cold_trace.txt \
-	  --source "bench model, tt, N = 16, blocks' schematics and extracted pump (CI run)" -o docs/cold_start_tt.png
+	  --source "bench model, tt, N = 16, blocks' schematics and extracted pump ($(RUN))" -o docs/cold_start_tt.png
 
 # ---- corner crossings, outside CI -----------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow

@@ -87,10 +87,11 @@ def characterise(e):
         blk = mc.parse_blocks(log_blocks)
         vlo, vmid, vhi = blk["taps"]
         osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
-        # the longest runs first: two decks of interleaved bands, each starting from its fastest band; then the
+        # the longest runs first: two decks of interleaved bands, each starting from its fastest band (7.2-7.8
+        # minutes each beside a CI run and three whole-deck runs, load 17 on 8 cores: 14 minutes); then the
         # pump bench's sweep at VMID (bench/pumpchar.py) and its held currents at W's ends and VMID
         f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, 2)), osc_v, per0), f"mc_osc{k}",
-                             e["dir"], 8) for k, per0 in ((0, 1.0e-9), (1, 1.15e-9))]
+                             e["dir"], 14) for k, per0 in ((0, 1.0e-9), (1, 1.15e-9))]
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         log_div, _ = f_div.result()
@@ -374,18 +375,40 @@ def step_error_pct(pe_model, pe_tr, k0):
     return 100 * max(abs(m - t) for m, t in pairs) / scale
 
 
+# A phase error this close to half a REF period is the PFD's point of ambiguity: the FB edge falls by the REF
+# edge opposite, and which of the two the released PFD meets first is decided by tens of ps (its reset pulse is
+# 0.16-0.31 ns; the hold's release path is not in the model). CI run of commit 6305e84, loop bench at slow: the
+# aid handed over at -9.955 ns, 45 ps from the wrap; the transistors' PFD pumped UP (a cycle slipped, the record
+# read +9.13 ns next), the model's DN, and step_error_pct read 178%; from the next cycle, 3.2% (docs/failures.md).
+WRAP_MARGIN = 0.5e-9
+
+
+def first_clear_cycle(pe, k_from, t_ref, margin=WRAP_MARGIN):
+    """The first REF cycle k >= k_from whose phase error (s; None where no FB edge was paired) lies at least
+    `margin` inside +-t_ref/2, so that the model, started there, meets the same first edge as the transistors'
+    PFD; None if there is none."""
+    return next((k for k in range(k_from, len(pe))
+                 if pe[k] is not None and abs(pe[k]) <= t_ref / 2 - margin), None)
+
+
 def compare_after_handover(e, path, band, trim, t, vc, ref_edges, fb_edges, t_hand):
     """The model's phase-error response against the transistor run's, after the aid hands over (model_agreement).
 
     The model is started from the transistor run's state at its first REF edge k0 after the hand-over (the PFD's
-    hold released for good) with a paired FB edge: VC = VCTRL = the run's VC there (C1's voltage; VCTRL follows
+    hold released for good) with a paired FB edge whose phase error is clear of the PFD's wrap at +-T/2
+    (first_clear_cycle): VC = VCTRL = the run's VC there (C1's voltage; VCTRL follows
     within R C2, one REF cycle), FB lagging by the run's phase error there, the same band and trim, aid off; it runs
     to the record's end. The two phase errors are compared REF cycle by REF cycle (step_error_pct). So the
     comparison holds the PFD loop of the model against that of the transistors from the same state, and the aid's
     timing (which the settling run's pre-roll shifts by a few REF cycles: its counters run from the write, before
     the first REF edge) does not enter it. Returns (step_error_pct, k0, VC, phase)."""
     pe_tr = per_cycle(ref_edges, fb_edges)
-    k0 = next((k for k in range(len(ref_edges)) if ref_edges[k] > t_hand and pe_tr[k] is not None), None)
+    k_hand = next((k for k in range(len(ref_edges)) if ref_edges[k] > t_hand), len(ref_edges))
+    k0 = first_clear_cycle(pe_tr, k_hand, 1.0 / pb.F_REF)
+    if k0 is not None and k0 > k_hand:
+        print(f"# the comparison starts {k0 - k_hand} REF cycles after the hand-over: phase errors "
+              + ", ".join("none" if p is None else f"{p * 1e12:.0f} ps" for p in pe_tr[k_hand:k0])
+              + f" within {WRAP_MARGIN * 1e9:.1f} ns of the PFD's wrap")
     if k0 is None or len(ref_edges) - k0 < 6:
         raise mc.ModelCharError("fewer than six REF cycles with FB edges after the hand-over")
     v_h = float(np.interp(ref_edges[k0], t, vc))
@@ -511,7 +534,7 @@ def loop_bench(e, params, path, sweep_out, full=False):
     # the model against the transistors, REF cycle by REF cycle from the common first REF edge
     if t_hand is not None:
         step, k0, v_h, p_h = compare_after_handover(e, path, band, trim, t, vecs[3], ref_edges, fb_edges, t_hand)
-        print(f"# model against transistors from REF cycle {k0} (the first after the hand-over): VC {v_h:.4f} V, "
+        print(f"# model against transistors from REF cycle {k0} (the first clear one after the hand-over): VC {v_h:.4f} V, "
               f"phase {p_h * 1e12:.0f} ps, aid off")
         print(f"step_error_pct = {step:.1f}")
     # the locked bench's start in the model

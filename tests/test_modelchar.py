@@ -350,3 +350,15 @@ def test_logic_band_search_then_vlo_step():
     assert mc.logic_band(freq, 0.45, 0.55, 780e6) == 3
     # a target above every band: band 0, and no step
     assert mc.logic_band(freq, 0.45, 0.55, 2e9) == 0
+
+
+def test_first_clear_cycle_skips_the_pfd_wrap():
+    t_ref = 20e-9
+    # the CI record at slow: -9.955 ns at the hand-over (45 ps from the wrap), then +9.132 ns: starts at the second
+    assert mb.first_clear_cycle([-9.955e-9, 9.132e-9, 7.8e-9], 0, t_ref) == 1
+    assert mb.first_clear_cycle([9.955e-9, -9.132e-9, 7.8e-9], 0, t_ref) == 1      # the other sign, same answer
+    assert mb.first_clear_cycle([-9.0e-9, 9.6e-9], 0, t_ref) == 0                   # 1 ns from the wrap: clear
+    assert mb.first_clear_cycle([None, -9.7e-9, 3e-9], 0, t_ref) == 2               # no edge, then 0.3 ns: skipped
+    assert mb.first_clear_cycle([1e-9, 2e-9, 9.9e-9, 4e-9], 2, t_ref) == 3         # from k_from on only
+    assert mb.first_clear_cycle([9.9e-9, -9.8e-9], 0, t_ref) is None                # none clear
+    assert mb.first_clear_cycle([], 0, t_ref) is None

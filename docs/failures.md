@@ -249,6 +249,17 @@ unless a line says otherwise; the run is named where one made the figure.
   The oscillator-path decks of bench/pllbench.py (pump, locked, search benches) already waited 12 ns. Fix: the
   model's decks read rises 3..8 after 12 ns (OSC_SETTLE), the ring bench rises 11..16 (its duty rises 11..14);
   the ring bench's I_vi column also used I_vi = 4 IREF_CP, left from before IREF_CP became I_vi/3.69.
+- **The model's agreement row read 178% where the aid handed over at the PFD's wrap.** With the settled
+  oscillator table (above), the loop bench's start at slow (VC at VLO, 88 mV under the lock point) lets the phase
+  run to -9.955 ns by the hand-over, 45 ps from half a REF period (clean-clone CI run of commit 6305e84, beside
+  three whole-deck runs). There the FB edge falls by the REF edge opposite; the transistors' released PFD met REF
+  first and pumped UP (VCTRL +160 mV in one cycle; a cycle slipped, the record read +9.13 ns next and then decayed
+  cleanly), while the model, started at -9.955 ns, pumped DN: step_error_pct 178.3% against 20. The model leaves
+  out the hold's release path, and tens of ps decide at that point, so no start there is comparable. Fix: the
+  comparison starts at the first REF cycle after the hand-over whose phase error is at least 0.5 ns inside +-T/2
+  (bench/model.py, first_clear_cycle; more than the PFD's reset pulse, 0.16-0.31 ns); the skipped cycles are
+  printed. On that record: 3.2% from the next cycle (7.5% and 11.6% from the two after it); tt and fast start
+  where they did. The hand-over itself slips a cycle there, as a PFD released at half a period may.
 - **`make loop-full` and `make crossings` had no drawn pump.** Both ran their benches without building the pump's
   GDS, which every bench with pll_cp now reads: on a fresh checkout each bench failed at once ("there is no file
   build/layout/pll_cp.gds"). Fix: both targets build the layout first, in the project's venv (gdstk).
