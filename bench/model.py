@@ -15,8 +15,9 @@ python3 bench/model.py model
      every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
      with a hand calculation of the bandwidth at N = 16 beside the model's.
   4. The random jitter estimate at N = 16 (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise,
-     each through the linear loop; about 2 minutes): rj_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f)
-     by source). Not in the loop bench's run.
+     each through the linear loop; about 2 minutes): rj_ps (the worst N: N = 16's or the worst of its sources
+     scaled to each N), rj_n16_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f) by source). Not in the
+     loop bench's run.
   A failed simulation, a missing figure or a start of the lock sweep that does not lock exits non-zero.
 
 python3 bench/model.py loop

@@ -52,9 +52,10 @@ linear transfer (model/linear.h) and integrated over 10 kHz..25 MHz.
    included) and Kvco, R, C1, C2 and tau = pfd_delay + div_delay from the parameter file.
 4. rj = sqrt(2 integral L df) / (2 pi f_out), f_out = 800 MHz, over 10 kHz..25 MHz (each L(f) a power law between
    the .noise frequencies, integrated exactly); the total is the root sum of squares (sources uncorrelated).
-   Printed: rj_ps and rj_<source>_ps (ring, ring_white, ring_flicker, ringsrc, vi, bias, pump, filter), isf_rms,
-   isf_dc. Other N: the N = 16 sources scaled (the ring's phase noise by (f_N / 800 MHz)^2, K_I and Kvco by the
-   N line's Kvco) with that N's loop: rj_worstn_scaled_ps at the worst N (rj_worstn), a rougher estimate.
+   Printed: rj_n16_ps and rj_<source>_ps (ring, ring_white, ring_flicker, ringsrc, vi, bias, pump, filter) at
+   N = 16, isf_rms, isf_dc. Other N: the N = 16 sources scaled (the ring's phase noise by (f_N / 800 MHz)^2, K_I
+   and Kvco by the N line's Kvco) with that N's loop: rj_worstn_scaled_ps at the worst N (rj_worstn), a rougher
+   estimate. rj_ps, the row's figure (worst N), is the larger of rj_n16_ps and rj_worstn_scaled_ps.
    The L(f) table by source goes to $SIGNOFF_DIR/rj_pn.txt (docs/plot.py phase_noise draws it).
 
 A failed simulation, a missing or garbled figure, or a kick that has not settled raises RjError (the bench then
@@ -705,9 +706,11 @@ def compute(e, params, lines, sim, t0):
           f"carries {100 * float(np.mean(r_share / lf['filter'])):.0f}% of the filter's PSD (mean over the sweep)")
     for s in SOURCES + ("ring_white", "ring_flicker"):
         print(f"rj_{s}_ps = {rj[s] * 1e12:.3f}")
-    print(f"rj_ps = {rj_tot * 1e12:.3f}")
+    print(f"rj_n16_ps = {rj_tot * 1e12:.3f}")
     for n, r in per_n.items():
         print(f"# N = {n} (N = {N_RJ}'s sources scaled, that N's loop): rj {r * 1e12:.2f} ps")
     print(f"rj_worstn = {worst[0]}\nrj_worstn_scaled_ps = {worst[1] * 1e12:.3f}")
+    # the row is the worst N: the larger of N = 16's estimate and the worst scaled one
+    print(f"rj_ps = {max(rj_tot, worst[1]) * 1e12:.3f}")
     print(f"rj_s = {time.time() - t0:.0f}")
     return {"rj": rj_tot, **rj, "isf_rms": g_rms, "isf_dc": g_dc}

@@ -12,8 +12,10 @@ Chinese Academy of Sciences).
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
 the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
-in `signoff/pending`, which every CI run prints: random jitter, estimated at 24.1 ps at the slow corner against 15,
-is the one row of the specification missed. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+in `signoff/pending`, which every CI run prints: every row of the specification is met at tt, slow and fast (random
+jitter, an estimate, 12.2 ps at the slow corner against 15); the pending list holds the stretch rows missed
+(random jitter's 12 ps, the drift margin after calibration) and one found weakness (the gain calibration's trim
+near the top of its range at slow). The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
 kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
 netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
@@ -46,55 +48,55 @@ characterisations made in the same bench run at that corner), the schematic (tra
 areas and estimated wire loads) or the extracted layout. The charge pump alone is drawn: wherever pll_cp appears
 (pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
 capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
-signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN, every failure on the pending list)
-by `.ci/run` in a clean clone of commit a6579d0 on 2026-12-22 (44.2 minutes on 8 cores; the run of dbc8fa3 before
-it, without the flow and the jitter estimate, gave every other figure the same); every
-bench and corner is in docs/datasheet.md, and the review findings with their tests in docs/review.md. Rows on the
-pending list are marked so.
+signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS)
+by `.ci/run` in a clean clone of commit 47a2943 on 2026-12-23 (59.4 minutes on 8 cores that three whole-transistor runs shared; CI_FINAL); every bench and corner is in docs/datasheet.md, and the review findings with
+their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 272 / 324 | 219 / 255 | 338 / 414 | schematic, ring bench | CI run |
-| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1037 / 1221 | 884 / 1012 | 1210 / 1464 | schematic, ring bench | CI run |
-| 1 band overlap (-40 / 125 C) | >= 1% | 8.47 / 3.90 | 6.18 / 2.11 | 10.9 / 5.66 | schematic, ring bench | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 3.00 | 3.60 | 2.54 | model (extracted pump) | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.64-1.78 | 1.55-1.59 | 1.50-1.72 | model (extracted pump) | CI run |
-| 3 phase margin, every N | >= 55 deg | 60.7 | 61.2 | 60.3 | model (extracted pump) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | 2.8 | 6.1 | -1.3 | schematic, extracted pump, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 25.3 | 35.5 | 15.5 | schematic, extracted pump, pump bench | CI run |
-| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.2 | 18.3 / 51.3 | 12.8 / 59.5 | extracted layout, cp bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -76.5 | -78.3 | -73.0 | schematic, extracted pump, pump bench | CI run |
-| 6 random jitter (estimate, N = 16; worst N scaled) | <= 15 ps | 21.5 (24.4) | 24.1 (25.6) | 20.8 (21.2) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run (missed; pending) |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 272 / 310 | 234 / 257 | 317 / 379 | schematic, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1044 / 1164 | 946 / 1018 | 1157 / 1340 | schematic, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 11.5 / 7.56 | 8.36 / 5.23 | 15.0 / 9.76 | schematic, ring bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.98 | 3.44 | 2.64 | model (extracted pump) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.43-1.59 | 1.70-1.84 | 1.39-1.41 | model (extracted pump) | CI run |
+| 3 phase margin, every N | >= 55 deg | 61.3 | 59.7 | 60.0 | model (extracted pump) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | 2.3 | 5.0 | -4.3 | schematic, extracted pump, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 25.9 | 29.9 | 17.6 | schematic, extracted pump, pump bench | CI run |
+| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.5 | 15.5 / 48.9 | 13.2 / 63.1 | extracted layout, cp bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -75.4 | -77.5 | -71.2 | schematic, extracted pump, pump bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 13.4 (12.0) | 12.2 (11.6) | 12.4 (12.4) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz | <= 9 mW | 1.97 | 1.77 | 2.18 | schematic, extracted pump, locked bench | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.70 | 2.96 | 2.46 | schematic, extracted pump, settling run | CI run |
-| lock held | >= 1 us | 3.82 | 3.97 | 3.69 | schematic, extracted pump, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 92.5 | 0; 85.8 | 0; 99.1 | schematic, extracted pump, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 3.7 | 3.8 | 4.7 | model and schematic, extracted pump, loop bench | CI run |
+| 8 power at 800 MHz | <= 9 mW | 2.47 | 2.21 | 2.55 | schematic, extracted pump, locked bench | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.40 | 2.30 | schematic, extracted pump, settling run | CI run |
+| lock held | >= 1 us | 4.73 | 5.21 | 4.32 | schematic, extracted pump, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 98.7 | 0; 94.2 | 0; 103.5 | schematic, extracted pump, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 3.7 | 3.2 | 5.6 | model and schematic, extracted pump, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
-| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.70 ns, +0.096 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
-| supply push at lock (own row, -40 / 125 C) | +-5% | +3.3 / +2.6 | +4.4 / +3.4 | +2.3 / +1.8 | schematic, ring bench | CI run |
-| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.6; 99.6-103.6 | 102.5; 100.4-103.3 | 101.6; 98.0-102.9 | schematic, extracted pump, pump bench | CI run |
+| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
+| supply push at lock (own row, -40 / 125 C) | +-5% | -1.44 / -1.15 | -0.86 / -0.60 | -2.10 / -1.48 | schematic, ring bench | CI run |
+| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 97.6-103.6 | 102.0; 100.1-103.3 | 101.1; 96.9-103.4 | schematic, extracted pump, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
-| drift margin after calibration (stretch, gates nothing) | >= 0% | -13.7 | -11.0 | -14.5 | model | CI run (missed; pending `drift_after_calibration`) |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 12.2 | | model estimate | CI run (missed; pending `rj_stretch`) |
+| drift margin after calibration (stretch, gates nothing) | >= 0% | -7.7..-1.5 | -5.2..+0.0 | -10.8..-5.5 | model | CI run (missed; pending `drift_after_calibration`) |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
-benches; schematic: the same benches of the same commit with `--schematic`; docs/datasheet.md has the rest):
+benches; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`, 2026-12-23;
+docs/datasheet.md has the rest):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| pump slope at the lock point, schematic / extracted layout | 100.7 / 102.6% | 101.1 / 102.5% | 100.3 / 101.6% |
-| static phase error at the lock point, schematic / extracted layout | +9.2 / +6.5 ps | +13.4 / +13.3 ps | -4.6 / -0.1 ps |
-| reference spur, schematic / extracted layout | -81.4 / -77.4 dBc | -86.9 / -79.3 dBc | -80.2 / -74.0 dBc |
-| pump alone, worst of W's ends and -40 / 125 C, schematic / extracted layout | 57.9 / 39.2 ps | 65.4 / 51.3 ps | 83.0 / 59.5 ps |
+| pump slope at the lock point, schematic / extracted layout | 100.7 / 102.5% | 101.0 / 102.0% | 100.3 / 101.1% |
+| static phase error at the lock point, schematic / extracted layout | +10.3 / +7.2 ps | +8.5 / +10.9 ps | -10.1 / -1.6 ps |
+| reference spur, schematic / extracted layout | -80.6 / -76.5 dBc | -86.2 / -78.5 dBc | -76.7 / -72.0 dBc |
+| pump alone, worst of W's ends and -40 / 125 C, schematic / extracted layout | 58.4 / 39.5 ps | 62.3 / 48.9 ps | 88.0 / 63.1 ps |
 
-The transistor loop runs in the specification's two-run form: the whole transistor deck takes about an hour a
-corner here (the kit's PSP devices cost about 10 us a device and Newton iteration, and the PLL is about 380 of
-them), so the `loop` bench's settling run has the oscillator and dividers behavioural (fitted at each corner to the
-oscillator path's transistor characterisation and the divider's delay, both made in the same command) and the
-`locked` bench runs ten REF cycles of the whole transistor PLL started in lock. From a tap preset the lock aid
-pumps one packet and hands over at 1.27-1.37 us; with the PFD held while it acts, it is slower than the PFD alone
-from the taps (docs/review.md, RV-3).
+The transistor loop runs in the specification's two-run form in CI: the `loop` bench's settling run has the
+oscillator and dividers behavioural (fitted at each corner to the oscillator path's transistor characterisation and
+the divider's delay, both made in the same command) and the `locked` bench runs ten REF cycles of the whole
+transistor PLL started in lock. The whole transistor deck from the same start is `make loop-full` (outside CI,
+about 9 minutes a simulated microsecond; docs/datasheet.md): LF_SUMMARY From a tap preset the lock aid pumps one
+packet and hands over at 1.27-1.39 us; with the PFD held while it acts, it is slower than the PFD alone from the
+taps (docs/review.md, RV-3).
 
 ![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
 
@@ -105,18 +107,26 @@ active, poly, Metal1 to Metal4 and the MIM shown; 90 x 146 um with its five 1 pF
 
 Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impulse sensitivity function from charge
 kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
-linear loop and integrated over 10 kHz to 25 MHz. It misses its row: the ring's supply current (the V-to-I's mirror
-chain and floor) gives 22 of the 24 ps at slow (docs/failures.md).
+linear loop and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that N's loop, and the row
+reads the worst N. At slow, N = 16 (CI run): 11.6 ps, of which the V-to-I (the ring's current) 9.9, the ring's
+current source 4.1, the pump 2.6, the ring's own devices 2.4, the bias 2.2 and the filter's resistor 1.2 ps; the
+worst N is 14, 12.2 ps (scaled). docs/attempts/random_jitter-1..3.md holds the three attempts that took it from 24.1 ps.
 
 ![phase noise by source, slow](docs/phase_noise_slow.png)
 
 ## Commands
 
-The main job, within minutes on a fresh machine: the loop model at the typical corner, from the blocks'
-characterisation made in the same command (every block simulated at tt, then the model's cold start, lock from the
-three preset taps with and without the aid, and bandwidth and phase margin at every N = 10..16; about 4 minutes):
+The main job, within minutes on a fresh machine: the whole PLL's cold start in the loop model at the typical
+corner, from the blocks' characterisation made in the same command (every block simulated at tt on transistors,
+then the model's cold start at every N, lock from the three preset taps with and without the aid, bandwidth and
+phase margin at every N = 10..16, and the random-jitter estimate), with the lock plot of the cold start at N = 16
+in build/start/cold_start_tt.png (5 minutes 40 seconds on a fresh checkout here, the venv with gdstk and
+matplotlib and the model's build included; signoff prints the rows, random_jitter and the drift stretch row
+missed):
 
-    make model cosim && signoff sim signoff/pll.toml model --corner tt
+    make start
+
+![cold start at tt, model](docs/cold_start_tt.png)
 
 The transistor loop in the two-run form, as CI runs it (the loop bench: the same characterisation, then the
 settling run from a tap preset with the aid acting, about 10 minutes; then ten REF cycles of the whole transistor
@@ -130,16 +140,21 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 44 minutes
-on 8 cores, the 63 pump runs on the extracted pump over 40% of its CPU time):
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; CI_TIME):
 
     make test
+
+The longer transistor runs, outside CI (each records its figures in docs/datasheet.md, failures too):
+
+    make loop-full     # the whole transistor loop (every block transistors, the logic in d_cosim) from the loop
+                       # bench's start at tt, slow and fast side by side: LF_TIME
+    make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
+                       # (70 minutes beside a CI run, 2026-12-23)
 
 Other targets: `make flow` (the logic through the kit's stock OpenROAD flow into build/flow/, about 7 minutes on 2
 cores), `make test-rtl` (lint, the comparator and sequencer tests in Icarus and Verilator, the reset test), `make
 test-model` (the model's unit tests), `make logic` (the logic bench), `make model-variant K= DEADBAND= QUIET= PMAX=
-DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make crossings` (the corner crossings, outside CI, about
-an hour), `make plots`.
+DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make plots` (the plots below, from a whole run's build/).
 
 `signoff` is a tool the project needs: the sign-off command installed on the design machine (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
@@ -147,9 +162,7 @@ the pending list. Also needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, 
 numpy, pytest and gdstk, Magic, Netgen and KLayout (signoff's DRC, extraction and LVS), and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
 `make test`.
 
-The whole transistor deck (every block transistors, about an hour a corner) is not part of the loop bench as now
-built; its last run (the first loop, 2026-12-21: lock 1.88 us, held 1.62 us at tt) predates the repaired pump and
-the new logic.
-
-Plots (`docs/tuning_tt.png`, `docs/lock_tt.png`) are drawn by `make plots` from the files that the ring and loop
-benches of the whole run leave in `build/`; they are committed with their script, `docs/plot.py`.
+Plots (`docs/tuning_tt.png`, `docs/lock_tt.png`, `docs/cold_start_tt.png`, `docs/phase_noise_slow.png`) are drawn
+by `make plots` from the files that the ring, loop and model benches of a whole run leave in `build/`; they are
+committed with their script, `docs/plot.py`, and each names its run. `docs/pll_cp_layout.png` is drawn by `make
+layout-png` (KLayout) from the built GDS.

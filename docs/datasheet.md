@@ -8,129 +8,133 @@ separate capacitors). Model figures come from the C++ loop model around the Veri
 characterisations made in the same bench run at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN, the
-  one failure random jitter, pending) in a clean clone by `.ci/run`, 2026-12-22, commit a6579d0 (44.2 minutes in
-  all on 8 cores; spec step 1879 s, faults 646 s). Its figures but the flow's and the jitter estimate's are the same
-  as the clean-clone run of commit dbc8fa3 an hour before (47.9 minutes on a machine that two other simulation jobs
-  shared). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
-  C); the ring, divider and cp benches at -40 and 125 C of each corner; the pump bench at 20 mismatch samples a
-  corner. The clean-clone run of commit 057f717 (the pump first drawn, the PFD and converters as before) met every
-  row but read the bandwidth at 1.83-1.99 MHz at tt (docs/failures.md); 43.6 minutes.
-- **schematic pump**: the pump and cp benches of commit dbc8fa3 (the same circuits) with `--schematic` (pll_cp as its schematic),
-  nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-22.
-- **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-22.
-- **crossings**: `make crossings` (docs/crossings.md) and the reruns named there.
+- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS) in a clean clone by `.ci/run`, commit 47a2943, 2026-12-23: no row failed (the stretch rows missed are on the pending list); 59.4 minutes on 8 cores that three whole-transistor runs shared (spec step 2602 s, faults 888 s); CI_FINAL. Corners: tt (tt, 1.2 V, 27 C), slow (ss,
+  1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider and cp benches at -40 and
+  125 C of each corner; the pump bench at 20 mismatch samples a corner.
+- **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
+  schematic), nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-23.
+- **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23.
+- **loop-full**: `make loop-full` (the whole transistor loop), section below.
+- **crossings**: `make crossings` (docs/crossings.md).
 
 ## Specification rows
 
 | # | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|---|
-| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 272 / 324 | 219 / 255 | 338 / 414 | schematic, ring, CI run |
-| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1037 / 1221 | 884 / 1012 | 1210 / 1464 | schematic, ring, CI run |
-| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 8.47 / 3.90 | 6.18 / 2.11 | 10.9 / 5.66 | schematic, ring, CI run |
-| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 3.00 | 3.60 | 2.54 | model (extracted pump), model bench, CI run |
-| 3 | bandwidth, every N and lock point | 1-2 MHz | 1.64-1.78 | 1.55-1.59 | 1.50-1.72 | model (extracted pump), CI run |
-| 3 | phase margin, every N and lock point | >= 55 deg | 60.7-61.2 | 61.2-61.4 | 60.3-60.4 | model (extracted pump), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +2.8 | +6.1 | -1.3 | schematic and extracted pump (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -8.2..+25.3 | -6.8..+35.5 | -15.5..+10.1 | extracted pump, pump, CI run |
-| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.5 / +11.3 | +3.8 / +18.3 | -12.8 / +1.0 | extracted layout, cp (signoff/cp.toml), CI run |
-| 4 | the same at 125 C | <= 100 ps | -39.2 / +26.2 | -22.5 / +51.3 | -59.5 / +11.6 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -78.0..-76.5 | -81.7..-78.3 | -76.5..-73.0 | extracted pump with the ring's measured gain, pump, CI run |
-| 6 | random jitter, rms 10 kHz-25 MHz, N = 16 (worst N, scaled from N = 16's sources) | <= 15 ps rms | 21.5 (24.4) | 24.1 (25.6) | 20.8 (21.2) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run: missed (pending) |
+| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 272 / 310 | 234 / 257 | 317 / 379 | schematic, ring, CI run |
+| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1044 / 1164 | 946 / 1018 | 1157 / 1340 | schematic, ring, CI run |
+| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.5 / 7.56 | 8.36 / 5.23 | 15.0 / 9.76 | schematic, ring, CI run |
+| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.98 | 3.44 | 2.64 | model (extracted pump), model bench, CI run |
+| 3 | bandwidth, every N and lock point | 1-2 MHz | 1.43-1.59 | 1.70-1.84 | 1.39-1.41 | model (extracted pump), CI run |
+| 3 | phase margin, every N and lock point | >= 55 deg | 61.3-61.5 | 59.7-60.6 | 60.0-60.1 | model (extracted pump), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +2.3 | +5.0 | -4.3 | schematic and extracted pump (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -17.4..+25.9 | -8.5..+29.9 | -17.6..+8.3 | extracted pump, pump, CI run |
+| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.6 / +11.3 | +1.9 / +15.5 | -13.2 / +1.1 | extracted layout, cp (signoff/cp.toml), CI run |
+| 4 | the same at 125 C | <= 100 ps | -39.5 / +25.5 | -21.9 / +48.9 | -63.1 / +11.5 | extracted layout, cp, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -77.2..-75.4 | -80.6..-77.5 | -74.4..-71.2 | extracted pump with the ring's measured gain, pump, CI run |
+| 6 | random jitter, rms 10 kHz-25 MHz, worst N (N = 16's sources scaled to each N; at N = 16) | <= 15 ps rms | 13.4 at N = 12 (12.0) | 12.2 at N = 14 (11.6) | 12.4 at N = 16 (12.4) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
-| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 1.97 | 1.77 | 2.18 | schematic and extracted pump, locked, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.70 | 2.96 | 2.46 | schematic and extracted pump (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 3.82 | 3.97 | 3.69 | schematic and extracted pump (settling run), loop, CI run |
+| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.47 | 2.21 | 2.55 | schematic and extracted pump, locked, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.40 | 2.30 | schematic and extracted pump (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 4.73 | 5.21 | 4.32 | schematic and extracted pump (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | schematic, locked, CI run |
-| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 92.5 | 85.8 | 99.1 | schematic and extracted pump, locked, CI run (model, same start: 94.3 / 86.9 / 101.0) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 3.7 | 3.8 | 4.7 | model and transistors (extracted pump), loop, CI run |
+| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 98.7 | 94.2 | 103.5 | schematic and extracted pump, locked, CI run (model, same start: 99.8 / 94.5 / 104.2) |
+| - | model against transistors, phase response after the hand-over | <= 20% | 3.7 | 3.2 | 5.6 | model and transistors (extracted pump), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
-| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.70 ns, +0.096 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
-| - | drift margin after calibration (stretch, gates nothing) | >= 0% | -13.7..-9.1 | -11.0..-7.7 | -14.5..-9.0 | model from the ring measured at both temperature and supply ends, CI run: missed (pending `drift_after_calibration`) |
+| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
+| - | random jitter, stretch (gates nothing) | <= 12 ps | | 12.2 | | model estimate, CI run: missed (pending `rj_stretch`) |
+| - | drift margin after calibration (stretch, gates nothing) | >= 0% | -7.7..-1.5 | -5.2..+0.0 | -10.8..-5.5 | model from the ring measured at both temperature and supply ends, CI run: missed (pending `drift_after_calibration`) |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
-| own | divider top input frequency, -40 / 125 C | >= 2200 MHz | >= 4000 | 3200 | >= 4000 | schematic, div, CI run |
-| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 102.6 | 102.5 | 101.6 | extracted pump, pump, CI run |
+| own | divider top input frequency, -40 / 125 C (the sweep stops at 2800 MHz) | >= 2200 MHz | >= 2800 | >= 2800 | >= 2800 | schematic, div, CI run |
+| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 102.5 | 102.0 | 101.1 | extracted pump, pump, CI run |
 | own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | schematic, pump, CI run |
-| own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00004 | schematic, search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | +3.29 / +2.59 | +4.36 / +3.42 | +2.34 / +1.80 | schematic, ring, CI run |
+| own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | schematic, search, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | -1.44 / -1.15 | -0.86 / -0.60 | -2.10 / -1.48 | schematic, ring, CI run |
 
-The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.26-1.60 us at tt, 0.26-2.18
-at slow, 0.30-1.18 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
+The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.56-1.60 us at tt, 0.40-2.16
+at slow, 0.64-1.18 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
 the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 16 us, search, calibration,
-acquisition; model): 37.1-44.0 us over N and corners. The pump's slope over the 20 mismatch samples: 99.6-103.6 /
-100.4-103.3 / 98.0-102.9% (extracted pump).
+acquisition; model): 37.0-43.7 us over N and corners. The pump's slope over the 20 mismatch samples: 97.6-103.6 /
+100.1-103.3 / 96.9-103.4% (extracted pump).
 
 ## Loop (model bench, CI run; the parameter file the bench writes at each corner)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 14.0, 32.0, 1.31 | 15.7, 35.2, 1.44 | 12.5, 28.8, 1.18 |
-| taps VLO / VMID / VHI (V); source resistance through the preset gates | 0.484 / 0.579 / 0.674; 7.05 kOhm | 0.459 / 0.548 / 0.636; 9.10 kOhm | 0.510 / 0.610 / 0.712; 5.18 kOhm |
-| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 28.8 uA; 111.5% | 27.0 uA; 113.9% | 32.2 uA; 109.4% |
-| lock-aid IS (up) | 37.5 uA | 33.9 uA | 42.8 uA |
-| PFD reset pulse; REF edge to half the pump's current | 220 ps; 266 ps | 306 ps; 370 ps | 161 ps; 198 ps |
+| taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.548 / 0.636 | 0.510 / 0.610 / 0.712 |
+| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 28.5 uA; 113.6% | 31.6 uA; 109.5% |
+| lock-aid IS (up) | 38.3 uA | 35.7 uA | 42.0 uA |
+| PFD reset pulse; REF edge to half the pump's current | 220 ps; 265 ps | 306 ps; 370 ps | 161 ps; 198 ps |
 | divider CK-to-FB delay (800 MHz, N = 16) | 452 ps | 631 ps | 329 ps |
-| trim the cold start chose, N = 10..16 | 6-7 | 7 | 4-5 |
-| hand calculation at N = 16 (f_c, PM without delays) | 1.71 MHz, 67.5 deg | 1.55 MHz, 67.5 deg | 1.74 MHz, 66.9 deg |
-| model at N = 16 (with e^(-sT/2) and the delays) | 1.77 MHz, 60.7 deg | 1.56 MHz, 61.3 deg | 1.72 MHz, 60.4 deg |
-| frequency at fixed VCTRL over the four ends (-40 / 125 C, 1.14 / 1.26 V), lock band | -7.1..+13.2% | -13.8..+3.5% | -2.3..+20.6% |
+| trim the cold start chose, N = 10..16 | 3-4 | 6-7 (7 at N = 13 and 16) | 2 |
+| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.672 V | band 1, 0.548 V (ring bench: 0.547 V) | band 2, 0.511 V |
+| hand calculation at N = 16 (f_c, PM without delays) | 1.37 MHz, 66.8 deg | 1.84 MHz, 67.0 deg | 1.47 MHz, 65.8 deg |
+| model at N = 16 (with e^(-sT/2) and the delays) | 1.44 MHz, 61.5 deg | 1.82 MHz, 59.8 deg | 1.38 MHz, 60.0 deg |
+| frequency at fixed VCTRL (VMID) over the four ends (-40 / 125 C, 1.14 / 1.26 V), N = 16's lock band | -4.0..+9.5% | -9.0..+0.0% | -0.0..+18.6% |
 
-The hand figure leaves out the REF sampling delay and the loop's delays (6.4 deg at 1.77 MHz for e^(-sT/2) alone):
-67.5 - 6.4 = 61.1 deg against the model's 60.7 at tt, the rest the PFD's and divider's 0.72 ns (0.5 deg). The loop bench's start (CI run): N = 16, the band and trim of
-the model's cold start (tt band 2 trim 7, slow band 1 trim 7, fast band 3 trim 5), VC = VCTRL at VLO (tt, slow) or
-VHI (fast), FB lagging 1 ns, direct mode; the aid pumped one packet and handed over at 1.37 / 1.33 / 1.27 us; the
-settling test beside spe: slope 0.045 / -0.041 / -0.008 ps/us (bound 2).
+The hand figure leaves out the REF sampling delay and the loop's delays (e^(-sT/2) alone costs 6.4 deg at 1.77
+MHz); the model's f_c agrees with it within 6% at every corner (+5, -1 and -6%). The loop bench's start (CI run): N = 16, the band and
+trim of the model's cold start (tt band 2 trim 3, slow band 1 trim 7, fast band 2 trim 2), VC = VCTRL at VLO (tt,
+slow) or VHI (fast), FB lagging 1 ns, direct mode; the aid pumped one packet and handed over at 1.39 / 1.33 / 1.27
+us; the settling test beside spe: slope 0.001 / 0.005 / -0.004 ps/us (bound 2). At slow the aid handed over with
+the phase at -9.955 ns, 45 ps from half a REF period: the transistors' PFD slipped a cycle there, and the model's
+comparison starts at the next REF cycle (docs/failures.md).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at N = 16, rms 10 kHz-25 MHz | 21.5 ps | 24.1 ps | 20.8 ps |
-| V-to-I (the ring's current: mirror chain and floor) | 19.8 | 22.1 | 19.3 |
-| the ring's current source XMS | 7.4 | 8.5 | 7.1 |
-| the ring's own devices (white / flicker) | 2.1 (1.7 / 1.2) | 2.7 (2.2 / 1.6) | 1.8 (1.5 / 1.0) |
-| pump; bias; filter's resistor | 2.1; 1.6; 1.0 | 2.5; 2.1; 1.2 | 2.1; 1.6; 1.0 |
-| control path against its hand figure (white FM, first-order loop) | 21.2 / 16.7 | 23.8 / 18.7 | 20.6 / 16.6 |
-| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.27 | 1.25 | 1.27 |
+| rj at the worst N (N = 16's sources scaled to that N's loop) | 13.4 ps (N = 12) | 12.2 ps (N = 14) | 12.4 ps (N = 16) |
+| rj at N = 16, rms 10 kHz-25 MHz | 12.0 ps | 11.6 ps | 12.4 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 10.4 | 9.9 | 10.8 |
+| the ring's current source XMS | 4.1 | 4.1 | 4.2 |
+| the ring's own devices (white / flicker) | 2.3 (1.9 / 1.3) | 2.4 (2.1 / 1.3) | 2.1 (1.8 / 1.1) |
+| pump; bias; filter's resistor | 2.7; 2.2; 1.3 | 2.6; 2.2; 1.2 | 2.7; 2.2; 1.3 |
+| control path against its hand figure (white FM, first-order loop) | 11.4 / 9.4 | 11.0 / 8.8 | 11.8 / 9.8 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.28 | 1.27 | 1.29 |
 
 An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
 into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
 point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the filter), each shaped by the linear
-loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2 and delays. Phase noise by source at
-slow: docs/phase_noise_slow.png (drawn from a bench run of the same design, `signoff sim signoff/pll.toml model
---corner slow`, 2026-12-22: the same figures).
+loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2 and delays; other N scale N = 16's
+sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop. Phase noise by
+source at slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run's rj_pn.txt). The three attempts that
+took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the ring's source at long L, the copies
+at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their cost is pll_vi's power, 1.23 mW at tt
+(bench run), over its architecture budget of 0.3 mW and inside the 9 mW row.
 
 ## Oscillator (ring bench, CI run, -40 / 125 C)
 
 The ring is current-fed: one PMOS source (gate VBP, 2 I_vi) feeds its own rail VR (2 pF); three inverters between VR
 and VSS, 4-bit band bank 22.5/45/90/180 fF on every node; an AC-coupled output stage (40 fF into a VDD inverter held
-at its trip point by a replica) gives PH at full swing.
+at its trip point by a replica) gives PH at full swing. Each point is read over the ring's rises 11..16, after its
+rail has settled (docs/failures.md).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock band and VCTRL of 800 MHz | 1 at 515 mV / 3 at 635 mV | 0 at 567 / 1 at 557 | 3 at 592 / 5 at 538 |
-| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.85, 0.83 / 0.78, 0.76 | 0.85, 0.83 / 0.79, 0.77 | 0.84, 0.82 / 0.77, 0.75 |
-| supply sensitivity at the lock point (MHz/V) | +215 / +171 | +291 / +228 | +153 / +118 |
-| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.9 / 50.0% | 49.1 / 49.7% | 50.4 / 50.3% |
-| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.75 / 0.80 mW | 0.62 / 0.66 | 0.89 / 1.01 |
+| lock band and VCTRL of 800 MHz | 1 at 517 mV / 2 at 488 mV | 0 at 445 / 1 at 547 | 2 at 513 / 4 at 538 |
+| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.85, 0.83 / 0.80, 0.78 | 0.85, 0.84 / 0.81, 0.79 | 0.84, 0.82 / 0.78, 0.77 |
+| supply sensitivity at the lock point (MHz/V) | -97 / -77 | -58 / -40 | -143 / -100 |
+| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.5 / 49.9% | 48.3 / 49.5% | 50.3 / 50.3% |
+| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.76 / 0.80 mW | 0.68 / 0.68 | 0.86 / 0.97 |
 
-k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (7 at slow,
-6-7 at tt, 4-5 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz;
-no trim is left at slow (pending `trim_centre`). The frequency at fixed VCTRL moves with temperature by more than
-the fine range: the model bench's drift figures and drift_margin_pct in the loop section.
+k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt, 6-7
+at slow, 2 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz;
+little trim is left at slow (pending `trim_centre`). The frequency at fixed VCTRL moves with temperature by more
+than the fine range: the model bench's drift figures and drift_margin_pct in the loop section.
 
 ## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Icp (UP held on) at the sample's lock point | 25.5-27.8 uA | 23.2-24.9 uA | 27.3-32.1 uA |
-| slope of charge against phase | 99.6-103.6% | 100.4-103.3% | 98.0-102.9% |
-| UP/DN mismatch over W | 0.78-8.77% | 1.05-7.31% | 0.90-10.50% |
+| Icp (UP held on) at the sample's lock point | 23.9-28.6 uA | 24.2-25.7 uA | 26.5-31.1 uA |
+| slope of charge against phase | 97.6-103.6% | 100.1-103.3% | 96.9-103.4% |
+| UP/DN mismatch over W | 0.78-8.68% | 1.19-7.18% | 0.87-10.69% |
 
-The mismatch over W reaches 10.5% at the window's ends in the worst samples (5.8% on the schematic pump of the
-previous design), against the block budget of 2%; the static phase error at the lock point stays within 36 ps.
-Nominal devices (CI's pump rows): slope 102.6 / 102.5 / 101.6%, static phase error +6.5 / +13.3 / -0.1 ps, mismatch
-0.86 / 1.07 / 1.51%, spur -77.4 / -79.3 / -74.0 dBc.
+The mismatch over W reaches 10.7% at the window's ends in the worst samples, against the block budget of 2%; the
+static phase error at the lock point stays within 30 ps. Nominal devices (CI's pump rows): slope 102.5 / 102.0 /
+101.1%, static phase error +7.2 / +10.9 / -1.6 ps, mismatch 0.81 / 1.24 / 1.51%, spur -76.5 / -78.5 / -72.0 dBc.
 
 ## The drawn pump (signoff/cp.toml, CI run)
 
@@ -140,27 +144,26 @@ out) caught by LVS. Area 13164 um2 (90 x 146 um, the five 1 pF MIM capacitors a 
 419 fF in all (pll_cp.wiring_fF; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
 PHU1 9.2 fF). Drawing: docs/pll_cp_layout.png; floor plan in docs/design.md.
 
-Extracted beside schematic (nominal devices; "schematic pump": the same commit's benches with `--schematic`):
+Extracted beside schematic (nominal devices; "schematic pump": the same circuits' benches with `--schematic`):
 
 | figure (nominal devices) | tt: schematic / extracted | slow: schematic / extracted | fast: schematic / extracted |
 |---|---|---|---|
-| pump slope at the lock point (pump bench) | 100.7 / 102.6% | 101.1 / 102.5% | 100.3 / 101.6% |
-| static phase error at the lock point (pump bench) | +9.2 / +6.5 ps | +13.4 / +13.3 ps | -4.6 / -0.1 ps |
-| reference spur (pump bench) | -81.4 / -77.4 dBc | -86.9 / -79.3 dBc | -80.2 / -74.0 dBc |
-| UP/DN mismatch over W (pump bench) | 0.75 / 0.86% | 1.22 / 1.07% | 1.15 / 1.51% |
+| pump slope at the lock point (pump bench) | 100.7 / 102.5% | 101.0 / 102.0% | 100.3 / 101.1% |
+| static phase error at the lock point (pump bench) | +10.3 / +7.2 ps | +8.5 / +10.9 ps | -10.1 / -1.6 ps |
+| reference spur (pump bench) | -80.6 / -76.5 dBc | -86.2 / -78.5 dBc | -76.7 / -72.0 dBc |
+| UP/DN mismatch over W (pump bench) | 0.75 / 0.81% | 1.24 / 1.24% | 1.14 / 1.51% |
 | PFD reset pulse (pump bench) | 224 / 220 ps | 311 / 306 ps | 164 / 161 ps |
-| pump alone at 0.35 / 0.80 V, -40 C (cp bench) | -18.1, +16.9 / -7.5, +11.3 ps | +0.2, +29.5 / +3.8, +18.3 ps | -23.0, +9.1 / -12.8, +1.0 ps |
-| pump alone at 0.35 / 0.80 V, 125 C (cp bench) | -57.9, +35.2 / -39.2, +26.2 ps | -37.6, +65.4 / -22.5, +51.3 ps | -83.0, +17.0 / -59.5, +11.6 ps |
+| pump alone at 0.35 / 0.80 V, -40 C (cp bench) | -17.8, +16.4 / -7.6, +11.3 ps | -1.3, +26.1 / +1.9, +15.5 ps | -23.7, +9.0 / -13.2, +1.1 ps |
+| pump alone at 0.35 / 0.80 V, 125 C (cp bench) | -58.4, +35.0 / -39.5, +25.5 ps | -36.3, +62.3 / -21.9, +48.9 ps | -88.0, +17.1 / -63.1, +11.5 ps |
 
-The drawn pump's wiring adds about 2% of slope (the charge near zero phase rises faster than Icp while the steering
-pairs finish switching) and 4-7 dB of spur (-74 dBc at worst, against -35); its offsets at W's ends are smaller than
+The drawn pump's wiring adds about 1-2% of slope (the charge near zero phase rises faster than Icp while the steering
+pairs finish switching) and 4-8 dB of spur (-72 dBc at worst, against -35); its offsets at W's ends are smaller than
 the schematic's.
 
 ## Divider (div bench, CI run)
 
-Exact N for 10..16 at every corner and both temperature ends; top input frequency 4000 MHz (tt, fast) and 3200 MHz
-(slow); 0.042-0.060 mW for both blocks at 800 MHz, N = 16; CK-to-FB delay 448-459 ps (tt), 619-631 ps (slow),
-329-346 ps (fast).
+Exact N for 10..16 at every corner and both temperature ends; it counts right up to the sweep's top, 2800 MHz, at
+every corner and temperature (the sweep stops there, above the row's 2200 MHz and the clamped ring's top).
 
 ## Logic (RTL)
 
@@ -170,17 +173,23 @@ monitor_missed 0, monitor_false 0 (110 locked windows at N = 16 and 10), CALFAIL
 (no band fits, or a gain too weak to trim), relock after a drift past a band edge and after writes of N, recovery
 from VCTRL = VDD in the top band, the next band taken when the searched band's lock point lies below VLO. Through
 the kit's stock OpenROAD flow (bench `flow`, CI run; placed and routed,
-extracted parasitics, 5% derate): route violations 0, worst setup slack +1.70 ns (slow corner, the FB counter's
-increment at FB = 200 MHz), worst hold slack +0.096 ns (fast corner); 4,486 cells, 55,733 um2 of standard cells
-(370 flops; pll_seq's single-cycle calibration arithmetic is about two thirds of it); power 1.80 mW at slow, 2.74 mW
-at fast, with every clock at its SDC period (FB at 200 MHz, its acquisition worst case: about 0.7 mW of the fast
-figure is the FB domain) and OpenSTA's default activity. The decks run the logic as a model, so the power row's
-1.97 mW leaves it out: with it, lock power is about 3.5-4.5 mW (estimate), under the 9 mW row.
+extracted parasitics, 5% derate): route violations 0, worst setup slack +1.65 ns (slow corner), worst hold slack
++0.113 ns (fast corner); 4,581 cells, 57,083 um2 of standard cells (370 flops; pll_seq's single-cycle calibration
+arithmetic is about two thirds of it); power 1.81 mW at slow, 2.76 mW at fast, with every clock at its SDC period
+(FB at 200 MHz, its acquisition worst case) and OpenSTA's default activity. The decks run the logic as a model, so
+the power row's 2.47 mW leaves it out: with it, lock power is about 4.3-5.2 mW (estimate: the row's figure plus the
+flow's at slow and fast), under the 9 mW row.
 
-## Corner crossings (make crossings, schematic, docs/crossings.md)
+## Corner crossings (make crossings, schematic with the extracted pump, docs/crossings.md)
 
-The first crossing runs met the divider, search step, the ring's coverage and overlap and the locked bench where it
-ran, and missed three things, each since mended and run again on the CI run's circuits (docs/crossings.md): the
-pump at ss, -40 C (now slope 100.7%, spe +18.1 ps, spur -85.9 dBc nominal), the supply push (now +1.2..+4.7% at the
-three crossings, every ring row met) and the whole-PLL deck's operating point at ss, -40 C (now converges: locked
-bench count 0, reduction 83.0%, 1.55 mW).
+The run of 2026-12-23 on commit 4af3642's circuits (the present ones but for the oscillator table's settled read,
+the wider rshunt and the model's comparison start, which touch the benches, not the circuits) met every row that
+ran at (a) slow transistors cold, (b) fast transistors hot at 1.14 V and (c) R and C opposite the transistors: the
+ring (fmin <= 388 MHz, fmax >= 979 MHz, overlap >= 4.7%, supply push -2.5..-0.3%), the divider (0 count errors,
+>= 2800 MHz), the pump with nominal devices (slope 100.2-101.6%, spe <= 16.4 ps, spur <= -74.0 dBc), the search step
+(<= 0.034 mV) and the locked bench (count 0, reduction 93.2-101.8%, 2.12-2.83 mW). The locked bench at (a) failed
+its operating point (the probe's transient op past its 10 minutes), as `make loop-full` did at fast: with the
+whole-PLL deck's rshunt at 10 GOhm it ran (count 0, reduction 94.4%, 2.16 mW). The ring figures of that run were
+read before the rail settled (up to 2.4% high, inside every margin); docs/crossings.md has each run and its time.
+
+LF_SECTION

@@ -3,8 +3,9 @@
 Where each finding of the plan's design review (DR-1 to DR-10), of the second review of the plan (cases 1 and 2)
 and of the review of the first loop (RV-1 to RV-6) is covered now, with its figure, or which part still owes it. A
 figure names its run and says whether it comes from the schematic (transistors), the model or a layout. "bench run"
-means `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-22 while designing; "CI" means the whole
-`signoff run signoff/pll.toml` of `.ci/run` (its figures are in the README's results table and docs/datasheet.md).
+means `signoff sim signoff/pll.toml BENCH --corner C` while designing; "CI run" means the whole `signoff run
+signoff/pll.toml` of `.ci/run` in a clean clone, here commit 47a2943 on 2026-12-23 (its figures are in the README's results table and
+docs/datasheet.md); an earlier CI run is named by its commit.
 The model's figures in the model and loop benches come from block characterisations made in the same command at
 the same corner (schematic), run through the C++ model around the Verilated logic.
 
@@ -12,31 +13,31 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
-| RV-1 | near lock the pump did not finish switching within the PFD's pulses: the loop ran at about a fifth of its gain | each pump tail has a cascode of its own, so the pair devices are small switches (3-5 fF of gate) driven rail to rail by the level converters; the differential structure, converters, cascoded mirrors and VDMP follower kept; the UP converter's pull-up is a transmission gate from VHP, so it also switches at ss, -40 C (spice/pll_cp.spice) | pump bench, charge against phase -300..+300 ps in 25 ps steps with the PFD, drivers and IREF_CP from the V-to-I at the corner (schematic): first-cut pump 72.7% of Icp with a 225 ps dead zone (tt), 57.2% and 150 ps (slow); now 100.3 / 100.8 / 99.7% at tt / slow / fast with nominal devices and 97.1-102.6% over 20 mismatch samples a corner, no dead zone (CI); at the crossing ss, -40 C 100.7% (bench run; 89.0% before the pull-up). Locked bench (whole transistor PLL, ten REF cycles, both signs): 90.4 / 83.6 / 97.1% of 0.5 ns taken out (CI), against 25% in the first loop; the model from the same start 91.7 / 84.1 / 98.9% (loop bench, CI) |
-| RV-2 | static phase error read from a loop still moving; the pump's figure read where a dead zone makes it zero | spe only from a settled record (bench/pllmeas.py `settled_phase_error`: the last 25 phase errors within 2 ps/us of slope and VCTRL within 2 mV/us of drift, printed beside it; otherwise no figure, and the row fails as unmeasured), signed; the pump's spe is the zero crossing of its charge sweep with mismatch | loop bench prints spe_signed_ps with its slope and drift (CI figures in the README); the settling test held spe back at slow in a CI run of this change with a 5.4 us run (-5.5 ps/us), and the run was lengthened by 1.5 us (docs/failures.md); pump bench spe_signed_ps at 20 mismatch samples a corner, extracted pump: -8.2..+25.3 / -6.8..+35.5 / -15.5..+10.1 ps at tt / slow / fast (CI run of commit dbc8fa3) |
-| RV-3 | the aid and the PFD acted at once with no hand-over; the aid never acted in the loop bench; its rounds did not fit the budget | the PFD is held by a line of its own (pfd_hold into pll_pfd's HOLD) from the start of acquisition until the aid hands over, and released on a falling REF edge; the aid measures one round, pumps one proportional packet and hands over at its end (DHAND); K = 64, dead band one count, IS = 1.5 Icp, chosen with the model | model/explore.sh on the design-point test input (model): worst lock over N = 10..16 from VLO, VMID, VHI and from 0 V and VDD: with a confirming quiet round 4.86 us (taps) and 7.86 us (rails); one packet and hand-over 2.92 and 3.56 us; PFD alone 1.70 and 2.62 us. No rule that holds the PFD while the aid acts was faster than the PFD alone: a K = 64 decision costs about 1.36 us with the PFD idle, and the PFD alone pulls in from any tap within 1.7 us (open: the aid is slower than no aid from the taps). Model bench at each corner prints lock_us and lock_noaid_us from the same starts (CI: 1.96-3.00 / 2.46-3.58 / 1.90-2.56 us with the aid at tt / slow / fast, 0.28-1.62 / 0.28-2.14 / 0.30-1.18 us without); the loop bench starts from a tap so that the aid acts: one packet at every corner, hand-over at 1.37 / 1.33 / 1.27 us (CI) |
-| RV-4 | the locked bench's reduction could not decide its row at the slow corner | two runs, from +0.5 ns and -0.5 ns; the reduction from their difference (drift cancels); each run's sign checked by its first VCTRL step and its last phase; the drift printed | locked bench (CI): reduction 90.4 / 83.6 / 97.1% at tt / slow / fast; drift at cycle 9 +137 / +201 / +29 ps; first VCTRL steps +7.7/-7.7, +6.4/-6.7, +9.0/-8.7 mV |
-| RV-5 | the armed aid pushed into the preset tie | the aid is held (no rounds, no packets) outside acquisition, and pll_fcpump gates FCUP and FCDN with PRE as a backstop | search bench (one band-search step, real taps, PFD held, trial band 25% fast, FCUP pulsing): VCTRL - VMID = 0.00026 / 0.0084 / 0.00004 mV at tt / slow / fast (CI; row `search_step` <= 5 mV); with the backstop disconnected by hand at tt (an earlier bench run): 22.3 mV (52 mV at most), so the row can fail |
-| RV-6 | figures typed in; supply push not measured; a failed meas reused | the loop bench measures the divider's delay and every block it models at its corner; the pump bench takes IREF_CP and IB_CP from pll_vi and pll_bias at the corner; every ring-bench meas is checked; the V-to-I floor from a filtered VDD-free reference (pole 42-63 kHz, below f_c/20); the ring became current-fed (one PMOS source into the ring's own rail), since the starved ring's own push spread 11% over the corners whatever its bias (docs/attempts/vdd_push-1.md and -2.md) | ring bench, vdd_push_pct at the 800 MHz lock point (schematic, CI, -40 / 125 C): tt +3.29 / +2.59%, slow +4.36 / +3.42%, fast +2.34 / +1.80%, met (row `vdd_push`, +-5%; first cut +9.6% at tt -40 C; attempt 1 missed at slow -40 C and fast 125 C); at the crossings +1.74% (fast 125 C 1.14 V), +4.72 / +4.12% and +1.99 / +1.00% (R and C opposite; bench runs); supply sensitivity 118-291 MHz/V (CI). Divider delay measured in the loop bench: 452 / 631 / 329 ps |
+| RV-1 | near lock the pump did not finish switching within the PFD's pulses: the loop ran at about a fifth of its gain | each pump tail has a cascode of its own, so the pair devices are small switches (3-5 fF of gate) driven rail to rail by the level converters; the differential structure, converters, cascoded mirrors and VDMP follower kept; the UP converter's pull-up is a transmission gate from VHP, so it also switches at ss, -40 C (spice/pll_cp.spice) | pump bench, charge against phase -300..+300 ps with the PFD, drivers and IREF_CP from the V-to-I at the corner: first-cut pump 72.7% of Icp with a 225 ps dead zone (tt, schematic), 57.2% and 150 ps (slow); now 102.5 / 102.0 / 101.1% at tt / slow / fast with nominal devices and 96.9-103.6% over 20 mismatch samples a corner, no dead zone (extracted pump, CI run); at the crossings 100.2-101.6% (make crossings, 2026-12-23). Locked bench (whole transistor PLL, ten REF cycles, both signs): 98.7 / 94.2 / 103.5% of 0.5 ns taken out (CI run), against 25% in the first loop; the model from the same start 99.8 / 94.5 / 104.2% (loop bench, CI run) |
+| RV-2 | static phase error read from a loop still moving; the pump's figure read where a dead zone makes it zero | spe only from a settled record (bench/pllmeas.py `settled_phase_error`: the last 25 phase errors within 2 ps/us of slope and VCTRL within 2 mV/us of drift, printed beside it; otherwise no figure, and the row fails as unmeasured), signed; the pump's spe is the zero crossing of its charge sweep with mismatch | loop bench prints spe_signed_ps with its slope and drift: +2.3 / +5.0 / -4.3 ps, slope 0.001 / 0.005 / -0.004 ps/us (CI run); the settling test held spe back at slow in an earlier CI run with a 5.4 us run (-5.5 ps/us), and the run was lengthened (docs/failures.md); the whole transistor loop at slow (make loop-full on commit 4af3642's circuits) was held back the same way (3.4 ps/us); pump bench spe_signed_ps at 20 mismatch samples a corner, extracted pump: -17.4..+25.9 / -8.5..+29.9 / -17.6..+8.3 ps at tt / slow / fast (CI run) |
+| RV-3 | the aid and the PFD acted at once with no hand-over; the aid never acted in the loop bench; its rounds did not fit the budget | the PFD is held by a line of its own (pfd_hold into pll_pfd's HOLD) from the start of acquisition until the aid hands over, and released on a falling REF edge; the aid measures one round, pumps one proportional packet and hands over at its end (DHAND); K = 64, dead band one count, IS = 1.5 Icp, chosen with the model | model/explore.sh on the design-point test input (model): worst lock over N = 10..16 from VLO, VMID, VHI and from 0 V and VDD: with a confirming quiet round 4.86 us (taps) and 7.86 us (rails); one packet and hand-over 2.92 and 3.56 us; PFD alone 1.70 and 2.62 us. No rule that holds the PFD while the aid acts was faster than the PFD alone (open: the aid is slower than no aid from the taps). Model bench at each corner prints lock_us and lock_noaid_us from the same starts (CI run: 1.62-2.98 / 1.82-3.44 / 2.12-2.64 us with the aid at tt / slow / fast, 0.56-1.60 / 0.40-2.16 / 0.64-1.18 us without); the loop bench starts from a tap so that the aid acts: one packet at every corner, hand-over at 1.39 / 1.33 / 1.27 us (CI run); at slow the hand-over fell 45 ps from half a REF period and the transistors' PFD slipped a cycle (docs/failures.md) |
+| RV-4 | the locked bench's reduction could not decide its row at the slow corner | two runs, from +0.5 ns and -0.5 ns; the reduction from their difference (drift cancels); each run's sign checked by its first VCTRL step and its last phase; the drift printed | locked bench (CI run): reduction 98.7 / 94.2 / 103.5% at tt / slow / fast; the minus run's last phase +136 / +137 / +35 ps; first VCTRL steps +8.3/-8.4, +6.8/-7.4, +8.6/-8.5 mV |
+| RV-5 | the armed aid pushed into the preset tie | the aid is held (no rounds, no packets) outside acquisition, and pll_fcpump gates FCUP and FCDN with PRE as a backstop | search bench (one band-search step, real taps, PFD held, trial band 25% fast, FCUP pulsing): VCTRL - VMID = 0.0003 / 0.0084 / 0.00005 mV at tt / slow / fast (CI run; row `search_step` <= 5 mV); with the backstop disconnected by hand at tt (an earlier bench run): 22.3 mV (52 mV at most), so the row can fail |
+| RV-6 | figures typed in; supply push not measured; a failed meas reused | the loop bench measures the divider's delay and every block it models at its corner; the pump bench takes IREF_CP and IB_CP from pll_vi and pll_bias at the corner; every ring-bench meas is checked; the V-to-I floor from a filtered VDD-free reference (pole 42-63 kHz, below f_c/20); the ring became current-fed (one PMOS source into the ring's own rail), since the starved ring's own push spread 11% over the corners whatever its bias (docs/attempts/vdd_push-1.md and -2.md) | ring bench, vdd_push_pct at the 800 MHz lock point (schematic, CI run, -40 / 125 C): tt -1.44 / -1.15%, slow -0.86 / -0.60%, fast -2.10 / -1.48%, met (row `vdd_push`, +-5%; first cut +9.6% at tt -40 C; attempt 1 missed at slow -40 C and fast 125 C); at the crossings -2.5..-0.3% (make crossings, 2026-12-23); supply sensitivity -143 to -40 MHz/V (CI run). Divider delay measured in the loop bench: 452 / 631 / 329 ps |
 
 ## First review (DR-1 to DR-10)
 
 | # | finding | covered by | status now |
 |---|---|---|---|
-| DR-1 | bandwidth cancellation assumed f proportional to I | ring bench prints k and Kvco per band; pump current a fixed fraction of IREF_CP; gain calibration in pll_seq (counts at VLO and VHI set the trim; a gain under half of what trim 7 serves fails the try); model bw_mhz and pm_deg at every N and lock point, with the measured Kvco | model bench (CI): bw_mhz 1.53-1.66 / 1.44-1.47 / 1.41-1.61 MHz at tt / slow / fast; hand check at N = 16 (tt): 1.60 MHz without delays against the model's 1.66 with them; the logic bench's cases where the trim must move (k = 0.75: trim 7; k = 1.10: trim 2) and where the gain is too weak (k = 0.15: CALFAIL). Open: the cold starts pick trim 7 at slow and 6-7 at tt (the current-fed ring's k is 0.75-0.85), so no trim is left for a slower die (pending `trim_centre`) |
-| DR-2 | phase margin left out the REF sampling delay and R-C corners | the model's linear analysis with e^(-sT/2), the measured PFD and divider delays, and R, C1, C2 measured at the corner; its unit test against a hand-worked case | `make test-model` (51 passed): f_c 1.3484 MHz and PM 61.67 deg against the hand calculation in the test's comment; model bench pm_deg 61.1-61.4 deg at tt (CI) |
-| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the lock band measured at both temperature and supply ends, CI): -13.7..-9.1 / -11.0..-7.7 / -14.5..-9.0% at tt / slow / fast: a loop calibrated at one temperature end leaves W at the other and relocks through the search (stretch row; pending `drift_after_calibration`); the noise by source (random-jitter estimate, model bench, CI run of commit a6579d0): the V-to-I, floor path included, gives 22.1 of the 24.1 ps at slow, the floor path (MCB, MFB, OTA B) 11.9 ps of it by device: random_jitter missed, pending |
+| DR-1 | bandwidth cancellation assumed f proportional to I | ring bench prints k and Kvco per band; pump current a fixed fraction of IREF_CP; gain calibration in pll_seq (counts at VLO and VHI set the trim; a gain under half of what trim 7 serves fails the try); model bw_mhz and pm_deg at every N and lock point, with the measured Kvco | model bench (CI run): bw_mhz 1.43-1.59 / 1.70-1.84 / 1.39-1.41 MHz at tt / slow / fast; hand check at N = 16: 1.37 / 1.84 / 1.47 MHz without delays against the model's 1.44 / 1.82 / 1.38 with them; the logic bench's calibration cases (a slope of 0.7583/V gives trim 0 as expected; a gain under half of what trim 7 serves ends in CALFAIL, parked) and the sequencer test's. The calibration's target is now drawn for the current-fed ring (CAL_G_MILLI 455, IREF_CP I_vi/3.69): the cold starts pick trim 3-4 at tt, 2 at fast and still 6-7 at slow (7 at N = 13 and 16), so little trim is left for a slower die (pending `trim_centre`) |
+| DR-2 | phase margin left out the REF sampling delay and R-C corners | the model's linear analysis with e^(-sT/2), the measured PFD and divider delays, and R, C1, C2 measured at the corner; its unit test against a hand-worked case | `make test-model` (51 passed): f_c 1.3484 MHz and PM 61.67 deg against the hand calculation in the test's comment; model bench pm_deg 61.3-61.5 / 59.7-60.6 / 60.0-60.1 deg at tt / slow / fast (CI run) |
+| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the lock band measured at both temperature and supply ends, CI run): -7.7..-1.5 / -5.2..+0.0 / -10.8..-5.5% at tt / slow / fast: a loop calibrated at one temperature end leaves W at the other and relocks through the search (stretch row; pending `drift_after_calibration`); the noise by source (random-jitter estimate, model bench, CI run): the V-to-I, floor path included, gives 9.9 of the 11.6 ps at slow, N = 16 (22.1 of 24.1 before the three attempts of docs/attempts/random_jitter-1..3.md); random_jitter met at 12.2 ps (worst N), its stretch of 12 ps missed (pending `rj_stretch`) |
 | DR-4 | no recovery from drift, loss of lock or a change of N | pll_seq: retries on two bad windows, the aid stuck or no lock within 8 windows; a write restarts; CALFAIL after 3 tries | sequencer test (`make test-seq`, 19 passed) and logic bench cases (model): drift of -35% after lock relocks (band 3 to 1), N written 16 -> 12 -> 10 -> 16 relocks each time, calibration that cannot succeed ends in CALFAIL and stays parked, FB stopped at start and in lock |
 | DR-5 | VCTRL above W lets the ring outrun the divider | pll_vi clamps its current; divider rows at the clamped top + 10%; logic-bench case starting at VCTRL = VDD in the top band | logic bench (model): the start at VDD in band 0 recovers (lock at 74.6 us); divider rows `div_speed` and `div_count` at every corner and both temperature ends (CI) |
 | DR-6 | NDIV0..3 could not encode N = 16 | NDIV[4:0] = {P, S}; reset value 5'b10000 | reset test (Icarus, `reset` bench): unknown_outputs = 0, reset_value_errors = 0, ndiv decodes to 16 in BIAS; divider rows (CI); logic bench writes N while locked |
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
 | DR-8 | band search ran with the pump pushing into the PRE tie | PRE and HOLD hold the PFD in reset; the aid held outside acquisition and gated by PRE in pll_fcpump | search bench: VCTRL - VMID <= 0.0084 mV at every corner (row `search_step`) |
-| DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units of 22.5 fF) on every stage; the ring bench runs a point again with a longer window when its period outgrows the run (with the fault, band 8 at slow -40 C first left its meas unmeasured and the row errored) | CI faults step: overlap_pct -23.6 to -30.4% at every corner and both temperature ends against >= 1%, caught; `mirror_ratio` 2.47-2.97 MHz against 1-2 MHz; `monitor_sign` 2 missed |
-| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717, unshared machine), then the pump sweep cut from 25 phases to 17; commit dbc8fa3 took 47.9 minutes on a machine two other simulation jobs shared; with the flow and the jitter estimate added (commit a6579d0) 44.2 minutes unshared, the pump bench's 63 runs 44% of the spec step's CPU time: not near 30 minutes yet |
+| DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units of 22.5 fF) on every stage; the ring bench runs a point again with a longer window when its period outgrows the run (with the fault, band 8 at slow -40 C first left its meas unmeasured and the row errored) | CI faults step (CI run): `band_msb` overlap_pct -21.1 to -29.0% at every corner and both temperature ends against >= 1%, caught; `mirror_ratio` 2.49-2.99 MHz against 1-2 MHz, caught; `monitor_sign` 2 missed, caught |
+| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717), then the pump sweep cut from 25 phases to 17; with the flow and the jitter estimate added (commit a6579d0) 44.2 minutes unshared, the pump bench's 63 runs 44% of the spec step's CPU time. CI_TIME_DR. signoff starts the benches in the order of the rows that read them, so the locked, flow and divider runs (8-11 minutes each) start after the pump's 60 samples and set the spec step's end: not near 30 minutes |
 
 ## Second review of the plan
 
 | case | finding | status |
 |---|---|---|
 | 1 | a stopped FB clock is never flagged and hangs the sequencer | every FB count is a window timed in the REF domain (a Gray-coded FB counter sampled through two flops), so a stopped FB reads 0 and sets mon; the aid's rounds end on a REF-domain time-out; the sequencer's retries end in CALFAIL. Sequencer test (stopped FB flagged in LOCKED and in the search, then CALFAIL) and logic bench (model): FB stopped at start, CALFAIL at 72.5 us; stopped in lock, flagged after 0.30 us |
-| 2 | static phase error and spur are never read with the extracted pump | closed: pll_cp is drawn (layout/pll_cp.py; DRC clean, LVS matched, signoff/cp.toml SIGNOFF PASS in CI) and signoff/pll.toml gives it its layout key, so the pump, loop, locked, model and search benches simulate its extraction. CI run of commit dbc8fa3, extracted pump: static phase error at the lock point over 20 mismatch samples -8.2..+25.3 / -6.8..+35.5 / -15.5..+10.1 ps (tt / slow / fast), spur <= -76.5 / -78.3 / -73.0 dBc, settled loop +2.8 / +6.1 / -1.3 ps; the drawn pump alone at VCTRL = 0.35 and 0.80 V (cp bench, -40 and 125 C) within 59.5 ps (spe_drawn, fast 125 C, 0.35 V). The first extraction missed the pump's slope row (120-123%) and then put the bandwidth at 1.99 MHz at tt: both traced to the switching nets' wiring and mended (docs/failures.md) |
+| 2 | static phase error and spur are never read with the extracted pump | closed: pll_cp is drawn (layout/pll_cp.py; DRC clean, LVS matched, signoff/cp.toml SIGNOFF PASS in CI) and signoff/pll.toml gives it its layout key, so the pump, loop, locked, model and search benches simulate its extraction. CI run, extracted pump: static phase error at the lock point over 20 mismatch samples -17.4..+25.9 / -8.5..+29.9 / -17.6..+8.3 ps (tt / slow / fast), spur <= -75.4 / -77.5 / -71.2 dBc, settled loop +2.3 / +5.0 / -4.3 ps; the drawn pump alone at VCTRL = 0.35 and 0.80 V (cp bench, -40 and 125 C) within 63.1 ps (spe_drawn, fast 125 C, 0.35 V; 88.0 ps on its schematic). The first extraction missed the pump's slope row (120-123%) and then put the bandwidth at 1.99 MHz at tt: both traced to the switching nets' wiring and mended (docs/failures.md) |
