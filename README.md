@@ -49,7 +49,7 @@ areas and estimated wire loads) or the extracted layout. The charge pump alone i
 (pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
 capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
 signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS)
-by `.ci/run` in a clean clone of commit 47a2943 on 2026-12-23 (59.4 minutes on 8 cores that three whole-transistor runs shared; CI_FINAL); every bench and corner is in docs/datasheet.md, and the review findings with
+by `.ci/run` in a clean clone of commit 549f2b0 on 2026-12-23 (48.7 minutes on 8 cores, the first 13-18 of them beside two whole-transistor runs; the run of commit 47a2943 before it, 59.4 minutes beside three, gave every figure the same but random jitter's, which the row now reads at the worst N; the plots are drawn from that run); every bench and corner is in docs/datasheet.md, and the review findings with
 their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
@@ -94,7 +94,7 @@ The transistor loop runs in the specification's two-run form in CI: the `loop` b
 oscillator and dividers behavioural (fitted at each corner to the oscillator path's transistor characterisation and
 the divider's delay, both made in the same command) and the `locked` bench runs ten REF cycles of the whole
 transistor PLL started in lock. The whole transistor deck from the same start is `make loop-full` (outside CI,
-about 9 minutes a simulated microsecond; docs/datasheet.md): LF_SUMMARY From a tap preset the lock aid pumps one
+9-14 minutes a simulated microsecond; docs/datasheet.md): on the circuits of the CI run it locked in 2.50 / 2.94 / 2.30 us at tt / slow / fast, held lock to the run's end, read a static phase error of -12.1 / -8.4 / -14.5 ps and agreed with the model within 7.6 / 5.7 / 5.1% (make loop-full, 2026-12-23). From a tap preset the lock aid pumps one
 packet and hands over at 1.27-1.39 us; with the PFD held while it acts, it is slower than the PFD alone from the
 taps (docs/review.md, RV-3).
 
@@ -120,9 +120,9 @@ The main job, within minutes on a fresh machine: the whole PLL's cold start in t
 corner, from the blocks' characterisation made in the same command (every block simulated at tt on transistors,
 then the model's cold start at every N, lock from the three preset taps with and without the aid, bandwidth and
 phase margin at every N = 10..16, and the random-jitter estimate), with the lock plot of the cold start at N = 16
-in build/start/cold_start_tt.png (5 minutes 40 seconds on a fresh checkout here, the venv with gdstk and
-matplotlib and the model's build included; signoff prints the rows, random_jitter and the drift stretch row
-missed):
+in build/start/cold_start_tt.png (6 minutes 57 seconds on a fresh checkout of commit 549f2b0 here, 2026-12-23, the venv with gdstk and matplotlib and
+the model's build included; signoff prints the rows at tt, the two stretch rows missed: random jitter 13.4 ps
+at tt's worst N, the drift margin):
 
     make start
 
@@ -140,14 +140,17 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; CI_TIME):
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 48.7
+minutes on 8 cores, commit 549f2b0, its first 13-18 minutes beside two other simulation jobs: over the 30 asked,
+docs/failures.md):
 
     make test
 
 The longer transistor runs, outside CI (each records its figures in docs/datasheet.md, failures too):
 
     make loop-full     # the whole transistor loop (every block transistors, the logic in d_cosim) from the loop
-                       # bench's start at tt, slow and fast side by side: LF_TIME
+                       # bench's start at tt, slow and fast side by side: 80-100 minutes a corner
+                       # beside a CI run, 2026-12-23; about 45-50 alone
     make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
                        # (70 minutes beside a CI run, 2026-12-23)
 

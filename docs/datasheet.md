@@ -8,7 +8,10 @@ separate capacitors). Model figures come from the C++ loop model around the Veri
 characterisations made in the same bench run at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS) in a clean clone by `.ci/run`, commit 47a2943, 2026-12-23: no row failed (the stretch rows missed are on the pending list); 59.4 minutes on 8 cores that three whole-transistor runs shared (spec step 2602 s, faults 888 s); CI_FINAL. Corners: tt (tt, 1.2 V, 27 C), slow (ss,
+- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS) in a clean clone by `.ci/run`, commit 549f2b0, 2026-12-23: no row failed (the stretch rows missed are on the
+  pending list); 48.7 minutes on 8 cores, the first 13-18 of them beside two whole-transistor runs (spec step 2022
+  s, faults 816 s). The run of commit 47a2943 before it (59.4 minutes beside three such runs) gave every figure the
+  same but random jitter's (the row then read N = 16, 11.6 ps at slow; now the worst N); the plots are drawn from it. Corners: tt (tt, 1.2 V, 27 C), slow (ss,
   1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider and cp benches at -40 and
   125 C of each corner; the pump bench at 20 mismatch samples a corner.
 - **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
@@ -192,4 +195,51 @@ its operating point (the probe's transient op past its 10 minutes), as `make loo
 whole-PLL deck's rshunt at 10 GOhm it ran (count 0, reduction 94.4%, 2.16 mW). The ring figures of that run were
 read before the rail settled (up to 2.4% high, inside every margin); docs/crossings.md has each run and its time.
 
-LF_SECTION
+## The whole transistor loop (make loop-full, outside CI)
+
+`make loop-full`: bench `loop_full` of bench/full.toml at tt, slow and fast side by side (one ngspice thread a
+corner): the model bench's characterisation at the corner, then the loop bench's start (N = 16, the band and trim
+of the model's cold start, VC at a preset tap, FB lagging 1 ns, the aid acting) run as the whole transistor deck:
+every block transistors (the drawn pump extracted), the logic Verilated in d_cosim; 1.3 x the model's lock time +
+1.5 us, within 4-7 us. No row reads it; the same measurements as the loop bench (bench/model.py, mode `full`).
+Source: **schematic** with the **extracted pump**, every block on transistors.
+
+Run of 2026-12-23 on commit 6305e84 (the oscillator table read after the rail settles, rshunt 10 GOhm; the
+circuits of the CI run), 05:20-07:26 UTC beside two CI runs (load up to 17 on 8 cores, so the times are loaded
+ones): tt and fast were run again at 05:43 with the table's time-out at 14 minutes (their first try timed out in
+the oscillator table under that load), slow from the `make loop-full` of 05:20. Its hand-over phases (+3.1, -6.3
+and +0.1 ns at tt, slow and fast) are clear of the PFD's wrap, so the comparison's start rule of the next commit
+gives the same figures.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock (FB within 0.1%, phase within 100 ps from then on) / held to the run's end | 2.50 / 2.85 us | 2.94 / 2.67 us | 2.30 / 2.32 us |
+| static phase error (signed), settling test (bound 2 ps/us) | -12.1 ps, 0.10 ps/us | -8.4 ps, -1.63 ps/us | -14.5 ps, 0.96 ps/us |
+| aid: packets; hand-over | 1 up; 1.39 us | 1 up; 1.33 us | 1 down; 1.27 us |
+| model against transistors after the hand-over (step_error_pct; the row's limit 20%) | 7.6% | 5.7% | 5.1% |
+| the operating point | gmin stepping | gmin stepping | gmin stepping (failed with 1 TOhm) |
+| loop transient's wall time; the bench's (run length) | 5144 s; 5759 s (5.35 us) | 4726 s; 5463 s (5.61 us) | 5226 s; 5983 s (4.62 us) |
+
+The static phase error of the whole deck (-8 to -15 ps) differs from the CI settling run's (+2.3 / +5.0 / -4.3 ps,
+behavioural ring and dividers) by 10-14 ps at every corner: within the row's 100 ps, and not chased further here
+(the ring's and dividers' kicks on VCTRL and the supply are the parts the behavioural run leaves out).
+
+Earlier runs, each recorded as it came out:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| commit 4af3642 (the oscillator table read before the rail settled; 2026-12-23, 03:53-05:20 UTC, beside a CI run and the crossings; its folders removed since, figures as read from its logs): lock / held (us) | 2.50 / 2.69 | 2.92 / 2.12 | no run: the operating point failed (every stepping, then "timestep too small") |
+| static phase error (signed), settling test | -13.1 ps, slope 0.89 ps/us (bound 2) | not settled: 3.4 ps/us | |
+| aid: packets; hand-over | 1 up; 1.39 us | none; 1.27 us | |
+| model against transistors after the hand-over (step_error_pct) | 34.7% | 52.0% | |
+| loop transient's wall time; the bench's | 3808 s; 4589 s (5.19 us) | 3285 s; 3971 s (5.04 us) | |
+| commit a2bbc04's circuits (2026-12-23, about 49 minutes wall, its folders lost with the machine, figures as read from its logs then): lock / held (us) | 2.52 / 2.00 | 1.88 / 3.05 | 2.28 / 1.87 |
+| static phase error (signed) | -11.2 ps (slope -1.2 ps/us) | -6.6 ps | -10.9 ps |
+| aid packets; hand-over | 1; 1.37 us | | |
+| step_error_pct | 10.6% | 144.6% (a cycle slipped right after the hand-over, at -9.0 ns of phase) | 1.2% |
+
+The model's gap on commit 4af3642 (34.7% at tt, 52.0% at slow, each over the 30% that asks for a cause) was
+chased: the phase records after the hand-over decay at the same rate, from frequency errors in the ratio 1.8, and
+the whole loop settled at VCTRL 0.553 V (slow) and 0.675 V (tt) where the model's table put 800 MHz at 0.497 and
+0.651 V: the model's oscillator table was read before the ring's rail settled (docs/failures.md). With the table
+read after 12 ns, the model's lock point at slow is 0.5475 V (model bench run of commit 6305e84, 2026-12-23).

@@ -311,11 +311,12 @@ unless a line says otherwise; the run is named where one made the figure.
   (30 s). (Model loading, thought to cost 12 s a deck, costs about 1 s: the runs were the cost.) Clean-clone run of
   commit 2c0c607: 34.0 minutes in all (227 CPU-minutes), spec step 1588 s, faults 396 s; the pump bench's 60
   mismatch runs are the largest share (94 run-minutes side by side), then the loop bench (10 minutes a corner).
-- **CI stays over 30 minutes (open).** CI_TIME_F signoff starts each bench's runs in the order of the
+- **CI stays over 30 minutes (open).** The clean-clone run of commit 549f2b0 took 48.7 minutes on 8 cores (310 CPU-minutes; spec step 2022 s, faults
+  816 s), its first 13-18 minutes beside two whole-transistor runs; 44.2 minutes for commit a6579d0. signoff starts each bench's runs in the order of the
   rows that read them (the locked limits' order), so the pump's 60 mismatch samples (1.5-2 minutes each) run before
   the locked, flow and divider benches (8-11 minutes each, beside one another), whose ends set the spec step's
   end; the faults step (the three faults' benches, 6-13 minutes) follows it. The settled oscillator reads
-  (above) added about 2 minutes a ring run and 2-3 a model bench.
+  (above) made the ring runs 316-426 s and the model bench 672-764 s a corner in that run (6.0-8.5 minutes before).
 - **The supply push's spread was the ring's inverters, not its starving devices (RV-6).** With the starving devices
   replaced by ideal sources, the starved ring still moved -0.4% (ss -40 C) to -11.4% (ff 125 C); its starving nodes
   added about +7% everywhere (hand decks, docs/attempts/vdd_push-2.md). Fix: a current-fed ring, where one PMOS
