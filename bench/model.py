@@ -410,7 +410,10 @@ def compare_after_handover(e, path, band, trim, t, vc, ref_edges, fb_edges, t_ha
         print(f"# the comparison starts {k0 - k_hand} REF cycles after the hand-over: phase errors "
               + ", ".join("none" if p is None else f"{p * 1e12:.0f} ps" for p in pe_tr[k_hand:k0])
               + f" within {WRAP_MARGIN * 1e9:.1f} ns of the PFD's wrap")
-    if k0 is None or len(ref_edges) - k0 < 6:
+    if k0 is None:
+        raise mc.ModelCharError(f"no REF cycle after the hand-over with a phase error {WRAP_MARGIN * 1e9:.1f} ns "
+                                "clear of the PFD's wrap")
+    if len(ref_edges) - k0 < 6:
         raise mc.ModelCharError("fewer than six REF cycles with FB edges after the hand-over")
     v_h = float(np.interp(ref_edges[k0], t, vc))
     p_h = pe_tr[k0]
