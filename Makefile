@@ -70,8 +70,13 @@ include model/model.mk
 
 # The README's test command: the unit tests, the RTL's tests, the model's tests, the builds that the benches use
 # (made here once, so that benches running side by side never build them at the same time), the whole sign-off
-# run, each bench run's wall time, and the pending list.
-test: unit test-rtl test-model cosim model logic layout signoff times pending
+# run, each bench run's wall time, and the pending list; each step in order, its wall time printed after it, and
+# the first that fails stops the run.
+TEST_STEPS := unit test-rtl test-model cosim model logic layout signoff times pending
+test:
+	@for s in $(TEST_STEPS); do t=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$s || { echo "---- step $$s failed after $$(( $$(date +%s) - t )) s"; exit 1; }; \
+	  echo "---- step $$s: $$(( $$(date +%s) - t )) s"; done
 
 unit:
 	python3 -m pytest -q tests

@@ -8,16 +8,26 @@ python3 bench/model.py model
      held currents there (pump_icp); the PFD's reset pulse and delay (REF edge to the pump's current at half) from
      that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
      (pll_fcpump into VC held at VMID); the divider's CK-to-FB delay at 800 MHz,
-     N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates.
+     N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates; the tuning
+     path from VCTRL to the ring's frequency at N = 16's lock point (modelchar's tune_deck, RV-8: a VCTRL step on
+     two copies of the oscillator path and an .ac of the V-to-I into the held rail), fitted as a pole and delay
+     that the model's linear loop, its event loop and the settling run's oscillator take (tune_* figures).
   2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`, then
      `pllmodel PARAMS cold 16 cold_trace.txt`: the cold start at N = 16 as a trace (docs/plot.py cold draws it).
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
      every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
      with a hand calculation of the bandwidth at N = 16 beside the model's.
-  4. The random jitter estimate at N = 16 (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise,
-     each through the linear loop; about 2 minutes): rj_ps (the worst N: N = 16's or the worst of its sources
-     scaled to each N), rj_n16_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f) by source). Not in the
-     loop bench's run.
+  4. The drift over temperature and supply (drift_figures, RV-9): N = 16's lock band at W's ends and VMID at the
+     four ends (-40 / 125 C x 1.14 / 1.26 V) as ratios to this corner's table, drift_margin_pct at every N, then
+     one ramp at N = 16 and one at the worst N (`pllmodel PARAMS ramp`: a cold start on the table moved to end A,
+     the table moved along the measured drift to end B over RAMP_S, lock held with no search and VCTRL inside W):
+     ramp_* figures, and bw_mhz and pm_deg at the far end with end A's band and trim (figures of the model).
+  5. The random jitter estimate (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise, each
+     through the linear loop with the tuning path): N = 16 at its own lock point, every other N scaled from its
+     sources, then the worst scaled N other than 16 at its own lock point (RV-13; about 2 + 2 minutes): rj_ps (the
+     largest of each N's best estimate: its own where simulated, else scaled), rj_n16_ps, rj_worstn_own_ps beside
+     rj_worstn_scaled_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f) by source). Not in the loop
+     bench's run.
   A failed simulation, a missing figure or a start of the lock sweep that does not lock exits non-zero.
 
 python3 bench/model.py loop
@@ -99,8 +109,16 @@ def characterise(e):
         osc = {}
         for k, f in enumerate(f_osc):
             osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, 2)), osc_v))
+        # the tuning path at N = 16's lock point (RV-8; modelchar's tune_deck): after the table, queued behind the
+        # pump's runs (about 35 s of one ngspice run)
+        band_t, v_t, kvco_t = lock_band_point({"osc_v": osc_v, "osc_band": osc, "taps": blk["taps"],
+                                               "f_ref": pb.F_REF}, N_LOOP)
+        ms = rj.subckt_device(e["netlist"], "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
+        f_tune = pool.submit(pb.run, mc.tune_deck(e, band_t, v_t, ms, 1 / (N_LOOP * pb.F_REF)), "mc_tune",
+                             e["dir"], 5)
         sw = f_sweep.result()
         held = {v: iu_id for (_, v), iu_id in f_held.result().items()}
+        log_tune, _ = f_tune.result()
     t_div, vecs = pm.read_wrdata(e["dir"] / "div.txt", 3)
     h = vdd / 2
     div_delay = mc.launch_delay(pm.crossings(t_div, vecs[0], h, "rise"), pm.crossings(t_div, vecs[1], h, "rise"),
@@ -112,21 +130,67 @@ def characterise(e):
     icp_lo, icp_hi = mc.icp_against_v(icp_mid, held, [mc.W_LO, mc.W_HI], vmid)
     icp_small = mc.icp_from_points(curve, 25e-12)
     pfd_reset, pfd_delay = sw["pfd_reset"], sw["pfd_delay"]
+    t_tune, vt = pm.read_wrdata(e["dir"] / "tune_step.txt", 2)
+    tp = mc.tuning_path(pm.crossings(t_tune, vt[0], h, "rise"), pm.crossings(t_tune, vt[1], h, "rise"),
+                        mc.TUNE_STEP, mc.echoed(log_tune, "tuneop", 3), mc.echoed(log_tune, "tuneac", 3),
+                        v_t - mc.TUNE_DV / 2, v_t + mc.TUNE_DV / 2)
+    # the fit against the path's phase at N = 16's crossover (trim 4), the loop's delays and the fitted path in it
+    icp_t = float(np.interp(v_t, [mc.W_LO, vmid, mc.W_HI], [icp_lo, icp_mid, icp_hi]))
+    fc_t = rj.crossover(icp_t, kvco_t, N_LOOP, blk["r_ohm"], blk["c1_f"], blk["c2_f"], 1 / pb.F_REF,
+                        pfd_delay + div_delay + tp["tau_d"], pole=tp["tau_p"])
+    tp.update(band=band_t, vctrl=v_t, fc=fc_t, **dict(zip(("phase_fc", "fit_fc"), mc.check_fit(tp, fc_t))))
     params = {"corner": e["corner"], "vdd": vdd, "f_ref": pb.F_REF, "r_ohm": blk["r_ohm"], "c1_f": blk["c1_f"],
               "c2_f": blk["c2_f"], "taps": blk["taps"], "tap_r": blk["tap_r"], "osc_v": osc_v, "osc_band": osc,
               "pump_v": [mc.W_LO, vmid, mc.W_HI], "pump_icp": [icp_lo, icp_mid, icp_hi],
               "pump_phase": [p for p, _ in curve], "pump_charge": [q for _, q in curve],
               "trim_gain": blk["trim_gain"], "is_up": blk["is_up"], "is_dn": blk["is_dn"],
-              "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div_delay": div_delay}
-    extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"],
+              "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div_delay": div_delay,
+              "tune_pole": tp["tau_p"], "tune_delay": tp["tau_d"]}
+    extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"], "tune": tp,
              "char_s": time.time() - t0}
     return params, extra
+
+
+# The hand figures of the tuning path (RV-8). VBP: the diode XMPD (gm/ID about 7.4 at the ring's current, pll_vi)
+# against the gate capacitance on VBP, 2/3 Cox W L of XMPD and XMS (768 um2 each) and XMCP (104 um2) with
+# Cox = 3.9 eps0 / 2.24 nm (the kit's toxo) = 15.4 fF/um2, and XCDP's 0.6 pF: 17.4 pF. The rail: XCVR's 2 pF drawn,
+# XMS's drain junction (73 um2, 400 um of edge: about 0.1 pF) and its Cgd (384 um of overlap: about 0.1 pF), and
+# the ring's nodes that stand at VR when it moves (about two of three, 175 fF each: 0.35 pF): 2.55 pF nominal.
+VBP_C_HAND = 17.4e-12
+MPD_GM_ID = 7.4
+RAIL_C_HAND = 2.55e-12
+
+
+def print_tuning(tp):
+    """The tuning path's figures (schematic, tune_deck) and their hand figures; see modelchar's section."""
+    print(f"# tuning path (schematic) at N = {N_LOOP}'s lock point, band {tp['band']}, VCTRL {tp['vctrl']:.4f} V: "
+          f"step {mc.TUNE_DV * 1e3:.0f} mV, {tp['f0'] / 1e6:.2f} -> {tp['f1'] / 1e6:.2f} MHz; ring current "
+          f"{tp['i0'] * 1e6:.1f} uA")
+    print(f"tune_tau_g_ns = {tp['tau_g'] * 1e9:.3f}")
+    print(f"tune_tau_vi_ns = {tp['tau_vi'] * 1e9:.3f}")
+    print(f"tune_tau_rail_ns = {tp['tau_rail'] * 1e9:.3f}")
+    print(f"tune_g_vi_us = {tp['g_vi'] * 1e6:.2f}")
+    print(f"tune_g_ring_ms = {tp['g_ring'] * 1e3:.3f}\ntune_g_ds_us = {tp['g_ds'] * 1e6:.2f}")
+    print(f"tune_rail_pf = {tp['c_rail'] * 1e12:.2f}")
+    print(f"tune_pole_ns = {tp['tau_p'] * 1e9:.3f}\ntune_delay_ns = {tp['tau_d'] * 1e9:.3f}")
+    print(f"tune_fc_mhz = {tp['fc'] / 1e6:.3f}")
+    print(f"tune_phase_fc_deg = {tp['phase_fc']:.2f}\ntune_fit_fc_deg = {tp['fit_fc']:.2f}")
+    hand = VBP_C_HAND / (MPD_GM_ID * tp["i0"])
+    print(f"# by hand: VBP's pole {VBP_C_HAND * 1e12:.1f} pF / (gm/ID {MPD_GM_ID} x {tp['i0'] * 1e6:.0f} uA) = "
+          f"{hand * 1e9:.2f} ns against the V-to-I's {tp['tau_vi'] * 1e9:.2f} ns (.ac, VBN and OTA A with it); the "
+          f"rail's {tp['c_rail'] * 1e12:.2f} pF (g_rail tau_rail) against {RAIL_C_HAND * 1e12:.2f} pF (XCVR, XMS's "
+          "drain, the ring's high nodes)")
+    print(f"tune_vbp_hand_ns = {hand * 1e9:.3f}")
 
 
 def drift_figures(e, params):
     """drift_margin_pct at every N (model, from a measurement of the schematic): the N = 16 lock band's frequency at
     W's ends and VMID at both temperature ends and both supply ends (two decks, one a temperature, run side by
-    side), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them."""
+    side), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them. Then the ramp
+    (RV-9, pllmodel ramp on this command's parameter file) from drift_margin's worst pair of two different ends
+    (A, B; the row's worst pair may be one end with itself, which is no ramp), at N = 16 and at the worst N: a cold start on the table at A, the table moved to B over modelchar.RAMP_S, lock held with no
+    search or not; ramp_* figures, and bw_mhz and pm_deg at B's lock point with A's band and trim when held (the
+    bandwidth and phase_margin rows read them beside the sweep's). Not held is printed plainly (ramp_held = 0)."""
     band, _, _ = lock_band_point(params, 16)
     pts = [mc.W_LO, params["taps"][1], mc.W_HI]
     base = [float(np.interp(v, params["osc_v"], params["osc_band"][band])) for v in pts]
@@ -142,10 +206,34 @@ def drift_figures(e, params):
         tag = f"{'m' if t < 0 else ''}{abs(t)}c_{int(round(vdd * 100))}"
         print(f"drift_vmid_pct_{tag} = {100 * (r[1] - 1):.2f}")
     print("# drift margin (model): calibrated at end A, run at end B, worst pair; the band the logic picks at A")
+    worst = {}
     for n in N_RANGE:
-        m, a, b, bd = mc.drift_margin(params, ratios, n)
+        m, a, b, bd = worst[n] = mc.drift_margin(params, ratios, n)
         print(f"# N = {n}: calibrated at {a[0]} C, {a[1]} V in band {bd}, run at {b[0]} C, {b[1]} V: {m:.2f}%")
         print(f"drift_margin_pct = {m:.2f}")
+    n_worst = min(N_RANGE, key=lambda k: worst[k][0])
+    for n in sorted({16, n_worst}):
+        pair = mc.drift_margin(params, ratios, n, distinct=True)
+        if pair is None:
+            raise mc.ModelCharError(f"drift: {len(ratios)} ends measured, no pair of two for the ramp")
+        m, a, b, bd = pair
+        out = run_model(e, e["dir"] / "pll_params.txt", mc.ramp_args(n, pts, ratios[a], ratios[b]))
+        (e["dir"] / f"pllmodel_ramp{n}.log").write_text(out)
+        r = mc.parse_ramp(out)
+        print(f"# drift ramp (model) at N = {n}{' (the worst N)' if n == n_worst else ''}: cold start at "
+              f"{a[0]} C, {a[1]} V, then to {b[0]} C, {b[1]} V over {mc.RAMP_S * 1e6:.0f} us (the worst pair of two "
+              f"ends: drift margin {m:.2f}%, band {bd})")
+        for line in out.splitlines():
+            if line.startswith("#"):
+                print(line)
+        if r["ramp_band"] != bd:
+            print(f"# drift ramp at N = {n}: the logic chose band {r['ramp_band']:g} at A, drift_margin's emulation "
+                  f"band {bd}")
+        for name, v in mc.model_figures(out):
+            print(f"{name} = {v:.6g}")
+        if not r["ramp_held"]:
+            print(f"# drift ramp at N = {n}: NOT HELD: a loop calibrated at {a[0]} C, {a[1]} V loses its band at "
+                  f"{b[0]} C, {b[1]} V (lock kept {r['ramp_lock_kept']:g}, VCTRL inside W {r['ramp_in_w']:g})")
 
 
 def lock_band_point(params, n):
@@ -260,6 +348,7 @@ def model_bench(e, figures=True):
         print(f"trim_gain_{t} = {g:.4f}")
     print(f"pfd_reset_ps = {params['pfd_reset'] * 1e12:.1f}\npfd_delay_ps = {params['pfd_delay'] * 1e12:.1f}")
     print(f"div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    print_tuning(extra["tune"])
     trims = {int(m.group(1)): int(m.group(2)) for m in
              re.finditer(r"^# N = (\d+): cold start chose band \d+, trim (\d+)", out, re.M)}
     for n in (10, 16):
@@ -486,7 +575,7 @@ def loop_bench(e, params, path, sweep_out, full=False):
         # the settling run: oscillator and dividers behavioural, fitted to this corner's table of the band (VDD,
         # the clamp, left out: d_osc wants distinct points, and behav_models extends the last slope to VDD)
         fit = {v: f for v, f in zip(params["osc_v"][:-1], params["osc_band"][band])}
-        behav = (fit, params["div_delay"])
+        behav = (fit, params["div_delay"], params["tune_pole"] + params["tune_delay"])
     print(f"loop_run_us = {loop_us:.2f}")
     cfg = dict(n=N_LOOP, band=band, trim=trim, v_vc=v0, v_vctrl=v0, aid=True, direct=True, behav=behav)
     t_sw, ref_delay = pb.start_timing(e, phase=PHASE_START, **cfg)

@@ -34,7 +34,7 @@ AC_F = 100e3                      # frequency of the filter's admittance reads
 PMOS_DIODE = "sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 REQUIRED_KEYS = ("corner", "vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "taps", "tap_r", "osc_v", "osc_band",
                  "pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain", "is_up", "is_dn", "pfd_reset",
-                 "pfd_delay", "div_delay")
+                 "pfd_delay", "div_delay", "tune_pole", "tune_delay")
 
 
 class ModelCharError(ValueError):
@@ -356,9 +356,10 @@ def logic_band(freq, vlo, vmid, target):
     return band
 
 
-def drift_margin(params, ratios, n):
+def drift_margin(params, ratios, n, distinct=False):
     """Fine range left (% of frequency) after calibrating at one end A and running at another B, worst over every
-    pair of the four ends: (margin, A, B, band). ratios[end] = f_end(v) / f_corner(v) at v = W_LO, VMID, W_HI of the
+    pair of the four ends (with distinct, only pairs of two different ends: the ramp's): (margin, A, B, band), or
+    None when there is no such pair. ratios[end] = f_end(v) / f_corner(v) at v = W_LO, VMID, W_HI of the
     band measured (linear between, flat outside), applied to every band. At A the logic picks its band from the
     scaled table (search at VMID, the next slower band if it runs above the target at VLO); at B that band must
     still reach the target inside W: margin = min(f_B(W_HI)/target - 1, 1 - f_B(W_LO)/target), negative when the
@@ -376,10 +377,56 @@ def drift_margin(params, ratios, n):
     for a in ratios:
         band = logic_band(lambda bd, v: f_at(a, bd, v), vlo, vmid, target)
         for b in ratios:
+            if distinct and b == a:
+                continue
             m = 100 * min(f_at(b, band, W_HI) / target - 1, 1 - f_at(b, band, W_LO) / target)
             if worst is None or m < worst[0]:
                 worst = (m, a, b, band)
     return worst
+
+
+# The ramp of RV-9 (pllmodel's mode ramp): the loop calibrated by a cold start on the table moved to end A, then the
+# table moved along the measured drift to end B over RAMP_S of model time (a die warms over milliseconds or more;
+# 150 us is over 200 loop time constants at a 1-2 MHz bandwidth), and held there, with no search.
+RAMP_S = 150e-6
+RAMP_KEYS = ("ramp_band", "ramp_trim", "ramp_vctrl_min_v", "ramp_vctrl_max_v", "ramp_lock_kept", "ramp_in_w",
+             "ramp_held")
+
+
+def ramp_args(n, vs, ratio_a, ratio_b, t_ramp=RAMP_S):
+    """pllmodel's arguments for the ramp at N = n: vs = (W_LO, VMID, W_HI), the drift points, and each end's ratios
+    to the corner's table there."""
+    if not (len(vs) == len(ratio_a) == len(ratio_b) == 3):
+        raise ModelCharError("the ramp needs three points and three ratios at each end")
+    if not 10 <= n <= 16 or not t_ramp > 0:
+        raise ModelCharError(f"ramp at N = {n} over {t_ramp} s")
+    return ["ramp", str(n), f"{t_ramp:.6g}", *(_num(x) for x in (*vs, *ratio_a, *ratio_b))]
+
+
+def parse_ramp(text):
+    """The figures of one pllmodel ramp (model_figures, strict): every RAMP_KEYS once, the flags 0 or 1, band 0..15
+    and trim 0..7 whole; held = lock kept and inside W; when held, bw_mhz, pm_deg and ramp_vctrl_v once each (the
+    far end's linear analysis), and when not held no bw_mhz or pm_deg figure (the model prints them as comments).
+    Returns {name: value}."""
+    figs = model_figures(text)
+    names = [k for k, _ in figs]
+    out = dict(figs)
+    for k in RAMP_KEYS:
+        if names.count(k) != 1:
+            raise ModelCharError(f"ramp: {k} printed {names.count(k)} times, once expected")
+    for k in ("ramp_lock_kept", "ramp_in_w", "ramp_held"):
+        if out[k] not in (0, 1):
+            raise ModelCharError(f"ramp: {k} = {out[k]}, 0 or 1 expected")
+    if out["ramp_band"] not in range(N_BANDS) or out["ramp_trim"] not in range(8):
+        raise ModelCharError(f"ramp: band {out['ramp_band']}, trim {out['ramp_trim']}")
+    if out["ramp_held"] and not (out["ramp_lock_kept"] and out["ramp_in_w"]):
+        raise ModelCharError("ramp: held, but lock not kept or VCTRL outside W")
+    far = ("bw_mhz", "pm_deg", "ramp_vctrl_v") if out["ramp_held"] else ("bw_mhz", "pm_deg")
+    for k in far:
+        want = 1 if out["ramp_held"] else 0
+        if names.count(k) != want:
+            raise ModelCharError(f"ramp: {k} printed {names.count(k)} times, {want} expected (held {out['ramp_held']:g})")
+    return out
 
 
 # ---- the pump's gain against VCTRL -------------------------------------------------------------------------------
@@ -511,8 +558,10 @@ def write_params(path, p):
         lines.append(f"osc_band {b} " + " ".join(_num(x) for x in fs))
     for k in ("pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain"):
         lines.append(f"{k} " + " ".join(_num(x) for x in p[k]))
-    for k in ("is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay"):
+    for k in ("is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay", "tune_pole", "tune_delay"):
         lines.append(f"{k} {_num(p[k])}")
+    if not (p["tune_pole"] >= 0 and p["tune_delay"] >= 0):
+        raise ModelCharError("tune_pole and tune_delay must not be negative")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -557,7 +606,7 @@ def read_params(text):
     if sorted(bands) != list(range(N_BANDS)):
         raise ModelCharError(f"bands {sorted(bands)}, 0..15 needed")
     scalars = ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "tap_r", "is_up", "is_dn", "pfd_reset", "pfd_delay",
-               "div_delay")
+               "div_delay", "tune_pole", "tune_delay")
     for k in scalars:
         if len(out[k]) != 1:
             raise ModelCharError(f"{k} needs one value, got {len(out[k])}")
@@ -571,6 +620,8 @@ def read_params(text):
         raise ModelCharError("taps needs 3 values and trim_gain 8")
     if len(out["pump_v"]) != len(out["pump_icp"]) or len(out["pump_phase"]) != len(out["pump_charge"]):
         raise ModelCharError("pump tables of unequal lengths")
+    if out["tune_pole"] < 0 or out["tune_delay"] < 0:
+        raise ModelCharError("tune_pole and tune_delay must not be negative")
     return out
 
 
@@ -598,3 +649,255 @@ def model_figures(text):
             raise ModelCharError(f"pllmodel: non-finite value in {line!r}")
         figs.append((m.group(1), v))
     return figs
+
+
+# ---- the tuning path: VCTRL to the ring's frequency (RV-8) -------------------------------------------------------
+#
+# The oscillator does not follow VCTRL at once: OTA A and the mirrors of pll_vi drive VBP, a diode (XMPD) loaded by
+# about 17 pF of gate (XMPD, the ring's source XMS, XMCP), and XMS feeds the ring's rail VR (2 pF, XCVR), which
+# settles where the running ring draws XMS's current. The path is measured at the N = 16 lock point in one deck
+# (tune_deck), two ways that check each other:
+#   step: two copies of the oscillator path of osc_deck (osc_path) at the lock band in one transient, one held at
+#         the lock point - TUNE_DV/2, the other stepped to + TUNE_DV/2; from CLKOUT's rising edges of both, the
+#         path's low-frequency group delay tau_g, the time by which the stepped ring's phase falls behind an
+#         oscillator that jumped at once to its new frequency (tuning_lag). The held copy takes out a slow drift
+#         that both share (the path settling from its operating point), which read on one copy alone grew the lag
+#         by 0.6 ns for every 40 ns of window (slow, 2026-12-23). It holds every lag of the path: the V-to-I, VBP,
+#         VBN and the rail, at their running points.
+#   .ac:  pll_bias and pll_vi with XMS (a copy, as bench/rj.py's control deck) into VR held at the ring's running
+#         mean (read in the step run, whole periods): the V-to-I's transfer H_vi(f) to the ring's current (the
+#         OTA, the mirrors and VBP's gate load), 100 kHz .. 100 MHz. The rail, held here, is a pole of its own:
+#         C_rail dVR/dt = I_MS - I_ring(VR), g_rail = g_ring + g_ds(XMS); its time constant is what the step's
+#         tau_g holds beyond H_vi's own group delay (tau_rail = tau_g - tau_vi), and g_ring is read as the slope of
+#         XMS's current between the two running points (the ring draws XMS's current at its running VR), so that
+#         C_rail = g_rail tau_rail is held against its hand figure (tune_rail_pf: XCVR's 2 pF, XMS's drain and the
+#         ring's nodes that follow VR, about 2.55 pF; slow, band 1, 0.548 V: 3.45 pF measured, 2026-12-23).
+# The path P(s) = H_vi(s)/H_vi(0) / (1 + s tau_rail) goes into the loop as a fitted pole and delay,
+# e^(-s tau_d)/(1 + s tau_p), fitted to P's phase up to TUNE_FIT_F (fit_pole_delay); the bench checks the fit
+# against P's phase at the loop's crossover. The event model and the settling run's behavioural oscillator follow
+# VCTRL through one pole of tau_p + tau_d (the same phase within 0.01 deg at 1.8 MHz for tau_p + tau_d <= 10 ns).
+# Measured at N = 16's lock point only (about 35 s of one ngspice run beside the pump's sweep): the other N lock in
+# other bands and at other VCTRL, where VBP's pole moves with the ring's current (gm of XMPD ~ I).
+TUNE_DV = 20e-3                   # VCTRL step, across the lock point (+-10 mV): about 2% in frequency
+TUNE_RAMP = 50e-12                # its edge; the step counts from the ramp's middle
+TUNE_SETTLE = 15e-9               # the rail settles within about 10 ns (OSC_SETTLE); edges read from here...
+TUNE_STEP = 45e-9                 # ... to the step (24 periods at 800 MHz)
+TUNE_TAIL = 60e-9                 # after the step, the lag is read on edges from here (several tau_g: < 1e-3 left)
+TUNE_STOP = 140e-9                # ... to the run's end (64 periods; tau_g within 0.02 ns for tails of 30..150 ns
+                                  # at slow, band 1, 0.548 V, 2026-12-23)
+TUNE_DGDS = 5e-3                  # VR moved by this to read XMS's output conductance
+TUNE_AC = (1e5, 1e8, 10)          # .ac from, to, points a decade
+TUNE_FIT_F = 4e6                  # the fit's top frequency, twice the loop's crossover and more: above it the
+                                  # V-to-I's peaking (|H| +7% near 16 MHz at slow) bends the phase a pole and
+                                  # delay cannot follow (fitted to 10 MHz: 0.4 deg off at 1.8 MHz, slow)
+
+
+def tune_deck(e, band, v, ms, per0):
+    """The tuning path at band and VCTRL v (see the section's comment); ms: the ring's source XMS's instance text
+    (its sizes, as bench/rj.py's subckt_device reads it from the netlist). Two copies of osc_path in one transient
+    (the same time steps): xa held at v - TUNE_DV/2, xs stepped from there to v + TUNE_DV/2 at TUNE_STEP. Echoes
+    'tunevr VRa VRs' (the rails' running means over whole periods late after the step), 'tuneop VCTRL VR I' rows
+    and 'tuneac f Re Im' rows; writes tune_step.txt (CLKOUT of xa, then of xs)."""
+    vdd = e["vdd"]
+    v0, v1 = v - TUNE_DV / 2, v + TUNE_DV / 2
+    ts = TUNE_STEP - TUNE_RAMP / 2
+    h = vdd / 2
+    k_post = int(0.97 * (TUNE_STOP - TUNE_STEP - TUNE_TAIL) / per0) - 1    # whole periods inside the late window
+    if k_post < 8:
+        raise ModelCharError(f"period {per0:.4g} s too long for the tuning deck's window")
+    path = osc_path()
+    ics = [ln for ln in path if ln.startswith(".ic")]
+    body = [ln for ln in path if not ln.startswith(".ic")]    # each copy its own band sources: shared band
+    if len(ics) != 1 or len(body) != len(path) - 1:             # lines would couple the two rings (pulling)
+        raise ModelCharError("osc_path changed: the tuning deck must be rewritten for it")
+    ic = " ".join(re.sub(r"v\((\S+?)\)", rf"v(x{c}.\1)", ics[0][4:]) for c in "as")
+    lines = [f"* tuning path: band {band}, VCTRL {v0:.5f} V (xa) and {v0:.5f} -> {v1:.5f} V at "
+             f"{TUNE_STEP * 1e9:.0f} ns (xs); the V-to-I into a held rail (.ac)", e["header"], e["netlist"],
+             f".param code={band}", "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}"]
+    lines += [".subckt tunepath vctrl clkout vdd vddr"] + body + [".ends tunepath",
+              "xa vca_t clka vdd vddr tunepath", "xs vcs_t clks vdd vddr tunepath",
+              f"vta vca_t 0 dc {v0:.6f}",
+              f"vts vcs_t 0 pwl(0 {v0:.6f} {ts:.6g} {v0:.6f} {ts + TUNE_RAMP:.6g} {v1:.6f})", f".ic {ic}"]
+    lines += ["* the V-to-I with a copy of the ring's source into VR held (the .ac)",
+              f"vca vca 0 dc {v:.6f} ac 1",
+              "xbias2 ib_vi2 ib_cp2 vlo2 vmid2 vhi2 vdd 0 pll_bias",
+              "xvi2 vca ib_vi2 vbp2 vbn2 iref_cp2 vdd 0 pll_vi",
+              f"xlcp2 ib_cp2 ib_cp2 vdd vdd {PMOS_DIODE}",
+              "xlir2 iref_cp2 iref_cp2 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+              f"xms2 vrm vbp2 vdd vdd {ms}", "vmr vrm vrh 0", "vrh vrh 0 dc 0.75"]
+    t_late = TUNE_STEP + TUNE_TAIL
+    ctl = [".control", "set num_threads=1", "option method=trap",
+           f"tran {per0 / 60:.4g} {TUNE_STOP:.4g}",
+           "wrdata tune_step.txt v(clka) v(clks)"]
+    for c in "as":
+        ctl += [f"meas tran t{c}1 when v(clk{c})={h:.4f} rise=1 from={t_late:.4g}",
+                f"meas tran t{c}2 when v(clk{c})={h:.4f} rise={k_post + 1} from={t_late:.4g}",
+                f"meas tran vr{c} avg v(x{c}.xr.vr) from=t{c}1 to=t{c}2"]
+    ctl += ['echo "tunevr $&vra $&vrs"',
+            # the reads as strings: each op below is a plot of its own, where the tran's vectors are not seen
+            f"let vrg = vra + {TUNE_DGDS:.4g}", "let vrm = (vra + vrs)/2",
+            'set sa = "$&vra"', 'set ss = "$&vrs"', 'set sg = "$&vrg"', 'set sm = "$&vrm"',
+            f"alter vca dc = {v0:.6f}", "alter vrh dc = $sa", "op", f'echo "tuneop {v0:.6f} $sa $&i(vmr)"',
+            f"alter vca dc = {v1:.6f}", "alter vrh dc = $ss", "op", f'echo "tuneop {v1:.6f} $ss $&i(vmr)"',
+            f"alter vca dc = {v0:.6f}", "alter vrh dc = $sg", "op", f'echo "tuneop {v0:.6f} $sg $&i(vmr)"',
+            f"alter vca dc = {v:.6f}", "alter vrh dc = $sm",
+            f"ac dec {TUNE_AC[2]} {TUNE_AC[0]:.4g} {TUNE_AC[1]:.4g}",
+            "let hr = real(i(vmr))", "let hi = imag(i(vmr))", "let fr = real(frequency)",
+            "let k = 0", "while k < length(fr)", "let fk = fr[k]", "let ak = hr[k]", "let bk = hi[k]",
+            'echo "tuneac $&fk $&ak $&bk"', "let k = k + 1", "end",
+            ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def tuning_lag(ref, step, t_step, t_settle=TUNE_SETTLE, t_tail=TUNE_TAIL):
+    """(tau_g, f0, f1) from CLKOUT's rising edges (s) of two copies of the path run side by side from the same
+    start: `ref` held, `step` stepped at t_step (the ramp's middle). A common slow drift of both (the path still
+    settling from its operating point: +0.03% over 300 ns at slow) cancels in their difference.
+
+    Edge k of each copy is the same count (the copies run identically before the step: their first edges after
+    t_settle must agree within 1 ps). Late after the step (edges from t_step + t_tail), an oscillator that jumped
+    at once by df would lead the reference by df (t - t_step) cycles; the stepped ring leads it by
+    df (t - t_step - tau_g), and at its edge k that lead is -(s_k - r_k) f_r(r_k). A line through these leads
+    against s_k gives df (slope) and tau_g (intercept): for a path of poles and delays, tau_g is the sum of their
+    time constants, -d arg P/d w at low frequency. f0 is the reference's frequency over the late edges, f1 =
+    f0 + df. Fewer than eight late edges, a step of under 0.2% in frequency or copies that differ before the step
+    are errors."""
+    r = np.asarray(ref, dtype=float)
+    s = np.asarray(step, dtype=float)
+    for name, x in (("ref", r), ("step", s)):
+        if x.ndim != 1 or x.size < 3 or np.any(np.diff(x) <= 0):
+            raise ModelCharError(f"{name} edges must be a rising sequence of three or more")
+    r, s = r[r >= t_settle], s[s >= t_settle]
+    if r.size < 3 or s.size < 3 or abs(r[0] - s[0]) > 1e-12:
+        raise ModelCharError("the copies' first edges after the settling differ: not the same start")
+    n = min(r.size, s.size) - 1
+    k = np.arange(1, n)
+    late = k[s[k] >= t_step + t_tail]
+    if late.size < 8:
+        raise ModelCharError(f"{late.size} edges late after the step, 8 needed")
+    f_r = 2 / (r[late + 1] - r[late - 1])
+    lead = -(s[late] - r[late]) * f_r
+    df, b = np.polyfit(s[late], lead, 1)
+    f0 = float(np.mean(f_r))
+    if not abs(df / f0) >= 2e-3:
+        raise ModelCharError(f"the step moved the frequency by {100 * df / f0:.3f}%: too little to read a lag")
+    return float(-b / df - t_step), f0, f0 + float(df)
+
+
+def tune_ops(rows, v0, v1):
+    """(I0, I1, g_ring, g_ds) from the 'tuneop VCTRL VR I' rows in the deck's order: XMS's current at (v0, VR0) and
+    (v1, VR1), the ring's two running points, and at (v0, VR0 + d). g_ring = (I1 - I0)/(VR1 - VR0), the ring's
+    conductance dI/dVR between its two points; g_ds = -(I(VR0 + d) - I0)/d, XMS's output conductance."""
+    if len(rows) != 3:
+        raise ModelCharError(f"{len(rows)} tuneop rows, 3 expected")
+    (va, vra, i0), (vb, vrb, i1), (vc, vrc, ig) = rows
+    if abs(va - v0) > 1e-6 or abs(vb - v1) > 1e-6 or abs(vc - v0) > 1e-6:
+        raise ModelCharError(f"tuneop rows at VCTRL {va}, {vb}, {vc}, not {v0}, {v1}, {v0}")
+    if not (i0 > 0 and i1 > i0):
+        raise ModelCharError(f"XMS's current {i0}, {i1} A: not positive or not rising with VCTRL")
+    if not (vrb > vra and vrc > vra):
+        raise ModelCharError(f"the rail did not rise with the current: VR {vra}, {vrb}, {vrc} V")
+    g_ring = (i1 - i0) / (vrb - vra)
+    g_ds = -(ig - i0) / (vrc - vra)
+    if not (g_ring > 0 and g_ds >= 0):
+        raise ModelCharError(f"g_ring {g_ring} S, g_ds {g_ds} S")
+    return i0, i1, g_ring, g_ds
+
+
+def path_transfer(ac_rows):
+    """(f, H) from the 'tuneac f Re Im' rows: XMS's current per volt of VCTRL (A/V), frequencies ascending from
+    below 1 MHz. H at the lowest frequency must be real and positive within 1 degree (the V-to-I's DC gain)."""
+    a = np.asarray(ac_rows, dtype=float)
+    if a.ndim != 2 or a.shape[1] != 3 or a.shape[0] < 10:
+        raise ModelCharError(f"{len(ac_rows)} tuneac rows of 3, 10 or more needed")
+    f, h = a[:, 0], a[:, 1] + 1j * a[:, 2]
+    if np.any(np.diff(f) <= 0) or f[0] > 1e6:
+        raise ModelCharError("tuneac frequencies must ascend from below 1 MHz")
+    if not (h[0].real > 0 and abs(np.angle(h[0], deg=True)) < 1):
+        raise ModelCharError(f"the V-to-I's transfer at {f[0]:.3g} Hz is {h[0]}: not a positive gain")
+    return f, h
+
+
+def group_delay_low(f, h):
+    """-arg H / w at the lowest frequency (s): the group delay of a lag network well below its poles."""
+    return float(-np.angle(h[0]) / (2 * math.pi * f[0]))
+
+
+def fit_pole_delay(f, phase, f_top=TUNE_FIT_F):
+    """(tau_p, tau_d): the pole and delay whose phase -atan(w tau_p) - w tau_d fits `phase` (rad, at f) in least
+    squares over f <= f_top (at least three points); tau_d is held at zero or more (a delay cannot lead)."""
+    f = np.asarray(f, dtype=float)
+    ph = np.asarray(phase, dtype=float)
+    sel = f <= f_top
+    if sel.sum() < 3:
+        raise ModelCharError(f"{int(sel.sum())} points at or below {f_top:.3g} Hz, 3 needed")
+    w, y = 2 * math.pi * f[sel], ph[sel]
+
+    def best_delay(tp):
+        r = y + np.arctan(w * tp)                    # = -w tau_d
+        td = max(0.0, float(-np.dot(w, r) / np.dot(w, w)))
+        return td, float(np.sum((r + w * td) ** 2))
+
+    lo, hi = 0.0, 200e-9                             # golden section on tau_p
+    g = (math.sqrt(5) - 1) / 2
+    x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+    s1, s2 = best_delay(x1)[1], best_delay(x2)[1]
+    for _ in range(120):
+        if s1 <= s2:
+            hi, x2, s2 = x2, x1, s1
+            x1 = hi - g * (hi - lo)
+            s1 = best_delay(x1)[1]
+        else:
+            lo, x1, s1 = x1, x2, s2
+            x2 = lo + g * (hi - lo)
+            s2 = best_delay(x2)[1]
+    tp = 0.5 * (lo + hi)
+    return float(tp), best_delay(tp)[0]
+
+
+def tuning_path(ref, step, t_step, ops, ac_rows, v0, v1):
+    """The tuning path's figures from the deck's reads (see the section's comment): a dict with tau_g (whole path,
+    step), tau_vi (the V-to-I's own, .ac), tau_rail = tau_g - tau_vi, g_vi (A/V at DC), the rail's g_ring, g_ds,
+    its capacitance c_rail = (g_ring + g_ds) tau_rail, the path's phase table (f, phase in rad, with the rail's
+    pole) and the fitted pole and delay (tau_p, tau_d). A rail lag below -0.3 ns (the step holding less lag than
+    the V-to-I alone) is an error: the two reads disagree."""
+    tau_g, f0, f1 = tuning_lag(ref, step, t_step)
+    i0, i1, g_ring, g_ds = tune_ops(ops, v0, v1)
+    f, h = path_transfer(ac_rows)
+    tau_vi = group_delay_low(f, h)
+    tau_rail = tau_g - tau_vi
+    if tau_rail < -0.3e-9:
+        raise ModelCharError(f"the step's lag {tau_g * 1e9:.2f} ns is below the V-to-I's own {tau_vi * 1e9:.2f} ns")
+    tau_rail = max(tau_rail, 0.0)
+    phase = np.unwrap(np.angle(h)) - np.arctan(2 * math.pi * f * tau_rail)     # H real at DC: its own phase
+    tau_p, tau_d = fit_pole_delay(f, phase)
+    return {"tau_g": tau_g, "tau_vi": tau_vi, "tau_rail": tau_rail, "g_vi": float(h[0].real), "f0": f0, "f1": f1,
+            "i0": i0, "i1": i1, "g_ring": g_ring, "g_ds": g_ds, "c_rail": (g_ring + g_ds) * tau_rail,
+            "f": f, "phase": phase, "tau_p": tau_p, "tau_d": tau_d}
+
+
+def path_phase_at(tp, fc):
+    """The path's phase (deg) at fc by interpolation in log f of tp's table."""
+    f, ph = tp["f"], tp["phase"]
+    if not f[0] <= fc <= f[-1]:
+        raise ModelCharError(f"{fc:.4g} Hz outside the .ac's {f[0]:.3g}..{f[-1]:.3g} Hz")
+    return math.degrees(float(np.interp(math.log(fc), np.log(f), ph)))
+
+
+def fit_phase_deg(tau_p, tau_d, f):
+    """The fitted pole and delay's phase (deg) at f."""
+    w = 2 * math.pi * f
+    return math.degrees(-math.atan(w * tau_p) - w * tau_d)
+
+
+TUNE_FIT_TOL = 0.5                # deg: the fit's phase against the path's at the loop's crossover
+
+
+def check_fit(tp, fc, tol=TUNE_FIT_TOL):
+    """(the path's phase, the fit's phase) at the crossover fc, in degrees; a fit further off than tol is an
+    error (it would carry a wrong phase margin)."""
+    ph, fit = path_phase_at(tp, fc), fit_phase_deg(tp["tau_p"], tp["tau_d"], fc)
+    if not abs(fit - ph) <= tol:
+        raise ModelCharError(f"the tuning path's fit ({tp['tau_p'] * 1e9:.3f} ns pole, {tp['tau_d'] * 1e9:.3f} ns "
+                             f"delay) reads {fit:.2f} deg at {fc / 1e6:.3f} MHz, the path {ph:.2f} deg")
+    return ph, fit

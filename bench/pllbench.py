@@ -7,6 +7,7 @@ file (OSDI models, one thread) found through SPICE_USERINIT_DIR. Everything here
 Characterisation runs the oscillator path (bias, V-to-I, ring, buffer, prescaler as load) alone; the loop decks run
 pll_core whole, with the logic as a d_cosim model of pll_ctrl reaching the core through the kit's buffer cells.
 """
+import math
 import os
 import re
 import subprocess
@@ -208,9 +209,22 @@ def next_band(f_vlo, target):
 
 # ---- the whole loop ------------------------------------------------------------------------------------------
 
-def behav_models(vdd, fit_points, n, div_delay):
+# The ring's source XMS as the V-to-I's VBP load in the settling run (bench/behav/pll_core_behav.spice): its drain
+# held at VR_LOAD, inside the rail's running range (0.7-0.85 V, pll_ring); its gate load, XMS's Cgs in saturation,
+# does not depend on where in that range.
+VR_LOAD = 0.75
+
+
+def behav_models(vdd, fit_points, n, div_delay, tune_tau, ring_src):
     """XSPICE models of the behavioural oscillator and divider: f(VCTRL) through the characterised points (linear
-    beyond them), and divide by n with the measured clock-to-FB delay."""
+    beyond them), and divide by n with the measured clock-to-FB delay; the tuning path's lag tune_tau (s, >= 0:
+    the model bench's fitted pole + delay, RV-8) as .param tune_tau for the behavioural core's RC before d_osc; and
+    the subcircuit ring_src_load, the ring's source (ring_src: XMS's model and sizes, as read from the netlist)
+    with its drain held at VR_LOAD, which loads VBP as the ring does."""
+    if not (isinstance(tune_tau, (int, float)) and math.isfinite(tune_tau) and tune_tau >= 0):
+        raise SimError(f"tuning lag {tune_tau!r} s must be a finite number >= 0")
+    if not ring_src or not str(ring_src).split()[0].startswith("sg13_"):
+        raise SimError(f"the ring's source {ring_src!r} is not a kit device line")
     pts = sorted(fit_points.items())
     (v0, f0), (v1, f1) = pts[0], pts[1]
     (va, fa), (vb, fb) = pts[-2], pts[-1]
@@ -224,7 +238,10 @@ def behav_models(vdd, fit_points, n, div_delay):
         "rise_delay=1e-12 fall_delay=1e-12)",
         f".model behav_div d_fdiv(div_factor={n} high_cycles={n // 2} i_count=0 rise_delay={div_delay:.4g} "
         f"fall_delay={div_delay:.4g})",
-        f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)"])
+        f".model behav_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)",
+        f".param tune_tau={tune_tau:.6g}",
+        ".subckt ring_src_load vbp vdd vss", f"xms vr vbp vdd vdd {ring_src}", f"vr vr vss {VR_LOAD}",
+        ".ends ring_src_load"])
 
 
 def cfg_bits(*, n, band, trim, aid, direct):
@@ -259,14 +276,24 @@ BOOT_PERIOD = 0.25e-9
 T_BOOT = 0.7e-9 + (BOOT_EDGES + 1) * BOOT_PERIOD
 
 
+def _ring_src(netlist):
+    """XMS of pll_ring (model and sizes) from the netlist, for ring_src_load."""
+    import rj                                       # noqa: PLC0415 (rj imports this module)
+    try:
+        return rj.subckt_device(netlist, "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
+    except rj.RjError as exc:
+        raise SimError(f"the ring's source: {exc}") from exc
+
+
 def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=True, direct=True, behav=None,
               t_sw=1.0):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
     The logic is reset and then written once (cfg_ndiv = n; band and trim overridden unless None; aid enable;
     direct mode) before the ring's first cycles; VC and VCTRL start at v_vc and v_vctrl.
-    With behav = (fit_points, div_delay) the oscillator and dividers are the fitted behavioural stand-ins of
-    bench/behav/pll_core_behav.spice (the specification's two-run form).
+    With behav = (fit_points, div_delay, tune_tau) the oscillator and dividers are the fitted behavioural stand-ins
+    of bench/behav/pll_core_behav.spice (the specification's two-run form), the oscillator behind the tuning path's
+    lag tune_tau (behav_models).
 
     Saved (wrdata, in this order): v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold)
     v(pre0) v(pre1) v(lock_a)."""
@@ -282,7 +309,7 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
              e["header"], e["netlist"],
              f".include {STDCELLS}",
              f".include {ROOT / ('bench/behav/pll_core_behav.spice' if behav else 'spice/pll_core.spice')}",
-             behav_models(vdd, behav[0], n, behav[1]) if behav else "",
+             behav_models(vdd, behav[0], n, behav[1], behav[2], _ring_src(e["netlist"])) if behav else "",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
              "* REF: a 50 MHz source with 50 ps edges, through a kit buffer (real edges, real source impedance).",
              "* Until t_sw (a time when both are low) the buffer is fed a copy of FB instead, so that the PFD sees",

@@ -5,6 +5,14 @@
 * their middle, VCTRL by linear interpolation between them, and the frequency there at VDD = 1.14, the corner's
 * own and 1.26 V (VCTRL held): vdd_push_pct = 100 (f(1.26)/f(1.14) - 1), vdd_sens_mhz_v over the same span;
 * duty_pct, CLKOUT's duty at VDD/2 over 4 cycles of the corner's own run (pll_buf's 45-55%, gates nothing).
+* The drift at fixed VCTRL (RV-9), at the same lock point (band and VCTRL): the frequency at the four ends -40 / 125 C
+* x 1.14 / 1.26 V, in % of f_lock (this run's own temperature and supply): drift_m40c_114_pct .. drift_125c_126_pct,
+* drift_lo_pct and drift_hi_pct (their min and max), drift_span_pct = 100 (f_max / f_min - 1) over the four ends (the
+* fine range a calibrated loop needs). The run's own temperature end is the push's runs; the other end is simulated
+* here (option temp after reset, which restores the deck's .temp), checked in each of its runs by a known answer:
+* RTC's current (1 kOhm, tc1 1e-3/K, on its own 1 V source) against 1 mA / (1 + 1e-3 (T - 27)), and temper. Then
+* kvco_lock_mhz_v, the band's slope over 0.40..0.75 V (the points the lock point is interpolated on), and
+* vdd_sens_ratio = |vdd_sens_mhz_v| / kvco_lock_mhz_v (RV-9 asks <= 0.2; no row reads it).
 * Frequency: trap, >= 55 steps a cycle, period over 5 cycles after 11 (start kick by .ic): the ring's rail VR
 * starts high (the operating point holds the ring still) and settles within about 8 cycles; over cycles 3..8
 * the frequency read 2.3-2.4% high at slow (band 1, 0.35 and 0.80 V; cycles 11..16 within 0.2% of cycles
@@ -36,6 +44,10 @@ CL CLKOUT 0 100f
 XLCP IB_CP IB_CP VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VIREF IREF_CP IRD 0
 XLIR IRD IRD 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* temperature check for the drift's other end: isolated from the circuit, on its own source
+VTC TCN 0 1
+RTC TCN 0 1k tc1=1e-3
+BTC TEMPN 0 V=temper
 * start kick: ring nodes held apart at the operating point, then released
 .ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0
 .control
@@ -74,6 +86,16 @@ let duty = 0
 let vh = 0
 let hsum = 0
 let c = 0
+let town = 0
+let ends = vector(2)
+let fe = vector(4)
+let te = 0
+let k = 0
+let kk = 0
+let ie = 0
+let itc = 0
+let want = 0
+let tnow = 0
 let b = 0
 while b lt 16
   let jj = 0
@@ -138,6 +160,7 @@ while b lt 16
 end
 * the corner's own supply, from the last run (all of the table's runs are at it)
 let vnom = v(vdd)[0]
+let town = v(tempn)[0]
 * the lock point of 800 MHz: the band whose 0.40 and 0.75 V points straddle it nearest their middle
 let b = 0
 while b lt 16
@@ -215,6 +238,52 @@ while jj lt 3
   end
   let jj = jj + 1
 end
+* the drift at fixed VCTRL (RV-9): band lb at vlock, VDD 1.14 and 1.26 V, at both temperature ends; this run's own
+* end is the push's runs, the other end is run here (`reset` restores the deck's .temp, so `option temp` follows
+* it). Window 1.67x the push's for a frequency down to 25% low, >= 55 steps a cycle up to 25% high.
+let ends[0] = -40
+let ends[1] = 125
+let per = 1e-6/800
+let k = 0
+while k lt 2
+  let te = ends[k]
+  let kk = 0
+  while kk lt 2
+    let vv = vds[2*kk]
+    let ie = 2*k + kk
+    if abs(te - town) lt 0.5
+      let fe[ie] = fp[2*kk]
+    else
+      alterparam code = $&lb
+      alterparam vc = $&vlock
+      alterparam vdds = $&vv
+      reset
+      option temp=$&te
+      let tstep = per/(55*1.25)
+      let tstop = 18*per/0.75
+      tran $&tstep $&tstop
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(ph)=0.55 rise=11
+      meas tran tb when v(ph)=0.55 rise=16
+      if ta lt 0 or tb le ta
+        let bad = bad + 1
+        echo "meas failed: drift at $&te C, vdd $&vv"
+      else
+        let fe[ie] = 5e-6/(tb-ta)
+      end
+      let itc = -i(VTC)[0]
+      let want = 1e-3/(1 + 1e-3*(te - 27))
+      let tnow = v(tempn)[0]
+      if abs(itc/want - 1) gt 1e-4 or abs(tnow - te) gt 0.01
+        let bad = bad + 1
+        echo "temperature not applied: asked $&te C, temper $&tnow C, RTC $&itc A against $&want A"
+      end
+    end
+    let kk = kk + 1
+  end
+  let k = k + 1
+end
 let fpl = fp[0]
 let fpn = fp[1]
 let fph = fp[2]
@@ -222,6 +291,11 @@ let push = 100*(fph/fpl - 1)
 let sens = (fph - fpl)/0.12
 let vlmv = 1000*vlock
 echo "push band $&lb vctrl_mv $&vlmv f114 $&fpl fnom $&fpn f126 $&fph"
+let fe0 = fe[0]
+let fe1 = fe[1]
+let fe2 = fe[2]
+let fe3 = fe[3]
+echo "drift band $&lb vctrl_mv $&vlmv run at $&town C: m40c_114 $&fe0 m40c_126 $&fe1 125c_114 $&fe2 125c_126 $&fe3 MHz"
 echo "meas_failures = $&bad"
 if bad gt 0
   echo "ERROR: $&bad failed measurements: no figure is printed"
@@ -300,5 +374,25 @@ echo "f_vdd126_mhz = $&fph"
 echo "vdd_sens_mhz_v = $&sens"
 echo "vdd_push_pct = $&push"
 echo "duty_pct = $&duty"
+let d0 = 100*(fe[0]/fpn - 1)
+let d1 = 100*(fe[1]/fpn - 1)
+let d2 = 100*(fe[2]/fpn - 1)
+let d3 = 100*(fe[3]/fpn - 1)
+let felo = vecmin(fe)
+let fehi = vecmax(fe)
+let dlo = 100*(felo/fpn - 1)
+let dhi = 100*(fehi/fpn - 1)
+let dspan = 100*(fehi/felo - 1)
+let kvl = (fm[lb*5+3] - fm[lb*5+1])/0.35
+let sratio = abs(sens)/kvl
+echo "drift_m40c_114_pct = $&d0"
+echo "drift_m40c_126_pct = $&d1"
+echo "drift_125c_114_pct = $&d2"
+echo "drift_125c_126_pct = $&d3"
+echo "drift_lo_pct = $&dlo"
+echo "drift_hi_pct = $&dhi"
+echo "drift_span_pct = $&dspan"
+echo "kvco_lock_mhz_v = $&kvl"
+echo "vdd_sens_ratio = $&sratio"
 .endc
 .end

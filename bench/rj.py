@@ -1,25 +1,27 @@
-"""Random jitter of the locked PLL at N = 16, estimated (bench `model`, rows random_jitter and its stretch).
+"""Random jitter of the locked PLL at N = 16 and at the worst N, estimated (bench `model`, rows random_jitter and
+its stretch).
 
 An estimate of the model from the blocks' schematics at this corner, never the jitter of a noiseless transient:
 the ring's impulse sensitivity function (ISF) from charge kicks in one transient, the noise sources from ngspice
 `.noise` (default sparse solver, not KLU) at the cycle's bias points, each source's phase noise shaped by the loop's
 linear transfer (model/linear.h) and integrated over 10 kHz..25 MHz.
 
-1. ISF (transient, schematic). The oscillator path of the model's characterisation (modelchar.osc_path: bias,
-   V-to-I, ring, buffer into 100 fF, prescaler as load) at the N = 16 lock point of the corner (the band and VCTRL
-   of the model's `# N = 16 linear:` line: the cold start's band), VCTRL held. A short run gives the period T; then
-   the same deck twice, side by side, without and with kicks: ISF_NODE_KICKS kicks of DQ (a 10 ps current pulse,
-   under 1% of q_max) into ring node N1 at phases (j + 1/2)/ISF_NODE_KICKS of the cycle, then ISF_RAIL_KICKS into
-   the ring's rail VR, each KICK_CYCLES cycles after the last (a kick's phase settles within 1% in 6 cycles: the rail,
-   2 pF, takes its charge back through the ring). A kick's phase shift is the change of N1's rising crossings (at VR/2,
-   cubic interpolation) against the unkicked run, from the crossings before it to those before the next kick:
-   dphi = -2 pi dt / T. Gamma(x) = dphi q_max / dq, q_max = I_ring / (3 f): the charge each node takes from VR a
-   cycle (f = I_ring / (3 C_node VR)). Printed: isf_rms, isf_dc, against the rough 1/sqrt(2 * 3) of a three-stage
-   ring (isf_hand_rms). That rule assumes a stiff supply; this ring is current-fed, and charge put on a node while
-   its PMOS conducts lands on the rail, whose charge sets the frequency: there Gamma_N1 is about the rail's own
-   Gamma_VR (isf_rail_dc), (2 pi / 3) dln f / dln I_ring by charge counting. The rail's kicks give dphi/dq of VR,
-   whose mean is 2 pi K_I, K_I = df/dI_ring; it is held against Kvco / g_vi of the .noise deck (isf_rail_ratio, 1
-   when the two agree).
+Steps 1-4 run at two lock points of the corner: N = 16's, then the worst N's (below).
+1. ISF (transient, schematic). The oscillator path of the model's characterisation (modelchar.osc_path: bias, V-to-I,
+   ring, buffer into 100 fF, prescaler as load) at N's lock point of the corner (the band and VCTRL of the model's
+   `# N = <N> linear:` line: the cold start's band; the ring sets its own rail VR there), VCTRL held. A short run
+   gives the period T; then the same deck twice, side by side, without and with kicks: ISF_NODE_KICKS kicks of DQ (a
+   10 ps current pulse, under 1% of q_max) into ring node N1 at phases (j + 1/2)/ISF_NODE_KICKS of the cycle, then
+   ISF_RAIL_KICKS into the ring's rail VR, each KICK_CYCLES cycles after the last (a kick's phase settles within 1% in
+   6 cycles: the rail, 2 pF, takes its charge back through the ring). A kick's phase shift is the change of N1's
+   rising crossings (at VR/2, cubic interpolation) against the unkicked run, from the crossings before it to those
+   before the next kick: dphi = -2 pi dt / T. Gamma(x) = dphi q_max / dq, q_max = I_ring / (3 f): the charge each node
+   takes from VR a cycle (f = I_ring / (3 C_node VR)). Printed: isf_rms, isf_dc, against the rough 1/sqrt(2 * 3) of a
+   three-stage ring (isf_hand_rms). That rule assumes a stiff supply; this ring is current-fed, and charge put on a
+   node while its PMOS conducts lands on the rail, whose charge sets the frequency: there Gamma_N1 is about the rail's
+   own Gamma_VR (isf_rail_dc), (2 pi / 3) dln f / dln I_ring by charge counting. The rail's kicks give dphi/dq of VR,
+   whose mean is 2 pi K_I, K_I = df/dI_ring; it is held against Kvco / g_vi of the .noise deck (isf_rail_ratio, 1 when
+   the two agree).
 2. Sources (.noise; output current through a 0 V meter and a 1 Ohm CCVS, in A/sqrt(Hz)).
    ring:     the ring's inverter devices (XMNI1, XMPI1 copied from pll_ring), gate, drain and rail held at
              NOISE_POINTS points of the unkicked run's cycle (N3, N1, VR): S_n(x, f), S_p(x, f), cyclostationary.
@@ -48,15 +50,25 @@ linear transfer (model/linear.h) and integrated over 10 kHz..25 MHz.
                noise, Gamma_dc for flicker, each with the noise's modulation over the cycle);
      current into the ring: S_phi = K_I^2 S_i / f^2, K_I = Kvco / g_vi (Hz/A);
      voltage at VCTRL (filter): S_phi = Kvco^2 S_v / f^2; pump current: S_v = |Z(f)|^2 S_i into VCTRL.
-   G(s) = (Icp / 2 pi) Z(s) 2 pi Kvco / (N s) e^(-s T/2) e^(-s tau) as model/linear.h, with the N = 16 line's Icp (trim
-   included) and Kvco, R, C1, C2 and tau = pfd_delay + div_delay from the parameter file.
-4. rj = sqrt(2 integral L df) / (2 pi f_out), f_out = 800 MHz, over 10 kHz..25 MHz (each L(f) a power law between
+   G(s) = (Icp / 2 pi) Z(s) 2 pi Kvco / (N s) e^(-s T/2) e^(-s tau) as model/linear.h, with N's line's Icp (trim
+   included) and Kvco, R, C1, C2, tau = pfd_delay + div_delay + tune_delay and the tuning path's pole
+   1/(1 + s tune_pole) (RV-8) from the parameter file.
+4. rj = sqrt(2 integral L df) / (2 pi f_out), f_out = N f_ref, over 10 kHz..25 MHz (each L(f) a power law between
    the .noise frequencies, integrated exactly); the total is the root sum of squares (sources uncorrelated).
    Printed: rj_n16_ps and rj_<source>_ps (ring, ring_white, ring_flicker, ringsrc, vi, bias, pump, filter) at
-   N = 16, isf_rms, isf_dc. Other N: the N = 16 sources scaled (the ring's phase noise by (f_N / 800 MHz)^2, K_I
-   and Kvco by the N line's Kvco) with that N's loop: rj_worstn_scaled_ps at the worst N (rj_worstn), a rougher
-   estimate. rj_ps, the row's figure (worst N), is the larger of rj_n16_ps and rj_worstn_scaled_ps.
-   The L(f) table by source goes to $SIGNOFF_DIR/rj_pn.txt (docs/plot.py phase_noise draws it).
+   N = 16, isf_rms, isf_dc.
+5. Every N, scaled: N = 16's sources (the ring's phase noise by (f_N / 800 MHz)^2, K_I and Kvco by N's line's
+   Kvco) through that N's loop, a rougher estimate. The worst N other than 16 by this ranking (rj_worstn,
+   rj_worstn_scaled_ps) is then simulated at its own lock point (band, VCTRL and rail: steps 1-4, its runs in
+   $SIGNOFF_DIR/rj_n<N>/): rj_worstn_own_ps, its sources rj_worstn_<source>_ps, isf_worstn_rms, isf_worstn_dc.
+   At every corner: the worst N's runs add about 105 s to the bench (rj_worstn_s: 103, 106 and 111 s at slow, tt
+   and fast, runs of 2026-12-23 on a shared 8-core machine, benches of 7.3, 7.9 and 8.4 minutes in all).
+   The row's figure rj_ps (rule of row_figure): over every N of the sweep, each N's best estimate, the largest:
+   its own lock point's figure where simulated (N = 16, the worst N), N = 16's sources scaled for every other N.
+   The row is thus never read below the scaled figure of an N that has no simulation of its own behind it, and
+   the worst N's own figure replaces its scaled one, larger or smaller. rj_row_n: the N the row reads.
+   The L(f) tables by source go to $SIGNOFF_DIR/rj_pn.txt (N = 16; docs/plot.py phase_noise draws it) and
+   rj_n<N>/rj_pn.txt (the worst N).
 
 A failed simulation, a missing or garbled figure, or a kick that has not settled raises RjError (the bench then
 exits non-zero).
@@ -210,10 +222,11 @@ def isf_figures(x, dphi, dq, qmax, n_grid=720):
     return g, float(np.sqrt(np.mean(g ** 2))), float(np.mean(g))
 
 
-def loop_gain(f, icp, kvco, n, r, c1, c2, t_ref, tau):
-    """G(j 2 pi f) of model/linear.h: (Icp / 2 pi) Z(s) (2 pi Kvco) / (N s) e^(-s (T/2 + tau)), Kvco in Hz/V."""
+def loop_gain(f, icp, kvco, n, r, c1, c2, t_ref, tau, pole=0.0):
+    """G(j 2 pi f) of model/linear.h: (Icp / 2 pi) Z(s) (2 pi Kvco) / (N s) e^(-s (T/2 + tau)) / (1 + s pole),
+    Kvco in Hz/V; tau holds every delay (PFD, divider and the tuning path's), pole the tuning path's (RV-8)."""
     s = 2j * math.pi * np.asarray(f, dtype=float)
-    return icp * filter_z(f, r, c1, c2) * kvco / (n * s) * np.exp(-s * (0.5 * t_ref + tau))
+    return icp * filter_z(f, r, c1, c2) * kvco / (n * s) * np.exp(-s * (0.5 * t_ref + tau)) / (1 + s * pole)
 
 
 def filter_z(f, r, c1, c2):
@@ -232,12 +245,12 @@ def gated_psd(s, duty, s_white):
     return duty * s_white + duty ** 2 * np.maximum(s - s_white, 0.0)
 
 
-def crossover(icp, kvco, n, r, c1, c2, t_ref, tau):
+def crossover(icp, kvco, n, r, c1, c2, t_ref, tau, pole=0.0):
     """f_c (Hz) where |G| = 1 (|G| falls with f: bisection on a log scale, as model/linear.cpp)."""
     lo, hi = 1.0, 1e12
     for _ in range(200):
         mid = math.sqrt(lo * hi)
-        if abs(loop_gain(mid, icp, kvco, n, r, c1, c2, t_ref, tau)) > 1:
+        if abs(loop_gain(mid, icp, kvco, n, r, c1, c2, t_ref, tau, pole)) > 1:
             lo = mid
         else:
             hi = mid
@@ -491,10 +504,11 @@ def _echo(log, key):
     return rows[0][0]
 
 
-def _ring_isf(e, band, vctrl, pool):
-    """The ISF runs: (tables and bias points). Raises RjError on any unpaired or unsettled reading."""
+def _ring_isf(e, band, vctrl, pool, n=N_RJ):
+    """The ISF runs at N's lock point (band, VCTRL held): (tables and bias points). Raises RjError on any unpaired or
+    unsettled reading."""
     d = e["dir"]
-    t_est = 1.0 / (N_RJ * pb.F_REF)
+    t_est = 1.0 / (n * pb.F_REF)
     pre_stop = WARM + 14 * t_est
     _run(isf_deck(e, band, vctrl, t_est, pre_stop, "rj_pre.txt"), "rj_pre", d, 5)
     t, (n1, _, vr) = pm.read_wrdata(d / "rj_pre.txt", 3, single_scale=True)
@@ -551,34 +565,85 @@ def _wr_psd(path, freqs):
 
 
 def estimate(e, params, sweep_out):
-    """The estimate at this corner; prints its figures and writes rj_pn.txt. Returns {name: value}."""
+    """The estimate at this corner: N = 16 at its own lock point, every N from N = 16's sources scaled, then the
+    worst N other than 16 (by that scaled ranking) at its own lock point, its runs in $SIGNOFF_DIR/rj_n<N>/. Prints
+    the figures; writes rj_pn.txt (N = 16) and rj_n<N>/rj_pn.txt (the worst N). The row's figure rj_ps is
+    row_figure's: each N's best estimate (its own where simulated, else scaled), the largest. Returns
+    {name: value}."""
     t0 = time.time()
     lines = sweep_lines(sweep_out)
     band, v_lock, _, _, trim = lines[N_RJ]
-    sim = simulate(e, band, v_lock, trim)
-    return compute(e, params, lines, sim, t0)
+    p16 = lock_point(e, params, N_RJ, lines[N_RJ], simulate(e, band, v_lock, trim, N_RJ))
+    write_pn(e["dir"], params, p16)
+    print("# random jitter, model estimate (not a transient's jitter): ISF from charge kicks in one transient, sources "
+          "by .noise at the cycle's bias points, each through the linear loop's transfer, 10 kHz..25 MHz")
+    print_point(p16, "")
+    print(f"rj_n16_ps = {p16['rj_tot'] * 1e12:.3f}")
+    scaled = scaled_figures(params, lines, p16)
+    for n, r in scaled.items():
+        print(f"# N = {n} (N = {N_RJ}'s sources scaled, that N's loop): rj {r * 1e12:.2f} ps")
+    worst = worst_scaled(scaled)
+    print(f"rj_worstn = {worst}\nrj_worstn_scaled_ps = {scaled[worst] * 1e12:.3f}")
+    # the worst N at its own lock point: its band, VCTRL and rail, the same decks
+    t1 = time.time()
+    sub = e["dir"] / f"rj_n{worst}"
+    sub.mkdir(exist_ok=True)
+    ew = dict(e, dir=sub)
+    band, v_lock, _, _, trim = lines[worst]
+    pw = lock_point(ew, params, worst, lines[worst], simulate(ew, band, v_lock, trim, worst))
+    write_pn(sub, params, pw)
+    print(f"# the worst N other than {N_RJ} by the scaled ranking, N = {worst}, at its own lock point (runs in "
+          f"rj_n{worst}/)")
+    print_point(pw, "worstn_")
+    print(f"rj_worstn_own_ps = {pw['rj_tot'] * 1e12:.3f}")
+    print(f"# N = {worst}: own {pw['rj_tot'] * 1e12:.2f} ps against scaled {scaled[worst] * 1e12:.2f} ps "
+          f"({100 * (pw['rj_tot'] / scaled[worst] - 1):+.0f}%)")
+    print(f"rj_worstn_s = {time.time() - t1:.0f}")
+    # the row: each N's best estimate (its own lock point where simulated, else N = 16's sources scaled), the worst
+    n_row, r_row = row_figure({N_RJ: p16["rj_tot"], worst: pw["rj_tot"]}, scaled)
+    print(f"# the row reads N = {n_row} ({'its own lock point' if n_row in (N_RJ, worst) else 'scaled'})")
+    print(f"rj_row_n = {n_row}")
+    print(f"rj_ps = {r_row * 1e12:.3f}")
+    print(f"rj_s = {time.time() - t0:.0f}")
+    return {"rj": p16["rj_tot"], **p16["rj"], "isf_rms": p16["g_rms"], "isf_dc": p16["g_dc"],
+            "rj_worstn": worst, "rj_worstn_own": pw["rj_tot"], "rj_worstn_scaled": scaled[worst],
+            "rj_row_n": n_row, "rj_row": r_row}
 
 
-def simulate(e, band, v_lock, trim):
-    """Every ngspice run of the estimate: (ISF tables and bias points, the control deck's log)."""
+def simulate(e, band, v_lock, trim, n=N_RJ):
+    """Every ngspice run of the estimate at one lock point (band, VCTRL, the cold start's trim; N sets the ISF
+    pre-run's first guess of the period), in e['dir']: (ISF tables and bias points, the control deck's log)."""
     d = e["dir"]
     with cf.ThreadPoolExecutor(max_workers=2) as pool:         # at most two ngspice runs at once
         f_cp = pool.submit(_run, pump_deck(e, v_lock, trim), "rj_cp", d, 5, True)
         f_lf = pool.submit(_run, filter_deck(e, v_lock), "rj_lf", d, 5, True)
         f_cp.result()
         f_lf.result()
-        isf = _ring_isf(e, band, v_lock, pool)
+        isf = _ring_isf(e, band, v_lock, pool, n)
         f_ctl = pool.submit(_run, control_deck(e, v_lock, isf["vr"]), "rj_ctl", d, 5, True)
         f_inv = pool.submit(_run, inverter_deck(e, isf["points"]), "rj_inv", d, 5, True)
         log_ctl, _ = f_ctl.result(), f_inv.result()
     return {"isf": isf, "log_ctl": log_ctl}
 
 
-def compute(e, params, lines, sim, t0):
-    """The estimate from the runs' files in $SIGNOFF_DIR; prints its figures, writes rj_pn.txt."""
+def loop_params(params):
+    """The loop's keyword arguments of loop_gain and crossover (all but Icp, Kvco and N) from the parameter file."""
+    return dict(r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"], t_ref=1 / params["f_ref"],
+                tau=params["pfd_delay"] + params["div_delay"] + params["tune_delay"], pole=params["tune_pole"])
+
+
+def _closed(f, n, icp, kvco, loop):
+    """|1 / (1 + G)|^2 of N's loop at offsets f."""
+    return np.abs(1 / (1 + loop_gain(f, icp, kvco, n, **loop))) ** 2
+
+
+def lock_point(e, params, n, line, sim):
+    """One N's estimate from its runs' files in e['dir'] (simulate at that N's lock point, line = its sweep line
+    (band, v_lock, icp, kvco, trim)): the free-running S_phi by source on the offset grid, the ISF's and the hand
+    figures, and the jitter by source through N's own loop. Returns a dict."""
     d = e["dir"]
-    band, v_lock, icp, kvco, trim = lines[N_RJ]
-    f_out = N_RJ * params["f_ref"]
+    band, v_lock, icp, kvco, trim = line
+    f_out = n * params["f_ref"]
     isf, log_ctl = sim["isf"], sim["log_ctl"]
     # the ring's current and its noise, grouped
     i_ring = _echo(log_ctl, "iring")
@@ -601,7 +666,7 @@ def compute(e, params, lines, sim, t0):
             pump[g] = pump.get(g, 0.0) + gated_psd(s, dt, s[-1])
     nm, da = read_raw((d / "rj_lf.raw").read_text())
     lf, flf = device_psd(nm, da, {"xlf": "filter", "xbias": "filter", "xdv": "filter", "xdc": "filter"})
-    r_share = sum(da[:, k] ** 2 for k, n in enumerate(nm) if re.fullmatch(r"onoise_\w\.xlf\.xr\.\w+", n))
+    r_share = sum(da[:, k] ** 2 for k, n_ in enumerate(nm) if re.fullmatch(r"onoise_\w\.xlf\.xr\.\w+", n_))
     # the ring's own devices at the bias points
     s_n = np.array([_wr_psd(d / f"rj_inv_n{j}.txt", fn) for j in range(NOISE_POINTS)])
     s_p = np.array([_wr_psd(d / f"rj_inv_p{j}.txt", fn) for j in range(NOISE_POINTS)])
@@ -615,10 +680,9 @@ def compute(e, params, lines, sim, t0):
     _, g_rms, g_dc = isf_figures(isf["x_n1"], isf["d_n1"], DQ, qmax)
     rail_dc = float(np.mean(isf["d_vr"])) * qmax / DQ            # Gamma of the rail VR, mean over the cycle
     rail = float(np.mean(isf["d_vr"])) / DQ / (2 * math.pi * k_i)
-    # phase noise by source at offsets f, N = 16's loop
+    # phase noise by source at offsets f
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), GRID)
-    tau = params["pfd_delay"] + params["div_delay"]
-    loop = dict(r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"], t_ref=1 / params["f_ref"], tau=tau)
+    loop = loop_params(params)
 
     def interp(s):
         return np.exp(np.interp(np.log(f), np.log(fn), np.log(s)))
@@ -640,77 +704,127 @@ def compute(e, params, lines, sim, t0):
             "pump": pump_current("pump"),
             "filter": kvco ** 2 * interp(lf["filter"]) / f ** 2}
     parts = {"ring_white": ring_w, "ring_flicker": ring_fl}
-
-    def closed(n, icp_n, kvco_n):
-        return np.abs(1 / (1 + loop_gain(f, icp_n, kvco_n, n, **loop))) ** 2
-
-    h16 = closed(N_RJ, icp, kvco)
-    rj = {s: jitter_rms(f, 10 * np.log10(free[s] * h16 / 2), f_out) for s in SOURCES}
+    h = _closed(f, n, icp, kvco, loop)
+    rj = {s: jitter_rms(f, 10 * np.log10(free[s] * h / 2), f_out) for s in SOURCES}
     for s, v in parts.items():
-        rj[s] = jitter_rms(f, 10 * np.log10(v * h16 / 2), f_out)
+        rj[s] = jitter_rms(f, 10 * np.log10(v * h / 2), f_out)
     rj_tot = math.sqrt(sum(rj[s] ** 2 for s in SOURCES))
-    # the L(f) table
-    with open(d / "rj_pn.txt", "w") as fh:
+    # hand figures: white FM under a first-order high-pass at f_c for the ring's current (its PSD at f_c) and for
+    # the filter's resistor (4 k T R); the ring's white noise with the classical Gamma_rms = 1/sqrt(2 * 3)
+    f_c = crossover(icp, kvco, n, **loop)
+    s_ctl_fc = sum(float(np.exp(np.interp(math.log(f_c), np.log(fn), np.log(ctl[g])))) for g in ctl)
+    kt = 1.380649e-23 * (header_temp(e["header"]) + 273.15)
+    k_top = int(np.argmin(np.abs(fn - NOISE_FTOP)))
+    sw_mean = float(np.mean(s_n[:, k_top] + s_p[:, k_top]))
+    k1m = int(np.argmin(np.abs(f - 1e6)))
+    return {"n": n, "line": line, "f_out": f_out, "f": f, "free": free, "parts": parts, "h": h, "rj": rj,
+            "rj_tot": rj_tot, "isf": isf, "i_ring": i_ring, "g_vi": g_vi, "k_i": k_i, "duty": duty,
+            "f_isf": f_isf, "qmax": qmax, "g_rms": g_rms, "g_dc": g_dc, "rail_dc": rail_dc, "rail": rail,
+            "f_c": f_c, "k1m": k1m, "ring_tot": ring_tot,
+            "rj_ctl": math.sqrt(rj["ringsrc"] ** 2 + rj["vi"] ** 2 + rj["bias"] ** 2),
+            "rj_ctl_hand": white_fm_jitter(k_i ** 2 * s_ctl_fc, f_c, f_out),
+            "rj_lf_hand": white_fm_jitter(kvco ** 2 * 4 * kt * params["r_ohm"], f_c, f_out),
+            "pn_hand": 10 * math.log10(STAGES / (2 * STAGES) * sw_mean / (8 * math.pi ** 2 * 1e12 * qmax ** 2)),
+            "r_share": float(np.mean(r_share / lf["filter"]))}
+
+
+def write_pn(folder, params, p):
+    """The L(f) table by source of one lock point (p from lock_point) into folder/rj_pn.txt."""
+    band, v_lock = p["line"][:2]
+    f, free, h = p["f"], p["free"], p["h"]
+    with open(folder / "rj_pn.txt", "w") as fh:
         fh.write(f"# phase noise by source, model estimate (ISF + .noise, linear loop), corner {params['corner']}, "
-                 f"N = {N_RJ}, band {band}, VCTRL {v_lock:.4f} V\n")
+                 f"N = {p['n']}, band {band}, VCTRL {v_lock:.4f} V\n")
         fh.write("# f_hz L_total " + " ".join(f"L_{s}" for s in SOURCES) + " L_ring_free (dBc/Hz)\n")
-        tot = sum(free[s] for s in SOURCES) * h16
+        tot = sum(free[s] for s in SOURCES) * h
         for k in range(f.size):
             fh.write(f"{f[k]:.6e} {10 * math.log10(tot[k] / 2):.3f} "
-                     + " ".join(f"{10 * math.log10(free[s][k] * h16[k] / 2):.3f}" for s in SOURCES)
-                     + f" {10 * math.log10(ring_tot[k] / 2):.3f}\n")
-    # other N: the N = 16 sources scaled
-    worst = (None, -1.0)
-    per_n = {}
+                     + " ".join(f"{10 * math.log10(free[s][k] * h[k] / 2):.3f}" for s in SOURCES)
+                     + f" {10 * math.log10(p['ring_tot'][k] / 2):.3f}\n")
+
+
+def print_point(p, w):
+    """One lock point's figures; w = '' for N = 16 (the names as before), 'worstn_' for the worst N
+    (isf_worstn_rms, rj_worstn_ring_ps, ...)."""
+    band, v_lock, icp, kvco, trim = p["line"]
+    isf, k1m, free = p["isf"], p["k1m"], p["free"]
+    print(f"# N = {p['n']}: band {band}, VCTRL {v_lock:.4f} V, Icp {icp * 1e6:.2f} uA (trim {trim}), Kvco "
+          f"{kvco / 1e6:.1f} MHz/V; ISF run at {p['f_isf'] / 1e6:.1f} MHz ({p['f_out'] / 1e6:.0f} MHz the lock "
+          f"point's), VR {isf['vr']:.4f} V, N1 {isf['swing'][0]:.3f}..{isf['swing'][1]:.3f} V; I_ring "
+          f"{p['i_ring'] * 1e6:.1f} uA, g_vi {p['g_vi'] * 1e6:.1f} uA/V, K_I {p['k_i'] / 1e12:.3f} MHz/uA; pump duty "
+          f"{p['duty']:.4f}; kicks settled to {isf['settle'] * 1e15:.2f} fs (largest shift {isf['big'] * 1e15:.0f} fs)")
+    print(f"isf_{w}rms = {p['g_rms']:.4f}\nisf_{w}dc = {p['g_dc']:.4f}")
+    if not w:
+        print(f"isf_hand_rms = {1 / math.sqrt(2 * STAGES):.4f}")
+    print(f"qmax_{w}fc = {p['qmax'] * 1e15:.2f}")
+    print(f"isf_{w}rail_dc = {p['rail_dc']:.4f}")
+    print(f"isf_{w}rail_ratio = {p['rail']:.3f}")
+    print(f"# hand figures: white FM through a first-order high-pass at f_c = {p['f_c'] / 1e6:.3f} MHz (N = "
+          f"{p['n']}'s crossover), all offsets; the ring's white noise with Gamma_rms = 1/sqrt(2*3), mean white PSD "
+          "of its devices")
+    print(f"rj_{w}ctl_ps = {p['rj_ctl'] * 1e12:.3f}\nrj_{w}ctl_hand_ps = {p['rj_ctl_hand'] * 1e12:.3f}")
+    print(f"rj_{w}filter_hand_ps = {p['rj_lf_hand'] * 1e12:.3f}")
+    print(f"pn_{w}ring_white_1mhz_dbc = {10 * math.log10(p['parts']['ring_white'][k1m] / 2):.2f}")
+    print(f"pn_{w}ring_white_hand_1mhz_dbc = {p['pn_hand']:.2f}")
+    print(f"# free-running at 1 MHz (model estimate): ring devices {10 * math.log10(p['ring_tot'][k1m] / 2):.1f} "
+          f"dBc/Hz, all sources {10 * math.log10(sum(free[s][k1m] for s in SOURCES) / 2):.1f} dBc/Hz; the filter's "
+          f"resistor carries {100 * p['r_share']:.0f}% of the filter's PSD (mean over the sweep)")
+    for s in SOURCES + ("ring_white", "ring_flicker"):
+        print(f"rj_{w}{s}_ps = {p['rj'][s] * 1e12:.3f}")
+
+
+def scaled_figures(params, lines, p16):
+    """{N: rj (s)} for every N of the sweep from N = 16's sources scaled: the ring's phase noise by (N / 16)^2, the
+    control path's by (Kvco_N / Kvco_16)^2 (K_I and Kvco), each through N's own loop (the N line's Icp and Kvco)."""
+    kvco = p16["line"][3]
+    f, free = p16["f"], p16["free"]
+    loop = loop_params(params)
+    out = {}
     for n, (_, _, icp_n, kvco_n, _) in sorted(lines.items()):
         ks = (kvco_n / kvco) ** 2
         fs = (n / N_RJ) ** 2
-        sphi = (free["ring"] * fs + ks * sum(free[s] for s in SOURCES if s != "ring")) * closed(n, icp_n, kvco_n)
-        r = jitter_rms(f, 10 * np.log10(sphi / 2), n * params["f_ref"])
-        per_n[n] = r
-        if r > worst[1]:
-            worst = (n, r)
-    k1m = int(np.argmin(np.abs(f - 1e6)))
-    # hand figures: white FM under a first-order high-pass at f_c for the ring's current (its PSD at f_c) and for
-    # the filter's resistor (4 k T R); the ring's white noise with the classical Gamma_rms = 1/sqrt(2 * 3)
-    f_c = crossover(icp, kvco, N_RJ, **loop)
-    s_ctl_fc = sum(float(np.exp(np.interp(math.log(f_c), np.log(fn), np.log(ctl[g])))) for g in ctl)
-    rj_ctl = math.sqrt(rj["ringsrc"] ** 2 + rj["vi"] ** 2 + rj["bias"] ** 2)
-    rj_ctl_hand = white_fm_jitter(k_i ** 2 * s_ctl_fc, f_c, f_out)
-    kt = 1.380649e-23 * (header_temp(e["header"]) + 273.15)
-    rj_lf_hand = white_fm_jitter(kvco ** 2 * 4 * kt * params["r_ohm"], f_c, f_out)
-    k_top = int(np.argmin(np.abs(fn - NOISE_FTOP)))
-    sw_mean = float(np.mean(s_n[:, k_top] + s_p[:, k_top]))
-    pn_hand = 10 * math.log10(STAGES / (2 * STAGES) * sw_mean / (8 * math.pi ** 2 * 1e12 * qmax ** 2))
-    print("# random jitter, model estimate (not a transient's jitter): ISF from charge kicks in one transient, sources "
-          "by .noise at the cycle's bias points, each through the linear loop's transfer, 10 kHz..25 MHz")
-    print(f"# N = {N_RJ}: band {band}, VCTRL {v_lock:.4f} V, Icp {icp * 1e6:.2f} uA (trim {trim}), Kvco "
-          f"{kvco / 1e6:.1f} MHz/V; ISF run at {f_isf / 1e6:.1f} MHz, VR {isf['vr']:.4f} V, N1 "
-          f"{isf['swing'][0]:.3f}..{isf['swing'][1]:.3f} V; I_ring {i_ring * 1e6:.1f} uA, g_vi {g_vi * 1e6:.1f} uA/V, "
-          f"K_I {k_i / 1e12:.3f} MHz/uA; pump duty {duty:.4f}; kicks settled to {isf['settle'] * 1e15:.2f} fs "
-          f"(largest shift {isf['big'] * 1e15:.0f} fs)")
-    print(f"isf_rms = {g_rms:.4f}\nisf_dc = {g_dc:.4f}")
-    print(f"isf_hand_rms = {1 / math.sqrt(2 * STAGES):.4f}")
-    print(f"qmax_fc = {qmax * 1e15:.2f}")
-    print(f"isf_rail_dc = {rail_dc:.4f}")
-    print(f"isf_rail_ratio = {rail:.3f}")
-    print(f"# hand figures: white FM through a first-order high-pass at f_c = {f_c / 1e6:.3f} MHz (the loop's "
-          "crossover), all offsets; the ring's white noise with Gamma_rms = 1/sqrt(2*3), mean white PSD of its "
-          "devices")
-    print(f"rj_ctl_ps = {rj_ctl * 1e12:.3f}\nrj_ctl_hand_ps = {rj_ctl_hand * 1e12:.3f}")
-    print(f"rj_filter_hand_ps = {rj_lf_hand * 1e12:.3f}")
-    print(f"pn_ring_white_1mhz_dbc = {10 * math.log10(ring_w[k1m] / 2):.2f}")
-    print(f"pn_ring_white_hand_1mhz_dbc = {pn_hand:.2f}")
-    print(f"# free-running at 1 MHz (model estimate): ring devices {10 * math.log10(ring_tot[k1m] / 2):.1f} dBc/Hz, "
-          f"all sources {10 * math.log10(sum(free[s][k1m] for s in SOURCES) / 2):.1f} dBc/Hz; the filter's resistor "
-          f"carries {100 * float(np.mean(r_share / lf['filter'])):.0f}% of the filter's PSD (mean over the sweep)")
-    for s in SOURCES + ("ring_white", "ring_flicker"):
-        print(f"rj_{s}_ps = {rj[s] * 1e12:.3f}")
-    print(f"rj_n16_ps = {rj_tot * 1e12:.3f}")
-    for n, r in per_n.items():
-        print(f"# N = {n} (N = {N_RJ}'s sources scaled, that N's loop): rj {r * 1e12:.2f} ps")
-    print(f"rj_worstn = {worst[0]}\nrj_worstn_scaled_ps = {worst[1] * 1e12:.3f}")
-    # the row is the worst N: the larger of N = 16's estimate and the worst scaled one
-    print(f"rj_ps = {max(rj_tot, worst[1]) * 1e12:.3f}")
-    print(f"rj_s = {time.time() - t0:.0f}")
-    return {"rj": rj_tot, **rj, "isf_rms": g_rms, "isf_dc": g_dc}
+        sphi = (free["ring"] * fs + ks * sum(free[s] for s in SOURCES if s != "ring")) * _closed(f, n, icp_n, kvco_n,
+                                                                                                   loop)
+        out[n] = jitter_rms(f, 10 * np.log10(sphi / 2), n * params["f_ref"])
+    return out
+
+
+def _figures(table, what):
+    """A {N: rj} table checked: integer N, every figure finite and positive."""
+    if not isinstance(table, dict) or not table:
+        raise RjError(f"{what}: no figures")
+    for n, r in table.items():
+        if isinstance(n, bool) or not isinstance(n, int) or n <= 0:
+            raise RjError(f"{what}: N = {n!r} is not a division ratio")
+        if not (isinstance(r, (int, float)) and math.isfinite(r) and r > 0):
+            raise RjError(f"{what}: N = {n}: figure {r!r} is not a positive jitter")
+    return table
+
+
+def worst_scaled(scaled, exclude=N_RJ):
+    """The N (other than `exclude`, simulated on its own already) with the largest scaled figure; on a tie the
+    lower N. Every N of the sweep must have its figure, `exclude` among them."""
+    _figures(scaled, "scaled figures")
+    if exclude not in scaled:
+        raise RjError(f"scaled figures: N = {exclude} missing")
+    rest = [n for n in sorted(scaled) if n != exclude]
+    if not rest:
+        raise RjError(f"scaled figures: no N but {exclude}")
+    return max(rest, key=lambda n: (scaled[n], -n))
+
+
+def row_figure(own, scaled):
+    """The row's figure: (N, rj) of the largest best estimate over the sweep's N, where an N simulated at its own
+    lock point reads that figure (own) and every other N reads N = 16's sources scaled to it (scaled); on a tie the
+    lower N. N = 16 must be among the own figures, and every own N in the sweep. So the row is never read below a
+    scaled figure without a simulation of that N behind it."""
+    _figures(own, "own figures")
+    _figures(scaled, "scaled figures")
+    if N_RJ not in own:
+        raise RjError(f"own figures: N = {N_RJ} missing")
+    stray = sorted(set(own) - set(scaled))
+    if stray:
+        raise RjError(f"own figures at N = {stray}, not in the sweep")
+    best = {n: own.get(n, scaled[n]) for n in scaled}
+    n = max(sorted(best), key=lambda k: (best[k], -k))
+    return n, best[n]

@@ -7,12 +7,13 @@ static const double PI = 3.14159265358979323846;
 double LoopGain::mag(double f) const {
   double w = 2 * PI * f, ct = c1 + c2, tp = r * c1 * c2 / ct;
   double z = std::sqrt(1 + w * w * r * r * c1 * c1) / (w * ct * std::sqrt(1 + w * w * tp * tp));
-  return icp / (2 * PI) * z * 2 * PI * kvco / (n * w);   // the delays have unit magnitude
+  return icp / (2 * PI) * z * 2 * PI * kvco / (n * w) / std::sqrt(1 + w * w * tau_p * tau_p);   // delays: |1|
 }
 
 double LoopGain::phase_deg(double f) const {
   double w = 2 * PI * f, ct = c1 + c2, tp = r * c1 * c2 / ct;
-  double ph = -PI + std::atan(w * r * c1) - std::atan(w * tp) - w * (0.5 * t_ref + tau);
+  double ph = -PI + std::atan(w * r * c1) - std::atan(w * tp) - w * (0.5 * t_ref + tau) - std::atan(w * tau_p) -
+              w * tau_d;
   return ph * 180 / PI;
 }
 

@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "Vpll_ctrl.h"
+#include "table.h"
 #include "verilated.h"
 
 Loop::Loop(const Params& p)
@@ -74,16 +75,35 @@ double Loop::scale(double t) const {
   return s.back().second;
 }
 
+double Loop::vscale(double t, double v) const {
+  const auto& s = hooks.vscale;
+  if (s.empty()) return 1.0;
+  auto at = [&](size_t i) {
+    if (s[i].second.size() != hooks.scale_v.size())
+      throw std::runtime_error("hooks.vscale: an entry's ratios do not match scale_v's points");
+    return interp_flat(hooks.scale_v, s[i].second, v);
+  };
+  if (t <= s.front().first) return at(0);
+  if (t >= s.back().first) return at(s.size() - 1);
+  size_t i = 1;
+  while (t >= s[i].first) ++i;                       // s[i-1].first <= t < s[i].first
+  double w = (t - s[i - 1].first) / (s[i].first - s[i - 1].first);
+  return (1 - w) * at(i - 1) + w * at(i);
+}
+
+double Loop::table_ratio(double t_rel, double v) const { return scale(t_rel) * vscale(t_rel, v); }
+
 double Loop::fosc(double t, double v) const {
   double tr = t - t_ref0_;                           // hook times count from the first REF edge
   if (tr >= hooks.force_from && tr < hooks.force_to) return hooks.force_ratio * n() * p_.f_ref;
-  return osc_.freq(v, o_.band) * scale(tr);
+  return osc_.freq(v, o_.band) * table_ratio(tr, v);
 }
 
 // The analog state at the start: VC = VCTRL = v0, the first REF edge at t_ref0_, the oscillator's phase set so
 // that the first FB edge follows it by phase_s (the oscillator's crossing div_delay earlier, at v0's frequency).
 void Loop::init_analog(double v0, double phase_s) {
   filt_.vc = filt_.vctrl = std::clamp(v0, 0.0, p_.vdd);
+  vosc_ = filt_.vctrl;                                // the tuning path settled at the start
   double tc_rel = phase_s - p_.div_delay;             // oscillator crossing, from the first REF edge
   t_ = 0;
   t_ref0_ = std::max(0.0, -tc_rel) + 1e-9;
@@ -162,11 +182,15 @@ bool Loop::substep(double t1) {
   Filter fm = filt_, fe = filt_;
   fm.step(0.5 * h, i_vc_, i_ctrl_, tie, vt, p_.tap_r);
   fe.step(h, i_vc_, i_ctrl_, tie, vt, p_.tap_r);
-  double f0 = fosc(t_, filt_.vctrl), f1 = fosc(t_ + 0.5 * h, fm.vctrl), f2 = fosc(t1, fe.vctrl);
+  // the oscillator follows VCTRL through the tuning path's lag (lag_step, RV-8), VCTRL linear over each half
+  double tau = p_.tune_pole + p_.tune_delay;
+  double xm = lag_step(vosc_, filt_.vctrl, fm.vctrl, 0.5 * h, tau), xe = lag_step(xm, fm.vctrl, fe.vctrl, 0.5 * h, tau);
+  double f0 = fosc(t_, vosc_), f1 = fosc(t_ + 0.5 * h, xm), f2 = fosc(t1, xe);
   double dphi = h / 6.0 * (f0 + 4 * f1 + f2);
   double need = div_.next() - phase_;
   if (dphi < need) {
     filt_ = fe;
+    vosc_ = xe;
     phase_ += dphi;
     t_ = t1;
     return false;
@@ -182,7 +206,9 @@ bool Loop::substep(double t1) {
     s = std::clamp(s - ds, 0.0, h);
     if (std::fabs(ds) < 1e-18) break;
   }
+  double u0 = filt_.vctrl;
   filt_.step(s, i_vc_, i_ctrl_, tie, vt, p_.tap_r);
+  vosc_ = lag_step(vosc_, u0, filt_.vctrl, s, tau);
   t_ += s;
   phase_ = div_.next();
   bool rise = div_.fire(n());

@@ -1,7 +1,8 @@
 // The event-driven loop: REF edges, FB edges (the oscillator's phase reaching the divider's count, plus
 // div_delay), the PFD's pump changes, the lock aid's packets and the preset from the Verilated pll_ctrl, host
 // writes. Between events the filter is solved exactly (filter.h) and the oscillator's phase is integrated from
-// f(VCTRL(t), band) by Simpson's rule over sub-steps of at most SUBSTEP: VCTRL relaxes with
+// f(x(t), band) by Simpson's rule over sub-steps of at most SUBSTEP, x the oscillator's control: VCTRL through the
+// tuning path's lag (lag_step in oscillator.h, one pole of tune_pole + tune_delay, RV-8). VCTRL relaxes with
 // tau = R C1 C2/(C1 + C2) (17 ns at the design point), so a 0.5 ns sub-step leaves a phase error far below 1 fs
 // a cycle; where the phase reaches a terminal count inside a sub-step, the crossing is solved on the quadratic
 // through the sub-step's three frequencies and the filter is stepped exactly to it.
@@ -33,6 +34,11 @@ struct Config {
 // Hooks for the logic bench's cases: model code, outside the product RTL. Times count from the first REF edge.
 struct Hooks {
   std::vector<std::pair<double, double>> scale;   // (t, factor): the oscillator's table scaled, linear in t
+  // (t, ratios at scale_v): the table also times a ratio that depends on VCTRL, linear in v between the scale_v
+  // points (ascending; flat outside them, as the drift is measured at W_LO, VMID, W_HI) and linear in t between
+  // entries (the first and last entries' ratios held before and after them); every entry has scale_v's size.
+  std::vector<double> scale_v;
+  std::vector<std::pair<double, std::vector<double>>> vscale;
   double force_from = INF, force_to = INF;        // oscillator forced to force_ratio * N * f_ref in [from, to)
   double force_ratio = 1;
   double fb_stop_from = INF, fb_stop_to = INF;    // divider output held low in [from, to)
@@ -76,6 +82,8 @@ class Loop {
   double vctrl() const { return filt_.vctrl; }
   double vc() const { return filt_.vc; }
   double fosc(double t, double vctrl) const;
+  // The factor on the oscillator's table at t (s after the first REF edge) and VCTRL v: scale times vscale.
+  double table_ratio(double t_rel, double v) const;
 
  private:
   struct Event {
@@ -102,6 +110,7 @@ class Loop {
   long n_ref_ = 0;                                  // REF rising edges so far
   size_t writes_queued_ = 0;
   double i_ctrl_ = 0, i_vc_ = 0;
+  double vosc_ = 0;                                 // the oscillator's control: VCTRL through the tuning path's lag
   Outputs o_;
 
   void push(double t, int kind, double val = 0) { q_.push({t, seq_++, kind, val}); }
@@ -113,6 +122,7 @@ class Loop {
   bool substep(double t1);
   void pump_events(Pfd::Events& ev);
   double scale(double t) const;
+  double vscale(double t, double v) const;
   int n() const { return o_.ndiv > 0 ? o_.ndiv : 1; }
 };
 

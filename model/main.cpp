@@ -3,8 +3,20 @@
 //   pllmodel PARAMS sweep
 //   pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]
 //   pllmodel PARAMS cold N OUT
+//   pllmodel PARAMS ramp N T_RAMP W_LO VMID W_HI A_LO A_MID A_HI B_LO B_MID B_HI
+//
+// ramp (RV-9): the oscillator's table times end A's drift ratios (A_* at W_LO, VMID, W_HI: linear between, flat
+// outside), a cold start (the logic's own search and calibration) until its lock flag has stood COLD_HELD; then
+// the ratios move linearly to end B's over T_RAMP s (a die warming or cooling) and hold there RAMP_AFTER. Held: the
+// logic's lock flag stands at every REF edge of the ramp and after it, lol stays 0, the state stays LOCKED, band
+// and trim stay end A's (no search), and VCTRL stays inside W = [W_LO, W_HI] at every REF edge. Prints ramp_held,
+// ramp_lock_kept, ramp_in_w (1/0), ramp_band, ramp_trim, ramp_vctrl_min_v, ramp_vctrl_max_v and, where band A
+// reaches N f_ref at B, ramp_vctrl_v: B's lock point; and when held, bw_mhz and pm_deg, the linear analysis there
+// (Icp at that VCTRL and end A's trim, Kvco the slope of the table times B's ratio). When not held, the same
+// analysis prints as a comment: it is not the loop's state.
 //
 // Every figure printed is the model's, on the parameter file given.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,6 +24,7 @@
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "linear.h"
 #include "loop.h"
@@ -27,12 +40,15 @@ const double LOCK_LIMIT = 20e-6;     // a start that has not locked by then is "
 const double TAP_RUN = 25e-6;        // each tap start runs this long: lock must hold to the end of the run
 const double COLD_MAX = 300e-6;      // a cold start gives up here
 const double COLD_HELD = 10e-6;      // and stops once the logic's lock flag has stood this long
+const double RAMP_AFTER = 20e-6;     // the ramp's far end held this long: four monitor windows of 256 REF periods
+const int S_LOCKED = 8;              // pll_seq's LOCKED state (seq_state)
 
 int usage() {
   std::fprintf(stderr,
                "usage: pllmodel PARAMS sweep\n"
                "       pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]\n"
-               "       pllmodel PARAMS cold N OUT\n");
+               "       pllmodel PARAMS cold N OUT\n"
+               "       pllmodel PARAMS ramp N T_RAMP W_LO VMID W_HI A_LO A_MID A_HI B_LO B_MID B_HI\n");
   return 2;
 }
 
@@ -114,9 +130,9 @@ int sweep(const Params& p) {
       continue;
     }
     LoopGain g{pump.icp(v, trim), osc.kvco(v, band), double(n), p.r_ohm, p.c1_f, p.c2_f, 1.0 / p.f_ref,
-               p.pfd_delay + p.div_delay};
-    std::printf("# N = %d linear: lock point %.4f V in band %d, Icp %.2f uA, Kvco %.1f MHz/V\n", n, v, band,
-                g.icp * 1e6, g.kvco * 1e-6);
+               p.pfd_delay + p.div_delay, p.tune_pole, p.tune_delay};
+    std::printf("# N = %d linear: lock point %.4f V in band %d, Icp %.2f uA, Kvco %.1f MHz/V; tuning path %.2f ns "
+                "pole, %.2f ns delay\n", n, v, band, g.icp * 1e6, g.kvco * 1e-6, g.tau_p * 1e9, g.tau_d * 1e9);
     std::printf("bw_mhz = %.4f\n", g.crossover() * 1e-6);
     std::printf("pm_deg = %.2f\n", g.margin_deg());
   }
@@ -181,6 +197,101 @@ int cold(const Params& p, int argc, char** argv) {
   return 0;
 }
 
+// The ramp of RV-9 (see the top of this file).
+int ramp(const Params& p, int argc, char** argv) {
+  if (argc != 14) return usage();
+  int n = arg_int(argv[3], "N", 10, 16);
+  double t_ramp = arg_number(argv[4], "T_RAMP");
+  if (!(t_ramp > 0 && t_ramp <= 1e-3)) throw std::runtime_error("T_RAMP must be in (0, 1 ms]");
+  std::vector<double> pts, ra, rb;
+  for (int i = 0; i < 3; ++i) {
+    pts.push_back(arg_number(argv[5 + i], "W_LO VMID W_HI"));
+    ra.push_back(arg_number(argv[8 + i], "A's ratios"));
+    rb.push_back(arg_number(argv[11 + i], "B's ratios"));
+  }
+  if (!(pts[0] < pts[1] && pts[1] < pts[2])) throw std::runtime_error("W_LO < VMID < W_HI needed");
+  for (double r : ra)
+    if (!(r > 0.5 && r < 2)) throw std::runtime_error("a ratio of end A outside 0.5..2");
+  for (double r : rb)
+    if (!(r > 0.5 && r < 2)) throw std::runtime_error("a ratio of end B outside 0.5..2");
+  const double w_lo = pts[0], w_hi = pts[2];
+
+  Loop L(p);
+  L.hooks.scale_v = pts;
+  L.hooks.vscale = {{0.0, ra}};
+  cold_start(n, L);
+  const Outputs a = L.out();
+  std::printf("# ramp at N = %d: cold start on end A's table (ratios %.4f %.4f %.4f) chose band %d, trim %d; lock "
+              "flag %s, calfail %d, VCTRL %.4f V\n", n, ra[0], ra[1], ra[2], a.band, a.trim,
+              a.lock ? "raised" : "not raised", a.calfail, L.vctrl());
+  std::printf("ramp_band = %d\nramp_trim = %d\n", a.band, a.trim);
+  if (!a.lock || a.calfail) {
+    std::printf("# ramp: NOT HELD: the cold start at end A did not lock within %.0f us, so there is no lock to hold\n",
+                COLD_MAX * 1e6);
+    std::printf("ramp_vctrl_min_v = %.4f\nramp_vctrl_max_v = %.4f\n", L.vctrl(), L.vctrl());
+    std::printf("ramp_lock_kept = 0\nramp_in_w = 0\nramp_held = 0\n");
+    return 0;
+  }
+  double t1 = L.now() - L.t_first_ref(), t2 = t1 + t_ramp;
+  L.hooks.vscale = {{t1, ra}, {t2, rb}};
+  size_t k0 = L.samples.size();
+  double t_lost = -1;
+  Outputs at_loss;
+  L.run(t2 + RAMP_AFTER, [&](const Loop& M) {
+    const Outputs& o = M.out();
+    if (!o.lock || o.lol || o.seq_state != S_LOCKED || o.band != a.band || o.trim != a.trim) {
+      t_lost = M.now() - M.t_first_ref();
+      at_loss = o;
+      return true;                                    // the logic now searches again: the rest is not the ramp's
+    }
+    return false;
+  });
+  double vmin = INF, vmax = -INF;
+  for (size_t k = k0; k < L.samples.size(); ++k) {
+    vmin = std::min(vmin, L.samples[k].vctrl);
+    vmax = std::max(vmax, L.samples[k].vctrl);
+  }
+  bool kept = t_lost < 0, in_w = vmin >= w_lo && vmax <= w_hi;
+  std::printf("# ramp: end A to end B (ratios %.4f %.4f %.4f) from %.2f to %.2f us, then %.0f us held\n", rb[0], rb[1],
+              rb[2], t1 * 1e6, t2 * 1e6, RAMP_AFTER * 1e6);
+  if (!kept)
+    std::printf("# ramp: NOT HELD: the logic left lock at %.2f us (%.0f%% along the ramp): state %d, band %d, trim %d, "
+                "lock %d, lol %d, VCTRL %.4f V; it would search again\n", t_lost * 1e6,
+                100 * std::min(1.0, (t_lost - t1) / t_ramp), at_loss.seq_state, at_loss.band, at_loss.trim, at_loss.lock,
+                at_loss.lol, L.vctrl());
+  if (!in_w)
+    std::printf("# ramp: NOT HELD: VCTRL left W = [%.3f, %.3f] V (%.4f..%.4f V at the REF edges)\n", w_lo, w_hi, vmin,
+                vmax);
+  std::printf("ramp_vctrl_min_v = %.4f\nramp_vctrl_max_v = %.4f\n", vmin, vmax);
+
+  // B's lock point in band A and the linear analysis there, on the table times B's ratios (the loop's own factor)
+  Oscillator osc(p);
+  Pump pump(p);
+  auto f_b = [&](double v) { return osc.freq(v, a.band) * L.table_ratio(t2, v); };
+  double target = n * p.f_ref, lo = p.osc_v.front(), hi = p.osc_v.back();
+  bool reach = f_b(lo) <= target && target <= f_b(hi);
+  if (reach) {
+    for (int i = 0; i < 100; ++i) {
+      double m = 0.5 * (lo + hi);
+      (f_b(m) < target ? lo : hi) = m;
+    }
+    double v = 0.5 * (lo + hi), dv = 0.5e-3;
+    LoopGain g{pump.icp(v, a.trim), (f_b(v + dv) - f_b(v - dv)) / (2 * dv), double(n), p.r_ohm, p.c1_f, p.c2_f,
+               1.0 / p.f_ref, p.pfd_delay + p.div_delay, p.tune_pole, p.tune_delay};   // as the sweep's
+    const char* c = kept && in_w ? "" : "# not held: ";
+    std::printf("# ramp far end (linear): lock point %.4f V in band %d (the loop's VCTRL at the end %.4f V), Icp %.2f uA "
+                "at trim %d, Kvco %.1f MHz/V\n", v, a.band, L.vctrl(), g.icp * 1e6, a.trim, g.kvco * 1e-6);
+    std::printf("ramp_vctrl_v = %.4f\n", v);
+    std::printf("%sbw_mhz = %.4f\n%spm_deg = %.2f\n", c, g.crossover() * 1e-6, c, g.margin_deg());
+  } else {
+    std::printf("# ramp: band %d does not reach %.0f MHz at end B anywhere on the table (%.0f..%.0f MHz): no lock point\n",
+                a.band, target * 1e-6, f_b(p.osc_v.front()) * 1e-6, f_b(p.osc_v.back()) * 1e-6);
+  }
+  bool held = kept && in_w && reach;
+  std::printf("ramp_lock_kept = %d\nramp_in_w = %d\nramp_held = %d\n", kept ? 1 : 0, in_w ? 1 : 0, held ? 1 : 0);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -191,6 +302,7 @@ int main(int argc, char** argv) {
     if (cmd == "sweep" && argc == 3) return sweep(p);
     if (cmd == "trace") return trace(p, argc, argv);
     if (cmd == "cold") return cold(p, argc, argv);
+    if (cmd == "ramp") return ramp(p, argc, argv);
     return usage();
   } catch (const std::exception& e) {
     std::fprintf(stderr, "pllmodel: %s\n", e.what());

@@ -3,6 +3,7 @@
 #include "table.h"
 
 #include <algorithm>
+#include <cmath>
 
 double Oscillator::freq(double v, int band) const { return interp_flat(p.osc_v, p.osc_f.at(band), v); }
 
@@ -24,4 +25,11 @@ bool Oscillator::lock_point(double f, int band, double& v) const {
   }
   v = 0.5 * (lo + hi);
   return true;
+}
+
+double lag_step(double x0, double u0, double u1, double dt, double tau) {
+  if (!(tau > 0)) return u1;                         // no lag: the ring follows VCTRL
+  if (!(dt > 0)) return x0;
+  double k = (u1 - u0) / dt;
+  return u1 - k * tau + (x0 - u0 + k * tau) * std::exp(-dt / tau);
 }

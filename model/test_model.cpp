@@ -3,6 +3,8 @@
 // charge, the lock-time measure. Closing line: "N passed, N failed"; exit status 1 on any failure.
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <sys/wait.h>
 #include <functional>
 #include <stdexcept>
 #include <string>
@@ -50,7 +52,7 @@ static std::string small_params(const std::string& extra_osc_v = "") {
   s += "pump_v 0 0.575 1.2\npump_icp 20e-6 25e-6 30e-6\n";
   s += "pump_phase -300e-12 0 100e-12 300e-12\npump_charge -7.5e-15 0 2e-15 8e-15\n";
   s += "trim_gain 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3\nis_up 37.5e-6\nis_dn 30e-6\n";
-  s += "pfd_reset 200e-12\npfd_delay 150e-12\ndiv_delay 450e-12\n";
+  s += "pfd_reset 200e-12\npfd_delay 150e-12\ndiv_delay 450e-12\ntune_pole 0\ntune_delay 0\n";
   return s;
 }
 
@@ -77,6 +79,31 @@ int main() {
   LoopGain g3 = g;
   g3.icp = 50e-6;
   near(g3.crossover() / g.crossover(), 1.90, 0.01, "twice Icp: crossover ratio");
+  // the tuning path (RV-8): a pole of 5 ns and a delay of 2 ns. At f_c the pole's |1/(1 + j w tau_p)| = 0.999104
+  // (w tau_p = 0.04236) lowers |G|; |G| falls there as f^-1.0864 (d ln|G|/d ln f = -2 + (w R C1)^2/(1 + (w R C1)^2)
+  // - (w tau_p2)^2/(1 + (w tau_p2)^2) = -2 + 0.9351 - 0.0215), so f_c moves by ln(0.999104)/1.0864 = -0.0825%, to
+  // 1.34729 MHz (w = 8.4653e6). PM: the loop's own phase moves by 0.0115 rad per unit ln f there (-0.0005 deg),
+  // the pole takes atan(0.042327) = 2.4236 deg, the delay w 2 ns = 0.9700 deg: 61.67 - 3.394 = 58.276 deg.
+  LoopGain g4 = g;
+  g4.tau_p = 5e-9;
+  g4.tau_d = 2e-9;
+  near(g4.crossover(), 1.34729e6, 2e-4, "crossover with the tuning path's pole and delay (Hz)");
+  near(g.margin_deg() - g4.margin_deg(), 3.394, 3e-3, "phase cost of a 5 ns pole and a 2 ns delay (deg)");
+  LoopGain g5 = g;
+  g5.tau_d = 2e-9;
+  near(g.margin_deg() - g5.margin_deg(), 8.4723e6 * 2e-9 * 180 / M_PI, 1e-3, "a 2 ns tuning delay costs as tau");
+  // the event model's lag (lag_step): exact for a ramp, one pole of tau. From x0 = 0 with u a step to 1 held:
+  // x = 1 - e^(-t/tau); with u a ramp from 0 of slope k: x = k (t - tau (1 - e^(-t/tau))), behind u by k tau at
+  // length; tau = 0 follows u.
+  near(lag_step(0, 1, 1, 5e-9, 5e-9), 1 - std::exp(-1.0), 1e-12, "lag: step, t = tau");
+  near(lag_step(0, 0, 1e6 * 50e-9, 50e-9, 5e-9), 1e6 * (50e-9 - 5e-9 * (1 - std::exp(-10.0))), 1e-12,
+       "lag: ramp of 1 V/us, 50 ns, tau 5 ns: 45 ns of ramp");
+  {
+    double x = 0, u = 0;                        // in 100 steps of 0.5 ns the same as in one of 50 ns
+    for (int i = 0; i < 100; ++i) { x = lag_step(x, u, u + 0.5e-3, 0.5e-9, 5e-9); u += 0.5e-3; }
+    near(x, lag_step(0, 0, 0.05, 50e-9, 5e-9), 1e-12, "lag: 100 steps compose to one");
+  }
+  near(lag_step(0.3, 0.5, 0.6, 1e-9, 0), 0.6, 1e-15, "lag: tau 0 follows VCTRL");
 
   // ---- parameter reader -------------------------------------------------------------------------------------
   const std::string cases = "tests/cases/";
@@ -94,6 +121,18 @@ int main() {
   throws([&] { read_params(cases + "model_params_nofile.txt"); }, "cannot open", "absent file fails");
   throws([&] { parse_params(small_params() + "vco_gain 3\n", "x"); }, "unknown key 'vco_gain'", "unknown key fails");
   throws([&] { parse_params(small_params() + "osc_band 16 1 2 3\n", "x"); }, "integer 0..15", "band 16 fails");
+  {
+    std::string s = small_params();
+    auto with = [&](const std::string& from, const std::string& to) {
+      std::string t = s;
+      t.replace(t.find(from), from.size(), to);
+      return t;
+    };
+    throws([&] { parse_params(with("tune_pole 0\n", "tune_pole -1e-9\n"), "x"); }, "tune_pole must not be negative",
+           "a negative tuning pole fails");
+    throws([&] { parse_params(with("tune_delay 0\n", ""), "x"); }, "missing key 'tune_delay'", "no tuning delay fails");
+    near(parse_params(with("tune_pole 0\n", "tune_pole 6.5e-9\n"), "x").tune_pole, 6.5e-9, 1e-12, "tune_pole reads");
+  }
 
   // ---- filter: exact step against the closed form ---------------------------------------------------------------
   // From VC = VCTRL = V0, a constant I into VCTRL: with Ct = C1 + C2, tau = R C1 C2/Ct, u = VCTRL - VC,
@@ -179,6 +218,69 @@ int main() {
     check(lock_time(ref, fb2, 50e6) < 0, "FB stopped before the end: no lock");
     auto err = ref_phase_errors(ref, fb);
     near(err[0], 1e-9, 1e-9, "phase error of the first REF edge (FB lagging positive)");
+  }
+
+  // ---- the drift hook (RV-9): the table times a ratio linear in VCTRL and in time ---------------------------------
+  {
+    Params p = parse_params(small_params(), "small");
+    Loop L(p);
+    L.hooks.scale_v = {0.0, 0.5, 1.0};
+    L.hooks.vscale = {{1e-6, {1.0, 1.1, 1.2}}, {3e-6, {0.9, 0.9, 1.0}}};
+    near(L.table_ratio(0.0, 0.25), 1.05, 1e-12, "drift ratio before the ramp: the first entry's, at 0.25 V");
+    near(L.table_ratio(2e-6, 0.25), 0.975, 1e-12, "drift ratio half-way, 0.25 V: (1.05 + 0.90)/2");
+    near(L.table_ratio(2.5e-6, 0.25), 0.9375, 1e-12, "drift ratio three quarters on, 0.25 V: 1.05/4 + 0.90 3/4");
+    near(L.table_ratio(5e-6, 1.3), 1.0, 1e-12, "drift ratio after the ramp, above the points: the last entry's end");
+    L.hooks.scale = {{0.0, 2.0}};
+    near(L.table_ratio(5e-6, 0.75), 1.9, 1e-12, "drift ratio times the uniform scale (2 x 0.95)");
+    L.hooks.vscale.push_back({4e-6, {1.0, 1.0}});
+    throws([&] { L.table_ratio(5e-6, 0.5); }, "do not match scale_v", "a drift entry of the wrong size fails");
+  }
+
+  // ---- pllmodel ramp (RV-9) on the design-point test input, by hand ---------------------------------------------
+  // Band 4 at VMID: 1253.8/(1 + 0.1439 * 4) = 795.76 MHz, f = f_4 ((V + 1.15)/1.725)^0.9. End A the table itself,
+  // end B 5% fast: B's lock point of 800 MHz is where f = 800/1.05 = 761.90 MHz, (V + 1.15)/1.725 =
+  // (761.90/795.76)^(1/0.9) = 0.95284, V = 0.4937 V (the table is linear between 50 mV points: within 1 mV). The
+  // loop keeps lock, inside W, band and trim unchanged. Reversed (B = A's table, A 5% fast) it ends at A's lock
+  // point, 0.585 V; 15% slow, band 4 tops out below 800 MHz (789 MHz at the clamp): lock lost, and the mode says so
+  // and exits 0; a garbled ratio is refused (exit 1).
+  {
+    auto run = [](const std::string& args, std::string& out) {
+      std::string cmd = "build/model/pllmodel tests/cases/model_params_tt.txt ramp " + args + " 2>&1";
+      FILE* f = popen(cmd.c_str(), "r");
+      if (!f) return -1;
+      char buf[512];
+      out.clear();
+      while (std::fgets(buf, sizeof buf, f)) out += buf;
+      int st = pclose(f);
+      return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+    };
+    auto fig = [](const std::string& out, const std::string& name) -> double {
+      size_t at = out.find("\n" + name + " = ");
+      if (at == std::string::npos) return NAN;
+      return std::atof(out.c_str() + at + name.size() + 4);
+    };
+    std::string out;
+    const std::string w = " 0.35 0.575 0.80 ";
+    int rc = run("16 150e-6" + w + "1 1 1 1.05 1.05 1.05", out);
+    check(rc == 0, "ramp to 5% fast: exit 0 (" + std::to_string(rc) + "): " + out.substr(0, 200));
+    near(fig(out, "ramp_held"), 1, 0, "ramp to 5% fast: held");
+    near(fig(out, "ramp_vctrl_v"), 0.4937, 2e-3, "ramp to 5% fast: B's lock point (V)");
+    near(fig(out, "ramp_vctrl_min_v"), 0.4937, 2e-3, "ramp to 5% fast: the loop's lowest VCTRL is B's lock point");
+    near(fig(out, "ramp_band"), 4, 0, "ramp to 5% fast: band 4 kept");
+    check(std::isfinite(fig(out, "bw_mhz")) && std::isfinite(fig(out, "pm_deg")), "ramp held: bw_mhz, pm_deg printed");
+    rc = run("16 150e-6" + w + "1.05 1.05 1.05 1 1 1", out);
+    near(fig(out, "ramp_vctrl_v"), 0.5852, 2e-3, "ramp the other way: A's lock point of the plain table (V)");
+    near(fig(out, "ramp_vctrl_max_v"), 0.5852, 2e-3, "ramp the other way: the loop's highest VCTRL");
+    rc = run("16 150e-6" + w + "1 1 1 0.85 0.85 0.85", out);
+    check(rc == 0, "ramp to 15% slow: exit 0, no crash");
+    near(fig(out, "ramp_held"), 0, 0, "ramp to 15% slow: not held");
+    near(fig(out, "ramp_lock_kept"), 0, 0, "ramp to 15% slow: lock lost");
+    check(out.find("NOT HELD") != std::string::npos, "ramp to 15% slow: says NOT HELD");
+    check(std::isnan(fig(out, "bw_mhz")), "ramp not held: no bw_mhz figure");
+    rc = run("16 150e-6" + w + "1 1 1 1.O5 1 1", out);
+    check(rc == 1 && out.find("not a number") != std::string::npos, "ramp with a garbled ratio: refused");
+    rc = run("16 150e-6" + w + "1 1 1 1", out);
+    check(rc == 2, "ramp with a ratio missing: usage");
   }
 
   std::printf("%d passed, %d failed\n", passed, failed);

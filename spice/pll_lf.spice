@@ -1,6 +1,7 @@
 * pll_lf: passive second-order loop filter and its preset.
 * R = 14 kOhm rppd from VC to VCTRL; C1 = 32 pF cap_cmim on VC (C1's top plate takes the lock aid's IS);
-* C2 = 1.3 pF cap_cmim on VCTRL. cap_cmim is at most 8 pF an instance in the kit (PCell limit, side <= 73 um),
+* C2 = 0.8 pF cap_cmim on VCTRL (RV-8: the tuning path's 5-8 ns lag cost 3-4 deg at the crossover; with 1.3 pF the
+* model's margin at slow, N = 10, was 55.5 deg; with 0.8 pF 59.9-61.5 deg over N, model bench at slow). cap_cmim is at most 8 pF an instance in the kit (PCell limit, side <= 73 um),
 * so C1 is five 6.4 pF tiles of 65.28 um x 65.28 um (1.5 fF/um^2 + 40 aF/um of edge).
 * Preset {PRE1,PRE0}: 00 free, 01 VLO, 10 VMID, 11 VHI. A transmission-gate tree picks the tap onto node T
 * (PRE0 picks VHI or VMID, PRE1 picks that or VLO); two enable gates tie VC and VCTRL to T while PRE = 1.
@@ -12,7 +13,7 @@ XC1_2 VC VSS cap_cmim w=65.28u l=65.28u                                         
 XC1_3 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 3 of 5: 6.40 pF
 XC1_4 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 4 of 5: 6.40 pF
 XC1_5 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 5 of 5: 6.40 pF
-XC2 VCTRL VSS cap_cmim w=29.39u l=29.39u                                                             $ C2 = 1.30 pF (C1/C2 = 25, DR-2)
+XC2 VCTRL VSS cap_cmim w=23.04u l=23.04u                                                             $ C2 = 0.80 pF (C1/C2 = 40): phase margin with the tuning path's lag (RV-8); was 1.30 pF (C1/C2 = 25, DR-2)
 * decoder
 XMPI0 PRE0N PRE0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ PRE0 inverter
 XMNI0 PRE0N PRE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u             $ PRE0 inverter

@@ -1,21 +1,32 @@
 * pll_vi: V-to-I converter of the ring oscillator.
-* I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm rppd (design.md). Two loops:
+* I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm (rppd and rsil in series, below). Two loops:
 *  - signal: OTA A forces X = VCTRL across R_vi (MFA sources VCTRL/R_vi);
-*  - floor:  OTA B forces Y = VH across R_fl (rppd, R_vi's width), and R_X from VDD into Y takes its share, so MFB
+*  - floor:  OTA B forces Y = VH across R_fl (R_vi's mix and width), and R_X from VDD into Y takes its share, so MFB
 *    sources I_fl = VH/R_fl - (VDD - VH)/R_X (~100 uA at tt; VCTRL over 0.35..0.80 V adds 35..80 uA).
 *    VH is the VGS of the diode MDR at a copy of the bias block's 10 uA, RC-filtered (R_F, C_F: 50 kHz typical,
-*    62 kHz at the fast resistor and cap corner, <= f_c/20 = 70 kHz; DR-3): nearly free of VDD and of temperature,
-*    and it follows the NMOS threshold (higher at ss, lower at ff: against the ring's own process spread).
-*    Supply (RV-6): R_X sets the floor's slope at about -2.8% of I_vi over 1.14..1.26 V (tt). With the starved
-*    ring it centred the corners' push at -5.9% (ff, 125 C) to +5.8% (ss, -40 C); with the current-fed ring
-*    (pll_ring, vdd_push attempt 2; ring alone +0.3..+2.4% with ideal bias) the push is +1.0..+4.7% at every
-*    corner, both temperature ends and the crossings (ring bench). R_X was not changed for it.
+*    62 kHz at the fast resistor and cap corner, <= f_c/20 = 70 kHz; DR-3): nearly free of VDD, rising 12-30 mV
+*    from -40 to 125 C, and it follows the NMOS threshold (higher at ss, lower at ff: against the ring's own
+*    process spread).
+*    Supply (RV-6): R_X sets the floor's VDD slope. At 12.9 kOhm (with R_fl 2.5 kOhm all rppd) it put the push at
+*    -0.6..-2.0% with the current-fed ring (ring alone +0.3..+2.4% with ideal bias): df/dVDD up to 0.30 of Kvco.
+*    Now 22 kOhm (below).
+* Temperature (RV-9): the ring runs at f = k I / VR. From -40 to 125 C at fixed VCTRL (0.575 V, band 5, 1.14 V, hand
+*    decks) VR falls 6-7% (thresholds), k rises 1.2-1.6%, and the old all-rppd V-to-I's current rose 1.0-6.2% (VH
+*    rises 12-30 mV, R_vi's rppd only +170 ppm/K): f rose 8.5% (ss), 12.3% (tt), 16.3% (ff), more than W's fine
+*    range holds after a calibration at the other end. Cure: R_vi and R_fl are 77% rppd and 23% rsil in series, so
+*    both rise +844 ppm/K and I_vi falls about 10% over the range (dc: I_MS ratio 125/-40 C 0.903 at tt against 1.031).
+*    By hand, f moves as I^0.83 (VR rises with the ring's own current: d ln VR / d ln I ~ 0.17 from the tuning
+*    points), so f's ratio becomes 1.123 x (0.903/1.031)^0.83 = 1.006 at tt; simulated 1.011. Frequency at fixed VCTRL
+*    over the four ends (-40/125 C x 1.14/1.26 V): span 1.1% tt, 2.9% ss, 4.5% ff (was 13.9, 9.3, 18.6%). R_X went from
+*    12.9 to 22 kOhm to keep the supply push centred (its share of the floor's VDD slope fell with the new R_fl):
+*    df/dVDD at fixed VCTRL is at most 0.13 of Kvco at each corner and temperature end (hand decks, band 5).
 * Copies of both (MCA, MCB, each 2x) sum 2*I_vi in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/3.69
 * (IREF_CP: 13/12 of one unit of MPD's eight, I_vi/3.69).
 * Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.18x MFB/MCB on the floor's gate: in triode below the clamp,
 * they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL:
-* I_vi at VCTRL = VDD is at most 1.11x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V; with the
-* sizes below 1.05-1.10x, seven corner points, build/rj0_scratch/corners.py).
+* I_vi at VCTRL = VDD is at most 1.12x I_vi at 0.80 V (dc sweep, every corner, -40/125 C, 1.14/1.26 V: 1.054-1.120
+* with the rppd/rsil resistors, 1.12 at ss -40 C 1.26 V; 1.05-1.10x before them). The divider counts to 2800 MHz
+* (div bench), above the clamped ring's top + 10%.
 * Ring (vdd_push attempt 2): one PMOS source, a 1:1 copy of MPD (same 48u/2u unit of six fingers), feeds the ring's
 * rail: ring current 2*I_vi. VBN now serves MN2 only (the ring leaves its VBN port unused).
 * Noise (random_jitter attempts 1-3, docs/attempts): the ring's current noise is the relative noise of every device
@@ -36,7 +47,8 @@ XM3A DA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XM4A GA DA VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             ; mirror load, output node GA
 XMLA SA NGB VDD VDD sg13_lv_pmos w=8u l=2u m=26 as=2.72p ad=2.72p ps=16.68u pd=16.68u                      ; clamp: 26/22 = 1.18 x MFB (floor gate, same unit), triode inside W
 XMFA X GA SA VDD sg13_lv_pmos w=10u l=0.3u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; sources VCTRL/R_vi (35..84 uA)
-XRVI X VSS VSS rppd w=1u l=38.7u                                                            ; R_vi = 10 kOhm
+XRVI X XRVIM VSS rppd w=1u l=29.8u                                                          ; R_vi = 10 kOhm at 27 C: 7.7 kOhm rppd (TC1 +170 ppm/K) ...
+XRVIS XRVIM VSS VSS rsil w=1u l=328.6u                                                      ; ... + 2.3 kOhm rsil (TC1 +3100 ppm/K): 23% rsil gives R_vi +844 ppm/K (RV-9, below)
 XCCA GA VDD cap_cmim w=11.4u l=11.4u                                                        ; 0.2 pF: OTA A dominant pole
 * floor reference: VGS of MDR at 10 uA (a copy of IB_VI), then the RC filter into OTA B
 XMP8 VR IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; 10 uA copy of the bias current
@@ -50,8 +62,9 @@ XM2B NGB VH TB VSS sg13_lv_nmos w=10u l=1u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.
 XM3B DB DB VDD VDD sg13_lv_pmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u                       ; mirror load, gm/ID ~7.5 (gm3/gm1 0.4): its noise at the input small; VSG near MFB's so DB ~ NGB (offset ~7 mV at ss)
 XM4B NGB DB VDD VDD sg13_lv_pmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u                      ; mirror load, output node NGB
 XMFB Y NGB VDD VDD sg13_lv_pmos w=8u l=2u m=22 as=2.72p ad=2.72p ps=16.68u pd=16.68u                       ; sources I_fl (~100 uA at tt); L=2u, W*L 352 um^2: flicker 1/12 of the 10u/0.5u m=6 (gm/ID ~8.4 kept: MLA's triode drop)
-XRFL Y VSS VSS rppd w=1u l=9.8u                                                            ; R_fl ~2.5 kOhm, R_vi's width: I_vi at VCTRL = 0.575 V, tt, 27 C, 1.2 V as before (159 uA in MND)
-XRX VDD Y VSS rppd w=1u l=50u                                                               ; R_X ~12.9 kOhm: the floor's supply slope (RV-6), -2.8% of I_vi over 1.14..1.26 V at tt
+XRFL Y XRFLM VSS rppd w=1u l=8.79u                                                           ; R_fl ~2.95 kOhm at 27 C, the same 77/23 mix as R_vi (same TC): I_vi at VCTRL = 0.575 V, tt, 27 C, 1.2 V as before ...
+XRFLS XRFLM VSS VSS rsil w=1u l=96.9u                                                       ; ... (I_MS 327.8 against 327.5 uA, dc, VR held at 0.72 V)
+XRX VDD Y VSS rppd w=1u l=85.1u                                                             ; R_X ~22 kOhm: the floor's supply slope, set with the ring's own push (RV-6, RV-9): push -0.34..+0.75% over 1.14..1.26 V
 XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                                       ; 0.2 pF: OTA B dominant pole
 * copies and outputs
 XMLC SC NGB VDD VDD sg13_lv_pmos w=8u l=2u m=52 as=2.72p ad=2.72p ps=16.68u pd=16.68u                      ; clamp copy of MLA, 2x (MCA carries 2x MFA's current)

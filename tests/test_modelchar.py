@@ -2,6 +2,7 @@
 worst is picked, and garbled or missing input, which must fail."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -314,6 +315,18 @@ def test_drift_margin_known_answers_either_order():
     assert got_rev[0] == pytest.approx(want[0], rel=1e-9) and got_rev[1:] == want[1:]
 
 
+def test_drift_margin_distinct_pairs_for_the_ramp():
+    p = _drift_params()
+    # two ends alike: every pair leaves 12.5%; the first worst is an end with itself, the ramp's the other end
+    same = {(-40, 1.14): [1.0, 1.0, 1.0], (125, 1.14): [1.0, 1.0, 1.0]}
+    assert mc.drift_margin(p, same, 16)[1:3] == ((-40, 1.14), (-40, 1.14))
+    got = mc.drift_margin(p, same, 16, distinct=True)
+    assert got[0] == pytest.approx(12.5, rel=1e-9) and got[1:3] == ((-40, 1.14), (125, 1.14))
+    rev = mc.drift_margin(p, dict(reversed(list(same.items()))), 16, distinct=True)
+    assert rev[1:3] == ((125, 1.14), (-40, 1.14))
+    assert mc.drift_margin(p, {(27, 1.2): [1.0, 1.0, 1.0]}, 16, distinct=True) is None   # one end: no ramp
+
+
 def test_parse_drift_rows_and_refusals():
     vs = [0.35, 0.55, 0.8]
     log = "".join(f"drift -40 {vdd} {v:.5f} {1 / (7e8 + 1e8 * v + 1e7 * (vdd > 1.2)):.6e} 55.0\n"
@@ -340,6 +353,120 @@ def test_drift_deck_sets_the_temperature_and_needs_one_temp_line():
         mc.drift_deck({"header": "* tt\n.param vdd=1.2\n", "netlist": ""}, 4, [0.35], -40)
 
 
+# ---- the drift ramp (RV-9): pllmodel ramp's arguments and figures, and drift_figures' choice of ends ----------------
+
+RAMP_HELD = """# ramp at N = 16: cold start ...
+ramp_band = 4
+ramp_trim = 3
+# ramp: end A to end B ...
+ramp_vctrl_min_v = 0.4937
+ramp_vctrl_max_v = 0.5852
+# ramp far end (linear): ...
+ramp_vctrl_v = 0.4937
+bw_mhz = 1.2920
+pm_deg = 61.61
+ramp_lock_kept = 1
+ramp_in_w = 1
+ramp_held = 1
+"""
+
+RAMP_LOST = """ramp_band = 4
+ramp_trim = 3
+# ramp: NOT HELD: the logic left lock at 217.34 us
+ramp_vctrl_min_v = 0.5852
+ramp_vctrl_max_v = 1.2000
+# ramp: band 4 does not reach 800 MHz at end B anywhere on the table (470..789 MHz): no lock point
+ramp_lock_kept = 0
+ramp_in_w = 0
+ramp_held = 0
+"""
+
+
+def test_ramp_args_order_and_refusals():
+    args = mc.ramp_args(16, [0.35, 0.575, 0.8], [1.1, 1.05, 1.0], [0.9, 0.92, 0.94], 150e-6)
+    assert args[:3] == ["ramp", "16", "0.00015"]
+    assert [float(x) for x in args[3:]] == [0.35, 0.575, 0.8, 1.1, 1.05, 1.0, 0.9, 0.92, 0.94]   # A's, then B's
+    with pytest.raises(mc.ModelCharError):
+        mc.ramp_args(16, [0.35, 0.8], [1, 1], [1, 1])
+    with pytest.raises(mc.ModelCharError):
+        mc.ramp_args(9, [0.35, 0.575, 0.8], [1, 1, 1], [1, 1, 1])
+    with pytest.raises(mc.ModelCharError):
+        mc.ramp_args(16, [0.35, 0.575, 0.8], [1, 1, float("nan")], [1, 1, 1])
+
+
+def test_parse_ramp_held_and_lost():
+    r = mc.parse_ramp(RAMP_HELD)
+    assert r["ramp_held"] == 1 and r["ramp_band"] == 4 and r["ramp_vctrl_v"] == pytest.approx(0.4937)
+    assert r["bw_mhz"] == pytest.approx(1.292) and r["pm_deg"] == pytest.approx(61.61)
+    r = mc.parse_ramp(RAMP_LOST)
+    assert r["ramp_held"] == 0 and r["ramp_lock_kept"] == 0 and "bw_mhz" not in r
+
+
+@pytest.mark.parametrize("bad", [
+    RAMP_HELD.replace("ramp_held = 1\n", ""),                                # a key missing
+    RAMP_HELD.replace("bw_mhz = 1.2920\n", "bw_mhz = 1.29x0\n"),            # a garbled value
+    RAMP_HELD.replace("pm_deg = 61.61\n", ""),                               # held without its far end
+    RAMP_HELD.replace("ramp_in_w = 1\n", "ramp_in_w = 0\n"),                # held outside W
+    RAMP_HELD.replace("ramp_held = 1\n", "ramp_held = 2\n"),                # a flag not 0 or 1
+    RAMP_HELD.replace("ramp_trim = 3\n", "ramp_trim = 3.5\n"),              # trim not whole
+    RAMP_LOST + "bw_mhz = 1.3\n",                                            # a far-end figure when not held
+    RAMP_LOST + RAMP_LOST,                                                   # two ramps in one output
+    RAMP_LOST.replace("ramp_held = 0\n", "ramp held 0\n"),                  # an unparsed line
+])
+def test_parse_ramp_refuses(bad):
+    with pytest.raises(mc.ModelCharError):
+        mc.parse_ramp(bad)
+
+
+def test_drift_figures_ramps_from_the_worst_pair(monkeypatch, capsys, tmp_path):
+    """The ramp runs from drift_margin's A to its B (not the reverse), at the worst N and at N = 16, and a ramp that
+    is not held prints ramp_held = 0, a plain message and no bw_mhz figure. Cold 7% slow, hot 8% fast on bands 10%
+    apart (no band sits exactly on a target): the worst N is 14 (-8.00%), calibrated cold and run hot; N = 16
+    (-4.89%) is calibrated hot and run cold, so both orders of the ends are taken."""
+    p = _drift_params()
+    scale = {-40: 0.93, 125: 1.08}
+
+    def fake_run(deck, name, folder, minutes):
+        t = int(name.replace("mc_drift", ""))
+        band = int(re.search(r"band (\d+)", deck).group(1))
+        rows = []
+        for vdd in mc.DRIFT_VDDS:
+            for v in (0.35, 0.55, 0.8):
+                f = float(np.interp(v, p["osc_v"], p["osc_band"][band])) * scale[t]
+                rows.append(f"drift {t} {vdd} {v:.5f} {1 / f:.9e} 60.0")
+        return "\n".join(rows) + "\n", None
+
+    calls = []
+
+    def fake_model(e, path, args, minutes=5):
+        calls.append(args)
+        return RAMP_LOST
+
+    monkeypatch.setattr(mb.pb, "run", fake_run)
+    monkeypatch.setattr(mb, "run_model", fake_model)
+    e = {"header": "* t\n.temp 27\n.param vdd=1.2\n", "netlist": "", "dir": tmp_path}
+    mb.drift_figures(e, p)
+    out = capsys.readouterr().out
+    assert [a[1] for a in calls] == ["14", "16"]
+    assert [float(x) for x in calls[0][3:]] == pytest.approx([0.35, 0.55, 0.8] + [0.93] * 3 + [1.08] * 3)
+    assert [float(x) for x in calls[1][3:]] == pytest.approx([0.35, 0.55, 0.8] + [1.08] * 3 + [0.93] * 3)
+    assert "drift_margin_pct = -8.00" in out and "drift_margin_pct = -4.89" in out
+    assert out.count("ramp_held = 0") == 2 and "NOT HELD" in out
+    assert not re.search(r"(?m)^bw_mhz = ", out)
+
+
+def test_drift_figures_held_ramp_adds_the_far_end_to_the_rows(monkeypatch, capsys, tmp_path):
+    p = _drift_params()
+    monkeypatch.setattr(mb.pb, "run", lambda deck, name, folder, minutes: ("".join(
+        f"drift {name[8:]} {vdd} {v:.5f} {1 / float(np.interp(v, p['osc_v'], p['osc_band'][0])):.9e} 60.0\n"
+        for vdd in mc.DRIFT_VDDS for v in (0.35, 0.55, 0.8)), None))
+    monkeypatch.setattr(mb, "run_model", lambda e, path, args, minutes=5: RAMP_HELD)
+    mb.drift_figures({"header": "* t\n.temp 27\n", "netlist": "", "dir": tmp_path}, p)
+    out = capsys.readouterr().out
+    assert re.search(r"(?m)^bw_mhz = 1.292$", out) and re.search(r"(?m)^pm_deg = 61.61$", out)
+    assert "ramp_held = 1" in out and "NOT HELD" not in out
+
+
 def test_logic_band_search_then_vlo_step():
     # bands 10% apart: band b runs 1000 / 1.1^b MHz at VMID (0.55 V) and 0.95 of that at VLO (0.45 V)
     def freq(band, v):
@@ -362,3 +489,143 @@ def test_first_clear_cycle_skips_the_pfd_wrap():
     assert mb.first_clear_cycle([1e-9, 2e-9, 9.9e-9, 4e-9], 2, t_ref) == 3         # from k_from on only
     assert mb.first_clear_cycle([9.9e-9, -9.8e-9], 0, t_ref) is None                # none clear
     assert mb.first_clear_cycle([], 0, t_ref) is None
+
+
+# ---- the tuning path (RV-8): its lag from two copies' edges, the rail, the fit ---------------------------------------
+
+def _edges(phase, t_end, dt=1e-12):
+    """Rising edges (s) where a phase (cycles, rising) passes each whole count, on a fine grid."""
+    t = np.arange(0, t_end, dt)
+    ph = phase(t)
+    k = np.arange(math.ceil(ph[0]), math.floor(ph[-1]) + 1)
+    return np.interp(k, ph, t)
+
+
+def _pair(tau, df, f0=800e6, drift=0.0, t_step=mc.TUNE_STEP, t_end=mc.TUNE_STOP):
+    """Edges of a held copy at f0 and of a copy that steps by df at t_step behind a pole of tau; both share a slow
+    drift (cycles/s^2)."""
+    base = lambda t: f0 * t + drift * t * t + 0.3  # noqa: E731
+
+    def stepped(t):
+        u = np.maximum(t - t_step, 0.0)
+        return base(t) + df * (u - tau * (1 - np.exp(-u / tau)))
+    return _edges(base, t_end), _edges(stepped, t_end)
+
+
+@pytest.mark.parametrize("df", [16e6, -16e6])
+def test_tuning_lag_reads_a_known_pole_either_way(df):
+    ref, step = _pair(6e-9, df)
+    tau_g, f0, f1 = mc.tuning_lag(ref, step, mc.TUNE_STEP)
+    assert tau_g == pytest.approx(6e-9, rel=0.01)            # not 3 or 12 ns, not negative for a step down
+    assert f0 == pytest.approx(800e6, rel=1e-6) and f1 - f0 == pytest.approx(df, rel=0.01)
+
+
+def test_tuning_lag_takes_out_a_drift_that_both_copies_share():
+    # a drift of 1 MHz/us over the run: read on one copy alone it would bias the lag by ns
+    ref, step = _pair(6e-9, 16e6, drift=0.5e12 * 1)
+    assert mc.tuning_lag(ref, step, mc.TUNE_STEP)[0] == pytest.approx(6e-9, rel=0.01)
+
+
+def test_tuning_lag_refuses_bad_edges():
+    ref, step = _pair(6e-9, 16e6)
+    with pytest.raises(mc.ModelCharError):
+        mc.tuning_lag(ref + 5e-12, step, mc.TUNE_STEP)          # not the same start
+    with pytest.raises(mc.ModelCharError):
+        mc.tuning_lag(ref, step[step < 110e-9], mc.TUNE_STEP)   # too few edges late after the step
+    r0, s0 = _pair(6e-9, 0.8e6)
+    with pytest.raises(mc.ModelCharError):
+        mc.tuning_lag(r0, s0, mc.TUNE_STEP)                     # a step of 0.1%: too small to read
+    with pytest.raises(mc.ModelCharError):
+        mc.tuning_lag(ref[::-1], step, mc.TUNE_STEP)            # not rising
+
+
+def test_tune_ops_reads_the_ring_and_the_source_conductance():
+    # XMS 312.7 uA at (0.538 V, 0.7545 V), 316.0 uA at (0.558 V, 0.7560 V): g_ring = 3.3 uA / 1.5 mV = 2.2 mS;
+    # 5 mV more on the rail at 0.538 V takes 0.125 uA off XMS: g_ds = 25 uS
+    rows = [(0.538, 0.7545, 312.7e-6), (0.558, 0.7560, 316.0e-6), (0.538, 0.7595, 312.575e-6)]
+    i0, i1, g_ring, g_ds = mc.tune_ops(rows, 0.538, 0.558)
+    assert g_ring == pytest.approx(2.2e-3, rel=1e-6) and g_ds == pytest.approx(25e-6, rel=1e-6)
+    with pytest.raises(mc.ModelCharError):
+        mc.tune_ops(rows[::-1], 0.538, 0.558)                   # rows out of order
+    with pytest.raises(mc.ModelCharError):
+        mc.tune_ops(rows[:2], 0.538, 0.558)                     # a row missing
+    with pytest.raises(mc.ModelCharError):
+        mc.tune_ops([rows[0], (0.558, 0.7560, 310e-6), rows[2]], 0.538, 0.558)   # current falls with VCTRL
+
+
+def _ac_rows(g, poles, f=None):
+    f = np.logspace(5, 8, 31) if f is None else f
+    h = g * np.prod([1 / (1 + 2j * math.pi * f * p) for p in poles], axis=0)
+    return [(x, y.real, y.imag) for x, y in zip(f, h)]
+
+
+def test_fit_pole_delay_recovers_a_known_pole_and_delay():
+    f = np.logspace(5, math.log10(4e6), 30)
+    w = 2 * math.pi * f
+    tp, td = mc.fit_pole_delay(f, -np.arctan(w * 5e-9) - w * 2e-9)
+    assert tp == pytest.approx(5e-9, rel=0.02) and td == pytest.approx(2e-9, rel=0.05)
+    tp, td = mc.fit_pole_delay(f, -w * 7e-9)                    # a pure delay: no pole
+    assert tp < 0.1e-9 and td == pytest.approx(7e-9, rel=0.02)
+    with pytest.raises(mc.ModelCharError):
+        mc.fit_pole_delay(f[f > 5e6], np.zeros(0))
+
+
+def test_tuning_path_splits_the_lag_between_the_v_to_i_and_the_rail():
+    # the V-to-I a pole of 6 ns (.ac), the whole path 8 ns (step): the rail 2 ns; with g_ring 2.2 mS and g_ds
+    # 25 uS, C_rail = 2.225 mS x 2 ns = 4.45 pF; the fitted pole and delay carry 8 ns between them
+    ref, step = _pair(8e-9, 16e6)
+    rows = [(0.538, 0.7545, 312.7e-6), (0.558, 0.7560, 316.0e-6), (0.538, 0.7595, 312.575e-6)]
+    tp = mc.tuning_path(ref, step, mc.TUNE_STEP, rows, _ac_rows(168e-6, [6e-9]), 0.538, 0.558)
+    assert tp["tau_vi"] == pytest.approx(6e-9, rel=0.01) and tp["tau_rail"] == pytest.approx(2e-9, rel=0.05)
+    assert tp["c_rail"] == pytest.approx(4.45e-12, rel=0.05) and tp["g_vi"] == pytest.approx(168e-6, rel=1e-4)
+    assert tp["tau_p"] + tp["tau_d"] == pytest.approx(8e-9, rel=0.05)     # a least-squares fit to 4 MHz: 7.7 ns
+    ph, fit = mc.check_fit(tp, 1.8e6)
+    w = 2 * math.pi * 1.8e6
+    assert ph == pytest.approx(-math.degrees(math.atan(w * 6e-9) + math.atan(w * 2e-9)), abs=0.05)
+    assert fit == pytest.approx(ph, abs=0.1)
+    # the step holding less lag than the V-to-I alone: the two reads disagree
+    with pytest.raises(mc.ModelCharError):
+        mc.tuning_path(*_pair(4e-9, 16e6), mc.TUNE_STEP, rows, _ac_rows(168e-6, [6e-9]), 0.538, 0.558)
+
+
+def test_check_fit_refuses_a_fit_off_at_the_crossover():
+    f = np.logspace(5, 8, 31)
+    tp = {"f": f, "phase": -np.arctan(2 * math.pi * f * 8e-9), "tau_p": 0.0, "tau_d": 4e-9}
+    with pytest.raises(mc.ModelCharError):
+        mc.check_fit(tp, 1.8e6)                                  # 4 ns of delay for an 8 ns pole: 2.6 deg off
+    with pytest.raises(mc.ModelCharError):
+        mc.check_fit(dict(tp, tau_d=8e-9), 200e6)                # outside the .ac's range
+
+
+def test_path_transfer_refuses_garbled_rows():
+    rows = _ac_rows(168e-6, [6e-9])
+    assert mc.path_transfer(rows)[1][0].real == pytest.approx(168e-6, rel=1e-3)
+    with pytest.raises(mc.ModelCharError):
+        mc.path_transfer(rows[:5])                               # too few
+    with pytest.raises(mc.ModelCharError):
+        mc.path_transfer([(f, -a, -b) for f, a, b in rows])      # a negative gain: a swapped meter
+    with pytest.raises(mc.ModelCharError):
+        mc.path_transfer(rows[::-1])                             # not ascending
+
+
+def test_tune_deck_runs_two_copies_with_their_own_band_lines():
+    e = {"vdd": 1.2, "header": "* tt\n", "netlist": "* cells\n"}
+    deck = mc.tune_deck(e, 2, 0.5, "sg13_lv_pmos w=48u l=2u", 1.25e-9)
+    sub = deck[deck.index(".subckt tunepath"):deck.index(".ends tunepath")]
+    assert all(f"vb{i} " in sub and f"rb{i} " in sub for i in range(4))   # band lines in each copy, not shared
+    assert "xa vca_t clka vdd vddr tunepath" in deck and "xs vcs_t clks vdd vddr tunepath" in deck
+    assert "v(xa.xr.n1)=0" in deck and "v(xs.xr.n1)=0" in deck
+    assert "vts vcs_t 0 pwl(0 0.490000" in deck and "0.510000)" in deck   # +-TUNE_DV/2 about the lock point
+    assert "vta vca_t 0 dc 0.490000" in deck and "xms2 vrm vbp2 vdd vdd sg13_lv_pmos w=48u l=2u" in deck
+    with pytest.raises(mc.ModelCharError):
+        mc.tune_deck(e, 2, 0.5, "x", 5e-9)                       # a period too long for the windows
+
+
+def test_params_carry_the_tuning_path_and_refuse_a_negative_one(tmp_path):
+    p = mc.read_params((CASES / "model_params_tt.txt").read_text())
+    assert p["tune_pole"] == pytest.approx(7.3e-9) and p["tune_delay"] == 0
+    text = (CASES / "model_params_tt.txt").read_text()
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params(text.replace("tune_delay 0\n", "tune_delay -1e-9\n"))
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params(text.replace("tune_delay 0\n", ""))

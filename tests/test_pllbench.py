@@ -211,3 +211,35 @@ def test_band_freqs_refuses_a_missing_vlo_tap(monkeypatch, tmp_path):
     monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (garbled, 1.0))
     with pytest.raises(pb.SimError):
         pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)
+
+
+# ---- the settling run's behavioural oscillator: the tuning path's lag and the ring's source on VBP (RV-8) ---------
+
+MS = "sg13_lv_pmos w=48u l=2u ng=6 m=8"
+RING = f".subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS\nXMS VR VBP VDD VDD {MS}\n.ends pll_ring\n"
+
+
+def test_behav_models_carry_the_lag_and_the_source_load():
+    m = pb.behav_models(1.2, {0.35: 700e6, 0.575: 800e6, 0.8: 900e6}, 16, 450e-12, 7.5e-9, MS)
+    assert ".param tune_tau=7.5e-09" in m
+    assert f"xms vr vbp vdd vdd {MS}" in m and f"vr vr vss {pb.VR_LOAD}" in m and ".ends ring_src_load" in m
+    for bad in (-1e-9, float("nan"), None):
+        with pytest.raises(pb.SimError):
+            pb.behav_models(1.2, {0.35: 700e6, 0.575: 800e6, 0.8: 900e6}, 16, 450e-12, bad, MS)
+    with pytest.raises(pb.SimError):
+        pb.behav_models(1.2, {0.35: 700e6, 0.575: 800e6, 0.8: 900e6}, 16, 450e-12, 7.5e-9, "")
+
+
+def test_behav_core_follows_the_lag_and_has_no_stale_starved_load():
+    text = (ROOT / "bench/behav/pll_core_behav.spice").read_text()
+    assert "aosc VOSC ckd_d behav_osc" in text and "clag VOSC VSS {max(tune_tau, 1e-18)/1e3}" in text
+    assert "rlag VLAGI VOSC 1k" in text and "elag VLAGI VSS VCTRL VSS 1" in text   # R C = tune_tau
+    assert "60f" not in text and "xvbpl VBP VDD VSS ring_src_load" in text
+
+
+def test_ring_src_reads_xms_and_refuses_a_changed_ring():
+    assert pb._ring_src(RING) == MS
+    with pytest.raises(pb.SimError):
+        pb._ring_src(RING.replace("XMS VR VBP", "XMS VX VBP"))
+    with pytest.raises(pb.SimError):
+        pb._ring_src("* no ring\n")

@@ -160,6 +160,30 @@ def test_loop_gain_matches_the_models_hand_worked_loop():
     assert pm == pytest.approx(61.67, rel=2e-3)
 
 
+def test_loop_gain_with_the_tuning_path_matches_the_hand_worked_pole():
+    # model/test_model.cpp: a 5 ns pole and 2 ns more delay move f_c to 1.34729 MHz (|G| -0.0896% there, falling as
+    # f^-1.0864) and take atan(w 5 ns) + w 2 ns = 2.4236 + 0.9700 deg off the margin: 58.276 deg
+    loop = dict(HAND_LOOP, tau=HAND_LOOP["tau"] + 2e-9, pole=5e-9)
+    fc = rj.crossover(**loop)
+    assert fc == pytest.approx(1.34729e6, rel=2e-4)
+    pm = 180 + math.degrees(np.angle(rj.loop_gain(fc, **loop)))
+    assert pm == pytest.approx(58.276, abs=0.01)
+    # the pole alone, either way round: its own phase at f_c, and none when it is zero
+    g = rj.loop_gain(fc, **dict(HAND_LOOP, pole=5e-9)) / rj.loop_gain(fc, **HAND_LOOP)
+    assert math.degrees(np.angle(g)) == pytest.approx(-math.degrees(math.atan(2 * math.pi * fc * 5e-9)), rel=1e-9)
+    assert abs(g) == pytest.approx(1 / math.hypot(1, 2 * math.pi * fc * 5e-9), rel=1e-9)
+    assert rj.loop_gain(fc, **dict(HAND_LOOP, pole=0.0)) == rj.loop_gain(fc, **HAND_LOOP)
+
+
+def test_loop_params_carry_the_tuning_path():
+    params = dict(r_ohm=14e3, c1_f=32e-12, c2_f=1.3e-12, f_ref=50e6, pfd_delay=0.3e-9, div_delay=0.3e-9,
+                  tune_pole=5e-9, tune_delay=2e-9)
+    lp = rj.loop_params(params)
+    assert lp["pole"] == 5e-9 and lp["tau"] == pytest.approx(2.6e-9)
+    with pytest.raises(KeyError):
+        rj.loop_params({k: v for k, v in params.items() if k != "tune_pole"})
+
+
 def test_closed_loop_high_passes_the_oscillator_and_low_passes_the_pump():
     f = np.array([1e3, 1e4, 100e6, 1e9])
     g = rj.loop_gain(f, **HAND_LOOP)
@@ -280,3 +304,95 @@ def test_header_temperature():
     assert rj.header_temp("* slow\n.temp 125\n.param vdd=1.14\n") == 125.0
     with pytest.raises(rj.RjError):
         rj.header_temp("* no temperature\n")
+
+
+# ---- the row's figure: the worst N, each N's best estimate ----------------------------------------------------------
+
+def test_worst_scaled_picks_the_largest_other_than_16_in_either_order():
+    assert rj.worst_scaled({10: 9e-12, 12: 11e-12, 14: 12e-12, 16: 13e-12}) == 14
+    assert rj.worst_scaled({10: 9e-12, 12: 12e-12, 14: 11e-12, 16: 13e-12}) == 12
+    assert rj.worst_scaled({12: 12e-12, 14: 12e-12, 16: 1e-12}) == 12            # a tie: the lower N
+
+
+def test_row_reads_the_worst_ns_own_figure_larger_or_smaller():
+    scaled = {10: 9e-12, 12: 12e-12, 14: 13e-12, 16: 11e-12}
+    # the worst N's own figure above its scaled one: the row reads it
+    assert rj.row_figure({16: 11.5e-12, 14: 14e-12}, scaled) == (14, 14e-12)
+    # below it: the scaled figures of the N not simulated still stand (N = 12's 12 ps), never the own 10 ps alone
+    assert rj.row_figure({16: 11.5e-12, 14: 10e-12}, scaled) == (12, 12e-12)
+    # N = 16's own figure the largest, in either order of the two own figures
+    assert rj.row_figure({16: 15e-12, 14: 10e-12}, scaled) == (16, 15e-12)
+    assert rj.row_figure({16: 10e-12, 14: 15e-12}, scaled) == (14, 15e-12)
+    # N = 16 reads its own figure, not its scaled one, below or above it
+    assert rj.row_figure({16: 20e-12, 14: 1e-12}, {14: 30e-12, 16: 5e-12}) == (16, 20e-12)
+    assert rj.row_figure({16: 1e-12, 14: 2e-12}, {14: 30e-12, 16: 40e-12}) == (14, 2e-12)
+
+
+def test_row_is_never_below_a_scaled_figure_without_its_own_run():
+    scaled = {10: 14e-12, 12: 12e-12, 14: 13e-12, 16: 11e-12}
+    n, r = rj.row_figure({16: 11e-12, 14: 5e-12}, scaled)
+    assert (n, r) == (10, 14e-12)
+    assert r >= max(v for k, v in scaled.items() if k not in (14, 16))
+
+
+@pytest.mark.parametrize("own, scaled", [
+    ({14: 10e-12}, {14: 12e-12, 16: 11e-12}),                           # N = 16's own figure missing
+    ({16: 11e-12, 15: 10e-12}, {14: 12e-12, 16: 11e-12}),               # an own N not in the sweep
+    ({16: float("nan"), 14: 10e-12}, {14: 12e-12, 16: 11e-12}),         # garbled
+    ({16: 11e-12, 14: -1e-12}, {14: 12e-12, 16: 11e-12}),
+    ({16: 11e-12, 14: 0.0}, {14: 12e-12, 16: 11e-12}),
+    ({16: 11e-12, 14: "10"}, {14: 12e-12, 16: 11e-12}),
+    ({16: 11e-12}, {14: float("inf"), 16: 11e-12}),
+    ({16: 11e-12}, {"14": 12e-12, 16: 11e-12}),
+    ({16: 11e-12}, {}),
+    ({}, {16: 11e-12}),
+])
+def test_row_refuses_missing_or_garbled_figures(own, scaled):
+    with pytest.raises(rj.RjError):
+        rj.row_figure(own, scaled)
+
+
+@pytest.mark.parametrize("scaled", [
+    {16: 11e-12},                                                       # no N but 16
+    {12: 12e-12, 14: 13e-12},                                           # N = 16 missing
+    {12: float("nan"), 14: 13e-12, 16: 11e-12},
+    {12: None, 14: 13e-12, 16: 11e-12},
+    {},
+])
+def test_worst_scaled_refuses_missing_or_garbled_rows(scaled):
+    with pytest.raises(rj.RjError):
+        rj.worst_scaled(scaled)
+
+
+def test_sweep_lines_refuse_a_garbled_line_at_another_n():
+    text = (CASES / "model_sweep_n16.txt").read_text()
+    good = text + ("# N = 14: cold start chose band 2, trim 5; lock\n"
+                   "# N = 14 linear: lock point 0.61 V in band 2, Icp 8.1 uA, Kvco 380.0 MHz/V\n")
+    assert rj.sweep_lines(good)[14] == (2, 0.61, pytest.approx(8.1e-6), pytest.approx(380e6), 5)
+    with pytest.raises(rj.RjError):
+        rj.sweep_lines(good.replace("Kvco 380.0", "Kvco -380.0"))
+    with pytest.raises(rj.RjError):
+        rj.sweep_lines(good.replace("# N = 14: cold start chose band 2, trim 5; lock\n", ""))   # no trim at N = 14
+
+
+def test_scaled_figures_move_the_ring_with_n_and_the_control_path_with_kvco():
+    # a loop too weak to act (Icp 1e-30 A): 1 / (1 + G) = 1, so each figure is the free S_phi = a / f^2 integrated
+    params = dict(r_ohm=14e3, c1_f=32e-12, c2_f=1.3e-12, f_ref=50e6, pfd_delay=0.3e-9, div_delay=0.3e-9,
+                  tune_pole=0.0, tune_delay=0.0)
+    f = np.logspace(math.log10(rj.F_LO), math.log10(rj.F_HI), 400)
+    a = 1e3
+    free = {s: np.full(f.size, 1e-40) for s in rj.SOURCES}
+    lines = {16: (4, 0.55, 1e-30, 400e6, 4), 8: (9, 0.6, 1e-30, 400e6, 4), 12: (6, 0.6, 1e-30, 800e6, 4)}
+
+    def want(s_a, n):
+        return math.sqrt(s_a * (1 / rj.F_LO - 1 / rj.F_HI)) / (2 * math.pi * n * 50e6)
+
+    ring = rj.scaled_figures(params, lines, {"line": lines[16], "f": f, "free": dict(free, ring=a / f ** 2)})
+    # the ring's phase noise by (N / 16)^2 at f_out = N f_ref: the same jitter at every N
+    for n in (8, 12, 16):
+        assert ring[n] == pytest.approx(want(a, 16), rel=1e-3)
+    ctl = rj.scaled_figures(params, lines, {"line": lines[16], "f": f, "free": dict(free, vi=a / f ** 2)})
+    # the control path by (Kvco_N / Kvco_16)^2, at f_out = N f_ref
+    assert ctl[16] == pytest.approx(want(a, 16), rel=1e-3)
+    assert ctl[8] == pytest.approx(want(a, 8), rel=1e-3)
+    assert ctl[12] == pytest.approx(want(4 * a, 12), rel=1e-3)

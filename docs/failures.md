@@ -351,13 +351,37 @@ unless a line says otherwise; the run is named where one made the figure.
   N = 12 and 16), 2 at fast; bandwidth 1.42-1.58, 1.70-1.84 and 1.37-1.40 MHz. Still open: at slow one count of the
   256-period calibration window is about 6% of r, as large as a trim step, so two N still land on trim 7; a finer
   count (a longer window) would centre it.
-- **The lock point does not stay in W after calibration over temperature (open; DR-3, stretch row drift_margin).**
-  The model bench's drift figures (schematic: the lock band at both temperature and supply ends, against the
-  corner's table) put the frequency at fixed VCTRL between -7.1% and +13.2% of the corner's own over the four ends
-  (-40 and 125 C, 1.14 and 1.26 V) at tt, -13.8% and +3.5% at slow, -2.3% and +20.6% at fast; drift_margin_pct, the fine range left in W after calibrating at one end and
-  running at the other, is -7.7 to -14.5% (CI run). A loop calibrated hot and cooled (or the reverse) leaves W and
-  relies on the logic's search on loss of lock (DR-4: a relock). Fix owed: a ring current that tracks temperature
-  (the floor's temperature law) or a wider fine range.
+- **The lock point did not stay in W after calibration over temperature (mended; DR-3, RV-9, row drift_margin).**
+  The model bench's drift figures put the frequency at fixed VCTRL between -4.0% and +9.5% over the four ends (-40
+  and 125 C, 1.14 and 1.26 V) at tt, -9.0..+0.0% at slow, -0.0..+18.6% at fast; drift_margin_pct was -7.7..-1.5,
+  -5.2..+0.0 and -10.8..-5.5% (CI run of commit 549f2b0). Cause, from hand decks of the oscillator path: the ring
+  runs at f = k I / VR; from -40 to 125 C VR falls 6-7% with the thresholds, and the tuning current rose 1-6% as
+  well (the floor's VH, a VGS at 10 uA, rises 12-30 mV; rppd rises only +170 ppm/K). Fix: R_vi and R_fl are 77%
+  rppd and 23% rsil (+3100 ppm/K) in series, so I_vi falls about 10% over the range; R_X 22 kOhm keeps the supply
+  push centred. Frequency span over the four ends (ring bench): 1.2-1.3% tt, 2.8-3.1% slow, 4.5-5.3% fast;
+  drift_margin_pct 4.4..10.1% tt, 3.1..9.1% slow, 3.2..8.0% fast (model bench runs of 2026-12-23, docs/review.md
+  RV-9; docs/attempts/drift_margin-1.md has the hand analysis).
+- **The drift fix costs random jitter at slow (open).** The rsil V-to-I runs 9% less current at 125 C than the
+  all-rppd one (dc: I_MS 293 against 324 uA at ss, VCTRL 0.575 V), and IREF_CP with it, so the slow corner's
+  bandwidth fell about 10% and the estimate rose: 13.05 ps at slow's worst N (N = 12, own lock point) against
+  11.8 ps for N = 16, where the old V-to-I under the same model (the tuning path's lag) and the same 0.8 pF C2
+  reads 12.18 ps (model bench at slow of a copy of this tree with the old pll_vi, 2026-12-23): the drift fix costs 0.9 ps there. A 10% larger pump copy (XMCP 14.3/12 of a unit) brought
+  slow back to 12.67 ps but put the tt ramp's far-end bandwidth at 1.976 MHz, 1.2% from the row's top, and the
+  drift fix with 6.5% more current at every temperature read 12.73 ps with less drift margin (1.36%): neither was
+  kept. The issue asks for no more than 12.2 ps at slow; not met yet. Fix owed: a pump reference that does not
+  take the V-to-I's new temperature law (IREF_CP from the rppd-only part), or less V-to-I noise.
+- **The tuning path was left out of the phase margin (mended; RV-8).** The model's oscillator and the settling
+  run's d_osc followed VCTRL at once; the path from VCTRL through OTA A, the mirrors, VBP's 17 pF of gate and the
+  ring's rail lags 5.1 ns (fast) to 7.6 ns (slow) (model bench's tune deck: a VCTRL step on two copies of the
+  oscillator path, and an .ac of the V-to-I into the held rail), 3.1-3.8 deg at the crossover. With it the model's
+  margin at slow, N = 10, was 55.5 deg, 0.5 deg over the row. Fix: C2 1.3 -> 0.8 pF (C1/C2 = 40): 60.0-61.5 deg at
+  slow. The fit takes a pure delay (the V-to-I's response peaks about 16 MHz, which a pole cannot follow), within
+  0.06 deg of the measured phase at the crossover. Its hand figure (VBP's gate over gm) is within 24% at slow but 51%
+  and 67% off at tt and fast: on the pending list (tune_path_hand_gap), not chased yet.
+- **The random-jitter row read its worst N from N = 16's sources, scaled (mended; RV-13).** The worst scaled N other
+  than 16 is now simulated at its own lock point (band, VCTRL, rail: its own ISF and .noise, about 105 s more a
+  corner); the row reads each N's own figure where simulated, else its scaled one, and takes the largest. Own and
+  scaled agree within 1% at every corner (model bench runs of 2026-12-23).
 - **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
   phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
   bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
