@@ -41,7 +41,8 @@ $(MVDIR)/logic: $(MODEL_SRC) bench/logic.cpp $(MODEL_HDR) $(MVDIR)/vobj/Vpll_ctr
 build/model/test_model: $(MODEL_SRC) model/test_model.cpp $(MODEL_HDR) build/model/vobj/Vpll_ctrl__ALL.a
 	$(MODEL_CXX) -Ibuild/model/vobj -o $@ $(MODEL_SRC) model/test_model.cpp $(call MODEL_LIB,build/model)
 
-test-model: build/model/test_model
+# the ramp cases run the pllmodel binary itself
+test-model: build/model/test_model build/model/pllmodel
 	build/model/test_model
 
 logic: build/model/logic

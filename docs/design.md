@@ -10,26 +10,30 @@ by hand from the loop equations below; measured figures live in the datasheet an
   NDIV0 = S, NDIV1..NDIV4 = P[0..3]. N = 16 is NDIV = 5'b10000.
 - Tuning window W = [0.35, 0.80] V of VCTRL. VMID = 0.575 V, VLO = VMID - 0.1 V, VHI = VMID + 0.1 V, each a fixed
   fraction of VDD at 1.2 V (0.396, 0.479, 0.563 of VDD), buffered, source resistance <= 1 kOhm (DR-8).
-- V-to-I: I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm rppd, so g_vi = 1/R_vi = 100 uS. The floor I_fl = VH/R_fl -
+- V-to-I: I_vi = VCTRL/R_vi + I_fl, R_vi = 10 kOhm at 27 C, so g_vi = 1/R_vi = 100 uS. R_vi and R_fl are 77% rppd
+  and 23% rsil in series (+844 ppm/K): I_vi falls about 10% from -40 to 125 C, as the ring's rail VR does, so the
+  frequency at fixed VCTRL holds within 1-5% over the temperature and supply ends (RV-9; pll_vi's header). The floor I_fl = VH/R_fl -
   (VDD - VH)/R_X (about 100 uA at tt) is set by VH, the VGS of a diode at a copy of the bias current, RC-filtered
-  (pole 42-63 kHz, below f_c/20; DR-3), across an rppd like R_vi; R_X from VDD sets the floor's supply slope so as
+  (pole 42-63 kHz, below f_c/20; DR-3), across a resistor like R_vi; R_X from VDD sets the floor's supply slope so as
   to centre the ring's own supply push over the corners (RV-6; pll_vi's header has the figures). I_vi is about 135..180 uA
   over W at tt (the floor plus 35..80 uA). The current is clamped near its value at VCTRL = 0.80 V: at VCTRL = VDD it
-  is at most 1.11x that (DR-5).
+  is at most 1.12x that (DR-5).
 - The ring is current-fed: one PMOS source (gate VBP, 2x the V-to-I's PMOS diode) feeds 2 * I_vi into the ring's own
   rail VR (2 pF), and three inverters run between VR and VSS; a level shifter brings the third node to PH at full
   VDD swing. VDD reaches the ring only through the source's output conductance (RV-6: supply push +1.0..+4.7% at
   every corner, ring bench). VBN is not used by the ring (the port stays). The loop gain does not depend on the
   ring's current ratio.
 - k = d ln f / d ln I_vi at the lock point (measured, ring bench); Kvco = k * f * g_vi / I_vi in Hz/V.
-- IREF_CP = I_vi / 4 (about 40 uA at VMID, tt), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
+- IREF_CP = I_vi / 3.69 (about 43 uA at VMID, tt; I_vi / 4 before the gain calibration was redrawn), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
   the same diode's gate.
 - Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.7 uA
   measured as the charge sweep's slope in the CI run). M = I_vi/Icp
   = 6.9 at TRIM = 4. TRIM steps are 10% of nominal, 0.6x to 1.3x.
-- Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 1.3 pF cap_cmim (C1/C2 = 25, DR-2). Zero 1/(2 pi R C1) = 0.355 MHz.
+- Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 0.8 pF cap_cmim (C1/C2 = 40; 1.3 pF and 25 before RV-8, DR-2).
+  Zero 1/(2 pi R C1) = 0.355 MHz.
 - Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 57 deg with
-  e^(-sT/2) and the measured PFD and divider delays.
+  e^(-sT/2), the measured PFD and divider delays and the tuning path's lag (VCTRL to the ring's frequency through
+  the V-to-I, VBP's gate and the rail: 5-8 ns, measured at each corner by the model bench; RV-8).
 - Lock aid (DR-7, RV-3): two counters of length K = 64 (REF and FB), restarted together each round through
   synchronisers of equal latency on both sides. d = the count difference at the first terminal count, in REF
   periods; one count is 1/64 = 1.56% of frequency. |d| <= 1 (DEADBAND) pumps nothing (so 0.5% never pumps and 3%

@@ -30,9 +30,11 @@ N (model bench, from the oscillator path measured at the four ends in the same c
   df/dVDD at most 0.13 of Kvco. A 20% mix gave 2.4 / 1.6 / 5.8% and 25% would overshoot at ss: 23% balances ss
   against ff.
 - Because I_vi (and with it IREF_CP, the pump's reference) now falls at 125 C, the slow corner's bandwidth fell
-  about 10% (1.52-1.74 MHz) and its random-jitter estimate rose (13.64 ps at N = 12 with the tuning path, helper
-  run build/hB/slow2). The pump's copy XMCP went from 13/12 to 14.3/12 of an MPD unit (+10%), with C2 1.3 -> 0.8 pF
-  for the tuning path's phase (RV-8); see the random-jitter note in docs/failures.md for what that leaves.
-- Figure after the change (model bench, schematic, this tree; the runs named in docs/review.md, RV-9): met at every
-  corner. Ring bench (schematic): drift span at the lock point 1.2-1.3% tt, 2.8-3.1% slow, 4.5-5.3% fast, supply
+  about 10% and its random-jitter estimate rose: 13.05 ps at N = 12 (own lock point) against 12.18 ps for the old
+  V-to-I under the same model and filter (model bench at slow, 2026-12-23, both with the tuning path's lag and C2
+  0.8 pF, RV-8). A 10% larger pump copy (12.67 ps, but the tt ramp's far-end bandwidth at 1.976 MHz) and 6.5% more
+  V-to-I current (12.73 ps, drift margin down to 1.36%) were tried and not kept (docs/failures.md).
+- Figure after the change (model bench, schematic, commit 67ea345's circuits, 2026-12-23: `signoff sim
+  signoff/pll.toml model --corner C`): drift_margin_pct 4.40..10.06% tt, 3.09..9.12% slow, 3.23..8.02% fast; met at
+  every corner; every drift ramp (N = 16 and the worst N) held lock with no search, VCTRL inside W. Ring bench (schematic): drift span at the lock point 1.2-1.3% tt, 2.8-3.1% slow, 4.5-5.3% fast, supply
   sensitivity at most 0.14 of Kvco.
