@@ -481,24 +481,62 @@ def first_clear_cycle(pe, k_from, t_ref, margin=WRAP_MARGIN):
                  if pe[k] is not None and abs(pe[k]) <= t_ref / 2 - margin), None)
 
 
+def pfd_phases(pe, k_from, t_ref, moves):
+    """The phase errors from REF cycle k_from on as the PFD sees them (s; None kept): the record's phase error
+    pairs each REF edge with the nearest FB edge, so it wraps at +-t_ref/2, but a running tri-state PFD does not:
+    past half a period it still pumps the same way (CI run of commit 67ea345, loop bench at slow: the record read
+    +9.905 ns, then -9.164 ns, while the transistors' PFD pumped UP, VC rising, and the phase came back +10.7,
+    +10.0, +9.2 ns). The value at k_from takes the sign of the PFD's action over that cycle, moves[k] (VC's change
+    from REF edge k to k + 1: > 0 UP, FB lagging; < 0 DN; 0 or None: as recorded) when it lies within a period of
+    it; each later value is taken within half a period of the one before (a step of more than half a period in one
+    REF cycle is a wrap of the record, not a move of the loop). Cycles before k_from come back as recorded."""
+    if not (t_ref > 0 and math.isfinite(t_ref)):
+        raise mc.ModelCharError(f"REF period {t_ref!r} is not a positive number")
+    out = list(pe[:k_from])
+    last = None
+    for k in range(k_from, len(pe)):
+        p = pe[k]
+        if p is None:
+            out.append(None)
+            continue
+        if last is None:
+            m = moves[k] if k < len(moves) else None
+            if m is not None and m > 0 and p < 0:
+                p += t_ref
+            elif m is not None and m < 0 and p > 0:
+                p -= t_ref
+        else:
+            while p - last > t_ref / 2:
+                p -= t_ref
+            while p - last < -t_ref / 2:
+                p += t_ref
+        out.append(p)
+        last = p
+    return out
+
+
 def compare_after_handover(e, path, band, trim, t, vc, ref_edges, fb_edges, t_hand):
     """The model's phase-error response against the transistor run's, after the aid hands over (model_agreement).
 
-    The model is started from the transistor run's state at its first REF edge k0 after the hand-over (the PFD's
-    hold released for good) with a paired FB edge whose phase error is clear of the PFD's wrap at +-T/2
-    (first_clear_cycle): VC = VCTRL = the run's VC there (C1's voltage; VCTRL follows
+    The transistor run's phase errors from the hand-over on are read as its PFD sees them (pfd_phases: no wrap at
+    +-T/2 once it runs). The model is started from the transistor run's state at its first REF edge k0 after the
+    hand-over (the PFD's hold released for good) with a paired FB edge whose phase error is clear of the
+    ambiguous +-T/2 (first_clear_cycle): VC = VCTRL = the run's VC there (C1's voltage; VCTRL follows
     within R C2, one REF cycle), FB lagging by the run's phase error there, the same band and trim, aid off; it runs
     to the record's end. The two phase errors are compared REF cycle by REF cycle (step_error_pct). So the
     comparison holds the PFD loop of the model against that of the transistors from the same state, and the aid's
     timing (which the settling run's pre-roll shifts by a few REF cycles: its counters run from the write, before
     the first REF edge) does not enter it. Returns (step_error_pct, k0, VC, phase)."""
-    pe_tr = per_cycle(ref_edges, fb_edges)
+    t_ref = 1.0 / pb.F_REF
     k_hand = next((k for k in range(len(ref_edges)) if ref_edges[k] > t_hand), len(ref_edges))
-    k0 = first_clear_cycle(pe_tr, k_hand, 1.0 / pb.F_REF)
+    vc_at = np.interp(ref_edges, t, vc)
+    moves = [float(b - a) for a, b in zip(vc_at[:-1], vc_at[1:])]
+    pe_tr = pfd_phases(per_cycle(ref_edges, fb_edges), k_hand, t_ref, moves)
+    k0 = first_clear_cycle(pe_tr, k_hand, t_ref)
     if k0 is not None and k0 > k_hand:
         print(f"# the comparison starts {k0 - k_hand} REF cycles after the hand-over: phase errors "
               + ", ".join("none" if p is None else f"{p * 1e12:.0f} ps" for p in pe_tr[k_hand:k0])
-              + f" within {WRAP_MARGIN * 1e9:.1f} ns of the PFD's wrap")
+              + f" (as the PFD sees them) not within +-{(t_ref / 2 - WRAP_MARGIN) * 1e9:.1f} ns")
     if k0 is None:
         raise mc.ModelCharError(f"no REF cycle after the hand-over with a phase error {WRAP_MARGIN * 1e9:.1f} ns "
                                 "clear of the PFD's wrap")
@@ -511,6 +549,8 @@ def compare_after_handover(e, path, band, trim, t, vc, ref_edges, fb_edges, t_ha
     run_model(e, path, ["trace", str(N_LOOP), str(band), str(trim), f"{v_h:.6f}", f"{p_h:.6g}", f"{t_stop:.6g}",
                         str(out), "0"])
     pe_m = [None if math.isnan(x) else float(x) for x in read_trace(out)[:, 1]]
+    # the model starts within +-T/2 of its first edge (first_clear_cycle), so its record unwraps from there
+    pe_m = pfd_phases(pe_m, 0, t_ref, [])
     with open(e["dir"] / "compare_trace.txt", "w") as fh:
         fh.write("# REF cycle, model phase error (ps), transistor phase error (ps), from the hand-over\n")
         for j, (a, b) in enumerate(zip(pe_m, pe_tr[k0:])):

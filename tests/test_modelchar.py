@@ -629,3 +629,38 @@ def test_params_carry_the_tuning_path_and_refuse_a_negative_one(tmp_path):
         mc.read_params(text.replace("tune_delay 0\n", "tune_delay -1e-9\n"))
     with pytest.raises(mc.ModelCharError):
         mc.read_params(text.replace("tune_delay 0\n", ""))
+
+
+def test_pfd_phases_follows_the_pfd_past_half_a_period():
+    t_ref = 20e-9
+    # the CI run of commit 67ea345 at slow: the record wraps, the PFD pumps UP (VC rising) all the way
+    pe = [9.905e-9, -9.164e-9, -9.320e-9, -9.988e-9, 9.231e-9, 8.447e-9]
+    up = [0.2, 0.07, 0.02, 0.001, -0.007, -0.007]
+    got = mb.pfd_phases(pe, 0, t_ref, up)
+    assert [round(x * 1e12) for x in got] == [9905, 10836, 10680, 10012, 9231, 8447]
+    assert mb.first_clear_cycle(got, 0, t_ref) == 4
+    # the mirror image (FB leading, DN): the same answer with the signs swapped
+    got = mb.pfd_phases([-x for x in pe], 0, t_ref, [-m for m in up])
+    assert [round(x * 1e12) for x in got] == [-9905, -10836, -10680, -10012, -9231, -8447]
+    # the first value takes the PFD's sign: recorded -9.955 ns with VC rising is +10.045 ns
+    got = mb.pfd_phases([-9.955e-9, 9.132e-9, 7.8e-9], 0, t_ref, [0.1, -0.01, -0.01])
+    assert [round(x * 1e12) for x in got] == [10045, 9132, 7800]
+    # VC falling: recorded -9.955 ns stays, and the record's +9.132 ns is then -10.868 ns
+    got = mb.pfd_phases([-9.955e-9, 9.132e-9], 0, t_ref, [-0.1, -0.01])
+    assert [round(x * 1e12) for x in got] == [-9955, -10868]
+
+
+def test_pfd_phases_keeps_gaps_and_earlier_cycles():
+    t_ref = 20e-9
+    got = mb.pfd_phases([5e-9, -9.9e-9, None, 9.8e-9, 9.0e-9], 1, t_ref, [0, 0.1, 0, 0, 0])
+    assert got[0] == 5e-9                                  # before k_from: as recorded
+    assert round(got[1] * 1e12) == 10100 and got[2] is None
+    assert round(got[3] * 1e12) == 9800 and round(got[4] * 1e12) == 9000
+    assert mb.pfd_phases([], 0, t_ref, []) == []
+    assert [round(x * 1e12) for x in mb.pfd_phases([3e-9, 2e-9], 0, t_ref, [])] == [3000, 2000]   # no moves: as recorded
+
+
+def test_pfd_phases_refuses_a_bad_period():
+    for bad in (0.0, -20e-9, float("nan")):
+        with pytest.raises(mc.ModelCharError):
+            mb.pfd_phases([1e-9], 0, bad, [0.1])

@@ -382,6 +382,17 @@ unless a line says otherwise; the run is named where one made the figure.
   than 16 is now simulated at its own lock point (band, VCTRL, rail: its own ISF and .noise, about 105 s more a
   corner); the row reads each N's own figure where simulated, else its scaled one, and takes the largest. Own and
   scaled agree within 1% at every corner (model bench runs of 2026-12-23).
+- **The loop bench started the model on the wrong side of a running PFD (fixed).** The clean-clone CI run of commit
+  6233b4c read step_error_pct 153% at slow (4.5% tt, 2.3% fast): the aid handed over with FB lagging +9.9 ns, the
+  running PFD kept pumping UP past half a period (VC rising; the phase came back +10.8, +10.7, +10.0, +9.2 ns), but
+  the record pairs each REF edge with its nearest FB edge and read -9.16 ns, 0.84 ns inside the old clearance, so
+  the model was started with FB leading and pumped DN. Fix: from the hand-over the transistor record is read as
+  the PFD sees it (bench/model.py `pfd_phases`: the first value takes the sign of VC's move over that cycle, each
+  later one is kept within half a period of the one before), and the model starts at the first cycle within
+  +-9.5 ns of it: on that run's record, 4.3% from REF cycle 78 (the comparison rerun on the CI run's files).
+- **make test-model failed in a clean clone (fixed).** The model's tests gained ramp cases that run the pllmodel
+  binary, but `make test` runs test-model before it builds the model: the first clean-clone CI run of commit 67ea345
+  stopped there (14 of 82 failed, "build/model/pllmodel: not found"). Fix: test-model depends on the binary.
 - **Two pump sweeps (fixed).** The model bench's characterisation had its own pump deck (13 transients of 46 ns, one a
   phase: 169 s at tt), beside the pump bench's one-transient sweep (25 phases in 30 s). Fix: the model takes the pump
   bench's own sweep (bench/pumpchar.py) at VMID and its held currents at W's ends (the slope there scaled by them).
