@@ -109,7 +109,7 @@ def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12, tmax=None):
              "xdiv ckd 0 ck23 vdd 0 pll_div23",
              f".ic v(xring.{RING_KICK})=0"]
     for i, v in enumerate(b):
-        lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k")
+        lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k\ncb{i} b{i} 0 10f")   # the bit line's load (ring.sp)
     stop = t_settle + (cycles // 2 + 4) * 2.5e-9
     ctl = [".control", "set num_threads=1", "option method=trap"]
     for v in vctrls:

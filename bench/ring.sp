@@ -33,6 +33,12 @@ RB0 B0S B0 1k
 RB1 B1S B1 1k
 RB2 B2S B2 1k
 RB3 B3S B3 1k
+* the band lines' wire and driver load (10 fF each): without it a bit line is a bare gate behind 1 kOhm, and the
+* band_msb fault's run at slow -40 C stopped twice with 'timestep too small' on B0 (clean-clone CI of commit 6233b4c)
+CB0 B0 0 10f
+CB1 B1 0 10f
+CB2 B2 0 10f
+CB3 B3 0 10f
 XBIAS IB_VI IB_CP VLO VMID VHI VDD 0 pll_bias
 XVI VCTRL IB_VI VBP VBN IREF_CP VDD 0 pll_vi
 XR VBP VBN B0 B1 B2 B3 PH VDDR 0 pll_ring

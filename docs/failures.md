@@ -385,11 +385,17 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The loop bench started the model on the wrong side of a running PFD (fixed).** The clean-clone CI run of commit
   6233b4c read step_error_pct 153% at slow (4.5% tt, 2.3% fast): the aid handed over with FB lagging +9.9 ns, the
   running PFD kept pumping UP past half a period (VC rising; the phase came back +10.8, +10.7, +10.0, +9.2 ns), but
-  the record pairs each REF edge with its nearest FB edge and read -9.16 ns, 0.84 ns inside the old clearance, so
+  the record pairs each REF edge with its nearest FB edge and read -9.16 ns, 0.84 ns from the wrap and so counted clear, and
   the model was started with FB leading and pumped DN. Fix: from the hand-over the transistor record is read as
   the PFD sees it (bench/model.py `pfd_phases`: the first value takes the sign of VC's move over that cycle, each
   later one is kept within half a period of the one before), and the model starts at the first cycle within
   +-9.5 ns of it: on that run's record, 4.3% from REF cycle 78 (the comparison rerun on the CI run's files).
+- **Two bench runs stopped in the clean-clone CI run of commit 6233b4c (mended, not rerun in CI).** The band_msb
+  fault's ring run at slow -40 C stopped twice with "timestep too small" on B0 (a bit line: a bare gate behind
+  1 kOhm), so the fault read an error, not a miss; and the pump bench's fast sample 1 timed out in its oscillator
+  path's lock search (char_lock_b3, 5 minutes, no log). Fix: each band line of the ring bench and the pump's
+  oscillator-path deck carries 10 fF (the lines' wire and driver load). The fault's deck rerun by hand with it
+  finished and read overlap_pct -26.9% (caught); the pump sample was not rerun.
 - **make test-model failed in a clean clone (fixed).** The model's tests gained ramp cases that run the pllmodel
   binary, but `make test` runs test-model before it builds the model: the first clean-clone CI run of commit 67ea345
   stopped there (14 of 82 failed, "build/model/pllmodel: not found"). Fix: test-model depends on the binary.
