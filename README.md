@@ -13,9 +13,14 @@ Every analog block is transistors; the logic is synthesisable SystemVerilog (sta
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
 the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
 in `signoff/pending`, which every CI run prints: every row of the specification is met at tt, slow and fast (random
-jitter, an estimate, 12.2 ps at the slow corner against 15); the pending list holds the stretch rows missed
-(random jitter's 12 ps, the drift margin after calibration) and one found weakness (the gain calibration's trim
-near the top of its range at slow). The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+jitter, an estimate, 12.2 ps at the slow corner against 15); the pending list holds the stretch row missed
+(random jitter's 12 ps), found weaknesses (the gain calibration's trim near the top of its range at slow, the
+tuning path's hand figure) and the rows not built yet (aid_saving, the drawn ring's ring_top_drawn). Since the
+review of the built PLL (RV-8, RV-9, RV-13; docs/review.md): the V-to-I's resistors are part rsil so the band holds
+from -40 to 125 C (drift_margin met at every corner), the tuning path's lag is in the loop model (C2 0.8 pF for the
+phase), and random jitter's worst N is simulated at its own lock point; the results table below is still the CI run
+of commit 549f2b0 except the rows marked with the clean-clone run of commit 6233b4c, whose loop-agreement row at slow
+(153%, a bench fault since mended) and band_msb fault (a bench run that stopped, since mended) failed. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
 kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
 netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
@@ -76,8 +81,8 @@ their tests in docs/review.md. Rows on the pending list are marked so.
 | supply push at lock (own row, -40 / 125 C) | +-5% | -1.44 / -1.15 | -0.86 / -0.60 | -2.10 / -1.48 | schematic, ring bench | CI run |
 | pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 97.6-103.6 | 102.0; 100.1-103.3 | 101.1; 96.9-103.4 | schematic, extracted pump, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 12.2 | | model estimate | CI run (missed; pending `rj_stretch`) |
-| drift margin after calibration (stretch, gates nothing) | >= 0% | -7.7..-1.5 | -5.2..+0.0 | -10.8..-5.5 | model | CI run (missed; pending `drift_after_calibration`) |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 13.05 (worst N = 12, own lock point) | | model estimate with the tuning path | clean-clone run of 6233b4c (missed; pending `rj_stretch`) |
+| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 4.40 | 3.09 | 3.23 | model, from the oscillator path measured at the four ends | clean-clone run of 6233b4c |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
 benches; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`, 2026-12-23;
