@@ -378,6 +378,8 @@ unless a line says otherwise; the run is named where one made the figure.
   slow. The fit takes a pure delay (the V-to-I's response peaks about 16 MHz, which a pole cannot follow), within
   0.06 deg of the measured phase at the crossover. Its hand figure (VBP's gate over gm) is within 24% at slow but 51%
   and 67% off at tt and fast: on the pending list (tune_path_hand_gap), not chased yet.
+  The event model and the settling run's d_osc take the fitted lag as one pole of the same total (pole + delay);
+  only the linear loop takes the delay as a delay.
 - **The random-jitter row read its worst N from N = 16's sources, scaled (mended; RV-13).** The worst scaled N other
   than 16 is now simulated at its own lock point (band, VCTRL, rail: its own ISF and .noise, about 105 s more a
   corner); the row reads each N's own figure where simulated, else its scaled one, and takes the largest. Own and
