@@ -111,7 +111,10 @@ def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12, tmax=None):
     for i, v in enumerate(b):
         lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k\ncb{i} b{i} 0 10f")   # the bit line's load (ring.sp)
     stop = t_settle + (cycles // 2 + 4) * 2.5e-9
-    ctl = [".control", "set num_threads=1", "option method=trap"]
+    # rshunt: the band caps' bottom plates behind an off switch float at dc, and at fast sample 1 (-40 C, 1.26 V,
+    # VCTRL 0.35 V) every operating-point method failed and the transient op ran past the bench's time-out; 1 TOhm
+    # to ground on each node (1 pA a volt, against tens of uA) lets gmin stepping converge (4 s; docs/failures.md)
+    ctl = [".control", "set num_threads=1", "option method=trap", "option rshunt=1e12"]
     for v in vctrls:
         ctl += [f"alter vctl dc={v}",
                 f"tran 20p {stop:.4g}" + (f" 0 {tmax}" if tmax else ""),

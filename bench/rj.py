@@ -666,7 +666,7 @@ def lock_point(e, params, n, line, sim):
             pump[g] = pump.get(g, 0.0) + gated_psd(s, dt, s[-1])
     nm, da = read_raw((d / "rj_lf.raw").read_text())
     lf, flf = device_psd(nm, da, {"xlf": "filter", "xbias": "filter", "xdv": "filter", "xdc": "filter"})
-    r_share = sum(da[:, k] ** 2 for k, n_ in enumerate(nm) if re.fullmatch(r"onoise_\w\.xlf\.xr\.\w+", n_))
+    r_share = sum(da[:, k] ** 2 for k, n_ in enumerate(nm) if re.fullmatch(r"onoise_\w\.xlf\.xr\w*\.\w+", n_))
     # the ring's own devices at the bias points
     s_n = np.array([_wr_psd(d / f"rj_inv_n{j}.txt", fn) for j in range(NOISE_POINTS)])
     s_p = np.array([_wr_psd(d / f"rj_inv_p{j}.txt", fn) for j in range(NOISE_POINTS)])

@@ -1,5 +1,5 @@
 * pll_lf: passive second-order loop filter and its preset.
-* R = 14 kOhm rppd from VC to VCTRL; C1 = 32 pF cap_cmim on VC (C1's top plate takes the lock aid's IS);
+* R = 14 kOhm from VC to VCTRL, 77% rppd and 23% rsil in series as R_vi (pll_vi, RV-9); C1 = 32 pF cap_cmim on VC (C1's top plate takes the lock aid's IS);
 * C2 = 0.8 pF cap_cmim on VCTRL (RV-8: the tuning path's 5-8 ns lag cost 3-4 deg at the crossover; with 1.3 pF the
 * model's margin at slow, N = 10, was 55.5 deg; with 0.8 pF 59.9-61.5 deg over N, model bench at slow). cap_cmim is at most 8 pF an instance in the kit (PCell limit, side <= 73 um),
 * so C1 is five 6.4 pF tiles of 65.28 um x 65.28 um (1.5 fF/um^2 + 40 aF/um of edge).
@@ -7,7 +7,8 @@
 * (PRE0 picks VHI or VMID, PRE1 picks that or VLO); two enable gates tie VC and VCTRL to T while PRE = 1.
 * PRE = PRE0 or PRE1 goes to the PFD, which holds the pump off, so VCTRL settles on the tap itself.
 .subckt pll_lf VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS
-XR VC VCTRL VSS rppd w=1u l=54.22u                                                                   $ 14.0 kOhm (260 ohm/sq typical + heads)
+XR VC XRM VSS rppd w=1u l=41.72u                                                                    $ R = 14.0 kOhm at 27 C: 10.78 kOhm rppd (TC1 +170 ppm/K) ...
+XRS XRM VCTRL VSS rsil w=1u l=460u                                                                   $ ... + 3.22 kOhm rsil (+3100 ppm/K): R rises +844 ppm/K as R_vi, so f_c ~ Icp R Kvco/N holds over temperature (IREF_CP falls with I_vi)
 XC1_1 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 1 of 5: 6.40 pF
 XC1_2 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 2 of 5: 6.40 pF
 XC1_3 VC VSS cap_cmim w=65.28u l=65.28u                                                              $ C1 tile 3 of 5: 6.40 pF

@@ -20,7 +20,8 @@
 *    over the four ends (-40/125 C x 1.14/1.26 V): span 1.1% tt, 2.9% ss, 4.5% ff (was 13.9, 9.3, 18.6%). R_X went from
 *    12.9 to 22 kOhm to keep the supply push centred (its share of the floor's VDD slope fell with the new R_fl):
 *    df/dVDD at fixed VCTRL is at most 0.13 of Kvco at each corner and temperature end (hand decks, band 5).
-* Copies of both (MCA, MCB, each 2x) sum 2*I_vi in the NMOS diode MND (VBN); MN2/MPD give VBP; MCP sources I_vi/3.69
+* Copies of both (MCA, MCB, each 2x) sum 2*I_vi at VBP: MCA through the diode MND (VBN) and MN2, MCB through its own
+* diode MNDF and MN2F behind an RC (the floor is dc); MPD is VBP's diode; MCP sources I_vi/3.69
 * (IREF_CP: 13/12 of one unit of MPD's eight, I_vi/3.69).
 * Clamp (DR-5): MLA/MLC, in series with MFA/MCA, are 1.18x MFB/MCB on the floor's gate: in triode below the clamp,
 * they limit the signal part near VCTRL = 0.85..0.95 V (dc sweep, tt/ss/ff); above it X stops following VCTRL:
@@ -32,8 +33,9 @@
 * Noise (random_jitter attempts 1-3, docs/attempts): the ring's current noise is the relative noise of every device
 * between VCTRL and the ring (white ~ gm/I^2, flicker ~ (gm/I)^2/(W*L)); with L=0.3u mirrors it was 22 ps of the
 * 24 ps estimate at slow. Now: mirror chain MND/MN2 (L=3u) and MPD (L=2u) at 2*I_vi, copies MCA/MCB/MLC at 2x, floor
-* devices at L=2u, OTA B at 8x current with long loads. About 1.02 mA from VDD at tt, VCTRL 0.575 V (was 0.64 mA;
-* IREF_CP included).
+* devices at L=2u, OTA B at 8x current with long loads. The floor's copy reaches VBP through a ~50 kHz RC
+* (MN2F): at slow the V-to-I's share fell from 9.9 to 7.7 ps at N = 16 (model bench at slow, 2026-12-23). About
+* 1.02 mA from VDD at tt, VCTRL 0.575 V (was 0.64 mA; IREF_CP included).
 .subckt pll_vi VCTRL IB_VI VBP VBN IREF_CP VDD VSS
 * bias: IB_VI (10 uA sink from pll_bias) -> PMOS diode -> NMOS diode for the OTA tails
 XMPB IB_VI IB_VI VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 10 uA diode, L=1u for matching
@@ -69,12 +71,20 @@ XCCB NGB VDD cap_cmim w=11.4u l=11.4u                                           
 * copies and outputs
 XMLC SC NGB VDD VDD sg13_lv_pmos w=8u l=2u m=52 as=2.72p ad=2.72p ps=16.68u pd=16.68u                      ; clamp copy of MLA, 2x (MCA carries 2x MFA's current)
 XMCA VBN GA SC VDD sg13_lv_pmos w=10u l=0.3u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u                   ; 2x MFA: the copies run at 2*I_vi, so each copy's relative noise (white gm/I^2, flicker 1/(W*L)) is half
-XMCB VBN NGB VDD VDD sg13_lv_pmos w=8u l=2u m=44 as=2.72p ad=2.72p ps=16.68u pd=16.68u                     ; 2x MFB (same reason)
-XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; VBN diode, 2*I_vi; L=3u, gm/ID ~3.9 (VGS ~0.67 V at ss, 125 C: MCA/MCB keep 0.2 V to saturation), W*L 120 um^2
-XMN2 VBP VBN VSS VSS sg13_lv_nmos w=10u l=3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; 1:1, 2*I_vi into the PMOS diode (0.17 V to saturation at ss, 125 C, the lock point)
+XMCB VBNF NGB VDD VDD sg13_lv_pmos w=8u l=2u m=44 as=2.72p ad=2.72p ps=16.68u pd=16.68u                    ; 2x MFB (same reason), into its own diode MNDF: the floor is dc, so its copy is filtered (below)
+XMND VBN VBN VSS VSS sg13_lv_nmos w=10u l=3u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; VBN diode, the signal copy only (2*VCTRL/R_vi, 70..170 uA): 35..85 uA a device, as the old m=4 at 2*I_vi; L=3u, W*L 60 um^2
+XMN2 VBP VBN VSS VSS sg13_lv_nmos w=10u l=3u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u                    ; 1:1, the signal part of 2*I_vi into the PMOS diode (0.17 V to saturation at ss, 125 C, the lock point)
+* the floor's copy (random-jitter stretch): MCB, OTA B, R_fl, MFB and MNDF are dc, so the gate of its last mirror MN2F
+* sits behind R_NF C_NF (pole ~50 kHz at tt, tau ~3 us: settled inside the bias block's 16 us wait). Their noise above
+* the pole no longer reaches VBP; below it the loop takes the oscillator's noise out. Not on NGB (tried: Cgd of the
+* swinging drains SA/SC and VBN into a filtered NGB made a doublet in the tuning path; docs/failures.md).
+XMNDF VBNF VBNF VSS VSS sg13_lv_nmos w=10u l=3u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u                  ; floor diode, 2*I_fl (~200 uA at tt): 100 uA a device, MCB's headroom as before
+XRNF VBNF VBNFF VSS rhigh w=0.5u l=110u                                                       ; R_NF ~300 kOhm (220 sq of rhigh); carries only MN2F's gate leakage, so VBNFF = VBNF at dc
+XMCNF VSS VBNFF VSS VSS sg13_lv_nmos w=10u l=10u m=10                                          ; C_NF ~10 pF NMOS gate in inversion (VBNFF ~0.6 V), 1000 um^2: denser than cap_cmim
+XMN2F VBP VBNFF VSS VSS sg13_lv_nmos w=10u l=3u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u                  ; 1:1 of MNDF, the floor part of 2*I_vi into VBP; its Cgd from VBP (~6 fF) against 10 pF: no path back
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 m=8 as=11.52p ad=9.12p ps=66.88u pd=50.28u                    ; VBP diode, 2*I_vi: the ring's source is 1:1; L=2u, W*L 768 um^2, gm/ID ~7.4 (the source's headroom); unit of six 8u fingers (one 48u finger wants 0.13 V more VSG in PSP and left MN2 in triode)
 XMCP IREF_CP VBP VDD VDD sg13_lv_pmos w=52u l=2u ng=6 as=12.48p ad=9.88p ps=70.88u pd=53.28u                    ; 13/12 of one unit of MPD's eight: I_vi/3.69 to the pump's diode (the gain calibration's CAL_G_MILLI = 455 with it keeps f_c)
-* decoupling of the ring's bias gates (Cgd kicks of the ring's source on VBP)
-XCDN VBN VSS cap_cmim w=20u l=20u                                                           ; 0.6 pF
+* decoupling of the ring's bias gate (Cgd kicks of the ring's source on VBP); VBN has none: the ring leaves its VBN port
+* unused, and 0.6 pF there with MND at the signal's current alone made the tuning path's lag 9.2 ns at slow (8.0 without)
 XCDP VDD VBP cap_cmim w=20u l=20u                                                           ; 0.6 pF
 .ends

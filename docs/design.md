@@ -18,6 +18,9 @@ by hand from the loop equations below; measured figures live in the datasheet an
   to centre the ring's own supply push over the corners (RV-6; pll_vi's header has the figures). I_vi is about 135..180 uA
   over W at tt (the floor plus 35..80 uA). The current is clamped near its value at VCTRL = 0.80 V: at VCTRL = VDD it
   is at most 1.12x that (DR-5).
+- The copies of the signal and floor currents (2x each) meet at VBP: the signal's through the diode MND (VBN) and
+  MN2, the floor's through its own diode MNDF and MN2F, whose gate is RC-filtered (~300 kOhm, ~10 pF: ~50 kHz). The
+  floor is dc, so its devices' noise above that pole no longer reaches the ring (random-jitter stretch).
 - The ring is current-fed: one PMOS source (gate VBP, 2x the V-to-I's PMOS diode) feeds 2 * I_vi into the ring's own
   rail VR (2 pF), and three inverters run between VR and VSS; a level shifter brings the third node to PH at full
   VDD swing. VDD reaches the ring only through the source's output conductance (RV-6: supply push +1.0..+4.7% at
@@ -29,7 +32,8 @@ by hand from the loop equations below; measured figures live in the datasheet an
 - Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.7 uA
   measured as the charge sweep's slope in the CI run). M = I_vi/Icp
   = 6.9 at TRIM = 4. TRIM steps are 10% of nominal, 0.6x to 1.3x.
-- Loop filter: R = 14 kOhm rppd, C1 = 32 pF, C2 = 0.8 pF cap_cmim (C1/C2 = 40; 1.3 pF and 25 before RV-8, DR-2).
+- Loop filter: R = 14 kOhm at 27 C, R_vi's 77% rppd / 23% rsil mix (so R/R_vi, and with it f_c, holds over
+  temperature while IREF_CP falls with I_vi), C1 = 32 pF, C2 = 0.8 pF cap_cmim (C1/C2 = 40; 1.3 pF and 25 before RV-8, DR-2).
   Zero 1/(2 pi R C1) = 0.355 MHz.
 - Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 57 deg with
   e^(-sT/2), the measured PFD and divider delays and the tuning path's lag (VCTRL to the ring's frequency through

@@ -361,7 +361,7 @@ unless a line says otherwise; the run is named where one made the figure.
   push centred. Frequency span over the four ends (ring bench): 1.2-1.3% tt, 2.8-3.1% slow, 4.5-5.3% fast;
   drift_margin_pct 4.4..10.1% tt, 3.1..9.1% slow, 3.2..8.0% fast (model bench runs of 2026-12-23, docs/review.md
   RV-9; docs/attempts/drift_margin-1.md has the hand analysis).
-- **The drift fix costs random jitter at slow (open).** The rsil V-to-I runs 9% less current at 125 C than the
+- **The drift fix cost random jitter at slow (mended below).** The rsil V-to-I runs 9% less current at 125 C than the
   all-rppd one (dc: I_MS 293 against 324 uA at ss, VCTRL 0.575 V), and IREF_CP with it, so the slow corner's
   bandwidth fell about 10% and the estimate rose: 13.05 ps at slow's worst N (N = 12, own lock point) against
   11.8 ps for N = 16, where the old V-to-I under the same model (the tuning path's lag) and the same 0.8 pF C2
@@ -370,6 +370,26 @@ unless a line says otherwise; the run is named where one made the figure.
   drift fix with 6.5% more current at every temperature read 12.73 ps with less drift margin (1.36%): neither was
   kept. The issue asks for no more than 12.2 ps at slow; not met yet. Fix owed: a pump reference that does not
   take the V-to-I's new temperature law (IREF_CP from the rppd-only part), or less V-to-I noise.
+- **A filtered floor gate made a doublet in the tuning path (not kept).** To take the floor path's noise out of the
+  ring's current, the copies' common gate NGB (MCB, MLC, MLA) was RC-filtered: the copies' drains (SA, SC, VBN) swing
+  with VCTRL, and their Cgd into the now slow gate fed a low-frequency doublet into the tuning path; the model bench
+  refused its fit (phase lead 2.3 deg at 100 kHz; with MCB alone on the filtered gate, a step lag of 9.95 ns under
+  the V-to-I's own 17.73 ns). Fix: filter after the floor copy's own diode (MNDF, whose node does not swing) at the
+  gate of its last mirror MN2F, whose only swinging neighbour is VBP (Cgd ~6 fF against ~10 pF).
+  With the loop filter's R as R_vi's rppd / rsil mix (the bandwidth then holds when IREF_CP falls with
+  temperature): random jitter at slow 10.66 ps against 13.05 (docs/attempts/random_jitter-4.md).
+- **A decoupling cap left on VBN slowed the tuning path (fixed).** With the floor's copy on its own diode, MND carries
+  the signal copy alone (about 40% of the current): VBN's pole, with 0.6 pF of decoupling that only the old ring's
+  VBN input had needed, lagged the path to 9.2 ns at slow and the phase margin fell to 58.4 deg. The cap removed:
+  8.0 ns and 59.1 deg (model bench runs at slow, 2026-12-23).
+- **The pump bench's oscillator path had no operating point at fast sample 1 (fixed).** Two clean-clone CI runs
+  (commits 6233b4c and d2200e5) lost the spe_pump and ref_spur rows at fast sample 1: char_lock_b3 timed out after 5
+  minutes. The 10 fF bit-line loads of the note below were not the cause. Rerun by hand from the CI run's deck: at
+  VCTRL 0.35 V (-40 C, 1.26 V, the sample's mismatch) gmin stepping and source stepping failed and ngspice's
+  transient op ran on past the limit. Cause: the bottom plates of the band caps behind an off switch float at dc.
+  Fix: `option rshunt=1e12` in the oscillator-path deck (1 pA a volt on each node): dynamic gmin stepping then
+  converges, the deck runs in 10 s and reads 747.8 / 848.2 / 944.1 MHz; the pump bench at fast (20 samples) passed
+  with it (2026-12-23).
 - **The tuning path was left out of the phase margin (mended; RV-8).** The model's oscillator and the settling
   run's d_osc followed VCTRL at once; the path from VCTRL through OTA A, the mirrors, VBP's 17 pF of gate and the
   ring's rail lags 5.1 ns (fast) to 7.6 ns (slow) (model bench's tune deck: a VCTRL step on two copies of the
@@ -397,7 +417,8 @@ unless a line says otherwise; the run is named where one made the figure.
   1 kOhm), so the fault read an error, not a miss; and the pump bench's fast sample 1 timed out in its oscillator
   path's lock search (char_lock_b3, 5 minutes, no log). Fix: each band line of the ring bench and the pump's
   oscillator-path deck carries 10 fF (the lines' wire and driver load). The fault's deck rerun by hand with it
-  finished and read overlap_pct -26.9% (caught); the pump sample was not rerun.
+  finished and read overlap_pct -26.9% (caught); the pump sample was not rerun, and the 10 fF did not cure it
+  (the note above has its cause).
 - **make test-model failed in a clean clone (fixed).** The model's tests gained ramp cases that run the pllmodel
   binary, but `make test` runs test-model before it builds the model: the first clean-clone CI run of commit 67ea345
   stopped there (14 of 82 failed, "build/model/pllmodel: not found"). Fix: test-model depends on the binary.

@@ -12,14 +12,15 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 ## Review of the built PLL (RV-7 to RV-13)
 
 RV-7, RV-10 and RV-11 are the logic's (a later issue), RV-12 the lock aid's (a later issue; row aid_saving on the
-pending list). "Bench runs" here are `signoff sim signoff/pll.toml BENCH --corner C` of commit 67ea345's circuits
-on 2026-12-23 (the slow model bench on a copy of the same tree).
+pending list). "Bench runs" here are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-23 of the circuits
+of the commit that adds the filtered floor copy to pll_vi (the slow model bench on a copy of the same tree); the
+figures before it are commit 67ea345's.
 
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
-| RV-8 | the phase margin left out the tuning path's lag | the model bench measures the path at N = 16's lock point in its characterisation (modelchar's tune deck: a 20 mV VCTRL step on one of two copies of the oscillator path, their clock edges compared, and an .ac of the V-to-I into the held rail) and fits a pole and delay (a pure delay fits: 5.6 ns tt, 7.6 ns slow, 5.1 ns fast; within 0.06 deg of the measured phase at the crossover); the linear loop, the event model (one pole of that lag on the oscillator's control) and the settling run's d_osc (an RC of the same lag; the stale Cvbp 60f gone, VBP loaded by a copy of the ring's source) take it; C2 1.3 -> 0.8 pF for the phase | model/test_model.cpp: a hand-worked loop with a 5 ns pole and 2 ns delay (f_c 1.34729 MHz, 3.394 deg lost); tests/test_modelchar.py: a known lag read back, the fit refused when off. pm_deg with the path (model bench runs): 60.9-61.8 deg tt, 60.05-61.5 slow, 60.2-60.5 fast (55.5 deg at slow, N = 10, with C2 1.3 pF). The path's hand figure is off by 51-67% at tt and fast (pending `tune_path_hand_gap`) |
-| RV-9 | a loop calibrated at one temperature lost its band at the other | R_vi and R_fl are 77% rppd and 23% rsil in series (+844 ppm/K), so the tuning current falls with VR; R_X 22 kOhm (docs/attempts/drift_margin-1.md) | ring bench: drift at the lock point over the four ends, span 1.2-1.3% tt, 2.8-3.1% slow, 4.5-5.3% fast (was up to 20.1% at fast), df/dVDD at most 0.14 of Kvco (was 0.31); model bench: drift_margin_pct 4.40% tt, 3.09% slow, 3.23% fast (worst N and pair; was -7.7, -5.2, -10.8%), and the ramps from the worst pair's first end to its other (150 us, N = 16 and the worst N) held lock with no search, VCTRL inside W, bw_mhz and pm_deg at the far end inside their rows. Cost: random jitter at slow 13.05 ps against 12.18 ps with the old V-to-I (same model), open |
-| RV-13 | the random-jitter row read its worst N from N = 16's sources, scaled | the worst scaled N other than 16 gets its own ISF and .noise at its own lock point; the row takes the largest of each N's own (where simulated) or scaled figure | tests/test_rj.py: the selection rule in both orders, garbled figures refused. Model bench runs: own against scaled 13.05 / 13.11 ps at slow (N = 12), 11.79 ps own at tt (N = 15), 10.69 ps own at fast (N = 13, the row reads N = 16's 10.93) |
+| RV-8 | the phase margin left out the tuning path's lag | the model bench measures the path at N = 16's lock point in its characterisation (modelchar's tune deck: a 20 mV VCTRL step on one of two copies of the oscillator path, their clock edges compared, and an .ac of the V-to-I into the held rail) and fits a pole and delay (slow 4.92 ns pole + 4.88 ns delay, tt 4.01 + 3.66, fast 3.51 + 3.22; tt's fit -4.48 deg against -4.49 measured at the crossover); the linear loop, the event model (one pole of that lag on the oscillator's control) and the settling run's d_osc (an RC of the same lag; the stale Cvbp 60f gone, VBP loaded by a copy of the ring's source) take it; C2 1.3 -> 0.8 pF for the phase; VBN's 0.6 pF removed (with the floor's copy on its own diode it lagged the path to 9.2 ns at slow) | model/test_model.cpp: a hand-worked loop with a 5 ns pole and 2 ns delay (f_c 1.34729 MHz, 3.394 deg lost); tests/test_modelchar.py: a known lag read back, the fit refused when off. pm_deg with the path (model bench runs): 60.06-60.61 deg tt, 59.13-60.23 slow, 58.29-58.57 fast (3.3 deg over the row at fast; 55.5 deg at slow, N = 10, with C2 1.3 pF). The path against its hand figure for VBP alone: within 30% now, but only since VBN's pole joined the measured lag (pending `tune_path_hand_gap`) |
+| RV-9 | a loop calibrated at one temperature lost its band at the other | R_vi and R_fl are 77% rppd and 23% rsil in series (+844 ppm/K), so the tuning current falls with VR; R_X 22 kOhm (docs/attempts/drift_margin-1.md); the loop filter's R the same mix, so the bandwidth holds as IREF_CP falls with temperature | ring bench: drift at the lock point over the four ends, span 0.30-0.31% tt, 3.34-3.61% slow, 2.58-2.83% fast (was up to 20.1% at fast), df/dVDD at most 0.05 / 0.14 / 0.05 of Kvco at tt / slow / fast (vdd_sens_ratio; was 0.31); model bench: drift_margin_pct 7.01% tt, 2.43% slow, 4.89% fast (worst N and pair; was -7.7, -5.2, -10.8%), and the ramps from the worst pair's first end to its other (150 us, N = 16 and the worst N) held lock with no search, VCTRL inside W, bw_mhz and pm_deg at the far end inside their rows. Its cost in random jitter at slow (13.05 against 12.18 ps) is mended: 10.66 ps with the floor's copy filtered (docs/attempts/random_jitter-4.md) |
+| RV-13 | the random-jitter row read its worst N from N = 16's sources, scaled | the worst scaled N other than 16 gets its own ISF and .noise at its own lock point; the row takes the largest of each N's own (where simulated) or scaled figure | tests/test_rj.py: the selection rule in both orders, garbled figures refused. Model bench runs: own against scaled 10.57 / 10.90 ps at slow (N = 13; the row reads N = 15's scaled 10.66), 10.26 / 10.65 ps at tt (N = 12), 9.12 / 9.17 ps at fast (N = 11); before the filtered floor copy 13.05 / 13.11 ps at slow (N = 12) |
 
 ## Review of the first loop (RV-1 to RV-6)
 
