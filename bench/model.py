@@ -24,7 +24,7 @@ python3 bench/model.py model
      ramp_* figures, and bw_mhz and pm_deg at the far end with end A's band and trim (figures of the model).
   5. The random jitter estimate (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise, each
      through the linear loop with the tuning path): N = 16 at its own lock point, every other N scaled from its
-     sources, then the worst scaled N other than 16 at its own lock point (RV-13; about 2 + 2 minutes): rj_ps (the
+     sources, then at slow the worst scaled N other than 16 at its own lock point (RV-13; about 2 + 2.5 minutes): rj_ps (the
      largest of each N's best estimate: its own where simulated, else scaled), rj_n16_ps, rj_worstn_own_ps beside
      rj_worstn_scaled_ps, rj_<source>_ps, isf_rms, isf_dc, and rj_pn.txt (L(f) by source). Not in the loop
      bench's run.
@@ -86,29 +86,37 @@ ICP_SPAN = 150e-12                      # the pump gain: the slope of charge aga
 MODEL_PHASES_PS = (-300, -200, -150, -100, -50, -25, 0, 25, 50, 100, 150, 200, 300)
 N_RANGE = range(10, 17)
 MODEL_MINUTES = 5
+OSC_DECKS = 4                           # the oscillator table's decks, run side by side (characterise)
 
 
 def characterise(e):
     """Every block at this corner; returns (params for the model, extra figures)."""
     t0 = time.time()
     vdd = e["vdd"]
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:      # at most two ngspice runs at once
+    # at most four ngspice runs at once: the four decks of the oscillator table side by side (signoff's fault check
+    # runs a fault's corners two at a time, so the table's wall time counts twice there; CI of commit c834f4e: the
+    # mirror_ratio fault's model runs took 19 minutes of the 55)
+    with cf.ThreadPoolExecutor(max_workers=4) as pool:
         f_div = pool.submit(pb.run, mc.div_deck(e), "mc_div", e["dir"], 5)
         log_blocks, _ = pb.run(mc.blocks_deck(e), "mc_blocks", e["dir"], minutes=5)
         blk = mc.parse_blocks(log_blocks)
         vlo, vmid, vhi = blk["taps"]
         osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
-        # the longest runs first: two decks of interleaved bands, each starting from its fastest band (7.2-7.8
-        # minutes each beside a CI run and three whole-deck runs, load 17 on 8 cores: 14 minutes); then the
-        # pump bench's sweep at VMID (bench/pumpchar.py) and its held currents at W's ends and VMID
-        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, 2)), osc_v, per0), f"mc_osc{k}",
-                             e["dir"], 14) for k, per0 in ((0, 1.0e-9), (1, 1.15e-9))]
+        # the longest runs first: four decks of interleaved bands (every fourth band), each starting from its
+        # fastest band, its first period estimated at 1.15x a band; the next band of a deck starts 1.5x slower (the
+        # period grows about linearly with the code, so four bands are 1.7x at the bottom, 1.25x at the top: at
+        # least 48 steps a cycle against the 40 parse_osc asks); two decks of every second band took 7.2-7.8 minutes each beside a CI run and three whole-deck
+        # runs (load 17 on 8 cores: 14 minutes); then the pump bench's sweep at VMID (bench/pumpchar.py) and its
+        # held currents at W's ends and VMID
+        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), osc_v, 1.0e-9 * 1.15 ** k,
+                                                 band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
+                 for k in range(OSC_DECKS)]
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         log_div, _ = f_div.result()
         osc = {}
         for k, f in enumerate(f_osc):
-            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, 2)), osc_v))
+            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), osc_v))
         # the tuning path at N = 16's lock point (RV-8; modelchar's tune_deck): after the table, queued behind the
         # pump's runs (about 35 s of one ngspice run)
         band_t, v_t, kvco_t = lock_band_point({"osc_v": osc_v, "osc_band": osc, "taps": blk["taps"],

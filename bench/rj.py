@@ -61,8 +61,9 @@ Steps 1-4 run at two lock points of the corner: N = 16's, then the worst N's (be
    Kvco) through that N's loop, a rougher estimate. The worst N other than 16 by this ranking (rj_worstn,
    rj_worstn_scaled_ps) is then simulated at its own lock point (band, VCTRL and rail: steps 1-4, its runs in
    $SIGNOFF_DIR/rj_n<N>/): rj_worstn_own_ps, its sources rj_worstn_<source>_ps, isf_worstn_rms, isf_worstn_dc.
-   At every corner: the worst N's runs add about 105 s to the bench (rj_worstn_s: 103, 106 and 111 s at slow, tt
-   and fast, runs of 2026-12-23 on a shared 8-core machine, benches of 7.3, 7.9 and 8.4 minutes in all).
+   At slow only (OWN_WORST_CORNERS, the rows' corner): the worst N's runs add 165-190 s to the bench (rj_worstn_s,
+   CI run of commit c834f4e); at tt and fast the worst N reads its scaled figure, which stood 3.8% and 0.5% above
+   its own in that run (10.65 / 10.26 ps at tt, 9.17 / 9.12 ps at fast).
    The row's figure rj_ps (rule of row_figure): over every N of the sweep, each N's best estimate, the largest:
    its own lock point's figure where simulated (N = 16, the worst N), N = 16's sources scaled for every other N.
    The row is thus never read below the scaled figure of an N that has no simulation of its own behind it, and
@@ -564,6 +565,10 @@ def _wr_psd(path, freqs):
     return s ** 2
 
 
+# The corners where the worst N other than 16 is simulated at its own lock point (RV-13): the random-jitter rows'
+OWN_WORST_CORNERS = ("slow",)
+
+
 def estimate(e, params, sweep_out):
     """The estimate at this corner: N = 16 at its own lock point, every N from N = 16's sources scaled, then the
     worst N other than 16 (by that scaled ranking) at its own lock point, its runs in $SIGNOFF_DIR/rj_n<N>/. Prints
@@ -584,6 +589,18 @@ def estimate(e, params, sweep_out):
         print(f"# N = {n} (N = {N_RJ}'s sources scaled, that N's loop): rj {r * 1e12:.2f} ps")
     worst = worst_scaled(scaled)
     print(f"rj_worstn = {worst}\nrj_worstn_scaled_ps = {scaled[worst] * 1e12:.3f}")
+    if e["corner"] not in OWN_WORST_CORNERS:
+        # the rows are judged at slow only: elsewhere the worst N reads its scaled figure (within 4% of its own at
+        # tt and 1% at fast, model bench runs of 2026-12-23), and the bench saves the worst N's own runs
+        n_row, r_row = row_figure({N_RJ: p16["rj_tot"]}, scaled)
+        print(f"# the worst N's own lock point is simulated at {', '.join(OWN_WORST_CORNERS)} only (the rows' corner); "
+              f"the row reads N = {n_row} ({'its own lock point' if n_row == N_RJ else 'scaled'})")
+        print(f"rj_row_n = {n_row}")
+        print(f"rj_ps = {r_row * 1e12:.3f}")
+        print(f"rj_s = {time.time() - t0:.0f}")
+        return {"rj": p16["rj_tot"], **p16["rj"], "isf_rms": p16["g_rms"], "isf_dc": p16["g_dc"],
+                "rj_worstn": worst, "rj_worstn_own": None, "rj_worstn_scaled": scaled[worst],
+                "rj_row_n": n_row, "rj_row": r_row}
     # the worst N at its own lock point: its band, VCTRL and rail, the same decks
     t1 = time.time()
     sub = e["dir"] / f"rj_n{worst}"

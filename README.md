@@ -13,14 +13,14 @@ Every analog block is transistors; the logic is synthesisable SystemVerilog (sta
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
 the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
 in `signoff/pending`, which every CI run prints: every row of the specification is met at tt, slow and fast (random
-jitter, an estimate, 12.2 ps at the slow corner against 15); the pending list holds the stretch row missed
-(random jitter's 12 ps), found weaknesses (the gain calibration's trim near the top of its range at slow, the
-tuning path's hand figure) and the rows not built yet (aid_saving, the drawn ring's ring_top_drawn). Since the
-review of the built PLL (RV-8, RV-9, RV-13; docs/review.md): the V-to-I's resistors are part rsil so the band holds
-from -40 to 125 C (drift_margin met at every corner), the tuning path's lag is in the loop model (C2 0.8 pF for the
-phase), and random jitter's worst N is simulated at its own lock point; the results table below is still the CI run
-of commit 549f2b0 except the rows marked with the clean-clone run of commit 6233b4c, whose loop-agreement row at slow
-(153%, a bench fault since mended) and band_msb fault (a bench run that stopped, since mended) failed. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+jitter, an estimate, 10.7 ps at the slow corner against 15, and its 12 ps stretch met); the pending list holds found
+weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) and the rows not built yet
+(aid_saving, the drawn ring's ring_top_drawn). Since the review of the built PLL (RV-8, RV-9, RV-13;
+docs/review.md): the V-to-I's resistors and the loop filter's R are part rsil so the band and the bandwidth hold
+from -40 to 125 C (drift_margin met at every corner), the floor's copy reaches the ring through an RC-filtered
+mirror (random jitter at slow 13.05 -> 10.66 ps), the tuning path's lag is in the loop model (C2 0.8 pF for the
+phase), and random jitter's worst N is simulated at its own lock point. The results table below is the clean-clone
+CI run of commit CI_COMMIT. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
 kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
 netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
@@ -59,30 +59,30 @@ their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 272 / 310 | 234 / 257 | 317 / 379 | schematic, ring bench | CI run |
-| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1044 / 1164 | 946 / 1018 | 1157 / 1340 | schematic, ring bench | CI run |
-| 1 band overlap (-40 / 125 C) | >= 1% | 11.5 / 7.56 | 8.36 / 5.23 | 15.0 / 9.76 | schematic, ring bench | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 2.98 | 3.44 | 2.64 | model (extracted pump) | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.43-1.59 | 1.70-1.84 | 1.39-1.41 | model (extracted pump) | CI run |
-| 3 phase margin, every N | >= 55 deg | 61.3 | 59.7 | 60.0 | model (extracted pump) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | 2.3 | 5.0 | -4.3 | schematic, extracted pump, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 25.9 | 29.9 | 17.6 | schematic, extracted pump, pump bench | CI run |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 286 / 287 | 240 / 235 | 343 / 353 | schematic, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1095 / 1091 | 970 / 943 | 1242 / 1262 | schematic, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 11.3 / 8.64 | 8.78 / 6.54 | 14.2 / 11.0 | schematic, ring bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.96 | 3.70 | 2.58 | model (extracted pump) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.37-1.63 | 1.52-1.68 | 1.41-1.59 | model (extracted pump) | CI run |
+| 3 phase margin, every N, with the tuning path | >= 55 deg | 60.1 | 59.1 | 58.3 | model (extracted pump) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | 3.2 | 27.0 | -2.8 | schematic, extracted pump, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 24.8 | 53.7 | 12.9 | schematic, extracted pump, pump bench | CI run |
 | 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.5 | 15.5 / 48.9 | 13.2 / 63.1 | extracted layout, cp bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -75.4 | -77.5 | -71.2 | schematic, extracted pump, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 13.4 (12.0) | 12.2 (11.6) | 12.4 (12.4) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -72.0 | -73.7 | -67.9 | schematic, extracted pump, pump bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.3 at N = 12 (9.1) | 10.7 at N = 15 (9.9) | 9.1 at N = 11 (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz | <= 9 mW | 2.47 | 2.21 | 2.55 | schematic, extracted pump, locked bench | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.40 | 2.30 | schematic, extracted pump, settling run | CI run |
-| lock held | >= 1 us | 4.73 | 5.21 | 4.32 | schematic, extracted pump, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 98.7 | 0; 94.2 | 0; 103.5 | schematic, extracted pump, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 3.7 | 3.2 | 5.6 | model and schematic, extracted pump, loop bench | CI run |
+| 8 power at 800 MHz | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic, extracted pump, locked bench | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 3.64 | 2.40 | schematic, extracted pump, settling run | CI run |
+| lock held | >= 1 us | 4.73 | 4.67 | 4.32 | schematic, extracted pump, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 98.6 | 0; 92.5 | 0; 103.6 | schematic, extracted pump, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 4.6 | 8.3 | 3.6 | model and schematic, extracted pump, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
 | flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
-| supply push at lock (own row, -40 / 125 C) | +-5% | -1.44 / -1.15 | -0.86 / -0.60 | -2.10 / -1.48 | schematic, ring bench | CI run |
-| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 97.6-103.6 | 102.0; 100.1-103.3 | 101.1; 96.9-103.4 | schematic, extracted pump, pump bench | CI run |
+| supply push at lock (own row, -40 / 125 C) | +-5% | +0.30 / -0.01 | +0.78 / +0.37 | -0.13 / -0.31 | schematic, ring bench | CI run |
+| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 100.7-103.8 | 101.6; 100.3-103.0 | 101.1; 98.6-103.0 | schematic, extracted pump, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 13.05 (worst N = 12, own lock point) | | model estimate with the tuning path | clean-clone run of 6233b4c (missed; pending `rj_stretch`) |
-| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 4.40 | 3.09 | 3.23 | model, from the oscillator path measured at the four ends | clean-clone run of 6233b4c |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.66 (worst N = 15, scaled; N = 13 own 10.57) | | model estimate with the tuning path | CI run (met) |
+| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 7.01 | 2.43 | 4.89 | model, from the oscillator path measured at the four ends | CI run |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
 benches; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`, 2026-12-23;
@@ -99,7 +99,8 @@ The transistor loop runs in the specification's two-run form in CI: the `loop` b
 oscillator and dividers behavioural (fitted at each corner to the oscillator path's transistor characterisation and
 the divider's delay, both made in the same command) and the `locked` bench runs ten REF cycles of the whole
 transistor PLL started in lock. The whole transistor deck from the same start is `make loop-full` (outside CI,
-9-14 minutes a simulated microsecond; docs/datasheet.md): on the circuits of the CI run it locked in 2.50 / 2.94 / 2.30 us at tt / slow / fast, held lock to the run's end, read a static phase error of -12.1 / -8.4 / -14.5 ps and agreed with the model within 7.6 / 5.7 / 5.1% (make loop-full, 2026-12-23). From a tap preset the lock aid pumps one
+9-14 minutes a simulated microsecond; docs/datasheet.md): on the circuits of commit 549f2b0 (before the V-to-I's
+rsil mix and its filtered floor copy; not rerun since) it locked in 2.50 / 2.94 / 2.30 us at tt / slow / fast, held lock to the run's end, read a static phase error of -12.1 / -8.4 / -14.5 ps and agreed with the model within 7.6 / 5.7 / 5.1% (make loop-full, 2026-12-23). From a tap preset the lock aid pumps one
 packet and hands over at 1.27-1.39 us; with the PFD held while it acts, it is slower than the PFD alone from the
 taps (docs/review.md, RV-3).
 
@@ -112,10 +113,11 @@ active, poly, Metal1 to Metal4 and the MIM shown; 90 x 146 um with its five 1 pF
 
 Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impulse sensitivity function from charge
 kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
-linear loop and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that N's loop, and the row
-reads the worst N. At slow, N = 16 (CI run): 11.6 ps, of which the V-to-I (the ring's current) 9.9, the ring's
-current source 4.1, the pump 2.6, the ring's own devices 2.4, the bias 2.2 and the filter's resistor 1.2 ps; the
-worst N is 14, 12.2 ps (scaled). docs/attempts/random_jitter-1..3.md holds the three attempts that took it from 24.1 ps.
+linear loop with the tuning path and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that
+N's loop, the worst of them is simulated at its own lock point at slow, and the row reads the worst N. At slow,
+N = 16 (CI run): 9.9 ps, of which the V-to-I (the ring's current) 7.7, the ring's current source 4.4, the pump 3.2,
+the ring's own devices 2.6, the filter 1.4 and the bias 0.7 ps; the row reads N = 15, 10.66 ps (scaled; N = 13 at
+its own lock point 10.57). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
 
 ![phase noise by source, slow](docs/phase_noise_slow.png)
 
