@@ -19,8 +19,8 @@ weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) 
 docs/review.md): the V-to-I's resistors and the loop filter's R are part rsil so the band and the bandwidth hold
 from -40 to 125 C (drift_margin met at every corner), the floor's copy reaches the ring through an RC-filtered
 mirror (random jitter at slow 13.05 -> 10.66 ps), the tuning path's lag is in the loop model (C2 0.8 pF for the
-phase), and random jitter's worst N is simulated at its own lock point. The results table below is the clean-clone
-CI run of commit CI_COMMIT. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+phase), and random jitter's worst N is simulated at its own lock point at slow. The results table below is the clean-clone
+CI run of commit cb5072b. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
 kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
 netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
@@ -53,8 +53,9 @@ characterisations made in the same bench run at that corner), the schematic (tra
 areas and estimated wire loads) or the extracted layout. The charge pump alone is drawn: wherever pll_cp appears
 (pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
 capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
-signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS)
-by `.ci/run` in a clean clone of commit 549f2b0 on 2026-12-23 (48.7 minutes on 8 cores, the first 13-18 of them beside two whole-transistor runs; the run of commit 47a2943 before it, 59.4 minutes beside three, gave every figure the same but random jitter's, which the row now reads at the worst N; the plots are drawn from that run); every bench and corner is in docs/datasheet.md, and the review findings with
+signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: only aid_saving, not built yet
+and on the pending list, fails) by `.ci/run` in a clean clone of commit cb5072b on 2026-12-23 (49.3 minutes on 8 cores,
+nothing else running; the plots are drawn from the CI run of commit c834f4e, the same circuits); every bench and corner is in docs/datasheet.md, and the review findings with
 their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
@@ -69,7 +70,7 @@ their tests in docs/review.md. Rows on the pending list are marked so.
 | 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 24.8 | 53.7 | 12.9 | schematic, extracted pump, pump bench | CI run |
 | 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.5 | 15.5 / 48.9 | 13.2 / 63.1 | extracted layout, cp bench | CI run |
 | 5 reference spur, 20 samples | <= -35 dBc | -72.0 | -73.7 | -67.9 | schematic, extracted pump, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.3 at N = 12 (9.1) | 10.7 at N = 15 (9.9) | 9.1 at N = 11 (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.7 at N = 12, scaled (9.1) | 10.7 at N = 15, scaled (9.9) | 9.2 at N = 11, scaled (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
 | 8 power at 800 MHz | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic, extracted pump, locked bench | CI run |
 | lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 3.64 | 2.40 | schematic, extracted pump, settling run | CI run |
@@ -85,7 +86,8 @@ their tests in docs/review.md. Rows on the pending list are marked so.
 | drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 7.01 | 2.43 | 4.89 | model, from the oscillator path measured at the four ends | CI run |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
-benches; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`, 2026-12-23;
+benches of commit 549f2b0; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`,
+2026-12-23; both before the V-to-I's rsil mix and filtered floor copy, not rerun since;
 docs/datasheet.md has the rest):
 
 | figure | tt | slow | fast |
@@ -147,9 +149,10 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 48.7
-minutes on 8 cores, commit 549f2b0, its first 13-18 minutes beside two other simulation jobs: over the 30 asked,
-docs/failures.md):
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 49.3 minutes
+on 8 cores, commit cb5072b, nothing else running (commit c834f4e: 56 minutes, of which the faults 20: signoff runs
+a fault's corners two at a time, so the model bench's oscillator table now runs in four decks side by side and the
+worst N's own random-jitter run is made at slow only; docs/failures.md):
 
     make test
 

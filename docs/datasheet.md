@@ -8,12 +8,12 @@ separate capacitors). Model figures come from the C++ loop model around the Veri
 characterisations made in the same bench run at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF PASS) in a clean clone by `.ci/run`, commit 549f2b0, 2026-12-23: no row failed (the stretch rows missed are on the
-  pending list); 48.7 minutes on 8 cores, the first 13-18 of them beside two whole-transistor runs (spec step 2022
-  s, faults 816 s). The run of commit 47a2943 before it (59.4 minutes beside three such runs) gave every figure the
-  same but random jitter's (the row then read N = 16, 11.6 ps at slow; now the worst N); the plots are drawn from it. Corners: tt (tt, 1.2 V, 27 C), slow (ss,
-  1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider and cp benches at -40 and
-  125 C of each corner; the pump bench at 20 mismatch samples a corner.
+- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: only
+  aid_saving, not built yet, fails, and it is on the pending list) in a clean clone by `.ci/run`, commit cb5072b,
+  2026-12-23, 49.3 minutes on 8 cores with nothing else running (spec check 35.4, faults 12.5). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
+  -40 C, bcs R and C); the ring, divider and cp benches at -40 and 125 C of each corner; the pump bench at 20
+  mismatch samples a corner. The plots are drawn from the CI run of commit c834f4e (the same circuits; its figures
+  are the same but for the model's last digits, its oscillator table having been read with other time steps).
 - **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
   schematic), nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-23.
 - **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23.
@@ -24,88 +24,95 @@ Runs:
 
 | # | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|---|
-| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 272 / 310 | 234 / 257 | 317 / 379 | schematic, ring, CI run |
-| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1044 / 1164 | 946 / 1018 | 1157 / 1340 | schematic, ring, CI run |
-| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.5 / 7.56 | 8.36 / 5.23 | 15.0 / 9.76 | schematic, ring, CI run |
-| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.98 | 3.44 | 2.64 | model (extracted pump), model bench, CI run |
-| 3 | bandwidth, every N and lock point | 1-2 MHz | 1.43-1.59 | 1.70-1.84 | 1.39-1.41 | model (extracted pump), CI run |
-| 3 | phase margin, every N and lock point | >= 55 deg | 61.3-61.5 | 59.7-60.6 | 60.0-60.1 | model (extracted pump), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +2.3 | +5.0 | -4.3 | schematic and extracted pump (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -17.4..+25.9 | -8.5..+29.9 | -17.6..+8.3 | extracted pump, pump, CI run |
+| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 286 / 287 | 240 / 235 | 343 / 353 | schematic, ring, CI run |
+| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1095 / 1091 | 970 / 943 | 1242 / 1262 | schematic, ring, CI run |
+| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.3 / 8.64 | 8.78 / 6.54 | 14.2 / 11.0 | schematic, ring, CI run |
+| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.96 | 3.70 | 2.58 | model (extracted pump), model bench, CI run |
+| 3 | bandwidth, every N and lock point (and the drift ramp's far end) | 1-2 MHz | 1.37-1.63 | 1.52-1.68 | 1.41-1.59 | model (extracted pump), CI run |
+| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 60.1-60.6 | 59.1-60.2 | 58.3-58.6 | model (extracted pump), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +3.2 | +27.0 | -2.8 | schematic and extracted pump (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -18.6..+24.8 | -1.3..+53.7 | -12.0..+12.9 | extracted pump, pump, CI run |
 | 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.6 / +11.3 | +1.9 / +15.5 | -13.2 / +1.1 | extracted layout, cp (signoff/cp.toml), CI run |
 | 4 | the same at 125 C | <= 100 ps | -39.5 / +25.5 | -21.9 / +48.9 | -63.1 / +11.5 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -77.2..-75.4 | -80.6..-77.5 | -74.4..-71.2 | extracted pump with the ring's measured gain, pump, CI run |
-| 6 | random jitter, rms 10 kHz-25 MHz, worst N (N = 16's sources scaled to each N; at N = 16) | <= 15 ps rms | 13.4 at N = 12 (12.0) | 12.2 at N = 14 (11.6) | 12.4 at N = 16 (12.4) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.9..-72.0 | -76.3..-73.7 | -71.5..-67.9 | extracted pump with the ring's measured gain, pump, CI run |
+| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 10.3 at N = 12 (9.1) | 10.7 at N = 15 (9.9) | 9.1 at N = 11 (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
-| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.47 | 2.21 | 2.55 | schematic and extracted pump, locked, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.40 | 2.30 | schematic and extracted pump (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 4.73 | 5.21 | 4.32 | schematic and extracted pump (settling run), loop, CI run |
+| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic and extracted pump, locked, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 3.64 | 2.40 | schematic and extracted pump (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 4.73 | 4.67 | 4.32 | schematic and extracted pump (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | schematic, locked, CI run |
-| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 98.7 | 94.2 | 103.5 | schematic and extracted pump, locked, CI run (model, same start: 99.8 / 94.5 / 104.2) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 3.7 | 3.2 | 5.6 | model and transistors (extracted pump), loop, CI run |
+| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 98.6 | 92.5 | 103.6 | schematic and extracted pump, locked, CI run (model, same start: 100.8 / 96.4 / 105.2) |
+| - | model against transistors, phase response after the hand-over | <= 20% | 4.6 | 8.3 | 3.6 | model and transistors (extracted pump), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
 | - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
-| - | random jitter, stretch (gates nothing) | <= 12 ps | | 12.2 | | model estimate, CI run: missed (pending `rj_stretch`) |
-| - | drift margin after calibration (stretch, gates nothing) | >= 0% | -7.7..-1.5 | -5.2..+0.0 | -10.8..-5.5 | model from the ring measured at both temperature and supply ends, CI run: missed (pending `drift_after_calibration`) |
+| - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.7 | | model estimate, CI run: met |
+| - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 7.01 | 2.43 | 4.89 | model from the oscillator path measured at the four ends, CI run |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
 | own | divider top input frequency, -40 / 125 C (the sweep stops at 2800 MHz) | >= 2200 MHz | >= 2800 | >= 2800 | >= 2800 | schematic, div, CI run |
-| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 102.5 | 102.0 | 101.1 | extracted pump, pump, CI run |
+| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 102.5 | 101.6 | 101.1 | extracted pump, pump, CI run |
 | own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | schematic, pump, CI run |
 | own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | schematic, search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | -1.44 / -1.15 | -0.86 / -0.60 | -2.10 / -1.48 | schematic, ring, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | +0.30 / -0.01 | +0.78 / +0.37 | -0.13 / -0.31 | schematic, ring, CI run |
 
-The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.56-1.60 us at tt, 0.40-2.16
-at slow, 0.64-1.18 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
+The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.50-1.62 us at tt, 0.86-2.44
+at slow, 0.62-1.38 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
 the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 16 us, search, calibration,
-acquisition; model): 37.0-43.7 us over N and corners. The pump's slope over the 20 mismatch samples: 97.6-103.6 /
-100.1-103.3 / 96.9-103.4% (extracted pump).
+acquisition; model): 37.3-44.1 us over N and corners. The pump's slope over the 20 mismatch samples: 100.7-103.8 /
+100.3-103.0 / 98.6-103.0% (extracted pump).
 
 ## Loop (model bench, CI run; the parameter file the bench writes at each corner)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 14.0, 32.0, 1.31 | 15.7, 35.2, 1.44 | 12.5, 28.8, 1.18 |
-| taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.548 / 0.636 | 0.510 / 0.610 / 0.712 |
-| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 28.5 uA; 113.6% | 31.6 uA; 109.5% |
-| lock-aid IS (up) | 38.3 uA | 35.7 uA | 42.0 uA |
+| R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 13.95, 32.0, 0.86 | 16.8, 35.2, 0.94 | 11.8, 28.8, 0.79 |
+| taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.547 / 0.636 | 0.509 / 0.610 / 0.711 |
+| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 25.9 uA; 114.1% | 34.3 uA; 109.2% |
+| lock-aid IS (up) | 38.3 uA | 32.6 uA | 45.5 uA |
 | PFD reset pulse; REF edge to half the pump's current | 220 ps; 265 ps | 306 ps; 370 ps | 161 ps; 198 ps |
 | divider CK-to-FB delay (800 MHz, N = 16) | 452 ps | 631 ps | 329 ps |
-| trim the cold start chose, N = 10..16 | 3-4 | 6-7 (7 at N = 13 and 16) | 2 |
-| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.672 V | band 1, 0.548 V (ring bench: 0.547 V) | band 2, 0.511 V |
-| hand calculation at N = 16 (f_c, PM without delays) | 1.37 MHz, 66.8 deg | 1.84 MHz, 67.0 deg | 1.47 MHz, 65.8 deg |
-| model at N = 16 (with e^(-sT/2) and the delays) | 1.44 MHz, 61.5 deg | 1.82 MHz, 59.8 deg | 1.38 MHz, 60.0 deg |
-| frequency at fixed VCTRL (VMID) over the four ends (-40 / 125 C, 1.14 / 1.26 V), N = 16's lock band | -4.0..+9.5% | -9.0..+0.0% | -0.0..+18.6% |
+| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.01 + 3.66 ns; 6.37 ns; -4.49 / -4.48 deg | 4.92 + 4.88 ns; 8.03 ns; -5.38 / -5.36 deg | 3.50 + 3.17 ns; 5.50 ns; -4.15 / -4.12 deg |
+| trim the cold start chose, N = 10..16 | 3-4 | 5 | 2 |
+| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.670 V (ring bench: 0.639 V at -40 C) | band 1, 0.740 V (ring bench: 0.739 V) | band 3, 0.544 V (ring bench: 0.546 V) |
+| hand calculation at N = 16 (f_c, PM without delays) | 1.55 MHz, 70.5 deg | 1.51 MHz, 71.6 deg | 1.47 MHz, 67.5 deg |
+| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.63 MHz, 60.1 deg | 1.65 MHz, 59.3 deg | 1.41 MHz, 58.3 deg |
+| frequency at fixed VCTRL at N = 16's lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench) | span 0.30-0.31% | span 3.34-3.61% | span 2.58-2.83% |
+| supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench) | 0.051 / 0.002 | 0.139 / 0.073 | 0.019 / 0.052 |
 
-The hand figure leaves out the REF sampling delay and the loop's delays (e^(-sT/2) alone costs 6.4 deg at 1.77
-MHz); the model's f_c agrees with it within 6% at every corner (+5, -1 and -6%). The loop bench's start (CI run): N = 16, the band and
-trim of the model's cold start (tt band 2 trim 3, slow band 1 trim 7, fast band 2 trim 2), VC = VCTRL at VLO (tt,
-slow) or VHI (fast), FB lagging 1 ns, direct mode; the aid pumped one packet and handed over at 1.39 / 1.33 / 1.27
-us; the settling test beside spe: slope 0.001 / 0.005 / -0.004 ps/us (bound 2). At slow the aid handed over with
-the phase at -9.955 ns, 45 ps from half a REF period: the transistors' PFD slipped a cycle there, and the model's
-comparison starts at the next REF cycle (docs/failures.md).
+The hand figure leaves out the REF sampling delay, the loop's delays and the tuning path; the model's f_c agrees
+with it within 10% at every corner (+5, +9 and -4%). The loop bench's start (CI run): N = 16, the band and trim of
+the model's cold start (tt band 2 trim 4, slow band 1 trim 5, fast band 3 trim 2), VC = VCTRL at the tap the aid
+must act from, FB lagging 1 ns, direct mode; the aid handed over at 1.39 / 1.43 / 1.27 us (one packet at tt and
+slow, none at fast); the settling test beside spe: slope -0.026 / -0.085 / -0.003 ps/us (bound 2). At slow the
+N = 16 lock point sits at 0.74 V, near W's top, where UP and DN differ most: the settled loop's static phase error
+is +27 ps there and the pump bench's, with mismatch, up to +53.7 ps (both inside 100 ps).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (N = 16's sources scaled to that N's loop) | 13.4 ps (N = 12) | 12.2 ps (N = 14) | 12.4 ps (N = 16) |
-| rj at N = 16, rms 10 kHz-25 MHz | 12.0 ps | 11.6 ps | 12.4 ps |
-| V-to-I (the ring's current: mirror chain and floor) | 10.4 | 9.9 | 10.8 |
-| the ring's current source XMS | 4.1 | 4.1 | 4.2 |
-| the ring's own devices (white / flicker) | 2.3 (1.9 / 1.3) | 2.4 (2.1 / 1.3) | 2.1 (1.8 / 1.1) |
-| pump; bias; filter's resistor | 2.7; 2.2; 1.3 | 2.6; 2.2; 1.2 | 2.7; 2.2; 1.3 |
-| control path against its hand figure (white FM, first-order loop) | 11.4 / 9.4 | 11.0 / 8.8 | 11.8 / 9.8 |
-| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.28 | 1.27 | 1.29 |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 10.7 ps (N = 12, scaled) | 10.7 ps (N = 15, scaled) | 9.2 ps (N = 11, scaled) |
+| worst N other than 16 by the scaled ranking: own / scaled (own at slow only; tt and fast: the CI run of commit c834f4e) | 10.26 / 10.65 ps (N = 12) | 10.57 / 10.90 ps (N = 13) | 9.12 / 9.17 ps (N = 11) |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.1 ps | 9.9 ps | 9.1 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 7.3 | 7.7 | 7.4 |
+| the ring's current source XMS | 4.0 | 4.4 | 3.9 |
+| the ring's own devices (white / flicker) | 2.2 (1.8 / 1.1) | 2.6 (2.2 / 1.4) | 2.0 (1.7 / 1.1) |
+| pump; bias; filter | 2.7; 0.5; 1.3 | 3.2; 0.7; 1.4 | 2.6; 0.5; 1.3 |
+| control path against its hand figure (white FM, first-order loop) | 8.3 / 6.8 | 8.9 / 7.1 | 8.4 / 7.0 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.28 | 1.27 | 1.28 |
 
 An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
 into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
 point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the filter), each shaped by the linear
-loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2 and delays; other N scale N = 16's
-sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop. Phase noise by
+loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2, delays and tuning path; other N scale
+N = 16's sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop, and at
+slow the worst of them is simulated at its own lock point (its band, VCTRL and rail). Phase noise by
 source at slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run's rj_pn.txt). The three attempts that
 took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the ring's source at long L, the copies
 at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their cost is pll_vi's power, 1.23 mW at tt
-(bench run), over its architecture budget of 0.3 mW and inside the 9 mW row.
+(bench run), over its architecture budget of 0.3 mW and inside the 9 mW row. The fourth (docs/attempts/
+random_jitter-4.md) took it from 13.05 ps (after the band held over temperature) to 10.66 ps at no power: the
+floor's copy reaches VBP through its own diode and an RC-filtered mirror gate, and the loop filter's R follows
+R_vi's temperature law.
 
 ## Oscillator (ring bench, CI run, -40 / 125 C)
 
@@ -116,28 +123,30 @@ rail has settled (docs/failures.md).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock band and VCTRL of 800 MHz | 1 at 517 mV / 2 at 488 mV | 0 at 445 / 1 at 547 | 2 at 513 / 4 at 538 |
-| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.85, 0.83 / 0.80, 0.78 | 0.85, 0.84 / 0.81, 0.79 | 0.84, 0.82 / 0.78, 0.77 |
-| supply sensitivity at the lock point (MHz/V) | -97 / -77 | -58 / -40 | -143 / -100 |
-| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.5 / 49.9% | 48.3 / 49.5% | 50.3 / 50.3% |
-| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.76 / 0.80 mW | 0.68 / 0.68 | 0.86 / 0.97 |
+| lock band and VCTRL of 800 MHz | 2 at 639 mV / 2 at 641 mV | 1 at 678 / 1 at 739 | 3 at 546 / 3 at 502 |
+| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.84, 0.83 / 0.80, 0.79 | 0.85, 0.84 / 0.81, 0.80 | 0.83, 0.82 / 0.79, 0.77 |
+| supply sensitivity at the lock point (MHz/V); against Kvco there | +20.2 / -0.7; 0.051 / 0.002 | +51.8 / +24.5; 0.139 / 0.073 | -8.5 / -21.1; 0.019 / 0.052 |
+| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.30 / 0.31% | 3.34 / 3.61% | 2.58 / 2.83% |
+| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.7 / 49.9% | 48.5 / 49.5% | 50.3 / 50.2% |
+| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.77 / 0.75 mW | 0.70 / 0.65 | 0.90 / 0.91 |
 
-k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt, 6-7
-at slow, 2 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz;
-little trim is left at slow (pending `trim_centre`). The frequency at fixed VCTRL moves with temperature by more
-than the fine range: the model bench's drift figures and drift_margin_pct in the loop section.
+k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt, 5
+at slow, 2 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz; two
+trim steps are left at slow (pending `trim_centre`). The frequency at fixed VCTRL holds over temperature and supply
+within the fine range: drift_margin_pct in the loop section.
 
 ## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Icp (UP held on) at the sample's lock point | 23.9-28.6 uA | 24.2-25.7 uA | 26.5-31.1 uA |
-| slope of charge against phase | 97.6-103.6% | 100.1-103.3% | 96.9-103.4% |
-| UP/DN mismatch over W | 0.78-8.68% | 1.19-7.18% | 0.87-10.69% |
+| Icp (UP held on) at the sample's lock point | 23.8-29.1 uA | 20.8-25.9 uA | 28.9-33.8 uA |
+| slope of charge against phase | 100.7-103.8% | 100.3-103.0% | 98.6-103.0% |
+| UP/DN mismatch over W | 0.99-5.52% | 1.18-4.79% | 0.94-6.32% |
 
-The mismatch over W reaches 10.7% at the window's ends in the worst samples, against the block budget of 2%; the
-static phase error at the lock point stays within 30 ps. Nominal devices (CI's pump rows): slope 102.5 / 102.0 /
-101.1%, static phase error +7.2 / +10.9 / -1.6 ps, mismatch 0.81 / 1.24 / 1.51%, spur -76.5 / -78.5 / -72.0 dBc.
+The mismatch over W reaches 6.3% at the window's ends in the worst samples, against the block budget of 2%; the
+static phase error at the lock point stays within 54 ps (slow, whose lock point at N = 16 is at 0.74 V, near W's
+top). Nominal devices (CI's pump rows): slope 102.5 / 101.6 / 101.1%, static phase error +7.1 / +33.6 / -0.2 ps,
+mismatch 0.81 / 1.05 / 1.53%, spur -73.2 / -74.8 / -69.9 dBc.
 
 ## The drawn pump (signoff/cp.toml, CI run)
 
@@ -147,7 +156,9 @@ out) caught by LVS. Area 13164 um2 (90 x 146 um, the five 1 pF MIM capacitors a 
 419 fF in all (pll_cp.wiring_fF; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
 PHU1 9.2 fF). Drawing: docs/pll_cp_layout.png; floor plan in docs/design.md.
 
-Extracted beside schematic (nominal devices; "schematic pump": the same circuits' benches with `--schematic`):
+Extracted beside schematic (nominal devices; "schematic pump": commit 6305e84's benches with `--schematic`; the
+extracted column from the CI run of commit 549f2b0, the same circuits; both before the V-to-I's rsil mix and filtered
+floor copy moved the pump bench's lock point, and not rerun since; the cp bench rows do not depend on the V-to-I):
 
 | figure (nominal devices) | tt: schematic / extracted | slow: schematic / extracted | fast: schematic / extracted |
 |---|---|---|---|
@@ -180,13 +191,13 @@ extracted parasitics, 5% derate): route violations 0, worst setup slack +1.65 ns
 +0.113 ns (fast corner); 4,581 cells, 57,083 um2 of standard cells (370 flops; pll_seq's single-cycle calibration
 arithmetic is about two thirds of it); power 1.81 mW at slow, 2.76 mW at fast, with every clock at its SDC period
 (FB at 200 MHz, its acquisition worst case) and OpenSTA's default activity. The decks run the logic as a model, so
-the power row's 2.47 mW leaves it out: with it, lock power is about 4.3-5.2 mW (estimate: the row's figure plus the
+the power row's 2.45 mW leaves it out: with it, lock power is about 4.3-5.2 mW (estimate: the row's figure plus the
 flow's at slow and fast), under the 9 mW row.
 
 ## Corner crossings (make crossings, schematic with the extracted pump, docs/crossings.md)
 
-The run of 2026-12-23 on commit 4af3642's circuits (the present ones but for the oscillator table's settled read,
-the wider rshunt and the model's comparison start, which touch the benches, not the circuits) met every row that
+The run of 2026-12-23 on commit 4af3642's circuits (before the V-to-I's rsil mix and filtered floor copy, the loop
+filter's R mix and the tuning path's C2; not rerun since) met every row that
 ran at (a) slow transistors cold, (b) fast transistors hot at 1.14 V and (c) R and C opposite the transistors: the
 ring (fmin <= 388 MHz, fmax >= 979 MHz, overlap >= 4.7%, supply push -2.5..-0.3%), the divider (0 count errors,
 >= 2800 MHz), the pump with nominal devices (slope 100.2-101.6%, spe <= 16.4 ps, spur <= -74.0 dBc), the search step
@@ -205,7 +216,7 @@ every block transistors (the drawn pump extracted), the logic Verilated in d_cos
 Source: **schematic** with the **extracted pump**, every block on transistors.
 
 Run of 2026-12-23 on commit 6305e84 (the oscillator table read after the rail settles, rshunt 10 GOhm; the
-circuits of the CI run), 05:20-07:26 UTC beside two CI runs (load up to 17 on 8 cores, so the times are loaded
+circuits before the review of the built PLL's fixes, RV-8 and RV-9, and the filtered floor copy: not rerun since), 05:20-07:26 UTC beside two CI runs (load up to 17 on 8 cores, so the times are loaded
 ones): tt and fast were run again at 05:43 with the table's time-out at 14 minutes (their first try timed out in
 the oscillator table under that load), slow from the `make loop-full` of 05:20. Its hand-over phases (+3.1, -6.3
 and +0.1 ns at tt, slow and fast) are clear of the PFD's wrap, so the comparison's start rule of the next commit

@@ -382,6 +382,15 @@ unless a line says otherwise; the run is named where one made the figure.
   the signal copy alone (about 40% of the current): VBN's pole, with 0.6 pF of decoupling that only the old ring's
   VBN input had needed, lagged the path to 9.2 ns at slow and the phase margin fell to 58.4 deg. The cap removed:
   8.0 ns and 59.1 deg (model bench runs at slow, 2026-12-23).
+- **CI took 56 minutes, over the 50 asked (mended: 49.3 minutes in the clean-clone run of commit cb5072b, spec
+  check 35.4, faults 12.5).** The clean-clone run of commit
+  c834f4e, nothing else running: unit and build steps 1 minute, the spec check 34.6 minutes, the faults 20.5. signoff
+  runs a fault's corners two at a time: the mirror_ratio fault reran the model bench at slow and tt side by side
+  (9.4 minutes) and then at fast (10.8), band_msb the ring bench in three pairs (11 minutes). Fix, no figure of the
+  design changed: the model bench's oscillator table runs in four decks side by side (every fourth band each; two
+  decks of every second band before), and the worst N's own random-jitter run is made at slow only, the rows'
+  corner (at tt and fast the worst N reads its scaled figure, 3.8% and 0.5% above its own in that run). Model bench
+  alone, side by side at slow and fast: 8.1 and 6.7 minutes (13.6 and 14.6 in that CI run's spec check, loaded).
 - **The pump bench's oscillator path had no operating point at fast sample 1 (fixed).** Two clean-clone CI runs
   (commits 6233b4c and d2200e5) lost the spe_pump and ref_spur rows at fast sample 1: char_lock_b3 timed out after 5
   minutes. The 10 fF bit-line loads of the note below were not the cause. Rerun by hand from the CI run's deck: at

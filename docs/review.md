@@ -20,7 +20,7 @@ figures before it are commit 67ea345's.
 |---|---|---|---|
 | RV-8 | the phase margin left out the tuning path's lag | the model bench measures the path at N = 16's lock point in its characterisation (modelchar's tune deck: a 20 mV VCTRL step on one of two copies of the oscillator path, their clock edges compared, and an .ac of the V-to-I into the held rail) and fits a pole and delay (slow 4.92 ns pole + 4.88 ns delay, tt 4.01 + 3.66, fast 3.51 + 3.22; tt's fit -4.48 deg against -4.49 measured at the crossover); the linear loop, the event model (one pole of that lag on the oscillator's control) and the settling run's d_osc (an RC of the same lag; the stale Cvbp 60f gone, VBP loaded by a copy of the ring's source) take it; C2 1.3 -> 0.8 pF for the phase; VBN's 0.6 pF removed (with the floor's copy on its own diode it lagged the path to 9.2 ns at slow) | model/test_model.cpp: a hand-worked loop with a 5 ns pole and 2 ns delay (f_c 1.34729 MHz, 3.394 deg lost); tests/test_modelchar.py: a known lag read back, the fit refused when off. pm_deg with the path (model bench runs): 60.06-60.61 deg tt, 59.13-60.23 slow, 58.29-58.57 fast (3.3 deg over the row at fast; 55.5 deg at slow, N = 10, with C2 1.3 pF). The path against its hand figure for VBP alone: within 30% now, but only since VBN's pole joined the measured lag (pending `tune_path_hand_gap`) |
 | RV-9 | a loop calibrated at one temperature lost its band at the other | R_vi and R_fl are 77% rppd and 23% rsil in series (+844 ppm/K), so the tuning current falls with VR; R_X 22 kOhm (docs/attempts/drift_margin-1.md); the loop filter's R the same mix, so the bandwidth holds as IREF_CP falls with temperature | ring bench: drift at the lock point over the four ends, span 0.30-0.31% tt, 3.34-3.61% slow, 2.58-2.83% fast (was up to 20.1% at fast), df/dVDD at most 0.05 / 0.14 / 0.05 of Kvco at tt / slow / fast (vdd_sens_ratio; was 0.31); model bench: drift_margin_pct 7.01% tt, 2.43% slow, 4.89% fast (worst N and pair; was -7.7, -5.2, -10.8%), and the ramps from the worst pair's first end to its other (150 us, N = 16 and the worst N) held lock with no search, VCTRL inside W, bw_mhz and pm_deg at the far end inside their rows. Its cost in random jitter at slow (13.05 against 12.18 ps) is mended: 10.66 ps with the floor's copy filtered (docs/attempts/random_jitter-4.md) |
-| RV-13 | the random-jitter row read its worst N from N = 16's sources, scaled | the worst scaled N other than 16 gets its own ISF and .noise at its own lock point; the row takes the largest of each N's own (where simulated) or scaled figure | tests/test_rj.py: the selection rule in both orders, garbled figures refused. Model bench runs: own against scaled 10.57 / 10.90 ps at slow (N = 13; the row reads N = 15's scaled 10.66), 10.26 / 10.65 ps at tt (N = 12), 9.12 / 9.17 ps at fast (N = 11); before the filtered floor copy 13.05 / 13.11 ps at slow (N = 12) |
+| RV-13 | the random-jitter row read its worst N from N = 16's sources, scaled | the worst scaled N other than 16 gets its own ISF and .noise at its own lock point; the row takes the largest of each N's own (where simulated) or scaled figure | tests/test_rj.py: the selection rule in both orders, garbled figures refused. Model bench runs: own against scaled 10.57 / 10.90 ps at slow (N = 13; the row reads N = 15's scaled 10.66), 10.26 / 10.65 ps at tt (N = 12), 9.12 / 9.17 ps at fast (N = 11); before the filtered floor copy 13.05 / 13.11 ps at slow (N = 12). Since commit cb5072b the own run is made at slow only, the rows' corner (CI time) |
 
 ## Review of the first loop (RV-1 to RV-6)
 
@@ -39,7 +39,7 @@ figures before it are commit 67ea345's.
 |---|---|---|---|
 | DR-1 | bandwidth cancellation assumed f proportional to I | ring bench prints k and Kvco per band; pump current a fixed fraction of IREF_CP; gain calibration in pll_seq (counts at VLO and VHI set the trim; a gain under half of what trim 7 serves fails the try); model bw_mhz and pm_deg at every N and lock point, with the measured Kvco | model bench (CI run): bw_mhz 1.43-1.59 / 1.70-1.84 / 1.39-1.41 MHz at tt / slow / fast; hand check at N = 16: 1.37 / 1.84 / 1.47 MHz without delays against the model's 1.44 / 1.82 / 1.38 with them; the logic bench's calibration cases (a slope of 0.7583/V gives trim 0 as expected; a gain under half of what trim 7 serves ends in CALFAIL, parked) and the sequencer test's. The calibration's target is now drawn for the current-fed ring (CAL_G_MILLI 455, IREF_CP I_vi/3.69): the cold starts pick trim 3-4 at tt, 2 at fast and still 6-7 at slow (7 at N = 13 and 16), so little trim is left for a slower die (pending `trim_centre`) |
 | DR-2 | phase margin left out the REF sampling delay and R-C corners | the model's linear analysis with e^(-sT/2), the measured PFD and divider delays, and R, C1, C2 measured at the corner; its unit test against a hand-worked case | `make test-model` (51 passed): f_c 1.3484 MHz and PM 61.67 deg against the hand calculation in the test's comment; model bench pm_deg 61.3-61.5 / 59.7-60.6 / 60.0-60.1 deg at tt / slow / fast (CI run) |
-| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the lock band measured at both temperature and supply ends, CI run): -7.7..-1.5 / -5.2..+0.0 / -10.8..-5.5% at tt / slow / fast: a loop calibrated at one temperature end leaves W at the other and relocks through the search (stretch row; pending `drift_after_calibration`); the noise by source (random-jitter estimate, model bench, CI run): the V-to-I, floor path included, gives 9.9 of the 11.6 ps at slow, N = 16 (22.1 of 24.1 before the three attempts of docs/attempts/random_jitter-1..3.md); random_jitter met at 12.2 ps (worst N), its stretch of 12 ps missed (pending `rj_stretch`) |
+| DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the oscillator path measured at the four ends): -7.7..-1.5 / -5.2..+0.0 / -10.8..-5.5% at tt / slow / fast in the CI run of commit 549f2b0, now 7.01 / 2.43 / 4.89% (worst N and pair, CI run of commit c834f4e; RV-9); the noise by source (random-jitter estimate, model bench, CI run): the V-to-I, floor path included, gives 7.7 of the 9.9 ps at slow, N = 16 (22.1 of 24.1 before the attempts of docs/attempts/random_jitter-1..4.md; the floor's copy now reaches the ring through an RC-filtered mirror); random_jitter met at 10.66 ps (worst N), its stretch of 12 ps met (CI run of commit c834f4e) |
 | DR-4 | no recovery from drift, loss of lock or a change of N | pll_seq: retries on two bad windows, the aid stuck or no lock within 8 windows; a write restarts; CALFAIL after 3 tries | sequencer test (`make test-seq`, 19 passed) and logic bench cases (model): drift of -35% after lock relocks (band 3 to 1), N written 16 -> 12 -> 10 -> 16 relocks each time, calibration that cannot succeed ends in CALFAIL and stays parked, FB stopped at start and in lock |
 | DR-5 | VCTRL above W lets the ring outrun the divider | pll_vi clamps its current; divider rows at the clamped top + 10%; logic-bench case starting at VCTRL = VDD in the top band | logic bench (model): the start at VDD in band 0 recovers (lock at 74.6 us); divider rows `div_speed` and `div_count` at every corner and both temperature ends (CI) |
 | DR-6 | NDIV0..3 could not encode N = 16 | NDIV[4:0] = {P, S}; reset value 5'b10000 | reset test (Icarus, `reset` bench): unknown_outputs = 0, reset_value_errors = 0, ndiv decodes to 16 in BIAS; divider rows (CI); logic bench writes N while locked |

@@ -33,3 +33,5 @@ point, through the linear loop with the tuning path), not a transient's jitter.
   59.1..60.2 deg, drift_margin 2.43..8.97%, tuning path's V-to-I lag 8.03 ns (hand figure for VBP alone 7.52 ns).
   tt (`signoff sim signoff/pll.toml model --corner tt` of that commit's tree): rj 10.26 ps, drift margin 7.01%,
   pm 60.06..60.61 deg.
+- The clean-clone CI run of commit c834f4e (these circuits) read the same figures at slow: rj_ps 10.658 ps, N = 15
+  scaled; random_jitter and its stretch met, every other row met at every corner.
