@@ -105,9 +105,9 @@ def characterise(e):
         # the longest runs first: four decks of interleaved bands (every fourth band), each starting from its
         # fastest band, its first period estimated at 1.15x a band; the next band of a deck starts 1.5x slower (the
         # period grows about linearly with the code, so four bands are 1.7x at the bottom, 1.25x at the top: at
-        # least 48 steps a cycle against the 40 parse_osc asks); two decks of every second band took 7.2-7.8 minutes each beside a CI run and three whole-deck
-        # runs (load 17 on 8 cores: 14 minutes); then the pump bench's sweep at VMID (bench/pumpchar.py) and its
-        # held currents at W's ends and VMID
+        # least 48 steps a cycle against the 40 parse_osc asks); two decks of every second band took 7.2-7.8
+        # minutes each beside a CI run and three whole-deck runs (load 17 on 8 cores: 14 minutes); then the pump
+        # bench's sweep at VMID (bench/pumpchar.py) and its held currents at W's ends and VMID
         f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), osc_v, 1.0e-9 * 1.15 ** k,
                                                  band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
                  for k in range(OSC_DECKS)]
