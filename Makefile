@@ -1,6 +1,6 @@
 # Builds and tests of the PLL's logic. Build output goes to build/ (not committed).
 
-RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
+RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_wd.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
 .PHONY: cosim lint test-fc test-seq test-rtl reset layout layout-png flow

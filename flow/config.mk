@@ -12,7 +12,7 @@ export PLATFORM        = ihp-sg13g2
 
 # The synthesisable RTL (pll_ctrl_cosim.sv is the decks' wrapper, not logic), read by Yosys's built-in read_slang
 # (the flow's slang frontend: all files at once, -D SYNTHESIS, --top pll_ctrl).
-export VERILOG_FILES      = $(PROJ)/rtl/pll_fc.sv $(PROJ)/rtl/pll_cnt.sv $(PROJ)/rtl/pll_seq.sv $(PROJ)/rtl/pll_ctrl.sv
+export VERILOG_FILES      = $(PROJ)/rtl/pll_fc.sv $(PROJ)/rtl/pll_cnt.sv $(PROJ)/rtl/pll_wd.sv $(PROJ)/rtl/pll_seq.sv $(PROJ)/rtl/pll_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SRC)/pll_ctrl.sdc
 # abc's delay target: the REF period. The SDC names its periods by variable, which the platform's sed can't read;

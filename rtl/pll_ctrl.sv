@@ -1,4 +1,5 @@
-// pll_ctrl: the PLL's logic: register block, start-up sequencer, FB counts and monitor, lock aid (DR-4 to DR-7).
+// pll_ctrl: the PLL's logic: register block, start-up sequencer, FB counts and monitor, lock aid, REF watchdog
+// (DR-4 to DR-7, RV-7, RV-10, RV-11).
 //
 // This comment is the block's specification; the model and the benches rely on it.
 //
@@ -11,7 +12,11 @@
 // flops (pll_fc). rst_n is asynchronous, active low; each domain releases it through its own two-flop synchroniser
 // (the write domain is reset by rst_n alone). Every output is a flop of the REF domain (ndiv, band, trim, pre,
 // pfd_hold, fcup, fcdn and the status), so none glitches and none is unknown after reset; pfd_hold's flop is on
-// REF's falling edge, every other on its rising edge.
+// REF's falling edge, every other on its rising edge. The one exception is the REF watchdog's override (pll_wd,
+// RV-10): `lost`, a flop of the FB domain, is ORed into the outputs that must act when REF stops and the REF
+// flops stand still: lock, fcup and fcdn low; lol, mon and pfd_hold high; pre at VMID (10). It rises only while
+// REF stands (the REF flops do not move under it) and falls only after the sequencer's LOST state drives the same
+// values from its own flops (pll_wd's handshake), so no output glitches at either edge.
 //
 // Reset values: N = 16 (ndiv = 5'b10000 = {P, S}, DR-6), band 8, trim 4, aid enabled, no overrides, direct 0;
 // the sequencer starts in BIAS (pre = VMID, pfd_hold = 1, aid held), lock = lol = mon = calfail = 0.
@@ -54,6 +59,21 @@
 //   9 HOLD      one period: aid held, pfd_hold = 1, pre unchanged, then ACQ (direct write), PRESET (a write, or a
 //               failed try that is not the TRIES-th) or CALFAIL (the TRIES-th failed try).
 //  10 CALFAIL   calfail = 1, parked: pre = VMID, pfd_hold = 1, aid held, no windows, until a write or reset.
+//  11 LOST      REF was lost (pll_wd flagged it; entered when REF runs again, from any state): pre = VMID,
+//               pfd_hold = 1, aid held, lock 0, lol and mon 1, band and trim kept (calfail kept from CALFAIL). When
+//               the watchdog lets go: back to BIAS (a loss in BIAS; its timer ran on), CALFAIL (a loss there),
+//               ACQ through HOLD with the band and trim kept (a loss in ACQ, TRACK, LOCKED or a direct write's
+//               HOLD), or PRESET (a search or calibration cut short, or a retry's HOLD); no bias wait. A write in
+//               LOST is kept for the way back (direct: ACQ with its band and trim; else PRESET).
+//
+// Retries (RV-7): a failed try is counted in HOLD; HELD_WINS windows in a row in LOCKED with no bad one clear the
+// count, so each loss of lock after lock has held starts from 0 and only a loop that cannot hold lock reaches
+// CALFAIL.
+//
+// The REF watchdog (pll_wd, RV-10): a REF toggle counted on FB. REF stopped, high or low: within WD_FB + 3 = 9 FB
+// periods of its last falling edge, `lost` forces lock 0, lol = mon = 1, fcup = fcdn = 0, pfd_hold = 1 and
+// pre = VMID on the outputs, so VCTRL settles at VMID, inside W, and CLKOUT at the band's VMID frequency; REF back,
+// with any phase: the sequencer goes through LOST and relocks (above).
 //
 // Outputs:
 //   fcup, fcdn   lock-aid pump lines (pll_fc): only in ACQ; REF-domain flops.
@@ -63,10 +83,10 @@
 //                before its first REF edge and pairs each FB edge with the nearest REF edge at the hand-over.
 //   band, trim   as above; ndiv = the register (N = 2P + S).
 //   lock         in LOCKED, the last window good (see LOCKED).
-//   lol          sticky: a bad window in LOCKED since the last write or reset.
+//   lol          sticky: a bad window in LOCKED, or a lost REF, since the last write or reset.
 //   mon          the monitor: set by a bad window in LOCKED, cleared by a good one and on entering LOCKED; set by
-//                any window in any state that counts no FB edge (FB stopped: second review, case 1); cleared by
-//                a write.
+//                any window in any state that counts no FB edge (FB stopped: second review, case 1); set while REF
+//                is lost and in LOST (RV-10); cleared by a write.
 //   calfail      in CALFAIL.
 //   last_count   the FB edges of the last window that ended (any state; 64 or 256 REF periods; 0: FB stopped).
 //   seq_state    the state number above.
@@ -97,7 +117,9 @@ module pll_ctrl #(
   parameter int MON_TOL     = 3,      // monitor: |count - CAL_CYC| >= MON_TOL (2% is 5.1 counts)
   parameter int LOL_WINS    = 2,      // bad windows in a row in LOCKED that start a retry
   parameter int ACQ_WINS    = 8,      // windows from ACQ entry without lock that start a retry
-  parameter int TRIES       = 3       // failed tries before CALFAIL
+  parameter int TRIES       = 3,      // failed tries before CALFAIL
+  parameter int HELD_WINS   = 8,      // windows of held lock that clear the try count (41 us; pll_seq, RV-7)
+  parameter int WD_FB       = 6       // FB edges with REF still that flag it lost (pll_wd, RV-10)
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,
@@ -220,14 +242,15 @@ module pll_ctrl #(
 
   // ---- lock-aid comparator ----------------------------------------------------------------------------------------
   logic fc_hold, fc_active, fc_stuck;
+  logic fcup_q, fcdn_q;               // the aid's lines before the watchdog's override
   pll_fc #(.K(K), .PMAX(PMAX), .DEADBAND(DEADBAND), .QUIET(QUIET), .DHAND(DHAND)) u_fc (
     .ref_clk   (ref_clk),
     .rst_ref_n (rst_ref_n),
     .fb_clk    (fb_clk),
     .rst_fb_n  (rst_fb_n),
     .hold      (fc_hold),
-    .fcup      (fcup),
-    .fcdn      (fcdn),
+    .fcup      (fcup_q),
+    .fcdn      (fcdn_q),
     .fc_active (fc_active),
     .stuck     (fc_stuck),
     /* verilator lint_off PINCONNECTEMPTY */
@@ -237,11 +260,25 @@ module pll_ctrl #(
     /* verilator lint_on PINCONNECTEMPTY */
   );
 
+  // ---- REF watchdog ------------------------------------------------------------------------------------------------
+  logic lost, lost_ref, lost_ack;
+  pll_wd #(.WD_FB(WD_FB)) u_wd (
+    .ref_clk   (ref_clk),
+    .rst_ref_n (rst_ref_n),
+    .fb_clk    (fb_clk),
+    .rst_fb_n  (rst_fb_n),
+    .ack       (lost_ack),
+    .lost      (lost),
+    .lost_ref  (lost_ref)
+  );
+
   // ---- sequencer and monitor --------------------------------------------------------------------------------------
+  logic       pfd_hold_q, lock_q, lol_q, mon_q;  // before the watchdog's override
+  logic [1:0] pre_q;
   pll_seq #(
     .BIAS_CYC (BIAS_CYC), .SEARCH_CYC (SEARCH_CYC), .CAL_CYC (CAL_CYC), .SETTLE_TAP (SETTLE_TAP),
     .SETTLE_BAND (SETTLE_BAND), .CAL_G_MILLI (CAL_G_MILLI), .LOCK_TOL (LOCK_TOL), .LOCK_WINS (LOCK_WINS),
-    .MON_TOL (MON_TOL), .LOL_WINS (LOL_WINS), .ACQ_WINS (ACQ_WINS), .TRIES (TRIES)
+    .MON_TOL (MON_TOL), .LOL_WINS (LOL_WINS), .ACQ_WINS (ACQ_WINS), .TRIES (TRIES), .HELD_WINS (HELD_WINS)
   ) u_seq (
     .ref_clk      (ref_clk),
     .rst_ref_n    (rst_ref_n),
@@ -256,19 +293,30 @@ module pll_ctrl #(
     .cnt_long     (cnt_long),
     .cnt_done     (cnt_done),
     .cnt_count    (cnt_count),
+    .lost_ref     (lost_ref),
+    .lost_ack     (lost_ack),
     .fc_hold      (fc_hold),
     .fc_active    (fc_active),
     .fc_stuck     (fc_stuck),
-    .pre          (pre),
-    .pfd_hold     (pfd_hold),
+    .pre          (pre_q),
+    .pfd_hold     (pfd_hold_q),
     .band         (band),
     .trim         (trim),
-    .lock         (lock),
-    .lol          (lol),
-    .mon          (mon),
+    .lock         (lock_q),
+    .lol          (lol_q),
+    .mon          (mon_q),
     .calfail      (calfail),
     .last_count   (last_count),
     .seq_state    (seq_state)
   );
+
+  // ---- the watchdog's override (see the header): a flop of each domain into one gate an output ------------------
+  assign fcup     = fcup_q & ~lost;
+  assign fcdn     = fcdn_q & ~lost;
+  assign pre      = {pre_q[1] | lost, pre_q[0] & ~lost};    // VMID = 10
+  assign pfd_hold = pfd_hold_q | lost;
+  assign lock     = lock_q & ~lost;
+  assign lol      = lol_q | lost;
+  assign mon      = mon_q | lost;
 
 endmodule

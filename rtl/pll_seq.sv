@@ -1,4 +1,5 @@
-// pll_seq: the start-up sequencer, retries and lock monitor of the PLL (REF domain; DR-4, RV-3, RV-5).
+// pll_seq: the start-up sequencer, retries and lock monitor of the PLL (REF domain; DR-4, RV-3, RV-5, RV-7, RV-10,
+// RV-11).
 //
 // The states (seq_state) and what each drives are listed at the top of pll_ctrl.sv. The sequencer's outputs are
 // flops, set from the next state at the same REF edge as the state (no decoding after the flop): PRE, the PFD
@@ -17,9 +18,26 @@
 // The register snapshot (cfg_*) is held in the REF domain by pll_ctrl and is stable when `wr` (one period, a write
 // has crossed) is high.
 //
+// Retries (RV-7): `tries` counts failed tries since the last write or reset, and lock that has held for HELD_WINS
+// monitor windows in a row with no bad one clears it. HELD_WINS = 8 is 41 us: longer than any relock (a retry's
+// search and calibration take 25-40 us, so a loop that cannot hold lock fails again before its count clears and
+// still ends in CALFAIL after TRIES tries), and far shorter than the milliseconds to hours between the losses of
+// lock a die's temperature drift brings (RV-9), each of which then starts from a count of 0.
+//
+// A lost REF (RV-10): pll_wd flags it from the FB domain (its `lost` overrides the outputs in pll_ctrl at once);
+// lost_ref is that flag in this domain, seen when REF runs again. From any state the sequencer then goes to LOST,
+// which drives what the override drives (pre = VMID, PFD and aid held, lock 0, lol and mon 1), keeps band and trim,
+// and raises lost_ack one period on; the watchdog releases its flag and, when lost_ref falls, the sequencer goes
+// back: to BIAS if the loss came in BIAS (its timer ran on), to CALFAIL if it came there, straight to ACQ with the
+// band and trim it held if they were in use (ACQ, TRACK, LOCKED, or a direct write's HOLD), and otherwise (a search
+// or calibration cut short) to PRESET; no bias wait. A write during LOST is kept for the way back.
+//
+// The gain calibration's arithmetic is serial (RV-11): one 28-bit adder stepped over CAL_TRIM's tap-settling wait
+// (see the calibration below) in place of the one-cycle 27-bit constant products, for the same trim.
+//
 // Parameter ranges (the counters' widths): BIAS_CYC, SETTLE_TAP, SETTLE_BAND 1..65535; SEARCH_CYC <= 2047 and
 // CAL_CYC <= 1023 (11-bit counts, 4 FB edges a REF period at most); LOCK_WINS, LOL_WINS 1..4; ACQ_WINS 1..16;
-// TRIES 1..4; CAL_G_MILLI < 2^14.
+// TRIES 1..4; HELD_WINS 1..15; CAL_G_MILLI < 2^14; SETTLE_TAP >= 45 (the serial calibration's 44 steps).
 
 module pll_seq #(
   parameter int BIAS_CYC    = 800,    // bias settle after reset, REF periods (16 us: the V-to-I floor filter)
@@ -33,7 +51,8 @@ module pll_seq #(
   parameter int MON_TOL     = 3,      // a window with |count - CAL_CYC| >= MON_TOL in LOCKED: mon, lol
   parameter int LOL_WINS    = 2,      // bad windows in a row in LOCKED that start a retry
   parameter int ACQ_WINS    = 8,      // windows from ACQ entry without lock that start a retry
-  parameter int TRIES       = 3       // failed tries that end in CALFAIL
+  parameter int TRIES       = 3,      // failed tries that end in CALFAIL
+  parameter int HELD_WINS   = 8       // windows in LOCKED in a row with no bad one that clear the try count (RV-7)
 ) (
   input  logic        ref_clk,
   input  logic        rst_ref_n,
@@ -50,6 +69,9 @@ module pll_seq #(
   output logic        cnt_long,
   input  logic        cnt_done,
   input  logic [10:0] cnt_count,
+  // REF watchdog (pll_wd)
+  input  logic        lost_ref,
+  output logic        lost_ack,
   // lock aid
   output logic        fc_hold,
   input  logic        fc_active,
@@ -79,25 +101,31 @@ module pll_seq #(
   localparam logic [3:0] S_LOCKED   = 4'd8;
   localparam logic [3:0] S_HOLD     = 4'd9;
   localparam logic [3:0] S_CALFAIL  = 4'd10;
+  localparam logic [3:0] S_LOST     = 4'd11;
+
+  // where LOST goes back to (lost_go)
+  localparam logic [1:0] L_PRESET = 2'd0, L_ACQ = 2'd1, L_BIAS = 2'd2, L_PARK = 2'd3;
 
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
   localparam int WTW = 16;            // settle timer width
-  localparam int EW  = 27;            // calibration arithmetic width: 26000 * 2047 and CAL_G_MILLI * 4094 < 2^26
+  // The calibration's sums, signed: 52000 * 2047 < 2^27 and 2 * CAL_G_MILLI * 4095 < 2^27.
+  localparam int EW  = 28;
+  localparam logic signed [EW-1:0] G2 = EW'(2 * CAL_G_MILLI);
 
   logic [3:0]     state;
   logic           sub;                // 0: settling (timer), 1: waiting for the window's count
   logic [WTW-1:0] timer;
   logic [3:0]     sbit;               // band search: the bit on trial (one-hot)
-  logic [10:0]    cnt_lo;
-  logic [EW-1:0]  cal_d;              // (cnt_hi - cnt_lo) * 1000
-  logic [EW-1:0]  cal_acc;            // (6 + t) * cal_d
-  logic [EW-1:0]  cal_tgt;            // CAL_G_MILLI * (cnt_hi + cnt_lo)
-  logic [EW-1:0]  cal_best;           // smallest |cal_acc - cal_tgt| so far
-  logic [3:0]     cal_t;              // trim on trial, 0..8 (8: done)
-  logic [2:0]     cal_bt;             // the best trim so far
-  logic [1:0]     tries;              // failed tries since the last write or reset
-  logic [3:0]     wins;               // monitor windows since ACQ entry
+  logic [10:0]    cnt_lo;             // the count at VLO; in CAL_TRIM, D = cnt_hi - cnt_lo
+  logic [11:0]    cal_s;              // S = cnt_hi + cnt_lo
+  logic signed [EW-1:0] cal_e;        // the pass's sum, formed MSB first (Horner)
+  logic [3:0]     cal_i;              // the bit of D and S this step takes
+  logic [2:0]     cal_p;              // pass: 0 the gain check, 1..3 the trim's bits, 4 done
+  logic [2:0]     cal_m;              // the trim found so far
+  logic [1:0]     tries;              // failed tries since the last write or reset, or since lock held (RV-7)
+  logic [3:0]     wins;               // monitor windows since ACQ entry; in LOCKED, windows in a row with no bad one
+  logic [1:0]     lost_go;            // where LOST goes back to
   logic [1:0]     run;                // good windows in a row (TRACK) or bad windows in a row (LOCKED)
   logic           hold_direct;        // S_HOLD goes to ACQ (a direct write)
   logic           hold_fail;          // S_HOLD counts a failed try
@@ -110,7 +138,35 @@ module pll_seq #(
   wire        w_bad  = (c_err >= 12'(MON_TOL));
   wire        done   = cnt_done & ~cnt_start;          // a done of the window this sequencer started
 
-  wire [EW-1:0] cal_err = (cal_acc >= cal_tgt) ? cal_acc - cal_tgt : cal_tgt - cal_acc;
+  // ---- the gain calibration, serial (RV-11) ------------------------------------------------------------------------
+  // With D = cnt_hi - cnt_lo and S = cnt_hi + cnt_lo, the trim is the first t in 0..7 that minimises
+  // |(6 + t) D 1000 - CAL_G_MILLI S|. (6 + t) D 1000 rises with t, so that t is the number k of t in 1..7 whose
+  // midpoint with t - 1 lies below the target: (11 + 2t) 1000 D < 2 CAL_G_MILLI S (a tie keeps the smaller t, as
+  // the first minimum does). k >= m exactly when E(m) = (11 + 2m) 1000 D - 2 CAL_G_MILLI S < 0, so k's three bits
+  // come from three signs, MSB first (m = 4, then k | 2, then k | 1). A fourth sign, taken first, is the gain
+  // check: 52000 D < 2 CAL_G_MILLI S (a gain under half of what trim 7 serves) is a failed try.
+  // Each E is summed MSB first over the bits i of D and S: E <- 2 E + C D[i] - 2 CAL_G_MILLI S[i], one step a REF
+  // period; D < 2^11, so bit 11 adds only -2 CAL_G_MILLI S[11], which starts each pass. Four passes of 11 steps:
+  // 44 periods, inside the 48 of CAL_TRIM's tap settling.
+  wire [2:0] cal_try = (cal_p == 3'd1) ? 3'd4 : (cal_p == 3'd2) ? (cal_m | 3'd2) : (cal_m | 3'd1);
+  logic signed [EW-1:0] cal_c;        // C: 52000 for the gain check, else (11 + 2 m) 1000
+  always_comb
+    case (cal_p == 3'd0 ? 3'd0 : cal_try)
+      3'd1:    cal_c = EW'(13000);
+      3'd2:    cal_c = EW'(15000);
+      3'd3:    cal_c = EW'(17000);
+      3'd4:    cal_c = EW'(19000);
+      3'd5:    cal_c = EW'(21000);
+      3'd6:    cal_c = EW'(23000);
+      3'd7:    cal_c = EW'(25000);
+      default: cal_c = EW'(52000);
+    endcase
+  wire                  cal_db   = cnt_lo[cal_i[3:0] > 4'd10 ? 4'd0 : cal_i];   // D[i] (i <= 10 when used)
+  wire                  cal_sb   = cal_s[cal_i > 4'd11 ? 4'd0 : cal_i];         // S[i]
+  wire signed [EW-1:0]  cal_term = cal_db ? (cal_sb ? cal_c - G2 : cal_c) : (cal_sb ? -G2 : '0);
+  wire signed [EW-1:0]  cal_nx   = (cal_e <<< 1) + cal_term;                    // the step
+  wire signed [EW-1:0]  cal_e0   = cal_s[11] ? -G2 : '0;                        // a pass's start (bit 11)
+  wire [11:0]           s_new    = {1'b0, cnt_count} + {1'b0, cnt_lo};          // S, as CAL_HI's window ends
 
   // what the next state drives
   function automatic logic [1:0] pre_of(input logic [3:0] s, input logic [1:0] cur);
@@ -134,13 +190,14 @@ module pll_seq #(
       timer       <= WTW'(BIAS_CYC - 1);
       sbit        <= 4'b1000;
       cnt_lo      <= '0;
-      cal_d       <= '0;
-      cal_acc     <= '0;
-      cal_tgt     <= '0;
-      cal_best    <= '1;
-      cal_t       <= '0;
-      cal_bt      <= 3'd4;
+      cal_s       <= '0;
+      cal_e       <= '0;
+      cal_i       <= '0;
+      cal_p       <= '0;
+      cal_m       <= '0;
       tries       <= '0;
+      lost_go     <= L_PRESET;
+      lost_ack    <= 1'b0;
       wins        <= '0;
       run         <= '0;
       hold_direct <= 1'b0;
@@ -233,28 +290,32 @@ module pll_seq #(
           end else if (done) begin
             if (cnt_count == '0 || cnt_lo == '0 || cnt_count <= cnt_lo) begin
               fail = 1'b1;                                  // a failed calibration is a failed try
-            end else if (EW'(cnt_count - cnt_lo) * EW'(26000) < EW'(CAL_G_MILLI) * (EW'(cnt_count) + EW'(cnt_lo))) begin
-              // a gain under half of what trim 7 serves ((6 + 7) * 2 = 26): the one-count quantisation alone can give
-              // cnt_hi > cnt_lo with no tuning at all; the loop could not reach its bandwidth: a failed try
-              fail = 1'b1;
             end else begin
               ns = S_CAL_TRIM;
-              cal_d    <= EW'(cnt_count - cnt_lo) * EW'(1000);
-              cal_acc  <= EW'(cnt_count - cnt_lo) * EW'(6000);
-              cal_tgt  <= EW'(CAL_G_MILLI) * (EW'(cnt_count) + EW'(cnt_lo));
-              cal_best <= '1;
-              cal_t    <= '0;
-              timer    <= WTW'(SETTLE_TAP - 1);             // back to VMID before the release
+              cnt_lo <= cnt_count - cnt_lo;                 // D
+              cal_s  <= s_new;                              // S
+              cal_e  <= s_new[11] ? -G2 : '0;               // pass 0's start (S[11])
+              cal_i  <= 4'd10;
+              cal_p  <= 3'd0;
+              cal_m  <= 3'd0;
+              timer  <= WTW'(SETTLE_TAP - 1);               // back to VMID before the release
             end
           end
 
-        S_CAL_TRIM: begin                                   // one trim a period: t = 0..7, the first minimum
-          if (cal_t != 4'd8) begin
-            if (cal_err < cal_best) begin cal_best <= cal_err; cal_bt <= cal_t[2:0]; end
-            cal_acc <= cal_acc + cal_d;
-            cal_t   <= cal_t + 1'b1;
+        S_CAL_TRIM: begin                                   // the serial arithmetic above, then ACQ
+          if (cal_p != 3'd4) begin
+            if (cal_i != 4'd0) begin
+              cal_e <= cal_nx;
+              cal_i <= cal_i - 1'b1;
+            end else begin                                  // a pass's last step: its sign decides
+              if (cal_p == 3'd0 && cal_nx < 0) fail = 1'b1;  // gain under half of trim 7's: a failed try
+              if (cal_p != 3'd0 && cal_nx < 0) cal_m <= cal_try;
+              cal_e <= cal_e0;
+              cal_i <= 4'd10;
+              cal_p <= cal_p + 1'b1;
+            end
           end else if (timer == '0) begin
-            trim <= cal_bt;
+            trim <= cal_m;
             ns = S_ACQ;
           end
         end
@@ -288,11 +349,14 @@ module pll_seq #(
               lol  <= 1'b1;
               lock <= 1'b0;
               run  <= run + 1'b1;
+              wins <= '0;
               if (run == 2'(LOL_WINS - 1)) fail = 1'b1;
             end else begin
               if (cnt_count != '0) mon <= 1'b0;
               lock <= 1'b1;
               run  <= '0;
+              if (wins != 4'(HELD_WINS)) wins <= wins + 1'b1;
+              if (wins == 4'(HELD_WINS - 1)) tries <= '0;   // lock has held: a later loss starts a fresh count
             end
           end
 
@@ -307,6 +371,17 @@ module pll_seq #(
         end
 
         S_CALFAIL: ;                                        // parked until a write or reset
+
+        // ---- REF was lost: held, the filter at VMID, until the watchdog lets go -----------------------------------
+        S_LOST:
+          if (!lost_ref) begin
+            case (lost_go)
+              L_BIAS:  ns = S_BIAS;                         // the bias timer ran on
+              L_PARK:  ns = S_CALFAIL;
+              L_ACQ:   begin ns = S_HOLD; hold_direct <= 1'b1; end
+              default: begin ns = S_PRESET; timer <= WTW'(SETTLE_TAP - 1); end
+            endcase
+          end
 
         default: fail = 1'b1;
       endcase
@@ -327,12 +402,32 @@ module pll_seq #(
           trim <= cfg_trim;
           hold_direct <= 1'b1;
           ret = 1'b1;
-        end else if (state != S_BIAS) begin
+          if (state == S_LOST) lost_go <= L_ACQ;
+        end else if (state != S_BIAS && !(state == S_LOST && lost_go == L_BIAS)) begin
           hold_direct <= 1'b0;
           ret = 1'b1;
+          if (state == S_LOST) lost_go <= L_PRESET;
         end
       end
       if (ret) ns = S_HOLD;
+
+      // ---- a lost REF (pll_wd) wins over all else but reset --------------------------------------------------------
+      if (lost_ref) begin
+        if (state != S_LOST) begin
+          // where to go back to: the band and trim in use are kept and relocked from; a search or calibration cut
+          // short starts again from PRESET
+          if (state == S_BIAS)                                         lost_go <= L_BIAS;
+          else if (state == S_CALFAIL)                                 lost_go <= L_PARK;
+          else if (state == S_ACQ || state == S_TRACK || state == S_LOCKED ||
+                   (state == S_HOLD && hold_direct))                   lost_go <= L_ACQ;
+          else                                                         lost_go <= L_PRESET;
+        end
+        ns = S_LOST;
+        lol <= 1'b1;
+        mon <= 1'b1;
+        hold_fail <= 1'b0;
+      end
+      lost_ack <= (state == S_LOST) && (ns == S_LOST);  // one period in LOST: its own flops drive the outputs
 
       // ---- entering a state -------------------------------------------------------------------------------------
       if (ns != state) begin
@@ -346,11 +441,12 @@ module pll_seq #(
           lock <= 1'b1;
           mon  <= 1'b0;
           run  <= '0;
+          wins <= '0;                                       // now the windows held (RV-7)
         end
         if (ns == S_CALFAIL) calfail <= 1'b1;
       end
       if (ns != S_LOCKED)  lock    <= 1'b0;
-      if (ns != S_CALFAIL) calfail <= 1'b0;
+      if (ns != S_CALFAIL && ns != S_LOST) calfail <= 1'b0;  // LOST keeps it (the way back to CALFAIL)
 
       state    <= ns;
       pre      <= pre_of(ns, pre);
