@@ -108,6 +108,9 @@ void Loop::init_analog(double v0, double phase_s) {
   t_ = 0;
   t_ref0_ = std::max(0.0, -tc_rel) + 1e-9;
   next_ref_ = t_ref0_;
+  ref_grid_ = t_ref0_;
+  t_ref_fall_ = -1;
+  ref_stopped_ = false;
   double f0 = fosc(t_ref0_, filt_.vctrl);
   div_ = Divider{};
   div_.rise_at = std::ceil(f0 * (t_ref0_ + tc_rel) + 1.0);
@@ -216,6 +219,25 @@ bool Loop::substep(double t1) {
   return true;
 }
 
+// REF stopped (hooks.ref_stop_*): after REF's edge at t_edge, if that edge left REF at the stop's level inside the
+// stop, it was the last: the next is the first edge after ref_stop_to that leaves the level, on the shifted grid.
+void Loop::ref_stop(double t_edge) {
+  const double T = 1.0 / p_.f_ref;
+  double tr = t_edge - t_ref0_;
+  if (ref_high_ != (hooks.ref_stop_level != 0) || tr < hooks.ref_stop_from || tr >= hooks.ref_stop_to) return;
+  ref_grid_ = t_ref0_ + hooks.ref_shift * T;
+  double tb = t_ref0_ + hooks.ref_stop_to;
+  if (ref_high_) {                                   // held high: back with a falling edge, ref_grid_ + (k + 0.5) T
+    n_ref_ = long(std::ceil((tb - ref_grid_) / T - 0.5));
+    next_ref_ = ref_grid_ + (double(n_ref_) + 0.5) * T;
+  } else {                                           // held low: back with a rising edge, ref_grid_ + k T
+    n_ref_ = long(std::ceil((tb - ref_grid_) / T));
+    next_ref_ = ref_grid_ + double(n_ref_) * T;
+  }
+  if (next_ref_ <= t_edge) throw std::runtime_error("hooks.ref_stop: REF's first edge back is not after its last");
+  ref_stopped_ = true;
+}
+
 void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) {
   double t_stop = t_ref0_ + t_stop_rel;
   const double T = 1.0 / p_.f_ref;
@@ -225,9 +247,11 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
     double t_ev = std::min({next_ref_, q_.empty() ? INF : q_.top().t, t_stop});
     while (t_ < t_ev) {
       if (substep(std::min(t_ev, t_ + SUBSTEP))) t_ev = std::min(t_ev, q_.top().t);
+      if (hooks.watch) hooks.watch(*this);
     }
     if (t_ >= t_stop) break;
     if (next_ref_ <= t_) {                           // REF edge
+      ref_stopped_ = false;
       if (!ref_high_) {
         ref_edges.push_back(t_ - t_ref0_);
         samples.push_back({t_ - t_ref0_, filt_.vctrl, filt_.vc, o_});
@@ -241,14 +265,19 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
         apply();
         samples.back().out = o_;
         ref_high_ = true;
-        next_ref_ = t_ref0_ + (double(n_ref_) + 0.5) * T;
+        next_ref_ = ref_grid_ + (double(n_ref_) + 0.5) * T;
+        ref_stop(t_);
+        if (hooks.watch) hooks.watch(*this);
         if (stop && stop(*this)) break;
       } else {
         top_->ref_clk = 0;
         eval();
         apply();
         ref_high_ = false;
-        next_ref_ = t_ref0_ + double(++n_ref_) * T;
+        t_ref_fall_ = t_ - t_ref0_;
+        next_ref_ = ref_grid_ + double(++n_ref_) * T;
+        ref_stop(t_);
+        if (hooks.watch) hooks.watch(*this);
       }
       continue;
     }
@@ -292,6 +321,7 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
       default:
         break;
     }
+    if (hooks.watch) hooks.watch(*this);
   }
 }
 

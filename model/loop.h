@@ -23,6 +23,7 @@
 
 class Vpll_ctrl;
 class VerilatedContext;
+class Loop;
 
 constexpr double INF = std::numeric_limits<double>::infinity();
 
@@ -42,7 +43,19 @@ struct Hooks {
   double force_from = INF, force_to = INF;        // oscillator forced to force_ratio * N * f_ref in [from, to)
   double force_ratio = 1;
   double fb_stop_from = INF, fb_stop_to = INF;    // divider output held low in [from, to)
+  // REF stopped (RV-10): its last edge is the first at or after ref_stop_from that leaves it at ref_stop_level (1
+  // high, 0 low: a whole pulse, no runt); its next is the first edge after ref_stop_to (at or after it) that leaves
+  // that level, on the grid shifted by ref_shift periods (REF rising at t_ref0 + (k + ref_shift) T from then on).
+  // While stopped no REF edge reaches the logic or the PFD; FB runs on, and the PFD and filter act on the logic's
+  // outputs as at any time (an FB edge that no REF edge follows leaves the PFD's DN flop set: the pump sinks Icp
+  // until the logic holds the PFD).
+  double ref_stop_from = INF, ref_stop_to = INF;
+  int ref_stop_level = 0;
+  double ref_shift = 0;
   std::vector<std::pair<double, Config>> writes;  // host writes (cfg_we pulses) at t
+  // Called after every sub-step and every event (REF and FB edges, pump changes, writes) with the logic's outputs
+  // as they stand: the bench's probe where no REF edge comes (a stopped REF).
+  std::function<void(const Loop&)> watch;
 };
 
 // The logic's outputs, sampled after each REF rising edge.
@@ -82,6 +95,9 @@ class Loop {
   double vctrl() const { return filt_.vctrl; }
   double vc() const { return filt_.vc; }
   double fosc(double t, double vctrl) const;
+  double f_osc() const { return fosc(t_, vosc_); }  // the oscillator's frequency now (its control: VCTRL lagged)
+  bool ref_stopped() const { return ref_stopped_; } // from REF's last edge of a stop to its first edge back
+  double t_ref_fall() const { return t_ref_fall_; } // REF's last falling edge (s from the first REF edge), -1: none
   // The factor on the oscillator's table at t (s after the first REF edge) and VCTRL v: scale times vscale.
   double table_ratio(double t_rel, double v) const;
 
@@ -106,8 +122,10 @@ class Loop {
   std::priority_queue<Event, std::vector<Event>, std::greater<Event>> q_;
   long seq_ = 0;
   double t_ = 0, t_ref0_ = 0, next_ref_ = 0, phase_ = 0;
-  bool ref_high_ = false;
-  long n_ref_ = 0;                                  // REF rising edges so far
+  double ref_grid_ = 0;                             // REF's grid: rising edges at ref_grid_ + k T (t_ref0_ + shift T)
+  double t_ref_fall_ = -1;
+  bool ref_high_ = false, ref_stopped_ = false;
+  long n_ref_ = 0;                                  // the grid index k of REF's last rising edge (high) or next (low)
   size_t writes_queued_ = 0;
   double i_ctrl_ = 0, i_vc_ = 0;
   double vosc_ = 0;                                 // the oscillator's control: VCTRL through the tuning path's lag
@@ -121,6 +139,7 @@ class Loop {
   void init_analog(double v0, double phase_s);
   bool substep(double t1);
   void pump_events(Pfd::Events& ev);
+  void ref_stop(double t_edge);
   double scale(double t) const;
   double vscale(double t, double v) const;
   int n() const { return o_.ndiv > 0 ? o_.ndiv : 1; }

@@ -62,9 +62,11 @@
 //  11 LOST      REF was lost (pll_wd flagged it; entered when REF runs again, from any state): pre = VMID,
 //               pfd_hold = 1, aid held, lock 0, lol and mon 1, band and trim kept (calfail kept from CALFAIL). When
 //               the watchdog lets go: back to BIAS (a loss in BIAS; its timer ran on), CALFAIL (a loss there),
-//               ACQ through HOLD with the band and trim kept (a loss in ACQ, TRACK, LOCKED or a direct write's
-//               HOLD), or PRESET (a search or calibration cut short, or a retry's HOLD); no bias wait. A write in
-//               LOST is kept for the way back (direct: ACQ with its band and trim; else PRESET).
+//               ACQ through HOLD with the band and trim kept (a loss in ACQ, TRACK or LOCKED), HOLD as it was (a
+//               loss in HOLD), or PRESET (a search or calibration cut short); no bias wait. A write in LOST is kept
+//               for the way back (direct: ACQ with its band and trim; else PRESET). FB stopped as well: a window
+//               in LOST that counts no FB edge is a failed try and the sequencer goes on as with a stopped FB,
+//               under the override, until FB runs again (pll_seq's header).
 //
 // Retries (RV-7): a failed try is counted in HOLD; HELD_WINS windows in a row in LOCKED with no bad one clear the
 // count, so each loss of lock after lock has held starts from 0 and only a loop that cannot hold lock reaches
@@ -294,6 +296,7 @@ module pll_ctrl #(
     .cnt_done     (cnt_done),
     .cnt_count    (cnt_count),
     .lost_ref     (lost_ref),
+    .lost         (lost),
     .lost_ack     (lost_ack),
     .fc_hold      (fc_hold),
     .fc_active    (fc_active),

@@ -28,9 +28,18 @@
 // lost_ref is that flag in this domain, seen when REF runs again. From any state the sequencer then goes to LOST,
 // which drives what the override drives (pre = VMID, PFD and aid held, lock 0, lol and mon 1), keeps band and trim,
 // and raises lost_ack one period on; the watchdog releases its flag and, when lost_ref falls, the sequencer goes
-// back: to BIAS if the loss came in BIAS (its timer ran on), to CALFAIL if it came there, straight to ACQ with the
-// band and trim it held if they were in use (ACQ, TRACK, LOCKED, or a direct write's HOLD), and otherwise (a search
-// or calibration cut short) to PRESET; no bias wait. A write during LOST is kept for the way back.
+// back: to BIAS if the loss came in BIAS (its timer ran on), to CALFAIL if it came there, through HOLD straight to
+// ACQ with the band and trim it held if they were in use (ACQ, TRACK, LOCKED), to HOLD as it was (a loss in HOLD:
+// its failed try or write is then done), and otherwise (a search or calibration cut short) to PRESET; no bias
+// wait. A write during LOST is kept for the way back.
+//   The first REF periods after REF returns, before lost_ref rises, run on counts that span the stop: a window's
+// result (`done`) is not taken while the watchdog's `lost` itself is high (outside LOST, and but for a dead FB,
+// below). `lost` moves only while REF stands or, falling, while the sequencer is in LOST, so it is still at those
+// REF edges and needs no synchroniser there.
+//   FB stopped as well: the watchdog, on FB, cannot let go. LOST runs monitor windows; one that counts no FB edge
+// marks FB dead (fb_dead) and is a failed try, and the sequencer goes on as with a stopped FB (retries, CALFAIL)
+// under the override, which stays until FB runs again: the first window that then counts FB clears fb_dead, the
+// sequencer goes back to LOST, and the watchdog lets go. It never hangs.
 //
 // The gain calibration's arithmetic is serial (RV-11): one 28-bit adder stepped over CAL_TRIM's tap-settling wait
 // (see the calibration below) in place of the one-cycle 27-bit constant products, for the same trim.
@@ -71,6 +80,7 @@ module pll_seq #(
   input  logic [10:0] cnt_count,
   // REF watchdog (pll_wd)
   input  logic        lost_ref,
+  input  logic        lost,           // pll_wd's flag itself (FB domain; still whenever it is read: see above)
   output logic        lost_ack,
   // lock aid
   output logic        fc_hold,
@@ -104,7 +114,7 @@ module pll_seq #(
   localparam logic [3:0] S_LOST     = 4'd11;
 
   // where LOST goes back to (lost_go)
-  localparam logic [1:0] L_PRESET = 2'd0, L_ACQ = 2'd1, L_BIAS = 2'd2, L_PARK = 2'd3;
+  localparam logic [1:0] L_PRESET = 2'd0, L_HOLD = 2'd1, L_BIAS = 2'd2, L_PARK = 2'd3;
 
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
@@ -126,6 +136,7 @@ module pll_seq #(
   logic [1:0]     tries;              // failed tries since the last write or reset, or since lock held (RV-7)
   logic [3:0]     wins;               // monitor windows since ACQ entry; in LOCKED, windows in a row with no bad one
   logic [1:0]     lost_go;            // where LOST goes back to
+  logic           fb_dead;            // a window in LOST counted no FB edge; cleared by one that counts
   logic [1:0]     run;                // good windows in a row (TRACK) or bad windows in a row (LOCKED)
   logic           hold_direct;        // S_HOLD goes to ACQ (a direct write)
   logic           hold_fail;          // S_HOLD counts a failed try
@@ -136,7 +147,10 @@ module pll_seq #(
   wire [11:0] c_err = (c_ext >= 12'(CAL_CYC)) ? c_ext - 12'(CAL_CYC) : 12'(CAL_CYC) - c_ext;
   wire        w_good = (c_err <= 12'(LOCK_TOL));
   wire        w_bad  = (c_err >= 12'(MON_TOL));
-  wire        done   = cnt_done & ~cnt_start;          // a done of the window this sequencer started
+  // a done of the window this sequencer started, not one that spans a stopped REF (see the header)
+  wire        done   = cnt_done & ~cnt_start & ~(lost & ~fb_dead & (state != S_LOST));
+  wire        dead   = (state == S_LOST) & done & (cnt_count == '0);   // FB stopped too: LOST cannot end
+  wire        lost_now = lost_ref & ~fb_dead & ~dead;
 
   // ---- the gain calibration, serial (RV-11) ------------------------------------------------------------------------
   // With D = cnt_hi - cnt_lo and S = cnt_hi + cnt_lo, the trim is the first t in 0..7 that minimises
@@ -197,6 +211,7 @@ module pll_seq #(
       cal_m       <= '0;
       tries       <= '0;
       lost_go     <= L_PRESET;
+      fb_dead     <= 1'b0;
       lost_ack    <= 1'b0;
       wins        <= '0;
       run         <= '0;
@@ -225,6 +240,7 @@ module pll_seq #(
       if (done) begin
         last_count <= cnt_count;
         if (cnt_count == '0) mon <= 1'b1;              // FB stopped: flagged in every state
+        else fb_dead <= 1'b0;
       end
 
       case (state)
@@ -374,13 +390,19 @@ module pll_seq #(
 
         // ---- REF was lost: held, the filter at VMID, until the watchdog lets go -----------------------------------
         S_LOST:
-          if (!lost_ref) begin
+          if (dead) begin                                   // FB stopped too: a failed try, on as a stopped FB
+            fb_dead <= 1'b1;
+            fail = 1'b1;
+          end else if (!lost_ref) begin
             case (lost_go)
               L_BIAS:  ns = S_BIAS;                         // the bias timer ran on
               L_PARK:  ns = S_CALFAIL;
-              L_ACQ:   begin ns = S_HOLD; hold_direct <= 1'b1; end
+              L_HOLD:  ns = S_HOLD;                         // hold_direct and hold_fail say where to
               default: begin ns = S_PRESET; timer <= WTW'(SETTLE_TAP - 1); end
             endcase
+          end else if (done) begin                          // FB counted: the next window
+            cnt_start <= 1'b1;
+            cnt_long  <= 1'b1;
           end
 
         default: fail = 1'b1;
@@ -402,30 +424,34 @@ module pll_seq #(
           trim <= cfg_trim;
           hold_direct <= 1'b1;
           ret = 1'b1;
-          if (state == S_LOST) lost_go <= L_ACQ;
+          if (state == S_LOST) lost_go <= L_HOLD;
         end else if (state != S_BIAS && !(state == S_LOST && lost_go == L_BIAS)) begin
           hold_direct <= 1'b0;
           ret = 1'b1;
-          if (state == S_LOST) lost_go <= L_PRESET;
+          if (state == S_LOST) lost_go <= L_HOLD;           // HOLD with no flag: PRESET
         end
       end
       if (ret) ns = S_HOLD;
 
       // ---- a lost REF (pll_wd) wins over all else but reset --------------------------------------------------------
-      if (lost_ref) begin
+      if (lost_now) begin
         if (state != S_LOST) begin
           // where to go back to: the band and trim in use are kept and relocked from; a search or calibration cut
-          // short starts again from PRESET
-          if (state == S_BIAS)                                         lost_go <= L_BIAS;
-          else if (state == S_CALFAIL)                                 lost_go <= L_PARK;
-          else if (state == S_ACQ || state == S_TRACK || state == S_LOCKED ||
-                   (state == S_HOLD && hold_direct))                   lost_go <= L_ACQ;
-          else                                                         lost_go <= L_PRESET;
+          // short starts again from PRESET; a HOLD is finished as it was
+          cnt_start <= 1'b1;                                // LOST's windows: is FB running?
+          cnt_long  <= 1'b1;
+          if (state == S_BIAS)         lost_go <= L_BIAS;
+          else if (state == S_CALFAIL) lost_go <= L_PARK;
+          else if (state == S_HOLD)    lost_go <= L_HOLD;
+          else if (state == S_ACQ || state == S_TRACK || state == S_LOCKED) begin
+            lost_go     <= L_HOLD;
+            hold_direct <= 1'b1;
+            hold_fail   <= 1'b0;
+          end else                     lost_go <= L_PRESET;
         end
         ns = S_LOST;
         lol <= 1'b1;
         mon <= 1'b1;
-        hold_fail <= 1'b0;
       end
       lost_ack <= (state == S_LOST) && (ns == S_LOST);  // one period in LOST: its own flops drive the outputs
 

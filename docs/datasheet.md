@@ -194,6 +194,41 @@ arithmetic is about two thirds of it); power 1.81 mW at slow, 2.76 mW at fast, w
 the power row's 2.45 mW leaves it out: with it, lock power is about 4.3-5.2 mW (estimate: the row's figure plus the
 flow's at slow and fast), under the 9 mW row.
 
+## Registers and status (pll_ctrl, rtl/pll_ctrl.sv)
+
+The host's port is one register of 16 bits with a write strobe: each rising edge of `cfg_we` loads every field at
+once (a write). Writes must be at least 4 REF periods apart (the write crosses into the REF domain as a toggle and
+the held fields are copied two REF periods later). Every write restarts acquisition: it clears the try count, lol
+and mon, and goes through HOLD (one REF period) to ACQ (cfg_direct = 1) or to PRESET (cfg_direct = 0; a write
+during the bias wait lets the wait finish first). N follows a write two or three REF periods after the strobe.
+
+| field | bits | reset | what it sets |
+|---|---|---|---|
+| cfg_ndiv | 4:0 | 10000 (N = 16) | {P[3:0], S}, N = 2P + S; N = 10..16 are the ones the loop is designed for |
+| cfg_band | 3:0 | 8 | the band used with cfg_band_ovr = 1 or cfg_direct = 1 (0 is the fastest band) |
+| cfg_band_ovr | 1 | 0 | 1: no band search, the band from cfg_band (the gain calibration still runs unless cfg_trim_ovr) |
+| cfg_trim | 2:0 | 4 | the pump trim used with cfg_trim_ovr = 1 or cfg_direct = 1: Icp = 25 uA (6 + trim)/10 |
+| cfg_trim_ovr | 1 | 0 | 1: no gain calibration, the trim from cfg_trim |
+| cfg_aid_en | 1 | 1 | 1: the lock aid acts in ACQ before the PFD; 0: the PFD alone from ACQ on |
+| cfg_direct | 1 | 0 | 1: the write goes straight to ACQ with cfg_band and cfg_trim, from the filter as it is (no bias wait, preset, search or calibration): re-acquisition with a known band and trim |
+
+Status (outputs of pll_ctrl; flops of the REF domain, but for the REF watchdog's override, below):
+
+| bit | reset | meaning |
+|---|---|---|
+| lock | 0 | in LOCKED (entered after 2 monitor windows in a row with the FB count of 256 REF periods within 1 of 256) and the last window not bad (within 2) |
+| lol | 0 | sticky: a bad window in LOCKED (a count off by 3 or more), or a lost REF, since the last write or reset |
+| mon | 0 | the frequency monitor: set by a bad window in LOCKED (cleared by a good one and on entering LOCKED), by any window that counts no FB edge (FB stopped), and while REF is lost and in LOST; cleared by a write |
+| calfail | 0 | in CALFAIL: three tries failed without lock holding in between (the try count is cleared by 8 windows, 41 us, of held lock), and the loop is parked: filter at VMID, PFD and aid held, until a write or reset |
+| last_count | 0 | 11 bits: FB edges in the last window that ended (64 or 256 REF periods; 0: FB stopped) |
+| seq_state | 0 | 4 bits: 0 BIAS, 1 PRESET, 2 SEARCH, 3 CAL_LO, 4 CAL_HI, 5 CAL_TRIM, 6 ACQ, 7 TRACK, 8 LOCKED, 9 HOLD, 10 CALFAIL, 11 LOST (REF was lost) |
+
+A lost REF: the watchdog (pll_wd), on FB, flags REF stopped high or low within 9 FB periods of REF's last falling
+edge. At once, and while REF stays stopped, lock = 0, lol = mon = 1, the lock aid's lines low, the PFD held and the
+filter preset to VMID, so VCTRL settles inside W and CLKOUT at the band's VMID frequency. When REF returns, with
+any phase, the logic passes LOST and relocks from the band and trim it held (HOLD, ACQ, TRACK, LOCKED), or searches
+again if the loss cut a search or calibration short; never with a bias wait.
+
 ## Corner crossings (make crossings, schematic with the extracted pump, docs/crossings.md)
 
 The run of 2026-12-23 on commit 4af3642's circuits (before the V-to-I's rsil mix and filtered floor copy, the loop

@@ -197,6 +197,13 @@ unless a line says otherwise; the run is named where one made the figure.
   flops agree exactly (370 x 49 um2). Spreading it over several cycles would shrink it (an RTL change, not made).
 - **The flow's stale logs.** A failed flow step leaves its log, and the flow's make then takes the step as done:
   flow/run.py always starts from an empty build/flow/.
+- **A one-bit REF watchdog aliased (fixed before commit).** The first pll_wd sampled a REF toggle (one flop, 25 MHz)
+  on FB and flagged REF lost after 6 FB edges with no move. With FB slower than REF the samples alias: at f_ref / 2
+  (25 MHz) every sample reads the same level, and near it the runs are long. The logic bench found it at once: the
+  `calfail_x0.3` case (every frequency x0.3) never reached CALFAIL, and `drift_band_edge` never relocked, both
+  sent round LOST by false flags during their searches. Fix: a 4-bit Gray count of REF falling edges, which reads
+  still only when FB's period is a multiple of 16 REF periods (FB at 3.1 MHz or below); both cases pass again, and
+  the sequencer test holds FB at f_ref / 2 and 3.9 f_ref with no flag.
 
 ## Loop and benches
 
