@@ -3,7 +3,7 @@
 RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_wd.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
-.PHONY: cosim lint test-fc test-seq test-rtl reset layout layout-png flow
+.PHONY: cosim lint test-fc test-seq test-cal test-rtl reset layout layout-png flow
 
 # The logic through the kit's stock OpenROAD flow into build/flow/ (about 7 minutes on 2 cores), as bench `flow` runs it.
 flow:
@@ -46,7 +46,8 @@ test-fc: lint
 	  tb/tb_pll_fc.sv $(RTL) >build/tb/verilator.log
 	build/tb/vobj/Vtb_pll_fc
 
-# The sequencer's self-checking test (behavioural FB source in the bench), in Icarus and in Verilator.
+# The sequencer's self-checking test: states, monitor, retries (RV-7) and the REF watchdog (RV-10), with a
+# behavioural FB source and a REF that stops and restarts in the bench; in Icarus and in Verilator.
 test-seq: lint
 	iverilog -g2012 -Wall -Wno-timescale -o build/tb/tb_pll_seq.vvp tb/tb_pll_seq.sv $(RTL)
 	vvp -n build/tb/tb_pll_seq.vvp
@@ -54,8 +55,17 @@ test-seq: lint
 	  tb/tb_pll_seq.sv $(RTL) >build/tb/verilator_seq.log
 	build/tb/vobj_seq/Vtb_pll_seq
 
+# The serial gain calibration against the one-cycle formula (pll_seq alone, the bench as its FB counter), in Icarus
+# and in Verilator.
+test-cal: lint
+	iverilog -g2012 -Wall -Wno-timescale -o build/tb/tb_pll_cal.vvp tb/tb_pll_cal.sv rtl/pll_seq.sv
+	vvp -n build/tb/tb_pll_cal.vvp
+	verilator --binary --timing --x-initial-edge -Wno-lint -Wno-style -Wno-ZERODLY -Mdir build/tb/vobj_cal --top-module tb_pll_cal \
+	  tb/tb_pll_cal.sv rtl/pll_seq.sv >build/tb/verilator_cal.log
+	build/tb/vobj_cal/Vtb_pll_cal
+
 # Every RTL test.
-test-rtl: test-fc test-seq reset
+test-rtl: test-fc test-seq test-cal reset
 
 # The reset test (Icarus, four-state), as the sign-off bench `reset` runs it; prints unknown_outputs.
 reset:

@@ -289,7 +289,7 @@ def _ring_src(netlist):
 
 
 def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=True, direct=True, behav=None,
-              t_sw=1.0):
+              t_sw=1.0, ref_stop=None):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
     The logic is reset and then written once (cfg_ndiv = n; band and trim overridden unless None; aid enable;
@@ -297,6 +297,9 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     With behav = (fit_points, div_delay, tune_tau) the oscillator and dividers are the fitted behavioural stand-ins
     of bench/behav/pll_core_behav.spice (the specification's two-run form), the oscillator behind the tuning path's
     lag tune_tau (behav_models).
+    With ref_stop = (t_hold, level) REF's source stops at t_hold (> t_sw) and stays at level (0: low, 1: high) from
+    then on (the refloss bench); t_hold must lie at least 1 ns from the clock's edges, on a part of its period at
+    that level, so REF stops without a step. None (the default) leaves the deck as it was.
 
     Saved (wrdata, in this order): v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold)
     v(pre0) v(pre1) v(lock_a)."""
@@ -305,6 +308,22 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
         raise SimError(f"{COSIM} is missing: run 'make cosim' first")
     cfg = cfg_bits(n=n, band=band, trim=trim, aid=aid, direct=direct)
     half = 0.5 / F_REF
+    bref = f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : v(refc)"
+    if ref_stop is not None:
+        # REF stops at t_hold: 1 ns inside the clock's (pulse: 50 ps rise, high for half less 50 ps, 50 ps fall)
+        # high or low part of its period, as level asks, so that it stops without a step
+        try:
+            t_hold, level = ref_stop
+        except (TypeError, ValueError) as exc:
+            raise SimError(f"ref_stop {ref_stop!r} is not a (time, level) pair") from exc
+        if isinstance(level, bool) or level not in (0, 1):
+            raise SimError(f"ref_stop's level {level!r} is not 0 or 1")
+        ph = (t_hold - ref_delay) % (2 * half) if isinstance(t_hold, (int, float)) else math.nan
+        inside = (51e-12 + 1e-9 <= ph <= half - 1e-9) if level else (half + 51e-12 + 1e-9 <= ph <= 2 * half - 1e-9)
+        if not (math.isfinite(ph) and t_hold >= max(t_sw, ref_delay) + 1e-9 and inside):
+            raise SimError(f"ref_stop at {t_hold!r} s is not 1 ns after t_sw and inside the clock's "
+                           f"{'high' if level else 'low'} part: REF would stop with a step")
+        bref = f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : time < {t_hold:.6g} ? v(refc) : {vdd * level:.6g}"
     boot = " ".join(f"{0.7e-9 + k * BOOT_PERIOD:.4g} 0 {0.7e-9 + k * BOOT_PERIOD + 20e-12:.4g} {vdd} "
                     f"{0.7e-9 + (k + 0.5) * BOOT_PERIOD:.4g} {vdd} {0.7e-9 + (k + 0.5) * BOOT_PERIOD + 20e-12:.4g} 0"
                     for k in range(BOOT_EDGES))
@@ -319,7 +338,7 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
              "* matched edges (and pumps next to nothing) while the divider comes out of its power-up states; the",
              "* clock's first edge then leads FB's next edge by the start's phase error.",
              f"vrefc refc 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
-             f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : v(refc)",
+             bref,
              "xrefbuf ref refs vddd 0 sg13g2_buf_2",
              "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers;",
              "* its REF and FB inputs get the boot burst first, then the buffered REF and FB",

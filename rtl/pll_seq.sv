@@ -391,7 +391,8 @@ module pll_seq #(
         // ---- REF was lost: held, the filter at VMID, until the watchdog lets go -----------------------------------
         S_LOST:
           if (dead) begin                                   // FB stopped too: a failed try, on as a stopped FB
-            fb_dead <= 1'b1;
+            fb_dead     <= 1'b1;
+            hold_direct <= 1'b0;                            // HOLD counts it and goes to PRESET, not ACQ
             fail = 1'b1;
           end else if (!lost_ref) begin
             case (lost_go)

@@ -1,14 +1,24 @@
-// tb_pll_seq: self-checking test of pll_ctrl's sequencer, counts and monitor (Icarus and Verilator --binary).
+// tb_pll_seq: self-checking test of pll_ctrl's sequencer, counts, monitor, retries and REF watchdog, in Icarus and
+// in Verilator --binary.
 //
 // The FB source is behavioural, a stand-in for the analog loop that the sequencer's decisions need and no more:
-//   pre != 00 (a tap):   f_FB = f_band(band) * (1 + slope * (V_tap - VMID)) / N, V_tap - VMID = -0.1, 0, +0.1 V;
+//   pre != 00 (a tap):   f_FB = f_band(band) * scale * (1 + slope * (V_tap - VMID)) / N, V_tap - VMID = -0.1, 0,
+//                        +0.1 V;
 //   pre == 00, PFD held (the aid acts):    f_FB = f_ref * (1 + e_acq);
 //   pre == 00, PFD free (the loop tracks): f_FB = f_ref * (1 + e_lock);
 // and fb_stop stops it. f_band is a made-up table of VMID frequencies, 1500 to 600 MHz, falling with the band
-// code, with at least 2.5% between each band and N * f_ref at the N used here. The calibration sees
+// code, with at least 2.5% between each band and N * f_ref at the N used here; `scale` (1 but in the retry cases)
+// moves the whole table, as a die's drift would, so that a new search takes another band. The calibration sees
 // (cnt_hi - cnt_lo)/(cnt_hi + cnt_lo) = 0.1 V * slope, so the trim expected is the t minimising
 // |(6 + t) * 100 * slope - 455| (pll_ctrl.sv: CAL_TRIM, CAL_G_MILLI = 455): slope 0.56875/V gives trim 2 and 0.7583
 // gives 0 (each at its trim's centre, 4.55/(6 + t)); 0.355 gives 7 (trim 7 below 0.364/V).
+// Two forced modes set FB whatever the outputs: f_force > 0, FB free-running at f_force; fb_sync > 0, FB slaved to
+// REF, a rising edge every fb_sync REF periods at a REF falling edge + fb_off_ps + a jitter of up to +-fb_jit_ps
+// (the bench's LCG, the same in both simulators).
+// REF can be stopped (ref_stop: at its next edge to the level ref_lvl, stuck high or low) and restarted (ref_stop
+// cleared at any time: the next edge comes half a period later, so the phase is whatever the restart's time
+// makes it). A monitor counts the rises of the watchdog's flag (pll_wd's `lost`) inside and outside the REF-loss
+// cases; outside them it must never rise (the last line).
 // One line a case, then "N passed, M failed"; a failed case exits with $fatal at the end.
 
 `timescale 1ps / 1ps
@@ -19,7 +29,9 @@ module tb_pll_seq;
   localparam real FREF  = 50.0e6;
   localparam logic [3:0] S_BIAS = 4'd0, S_PRESET = 4'd1, S_SEARCH = 4'd2, S_CAL_LO = 4'd3, S_CAL_HI = 4'd4,
                          S_CAL_TRIM = 4'd5, S_ACQ = 4'd6, S_TRACK = 4'd7, S_LOCKED = 4'd8, S_HOLD = 4'd9,
-                         S_CALFAIL = 4'd10;
+                         S_CALFAIL = 4'd10, S_LOST = 4'd11;
+  localparam int  HELD_WINS = 8;        // pll_ctrl's default: windows of held lock that clear the try count
+  localparam int  HOLD_PS   = 5000000;  // REF held stopped in the REF-loss cases: 5 us
 
   logic       ref_clk = 1'b0;
   logic       fb_clk  = 1'b0;
@@ -44,7 +56,18 @@ module tb_pll_seq;
   real slope  = 0.56875;                 // relative frequency change a volt of VCTRL
   real e_acq  = 0.001;                  // FB error while the aid acts
   real e_lock = 0.0;                    // FB error while the PFD tracks
+  real scale  = 1.0;                    // the band table's drift
   bit  fb_stop = 1'b0;
+  real f_force = 0.0;                   // > 0: FB free-running at this frequency, whatever the outputs
+  int  fb_sync = 0;                     // > 0: FB slaved to REF, a rising edge every fb_sync REF periods ...
+  int  fb_off_ps = 0, fb_jit_ps = 0;    // ... at a REF falling edge + fb_off_ps +- up to fb_jit_ps
+
+  // the bench's pseudo-random source (FB jitter): x <- 1664525 x + 1013904223 (mod 2^32)
+  int unsigned lcg = 32'd12345;
+  function automatic int jitter(input int a);   // -a .. a
+    lcg = lcg * 32'd1664525 + 32'd1013904223;
+    jitter = int'((lcg >> 8) % (2 * a + 1)) - a;
+  endfunction
 
   function automatic real f_band(input logic [3:0] b);
     case (b)
@@ -59,20 +82,42 @@ module tb_pll_seq;
     real dv;
     int  n;
     n = 2 * ndiv[4:1] + ndiv[0];
-    if (pre != 2'b00) begin
+    if (f_force > 0.0) f_fb = f_force;
+    else if (pre != 2'b00) begin
       dv = (pre == 2'b01) ? -0.1 : (pre == 2'b11) ? 0.1 : 0.0;
-      f_fb = f_band(band) * (1.0 + slope * dv) / n;
+      f_fb = f_band(band) * scale * (1.0 + slope * dv) / n;
     end else if (pfd_hold) f_fb = FREF * (1.0 + e_acq);
     else                   f_fb = FREF * (1.0 + e_lock);
   endfunction
 
+  bit   ref_stop = 1'b0;                // 1: REF stops at its next edge to ref_lvl and stays there
+  logic ref_lvl  = 1'b0;
+  bit   ref_held = 1'b0;                // REF is standing
   always begin
     #(TREF / 2);
-    ref_clk = ~ref_clk;
+    if (ref_stop && ref_clk == ref_lvl) begin
+      ref_held = 1'b1;
+      wait (!ref_stop);                 // restarted: the next edge half a period on, at the restart's phase
+      ref_held = 1'b0;
+    end else ref_clk = ~ref_clk;
   end
   always begin
     if (fb_stop || !rst_n) #1000;
-    else begin
+    else if (fb_sync > 0) begin : slaved
+      longint tb, tr;                   // a REF falling edge; the next rising edge of FB
+      @(negedge ref_clk);
+      fb_clk = 1'b0;
+      tb = longint'($time);
+      while (fb_sync > 0 && !fb_stop && rst_n) begin
+        tr = tb;
+        while (tr <= longint'($time)) begin       // the next slot still ahead (fb_sync or fb_off_ps may have changed)
+          tb += fb_sync * TREF;
+          tr = tb + fb_off_ps + jitter(fb_jit_ps);
+        end
+        #(tr - longint'($time)) fb_clk = 1'b1;
+        #(fb_sync * TREF / 2) fb_clk = 1'b0;
+      end
+    end else begin
       #(0.5e12 / f_fb());
       fb_clk = ~fb_clk;
     end
@@ -80,19 +125,51 @@ module tb_pll_seq;
 
   // ---- observation (REF falling edges) ----------------------------------------------------------------------------
   logic [3:0] trail[$];                 // states entered since the last clear
+  int         trail_n[$];               // ... and the REF period (ref_n) of each entry
   int         up_cyc, dn_cyc, wins;     // REF periods of FCUP, FCDN; windows ended
+  int         ref_n = 0;                // REF falling edges since time 0
+  int         fb_n = 0, fb_at_fall = 0; // FB rising edges since time 0; their count at REF's last falling edge
+  time        t_ref_fall = 0;           // REF's last falling edge
   always @(negedge ref_clk) begin
+    ref_n++;
+    t_ref_fall = $time;
+    fb_at_fall = fb_n;
     if (fcup) up_cyc++;
     if (fcdn) dn_cyc++;
     if (dut.u_cnt.done) wins++;
   end
-  always @(seq_state) trail.push_back(seq_state);   // at the REF rising edge, ahead of the checks at falling edges
+  always @(posedge fb_clk) fb_n++;
+  always @(seq_state) begin             // at the REF rising edge, ahead of the checks at falling edges
+    trail.push_back(seq_state);
+    trail_n.push_back(ref_n);
+  end
 
   task automatic clear_obs();
     trail.delete();
+    trail_n.delete();
     trail.push_back(seq_state);
+    trail_n.push_back(ref_n);
     up_cyc = 0; dn_cyc = 0; wins = 0;
   endtask
+
+  // The watchdog (RV-10): rises of `lost` inside and outside the REF-loss cases, its longest run of FB edges with
+  // REF's count still (q), and any move of an output away from the lost values while `watch` is set.
+  bit mon_on = 1'b0, loss_case = 1'b0, watch = 1'b0;
+  int lost_in = 0, lost_out = 0, q_max = 0, glitches = 0;
+  always @(posedge dut.u_wd.lost) if (mon_on) begin
+    if (loss_case) lost_in++;
+    else begin
+      lost_out++;
+      $display("#   lost rose outside a REF-loss case at %0t ps, state %0d", $time, seq_state);
+    end
+  end
+  always @(posedge fb_clk) if (int'(dut.u_wd.q) > q_max) q_max = int'(dut.u_wd.q);
+
+  // the outputs as the watchdog's override drives them
+  function automatic bit lost_outs();
+    lost_outs = !lock && lol && mon && !fcup && !fcdn && pfd_hold && pre == 2'b10;
+  endfunction
+  always @(lock or lol or mon or fcup or fcdn or pfd_hold or pre) if (watch && !lost_outs()) glitches++;
 
   function automatic bit visited(input logic [3:0] s);
     visited = 1'b0;
@@ -114,11 +191,11 @@ module tb_pll_seq;
     end
   endtask
 
-  // Wait for n window ends.
+  // Wait for n window ends (or time out: 300 REF periods a window).
   task automatic wait_windows(input int n);
-    int w0;
+    int w0, i;
     w0 = wins;
-    while (wins < w0 + n) @(negedge ref_clk);
+    for (i = 0; i < 300 * n && wins < w0 + n; i++) @(negedge ref_clk);
   endtask
 
   task automatic write_cfg(input logic [4:0] n, input logic [3:0] b, input logic bo, input logic [2:0] t,
@@ -139,6 +216,7 @@ module tb_pll_seq;
     repeat (3) @(negedge ref_clk);
     rst_n = 1'b1;
     clear_obs();
+    mon_on = 1'b1;
   endtask
 
   // ---- bookkeeping ------------------------------------------------------------------------------------------------
@@ -146,6 +224,105 @@ module tb_pll_seq;
   task automatic verdict(input bit ok, input string line);
     if (ok) passed++; else failed++;
     $display("%s  %s", ok ? "PASS" : "FAIL", line);
+  endtask
+
+  // A lost REF (RV-10), from the state the caller has set up: REF stops at its next edge to `lvl`; the FB edges
+  // from REF's last falling edge to `lost` with the outputs showing the lost values (lock 0, lol 1, mon 1, fcup 0,
+  // fcdn 0, pfd_hold 1, pre 10) must be <= 9 (WD_FB + 3); they must stay so, and the state stand, for HOLD_PS; REF
+  // restarts phase_ps after that (an arbitrary phase); the outputs must not leave the lost values until the
+  // sequencer has left LOST; the states visited from the stop must read `want`, ending in s_end (LOCKED, or
+  // CALFAIL), with band want_b and trim want_t (-1: as before the loss), calfail = want_cf, and one rise of `lost`.
+  // need_pump: REF must have stopped with FCUP or FCDN high (in an aid's packet).
+  task automatic ref_loss(input string what, input logic lvl, input int phase_ps, input string want,
+                          input logic [3:0] s_end, input int want_b, input int want_t, input bit want_cf,
+                          input bit need_pump);
+    int         n_fb, n_bad, i, k, r_restart, r_back, in0, shift, eb, et;
+    bit         shown, pump0, halted, ok;
+    logic [3:0] st0, b0;
+    logic [2:0] tr0;
+    time        t_stop, t_show, t_restart;
+    string      dl, pump_s, lvl_s;
+    st0 = seq_state; b0 = band; tr0 = trim;
+    eb = (want_b < 0) ? int'(band) : want_b;
+    et = (want_t < 0) ? int'(trim) : want_t;
+    in0 = lost_in;
+    loss_case = 1'b1;
+    glitches = 0;
+    clear_obs();
+    ref_lvl = lvl;
+    ref_stop = 1'b1;
+    t_stop = $time;
+    lvl_s = lvl ? "high" : "low";
+    // the override: the FB edge (counted from REF's last falling edge) at which `lost` is up and every output
+    // shows it; the aid's lines as REF came to a stand (the first FB edge that finds it standing)
+    shown = 1'b0;
+    halted = 1'b0;
+    pump0 = 1'b0;
+    pump_s = "";
+    n_fb = -1;
+    t_show = 0;
+    for (i = 0; i < 200 && !shown; i++) begin
+      @(posedge fb_clk);
+      #1;
+      if (ref_held && !halted) begin
+        halted = 1'b1;
+        pump0 = fcup || fcdn;
+        if (need_pump) pump_s = fcup ? " in an FCUP packet" : fcdn ? " in an FCDN packet" : " (no packet)";
+      end
+      if (ref_held && dut.u_wd.lost && lost_outs()) begin
+        shown = 1'b1;
+        n_fb = fb_n - fb_at_fall;
+        t_show = $time - 1 - t_ref_fall;
+        watch = 1'b1;
+      end
+    end
+    // held: the outputs stay, the REF domain stands
+    n_bad = 0;
+    while ($time < t_stop + HOLD_PS) begin
+      @(posedge fb_clk);
+      #1;
+      if (!lost_outs() || seq_state != st0 || band != b0 || trim != tr0) n_bad++;
+    end
+    // REF back, at another phase
+    #(phase_ps);
+    ref_stop = 1'b0;
+    t_restart = $time;
+    shift = int'((t_restart + TREF / 2 - t_ref_fall) % TREF);
+    r_restart = ref_n;
+    wait_state(S_LOST, 10, k);
+    r_back = -1;
+    for (i = 0; i < 20 && seq_state == S_LOST; i++) @(negedge ref_clk);
+    if (seq_state != S_LOST) r_back = ref_n - r_restart;
+    watch = 1'b0;
+    if (k >= 0 && r_back >= 0) wait_state(s_end, 6000, k);
+    ok = shown && n_fb >= 1 && n_fb <= 9 && n_bad == 0 && glitches == 0 && k >= 0 && trail_str() == want
+      && calfail == want_cf && lock == (s_end == S_LOCKED) && band == 4'(eb) && trim == 3'(et)
+      && lost_in - in0 == 1 && !dut.u_wd.lost && !dut.lost_ref && (!need_pump || pump0);
+    $sformat(dl, "REF lost in %s, stopped %s%s: lost and its values on the outputs at FB edge %0d after REF's last fall (%0d ps; expect <= 9 edges), held %0d us (%0d samples off, %0d glitches to LOST's exit), restarted %0d ps off the old phase; LOST left %0d REF periods on, state %0d reached %0d periods after the restart; band %0d trim %0d (expect %0d %0d; before the loss %0d %0d), calfail %0d; states %s(expect %s)",
+             what, lvl_s, pump_s, n_fb, int'(t_show), HOLD_PS / 1000000, n_bad, glitches, shift, r_back, s_end,
+             ref_n - r_restart, band, trim, eb, et, b0, tr0, calfail, trail_str(), want);
+    verdict(ok, dl);
+    loss_case = 1'b0;
+  endtask
+
+  // No false flag: `lost` must not rise while REF runs, for n_ref REF periods with FB as the caller forced it.
+  task automatic no_flag(input string what, input int n_ref);
+    int  out0, f0, r0;
+    bit  ok;
+    string dl;
+    out0 = lost_out;
+    repeat (10) @(negedge ref_clk);                     // FB in its new mode (the generator changes at an edge)
+    q_max = 0;
+    f0 = fb_n; r0 = ref_n;
+    ok = !dut.u_wd.lost;
+    repeat (n_ref) begin
+      @(negedge ref_clk);
+      if (dut.u_wd.lost) ok = 1'b0;
+    end
+    ok = ok && lost_out == out0;
+    $sformat(dl, "no false flag, FB %s: %0d REF periods, FB/REF measured %.4f, lost rose %0d times, the watchdog's q at most %0d (a flag needs 6)",
+             what, ref_n - r0, real'(fb_n - f0) / (ref_n - r0), lost_out - out0, q_max);
+    verdict(ok, dl);
   endtask
 
   function automatic int trim_expect(input real s);
@@ -158,6 +335,14 @@ module tb_pll_seq;
       if (err < best) begin best = err; trim_expect = t; end
     end
   endfunction
+
+  // a run that hangs fails (the whole test is about 2 ms of simulated time)
+  initial begin
+    #20000000000;
+    $display("FAIL  the test did not end within 20 ms of simulated time");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "pll_seq test failed");
+  end
 
   initial begin
     int    w, i, k;
@@ -402,6 +587,199 @@ module tb_pll_seq;
       verdict(ok, dl);
     end
     fb_stop = 1'b0;
+
+    // ---- 12. a drifting die (RV-7): four losses of lock, each after lock has held 8 windows, all relock --------
+    // Each excursion: FB 2% off in TRACK and LOCKED (e_lock) until the sequencer leaves LOCKED for HOLD, and the
+    // band table scaled so that the search takes another band (2.5% or more from N f_ref each side, no band step
+    // at VLO): x 0.947 band 9, x 1.07 band 11, x 0.89 band 8, x 1.0 band 10. Then lock holds HELD_WINS windows.
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    ok = k >= 0 && dut.u_seq.tries == 2'd0;
+    $sformat(dl, "before the excursions: a write, lock after %0d periods, tries %0d", k, dut.u_seq.tries);
+    verdict(ok, dl);
+    begin : drift
+      real sc[4];
+      int  bx[4], t_hold, t_lock, r0, tr_loss, tr7, tr8;
+      sc[0] = 0.947; sc[1] = 1.07; sc[2] = 0.89; sc[3] = 1.0;
+      bx[0] = 9;     bx[1] = 11;   bx[2] = 8;    bx[3] = 10;
+      wait_windows(HELD_WINS);
+      for (int x = 0; x < 4; x++) begin
+        clear_obs();
+        r0 = ref_n;
+        scale  = sc[x];
+        e_lock = (x % 2 == 0) ? 0.02 : -0.02;
+        wait_state(S_HOLD, 4 * 260, t_hold);
+        e_lock = 0.0;
+        @(negedge ref_clk);                             // HOLD counted the try
+        tr_loss = dut.u_seq.tries;
+        wait_state(S_LOCKED, 6000, t_lock);
+        t_lock = (t_lock >= 0) ? ref_n - r0 : -1;
+        wait_windows(HELD_WINS - 1);
+        @(negedge ref_clk);
+        tr7 = dut.u_seq.tries;
+        wait_windows(1);
+        @(negedge ref_clk);
+        tr8 = dut.u_seq.tries;
+        ok = t_hold >= 0 && t_lock >= 0 && band == 4'(bx[x]) && trim == 3'd2 && tr_loss == 1 && tr7 == 1 && tr8 == 0
+          && lock && !calfail && !visited(S_BIAS) && visited(S_SEARCH) && seq_state == S_LOCKED;
+        $sformat(dl, "RV-7 excursion %0d of 4 (FB %s2%%, band table x %.3f): HOLD after %0d periods, relocked %0d periods (%.1f us) from the excursion's start, band %0d (expect %0d), trim %0d; tries %0d after the loss, %0d after 7 held windows, %0d after 8 (expect 1 1 0); lock %0d calfail %0d; states %s",
+                 x + 1, (x % 2 == 0) ? "+" : "-", sc[x], t_hold, t_lock, t_lock * 0.02, band, bx[x], trim, tr_loss, tr7,
+                 tr8, lock, calfail, trail_str());
+        verdict(ok, dl);
+      end
+      scale = 1.0;
+    end
+
+    // the clear is not unconditional: three losses, each after 7 windows of lock (one short of HELD_WINS): CALFAIL
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    begin : short_hold
+      int  tr[3], t_hold, n_lk;
+      bit  relocked;
+      relocked = (k >= 0);
+      clear_obs();
+      for (int x = 0; x < 3 && relocked; x++) begin
+        wait_windows(HELD_WINS - 1);                    // the 7th window's done: processed at the next rising edge
+        e_lock = 0.02;                                  // from here on the windows are bad
+        @(negedge ref_clk);
+        tr[x] = dut.u_seq.tries;
+        wait_state(S_HOLD, 4 * 260, t_hold);
+        e_lock = 0.0;
+        if (x < 2) begin
+          wait_state(S_LOCKED, 6000, k);
+          relocked = (k >= 0);
+        end
+      end
+      wait_state(S_CALFAIL, 10, k);
+      n_lk = 0;
+      foreach (trail[j]) if (trail[j] == S_LOCKED) n_lk++;
+      ok = relocked && k >= 0 && calfail && tr[0] == 0 && tr[1] == 1 && tr[2] == 2 && n_lk == 3
+        && trail[trail.size() - 1] == S_CALFAIL && trail[trail.size() - 2] == S_HOLD;
+      $sformat(dl, "RV-7 counter-case: three losses of lock each after 7 held windows: tries %0d %0d %0d before each (expect 0 1 2), CALFAIL after the third: calfail %0d; states %s",
+               tr[0], tr[1], tr[2], calfail, trail_str());
+      verdict(ok, dl);
+    end
+
+    // ---- 13. a lost REF (RV-10): in CALFAIL, and stuck high and stuck low in LOCKED, ACQ (in a packet), SEARCH and
+    // BIAS; then REF and FB lost together
+    ref_loss("CALFAIL", 1'b1, 3337, "10 11 10 ", S_CALFAIL, -1, -1, 1'b1, 1'b0);
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    wait_windows(1);
+    ref_loss("LOCKED", 1'b1, 14159, "8 11 9 6 7 8 ", S_LOCKED, -1, -1, 1'b0, 1'b0);
+    wait_windows(2);
+    ref_loss("LOCKED", 1'b0, 7777, "8 11 9 6 7 8 ", S_LOCKED, -1, -1, 1'b0, 1'b0);
+    // ACQ: a direct write with the band and trim in use; FB 30% fast (an FCDN packet of about 15 periods), then
+    // 30% slow (an FCUP packet of about 28); REF stopped 3 periods into the packet
+    begin : in_acq
+      logic [3:0] b;
+      logic [2:0] tt;
+      real        ea[2];
+      ea[0] = 0.3; ea[1] = -0.3;
+      for (int x = 0; x < 2; x++) begin
+        b = band; tt = trim;
+        e_acq = ea[x];
+        write_cfg(5'b10000, b, 1'b0, tt, 1'b0, 1'b1, 1'b1);
+        for (i = 0; i < 400 && !(fcup || fcdn); i++) @(negedge ref_clk);
+        repeat (3) @(negedge ref_clk);
+        ref_loss("ACQ", x == 0, x == 0 ? 19001 : 1234, "6 11 9 6 7 8 ", S_LOCKED, -1, -1, 1'b0, 1'b1);
+      end
+      e_acq = 0.001;
+    end
+    // SEARCH: a write (PRESET, then the search from band 0), REF stopped 100 periods into the search
+    for (k = 0; k < 2; k++) begin
+      write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+      wait_state(S_SEARCH, 100, w);
+      repeat (100) @(negedge ref_clk);
+      ref_loss("SEARCH", k == 0, k == 0 ? 11111 : 5555, "2 11 1 2 3 4 5 6 7 8 ", S_LOCKED, 10, 2, 1'b0, 1'b0);
+    end
+    // BIAS: 300 periods after a reset; back to BIAS, whose timer ran on through LOST
+    for (k = 0; k < 2; k++) begin : in_bias
+      int r0, n_bias;
+      do_reset();
+      r0 = ref_n;
+      repeat (300) @(negedge ref_clk);
+      ref_loss("BIAS", k == 0, k == 0 ? 16180 : 2718, "0 11 0 2 3 4 5 6 7 8 ", S_LOCKED, 10, 2, 1'b0, 1'b0);
+      n_bias = -1;
+      foreach (trail[j]) if (n_bias < 0 && trail[j] == S_SEARCH) n_bias = trail_n[j] - r0;
+      ok = n_bias >= 795 && n_bias <= 810;
+      $sformat(dl, "REF lost in BIAS (stopped %s): REF periods from reset to SEARCH, BIAS and LOST together, %0d (expect 795..810: BIAS_CYC = 800, the timer ran on through LOST)",
+               k == 0 ? "high" : "low ", n_bias);
+      verdict(ok, dl);
+    end
+
+    // REF and FB lost (FB stops after the flag, so it stays): with REF back and FB still stopped the sequencer must
+    // not hang in LOST (a window with no FB edge is a failed try, then as a stopped FB: CALFAIL), the override
+    // holding the outputs throughout; FB back, it stays parked; a write then relocks and the flag falls
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    begin : ref_and_fb
+      int  in0, n_off, t_cf, n_off2, t_lk;
+      bit  flagged, parked;
+      string tr1;
+      in0 = lost_in;
+      loss_case = 1'b1;
+      clear_obs();
+      ref_lvl = 1'b0;
+      ref_stop = 1'b1;
+      flagged = 1'b0;
+      for (i = 0; i < 200 && !flagged; i++) @(posedge fb_clk) flagged = dut.u_wd.lost;
+      repeat (3) @(posedge fb_clk);
+      fb_stop = 1'b1;
+      #2000000;
+      #4321 ref_stop = 1'b0;
+      n_off = 0;
+      t_cf = -1;
+      for (i = 0; i < 30000 && t_cf < 0; i++) begin
+        @(negedge ref_clk);
+        if (!lost_outs()) n_off++;
+        if (seq_state == S_CALFAIL) t_cf = i;
+      end
+      tr1 = trail_str();
+      ok = flagged && t_cf >= 0 && n_off == 0 && calfail && dut.u_wd.lost && visited(S_LOST) && !visited(S_BIAS);
+      $sformat(dl, "REF and FB lost in LOCKED (FB stopped after the flag), REF back: CALFAIL after %0d REF periods (no hang), outputs off the lost values at %0d REF edges, lost %0d; states %s",
+               t_cf, n_off, dut.u_wd.lost, tr1);
+      verdict(ok, dl);
+      fb_stop = 1'b0;
+      n_off2 = 0;
+      parked = 1'b1;
+      for (i = 0; i < 500; i++) begin
+        @(negedge ref_clk);
+        if (!lost_outs()) n_off2++;
+        if (seq_state != S_CALFAIL) parked = 1'b0;
+      end
+      write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+      wait_state(S_LOCKED, 8000, t_lk);
+      ok = parked && n_off2 == 0 && t_lk >= 0 && lock && !calfail && !dut.u_wd.lost && visited(S_LOST)
+        && !visited(S_BIAS) && lost_in - in0 == 1;
+      $sformat(dl, "REF and FB lost: FB back, parked for 500 periods %0d (outputs off %0d); a write: lock %0d after %0d periods, calfail %0d, lost %0d, flag rises %0d (expect 1); states %s",
+               parked, n_off2, lock, t_lk, calfail, dut.u_wd.lost, lost_in - in0, trail_str());
+      verdict(ok, dl);
+      loss_case = 1'b0;
+    end
+
+    // ---- 14. no false flag while REF runs: FB at the watchdog's hard rates, 2000 REF periods each --------------
+    f_force = 195.0e6;                                  // FB's top: N = 10 at the clamped VCTRL, 3.9 f_ref
+    no_flag("at 195 MHz (3.9 f_ref)", 2000);
+    f_force = 0.0;
+    fb_off_ps = TREF / 4; fb_jit_ps = 0;
+    fb_sync = 2;                                        // f_ref / 2: a one-bit REF toggle would read as stopped
+    no_flag("at 25 MHz (f_ref / 2, rising 5 ns after REF's falling edges)", 2000);
+    fb_off_ps = 0; fb_jit_ps = 2;
+    fb_sync = 1;                                        // f_ref, rising edges on REF's falling edges (+-2 ps)
+    no_flag("at 50 MHz (f_ref, rising within 2 ps of REF's falling edges)", 2000);
+    fb_sync = 0; fb_jit_ps = 0;
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    ok = k >= 0 && lock && !calfail;
+    $sformat(dl, "after the forced FB: a write relocks: lock %0d after %0d periods, calfail %0d", lock, k, calfail);
+    verdict(ok, dl);
+
+    // the watchdog over the whole test
+    ok = lost_out == 0 && lost_in == 10;
+    $sformat(dl, "no false flag over the whole test: lost rose %0d times outside the REF-loss cases (expect 0), %0d times in them (expect 10, one a loss)",
+             lost_out, lost_in);
+    verdict(ok, dl);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "pll_seq test failed");

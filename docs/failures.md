@@ -197,6 +197,18 @@ unless a line says otherwise; the run is named where one made the figure.
   flops agree exactly (370 x 49 um2). Spreading it over several cycles would shrink it (an RTL change, not made).
 - **The flow's stale logs.** A failed flow step leaves its log, and the flow's make then takes the step as done:
   flow/run.py always starts from an empty build/flow/.
+- **A stopped REF moves VCTRL out of W before any flag (open; RV-10).** In lock, the first FB edge with no REF edge
+  sets the PFD's DN and nothing resets it: the pump sinks Icp through R, a 315-350 mV step within R C2 = 11 ns, and
+  C1 slews on until the watchdog holds the PFD (within 9 FB periods). Model (logic bench): VCTRL 0.163 V from a
+  0.585 V lock point; transistors (refloss bench, tt): 260 mV from 680 mV, CLKOUT 645 MHz against the band's 675 MHz
+  at W's floor. After the flag the preset holds VCTRL at VMID, inside W. No logic can act before the missing edge is
+  due, so the fix owed is analog: a bound on an unmatched PFD pulse in lock. Rows refloss_vctrl_lo and
+  refloss_clkout_lo and the logic bench's listed misses stay on the pending list (docs/attempts/refloss_vctrl_lo-1.md).
+- **LOST could hang with FB stopped as well (fixed before commit).** The first LOST state left only when the
+  watchdog, on FB, let go: a REF that stopped and then an FB that stopped while it was left the logic in LOST after
+  REF came back, through host writes, until reset (logic bench, found by its author). Fix: LOST runs monitor windows,
+  and one that counts no FB edge is a failed try on as a stopped FB (CALFAIL under the override); the first window
+  that counts FB again takes the logic back to LOST and the watchdog lets go. Logic bench case `ref_and_fb_lost`.
 - **A one-bit REF watchdog aliased (fixed before commit).** The first pll_wd sampled a REF toggle (one flop, 25 MHz)
   on FB and flagged REF lost after 6 FB edges with no move. With FB slower than REF the samples alias: at f_ref / 2
   (25 MHz) every sample reads the same level, and near it the runs are long. The logic bench found it at once: the
