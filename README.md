@@ -165,7 +165,7 @@ The longer transistor runs, outside CI (each records its figures in docs/datashe
                        # (70 minutes beside a CI run, 2026-12-23)
 
 Other targets: `make flow` (the logic through the kit's stock OpenROAD flow into build/flow/, about 7 minutes on 2
-cores), `make test-rtl` (lint, the comparator and sequencer tests in Icarus and Verilator, the reset test), `make
+cores), `make test-rtl` (lint, the comparator, sequencer and calibration tests in Icarus and Verilator, the reset test), `make
 test-model` (the model's unit tests), `make logic` (the logic bench), `make model-variant K= DEADBAND= QUIET= PMAX=
 DHAND=` and `model/explore.sh PARAMS` (the aid's choice), `make plots` (the plots below, from a whole run's build/).
 

@@ -40,7 +40,7 @@ figures before it are commit 67ea345's.
 | DR-1 | bandwidth cancellation assumed f proportional to I | ring bench prints k and Kvco per band; pump current a fixed fraction of IREF_CP; gain calibration in pll_seq (counts at VLO and VHI set the trim; a gain under half of what trim 7 serves fails the try); model bw_mhz and pm_deg at every N and lock point, with the measured Kvco | model bench (CI run): bw_mhz 1.43-1.59 / 1.70-1.84 / 1.39-1.41 MHz at tt / slow / fast; hand check at N = 16: 1.37 / 1.84 / 1.47 MHz without delays against the model's 1.44 / 1.82 / 1.38 with them; the logic bench's calibration cases (a slope of 0.7583/V gives trim 0 as expected; a gain under half of what trim 7 serves ends in CALFAIL, parked) and the sequencer test's. The calibration's target is now drawn for the current-fed ring (CAL_G_MILLI 455, IREF_CP I_vi/3.69): the cold starts pick trim 3-4 at tt, 2 at fast and still 6-7 at slow (7 at N = 13 and 16), so little trim is left for a slower die (pending `trim_centre`) |
 | DR-2 | phase margin left out the REF sampling delay and R-C corners | the model's linear analysis with e^(-sT/2), the measured PFD and divider delays, and R, C1, C2 measured at the corner; its unit test against a hand-worked case | `make test-model` (51 passed): f_c 1.3484 MHz and PM 61.67 deg against the hand calculation in the test's comment; model bench pm_deg 61.3-61.5 / 59.7-60.6 / 60.0-60.1 deg at tt / slow / fast (CI run) |
 | DR-3 | floor current drifts and carries noise | floor from a VDD-free VGS reference, RC-filtered; ring bench at both temperature ends of each corner; supply push row; the model bench's drift figures | vdd_push met (RV-6 above); drift_margin_pct (model from the oscillator path measured at the four ends): -7.7..-1.5 / -5.2..+0.0 / -10.8..-5.5% at tt / slow / fast in the CI run of commit 549f2b0, now 7.01 / 2.43 / 4.89% (worst N and pair, CI run of commit c834f4e; RV-9); the noise by source (random-jitter estimate, model bench, CI run): the V-to-I, floor path included, gives 7.7 of the 9.9 ps at slow, N = 16 (22.1 of 24.1 before the attempts of docs/attempts/random_jitter-1..4.md; the floor's copy now reaches the ring through an RC-filtered mirror); random_jitter met at 10.66 ps (worst N), its stretch of 12 ps met (CI run of commit c834f4e) |
-| DR-4 | no recovery from drift, loss of lock or a change of N | pll_seq: retries on two bad windows, the aid stuck or no lock within 8 windows; a write restarts; CALFAIL after 3 tries | sequencer test (`make test-seq`, 19 passed) and logic bench cases (model): drift of -35% after lock relocks (band 3 to 1), N written 16 -> 12 -> 10 -> 16 relocks each time, calibration that cannot succeed ends in CALFAIL and stays parked, FB stopped at start and in lock |
+| DR-4 | no recovery from drift, loss of lock or a change of N | pll_seq: retries on two bad windows, the aid stuck or no lock within 8 windows; a write restarts; CALFAIL after 3 tries | sequencer test (`make test-seq`, 43 passed since RV-7 and RV-10's cases) and logic bench cases (model): drift of -35% after lock relocks (band 3 to 1), N written 16 -> 12 -> 10 -> 16 relocks each time, calibration that cannot succeed ends in CALFAIL and stays parked, FB stopped at start and in lock |
 | DR-5 | VCTRL above W lets the ring outrun the divider | pll_vi clamps its current; divider rows at the clamped top + 10%; logic-bench case starting at VCTRL = VDD in the top band | logic bench (model): the start at VDD in band 0 recovers (lock at 74.6 us); divider rows `div_speed` and `div_count` at every corner and both temperature ends (CI) |
 | DR-6 | NDIV0..3 could not encode N = 16 | NDIV[4:0] = {P, S}; reset value 5'b10000 | reset test (Icarus, `reset` bench): unknown_outputs = 0, reset_value_errors = 0, ndiv decodes to 16 in BIAS; divider rows (CI); logic bench writes N while locked |
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
