@@ -44,7 +44,7 @@
 // The gain calibration's arithmetic is serial (RV-11): one 28-bit adder stepped over CAL_TRIM's tap-settling wait
 // (see the calibration below) in place of the one-cycle 27-bit constant products, for the same trim.
 //
-// Parameter ranges (the counters' widths): BIAS_CYC, SETTLE_TAP, SETTLE_BAND 1..65535; SEARCH_CYC <= 2047 and
+// Parameter ranges (the counters' widths): BIAS_CYC, SETTLE_TAP, SETTLE_BAND 1..1023; SEARCH_CYC <= 2047 and
 // CAL_CYC <= 1023 (11-bit counts, 4 FB edges a REF period at most); LOCK_WINS, LOL_WINS 1..4; ACQ_WINS 1..16;
 // TRIES 1..4; HELD_WINS 1..15; CAL_G_MILLI < 2^14; SETTLE_TAP >= 45 (the serial calibration's 44 steps).
 
@@ -118,7 +118,7 @@ module pll_seq #(
 
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
-  localparam int WTW = 16;            // settle timer width
+  localparam int WTW = 10;            // settle timer width: BIAS_CYC = 800 is the longest wait
   // The calibration's sums, signed: 52000 * 2047 < 2^27 and 2 * CAL_G_MILLI * 4095 < 2^27.
   localparam int EW  = 28;
   localparam logic signed [EW-1:0] G2 = EW'(2 * CAL_G_MILLI);

@@ -1,7 +1,7 @@
 // pll_wd: the REF watchdog (RV-10). It runs on FB, which keeps running when REF stops, and flags a lost REF.
 //
-// REF side: a 4-bit counter of REF falling edges, held as its Gray code in flops (rg), so a sample taken while it
-// moves sees either the old or the new word. In lock FB's rising edges sit on REF's rising edges, half a period
+// REF side: a 4-bit counter of REF falling edges kept in Gray code (rg, flops; stepped through its binary value),
+// so a sample taken while it moves sees either the old or the new word. In lock FB's rising edges sit on REF's rising edges, half a period
 // from rg's changes, so each FB edge samples a settled word.
 //
 // FB side: rg through two flops (rs0, rs1) and one more (rs2) to see it move, as pll_cnt takes its Gray word.
@@ -42,17 +42,13 @@ module pll_wd #(
 );
 
   // ---- REF domain: the Gray-coded count, and `lost` taken back -----------------------------------------------------
-  logic [3:0] rb, rg;                 // binary count and its Gray code, both flops
+  logic [3:0] rg;                     // the count in Gray code
   logic [1:0] ls;
+  wire  [3:0] rb    = {rg[3], rg[3] ^ rg[2], rg[3] ^ rg[2] ^ rg[1], rg[3] ^ rg[2] ^ rg[1] ^ rg[0]};   // binary
   wire  [3:0] rb_nx = rb + 1'b1;
   always_ff @(negedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      rb <= '0;
-      rg <= '0;
-    end else begin
-      rb <= rb_nx;
-      rg <= rb_nx ^ (rb_nx >> 1);
-    end
+    if (!rst_ref_n) rg <= '0;
+    else            rg <= rb_nx ^ (rb_nx >> 1);
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) ls <= '0;
     else            ls <= {ls[0], lost};
