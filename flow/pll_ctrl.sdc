@@ -3,7 +3,7 @@
 # Three clocks, as pll_ctrl.sv's header builds them: REF (the sequencer, windows, the aid's decisions, every output),
 # FB (the divided oscillator: the aid's FB counter and the free-running Gray-coded edge counter) and the host's
 # write strobe cfg_we (the register block). No path joins two of them but through a synchroniser or a held-value
-# copy, listed below.
+# copy, listed below, and the REF watchdog's override (pll_wd's `lost`, an FB flop, gated into eight output bits).
 
 current_design pll_ctrl
 
@@ -34,12 +34,20 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 # path (clock latency ignored) in place of the meaningless edge-to-edge check, and no hold check.
 #
 # FB -> REF: the Gray-coded FB count (pll_cnt: gray_fb -> gs1, two flops), the aid's done toggle (pll_fc:
-# done_fb -> fd) and its acknowledge (go_fb[2] -> ak), each into two REF flops. The Gray word's bits must arrive
-# within one FB period of each other, so that a REF sample sees at most one bit moving: one FB period bounds them.
+# done_fb -> fd) and its acknowledge (go_fb[2] -> ak), and the watchdog's flag (pll_wd: lost -> ls, two flops, the
+# sequencer's lost_ref), each into two REF flops. The Gray word's bits must arrive within one FB period of each
+# other, so that a REF sample sees at most one bit moving: one FB period bounds them, and the single-bit toggles.
+# The flag also goes straight into the sequencer's logic (pll_seq: a window's `done` masked while `lost` is high),
+# with no synchroniser: it moves only while REF stands or while the sequencer is in LOST, where the mask is not
+# read (pll_seq's header). The same bound holds it: settled at every REF flop within one FB period of its edge.
 set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk] $fb_period
 # no hold check on a synchronised crossing: the two flops take either value
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
-# REF -> FB: the aid's round toggle go into two FB flops (pll_fc: go -> go_fb); one FB period.
+# REF -> FB: the aid's round toggle go into two FB flops (pll_fc: go -> go_fb); the watchdog's Gray-coded REF count
+# (pll_wd: rg, launched at REF's falling edge -> rs0, rs1), sampled by FB as pll_cnt's word is by REF: its bits must
+# arrive within 20 ns of each other (the word moves once a REF period), and in lock within the 10 ns between rg's
+# change and the FB edge that samples it; and the sequencer's acknowledge of a lost REF (pll_seq: lost_ack -> as,
+# two flops). One FB period bounds them all (a bound from a clock takes both of its launching edges).
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk] $fb_period
 # no hold check on a synchronised crossing: the two flops take either value
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
@@ -73,8 +81,20 @@ set_input_delay -clock cfg_we -min 2.0 $cfg_inputs
 
 # Outputs: every output is a REF flop (pfd_hold on the falling edge); the analog core and the host see each settled
 # 5 ns before the next REF rising edge (pfd_hold: the PFD's HOLD released before its first REF edge).
-set_output_delay -clock ref_clk -max 5.0 [all_outputs]
+set out_max 5.0
+set_output_delay -clock ref_clk -max $out_max [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
+
+# The REF watchdog's override (pll_ctrl.sv's header, pll_wd): `lost`, an FB flop, gated into fcup, fcdn, pre,
+# pfd_hold, lock, lol and mon. It is asynchronous to REF by design: it rises only while REF stands (the REF flops
+# under it stand still) and falls only once the sequencer's LOST state drives the same values, so no REF edge need
+# see it settled, and REF's output delay says nothing of it. Its own bound: the override reaches the pins within
+# one FB period of `lost`'s FB edge, the watchdog's own resolution. A max delay to a port counts the port's output
+# delay in the path, so the figure is one FB period beyond it. (Only `lost` goes from FB to an output; a bound to
+# ports outranks the clock-to-clock one above.) No hold check: the flop at each gate's other input stands still
+# when `lost` moves, and the FB -> REF false hold path above covers it.
+set override_ports [get_ports {fcup fcdn pre[*] pfd_hold lock lol mon}]
+set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to $override_ports [expr {$fb_period + $out_max}]
 
 # ---- derate -------------------------------------------------------------------------------------------------------
 # 5% on every cell and net delay, late and early, for the sign-off reading at the slow and fast corners.

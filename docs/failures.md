@@ -197,6 +197,12 @@ unless a line says otherwise; the run is named where one made the figure.
   flops agree exactly (370 x 49 um2). Spreading it over several cycles would shrink it (an RTL change, not made).
 - **The flow's stale logs.** A failed flow step leaves its log, and the flow's make then takes the step as done:
   flow/run.py always starts from an empty build/flow/.
+- **The watchdog's override was timed against REF (fixed).** `lost`, an FB flop ORed into seven outputs, was first
+  checked against REF's 5 ns output delay, which left it no time: -0.71 ns of setup slack at slow (flow bench, RTL of
+  commit 5d9de80). Fix: its own bound of one FB period to the outputs (flow/pll_ctrl.sdc).
+- **The real-rate power depended on what ran before (fixed).** OpenSTA gave the tie cells a default activity from
+  the clocks defined at its first power report, which fed 20 MHz into the reset release: the same design read 1.01
+  or 0.952 mW at slow. Fix: the tie cells and the default set idle (flow/corner_slack.tcl); 0.968 mW either way.
 - **A stopped REF moves VCTRL out of W before any flag (open; RV-10).** In lock, the first FB edge with no REF edge
   sets the PFD's DN and nothing resets it: the pump sinks Icp through R, a 315-350 mV step within R C2 = 11 ns, and
   C1 slews on until the watchdog holds the PFD (within 9 FB periods). Model (logic bench): VCTRL 0.163 V from a
