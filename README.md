@@ -72,13 +72,16 @@ their tests in docs/review.md. Rows on the pending list are marked so.
 | 5 reference spur, 20 samples | <= -35 dBc | -72.0 | -73.7 | -67.9 | schematic, extracted pump, pump bench | CI run |
 | 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.7 at N = 12, scaled (9.1) | 10.7 at N = 15, scaled (9.9) | 9.2 at N = 11, scaled (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic, extracted pump, locked bench | CI run |
+| 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic, extracted pump, locked bench | CI run |
+| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.45 + 0.94..1.42 = 3.39..3.87 | 2.20 + 0.94 = 3.14 | 2.71 + 1.42 = 4.13 | schematic and OpenROAD flow of pll_ctrl | CI run |
 | lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 3.64 | 2.40 | schematic, extracted pump, settling run | CI run |
 | lock held | >= 1 us | 4.73 | 4.67 | 4.32 | schematic, extracted pump, settling run | CI run |
 | count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 98.6 | 0; 92.5 | 0; 103.6 | schematic, extracted pump, locked bench | CI run |
 | model against transistors (phase response) | <= 20% | 4.6 | 8.3 | 3.6 | model and schematic, extracted pump, loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
-| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
+| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +0.604 ns, +0.049 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
+| flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 36,183 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
+| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 260 (pending); -30.6 (pending) | | | schematic, logic in d_cosim, refloss bench | CI run |
 | supply push at lock (own row, -40 / 125 C) | +-5% | +0.30 / -0.01 | +0.78 / +0.37 | -0.13 / -0.31 | schematic, ring bench | CI run |
 | pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 100.7-103.8 | 101.6; 100.3-103.0 | 101.1; 98.6-103.0 | schematic, extracted pump, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |

@@ -38,6 +38,7 @@ Runs:
 | 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 10.3 at N = 12 (9.1) | 10.7 at N = 15 (9.9) | 9.1 at N = 11 (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic and extracted pump, locked, CI run |
+| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.45 + 0.94..1.42 = 3.39..3.87 | 2.20 + 0.94 = 3.14 | 2.71 + 1.42 = 4.13 | schematic; OpenROAD flow of pll_ctrl, CI run |
 | - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 3.64 | 2.40 | schematic and extracted pump (settling run), loop, CI run |
 | - | lock held at the end of the run | >= 1 us | 4.73 | 4.67 | 4.32 | schematic and extracted pump (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | schematic, locked, CI run |
@@ -181,18 +182,33 @@ every corner and temperature (the sweep stops there, above the row's 2200 MHz an
 
 ## Logic (RTL)
 
-`make test-rtl`: Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 19 passed (Icarus and
-Verilator each), reset test unknown_outputs = 0. Logic bench around the model (`logic`, CI run): 0 failed checks,
-monitor_missed 0, monitor_false 0 (110 locked windows at N = 16 and 10), CALFAIL where calibration cannot succeed
-(no band fits, or a gain too weak to trim), relock after a drift past a band edge and after writes of N, recovery
-from VCTRL = VDD in the top band, the next band taken when the searched band's lock point lies below VLO. Through
-the kit's stock OpenROAD flow (bench `flow`, CI run; placed and routed,
-extracted parasitics, 5% derate): route violations 0, worst setup slack +1.65 ns (slow corner), worst hold slack
-+0.113 ns (fast corner); 4,581 cells, 57,083 um2 of standard cells (370 flops; pll_seq's single-cycle calibration
-arithmetic is about two thirds of it); power 1.81 mW at slow, 2.76 mW at fast, with every clock at its SDC period
-(FB at 200 MHz, its acquisition worst case) and OpenSTA's default activity. The decks run the logic as a model, so
-the power row's 2.45 mW leaves it out: with it, lock power is about 4.3-5.2 mW (estimate: the row's figure plus the
-flow's at slow and fast), under the 9 mW row.
+`make test-rtl`: Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 43 passed, calibration test
+17 passed (the serial calibration against the one-cycle formula: every tie and edge and 5,000 random count pairs at
+four gains, 0 mismatches) (Icarus and Verilator each), reset test unknown_outputs = 0. Logic bench around the model
+(`logic`, CI run): 0 failed checks, 2 listed misses (below), monitor_missed 0, monitor_false 0 (110 locked windows at
+N = 16 and 10), CALFAIL where calibration cannot succeed (no band fits, or a gain too weak to trim), relock after a
+drift past a band edge and after writes of N, four drift excursions past a band edge and back each relocked in 37.0
+us with calfail 0 at the end (RV-7), recovery from VCTRL = VDD in the top band, the next band taken when the searched
+band's lock point lies below VLO; REF stopped high and low in LOCKED, in ACQ inside a packet and in the search:
+flagged within 9 FB periods, VCTRL held at VMID and the oscillator inside the band's range from 100 ns after the
+flag, relock from the kept band 11.9 us after REF returns (32.0 us through a new search); REF and FB lost together:
+CALFAIL with no hang; no false flag over 36 runs. Listed misses (signoff/pending, ref_loss_excursion): before the
+flag, a REF stopped in lock leaves the PFD's DN on and VCTRL falls to 0.163-0.180 V, 142-168 ns under W (model).
+
+REF stopped on transistors (`refloss`, tt; the whole PLL in lock at N = 16, REF stuck after three cycles, logic in
+d_cosim): flag at the core 8.57 FB periods after REF's last falling edge (row refloss_flag <= 9); over the next ten
+FB periods VCTRL 680 -> 260 mV (stuck low; 273 stuck high) before the flag and 552 mV at the tenth, toward VMID;
+CLKOUT 645-771 MHz against the lock band's 675-848 MHz over W (rows refloss_vctrl_lo and refloss_clkout_lo not met:
+pending).
+
+Through the kit's stock OpenROAD flow (bench `flow`; placed and routed, extracted parasitics, 5% derate): route
+violations 0, worst setup slack +0.604 ns (slow corner), worst hold slack +0.049 ns (fast corner); 2,595 cells,
+36,183 um2 of standard cells (345 flops; was 57,083 um2 with the one-cycle calibration products: row flow_area
+<= 38,055, RV-11). Power at the logic's real clock rates (REF and FB at 50 MHz, the strobe and every other input
+idle; OpenSTA's propagation, so the clock network, the flops' clock pins and leakage, with the data toggles of the
+counters that run in lock left out: a rough count of 14 flop toggles a REF period adds 4-5%): 0.935 mW at slow, 1.420
+mW at fast; with every clock at its SDC period (FB at 200 MHz) 1.45 and 2.21 mW. The IP in lock at 800 MHz is the
+locked bench's analog power plus this: the README's power row.
 
 ## Registers and status (pll_ctrl, rtl/pll_ctrl.sv)
 

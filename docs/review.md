@@ -11,13 +11,17 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 
 ## Review of the built PLL (RV-7 to RV-13)
 
-RV-7, RV-10 and RV-11 are the logic's (a later issue), RV-12 the lock aid's (a later issue; row aid_saving on the
+RV-7, RV-10 and RV-11 are the logic's (their rows below: the RTL of commit b06eff5, the flow of commit 27857f1,
+bench runs of 2026-12-24), RV-12 the lock aid's (a later issue; row aid_saving on the
 pending list). "Bench runs" here are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-23 of the circuits
 of the commit that adds the filtered floor copy to pll_vi (the slow model bench on a copy of the same tree); the
 figures before it are commit 67ea345's.
 
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
+| RV-7 | every third loss of lock in a chip's life parked the PLL in CALFAIL | pll_seq: 8 monitor windows in a row in LOCKED with no bad one (41 us, longer than any relock, far shorter than the time between a die's temperature excursions) clear the try count | logic bench (model, design point): four drift excursions past a band edge and back (the table 1 -> 0.65 -> 1, 35%) each lose lock and relock in 37.0 us (bands 0, 4, 0, 4), calfail 0 at the end; with lock held only 15 us between them the third loss ends in CALFAIL (drift_short_hold: the clear is not unconditional). Sequencer test (Icarus and Verilator): four excursions relock in 2109 REF periods each, tries 1 after the loss, 1 after 7 held windows, 0 after 8; three losses after 7 windows each end in CALFAIL. Fault tries_clear (the clear removed) fails the logic bench (caught on a copy) |
+| RV-10 | a lost REF was invisible and could run CLKOUT to the V-to-I clamp | pll_wd: a 4-bit Gray count of REF's falling edges sampled on FB; 6 FB edges with no move raise `lost` (within 9 FB periods of REF's last falling edge), ORed into the outputs at once (lock 0, lol and mon 1, FCUP and FCDN 0, PFD held, filter preset to VMID); the sequencer's LOST state takes over with the same values, the watchdog lets go by handshake, and the loop relocks from the band and trim it held (or searches again after a search cut short), with no bias wait; with FB stopped as well, LOST ends on a window with no FB edge (no hang) | sequencer test: REF stopped high and low in LOCKED, ACQ inside a packet, SEARCH, BIAS and CALFAIL: flagged at the 9th FB edge every time, no output off its value until LOST ends, relock by 8 11 9 6 7 8 (LOCKED), 6 11 9 6 7 8 (ACQ), 2 11 1 2 ... 8 (SEARCH), the bias timer run on through LOST; no flag with FB at 195, 50 (edges on REF's falling edges) and 25 MHz over 2000 REF periods each. Logic bench (model): flagged in 9 FB periods (168-202 ns), VCTRL held at VMID (0.575 V) and the oscillator at -0.5% (inside the band's -12.3..+11.1%) from 100 ns after the flag, relock 11.9 us (kept band) or 32.0 us (search) after REF's return; REF and FB lost: CALFAIL with no hang, relock after FB returns and a write; 0 false entries into LOST over 36 runs. Transistors (refloss bench, tt): the flag at the core 8.57 FB periods after REF's last falling edge (row refloss_flag). Not met: before the flag the PFD's DN, set by the first FB edge with no REF edge, sinks Icp through R and VCTRL leaves W (transistors: 260 mV from 680; model: 0.163 V from 0.585), rows refloss_vctrl_lo and refloss_clkout_lo and the logic bench's listed misses on the pending list (ref_loss_excursion); no logic can act before the missing edge is due: the fix owed is analog |
+| RV-11 | budgets that did not add up | the calibration's arithmetic serial (one 28-bit adder over CAL_TRIM's 48-period tap wait, four passes of 11 steps: the gain check and the trim's three bits from the signs of (11 + 2m) 1000 D - 2 CAL_G_MILLI S); the flow prints the logic's power at its real clock rates; the README's power row is analog + logic | calibration test (tb_pll_cal, Icarus and Verilator): 0 mismatches against the one-cycle formula over every tie and edge and 5,000 random count pairs at four gains. Flow bench (commit 27857f1): 36,183 um2 against 57,083 (-36.6%; row flow_area <= 38,055), 2,595 cells, setup +0.604 ns, hold +0.049 ns, 0 route violations; power at real rates (REF and FB 50 MHz, inputs idle; the clock network, flops and leakage, data toggles left out: a rough 14 flop toggles a REF period add 4-5%) 0.935 mW slow, 1.420 mW fast, against 1.45 / 2.21 mW at the SDC's rates. CI time printed by step (make test) |
 | RV-8 | the phase margin left out the tuning path's lag | the model bench measures the path at N = 16's lock point in its characterisation (modelchar's tune deck: a 20 mV VCTRL step on one of two copies of the oscillator path, their clock edges compared, and an .ac of the V-to-I into the held rail) and fits a pole and delay (slow 4.92 ns pole + 4.88 ns delay, tt 4.01 + 3.66, fast 3.51 + 3.22; tt's fit -4.48 deg against -4.49 measured at the crossover); the linear loop, the event model (one pole of that lag on the oscillator's control) and the settling run's d_osc (an RC of the same lag; the stale Cvbp 60f gone, VBP loaded by a copy of the ring's source) take it; C2 1.3 -> 0.8 pF for the phase; VBN's 0.6 pF removed (with the floor's copy on its own diode it lagged the path to 9.2 ns at slow) | model/test_model.cpp: a hand-worked loop with a 5 ns pole and 2 ns delay (f_c 1.34729 MHz, 3.394 deg lost); tests/test_modelchar.py: a known lag read back, the fit refused when off. pm_deg with the path (model bench runs): 60.06-60.61 deg tt, 59.13-60.23 slow, 58.29-58.57 fast (3.3 deg over the row at fast; 55.5 deg at slow, N = 10, with C2 1.3 pF). The path against its hand figure for VBP alone: within 30% now, but only since VBN's pole joined the measured lag (pending `tune_path_hand_gap`) |
 | RV-9 | a loop calibrated at one temperature lost its band at the other | R_vi and R_fl are 77% rppd and 23% rsil in series (+844 ppm/K), so the tuning current falls with VR; R_X 22 kOhm (docs/attempts/drift_margin-1.md); the loop filter's R the same mix, so the bandwidth holds as IREF_CP falls with temperature | ring bench: drift at the lock point over the four ends, span 0.30-0.31% tt, 3.34-3.61% slow, 2.58-2.83% fast (was up to 20.1% at fast), df/dVDD at most 0.05 / 0.14 / 0.05 of Kvco at tt / slow / fast (vdd_sens_ratio; was 0.31); model bench: drift_margin_pct 7.01% tt, 2.43% slow, 4.89% fast (worst N and pair; was -7.7, -5.2, -10.8%), and the ramps from the worst pair's first end to its other (150 us, N = 16 and the worst N) held lock with no search, VCTRL inside W, bw_mhz and pm_deg at the far end inside their rows. Its cost in random jitter at slow (13.05 against 12.18 ps) is mended: 10.66 ps with the floor's copy filtered (docs/attempts/random_jitter-4.md) |
 | RV-13 | the random-jitter row read its worst N from N = 16's sources, scaled | the worst scaled N other than 16 gets its own ISF and .noise at its own lock point; the row takes the largest of each N's own (where simulated) or scaled figure | tests/test_rj.py: the selection rule in both orders, garbled figures refused. Model bench runs: own against scaled 10.57 / 10.90 ps at slow (N = 13; the row reads N = 15's scaled 10.66), 10.26 / 10.65 ps at tt (N = 12), 9.12 / 9.17 ps at fast (N = 11); before the filtered floor copy 13.05 / 13.11 ps at slow (N = 12). Since commit cb5072b the own run is made at slow only, the rows' corner (CI time) |
