@@ -145,7 +145,10 @@ def test_band_margins_sign_and_order():
         rl.band_margins(float("nan"), 810e6, 700e6, 900e6)
 
 
-def test_core_deck_stops_ref_only_when_asked():
+def test_core_deck_stops_ref_only_when_asked(tmp_path, monkeypatch):
+    fake = tmp_path / "pll_ctrl_cosim.so"     # the deck names the cosim model; no build is needed to write it
+    fake.write_bytes(b"")
+    monkeypatch.setattr(pb, "COSIM", fake)
     e = {"header": "* h", "netlist": "* n", "vdd": VDD}
     kw = dict(n=16, band=2, trim=4, v_vc=0.67, v_vctrl=0.67, ref_delay=63e-9, t_stop=400e-9, save="x.txt",
               aid=False, direct=True, t_sw=55e-9)
