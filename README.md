@@ -19,8 +19,10 @@ weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) 
 docs/review.md): the V-to-I's resistors and the loop filter's R are part rsil so the band and the bandwidth hold
 from -40 to 125 C (drift_margin met at every corner), the floor's copy reaches the ring through an RC-filtered
 mirror (random jitter at slow 13.05 -> 10.66 ps), the tuning path's lag is in the loop model (C2 0.8 pF for the
-phase), and random jitter's worst N is simulated at its own lock point at slow. The results table below is the clean-clone
-CI run of commit cb5072b. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
+phase), and random jitter's worst N is simulated at its own lock point at slow. The logic now lives through a chip's
+life: a try count cleared by held lock (RV-7), a REF watchdog that holds the loop when REF stops and relocks when it
+returns (RV-10), and a serial calibration that takes its area from 57,083 to 36,183 um2, with its power at real clock
+rates in the IP's power row (RV-11). The results table below is the clean-clone CI run of commit da84124. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
 kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
 netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
@@ -53,9 +55,9 @@ characterisations made in the same bench run at that corner), the schematic (tra
 areas and estimated wire loads) or the extracted layout. The charge pump alone is drawn: wherever pll_cp appears
 (pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
 capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
-signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: only aid_saving, not built yet
-and on the pending list, fails) by `.ci/run` in a clean clone of commit cb5072b on 2026-12-23 (49.3 minutes on 8 cores,
-nothing else running; the plots are drawn from the CI run of commit c834f4e, the same circuits); every bench and corner is in docs/datasheet.md, and the review findings with
+signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving, not built yet, and
+the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail, all three on the pending list) by `.ci/run` in a
+clean clone of commit da84124 on 2026-12-24 (45.4 minutes on 8 cores, nothing else running; the plots are drawn from the CI run of commit c834f4e, the same circuits); every bench and corner is in docs/datasheet.md, and the review findings with
 their tests in docs/review.md. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
@@ -152,8 +154,8 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 49.3 minutes
-on 8 cores, commit cb5072b, nothing else running (commit c834f4e: 56 minutes, of which the faults 20: signoff runs
+whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 45.4 minutes
+on 8 cores, commit da84124, nothing else running (spec check 31.9, faults 11.6; commit cb5072b: 49.3; commit c834f4e: 56 minutes, of which the faults 20: signoff runs
 a fault's corners two at a time, so the model bench's oscillator table now runs in four decks side by side and the
 worst N's own random-jitter run is made at slow only; docs/failures.md):
 

@@ -8,9 +8,11 @@ separate capacitors). Model figures come from the C++ loop model around the Veri
 characterisations made in the same bench run at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: only
-  aid_saving, not built yet, fails, and it is on the pending list) in a clean clone by `.ci/run`, commit cb5072b,
-  2026-12-23, 49.3 minutes on 8 cores with nothing else running (spec check 35.4, faults 12.5). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
+- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving,
+  not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail; all three are on the
+  pending list) in a clean clone by `.ci/run`, commit da84124, 2026-12-24, 45.4 minutes on 8 cores with nothing else
+  running (spec check 31.9, faults 11.6; 4 faults caught). The analog circuits are those of commit cb5072b's CI run,
+  and every analog figure came out the same. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
   -40 C, bcs R and C); the ring, divider and cp benches at -40 and 125 C of each corner; the pump bench at 20
   mismatch samples a corner. The plots are drawn from the CI run of commit c834f4e (the same circuits; its figures
   are the same but for the model's last digits, its oscillator table having been read with other time steps).

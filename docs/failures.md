@@ -203,6 +203,10 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The real-rate power depended on what ran before (fixed).** OpenSTA gave the tie cells a default activity from
   the clocks defined at its first power report, which fed 20 MHz into the reset release: the same design read 1.01
   or 0.952 mW at slow. Fix: the tie cells and the default set idle (flow/corner_slack.tcl); 0.968 mW either way.
+- **A unit test needed the cosim model (fixed).** The refloss bench's deck test called core_deck, which refuses to
+  write a deck without build/cosim/pll_ctrl_cosim.so; in a working tree it passed, but `make test` runs the unit
+  tests before `make cosim`, and the first clean-clone CI run of commit 8ae6eaf stopped there. Fix: the test names a
+  stand-in file, as tests/test_pllbench.py does.
 - **A stopped REF moves VCTRL out of W before any flag (open; RV-10).** In lock, the first FB edge with no REF edge
   sets the PFD's DN and nothing resets it: the pump sinks Icp through R, a 315-350 mV step within R C2 = 11 ns, and
   C1 slews on until the watchdog holds the PFD (within 9 FB periods). Model (logic bench): VCTRL 0.163 V from a

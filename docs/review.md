@@ -12,7 +12,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 ## Review of the built PLL (RV-7 to RV-13)
 
 RV-7, RV-10 and RV-11 are the logic's (their rows below: the RTL of commit b06eff5, the flow of commit 27857f1,
-bench runs of 2026-12-24), RV-12 the lock aid's (a later issue; row aid_saving on the
+bench runs of 2026-12-24; the same figures in the CI run of commit da84124), RV-12 the lock aid's (a later issue; row aid_saving on the
 pending list). "Bench runs" here are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-23 of the circuits
 of the commit that adds the filtered floor copy to pll_vi (the slow model bench on a copy of the same tree); the
 figures before it are commit 67ea345's.
