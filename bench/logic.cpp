@@ -29,26 +29,28 @@ enum { S_BIAS = 0, S_PRESET = 1, S_SEARCH = 2, S_ACQ = 6, S_TRACK = 7, S_LOCKED 
 
 int errors = 0, missed = 0, falses = 0, listed = 0;
 
-void check(bool ok, const char* name, const char* fmt, ...) {
+// One case line; a failed check counts in bench_errors, or, for a listed miss, in listed_misses.
+void vreport(bool ok, bool is_listed, const char* name, const char* fmt, va_list a) {
   char msg[1200];
+  std::vsnprintf(msg, sizeof msg, fmt, a);
+  if (!ok) ++(is_listed ? listed : errors);
+  std::printf("# case %s: %s: %s\n", name, ok ? "ok" : is_listed ? "MISS (listed)" : "FAIL", msg);
+}
+
+void check(bool ok, const char* name, const char* fmt, ...) {
   va_list a;
   va_start(a, fmt);
-  std::vsnprintf(msg, sizeof msg, fmt, a);
+  vreport(ok, false, name, fmt, a);
   va_end(a);
-  if (!ok) ++errors;
-  std::printf("# case %s: %s: %s\n", name, ok ? "ok" : "FAIL", msg);
 }
 
 // A check that fails on the design as it stands and is kept as a listed miss (signoff/pending names it): printed
 // "MISS (listed)" and counted in listed_misses, not in bench_errors. If it passes it prints ok.
 void check_listed(bool ok, const char* name, const char* fmt, ...) {
-  char msg[1200];
   va_list a;
   va_start(a, fmt);
-  std::vsnprintf(msg, sizeof msg, fmt, a);
+  vreport(ok, true, name, fmt, a);
   va_end(a);
-  if (!ok) ++listed;
-  std::printf("# case %s: %s: %s\n", name, ok ? "ok" : "MISS (listed)", msg);
 }
 
 // Cold start: reset, the host writes N (no overrides); run until the lock flag has stood `held`, or calfail, or t_max.

@@ -200,6 +200,11 @@ unless a line says otherwise; the run is named where one made the figure.
 - **The watchdog's override was timed against REF (fixed).** `lost`, an FB flop ORed into seven outputs, was first
   checked against REF's 5 ns output delay, which left it no time: -0.71 ns of setup slack at slow (flow bench, RTL of
   commit 5d9de80). Fix: its own bound of one FB period to the outputs (flow/pll_ctrl.sdc).
+- **The serial calibration alone left the logic just over RV-11's area (fixed).** With the watchdog added, the RTL of
+  commit cc070dd routed to 38,110 um2 against the 38,055 asked (flow bench): the clock tree builder had put buf_8 at
+  all 76 clock buffers, hung 43 dummy-load inverters at light leaves, and the hold repair at a 0.1 ns margin added 38
+  delay cells. Fix: clock buffers buf_2 and buf_4 only, no dummy loads (skew within 10 ps), hold margin 0.05 ns
+  (flow/config.mk), and a 10-bit settle timer and a Gray-only REF count in the RTL: 36,183 um2, hold slack +0.049 ns.
 - **The real-rate power depended on what ran before (fixed).** OpenSTA gave the tie cells a default activity from
   the clocks defined at its first power report, which fed 20 MHz into the reset release: the same design read 1.01
   or 0.952 mW at slow. Fix: the tie cells and the default set idle (flow/corner_slack.tcl); 0.968 mW either way.
