@@ -9,16 +9,21 @@ COSIM := build/cosim/pll_ctrl_cosim.so
 flow:
 	python3 flow/run.py
 
-# The drawn charge pump: its GDS from the layout script (gdstk), into build/ (never committed); the layout's PNG in
-# the docs from that GDS (KLayout's Python, $PYTHON_EXE; not run by CI).
-layout: build/layout/pll_cp.gds
+# The drawn blocks, the charge pump and the ring: their GDS from their layout scripts (gdstk), into build/ (never
+# committed); the layouts' PNGs in the docs from those GDS (KLayout's Python, $PYTHON_EXE; not run by CI).
+layout: build/layout/pll_cp.gds build/layout/pll_ring.gds
 
 build/layout/pll_cp.gds: layout/pll_cp.py
 	mkdir -p build/layout
 	python3 layout/pll_cp.py $@
 
-layout-png: build/layout/pll_cp.gds
-	$(PYTHON_EXE) layout/png.py $< docs/pll_cp_layout.png
+build/layout/pll_ring.gds: layout/pll_ring.py layout/pll_cp.py
+	mkdir -p build/layout
+	python3 layout/pll_ring.py $@
+
+layout-png: build/layout/pll_cp.gds build/layout/pll_ring.gds
+	$(PYTHON_EXE) layout/png.py build/layout/pll_cp.gds docs/pll_cp_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/pll_ring.gds docs/pll_ring_layout.png 1000 680
 
 # pll_ctrl as a d_cosim model: Verilator through ngspice's vlnggen script. vlnggen names its output after a *.v
 # source; given *.sv sources it writes ".so", renamed here.
@@ -92,16 +97,18 @@ unit:
 	python3 -m pytest -q tests
 
 # signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
-# The pump's own configuration (a few minutes, mostly one core) runs beside the PLL's; its output is printed whole
-# after the PLL's, and either run's failure fails the target.
+# The drawn blocks' own configurations, the pump's and the ring's (a few minutes each, mostly one core), run beside
+# the PLL's; their output is printed whole after the PLL's, and any run's failure fails the target.
 signoff: cosim model logic layout
 	mkdir -p build
 	signoff run signoff/cp.toml >build/signoff_cp.log 2>&1 & cp=$$!; \
+	  signoff run signoff/ring.toml >build/signoff_ring.log 2>&1 & ring=$$!; \
 	  signoff run signoff/pll.toml; pll=$$?; \
-	  wait $$cp; cpst=$$?; \
+	  wait $$cp; cpst=$$?; wait $$ring; ringst=$$?; \
 	  echo "---- signoff run signoff/cp.toml (run beside the PLL's) ----"; cat build/signoff_cp.log; \
-	  echo "signoff/cp.toml exit $$cpst, signoff/pll.toml exit $$pll"; \
-	  test $$cpst -eq 0 -a $$pll -eq 0
+	  echo "---- signoff run signoff/ring.toml (run beside the PLL's) ----"; cat build/signoff_ring.log; \
+	  echo "signoff/cp.toml exit $$cpst, signoff/ring.toml exit $$ringst, signoff/pll.toml exit $$pll"; \
+	  test $$cpst -eq 0 -a $$ringst -eq 0 -a $$pll -eq 0
 
 # Wall time of each bench run of the last whole run, in seconds: from the run folder's first file (the header
 # signoff writes at the run's start) to its newest file. Read from file times; a report, it gates nothing.

@@ -14,10 +14,8 @@ and for reading each sweep's held currents, slope and dead zone. Exits non-zero 
 simulation fails, a line is not read or the crossing lies outside the sweep.
 """
 import math
-import re
 import sys
 import time
-from pathlib import Path
 
 import pllbench as pb
 import pumpchar as pc
@@ -27,48 +25,6 @@ POINTS = ((0.35, "035"), (0.80, "080"))     # W's ends (pllbench.W_LO, W_HI) and
 DUT = "pll_cp"
 # the rest of pumpchar.fixture's blocks; the kit's buffers come from its own .include of the stdcell library
 OTHERS = ("pll_bias", "pll_vi", "pll_pfd", "pll_fcpump", "pll_lf")
-ROOT = Path(__file__).resolve().parent.parent
-
-_SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.I | re.M)
-_INCLUDE = re.compile(r"""^[ \t]*\.inc\w*[ \t]+['"]?([^'"\s]+)""", re.I | re.M)
-
-
-def subckts(text, depth=0):
-    """Names (lower case) of the subcircuits that a netlist defines, in order, through its .include files too."""
-    if depth > 8:
-        raise pb.SimError("netlist: .include nested deeper than 8")
-    names = []
-    for m in re.finditer(f"{_SUBCKT.pattern}|{_INCLUDE.pattern}", text, re.I | re.M):
-        if m.group(1):
-            names.append(m.group(1).lower())
-        else:
-            path = Path(m.group(2))
-            if not path.is_file():
-                raise pb.SimError(f"netlist: included file {path} is missing")
-            names += subckts(path.read_text(), depth + 1)
-    return names
-
-
-def assemble(netlist, spice_dir=ROOT / "spice"):
-    """The fixture's netlist: the configuration's one, which must define pll_cp once, and after it the schematic
-    of each other block it lacks. None of those files may define pll_cp (only the configuration's is simulated)."""
-    own = subckts(netlist)
-    if own.count(DUT) != 1:
-        raise pb.SimError(f"$SIGNOFF_NETLIST defines {DUT} {own.count(DUT)} times, once needed")
-    parts = [netlist]
-    for cell in OTHERS:
-        if cell in own:
-            continue
-        text = (Path(spice_dir) / f"{cell}.spice").read_text()
-        names = subckts(text)
-        if DUT in names or cell not in names:
-            raise pb.SimError(f"spice/{cell}.spice defines {names}: {cell} and never {DUT} needed")
-        parts.append(f"* {cell}: schematic, added by the cp bench\n{text}")
-        own += names
-    dup = sorted({n for n in own if own.count(n) > 1})
-    if dup:
-        raise pb.SimError(f"subcircuits defined twice: {dup}")
-    return "\n".join(parts)
 
 
 def _number(x, name):
@@ -87,7 +43,7 @@ def figures(z035, z080):
 def main():
     start = time.time()
     e = pb.env()
-    e["netlist"] = assemble(e["netlist"])
+    e["netlist"] = pb.assemble(e["netlist"], DUT, OTHERS)
     zero, lines = {}, []
     for vctrl, name in POINTS:
         r = pc.sweep(e, vctrl, TRIM, tag=f"sweep_{name}")

@@ -11,7 +11,7 @@ drift; each run's sign of correction (its first correction steps VCTRL up in the
 leading one, and its phase error ends nearer zero than it started); error_reduction_pct = 100 (1 - d_last/d_first), printed only when both signs are
 right (else the row fails as unmeasured); count_error (CLKOUT periods per FB period minus N, largest magnitude
 over both runs) and power_mw (the core's supply over the ten cycles, CLKOUT into 100 fF; the larger run).
-Schematic (transistors); logic as the RTL of pll_ctrl in d_cosim, through the kit's buffer cells.
+Transistors (the drawn pump and ring extracted, the other blocks schematics); logic as the RTL of pll_ctrl in d_cosim, through the kit's buffer cells.
 """
 import sys
 import time

@@ -1,7 +1,7 @@
 """Benches `model` and `loop`: the PLL's loop model from its blocks at one corner, then the corner's transistor loop.
 
 python3 bench/model.py model
-  1. Characterises every block at this corner in this command (bench/modelchar.py; schematic, transistors): the
+  1. Characterises every block at this corner in this command (bench/modelchar.py; transistors, the drawn pump and ring extracted): the
      oscillator path's CLKOUT frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
      measured, 0.95 V and VDD: the clamp); the PFD and pump's net charge per REF cycle against phase at VMID, trim
      4, by the pump bench's own sweep (bench/pumpchar.py), its slope over +-150 ps, scaled to W's ends by the
@@ -15,7 +15,7 @@ python3 bench/model.py model
   2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`, then
      `pllmodel PARAMS cold 16 cold_trace.txt`: the cold start at N = 16 as a trace (docs/plot.py cold draws it).
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
-     every N and lock point: figures of the model) and the characterisation's own (figures of the schematic),
+     every N and lock point: figures of the model) and the characterisation's own (transistor figures),
      with a hand calculation of the bandwidth at N = 16 beside the model's.
   4. The drift over temperature and supply (drift_figures, RV-9): N = 16's lock band at W's ends and VMID at the
      four ends (-40 / 125 C x 1.14 / 1.26 V) as ratios to this corner's table, drift_margin_pct at every N, then
@@ -170,8 +170,8 @@ RAIL_C_HAND = 2.55e-12
 
 
 def print_tuning(tp):
-    """The tuning path's figures (schematic, tune_deck) and their hand figures; see modelchar's section."""
-    print(f"# tuning path (schematic) at N = {N_LOOP}'s lock point, band {tp['band']}, VCTRL {tp['vctrl']:.4f} V: "
+    """The tuning path's figures (transistors, tune_deck) and their hand figures; see modelchar's section."""
+    print(f"# tuning path (transistors) at N = {N_LOOP}'s lock point, band {tp['band']}, VCTRL {tp['vctrl']:.4f} V: "
           f"step {mc.TUNE_DV * 1e3:.0f} mV, {tp['f0'] / 1e6:.2f} -> {tp['f1'] / 1e6:.2f} MHz; ring current "
           f"{tp['i0'] * 1e6:.1f} uA")
     print(f"tune_tau_g_ns = {tp['tau_g'] * 1e9:.3f}")
@@ -192,7 +192,7 @@ def print_tuning(tp):
 
 
 def drift_figures(e, params):
-    """drift_margin_pct at every N (model, from a measurement of the schematic): the N = 16 lock band's frequency at
+    """drift_margin_pct at every N (model, from a transistor measurement): the N = 16 lock band's frequency at
     W's ends and VMID at both temperature ends and both supply ends (two decks, one a temperature, run side by
     side), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them. Then the ramp
     (RV-9, pllmodel ramp on this command's parameter file) from drift_margin's worst pair of two different ends
@@ -209,7 +209,7 @@ def drift_figures(e, params):
         for t, f in runs:
             table.update(mc.parse_drift(f.result()[0], t, pts))
     ratios = {end: [f / f0 for f, f0 in zip(fs, base)] for end, fs in table.items()}
-    print(f"# drift (schematic): band {band}, f at W_LO, VMID, W_HI against this corner's table, at each end")
+    print(f"# drift (transistors): band {band}, f at W_LO, VMID, W_HI against this corner's table, at each end")
     for (t, vdd), r in sorted(ratios.items()):
         tag = f"{'m' if t < 0 else ''}{abs(t)}c_{int(round(vdd * 100))}"
         print(f"drift_vmid_pct_{tag} = {100 * (r[1] - 1):.2f}")
@@ -339,7 +339,7 @@ def model_bench(e, figures=True):
     print(f"# cold-start trace at N = {N_LOOP} in cold_trace.txt (model): "
           + " ".join(ln for ln in cold.splitlines() if ln.startswith("coldstart_us")))
     print(f"model_s = {time.time() - t0:.1f}")
-    print("# characterisation at this corner (schematic, transistors)")
+    print("# characterisation at this corner (transistors: the drawn pump and ring extracted, the other blocks schematics)")
     vlo, vmid, vhi = params["taps"]
     print(f"r_kohm = {params['r_ohm'] / 1e3:.4g}")
     print(f"c1_pf = {params['c1_f'] * 1e12:.4g}")

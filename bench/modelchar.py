@@ -530,7 +530,7 @@ def _num(x):
 
 def write_params(path, p):
     """Write the model's parameter file (the lead's contract, read by build/model/pllmodel) from dict p."""
-    lines = ["# PLL model parameters, characterised at one corner by bench/model.py (schematic, transistors)"]
+    lines = ["# PLL model parameters, characterised at one corner by bench/model.py (transistors: the drawn pump and ring extracted, the other blocks schematics)"]
     vs = list(p["osc_v"])
     if len(vs) < 3 or vs != sorted(vs) or len(set(vs)) != len(vs):
         raise ModelCharError(f"osc_v must be ascending, 3 or more points: {vs}")

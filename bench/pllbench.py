@@ -1,4 +1,5 @@
-"""Decks and ngspice runs shared by the loop and locked benches.
+"""Decks and ngspice runs shared by the loop and locked benches, and the netlists of the command benches that
+simulate one block from the configuration around schematics of the others (cp, ring_top).
 
 A command bench of signoff starts in the project's root with SIGNOFF_HEADER (models, .temp, .param vdd),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD set, and with ngspice's start-up
@@ -79,6 +80,52 @@ def values(log, key):
             except ValueError as exc:
                 raise SimError(f"unparsed line: {line!r}") from exc
     return rows
+
+
+_SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.I | re.M)
+_INCLUDE = re.compile(r"""^[ \t]*\.inc\w*[ \t]+['"]?([^'"\s]+)""", re.I | re.M)
+
+
+def subckts(text, depth=0):
+    """Names (lower case) of the subcircuits that a netlist defines, in order, through its .include files too."""
+    if depth > 8:
+        raise SimError("netlist: .include nested deeper than 8")
+    names = []
+    for m in re.finditer(f"{_SUBCKT.pattern}|{_INCLUDE.pattern}", text, re.I | re.M):
+        if m.group(1):
+            names.append(m.group(1).lower())
+        else:
+            path = Path(m.group(2))
+            if not path.is_file():
+                raise SimError(f"netlist: included file {path} is missing")
+            names += subckts(path.read_text(), depth + 1)
+    return names
+
+
+def assemble(netlist, dut, others, spice_dir=ROOT / "spice"):
+    """A command bench's netlist: the configuration's one ($SIGNOFF_NETLIST), which must define the device under
+    test `dut` once, and after it the schematic spice_dir/{cell}.spice of each of `others` that it lacks. None of
+    those files may define the dut (only the configuration's is simulated), each must define its cell, and no
+    subcircuit may be defined twice."""
+    dut = dut.lower()
+    own = subckts(netlist)
+    if own.count(dut) != 1:
+        raise SimError(f"$SIGNOFF_NETLIST defines {dut} {own.count(dut)} times, once needed")
+    parts = [netlist]
+    for cell in others:
+        if cell in own:
+            continue
+        path = Path(spice_dir) / f"{cell}.spice"
+        text = path.read_text()
+        names = subckts(text)
+        if dut in names or cell not in names:
+            raise SimError(f"{path} defines {names}: {cell} and never {dut} needed")
+        parts.append(f"* {cell}: schematic, added by the bench around {dut}\n{text}")
+        own += names
+    dup = sorted({n for n in own if own.count(n) > 1})
+    if dup:
+        raise SimError(f"subcircuits defined twice: {dup}")
+    return "\n".join(parts)
 
 
 def bits(code, width):

@@ -1,4 +1,4 @@
-"""Bench `pump`: the PFD and charge pump at the lock point, with mismatch (transistors, schematic).
+"""Bench `pump`: the PFD and charge pump at the lock point, with mismatch (transistors: the drawn pump and ring extracted).
 
 At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with samples), in $SIGNOFF_DIR:
 1. the lock point at N = 16 (pllbench.lock_point: band search and VCTRL on the oscillator path, with the coarser

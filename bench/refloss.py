@@ -24,7 +24,7 @@ worse of the two:
   tap's design value) and 0.80 V, from the lock-point search of this same command;
   vctrl_end_mv, vc_end_mv: VCTRL's and VC's (C1's) means over the record's last 1.25 ns, toward the VMID preset.
 A table (comment lines) gives each whole FB period after the stop: CLKOUT's frequency, VCTRL and VC at its end.
-Schematic (transistors); logic as the RTL of pll_ctrl in d_cosim (with pll_wd), through the kit's buffer cells.
+Transistors (the drawn pump and ring extracted, the other blocks schematics); logic as the RTL of pll_ctrl in d_cosim (with pll_wd), through the kit's buffer cells.
 """
 import math
 import sys

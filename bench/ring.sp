@@ -56,6 +56,11 @@ RTC TCN 0 1k tc1=1e-3
 BTC TEMPN 0 V=temper
 * start kick: ring nodes held apart at the operating point, then released
 .ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0
+* rshunt: 1 TOhm from every node to ground (1 pA a volt, against the tens of uA the deck reads): the band caps'
+* bottom plates behind an off switch float at dc, and with the extracted ring's devices (pre_layout=0) the operating
+* point at ss -40 C, VCTRL = 0.75 V failed by gmin and source stepping in 12 of 64 runs (docs/failures.md); as a
+* netlist option, so that every reset keeps it (set in .control, it was lost)
+.option rshunt=1e12
 .control
 set num_threads=1
 option method=trap

@@ -1,13 +1,13 @@
 """Random jitter of the locked PLL at N = 16 and at the worst N, estimated (bench `model`, rows random_jitter and
 its stretch).
 
-An estimate of the model from the blocks' schematics at this corner, never the jitter of a noiseless transient:
-the ring's impulse sensitivity function (ISF) from charge kicks in one transient, the noise sources from ngspice
-`.noise` (default sparse solver, not KLU) at the cycle's bias points, each source's phase noise shaped by the loop's
-linear transfer (model/linear.h) and integrated over 10 kHz..25 MHz.
+An estimate of the model from the blocks' transistor netlists at this corner (the drawn pump and ring extracted),
+never the jitter of a noiseless transient: the ring's impulse sensitivity function (ISF) from charge kicks in one
+transient, the noise sources from ngspice `.noise` (default sparse solver, not KLU) at the cycle's bias points, each
+source's phase noise shaped by the loop's linear transfer (model/linear.h) and integrated over 10 kHz..25 MHz.
 
 Steps 1-4 run at two lock points of the corner: N = 16's, then the worst N's (below).
-1. ISF (transient, schematic). The oscillator path of the model's characterisation (modelchar.osc_path: bias, V-to-I,
+1. ISF (transient, transistors). The oscillator path of the model's characterisation (modelchar.osc_path: bias, V-to-I,
    ring, buffer into 100 fF, prescaler as load) at N's lock point of the corner (the band and VCTRL of the model's
    `# N = <N> linear:` line: the cold start's band; the ring sets its own rail VR there), VCTRL held. A short run
    gives the period T; then the same deck twice, side by side, without and with kicks: ISF_NODE_KICKS kicks of DQ (a
@@ -353,18 +353,53 @@ def device_psd(names, data, groups, total="onoise_spectrum"):
 
 
 def subckt_device(netlist, cell, name, nodes):
-    """The device line `name` of subcircuit `cell` with its four nodes checked against `nodes` (d g s b, as written
-    there): (model and parameters as text). A changed cell raises: the deck must be rewritten for it."""
+    """The device `name` of subcircuit `cell` with its four nodes checked against `nodes` (d g s b, as written
+    there): (model and parameters as text). A changed cell raises: the deck must be rewritten for it.
+
+    An extracted netlist (every device named X and a number) renumbers its devices and lists each drawn finger
+    alone: there the fingers whose gate and bulk are nodes[1] and nodes[3] and whose drain and source are nodes[0] and nodes[2]
+    (either way round) stand for it, all of one model, width and length: one line with m = their number (times
+    their own m) and each junction's area and perimeter the fingers' mean, so that the copy draws the drawn
+    device's current and junctions."""
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
     if not body:
         raise RjError(f"subcircuit {cell} not in the netlist")
-    for line in body.group(0).splitlines():
-        w = line.split()
+    lines = [line.split() for line in body.group(0).splitlines()[1:-1]]
+    for w in lines:
         if w and w[0].upper() == name.upper():
             if [x.upper() for x in w[1:5]] != [x.upper() for x in nodes]:
                 raise RjError(f"{cell}.{name}: nodes {w[1:5]}, {nodes} expected")
             return " ".join(w[5:])
-    raise RjError(f"{name} not in {cell}")
+    if not all(re.fullmatch(r"X\d+", w[0], re.I) for w in lines if w and w[0][:1].upper() in "XM"):
+        raise RjError(f"{name} not in {cell}")           # a schematic: its devices have their names
+    d, g, s_, b = (x.upper() for x in nodes)
+    fingers = [w for w in lines if len(w) > 5 and w[0][:1].upper() in "XM" and w[2].upper() == g
+               and w[4].upper() == b and sorted((w[1].upper(), w[3].upper())) == sorted((d, s_))]
+    if not fingers:
+        raise RjError(f"{name} not in {cell}, and no device there has its nodes {nodes}")
+    params = [dict(kv.split("=", 1) for kv in w[6:] if "=" in kv) for w in fingers]
+    models = {w[5] for w in fingers}
+    sizes = {(_si(p.get("w")), _si(p.get("l"))) for p in params}
+    if len(models) != 1 or len(sizes) != 1:
+        raise RjError(f"{cell}: the fingers standing for {name} differ: {sorted(models)}, {sorted(sizes)}")
+    m = sum(_si(p.get("m", "1")) for p in params)
+    out = [fingers[0][5], f"w={params[0]['w']}", f"l={params[0]['l']}", f"m={m:g}"]
+    for key in ("as", "ad", "ps", "pd"):
+        if all(key in p for p in params):
+            out.append(f"{key}={sum(_si(p[key]) for p in params) / len(params):.6g}")
+    out += [f"{k}={v}" for k, v in params[0].items() if k not in ("w", "l", "m", "as", "ad", "ps", "pd")]
+    return " ".join(out)
+
+
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _si(text):
+    """A SPICE number with its scale suffix (8u, 64.1255p, 0.81279m, 1meg); a missing or garbled one raises."""
+    hit = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", str(text or "").lower())
+    if not hit:
+        raise RjError(f"not a SPICE number: {text!r}")
+    return float(hit.group(1)) * _SI.get(hit.group(2) or "", 1.0)
 
 
 # ---- decks -------------------------------------------------------------------------------------------------------

@@ -46,8 +46,8 @@ GAP = 600                  # between active islands of one row (Act.b 0.21, pSD 
 class Drawing:
     """The top cell and the bookkeeping of terminals (stub ends) and stubs."""
 
-    def __init__(self):
-        self.cell = gdstk.Cell("pll_cp")
+    def __init__(self, name="pll_cp"):
+        self.cell = gdstk.Cell(name)
 
     def rect(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)

@@ -46,8 +46,8 @@ CP_TEXT = (ROOT / "spice/pll_cp.spice").read_text()
 
 
 def test_assemble_adds_the_other_blocks_once_and_pll_cp_only_from_the_configuration():
-    text = cp.assemble(CP_TEXT)
-    names = cp.subckts(text)
+    text = pb.assemble(CP_TEXT, cp.DUT, cp.OTHERS)
+    names = pb.subckts(text)
     assert names[0] == "pll_cp" and names.count("pll_cp") == 1
     assert sorted(names) == sorted(["pll_cp", *cp.OTHERS])
     assert text.startswith(CP_TEXT)                           # the configuration's pump, as given
@@ -55,23 +55,23 @@ def test_assemble_adds_the_other_blocks_once_and_pll_cp_only_from_the_configurat
 
 def test_assemble_keeps_a_block_that_the_configuration_already_holds():
     pfd = (ROOT / "spice/pll_pfd.spice").read_text()
-    names = cp.subckts(cp.assemble(CP_TEXT + pfd))
+    names = pb.subckts(pb.assemble(CP_TEXT + pfd, cp.DUT, cp.OTHERS))
     assert names.count("pll_pfd") == 1
 
 
 def test_assemble_follows_an_include(tmp_path):
     f = tmp_path / "pll_cp_extracted.spice"
     f.write_text(".subckt pll_cp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS\n.ends\n")
-    assert "pll_cp" in cp.subckts(cp.assemble(f'* cells\n.include "{f}"\n'))
+    assert "pll_cp" in pb.subckts(pb.assemble(f'* cells\n.include "{f}"\n', cp.DUT, cp.OTHERS))
     with pytest.raises(pb.SimError):
-        cp.assemble(f'.include "{tmp_path / "absent.spice"}"\n')
+        pb.assemble(f'.include "{tmp_path / "absent.spice"}"\n', cp.DUT, cp.OTHERS)
 
 
 @pytest.mark.parametrize("netlist", ["* nothing\n", CP_TEXT + CP_TEXT,
                                      "* .subckt pll_cp in a comment\n"])
 def test_assemble_refuses_a_netlist_without_one_pll_cp(netlist):
     with pytest.raises(pb.SimError):
-        cp.assemble(netlist)
+        pb.assemble(netlist, cp.DUT, cp.OTHERS)
 
 
 def test_assemble_refuses_a_block_file_that_defines_pll_cp(tmp_path):
@@ -79,7 +79,7 @@ def test_assemble_refuses_a_block_file_that_defines_pll_cp(tmp_path):
         (tmp_path / f"{cell}.spice").write_text((ROOT / f"spice/{cell}.spice").read_text())
     (tmp_path / "pll_lf.spice").write_text((ROOT / "spice/pll_lf.spice").read_text() + CP_TEXT)
     with pytest.raises(pb.SimError):
-        cp.assemble(CP_TEXT, tmp_path)
+        pb.assemble(CP_TEXT, cp.DUT, cp.OTHERS, tmp_path)
 
 
 # ---- the bench's run, with ngspice replaced by a known log ---------------------------------------------------

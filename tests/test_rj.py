@@ -289,6 +289,36 @@ def test_subckt_device():
         rj.subckt_device(net, "pll_vi", "XMS", ["VR", "VBP", "VDD", "VDD"])
 
 
+EXTRACTED = """* pll_ring, extracted by Magic
+.subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS
+X0 VDD VDD VDD VDD sg13_lv_pmos ad=1.52p pd=8.38u as=64.1p ps=0.81m w=8u l=2u pre_layout=0
+X1 vr VBP VDD VDD sg13_lv_pmos ad=1.6p pd=8u as=1.2p ps=6u w=8u l=2u pre_layout=0
+X2 VDD VBP vr VDD sg13_lv_pmos ad=2.0p pd=10u as=1.2p ps=6u w=8u l=2u pre_layout=0
+X3 n1 n3 VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u pre_layout=0
+X4 VSS n3 n1 VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u pre_layout=0
+X5 n2 n1 VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u pre_layout=0
+Cw0 n1 VSS 3e-14
+.ends
+"""
+
+
+def test_subckt_device_extracted():
+    """Fingers of an extracted netlist, found by their nodes (drain and source either way round): m = their
+    number, junctions their mean; the dummy (every node VDD) and another stage's finger are not taken."""
+    ms = rj.subckt_device(EXTRACTED, "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
+    assert ms.split()[:4] == ["sg13_lv_pmos", "w=8u", "l=2u", "m=2"]
+    assert "ad=1.8e-12" in ms and "as=1.2e-12" in ms and "pre_layout=0" in ms
+    nm = rj.subckt_device(EXTRACTED, "pll_ring", "XMNI1", ["N1", "N3", "VSS", "VSS"])
+    assert nm.split()[:4] == ["sg13_lv_nmos", "w=5u", "l=0.13u", "m=2"]
+    with pytest.raises(rj.RjError):                                        # no such nodes
+        rj.subckt_device(EXTRACTED, "pll_ring", "XMPI1", ["N1", "N3", "VR", "VDD"])
+    with pytest.raises(rj.RjError):                                        # fingers of two lengths
+        rj.subckt_device(EXTRACTED.replace("w=8u l=2u pre_layout=0\nX2", "w=8u l=1u pre_layout=0\nX2"),
+                         "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
+    with pytest.raises(rj.RjError):                                        # a garbled size
+        rj.subckt_device(EXTRACTED.replace("ad=2.0p", "ad=2.0q"), "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
+
+
 def test_sweep_lines():
     lines = rj.sweep_lines((CASES / "model_sweep_n16.txt").read_text())
     band, v, icp, kvco, trim = lines[16]

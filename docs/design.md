@@ -100,7 +100,7 @@ Polarity: UP and FCUP raise VCTRL; higher VCTRL gives higher frequency (checked 
 
 ## The drawn pump (`layout/pll_cp.py`)
 
-pll_cp is the IP's one drawn block: a gdstk script draws it to the kit's rules (`make layout` writes
+pll_cp is the IP's first drawn block: a gdstk script draws it to the kit's rules (`make layout` writes
 build/layout/pll_cp.gds; the GDS is never committed) and signoff/cp.toml signs it off (the kit's KLayout DRC,
 Magic's extraction and netgen's LVS, and the cp bench's row); signoff/pll.toml gives pll_cp its `layout` key, so
 the pump, loop, locked, model and search benches simulate the extracted netlist (devices as drawn, wiring
@@ -119,3 +119,28 @@ capacitance; no wire resistance). Its estimated wire loads are gone from the sch
   straight between them, and each converter sits beside its pair (docs/failures.md: the first extraction's slope
   of 120%). `python3 layout/pll_cp.py OUT.gds --wires` prints each net's wire length.
 - Device widths in the schematic are those drawn, on the kit's 5 nm grid (the trim bank's 0.25, 0.53 and 1.07 um).
+
+## The drawn ring (`layout/pll_ring.py`)
+
+pll_ring is the second drawn block, in the pump's manner (the same script-drawn devices: layout/pll_ring.py takes the
+pump script's Island and Tap). `make layout` writes build/layout/pll_ring.gds (never committed); signoff/ring.toml
+signs it off (the kit's KLayout DRC, Magic's extraction and netgen's LVS, and row ring_top_drawn from the ring bench's
+deck around the extracted ring); signoff/pll.toml gives pll_ring its `layout` key, so the ring, loop, locked, pump,
+model, refloss and search benches and the random-jitter estimate simulate the extracted ring.
+
+- Three identical slices, 45 um apart, one a stage, so that every node sees the same devices and wiring; the output
+  stage is a fourth slice at the right. Bottom to top in each slice: the band bank (its four caps, tops aligned,
+  each bottom plate's Metal5 tab stacked down to Metal1 straight under its switch's drain: the switch at the cap's
+  bottom plate); the band switches; the inverter's NMOS; the three node tracks; the inverter's PMOS; the rail VR
+  (Metal2, 1.2 um wide, between the source's drains and the inverters' sources: wide and short); the source's third
+  (16 fingers of 8 um x 2 um, a VDD dummy at each end); one of the rail's three 0.67 pF caps over it (the schematic's
+  one 2 pF cap is three of a third the area, drawn one a slice).
+- The node tracks run the same length over all three slices (each node's wiring the same): a stage's gates drop
+  from the PMOS and rise from the NMOS to the track of the node before, so each gate's stub has the same total
+  length whichever track it meets. The tracks are 1.8 um apart with no shields: VSS shields 0.3 um either side took
+  each node's extracted wiring from 30 to 38 fF, against 1.1-3.3 fF to the next node without them.
+- Extracted wiring: N1 28.7, N2 29.3, N3 31.8 fF (N3 also reaches the output stage's coupling cap), VR 82 fF, the
+  band lines 25-38 fF. The fixed caps (12 fF on N1 and N2, 26 fF on N3) left the schematic with the layout: the
+  wiring does their work (the fixed part of each node that keeps a band step inside a band's tuning range).
+- Each port is labelled on metal in the top cell; VBN, which the ring does not use, on a lone piece of Metal2.
+  `python3 layout/pll_ring.py OUT.gds --wires` prints each net's drawn wire length.

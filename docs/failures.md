@@ -473,3 +473,20 @@ unless a line says otherwise; the run is named where one made the figure.
   over 100 ps); the settling run's 2.7 ns excursion after the hand-over then read 7.6% against the transistors. Fix:
   the model's table takes the sweep's points at 25 ps steps within +-50 ps and 100 ps end segments: 3.8% on the same
   record (the model rerun on each table).
+- **The extracted ring's operating point failed at ss -40 C (mended).** With pll_ring extracted, the ring bench at
+  slow -40 C lost 12 of its 64 points (VCTRL = 0.75 V in bands 1 and 3-12): "Transient op failed, timestep too small,
+  trouble with node b0" after gmin and source stepping. Cause: the band caps' bottom plates behind an off switch
+  float at dc, and with the extracted devices (pre_layout=0, the kit's setting for drawn devices) the operating point
+  with the ring's start kick no longer converged; the schematic, or the extraction with pre_layout=1, or either
+  device group (source or inverters) as the schematic's line, converged (hand decks, build/ring_slow). Fix: 1 TOhm
+  from every node to ground (`.option rshunt=1e12` in bench/ring.sp, as pllbench's decks already had). Set first
+  in the deck's .control, it was lost at the first `reset` and the run failed again; as a netlist option it holds.
+- **The drawn ring's first top-of-range bench would not settle (mended).** Its settling test compared PH's rises
+  6..11 with 11..16 within 0.5%, and read -0.63% (-40 C) and -1.07% (125 C) at tt: the extracted ring's rail settles
+  more slowly than the schematic's (11..16 read 0.2-0.5% above 36..41, a 46-period hand run). Fix: bench/ring_top.py
+  reads fmax from rises 16..21 and the test from 11..16 against them (-0.15 / -0.28% at tt).
+- **The first drawn ring had shields that cost 8 fF a node, then lost N3's output link (mended before it was
+  simulated).** VSS shields 0.3 um either side of each node track took each node's extracted wiring from 30 to 38 fF
+  (against 1.1-3.3 fF to the next node without them): removed. Removing the fixed caps then shortened slice 3's
+  Metal4 bus, so the output stage's coupling cap lost N3: LVS found N3 split (28 nets against 27); the link now runs
+  from inside slice 3's bus.
