@@ -3,7 +3,7 @@
 RTL   := rtl/pll_fc.sv rtl/pll_cnt.sv rtl/pll_wd.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 COSIM := build/cosim/pll_ctrl_cosim.so
 
-.PHONY: cosim lint test-fc test-seq test-cal test-rtl reset layout layout-png flow
+.PHONY: cosim lint test-fc test-seq test-cal test-rtl reset layout extract layout-png flow
 
 # The logic through the kit's stock OpenROAD flow into build/flow/ (about 7 minutes on 2 cores), as bench `flow` runs it.
 flow:
@@ -20,6 +20,15 @@ build/layout/pll_cp.gds: layout/pll_cp.py
 build/layout/pll_ring.gds: layout/pll_ring.py layout/pll_cp.py
 	mkdir -p build/layout
 	python3 layout/pll_ring.py $@
+
+# The netlists that signoff/pll.toml simulates for the drawn blocks: Magic's extraction (`signoff extract`, LVS
+# matched first; seconds) with the parallel fingers merged (layout/merge_fingers.py; the same devices in fewer lines,
+# 1.7 times faster in a transient). signoff/cp.toml and signoff/ring.toml sign off on Magic's own extraction.
+extract: build/extracted/pll_cp_merged.spice build/extracted/pll_ring_merged.spice
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$(patsubst pll_%,%,$*).toml $* >/dev/null
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: build/layout/pll_cp.gds build/layout/pll_ring.gds
 	$(PYTHON_EXE) layout/png.py build/layout/pll_cp.gds docs/pll_cp_layout.png
@@ -87,7 +96,7 @@ include model/model.mk
 # (made here once, so that benches running side by side never build them at the same time), the whole sign-off
 # run, each bench run's wall time, and the pending list; each step in order, its wall time printed after it, and
 # the first that fails stops the run.
-TEST_STEPS := unit test-rtl test-model cosim model logic layout signoff times pending
+TEST_STEPS := unit test-rtl test-model cosim model logic layout extract signoff times pending
 test:
 	@for s in $(TEST_STEPS); do t=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$s || { echo "---- step $$s failed after $$(( $$(date +%s) - t )) s"; exit 1; }; \
@@ -99,7 +108,7 @@ unit:
 # signoff's verdict is its last line; SIGNOFF OPEN (all failures pending) exits 0, FAIL and ERROR exit non-zero.
 # The drawn blocks' own configurations, the pump's and the ring's (a few minutes each, mostly one core), run beside
 # the PLL's; their output is printed whole after the PLL's, and any run's failure fails the target.
-signoff: cosim model logic layout
+signoff: cosim model logic layout extract
 	mkdir -p build
 	signoff run signoff/cp.toml >build/signoff_cp.log 2>&1 & cp=$$!; \
 	  signoff run signoff/ring.toml >build/signoff_ring.log 2>&1 & ring=$$!; \
@@ -132,7 +141,7 @@ pending:
 PLOTPY := build/venv/bin/python3
 MPL    := build/venv/.matplotlib
 start: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
-start: $(MPL) cosim model layout
+start: $(MPL) cosim model layout extract
 	-signoff sim signoff/pll.toml model --corner tt --out build/start
 	$(PLOTPY) docs/plot.py cold build/start/spec/model/tt/cold_trace.txt \
 	  --source "make start: bench model, tt, N = 16, blocks' schematics and extracted pump" -o build/start/cold_start_tt.png
@@ -172,7 +181,7 @@ plots: $(MPL)
 .PHONY: crossings
 XSIM := signoff sim -j 2
 crossings: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
-crossings: $(MPL) cosim layout
+crossings: $(MPL) cosim layout extract
 	-$(XSIM) signoff/pll.toml pump --corner slow --at temp=-40 --samples 0 --out build/crossings/pump_a
 	-$(XSIM) signoff/pll.toml search --corner slow --at temp=-40 --out build/crossings/search_a
 	-$(XSIM) signoff/pll.toml locked --corner slow --at temp=-40 --out build/crossings/locked_a
@@ -196,5 +205,5 @@ crossings: $(MPL) cosim layout
 # lines of build/loop_full/spec/loop_full/CORNER/run.log; the datasheet records them, failures too.
 .PHONY: loop-full
 loop-full: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
-loop-full: $(MPL) cosim model layout
+loop-full: $(MPL) cosim model layout extract
 	-signoff sim -j 3 bench/full.toml loop_full --out build/loop_full

@@ -490,3 +490,14 @@ unless a line says otherwise; the run is named where one made the figure.
   (against 1.1-3.3 fF to the next node without them): removed. Removing the fixed caps then shortened slice 3's
   Metal4 bus, so the output stage's coupling cap lost N3: LVS found N3 split (28 nets against 27); the link now runs
   from inside slice 3's bus.
+- **With the ring extracted, CI ran over its time and the model bench timed out (mended).** The clean-clone CI run of
+  commit 4284a86 (the ring and pump as Magic extracts them) took 3118 s for the spec check alone, against 1928 s
+  before the ring was drawn: every bench with the ring ran about twice as long (ring 600 against 300 s a run, loop
+  1400 against 870, model 1200-1480 against 590-740), and at tt the random-jitter estimate's ISF transient passed its
+  10 minutes (rows lock_time, bandwidth, phase_margin and drift_margin unread there). Cause: Magic lists each drawn
+  finger as a device (the ring's source array alone is 54), and ngspice solves each one's internal nodes: 735
+  equations against 534, and 6.36 against 3.76 s of analysis for the same 1493 time points of the ring deck at tt.
+  Fix: `make extract` merges the parallel fingers of Magic's extraction (layout/merge_fingers.py; one line with m =
+  their number, the junctions their mean) and signoff/pll.toml simulates that netlist (`extracted`, which signoff
+  matches to the schematic); the ring bench at tt gave the same figures within 0.01 MHz (range_high 1181.48 against
+  1181.49), and cp.toml and ring.toml still sign off on Magic's own extraction.
