@@ -144,7 +144,7 @@ start: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 start: $(MPL) cosim model layout extract
 	-signoff sim signoff/pll.toml model --corner tt --out build/start
 	$(PLOTPY) docs/plot.py cold build/start/spec/model/tt/cold_trace.txt \
-	  --source "make start: bench model, tt, N = 16, blocks' schematics and extracted pump" -o build/start/cold_start_tt.png
+	  --source "make start: bench model, tt, N = 16, extracted pump and ring" -o build/start/cold_start_tt.png
 
 # matplotlib for the plots (docs/plot.py imports it; CI draws no plot) and gdstk for the layout, pinned, in the
 # project's venv (.ci/run makes the same venv with pytest and gdstk).
@@ -163,13 +163,13 @@ RUN      ?= CI run
 plots: $(MPL)
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, schematic ($(RUN))" -o docs/tuning_tt.png
+	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, extracted ring ($(RUN))" -o docs/tuning_tt.png
 	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset ($(RUN))" \
 	  -o docs/lock_tt.png
 	$(PLOTPY) docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate ($(RUN))" \
 	  -o docs/phase_noise_slow.png
 	$(PLOTPY) docs/plot.py cold build/signoff/pll/spec/model/tt/cold_trace.txt \
-	  --source "bench model, tt, N = 16, blocks' schematics and extracted pump ($(RUN))" -o docs/cold_start_tt.png
+	  --source "bench model, tt, N = 16, extracted pump and ring ($(RUN))" -o docs/cold_start_tt.png
 
 # ---- corner crossings, outside CI -----------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow

@@ -17,7 +17,7 @@ devices and the same wiring; the output stage is a fourth, narrower slice at the
   ch2        the three node tracks N1, N2, N3, 1.8 um apart, each the same length over all three slices: a
              stage's gates drop from the PMOS and rise from the NMOS to the track of the node before, so every
              gate's stub has the same total length whichever track it meets. No shields: VSS tracks 0.3 um either
-             side raised each node's extracted wiring from 30 to 38 fF (against 1.1 to 3.3 fF to the next node)
+             side raised each node's extracted wiring from 30 to 38 fF (against 0.5 to 3.1 fF to the next node)
   PI row     the inverters' PMOS (NWell); the output slice's PMOS
   ch3        each node from its PMOS drain, the rail VR (1.2 um wide, between the source's drains and the
              inverters' sources: wide and short), VDD

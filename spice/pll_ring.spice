@@ -17,7 +17,7 @@
 * before the layout.
 * Drawn (layout/pll_ring.py; every bench simulates the extraction): the fixed caps (12 fF on N1 and N2, 26 fF on N3)
 * and the 3 fF wire estimates are gone, and the drawn wiring stands in their place: 28.7 / 29.3 / 31.8 fF on N1 / N2
-* / N3 (Magic's extraction; 1.1-3.3 fF of it to the next node, 3.2 fF to VR). The drawn inverters' drains are shared
+* / N3 (Magic's extraction; 0.5-3.1 fF of it to the next node, 3.2 fF to VR). The drawn inverters' drains are shared
 * columns (less junction than the estimated as/ad) and the extracted devices drop the pre-layout overlap estimate
 * (pre_layout=0): the top band at 0.80 V reads 1181 MHz at tt against the schematic's 1095, the bottom 292 against
 * 287 (ring bench runs, 2026-12-24).

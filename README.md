@@ -13,18 +13,20 @@ Every analog block is transistors; the logic is synthesisable SystemVerilog (sta
 calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
 the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
 in `signoff/pending`, which every CI run prints: every row of the specification is met at tt, slow and fast (random
-jitter, an estimate, 10.7 ps at the slow corner against 15, and its 12 ps stretch met); the pending list holds found
-weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) and the rows not built yet
-(aid_saving, the drawn ring's ring_top_drawn). Since the review of the built PLL (RV-8, RV-9, RV-13;
+jitter, an estimate, 10.8 ps at the slow corner against 15, and its 12 ps stretch met); the pending list holds found
+weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) and the row not built yet
+(aid_saving). Since the review of the built PLL (RV-8, RV-9, RV-13;
 docs/review.md): the V-to-I's resistors and the loop filter's R are part rsil so the band and the bandwidth hold
 from -40 to 125 C (drift_margin met at every corner), the floor's copy reaches the ring through an RC-filtered
 mirror (random jitter at slow 13.05 -> 10.66 ps), the tuning path's lag is in the loop model (C2 0.8 pF for the
 phase), and random jitter's worst N is simulated at its own lock point at slow. The logic now lives through a chip's
 life: a try count cleared by held lock (RV-7), a REF watchdog that holds the loop when REF stops and relocks when it
 returns (RV-10), and a serial calibration that takes its area from 57,083 to 36,183 um2, with its power at real clock
-rates in the IP's power row (RV-11). The results table below is the clean-clone CI run of commit da84124. The charge pump is drawn (`layout/pll_cp.py`, a gdstk script on the
-kit's rules; DRC clean in the kit's deck, LVS matched), and every bench that uses it simulates its extracted
-netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`).
+rates in the IP's power row (RV-11). The results table below is the clean-clone CI run of commit ff1054d. The
+charge pump and the ring are drawn (`layout/pll_cp.py`, `layout/pll_ring.py`, gdstk scripts on the kit's rules; each
+DRC clean in the kit's deck, LVS matched), and every bench that uses them simulates their extracted netlists
+(parallel fingers merged); the drawn ring's own row, ring_top_drawn (its fastest band at 0.80 V), is met: 1025 MHz
+at worst (slow, 125 C) against 800. The logic goes through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -52,43 +54,48 @@ their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossi
 
 "Source" says whether a figure comes from the model (the C++ loop model around the Verilated logic, fed with block
 characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
-areas and estimated wire loads) or the extracted layout. The charge pump alone is drawn: wherever pll_cp appears
-(pump, loop, locked, model and search benches) its extracted netlist is simulated (devices as drawn, wiring
-capacitance), the other blocks as schematics; "extracted pump" marks those figures. "CI run" is `signoff run
-signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving, not built yet, and
-the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail, all three on the pending list) by `.ci/run` in a
-clean clone of commit da84124 on 2026-12-24 (45.4 minutes on 8 cores, nothing else running; the plots are drawn from the CI run of commit c834f4e, the same circuits); every bench and corner is in docs/datasheet.md, and the review findings with
-their tests in docs/review.md. Rows on the pending list are marked so.
+areas and estimated wire loads) or the extracted layout. The charge pump and the ring are drawn: wherever pll_cp
+appears (pump, loop, locked, model, refloss and search benches) and wherever pll_ring appears (ring, pump, loop,
+locked, model and refloss benches) its extracted netlist is simulated (devices as drawn with parallel fingers merged,
+wiring capacitance), the other blocks as schematics; "extracted pump", "extracted ring" and "extracted pump and ring"
+mark those figures, "extracted layout" those of a bench on a drawn block. "CI run" is `signoff run signoff/cp.toml`
+and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving,
+not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail, all three on the pending list)
+by `.ci/run` in a clean clone of commit ff1054d on 2026-12-24 (49.1 minutes on 8 cores; the plots are drawn from the
+same run by `make plots`); every bench and corner is in the
+datasheet, and the review findings with their tests in the review table. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 286 / 287 | 240 / 235 | 343 / 353 | schematic, ring bench | CI run |
-| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1095 / 1091 | 970 / 943 | 1242 / 1262 | schematic, ring bench | CI run |
-| 1 band overlap (-40 / 125 C) | >= 1% | 11.3 / 8.64 | 8.78 / 6.54 | 14.2 / 11.0 | schematic, ring bench | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 2.96 | 3.70 | 2.58 | model (extracted pump) | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.37-1.63 | 1.52-1.68 | 1.41-1.59 | model (extracted pump) | CI run |
-| 3 phase margin, every N, with the tuning path | >= 55 deg | 60.1 | 59.1 | 58.3 | model (extracted pump) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | 3.2 | 27.0 | -2.8 | schematic, extracted pump, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 24.8 | 53.7 | 12.9 | schematic, extracted pump, pump bench | CI run |
-| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.3 / 39.5 | 15.5 / 48.9 | 13.2 / 63.1 | extracted layout, cp bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -72.0 | -73.7 | -67.9 | schematic, extracted pump, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.7 at N = 12, scaled (9.1) | 10.7 at N = 15, scaled (9.9) | 9.2 at N = 11, scaled (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench | CI run |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 291 / 293 | 245 / 240 | 350 / 359 | extracted layout, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1185 / 1181 | 1056 / 1028 | 1337 / 1358 | extracted layout, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 11.1 / 8.46 | 8.30 / 6.08 | 14.1 / 11.0 | extracted layout, ring bench | CI run |
+| ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 1184 / 1178 | 1055 / 1025 | 1335 / 1354 | extracted layout, ring bench of signoff/ring.toml | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.90 | 3.82 | 2.58 | model (extracted pump and ring) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.36-1.63 | 1.53-1.82 | 1.29-1.58 | model (extracted pump and ring) | CI run |
+| 3 phase margin, every N, with the tuning path | >= 55 deg | 59.7 | 57.4 | 58.0 | model (extracted pump and ring) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | -0.1 | 6.1 | -2.4 | extracted pump and ring, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 18.2 | 31.6 | 15.8 | extracted pump and ring, pump bench | CI run |
+| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.2 / 42.4 | 14.8 / 52.2 | 12.3 / 68.6 | extracted layout, cp bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -72.1 | -73.9 | -68.2 | extracted pump and ring, pump bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.4 at N = 14, scaled (9.6) | 10.8 at N = 12, scaled (10.6) | 9.4 at N = 14, scaled (8.7) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic, extracted pump, locked bench | CI run |
-| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.45 + 0.94..1.42 = 3.39..3.87 | 2.20 + 0.94 = 3.14 | 2.71 + 1.42 = 4.13 | schematic and OpenROAD flow of pll_ctrl | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 3.64 | 2.40 | schematic, extracted pump, settling run | CI run |
-| lock held | >= 1 us | 4.73 | 4.67 | 4.32 | schematic, extracted pump, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 98.6 | 0; 92.5 | 0; 103.6 | schematic, extracted pump, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 4.6 | 8.3 | 3.6 | model and schematic, extracted pump, loop bench | CI run |
+| 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.34 | 2.07 | 2.81 | extracted pump and ring, locked bench | CI run |
+| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.34 + 0.94..1.42 = 3.28..3.76 | 2.07 + 0.94 = 3.01 | 2.81 + 1.42 = 4.23 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.56 | 3.04 | 2.34 | extracted pump and ring, settling run | CI run |
+| lock held | >= 1 us | 4.68 | 3.97 | 4.46 | extracted pump and ring, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 99.4 | 0; 95.6 | 0; 103.7 | extracted pump and ring, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 6.0 | 4.1 | 2.4 | model and transistors (extracted pump and ring), loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
 | flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +0.604 ns, +0.049 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
 | flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 36,183 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
-| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 260 (pending); -30.6 (pending) | | | schematic, logic in d_cosim, refloss bench | CI run |
-| supply push at lock (own row, -40 / 125 C) | +-5% | +0.30 / -0.01 | +0.78 / +0.37 | -0.13 / -0.31 | schematic, ring bench | CI run |
-| pump slope, nominal devices (own row); 20 samples | 90-110% | 102.5; 100.7-103.8 | 101.6; 100.3-103.0 | 101.1; 98.6-103.0 | schematic, extracted pump, pump bench | CI run |
+| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 177 (pending); -69.6 (pending) | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
+| supply push at lock (own row, -40 / 125 C) | +-5% | +0.30 / -0.07 | +0.80 / +0.32 | -0.10 / -0.32 | extracted layout, ring bench | CI run |
+| pump slope, nominal devices (own row); 20 samples | 90-110% | 101.8; 98.7-102.6 | 102.5; 100.0-103.6 | 101.7; 98.3-102.7 | extracted pump and ring, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.66 (worst N = 15, scaled; N = 13 own 10.57) | | model estimate with the tuning path | CI run (met) |
-| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 7.01 | 2.43 | 4.89 | model, from the oscillator path measured at the four ends | CI run |
+| drawn ring: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 14146 um2; 418 fF | | | extracted layout, signoff/ring.toml | CI run |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.82 (worst N = 12, scaled; N = 11 own 10.79) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
+| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 5.42 | 2.94 | 6.60 | model (extracted pump and ring), from the oscillator path measured at the four ends | CI run |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
 benches of commit 549f2b0; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`,
@@ -118,13 +125,19 @@ active, poly, Metal1 to Metal4 and the MIM shown; 90 x 146 um with its five 1 pF
 
 ![pll_cp layout](docs/pll_cp_layout.png)
 
+The drawn ring (`make layout`, then `make layout-png`: KLayout's view of build/layout/pll_ring.gds, the same layers;
+150 x 94 um: the rail's 2 pF as three MIM capacitors along the top, over the ring's current source; below them the
+three alike stage slices, each band switch at its capacitor's bottom plate):
+
+![pll_ring layout](docs/pll_ring_layout.png)
+
 Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impulse sensitivity function from charge
 kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
 linear loop with the tuning path and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that
 N's loop, the worst of them is simulated at its own lock point at slow, and the row reads the worst N. At slow,
-N = 16 (CI run): 9.9 ps, of which the V-to-I (the ring's current) 7.7, the ring's current source 4.4, the pump 3.2,
-the ring's own devices 2.6, the filter 1.4 and the bias 0.7 ps; the row reads N = 15, 10.66 ps (scaled; N = 13 at
-its own lock point 10.57). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
+N = 16 (CI run): 10.6 ps, of which the V-to-I (the ring's current) 8.3, the ring's current source 4.7, the pump 3.3,
+the ring's own devices 2.8, the filter 1.5 and the bias 0.7 ps; the row reads N = 12, 10.82 ps (scaled; N = 11 at
+its own lock point 10.79). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
 
 ![phase noise by source, slow](docs/phase_noise_slow.png)
 
@@ -153,11 +166,13 @@ netgen's LVS, the cp bench at every corner and both temperature ends, the layout
 
     make layout && signoff run signoff/cp.toml
 
-The tests (the unit tests, the RTL's tests, the model's tests, the layout, `signoff run signoff/cp.toml` and the
-whole `signoff run signoff/pll.toml` with their faults, each bench run's wall time, and the pending list; 45.4 minutes
-on 8 cores, commit da84124, nothing else running (spec check 31.9, faults 11.6; commit cb5072b: 49.3; commit c834f4e: 56 minutes, of which the faults 20: signoff runs
-a fault's corners two at a time, so the model bench's oscillator table now runs in four decks side by side and the
-worst N's own random-jitter run is made at slow only; docs/failures.md):
+The tests (the unit tests, the RTL's tests, the model's tests, the layout and its extraction, `signoff run
+signoff/cp.toml`, `signoff run signoff/ring.toml` and the whole `signoff run signoff/pll.toml` with their faults, each
+bench run's wall time, and the pending list; 49.1 minutes on 8 cores, commit ff1054d (spec check 35.1, faults 11.7;
+commit da84124, before the ring was drawn: 45.4, nothing else running; commit cb5072b: 49.3; commit c834f4e: 56
+minutes, of which the faults 20: signoff runs a fault's corners two at a time, so the model bench's oscillator
+table now runs in four decks side by side and the worst N's own random-jitter run is made at slow only;
+docs/failures.md):
 
     make test
 
@@ -182,5 +197,5 @@ numpy, pytest and gdstk, Magic, Netgen and KLayout (signoff's DRC, extraction an
 
 Plots (`docs/tuning_tt.png`, `docs/lock_tt.png`, `docs/cold_start_tt.png`, `docs/phase_noise_slow.png`) are drawn
 by `make plots` from the files that the ring, loop and model benches of a whole run leave in `build/`; they are
-committed with their script, `docs/plot.py`, and each names its run. `docs/pll_cp_layout.png` is drawn by `make
-layout-png` (KLayout) from the built GDS.
+committed with their script, `docs/plot.py`, and each names its run. `docs/pll_cp_layout.png` and
+`docs/pll_ring_layout.png` are drawn by `make layout-png` (KLayout) from the built GDS.

@@ -1,21 +1,24 @@
 # Datasheet
 
 500-800 MHz integer-N sampling-clock PLL, IHP SG13G2, 1.2 V core devices. Supply 1.14-1.26 V, -40 to 125 C.
-REF 50 MHz, N = 10..16, CLKOUT into 100 fF. The charge pump pll_cp is drawn (layout/pll_cp.py) and every bench
-that uses it simulates its extracted netlist ("extracted pump": devices as drawn, wiring capacitance, no wire
-resistance); the other blocks are schematics (transistor netlists with junction areas and estimated wire loads as
-separate capacitors). Model figures come from the C++ loop model around the Verilated logic, fed with block
-characterisations made in the same bench run at the same corner. Each figure names its run and its source.
+REF 50 MHz, N = 10..16, CLKOUT into 100 fF. The charge pump pll_cp and the ring pll_ring are drawn (layout/pll_cp.py,
+layout/pll_ring.py) and every bench that uses them simulates their extracted netlists ("extracted pump", "extracted
+ring": devices as drawn with parallel fingers merged, wiring capacitance, no wire resistance); the other blocks are
+schematics (transistor netlists with junction areas and estimated wire loads as separate capacitors). Model figures
+come from the C++ loop model around the Verilated logic, fed with block characterisations made in the same bench run
+at the same corner. Each figure names its run and its source.
 
 Runs:
-- **CI run**: `signoff run signoff/cp.toml` (SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving,
-  not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail; all three are on the
-  pending list) in a clean clone by `.ci/run`, commit da84124, 2026-12-24, 45.4 minutes on 8 cores with nothing else
-  running (spec check 31.9, faults 11.6; 4 faults caught). The analog circuits are those of commit cb5072b's CI run,
-  and every analog figure came out the same. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
-  -40 C, bcs R and C); the ring, divider and cp benches at -40 and 125 C of each corner; the pump bench at 20
-  mismatch samples a corner. The plots are drawn from the CI run of commit c834f4e (the same circuits; its figures
-  are the same but for the model's last digits, its oscillator table having been read with other time steps).
+- **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
+  signoff/pll.toml` (SIGNOFF OPEN: aid_saving, not built yet, and the own rows refloss_vctrl_lo and
+  refloss_clkout_lo, not met, fail; all three are on the pending list) in a clean clone by `.ci/run`, commit
+  ff1054d, 2026-12-24, 49.1 minutes on 8 cores (spec check 35.1, faults 11.7; the PLL's 4 faults caught, and the
+  pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their extracted layouts in every bench
+  that uses them (the CI run of commit da84124, before the ring was drawn, had pll_ring as its schematic with
+  estimated wire loads). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
+  -40 C, bcs R and C); the ring, divider and cp benches and signoff/ring.toml's ring bench at -40 and 125 C of each
+  corner; the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make
+  plots`.
 - **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
   schematic), nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-23.
 - **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23.
@@ -26,42 +29,42 @@ Runs:
 
 | # | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|---|
-| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 286 / 287 | 240 / 235 | 343 / 353 | schematic, ring, CI run |
-| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1095 / 1091 | 970 / 943 | 1242 / 1262 | schematic, ring, CI run |
-| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.3 / 8.64 | 8.78 / 6.54 | 14.2 / 11.0 | schematic, ring, CI run |
-| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.96 | 3.70 | 2.58 | model (extracted pump), model bench, CI run |
-| 3 | bandwidth, every N and lock point (and the drift ramp's far end) | 1-2 MHz | 1.37-1.63 | 1.52-1.68 | 1.41-1.59 | model (extracted pump), CI run |
-| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 60.1-60.6 | 59.1-60.2 | 58.3-58.6 | model (extracted pump), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +3.2 | +27.0 | -2.8 | schematic and extracted pump (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -18.6..+24.8 | -1.3..+53.7 | -12.0..+12.9 | extracted pump, pump, CI run |
-| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.6 / +11.3 | +1.9 / +15.5 | -13.2 / +1.1 | extracted layout, cp (signoff/cp.toml), CI run |
-| 4 | the same at 125 C | <= 100 ps | -39.5 / +25.5 | -21.9 / +48.9 | -63.1 / +11.5 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.9..-72.0 | -76.3..-73.7 | -71.5..-67.9 | extracted pump with the ring's measured gain, pump, CI run |
-| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 10.3 at N = 12 (9.1) | 10.7 at N = 15 (9.9) | 9.1 at N = 11 (9.1) | model estimate (ISF and .noise on the schematics, extracted pump), model bench, CI run |
+| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 291 / 293 | 245 / 240 | 350 / 359 | extracted layout, ring, CI run |
+| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1185 / 1181 | 1056 / 1028 | 1337 / 1358 | extracted layout, ring, CI run |
+| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.1 / 8.46 | 8.30 / 6.08 | 14.1 / 11.0 | extracted layout, ring, CI run |
+| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.90 | 3.82 | 2.58 | model (extracted pump and ring), model bench, CI run |
+| 3 | bandwidth, every N and lock point (and the drift ramp's far end) | 1-2 MHz | 1.36-1.63 | 1.53-1.82 | 1.29-1.58 | model (extracted pump and ring), CI run |
+| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.7-60.3 | 57.4-59.7 | 58.0-58.7 | model (extracted pump and ring), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | -0.1 | +6.1 | -2.4 | extracted pump and ring (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -18.2..+18.0 | -19.5..+31.6 | -15.8..+11.8 | extracted pump and ring, pump, CI run |
+| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.7 / +11.2 | +1.4 / +14.8 | -12.3 / +2.1 | extracted layout, cp (signoff/cp.toml), CI run |
+| 4 | the same at 125 C | <= 100 ps | -42.4 / +26.1 | -23.0 / +52.2 | -68.6 / +11.3 | extracted layout, cp, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.7..-72.1 | -76.4..-73.9 | -72.5..-68.2 | extracted pump with the extracted ring's measured gain, pump, CI run |
+| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 10.4 at N = 14 (9.6) | 10.8 at N = 12 (10.6) | 9.4 at N = 14 (8.7) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
-| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.45 | 2.20 | 2.71 | schematic and extracted pump, locked, CI run |
-| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.45 + 0.94..1.42 = 3.39..3.87 | 2.20 + 0.94 = 3.14 | 2.71 + 1.42 = 4.13 | schematic; OpenROAD flow of pll_ctrl, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 3.64 | 2.40 | schematic and extracted pump (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 4.73 | 4.67 | 4.32 | schematic and extracted pump (settling run), loop, CI run |
-| - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | schematic, locked, CI run |
-| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 98.6 | 92.5 | 103.6 | schematic and extracted pump, locked, CI run (model, same start: 100.8 / 96.4 / 105.2) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 4.6 | 8.3 | 3.6 | model and transistors (extracted pump), loop, CI run |
+| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.34 | 2.07 | 2.81 | extracted pump and ring, locked, CI run |
+| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.34 + 0.94..1.42 = 3.28..3.76 | 2.07 + 0.94 = 3.01 | 2.81 + 1.42 = 4.23 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.56 | 3.04 | 2.34 | extracted pump and ring (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 4.68 | 3.97 | 4.46 | extracted pump and ring (settling run), loop, CI run |
+| - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | extracted pump and ring, locked, CI run |
+| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 99.4 | 95.6 | 103.7 | extracted pump and ring, locked, CI run (model, same start: 101.2 / 97.0 / 105.0) |
+| - | model against transistors, phase response after the hand-over | <= 20% | 6.0 | 4.1 | 2.4 | model and transistors (extracted pump and ring), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
-| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.65 ns, +0.113 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
-| - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.7 | | model estimate, CI run: met |
-| - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 7.01 | 2.43 | 4.89 | model from the oscillator path measured at the four ends, CI run |
+| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +0.604 ns, +0.049 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
+| - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.8 | | model estimate (extracted pump and ring), CI run: met |
+| - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 5.42 | 2.94 | 6.60 | model (extracted pump and ring) from the oscillator path measured at the four ends, CI run |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
 | own | divider top input frequency, -40 / 125 C (the sweep stops at 2800 MHz) | >= 2200 MHz | >= 2800 | >= 2800 | >= 2800 | schematic, div, CI run |
-| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 102.5 | 101.6 | 101.1 | extracted pump, pump, CI run |
-| own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | schematic, pump, CI run |
-| own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | schematic, search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | +0.30 / -0.01 | +0.78 / +0.37 | -0.13 / -0.31 | schematic, ring, CI run |
+| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 101.8 | 102.5 | 101.7 | extracted pump and ring, pump, CI run |
+| own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | extracted pump and ring, pump, CI run |
+| own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | extracted pump (the search bench has no ring), search, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | +0.30 / -0.07 | +0.80 / +0.32 | -0.10 / -0.32 | extracted layout, ring, CI run |
 
-The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.50-1.62 us at tt, 0.86-2.44
-at slow, 0.62-1.38 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
+The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.28-1.60 us at tt, 0.28-2.42
+at slow, 0.38-1.36 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
 the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 16 us, search, calibration,
-acquisition; model): 37.3-44.1 us over N and corners. The pump's slope over the 20 mismatch samples: 100.7-103.8 /
-100.3-103.0 / 98.6-103.0% (extracted pump).
+acquisition; model): 36.9-43.8 us over N and corners. The pump's slope over the 20 mismatch samples: 98.7-102.6 /
+100.0-103.6 / 98.3-102.7% (extracted pump and ring).
 
 ## Loop (model bench, CI run; the parameter file the bench writes at each corner)
 
@@ -69,55 +72,56 @@ acquisition; model): 37.3-44.1 us over N and corners. The pump's slope over the 
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 13.95, 32.0, 0.86 | 16.8, 35.2, 0.94 | 11.8, 28.8, 0.79 |
 | taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.547 / 0.636 | 0.509 / 0.610 / 0.711 |
-| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 25.9 uA; 114.1% | 34.3 uA; 109.2% |
+| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 25.9 uA; 114.1% | 34.3 uA; 109.1% |
 | lock-aid IS (up) | 38.3 uA | 32.6 uA | 45.5 uA |
 | PFD reset pulse; REF edge to half the pump's current | 220 ps; 265 ps | 306 ps; 370 ps | 161 ps; 198 ps |
 | divider CK-to-FB delay (800 MHz, N = 16) | 452 ps | 631 ps | 329 ps |
-| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.01 + 3.66 ns; 6.37 ns; -4.49 / -4.48 deg | 4.92 + 4.88 ns; 8.03 ns; -5.38 / -5.36 deg | 3.50 + 3.17 ns; 5.50 ns; -4.15 / -4.12 deg |
-| trim the cold start chose, N = 10..16 | 3-4 | 5 | 2 |
-| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.670 V (ring bench: 0.639 V at -40 C) | band 1, 0.740 V (ring bench: 0.739 V) | band 3, 0.544 V (ring bench: 0.546 V) |
-| hand calculation at N = 16 (f_c, PM without delays) | 1.55 MHz, 70.5 deg | 1.51 MHz, 71.6 deg | 1.47 MHz, 67.5 deg |
-| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.63 MHz, 60.1 deg | 1.65 MHz, 59.3 deg | 1.41 MHz, 58.3 deg |
-| frequency at fixed VCTRL at N = 16's lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench) | span 0.30-0.31% | span 3.34-3.61% | span 2.58-2.83% |
-| supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench) | 0.051 / 0.002 | 0.139 / 0.073 | 0.019 / 0.052 |
+| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.12 + 4.14 ns; 6.73 ns; -4.86 / -4.85 deg | 5.09 + 5.51 ns; 8.68 ns; -5.87 / -5.85 deg | 3.39 + 3.12 ns; 5.22 ns; -4.03 / -4.01 deg |
+| trim the cold start chose, N = 10..16 | 3-4 | 5-6 | 2-3 |
+| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.547 V (ring bench: 0.520 V at -40 C) | band 1, 0.555 V (ring bench: 0.555 V) | band 4, 0.618 V (ring bench: 0.620 V) |
+| hand calculation at N = 16 (f_c, PM without delays) | 1.66 MHz, 70.9 deg | 1.66 MHz, 71.7 deg | 1.40 MHz, 66.9 deg |
+| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.63 MHz, 59.7 deg | 1.66 MHz, 58.8 deg | 1.40 MHz, 58.4 deg |
+| frequency at fixed VCTRL at N = 16's lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench) | span 0.74-0.76% | span 2.57-2.76% | span 1.85-2.01% |
+| supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench) | 0.046 / 0.011 | 0.132 / 0.058 | 0.015 / 0.054 |
 
 The hand figure leaves out the REF sampling delay, the loop's delays and the tuning path; the model's f_c agrees
-with it within 10% at every corner (+5, +9 and -4%). The loop bench's start (CI run): N = 16, the band and trim of
-the model's cold start (tt band 2 trim 4, slow band 1 trim 5, fast band 3 trim 2), VC = VCTRL at the tap the aid
-must act from, FB lagging 1 ns, direct mode; the aid handed over at 1.39 / 1.43 / 1.27 us (one packet at tt and
-slow, none at fast); the settling test beside spe: slope -0.026 / -0.085 / -0.003 ps/us (bound 2). At slow the
-N = 16 lock point sits at 0.74 V, near W's top, where UP and DN differ most: the settled loop's static phase error
-is +27 ps there and the pump bench's, with mismatch, up to +53.7 ps (both inside 100 ps).
+with it within 10% at every corner (-2, +0.3 and +0.4%). The loop bench's start (CI run): N = 16, the band and trim
+of the model's cold start (tt band 2 trim 4, slow band 1 trim 5, fast band 4 trim 2), VC = VCTRL at the tap the aid
+must act from (VHI at tt, VLO at slow and fast), FB lagging 1 ns, direct mode; the aid handed over at 1.27 / 1.33 /
+1.35 us (one packet at each corner: down at tt, up at slow and fast); the settling test beside spe: slope -0.006 /
+-0.077 / +0.040 ps/us (bound 2). With the extracted ring the N = 16 lock point at slow sits at 0.555 V, near VMID
+(0.74 V, near W's top, with the schematic ring): the settled loop's static phase error is +6.1 ps there and the pump
+bench's, with mismatch, up to +31.6 ps (both inside 100 ps).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 10.7 ps (N = 12, scaled) | 10.7 ps (N = 15, scaled) | 9.2 ps (N = 11, scaled) |
-| worst N other than 16 by the scaled ranking: own / scaled (own at slow only; tt and fast: the CI run of commit c834f4e) | 10.26 / 10.65 ps (N = 12) | 10.57 / 10.90 ps (N = 13) | 9.12 / 9.17 ps (N = 11) |
-| rj at N = 16, rms 10 kHz-25 MHz | 9.1 ps | 9.9 ps | 9.1 ps |
-| V-to-I (the ring's current: mirror chain and floor) | 7.3 | 7.7 | 7.4 |
-| the ring's current source XMS | 4.0 | 4.4 | 3.9 |
-| the ring's own devices (white / flicker) | 2.2 (1.8 / 1.1) | 2.6 (2.2 / 1.4) | 2.0 (1.7 / 1.1) |
-| pump; bias; filter | 2.7; 0.5; 1.3 | 3.2; 0.7; 1.4 | 2.6; 0.5; 1.3 |
-| control path against its hand figure (white FM, first-order loop) | 8.3 / 6.8 | 8.9 / 7.1 | 8.4 / 7.0 |
-| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.28 | 1.27 | 1.28 |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 10.4 ps (N = 14, scaled) | 10.8 ps (N = 12, scaled) | 9.4 ps (N = 14, scaled) |
+| worst N other than 16 by the scaled ranking: own / scaled (own at slow only; tt and fast: the CI run of commit c834f4e) | 10.26 / 10.65 ps (N = 12) | 10.79 / 10.85 ps (N = 11) | 9.12 / 9.17 ps (N = 11) |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.6 ps | 10.6 ps | 8.7 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 7.7 | 8.3 | 7.1 |
+| the ring's current source XMS | 4.2 | 4.7 | 3.8 |
+| the ring's own devices (white / flicker) | 2.3 (2.0 / 1.2) | 2.8 (2.4 / 1.5) | 2.0 (1.6 / 1.1) |
+| pump; bias; filter | 2.7; 0.5; 1.4 | 3.3; 0.7; 1.5 | 2.5; 0.5; 1.2 |
+| control path against its hand figure (white FM, first-order loop) | 8.8 / 7.2 | 9.5 / 7.6 | 8.1 / 6.7 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.29 | 1.29 |
 
 An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
 into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
 point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the filter), each shaped by the linear
 loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2, delays and tuning path; other N scale
 N = 16's sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop, and at
-slow the worst of them is simulated at its own lock point (its band, VCTRL and rail). Phase noise by
-source at slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run's rj_pn.txt). The three attempts that
-took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the ring's source at long L, the copies
-at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their cost is pll_vi's power, 1.23 mW at tt
-(bench run), over its architecture budget of 0.3 mW and inside the 9 mW row. The fourth (docs/attempts/
+slow the worst of them is simulated at its own lock point (its band, VCTRL and rail). Phase noise by source at
+slow, N = 16: docs/phase_noise_slow.png (drawn from this CI run's rj_pn.txt, the pump and ring
+extracted). The three attempts that took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the
+ring's source at long L, the copies at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their
+cost is pll_vi's power, 1.23 mW at tt (bench run), over its architecture budget of 0.3 mW and inside the 9 mW row. The fourth (docs/attempts/
 random_jitter-4.md) took it from 13.05 ps (after the band held over temperature) to 10.66 ps at no power: the
 floor's copy reaches VBP through its own diode and an RC-filtered mirror gate, and the loop filter's R follows
 R_vi's temperature law.
 
-## Oscillator (ring bench, CI run, -40 / 125 C)
+## Oscillator (ring bench, CI run, -40 / 125 C, extracted ring)
 
 The ring is current-fed: one PMOS source (gate VBP, 2 I_vi) feeds its own rail VR (2 pF); three inverters between VR
 and VSS, 4-bit band bank 22.5/45/90/180 fF on every node; an AC-coupled output stage (40 fF into a VDD inverter held
@@ -126,30 +130,30 @@ rail has settled (docs/failures.md).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock band and VCTRL of 800 MHz | 2 at 639 mV / 2 at 641 mV | 1 at 678 / 1 at 739 | 3 at 546 / 3 at 502 |
-| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.84, 0.83 / 0.80, 0.79 | 0.85, 0.84 / 0.81, 0.80 | 0.83, 0.82 / 0.79, 0.77 |
-| supply sensitivity at the lock point (MHz/V); against Kvco there | +20.2 / -0.7; 0.051 / 0.002 | +51.8 / +24.5; 0.139 / 0.073 | -8.5 / -21.1; 0.019 / 0.052 |
-| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.30 / 0.31% | 3.34 / 3.61% | 2.58 / 2.83% |
-| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.7 / 49.9% | 48.5 / 49.5% | 50.3 / 50.2% |
-| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.77 / 0.75 mW | 0.70 / 0.65 | 0.90 / 0.91 |
+| lock band and VCTRL of 800 MHz | 2 at 520 mV / 2 at 510 mV | 1 at 515 / 1 at 555 | 4 at 620 / 4 at 589 |
+| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.85, 0.84 / 0.81, 0.80 | 0.85, 0.84 / 0.82, 0.81 | 0.84, 0.83 / 0.79, 0.78 |
+| supply sensitivity at the lock point (MHz/V); against Kvco there | +19.8 / -4.4; 0.046 / 0.011 | +53.6 / +21.2; 0.132 / 0.058 | -6.6 / -21.4; 0.015 / 0.054 |
+| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.74 / 0.76% | 2.57 / 2.76% | 1.85 / 2.01% |
+| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.6 / 49.9% | 48.4 / 49.6% | 50.3 / 50.3% |
+| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.80 / 0.77 mW | 0.69 / 0.64 | 0.92 / 0.93 |
 
-k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt, 5
-at slow, 2 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz; two
-trim steps are left at slow (pending `trim_centre`). The frequency at fixed VCTRL holds over temperature and supply
-within the fine range: drift_margin_pct in the loop section.
+k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt,
+5-6 at slow, 2-3 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz;
+one or two trim steps are left at slow (pending `trim_centre`). The frequency at fixed VCTRL holds over temperature
+and supply within the fine range: drift_margin_pct in the loop section.
 
-## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump)
+## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump and ring)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Icp (UP held on) at the sample's lock point | 23.8-29.1 uA | 20.8-25.9 uA | 28.9-33.8 uA |
-| slope of charge against phase | 100.7-103.8% | 100.3-103.0% | 98.6-103.0% |
-| UP/DN mismatch over W | 0.99-5.52% | 1.18-4.79% | 0.94-6.32% |
+| Icp (UP held on) at the sample's lock point | 24.7-29.7 uA | 22.0-24.5 uA | 30.0-34.8 uA |
+| slope of charge against phase | 98.7-102.6% | 100.0-103.6% | 98.3-102.7% |
+| UP/DN mismatch over W | 0.75-7.16% | 0.95-6.45% | 0.92-8.09% |
 
-The mismatch over W reaches 6.3% at the window's ends in the worst samples, against the block budget of 2%; the
-static phase error at the lock point stays within 54 ps (slow, whose lock point at N = 16 is at 0.74 V, near W's
-top). Nominal devices (CI's pump rows): slope 102.5 / 101.6 / 101.1%, static phase error +7.1 / +33.6 / -0.2 ps,
-mismatch 0.81 / 1.05 / 1.53%, spur -73.2 / -74.8 / -69.9 dBc.
+The mismatch over W reaches 8.1% at the window's ends in the worst samples, against the block budget of 2%; the
+static phase error at the lock point stays within 32 ps (slow). Nominal devices (CI's pump rows): slope 101.8 /
+102.5 / 101.7%, static phase error +4.2 / +11.3 / +0.1 ps, mismatch 0.81 / 1.05 / 1.53%, spur -72.6 / -74.8 / -69.9
+dBc.
 
 ## The drawn pump (signoff/cp.toml, CI run)
 
@@ -177,6 +181,34 @@ The drawn pump's wiring adds about 1-2% of slope (the charge near zero phase ris
 pairs finish switching) and 4-8 dB of spur (-72 dBc at worst, against -35); its offsets at W's ends are smaller than
 the schematic's.
 
+## The drawn ring (signoff/ring.toml, CI run)
+
+layout/pll_ring.py (gdstk; `make layout`, build/layout/pll_ring.gds, never committed): DRC clean in the kit's KLayout
+deck, LVS matched (Magic's extraction, netgen: 47 devices, 27 nets, parallel fingers as one), the layout fault (the
+Via1 of one band switch's gate left out) caught by LVS. Area 14146 um2 (150 x 94 um; the rail's three MIM caps and
+the source array half of it); wiring capacitance 418 fF in all (pll_ring.wiring_fF), each ring node: N1 28.7, N2
+29.3, N3 31.8 fF (N3 also reaches the output stage's coupling cap; 3.1 fF between neighbouring nodes on their tracks,
+0.5 fF N1-N3, 3.2 fF each to VR), VR 82 fF, VBP 142 fF, the band lines B0..B3 25.7 / 37.9 / 38.4 / 25.1 fF, the output stage's G 6.2 and PH
+6.3 fF (extracted layout, Magic). Drawing: docs/pll_ring_layout.png; floor plan in docs/design.md.
+
+Row ring_top_drawn (the extracted ring's fastest band at VCTRL = 0.80 V, its current from the V-to-I, -40 / 125 C;
+ring bench of signoff/ring.toml: bench/ring.sp's circuit, pll_ring extracted, the other blocks schematics):
+1183.5 / 1178.2 MHz at tt, 1055.3 / 1025.1 at slow, 1335.0 / 1353.8 at fast (limit >= 800 MHz; extracted
+layout, CI run; SIGNOFF PASS).
+
+The extracted ring beside its schematic (estimated wire loads, fixed caps), each band's frequency at W's ends, Kvco
+and k at the 800 MHz lock point, the ring's power and the random-jitter estimate: docs/tables/ring_drawn.md
+(generated by docs/ring_table.py from the CI run of commit 01ae828 for the schematic and this CI run for the
+extracted layout). In short (tt, -40 C; ring bench, transistors): the top band at 0.80 V 1094.9 MHz on the schematic,
+1185.3 extracted (+8.3%); the bottom band at 0.35 V 285.5 and 291.2 (+2.0%); Kvco at the lock point 400 and 427
+MHz/V; k 0.836 and 0.840; ring and buffer 0.77 and 0.80 mW. The drawn ring is faster at the top although its
+wiring (29-32 fF a node) outweighs the estimates (3 fF): the fixed caps (12 fF on N1 and N2, 26 fF on N3) left with
+the layout, the drawn inverters' shared drain columns carry less junction than the schematic's estimated areas,
+and the extracted devices drop the pre-layout overlap estimate. The range holds with margin at every corner and
+both temperature ends: the bottom band at 0.35 V at most 359.2 MHz (fast, 125 C) (limit 500), the top at 0.80 V at least
+1028.5 (slow, 125 C; limit 800), the overlap at least 6.08% (slow, 125 C; limit 1%), so the bands were not moved; the lock
+band at 800 MHz stays band 2 at tt.
+
 ## Divider (div bench, CI run)
 
 Exact N for 10..16 at every corner and both temperature ends; it counts right up to the sweep's top, 2800 MHz, at
@@ -197,11 +229,11 @@ flag, relock from the kept band 11.9 us after REF returns (32.0 us through a new
 CALFAIL with no hang; no false flag over 36 runs. Listed misses (signoff/pending, ref_loss_excursion): before the
 flag, a REF stopped in lock leaves the PFD's DN on and VCTRL falls to 0.163-0.180 V, 142-168 ns under W (model).
 
-REF stopped on transistors (`refloss`, tt; the whole PLL in lock at N = 16, REF stuck after three cycles, logic in
-d_cosim): flag at the core 8.57 FB periods after REF's last falling edge (row refloss_flag <= 9); over the next ten
-FB periods VCTRL 680 -> 260 mV (stuck low; 273 stuck high) before the flag and 552 mV at the tenth, toward VMID;
-CLKOUT 645-771 MHz against the lock band's 675-848 MHz over W (rows refloss_vctrl_lo and refloss_clkout_lo not met:
-pending).
+REF stopped on transistors (`refloss`, tt, CI run; the whole PLL in lock at N = 16, extracted pump and ring, REF
+stuck after three cycles, logic in d_cosim): flag at the core 8.57 FB periods after REF's last falling edge (row
+refloss_flag <= 9); over the next ten FB periods VCTRL 557 -> 177 mV (stuck low; 187 stuck high) before the flag and
+465 mV at the tenth, toward VMID; CLKOUT 648-774 MHz against the lock band's 717-902 MHz over W (rows
+refloss_vctrl_lo and refloss_clkout_lo not met: pending).
 
 Through the kit's stock OpenROAD flow (bench `flow`; placed and routed, extracted parasitics, 5% derate): route
 violations 0, worst setup slack +0.604 ns (slow corner), worst hold slack +0.049 ns (fast corner); 2,595 cells,

@@ -138,7 +138,7 @@ model, refloss and search benches and the random-jitter estimate simulate the ex
 - The node tracks run the same length over all three slices (each node's wiring the same): a stage's gates drop
   from the PMOS and rise from the NMOS to the track of the node before, so each gate's stub has the same total
   length whichever track it meets. The tracks are 1.8 um apart with no shields: VSS shields 0.3 um either side took
-  each node's extracted wiring from 30 to 38 fF, against 1.1-3.3 fF to the next node without them.
+  each node's extracted wiring from 30 to 38 fF, against 0.5-3.1 fF to the next node without them.
 - Extracted wiring: N1 28.7, N2 29.3, N3 31.8 fF (N3 also reaches the output stage's coupling cap), VR 82 fF, the
   band lines 25-38 fF. The fixed caps (12 fF on N1 and N2, 26 fF on N3) left the schematic with the layout: the
   wiring does their work (the fixed part of each node that keeps a band step inside a band's tuning range).

@@ -487,7 +487,7 @@ unless a line says otherwise; the run is named where one made the figure.
   reads fmax from rises 16..21 and the test from 11..16 against them (-0.15 / -0.28% at tt).
 - **The first drawn ring had shields that cost 8 fF a node, then lost N3's output link (mended before it was
   simulated).** VSS shields 0.3 um either side of each node track took each node's extracted wiring from 30 to 38 fF
-  (against 1.1-3.3 fF to the next node without them): removed. Removing the fixed caps then shortened slice 3's
+  (against 0.5-3.1 fF to the next node without them): removed. Removing the fixed caps then shortened slice 3's
   Metal4 bus, so the output stage's coupling cap lost N3: LVS found N3 split (28 nets against 27); the link now runs
   from inside slice 3's bus.
 - **With the ring extracted, CI ran over its time and the model bench timed out (mended).** The clean-clone CI run of
