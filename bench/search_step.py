@@ -1,4 +1,4 @@
-"""Bench `search`: one band-search step on transistors (DR-8, RV-5), the drawn ring extracted.
+"""Bench `search`: one band-search step on transistors (DR-8, RV-5), the drawn pump extracted.
 
 The search holds the filter at the VMID tap (PRE = 10) and the PFD idle (PRE and HOLD) while it counts FB edges
 of a trial band over 64 REF cycles. Here the trial band runs 25% fast (FB from a 62.5 MHz source through a kit

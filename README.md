@@ -62,7 +62,8 @@ mark those figures, "extracted layout" those of a bench on a drawn block. "CI ru
 and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving,
 not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail, all three on the pending list)
 by `.ci/run` in a clean clone of commit ff1054d on 2026-12-24 (49.1 minutes on 8 cores; the plots are drawn from the
-same run by `make plots`); every bench and corner is in the
+same run by `make plots`; the clean-clone run of commit eb149f9, which changed only docs and comments, gave every
+figure the same in 42.5 minutes); every bench and corner is in the
 datasheet, and the review findings with their tests in the review table. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |

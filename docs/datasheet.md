@@ -18,7 +18,8 @@ Runs:
   estimated wire loads). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
   -40 C, bcs R and C); the ring, divider and cp benches and signoff/ring.toml's ring bench at -40 and 125 C of each
   corner; the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make
-  plots`.
+  plots`. The clean-clone run of commit eb149f9 (docs and comments changed only) gave every figure the same, exit 0
+  in 42.5 minutes (spec 30.1, faults 10.4).
 - **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
   schematic), nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-23.
 - **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23.

@@ -126,7 +126,7 @@ pll_ring is the second drawn block, in the pump's manner (the same script-drawn 
 pump script's Island and Tap). `make layout` writes build/layout/pll_ring.gds (never committed); signoff/ring.toml
 signs it off (the kit's KLayout DRC, Magic's extraction and netgen's LVS, and row ring_top_drawn from the ring bench's
 deck around the extracted ring); signoff/pll.toml gives pll_ring its `layout` key, so the ring, loop, locked, pump,
-model, refloss and search benches and the random-jitter estimate simulate the extracted ring.
+model and refloss benches and the random-jitter estimate simulate the extracted ring (the search bench has no ring).
 
 - Three identical slices, 45 um apart, one a stage, so that every node sees the same devices and wiring; the output
   stage is a fourth slice at the right. Bottom to top in each slice: the band bank (its four caps, tops aligned,
