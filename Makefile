@@ -22,13 +22,13 @@ build/layout/pll_ring.gds: layout/pll_ring.py layout/pll_cp.py
 	python3 layout/pll_ring.py $@
 
 # The netlists that signoff/pll.toml simulates for the drawn blocks: Magic's extraction (`signoff extract`, LVS
-# matched first; seconds) with the parallel fingers merged (layout/merge_fingers.py; the same devices in fewer lines,
+# matched first; seconds) with the parallel fingers merged (bench/merge_fingers.py; the same devices in fewer lines,
 # 1.7 times faster in a transient). signoff/cp.toml and signoff/ring.toml sign off on Magic's own extraction.
 extract: build/extracted/pll_cp_merged.spice build/extracted/pll_ring_merged.spice
 
-build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+build/extracted/%_merged.spice: build/layout/%.gds bench/merge_fingers.py
 	signoff extract signoff/$(patsubst pll_%,%,$*).toml $* >/dev/null
-	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+	python3 bench/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: build/layout/pll_cp.gds build/layout/pll_ring.gds
 	$(PYTHON_EXE) layout/png.py build/layout/pll_cp.gds docs/pll_cp_layout.png

@@ -82,6 +82,7 @@ from pathlib import Path
 
 import numpy as np
 
+import merge_fingers
 import modelchar as mc
 import pllbench as pb
 import pllmeas as pm
@@ -357,10 +358,10 @@ def subckt_device(netlist, cell, name, nodes):
     there): (model and parameters as text). A changed cell raises: the deck must be rewritten for it.
 
     An extracted netlist (every device named X and a number) renumbers its devices and lists each drawn finger
-    alone: there the fingers whose gate and bulk are nodes[1] and nodes[3] and whose drain and source are nodes[0] and nodes[2]
-    (either way round) stand for it, all of one model, width and length: one line with m = their number (times
-    their own m) and each junction's area and perimeter the fingers' mean, so that the copy draws the drawn
-    device's current and junctions."""
+    alone: there the fingers whose gate and bulk are nodes[1] and nodes[3] and whose drain and source are nodes[0]
+    and nodes[2] (either way round) stand for it, merged as the benches' netlist is (bench/merge_fingers.py: one
+    line, m = their number, each junction the fingers' mean), and they must merge into one line (one model, width
+    and length), so that the copy draws the drawn device's current and junctions."""
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
     if not body:
         raise RjError(f"subcircuit {cell} not in the netlist")
@@ -372,34 +373,22 @@ def subckt_device(netlist, cell, name, nodes):
             return " ".join(w[5:])
     if not all(re.fullmatch(r"X\d+", w[0], re.I) for w in lines if w and w[0][:1].upper() in "XM"):
         raise RjError(f"{name} not in {cell}")           # a schematic: its devices have their names
+    try:
+        merged, _, _ = merge_fingers.merge(body.group(0))
+    except merge_fingers.MergeError as exc:
+        raise RjError(f"{cell}: {exc}") from exc
     d, g, s_, b = (x.upper() for x in nodes)
-    fingers = [w for w in lines if len(w) > 5 and w[0][:1].upper() in "XM" and w[2].upper() == g
-               and w[4].upper() == b and sorted((w[1].upper(), w[3].upper())) == sorted((d, s_))]
-    if not fingers:
-        raise RjError(f"{name} not in {cell}, and no device there has its nodes {nodes}")
-    params = [dict(kv.split("=", 1) for kv in w[6:] if "=" in kv) for w in fingers]
-    models = {w[5] for w in fingers}
-    sizes = {(_si(p.get("w")), _si(p.get("l"))) for p in params}
-    if len(models) != 1 or len(sizes) != 1:
-        raise RjError(f"{cell}: the fingers standing for {name} differ: {sorted(models)}, {sorted(sizes)}")
-    m = sum(_si(p.get("m", "1")) for p in params)
-    out = [fingers[0][5], f"w={params[0]['w']}", f"l={params[0]['l']}", f"m={m:g}"]
-    for key in ("as", "ad", "ps", "pd"):
-        if all(key in p for p in params):
-            out.append(f"{key}={sum(_si(p[key]) for p in params) / len(params):.6g}")
-    out += [f"{k}={v}" for k, v in params[0].items() if k not in ("w", "l", "m", "as", "ad", "ps", "pd")]
-    return " ".join(out)
-
-
-_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def _si(text):
-    """A SPICE number with its scale suffix (8u, 64.1255p, 0.81279m, 1meg); a missing or garbled one raises."""
-    hit = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", str(text or "").lower())
-    if not hit:
-        raise RjError(f"not a SPICE number: {text!r}")
-    return float(hit.group(1)) * _SI.get(hit.group(2) or "", 1.0)
+    found = [w for w in (line.split() for line in merged.splitlines()) if merge_fingers.is_mos(w)
+             and w[2].upper() == g and w[4].upper() == b and sorted((w[1].upper(), w[3].upper())) == sorted((d, s_))]
+    if len(found) != 1:
+        raise RjError(f"{cell}: {len(found)} merged devices with {name}'s nodes {nodes}, one needed (no finger, or "
+                      "fingers of unlike model or size)")
+    params = found[0][5:]
+    if found[0][1].upper() != d:                         # the merged line's drain is the device's source
+        swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+        params = [swap.get(kv.split("=", 1)[0], kv.split("=", 1)[0]) + "=" + kv.split("=", 1)[1] if "=" in kv
+                  else kv for kv in params]
+    return " ".join(params)
 
 
 # ---- decks -------------------------------------------------------------------------------------------------------

@@ -1,10 +1,10 @@
-"""layout/merge_fingers.py: parallel fingers of an extracted netlist merged into one line each."""
+"""bench/merge_fingers.py: parallel fingers of an extracted netlist merged into one line each."""
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import merge_fingers as mf  # noqa: E402
 
 NET = """* pll_ring, extracted by Magic

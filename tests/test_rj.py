@@ -305,11 +305,12 @@ Cw0 n1 VSS 3e-14
 def test_subckt_device_extracted():
     """Fingers of an extracted netlist, found by their nodes (drain and source either way round): m = their
     number, junctions their mean; the dummy (every node VDD) and another stage's finger are not taken."""
-    ms = rj.subckt_device(EXTRACTED, "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])
-    assert ms.split()[:4] == ["sg13_lv_pmos", "w=8u", "l=2u", "m=2"]
-    assert "ad=1.8e-12" in ms and "as=1.2e-12" in ms and "pre_layout=0" in ms
-    nm = rj.subckt_device(EXTRACTED, "pll_ring", "XMNI1", ["N1", "N3", "VSS", "VSS"])
-    assert nm.split()[:4] == ["sg13_lv_nmos", "w=5u", "l=0.13u", "m=2"]
+    ms = rj.subckt_device(EXTRACTED, "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"]).split()
+    assert ms[0] == "sg13_lv_pmos" and {"w=8u", "l=2u", "m=2", "pre_layout=0"} <= set(ms)
+    # the junctions at the asked drain (vr): X1's ad 1.6p and X2's as 1.2p; at the source (VDD): 1.2p and 2.0p
+    assert {"ad=1.4e-12", "as=1.6e-12", "pd=7e-06", "ps=8e-06"} <= set(ms)
+    nm = rj.subckt_device(EXTRACTED, "pll_ring", "XMNI1", ["N1", "N3", "VSS", "VSS"]).split()
+    assert nm[0] == "sg13_lv_nmos" and {"w=5u", "l=0.13u", "m=2"} <= set(nm)
     with pytest.raises(rj.RjError):                                        # no such nodes
         rj.subckt_device(EXTRACTED, "pll_ring", "XMPI1", ["N1", "N3", "VR", "VDD"])
     with pytest.raises(rj.RjError):                                        # fingers of two lengths

@@ -497,7 +497,7 @@ unless a line says otherwise; the run is named where one made the figure.
   10 minutes (rows lock_time, bandwidth, phase_margin and drift_margin unread there). Cause: Magic lists each drawn
   finger as a device (the ring's source array alone is 54), and ngspice solves each one's internal nodes: 735
   equations against 534, and 6.36 against 3.76 s of analysis for the same 1493 time points of the ring deck at tt.
-  Fix: `make extract` merges the parallel fingers of Magic's extraction (layout/merge_fingers.py; one line with m =
+  Fix: `make extract` merges the parallel fingers of Magic's extraction (bench/merge_fingers.py; one line with m =
   their number, the junctions their mean) and signoff/pll.toml simulates that netlist (`extracted`, which signoff
   matches to the schematic); the ring bench at tt gave the same figures within 0.01 MHz (range_high 1181.48 against
   1181.49), and cp.toml and ring.toml still sign off on Magic's own extraction.
