@@ -24,11 +24,19 @@ build/layout/pll_ring.gds: layout/pll_ring.py layout/pll_cp.py
 # The netlists that signoff/pll.toml simulates for the drawn blocks: Magic's extraction (`signoff extract`, LVS
 # matched first; seconds) with the parallel fingers merged (bench/merge_fingers.py; the same devices in fewer lines,
 # 1.7 times faster in a transient). signoff/cp.toml and signoff/ring.toml sign off on Magic's own extraction.
-extract: build/extracted/pll_cp_merged.spice build/extracted/pll_ring_merged.spice
+# Each is written in its slower view too (bench/views.py: pre_layout=1 on every MOS line, RV-14), the netlist that
+# signoff/pll.toml's benches simulate; the ring, ring_top, pump and cp benches also set the faster view back.
+extract: build/extracted/pll_cp_slow.spice build/extracted/pll_ring_slow.spice
 
 build/extracted/%_merged.spice: build/layout/%.gds bench/merge_fingers.py
 	signoff extract signoff/$(patsubst pll_%,%,$*).toml $* >/dev/null
 	python3 bench/merge_fingers.py build/extracted/$*.spice $@
+
+build/extracted/%_slow.spice: build/extracted/%_merged.spice bench/views.py
+	python3 bench/views.py $< $@ 1
+
+# the merged netlists stay beside the views (make would delete them as intermediates)
+.SECONDARY: build/extracted/pll_cp_merged.spice build/extracted/pll_ring_merged.spice
 
 layout-png: build/layout/pll_cp.gds build/layout/pll_ring.gds
 	$(PYTHON_EXE) layout/png.py build/layout/pll_cp.gds docs/pll_cp_layout.png
@@ -156,14 +164,15 @@ $(MPL):
 # Plots for the docs, from the files that the ring, loop and model benches leave in build/ (matplotlib, not needed
 # by CI). Run after `make signoff`: the ring bench's tt table, the loop bench's tt lock trace (its settling run),
 # the model bench's cold start at tt and its phase noise at slow.
-RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/run.log
+RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/command.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
 MODELDIR := build/signoff/pll/spec/model/slow
 RUN      ?= CI run
 plots: $(MPL)
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, extracted ring ($(RUN))" -o docs/tuning_tt.png
+	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, extracted ring, slower view ($(RUN))" \
+	  -o docs/tuning_tt.png
 	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset ($(RUN))" \
 	  -o docs/lock_tt.png
 	$(PLOTPY) docs/plot.py phase_noise $(MODELDIR)/rj_pn.txt --source "bench model, slow, N = 16, model estimate ($(RUN))" \
@@ -175,7 +184,7 @@ plots: $(MPL)
 # Each block's shortest bench once at the crossings the specification's ranges allow (docs/crossings.md): (a) slow
 # transistors cold (slow at -40 C), (b) fast transistors hot at the low supply (fast at 125 C, 1.14 V), (c) R and C
 # opposite the transistors (corners ss_rcbcs and ff_rcwcs of bench/crossings.toml). The ring and the divider at
-# (a) are CI's own slow runs at -40 C and are not repeated. One bench at a time, at most two ngspice runs at once;
+# (a) are CI's own slow runs at -40 C and are not repeated. One bench at a time, at most two ngspice runs at once (the ring bench runs its two views side by side, so it goes one run at a time);
 # about 70 minutes. signoff sim exits non-zero on a missed row: every run goes on (make says 'ignored'), and each
 # run's summary is its last lines. Each run's folder is build/crossings/BENCH_CROSSING (report in spec/table.md).
 .PHONY: crossings
@@ -185,13 +194,13 @@ crossings: $(MPL) cosim layout extract
 	-$(XSIM) signoff/pll.toml pump --corner slow --at temp=-40 --samples 0 --out build/crossings/pump_a
 	-$(XSIM) signoff/pll.toml search --corner slow --at temp=-40 --out build/crossings/search_a
 	-$(XSIM) signoff/pll.toml locked --corner slow --at temp=-40 --out build/crossings/locked_a
-	-$(XSIM) signoff/pll.toml ring --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/ring_b
+	-signoff sim -j 1 signoff/pll.toml ring --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/ring_b
 	-$(XSIM) signoff/pll.toml div --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/div_b
 	-$(XSIM) signoff/pll.toml pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/crossings/pump_b
 	-$(XSIM) signoff/pll.toml search --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/search_b
 	-$(XSIM) signoff/pll.toml locked --corner fast --at temp=125 --at vdd=1.14 --out build/crossings/locked_b
 	-for c in ss_rcbcs ff_rcwcs; do \
-	  $(XSIM) bench/crossings.toml ring --corner $$c --out build/crossings/ring_$$c; \
+	  signoff sim -j 1 bench/crossings.toml ring --corner $$c --out build/crossings/ring_$$c; \
 	  $(XSIM) bench/crossings.toml div --corner $$c --out build/crossings/div_$$c; \
 	  $(XSIM) bench/crossings.toml pump --corner $$c --samples 0 --out build/crossings/pump_$$c; \
 	  $(XSIM) bench/crossings.toml search --corner $$c --out build/crossings/search_$$c; \

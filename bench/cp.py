@@ -9,8 +9,13 @@ the configuration's (extracted) one.
 At VCTRL = 0.35 and 0.80 V, untrimmed (trim 4, the reset value: specification row 4 reads the error untrimmed, and
 the pump bench sweeps at trim 4 too), pumpchar.sweep gives the net charge per REF cycle against phase over
 -300..+300 ps through the PFD's reset overlap and the buffers' real edges; its zero crossing is the static phase
-error. Prints spe_035_ps and spe_080_ps (signed, REF leading positive), spe_ps (the larger magnitude of the two),
-and for reading each sweep's held currents, slope and dead zone. Exits non-zero when a variable is missing, a
+error. The extracted pump is swept in both views (RV-14, bench/views.py, pump.view_netlists): the faster
+(pre_layout=0, as Magic writes it and cp.toml gives it) and the slower (pre_layout=1), two ngspice runs side by
+side. Prints each view's spe_035_{view}_ps and spe_080_{view}_ps (signed, REF leading positive) and spe_{view}_ps;
+the row's figures are the worse view's: spe_035_ps and spe_080_ps the larger magnitude with its sign, spe_ps the
+larger magnitude of all. For reading, each sweep's held currents, slope, dead zone and PFD reset with the view's
+name, and without it the slower view's currents and reset and the worse slope (farther from 100%) and dead zone.
+A schematic pll_cp (no pre_layout) has one view (views = 1). Exits non-zero when a variable is missing, a
 simulation fails, a line is not read or the crossing lies outside the sweep.
 """
 import math
@@ -18,6 +23,7 @@ import sys
 import time
 
 import pllbench as pb
+import pump
 import pumpchar as pc
 
 TRIM = 4                                   # untrimmed: the reset value (the pump bench's TRIM)
@@ -40,22 +46,59 @@ def figures(z035, z080):
     return {"spe_035_ps": a, "spe_080_ps": b, "spe_ps": max(abs(a), abs(b))}
 
 
+def view_figures(zeros):
+    """The figures of every view and the row's from {view: (z035, z080)} (s): each view's with its name
+    (spe_035_slow_ps, spe_slow_ps, ...), and spe_035_ps, spe_080_ps, spe_ps the worse view's (the larger magnitude,
+    signed at each end). One view (pump.ONE) gives the row's figures alone."""
+    if not zeros:
+        raise ValueError("no view's crossings")
+    per = {}
+    for view, z in zeros.items():
+        if not (isinstance(z, (tuple, list)) and len(z) == 2):
+            raise ValueError(f"view {view}: two crossings needed, got {z!r}")
+        per[view] = figures(*z)
+    out = {}
+    for key in ("spe_035_ps", "spe_080_ps"):
+        out[key] = max((f[key] for f in per.values()), key=abs)
+    out["spe_ps"] = max(f["spe_ps"] for f in per.values())
+    if pump.ONE not in per:
+        for view, f in per.items():
+            out.update({k.replace("_ps", f"_{view}_ps"): v for k, v in f.items()})
+    return out
+
+
 def main():
     start = time.time()
     e = pb.env()
-    e["netlist"] = pb.assemble(e["netlist"], DUT, OTHERS)
-    zero, lines = {}, []
-    for vctrl, name in POINTS:
-        r = pc.sweep(e, vctrl, TRIM, tag=f"sweep_{name}")
-        zero[name] = r["zero"]
-        lines += [f"icp_{name}_ua = {r['icp'] * 1e6:.3f}",
-                  f"idn_{name}_ua = {r['idn'] * 1e6:.3f}",
-                  f"slope_{name}_pct = {100 * r['slope'] / r['icp']:.1f}",
-                  f"deadzone_{name}_ps = {r['deadzone'] * 1e12:.1f}",
-                  f"pfd_reset_{name}_ps = {r['pfd_reset'] * 1e12:.1f}",
-                  f"sweep_{name}_s = {r['seconds']:.1f}"]
-    fig = figures(zero["035"], zero["080"])
+    nets = pump.view_netlists(pb.assemble(e["netlist"], DUT, OTHERS))
+    keys = [(vctrl, name, view) for vctrl, name in POINTS for view in nets]
+    tag = (lambda name, view: f"sweep_{name}" if view == pump.ONE else f"sweep_{name}_{view}")
+    sweeps = pump.side_by_side([lambda k=k: pc.sweep(dict(e, netlist=nets[k[2]]), k[0], TRIM, tag=tag(k[1], k[2]))
+                                for k in keys])
+    r = {(name, view): s for (_, name, view), s in zip(keys, sweeps)}
+    lead = next(iter(nets))                 # the slower view (or the one)
+    lines = []
+    for _, name in POINTS:
+        row = pump.worse({view: pump.view_figures(r[name, view]) for view in nets})
+        s = r[name, lead]
+        lines += [f"icp_{name}_ua = {s['icp'] * 1e6:.3f}",
+                  f"idn_{name}_ua = {s['idn'] * 1e6:.3f}",
+                  f"slope_{name}_pct = {row['slope_pct']:.1f}",
+                  f"deadzone_{name}_ps = {row['deadzone_ps']:.1f}",
+                  f"pfd_reset_{name}_ps = {s['pfd_reset'] * 1e12:.1f}",
+                  f"sweep_{name}_s = {max(r[name, view]['seconds'] for view in nets):.1f}"]
+        if lead != pump.ONE:
+            for view in nets:
+                s, f = r[name, view], pump.view_figures(r[name, view])
+                lines += [f"icp_{name}_{view}_ua = {s['icp'] * 1e6:.3f}",
+                          f"idn_{name}_{view}_ua = {s['idn'] * 1e6:.3f}",
+                          f"slope_{name}_{view}_pct = {f['slope_pct']:.1f}",
+                          f"deadzone_{name}_{view}_ps = {f['deadzone_ps']:.1f}",
+                          f"pfd_reset_{name}_{view}_ps = {s['pfd_reset'] * 1e12:.1f}",
+                          f"sweep_{name}_{view}_s = {s['seconds']:.1f}"]
+    fig = view_figures({view: (r["035", view]["zero"], r["080", view]["zero"]) for view in nets})
     print(f"trim = {TRIM}")
+    print(f"views = {len(nets)}")
     print("\n".join(lines))
     for key, value in fig.items():
         print(f"{key} = {value:.2f}")

@@ -1,6 +1,7 @@
 """Bench `locked`: the transistor PLL started in lock at N = 16 (800 MHz), ten REF cycles, run twice (RV-4).
 
-Finds the lock band and the VCTRL of 800 MHz on the oscillator path (refined to 0.02%), starts the whole deck
+Finds the lock band and the VCTRL of 800 MHz on the oscillator path (refined to 0.02%; every reading settled within
+0.05%, its largest settle figure printed as lock_settle_max_pct, pllbench.settled_point), starts the whole deck
 there (VC = VCTRL) with the logic in direct mode, the lock band and trim 4 written and the lock aid disabled (so
 the PFD is live from the write on), once with FB lagging REF by 0.5 ns and once with FB leading by 0.5 ns. One
 probe of FB's edges serves both runs (same circuit, same start); the two runs go in parallel, a folder each.
@@ -82,10 +83,12 @@ def window_mean(t, v, centre, width=1.25e-9):
 def main():
     e = pb.env()
     start = time.time()
-    band, v_lock, _ = pb.lock_point(e, N)
-    v_lock = pb.refine_lock(e, band, v_lock, N * pb.F_REF)
+    seen = []                                        # each oscillator-path reading's settle figure (RV-15)
+    band, v_lock, _ = pb.lock_point(e, N, settle_out=seen)
+    v_lock = pb.refine_lock(e, band, v_lock, N * pb.F_REF, settle_out=seen)
     print(f"lock_band = {band}")
     print(f"v_lock_mv = {v_lock * 1e3:.1f}")
+    print(f"lock_settle_max_pct = {max(map(abs, seen)):.4f}")
     deck = dict(n=N, band=band, trim=TRIM, v_vc=v_lock, v_vctrl=v_lock, aid=False, direct=True)
     t_sw, t_fb = pb.fb_timing(e, **deck)
     cfg = {"deck": deck, "t_fb": t_fb}

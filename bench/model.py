@@ -2,11 +2,12 @@
 
 python3 bench/model.py model
   1. Characterises every block at this corner in this command (bench/modelchar.py; transistors, the drawn pump and ring extracted): the
-     oscillator path's CLKOUT frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
-     measured, 0.95 V and VDD: the clamp); the PFD and pump's net charge per REF cycle against phase at VMID, trim
-     4, by the pump bench's own sweep (bench/pumpchar.py), its slope over +-150 ps, scaled to W's ends by the
-     held currents there (pump_icp); the PFD's reset pulse and delay (REF edge to the pump's current at half) from
-     that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
+     oscillator path's frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
+     measured, 0.95 V and VDD: the clamp), each from a window settled within 0.05% (RV-15, modelchar's osc_deck:
+     osc_settle_max_pct, the largest settle figure of the table; drift_settle_max_pct the drift decks'); the PFD
+     and pump's net charge per REF cycle against phase at VMID, trim 4, by the pump bench's own sweep
+     (bench/pumpchar.py), its slope over +-150 ps, scaled to W's ends by the held currents there (pump_icp); the
+     PFD's reset pulse and delay (REF edge to the pump's current at half) from that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
      (pll_fcpump into VC held at VMID); the divider's CK-to-FB delay at 800 MHz,
      N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates; the tuning
      path from VCTRL to the ring's frequency at N = 16's lock point (modelchar's tune_deck, RV-8: a VCTRL step on
@@ -114,9 +115,9 @@ def characterise(e):
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         log_div, _ = f_div.result()
-        osc = {}
+        osc, osc_settle = {}, []
         for k, f in enumerate(f_osc):
-            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), osc_v))
+            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), osc_v, settle_out=osc_settle))
         # the tuning path at N = 16's lock point (RV-8; modelchar's tune_deck): after the table, queued behind the
         # pump's runs (about 35 s of one ngspice run)
         band_t, v_t, kvco_t = lock_band_point({"osc_v": osc_v, "osc_band": osc, "taps": blk["taps"],
@@ -155,7 +156,7 @@ def characterise(e):
               "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div_delay": div_delay,
               "tune_pole": tp["tau_p"], "tune_delay": tp["tau_d"]}
     extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"], "tune": tp,
-             "char_s": time.time() - t0}
+             "osc_settle": max(map(abs, osc_settle)), "char_s": time.time() - t0}
     return params, extra
 
 
@@ -205,14 +206,15 @@ def drift_figures(e, params):
     with cf.ThreadPoolExecutor(max_workers=2) as pool:
         runs = [(t, pool.submit(pb.run, mc.drift_deck(e, band, pts, t), f"mc_drift{t}", e["dir"], 5))
                 for t in mc.DRIFT_TEMPS]
-        table = {}
+        table, seen = {}, []
         for t, f in runs:
-            table.update(mc.parse_drift(f.result()[0], t, pts))
+            table.update(mc.parse_drift(f.result()[0], t, pts, settle_out=seen))
     ratios = {end: [f / f0 for f, f0 in zip(fs, base)] for end, fs in table.items()}
     print(f"# drift (transistors): band {band}, f at W_LO, VMID, W_HI against this corner's table, at each end")
     for (t, vdd), r in sorted(ratios.items()):
         tag = f"{'m' if t < 0 else ''}{abs(t)}c_{int(round(vdd * 100))}"
         print(f"drift_vmid_pct_{tag} = {100 * (r[1] - 1):.2f}")
+    print(f"drift_settle_max_pct = {max(map(abs, seen)):.4f}")
     print("# drift margin (model): calibrated at end A, run at end B, worst pair; the band the logic picks at A")
     worst = {}
     for n in N_RANGE:
@@ -356,6 +358,7 @@ def model_bench(e, figures=True):
         print(f"trim_gain_{t} = {g:.4f}")
     print(f"pfd_reset_ps = {params['pfd_reset'] * 1e12:.1f}\npfd_delay_ps = {params['pfd_delay'] * 1e12:.1f}")
     print(f"div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    print(f"osc_settle_max_pct = {extra['osc_settle']:.4f}")
     print_tuning(extra["tune"])
     trims = {int(m.group(1)): int(m.group(2)) for m in
              re.finditer(r"^# N = (\d+): cold start chose band \d+, trim (\d+)", out, re.M)}

@@ -11,7 +11,8 @@ Decks (each a plain ngspice deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on
             (pll_fcpump into the held VC, its idle current subtracted), and the pump's static UP and DN currents at
             trim 0..7 (the trim gains: (Iup - Idn)(t) / (Iup - Idn)(4), idle subtracted).
 - osc_deck: the oscillator path (pll_bias, pll_vi, pll_ring, pll_buf into 100 fF, pll_div23 as load) at each band
-  and VCTRL point, in one .control loop: the CLKOUT frequency over 5 periods after 3 (the ring bench's method).
+  and VCTRL point, in one .control loop: the frequency of the ring's tap PH (CLKOUT's) over the last 5 periods of a
+  run, settled within 0.05% against the 5 before them (RV-15, pllbench.settled_point; drift_deck the same).
 - the PFD and pump are read with the pump bench's own sweep (bench/pumpchar.py: sweep at VMID, icp_at at W's
   ends and VMID); icp_from_points and icp_against_v turn them into the model's pump_icp.
 - div_deck: pll_div23 + pll_swallow at N = 16 from an 800 MHz clock through two inverters: CK pin to FB delay,
@@ -24,6 +25,9 @@ import re
 from pathlib import Path
 
 import numpy as np
+
+import pllbench as pb
+import settle
 
 F_REF = 50e6
 W_LO, W_HI = 0.35, 0.80           # tuning window W (docs/design.md)
@@ -233,57 +237,91 @@ def osc_path():
                     ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0"]
 
 
-# The ring's rail VR starts high (the operating point holds the ring still) and settles within about 10 ns: read
-# from the start, rises 3..8 gave a frequency 2.3-2.4% high at slow, band 1 (0.35 and 0.80 V; rises 11..16 within
-# 0.2% of rises 30..35), and the model's lock point at N = 16 sat 55 mV below the whole transistor loop's (make
-# loop-full, docs/failures.md). The oscillator-path decks of bench/pllbench.py wait 12 ns for the same reason.
-OSC_SETTLE = 12e-9
+# The table's decks start the ring from one node held low, as pllbench.char_deck does (RING_KICK), and read each
+# point's frequency from a settled window (RV-15, pllbench.settled_point: the last 2 x 5 periods of PH's rises, the
+# last 5 within settle.BOUND_PCT of the 5 before them, else run again twice as long, else the point fails). osc_path's
+# own start also holds N2 at 1.1 V, above the rail: the operating point then lifts VR to 0.92 V (0.73 V running;
+# slow, band 0, 0.35 V), and VR's fall through XMS's Cgd leaves VBP 2.5 mV low, recovering with a 5 ns time
+# constant; from it 5-period windows passed 0.05% only from 20-25 ns at slow (band 0, 0.25-1.14 V). From N1 alone
+# they pass from 6-8 ns in band 0 (0.025% from 9-12 ns) and from the third period in band 15 (0.025% from the
+# fourth; slow and fast, hand decks of 2026-12-24): a point runs max(OSC_SETTLE, OSC_START periods) and then the two
+# windows and a period (the last edge may fall up to a period before the run's end).
+OSC_SETTLE = 14e-9
+OSC_START = 4
+OSC_KICK = ".ic v(xr.n1)=0"
+OSC_STEPS = 60                    # time steps a period (the step is per/60 of the period expected)
+
+
+def table_path():
+    """osc_path with its start replaced by OSC_KICK (the table's and the drift decks' start, see above)."""
+    path = osc_path()
+    body = [ln for ln in path if not ln.startswith(".ic")]
+    if len(body) != len(path) - 1:
+        raise ModelCharError("osc_path changed: the table's start must be rewritten for it")
+    return body + [OSC_KICK]
+
+
+def _osc_point(echo):
+    """Control lines for one point of the table's decks, its code, VCTRL and VDD already set: a run of
+    max(OSC_SETTLE, OSC_START periods) and 11 periods of `per` (the period expected, at least), read by
+    pllbench.settled_point; then per = the period read."""
+    n = 2 * settle.WIDTH
+    return ["reset", f"let tstep = per/{OSC_STEPS}",
+            f"let tstop = {n + 1}*per + {OSC_SETTLE:.3g}", f"if {OSC_START}*per gt {OSC_SETTLE:.3g}",
+            f"  let tstop = {n + 1 + OSC_START}*per", "end",
+            *pb.settled_point("tran $&tstep $&tstop", echo, "tstep"),
+            f"if nr ge {n + 1}", f"  let per = (sr{n} - sr{settle.WIDTH})/{settle.WIDTH}", "end"]
 
 
 def osc_deck(e, bands, vs, per0, band_ratio=1.4):
-    """CLKOUT frequency of each band at each VCTRL point (ascending), one transient a point; per0 is an estimate
-    of the first point's period. Each next band starts band_ratio x slower than the last band's first (slowest)
-    point; then each point (faster) starts from the last measured period: 60 steps a period, OSC_SETTLE and then
-    14 periods, the period read over rises 3..8 after OSC_SETTLE."""
+    """PH's frequency (the ring's tap, which CLKOUT follows) of each band at each VCTRL point (ascending), one
+    transient a point (_osc_point); per0 is an estimate of the first point's period. Each band's first point runs
+    band_ratio x slower than the last band's first (slowest) point, the first band's band_ratio x per0 (an estimate
+    short of the period costs a rerun: model.py's 1.15^k ns read 1.52 ns for slow band 3's 2.11 ns at 0.25 V);
+    then each point (faster) from the last measured period. Echoes 'osc b v runs nr spc r0 p1 .. p10'
+    (pllbench.settled_point)."""
     if list(vs) != sorted(vs):
         raise ModelCharError("osc points must be ascending")
-    vdd = e["vdd"]
-    lines = ["* model characterisation: oscillator path, CLKOUT frequency against band and VCTRL",
+    lines = ["* model characterisation: oscillator path, the ring's frequency against band and VCTRL",
              e["header"], e["netlist"], f".param code={bands[0]} vc={vs[0]}",
              "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
-    lines += osc_path() + [".control", "set num_threads=1", "option method=trap",
-                           f"let pfirst = {per0 / band_ratio:.4g}"]
+    lines += table_path() + [".control", "set num_threads=1", "option method=trap",
+                             "* vectors that outlive the runs live in the const plot, so they are made first",
+                             f"let pfirst = {per0:.4g}", "let per = 0", "let tstep = 0",
+                             "let tstop = 0"]
     ctl = []
     for b in bands:
         ctl.append(f"let per = {band_ratio}*pfirst")
         for j, v in enumerate(vs):
-            ctl += [f"alterparam code = {b}", f"alterparam vc = {v:.5f}", "reset",
-                    "let tstep = per/60", f"let tstop = {OSC_SETTLE:.3g} + 14*per",
-                    "tran $&tstep $&tstop",
-                    f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3 from={OSC_SETTLE:.3g}",
-                    f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8 from={OSC_SETTLE:.3g}",
-                    "let pm = (tb-ta)/5", "let spc = pm/tstep",
-                    f'echo "osc {b} {v:.5f} $&pm $&spc"',
-                    "let per = pm"]
+            ctl += [f"alterparam code = {b}", f"alterparam vc = {v:.5f}", *_osc_point(f"osc {b} {v:.5f}")]
             if j == 0:
-                ctl.append("let pfirst = pm")
+                ctl.append("let pfirst = per")
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
-def parse_osc(log, bands, vs):
-    """{band: [f at each v]} from the 'osc b v period steps_per_cycle' rows; every point must be there once,
-    with at least 40 steps a cycle, and each band's frequency must rise with VCTRL up to the clamp."""
-    rows = echoed(log, "osc", 4)
+def _reading(nums, what, steps=40):
+    """pllbench.settled_reading of a row's numbers, with at least `steps` time steps a period; every failure a
+    ModelCharError naming the point."""
+    try:
+        r = pb.settled_reading(nums)
+    except ValueError as exc:
+        raise ModelCharError(f"{what}: {exc}") from None
+    if r["spc"] < steps:
+        raise ModelCharError(f"{what}: {r['spc']:.1f} steps a cycle, {steps} needed")
+    return r
+
+
+def parse_osc(log, bands, vs, settle_out=None):
+    """{band: [f at each v]} from the 'osc b v runs nr spc r0 p1 .. p10' rows; every point must be there once,
+    settled (pllbench.settled_reading) with at least 40 steps a cycle, and each band's frequency must rise with
+    VCTRL up to the clamp. settle_out: a list to which each point's settle figure (%) is appended."""
+    rows = echoed(log, "osc", 2 + 4 + 2 * settle.WIDTH)
     table = {}
-    for b, v, per, spc in rows:
+    for b, v, *nums in rows:
         key = (int(b), round(v, 5))
         if key in table:
             raise ModelCharError(f"osc point {key} repeated")
-        if not per > 0:
-            raise ModelCharError(f"osc point {key}: period {per}")
-        if spc < 40:
-            raise ModelCharError(f"osc point {key}: {spc:.1f} steps a cycle, 40 needed")
-        table[key] = 1.0 / per
+        table[key] = _reading(nums, f"osc point band {key[0]}, {key[1]} V")
     out = {}
     for b in bands:
         fs = []
@@ -291,7 +329,9 @@ def parse_osc(log, bands, vs):
             key = (b, round(v, 5))
             if key not in table:
                 raise ModelCharError(f"osc point band {b}, {v} V missing")
-            fs.append(table[key])
+            fs.append(table[key]["f"])
+            if settle_out is not None:
+                settle_out.append(table[key]["settle_pct"])
         if any(f1 < f0 * 0.999 for f0, f1 in zip(fs, fs[1:])):
             raise ModelCharError(f"band {b}: frequency falls with VCTRL: {fs}")
         out[b] = fs
@@ -306,40 +346,41 @@ DRIFT_VDDS = (1.14, 1.26)              # and its supply ends
 
 def drift_deck(e, band, vs, temp, per0=1.25e-9):
     """The oscillator path of osc_deck at one band, at each VCTRL in vs and each supply end, at temperature `temp`
-    (the header's .temp line replaced: the corner's process, R and C models stay): CLKOUT's period as in osc_deck."""
+    (the header's .temp line replaced: the corner's process, R and C models stay): PH's frequency as in osc_deck,
+    echoed as 'drift temp vdd v runs nr spc r0 p1 .. p10'."""
     header, n = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", e["header"], flags=re.M)
     if n != 1:
         raise ModelCharError(f"the header has {n} .temp lines, one expected")
     lines = [f"* oscillator drift: band {band} at {temp} C, VDD {DRIFT_VDDS}", header, e["netlist"],
              f".param code={band} vc={vs[0]}", "vdd vdd 0 {vdd}", "vddr vddr 0 {vdd}", "vc vctrl 0 {vc}"]
-    lines += osc_path() + [".control", "set num_threads=1", "option method=trap", f"let per = {per0:.4g}"]
+    lines += table_path() + [".control", "set num_threads=1", "option method=trap",
+                             "* vectors that outlive the runs live in the const plot, so they are made first",
+                             f"let per = {per0:.4g}", "let tstep = 0", "let tstop = 0"]
     for vdd in DRIFT_VDDS:
         for v in vs:
-            lines += [f"alterparam vdd = {vdd}", f"alterparam vc = {v:.5f}", "reset",
-                      "let tstep = per/60", f"let tstop = {OSC_SETTLE:.3g} + 14*per", "tran $&tstep $&tstop",
-                      f"meas tran ta when v(clkout)={vdd / 2:.4f} rise=3 from={OSC_SETTLE:.3g}",
-                      f"meas tran tb when v(clkout)={vdd / 2:.4f} rise=8 from={OSC_SETTLE:.3g}",
-                      "let pm = (tb-ta)/5", "let spc = pm/tstep",
-                      f'echo "drift {temp} {vdd} {v:.5f} $&pm $&spc"', "let per = pm"]
+            lines += [f"alterparam vdd = {vdd}", f"alterparam vc = {v:.5f}",
+                      *_osc_point(f"drift {temp} {vdd} {v:.5f}")]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def parse_drift(log, temp, vs):
-    """{(temp, vdd): [f at each v in vs]} from a drift deck's rows; every point once, 40 steps a cycle or more."""
-    rows = echoed(log, "drift", 5)
+def parse_drift(log, temp, vs, settle_out=None):
+    """{(temp, vdd): [f at each v in vs]} from a drift deck's rows; every point once, settled, 40 steps a cycle or
+    more. settle_out as parse_osc's."""
+    rows = echoed(log, "drift", 3 + 4 + 2 * settle.WIDTH)
     out = {}
-    for t, vdd, v, per, spc in rows:
+    for t, vdd, v, *nums in rows:
         if round(t) != temp:
             raise ModelCharError(f"drift row at {t} C in the {temp} C deck")
-        if not per > 0 or spc < 40:
-            raise ModelCharError(f"drift point {t} C, {vdd} V, {v} V: period {per}, {spc:.1f} steps a cycle")
-        out.setdefault((temp, round(vdd, 3)), {})[round(v, 5)] = 1.0 / per
+        r = _reading(nums, f"drift point {t:g} C, {vdd} V, {v} V")
+        out.setdefault((temp, round(vdd, 3)), {})[round(v, 5)] = r
     table = {}
     for vdd in DRIFT_VDDS:
         pts = out.get((temp, round(vdd, 3)), {})
         if sorted(pts) != sorted(round(v, 5) for v in vs) or len(rows) != len(DRIFT_VDDS) * len(vs):
             raise ModelCharError(f"drift at {temp} C, {vdd} V: points {sorted(pts)} for {list(vs)}")
-        table[(temp, vdd)] = [pts[round(v, 5)] for v in vs]
+        table[(temp, vdd)] = [pts[round(v, 5)]["f"] for v in vs]
+        if settle_out is not None:
+            settle_out += [pts[round(v, 5)]["settle_pct"] for v in vs]
     return table
 
 

@@ -16,13 +16,20 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
+import settle
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "build/cosim/pll_ctrl_cosim.so"
 
 F_REF = 50e6
 W_LO, W_MID, W_HI = 0.35, 0.575, 0.80     # tuning window W and its middle (docs/design.md)
-COARSE_TMAX = "50p"                       # char_deck's time step where 0.05% in frequency does no harm
+# char_deck's largest time step where a frequency 0.1% low does no harm: 35 ps read band 0 at tt 0.04, 0.06 and 0.10%
+# low at 0.35, 0.575 and 0.80 V against 20 ps; the period's numerical scatter keeps 5-period windows within 0.02% of
+# each other (fast, band 0, 0.80 V), which at 40 ps reached 0.055% and at 50 ps (0.17% low) 0.165%: past the bound
+COARSE_TMAX = "35p"
 RING_KICK = "n1"                           # a ring node held low in the operating point, so the ring starts at once
 REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's source to the PFD (approximate)
 
@@ -133,16 +140,88 @@ def bits(code, width):
 
 
 # ---- characterisation of the oscillator path -------------------------------------------------------------------
+#
+# A frequency is read from the last 2 settle.WIDTH + 1 rising edges of a run and taken only where the last WIDTH
+# periods agree with the WIDTH before them within settle.BOUND_PCT (bench/settle.py, RV-15). The edges are PH's, the
+# ring's tap: it swings rail to rail and its edges are slow enough to read to 0.1 ps at 60 steps a period, where
+# CLKOUT's sharp edges read 5-7 ps off from one period to the next (numerical: slow, band 15, 60 steps a period; the
+# same records at 200 steps agree within 0.3 ps), which alone moved 5-period windows by 0.05%. The prescaler on the
+# buffer's CKD output moves alternate periods by about 0.3 ps (divide by 2), under 0.01% of a window.
+PH_RISE = 0.55                            # V: PH's rising threshold (bench/ring.sp's)
+RERUN_SHARE = 0.9                         # a deck runs a point again, twice as long, whose settle figure passes
+                                          # this share of the bound (so that the echo's rounding cannot leave a
+                                          # failing point unrerun), or that holds too few rises to read
 
-def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12, tmax=None):
-    """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; CLKOUT's
-    period over cycles/2 periods from the 3rd rising edge after t_settle, in a run long enough for 400 MHz. The
-    ring's rail VR (2 pF) settles after the start: at ss, -40 C, band 0, 0.35-0.80 V, a 12 ns start read within
-    0.03% of a 60 ns one (4 ns: 0.1%). tmax: the largest time step (default: ngspice's, the 20 ps print step);
-    COARSE_TMAX reads a frequency about 0.04% low in 60% of the time (band 8 at 0.575 V, tt: 470.71 against
-    470.91 MHz at 20 ps and 470.94 at 10 ps)."""
+
+def _settled_reads(width, bound, node, level):
+    """Control lines after a tran: count `node`'s rises through `level` (vectors, no meas, so that none can fail),
+    then, when there are 2 width + 1 or more, meas the last 2 width + 1 into sr0 .. sr<2 width> and set sbad when
+    their settle figure passes RERUN_SHARE of the bound; sentinels -1 where they are not read."""
+    n = 2 * width
+    lines = [f"let vsr = v({node})", "let nsr = length(vsr)",
+             f"let usr = (vsr[1,nsr-1] gt {level}) - (vsr[0,nsr-2] gt {level})",
+             "let nr = floor(mean(usr gt 0.5)*(nsr-1) + 0.5)"]
+    lines += [f"let sr{k} = -1" for k in range(n + 1)]
+    lines += ["let sbad = 1", f"if nr ge {n + 1}"]
+    for k in range(n + 1):
+        lines += [f"  let kr = nr - {n - k}" if k < n else "  let kr = nr",
+                  f"  meas tran sr{k} when v({node})={level} rise=$&kr"]
+    lines += [f"  let spct = 100*((sr{width} - sr0)/(sr{n} - sr{width}) - 1)",
+              f"  let sbad = abs(spct) gt {RERUN_SHARE * bound:.6g}", "end"]
+    return lines
+
+
+def settled_point(tran, echo, step, width=settle.WIDTH, bound=settle.BOUND_PCT, node="ph", level=PH_RISE):
+    """Control lines that read one point's settled frequency. `tran` is the point's tran command, which takes its
+    stop time from the vector tstop (set before these lines, in the const plot: a rerun doubles it); `echo` the
+    row's first words; `step` the run's time step (an expression). After the run the last 2 width + 1 rises of
+    `node` are read; a point that holds too few or whose settle figure passes RERUN_SHARE of the bound is run again
+    twice as long. Echoes '<echo> runs nr spc r0 p1 .. p<2 width>': runs 1 or 2, nr the rises counted, spc the
+    time steps a period (the last window), r0 the first edge read (s) and p1.. the periods after it (6 digits
+    each: the edges' times to a femtosecond or so), sentinels where not read; settled_reading reads it."""
+    n = 2 * width
+    lines = [tran, *_settled_reads(width, bound, node, level), "let runs = 1",
+             "if sbad gt 0", "  let tstop = 2*tstop", f"  {tran}",
+             *("  " + ln for ln in _settled_reads(width, bound, node, level)), "  let runs = 2", "end"]
+    lines += [f"let sp{k} = sr{k} - sr{k - 1}" for k in range(1, n + 1)]
+    lines += [f"let spc = (sr{n} - sr{width})/{width}/({step})",
+              f'echo "{echo} $&runs $&nr $&spc $&sr0 ' + " ".join(f"$&sp{k}" for k in range(1, n + 1)) + '"']
+    return lines
+
+
+def settled_reading(nums, width=settle.WIDTH, bound=settle.BOUND_PCT):
+    """The reading of a settled_point row from its numbers after the echo's own words (runs, nr, spc, r0, p1 ..
+    p<2 width>): a dict of f (Hz, the last width periods), settle_pct (bench/settle.py), runs and spc. Raises
+    settle.NotSettled where the record has not settled within the bound, ValueError where the row is garbled or
+    the edges were not read (too few rises, sentinels)."""
+    n = 2 * width
+    if len(nums) != n + 4 or not all(math.isfinite(x) for x in nums):
+        raise ValueError(f"{len(nums)} numbers where {n + 4} expected, or one not finite: {nums}")
+    runs, nr, spc, r0, *per = nums
+    if runs not in (1, 2):
+        raise ValueError(f"runs {runs}: 1 or 2 expected")
+    if nr < n + 1 or not r0 > 0 or not min(per) > 0:
+        raise ValueError(f"{nr:g} rises counted, {n + 1} needed: the edges were not read (r0 {r0}, periods {per})")
+    rises = r0 + np.concatenate(([0.0], np.cumsum(per)))
+    f, pct = settle.settled(rises, width, bound)
+    return {"f": f, "settle_pct": pct, "runs": int(runs), "spc": spc}
+
+
+CHAR_SETTLE = 12e-9    # char_deck: the start before its two windows. From one ring node held low (RING_KICK) the
+                       # ring settles quickly: 5-period windows agree within 0.05% from 4-6 ns and 0.025% from 9-10 ns
+                       # on (band 0, 0.35-0.80 V, tt, 20 ps steps; slow at 50 ps: 8-9 and 9-14 ns); the lock point's
+                       # readings at 35 ps read 0.018% at most at tt, slow and fast (2026-12-24)
+CHAR_PER0 = 2.5e-9     # char_deck's first period guess where none is given: 400 MHz, below every band it reads
+
+
+def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None):
+    """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; PH's rises
+    read by settled_point over the last 2 settle.WIDTH + 1 of a run of t_settle and 2 WIDTH + 2 periods (per0, a
+    guess at or above the first point's period; each next point from the period read). The print step is 20 ps;
+    tmax, the largest time step (default: ngspice's, the 20 ps print step); COARSE_TMAX is coarser."""
     vdd = e["vdd"]
     b = bits(band, 4)
+    n = 2 * settle.WIDTH
     lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],
              "vdd vdd 0 {vdd}", "vctl vctrl 0 0.5",
              "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
@@ -157,32 +236,47 @@ def char_deck(e, band, vctrls, t_settle=12e-9, cycles=12, tmax=None):
              f".ic v(xring.{RING_KICK})=0"]
     for i, v in enumerate(b):
         lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k\ncb{i} b{i} 0 10f")   # the bit line's load (ring.sp)
-    stop = t_settle + (cycles // 2 + 4) * 2.5e-9
+    step = str(tmax or "20p")
+    if not re.fullmatch(r"\d+(\.\d+)?p", step):
+        raise SimError(f"tmax {tmax!r}: picoseconds as '35p' expected")
+    step_s = float(step[:-1]) * 1e-12                  # the largest step: spc is at least the steps a period
     # rshunt: the band caps' bottom plates behind an off switch float at dc, and at fast sample 1 (-40 C, 1.26 V,
     # VCTRL 0.35 V) every operating-point method failed and the transient op ran past the bench's time-out; 1 TOhm
     # to ground on each node (1 pA a volt, against tens of uA) lets gmin stepping converge (4 s; docs/failures.md)
-    ctl = [".control", "set num_threads=1", "option method=trap", "option rshunt=1e12"]
+    ctl = [".control", "set num_threads=1", "option method=trap", "option rshunt=1e12",
+           "* vectors that outlive the runs live in the const plot, so they are made before the first run",
+           f"let per = {per0:.4g}", "let tstop = 0"]
+    tran = "tran 20p $&tstop" + (f" 0 {tmax}" if tmax else "")
     for v in vctrls:
-        ctl += [f"alter vctl dc={v}",
-                f"tran 20p {stop:.4g}" + (f" 0 {tmax}" if tmax else ""),
+        ctl += [f"alter vctl dc={v}", f"let tstop = {t_settle:.4g} + {n + 2}*per",
+                *settled_point(tran, f"fchar {band} {v}", f"{step_s:.4g}"),
                 "let vlotap = v(vlo)[0]",
                 'echo "vlotap $&vlotap"',
-                f"meas tran ta when v(clkout)={vdd / 2} rise=3 from={t_settle:.4g}",
-                f"meas tran tb when v(clkout)={vdd / 2} rise={3 + cycles // 2} from={t_settle:.4g}",
-                f"let fchar = {cycles // 2}/(tb-ta)",
-                f'echo "fchar {band} {v} $&fchar"']
+                f"if nr ge {n + 1}", f"  let per = (sr{n} - sr{settle.WIDTH})/{settle.WIDTH}", "end"]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 
-def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None):
-    """The band's frequency at each VCTRL (oscillator path); with_vlo: also the bias block's VLO tap (V, at the
-    operating point of the first run). tmax as char_deck's."""
-    log, _ = run(char_deck(e, band, vctrls, tmax=tmax), f"char_{tag}_b{band}", e["dir"], minutes=5)
+def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, settle_out=None):
+    """The band's frequency at each VCTRL (oscillator path, settled readings); with_vlo: also the bias block's VLO
+    tap (V, at the operating point of the first run). tmax and per0 as char_deck's. settle_out: a list to which
+    each point's settle figure (%) is appended. A point not settled within the bound after its rerun, or not read,
+    fails."""
+    log, _ = run(char_deck(e, band, vctrls, per0=per0, tmax=tmax), f"char_{tag}_b{band}", e["dir"], minutes=5)
     rows = values(log, "fchar")
     if len(rows) != len(vctrls):
         raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
-    freqs = [r[2] for r in rows]
+    freqs = []
+    for v, row in zip(vctrls, rows):
+        if len(row) < 2 or row[0] != band or abs(row[1] - v) > 1e-9:
+            raise SimError(f"band {band}: row {row} where band {band} at {v} V expected")
+        try:
+            r = settled_reading(row[2:])
+        except ValueError as exc:
+            raise SimError(f"band {band} at {v} V: {exc}") from exc
+        freqs.append(r["f"])
+        if settle_out is not None:
+            settle_out.append(r["settle_pct"])
     if not with_vlo:
         return freqs
     taps = values(log, "vlotap")
@@ -191,12 +285,13 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None):
     return freqs, taps[0][0]
 
 
-def find_lock_band(e, f_target, tmax=None):
-    """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID."""
+def find_lock_band(e, f_target, tmax=None, settle_out=None):
+    """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID.
+    settle_out as band_freqs'."""
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        f = band_freqs(e, trial, [W_MID], "search", tmax=tmax)[0]
+        f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, settle_out=settle_out)[0]
         if f >= f_target:          # still fast enough with more cap: keep the bit
             band = trial
     return band
@@ -230,7 +325,11 @@ def solve(f, target, lo, hi):
     return 0.5 * (lo + hi)
 
 
-def lock_point(e, n, tmax=None):
+LOCK_PER0 = 1.35      # lock_point's first period guess, over the target's period: the band that holds the target
+                      # inside W runs at 0.74 of it or faster at W_LO (0.86-0.89 at tt, band 0 and the next band)
+
+
+def lock_point(e, n, tmax=None, settle_out=None):
     """The lock band and the VCTRL that gives n * F_REF there, from three points across W.
 
     As the logic: the search picks the slowest band still at or above the target at VMID, so the lock point lies at
@@ -238,14 +337,16 @@ def lock_point(e, n, tmax=None):
     where a band step is wider than the band's range below VMID: seen at the slow corner with mismatch, the band's
     0.35 V end at 814 MHz), the calibration's count at VLO takes the next slower band, whose lock point lies above
     VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails.
-    tmax: as char_deck's (COARSE_TMAX where a frequency 0.05% low does no harm)."""
+    tmax: as char_deck's (COARSE_TMAX where a frequency 0.1% low does no harm). settle_out: a list to which every
+    reading's settle figure (%) is appended, the search's too."""
     target = n * F_REF
-    band = find_lock_band(e, target, tmax)
+    band = find_lock_band(e, target, tmax, settle_out)
     pts = [W_LO, W_MID, W_HI]
-    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax)
+    per0 = LOCK_PER0 / target
+    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax, per0=per0, settle_out=settle_out)
     if next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
         band += 1
-        freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax)
+        freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax, per0=per0, settle_out=settle_out)
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))
@@ -486,20 +587,22 @@ def start_timing(e, *, phase, **deck):
     return t_sw, delay - (phase - measured)
 
 
-def refine_lock(e, band, v, target, tol=2e-4, steps=4):
-    """Secant steps on the oscillator path until the frequency at v is within tol of target."""
+def refine_lock(e, band, v, target, tol=2e-4, steps=4, settle_out=None):
+    """Secant steps on the oscillator path until the frequency at v is within tol of target; settle_out as
+    band_freqs'."""
     dv = 0.01
-    f0 = band_freqs(e, band, [v], "refine")[0]
+    kw = {"per0": 1.1 / target, "settle_out": settle_out}          # each run reads near the target
+    f0 = band_freqs(e, band, [v], "refine", **kw)[0]
     for _ in range(steps):
         if abs(f0 / target - 1) < tol:
             return v
-        f1 = band_freqs(e, band, [v + dv], "refine")[0]
+        f1 = band_freqs(e, band, [v + dv], "refine", **kw)[0]
         slope = (f1 - f0) / dv
         if slope <= 0:
             raise SimError(f"band {band}: frequency does not rise with VCTRL near {v:.3f} V")
         v_new = v + (target - f0) / slope
         dv = v_new - v if abs(v_new - v) > 1e-4 else 1e-3
-        v, f0 = v_new, band_freqs(e, band, [v_new], "refine")[0]
+        v, f0 = v_new, band_freqs(e, band, [v_new], "refine", **kw)[0]
     if abs(f0 / target - 1) >= tol:
         raise SimError(f"band {band}: VCTRL not found within {tol:.0e} of {target / 1e6:.1f} MHz")
     return v

@@ -21,7 +21,9 @@ worse of the two:
     the band's at W_LO, the band's at W_HI less CLKOUT's highest: both >= 0 when CLKOUT stays inside the band's
     range over W);
   band_f_lo_mhz, band_f_mid_mhz, band_f_hi_mhz: the lock band on the oscillator path at 0.35, 0.575 (the VMID
-  tap's design value) and 0.80 V, from the lock-point search of this same command;
+  tap's design value) and 0.80 V, from the lock-point search of this same command, each read from a window settled
+  within 0.05% (pllbench.settled_point); lock_settle_max_pct, the largest settle figure of the search's readings.
+  CLKOUT's frequency per FB period is no settled reading: its change over time after the stop is the subject;
   vctrl_end_mv, vc_end_mv: VCTRL's and VC's (C1's) means over the record's last 1.25 ns, toward the VMID preset.
 A table (comment lines) gives each whole FB period after the stop: CLKOUT's frequency, VCTRL and VC at its end.
 Transistors (the drawn pump and ring extracted, the other blocks schematics); logic as the RTL of pll_ctrl in d_cosim (with pll_wd), through the kit's buffer cells.
@@ -236,11 +238,13 @@ def one_run(e, cfg, t_sw, level):
 def main():
     e = pb.env()
     start = time.time()
-    band, v_lock, w_freqs = pb.lock_point(e, N)
-    v_lock = pb.refine_lock(e, band, v_lock, F_TARGET)
+    seen = []                                        # each oscillator-path reading's settle figure (RV-15)
+    band, v_lock, w_freqs = pb.lock_point(e, N, settle_out=seen)
+    v_lock = pb.refine_lock(e, band, v_lock, F_TARGET, settle_out=seen)
     f_lo, f_mid, f_hi = (w_freqs[v] for v in (pb.W_LO, pb.W_MID, pb.W_HI))
     print(f"lock_band = {band}")
     print(f"v_lock_mv = {v_lock * 1e3:.1f}")
+    print(f"lock_settle_max_pct = {max(map(abs, seen)):.4f}")
     print(f"band_f_lo_mhz = {f_lo / 1e6:.2f}")
     print(f"band_f_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"band_f_hi_mhz = {f_hi / 1e6:.2f}")

@@ -4,10 +4,13 @@
         --schematic-run "TEXT" --extracted-run "TEXT" [--partial] [-o docs/tables/ring_drawn.md]
 
 A spec folder is a sign-off run's build/signoff/pll/spec/ (or a single bench's build/<name>/spec/). Read from it:
-  ring/<corner>_temp_<t>/run.log   the ring bench (bench/ring.sp) at t = -40 and 125 C of every corner: its
-                                   "table b<b> f035 .. f080 .." lines and "name = value" figures;
-  ring/<corner>_temp_<t>/run.sp    the deck as it ran, read only where a figure is absent from the log: the figure
-                                   is "not printed" only if no echo of that deck prints it (else the log is short);
+  ring/<corner>_temp_<t>/command.log  the ring bench (bench/ring.py) at t = -40 and 125 C of every corner: its
+                                   "run at" line, its "table b<b> f035 .. f080 .." lines (the slower view's where
+                                   it runs two) and "name = value" figures, every one of which it prints;
+  ring/<corner>_temp_<t>/run.log   or, from a run of the deck bench before it (bench/ring.sp with its own control),
+                                   its log, and run.sp beside it, the deck as it ran, read only where a figure is
+                                   absent from the log: the figure is "not printed" only if no echo of that deck
+                                   prints it (else the log is short);
   model/<corner>/command.log       the model bench (bench/model.py): rj_ps and rj_row_n (bench/rj.py).
 A side given as several folders (one bench's run each) takes each file from the one folder that holds it.
 Writes a Markdown file: per corner and temperature the 16 bands' frequency at VCTRL = 0.35 and 0.80 V, schematic,
@@ -31,7 +34,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"          # the sign-off corners (process, supply, temperature)
 TEMPS = (-40, 125)                                     # the ring bench's rows run at both ends (signoff/pll.toml)
-BANDS = 16                                             # bench/ring.sp: every band 0..15
+BANDS = 16                                             # the ring bench: every band 0..15
 NOT_PRINTED = "not printed"
 NOT_RUN = "not run"
 
@@ -100,6 +103,7 @@ class RingLog:
 
     def __init__(self, path, process, vdd, temp, bands=BANDS):
         self.path = Path(path)
+        self.command = self.path.name == "command.log"          # bench/ring.py's log: it prints every figure
         self._deck = None
         text = read_text(self.path)
         self.bands = {}
@@ -107,7 +111,8 @@ class RingLog:
         heads = set()
         for lineno, line in enumerate(text.splitlines(), start=1):
             where = f"{self.path}:{lineno}"
-            m = re.match(r"^(?:Circuit:|Reset re-loads circuit)\s*\*\s*run at (.*)$", line)
+            m = re.match(r"^(?:Circuit:|Reset re-loads circuit)\s*\*\s*run at (.*)$", line) or \
+                (self.command and re.match(r"^run at (.*)$", line))
             if m:
                 heads.add(m.group(1).strip())
             if re.match(r"^\s*table\b", line):
@@ -119,7 +124,7 @@ class RingLog:
         if len(heads) != 1:
             raise RingTableError(f"{self.path}: {len(heads)} distinct 'run at' headers ({sorted(heads)}), one expected")
         head = heads.pop()
-        m = re.match(r"^(\w+), ([\d.]+) v, (-?[\d.]+) c\b", head)
+        m = re.match(r"^(\w+), ([\d.]+) v, (-?[\d.]+) c\b", head.lower())
         if not m or m.group(1) != process or float(m.group(2)) != vdd or float(m.group(3)) != temp:
             raise RingTableError(f"{self.path}: run at '{head}', expected {process}, {vdd:g} V, {temp} C")
         missing = [b for b in range(bands) if b not in self.bands]
@@ -159,6 +164,8 @@ class RingLog:
         if got:
             number(got[0][0], name, got[0][1])
             return got[0][1]
+        if self.command:
+            raise RingTableError(f"{self.path}: no '{name} = ' line (the ring bench prints every figure)")
         if self._deck is None:
             self._deck = read_text(self.path.parent / "run.sp")
         if deck_prints(self._deck, name):
@@ -212,6 +219,17 @@ def locate(dirs, rel, partial_ok=False):
     raise RingTableError(f"{' or '.join(str(Path(d) / rel) for d in dirs)}: missing")
 
 
+def ring_log(dirs, rel):
+    """The side's one ring bench log in folder rel: command.log (bench/ring.py) or run.log (the deck bench before
+    it); both, or neither, is an error."""
+    hits = [Path(d) / rel / n for d in dirs for n in ("command.log", "run.log") if (Path(d) / rel / n).exists()]
+    if len(hits) != 1:
+        where = ", ".join(f"{Path(d) / rel / 'command.log'} or run.log" for d in dirs)
+        raise RingTableError(f"{where}: missing" if not hits else f"{rel}: ring logs {', '.join(map(str, hits))}: one "
+                             "expected")
+    return hits[0]
+
+
 def pair(s, e, what):
     """The two cells of a figure; "not printed" on one side only is an error (the table compares like with like)."""
     for a, b in ((s, e), (e, s)):
@@ -230,9 +248,8 @@ def build(schematic, extracted, schematic_run, extracted_run, partial=False, cor
     logs = {}
     for c, process, vdd, _ in corner_list:
         for t in TEMPS:
-            rel = f"ring/{c}_temp_{t}/run.log"
-            logs[c, t] = (RingLog(locate(schematic, rel), process, vdd, t, bands),
-                          RingLog(locate(extracted, rel), process, vdd, t, bands))
+            logs[c, t] = (RingLog(ring_log(schematic, f"ring/{c}_temp_{t}"), process, vdd, t, bands),
+                          RingLog(ring_log(extracted, f"ring/{c}_temp_{t}"), process, vdd, t, bands))
     models = {}
     for c, *_ in corner_list:
         rel = f"model/{c}/command.log"
@@ -245,14 +262,15 @@ def build(schematic, extracted, schematic_run, extracted_run, partial=False, cor
            "",
            "Every figure is from a run named here; none is simulated by this script.",
            "",
-           f"- **schematic**: ring bench (bench/ring.sp) on transistors, pll_ring's schematic with estimated wire "
-           f"loads and fixed caps; {schematic_run} ({', '.join(map(str, schematic))}).",
-           f"- **extracted**: ring bench (bench/ring.sp) on transistors, pll_ring's extracted layout; "
-           f"{extracted_run} ({', '.join(map(str, extracted))}).",
+           f"- **schematic**: ring bench on transistors, pll_ring's schematic with estimated wire "
+           f"loads and fixed caps; {schematic_run}.",
+           f"- **extracted**: ring bench on transistors, pll_ring's extracted layout (bands: the slower view where "
+           f"the bench runs two, rows' figures the worse view); "
+           f"{extracted_run}.",
            "- **change**: 100 (extracted / schematic - 1), %.",
            "- **rj_ps**, **rj_row_n**: model bench (bench/model.py, bench/rj.py) at the corner's own supply and "
            "temperature, model estimate (not a transient's jitter), each side in its own run above.",
-           f"- **{NOT_PRINTED}**: neither run's deck (its run.sp) prints the figure.",
+           f"- **{NOT_PRINTED}**: neither run's deck (its run.sp, a deck bench's run) prints the figure.",
            ]
     if partial:
         out.append(f"- **{NOT_RUN}**: trial (--partial): the model bench's log is absent from that side's folders.")

@@ -28,8 +28,8 @@
 // registers). ndiv follows a write two or three REF periods after the strobe.
 //
 // Sequencer states (seq_state) and what they drive (pre: 00 free, 01 VLO, 10 VMID, 11 VHI):
-//   0 BIAS      after reset: pre = VMID, pfd_hold = 1, aid held, band 8, trim 4, for BIAS_CYC REF periods (16 us:
-//               the V-to-I floor's RC filter, tau = 3.1 us, settles within 0.5%).
+//   0 BIAS      after reset: pre = VMID, pfd_hold = 1, aid held, band 8, trim 4, for BIAS_CYC REF periods (50 us:
+//               the V-to-I floor's two cascaded RC filters settle within 0.5% after a fast supply ramp, RV-16).
 //               Then SEARCH, or with cfg_band_ovr band = cfg_band and CAL_LO, or with both overrides (band, trim
 //               from the registers) ACQ.
 //   1 PRESET    a retry or a non-direct write: pre = VMID, pfd_hold = 1, aid held, SETTLE_TAP periods; then as BIAS.
@@ -107,7 +107,10 @@ module pll_ctrl #(
   parameter int DEADBAND    = 1,      // lock aid: |d| <= DEADBAND pumps nothing
   parameter int QUIET       = 1,      // lock aid: quiet rounds in a row that hand over
   parameter int DHAND       = PMAX - 1, // lock aid: a round with DEADBAND < |d| <= DHAND hands over after its packet
-  parameter int BIAS_CYC    = 800,    // bias settle after reset, REF periods: 16 us, 5 tau of the V-to-I floor filter
+  parameter int BIAS_CYC    = 2500,   // bias settle after reset, REF periods: 50 us (RV-16; powerup bench, 1 us supply
+                                     // ramp, wait from t = 0): the slowest point, slow -40 C, comes within 0.5% at
+                                     // 41.1 us (tail tau 6.3 us); 50 us adds 8.9 us (1.4 tau), 0.12% off there, a
+                                     // quarter of the 0.5% (docs/failures.md)
   parameter int SEARCH_CYC  = 64,     // band-search window
   parameter int CAL_CYC     = 256,    // calibration and monitor window; lock target count
   parameter int SETTLE_TAP  = 48,     // wait after a tap change (C1 = 32 pF, a few kOhm of gates)

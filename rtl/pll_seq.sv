@@ -44,12 +44,13 @@
 // The gain calibration's arithmetic is serial (RV-11): one 28-bit adder stepped over CAL_TRIM's tap-settling wait
 // (see the calibration below) in place of the one-cycle 27-bit constant products, for the same trim.
 //
-// Parameter ranges (the counters' widths): BIAS_CYC, SETTLE_TAP, SETTLE_BAND 1..1023; SEARCH_CYC <= 2047 and
+// Parameter ranges (the counters' widths): BIAS_CYC, SETTLE_TAP, SETTLE_BAND >= 1 (the settle timer's width follows
+// the longest of them: 12 bits for BIAS_CYC = 2500); SEARCH_CYC <= 2047 and
 // CAL_CYC <= 1023 (11-bit counts, 4 FB edges a REF period at most); LOCK_WINS, LOL_WINS 1..4; ACQ_WINS 1..16;
 // TRIES 1..4; HELD_WINS 1..15; CAL_G_MILLI < 2^14; SETTLE_TAP >= 45 (the serial calibration's 44 steps).
 
 module pll_seq #(
-  parameter int BIAS_CYC    = 800,    // bias settle after reset, REF periods (16 us: the V-to-I floor filter)
+  parameter int BIAS_CYC    = 2500,   // bias settle after reset, REF periods (50 us: the V-to-I floor filters; pll_ctrl)
   parameter int SEARCH_CYC  = 64,     // band-search window, REF periods; keep a band bit if count >= SEARCH_CYC
   parameter int CAL_CYC     = 256,    // calibration and monitor window, REF periods; lock target count = CAL_CYC
   parameter int SETTLE_TAP  = 48,     // wait after a tap (PRE) change: C1 = 32 pF through a few kOhm of gates
@@ -118,7 +119,11 @@ module pll_seq #(
 
   localparam logic [1:0] PRE_FREE = 2'b00, PRE_VLO = 2'b01, PRE_VMID = 2'b10, PRE_VHI = 2'b11;
 
-  localparam int WTW = 10;            // settle timer width: BIAS_CYC = 800 is the longest wait
+  // settle timer width: the longest wait it times (BIAS_CYC = 2500: 12 bits)
+  localparam int TLONG = (BIAS_CYC > SETTLE_TAP)
+                         ? ((BIAS_CYC > SETTLE_BAND) ? BIAS_CYC : SETTLE_BAND)
+                         : ((SETTLE_TAP > SETTLE_BAND) ? SETTLE_TAP : SETTLE_BAND);
+  localparam int WTW = $clog2(TLONG);  // the timer is loaded with a wait - 1 <= 2^WTW - 1
   // The calibration's sums, signed: 52000 * 2047 < 2^27 and 2 * CAL_G_MILLI * 4095 < 2^27.
   localparam int EW  = 28;
   localparam logic signed [EW-1:0] G2 = EW'(2 * CAL_G_MILLI);

@@ -357,7 +357,7 @@ module tb_pll_seq;
       int t_bias, t_lock;
       bit bias_ok;
       bias_ok = 1'b1;
-      for (i = 0; i < 795; i++) begin          // BIAS_CYC = 800: held until the V-to-I floor has settled
+      for (i = 0; i < dut.BIAS_CYC - 5; i++) begin   // pll_ctrl's BIAS_CYC: held until the V-to-I floor has settled
         @(negedge ref_clk);
         if (seq_state != S_BIAS || pre != 2'b10 || !pfd_hold || fcup || fcdn || band != 4'd8 || trim != 3'd4)
           bias_ok = 1'b0;
@@ -369,7 +369,7 @@ module tb_pll_seq;
         && trail[0] == S_BIAS && trail[1] == S_SEARCH && trail[2] == S_CAL_LO && trail[3] == S_CAL_HI
         && trail[4] == S_CAL_TRIM && trail[5] == S_ACQ && trail[6] == S_TRACK && trail[7] == S_LOCKED;
       $sformat(dl, "cold start N = 16: BIAS %0d periods (pre VMID, PFD and aid held), band %0d (expect 10), trim %0d (expect 2), lock %0d after %0d more periods, states %s",
-               795 + t_bias, band, trim, lock, t_lock, trail_str());
+               dut.BIAS_CYC - 5 + t_bias, band, trim, lock, t_lock, trail_str());
       verdict(ok, dl);
     end
 
@@ -702,9 +702,9 @@ module tb_pll_seq;
       ref_loss("BIAS", k == 0, k == 0 ? 16180 : 2718, "0 11 0 2 3 4 5 6 7 8 ", S_LOCKED, 10, 2, 1'b0, 1'b0);
       n_bias = -1;
       foreach (trail[j]) if (n_bias < 0 && trail[j] == S_SEARCH) n_bias = trail_n[j] - r0;
-      ok = n_bias >= 795 && n_bias <= 810;
-      $sformat(dl, "REF lost in BIAS (stopped %s): REF periods from reset to SEARCH, BIAS and LOST together, %0d (expect 795..810: BIAS_CYC = 800, the timer ran on through LOST)",
-               k == 0 ? "high" : "low ", n_bias);
+      ok = n_bias >= dut.BIAS_CYC - 5 && n_bias <= dut.BIAS_CYC + 10;
+      $sformat(dl, "REF lost in BIAS (stopped %s): REF periods from reset to SEARCH, BIAS and LOST together, %0d (expect %0d..%0d: BIAS_CYC = %0d, the timer ran on through LOST)",
+               k == 0 ? "high" : "low ", n_bias, dut.BIAS_CYC - 5, dut.BIAS_CYC + 10, dut.BIAS_CYC);
       verdict(ok, dl);
     end
 

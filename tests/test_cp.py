@@ -1,6 +1,8 @@
-"""Short tests of bench/cp.py (no ngspice needed): the worst of the two ends, the netlist it assembles around the
-configuration's pll_cp, and its refusals (a missing variable, a garbled log, a crossing outside the sweep)."""
+"""Short tests of bench/cp.py (no ngspice needed): the worst of the two ends and of the two views, the netlist it
+assembles around the configuration's pll_cp, and its refusals (a missing variable, a garbled log, a crossing outside
+the sweep, a view missing)."""
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import cp  # noqa: E402
 import pllbench as pb  # noqa: E402
+import pump  # noqa: E402
 import pumpchar as pc  # noqa: E402
 
 PS = 1e-12
@@ -38,6 +41,31 @@ def test_figures_refuse_a_missing_or_garbled_crossing(bad):
         cp.figures(bad, 10 * PS)
     with pytest.raises(ValueError):
         cp.figures(10 * PS, bad)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_each_end_takes_the_worse_view_with_its_sign_in_either_order(order):
+    a, b = (-46 * PS, 20 * PS), (31 * PS, -75 * PS)           # each view worse at one end
+    for pair in ((a, b), (b, a)):
+        f = cp.view_figures(dict(zip(order, pair)))
+        assert f["spe_035_ps"] == pytest.approx(-46.0) and f["spe_080_ps"] == pytest.approx(-75.0)
+        assert f["spe_ps"] == pytest.approx(75.0)
+    f = cp.view_figures({"slow": a, "fast": b})
+    assert f["spe_035_slow_ps"] == pytest.approx(-46.0) and f["spe_080_fast_ps"] == pytest.approx(-75.0)
+    assert f["spe_slow_ps"] == pytest.approx(46.0) and f["spe_fast_ps"] == pytest.approx(75.0)
+
+
+def test_one_view_gives_the_rows_figures_alone():
+    f = cp.view_figures({pump.ONE: (30 * PS, -70 * PS)})
+    assert f == pytest.approx({"spe_035_ps": 30.0, "spe_080_ps": -70.0, "spe_ps": 70.0})
+
+
+@pytest.mark.parametrize("zeros", [{}, {"slow": (1 * PS, 2 * PS), "fast": None},
+                                   {"slow": (1 * PS, 2 * PS), "fast": (3 * PS,)},
+                                   {"slow": (1 * PS, 2 * PS), "fast": (math.nan, 2 * PS)}])
+def test_view_figures_refuse_a_missing_view_or_crossing(zeros):
+    with pytest.raises(ValueError):
+        cp.view_figures(zeros)
 
 
 # ---- the netlist ----------------------------------------------------------------------------------------------
@@ -110,18 +138,67 @@ def figures_of(out):
     return {k: float(v) for k, v in rows.items()}
 
 
+def fake_run(logs, decks):
+    """pllbench.run replaced: the log of the deck's end (its VCTRL) and view (its pump's pre_layout), whatever the
+    order in which the two workers ask."""
+    def run(deck, name, folder, minutes=30):
+        end = "035" if "vhold vh 0 0.35000" in deck else "080" if "vhold vh 0 0.80000" in deck else None
+        view = "slow" if "pre_layout=1" in deck else "fast" if "pre_layout=0" in deck else pump.ONE
+        decks[(end, view)] = (name, deck)
+        return logs[end, view], 1.0
+    return run
+
+
 def test_main_prints_signed_ends_and_the_worst(signoff_env, monkeypatch, capsys):
-    logs = iter([fake_log(30 * PS), fake_log(-70 * PS)])
-    decks = []
-    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (decks.append(deck), (next(logs), 1.0))[1])
+    decks = {}
+    monkeypatch.setattr(pb, "run", fake_run({("035", pump.ONE): fake_log(30 * PS),
+                                             ("080", pump.ONE): fake_log(-70 * PS)}, decks))
     cp.main()
     f = figures_of(capsys.readouterr().out)
     assert f["spe_035_ps"] == pytest.approx(30.0, abs=0.01)
     assert f["spe_080_ps"] == pytest.approx(-70.0, abs=0.01)
     assert f["spe_ps"] == pytest.approx(70.0, abs=0.01)
-    assert f["trim"] == 4
-    assert ["vhold vh 0 0.35000" in decks[0], "vhold vh 0 0.80000" in decks[1]] == [True, True]
-    assert all(d.lower().count(".subckt pll_cp ") == 1 for d in decks)
+    assert f["trim"] == 4 and f["views"] == 1                  # a schematic pll_cp: one view
+    assert sorted(decks) == [("035", pump.ONE), ("080", pump.ONE)]
+    assert all(d.lower().count(".subckt pll_cp ") == 1 for _, d in decks.values())
+
+
+# Magic's extraction as cp.toml gives it (pre_layout=0)
+CP_EXTRACTED = """* pll_cp, extracted by Magic
+.subckt pll_cp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS
+X0 VCTRL UP VDD VDD sg13_lv_pmos w=4u l=0.5u pre_layout=0 m=4
+X1 VCTRL DN VSS VSS sg13_lv_nmos w=2u l=0.5u pre_layout=0
+X2 VCTRL VSS cap_cmim l=25.8u w=25.8u
+Cw0 UP DN 1.3e-15
+.ends
+"""
+
+
+@pytest.mark.parametrize("slow, fast", [((-46 * PS, 20 * PS), (31 * PS, -75 * PS)),
+                                        ((31 * PS, -75 * PS), (-46 * PS, 20 * PS))])
+def test_main_sweeps_both_views_and_prints_the_worse(signoff_env, monkeypatch, capsys, slow, fast):
+    (signoff_env / "cells.spice").write_text(CP_EXTRACTED)
+    decks = {}
+    logs = {("035", "slow"): fake_log(slow[0]), ("080", "slow"): fake_log(slow[1]),
+            ("035", "fast"): fake_log(fast[0], icp=20e-6), ("080", "fast"): fake_log(fast[1], icp=20e-6)}
+    monkeypatch.setattr(pb, "run", fake_run(logs, decks))
+    cp.main()
+    f = figures_of(capsys.readouterr().out)
+    assert f["views"] == 2
+    assert f["spe_035_ps"] == pytest.approx(-46.0, abs=0.01) and f["spe_080_ps"] == pytest.approx(-75.0, abs=0.01)
+    assert f["spe_ps"] == pytest.approx(75.0, abs=0.01)
+    for view, (a, b) in (("slow", slow), ("fast", fast)):
+        assert f[f"spe_035_{view}_ps"] == pytest.approx(a / PS, abs=0.01)
+        assert f[f"spe_080_{view}_ps"] == pytest.approx(b / PS, abs=0.01)
+        assert f[f"spe_{view}_ps"] == pytest.approx(max(abs(a), abs(b)) / PS, abs=0.01)
+    assert f["icp_035_slow_ua"] == pytest.approx(25.0) and f["icp_035_fast_ua"] == pytest.approx(20.0)
+    assert f["icp_035_ua"] == pytest.approx(25.0)              # the currents from the slower view
+    assert sorted(decks) == [("035", "fast"), ("035", "slow"), ("080", "fast"), ("080", "slow")]
+    names = {k: name for k, (name, _) in decks.items()}
+    assert len(set(names.values())) == 4                       # each view's decks in its own files
+    for end in ("035", "080"):                                 # one chip: the same lines, only pre_layout set
+        a, b = (re.sub(r"pre_layout=[01]", "", decks[end, v][1]) for v in ("slow", "fast"))
+        assert a == b
 
 
 @pytest.mark.parametrize("log", [fake_log(0.0, garble=True),            # an unparsed line
@@ -130,6 +207,18 @@ def test_main_prints_signed_ends_and_the_worst(signoff_env, monkeypatch, capsys)
 def test_main_fails_on_a_bad_log(signoff_env, monkeypatch, log):
     monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (log, 1.0))
     with pytest.raises((pb.SimError, ValueError)):
+        cp.main()
+
+
+def test_main_fails_when_one_view_fails(signoff_env, monkeypatch):
+    (signoff_env / "cells.spice").write_text(CP_EXTRACTED)
+
+    def run(deck, name, folder, minutes=30):
+        if "pre_layout=1" in deck and "vhold vh 0 0.80000" in deck:
+            raise pb.SimError(f"{name}: ngspice failed")
+        return fake_log(10 * PS), 1.0
+    monkeypatch.setattr(pb, "run", run)
+    with pytest.raises(pb.SimError):
         cp.main()
 
 

@@ -77,8 +77,15 @@ def test_trim_gains_known_and_bad():
 
 # ---- oscillator ---------------------------------------------------------------------------------------------------
 
-def _osc_log(bands, vs, f, spc=60.0):
-    return "\n".join(f"osc {b} {v:.5f} {1 / f(b, v):.6e} {spc}" for b in bands for v in vs) + "\n"
+def _reading(f, pct=0.0, spc=60.0, runs=1):
+    """The numbers pllbench.settled_point echoes after a row's own words (runs nr spc r0 p1 .. p10) for a ring at f
+    over its last 5 periods and f / (1 + pct/100) over the 5 before them."""
+    per = [1 / (f / (1 + pct / 100))] * 5 + [1 / f] * 5
+    return " ".join(f"{x:.7e}" for x in (runs, 31, spc, 20e-9, *per))
+
+
+def _osc_log(bands, vs, f, spc=60.0, pct=lambda b, v: 0.0):
+    return "\n".join(f"osc {b} {v:.5f} {_reading(f(b, v), pct(b, v), spc)}" for b in bands for v in vs) + "\n"
 
 
 def test_parse_osc_known_and_bad():
@@ -95,6 +102,28 @@ def test_parse_osc_known_and_bad():
         mc.parse_osc(_osc_log([0], vs, lambda b, v: 1e9 * (2 - v)), [0], vs)
     with pytest.raises(mc.ModelCharError):                   # repeated point
         mc.parse_osc(log + log, [0], vs)
+    with pytest.raises(mc.ModelCharError):                   # the old row (a period, steps): no settled reading
+        mc.parse_osc("".join(f"osc 0 {v:.5f} {1 / f(0, v):.6e} 60.0\n" for v in vs), [0], vs)
+
+
+def test_parse_osc_reads_the_settled_window_and_refuses_an_unsettled_point():
+    vs = [0.3, 0.5, 0.8]
+    f = lambda b, v: 7e8 * (1 + v)                       # noqa: E731
+    # the windows 0.03% apart (faster last at 0.3 V, slower at 0.8 V): the last window's frequency, both figures
+    pct = lambda b, v: {0.3: 0.03, 0.5: 0.0, 0.8: -0.04}[v]          # noqa: E731
+    seen = []
+    out = mc.parse_osc(_osc_log([4], vs, f, pct=pct), [4], vs, settle_out=seen)
+    assert out[4] == pytest.approx([f(4, v) for v in vs], rel=1e-6)
+    assert seen == pytest.approx([0.03, 0.0, -0.04], abs=1e-4)
+    # a point still settling after its rerun (rises 16..21 of the extracted ring at tt: 0.14% above the 5 before)
+    for p in (0.14, -0.06):
+        bad = _osc_log([4], vs, f, pct=lambda b, v, p=p: p if v == 0.5 else 0.0)
+        with pytest.raises(mc.ModelCharError, match="not settled"):
+            mc.parse_osc(bad, [4], vs)
+    # edges not read (the deck's sentinels: too few rises) fail
+    sentinel = _osc_log([4], vs, f).replace(" 3.1000000e+01 ", " 9.0000000e+00 ", 1)
+    with pytest.raises(mc.ModelCharError, match="rises"):
+        mc.parse_osc(sentinel, [4], vs)
 
 
 # ---- pump and PFD -------------------------------------------------------------------------------------------------
@@ -329,19 +358,49 @@ def test_drift_margin_distinct_pairs_for_the_ramp():
 
 def test_parse_drift_rows_and_refusals():
     vs = [0.35, 0.55, 0.8]
-    log = "".join(f"drift -40 {vdd} {v:.5f} {1 / (7e8 + 1e8 * v + 1e7 * (vdd > 1.2)):.6e} 55.0\n"
+    log = "".join(f"drift -40 {vdd} {v:.5f} {_reading(7e8 + 1e8 * v + 1e7 * (vdd > 1.2), spc=55.0)}\n"
                   for vdd in (1.14, 1.26) for v in vs)
-    t = mc.parse_drift(log, -40, vs)
+    seen = []
+    t = mc.parse_drift(log, -40, vs, settle_out=seen)
     assert t[(-40, 1.14)] == pytest.approx([7.35e8, 7.55e8, 7.8e8], rel=1e-6)
     assert t[(-40, 1.26)] == pytest.approx([7.45e8, 7.65e8, 7.9e8], rel=1e-6)
+    assert len(seen) == 6 and max(map(abs, seen)) < 1e-4
     with pytest.raises(mc.ModelCharError):                   # a point missing
         mc.parse_drift("".join(log.splitlines(True)[:-1]), -40, vs)
     with pytest.raises(mc.ModelCharError):                   # rows of the other temperature
         mc.parse_drift(log, 125, vs)
     with pytest.raises(mc.ModelCharError):                   # too few steps a cycle
-        mc.parse_drift(log.replace(" 55.0\n", " 30.0\n"), -40, vs)
-    with pytest.raises(mc.ModelCharError):                   # a failed meas (empty field)
-        mc.parse_drift(log.replace(" 55.0\n", "\n", 1), -40, vs)
+        mc.parse_drift(log.replace(" 5.5000000e+01 ", " 3.0000000e+01 "), -40, vs)
+    with pytest.raises(mc.ModelCharError):                   # a value missing (an empty field)
+        mc.parse_drift(log.replace(" 5.5000000e+01 ", " ", 1), -40, vs)
+    unsettled = log.replace(f"drift -40 1.26 0.55000 {_reading(7.65e8, spc=55.0)}",
+                            f"drift -40 1.26 0.55000 {_reading(7.65e8, pct=0.2, spc=55.0)}")
+    assert unsettled != log
+    with pytest.raises(mc.ModelCharError, match="not settled"):
+        mc.parse_drift(unsettled, -40, vs)
+
+
+def test_osc_deck_starts_from_n1_and_sizes_each_run_by_the_period():
+    e = {"header": "* tt\n.temp 27\n.param vdd=1.2\n", "netlist": ""}
+    deck = mc.osc_deck(e, [0, 4], [0.3, 0.5, 0.8], 1.0e-9, band_ratio=1.5)
+    # the ring's start: N1 held low only (osc_path's N2 at 1.1 V lifts the rail); one .ic line
+    assert re.findall(r"(?m)^\.ic .*$", deck) == [".ic v(xr.n1)=0"]
+    ctl = deck[deck.index(".control"):]
+    # the first band's first point runs 1.5 x per0; each band's first point 1.5 x the last band's first period
+    assert "let pfirst = 1e-09\n" in ctl and ctl.count("let per = 1.5*pfirst\n") == 2
+    assert ctl.count("let pfirst = per\n") == 2
+    # each point: max(14 ns, 4 periods) and 11 periods, read on PH's last 11 rises, rerun twice as long
+    assert ctl.count("let tstop = 11*per + 1.4e-08\nif 4*per gt 1.4e-08\n  let tstop = 15*per\nend\n") == 6
+    assert ctl.count("meas tran sr") == 6 * 2 * 11 and ctl.count("  let tstop = 2*tstop\n") == 6
+    assert 'echo "osc 4 0.80000 $&runs $&nr $&spc $&sr0 $&sp1 ' in ctl and "v(clkout)=" not in ctl
+    with pytest.raises(mc.ModelCharError):
+        mc.osc_deck(e, [0], [0.5, 0.3], 1e-9)
+
+
+def test_table_path_refuses_a_changed_osc_path(monkeypatch):
+    monkeypatch.setattr(mc, "osc_path", lambda: ["xr a b pll_ring", ".ic v(xr.n1)=0", ".ic v(ph)=0"])
+    with pytest.raises(mc.ModelCharError):
+        mc.table_path()
 
 
 def test_drift_deck_sets_the_temperature_and_needs_one_temp_line():
@@ -433,7 +492,7 @@ def test_drift_figures_ramps_from_the_worst_pair(monkeypatch, capsys, tmp_path):
         for vdd in mc.DRIFT_VDDS:
             for v in (0.35, 0.55, 0.8):
                 f = float(np.interp(v, p["osc_v"], p["osc_band"][band])) * scale[t]
-                rows.append(f"drift {t} {vdd} {v:.5f} {1 / f:.9e} 60.0")
+                rows.append(f"drift {t} {vdd} {v:.5f} {_reading(f)}")
         return "\n".join(rows) + "\n", None
 
     calls = []
@@ -458,7 +517,7 @@ def test_drift_figures_ramps_from_the_worst_pair(monkeypatch, capsys, tmp_path):
 def test_drift_figures_held_ramp_adds_the_far_end_to_the_rows(monkeypatch, capsys, tmp_path):
     p = _drift_params()
     monkeypatch.setattr(mb.pb, "run", lambda deck, name, folder, minutes: ("".join(
-        f"drift {name[8:]} {vdd} {v:.5f} {1 / float(np.interp(v, p['osc_v'], p['osc_band'][0])):.9e} 60.0\n"
+        f"drift {name[8:]} {vdd} {v:.5f} {_reading(float(np.interp(v, p['osc_v'], p['osc_band'][0])))}\n"
         for vdd in mc.DRIFT_VDDS for v in (0.35, 0.55, 0.8)), None))
     monkeypatch.setattr(mb, "run_model", lambda e, path, args, minutes=5: RAMP_HELD)
     mb.drift_figures({"header": "* t\n.temp 27\n", "netlist": "", "dir": tmp_path}, p)

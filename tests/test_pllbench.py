@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import pllbench as pb  # noqa: E402
+import settle  # noqa: E402
 
 
 def test_quad_fit_passes_through_its_points_and_a_known_parabola():
@@ -32,8 +33,74 @@ def test_quad_slope_is_the_parabola_s_derivative():
 
 def test_char_deck_steps_at_most_tmax_when_given():
     e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
-    assert "tran 20p 3.7e-08\n" in pb.char_deck(e, 3, [0.5])
-    assert "tran 20p 3.7e-08 0 50p\n" in pb.char_deck(e, 3, [0.5], tmax=pb.COARSE_TMAX)
+    assert "tran 20p $&tstop\n" in pb.char_deck(e, 3, [0.5])
+    assert "tran 20p $&tstop 0 35p\n" in pb.char_deck(e, 3, [0.5], tmax=pb.COARSE_TMAX)
+    for bad in ("1n", "fast", 35e-12):
+        with pytest.raises(pb.SimError):
+            pb.char_deck(e, 3, [0.5], tmax=bad)
+
+
+def test_char_deck_reads_ph_over_a_run_sized_by_the_period_and_reruns_twice_as_long():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    deck = pb.char_deck(e, 3, [0.35, 0.575], per0=1.5e-9)
+    ctl = deck[deck.index(".control"):]
+    # the first run: 12 ns and 12 periods of the guess; each next point from the period read (rises 5..10)
+    assert "let per = 1.5e-09\n" in ctl and ctl.count("let tstop = 1.2e-08 + 12*per\n") == 2
+    assert ctl.count("  let per = (sr10 - sr5)/5\n") == 2
+    # every point: the last 11 rises of PH at 0.55 V (counted first), then a rerun twice as long where unsettled
+    assert ctl.count("meas tran sr") == 2 * 2 * 11 and "when v(ph)=0.55 rise=$&kr" in ctl
+    assert "when v(clkout)" not in ctl
+    assert ctl.count("if sbad gt 0\n  let tstop = 2*tstop\n  tran 20p $&tstop\n") == 2
+    assert "let sbad = abs(spct) gt 0.045\n" in ctl               # 0.9 of the 0.05% bound
+    assert "let spct = 100*((sr5 - sr0)/(sr10 - sr5) - 1)" in ctl  # the last window against the one before it
+    assert ctl.count('echo "fchar 3 0.35 $&runs $&nr $&spc $&sr0 $&sp1 ') == 1
+
+
+# ---- settled readings (RV-15): the rows of pllbench.settled_point -------------------------------------------------
+
+def settled_nums(f, pct=0.0, runs=1, spc=60.0, r0=20e-9, width=5):
+    """The numbers of a settled_point row (runs nr spc r0 p1 .. p10) for a ring at f over its last `width` periods
+    and f / (1 + pct/100) over the `width` before them."""
+    f_before = f / (1 + pct / 100)
+    per = [1 / f_before] * width + [1 / f] * width
+    return (float(runs), 31.0, spc, r0, *per)
+
+
+def test_settled_reading_known_answers_and_sign():
+    r = pb.settled_reading(settled_nums(800e6))
+    assert r["f"] == pytest.approx(800e6, rel=1e-12) and r["settle_pct"] == pytest.approx(0, abs=1e-9)
+    assert r["runs"] == 1 and r["spc"] == 60.0
+    # the frequency is the last window's, the settle figure that window against the one before it, with its sign
+    r = pb.settled_reading(settled_nums(790.2e6, pct=0.03, runs=2))
+    assert r["f"] == pytest.approx(790.2e6, rel=1e-9) and r["settle_pct"] == pytest.approx(0.03, rel=1e-6)
+    assert r["runs"] == 2
+    r = pb.settled_reading(settled_nums(790.2e6, pct=-0.03))
+    assert r["f"] == pytest.approx(790.2e6, rel=1e-9) and r["settle_pct"] == pytest.approx(-0.03, rel=1e-6)
+
+
+def test_settled_reading_refuses_an_unsettled_record():
+    # the extracted ring's start at tt (rises 16..21 against 11..16: 0.14% apart) must be refused, either sign
+    for pct in (0.14, -0.14, 0.051):
+        with pytest.raises(settle.NotSettled):
+            pb.settled_reading(settled_nums(800e6, pct=pct))
+
+
+@pytest.mark.parametrize("bad", [
+    settled_nums(800e6)[:-1],                                    # a period missing
+    settled_nums(800e6) + (1.25e-9,),                            # one too many
+    (1.0, 10.0, 60.0, 20e-9) + settled_nums(800e6)[4:],          # too few rises counted: not read
+    (1.0, 31.0, 60.0, -1.0) + settled_nums(800e6)[4:],           # the first edge a sentinel
+    settled_nums(800e6)[:4] + (0.0,) + settled_nums(800e6)[5:],  # an edge not read (sentinel: period 0)
+    (3.0,) + settled_nums(800e6)[1:],                            # runs neither 1 nor 2
+    settled_nums(800e6)[:6] + (float("nan"),) + settled_nums(800e6)[7:],
+])
+def test_settled_reading_refuses_garbled_rows(bad):
+    with pytest.raises(ValueError):
+        pb.settled_reading(bad)
+
+
+def _fchar(band, v, f, pct=0.0):
+    return f"fchar {band} {v} " + " ".join(f"{x:.6e}" for x in settled_nums(f, pct)) + "\n"
 
 
 def test_solve_finds_the_lock_voltage():
@@ -171,7 +238,9 @@ def test_next_band_takes_the_slower_band_when_the_band_runs_above_the_target_at_
 
 
 def _table_freqs(table, vlo):
-    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None):
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None):
+        if settle_out is not None:
+            settle_out += [0.01 * band] * len(pts)
         return (table[band], vlo) if with_vlo else table[band]
     return band_freqs
 
@@ -180,17 +249,19 @@ def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
     # made-up bands at W's low end, VMID and high end: the search picks band 3 (880 MHz at VMID), whose 0.35 V end
     # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
-    band, v, freqs = pb.lock_point({}, 16)
+    seen = []
+    band, v, freqs = pb.lock_point({}, 16, settle_out=seen)
     assert band == 4 and pb.W_LO < v < pb.W_MID and freqs[pb.W_LO] == 760e6
+    assert seen == pytest.approx([0.03] * 3 + [0.04] * 3)       # both bands' readings are handed back
 
 
 def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
     # band 3 holds 800 MHz at about 0.40 V, inside W but below VLO (0.48 V): the logic's count at VLO takes band 4;
     # with VLO at 0.38 V the lock point lies above the tap and band 3 stays
     table = {3: [780e6, 880e6, 965e6], 4: [700e6, 790e6, 880e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, _ = pb.lock_point({}, 16)
     assert band == 4 and pb.W_MID < v < pb.W_HI
@@ -201,9 +272,10 @@ def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
 
 def test_band_freqs_refuses_a_missing_vlo_tap(monkeypatch, tmp_path):
     e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
-    good = "fchar 3 0.35 7.2e8\nvlotap 0.4842\nfchar 3 0.575 8.1e8\nvlotap 0.4842\n"
+    good = _fchar(3, 0.35, 7.2e8) + "vlotap 0.4842\n" + _fchar(3, 0.575, 8.1e8) + "vlotap 0.4842\n"
     monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (good, 1.0))
-    assert pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True) == ([7.2e8, 8.1e8], 0.4842)
+    freqs, vlo = pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)
+    assert freqs == pytest.approx([7.2e8, 8.1e8], rel=1e-6) and vlo == 0.4842
     monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (good.replace("vlotap 0.4842\n", ""), 1.0))
     with pytest.raises(pb.SimError):
         pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)
@@ -211,6 +283,22 @@ def test_band_freqs_refuses_a_missing_vlo_tap(monkeypatch, tmp_path):
     monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (garbled, 1.0))
     with pytest.raises(pb.SimError):
         pb.band_freqs(e, 3, [0.35, 0.575], "t", with_vlo=True)
+
+
+def test_band_freqs_hands_back_settle_figures_and_refuses_an_unsettled_point(monkeypatch, tmp_path):
+    e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
+    log = _fchar(3, 0.35, 7.2e8, pct=-0.02) + _fchar(3, 0.575, 8.1e8, pct=0.04)
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (log, 1.0))
+    seen = []
+    assert pb.band_freqs(e, 3, [0.35, 0.575], "t", settle_out=seen) == pytest.approx([7.2e8, 8.1e8], rel=1e-6)
+    assert seen == pytest.approx([-0.02, 0.04], abs=1e-4)       # the echo rounds each period to 7 digits
+    for bad in (_fchar(3, 0.35, 7.2e8) + _fchar(3, 0.575, 8.1e8, pct=0.08),       # still unsettled after its rerun
+                _fchar(3, 0.35, 7.2e8),                                             # a point missing
+                _fchar(3, 0.575, 8.1e8) + _fchar(3, 0.35, 7.2e8),                   # the points swapped
+                _fchar(3, 0.35, 7.2e8) + _fchar(3, 0.575, 8.1e8).replace(" 3.1", " ", 1)):   # garbled
+        monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes, log=bad: (log, 1.0))
+        with pytest.raises(pb.SimError):
+            pb.band_freqs(e, 3, [0.35, 0.575], "t")
 
 
 # ---- the settling run's behavioural oscillator: the tuning path's lag and the ring's source on VBP (RV-8) ---------

@@ -234,10 +234,55 @@ def test_not_printed_on_one_side_only_fails(tmp_path):
         build(tmp_path)
 
 
-def test_the_ring_deck_prints_every_figure_read():
-    """bench/ring.sp (the source, not a run) has an echo for each figure the table reads."""
-    deck = (ROOT / "bench" / "ring.sp").read_text()
-    for name, _, _ in rt.RING_ROWS:
-        assert rt.deck_prints(deck, "k_b2" if name == "k_lock" else name), name
-    assert rt.deck_prints(deck, "kvco_b3_mhzv") and rt.deck_prints(deck, "meas_failures")
-    assert not rt.deck_prints(deck, "kmin_mid")
+def command_side(tmp_path):
+    """The extracted side as bench/ring.py leaves it: command.log in each ring folder, no run.log, no run.sp."""
+    spec_dirs(tmp_path)
+    for t, name in ((-40, "ring_table_cmd_tt_m40.log"), (125, "ring_table_cmd_tt_125.log")):
+        d = tmp_path / "extr_ring" / "ring" / f"tt_temp_{t}"
+        (d / "run.log").unlink()
+        (d / "run.sp").unlink()
+        shutil.copy(CASES / name, d / "command.log")
+    return tmp_path / "extr_ring" / "ring"
+
+
+def test_a_command_log_reads_as_the_deck_bench_s_log(tmp_path):
+    # the same figures typed in both forms give the same table; the faster view's table_fast lines are not bands
+    spec_dirs(tmp_path)
+    old = build(tmp_path)
+    shutil.rmtree(tmp_path / "schem")
+    shutil.rmtree(tmp_path / "extr_ring")
+    shutil.rmtree(tmp_path / "extr_model")
+    command_side(tmp_path)
+    assert build(tmp_path) == old
+
+
+def test_a_command_log_missing_a_figure_fails_and_never_reads_not_printed(tmp_path):
+    ring = command_side(tmp_path)
+    f = ring / "tt_temp_125" / "command.log"
+    f.write_text(f.read_text().replace("kmin_hi = 0.692\n", ""))
+    with pytest.raises(rt.RingTableError, match=f"{f}: no 'kmin_hi = ' line"):
+        build(tmp_path)
+
+
+@pytest.mark.parametrize("old,new", [("run at tt, 1.2 V, 125 C", "run at tt, 1.2 V, -40 C"),   # another temperature
+                                     ("run at tt, 1.2 V, 125 C", "run at ff, 1.2 V, 125 C"),   # another process
+                                     ("run at tt, 1.2 V, 125 C\n", "")])                      # no run at line
+def test_a_command_log_of_another_run_fails(tmp_path, old, new):
+    f = command_side(tmp_path) / "tt_temp_125" / "command.log"
+    f.write_text(f.read_text().replace(old, new))
+    with pytest.raises(rt.RingTableError, match=f"{f}: "):
+        build(tmp_path)
+
+
+def test_two_ring_logs_in_one_folder_fail(tmp_path):
+    ring = command_side(tmp_path)
+    shutil.copy(CASES / "ring_table_extr_tt_m40.log", ring / "tt_temp_-40" / "run.log")
+    with pytest.raises(rt.RingTableError, match="ring logs .*command.log.*run.log"):
+        build(tmp_path)
+
+
+def test_the_table_names_its_runs_and_no_build_folder(tmp_path):
+    spec_dirs(tmp_path)
+    md = build(tmp_path)
+    assert "RUN-S" in md and "RUN-E" in md
+    assert str(tmp_path) not in md

@@ -1,0 +1,622 @@
+"""Bench `ring` of signoff/pll.toml: the oscillator side's tuning table, 800 MHz lock point, supply push and drift,
+on both views of the drawn ring (RV-14), every frequency from a settled window (RV-15).
+
+The circuit is bench/ring.sp; this script writes its control as ngspice decks of points (band, VCTRL, supply,
+temperature) and runs two decks at a time. The slower view (pre_layout=1, as $SIGNOFF_NETLIST gives it) runs the
+whole table, the lock point, the push and the drift; the faster (pre_layout=0) runs each band at 0.35 and 0.80 V,
+the bands around 800 MHz at 0.40 and 0.75 V and the push at its own lock point. The coverage rows read the worse
+view; Kvco, k, the lock point, power, duty and drift are the slower view's (the loop is designed from it).
+"""
+import concurrent.futures as cf
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import pllbench as pb
+import settle
+import views
+
+ROOT = Path(__file__).resolve().parent.parent
+RING_SP = ROOT / "bench/ring.sp"
+DUT = "pll_ring"
+OTHERS = ("pll_bias", "pll_vi", "pll_buf", "pll_div23")   # ring.sp's other instances, schematics from spice/
+VCS = (0.35, 0.40, 0.75, 0.80)          # W's ends twice: k near each end, Kvco over 0.40..0.75 V
+W_LO, W_HI = 0.35, 0.80
+F_LOCK = 800.0                          # MHz, the lock point's frequency
+VDD_LO, VDD_HI = 1.14, 1.26             # the supply push's span (RV-6)
+TEMP_ENDS = (-40.0, 125.0)              # the drift's temperature ends (RV-9)
+I_VI = 48 / 13                          # I_vi / IREF_CP: pll_vi's XMCP is 13/12 of one of MPD's eight units at 2 I_vi
+V_RISE = 0.55                           # PH's threshold
+STEPS = 55                              # time steps a period, at least
+U_EST = 1.06                            # a period estimate's uncertainty: the step is for a period this much shorter
+RETRY_RISES = 15                        # a point not settled runs again this many rises longer, once
+WORKERS = 2                             # ngspice runs at once, one thread each
+# period ratios from one VCTRL point to the next within a band (extracted ring, slower view, tt -40 C), for an
+# estimate where the band above is not in the same deck; and from one band to the next
+R_V = {(0.35, 0.40): 0.971, (0.40, 0.75): 0.835, (0.75, 0.80): 0.977, (0.35, 0.80): 0.793}
+R_BAND = 1.08
+PROBE_STEP, PROBE_STOP = 30e-12, 20e-9  # a deck's first point: its period counted over 20 ns (>= 4 periods at 250 MHz)
+
+
+def rises_wanted(band, temp):
+    """Rises a point's run holds. Bands with more of their caps switched in (higher codes) settle in fewer periods,
+    and every band in fewer when cold. Extracted ring at tt, the slower and the faster view: |settle_pct|
+    <= 0.05 by rise 24 / 26 in band 0, 20 / 21 in band 3, 17 in band 7 and 14 in band 15 at -40 C; by rise 29 / 32,
+    24 / 25, 20 and 16 at 125 C. This gives 29, 22, 20 and 18 at -40 C and 36, 27, 24 and 22 at 125 C."""
+    return math.ceil((15 + 42 / (3 + band)) * (1 + 0.0013 * (temp + 40)))
+
+
+def circuit(text):
+    """ring.sp's circuit: its lines after the title up to its `.end`. It must hold no control of its own, one .param
+    line with code, vc and vdds, and an .ic line (the ring's start kick)."""
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(ends) != 1:
+        raise pb.SimError(f"bench/ring.sp holds {len(ends)} .end lines, one needed")
+    part = lines[1:ends[0]]
+    if any(line.strip().lower().startswith((".control", ".endc")) for line in part):
+        raise pb.SimError("bench/ring.sp holds a .control block: its control is the benches'")
+    params = [line for line in part if line.strip().lower().startswith(".param")]
+    if not any(line.lstrip().lower().startswith(".ic") for line in part):
+        raise pb.SimError("bench/ring.sp's circuit has no .ic line (the ring's start kick)")
+    if len(params) != 1 or not all(f"{p}=" in params[0].replace(" ", "") for p in ("code", "vc", "vdds")):
+        raise pb.SimError(f"bench/ring.sp's circuit needs one .param line with code, vc and vdds: {params}")
+    return "\n".join(part)
+
+
+def view_netlists(netlist):
+    """[(view, netlist)]: the slower and the faster view of the configuration's pll_ring, extracted, or its one view
+    where its MOS lines carry no pre_layout (a schematic); a netlist with pre_layout on some MOS lines only is
+    refused."""
+    mos, marked = views.count(netlist)
+    if marked == 0:
+        return [("schematic", netlist)]
+    if marked != mos:
+        raise pb.SimError(f"{mos - marked} of {mos} MOS lines carry no pre_layout: neither extracted nor schematic")
+    return [("slow", views.set_view(netlist, views.SLOW)), ("fast", views.set_view(netlist, views.FAST))]
+
+
+# ---- decks ----------------------------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    """One run of the circuit. est: the period's estimate in s, or a control expression of earlier points' periods
+    tp[k] in the same deck, or "probe" (counted in a short run first); fallback where the expression gives none.
+    temp: a temperature set after reset (the drift's other end), else None (the header's)."""
+    band: int
+    vc: float
+    vdd: float
+    rises: int
+    est: object = "probe"
+    fallback: float = 1.6e-9
+    u: float = U_EST
+    temp: float = None
+    duty: bool = False
+
+
+def _count(vec, level, out):
+    """Lines that count the rises of vec through level in the last run into out (no meas, so none can fail)."""
+    return [f"let vx = {vec}", "let np = length(vx)",
+            f"let up = (vx[1,np-1] gt {level}) - (vx[0,np-2] gt {level})",
+            f"let {out} = floor(mean(up gt 0.5)*(np-1) + 0.5)"]
+
+
+def _period():
+    """pf: the period over the last five whole periods of the last run (rises nr-6..nr-1), -1 where it holds fewer."""
+    return ["let pf = -1", "if nr ge 8", "  let q = nr - 6", f"  meas tran ta when v(ph)={V_RISE} rise=$&q",
+            "  let q = nr - 1", f"  meas tran tb when v(ph)={V_RISE} rise=$&q", "  let pf = (tb - ta)/5", "end"]
+
+
+def _run(margin):
+    return [f"let tstep = pe/({STEPS}*{margin})", "let tstop = (nw + 1.5)*pe", "tran $&tstep $&tstop",
+            *_count("v(ph)", V_RISE, "nr"), *_period()]
+
+
+def _block(k, p):
+    """The control lines of point k: its run, once more where the estimate was off, and its echoed measures."""
+    out = [f"* point {k}: band {p.band}, VCTRL {p.vc:.6g} V, VDD {p.vdd:.6g} V"
+           + (f", {p.temp:g} C" if p.temp is not None else ""),
+           f"alterparam code = {p.band}", f"alterparam vc = {p.vc:.6f}", f"alterparam vdds = {p.vdd:.6f}", "reset",
+           "option method=trap"]
+    if p.temp is not None:
+        out.append(f"option temp={p.temp:g}")
+    if p.est == "probe":
+        out += [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g}", *_count("v(ph)", V_RISE, "nr"), "let pe = -1",
+                "if nr ge 4", "  let q = nr - 1", f"  meas tran ta when v(ph)={V_RISE} rise=2",
+                f"  meas tran tb when v(ph)={V_RISE} rise=$&q", "  let pe = (tb - ta)/(nr - 3)", "end"]
+    else:
+        out.append(f"let pe = {p.est:.6e}" if isinstance(p.est, float) else f"let pe = {p.est}")
+    # an estimate from an earlier point left unmeasured (its tp -1) takes the fallback
+    refs = [] if p.est == "probe" or isinstance(p.est, float) else re.findall(r"tp\[\d+\]", p.est)
+    out += ["if " + " or ".join(f"{x} le 0" for x in ["pe", *refs]), f"  let pe = {p.fallback:.6e}", "end", f"let nw = {p.rises}", *_run(p.u),
+            "* the estimate was off (too few rises, or under 55 steps a period): once more at the period found",
+            "if nr lt nw - 2 or pf le 0 or pf lt tstep*" + str(STEPS),
+            "  if pf gt 0", "    let pe = pf", "  else", "    if nr ge 2", "      let pe = tstop/(nr + 1)",
+            "    else", "      let pe = 4*pe", "    end", "  end",
+            *("  " + line for line in _run(1.02)), "end",
+            f"let tp[{k}] = pf",
+            "* the last 11 rises but one (rise nr may be the count's and not meas's), each sentinel first"]
+    names = [f"x{i}" for i in range(11)]
+    out += [f"let {n} = -1" for n in names] + ["let iv = -1", "let ir = 1", "if nr ge 13"]
+    for i, n in enumerate(names):
+        out += [f"  let q = nr - {11 - i}", f"  meas tran {n} when v(ph)={V_RISE} rise=$&q"]
+    out += ["  meas tran iv avg i(VIREF) from=$&x5 to=$&x10", "  meas tran ir avg i(VDDR) from=$&x5 to=$&x10", "end"]
+    out += [f"let p{i} = x{i} - x{i - 1}" for i in range(1, 11)]
+    out += ["let vs = v(vdd)[0]", "let tn = v(tempn)[0]", "let itc = -i(VTC)[0]",
+            f'echo "ring_pt {k} $&nr $&tstep $&pf $&vs $&tn $&itc"',
+            f'echo "ring_rises {k} $&x0 ' + " ".join(f"$&p{i}" for i in range(1, 11)) + '"',
+            f'echo "ring_amps {k} $&iv $&ir"']
+    if p.duty:
+        vh = p.vdd / 2
+        out += ["* CLKOUT's duty at VDD/2: its high time over its last four whole cycles but one, against their span",
+                *_count("v(clkout)", f"{vh:.6g}", "nc"), "let tc0 = -1", "let tc4 = -1", "let hsum = -1",
+                "if nc ge 7", "  let hsum = 0", "  let q = nc - 5",
+                f"  meas tran tc0 when v(clkout)={vh:.6g} rise=$&q", "  let q = nc - 1",
+                f"  meas tran tc4 when v(clkout)={vh:.6g} rise=$&q"]
+        for c in range(4):
+            out += [f"  let q = nc - {5 - c}", f"  meas tran tr when v(clkout)={vh:.6g} rise=$&q",
+                    f"  meas tran tf when v(clkout)={vh:.6g} fall=1 td=$&tr", "  let hsum = hsum + tf - tr"]
+        out += ["end", f'echo "ring_duty {k} $&tc0 $&tc4 $&hsum"']
+    return out
+
+
+def control(points):
+    """The control block: every point's block in turn; the vectors that outlive a run are made before the first."""
+    out = [".control", "set num_threads=1",
+           "* made here, in the const plot, so that they outlive each run's plot",
+           f"let tp = vector({len(points)})", "let pe = 0", "let nw = 0", "let nr = 0", "let pf = 0",
+           "let tstep = 0", "let tstop = 0"]
+    for k, p in enumerate(points):
+        out += _block(k, p)
+    return "\n".join(out + [".endc"])
+
+
+def deck(title, header, netlist, points, ring_sp=None):
+    """A whole deck: a title, signoff's header, the netlist (one view), ring.sp's circuit and the points' control."""
+    text = Path(ring_sp or RING_SP).read_text()
+    return "\n".join([f"* {title}", header, netlist, "* ---- bench/ring.sp's circuit, as in that file",
+                      circuit(text), "* ---- the points' control (bench/ring.py)", control(points), ".end"]) + "\n"
+
+
+# ---- reading a deck's log -------------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    """A point's figures: f (MHz) and settle_pct from its settled window, I_vi (A), the ring's supply current
+    (A, drawn: positive), the supply (V) and temperature (C) it ran at, its time steps a period; duty_pct or None."""
+    f: float
+    settle_pct: float
+    i_vi: float
+    i_ring: float
+    vdd: float
+    temp: float
+    steps: float
+    duty_pct: float = None
+
+
+class Unsettled(pb.SimError):
+    """A point whose record gives no settled window: too short, too coarse, or still moving."""
+
+    def __init__(self, msg, period):
+        super().__init__(msg)
+        self.period = period
+
+
+def _rows(log, key, want, width):
+    """{point: its numbers} of the log's `key k a b ..` lines: one line of `width` finite numbers for each point of
+    `want` (a count: points 0..want-1; or a list) and none for another."""
+    want = list(range(want)) if isinstance(want, int) else list(want)
+    rows = pb.values(log, key)
+    got = sorted(int(r[0]) if r and float(r[0]).is_integer() else -1 for r in rows)
+    if got != want or any(len(r) != width + 1 or not all(math.isfinite(x) for x in r) for r in rows):
+        raise pb.SimError(f"{key}: lines for points {got} of {sorted({len(r) - 1 for r in rows})} numbers, "
+                          f"one of {width} finite numbers for each of points {want} needed")
+    return {int(r[0]): r[1:] for r in rows}
+
+
+def read(log, points, temp):
+    """[Result or Unsettled] for each point of a deck's log; a missing or garbled line, a supply or temperature
+    other than asked, or a failed known answer (RTC's current at the temperature) raises SimError. temp: the run's
+    own temperature (points with temp None)."""
+    n = len(points)
+    pts, rises, amps = _rows(log, "ring_pt", n, 6), _rows(log, "ring_rises", n, 11), _rows(log, "ring_amps", n, 2)
+    duty = _rows(log, "ring_duty", [k for k, p in enumerate(points) if p.duty], 3)
+    out = []
+    for k, p in enumerate(points):
+        nr, tstep, pf, vdd, tn, itc = pts[k]
+        want_t = temp if p.temp is None else p.temp
+        want_i = 1e-3 / (1 + 1e-3 * (want_t - 27))
+        if abs(vdd - p.vdd) > 1e-6 or abs(tn - want_t) > 0.01 or abs(itc / want_i - 1) > 1e-4:
+            raise pb.SimError(f"point {k}: ran at {vdd:g} V, temper {tn:g} C, RTC {itc:.6g} A; asked {p.vdd:g} V, "
+                              f"{want_t:g} C ({want_i:.6g} A)")
+        x0, *per = rises[k]
+        try:
+            if x0 <= 0 or min(per) <= 0 or tstep <= 0:
+                raise Unsettled(f"point {k}: {nr:g} rises, none measured", pf if pf > 0 else None)
+            r = [x0]
+            for d in per:
+                r.append(r[-1] + d)
+            try:
+                f, pct = settle.settled(r, settle.WIDTH, settle.BOUND_PCT)
+            except settle.NotSettled as exc:
+                raise Unsettled(f"point {k}: {exc}", 1 / f_last(r)) from None
+            steps = 1 / f / tstep
+            if steps < 0.99 * STEPS:
+                raise Unsettled(f"point {k}: {steps:.1f} steps a period, {STEPS} needed", 1 / f)
+        except Unsettled as exc:
+            out.append(exc)
+            continue
+        iv, ir = amps[k]
+        if iv <= 0 or ir >= 0:
+            raise pb.SimError(f"point {k}: currents unmeasured: I(VIREF) {iv:g} A, I(VDDR) {ir:g} A")
+        d = None
+        if p.duty:
+            tc0, tc4, hsum = duty[k]
+            if not (0 < tc0 < tc4) or not (0 < hsum < tc4 - tc0):
+                raise pb.SimError(f"point {k}: CLKOUT's duty unmeasured: {tc0:g} {tc4:g} {hsum:g}")
+            d = 100 * hsum / (tc4 - tc0)
+        out.append(Result(f / 1e6, pct, I_VI * iv, -ir, vdd, tn, steps, d))
+    return out
+
+
+def f_last(r):
+    """The frequency (Hz) over the last WIDTH periods of rising edges r."""
+    w = settle.WIDTH
+    return w / (r[-1] - r[-1 - w])
+
+
+def run_points(e, view, netlist, points, name, temp, runner=None):
+    """The points' Results from one deck, each settled: the unsettled ones run again once, RETRY_RISES longer at the
+    period found, in a deck of their own; one still unsettled raises SimError. Returns (results, reruns)."""
+    runner = runner or pb.run
+    title = f"ring: {name}, {view} view"
+    log, _ = runner(deck(title, e["header"], netlist, points), name, e["dir"], 20)
+    res = read(log, points, temp)
+    again = [k for k, r in enumerate(res) if isinstance(r, Unsettled)]
+    if again:
+        redo = []
+        for k in again:
+            p = points[k]
+            period = res[k].period or 4 * (p.est if isinstance(p.est, float) else p.fallback)
+            redo.append(Point(p.band, p.vc, p.vdd, p.rises + RETRY_RISES, est=float(period), fallback=float(period),
+                              u=1.02, temp=p.temp, duty=p.duty))
+        log, _ = runner(deck(title + ", run again longer", e["header"], netlist, redo), name + "_again", e["dir"], 20)
+        for k, r in zip(again, read(log, redo, temp)):
+            if isinstance(r, Unsettled):
+                raise pb.SimError(f"{name} ({view} view), band {points[k].band}, VCTRL {points[k].vc:g} V, run "
+                                  f"again {redo[0].rises - points[k].rises} rises longer: {r}")
+            res[k] = r
+    return res, len(again)
+
+
+# ---- the points of each deck ----------------------------------------------------------------------------------
+
+def table_points(bands, vcs, vdd, temp):
+    """The table's points, band by band, each VCTRL in turn; each point's period estimated from the points before
+    it in the deck: the band above's ratio where that band is in the deck, else R_V or R_BAND."""
+    idx = {}
+    out = []
+    for b in bands:
+        for j, v in enumerate(vcs):
+            k = len(out)
+            if not out:
+                est = "probe"
+            elif j == 0:
+                prev = idx.get((b - 1, v))
+                if prev is None:
+                    est = f"tp[{k - len(vcs)}]"
+                elif (b - 2, v) in idx:
+                    est = f"tp[{prev}]*tp[{prev}]/tp[{idx[b - 2, v]}]"
+                else:
+                    est = f"tp[{prev}]*{R_BAND}"
+            else:
+                last = idx[b, vcs[j - 1]]
+                if (b - 1, v) in idx and (b - 1, vcs[j - 1]) in idx:
+                    est = f"tp[{last}]*tp[{idx[b - 1, v]}]/tp[{idx[b - 1, vcs[j - 1]]}]"
+                else:
+                    est = f"tp[{last}]*{R_V[vcs[j - 1], v]}"
+            idx[b, v] = k
+            out.append(Point(b, v, vdd, rises_wanted(b, temp), est=est))
+    return out
+
+
+def lock_point(f040, f075):
+    """(band, VCTRL) of the 800 MHz lock point: of the bands whose 0.40 and 0.75 V points straddle 800 MHz, the one
+    nearest their middle (the first of equals), VCTRL by linear interpolation between them. f040, f075: {band: MHz}."""
+    best = None
+    for b in sorted(f040):
+        f1, f3 = f040[b], f075[b]
+        if f1 <= F_LOCK <= f3 and f3 > f1:
+            d = abs(F_LOCK - (f1 + f3) / 2)
+            if best is None or d < best[0]:
+                best = (d, b)
+    if best is None:
+        raise pb.SimError(f"no band holds {F_LOCK:g} MHz between 0.40 and 0.75 V")
+    b = best[1]
+    return b, 0.40 + 0.35 * (F_LOCK - f040[b]) / (f075[b] - f040[b])
+
+
+def candidates(f035, f080):
+    """The bands whose 0.35..0.80 V span holds 800 MHz: the only ones whose 0.40..0.75 V span can (the frequency
+    rises with VCTRL in every band, checked here)."""
+    flat = [b for b in f035 if not f080[b] > f035[b]]
+    if flat:
+        raise pb.SimError(f"bands {flat}: the frequency does not rise from 0.35 to 0.80 V")
+    return [b for b in sorted(f035) if f035[b] <= F_LOCK <= f080[b]]
+
+
+def interp_period(b, v, f035, f080):
+    """A period estimate (s) at VCTRL v in band b, linear in frequency between its 0.35 and 0.80 V points."""
+    f = f035[b] + (f080[b] - f035[b]) * (v - W_LO) / (W_HI - W_LO)
+    return 1e-6 / f
+
+
+def push_points(lb, vlock, vnom, temp):
+    """The push's three points at the lock point: VDD 1.14 V, the corner's own (CLKOUT's duty read there), 1.26 V."""
+    est = 1e-6 / F_LOCK
+    return [Point(lb, vlock, v, rises_wanted(lb, temp), est=est, fallback=est, u=1.04, duty=(k == 1))
+            for k, v in enumerate((VDD_LO, vnom, VDD_HI))]
+
+
+def drift_points(lb, vlock, temp, ends=TEMP_ENDS):
+    """The drift's points at the lock point, VDD 1.14 and 1.26 V, at each temperature end other than the run's own
+    (whose points are the push's), set after reset and checked in the run by a known answer (read())."""
+    est = 1e-6 / F_LOCK
+    return [Point(lb, vlock, v, rises_wanted(lb, te), est=est, fallback=est, u=1.10, temp=te)
+            for te in ends if abs(te - temp) >= 0.5 for v in (VDD_LO, VDD_HI)]
+
+
+# ---- figures --------------------------------------------------------------------------------------------------
+
+def g6(x):
+    """A number as ngspice's echo prints it (6 significant digits), for the lines ring.sp printed."""
+    return f"{x:.6g}"
+
+
+def table_figures(res):
+    """The slower view's table figures from {(band, VCTRL): Result} of every band at each of VCS: (figures, lines),
+    the lines as ring.sp printed them (k_b, kvco_b and table lines, band by band)."""
+    bands = sorted({b for b, _ in res})
+    fig = {"fmin": math.inf, "fmax": -math.inf, "overlap": math.inf, "kmin_lo": 10.0, "kmin_hi": 10.0}
+    lines, dbest = [], math.inf
+    for b in bands:
+        f0, f1, f3, f4 = (res[b, v].f for v in VCS)
+        i0, i1, i3, i4 = (res[b, v].i_vi for v in VCS)
+        pb_mw = res[b, W_HI].i_ring * res[b, W_HI].vdd * 1e3
+        fig["fmin"] = min(fig["fmin"], f0)
+        fig["fmax"] = max(fig["fmax"], f4)
+        kb = math.log(f4 / f0) / math.log(i4 / i0)
+        kl = math.log(f1 / f0) / math.log(i1 / i0)
+        kh = math.log(f4 / f3) / math.log(i4 / i3)
+        kv = (f3 - f1) / 0.35
+        gvi = (i3 - i1) / 0.35
+        fig["kmin_lo"] = min(fig["kmin_lo"], kl)
+        fig["kmin_hi"] = min(fig["kmin_hi"], kh)
+        if b + 1 in bands:
+            fig["overlap"] = min(fig["overlap"], 100 * (res[b + 1, W_HI].f / f0 - 1))
+        if abs(f4 - F_LOCK) < dbest:
+            dbest, fig["ring_mw"] = abs(f4 - F_LOCK), pb_mw
+        fig[f"k_b{b}"], fig[f"kvco_b{b}_mhzv"] = kb, kv
+        lines += [f"k_b{b} = {g6(kb)}", f"kvco_b{b}_mhzv = {g6(kv)}",
+                  f"table b{b} f035 {g6(f0)} f040 {g6(f1)} f075 {g6(f3)} f080 {g6(f4)} ivi035_ua {g6(i0 * 1e6)} "
+                  f"ivi080_ua {g6(i4 * 1e6)} kl {g6(kl)} kh {g6(kh)} gvi_us {g6(gvi * 1e6)} p_mw {g6(pb_mw)}"]
+    return fig, lines
+
+
+def coverage(f035, f080):
+    """(fmin, fmax, overlap) from {band: MHz} at 0.35 and 0.80 V: the lowest at 0.35 V, the highest at 0.80 V, the
+    smallest 100 (f080 of band b+1 / f035 of band b - 1)."""
+    bands = sorted(f035)
+    ov = min(100 * (f080[b + 1] / f035[b] - 1) for b in bands if b + 1 in f035)
+    return min(f035.values()), max(f080.values()), ov
+
+
+def push_figures(fp):
+    """(push_pct, sens_mhz_v) from the frequencies (MHz) at VDD 1.14, the corner's own and 1.26 V."""
+    return 100 * (fp[2] / fp[0] - 1), (fp[2] - fp[0]) / (VDD_HI - VDD_LO)
+
+
+def drift_figures(fp, far, temp):
+    """The drift at fixed VCTRL in % of f_lock (fp[1]): {name: value} at -40 / 125 C x 1.14 / 1.26 V, their min,
+    max and span. fp: the push's three frequencies (this run's end); far: {(T, VDD): MHz} of the other end(s)."""
+    fe = []
+    for te in TEMP_ENDS:
+        for kk, v in enumerate((VDD_LO, VDD_HI)):
+            fe.append(fp[2 * kk] if abs(te - temp) < 0.5 else far[te, v])
+    fn = fp[1]
+    out = {f"drift_{n}_pct": 100 * (f / fn - 1)
+           for n, f in zip(("m40c_114", "m40c_126", "125c_114", "125c_126"), fe)}
+    out.update(drift_lo_pct=100 * (min(fe) / fn - 1), drift_hi_pct=100 * (max(fe) / fn - 1),
+               drift_span_pct=100 * (max(fe) / min(fe) - 1))
+    return out, fe
+
+
+# the rows' figures and which of two views is worse for each: (name, pick)
+WORSE = (("fmin_mhz", max), ("fmax_mhz", min), ("overlap_pct", min), ("vdd_push_pct", lambda a, b: max(a, b, key=abs)))
+
+
+def worse(slow, fast):
+    """{row figure: the worse of the two views} for each figure of WORSE; slow, fast: {figure: value}."""
+    return {name: pick(slow[name], fast[name]) for name, pick in WORSE}
+
+
+def suffixed(name, view):
+    """fmax_mhz -> fmax_slow_mhz: a view's own figure."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{view}_{unit}"
+
+
+# ---- the bench ------------------------------------------------------------------------------------------------
+
+def run_jobs(jobs, workers=WORKERS):
+    """Run jobs (name, deps, fn) at most `workers` at once; a free worker takes the first job in the list whose
+    deps are done; fn(done) gets the finished jobs' results by name. Returns {name: result}; a job's error raises."""
+    done, running = {}, {}
+    with cf.ThreadPoolExecutor(max_workers=workers) as pool:
+        while len(done) < len(jobs):
+            for name, deps, fn in jobs:
+                if len(running) < workers and name not in done and name not in running and set(deps) <= set(done):
+                    running[name] = pool.submit(fn, dict(done))
+            if not running:
+                raise pb.SimError(f"jobs wait on jobs never run: {[j[0] for j in jobs if j[0] not in done]}")
+            finished, _ = cf.wait(running.values(), return_when=cf.FIRST_COMPLETED)
+            for name in [n for n, f in running.items() if f in finished]:
+                done[name] = running.pop(name).result()
+    return done
+
+
+def env_run():
+    """signoff's variables and the run's own corner: process, supply and temperature (SIGNOFF_PROCESS, _TEMP)."""
+    e = pb.env()
+    missing = [k for k in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP") if not os.environ.get(k)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    e["process"] = os.environ["SIGNOFF_PROCESS"]
+    e["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    return e
+
+
+def measure(e, runner=None):
+    """Every view's points, two decks at a time. Returns {view: {"table": {(band, VCTRL): Result}, "lock": (band,
+    VCTRL), "push": [Result at 1.14 V, the corner's own, 1.26 V], "far": {(T, VDD): Result}, "reruns": n}}."""
+    vw = [(v, pb.assemble(n, DUT, OTHERS)) for v, n in view_netlists(e["netlist"])]
+    vdd, temp = e["vdd"], e["temp"]
+    bands = list(range(16))
+    chunks = [bands[i:i + 4] for i in range(0, 16, 4)]
+
+    def job(view, netlist, points, name):
+        res, reruns = run_points(e, view, netlist, points, name, temp, runner)
+        return {"points": points, "res": res, "reruns": reruns}
+
+    def table(done, names):
+        return {(p.band, p.vc): r for n in names for p, r in zip(done[n]["points"], done[n]["res"])}
+
+    def fast_cand(done, netlist):
+        tab = table(done, ["fast_table"])
+        f035, f080 = ({b: tab[b, v].f for b in bands} for v in (W_LO, W_HI))
+        cand = candidates(f035, f080)
+        if not cand:
+            raise pb.SimError(f"fast view: no band holds {F_LOCK:g} MHz between 0.35 and 0.80 V")
+        pts = []
+        for b in cand:
+            for v in (0.40, 0.75):
+                est = interp_period(b, v, f035, f080)
+                pts.append(Point(b, v, vdd, rises_wanted(b, temp), est=est, fallback=est, u=1.04))
+        return job("fast", netlist, pts, "fast_cand")
+
+    def at_lock(done, netlist, view, names, kind):
+        """The push's (kind "push") or the drift's points at the lock point that the view's table gives."""
+        tab = table(done, names)
+        lb, vlock = lock_point({b: r.f for (b, v), r in tab.items() if v == 0.40},
+                               {b: r.f for (b, v), r in tab.items() if v == 0.75})
+        pts = push_points(lb, vlock, vdd, temp) if kind == "push" else drift_points(lb, vlock, temp)
+        out = job(view, netlist, pts, f"{view}_{kind}") if pts else {"points": [], "res": [], "reruns": 0}
+        out["lock"] = (lb, vlock)
+        return out
+
+    jobs, tables = [], {}
+    for view, netlist in vw:
+        if view == "fast":
+            tables[view] = ["fast_table", "fast_cand"]
+            jobs += [("fast_table", [],
+                      lambda d, n=netlist: job("fast", n, table_points(bands, (W_LO, W_HI), vdd, temp), "fast_table")),
+                     ("fast_cand", ["fast_table"], lambda d, n=netlist: fast_cand(d, n)),
+                     ("fast_push", ["fast_cand"], lambda d, n=netlist: at_lock(d, n, "fast", tables["fast"], "push"))]
+        else:
+            tables[view] = [f"{view}_b{c[0]}_{c[-1]}" for c in chunks]
+            jobs += [(name, [], lambda d, n=netlist, c=c, v=view, name=name:
+                      job(v, n, table_points(c, VCS, vdd, temp), name)) for c, name in zip(chunks, tables[view])]
+            jobs += [(f"{view}_{kind}", tables[view],
+                      lambda d, n=netlist, v=view, kind=kind: at_lock(d, n, v, tables[v], kind))
+                     for kind in ("push", "drift")]
+    # a free worker takes the first job ready in this order: those that others wait on, then the tables, the fast
+    # view's push last (beside the slower view's push and drift, which wait on every band)
+    rank = {"fast_cand": 0, "slow_push": 1, "slow_drift": 1, "schematic_push": 1, "schematic_drift": 1,
+            "fast_table": 2, "fast_push": 9}
+    jobs.sort(key=lambda j: rank.get(j[0], 3))
+    done = run_jobs(jobs)
+
+    out = {}
+    for view, _ in vw:
+        p = done[f"{view}_push"]
+        d = done.get(f"{view}_drift", {"points": [], "res": [], "reruns": 0})
+        out[view] = {"table": table(done, tables[view]), "lock": p["lock"], "push": p["res"],
+                     "far": {(q.temp, q.vdd): r for q, r in zip(d["points"], d["res"])},
+                     "reruns": sum(done[n]["reruns"] for n in tables[view]) + p["reruns"] + d["reruns"]}
+    return out
+
+
+def report(e, got):
+    """The bench's printed lines from measure()'s results."""
+    vdd, temp = e["vdd"], e["temp"]
+    full = "schematic" if "schematic" in got else "slow"
+    g = got[full]
+    fig, tlines = table_figures(g["table"])
+    lb, vlock = g["lock"]
+    fp = [r.f for r in g["push"]]
+    push, sens = push_figures(fp)
+    drift, fe = drift_figures(fp, {k: r.f for k, r in g["far"].items()}, temp)
+    kvl = (g["table"][lb, 0.75].f - g["table"][lb, 0.40].f) / 0.35
+    lines = [f"run at {e['process']}, {vdd:g} V, {temp:g} C",
+             f"push band {lb} vctrl_mv {g6(1000 * vlock)} f114 {g6(fp[0])} fnom {g6(fp[1])} f126 {g6(fp[2])}",
+             f"drift band {lb} vctrl_mv {g6(1000 * vlock)} run at {g6(temp)} C: m40c_114 {g6(fe[0])} "
+             f"m40c_126 {g6(fe[1])} 125c_114 {g6(fe[2])} 125c_126 {g6(fe[3])} MHz",
+             "meas_failures = 0", *tlines]
+    own = {"fmin_mhz": fig["fmin"], "fmax_mhz": fig["fmax"], "overlap_pct": fig["overlap"], "vdd_push_pct": push}
+    views_fig = {full: own}
+    if "fast" in got:
+        fa = got["fast"]
+        f035 = {b: fa["table"][b, W_LO].f for b in range(16)}
+        f080 = {b: fa["table"][b, W_HI].f for b in range(16)}
+        fmin, fmax, ov = coverage(f035, f080)
+        fpush, _ = push_figures([r.f for r in fa["push"]])
+        views_fig["fast"] = {"fmin_mhz": fmin, "fmax_mhz": fmax, "overlap_pct": ov, "vdd_push_pct": fpush}
+        rows = worse(own, views_fig["fast"])
+        flb, fvl = fa["lock"]
+        lines += [f"table_fast b{b} f035 {g6(f035[b])} f080 {g6(f080[b])}" for b in range(16)]
+        lines.append(f"push_fast band {flb} vctrl_mv {g6(1000 * fvl)} f114 {g6(fa['push'][0].f)} "
+                     f"fnom {g6(fa['push'][1].f)} f126 {g6(fa['push'][2].f)}")
+    else:
+        rows = own
+    duty = g["push"][1].duty_pct
+    lines += [f"fmin_mhz = {g6(rows['fmin_mhz'])}", f"fmax_mhz = {g6(rows['fmax_mhz'])}",
+              f"overlap_pct = {g6(rows['overlap_pct'])}", f"kmin_lo = {g6(fig['kmin_lo'])}",
+              f"kmin_hi = {g6(fig['kmin_hi'])}", f"ring_mw = {g6(fig['ring_mw'])}", f"lock_band = {lb}",
+              f"lock_vctrl_mv = {g6(1000 * vlock)}", f"f_lock_mhz = {g6(fp[1])}", f"f_vdd114_mhz = {g6(fp[0])}",
+              f"f_vdd126_mhz = {g6(fp[2])}", f"vdd_sens_mhz_v = {g6(sens)}",
+              f"vdd_push_pct = {g6(rows['vdd_push_pct'])}", f"duty_pct = {g6(duty)}"]
+    lines += [f"{k} = {g6(v)}" for k, v in drift.items()]
+    lines += [f"kvco_lock_mhz_v = {g6(kvl)}", f"vdd_sens_ratio = {g6(abs(sens) / kvl)}", f"views = {len(got)}"]
+    for view, g_ in got.items():
+        res = list(g_["table"].values()) + list(g_["push"]) + list(g_["far"].values())
+        worst = max((r.settle_pct for r in res), key=abs)
+        tag = "" if view == "schematic" else f"_{view}"
+        if view != "schematic":
+            lines += [f"{suffixed(n, view)} = {g6(views_fig[view][n])}" for n, _ in WORSE]
+        if view == "fast":
+            lines += [f"lock_band_fast = {got['fast']['lock'][0]}",
+                      f"lock_vctrl_fast_mv = {g6(1000 * got['fast']['lock'][1])}"]
+        lines += [f"settle{tag}_pct = {g6(worst)}", f"steps{tag}_min = {g6(min(r.steps for r in res))}",
+                  f"points{tag} = {len(res)}", f"reruns{tag} = {g_['reruns']}"]
+    return lines
+
+
+def main():
+    start = time.time()
+    e = env_run()
+    got = measure(e)
+    for line in report(e, got):
+        print(line)
+    print(f"run_s = {time.time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (pb.SimError, ValueError, OSError) as exc:
+        print(f"ring bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

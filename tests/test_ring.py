@@ -1,0 +1,403 @@
+"""Short tests of bench/ring.py (no ngspice, build artifacts or kit needed): the decks of each view, a point's log
+read to a known answer, the table's arithmetic, the lock point, the worse of two views for each row figure in both
+orders, and the whole bench on a stand-in for ngspice that answers from a known tuning law."""
+import importlib.util
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import pllbench as pb  # noqa: E402
+import ring  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("ring_table", ROOT / "docs" / "ring_table.py")
+ring_table = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring_table)
+
+NS = 1e-9
+# a stand-in for the extracted ring, as Magic writes it (pre_layout=0): pll_ring's ports as in ring.sp's XR line
+EXTRACTED = (".subckt pll_ring VBP VBN B0 B1 B2 B3 PH VDD VSS\n"
+             "X0 PH n1 VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0\n"
+             "X1 PH n1 VDD VDD sg13_lv_pmos w=2u l=0.13u pre_layout=0\n"
+             "C0 n1 VSS 1f\n.ends\n")
+SCHEMATIC = EXTRACTED.replace(" pre_layout=0", "")
+
+
+# ---- the circuit and the views --------------------------------------------------------------------------------
+
+def test_the_circuit_is_ring_sp_s_lines_after_its_title_and_holds_no_control():
+    text = (ROOT / "bench/ring.sp").read_text()
+    part = ring.circuit(text).splitlines()
+    for known in ("XR VBP VBN B0 B1 B2 B3 PH VDDR 0 pll_ring", ".param code=0 vc=0.575 vdds={vdd}",
+                  ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0", "VIREF IREF_CP IRD 0", ".option rshunt=1e12"):
+        assert known in part
+    assert text.splitlines()[0] not in part and ".end" not in part
+
+
+@pytest.mark.parametrize("text", ["* t\n.param code=0 vc=0.5 vdds=1\n.ic v(ph)=0\n",                       # no .end
+                                  "* t\n.param code=0 vc=0.5 vdds=1\n.ic v(ph)=0\n.control\n.endc\n.end\n",
+                                  "* t\n.param code=0 vc=0.5 vdds=1\n.end\n",                              # no .ic
+                                  "* t\n.param code=0 vc=0.5\n.ic v(ph)=0\n.end\n",                        # no vdds
+                                  "* t\n.param code=0 vc=0.5 vdds=1\n.ic v(ph)=0\n.end\n.end\n"])
+def test_the_circuit_refuses_a_file_it_cannot_cut(text):
+    with pytest.raises(pb.SimError):
+        ring.circuit(text)
+
+
+def test_an_extracted_ring_gives_both_views_and_a_schematic_one():
+    vw = dict(ring.view_netlists(EXTRACTED))
+    assert list(vw) == ["slow", "fast"]
+    assert vw["slow"].count("pre_layout=1") == 2 and "pre_layout=0" not in vw["slow"]
+    assert vw["fast"] == EXTRACTED
+    assert dict(ring.view_netlists(EXTRACTED.replace("pre_layout=0", "pre_layout=1")))["fast"] == EXTRACTED
+    assert ring.view_netlists(SCHEMATIC) == [("schematic", SCHEMATIC)]
+    with pytest.raises(pb.SimError):                                        # pre_layout on one MOS line of two
+        ring.view_netlists(EXTRACTED.replace(" pre_layout=0", "", 1))
+
+
+# ---- the decks ------------------------------------------------------------------------------------------------
+
+def view_of(deck):
+    """The view of a deck's MOS lines: slow (pre_layout=1), fast (0), schematic (none); ring.sp's comments aside."""
+    got = set(re.findall(r"^X\S* .*sg13_lv_[np]mos .*pre_layout=([01])", deck, re.M))
+    assert len(got) <= 1
+    return {"1": "slow", "0": "fast"}[got.pop()] if got else "schematic"
+
+
+def test_a_deck_of_each_view_holds_its_netlist_the_circuit_and_each_point():
+    pts = ring.table_points([0, 1], ring.VCS, 1.2, -40.0)
+    for view, net in ring.view_netlists(EXTRACTED):
+        d = ring.deck(f"test {view}", "* header\n.temp -40\n", net, pts)
+        lines = d.splitlines()
+        assert lines[0] == f"* test {view}" and lines[-1] == ".end" and lines.count(".end") == 1
+        assert view_of(d) == view
+        assert d.index("* header") < d.index(".subckt pll_ring") < d.index("XR VBP") < d.index(".control")
+        assert lines.count("reset") == 8 and lines.count("set num_threads=1") == 1
+        for p in pts:
+            assert f"alterparam code = {p.band}" in lines and f"alterparam vc = {p.vc:.6f}" in lines
+        assert "alterparam vdds = 1.200000" in lines and "option temp" not in d
+        assert lines.count("option method=trap") == 8
+    # the first point counts its period in a probe run; the others estimate it from the points before
+    ctl = ring.control(pts).splitlines()
+    assert "tran 3e-11 2e-08" in ctl and ctl.count("tran 3e-11 2e-08") == 1
+    assert "let pe = tp[0]*0.971" in ctl                 # band 0, 0.40 V: from 0.35 V by the nominal ratio
+    assert "let pe = tp[0]*1.08" in ctl                  # band 1, 0.35 V: from band 0's by the band ratio
+    assert "let pe = tp[4]*tp[1]/tp[0]" in ctl           # band 1, 0.40 V: band 0's ratio
+    assert "let nw = 29" in ctl and "let nw = 26" in ctl
+
+
+def test_a_drift_point_sets_its_temperature_and_a_push_point_reads_the_duty():
+    pts = ring.push_points(1, 0.6, 1.2, -40.0) + ring.drift_points(1, 0.6, -40.0)
+    assert [(p.vdd, p.temp, p.duty) for p in pts] == [(1.14, None, False), (1.2, None, True), (1.26, None, False),
+                                                      (1.14, 125.0, False), (1.26, 125.0, False)]
+    ctl = ring.control(pts)
+    assert ctl.count("option temp=125") == 2 and ctl.count('echo "ring_duty') == 1
+    assert "meas tran tc0 when v(clkout)=0.6 rise=$&q" in ctl
+    assert ring.drift_points(1, 0.6, 27.0) and len(ring.drift_points(1, 0.6, 27.0)) == 4   # neither end its own
+    assert ring.drift_points(1, 0.6, 125.0)[0].temp == -40.0
+
+
+def test_every_meas_starts_from_a_sentinel_after_its_count():
+    ctl = ring.control(ring.table_points([0], ring.VCS, 1.2, -40.0)
+                       + ring.push_points(0, 0.6, 1.2, -40.0)).splitlines()
+    meas = [k for k, ln in enumerate(ctl) if ln.strip().startswith("meas tran ")]
+    assert len(meas) > 50
+    for k in meas:
+        name = ctl[k].split()[2]
+        if name in ("ta", "tb", "tr", "tf"):          # the period's estimate, the duty's pieces: guarded by a count
+            guard = max(j for j in range(k) if ctl[j].strip().startswith("if n"))
+            assert re.match(r"if n[rc] ge \d+", ctl[guard].strip())
+            continue
+        sentinel = max(j for j in range(k) if ctl[j].strip().startswith(f"let {name} = "))
+        count = max(j for j in range(k) if ctl[j].strip().startswith(("let nr = floor", "let nc = floor")))
+        assert count < sentinel < k
+
+
+def test_rises_wanted_follows_band_and_temperature():
+    assert [ring.rises_wanted(b, -40) for b in (0, 3, 7, 15)] == [29, 22, 20, 18]
+    assert [ring.rises_wanted(b, 125) for b in (0, 3, 7, 15)] == [36, 27, 24, 22]
+
+
+# ---- a point's log --------------------------------------------------------------------------------------------
+
+def point_lines(k, period=1.25 * NS, early=None, vdd=1.2, temp=-40.0, steps=58.0, iv=40e-6, ir=-6e-4, nr=30,
+                duty=None):
+    """A deck's echo lines for point k: rises of `period` (the five before the last five of `early`)."""
+    early = early or period
+    r0 = 20 * NS
+    per = [early] * 5 + [period] * 5
+    itc = 1e-3 / (1 + 1e-3 * (temp - 27))
+    out = [f"ring_pt {k} {nr} {period / steps:.6g} {period:.6g} {vdd:.6g} {temp:.6g} {itc:.6g}",
+           f"ring_rises {k} {r0:.6g} " + " ".join(f"{p:.6g}" for p in per),
+           f"ring_amps {k} {iv:.6g} {ir:.6g}"]
+    if duty is not None:
+        out.append(f"ring_duty {k} {r0:.6g} {r0 + 4 * period:.6g} {4 * period * duty / 100:.6g}")
+    return out
+
+
+def test_five_periods_of_1_25_ns_read_800_mhz_and_the_currents():
+    pts = [ring.Point(0, 0.8, 1.2, 29, duty=True)]
+    (r,) = ring.read("\n".join(point_lines(0, duty=50.5)), pts, -40.0)
+    assert r.f == pytest.approx(800.0, rel=1e-5)            # not 400 (ten periods) nor 1600
+    assert r.settle_pct == pytest.approx(0.0, abs=1e-4)
+    assert r.i_vi == pytest.approx(40e-6 * 48 / 13, rel=1e-5) and r.i_ring == pytest.approx(6e-4, rel=1e-5)
+    assert r.steps == pytest.approx(58.0, rel=1e-4) and r.duty_pct == pytest.approx(50.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("ratio", [1.001, 1 / 1.001])
+def test_a_window_moving_more_than_the_bound_is_unsettled_either_way(ratio):
+    pts = [ring.Point(0, 0.8, 1.2, 29)]
+    (r,) = ring.read("\n".join(point_lines(0, early=1.25 * NS * ratio)), pts, -40.0)
+    assert isinstance(r, ring.Unsettled) and r.period == pytest.approx(1.25 * NS, rel=1e-5)
+    (r,) = ring.read("\n".join(point_lines(0, early=1.25 * NS * 1.0004)), pts, -40.0)   # 0.04%: settled
+    assert r.settle_pct == pytest.approx(100 * (1.0004 - 1), abs=2e-3)
+
+
+def test_too_few_steps_or_no_rises_is_unsettled():
+    pts = [ring.Point(0, 0.8, 1.2, 29)]
+    (r,) = ring.read("\n".join(point_lines(0, steps=50)), pts, -40.0)
+    assert isinstance(r, ring.Unsettled) and "steps" in str(r)
+    lines = point_lines(0)
+    lines[1] = "ring_rises 0 " + " ".join(["-1"] + ["0"] * 10)
+    (r,) = ring.read("\n".join(lines), pts, -40.0)
+    assert isinstance(r, ring.Unsettled)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda ls: ls[:1] + ls[2:],                                          # a line missing
+    lambda ls: ls + ls[1:2],                                             # a line twice
+    lambda ls: [ls[0], ls[1].replace(" 1.25e-09", " $&p3", 1), ls[2]],   # a value echoed unexpanded
+    lambda ls: [ls[0], ls[1].rsplit(" ", 1)[0], ls[2]],                  # a value short
+    lambda ls: [ls[0].replace("ring_pt 0", "ring_pt 1"), *ls[1:]],       # another point's
+    lambda ls: [ls[0], ls[1], "ring_amps 0 nan -6e-4"],
+    lambda ls: [ls[0], ls[1], "ring_amps 0 -1 1"],                        # currents left at their sentinels
+])
+def test_a_missing_or_garbled_value_fails(edit):
+    with pytest.raises(pb.SimError):
+        ring.read("\n".join(edit(point_lines(0))), [ring.Point(0, 0.8, 1.2, 29)], -40.0)
+
+
+@pytest.mark.parametrize("kw", [{"vdd": 1.26}, {"temp": 27.0}])
+def test_a_point_run_at_another_supply_or_temperature_fails(kw):
+    with pytest.raises(pb.SimError, match="asked"):
+        ring.read("\n".join(point_lines(0, **kw)), [ring.Point(0, 0.8, 1.2, 29)], -40.0)
+
+
+def test_the_temperature_s_known_answer_is_checked():
+    lines = point_lines(0, temp=125.0)
+    lines[0] = lines[0].rsplit(" ", 1)[0] + f" {1e-3 / (1 + 1e-3 * (-40 - 27)):.6g}"   # temper 125, RTC at -40 C
+    with pytest.raises(pb.SimError, match="RTC"):
+        ring.read("\n".join(lines), [ring.Point(0, 0.8, 1.2, 29, temp=125.0)], -40.0)
+
+
+def test_an_unsettled_point_runs_again_longer_once_then_fails():
+    e = {"header": "* h\n", "dir": Path("."), "vdd": 1.2}
+    pts = [ring.Point(0, 0.35, 1.2, 29), ring.Point(0, 0.8, 1.2, 29, est="tp[0]*0.793")]
+    logs = iter(["\n".join(point_lines(0) + point_lines(1, early=1.25 * NS * 1.002)),
+                 "\n".join(point_lines(0, period=1.26 * NS))])
+    decks = []
+    runner = lambda deck, name, folder, minutes: (decks.append((name, deck)), (next(logs), 1.0))[1]
+    res, reruns = ring.run_points(e, "slow", EXTRACTED, pts, "t", -40.0, runner)
+    assert reruns == 1 and [n for n, _ in decks] == ["t", "t_again"]
+    assert res[0].f == pytest.approx(800.0, rel=1e-5) and res[1].f == pytest.approx(1e3 / 1.26, rel=1e-5)
+    assert "let nw = 44" in decks[1][1] and "let pe = 1.250000e-09" in decks[1][1]   # 15 rises more, its period
+    logs = iter(["\n".join(point_lines(0) + point_lines(1, early=1.25 * NS * 1.002)),
+                 "\n".join(point_lines(0, early=1.25 * NS * 1.002))])
+    with pytest.raises(pb.SimError, match="run again 15 rises longer"):
+        ring.run_points(e, "slow", EXTRACTED, pts, "t", -40.0, runner)
+
+
+# ---- arithmetic -----------------------------------------------------------------------------------------------
+
+def law(b, v, k=0.8, f0=1000.0):
+    """A known tuning law: I_vi linear in VCTRL, f = f0 0.9^b (I_vi / 150 uA)^k."""
+    i = 150e-6 * (1 + (v - 0.35) / 0.45 * 0.32)
+    return ring.Result(f0 * 0.9 ** b * (i / 150e-6) ** k, -0.01, i, 5e-4 + b * 1e-5, 1.2, -40.0, 58.0)
+
+
+def test_the_table_s_figures_follow_a_known_tuning_law():
+    res = {(b, v): law(b, v) for b in range(16) for v in ring.VCS}
+    fig, lines = ring.table_figures(res)
+    assert fig["k_b0"] == pytest.approx(0.8, rel=1e-9) and fig["kmin_lo"] == pytest.approx(0.8, rel=1e-9)
+    assert fig["fmin"] == pytest.approx(res[15, 0.35].f) and fig["fmax"] == pytest.approx(res[0, 0.80].f)
+    # overlap: band b+1 at 0.80 V over band b at 0.35 V, 0.9 * 1.32^0.8 - 1
+    assert fig["overlap"] == pytest.approx(100 * (0.9 * 1.32 ** 0.8 - 1), rel=1e-9)
+    kv = (res[3, 0.75].f - res[3, 0.40].f) / 0.35
+    assert fig["kvco_b3_mhzv"] == pytest.approx(kv)
+    near = min(range(16), key=lambda b: abs(res[b, 0.80].f - 800))
+    assert fig["ring_mw"] == pytest.approx(res[near, 0.80].i_ring * 1.2e3)
+    t0 = next(ln for ln in lines if ln.startswith("table b0 ")).split()
+    assert t0[2:10] == ["f035", ring.g6(res[0, 0.35].f), "f040", ring.g6(res[0, 0.40].f), "f075",
+                        ring.g6(res[0, 0.75].f), "f080", ring.g6(res[0, 0.80].f)]
+    assert lines[:2] == [f"k_b0 = {ring.g6(0.8)}", f"kvco_b0_mhzv = {ring.g6(fig['kvco_b0_mhzv'])}"]
+
+
+def test_the_lock_point_is_the_straddling_band_nearest_its_middle():
+    f040 = {0: 810.0, 1: 700.0, 2: 600.0}
+    f075 = {0: 1000.0, 1: 850.0, 2: 790.0}
+    assert ring.lock_point(f040, f075) == (1, pytest.approx(0.40 + 0.35 * 100 / 150))
+    f040[0] = 790.0                        # band 0 straddles too, its middle (895) farther than band 1's (775)
+    assert ring.lock_point(f040, f075)[0] == 1
+    f040[0], f075[0] = 700.0, 850.0        # as near as band 1: the first of equals
+    assert ring.lock_point(f040, f075)[0] == 0
+    with pytest.raises(pb.SimError):
+        ring.lock_point({0: 810.0}, {0: 900.0})
+
+
+def test_candidates_hold_800_mhz_and_a_flat_band_fails():
+    assert ring.candidates({0: 900, 1: 700, 2: 500}, {0: 1100, 1: 850, 2: 650}) == [1]
+    with pytest.raises(pb.SimError):
+        ring.candidates({0: 900}, {0: 900})
+
+
+@pytest.mark.parametrize("slow,fast,want", [
+    ({"fmin_mhz": 280, "fmax_mhz": 980, "overlap_pct": 13.4, "vdd_push_pct": 0.37},
+     {"fmin_mhz": 291, "fmax_mhz": 1180, "overlap_pct": 11.1, "vdd_push_pct": -0.5},
+     {"fmin_mhz": 291, "fmax_mhz": 980, "overlap_pct": 11.1, "vdd_push_pct": -0.5}),
+    ({"fmin_mhz": 291, "fmax_mhz": 1180, "overlap_pct": 11.1, "vdd_push_pct": -0.5},
+     {"fmin_mhz": 280, "fmax_mhz": 980, "overlap_pct": 13.4, "vdd_push_pct": 0.37},
+     {"fmin_mhz": 291, "fmax_mhz": 980, "overlap_pct": 11.1, "vdd_push_pct": -0.5}),
+    ({"fmin_mhz": 280, "fmax_mhz": 980, "overlap_pct": 13.4, "vdd_push_pct": 0.6},
+     {"fmin_mhz": 270, "fmax_mhz": 990, "overlap_pct": 13.5, "vdd_push_pct": -0.5},
+     {"fmin_mhz": 280, "fmax_mhz": 980, "overlap_pct": 13.4, "vdd_push_pct": 0.6}),
+])
+def test_each_row_figure_is_the_worse_view_in_either_order(slow, fast, want):
+    assert ring.worse(slow, fast) == want
+    assert ring.worse(fast, slow) == want
+
+
+def test_the_push_and_drift_arithmetic():
+    push, sens = ring.push_figures([798.0, 800.0, 802.0])
+    assert push == pytest.approx(100 * (802 / 798 - 1)) and sens == pytest.approx(4 / 0.12)
+    d, fe = ring.drift_figures([798.0, 800.0, 802.0], {(125.0, 1.14): 804.0, (125.0, 1.26): 796.0}, -40.0)
+    assert fe == [798.0, 802.0, 804.0, 796.0]                           # -40 C: the push's own; 125 C: run
+    assert d["drift_m40c_114_pct"] == pytest.approx(-0.25) and d["drift_125c_114_pct"] == pytest.approx(0.5)
+    assert d["drift_lo_pct"] == pytest.approx(-0.5) and d["drift_hi_pct"] == pytest.approx(0.5)
+    assert d["drift_span_pct"] == pytest.approx(100 * (804 / 796 - 1))
+    d, fe = ring.drift_figures([798.0, 800.0, 802.0], {(-40.0, 1.14): 790.0, (-40.0, 1.26): 795.0}, 125.0)
+    assert fe == [790.0, 795.0, 798.0, 802.0]
+    with pytest.raises(KeyError):                                        # an end neither run nor its own
+        ring.drift_figures([798.0, 800.0, 802.0], {}, 27.0)
+
+
+# ---- the bench on a stand-in for ngspice ----------------------------------------------------------------------
+
+def fake_ngspice(scale):
+    """A runner that answers each deck's points from law(): the view read from the deck's netlist (pre_layout=1:
+    slow, 0: fast, none: schematic) scales the frequency by scale[view]; the supply pushes it by +2%/V over 1.2 V
+    and the temperature by -0.01%/C over -40 C."""
+    decks = []
+
+    def run(deck, name, folder, minutes=30):
+        decks.append((name, deck))
+        view = view_of(deck)
+        out = []
+        for m in re.finditer(r"^\* point (\d+): band (\d+), VCTRL (\S+) V, VDD (\S+) V(?:, (\S+) C)?$", deck, re.M):
+            k, b, v, vdd = int(m.group(1)), int(m.group(2)), float(m.group(3)), float(m.group(4))
+            temp = float(m.group(5)) if m.group(5) else -40.0
+            r = law(b, v)
+            f = r.f * scale[view] * (1 + 0.02 * (vdd - 1.2)) * (1 - 1e-4 * (temp + 40))
+            block = deck.split(f"* point {k}:")[1].split("* point ")[0]
+            out += point_lines(k, period=1e-6 / f, vdd=vdd, temp=temp, iv=r.i_vi / ring.I_VI, ir=-r.i_ring,
+                               duty=49.5 if "ring_duty" in block else None)
+        return "\n".join(out), 1.0
+    return run, decks
+
+
+def figures_of(out):
+    return {a: float(b) for a, b in (ln.split(" = ") for ln in out.splitlines() if " = " in ln)}
+
+
+@pytest.mark.parametrize("scale", [{"slow": 0.85, "fast": 1.0}, {"slow": 1.0, "fast": 0.85}])
+def test_the_bench_prints_both_views_and_the_rows_read_the_worse(signoff_env, monkeypatch, capsys, scale):
+    run, decks = fake_ngspice(scale)
+    monkeypatch.setattr(pb, "run", run)
+    ring.main()
+    out = capsys.readouterr().out
+    fig = figures_of(out)
+    slower = min(scale, key=scale.get)
+    # the law: fmin is band 15 at 0.35 V, fmax band 0 at 0.80 V; the worse: the larger fmin, the smaller fmax
+    f15 = law(15, 0.35).f
+    assert fig["fmin_slow_mhz"] == pytest.approx(f15 * scale["slow"], rel=1e-5)
+    assert fig["fmin_fast_mhz"] == pytest.approx(f15 * scale["fast"], rel=1e-5)
+    assert fig["fmin_mhz"] == pytest.approx(f15 * max(scale.values()), rel=1e-5)
+    assert fig["fmax_mhz"] == pytest.approx(law(0, 0.8).f * min(scale.values()), rel=1e-5)
+    assert fig["fmax_mhz"] == fig[f"fmax_{slower}_mhz"]
+    assert fig["overlap_pct"] == pytest.approx(100 * (0.9 * 1.32 ** 0.8 - 1), rel=1e-4)
+    assert fig["vdd_push_pct"] == pytest.approx(100 * ((1 + 0.02 * 0.06) / (1 - 0.02 * 0.06) - 1), rel=1e-3)
+    assert fig["views"] == 2 and fig["meas_failures"] == 0 and fig["duty_pct"] == pytest.approx(49.5, rel=1e-4)
+    # the drift at 125 C, -0.01%/C: -1.65% at 1.14 V less the push's share
+    assert fig["drift_125c_114_pct"] == pytest.approx(100 * ((1 - 0.0165) * (1 - 0.0012) / 1 - 1), abs=0.01)
+    assert {"settle_slow_pct", "settle_fast_pct", "reruns_slow", "reruns_fast", "run_s"} <= set(fig)
+    assert out.splitlines()[0] == "run at tt, 1.2 V, -40 C"
+    assert sum(ln.startswith("table b") for ln in out.splitlines()) == 16
+    assert sum(ln.startswith("table_fast b") for ln in out.splitlines()) == 16
+    # Kvco and the lock point are the slower view's: pre_layout=1
+    assert fig["kvco_b0_mhzv"] == pytest.approx((law(0, 0.75).f - law(0, 0.40).f) * scale["slow"] / 0.35, rel=1e-4)
+    names = sorted(n for n, _ in decks)
+    assert names == sorted(["fast_table", "fast_cand", "fast_push", "slow_b0_3", "slow_b4_7", "slow_b8_11",
+                            "slow_b12_15", "slow_push", "slow_drift"])
+    # the faster view runs each band at 0.35 and 0.80 V, and only its candidates at 0.40 and 0.75 V
+    fast_table = dict(decks)["fast_table"]
+    assert fast_table.count("\nreset") == 32 and "alterparam vc = 0.400000" not in fast_table
+
+
+def test_the_bench_prints_every_figure_the_ring_table_reads(signoff_env, monkeypatch, capsys):
+    run, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})
+    monkeypatch.setattr(pb, "run", run)
+    ring.main()
+    fig = figures_of(capsys.readouterr().out)
+    for name, _, _ in ring_table.RING_ROWS:
+        assert (f"k_b{int(fig['lock_band'])}" if name == "k_lock" else name) in fig, name
+
+
+def test_a_schematic_runs_once_and_says_so(signoff_env, monkeypatch, capsys):
+    (signoff_env / "cells.spice").write_text(SCHEMATIC)
+    run, decks = fake_ngspice({"schematic": 0.9})
+    monkeypatch.setattr(pb, "run", run)
+    ring.main()
+    fig = figures_of(capsys.readouterr().out)
+    assert fig["views"] == 1 and "settle_pct" in fig and "fmax_slow_mhz" not in fig and "fmax_fast_mhz" not in fig
+    assert fig["fmax_mhz"] == pytest.approx(law(0, 0.8).f * 0.9, rel=1e-5)
+    assert not any(n.startswith("fast") for n, _ in decks)
+
+
+def test_the_bench_fails_on_a_failed_simulation_and_prints_no_figure(signoff_env, monkeypatch, capsys):
+    good, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})
+
+    def run(deck, name, folder, minutes=30):
+        if name == "slow_b8_11":
+            raise pb.SimError(f"{name}: ngspice failed")
+        return good(deck, name, folder, minutes)
+    monkeypatch.setattr(pb, "run", run)
+    with pytest.raises(pb.SimError):
+        ring.main()
+    assert "fmax_mhz" not in capsys.readouterr().out
+
+
+def test_run_jobs_takes_the_first_ready_job_and_raises_a_job_s_error():
+    order = []
+
+    def job(name, value):
+        return lambda done: (order.append(name), value + sum(done.get(d, 0) for d in ("a", "b")))[1]
+    got = ring.run_jobs([("c", ["a", "b"], job("c", 1)), ("a", [], job("a", 10)), ("b", [], job("b", 100))])
+    assert got == {"a": 10, "b": 100, "c": 111} and order[-1] == "c"
+    with pytest.raises(ZeroDivisionError):
+        ring.run_jobs([("a", [], lambda d: 1 / 0)])
+    with pytest.raises(pb.SimError):
+        ring.run_jobs([("a", ["z"], job("a", 1))])
+
+
+def test_the_bench_exits_non_zero_outside_signoff():
+    done = subprocess.run([sys.executable, str(ROOT / "bench/ring.py")], cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "SIGNOFF_" in done.stderr
+
+
+def test_the_values_are_finite():
+    assert all(math.isfinite(v) for v in ring.R_V.values())

@@ -9,24 +9,19 @@ SystemVerilog that pumps the filter's main capacitor until the frequencies agree
 (after "Fast Locking and High Accurate Current Matching Phase-Locked Loop", Liu and Shi, Institute of Semiconductors,
 Chinese Academy of Sciences).
 
+It meets every row of its specification at the typical, slow and fast corners (supply 1.14-1.26 V, -40 to 125 C),
+with the charge pump and the ring drawn and their extracted netlists simulated in the slower of their two views
+(pre_layout=1, nearer silicon; the ring, pump and cp benches run both and read the worse): 500-800 MHz covered with
+overlapping bands at both temperature ends, lock from a preset band within 5 us, a loop bandwidth of 1-2 MHz with at
+least 55 degrees of phase margin at every N, a static phase error within 100 ps with mismatch, a reference spur
+under -35 dBc, random jitter (an estimate from device noise and the ring's sensitivity) under 15 ps at the slow
+corner, under 9 mW at 800 MHz, and a bias settled within 0.5% before the loop is released after a 1 us supply ramp.
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
-calibration, lock and loss-of-lock detection, frequency monitor, retries, registers); the loop model is C++ around
-the Verilated logic, fed at each corner by block characterisations made in the same run. Rows not met yet are listed
-in `signoff/pending`, which every CI run prints: every row of the specification is met at tt, slow and fast (random
-jitter, an estimate, 10.8 ps at the slow corner against 15, and its 12 ps stretch met); the pending list holds found
-weaknesses (the gain calibration's trim at slow, the tuning path's hand figure) and the row not built yet
-(aid_saving). Since the review of the built PLL (RV-8, RV-9, RV-13;
-docs/review.md): the V-to-I's resistors and the loop filter's R are part rsil so the band and the bandwidth hold
-from -40 to 125 C (drift_margin met at every corner), the floor's copy reaches the ring through an RC-filtered
-mirror (random jitter at slow 13.05 -> 10.66 ps), the tuning path's lag is in the loop model (C2 0.8 pF for the
-phase), and random jitter's worst N is simulated at its own lock point at slow. The logic now lives through a chip's
-life: a try count cleared by held lock (RV-7), a REF watchdog that holds the loop when REF stops and relocks when it
-returns (RV-10), and a serial calibration that takes its area from 57,083 to 36,183 um2, with its power at real clock
-rates in the IP's power row (RV-11). The results table below is the clean-clone CI run of commit ff1054d. The
-charge pump and the ring are drawn (`layout/pll_cp.py`, `layout/pll_ring.py`, gdstk scripts on the kit's rules; each
-DRC clean in the kit's deck, LVS matched), and every bench that uses them simulates their extracted netlists
-(parallel fingers merged); the drawn ring's own row, ring_top_drawn (its fastest band at 0.80 V), is met: 1025 MHz
-at worst (slow, 125 C) against 800. The logic goes through the kit's stock OpenROAD flow (`flow/`).
+calibration, lock and loss-of-lock detection, frequency monitor, a REF watchdog, retries, registers) and goes
+through the kit's stock OpenROAD flow (`flow/`); the loop model is C++ around the Verilated logic, fed at each
+corner by block characterisations made in the same run. What is not met or not built yet (the lock aid's saving, the excursion before a lost REF is flagged) is in `signoff/pending`,
+which every CI run prints; the findings of the design reviews and their tests are in docs/review.md, the design's
+failures and their fixes in docs/failures.md.
 
 ## Block diagram
 
@@ -56,50 +51,58 @@ their fixes in `docs/failures.md`; the loop model in `model/`; the corner crossi
 characterisations made in the same bench run at that corner), the schematic (transistor netlists with junction
 areas and estimated wire loads) or the extracted layout. The charge pump and the ring are drawn: wherever pll_cp
 appears (pump, loop, locked, model, refloss and search benches) and wherever pll_ring appears (ring, pump, loop,
-locked, model and refloss benches) its extracted netlist is simulated (devices as drawn with parallel fingers merged,
-wiring capacitance), the other blocks as schematics; "extracted pump", "extracted ring" and "extracted pump and ring"
-mark those figures, "extracted layout" those of a bench on a drawn block. "CI run" is `signoff run signoff/cp.toml`
-and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml` (SIGNOFF OPEN: aid_saving,
-not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail, all three on the pending list)
-by `.ci/run` in a clean clone of commit ff1054d on 2026-12-24 (49.1 minutes on 8 cores; the plots are drawn from the
-same run by `make plots`; the clean-clone run of commit eb149f9, which changed only docs and comments, gave every
-figure the same in 42.5 minutes); every bench and corner is in the
+locked, model, refloss and powerup benches) its extracted netlist is simulated (devices as drawn with parallel
+fingers merged, wiring capacitance) in the slower of its two views (pre_layout=1: the kit's cards keep the gate's
+fringe capacitance, which a capacitance-only extraction does not hold; RV-14), the other blocks as schematics;
+"extracted pump", "extracted ring" and "extracted pump and ring" mark those figures, "extracted layout" those of a
+bench on a drawn block. The ring, ring_top, pump and cp benches also run the faster view (pre_layout=0, as Magic's
+extraction writes it) and their rows read the worse of the two: the ring rows give both views, and name the view
+where the faster one is the worse (the lowest band and the overlap). Every ring frequency is read from a settled
+window (RV-15: the last five periods against the five before, within 0.05%; in this run's ring benches the
+settle figures read -0.010 to -0.044%, and the ring bench ran no point again). "CI run" is `signoff run
+signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml`
+(SIGNOFF OPEN: aid_saving, not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail,
+all three on the pending list; 36 of 39 spec items passed, the 4 faults caught) by `.ci/run` in a clean clone: the
+clean-clone CI run of commit 73d11ee,
+2026-12-24 (exit 0, 59.7 minutes on 8 cores: the PLL's spec check 2571 s and its faults 866 s, cp.toml and
+ring.toml beside it; the plots are drawn from the same run by `make plots`); every bench and corner is in the
 datasheet, and the review findings with their tests in the review table. Rows on the pending list are marked so.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 291 / 293 | 245 / 240 | 350 / 359 | extracted layout, ring bench | CI run |
-| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 1185 / 1181 | 1056 / 1028 | 1337 / 1358 | extracted layout, ring bench | CI run |
-| 1 band overlap (-40 / 125 C) | >= 1% | 11.1 / 8.46 | 8.30 / 6.08 | 14.1 / 11.0 | extracted layout, ring bench | CI run |
-| ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 1184 / 1178 | 1055 / 1025 | 1335 / 1354 | extracted layout, ring bench of signoff/ring.toml | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 2.90 | 3.82 | 2.58 | model (extracted pump and ring) | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.36-1.63 | 1.53-1.82 | 1.29-1.58 | model (extracted pump and ring) | CI run |
-| 3 phase margin, every N, with the tuning path | >= 55 deg | 59.7 | 57.4 | 58.0 | model (extracted pump and ring) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | -0.1 | 6.1 | -2.4 | extracted pump and ring, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples | <= 100 ps | 18.2 | 31.6 | 15.8 | extracted pump and ring, pump bench | CI run |
-| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C) | <= 100 ps | 11.2 / 42.4 | 14.8 / 52.2 | 12.3 / 68.6 | extracted layout, cp bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -72.1 | -73.9 | -68.2 | extracted pump and ring, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 10.4 at N = 14, scaled (9.6) | 10.8 at N = 12, scaled (10.6) | 9.4 at N = 14, scaled (8.7) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
+| 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 291 / 293 (fast view; slow view 276 / 277) | 245 / 240 (fast view; slow view 233 / 228) | 350 / 359 (fast view; slow view 329 / 338) | extracted layout, the faster view the worse, ring bench | CI run |
+| 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 977 / 974 (slow view; fast view 1183 / 1176) | 876 / 853 (slow view; fast view 1055 / 1023) | 1095 / 1112 (slow view; fast view 1334 / 1351) | extracted layout, slower view, ring bench | CI run |
+| 1 band overlap (-40 / 125 C) | >= 1% | 11.1 / 8.52 (fast view; slow view 13.4 / 10.8) | 8.32 / 6.16 (fast view; slow view 10.8 / 8.53) | 14.1 / 11.1 (fast view; slow view 16.3 / 13.2) | extracted layout, the faster view the worse, ring bench | CI run |
+| ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 976.6 / 974.1 (slow view; fast view 1182.9 / 1176.1) | 876.1 / 852.6 (slow view; fast view 1054.9 / 1023.3) | 1095.0 / 1112.1 (slow view; fast view 1334.0 / 1350.8) | extracted layout, slower view, ring bench of signoff/ring.toml | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.94 | 3.48 | 2.56 | model (extracted pump and ring) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.49-1.66 | 1.56-1.85 | 1.43-1.62 | model (extracted pump and ring) | CI run |
+| 3 phase margin, every N, with the tuning path | >= 55 deg | 59.7 | 57.4 | 58.3 | model (extracted pump and ring) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | +3.1 | +14.6 | -0.2 | extracted pump and ring, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples (the worse view) | <= 100 ps | 24.1 | 46.2 | 16.8 | extracted pump and ring, pump bench | CI run |
+| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C; the worse view) | <= 100 ps | 14.3 / 42.4 | 23.2 / 55.3 | 12.3 / 68.6 | extracted layout, cp bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -71.9 | -73.7 | -67.7 | extracted pump and ring, pump bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 9.8 at N = 15, scaled (9.6) | 11.0 at N = 15, scaled (10.2) | 9.1 at N = 11, scaled (8.4) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
-| 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.34 | 2.07 | 2.81 | extracted pump and ring, locked bench | CI run |
-| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.34 + 0.94..1.42 = 3.28..3.76 | 2.07 + 0.94 = 3.01 | 2.81 + 1.42 = 4.23 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.56 | 3.04 | 2.34 | extracted pump and ring, settling run | CI run |
-| lock held | >= 1 us | 4.68 | 3.97 | 4.46 | extracted pump and ring, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 99.4 | 0; 95.6 | 0; 103.7 | extracted pump and ring, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 6.0 | 4.1 | 2.4 | model and transistors (extracted pump and ring), loop bench | CI run |
+| 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked bench | CI run |
+| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.42 + 0.95..1.44 = 3.37..3.86 | 2.14 + 0.95 = 3.09 | 2.73 + 1.44 = 4.17 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.64 | 2.88 | 1.80 | extracted pump and ring, settling run | CI run |
+| lock held | >= 1 us | 4.34 | 5.14 | 4.20 | extracted pump and ring, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 99.3 | 0; 94.4 | 0; 103.8 | extracted pump and ring, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 4.8 | 9.8 | 3.6 | model and transistors (extracted pump and ring), loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
-| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +0.604 ns, +0.049 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
-| flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 36,183 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
-| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 177 (pending); -69.6 (pending) | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
-| supply push at lock (own row, -40 / 125 C) | +-5% | +0.30 / -0.07 | +0.80 / +0.32 | -0.10 / -0.32 | extracted layout, ring bench | CI run |
-| pump slope, nominal devices (own row); 20 samples | 90-110% | 101.8; 98.7-102.6 | 102.5; 100.0-103.6 | 101.7; 98.3-102.7 | extracted pump and ring, pump bench | CI run |
+| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +0.597 ns, +0.050 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
+| flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 36,595 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
+| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 233 (pending); -42.1 (pending) | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
+| start-up: the worse of the V-to-I's and the ring's error at the bias wait's end, 50 us (own row powerup_settle, -40 / 125 C) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup bench | CI run |
+| supply push at lock (own row, -40 / 125 C; the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring bench | CI run |
+| pump slope, nominal devices (own row, the worse view); 20 samples | 90-110% | 103.5; 100.9-104.6 | 103.7; 101.4-105.6 | 101.9; 97.7-104.1 | extracted pump and ring, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
 | drawn ring: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 14146 um2; 418 fF | | | extracted layout, signoff/ring.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.82 (worst N = 12, scaled; N = 11 own 10.79) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
-| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 5.42 | 2.94 | 6.60 | model (extracted pump and ring), from the oscillator path measured at the four ends | CI run |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 11.00 (worst N = 15, scaled; N = 13 own 10.91) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
+| drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 4.79 | 0.81 | 4.77 | model (extracted pump and ring), from the oscillator path measured at the four ends | CI run |
 
-The drawn pump's figures beside its schematic's (nominal devices; extracted layout: the CI run's pump and cp
-benches of commit 549f2b0; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`,
+The drawn pump's figures beside its schematic's (nominal devices; extracted layout, the faster view, the only one
+simulated then: the CI run's pump and cp benches of commit 549f2b0; schematic: the same benches of commit 6305e84 (the same circuits) with `--schematic`,
 2026-12-23; both before the V-to-I's rsil mix and filtered floor copy, not rerun since;
 docs/datasheet.md has the rest):
 
@@ -114,9 +117,11 @@ The transistor loop runs in the specification's two-run form in CI: the `loop` b
 oscillator and dividers behavioural (fitted at each corner to the oscillator path's transistor characterisation and
 the divider's delay, both made in the same command) and the `locked` bench runs ten REF cycles of the whole
 transistor PLL started in lock. The whole transistor deck from the same start is `make loop-full` (outside CI,
-9-14 minutes a simulated microsecond; docs/datasheet.md): on the circuits of commit 549f2b0 (before the V-to-I's
-rsil mix and its filtered floor copy; not rerun since) it locked in 2.50 / 2.94 / 2.30 us at tt / slow / fast, held lock to the run's end, read a static phase error of -12.1 / -8.4 / -14.5 ps and agreed with the model within 7.6 / 5.7 / 5.1% (make loop-full, 2026-12-23). From a tap preset the lock aid pumps one
-packet and hands over at 1.27-1.39 us; with the PFD held while it acts, it is slower than the PFD alone from the
+9-13 minutes a simulated microsecond; docs/datasheet.md): on commit e8af28e (the pump and ring extracted in their
+slower view; the circuits of the CI run above) it locked in 2.54 / 3.44 / 2.08 us at tt / slow / fast, held lock
+to the run's end, read a static phase error of -10.0 / +2.3 / -9.8 ps and agreed with the model within 10.7 / 6.2 /
+1.7% (make loop-full, 2026-12-24). From a tap preset the lock aid pumps one packet and hands over at 1.27-1.39 us
+(CI run's loop bench); with the PFD held while it acts, it is slower than the PFD alone from the
 taps (docs/review.md, RV-3).
 
 ![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
@@ -136,9 +141,9 @@ Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impul
 kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
 linear loop with the tuning path and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that
 N's loop, the worst of them is simulated at its own lock point at slow, and the row reads the worst N. At slow,
-N = 16 (CI run): 10.6 ps, of which the V-to-I (the ring's current) 8.3, the ring's current source 4.7, the pump 3.3,
-the ring's own devices 2.8, the filter 1.5 and the bias 0.7 ps; the row reads N = 12, 10.82 ps (scaled; N = 11 at
-its own lock point 10.79). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
+N = 16 (CI run of commit 73d11ee): 10.2 ps, of which the V-to-I (the ring's current) 7.9, the ring's current source
+4.5, the pump 3.3, the ring's own devices 2.7, the filter 1.4 and the bias 0.7 ps; the worst N by the scaled
+ranking, N = 13 (11.37 ps scaled), reads 10.91 ps at its own lock point, so the row reads N = 15, 11.00 ps (scaled). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
 
 ![phase noise by source, slow](docs/phase_noise_slow.png)
 
@@ -163,25 +168,31 @@ PLL from +-0.5 ns, about 5 minutes):
     signoff sim signoff/pll.toml loop --corner tt && signoff sim signoff/pll.toml locked --corner tt
 
 The drawn pump: its GDS (`make layout`, gdstk, into build/layout/) and its sign-off (the kit's DRC, Magic's extraction,
-netgen's LVS, the cp bench at every corner and both temperature ends, the layout fault; about 2 minutes):
+netgen's LVS, the cp bench at every corner, both temperature ends and both views, the layout fault; its spec
+check took 302 s beside the PLL's in the CI run of commit 73d11ee):
 
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout and its extraction, `signoff run
 signoff/cp.toml`, `signoff run signoff/ring.toml` and the whole `signoff run signoff/pll.toml` with their faults, each
-bench run's wall time, and the pending list; 49.1 minutes on 8 cores, commit ff1054d (spec check 35.1, faults 11.7;
+bench run's wall time, and the pending list): 59.7 minutes on 8 cores in the clean-clone CI run of commit 73d11ee,
+2026-12-24 (real 59m43s, user 437m16s, sys 3m16s; the PLL's spec check 42.9 minutes and its faults 14.4, the unit
+tests 4 s, the RTL's 86 s, the model's 24 s, cosim 11 s, logic 9 s, extraction 4 s). This run took longer than the
+runs before it (42.5-49.1 minutes: commit eb149f9 42.5, ff1054d 49.1 with spec 35.1 and faults 11.7): the ring,
+pump and cp benches now simulate both views of the drawn ring and pump, and every ring frequency waits for a settled
+window (the ring bench 609-646 s a run). Bringing CI's time back down is later work, not done here. Older runs:
 commit da84124, before the ring was drawn: 45.4, nothing else running; commit cb5072b: 49.3; commit c834f4e: 56
-minutes, of which the faults 20: signoff runs a fault's corners two at a time, so the model bench's oscillator
-table now runs in four decks side by side and the worst N's own random-jitter run is made at slow only;
-docs/failures.md):
+minutes, of which the faults 20 (signoff runs a fault's corners two at a time, so the model bench's oscillator
+table runs in four decks side by side and the worst N's own random-jitter run is made at slow only;
+docs/failures.md).
 
     make test
 
 The longer transistor runs, outside CI (each records its figures in docs/datasheet.md, failures too):
 
     make loop-full     # the whole transistor loop (every block transistors, the logic in d_cosim) from the loop
-                       # bench's start at tt, slow and fast side by side: 80-100 minutes a corner
-                       # beside a CI run, 2026-12-23; about 45-50 alone
+                       # bench's start at tt, slow and fast side by side: 63-67 minutes a corner
+                       # beside four benches being designed (commit e8af28e, 2026-12-24)
     make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
                        # (70 minutes beside a CI run, 2026-12-23)
 

@@ -3,26 +3,32 @@
 500-800 MHz integer-N sampling-clock PLL, IHP SG13G2, 1.2 V core devices. Supply 1.14-1.26 V, -40 to 125 C.
 REF 50 MHz, N = 10..16, CLKOUT into 100 fF. The charge pump pll_cp and the ring pll_ring are drawn (layout/pll_cp.py,
 layout/pll_ring.py) and every bench that uses them simulates their extracted netlists ("extracted pump", "extracted
-ring": devices as drawn with parallel fingers merged, wiring capacitance, no wire resistance); the other blocks are
-schematics (transistor netlists with junction areas and estimated wire loads as separate capacitors). Model figures
+ring": devices as drawn with parallel fingers merged, wiring capacitance, no wire resistance) in the slower of two
+views (pre_layout=1, RV-14); the ring, ring_top, pump and cp benches also run the faster view (pre_layout=0, as
+Magic's extraction writes it) and print both (figures named _slow and _fast), their rows reading the worse; the
+other blocks are schematics (transistor netlists with junction areas and estimated wire loads as separate capacitors). Model figures
 come from the C++ loop model around the Verilated logic, fed with block characterisations made in the same bench run
 at the same corner. Each figure names its run and its source.
 
 Runs:
 - **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
-  signoff/pll.toml` (SIGNOFF OPEN: aid_saving, not built yet, and the own rows refloss_vctrl_lo and
-  refloss_clkout_lo, not met, fail; all three are on the pending list) in a clean clone by `.ci/run`, commit
-  ff1054d, 2026-12-24, 49.1 minutes on 8 cores (spec check 35.1, faults 11.7; the PLL's 4 faults caught, and the
-  pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their extracted layouts in every bench
-  that uses them (the CI run of commit da84124, before the ring was drawn, had pll_ring as its schematic with
-  estimated wire loads). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V,
-  -40 C, bcs R and C); the ring, divider and cp benches and signoff/ring.toml's ring bench at -40 and 125 C of each
-  corner; the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make
-  plots`. The clean-clone run of commit eb149f9 (docs and comments changed only) gave every figure the same, exit 0
-  in 42.5 minutes (spec 30.1, faults 10.4).
+  signoff/pll.toml` (SIGNOFF OPEN: 36 of 39 spec items passed; aid_saving, not built yet, and the own rows
+  refloss_vctrl_lo and refloss_clkout_lo, not met, fail; all three are on the pending list) by `.ci/run`: the
+  clean-clone CI run of commit 73d11ee, 2026-12-24, exit 0, 59.7 minutes on 8 cores (real 59m43s, user 437m16s;
+  the PLL's spec check 2571 s, its faults 866 s, cp.toml and ring.toml beside it; the PLL's 4 faults caught, and the
+  pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their extracted layouts, slower view,
+  in every bench that uses them; the ring, ring_top, pump and cp benches run both views. Corners: tt (tt, 1.2 V, 27
+  C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider, cp and
+  powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner; the pump bench at 20 mismatch
+  samples a corner. The plots are drawn from this run's files by `make plots`.
+- **CI run of commit ff1054d**: the same commands, 2026-12-24, exit 0 in 49.1 minutes (spec 35.1, faults 11.7), the
+  drawn pump and ring in the faster view only and the ring read over rises 11..16 (no settled window); the clean-clone
+  run of commit eb149f9 (docs and comments changed only) gave every figure the same in 42.5 minutes. Cited below only
+  where a section says so.
 - **schematic pump**: the pump and cp benches of commit 6305e84 (the same circuits) with `--schematic` (pll_cp as its
   schematic), nominal devices, `signoff sim ... --corner C --samples 0 --schematic`, 2026-12-23.
-- **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23.
+- **bench runs**: `signoff sim signoff/pll.toml BENCH --corner C` while designing, 2026-12-23 (and, for the
+  powerup bench at the old 16 us wait, 2026-12-24: docs/review.md, RV-16).
 - **loop-full**: `make loop-full` (the whole transistor loop), section below.
 - **crossings**: `make crossings` (docs/crossings.md).
 
@@ -30,83 +36,91 @@ Runs:
 
 | # | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|---|
-| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C | <= 500 MHz | 291 / 293 | 245 / 240 | 350 / 359 | extracted layout, ring, CI run |
-| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C | >= 800 MHz | 1185 / 1181 | 1056 / 1028 | 1337 / 1358 | extracted layout, ring, CI run |
-| 1 | smallest overlap of adjacent bands, -40 / 125 C | >= 1% | 11.1 / 8.46 | 8.30 / 6.08 | 14.1 / 11.0 | extracted layout, ring, CI run |
-| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.90 | 3.82 | 2.58 | model (extracted pump and ring), model bench, CI run |
-| 3 | bandwidth, every N and lock point (and the drift ramp's far end) | 1-2 MHz | 1.36-1.63 | 1.53-1.82 | 1.29-1.58 | model (extracted pump and ring), CI run |
-| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.7-60.3 | 57.4-59.7 | 58.0-58.7 | model (extracted pump and ring), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | -0.1 | +6.1 | -2.4 | extracted pump and ring (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range) | <= 100 ps | -18.2..+18.0 | -19.5..+31.6 | -15.8..+11.8 | extracted pump and ring, pump, CI run |
-| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C | <= 100 ps | -7.7 / +11.2 | +1.4 / +14.8 | -12.3 / +2.1 | extracted layout, cp (signoff/cp.toml), CI run |
-| 4 | the same at 125 C | <= 100 ps | -42.4 / +26.1 | -23.0 / +52.2 | -68.6 / +11.3 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.7..-72.1 | -76.4..-73.9 | -72.5..-68.2 | extracted pump with the extracted ring's measured gain, pump, CI run |
-| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 10.4 at N = 14 (9.6) | 10.8 at N = 12 (10.6) | 9.4 at N = 14 (8.7) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
+| 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C (the row reads the faster view, the worse; slower view in brackets) | <= 500 MHz | 291 / 293 (276 / 277) | 245 / 240 (233 / 228) | 350 / 359 (329 / 338) | extracted layout, ring, CI run |
+| 1 | highest band at VCTRL = 0.80 V, -40 / 125 C (slower view, the worse; faster view in brackets) | >= 800 MHz | 977 / 974 (1183 / 1176) | 876 / 853 (1055 / 1023) | 1095 / 1112 (1334 / 1351) | extracted layout, ring, CI run |
+| 1 | smallest overlap of adjacent bands, -40 / 125 C (faster view, the worse; slower view in brackets) | >= 1% | 11.1 / 8.52 (13.4 / 10.8) | 8.32 / 6.16 (10.8 / 8.53) | 14.1 / 11.1 (16.3 / 13.2) | extracted layout, ring, CI run |
+| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.94 | 3.48 | 2.56 | model (extracted pump and ring), model bench, CI run |
+| 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.49-1.66 | 1.56-1.85 | 1.43-1.62 | model (extracted pump and ring), CI run |
+| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.7-60.2 | 57.4-59.7 | 58.3-58.5 | model (extracted pump and ring), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +3.1 | +14.6 | -0.2 | extracted pump and ring (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -16.6..+24.1 | -14.1..+46.2 | -16.8..+10.9 | extracted pump and ring, pump, CI run |
+| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.7 / +14.3 | +7.8 / +23.2 | -12.3 / +2.2 | extracted layout, cp (signoff/cp.toml), CI run |
+| 4 | the same at 125 C | <= 100 ps | -42.4 / +26.1 | -23.0 / +55.3 | -68.6 / +11.3 | extracted layout, cp, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.0..-71.9 | -76.1..-73.7 | -70.2..-67.7 | extracted pump with the extracted ring's measured gain, pump, CI run |
+| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 9.8 at N = 15 (9.6) | 11.0 at N = 15 (10.2) | 9.1 at N = 11 (8.4) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
-| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.34 | 2.07 | 2.81 | extracted pump and ring, locked, CI run |
-| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.34 + 0.94..1.42 = 3.28..3.76 | 2.07 + 0.94 = 3.01 | 2.81 + 1.42 = 4.23 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.56 | 3.04 | 2.34 | extracted pump and ring (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 4.68 | 3.97 | 4.46 | extracted pump and ring (settling run), loop, CI run |
+| 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked, CI run |
+| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.42 + 0.95..1.44 = 3.37..3.86 | 2.14 + 0.95 = 3.09 | 2.73 + 1.44 = 4.17 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.64 | 2.88 | 1.80 | extracted pump and ring (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 4.34 | 5.14 | 4.20 | extracted pump and ring (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | extracted pump and ring, locked, CI run |
-| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 99.4 | 95.6 | 103.7 | extracted pump and ring, locked, CI run (model, same start: 101.2 / 97.0 / 105.0) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 6.0 | 4.1 | 2.4 | model and transistors (extracted pump and ring), loop, CI run |
+| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 99.3 | 94.4 | 103.8 | extracted pump and ring, locked, CI run (model, same start: 101.4 / 97.0 / 105.8) |
+| - | model against transistors, phase response after the hand-over | <= 20% | 4.8 | 9.8 | 3.6 | model and transistors (extracted pump and ring), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
-| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +0.604 ns, +0.049 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
-| - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.8 | | model estimate (extracted pump and ring), CI run: met |
-| - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 5.42 | 2.94 | 6.60 | model (extracted pump and ring) from the oscillator path measured at the four ends, CI run |
+| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +0.597 ns, +0.050 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
+| - | random jitter, stretch (gates nothing) | <= 12 ps | | 11.0 | | model estimate (extracted pump and ring), CI run: met |
+| - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 4.79 | 0.81 | 4.77 | model (extracted pump and ring) from the oscillator path measured at the four ends, CI run |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
 | own | divider top input frequency, -40 / 125 C (the sweep stops at 2800 MHz) | >= 2200 MHz | >= 2800 | >= 2800 | >= 2800 | schematic, div, CI run |
-| own | pump slope, nominal devices (the pump rows) | 90-110% of Icp | 101.8 | 102.5 | 101.7 | extracted pump and ring, pump, CI run |
+| own | pump slope, nominal devices (the pump rows; the worse view) | 90-110% of Icp | 103.5 | 103.7 | 101.9 | extracted pump and ring, pump, CI run |
 | own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | extracted pump and ring, pump, CI run |
 | own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | extracted pump (the search bench has no ring), search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C | +-5% | +0.30 / -0.07 | +0.80 / +0.32 | -0.10 / -0.32 | extracted layout, ring, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring, CI run |
+| own | start-up: the worse of the V-to-I current's and the ring's error at the bias wait's end (50 us), -40 / 125 C (powerup_settle) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup, CI run |
 
-The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.28-1.60 us at tt, 0.28-2.42
-at slow, 0.38-1.36 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
-the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 16 us, search, calibration,
-acquisition; model): 36.9-43.8 us over N and corners. The pump's slope over the 20 mismatch samples: 98.7-102.6 /
-100.0-103.6 / 98.3-102.7% (extracted pump and ring).
+The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.70-1.60 us at tt, 0.22-2.28
+at slow, 0.66-1.28 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
+the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 50 us, BIAS_CYC 2500, RV-16;
+then search, calibration, acquisition; model, coldstart_us of the model bench at N = 10..16): 71.5-77.3 us at tt,
+70.8-76.9 at slow, 71.0-71.7 at fast, CI run (36.9-43.8 us over N and corners with the 16 us wait, CI run of commit
+ff1054d). The pump's slope over the 20 mismatch samples (the worse view of each): 100.9-104.6 / 101.4-105.6 /
+97.7-104.1% (extracted pump and ring).
 
 ## Loop (model bench, CI run; the parameter file the bench writes at each corner)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 13.95, 32.0, 0.86 | 16.8, 35.2, 0.94 | 11.8, 28.8, 0.79 |
-| taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.547 / 0.636 | 0.509 / 0.610 / 0.711 |
-| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 29.4 uA; 111.3% | 25.9 uA; 114.1% | 34.3 uA; 109.1% |
+| taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.548 / 0.636 | 0.510 / 0.610 / 0.712 |
+| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 30.0 uA; 113.6% | 26.4 uA; 116.1% | 35.1 uA; 111.5% |
 | lock-aid IS (up) | 38.3 uA | 32.6 uA | 45.5 uA |
-| PFD reset pulse; REF edge to half the pump's current | 220 ps; 265 ps | 306 ps; 370 ps | 161 ps; 198 ps |
+| PFD reset pulse; REF edge to half the pump's current | 219 ps; 278 ps | 305 ps; 385 ps | 161 ps; 207 ps |
 | divider CK-to-FB delay (800 MHz, N = 16) | 452 ps | 631 ps | 329 ps |
-| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.12 + 4.14 ns; 6.73 ns; -4.86 / -4.85 deg | 5.09 + 5.51 ns; 8.68 ns; -5.87 / -5.85 deg | 3.39 + 3.12 ns; 5.22 ns; -4.03 / -4.01 deg |
+| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.09 + 3.97 ns; 6.52 ns; -4.80 / -4.78 deg | 5.07 + 5.29 ns; 8.41 ns; -5.76 / -5.74 deg | 3.53 + 3.37 ns; 5.50 ns; -4.40 / -4.37 deg |
 | trim the cold start chose, N = 10..16 | 3-4 | 5-6 | 2-3 |
-| lock point at N = 16 (band, VCTRL; ring bench at the corner's temperature beside it) | band 2, 0.547 V (ring bench: 0.520 V at -40 C) | band 1, 0.555 V (ring bench: 0.555 V) | band 4, 0.618 V (ring bench: 0.620 V) |
-| hand calculation at N = 16 (f_c, PM without delays) | 1.66 MHz, 70.9 deg | 1.66 MHz, 71.7 deg | 1.40 MHz, 66.9 deg |
-| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.63 MHz, 59.7 deg | 1.66 MHz, 58.8 deg | 1.40 MHz, 58.4 deg |
-| frequency at fixed VCTRL at N = 16's lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench) | span 0.74-0.76% | span 2.57-2.76% | span 1.85-2.01% |
-| supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench) | 0.046 / 0.011 | 0.132 / 0.058 | 0.015 / 0.054 |
+| lock point at N = 16 (band, VCTRL; ring bench, slower view, at the corner's temperature beside it) | band 1, 0.634 V (ring bench: band 1, 0.608 V at -40 C) | band 0, 0.645 V (ring bench: band 0, 0.647 V) | band 2, 0.554 V (ring bench: band 2, 0.556 V) |
+| hand calculation at N = 16 (f_c, PM without delays) | 1.45 MHz, 70.1 deg | 1.60 MHz, 71.7 deg | 1.68 MHz, 69.0 deg |
+| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.49 MHz, 60.2 deg | 1.67 MHz, 58.8 deg | 1.62 MHz, 58.5 deg |
+| frequency at fixed VCTRL at the lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench, slower view) | span 0.66-0.69% | span 2.74-2.94% | span 2.66-2.95% |
+| supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench, slower view) | 0.061 / 0.011 | 0.148 / 0.095 | 0.012 / 0.042 |
 
 The hand figure leaves out the REF sampling delay, the loop's delays and the tuning path; the model's f_c agrees
-with it within 10% at every corner (-2, +0.3 and +0.4%). The loop bench's start (CI run): N = 16, the band and trim
-of the model's cold start (tt band 2 trim 4, slow band 1 trim 5, fast band 4 trim 2), VC = VCTRL at the tap the aid
-must act from (VHI at tt, VLO at slow and fast), FB lagging 1 ns, direct mode; the aid handed over at 1.27 / 1.33 /
-1.35 us (one packet at each corner: down at tt, up at slow and fast); the settling test beside spe: slope -0.006 /
--0.077 / +0.040 ps/us (bound 2). With the extracted ring the N = 16 lock point at slow sits at 0.555 V, near VMID
-(0.74 V, near W's top, with the schematic ring): the settled loop's static phase error is +6.1 ps there and the pump
-bench's, with mismatch, up to +31.6 ps (both inside 100 ps).
+with it within 10% at every corner (+3.0, +4.6 and -3.4%). The loop bench's start (CI run): N = 16, the band and
+trim of the model's cold start (tt band 1 trim 3, slow band 0 trim 5, fast band 2 trim 3), VC = VCTRL at the tap the
+aid must act from (VLO at tt and slow, 484 and 459 mV; VHI at fast, 712 mV), FB lagging 1 ns, direct mode; the aid
+handed over at 1.37 / 1.39 / 1.27 us (one packet at each corner: up at tt and slow, down at fast); the settling test
+beside spe: slope +0.051 / -0.001 / +0.036 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
+slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +14.6 ps there and the
+pump bench's, with mismatch, up to +46.2 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
+calibrated at -40 C, 1.26 V and run at 125 C, 1.14 V: 0.81% left (model, CI run).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 10.4 ps (N = 14, scaled) | 10.8 ps (N = 12, scaled) | 9.4 ps (N = 14, scaled) |
-| worst N other than 16 by the scaled ranking: own / scaled (own at slow only; tt and fast: the CI run of commit c834f4e) | 10.26 / 10.65 ps (N = 12) | 10.79 / 10.85 ps (N = 11) | 9.12 / 9.17 ps (N = 11) |
-| rj at N = 16, rms 10 kHz-25 MHz | 9.6 ps | 10.6 ps | 8.7 ps |
-| V-to-I (the ring's current: mirror chain and floor) | 7.7 | 8.3 | 7.1 |
-| the ring's current source XMS | 4.2 | 4.7 | 3.8 |
-| the ring's own devices (white / flicker) | 2.3 (2.0 / 1.2) | 2.8 (2.4 / 1.5) | 2.0 (1.6 / 1.1) |
-| pump; bias; filter | 2.7; 0.5; 1.4 | 3.3; 0.7; 1.5 | 2.5; 0.5; 1.2 |
-| control path against its hand figure (white FM, first-order loop) | 8.8 / 7.2 | 9.5 / 7.6 | 8.1 / 6.7 |
-| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.29 | 1.29 |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.82 ps (N = 15, scaled) | 11.00 ps (N = 15, scaled) | 9.10 ps (N = 11, scaled) |
+| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.82 ps | N = 13: 10.91 / 11.37 ps | N = 11: not simulated / 9.10 ps |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.58 ps | 10.18 ps | 8.42 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 7.7 | 7.9 | 6.8 |
+| the ring's current source XMS | 4.2 | 4.5 | 3.7 |
+| the ring's own devices (white / flicker) | 2.3 (1.9 / 1.2) | 2.7 (2.3 / 1.4) | 1.8 (1.6 / 0.9) |
+| pump; bias; filter | 2.8; 0.6; 1.3 | 3.3; 0.7; 1.4 | 2.4; 0.4; 1.2 |
+| control path against its hand figure (white FM, first-order loop) | 8.8 / 7.2 | 9.1 / 7.3 | 7.8 / 6.4 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.28 | 1.29 |
+
+At slow the worst N by the scaled ranking, N = 13 (11.37 ps), reads 10.91 ps at its own lock point, so the row
+reads N = 15's scaled 11.00 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit ff1054d,
+with the ring's faster view, read 10.82 ps at N = 12).
 
 An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
 into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
@@ -114,58 +128,96 @@ point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the
 loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2, delays and tuning path; other N scale
 N = 16's sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop, and at
 slow the worst of them is simulated at its own lock point (its band, VCTRL and rail). Phase noise by source at
-slow, N = 16: docs/phase_noise_slow.png (drawn from this CI run's rj_pn.txt, the pump and ring
-extracted). The three attempts that took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the
+slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run of commit 73d11ee's rj_pn.txt, the pump and
+ring extracted, slower view). The three attempts that took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the
 ring's source at long L, the copies at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their
 cost is pll_vi's power, 1.23 mW at tt (bench run), over its architecture budget of 0.3 mW and inside the 9 mW row. The fourth (docs/attempts/
 random_jitter-4.md) took it from 13.05 ps (after the band held over temperature) to 10.66 ps at no power: the
 floor's copy reaches VBP through its own diode and an RC-filtered mirror gate, and the loop filter's R follows
 R_vi's temperature law.
 
-## Oscillator (ring bench, CI run, -40 / 125 C, extracted ring)
+## Oscillator (ring bench, CI run, -40 / 125 C, extracted layout of the ring)
 
 The ring is current-fed: one PMOS source (gate VBP, 2 I_vi) feeds its own rail VR (2 pF); three inverters between VR
 and VSS, 4-bit band bank 22.5/45/90/180 fF on every node; an AC-coupled output stage (40 fF into a VDD inverter held
-at its trip point by a replica) gives PH at full swing. Each point is read over the ring's rises 11..16, after its
-rail has settled (docs/failures.md).
+at its trip point by a replica) gives PH at full swing. Each point is read from a settled window (bench/settle.py,
+RV-15: the last five periods against the five before, within 0.05%); the settle figures printed in this run: -0.017
+to -0.043% (slower view) and -0.027 to -0.044% (faster view), no point run again (reruns 0). Kvco, k, the lock
+point, power, duty and drift are the slower view's (the loop is designed from it); the faster view gives its range,
+overlap, push and lock point beside them.
 
-| figure | tt | slow | fast |
+| figure (extracted layout, slower view) | tt | slow | fast |
 |---|---|---|---|
-| lock band and VCTRL of 800 MHz | 2 at 520 mV / 2 at 510 mV | 1 at 515 / 1 at 555 | 4 at 620 / 4 at 589 |
-| smallest k = d ln f / d ln I_vi over the bands, low / high end of W | 0.85, 0.84 / 0.81, 0.80 | 0.85, 0.84 / 0.82, 0.81 | 0.84, 0.83 / 0.79, 0.78 |
-| supply sensitivity at the lock point (MHz/V); against Kvco there | +19.8 / -4.4; 0.046 / 0.011 | +53.6 / +21.2; 0.132 / 0.058 | -6.6 / -21.4; 0.015 / 0.054 |
-| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.74 / 0.76% | 2.57 / 2.76% | 1.85 / 2.01% |
-| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.6 / 49.9% | 48.4 / 49.6% | 50.3 / 50.3% |
-| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.80 / 0.77 mW | 0.69 / 0.64 | 0.92 / 0.93 |
+| range: bottom band at 0.35 V / top band at 0.80 V (MHz) | 276 / 977; 277 / 974 | 233 / 876; 228 / 853 | 329 / 1095; 338 / 1112 |
+| smallest overlap of adjacent bands | 13.4 / 10.8% | 10.8 / 8.53% | 16.3 / 13.2% |
+| lock band and VCTRL of 800 MHz | 1 at 608 / 1 at 599 mV | 0 at 603 / 0 at 647 | 2 at 556 / 2 at 509 |
+| Kvco at the lock point | 405 / 370 MHz/V | 385 / 347 | 441 / 406 |
+| smallest k = d ln f / d ln I_vi over the bands, low end, high end of W | 0.838, 0.827 / 0.797, 0.786 | 0.846, 0.833 / 0.810, 0.797 | 0.829, 0.818 / 0.781, 0.771 |
+| supply sensitivity at the lock point (MHz/V); against Kvco there | +24.6 / +4.1; 0.061 / 0.011 | +57.1 / +32.9; 0.148 / 0.095 | -5.4 / -17.2; 0.012 / 0.042 |
+| supply push 1.14-1.26 V at the lock point | +0.37 / +0.06% | +0.86 / +0.49% | -0.08 / -0.26% |
+| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.66 / 0.69% | 2.74 / 2.94% | 2.66 / 2.95% |
+| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.5 / 49.8% | 48.2 / 49.5% | 50.1 / 50.0% |
+| ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.78 / 0.76 mW | 0.68 / 0.64 | 0.90 / 0.92 |
 
-k is below the DR-1 budget of 0.85 at every high end; the gain calibration takes it up with the trim (3-4 at tt,
-5-6 at slow, 2-3 at fast over N in the model's cold starts, CI run), and the model's bandwidth stays inside 1-2 MHz;
-one or two trim steps are left at slow (pending `trim_centre`). The frequency at fixed VCTRL holds over temperature
-and supply within the fine range: drift_margin_pct in the loop section.
+| figure (extracted layout, faster view, pre_layout=0) | tt | slow | fast |
+|---|---|---|---|
+| range: bottom band at 0.35 V / top band at 0.80 V (MHz) | 291 / 1183; 293 / 1176 | 245 / 1055; 240 / 1023 | 350 / 1334; 359 / 1351 |
+| smallest overlap of adjacent bands | 11.1 / 8.52% | 8.32 / 6.16% | 14.1 / 11.1% |
+| supply push 1.14-1.26 V at its lock point | +0.31 / -0.01% | +0.79 / +0.42% | -0.10 / -0.28% |
+| lock band and VCTRL of 800 MHz | 2 at 521 / 2 at 514 mV | 1 at 517 / 1 at 562 | 4 at 621 / 4 at 592 |
+
+The rows read the worse view: the bottom band and the overlap from the faster view, the top band from the slower
+one (17-18% under the faster view's at 0.80 V at every corner and temperature end); the push reads the larger
+magnitude of the two. k is below the DR-1 budget of 0.85 at every high end;
+the gain calibration takes it up with the trim (3-4 at tt, 5-6 at slow, 2-3 at fast over N in the model's cold
+starts, CI run), and the model's bandwidth stays inside 1-2 MHz; one or two trim steps are left at slow (pending
+`trim_centre`). The frequency at fixed VCTRL holds over temperature and supply within the fine range:
+drift_margin_pct in the loop section (0.81% at slow's worst pair).
 
 ## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump and ring)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Icp (UP held on) at the sample's lock point | 24.7-29.7 uA | 22.0-24.5 uA | 30.0-34.8 uA |
-| slope of charge against phase | 98.7-102.6% | 100.0-103.6% | 98.3-102.7% |
-| UP/DN mismatch over W | 0.75-7.16% | 0.95-6.45% | 0.92-8.09% |
+| Icp (UP held on) at the sample's lock point | 26.0-29.7 uA | 23.0-25.6 uA | 28.7-33.8 uA |
+| slope of charge against phase, slower / faster view | 100.9-104.6 / 99.8-103.5% | 101.4-105.6 / 100.3-104.4% | 98.3-104.1 / 97.7-103.4% |
+| static phase error at the lock point (signed), slower / faster view | -14.7..+24.1 / -16.6..+22.1 ps | -11.7..+46.2 / -14.1..+43.0 ps | -15.0..+10.9 / -16.8..+9.2 ps |
+| UP/DN mismatch over W | 0.70-7.13% | 0.94-6.45% | 0.90-8.05% |
+| reference spur | -73.0..-71.9 dBc | -76.1..-73.7 dBc | -70.2..-67.7 dBc |
 
 The mismatch over W reaches 8.1% at the window's ends in the worst samples, against the block budget of 2%; the
-static phase error at the lock point stays within 32 ps (slow). Nominal devices (CI's pump rows): slope 101.8 /
-102.5 / 101.7%, static phase error +4.2 / +11.3 / +0.1 ps, mismatch 0.81 / 1.05 / 1.53%, spur -72.6 / -74.8 / -69.9
-dBc.
+static phase error at the lock point stays within 47 ps (slow, sample 17, slower view). Nominal devices (CI's pump
+rows; the ring and pump in each view):
+
+| figure (nominal devices) | tt | slow | fast |
+|---|---|---|---|
+| lock band and VCTRL (slower view) | 1, 635 mV | 0, 647 mV | 2, 555 mV |
+| slope, slower / faster view | 103.5 / 102.4% | 103.7 / 102.6% | 101.9 / 101.1% |
+| static phase error (signed), slower / faster view | +7.3 / +6.0 ps | +19.4 / +17.1 ps | +1.9 / -0.01 ps |
+| Icp (UP held on); PFD reset pulse, slower / faster view | 27.2 uA; 219 / 220 ps | 23.9 uA; 305 / 306 ps | 30.2 uA; 161 / 161 ps |
+| UP/DN mismatch over W; reference spur (printed once) | 0.79%; -72.3 dBc | 0.97%; -74.8 dBc | 1.56%; -68.7 dBc |
 
 ## The drawn pump (signoff/cp.toml, CI run)
 
 layout/pll_cp.py (gdstk; `make layout`, build/layout/pll_cp.gds, never committed): DRC clean in the kit's KLayout
 deck, LVS matched (Magic's extraction, netgen: 64 devices, 36 nets), the layout fault (one mirror-gate Via1 left
-out) caught by LVS. Area 13164 um2 (90 x 146 um, the five 1 pF MIM capacitors a third of it); wiring capacitance
-419 fF in all (pll_cp.wiring_fF; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
+out) caught by LVS (CI run). Area 13164 um2 (90 x 146 um, the five 1 pF MIM capacitors a third of it); wiring
+capacitance 419 fF in all (pll_cp.wiring_fF, CI run; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
 PHU1 9.2 fF). Drawing: docs/pll_cp_layout.png; floor plan in docs/design.md.
 
+The cp bench of the CI run (signoff/cp.toml's row spe_drawn reads the worse view: 68.6 ps at worst, fast 125 C,
+against 100; the pump alone, untrimmed, driven through the PFD's real edges; extracted layout):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static phase error at 0.35 / 0.80 V, -40 C, slower / faster view | -2.9, +14.3 / -7.7, +11.2 ps | +7.8, +23.2 / +1.4, +14.8 ps | -10.1, +2.2 / -12.3, +2.1 ps |
+| the same at 125 C | -40.9, +26.0 / -42.4, +26.1 ps | -20.5, +55.3 / -23.0, +52.2 ps | -66.6, +10.1 / -68.6, +11.3 ps |
+| slope at 0.35 / 0.80 V, -40 C, slower / faster view | 100.2, 102.8 / 99.4, 101.9% | 97.0, 100.8 / 96.4, 99.8% | 100.0, 102.8 / 99.5, 102.2% |
+| the same at 125 C | 99.5, 102.2 / 98.8, 101.4% | 100.1, 101.6 / 99.3, 100.9% | 95.0, 101.5 / 94.6, 101.1% |
+
+The two views differ by at most 8.4 ps in offset (slow, -40 C, 0.80 V) and 1.0 point in slope (CI run).
+
 Extracted beside schematic (nominal devices; "schematic pump": commit 6305e84's benches with `--schematic`; the
-extracted column from the CI run of commit 549f2b0, the same circuits; both before the V-to-I's rsil mix and filtered
+extracted column, the faster view, the only one simulated then, from the CI run of commit 549f2b0, the same circuits; both before the V-to-I's rsil mix and filtered
 floor copy moved the pump bench's lock point, and not rerun since; the cp bench rows do not depend on the V-to-I):
 
 | figure (nominal devices) | tt: schematic / extracted | slow: schematic / extracted | fast: schematic / extracted |
@@ -193,31 +245,69 @@ the source array half of it); wiring capacitance 418 fF in all (pll_ring.wiring_
 6.3 fF (extracted layout, Magic). Drawing: docs/pll_ring_layout.png; floor plan in docs/design.md.
 
 Row ring_top_drawn (the extracted ring's fastest band at VCTRL = 0.80 V, its current from the V-to-I, -40 / 125 C;
-ring bench of signoff/ring.toml: bench/ring.sp's circuit, pll_ring extracted, the other blocks schematics):
-1183.5 / 1178.2 MHz at tt, 1055.3 / 1025.1 at slow, 1335.0 / 1353.8 at fast (limit >= 800 MHz; extracted
-layout, CI run; SIGNOFF PASS).
+ring bench of signoff/ring.toml: bench/ring.sp's circuit, pll_ring extracted, the other blocks schematics; both
+views, the row reading the slower, the worse; extracted layout, CI run; SIGNOFF PASS):
 
-The extracted ring beside its schematic (estimated wire loads, fixed caps), each band's frequency at W's ends, Kvco
-and k at the 800 MHz lock point, the ring's power and the random-jitter estimate: docs/tables/ring_drawn.md
-(generated by docs/ring_table.py from the CI run of commit 01ae828 for the schematic and this CI run for the
-extracted layout). In short (tt, -40 C; ring bench, transistors): the top band at 0.80 V 1094.9 MHz on the schematic,
-1185.3 extracted (+8.3%); the bottom band at 0.35 V 285.5 and 291.2 (+2.0%); Kvco at the lock point 400 and 427
-MHz/V; k 0.836 and 0.840; ring and buffer 0.77 and 0.80 mW. The drawn ring is faster at the top although its
-wiring (29-32 fF a node) outweighs the estimates (3 fF): the fixed caps (12 fF on N1 and N2, 26 fF on N3) left with
-the layout, the drawn inverters' shared drain columns carry less junction than the schematic's estimated areas,
-and the extracted devices drop the pre-layout overlap estimate. The range holds with margin at every corner and
-both temperature ends: the bottom band at 0.35 V at most 359.2 MHz (fast, 125 C) (limit 500), the top at 0.80 V at least
-1028.5 (slow, 125 C; limit 800), the overlap at least 6.08% (slow, 125 C; limit 1%), so the bands were not moved; the lock
-band at 800 MHz stays band 2 at tt.
+| view | tt | slow | fast |
+|---|---|---|---|
+| slower (pre_layout=1; the row) | 976.6 / 974.1 MHz | 876.1 / 852.6 MHz | 1095.0 / 1112.1 MHz |
+| faster (pre_layout=0, Magic's own) | 1182.9 / 1176.1 MHz | 1054.9 / 1023.3 MHz | 1334.0 / 1350.8 MHz |
+| ring current, slower / faster view | 0.707 / 0.771; 0.691 / 0.752 mA | 0.624 / 0.674; 0.585 / 0.633 mA | 0.822 / 0.900; 0.838 / 0.916 mA |
+| settle figure, slower / faster view (bound 0.05%) | -0.018 / -0.025; -0.013 / -0.022% | -0.016 / -0.023; -0.010 / -0.018% | -0.021 / -0.029; -0.021 / -0.026% |
+
+The limit is 800 MHz; the slower view leaves 52.6 MHz (6.6%) at slow, 125 C, where the faster view of the CI run
+of commit ff1054d (read over rises 11..16) left 225.1.
+
+The extracted ring beside its schematic, each band's frequency at W's ends, Kvco and k at the 800 MHz lock point,
+the ring's power and the random-jitter estimate: docs/tables/ring_drawn.md (generated by docs/ring_table.py from the
+ring and model benches of commit 73d11ee run with `--schematic` at tt, slow and fast, and from this CI run; the
+schematic model bench failed at fast, pending osc_first_step, so its jitter cells there read "not run"). In short
+(tt, -40 C; ring bench, transistors): the top band at 0.80 V 1254.4 MHz on the schematic, 976.5 extracted (slower
+view, -22.2%); the bottom band at 0.35 V 298.6 and 291.2 (the row's figure, faster view); Kvco at the lock point 398
+and 405 MHz/V (lock band 3 and 1); k in the lock band 0.836 and 0.834; ring and buffer 0.77 and 0.78 mW. The
+schematic no longer carries the estimated wire loads and fixed caps that the layout replaced, and its devices take
+the kit's default pre_layout=1; the extraction adds 29-32 fF of wiring a node, which the slower view keeps beside
+the gate's own charge (RV-14: the faster view dropped part of that charge and ran 8% above the old schematic).
+The range holds with margin at every corner and both temperature ends in the worse view: the
+bottom band at 0.35 V at most 359.3 MHz (fast, 125 C, faster view; limit 500), the top at 0.80 V at least 852.5
+(slow, 125 C, slower view; limit 800), the overlap at least 6.16% (slow, 125 C, faster view; limit 1%), so the bands
+were not moved; the lock band at 800 MHz is band 1 at tt in the slower view (band 2 in the faster).
 
 ## Divider (div bench, CI run)
 
 Exact N for 10..16 at every corner and both temperature ends; it counts right up to the sweep's top, 2800 MHz, at
 every corner and temperature (the sweep stops there, above the row's 2200 MHz and the clamped ring's top).
 
+## Start-up (powerup bench, CI run)
+
+Bench `powerup` (bench/powerup.py, RV-16): VDD ramped from 0 to the corner's supply in 1 us; pll_bias, pll_vi and
+pll_lf (at the VMID preset) as schematics, the extracted ring (slower view) in band 8. Run A is the ramp and the
+bias wait without the ring; short runs of the whole then read the ring from a settled window with the slow nodes
+(VH, VBNFF, VC) held at their wait-end values (B), from the settled operating point (C), and at the time the
+current first comes within 3% (D); the ring's time within 0.5% follows from the current's record through the
+ring's exponent k = ln(f_D / f_C) / ln(I_D / I_C). The split check (IREF_CP at B's operating point against A's
+current at the wait's end, bound 0.05%) read within 0.0001% at every point. The wait is 50 us (BIAS_CYC 2500 REF
+periods) at every corner. Errors against settled at the wait's end, and when each came within 0.5% (from t = 0):
+
+| corner, temperature | V-to-I current's error | ring's error | powerup_settle (the worse) | V-to-I within 0.5% | ring within 0.5% |
+|---|---|---|---|---|---|
+| tt, -40 C | -0.019% | -0.007% | 0.019% | 33.3 us | 32.4 us |
+| tt, 125 C | -0.001% | +0.002% | 0.002% | 25.3 us | 24.5 us |
+| slow, -40 C | -0.121% | -0.106% | 0.121% | 41.1 us | 40.1 us |
+| slow, 125 C | -0.008% | -0.017% | 0.017% | 31.3 us | 30.3 us |
+| fast, -40 C | -0.001% | -0.001% | 0.001% | 25.5 us | 24.7 us |
+| fast, 125 C | -0.000% | +0.003% | 0.003% | 19.4 us | 18.7 us |
+
+Source: schematic (bias, V-to-I, filter) with the extracted ring, transistors; CI run (22-36 s a run). Row
+powerup_settle <= 0.5%: 0.121% at worst (slow, -40 C), which also sets the wait: its slowest point came within 0.5%
+at 41.1 us, 8.9 us before the release. At the old 16 us wait (bench runs while designing, docs/review.md RV-16)
+the V-to-I current was -12.9 / -5.5% (tt), -22.7 / -11.5% (slow) and -5.3 / -1.6% (fast) off settled at -40 / 125 C
+and the ring -10.9 to -1.2%: the loop was released on a ring still moving by up to a tenth of its frequency. The
+cold start is 34 us longer for it (model, above).
+
 ## Logic (RTL)
 
-`make test-rtl`: Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 43 passed, calibration test
+`make test-rtl` (CI run): Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 43 passed, calibration test
 17 passed (the serial calibration against the one-cycle formula: every tie and edge and 5,000 random count pairs at
 four gains, 0 mismatches) (Icarus and Verilator each), reset test unknown_outputs = 0. Logic bench around the model
 (`logic`, CI run): 0 failed checks, 2 listed misses (below), monitor_missed 0, monitor_false 0 (110 locked windows at
@@ -230,19 +320,22 @@ flag, relock from the kept band 11.9 us after REF returns (32.0 us through a new
 CALFAIL with no hang; no false flag over 36 runs. Listed misses (signoff/pending, ref_loss_excursion): before the
 flag, a REF stopped in lock leaves the PFD's DN on and VCTRL falls to 0.163-0.180 V, 142-168 ns under W (model).
 
-REF stopped on transistors (`refloss`, tt, CI run; the whole PLL in lock at N = 16, extracted pump and ring, REF
-stuck after three cycles, logic in d_cosim): flag at the core 8.57 FB periods after REF's last falling edge (row
-refloss_flag <= 9); over the next ten FB periods VCTRL 557 -> 177 mV (stuck low; 187 stuck high) before the flag and
-465 mV at the tenth, toward VMID; CLKOUT 648-774 MHz against the lock band's 717-902 MHz over W (rows
-refloss_vctrl_lo and refloss_clkout_lo not met: pending).
+REF stopped on transistors (`refloss`, tt, CI run; the whole PLL in lock at N = 16, extracted pump and ring in
+their slower view, REF stuck after three cycles, logic in d_cosim): flag at the core 8.57 FB periods after REF's
+last falling edge, stuck low and stuck high (row refloss_flag <= 9); VCTRL 642 -> 233 mV (stuck low; 246 stuck
+high) before the flag and 527 mV (538) at the tenth FB period, toward VMID; CLKOUT 646-773 MHz (stuck low) and
+651-802 MHz (stuck high) against the lock band's 688-864 MHz over W (band 1); over the whole run VCTRL 233-650 mV,
+CLKOUT's margins -42.1 MHz under the band's floor and +61.2 MHz under its top (rows refloss_vctrl_lo and
+refloss_clkout_lo not met: pending).
 
 Through the kit's stock OpenROAD flow (bench `flow`; placed and routed, extracted parasitics, 5% derate): route
-violations 0, worst setup slack +0.604 ns (slow corner), worst hold slack +0.049 ns (fast corner); 2,595 cells,
-36,183 um2 of standard cells (345 flops; was 57,083 um2 with the one-cycle calibration products: row flow_area
-<= 38,055, RV-11). Power at the logic's real clock rates (REF and FB at 50 MHz, the strobe and every other input
+violations 0, worst setup slack +0.597 ns (slow corner), worst hold slack +0.050 ns (fast corner); 2,620 cells,
+36,595 um2 of standard cells (CI run; the RTL's one change since the CI run of commit ff1054d, 2,595 cells and
+36,183 um2, is RV-16's bias wait: BIAS_CYC 2500 and its timer 12 bits; was 57,083 um2 with the one-cycle calibration products: row
+flow_area <= 38,055, RV-11; the flop count, 345 in the docs before, is not printed by the flow bench). Power at the logic's real clock rates (REF and FB at 50 MHz, the strobe and every other input
 idle; OpenSTA's propagation, so the clock network, the flops' clock pins and leakage, with the data toggles of the
-counters that run in lock left out: a rough count of 14 flop toggles a REF period adds 4-5%): 0.935 mW at slow, 1.420
-mW at fast; with every clock at its SDC period (FB at 200 MHz) 1.45 and 2.21 mW. The IP in lock at 800 MHz is the
+counters that run in lock left out: a rough count of 14 flop toggles a REF period adds 4-5%): 0.951 mW at slow, 1.440
+mW at fast; with every clock at its SDC period (FB at 200 MHz) 1.47 and 2.24 mW (CI run). The IP in lock at 800 MHz is the
 locked bench's analog power plus this: the README's power row.
 
 ## Registers and status (pll_ctrl, rtl/pll_ctrl.sv)
@@ -301,8 +394,29 @@ every block transistors (the drawn pump extracted), the logic Verilated in d_cos
 1.5 us, within 4-7 us. No row reads it; the same measurements as the loop bench (bench/model.py, mode `full`).
 Source: **schematic** with the **extracted pump**, every block on transistors.
 
+Run of 2026-12-24 on commit e8af28e (the drawn pump and ring extracted in their slower view, pre_layout=1, RV-14;
+the circuits of the CI run named above, commit 73d11ee, which changed pll_vi's comments and the bias wait (RV-16),
+which the loop's direct-mode start does not pass through; the characterisation
+read the oscillator table before the settled window of RV-15 came in, which moves the table by 0-0.3%), 17:34-18:41
+UTC in a worktree of that commit, beside four benches being designed (load 5-8 on 8 cores, so the times are loaded
+ones). Source: **extracted layout** of the pump and ring (slower view), the other blocks **schematic**, every block
+on transistors, the logic in d_cosim.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band, trim; VC's preset tap | 1, 4; 484 mV | 0, 5; 459 mV | 2, 3; 712 mV |
+| lock (FB within 0.1%, phase within 100 ps from then on) / held to the run's end | 2.54 / 2.21 us | 3.44 / 2.64 us | 2.08 / 1.97 us |
+| the model's lock from the same start | 2.50 us | 3.52 us | 1.96 us |
+| static phase error (signed), settling test (bound 2 ps/us) | -10.0 ps, 0.03 ps/us | +2.3 ps, -1.25 ps/us | -9.8 ps, 1.43 ps/us |
+| aid's hand-over | 1.37 us | 1.39 us | 1.29 us |
+| model against transistors after the hand-over (step_error_pct; the row's limit 20%) | 10.7% | 6.2% | 1.7% |
+| loop transient's wall time; the bench's (run length) | 3114 s; 3805 s (4.75 us) | 3323 s; 4009 s (6.08 us) | 3042 s; 3788 s (4.05 us) |
+
+Each corner locked and held lock to the run's end. The run of 2026-12-23 below (commit 6305e84) had the drawn pump
+alone, in the faster view, and the ring as its schematic.
+
 Run of 2026-12-23 on commit 6305e84 (the oscillator table read after the rail settles, rshunt 10 GOhm; the
-circuits before the review of the built PLL's fixes, RV-8 and RV-9, and the filtered floor copy: not rerun since), 05:20-07:26 UTC beside two CI runs (load up to 17 on 8 cores, so the times are loaded
+circuits before the review of the built PLL's fixes, RV-8 and RV-9, and the filtered floor copy), 05:20-07:26 UTC beside two CI runs (load up to 17 on 8 cores, so the times are loaded
 ones): tt and fast were run again at 05:43 with the table's time-out at 14 minutes (their first try timed out in
 the oscillator table under that load), slow from the `make loop-full` of 05:20. Its hand-over phases (+3.1, -6.3
 and +0.1 ns at tt, slow and fast) are clear of the PFD's wrap, so the comparison's start rule of the next commit
@@ -317,8 +431,8 @@ gives the same figures.
 | the operating point | gmin stepping | gmin stepping | gmin stepping (failed with 1 TOhm) |
 | loop transient's wall time; the bench's (run length) | 5144 s; 5759 s (5.35 us) | 4726 s; 5463 s (5.61 us) | 5226 s; 5983 s (4.62 us) |
 
-The static phase error of the whole deck (-8 to -15 ps) differs from the CI settling run's (+2.3 / +5.0 / -4.3 ps,
-behavioural ring and dividers) by 10-14 ps at every corner: within the row's 100 ps, and not chased further here
+The static phase error of that run's whole deck (-8 to -15 ps) differed from its CI settling run's (+2.3 / +5.0 /
+-4.3 ps, behavioural ring and dividers) by 10-14 ps at every corner: within the row's 100 ps, and not chased further
 (the ring's and dividers' kicks on VCTRL and the supply are the parts the behavioural run leaves out).
 
 Earlier runs, each recorded as it came out:

@@ -63,6 +63,44 @@ unless a line says otherwise; the run is named where one made the figure.
   model's 1.7) and read 15.5 ps; holding its crossover against bw_mhz found it, and tests/test_rj.py checks the
   loop gain against the model's hand-worked loop.
 
+- **The drawn cells simulated in a view faster than silicon (RV-14).** Magic's extraction writes pre_layout=0 on
+  every device, and the kit's LV cards then take lov from 29.4 to 20.4 nm (NMOS) and 25.3 to 16.4 nm (PMOS) and
+  dlq 20 and 30 nm further down, so the PMOS's charge length at L = 0.13 um falls from 34 to 4 nm: the cards
+  expect the extraction to carry the gate-to-contact coupling, which a capacitance-only extraction does not. By hand
+  (sg13g2_moslv_parm.lib; Cox 15.4 / 17.5 fF/um2 from toxo; a node drives the next stage's 24 um PMOS and 10 um NMOS,
+  2/3 of the intrinsic charge and the overlaps with a Miller factor of 1.5 to 2): 31 to 36 fF more on each of the
+  ring's nodes, 137-147 against 106-111 fF with the wiring (about 30 fF) and junctions, so the top band runs 19 to
+  24% slower with pre_layout=1; the ring bench gave -17.5% (977.9 against 1185.3 MHz at tt, band 0 at 0.80 V, design
+  review) and -5.4% in the bottom band, where the band caps dominate. Fix: make extract writes each drawn cell's
+  slower view too (bench/views.py), every bench simulates it, and the ring, ring_top, pump and cp benches also run
+  the faster view and print both; their rows read the worse.
+- **Ring frequencies read before the ring had settled (RV-15).** The ring starts from its operating point with its
+  rail VR high; when it runs, VR falls and the source array's Cgd kicks VBP, which recovers through MPD over some
+  nanoseconds. The ring bench read rises 11..16 of an 18-period run, ring_top 16..21, the model's table rises 3..8
+  after 12 ns: 0.2-0.5% above the settled frequency, as large as the supply push. Measured on the extracted ring at
+  tt (band 0, 0.80 V): 5-period windows ending at rises 16, 21, 26, 31 read 0.23, 0.09, 0.04, 0.02% above rises
+  81..86; band 15 at 0.35 V within 0.01% by rise 16. Fix: bench/settle.py reads the last 5 periods of a run and takes
+  them only where the 5 before agree within 0.05% (settle_pct, printed beside each figure); a run that does not
+  settle is made again longer, and one that still does not fails.
+
+- **The model's table and the oscillator path read before the ring settled (RV-15), and CLKOUT's edges too sharp to
+  read at 60 steps a period.** The model's oscillator table and drift decks read rises 3..8 after 12 ns, the oscillator-path decks of
+  bench/pllbench.py rises 3..9 after 12 ns. Hand decks on the extracted ring (slower view, 2026-12-24): osc_path's
+  start (N1 low, N2 held at 1.1 V above the rail) lifts VR to 0.92 V against 0.73 V running (slow, band 0,
+  0.35 V); its fall through XMS's Cgd leaves VBP 2.5 mV low, recovering with a 5 ns time constant, so 5-period
+  windows agreed within 0.05% only from 20-25 ns at slow. Read on CLKOUT at 60 steps a period, the period jumped
+  5-7 ps from one cycle to the next in band 15 (numerical: PH's edges in the same records within 0.1 ps, and
+  CLKOUT's at 200 steps within 0.3 ps), alone 0.05% between windows; char_deck's COARSE_TMAX of 50 ps read 0.17% low
+  with 0.165% between windows (fast, band 0, 0.80 V). Fix: every reading takes the last 11 of PH's rises (0.55 V),
+  its frequency from the last 5 periods and its settle figure against the 5 before (bench/settle.py); a point past
+  0.9 of the 0.05% bound, or with too few rises, is run again twice as long, and fails if still not settled
+  (pllbench.settled_point, settled_reading). The table and drift decks start from N1 alone (as char_deck): windows
+  within 0.05% from 6-8 ns in band 0 and from the third period in band 15; each point runs max(14 ns, 4 periods) and
+  11 periods (the old 12 ns and 14 periods cost the same: 100.2 against 100.9 s and 111.7 against 109.7 s of CPU for
+  two of the four table decks at slow, side by side). COARSE_TMAX is 35 ps (0.04-0.10% low at tt, band 0; windows
+  within 0.02%). The model bench at slow (signoff sim, 2026-12-24): the table 0.0-0.31% lower than the one read before (band
+  0 0.21-0.31%, band 15 under 0.04%), largest settle figure 0.026%, no rerun; the lock points move 2.4-4.9 mV up.
+
 ## Divider (pll_div23, pll_swallow)
 
 - **The counter could lock up.** The first counter merged the reload into a plain Johnson shift; a Python
@@ -501,3 +539,27 @@ unless a line says otherwise; the run is named where one made the figure.
   their number, the junctions their mean) and signoff/pll.toml simulates that netlist (`extracted`, which signoff
   matches to the schematic); the ring bench at tt gave the same figures within 0.01 MHz (range_high 1181.48 against
   1181.49), and cp.toml and ring.toml still sign off on Magic's own extraction.
+- **Start-up released the loop before the ring's current had settled (mended; RV-16).** The floor reference's two
+  cascaded ~3 us poles (R_F C_F on VH, R_NF C_NF on VBNFF) were given a 16 us bias wait (BIAS_CYC = 800). The
+  powerup bench (bench/powerup.py: VDD 0 to the corner's supply in 1 us, the wait counted from t = 0; schematics of
+  pll_bias, pll_vi and pll_lf, the extracted ring in its slower view; `signoff sim signoff/pll.toml powerup --corner
+  tt,slow,fast`, -40 and 125 C, 2026-12-24) read at the wait's end the V-to-I current -12.9 / -5.5% (tt -40 / 125
+  C), -22.7 / -11.5% (slow), -5.3 / -1.6% (fast), and the ring -10.9 / -4.4, -19.7 / -9.4, -4.4 / -1.2% against
+  settled (band 8 at the VMID preset; 301 against 375 MHz at slow -40 C), VBNFF 7-68 mV low; the current came
+  within 0.5% for good at 19.4-41.1 us, the ring at 18.7-40.1 us, the slowest at slow -40 C (its tail's time
+  constant 6.3 us: rhigh's R_NF is largest cold). A precharge during BIAS was not taken: pll_vi has no port that
+  knows BIAS, and a self-timed one would sit in the floor's filter path. Mend: BIAS_CYC = 2500 (50 us; the settle
+  timer's width now follows the longest wait, 12 bits), 8.9 us (1.4 of that time constant) beyond the slowest point's
+  41.1 us. The same runs after it: settle_err_pct 0.019 / 0.002 (tt), 0.121 / 0.017 (slow), 0.001 / 0.003 (fast)
+  against the row powerup_settle's 0.5 (slow -40 C: current -0.121%, ring -0.106%). Every cold start takes 34 us
+  longer (logic bench: lock flag at 80.9-86.3 us over N = 10..16); the flow of pll_ctrl: 36,595 um2 (2,620 cells;
+  36,183 and 2,595 in the flow run of commit 27857f1), setup +0.597 ns, hold +0.050 ns, 0 route violations.
+- **CI grew from 42.5-49.1 to 59.7 minutes with the two views and the settled windows (not mended).** The
+  clean-clone run of commit 73d11ee (8 cores, 437 CPU-minutes) took 2571 s for the PLL's spec check and 866 s for
+  its faults (1782 and 660 s for commit edd2986). Its bench runs by wall time: the ring bench 609-646 s a run (two
+  ngspice runs at once, the faster view's table beside the slower's, each point run until settled; about 270 s alone
+  at tt), the pump 80-189 s a run over its 63 runs (two sweeps at once), the model 733-1182 s, the loop 1067-1139 s;
+  the load stood at 11-13 on 8 cores through the pump's samples. The band_msb fault reruns the ring bench at every
+  corner. Fix owed, with CI's time (the next work): the ring table's start from N1 alone (the model's table settles
+  within 6-8 ns from it, against 20-25 ns from the ring bench's start), the faster view's sweep at nominal devices
+  only, and faults aimed at shorter benches.

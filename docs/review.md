@@ -9,6 +9,18 @@ docs/datasheet.md); an earlier CI run is named by its commit.
 The model's figures in the model and loop benches come from block characterisations made in the same command at
 the same corner (schematic), run through the C++ model around the Verilated logic.
 
+## Review of the drawn ring (RV-14 to RV-16)
+
+"Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits of commit 73d11ee (the same circuits as
+CI's), each bench alone at its corners on a machine shared with other runs; "CI run" is named in the README. RV-17
+to RV-19 are later work (the pending list and the issues on REF loss and the tuning path).
+
+| # | finding | fix | test or run, and figure |
+|---|---|---|---|
+| RV-14 | the extracted cells were simulated without the gate's fringe and overlap charge, faster than silicon | `make extract` writes each drawn cell's slower view (bench/views.py: pre_layout=1 on every MOS line; the kit's LV cards then keep lov and dlq, which pre_layout=0 shortens for an extraction that would carry the gate-to-contact coupling, and a capacitance-only one does not); signoff/pll.toml simulates that view in every bench; the ring, ring_top, pump and cp benches also run the faster view (pre_layout=0, Magic's), side by side, print both, and their rows read the worse (fmax, overlap and the push of the slower view or the worse of the two, fmin the larger, spe and slope the worse); the loop, Kvco, k, the lock point, the drift and the model are the slower view's. Hand check: 31-36 fF more a ring node, the top band 19-24% slower, against -17.5% simulated (docs/failures.md) | tests/test_views.py (the view set on every MOS line, a schematic and garbled values refused); tests/test_ring.py, test_ring_top.py, test_pump.py, test_cp.py (the worse view picked in both orders). Bench runs, slower / faster view: the top band at 0.80 V 976.5 / 1182.8 MHz (tt, -40 C), 852.5 / 1023.3 (slow, 125 C: range_high's margin 6.6%), the bottom band at 0.35 V 275.6 / 291.2 (tt), 228.3 / 239.5 (slow, 125 C); overlap 6.16% worst (slow 125 C, faster view); the 800 MHz lock point band 1 at 608 mV (tt), band 0 at 603-647 mV (slow), band 2 at 509-556 mV (fast); push +0.86% worst (slow -40 C). Pump at slow, 20 samples: spe_pump 46.4 ps (slower view; 43.3 faster), spur -73.7 dBc; cp bench spe_drawn 68.6 ps (fast 125 C, the faster view the worse). Model bench at slow (slower view): pm 58.5-59.8 deg, bw 1.53-1.71 MHz, rj 10.9 ps, lock 3.62 us, drift_margin 0.97% (0.81% with the settled table); trims 5 at every N. Clean-clone CI run of commit 73d11ee, every row met at three corners on the worse view: fmin 359.3 MHz worst (fast 125 C, faster view), fmax 852.5 (slow 125 C, slower view), overlap 6.16%, push +0.86%; lock 3.48 us; bandwidth 1.43-1.85 MHz; phase margin 57.4 deg at slow (RV-19's margin, later work); static phase error 14.6 ps (loop), 46.2 ps (pump, 20 samples); spur -67.7 dBc; random jitter 11.0 ps at slow (estimate); power 2.42 mW; model against transistors 9.8%. The drift margin at slow fell to 0.81% (pending drift_margin_slow: the lock points sit high in W in the fastest bands; the re-centring owed, a ring a few per cent faster at slow, is not made); the trims keep their spread (pending trim_centre). `make loop-full` on the slower view locked at every corner (datasheet) |
+| RV-15 | ring frequencies were read before the ring had settled | bench/settle.py: the last 5 periods of a run, taken only where the 5 before agree within 0.05% (settle_pct printed beside the figure); a point that does not settle runs again longer and fails if it still does not; the ring and ring_top benches, the model's oscillator table and drift decks, and the oscillator-path readings of pllbench (lock point, band search, refine) read through it, on PH (CLKOUT's sharp edges jump 5-7 ps a period at 60 steps, numerically); the model's table starts from N1 alone (the rail no longer lifted), COARSE_TMAX 35 ps | tests/test_settle.py (a known settling ramp rejected, a settled record accepted and read within 0.02%, a constant ring read exactly, the sign of the settle figure, garbled records refused); the readers' own tests in test_ring.py, test_ring_top.py, test_pllbench.py, test_modelchar.py. Extracted ring at tt, band 0, 0.80 V: windows ending at rises 16, 21, 26, 31 read 0.23, 0.09, 0.04, 0.02% above rises 81..86. Bench runs: worst settle figures 0.044% (ring bench, fast), 0.029% (ring_top), 0.026% (model table, slow); the model's table read 0-0.31% lower than before |
+| RV-16 | start-up released the loop before the ring's current had settled | the sequencer's bias wait sized from a transistor power-up bench: BIAS_CYC 800 -> 2500 REF periods (16 -> 50 us; the settle timer 12 bits, its width from the longest wait); a precharge was not taken (pll_vi has no port that knows BIAS, and a self-timed one would sit in the floor's filter path) | bench powerup (VDD 0 -> the corner's supply in 1 us; pll_bias, pll_vi, pll_lf at the VMID preset, the extracted ring in band 8; run A the ramp and wait without the ring, B/C/D short ring windows with the slow nodes held at their wait-end, settled and earlier values; split check within 0.02%); row powerup_settle <= 0.5% at every corner and both temperature ends. Bench runs: at 16 us the V-to-I current -12.9 / -5.5 (tt), -22.7 / -11.5 (slow), -5.3 / -1.6% (fast) at -40 / 125 C off settled, the ring -10.9 to -1.2%; within 0.5% 19.4-41.1 us after t = 0 (slow -40 C the last); at 50 us 0.121% worst (slow -40 C). tests/test_powerup.py; the sequencer test counts BIAS from the parameter; logic bench and flow hold (36,595 um2, setup +0.597 ns, hold +0.050 ns) |
+
 ## Review of the built PLL (RV-7 to RV-13)
 
 RV-7, RV-10 and RV-11 are the logic's (their rows below: the RTL of commit b06eff5, the flow of commit 27857f1,
