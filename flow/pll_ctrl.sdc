@@ -35,20 +35,21 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 #
 # FB -> REF: the Gray-coded FB count (pll_cnt: gray_fb -> gs1, two flops), the aid's done toggle (pll_fc:
 # done_fb -> fd) and its acknowledge (go_fb[2] -> ak), and the watchdog's flag (pll_wd: lost -> ls, two flops, the
-# sequencer's lost_ref), each into two REF flops. The Gray word's bits must arrive within one FB period of each
-# other, so that a REF sample sees at most one bit moving: one FB period bounds them, and the single-bit toggles.
-# The flag also goes straight into the sequencer's logic (pll_seq: a window's `done` masked while `lost` is high),
-# with no synchroniser: it moves only while REF stands or while the sequencer is in LOST, where the mask is not
-# read (pll_seq's header). The same bound holds it: settled at every REF flop within one FB period of its edge.
-set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk] $fb_period
+# sequencer's lost_ref), each into two REF flops; no other REF flop reads the flag (RV-17). Half an FB period,
+# 2.5 ns, bounds them: the Gray word's bits then arrive within 2.5 ns of one another, so a REF sample sees at most
+# one bit moving, and pll_cnt's reading of a stopped REF from the step between two samples keeps its margins
+# (pll_cnt's header: each crossing's bits within 2.8 ns of one another with the trees' skews and the aperture).
+set xing_max [expr {0.5 * $fb_period}]
+set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk] $xing_max
 # no hold check on a synchronised crossing: the two flops take either value
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 # REF -> FB: the aid's round toggle go into two FB flops (pll_fc: go -> go_fb); the watchdog's Gray-coded REF count
 # (pll_wd: rg, launched at REF's falling edge -> rs0, rs1), sampled by FB as pll_cnt's word is by REF: its bits must
-# arrive within 20 ns of each other (the word moves once a REF period), and in lock within the 10 ns between rg's
-# change and the FB edge that samples it; and the sequencer's acknowledge of a lost REF (pll_seq: lost_ack -> as,
-# two flops). One FB period bounds them all (a bound from a clock takes both of its launching edges).
-set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk] $fb_period
+# arrive within 2.5 ns of each other for pll_cnt's margins (the watchdog's own samples of a stop), and in lock
+# within the 10 ns between rg's change and the FB edge that samples it; and the sequencer's acknowledge of a lost
+# REF (pll_seq: lost_ack -> as, two flops). The same 2.5 ns bounds them all (a bound from a clock takes both of its
+# launching edges).
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk] $xing_max
 # no hold check on a synchronised crossing: the two flops take either value
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 # cfg_we -> REF: the write toggle wr_tog into two REF flops (wr_sync), and the held registers r_* copied into s_*
@@ -86,13 +87,15 @@ set_output_delay -clock ref_clk -max $out_max [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
 # The REF watchdog's override (pll_ctrl.sv's header, pll_wd): `lost`, an FB flop, gated into fcup, fcdn, pre,
-# pfd_hold, lock, lol and mon. It is asynchronous to REF by design: it rises only while REF stands (the REF flops
-# under it stand still) and falls only once the sequencer's LOST state drives the same values, so no REF edge need
-# see it settled, and REF's output delay says nothing of it. Its own bound: the override reaches the pins within
-# one FB period of `lost`'s FB edge, the watchdog's own resolution. A max delay to a port counts the port's output
-# delay in the path, so the figure is one FB period beyond it. (Only `lost` goes from FB to an output; a bound to
-# ports outranks the clock-to-clock one above.) No hold check: the flop at each gate's other input stands still
-# when `lost` moves, and the FB -> REF false hold path above covers it.
+# pfd_hold, lock, lol and mon. It is asynchronous to REF by design: it rises at an FB edge, while REF stands or up
+# to about 2 FB periods and half a REF period after REF is back (RV-17), and falls only once the sequencer's LOST
+# state drives the same values; no REF flop reads it but the watchdog's synchroniser, so no REF edge need see it
+# settled, and REF's output delay says nothing of it. Its own bound: the override reaches the pins within one FB
+# period of `lost`'s FB edge, the watchdog's own resolution. A max delay to a port counts the port's output delay
+# in the path, so the figure is one FB period beyond it. (Only `lost` goes from FB to an output; a bound to ports
+# outranks the clock-to-clock one above.) No hold check: an output takes the forced value whenever `lost` rises
+# (its gate's other input, a REF flop, may move at that instant too: pll_ctrl.sv's header), and the FB -> REF false
+# hold path above covers it.
 set override_ports [get_ports {fcup fcdn pre[*] pfd_hold lock lol mon}]
 set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to $override_ports [expr {$fb_period + $out_max}]
 

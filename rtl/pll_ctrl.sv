@@ -1,5 +1,5 @@
 // pll_ctrl: the PLL's logic: register block, start-up sequencer, FB counts and monitor, lock aid, REF watchdog
-// (DR-4 to DR-7, RV-7, RV-10, RV-11).
+// (DR-4 to DR-7, RV-7, RV-10, RV-11, RV-17, RV-18).
 //
 // This comment is the block's specification; the model and the benches rely on it.
 //
@@ -9,14 +9,19 @@
 // Crossings: the write is a toggle taken into REF by a two-flop synchroniser; the held register values are copied
 // into REF two periods later (a handshake of a held value: the host must not write again within 4 REF periods).
 // FB counts cross in Gray code through two flops (pll_cnt); the aid's round toggles cross both ways through two
-// flops (pll_fc). rst_n is asynchronous, active low; each domain releases it through its own two-flop synchroniser
+// flops (pll_fc); the watchdog's REF count crosses to FB in Gray code, its flag back to REF and the sequencer's
+// acknowledge to FB through two flops each (pll_wd). rst_n is asynchronous, active low; each domain releases it through its own two-flop synchroniser
 // (the write domain is reset by rst_n alone). Every output is a flop of the REF domain (ndiv, band, trim, pre,
 // pfd_hold, fcup, fcdn and the status), so none glitches and none is unknown after reset; pfd_hold's flop is on
 // REF's falling edge, every other on its rising edge. The one exception is the REF watchdog's override (pll_wd,
 // RV-10): `lost`, a flop of the FB domain, is ORed into the outputs that must act when REF stops and the REF
-// flops stand still: lock, fcup and fcdn low; lol, mon and pfd_hold high; pre at VMID (10). It rises only while
-// REF stands (the REF flops do not move under it) and falls only after the sequencer's LOST state drives the same
-// values from its own flops (pll_wd's handshake), so no output glitches at either edge.
+// flops stand still: lock, fcup and fcdn low; lol, mon and pfd_hold high; pre at VMID (10). It falls only after
+// the sequencer's LOST state drives the same values from its own flops (pll_wd's handshake), so no output moves
+// when it falls. It rises at an FB edge: while REF stands, or, for a stop that ends just as the watchdog counts it,
+// up to about 2 FB periods and half a REF period after REF is back (RV-17); an output then takes its forced value
+// at that FB-timed instant, and one whose REF flop moves the other way at the same instant may show a pulse as
+// short as the skew between its gate's two inputs first. No REF flop reads `lost` but the watchdog's synchroniser
+// (lost_ref).
 //
 // Reset values: N = 16 (ndiv = 5'b10000 = {P, S}, DR-6), band 8, trim 4, aid enabled, no overrides, direct 0;
 // the sequencer starts in BIAS (pre = VMID, pfd_hold = 1, aid held), lock = lol = mon = calfail = 0.
@@ -63,7 +68,8 @@
 //               pfd_hold = 1, aid held, lock 0, lol and mon 1, band and trim kept (calfail kept from CALFAIL). When
 //               the watchdog lets go: back to BIAS (a loss in BIAS; its timer ran on), CALFAIL (a loss there),
 //               ACQ through HOLD with the band and trim kept (a loss in ACQ, TRACK or LOCKED), HOLD as it was (a
-//               loss in HOLD), or PRESET (a search or calibration cut short); no bias wait. A write in LOST is kept
+//               loss in HOLD: its outcome, a direct write or a failed try, is kept; RV-18), or PRESET (a search or
+//               calibration cut short); no bias wait. A write in LOST is kept
 //               for the way back (direct: ACQ with its band and trim; else PRESET). FB stopped as well: a window
 //               in LOST that counts no FB edge is a failed try and the sequencer goes on as with a stopped FB,
 //               under the override, until FB runs again (pll_seq's header).
@@ -75,7 +81,9 @@
 // The REF watchdog (pll_wd, RV-10): a REF toggle counted on FB. REF stopped, high or low: within WD_FB + 3 = 9 FB
 // periods of its last falling edge, `lost` forces lock 0, lol = mon = 1, fcup = fcdn = 0, pfd_hold = 1 and
 // pre = VMID on the outputs, so VCTRL settles at VMID, inside W, and CLKOUT at the band's VMID frequency; REF back,
-// with any phase: the sequencer goes through LOST and relocks (above).
+// with any phase: the sequencer goes through LOST and relocks (above). A window whose count spans a stopped REF is
+// never taken (pll_cnt begins it again, or holds its done back until lost_ref has taken the sequencer to LOST;
+// RV-17).
 //
 // Outputs:
 //   fcup, fcdn   lock-aid pump lines (pll_fc): only in ACQ; REF-domain flops.
@@ -299,7 +307,6 @@ module pll_ctrl #(
     .cnt_done     (cnt_done),
     .cnt_count    (cnt_count),
     .lost_ref     (lost_ref),
-    .lost         (lost),
     .lost_ack     (lost_ack),
     .fc_hold      (fc_hold),
     .fc_active    (fc_active),

@@ -1,5 +1,5 @@
 // pll_seq: the start-up sequencer, retries and lock monitor of the PLL (REF domain; DR-4, RV-3, RV-5, RV-7, RV-10,
-// RV-11).
+// RV-11, RV-17, RV-18).
 //
 // The states (seq_state) and what each drives are listed at the top of pll_ctrl.sv. The sequencer's outputs are
 // flops, set from the next state at the same REF edge as the state (no decoding after the flop): PRE, the PFD
@@ -24,18 +24,19 @@
 // still ends in CALFAIL after TRIES tries), and far shorter than the milliseconds to hours between the losses of
 // lock a die's temperature drift brings (RV-9), each of which then starts from a count of 0.
 //
-// A lost REF (RV-10): pll_wd flags it from the FB domain (its `lost` overrides the outputs in pll_ctrl at once);
-// lost_ref is that flag in this domain, seen when REF runs again. From any state the sequencer then goes to LOST,
-// which drives what the override drives (pre = VMID, PFD and aid held, lock 0, lol and mon 1), keeps band and trim,
-// and raises lost_ack one period on; the watchdog releases its flag and, when lost_ref falls, the sequencer goes
-// back: to BIAS if the loss came in BIAS (its timer ran on), to CALFAIL if it came there, through HOLD straight to
-// ACQ with the band and trim it held if they were in use (ACQ, TRACK, LOCKED), to HOLD as it was (a loss in HOLD:
-// its failed try or write is then done), and otherwise (a search or calibration cut short) to PRESET; no bias
-// wait. A write during LOST is kept for the way back.
-//   The first REF periods after REF returns, before lost_ref rises, run on counts that span the stop: a window's
-// result (`done`) is not taken while the watchdog's `lost` itself is high (outside LOST, and but for a dead FB,
-// below). `lost` moves only while REF stands or, falling, while the sequencer is in LOST, so it is still at those
-// REF edges and needs no synchroniser there.
+// A lost REF (RV-10, RV-17): pll_wd flags it from the FB domain (its `lost` overrides the outputs in pll_ctrl at
+// once); lost_ref is that flag through two flops of this domain, and nothing here reads `lost` itself. From any
+// state the sequencer then goes to LOST, which drives what the override drives (pre = VMID, PFD and aid held,
+// lock 0, lol and mon 1), keeps band and trim, and raises lost_ack one period on; the watchdog releases its flag
+// and, when lost_ref falls, the sequencer goes back: to BIAS if the loss came in BIAS (its timer ran on), to
+// CALFAIL if it came there, through HOLD straight to ACQ with the band and trim it held if they were in use (ACQ,
+// TRACK, LOCKED), to HOLD as it was (a loss in HOLD: HOLD's outcome, a direct write or a failed try, is kept
+// across LOST, RV-18), and otherwise (a search or calibration cut short) to PRESET; no bias wait. A write during
+// LOST is kept for the way back.
+//   A window whose count spans a stopped REF is never taken: pll_cnt begins it again, or holds its done back until
+// lost_ref has taken the sequencer to LOST (pll_cnt's header: the margins), and a done at the edge that enters
+// LOST is dropped (outside LOST, but for a dead FB, below). A stop too short to flag is pll_cnt's alone (its window
+// begun again, or taken as a count).
 //   FB stopped as well: the watchdog, on FB, cannot let go. LOST runs monitor windows; one that counts no FB edge
 // marks FB dead (fb_dead) and is a failed try, and the sequencer goes on as with a stopped FB (retries, CALFAIL)
 // under the override, which stays until FB runs again: the first window that then counts FB clears fb_dead, the
@@ -80,8 +81,7 @@ module pll_seq #(
   input  logic        cnt_done,
   input  logic [10:0] cnt_count,
   // REF watchdog (pll_wd)
-  input  logic        lost_ref,
-  input  logic        lost,           // pll_wd's flag itself (FB domain; still whenever it is read: see above)
+  input  logic        lost_ref,       // pll_wd's flag through two flops of this domain
   output logic        lost_ack,
   // lock aid
   output logic        fc_hold,
@@ -152,8 +152,8 @@ module pll_seq #(
   wire [11:0] c_err = (c_ext >= 12'(CAL_CYC)) ? c_ext - 12'(CAL_CYC) : 12'(CAL_CYC) - c_ext;
   wire        w_good = (c_err <= 12'(LOCK_TOL));
   wire        w_bad  = (c_err >= 12'(MON_TOL));
-  // a done of the window this sequencer started, not one that spans a stopped REF (see the header)
-  wire        done   = cnt_done & ~cnt_start & ~(lost & ~fb_dead & (state != S_LOST));
+  // a done of the window this sequencer started, not at the edge that enters LOST (see the header)
+  wire        done   = cnt_done & ~cnt_start & ~(lost_ref & ~fb_dead & (state != S_LOST));
   wire        dead   = (state == S_LOST) & done & (cnt_count == '0);   // FB stopped too: LOST cannot end
   wire        lost_now = lost_ref & ~fb_dead & ~dead;
 
@@ -382,14 +382,11 @@ module pll_seq #(
           end
 
         // ---- one period with the aid held, then the next try (or CALFAIL) or a direct start ------------------------
-        S_HOLD: begin
+        // (its flags are cleared and its try counted below, once it is left for a state other than LOST: RV-18)
+        S_HOLD:
           if (hold_direct) ns = S_ACQ;
           else if (hold_fail && tries == 2'(TRIES - 1)) ns = S_CALFAIL;
           else begin ns = S_PRESET; timer <= WTW'(SETTLE_TAP - 1); end
-          if (hold_fail && tries != 2'(TRIES - 1)) tries <= tries + 1'b1;
-          hold_direct <= 1'b0;
-          hold_fail   <= 1'b0;
-        end
 
         S_CALFAIL: ;                                        // parked until a write or reset
 
@@ -460,6 +457,13 @@ module pll_seq #(
         mon <= 1'b1;
       end
       lost_ack <= (state == S_LOST) && (ns == S_LOST);  // one period in LOST: its own flops drive the outputs
+
+      // ---- HOLD done: its outcome taken, unless a write restarts it or REF was lost, when it is kept (RV-18) ----
+      if (state == S_HOLD && !ret && ns != S_LOST) begin
+        if (hold_fail && tries != 2'(TRIES - 1)) tries <= tries + 1'b1;
+        hold_direct <= 1'b0;
+        hold_fail   <= 1'b0;
+      end
 
       // ---- entering a state -------------------------------------------------------------------------------------
       if (ns != state) begin

@@ -1,4 +1,4 @@
-// pll_wd: the REF watchdog (RV-10). It runs on FB, which keeps running when REF stops, and flags a lost REF.
+// pll_wd: the REF watchdog (RV-10, RV-17). It runs on FB, which keeps running when REF stops, and flags a lost REF.
 //
 // REF side: a 4-bit counter of REF falling edges kept in Gray code (rg, flops; stepped through its binary value),
 // so a sample taken while it moves sees either the old or the new word. In lock FB's rising edges sit on REF's rising edges, half a period
@@ -21,10 +21,14 @@
 //
 // `lost` is a flop of the FB domain. pll_ctrl ORs it into the outputs that must act at once (lock low, lol and mon
 // high, FCUP and FCDN low, the PFD held, the filter preset at VMID), since the REF domain's own flops stand still
-// without REF. The REF domain takes it through two flops (lost_ref) and the sequencer goes to its LOST state,
-// which drives the same values from its own flops and then raises `ack`. `lost` falls only when FB sees both REF
-// moving again and `ack` (through two flops): by then the REF domain's flops drive what the override drove, so
-// the outputs do not move when it falls. The sequencer leaves LOST when lost_ref falls (pll_seq).
+// without REF. The REF domain takes it through two flops (lost_ref), and no other REF flop reads it: it rises while
+// REF stands, or with REF running again when the stop ends just as it is counted (REF's first falling edge after
+// the stop just misses the sample at FB edge 7: `lost` rises at edge 9, up to 2 FB periods after that falling
+// edge, at a phase nothing ties to REF; RV-17). A window whose count spans the stop is kept from the sequencer by
+// pll_cnt until lost_ref has taken it to LOST. In LOST the sequencer drives the same values from its own flops and
+// then raises `ack`. `lost` falls only when FB sees both REF moving again and `ack` (through two flops): by then the
+// REF domain's flops drive what the override drove, so the outputs do not move when it falls. The sequencer leaves
+// LOST when lost_ref falls (pll_seq).
 //
 // Resets: asynchronous assert, synchronous release, per domain (pll_ctrl). With FB stopped nothing here moves:
 // `lost` holds its value (0 from reset), and a stopped FB is the sequencer's own case (a count of 0).

@@ -77,7 +77,7 @@ module tb_pll_cal;
     pll_seq #(.BIAS_CYC(2), .SETTLE_TAP(SETTLE_TAP), .SETTLE_BAND(1), .CAL_G_MILLI(GV)) dut (
       .ref_clk (clk_l), .rst_ref_n (rst_n), .wr (wr_l), .cfg_band (BAND), .cfg_band_ovr (1'b1), .cfg_trim (3'd3),
       .cfg_trim_ovr (1'b0), .cfg_aid_en (1'b1), .cfg_direct (1'b0), .cnt_start, .cnt_long, .cnt_done (done_l),
-      .cnt_count, .lost_ref (1'b0), .lost (1'b0), .lost_ack, .fc_hold, .fc_active (1'b0), .fc_stuck (1'b0), .pre,
+      .cnt_count, .lost_ref (1'b0), .lost_ack, .fc_hold, .fc_active (1'b0), .fc_stuck (1'b0), .pre,
       .pfd_hold, .band, .trim, .lock, .lol, .mon, .calfail, .last_count, .seq_state);
     assign start_a[g] = cnt_start;
     assign hf_a[g]    = dut.hold_fail;

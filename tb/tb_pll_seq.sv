@@ -18,7 +18,9 @@
 // REF can be stopped (ref_stop: at its next edge to the level ref_lvl, stuck high or low) and restarted (ref_stop
 // cleared at any time: the next edge comes half a period later, so the phase is whatever the restart's time
 // makes it). A monitor counts the rises of the watchdog's flag (pll_wd's `lost`) inside and outside the REF-loss
-// cases; outside them it must never rise (the last line).
+// cases; outside them it must never rise (the last line). For REF stopped a few FB periods (RV-17) an observer at
+// REF's rising edges checks each state transition against the allowed set and each window the sequencer takes
+// against the FB edges of the stop (pll_cnt's own count); REF lost in HOLD (RV-18) is timed against the watchdog.
 // One line a case, then "N passed, M failed"; a failed case exits with $fatal at the end.
 
 `timescale 1ps / 1ps
@@ -156,6 +158,7 @@ module tb_pll_seq;
   // REF's count still (q), and any move of an output away from the lost values while `watch` is set.
   bit mon_on = 1'b0, loss_case = 1'b0, watch = 1'b0;
   int lost_in = 0, lost_out = 0, q_max = 0, glitches = 0;
+  int lost_want = 10;                   // rises expected in the REF-loss cases (the short stops add theirs)
   always @(posedge dut.u_wd.lost) if (mon_on) begin
     if (loss_case) lost_in++;
     else begin
@@ -323,6 +326,149 @@ module tb_pll_seq;
     $sformat(dl, "no false flag, FB %s: %0d REF periods, FB/REF measured %.4f, lost rose %0d times, the watchdog's q at most %0d (a flag needs 6)",
              what, ref_n - r0, real'(fb_n - f0) / (ref_n - r0), lost_out - out0, q_max);
     verdict(ok, dl);
+  endtask
+
+  // ---- REF stopped for a few FB periods (RV-17) and lost in HOLD (RV-18) ------------------------------------------
+  // At each REF rising edge: the state's transition against the sequencer's allowed set; the FB edges (the window
+  // counter's own count, bin_fb) between the last rising edge before a stop and the first after it (the gap, armed
+  // when REF is restarted); each window the sequencer takes (pll_seq's `done`) that counts any of the gap's FB edges
+  // (its FB edges are base + 1 .. base + count); and, while r17 is set, rises of the sequencer's own mon flop at an
+  // edge that does not enter LOST (a window's verdict).
+  logic [11:0] fb_at_rise = '0;          // the FB count at REF's last rising edge
+  logic [11:0] g0 = '0, g1 = '0;         // the gap: FB edges g0 + 1 .. g1
+  bit          gap_arm = 1'b0, gap_on = 1'b0, r17 = 1'b0;
+  int          illegal = 0, spans = 0, mon_odd = 0, taken_lk = 0, held_n = 0;
+
+  function automatic bit legal(input logic [3:0] a, input logic [3:0] b);
+    logic [11:0] m;                      // bit s set: state s may follow a
+    case (a)
+      S_BIAS, S_PRESET: m = 12'b1010_0100_1100;   // SEARCH, CAL_LO, ACQ, HOLD, LOST
+      S_SEARCH:         m = 12'b1010_0100_1000;   // CAL_LO, ACQ, HOLD, LOST
+      S_CAL_LO:         m = 12'b1010_0001_0000;   // CAL_HI, HOLD, LOST
+      S_CAL_HI:         m = 12'b1010_0010_0000;   // CAL_TRIM, HOLD, LOST
+      S_CAL_TRIM:       m = 12'b1010_0100_0000;   // ACQ, HOLD, LOST
+      S_ACQ:            m = 12'b1010_1000_0000;   // TRACK, HOLD, LOST
+      S_TRACK:          m = 12'b1011_0000_0000;   // LOCKED, HOLD, LOST
+      S_LOCKED:         m = 12'b1010_0000_0000;   // HOLD, LOST
+      S_HOLD:           m = 12'b1100_0100_0010;   // PRESET, ACQ, CALFAIL, LOST
+      S_CALFAIL:        m = 12'b1010_0000_0000;   // HOLD, LOST
+      S_LOST:           m = 12'b0110_0000_0011;   // BIAS, PRESET, HOLD, CALFAIL
+      default:          m = '0;
+    endcase
+    legal = (a == b) || (b <= 4'd11 && m[b]);
+  endfunction
+
+  always @(posedge ref_clk) begin : rise_obs
+    logic [3:0]  s0;
+    logic [11:0] b, x;
+    logic [10:0] c;
+    bit          m0, tk;
+    s0 = seq_state;
+    m0 = dut.u_seq.mon;
+    tk = dut.u_seq.done;
+    b  = dut.u_cnt.base;
+    c  = dut.u_cnt.count;
+    if (gap_arm) begin
+      g0 = fb_at_rise;
+      g1 = dut.u_cnt.bin_fb;
+      gap_on = 1'b1;
+      gap_arm = 1'b0;
+    end
+    fb_at_rise = dut.u_cnt.bin_fb;
+    if (tk && gap_on) begin
+      x = g0 - b;                        // the gap's first FB edge is x + 1 after the window's base
+      if ({1'b0, x} < {1'b0, c}) begin
+        spans++;
+        $display("#   a window that counts the stop's FB edges %0d..%0d was taken at %0t ps: base %0d, count %0d, state %0d",
+                 g0 + 1, g1, $time, b, c, s0);
+      end
+    end
+    #1;
+    if (!legal(s0, seq_state)) begin
+      illegal++;
+      $display("#   state %0d -> %0d at %0t ps is not an allowed transition", s0, seq_state, $time);
+    end
+    if (tk && s0 == S_LOCKED) taken_lk++;
+    if (r17 && !m0 && dut.u_seq.mon && seq_state != S_LOST) mon_odd++;
+  end
+  always @(posedge dut.u_cnt.held) held_n++;
+
+  // In state st, REF stands (at lvl) for q quarters of an FB period from its last edge, stopped where the running window ends k
+  // REF rising edges after the last rising edge before the stand (k >= 3: the window counts the stop). Waits for
+  // that window first (up to 600 REF periods); `found` is 0 if none came.
+  task automatic ref_stand(input logic [3:0] st, input logic lvl, input int q, input int k, output bit found);
+    real tfb;
+    time t_last, t_c;
+    int  i;
+    found = 1'b0;
+    for (i = 0; i < 600 && !found; i++) begin
+      @(negedge ref_clk);
+      // the window's last edge is timer + 1 rising edges on (the timer reads 0 in its last period)
+      #1 found = seq_state == st && dut.u_cnt.busy && !dut.u_cnt.held && int'(dut.u_cnt.timer) == (lvl ? k : k - 1)
+        && !dut.u_cnt.start;
+    end
+    if (!found) return;
+    tfb = 1.0e12 / f_fb();
+    ref_lvl = lvl;
+    ref_stop = 1'b1;
+    if (lvl) @(posedge ref_clk);         // stands high from the next rising edge
+    t_last = $time - (lvl ? 0 : 1);
+    t_c = t_last + time'(q * tfb / 4.0) - TREF / 2;   // the next edge half a period after the restart
+    #(t_c - $time);
+    ref_stop = 1'b0;
+    gap_arm = 1'b1;
+  endtask
+
+  // A stop in LOCKED (RV-17): `want` trail "8 " (no flag: the window begun again, lock kept) or "8 11 9 6 7 8 "
+  // (flagged: LOST, then back to ACQ with the band and trim kept). Relocked: a window taken in LOCKED with lock,
+  // begun after the return.
+  task automatic stop_locked(input logic lvl, input int q, input int k, output bit flagged, output bit ok,
+                             output string why);
+    int  i, in0, il0, sp0, mo0, tk0;
+    bit  found, relocked;
+    string tr;
+    logic [3:0] b0;
+    logic [2:0] t0;
+    b0 = band; t0 = trim;
+    in0 = lost_in; il0 = illegal; sp0 = spans; mo0 = mon_odd;
+    loss_case = 1'b1;
+    r17 = 1'b1;
+    clear_obs();
+    ref_stand(S_LOCKED, lvl, q, k, found);
+    repeat (20) @(negedge ref_clk);      // LOST, if the stop flags, is entered by now
+    tk0 = taken_lk;
+    relocked = 1'b0;
+    for (i = 0; i < 3000 && !relocked; i++) begin
+      @(negedge ref_clk);
+      relocked = seq_state == S_LOCKED && lock && taken_lk > tk0;
+    end
+    flagged = visited(S_LOST);
+    tr = trail_str();
+    ok = found && relocked && illegal == il0 && spans == sp0 && mon_odd == mo0 && lost_in - in0 == int'(flagged)
+      && (flagged ? tr == "8 11 9 6 7 8 " : tr == "8 ") && band == b0 && trim == t0;
+    $sformat(why, "%s %0d.%02d T_fb (k %0d): %s%s%s%s%s%s", lvl ? "high" : "low", q / 4, 25 * (q % 4), k,
+             found ? "" : "no window found; ", relocked ? "" : "not relocked; ",
+             illegal == il0 ? "" : "illegal transition; ", spans == sp0 ? "" : "a window spanning the stop taken; ",
+             mon_odd == mo0 ? "" : "mon from a window's verdict; ", tr);
+    gap_on = 1'b0;
+    r17 = 1'b0;
+    loss_case = 1'b0;
+  endtask
+
+  // REF's return timed against the watchdog: REF stands low from its next falling edge (at_fall: from the falling
+  // edge just passed) and comes back (a rising edge) d_ps before the 9th FB edge after that falling edge, the edge
+  // at which `lost` rises (d_ps < 2 T_fb - T_ref/2); lost_ref then takes the sequencer to LOST at the fourth REF
+  // rising edge after the return (RV-18's cases).
+  task automatic stand_to_flag(input int d_ps, input bit at_fall);
+    time t6, t7;
+    ref_lvl = 1'b0;
+    ref_stop = 1'b1;
+    if (!at_fall) @(negedge ref_clk);
+    repeat (6) @(posedge fb_clk);
+    t6 = $time;
+    @(posedge fb_clk);
+    t7 = $time;
+    #(2 * (t7 - t6) - d_ps - TREF / 2) ref_stop = 1'b0;
   endtask
 
   function automatic int trim_expect(input real s);
@@ -775,10 +921,175 @@ module tb_pll_seq;
     $sformat(dl, "after the forced FB: a write relocks: lock %0d after %0d periods, calfail %0d", lock, k, calfail);
     verdict(ok, dl);
 
+    // ---- 15. REF stopped for 6 to 11 FB periods (RV-17) -----------------------------------------------------------
+    // In LOCKED, REF standing 6 to 11 FB periods from its last edge (the flag comes from about 6.5 on) in quarter
+    // steps of an FB period, stuck high and low, where the running window ends 2 (before the
+    // stop's FB edges reach it), 3, 4 or 6 REF rising edges after the last before the stop; every run: each REF
+    // edge's transition allowed, no window that counts the stop's FB edges taken, no mon from a window's verdict,
+    // band and trim kept, and relocked (a window taken in LOCKED with lock after the return).
+    write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+    wait_state(S_LOCKED, 6000, k);
+    wait_windows(1);
+    begin : stops
+      int    ks[4], n, nf, nbad;
+      bit    fl, okr;
+      string why, miss;
+      ks[0] = 2; ks[1] = 3; ks[2] = 4; ks[3] = 6;
+      for (int lv = 0; lv < 2; lv++)
+        for (int kk = 0; kk < 4; kk++) begin
+          n = 0; nf = 0; nbad = 0; miss = "";
+          for (int q = 24; q <= 44; q++) begin
+            stop_locked(lv != 0, q, ks[kk], fl, okr, why);
+            n++;
+            if (fl) nf++;
+            lost_want += int'(fl);
+            if (!okr) begin nbad++; miss = {miss, "\n#     off: ", why}; end
+          end
+          $sformat(dl, "RV-17 REF stopped %s in LOCKED for 6 to 11 FB periods (quarter steps), the window ending %0d REF rising edges after the last before the stop: %0d runs, %0d flagged (LOST, back to ACQ with the band kept), %0d not (the window begun again, lock kept); %0d runs off%s",
+                   lv != 0 ? "high" : "low", ks[kk], n, nf, n - nf, nbad, miss);
+          verdict(nbad == 0, dl);
+        end
+    end
+
+    // a stand of 4 FB periods: no flag, a step of 4 or 5, the window's done held back HOLD_CYC periods and then
+    // taken (the observer prints it as a window that counts the stop): its count holds the stand's FB edges, a bad
+    // window (mon and lol), and the next clears mon
+    begin : short4
+      int  h0, c4, i0;
+      bit  found, m4, m_next;
+      h0 = held_n; i0 = lost_in;
+      loss_case = 1'b1;
+      clear_obs();
+      ref_stand(S_LOCKED, 1'b0, 16, 4, found);
+      wait_windows(1);
+      @(posedge ref_clk);                               // the sequencer takes the window
+      #1 c4 = last_count; m4 = mon && lol && !lock;
+      wait_windows(1);
+      @(posedge ref_clk);
+      #1 m_next = !mon && lock;
+      ok = found && held_n - h0 == 1 && c4 >= 259 && c4 <= 261 && m4 && m_next && lost_in == i0
+        && trail_str() == "8 ";
+      gap_on = 1'b0;
+      $sformat(dl, "RV-17 REF stopped low in LOCKED for 4 FB periods (no flag): the window held back %0d time(s) (expect 1, %0d periods), then taken: count %0d (expect 259..261), mon and lol %0d, cleared by the next window %0d; states %s",
+               held_n - h0, dut.u_cnt.HOLD_CYC, c4, m4, m_next, trail_str());
+      verdict(ok, dl);
+      loss_case = 1'b0;
+    end
+
+    // a stop in a search window (the first, band 8 on trial) and in a calibration window (CAL_LO), 7 to 11 FB
+    // periods in steps of one, the window ending 3 REF rising edges after the last before the stop: each run ends
+    // in LOCKED with the band and trim of a clean start (10, 2)
+    begin : stops_cal
+      int    n, nf, nbad, in0, il0, sp0, k0, k1;
+      bit    fl, okr, found;
+      string why, miss;
+      for (int w = 0; w < 2; w++)
+        for (int lv = 0; lv < 2; lv++) begin
+          n = 0; nf = 0; nbad = 0; miss = "";
+          for (int q = 28; q <= 44; q += 4) begin
+            write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+            wait_state(w != 0 ? S_CAL_LO : S_SEARCH, 2000, k0);
+            in0 = lost_in; il0 = illegal; sp0 = spans;
+            loss_case = 1'b1;
+            clear_obs();
+            ref_stand(w != 0 ? S_CAL_LO : S_SEARCH, lv != 0, q, 3, found);
+            wait_state(S_LOCKED, 6000, k1);
+            fl = visited(S_LOST);
+            okr = k0 >= 0 && found && k1 >= 0 && lock && band == 4'd10 && trim == 3'd2 && illegal == il0
+              && spans == sp0 && lost_in - in0 == int'(fl);
+            n++;
+            if (fl) nf++;
+            lost_want += int'(fl);
+            if (!okr) begin
+              nbad++;
+              $sformat(why, "\n#     off: %s %0d T_fb: found %0d, band %0d trim %0d lock %0d, %0d illegal, %0d spanning; states %s",
+                       lv != 0 ? "high" : "low", q / 4, found, band, trim, lock, illegal - il0, spans - sp0, trail_str());
+              miss = {miss, why};
+            end
+            gap_on = 1'b0;
+            loss_case = 1'b0;
+          end
+          $sformat(dl, "RV-17 REF stopped %s in a %s window for 7 to 11 FB periods: %0d runs, %0d flagged, %0d not; %0d runs off (allowed transitions, no window counting the stop taken, LOCKED with band 10 trim 2)%s",
+                   lv != 0 ? "high" : "low", w != 0 ? "calibration (CAL_LO)" : "search", n, nf, n - nf, nbad, miss);
+          verdict(nbad == 0, dl);
+        end
+    end
+
+    // ---- 16. REF lost in HOLD (RV-18) ---------------------------------------------------------------------------
+    // The sequencer enters HOLD at the third REF rising edge after REF's return and lost_ref takes it to LOST at the
+    // fourth (stand_to_flag), REF back 2, 9 and 16 ns before the flag's FB edge. A direct write pending in HOLD
+    // (band 7, trim 5, written just before the stop) must go on through LOST to ACQ with that band and trim, not to
+    // PRESET; a failed try at the try count's last (the third failed calibration) must end in CALFAIL.
+    begin : hold_lost
+      int    ds[3], in0, nbad;
+      string tr, miss;
+      ds[0] = 2000; ds[1] = 9000; ds[2] = 16000;
+      nbad = 0; miss = "";
+      for (int x = 0; x < 3; x++) begin
+        write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+        wait_state(S_LOCKED, 6000, k);
+        in0 = lost_in;
+        loss_case = 1'b1;
+        @(negedge ref_clk);
+        cfg_ndiv = 5'b10000; cfg_band = 4'd7; cfg_band_ovr = 1'b0; cfg_trim = 3'd5; cfg_trim_ovr = 1'b0;
+        cfg_aid_en = 1'b1; cfg_direct = 1'b1;
+        clear_obs();
+        #(TREF / 2 - 3000) cfg_we = 1'b1;            // 3 ns before REF's next rising edge, the last before the stop
+        @(posedge ref_clk);
+        #2000 cfg_we = 1'b0;
+        stand_to_flag(ds[x], 1'b0);
+        repeat (20) @(negedge ref_clk);              // the write and the loss taken
+        wait_state(S_LOCKED, 3000, k);
+        tr = trail_str();
+        ok = k >= 0 && band == 4'd7 && trim == 3'd5 && tr == "8 9 11 9 6 7 8 " && lost_in - in0 == 1;
+        lost_want++;
+        if (!ok) begin nbad++; miss = {miss, $sformatf("\n#     off: REF back %0d ps before the flag: band %0d trim %0d lock %0d; states %s", ds[x], band, trim, lock, tr)}; end
+        loss_case = 1'b0;
+      end
+      $sformat(dl, "RV-18 REF lost in HOLD with a direct write pending (band 7, trim 5): 3 runs (REF back 2, 9, 16 ns before the flag), each LOCKED -> HOLD -> LOST -> HOLD -> ACQ -> TRACK -> LOCKED with band 7 trim 5 (expect states 8 9 11 9 6 7 8); %0d runs off%s",
+               nbad, miss);
+      verdict(nbad == 0, dl);
+
+      nbad = 0; miss = "";
+      slope = -0.3;                                   // every calibration fails (cnt_hi < cnt_lo)
+      for (int x = 0; x < 3; x++) begin
+        bit found;
+        write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+        for (i = 0; i < 8000 && !(dut.u_seq.tries == 2'd2 && seq_state == S_CAL_HI); i++) @(negedge ref_clk);
+        in0 = lost_in;
+        loss_case = 1'b1;
+        // the third CAL_HI window ends 2 REF rising edges after the last before the stop: its failed try is taken
+        // at the third after the return, as HOLD's try at the last
+        found = 1'b0;
+        for (i = 0; i < 600 && !found; i++) begin
+          @(negedge ref_clk);
+          #1 found = seq_state == S_CAL_HI && dut.u_cnt.busy && !dut.u_cnt.held && int'(dut.u_cnt.timer) == 1;
+        end
+        clear_obs();
+        stand_to_flag(ds[x], 1'b1);
+        wait_state(S_CALFAIL, 3000, k);
+        tr = trail_str();
+        ok = found && k >= 0 && calfail && tr == "4 9 11 9 10 " && lost_in - in0 == 1;
+        lost_want++;
+        if (!ok) begin nbad++; miss = {miss, $sformatf("\n#     off: REF back %0d ps before the flag: found %0d, calfail %0d; states %s", ds[x], found, calfail, tr)}; end
+        loss_case = 1'b0;
+      end
+      slope = 0.56875;
+      $sformat(dl, "RV-18 REF lost in HOLD with a failed try at the try count's last (the third failed calibration): 3 runs (REF back 2, 9, 16 ns before the flag), each CAL_HI -> HOLD -> LOST -> HOLD -> CALFAIL (expect states 4 9 11 9 10); %0d runs off%s",
+               nbad, miss);
+      verdict(nbad == 0, dl);
+      write_cfg(5'b10000, 4'd0, 1'b0, 3'd0, 1'b0, 1'b1, 1'b0);
+      wait_state(S_LOCKED, 6000, k);
+      ok = k >= 0 && lock && !calfail && band == 4'd10 && trim == 3'd2;
+      $sformat(dl, "after the REF-loss cases: a write relocks: lock %0d after %0d periods, band %0d trim %0d, calfail %0d; allowed transitions over the whole test: %0d off",
+               lock, k, band, trim, calfail, illegal);
+      verdict(ok && illegal == 0, dl);
+    end
+
     // the watchdog over the whole test
-    ok = lost_out == 0 && lost_in == 10;
-    $sformat(dl, "no false flag over the whole test: lost rose %0d times outside the REF-loss cases (expect 0), %0d times in them (expect 10, one a loss)",
-             lost_out, lost_in);
+    ok = lost_out == 0 && lost_in == lost_want;
+    $sformat(dl, "no false flag over the whole test: lost rose %0d times outside the REF-loss cases (expect 0), %0d times in them (expect %0d: one a loss, one a flagged short stop)",
+             lost_out, lost_in, lost_want);
     verdict(ok, dl);
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -20,6 +20,8 @@ to RV-19 are later work (the pending list and the issues on REF loss and the tun
 | RV-14 | the extracted cells were simulated without the gate's fringe and overlap charge, faster than silicon | `make extract` writes each drawn cell's slower view (bench/views.py: pre_layout=1 on every MOS line; the kit's LV cards then keep lov and dlq, which pre_layout=0 shortens for an extraction that would carry the gate-to-contact coupling, and a capacitance-only one does not); signoff/pll.toml simulates that view in every bench; the ring, ring_top, pump and cp benches also run the faster view (pre_layout=0, Magic's), side by side, print both, and their rows read the worse (fmax, overlap and the push of the slower view or the worse of the two, fmin the larger, spe and slope the worse); the loop, Kvco, k, the lock point, the drift and the model are the slower view's. Hand check: 31-36 fF more a ring node, the top band 19-24% slower, against -17.5% simulated (docs/failures.md) | tests/test_views.py (the view set on every MOS line, a schematic and garbled values refused); tests/test_ring.py, test_ring_top.py, test_pump.py, test_cp.py (the worse view picked in both orders). Bench runs, slower / faster view: the top band at 0.80 V 976.5 / 1182.8 MHz (tt, -40 C), 852.5 / 1023.3 (slow, 125 C: range_high's margin 6.6%), the bottom band at 0.35 V 275.6 / 291.2 (tt), 228.3 / 239.5 (slow, 125 C); overlap 6.16% worst (slow 125 C, faster view); the 800 MHz lock point band 1 at 608 mV (tt), band 0 at 603-647 mV (slow), band 2 at 509-556 mV (fast); push +0.86% worst (slow -40 C). Pump at slow, 20 samples: spe_pump 46.4 ps (slower view; 43.3 faster), spur -73.7 dBc; cp bench spe_drawn 68.6 ps (fast 125 C, the faster view the worse). Model bench at slow (slower view): pm 58.5-59.8 deg, bw 1.53-1.71 MHz, rj 10.9 ps, lock 3.62 us, drift_margin 0.97% (0.81% with the settled table); trims 5 at every N. Clean-clone CI run of commit 73d11ee, every row met at three corners on the worse view: fmin 359.3 MHz worst (fast 125 C, faster view), fmax 852.5 (slow 125 C, slower view), overlap 6.16%, push +0.86%; lock 3.48 us; bandwidth 1.43-1.85 MHz; phase margin 57.4 deg at slow (RV-19's margin, later work); static phase error 14.6 ps (loop), 46.2 ps (pump, 20 samples); spur -67.7 dBc; random jitter 11.0 ps at slow (estimate); power 2.42 mW; model against transistors 9.8%. The drift margin at slow fell to 0.81% (pending drift_margin_slow: the lock points sit high in W in the fastest bands; the re-centring owed, a ring a few per cent faster at slow, is not made); the trims keep their spread (pending trim_centre). `make loop-full` on the slower view locked at every corner (datasheet) |
 | RV-15 | ring frequencies were read before the ring had settled | bench/settle.py: the last 5 periods of a run, taken only where the 5 before agree within 0.05% (settle_pct printed beside the figure); a point that does not settle runs again longer and fails if it still does not; the ring and ring_top benches, the model's oscillator table and drift decks, and the oscillator-path readings of pllbench (lock point, band search, refine) read through it, on PH (CLKOUT's sharp edges jump 5-7 ps a period at 60 steps, numerically); the model's table starts from N1 alone (the rail no longer lifted), COARSE_TMAX 35 ps | tests/test_settle.py (a known settling ramp rejected, a settled record accepted and read within 0.02%, a constant ring read exactly, the sign of the settle figure, garbled records refused); the readers' own tests in test_ring.py, test_ring_top.py, test_pllbench.py, test_modelchar.py. Extracted ring at tt, band 0, 0.80 V: windows ending at rises 16, 21, 26, 31 read 0.23, 0.09, 0.04, 0.02% above rises 81..86. Bench runs: worst settle figures 0.044% (ring bench, fast), 0.029% (ring_top), 0.026% (model table, slow); the model's table read 0-0.31% lower than before |
 | RV-16 | start-up released the loop before the ring's current had settled | the sequencer's bias wait sized from a transistor power-up bench: BIAS_CYC 800 -> 2500 REF periods (16 -> 50 us; the settle timer 12 bits, its width from the longest wait); a precharge was not taken (pll_vi has no port that knows BIAS, and a self-timed one would sit in the floor's filter path) | bench powerup (VDD 0 -> the corner's supply in 1 us; pll_bias, pll_vi, pll_lf at the VMID preset, the extracted ring in band 8; run A the ramp and wait without the ring, B/C/D short ring windows with the slow nodes held at their wait-end, settled and earlier values; split check within 0.02%); row powerup_settle <= 0.5% at every corner and both temperature ends. Bench runs: at 16 us the V-to-I current -12.9 / -5.5 (tt), -22.7 / -11.5 (slow), -5.3 / -1.6% (fast) at -40 / 125 C off settled, the ring -10.9 to -1.2%; within 0.5% 19.4-41.1 us after t = 0 (slow -40 C the last); at 50 us 0.121% worst (slow -40 C). tests/test_powerup.py; the sequencer test counts BIAS from the parameter; logic bench and flow hold (36,595 um2, setup +0.597 ns, hold +0.050 ns) |
+| RV-17 | the watchdog's `lost`, an FB flop, reached the sequencer's state update unsynchronised: a stop that ends just as the watchdog counts it raises `lost` with REF running again (up to 2 FB periods after REF's first falling edge after the stop), at a phase nothing ties to REF | pll_seq no longer reads `lost` (its port removed): lost_ref, through two flops, alone takes it to LOST, and a done at the edge that enters LOST is dropped. pll_cnt finds a stop in its own synchronised samples: a step of 6 or more FB edges between two consecutive REF samples (a running REF period holds at most 5 at FB up to 3.9 f_ref) begins the window again from the later sample; a step of 4 or 5 (a stop the watchdog can flag steps by at least 4) holds its done back 32 REF periods, until lost_ref can have taken the sequencer to LOST (FB down to 3.2 MHz); a step of 16 or more, read modulo 16, comes only with a flag up at least 15 ns before REF's return, so LOST restarts the window first. The margins take each crossing's bits within 2.8 ns of one another: the SDC bounds every FB-REF crossing at 2.5 ns (was 5 ns). The timing in normal operation is unchanged (no step reaches 4 below about 2.6 f_ref). Headers of pll_cnt, pll_seq, pll_wd and pll_ctrl and the SDC's comments say what is now true, the margins in pll_cnt's | sequencer test (tb_pll_seq, Icarus and Verilator, 59 passed, 2026-12-24): REF stuck high and low in LOCKED for 6 to 11 FB periods in quarter steps, the window ending 2, 3, 4 or 6 REF edges after the last before the stop, 168 runs: every REF edge's transition within the allowed set, no window that counts the stop's FB edges taken, no mon from a window's verdict, band and trim kept, relocked; 165 flagged (LOCKED, LOST, HOLD, ACQ, TRACK, LOCKED), 3 not (the window begun again, lock kept). Stops of 7 to 11 FB periods in a search window and in a CAL_LO window, high and low, 20 runs: each locked with band 10 and trim 2, as a clean start. A stop of 4 FB periods (no flag): the window held back 32 periods, then taken as a count (260, mon and lol for one window, argued in pll_cnt's header). The same bench on the old RTL fails two of the LOCKED groups (a window spanning a 6-FB-period stop taken, count 262, mon). Logic bench (model, tt): output identical line for line with the old RTL's, both built on the same working tree of 2026-12-24 (the ref_lost cases keep their verdicts). Flow bench (tt, 2026-12-24, RTL of this change): 0 route violations, setup +1.832 ns (slow; the worst path now the flag's crossing, lost to ls[0], 0.42 ns of its 2.5), hold +0.057 ns (fast), 37,221 um2 (2,686 cells; +626 um2 for 7 flops and the step's logic, under RV-11's 38,055) |
+| RV-18 | a loss of REF during HOLD discarded HOLD's outcome: HOLD's branch cleared hold_direct and hold_fail in the period that entered LOST, so the way back through HOLD went to PRESET (a pending direct write became a fresh search, a due CALFAIL another try) | HOLD clears its two flags and counts its try only when it is left for a state other than LOST (and not when a write restarts it, whose own values stand); LOST returns to HOLD with them kept | sequencer test (Icarus and Verilator, 2026-12-24): the sequencer enters HOLD at the third REF edge after REF's return and lost_ref takes it to LOST at the fourth (REF back 2, 9 and 16 ns before the flag's FB edge): a direct write pending (band 7, trim 5) goes LOCKED, HOLD, LOST, HOLD, ACQ, TRACK, LOCKED with band 7 and trim 5 (3 runs); a failed try at the count's last (the third failed calibration) goes CAL_HI, HOLD, LOST, HOLD, CALFAIL (3 runs). On the old RTL both fail: the write's runs go on to PRESET and a new search (band 10, trim 2); the calibration's runs lose the failed count to the raw flag's mask and take a fourth calibration before CALFAIL |
 
 ## Review of the built PLL (RV-7 to RV-13)
 
