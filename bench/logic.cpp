@@ -27,30 +27,17 @@ const double W_LO = 0.35, W_HI = 0.80;    // tuning window (docs/design.md)
 enum { S_BIAS = 0, S_PRESET = 1, S_SEARCH = 2, S_ACQ = 6, S_TRACK = 7, S_LOCKED = 8, S_HOLD = 9, S_CALFAIL = 10,
        S_LOST = 11 };                     // pll_seq's state codes (seq_state)
 
-int errors = 0, missed = 0, falses = 0, listed = 0;
+int errors = 0, missed = 0, falses = 0;
 
-// One case line; a failed check counts in bench_errors, or, for a listed miss, in listed_misses.
-void vreport(bool ok, bool is_listed, const char* name, const char* fmt, va_list a) {
-  char msg[1200];
-  std::vsnprintf(msg, sizeof msg, fmt, a);
-  if (!ok) ++(is_listed ? listed : errors);
-  std::printf("# case %s: %s: %s\n", name, ok ? "ok" : is_listed ? "MISS (listed)" : "FAIL", msg);
-}
-
+// One case line; a failed check counts in bench_errors.
 void check(bool ok, const char* name, const char* fmt, ...) {
+  char msg[1200];
   va_list a;
   va_start(a, fmt);
-  vreport(ok, false, name, fmt, a);
+  std::vsnprintf(msg, sizeof msg, fmt, a);
   va_end(a);
-}
-
-// A check that fails on the design as it stands and is kept as a listed miss (signoff/pending names it): printed
-// "MISS (listed)" and counted in listed_misses, not in bench_errors. If it passes it prints ok.
-void check_listed(bool ok, const char* name, const char* fmt, ...) {
-  va_list a;
-  va_start(a, fmt);
-  vreport(ok, true, name, fmt, a);
-  va_end(a);
+  if (!ok) ++errors;
+  std::printf("# case %s: %s: %s\n", name, ok ? "ok" : "FAIL", msg);
 }
 
 // Cold start: reset, the host writes N (no overrides); run until the lock flag has stood `held`, or calfail, or t_max.
@@ -268,16 +255,16 @@ void ref_lost(Loop& L, const Params& p, const char* name, int level, double shif
         n_fb, (t_flag - t_fall) * 1e9, off, SETTLE * 1e9, hvmin, hvmax, held ? "inside" : "LEAVES", W_LO, W_HI,
         pct(hfmin), pct(hfmax), band, W_LO, W_HI, pct(f_lo), pct(f_hi), v_back, vmid, shift,
         states_str(st).c_str(), o.band, o.trim, o.calfail, us(t_lock < 0 ? -1 : t_lock - t_back).c_str());
-  // Before the flag nothing can act: in lock the first FB edge with no REF edge sets the PFD's DN and the pump sinks
-  // Icp through R at once (VCTRL falls by about Icp R within R C2) until the flag holds the PFD. Kept as a listed
-  // miss (signoff/pending: ref_loss_excursion): VCTRL inside W from the stop on.
-  char miss[64];
-  std::snprintf(miss, sizeof miss, "%s_excursion", name);
-  check_listed(in_w, miss,
-               "from the stop to REF's return, before the flag included: VCTRL %.3f..%.3f V (%s W %.2f..%.2f: %.0f ns "
-               "outside), the oscillator %+.1f..%+.1f%% of N f_ref (band %d at W's ends %+.1f/%+.1f%%)",
-               vmin, vmax, in_w ? "inside" : "LEAVES", W_LO, W_HI, t_out * 1e9, pct(fmin), pct(fmax), band, pct(f_lo),
-               pct(f_hi));
+  // Before the flag no logic can act: in lock the first FB edge with no REF edge sets the PFD's DN, and only the
+  // PFD's pulse limit (lock high) ends the pump's pulse, after PFD_LIMIT, until the flag holds the PFD. VCTRL inside
+  // W from the stop on.
+  char exc[64];
+  std::snprintf(exc, sizeof exc, "%s_excursion", name);
+  check(in_w, exc,
+        "from the stop to REF's return, before the flag included: VCTRL %.3f..%.3f V (%s W %.2f..%.2f: %.0f ns "
+        "outside), the oscillator %+.1f..%+.1f%% of N f_ref (band %d at W's ends %+.1f/%+.1f%%)",
+        vmin, vmax, in_w ? "inside" : "LEAVES", W_LO, W_HI, t_out * 1e9, pct(fmin), pct(fmax), band, pct(f_lo),
+        pct(f_hi));
 }
 
 }  // namespace
@@ -781,7 +768,6 @@ int main(int argc, char** argv) {
           lost_false);
 
     std::printf("bench_errors = %d\n", errors);
-    std::printf("listed_misses = %d\n", listed);
     std::printf("monitor_missed = %d\n", missed);
     std::printf("monitor_false = %d\n", falses);
     return 0;

@@ -437,7 +437,7 @@ def _ring_src(netlist):
 
 
 def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=True, direct=True, behav=None,
-              t_sw=1.0, ref_stop=None):
+              t_sw=1.0, ref_stop=None, lock_boot=False):
     """pll_core with pll_ctrl as d_cosim; REF from a 50 MHz source through a kit buffer; CLKOUT into 100 fF.
 
     The logic is reset and then written once (cfg_ndiv = n; band and trim overridden unless None; aid enable;
@@ -448,10 +448,21 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     With ref_stop = (t_hold, level) REF's source stops at t_hold (> t_sw) and stays at level (0: low, 1: high) from
     then on (the refloss bench); t_hold must lie at least 1 ns from the clock's edges, on a part of its period at
     that level, so REF stops without a step. None (the default) leaves the deck as it was.
+    With lock_boot the logic's boot burst is long enough (576 edges at 0.06 ns) for a direct write (direct, aid
+    off) to reach LOCKED through TRACK's lock windows before the run proper, so the run starts with `lock` high as
+    in a loop that has held lock (the refloss bench: REF stopped in LOCKED, RV-10); it must end before t_sw.
+    The PFD's LIM (its pulse limit) is the logic's `lock` through a kit buffer, as in the product.
 
     Saved (wrdata, in this order): v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold)
-    v(pre0) v(pre1) v(lock_a)."""
+    v(pre0) v(pre1) v(lock_a) v(lim) v(xcore.up) v(xcore.dn)."""
     vdd = e["vdd"]
+    # the lock boot: pll_ctrl reaches LOCKED after the write's HOLD and ACQ periods and LOCK_WINS = 2 good windows
+    # of CAL_CYC = 256 REF periods in TRACK: about 540 boot edges (a cosim run of the logic alone, 2026-12-24);
+    # 576 leave 36 to spare, and the refloss bench checks that lock is high when REF stops
+    boot_edges, boot_period = (576, 0.06e-9) if lock_boot else (BOOT_EDGES, BOOT_PERIOD)
+    t_boot = 0.7e-9 + (boot_edges + 1) * boot_period
+    if lock_boot and not t_boot < t_sw:
+        raise SimError(f"the lock boot ends at {t_boot:.4g} s, not before t_sw = {t_sw:.4g} s")
     if not COSIM.exists():
         raise SimError(f"{COSIM} is missing: run 'make cosim' first")
     cfg = cfg_bits(n=n, band=band, trim=trim, aid=aid, direct=direct)
@@ -472,9 +483,9 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
             raise SimError(f"ref_stop at {t_hold!r} s is not 1 ns after t_sw and inside the clock's "
                            f"{'high' if level else 'low'} part: REF would stop with a step")
         bref = f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : time < {t_hold:.6g} ? v(refc) : {vdd * level:.6g}"
-    boot = " ".join(f"{0.7e-9 + k * BOOT_PERIOD:.4g} 0 {0.7e-9 + k * BOOT_PERIOD + 20e-12:.4g} {vdd} "
-                    f"{0.7e-9 + (k + 0.5) * BOOT_PERIOD:.4g} {vdd} {0.7e-9 + (k + 0.5) * BOOT_PERIOD + 20e-12:.4g} 0"
-                    for k in range(BOOT_EDGES))
+    boot = " ".join(f"{0.7e-9 + k * boot_period:.6g} 0 {0.7e-9 + k * boot_period + 20e-12:.6g} {vdd} "
+                    f"{0.7e-9 + (k + 0.5) * boot_period:.6g} {vdd} {0.7e-9 + (k + 0.5) * boot_period + 20e-12:.6g} 0"
+                    for k in range(boot_edges))
     lines = [f"* whole PLL, N = {n}, band {band}, trim {trim}, aid {int(bool(aid))}, direct {int(bool(direct))}",
              e["header"], e["netlist"],
              f".include {STDCELLS}",
@@ -491,9 +502,9 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
              "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers;",
              "* its REF and FB inputs get the boot burst first, then the buffered REF and FB",
              "xfbbuf fbb fb vddd 0 sg13g2_buf_1",
-             f"vboot boot 0 pwl(0 0 {boot} {T_BOOT:.4g} 0)",
-             f"blref refl 0 v = time < {T_BOOT:.6g} ? v(boot) : v(ref)",
-             f"blfb fbl 0 v = time < {T_BOOT:.6g} ? v(boot) : v(fbb)",
+             f"vboot boot 0 pwl(0 0 {boot} {t_boot:.6g} 0)",
+             f"blref refl 0 v = time < {t_boot:.6g} ? v(boot) : v(ref)",
+             f"blfb fbl 0 v = time < {t_boot:.6g} ? v(boot) : v(fbb)",
              "* reset: a falling edge at 0.1 ns resets the logic (its flops start at 0, so reset needs an edge);",
              "* then the host's write strobe at 0.5 ns loads N, band, trim and the mode",
              f"vrst rsts 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
@@ -514,9 +525,10 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     for d in DOUT:
         if d not in STATUS:
             lines.append(f"x{d}buf {d} {d}_a vddd 0 sg13g2_buf_1")
+    lines.append("xlimbuf lim lock_a vddd 0 sg13g2_buf_1   $ LIM: the logic's lock, the PFD's pulse limit")
     lines += [
         "xcore vdd 0 ref clkout fb b0 b1 b2 b3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 trim0 trim1 trim2 pre0 pre1 hold "
-        "fcup fcdn vctrl " + ("pll_core_behav" if behav else "pll_core"),
+        "fcup fcdn vctrl lim " + ("pll_core_behav" if behav else "pll_core"),
         "cload clkout 0 100f",
         f".ic v(vctrl)={v_vctrl:.5f} v(xcore.vc)={v_vc:.5f}"
         + ("" if behav else f" v(xcore.xring.{RING_KICK})=0"),
@@ -533,7 +545,7 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
         # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
         f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
         f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold) v(pre0) "
-        "v(pre1) v(lock_a)",
+        "v(pre1) v(lock_a) v(lim) v(xcore.up) v(xcore.dn)",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

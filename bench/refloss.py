@@ -2,7 +2,9 @@
 
 Starts as the locked bench does: the lock band and the VCTRL of 800 MHz found on the oscillator path at the corner
 (refined to 0.02%), the whole deck started there (VC = VCTRL) with the logic in direct mode, the lock band and trim
-4 written and the lock aid disabled, FB lagging REF by 0.5 ns at the first comparison (one probe of FB's edges).
+4 written and the lock aid disabled, FB lagging REF by 0.5 ns at the first comparison (one probe of FB's edges);
+the logic's boot burst runs it on to LOCKED (core_deck's lock_boot), so `lock`, and with it the PFD's pulse limit
+(LIM), is high when REF stops, as in a loop that has held lock; the bench fails if it is not.
 REF runs three cycles and then stops; FB runs on. Two runs in parallel, a folder each: REF stuck low after its
 third cycle's falling edge (`low`), and REF stuck high after the rising edge that follows it (`high`).
 
@@ -10,6 +12,9 @@ The stop is REF's last falling edge, t_stop (at the core's REF pin, after the ki
 worse of the two:
   flag_fb_periods   FB periods (interpolated on FB's rising edges) from t_stop to the later of HOLD and PRE1 rising
                     at the core's pins with PRE0 low (the watchdog's bound: 9; rtl/pll_wd.sv);
+  dn_pulse_max_ns, dn_on_ns   the PFD's DN output (at the pump's input) from t_stop to the flag (to the record's end
+                    if no flag): its longest pulse and its pulses' summed width, at VDD/2 (the pulse limit bounds
+                    the first; without it DN stays on until the flag);
   over the ten whole FB periods after the stop (FB's first rising edge after t_stop to the eleventh):
     vctrl_min_mv, vctrl_max_mv   VCTRL's samples (ripple included);
     vctrl_final_mv               VCTRL's mean over the last 1.25 ns (about one ring period) of those ten periods;
@@ -109,6 +114,30 @@ def flag_fb_periods(fb_edges, t_stop, t_flag):
     return fb_phase(fb_edges, t_flag) - fb_phase(fb_edges, t_stop)
 
 
+def pulse_widths(t, v, half, t0, t1):
+    """Widths of a logic line's high pulses inside [t0, t1] (crossings of `half`; a pulse already high at t0 counts
+    from t0, one still high at t1 up to t1). Seconds, in order; [] when it stays low."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size != v.size or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t and v must be 1-D, of one length and finite")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window [{t0}, {t1}] is not inside the record [{t[0]}, {t[-1]}]")
+    rise = pm.crossings(t, v, half, "rise")
+    fall = pm.crossings(t, v, half, "fall")
+    edges = sorted([(x, 1) for x in rise if t0 < x < t1] + [(x, -1) for x in fall if t0 < x < t1])
+    out, start = [], (t0 if np.interp(t0, t, v) > half else None)
+    for x, kind in edges:
+        if kind > 0 and start is None:
+            start = x
+        elif kind < 0 and start is not None:
+            out.append(x - start)
+            start = None
+    if start is not None:
+        out.append(t1 - start)
+    return out
+
+
 def window_mean(t, v, t0, t1):
     """Mean of v over [t0, t1] on a uniform grid of 200 points (interpolated), the window inside the record."""
     if not (t[0] <= t0 < t1 <= t[-1]):
@@ -183,7 +212,7 @@ def one_run(e, cfg, t_sw, level):
     deck = pb.core_deck(sub, ref_delay=ref_delay, t_stop=t_end, save="refloss.txt", t_sw=t_sw,
                         ref_stop=(t_hold, level), **cfg["deck"])
     _, wall = pb.run(deck, "refloss", sub["dir"], minutes=15)
-    t, vecs = pm.read_wrdata(sub["dir"] / "refloss.txt", 12)
+    t, vecs = pm.read_wrdata(sub["dir"] / "refloss.txt", 15)
     ref, fb, vctrl, clk = vecs[0], vecs[1], vecs[2], vecs[5]
     fcup, fcdn, hold, pre0, pre1 = vecs[6], vecs[7], vecs[8], vecs[9], vecs[10]
     half = e["vdd"] / 2
@@ -204,6 +233,12 @@ def one_run(e, cfg, t_sw, level):
     for line, v in (("FCUP", fcup), ("FCDN", fcdn)):
         if np.any(v[t >= t_sw] > half):
             raise pb.SimError(f"{name}: the logic raised {line} (the aid is disabled)")
+    # REF stops in LOCKED: the logic's lock, and the PFD's LIM from it, high from t_sw to the stop
+    lock, lim = vecs[11], vecs[12]
+    for line, v in (("lock", lock), ("LIM", lim)):
+        if np.any(v[before] < half):
+            raise pb.SimError(f"{name}: {line} is low before REF stops: the logic is not in LOCKED (the lock boot "
+                              "fell short)")
     # the flag: HOLD and PRE1 rising at the core with PRE0 low (the VMID preset)
     t_hold_up, t_pre1_up = line_rise(t, hold, half, t_stop), line_rise(t, pre1, half, t_stop)
     r["flag"] = None
@@ -216,6 +251,8 @@ def one_run(e, cfg, t_sw, level):
         r["flag"] = flag_fb_periods(fb_edges, t_stop, t_flag)
         r["flag_last_edge"] = flag_fb_periods(fb_edges, t_last, t_flag)
         r["t_flag"] = t_flag
+    t_dn_end = r["t_flag"] if r["flag"] is not None else float(t[-1])
+    r["dn"] = pulse_widths(t, vecs[14], half, t_stop, t_dn_end)
     clk_edges = pm.crossings(t, clk, half, "rise")
     r["v"] = vctrl_stats(t, vctrl, t_stop, t_stop, ten[-1])
     r["f"] = clkout_per_fb(clk_edges, ten)
@@ -248,7 +285,7 @@ def main():
     print(f"band_f_lo_mhz = {f_lo / 1e6:.2f}")
     print(f"band_f_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"band_f_hi_mhz = {f_hi / 1e6:.2f}")
-    deck = dict(n=N, band=band, trim=TRIM, v_vc=v_lock, v_vctrl=v_lock, aid=False, direct=True)
+    deck = dict(n=N, band=band, trim=TRIM, v_vc=v_lock, v_vctrl=v_lock, aid=False, direct=True, lock_boot=True)
     t_sw, t_fb = pb.fb_timing(e, **deck)
     cfg = {"deck": deck, "t_fb": t_fb}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -264,6 +301,9 @@ def main():
         else:
             print(f"flag_fb_periods_{s} = {r['flag']:.2f}")
             print(f"flag_fb_periods_last_edge_{s} = {r['flag_last_edge']:.2f}")
+        print(f"dn_pulses_{s} = {len(r['dn'])}")
+        print(f"dn_pulse_max_{s}_ns = {max(r['dn'], default=0.0) * 1e9:.3f}")
+        print(f"dn_on_{s}_ns = {sum(r['dn']) * 1e9:.3f}")
         v, rv = r["v"], r["run_v"]
         print(f"vctrl_stop_{s}_mv = {v['start'] * 1e3:.1f}")
         print(f"vctrl_min_{s}_mv = {v['min'] * 1e3:.1f}")
@@ -286,6 +326,8 @@ def main():
     flags = [r["flag"] for r in runs]
     if all(f is not None for f in flags):
         print(f"flag_fb_periods = {max(flags):.2f}")
+    print(f"dn_pulse_max_ns = {max(max(r['dn'], default=0.0) for r in runs) * 1e9:.3f}")
+    print(f"dn_on_ns = {max(sum(r['dn']) for r in runs) * 1e9:.3f}")
     print(f"vctrl_min_mv = {min(r['v']['min'] for r in runs) * 1e3:.1f}")
     print(f"vctrl_max_mv = {max(r['v']['max'] for r in runs) * 1e3:.1f}")
     print(f"vctrl_move_mv = {max(r['v']['move'] for r in runs) * 1e3:.1f}")

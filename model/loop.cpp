@@ -57,7 +57,23 @@ void Loop::apply(bool first) {
     Pfd::Events ev;
     pfd_.reset(t_, p_, ev);
     pump_events(ev);
+  } else if (!first && o_.lock != old.lock) {
+    // the PFD's pulse limit follows lock: rising, it times a pulse on now from here; falling, a cut pulse resumes
+    Pfd::Events ev;
+    if (o_.lock && pfd_.state != 0) push(t_ + PFD_LIMIT, LIMIT, double(pfd_.pulse));
+    if (!o_.lock) pfd_.unlimit(t_, p_, ev);
+    pump_events(ev);
   }
+}
+
+// An edge into the PFD; a pulse it begins while lock is high is cut PFD_LIMIT after the pump starts.
+void Loop::pfd_edge(bool is_ref) {
+  if (o_.pre || o_.pfd_hold) return;
+  Pfd::Events ev;
+  long before = pfd_.pulse;
+  pfd_.edge(is_ref, t_, filt_.vctrl, o_.trim, pump_, ev);
+  pump_events(ev);
+  if (o_.lock && pfd_.pulse != before) push(t_ + p_.pfd_delay + PFD_LIMIT, LIMIT, double(pfd_.pulse));
 }
 
 void Loop::pump_events(Pfd::Events& ev) {
@@ -255,11 +271,7 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
       if (!ref_high_) {
         ref_edges.push_back(t_ - t_ref0_);
         samples.push_back({t_ - t_ref0_, filt_.vctrl, filt_.vc, o_});
-        if (!(o_.pre || o_.pfd_hold)) {
-          Pfd::Events ev;
-          pfd_.edge(true, t_, filt_.vctrl, o_.trim, pump_, ev);
-          pump_events(ev);
-        }
+        pfd_edge(true);
         top_->ref_clk = 1;
         eval();
         apply();
@@ -291,11 +303,7 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
         double tr = t_ - t_ref0_;
         if (tr >= hooks.fb_stop_from && tr < hooks.fb_stop_to) break;   // divider output held low
         fb_edges.push_back(tr);
-        if (!(o_.pre || o_.pfd_hold)) {
-          Pfd::Events ev;
-          pfd_.edge(false, t_, filt_.vctrl, o_.trim, pump_, ev);
-          pump_events(ev);
-        }
+        pfd_edge(false);
         top_->fb_clk = 1;
         eval();
         apply();
@@ -318,6 +326,12 @@ void Loop::run(double t_stop_rel, const std::function<bool(const Loop&)>& stop) 
         eval();
         apply();
         break;
+      case LIMIT: {                                  // the pulse limit's end, if its pulse is still on
+        Pfd::Events ev;
+        if (o_.lock) pfd_.limit(long(e.val), t_, ev);
+        pump_events(ev);
+        break;
+      }
       default:
         break;
     }

@@ -48,7 +48,7 @@ struct Hooks {
   // that level, on the grid shifted by ref_shift periods (REF rising at t_ref0 + (k + ref_shift) T from then on).
   // While stopped no REF edge reaches the logic or the PFD; FB runs on, and the PFD and filter act on the logic's
   // outputs as at any time (an FB edge that no REF edge follows leaves the PFD's DN flop set: the pump sinks Icp
-  // until the logic holds the PFD).
+  // until the logic holds the PFD, or for PFD_LIMIT while lock is high).
   double ref_stop_from = INF, ref_stop_to = INF;
   int ref_stop_level = 0;
   double ref_shift = 0;
@@ -109,7 +109,7 @@ class Loop {
     double val;
     bool operator>(const Event& e) const { return t > e.t || (t == e.t && seq > e.seq); }
   };
-  enum { PUMP, FB_RISE, FB_FALL, WRITE_ON, WRITE_OFF };
+  enum { PUMP, FB_RISE, FB_FALL, WRITE_ON, WRITE_OFF, LIMIT };
 
   const Params& p_;
   Oscillator osc_;
@@ -139,6 +139,7 @@ class Loop {
   void init_analog(double v0, double phase_s);
   bool substep(double t1);
   void pump_events(Pfd::Events& ev);
+  void pfd_edge(bool is_ref);
   void ref_stop(double t_edge);
   double scale(double t) const;
   double vscale(double t, double v) const;

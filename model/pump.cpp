@@ -21,9 +21,16 @@ void Pfd::edge(bool is_ref, double t, double v, int trim, const Pump& pump, Even
     state = is_ref ? +1 : -1;
     t_first = t;
     i_first = state * pump.icp(v, trim);
+    ++pulse;
+    limited = false;
     out.push_back({t + p.pfd_delay, i_first});
   } else if ((state > 0) == is_ref) {
     // a second edge of the input that already set its flop: nothing changes
+  } else if (limited) {
+    // the pulse was cut: both flops reset with the pump off, no further charge
+    reset_until = t + p.pfd_reset;
+    state = 0;
+    limited = false;
   } else {
     double phase = is_ref ? t_first - t : t - t_first;       // t_FB - t_REF
     double q = pump.charge(phase, v, trim);
@@ -35,7 +42,20 @@ void Pfd::edge(bool is_ref, double t, double v, int trim, const Pump& pump, Even
   }
 }
 
+void Pfd::limit(long id, double t, Events& out) {
+  if (state == 0 || id != pulse || limited) return;    // the pulse it was armed for ended, or is cut already
+  limited = true;
+  out.push_back({t, 0.0});
+}
+
+void Pfd::unlimit(double t, const Params& p, Events& out) {
+  if (state == 0 || !limited) return;
+  limited = false;
+  out.push_back({t + p.pfd_delay, i_first});
+}
+
 void Pfd::reset(double t, const Params& p, Events& out) {
   if (state != 0) out.push_back({t + p.pfd_delay, 0.0});
   state = 0;
+  limited = false;
 }

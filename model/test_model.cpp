@@ -203,6 +203,33 @@ int main() {
       near(q, pu.charge(ph, 0.575, 4), 1e-9, "PFD delivers q(p) whole, p = " + std::to_string(ph * 1e12) + " ps");
       near(ev.front().first, t0 + p.pfd_delay, 1e-12, "pump starts pfd_delay after the first edge");
     }
+    // the pulse limit (RV-10): an FB edge with no REF edge for 20 ns, cut at PFD_LIMIT after the pump started,
+    // delivers -icp PFD_LIMIT (25 uA x 4.3 ns = -107.5 fC at VMID, trim 4) and the late REF edge adds nothing; a
+    // limit armed for an earlier pulse is ignored
+    {
+      Pfd pfd;
+      Pfd::Events ev;
+      double t0 = 1e-6;
+      pfd.edge(false, t0, 0.575, 4, pu, ev);
+      long id = pfd.pulse;
+      pfd.limit(id - 1, t0 + 1e-9, ev);                                  // stale: nothing
+      check(ev.size() == 1 && !pfd.limited, "a limit armed for another pulse leaves the pulse on");
+      pfd.limit(id, t0 + p.pfd_delay + PFD_LIMIT, ev);
+      pfd.edge(true, t0 + 20e-9, 0.575, 4, pu, ev);                     // the partner, late
+      double q = 0;
+      for (size_t i = 0; i + 1 < ev.size(); ++i) q += ev[i].second * (ev[i + 1].first - ev[i].first);
+      check(ev.size() == 2 && ev.back().second == 0 && pfd.state == 0, "a cut pulse: the pump off, both flops reset");
+      near(q, -pu.icp(0.575, 4) * PFD_LIMIT, 1e-9, "a cut DN pulse delivers -icp PFD_LIMIT");
+      near(q, -25e-6 * 4.3e-9, 1e-9, "... -107.5 fC by hand (icp 25 uA at VMID)");
+      // a pulse ended by its partner before the limit: the limit finds it gone
+      Pfd pf2;
+      Pfd::Events e2;
+      pf2.edge(true, t0, 0.575, 4, pu, e2);
+      pf2.edge(false, t0 + 250e-12, 0.575, 4, pu, e2);
+      size_t n = e2.size();
+      pf2.limit(pf2.pulse, t0 + p.pfd_delay + PFD_LIMIT, e2);
+      check(e2.size() == n && !pf2.limited, "a pulse that ended before its limit is left alone");
+    }
   }
 
   // ---- lock time (as bench/pllmeas.py lock_time) ---------------------------------------------------------------

@@ -1,15 +1,16 @@
 * pll_core: the PLL's analog core, the ten leaf cells wired as in the architecture's block diagram.
 * Decks .include this file; sign-off lists only the leaves (a listed parent would hide its children).
-* Ports: supplies, REF in, CLKOUT and FB out, and the control lines that pll_ctrl drives through kit buffers.
+* Ports: supplies, REF in, CLKOUT and FB out, and the control lines that pll_ctrl drives through kit buffers (LIM:
+* its lock, the PFD's pulse limit).
 .subckt pll_core VDD VSS REF CLKOUT FB B0 B1 B2 B3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 TRIM0 TRIM1 TRIM2
-+ PRE0 PRE1 HOLD FCUP FCDN VCTRL
++ PRE0 PRE1 HOLD FCUP FCDN VCTRL LIM
 xbias IB_VI IB_CP VLO VMID VHI VDD VSS pll_bias
 xvi VCTRL IB_VI VBP VBN IREF_CP VDD VSS pll_vi
 xring VBP VBN B0 B1 B2 B3 PH VDD VSS pll_ring
 xbuf PH CLKOUT CKD VDD VSS pll_buf
 xdiv CKD MC CK23 VDD VSS pll_div23
 xsw CK23 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 FB MC VDD VSS pll_swallow
-xpfd REF FB PRE HOLD UP UPN DN DNN VDD VSS pll_pfd
+xpfd REF FB PRE HOLD LIM UP UPN DN DNN VDD VSS pll_pfd
 xcp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS pll_cp
 xfc FCUP FCDN PRE IREF_CP VC VDD VSS pll_fcpump
 xlf VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS pll_lf

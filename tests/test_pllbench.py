@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,6 +217,34 @@ def test_core_deck_wires_pll_core_by_its_ports(tmp_path, monkeypatch):
     assert "xlockbuf" not in deck
     # VC and VCTRL start apart, as asked
     assert ".ic v(vctrl)=0.61000 v(xcore.vc)=0.55000" in deck
+    # the PFD's pulse limit: LIM is the logic's lock (not HOLD's or another line's) through a kit buffer
+    assert nodes["LIM"] == "lim" and "xlimbuf lim lock_a vddd 0 sg13g2_buf_1" in deck
+    wr = next(line for line in deck.splitlines() if line.startswith("wrdata "))
+    assert wr.split()[-4:] == ["v(lock_a)", "v(lim)", "v(xcore.up)", "v(xcore.dn)"]
+
+
+def test_core_deck_lock_boot_runs_the_logic_to_lock_before_t_sw(tmp_path, monkeypatch):
+    fake = tmp_path / "cosim.so"
+    fake.write_text("")
+    monkeypatch.setattr(pb, "COSIM", fake)
+    kw = dict(n=16, band=5, trim=4, v_vc=0.55, v_vctrl=0.61, ref_delay=60e-9, t_stop=300e-9, save="x.txt",
+              aid=False, direct=True, t_sw=52e-9)
+
+    def boot(deck):
+        line = next(ln for ln in deck.splitlines() if ln.startswith("vboot "))
+        pts = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()]
+        rises = [t for (t, v), (_, v0) in zip(zip(pts[2::2], pts[3::2]), zip(pts[0::2], pts[1::2])) if v > v0]
+        t_end = float(re.search(r"blref refl 0 v = time < (\S+) \?", deck).group(1))
+        return rises, t_end
+    rises, t_end = boot(pb.core_deck(fake_env(tmp_path), **kw))
+    assert len(rises) == pb.BOOT_EDGES and t_end == pytest.approx(pb.T_BOOT)
+    rises, t_end = boot(pb.core_deck(fake_env(tmp_path), lock_boot=True, **kw))
+    # two windows of 256 REF periods and the write's own periods: 576 edges, 0.06 ns apart, over by 35.3 ns
+    assert len(rises) == 576 and np.diff(rises) == pytest.approx(0.06e-9, rel=1e-3)
+    assert t_end == pytest.approx(0.7e-9 + 577 * 0.06e-9) and t_end < kw["t_sw"]
+    kw["t_sw"] = 30e-9                                  # the run proper would start inside the boot
+    with pytest.raises(pb.SimError, match="lock boot"):
+        pb.core_deck(fake_env(tmp_path), lock_boot=True, **kw)
 
 
 def test_core_deck_refuses_without_the_cosim(tmp_path, monkeypatch):

@@ -162,3 +162,23 @@ def test_core_deck_stops_ref_only_when_asked(tmp_path, monkeypatch):
     for bad in [(128e-9, 0), (118e-9, 1), (113.5e-9, 0), (50e-9, 0), (118e-9, 2), (118e-9, True), "x"]:
         with pytest.raises(pb.SimError):
             pb.core_deck(e, ref_stop=bad, **kw)
+
+
+def test_pulse_widths_of_a_limited_and_a_held_dn():
+    # one DN pulse of 4.3 ns after the stop (the limit), and the old case: DN held from 75 ns to the flag at 160 ns
+    dn = square(T, [75e-9], [79.3e-9])
+    assert rl.pulse_widths(T, dn, HALF, 70e-9, 160e-9) == pytest.approx([4.3e-9], abs=2e-12)
+    held = square(T, [75e-9], [])
+    assert rl.pulse_widths(T, held, HALF, 70e-9, 160e-9) == pytest.approx([85e-9], abs=2e-12)
+    # a reset pulse at the stop's own edge and one already high at the window's start count, each with its width
+    two = square(T, [69.9e-9, 95e-9], [70.2e-9, 99e-9])
+    assert rl.pulse_widths(T, two, HALF, 70e-9, 160e-9) == pytest.approx([0.2e-9, 4e-9], abs=2e-12)
+    assert rl.pulse_widths(T, np.zeros_like(T), HALF, 70e-9, 160e-9) == []
+    with pytest.raises(ValueError):                    # the window outside the record, or inverted
+        rl.pulse_widths(T, dn, HALF, 70e-9, 300e-9)
+    with pytest.raises(ValueError):
+        rl.pulse_widths(T, dn, HALF, 160e-9, 70e-9)
+    with pytest.raises(ValueError):                    # garbled
+        bad = dn.copy()
+        bad[10] = np.nan
+        rl.pulse_widths(T, bad, HALF, 70e-9, 160e-9)

@@ -6,7 +6,7 @@
 * measured lag and to the divider's measured delay.
 * Bias, V-to-I, PFD, pumps and loop filter stay transistors. B0..B3 and NDIV0..4 are taken for the fit, unused here.
 .subckt pll_core_behav VDD VSS REF CLKOUT FB B0 B1 B2 B3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 TRIM0 TRIM1 TRIM2
-+ PRE0 PRE1 HOLD FCUP FCDN VCTRL
++ PRE0 PRE1 HOLD FCUP FCDN VCTRL LIM
 xbias IB_VI IB_CP VLO VMID VHI VDD VSS pll_bias
 xvi VCTRL IB_VI VBP VBN IREF_CP VDD VSS pll_vi
 * The tuning path's lag (RV-8): the ring follows VCTRL through the V-to-I, VBP's gate load and its rail; here one
@@ -22,7 +22,7 @@ adac [fb_d] [fbb] behav_dac
 * (2.4 times the run time in a 0.6 us trial), and the settling run reads REF, FB, VCTRL and VC only.
 rclkout CLKOUT VSS 10k
 xfbbuf FB fbb VDD VSS sg13g2_buf_2
-xpfd REF FB PRE HOLD UP UPN DN DNN VDD VSS pll_pfd
+xpfd REF FB PRE HOLD LIM UP UPN DN DNN VDD VSS pll_pfd
 xcp UP UPN DN DNN IREF_CP IB_CP TRIM0 TRIM1 TRIM2 VCTRL VDD VSS pll_cp
 xfc FCUP FCDN PRE IREF_CP VC VDD VSS pll_fcpump
 xlf VCTRL VC VLO VMID VHI PRE0 PRE1 PRE VDD VSS pll_lf

@@ -250,13 +250,18 @@ unless a line says otherwise; the run is named where one made the figure.
   write a deck without build/cosim/pll_ctrl_cosim.so; in a working tree it passed, but `make test` runs the unit
   tests before `make cosim`, and the first clean-clone CI run of commit 8ae6eaf stopped there. Fix: the test names a
   stand-in file, as tests/test_pllbench.py does.
-- **A stopped REF moves VCTRL out of W before any flag (open; RV-10).** In lock, the first FB edge with no REF edge
-  sets the PFD's DN and nothing resets it: the pump sinks Icp through R, a 315-350 mV step within R C2 = 11 ns, and
-  C1 slews on until the watchdog holds the PFD (within 9 FB periods). Model (logic bench): VCTRL 0.163 V from a
-  0.585 V lock point; transistors (refloss bench, tt): 260 mV from 680 mV, CLKOUT 645 MHz against the band's 675 MHz
-  at W's floor. After the flag the preset holds VCTRL at VMID, inside W. No logic can act before the missing edge is
-  due, so the fix owed is analog: a bound on an unmatched PFD pulse in lock. Rows refloss_vctrl_lo and
-  refloss_clkout_lo and the logic bench's listed misses stay on the pending list (docs/attempts/refloss_vctrl_lo-1.md).
+- **A stopped REF moved VCTRL out of W before any flag (fixed; RV-10).** In lock, the first FB edge with no REF edge
+  set the PFD's DN and nothing reset it: the pump sank Icp through R, a 315-350 mV step within R C2 = 11 ns, and C1
+  slewed on until the watchdog held the PFD (within 9 FB periods). Model (logic bench): VCTRL 0.163 V from a 0.585 V
+  lock point; transistors (refloss bench, tt, CI run of commit 73d11ee): 233 mV from 643 mV, CLKOUT 42 MHz under the
+  band's frequency at W's floor. No logic can act before the missing edge is due (docs/attempts/refloss_vctrl_lo-1.md).
+  Fix: a pulse limit in pll_pfd, on while the logic's lock is high (a new port LIM, driven from `lock`): a flop set
+  for T_LIM (an RC of rppd and MIM, 4.3 ns at tt, 3.3-5.9 ns over corners and -40..125 C) turns its output off and
+  stays set, so a lost REF gives one DN pulse of T_LIM and a late partner edge adds no charge (the net charge
+  saturates with its sign; no flat range). Transistors, refloss bench at tt (`signoff sim signoff/pll.toml refloss
+  --corner tt`, 2026-12-24; extracted pump and ring, slower view): one DN pulse of 4.35 ns, VCTRL 643 -> 540 mV,
+  CLKOUT's margin +97.3 MHz above the band's floor; logic bench: VCTRL 0.519-0.585 V, inside W. With the limit off
+  (outside LOCKED) the PFD is the same circuit with one series device a pull-up (its reset pulse within 4 ps).
 - **LOST could hang with FB stopped as well (fixed before commit).** The first LOST state left only when the
   watchdog, on FB, let go: a REF that stopped and then an FB that stopped while it was left the logic in LOST after
   REF came back, through host writes, until reset (logic bench, found by its author). Fix: LOST runs monitor windows,
@@ -269,6 +274,20 @@ unless a line says otherwise; the run is named where one made the figure.
   sent round LOST by false flags during their searches. Fix: a 4-bit Gray count of REF falling edges, which reads
   still only when FB's period is a multiple of 16 REF periods (FB at 3.1 MHz or below); both cases pass again, and
   the sequencer test holds FB at f_ref / 2 and 3.9 f_ref with no flag.
+- **The watchdog's flag reached the sequencer's state unsynchronised (fixed; RV-17).** pll_seq masked a window's done
+  with `lost`, an FB flop, on the argument that it moves only while REF stands. A stop that ends just as the watchdog
+  counts it (REF's first falling edge after it just misses the sample at FB edge 7) raises `lost` at FB edge 9, with
+  REF running again: the mask then met the state, the counters and cnt_start inside a setup window. Fix: the
+  sequencer reads lost_ref (two flops) alone; pll_cnt finds a stop from the step between its own synchronised
+  samples (6 or more FB edges: the window begun again; 4 or 5: its done held back 32 REF periods until lost_ref can
+  have arrived), and the FB-REF crossings are bounded at 2.5 ns for the step's margins. Sequencer test: 168 stops of
+  6 to 11 FB periods in LOCKED and 20 in a search or calibration window, no window counting a stop taken (the old RTL
+  took one in a 6-FB-period stop: count 262, mon); flow bench 37,221 um2, setup +1.832 ns.
+- **A loss of REF in HOLD discarded HOLD's outcome (fixed; RV-18).** HOLD's branch cleared hold_direct and hold_fail
+  (and counted a try that was not the last) in the same period that LOST's entry overrode its next state, so the way back through HOLD
+  went to PRESET: a pending direct write became a new search, a due CALFAIL another try. Fix: HOLD clears its flags
+  and counts the try only when it is left for a state other than LOST. Sequencer test: REF lost in HOLD with a direct
+  write pending (ACQ with the written band 7 and trim 5) and with the try count at its last (CALFAIL), 3 runs each.
 
 ## Loop and benches
 
