@@ -102,13 +102,20 @@ include model/model.mk
 
 # The README's test command: the unit tests, the RTL's tests, the model's tests, the builds that the benches use
 # (made here once, so that benches running side by side never build them at the same time), the whole sign-off
-# run, each bench run's wall time, and the pending list; each step in order, its wall time printed after it, and
-# the first that fails stops the run.
+# run, each bench run's wall time, and the pending list; each step in order, its wall time and CPU time (user and
+# system, children included: GNU time, Debian's package `time`) printed after it, then the whole run's; the first
+# that fails stops the run.
 TEST_STEPS := unit test-rtl test-model cosim model logic layout extract signoff times pending
+STEP_TIME  := /usr/bin/time -f "%e %U %S" -o build/step_time.txt
 test:
-	@for s in $(TEST_STEPS); do t=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$s || { echo "---- step $$s failed after $$(( $$(date +%s) - t )) s"; exit 1; }; \
-	  echo "---- step $$s: $$(( $$(date +%s) - t )) s"; done
+	@mkdir -p build; t0=$$(date +%s); u0=0; for s in $(TEST_STEPS); do \
+	  $(STEP_TIME) $(MAKE) --no-print-directory $$s; rc=$$?; \
+	  set -- $$(tail -n 1 build/step_time.txt); w=$$1; u=$$2; y=$$3; \
+	  case "$$w$$u$$y" in *[!0-9.]*|"") echo "---- step $$s: its time was not read (build/step_time.txt)"; exit 1;; esac; \
+	  u0=$$(echo "$$u0 $$u $$y" | awk '{printf "%.1f", $$1 + $$2 + $$3}'); \
+	  echo "---- step $$s: $$w s wall, $$u s user + $$y s system CPU (children included)"; \
+	  if [ $$rc -ne 0 ]; then echo "---- step $$s failed"; exit 1; fi; done; \
+	  echo "---- all steps: $$(( $$(date +%s) - t0 )) s wall, $$u0 s CPU ($$(echo $$u0 | awk '{printf "%.1f", $$1 / 60}') CPU-minutes)"
 
 unit:
 	python3 -m pytest -q tests

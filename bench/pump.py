@@ -18,6 +18,11 @@ At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with 
 5. the ripple on VCTRL in lock: PFD, pump and pll_lf free, REF and FB at the slower view's zero crossing for 8 REF
    cycles; its component at f_ref over the last 4 (a straight drift taken out) gives
    spur_dbc = 20 log10(Kvco A1 / (2 f_ref)) (narrow-band FM).
+A mismatch sample (signoff's samples of rows spe_pump and ref_spur, the only rows that take samples) runs what
+those two rows read and nothing else: 1., the sweep over the phases that can hold the crossing the row allows
+(pumpchar.ZERO_PHASES: +-100 ps in the full sweep's 25 ps steps, so the crossing reads as the full sweep's) in both
+views, and 5.; it prints the spe, lock and spur lines and no slope, dead zone, held currents or IS (the nominal run's
+rows). A sample's crossing outside +-100 ps fails the run, as it would fail the row.
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -103,6 +108,39 @@ def worse(per_view):
             "deadzone_ps": max(f["deadzone_ps"] for f in figs)}
 
 
+def sample_main(e, seed, nets, lead, band, v_lock, kvco, seen, start):
+    """A mismatch sample: the crossing in each view and the ripple at the lead view's; spe and spur lines."""
+    def lead_view():
+        r = pc.zero_sweep(e, v_lock, TRIM, tag="zero" if lead == ONE else f"zero_{lead}")
+        return r, pc.ripple(e, v_lock, r["zero"], TRIM)
+
+    others = [lambda v=v: pc.zero_sweep(dict(e, netlist=nets[v]), v_lock, TRIM, tag=f"zero_{v}")
+              for v in nets if v != lead]
+    (r, (a1, drift)), *rest = side_by_side([lead_view, *others])
+    sweeps = dict(zip(nets, [r, *rest]))
+    zeros = {v: _number(s["zero"], f"zero crossing of view {v}") * 1e12 for v, s in sweeps.items()}
+    spe = max(zeros.values(), key=abs)
+    spur = pc.spur_dbc(kvco, a1, pb.F_REF)
+    print(f"mismatch_seed = {seed}")
+    print(f"views = {len(nets)}")
+    print(f"lock_settle_max_pct = {max(map(abs, seen)):.4f}")
+    print(f"lock_band = {band}")
+    print(f"v_lock_mv = {v_lock * 1e3:.1f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"spe_signed_ps = {spe:.2f}")
+    print(f"spe_ps = {abs(spe):.2f}")
+    if lead != ONE:
+        for v, z in zeros.items():
+            print(f"spe_{v}_ps = {abs(z):.2f}")
+            print(f"spe_signed_{v}_ps = {z:.2f}")
+            print(f"sweep_{v}_s = {sweeps[v]['seconds']:.1f}")
+    print(f"ripple_a1_uv = {a1 * 1e6:.3f}")
+    print(f"ripple_drift_mv_per_us = {drift * 1e-3:.3f}")
+    print(f"spur_dbc = {spur:.1f}")
+    print(f"sweep_s = {max(s['seconds'] for s in sweeps.values()):.1f}")
+    print(f"run_s = {time.time() - start:.1f}")
+
+
 def main():
     start = time.time()
     e = pb.env()
@@ -118,6 +156,8 @@ def main():
     kvco = pb.quad_slope(pts, [freqs[v] for v in pts], v_lock)
     if not kvco > 0:
         raise pb.SimError(f"Kvco {kvco:.4g} Hz/V: the frequency does not rise with VCTRL at the lock point")
+    if seed is not None:
+        return sample_main(e, seed, nets, lead, band, v_lock, kvco, seen, start)
 
     def lead_view():                                      # the lead view's sweep, then the ripple at its crossing
         r = pc.sweep(e, v_lock, TRIM, tag="sweep" if lead == ONE else f"sweep_{lead}")
@@ -132,8 +172,6 @@ def main():
     row = worse(per_view)
     mism = max(abs(iu - idn) / (0.5 * (iu + idn)) for iu, idn in held.values())
     spur = pc.spur_dbc(kvco, a1, pb.F_REF)
-    if seed is not None:
-        print(f"mismatch_seed = {seed}")
     print(f"views = {len(nets)}")
     print(f"lock_settle_max_pct = {max(map(abs, seen)):.4f}")
     print(f"lock_band = {band}")

@@ -149,10 +149,11 @@ def _bits(trim):
     return [(trim >> i) & 1 for i in range(3)]
 
 
-def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0, 0), fc_vc="vc"):
+def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0, 0), fc_vc="vc", lim=0):
     """The shared fixture: same instances, same order, in every deck. REF and FB are PWL sources (50 ps edges)
     through sg13g2_buf_1 cells (a buf_2 on FB once stalled ngspice at an FB edge); HOLD, TRIM and PRE from
-    sg13g2_buf_1 cells on DC levels (0 or 1), the lock aid's lines too, or on a source given as text (`fc`).
+    sg13g2_buf_1 cells on DC levels (0 or 1), the lock aid's lines too, or on a source given as text (`fc`); the
+    PFD's LIM (its pulse limit, the logic's lock) the same way, 0 or 1 or a source as text (`lim`).
     The pump's VCTRL pin is `vctrl_node`, pll_lf's is `lf_vctrl`; the 0 V meter joins them. pll_fcpump's VC pin
     is `fc_vc` (pll_lf's VC unless a deck meters it)."""
     vdd = e["vdd"]
@@ -165,6 +166,7 @@ def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0
              f"vp0s p0s 0 {vdd * pre[0]}", f"vp1s p1s 0 {vdd * pre[1]}",
              f"vfcus fcus 0 {fc[0] if isinstance(fc[0], str) else vdd * fc[0]}",
              f"vfcds fcds 0 {fc[1] if isinstance(fc[1], str) else vdd * fc[1]}",
+             f"vlims lims 0 {lim if isinstance(lim, str) else vdd * lim}",
              "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
              f"xvi {lf_vctrl} ib_vi vbp vbn iref_cp vdd 0 pll_vi",
              "xrefbuf ref refs vddd 0 sg13g2_buf_1",
@@ -177,7 +179,8 @@ def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0
              "xp1buf pre1 p1s vddd 0 sg13g2_buf_1",
              "xfcubuf fcup fcus vddd 0 sg13g2_buf_1",
              "xfcdbuf fcdn fcds vddd 0 sg13g2_buf_1",
-             "xpfd ref fb pre hold up upn dn dnn vdd 0 pll_pfd",
+             "xlimbuf lim lims vddd 0 sg13g2_buf_1",
+             "xpfd ref fb pre hold lim up upn dn dnn vdd 0 pll_pfd",
              f"xcp up upn dn dnn iref_cp ib_cp trim0 trim1 trim2 {vctrl_node} vdd 0 pll_cp",
              f"xfc fcup fcdn pre iref_cp {fc_vc} vdd 0 pll_fcpump",
              f"xlf {lf_vctrl} vc vlo vmid vhi pre0 pre1 pre vdd 0 pll_lf",
@@ -192,20 +195,24 @@ def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0
     return lines
 
 
-def sweep_plan():
-    """Edge times of the sweep deck: two warm-up cycles at zero phase, one cycle a phase, then UP held, DN held.
-    Returns (ref_edges, fb_edges, windows, t_up, t_dn, t_stop); windows[k] = (from, to) of phase k."""
+def sweep_plan(phases=None, held=True):
+    """Edge times of the sweep deck: two warm-up cycles at zero phase, one cycle a phase (PHASES unless `phases`),
+    then, with held, UP held and DN held. Returns (ref_edges, fb_edges, windows, t_up, t_dn, t_stop); windows[k] =
+    (from, to) of phase k; without held, t_up and t_dn are None and the run stops 5 ns after the last phase's cycle."""
+    phases = PHASES if phases is None else phases
     ref, fb, windows = [], [], []
     for k in range(2):
         ref.append(5e-9 + k * T_REF)
         fb.append(5e-9 + k * T_REF)
     t0 = 5e-9 + 2 * T_REF
-    for k, p in enumerate(PHASES):
+    for k, p in enumerate(phases):
         tk = t0 + k * T_REF
         ref.append(tk)
         fb.append(tk + p)
         windows.append((tk - 5e-9, tk + 15e-9))
-    t_up = t0 + len(PHASES) * T_REF
+    if not held:
+        return sorted(ref), sorted(fb), windows, None, None, t0 + len(phases) * T_REF + 5e-9
+    t_up = t0 + len(phases) * T_REF
     ref.append(t_up)                         # UP held: no FB edge for T_HELD
     fb.append(t_up + T_HELD)
     t_dn = t_up + 2 * T_REF
@@ -256,20 +263,31 @@ def grid_source(edges, before=0.1e-9, after=0.8e-9):
     return [f"vgrid grid 0 pwl(0 0 {body})", "rgrid grid 0 1k"]
 
 
-def sweep_deck(e, vctrl, trim, tstep="20p"):
+def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True):
+    """The sweep's deck over `phases` (PHASES unless given); with held, the held currents and the PFD's timing too."""
     vdd = e["vdd"]
-    ref, fb, windows, t_up, t_dn, t_stop = sweep_plan()
+    phases = PHASES if phases is None else phases
+    ref, fb, windows, t_up, t_dn, t_stop = sweep_plan(phases, held)
     lines = [f"* PFD and pump: net charge against phase, VCTRL held at {vctrl:.4f} V, trim {trim}"]
+    # the PFD's pulse limit on over the phases, as in lock (the logic's lock high), and off 5 ns before UP is held:
+    # the held currents are the pump's, not a PFD pulse (the limit would end them after about 4 ns)
+    if held:
+        t_off = t_up - 5e-9
+        lim = f"pwl(0 {vdd} {t_off:.6g} {vdd} {t_off + EDGE:.6g} 0)"
+    else:
+        lim = 1
     lines += fixture(e, ref=_pwl(ref, vdd, 7e-9), fb=_pwl(fb, vdd, 7e-9), trim=trim, vctrl_node="vctrl",
-                     lf_vctrl="vh")
+                     lf_vctrl="vh", lim=lim)
     lines += grid_source(ref + fb)
     lines += [f"vhold vh 0 {vctrl:.5f}", ".control", "set num_threads=1", f"option method={METHOD}",
               f"tran {tstep} {t_stop:.6g} 0 {TMAX}"] + END
     half = vdd / 2
-    for k, ((a, b), p) in enumerate(zip(windows, PHASES)):
+    for k, ((a, b), p) in enumerate(zip(windows, phases)):
         lines += [f"meas tran q{k} integ i(vmeter) from={a:.6g} to={b:.6g}",
                   f'echo "qcyc {k} {p:.4g} $&q{k}"']
-    k0 = PHASES.index(0.0)
+    if not held:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+    k0 = phases.index(0.0)
     tz = windows[k0][0]
     lines += [f"meas tran iup avg i(vmeter) from={t_up + 7e-9:.6g} to={t_up + 11e-9:.6g}",
               f"meas tran idn avg i(vmeter) from={t_dn + 7e-9:.6g} to={t_dn + 11e-9:.6g}",
@@ -286,11 +304,12 @@ def sweep_deck(e, vctrl, trim, tstep="20p"):
     return "\n".join(lines) + "\n"
 
 
-def parse_sweep(log, phases=None):
+def parse_sweep(log, phases=None, held=True):
     """(charges, Iup, Idn, PFD times) from a sweep deck's log: one `qcyc k phase q` line a phase, in order, one
     `icp` line (UP held, DN held: the meter's currents) and one `pfdt` line of six times. A missing, repeated,
     garbled or out-of-order line (a failed meas prints an empty field) is an error. `phases`: the deck's phases
-    (PHASES unless the log came from a deck with others, such as a recorded one)."""
+    (PHASES unless the log came from a deck with others, such as a recorded one). Without held (a deck of the
+    phases alone) the last three are None and no such line may be there."""
     phases = PHASES if phases is None else phases
     rows = pb.values(log, "qcyc")
     if len(rows) != len(phases) or any(len(r) != 3 for r in rows):
@@ -300,6 +319,10 @@ def parse_sweep(log, phases=None):
             raise pb.SimError(f"sweep: charge line {k} out of order")
     q = [r[2] for r in rows]
     icp = pb.values(log, "icp")
+    if not held:
+        if icp or pb.values(log, "pfdt"):
+            raise pb.SimError("sweep: held-current lines in a sweep of the phases alone")
+        return q, None, None, None
     pfdt = pb.values(log, "pfdt")
     if len(icp) != 1 or len(icp[0]) != 2 or len(pfdt) != 1 or len(pfdt[0]) != 6:
         raise pb.SimError("sweep: the held-current or PFD timing line is missing (a failed meas)")
@@ -327,6 +350,23 @@ def sweep(e, vctrl, trim=4, tag="sweep"):
             "seconds": secs}
 
 
+# A mismatch sample's rows read only the zero crossing (spe_pump) and the ripple there (ref_spur): the phases that
+# can hold the crossing the row allows (|p| <= 100 ps), in the full sweep's 25 ps steps, so the crossing reads as
+# the full sweep's (the same points either side of it), in 11 REF cycles of the full sweep's 22
+ZERO_PHASES = [k * 25e-12 for k in range(-4, 5)]
+
+
+def zero_sweep(e, vctrl, trim=4, tag="zero"):
+    """The net charge over ZERO_PHASES alone and its zero crossing: {"vctrl", "trim", "phases", "charges", "zero",
+    "seconds"}. A crossing outside +-100 ps (no sign change in the table) fails."""
+    log, secs = run_robust(lambda ts: sweep_deck(e, vctrl, trim, ts, ZERO_PHASES, held=False), f"{tag}_{trim}",
+                           e["dir"])
+    check_end(log, sweep_plan(ZERO_PHASES, held=False)[-1], tag)
+    q = parse_sweep(log, ZERO_PHASES, held=False)[0]
+    return {"vctrl": vctrl, "trim": trim, "phases": list(ZERO_PHASES), "charges": q,
+            "zero": zero_crossing(ZERO_PHASES, q), "seconds": secs}
+
+
 def icp_deck(e, vctrls, trims, tstep="20p"):
     """UP held for T_HELD, then DN held, at each VCTRL and trim: one short transient each."""
     vdd = e["vdd"]
@@ -334,7 +374,7 @@ def icp_deck(e, vctrls, trims, tstep="20p"):
     ref = _pwl([t_up, t_dn + T_HELD], vdd, 5e-9)
     fb = _pwl([t_up + T_HELD, t_dn], vdd, 5e-9)
     lines = ["* pump currents with UP held and with DN held"]
-    lines += fixture(e, ref=ref, fb=fb, trim=4, vctrl_node="vctrl", lf_vctrl="vh")
+    lines += fixture(e, ref=ref, fb=fb, trim=4, vctrl_node="vctrl", lf_vctrl="vh", lim=0)   # limit off: held
     lines += ["vhold vh 0 0.5", ".control", "set num_threads=1", "option method=trap"]
     for trim in trims:
         b = _bits(trim)
@@ -407,7 +447,7 @@ def ripple_deck(e, vctrl, phase, trim, cycles, tstep="20p"):
     t_stop = t0 + cycles * T_REF
     lines = [f"* ripple on VCTRL: PFD, pump and pll_lf, phase {phase * 1e12:.1f} ps, trim {trim}"]
     lines += fixture(e, ref=_pwl(ref, vdd, 7e-9), fb=_pwl(fb, vdd, 7e-9), trim=trim, vctrl_node="vctrl",
-                     lf_vctrl="vf")
+                     lf_vctrl="vf", lim=1)                    # in lock: the PFD's pulse limit on
     lines += grid_source(ref + fb)
     lines += [f".ic v(vf)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(vc)={vctrl:.5f}",
               ".control", "set num_threads=1", f"option method={METHOD}",

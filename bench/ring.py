@@ -34,7 +34,8 @@ V_RISE = 0.55                           # PH's threshold
 STEPS = 55                              # time steps a period, at least
 U_EST = 1.06                            # a period estimate's uncertainty: the step is for a period this much shorter
 RETRY_RISES = 15                        # a point not settled runs again this many rises longer, once
-WORKERS = 2                             # ngspice runs at once, one thread each
+WORKERS = 4                             # ngspice runs at once, one thread each: the four decks of the slower view's
+                                        # table, or the faster view's two and two of the slower's, side by side
 # period ratios from one VCTRL point to the next within a band (extracted ring, slower view, tt -40 C), for an
 # estimate where the band above is not in the same deck; and from one band to the next
 R_V = {(0.35, 0.40): 0.971, (0.40, 0.75): 0.835, (0.75, 0.80): 0.977, (0.35, 0.80): 0.793}
@@ -43,11 +44,11 @@ PROBE_STEP, PROBE_STOP = 30e-12, 20e-9  # a deck's first point: its period count
 
 
 def rises_wanted(band, temp):
-    """Rises a point's run holds. Bands with more of their caps switched in (higher codes) settle in fewer periods,
-    and every band in fewer when cold. Extracted ring at tt, the slower and the faster view: |settle_pct|
-    <= 0.05 by rise 24 / 26 in band 0, 20 / 21 in band 3, 17 in band 7 and 14 in band 15 at -40 C; by rise 29 / 32,
-    24 / 25, 20 and 16 at 125 C. This gives 29, 22, 20 and 18 at -40 C and 36, 27, 24 and 22 at 125 C."""
-    return math.ceil((15 + 42 / (3 + band)) * (1 + 0.0013 * (temp + 40)))
+    """Rises a point's run holds. From bench/ring.sp's one-node kick the last 11 rises read settled within 0.05%
+    (settle.py) from rise 13 / 12 / 14 / 13 in bands 0 / 3 / 7 / 15 at -40 C and from rise 17 / 16 / 15 / 14 at
+    125 C (extracted ring, slower view, tt, VCTRL 0.80 V; 0.35 V alike; 2026-12-24). This gives 21, 17, 16 and 16 at
+    -40 C and 26, 21, 20 and 19 at 125 C: two rises of margin or more; a point not settled runs again longer."""
+    return math.ceil((15 + 6 / (1 + band)) * (1 + 0.0013 * (temp + 40)))
 
 
 def circuit(text):
@@ -481,7 +482,7 @@ def env_run():
 
 
 def measure(e, runner=None):
-    """Every view's points, two decks at a time. Returns {view: {"table": {(band, VCTRL): Result}, "lock": (band,
+    """Every view's points, WORKERS decks at a time. Returns {view: {"table": {(band, VCTRL): Result}, "lock": (band,
     VCTRL), "push": [Result at 1.14 V, the corner's own, 1.26 V], "far": {(T, VDD): Result}, "reruns": n}}."""
     vw = [(v, pb.assemble(n, DUT, OTHERS)) for v, n in view_netlists(e["netlist"])]
     vdd, temp = e["vdd"], e["temp"]
@@ -496,7 +497,7 @@ def measure(e, runner=None):
         return {(p.band, p.vc): r for n in names for p, r in zip(done[n]["points"], done[n]["res"])}
 
     def fast_cand(done, netlist):
-        tab = table(done, ["fast_table"])
+        tab = table(done, fast_tables)
         f035, f080 = ({b: tab[b, v].f for b in bands} for v in (W_LO, W_HI))
         cand = candidates(f035, f080)
         if not cand:
@@ -519,12 +520,15 @@ def measure(e, runner=None):
         return out
 
     jobs, tables = [], {}
+    halves = [bands[:8], bands[8:]]
+    fast_tables = [f"fast_b{h[0]}_{h[-1]}" for h in halves]
     for view, netlist in vw:
         if view == "fast":
-            tables[view] = ["fast_table", "fast_cand"]
-            jobs += [("fast_table", [],
-                      lambda d, n=netlist: job("fast", n, table_points(bands, (W_LO, W_HI), vdd, temp), "fast_table")),
-                     ("fast_cand", ["fast_table"], lambda d, n=netlist: fast_cand(d, n)),
+            tables[view] = fast_tables + ["fast_cand"]
+            jobs += [(name, [], lambda d, n=netlist, h=h, name=name:
+                      job("fast", n, table_points(h, (W_LO, W_HI), vdd, temp), name))
+                     for h, name in zip(halves, fast_tables)]
+            jobs += [("fast_cand", fast_tables, lambda d, n=netlist: fast_cand(d, n)),
                      ("fast_push", ["fast_cand"], lambda d, n=netlist: at_lock(d, n, "fast", tables["fast"], "push"))]
         else:
             tables[view] = [f"{view}_b{c[0]}_{c[-1]}" for c in chunks]
@@ -536,7 +540,7 @@ def measure(e, runner=None):
     # a free worker takes the first job ready in this order: those that others wait on, then the tables, the fast
     # view's push last (beside the slower view's push and drift, which wait on every band)
     rank = {"fast_cand": 0, "slow_push": 1, "slow_drift": 1, "schematic_push": 1, "schematic_drift": 1,
-            "fast_table": 2, "fast_push": 9}
+            "fast_b0_7": 2, "fast_b8_15": 2, "fast_push": 9}
     jobs.sort(key=lambda j: rank.get(j[0], 3))
     done = run_jobs(jobs)
 

@@ -37,8 +37,9 @@ XLIR IRD IRD 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VTC TCN 0 1
 RTC TCN 0 1k tc1=1e-3
 BTC TEMPN 0 V=temper
-* start kick: ring nodes held apart at the operating point, then released
-.ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0
+* start kick: one ring node held low at the operating point, then released (the ring starts in its own mode and
+* settles in 12-17 periods from rise 1; with three nodes held apart it took 14-29, tt, slower view, 2026-12-24)
+.ic v(xr.n1)=0
 * rshunt: 1 TOhm from every node to ground (1 pA a volt, against the tens of uA the deck reads): the band caps'
 * bottom plates behind an off switch float at dc, and with the extracted ring's devices (pre_layout=0) the operating
 * point at ss -40 C, VCTRL = 0.75 V failed by gmin and source stepping in 12 of 64 runs (docs/failures.md); as a

@@ -189,3 +189,74 @@ def test_mismatch_seed():
     assert pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_ss\n.option seed=1 \n") is None
     with pytest.raises(pb.SimError):
         pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n")
+
+
+def test_fixture_drives_the_pfd_limit_as_asked():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    base = dict(ref="0", fb="0", trim=4, vctrl_node="vctrl", lf_vctrl="vh")
+    deck = "\n".join(pc.fixture(e, **base))
+    # LIM reaches the PFD's fifth pin through a kit buffer, off unless asked
+    assert "xpfd ref fb pre hold lim up upn dn dnn vdd 0 pll_pfd" in deck
+    assert "xlimbuf lim lims vddd 0 sg13g2_buf_1" in deck and "vlims lims 0 0" in deck
+    assert "vlims lims 0 1.2" in "\n".join(pc.fixture(e, lim=1, **base))
+    # the sweep: on over the phases (lock), off 5 ns before UP is held (the pump's held currents)
+    sweep = pc.sweep_deck(dict(e, dir=None), 0.6, 4)
+    line = next(ln for ln in sweep.splitlines() if ln.startswith("vlims "))
+    t_up = pc.sweep_plan()[3]
+    assert line == f"vlims lims 0 pwl(0 1.2 {t_up - 5e-9:.6g} 1.2 {t_up - 5e-9 + pc.EDGE:.6g} 0)"
+    assert t_up - 5e-9 >= pc.sweep_plan()[2][-1][1]          # after the last phase's window
+    ripple, _ = pc.ripple_deck(e, 0.6, 0.0, 4, 2)
+    assert "vlims lims 0 1.2" in ripple                          # the ripple in lock: on
+    assert "vlims lims 0 0" in pc.icp_deck(e, [0.5], [4])        # held currents: off
+
+
+# ---- a mismatch sample's sweep of the phases alone (ZERO_PHASES) -----------------------------------------------
+
+def _phases_log(phases, charges, extra=""):
+    return "".join(f"qcyc {k} {p:.4g} {q:.6g}\n" for k, (p, q) in enumerate(zip(phases, charges))) + extra
+
+
+def test_zero_phases_hold_the_rows_crossings_in_the_full_sweeps_steps():
+    """+-100 ps in 25 ps steps: each of them a point of the full sweep, zero among them."""
+    ps = [round(p * 1e12) for p in pc.ZERO_PHASES]
+    assert ps == [-100, -75, -50, -25, 0, 25, 50, 75, 100]
+    assert set(ps) <= {round(p * 1e12) for p in pc.PHASES}
+
+
+def test_sweep_plan_of_the_phases_alone():
+    """Two warm-up cycles and one a phase, and no held windows: 11 REF cycles for the nine phases, against the
+    full plan's 17 phases and its held windows."""
+    ref, fb, windows, t_up, t_dn, t_stop = pc.sweep_plan(pc.ZERO_PHASES, held=False)
+    assert t_up is None and t_dn is None
+    assert len(windows) == 9 and len(ref) == len(fb) == 11
+    assert t_stop == pytest.approx(5e-9 + 11 * pc.T_REF + 5e-9)
+    assert t_stop < 0.55 * pc.sweep_plan()[-1]
+    # FB lags REF by the phase in each phase's cycle (REF leading: positive phase)
+    assert [f - r for r, f in zip(ref[2:], fb[2:])] == pytest.approx(pc.ZERO_PHASES)
+
+
+def test_parse_of_the_phases_alone_known_crossing():
+    """Charge +1 fC a 10 ps of phase, crossing at -37.5 ps: read as a sweep of the phases alone."""
+    q = [(p + 37.5e-12) * 1e-4 for p in pc.ZERO_PHASES]
+    got, iup, idn, times = pc.parse_sweep(_phases_log(pc.ZERO_PHASES, q), pc.ZERO_PHASES, held=False)
+    assert iup is None and idn is None and times is None
+    assert pc.zero_crossing(pc.ZERO_PHASES, got) * 1e12 == pytest.approx(-37.5, abs=1e-6)
+
+
+def test_parse_of_the_phases_alone_refuses_held_lines_and_gaps():
+    q = [(p + 37.5e-12) * 1e-4 for p in pc.ZERO_PHASES]
+    with pytest.raises(pb.SimError):     # a held window's line in a deck that has none: the wrong deck
+        pc.parse_sweep(_phases_log(pc.ZERO_PHASES, q, "icp 2.5E-05 -2.5E-05\n"), pc.ZERO_PHASES, held=False)
+    with pytest.raises(pb.SimError):     # one phase's line missing (a failed meas)
+        pc.parse_sweep(_phases_log(pc.ZERO_PHASES[:-1], q[:-1]), pc.ZERO_PHASES, held=False)
+    with pytest.raises(pb.SimError):     # the full sweep's log read as the phases alone
+        pc.parse_sweep(_phases_log(pc.PHASES, [1e-15] * len(pc.PHASES)), pc.ZERO_PHASES, held=False)
+
+
+def test_deck_of_the_phases_alone_measures_the_phases_and_nothing_held():
+    e = {"vdd": 1.2, "header": "* header", "netlist": "* netlist"}
+    deck = pc.sweep_deck(e, 0.6, 4, phases=pc.ZERO_PHASES, held=False)
+    assert deck.count("meas tran q") == 9 and "iup" not in deck and "tiu" not in deck
+    assert "vlims lims 0 1.2" in deck          # the pulse limit on throughout, as in lock
+    full = pc.sweep_deck(e, 0.6, 4)
+    assert full.count("meas tran q") == len(pc.PHASES) and "meas tran iup" in full

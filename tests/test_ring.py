@@ -34,7 +34,7 @@ def test_the_circuit_is_ring_sp_s_lines_after_its_title_and_holds_no_control():
     text = (ROOT / "bench/ring.sp").read_text()
     part = ring.circuit(text).splitlines()
     for known in ("XR VBP VBN B0 B1 B2 B3 PH VDDR 0 pll_ring", ".param code=0 vc=0.575 vdds={vdd}",
-                  ".ic v(xr.n1)=0 v(xr.n2)=1.1 v(ph)=0", "VIREF IREF_CP IRD 0", ".option rshunt=1e12"):
+                  ".ic v(xr.n1)=0", "VIREF IREF_CP IRD 0", ".option rshunt=1e12"):
         assert known in part
     assert text.splitlines()[0] not in part and ".end" not in part
 
@@ -88,7 +88,7 @@ def test_a_deck_of_each_view_holds_its_netlist_the_circuit_and_each_point():
     assert "let pe = tp[0]*0.971" in ctl                 # band 0, 0.40 V: from 0.35 V by the nominal ratio
     assert "let pe = tp[0]*1.08" in ctl                  # band 1, 0.35 V: from band 0's by the band ratio
     assert "let pe = tp[4]*tp[1]/tp[0]" in ctl           # band 1, 0.40 V: band 0's ratio
-    assert "let nw = 29" in ctl and "let nw = 26" in ctl
+    assert "let nw = 21" in ctl and "let nw = 18" in ctl
 
 
 def test_a_drift_point_sets_its_temperature_and_a_push_point_reads_the_duty():
@@ -119,8 +119,8 @@ def test_every_meas_starts_from_a_sentinel_after_its_count():
 
 
 def test_rises_wanted_follows_band_and_temperature():
-    assert [ring.rises_wanted(b, -40) for b in (0, 3, 7, 15)] == [29, 22, 20, 18]
-    assert [ring.rises_wanted(b, 125) for b in (0, 3, 7, 15)] == [36, 27, 24, 22]
+    assert [ring.rises_wanted(b, -40) for b in (0, 3, 7, 15)] == [21, 17, 16, 16]
+    assert [ring.rises_wanted(b, 125) for b in (0, 3, 7, 15)] == [26, 21, 20, 19]
 
 
 # ---- a point's log --------------------------------------------------------------------------------------------
@@ -340,11 +340,13 @@ def test_the_bench_prints_both_views_and_the_rows_read_the_worse(signoff_env, mo
     # Kvco and the lock point are the slower view's: pre_layout=1
     assert fig["kvco_b0_mhzv"] == pytest.approx((law(0, 0.75).f - law(0, 0.40).f) * scale["slow"] / 0.35, rel=1e-4)
     names = sorted(n for n, _ in decks)
-    assert names == sorted(["fast_table", "fast_cand", "fast_push", "slow_b0_3", "slow_b4_7", "slow_b8_11",
-                            "slow_b12_15", "slow_push", "slow_drift"])
-    # the faster view runs each band at 0.35 and 0.80 V, and only its candidates at 0.40 and 0.75 V
-    fast_table = dict(decks)["fast_table"]
-    assert fast_table.count("\nreset") == 32 and "alterparam vc = 0.400000" not in fast_table
+    assert names == sorted(["fast_b0_7", "fast_b8_15", "fast_cand", "fast_push", "slow_b0_3", "slow_b4_7",
+                            "slow_b8_11", "slow_b12_15", "slow_push", "slow_drift"])
+    # the faster view runs each band at 0.35 and 0.80 V (two decks of eight bands), and only its candidates at
+    # 0.40 and 0.75 V
+    for name in ("fast_b0_7", "fast_b8_15"):
+        deck = dict(decks)[name]
+        assert deck.count("\nreset") == 16 and "alterparam vc = 0.400000" not in deck
 
 
 def test_the_bench_prints_every_figure_the_ring_table_reads(signoff_env, monkeypatch, capsys):

@@ -52,7 +52,7 @@ def test_the_point_is_band_0_at_0_80_v_from_a_probe():
     assert (p.band, p.vc, p.vdd, p.est, p.rises) == (0, 0.80, 1.2, "probe", ring.rises_wanted(0, -40.0))
     ctl = ring.control([p]).splitlines()
     for own in ("alterparam code = 0", "alterparam vc = 0.800000", "alterparam vdds = 1.200000", "reset",
-                "option method=trap", "tran 3e-11 2e-08", "let nw = 29", "tran $&tstep $&tstop",
+                "option method=trap", "tran 3e-11 2e-08", "let nw = 21", "tran $&tstep $&tstop",
                 "  meas tran iv avg i(VIREF) from=$&x5 to=$&x10", "  meas tran ir avg i(VDDR) from=$&x5 to=$&x10"):
         assert own in ctl
 
