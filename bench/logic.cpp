@@ -256,8 +256,8 @@ void ref_lost(Loop& L, const Params& p, const char* name, int level, double shif
         pct(hfmin), pct(hfmax), band, W_LO, W_HI, pct(f_lo), pct(f_hi), v_back, vmid, shift,
         states_str(st).c_str(), o.band, o.trim, o.calfail, us(t_lock < 0 ? -1 : t_lock - t_back).c_str());
   // Before the flag no logic can act: in lock the first FB edge with no REF edge sets the PFD's DN, and only the
-  // PFD's pulse limit (lock high) ends the pump's pulse, after PFD_LIMIT, until the flag holds the PFD. VCTRL inside
-  // W from the stop on.
+  // PFD's pulse limit (lock high) ends the pump's pulse, after T_LIM (the parameter file's pfd_limit), until the
+  // flag holds the PFD. VCTRL inside W from the stop on.
   char exc[64];
   std::snprintf(exc, sizeof exc, "%s_excursion", name);
   check(in_w, exc,

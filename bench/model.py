@@ -7,12 +7,15 @@ python3 bench/model.py model
      osc_settle_max_pct, the largest settle figure of the table; drift_settle_max_pct the drift decks'); the PFD
      and pump's net charge per REF cycle against phase at VMID, trim 4, by the pump bench's own sweep
      (bench/pumpchar.py), its slope over +-150 ps, scaled to W's ends by the held currents there (pump_icp); the
-     PFD's reset pulse and delay (REF edge to the pump's current at half) from that sweep; the trim gains (static pump currents at trim 0..7); IS up and down
-     (pll_fcpump into VC held at VMID); the divider's CK-to-FB delay at 800 MHz,
-     N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance through the preset gates; the tuning
-     path from VCTRL to the ring's frequency at N = 16's lock point (modelchar's tune_deck, RV-8: a VCTRL step on
-     two copies of the oscillator path and an .ac of the V-to-I into the held rail), fitted as a pole and delay
-     that the model's linear loop, its event loop and the settling run's oscillator take (tune_* figures).
+     PFD's reset pulse and delay (REF edge to the pump's current at half) from that sweep; the PFD's pulse limit
+     (RV-10: UP held, then DN held, with LIM high at VMID, each output's width at VDD/2, by the pump bench's own
+     pumpchar.pulse_limit: tlim_up_ns, tlim_dn_ns, and pfd_limit_ns, the mean of the two, which the model takes);
+     the trim gains (static pump currents at trim 0..7); IS up and down (pll_fcpump into VC held at VMID); the
+     divider's CK-to-FB delay at 800 MHz, N = 16; R, C1, C2 on pll_lf (AC); the taps and their source resistance
+     through the preset gates; the tuning path from VCTRL to the ring's frequency at N = 16's lock point
+     (modelchar's tune_deck, RV-8: a VCTRL step on two copies of the oscillator path and an .ac of the V-to-I into
+     the held rail), fitted as a pole and delay that the model's linear loop, its event loop and the settling
+     run's oscillator take (tune_* figures).
   2. Writes the parameter file ($SIGNOFF_DIR/pll_params.txt) and runs `build/model/pllmodel PARAMS sweep`, then
      `pllmodel PARAMS cold 16 cold_trace.txt`: the cold start at N = 16 as a trace (docs/plot.py cold draws it).
   3. Prints the model's figures (lock_us for each N and start, lock_noaid_us, coldstart_us, bw_mhz and pm_deg at
@@ -108,12 +111,14 @@ def characterise(e):
         # period grows about linearly with the code, so four bands are 1.7x at the bottom, 1.25x at the top: at
         # least 48 steps a cycle against the 40 parse_osc asks); two decks of every second band took 7.2-7.8
         # minutes each beside a CI run and three whole-deck runs (load 17 on 8 cores: 14 minutes); then the pump
-        # bench's sweep at VMID (bench/pumpchar.py) and its held currents at W's ends and VMID
+        # bench's sweep at VMID (bench/pumpchar.py), its held currents at W's ends and VMID, and the PFD's pulse
+        # limit at VMID (the pump bench's deck, one short transient)
         f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), osc_v, 1.0e-9 * 1.15 ** k,
                                                  band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
                  for k in range(OSC_DECKS)]
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
+        f_lim = pool.submit(pc.pulse_limit, e, vmid, "mc_tlim")
         log_div, _ = f_div.result()
         osc, osc_settle = {}, []
         for k, f in enumerate(f_osc):
@@ -127,6 +132,7 @@ def characterise(e):
                              e["dir"], 5)
         sw = f_sweep.result()
         held = {v: iu_id for (_, v), iu_id in f_held.result().items()}
+        tlim_up, tlim_dn = f_lim.result()
         log_tune, _ = f_tune.result()
     t_div, vecs = pm.read_wrdata(e["dir"] / "div.txt", 3)
     h = vdd / 2
@@ -154,8 +160,10 @@ def characterise(e):
               "pump_phase": [p for p, _ in curve], "pump_charge": [q for _, q in curve],
               "trim_gain": blk["trim_gain"], "is_up": blk["is_up"], "is_dn": blk["is_dn"],
               "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div_delay": div_delay,
+              "pfd_limit": 0.5 * (tlim_up + tlim_dn),
               "tune_pole": tp["tau_p"], "tune_delay": tp["tau_d"]}
     extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"], "tune": tp,
+             "tlim_up": tlim_up, "tlim_dn": tlim_dn,
              "osc_settle": max(map(abs, osc_settle)), "char_s": time.time() - t0}
     return params, extra
 
@@ -358,6 +366,8 @@ def model_bench(e, figures=True):
         print(f"trim_gain_{t} = {g:.4f}")
     print(f"pfd_reset_ps = {params['pfd_reset'] * 1e12:.1f}\npfd_delay_ps = {params['pfd_delay'] * 1e12:.1f}")
     print(f"div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    print(f"tlim_up_ns = {extra['tlim_up'] * 1e9:.3f}\ntlim_dn_ns = {extra['tlim_dn'] * 1e9:.3f}")
+    print(f"pfd_limit_ns = {params['pfd_limit'] * 1e9:.3f}")
     print(f"osc_settle_max_pct = {extra['osc_settle']:.4f}")
     print_tuning(extra["tune"])
     trims = {int(m.group(1)): int(m.group(2)) for m in

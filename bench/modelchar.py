@@ -14,7 +14,8 @@ Decks (each a plain ngspice deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on
   and VCTRL point, in one .control loop: the frequency of the ring's tap PH (CLKOUT's) over the last 5 periods of a
   run, settled within 0.05% against the 5 before them (RV-15, pllbench.settled_point; drift_deck the same).
 - the PFD and pump are read with the pump bench's own sweep (bench/pumpchar.py: sweep at VMID, icp_at at W's
-  ends and VMID); icp_from_points and icp_against_v turn them into the model's pump_icp.
+  ends and VMID); icp_from_points and icp_against_v turn them into the model's pump_icp; the PFD's pulse limit
+  with the pump bench's own deck (pulse_limit at VMID: pfd_limit, the mean of UP's and DN's widths).
 - div_deck: pll_div23 + pll_swallow at N = 16 from an 800 MHz clock through two inverters: CK pin to FB delay,
   traced back through CK23 to the CK edge that launched it (launch_delay).
 
@@ -38,7 +39,7 @@ AC_F = 100e3                      # frequency of the filter's admittance reads
 PMOS_DIODE = "sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 REQUIRED_KEYS = ("corner", "vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "taps", "tap_r", "osc_v", "osc_band",
                  "pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain", "is_up", "is_dn", "pfd_reset",
-                 "pfd_delay", "div_delay", "tune_pole", "tune_delay")
+                 "pfd_delay", "div_delay", "pfd_limit", "tune_pole", "tune_delay")
 
 
 class ModelCharError(ValueError):
@@ -599,10 +600,12 @@ def write_params(path, p):
         lines.append(f"osc_band {b} " + " ".join(_num(x) for x in fs))
     for k in ("pump_v", "pump_icp", "pump_phase", "pump_charge", "trim_gain"):
         lines.append(f"{k} " + " ".join(_num(x) for x in p[k]))
-    for k in ("is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay", "tune_pole", "tune_delay"):
+    for k in ("is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay", "pfd_limit", "tune_pole", "tune_delay"):
         lines.append(f"{k} {_num(p[k])}")
     if not (p["tune_pole"] >= 0 and p["tune_delay"] >= 0):
         raise ModelCharError("tune_pole and tune_delay must not be negative")
+    if not (p["pfd_limit"] > 0 and p["pfd_limit"] * p["f_ref"] < 1):
+        raise ModelCharError(f"pfd_limit {p['pfd_limit']!r} s must be positive and under a REF period")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -647,7 +650,7 @@ def read_params(text):
     if sorted(bands) != list(range(N_BANDS)):
         raise ModelCharError(f"bands {sorted(bands)}, 0..15 needed")
     scalars = ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "tap_r", "is_up", "is_dn", "pfd_reset", "pfd_delay",
-               "div_delay", "tune_pole", "tune_delay")
+               "div_delay", "pfd_limit", "tune_pole", "tune_delay")
     for k in scalars:
         if len(out[k]) != 1:
             raise ModelCharError(f"{k} needs one value, got {len(out[k])}")
@@ -663,6 +666,8 @@ def read_params(text):
         raise ModelCharError("pump tables of unequal lengths")
     if out["tune_pole"] < 0 or out["tune_delay"] < 0:
         raise ModelCharError("tune_pole and tune_delay must not be negative")
+    if not (out["pfd_limit"] > 0 and out["pfd_limit"] * out["f_ref"] < 1):
+        raise ModelCharError(f"pfd_limit {out['pfd_limit']!r} s must be positive and under a REF period")
     return out
 
 

@@ -14,15 +14,17 @@ At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with 
    pre_layout (a schematic) has one view (views = 1);
 3. on the slower view: Iup and Idn held on at VCTRL = 0.35, 0.575 and 0.80 V (mismatch_pct, the largest
    |Iup - Idn| / Icp over W), the sweep's icp_ua, idn_ua, pfd_reset_ps and pfd_delay_ps;
-4. the lock aid's pump currents IS into and out of VC held at VMID (is_up_ua, is_dn_ua);
+4. the lock aid's pump currents IS into and out of VC held at VMID (is_up_ua, is_dn_ua), and on the slower view
+   the PFD's pulse limit T_LIM (RV-10, pumpchar.pulse_limit): UP held, then DN held, with LIM high at the lock
+   point, each output's width at VDD/2 (tlim_up_ns, tlim_dn_ns);
 5. the ripple on VCTRL in lock: PFD, pump and pll_lf free, REF and FB at the slower view's zero crossing for 8 REF
    cycles; its component at f_ref over the last 4 (a straight drift taken out) gives
    spur_dbc = 20 log10(Kvco A1 / (2 f_ref)) (narrow-band FM).
 A mismatch sample (signoff's samples of rows spe_pump and ref_spur, the only rows that take samples) runs what
 those two rows read and nothing else: 1., the sweep over the phases that can hold the crossing the row allows
 (pumpchar.ZERO_PHASES: +-100 ps in the full sweep's 25 ps steps, so the crossing reads as the full sweep's) in both
-views, and 5.; it prints the spe, lock and spur lines and no slope, dead zone, held currents or IS (the nominal run's
-rows). A sample's crossing outside +-100 ps fails the run, as it would fail the row.
+views, and 5.; it prints the spe, lock and spur lines and no slope, dead zone, held currents, IS or T_LIM (the
+nominal run's rows). A sample's crossing outside +-100 ps fails the run, as it would fail the row.
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -165,8 +167,9 @@ def main():
 
     others = [lambda v=v: pc.sweep(dict(e, netlist=nets[v]), v_lock, TRIM, tag=f"sweep_{v}")
               for v in nets if v != lead]
-    (r, (a1, drift)), *rest, held, (is_up, is_dn) = side_by_side(
-        [lead_view, *others, lambda: pc.icp_at(e, W_POINTS, [TRIM]), lambda: pc.fc_currents(e, pb.W_MID)])
+    (r, (a1, drift)), *rest, held, (is_up, is_dn), (tlim_up, tlim_dn) = side_by_side(
+        [lead_view, *others, lambda: pc.icp_at(e, W_POINTS, [TRIM]), lambda: pc.fc_currents(e, pb.W_MID),
+         lambda: pc.pulse_limit(e, v_lock)])
     sweeps = dict(zip(nets, [r, *rest]))
     per_view = {v: view_figures(s) for v, s in sweeps.items()}
     row = worse(per_view)
@@ -185,6 +188,8 @@ def main():
     print(f"spe_ps = {row['spe_ps']:.2f}")
     print(f"pfd_reset_ps = {r['pfd_reset'] * 1e12:.1f}")
     print(f"pfd_delay_ps = {r['pfd_delay'] * 1e12:.1f}")
+    print(f"tlim_up_ns = {tlim_up * 1e9:.3f}")
+    print(f"tlim_dn_ns = {tlim_dn * 1e9:.3f}")
     if lead != ONE:
         for v, s in sweeps.items():
             f = per_view[v]

@@ -468,3 +468,71 @@ def ripple(e, vctrl, phase, trim=4, cycles=8, last=4, tag="ripple"):
     sel = (t >= ta) & (t <= ta + last * T_REF)
     drift = float(np.polyfit(t[sel], vecs[0][sel], 1)[0])
     return a1, drift
+
+
+# ---- the PFD's pulse limit (RV-10) -------------------------------------------------------------------------------
+
+LIM_HELD = 16e-9                                    # UP (then DN) with no partner edge this long, LIM high
+LIM_START = 5e-9                                    # REF's edge that starts UP
+LIM_GAP = 25e-9                                     # from UP's REF edge to DN's FB edge
+LIM_TMAX = "100p"                                   # largest time step: the outputs' edges within a few ps
+LIM_RANGE = (1e-9, 15e-9)                           # a width outside is no limit at work (an uncut pulse reads
+                                                    # LIM_HELD and more) or a glitch
+LIM_RISE = 1e-9                                     # an output's rise within this of its edge (PFD delay 0.1-0.3 ns)
+
+
+def limit_plan():
+    """(ref_edges, fb_edges, t_up, t_dn, t_stop) of the limit's deck: REF's edge at t_up with FB's LIM_HELD later
+    (UP held), then FB's edge at t_dn with REF's LIM_HELD later (DN held)."""
+    t_up = LIM_START
+    t_dn = t_up + LIM_GAP + LIM_HELD
+    return [t_up, t_dn + LIM_HELD], [t_up + LIM_HELD, t_dn], t_up, t_dn, t_dn + LIM_HELD + 4e-9
+
+
+def limit_deck(e, vctrl, tstep="20p"):
+    """UP held on (a REF edge, no FB edge for LIM_HELD), then DN held on, with LIM high, VCTRL held at `vctrl`:
+    the rise and fall of UP and DN (the PFD's outputs at the pump) at VDD/2, echoed as `tlim tur tuf tdr tdf`."""
+    vdd = e["vdd"]
+    ref, fb, t_up, t_dn, t_stop = limit_plan()
+    half = vdd / 2
+    lines = [f"* PFD's pulse limit: UP held, then DN held, LIM high, VCTRL held at {vctrl:.4f} V"]
+    lines += fixture(e, ref=_pwl(ref, vdd, 5e-9), fb=_pwl(fb, vdd, 5e-9), trim=4, vctrl_node="vctrl",
+                     lf_vctrl="vh", lim=1)
+    lines += [f"vhold vh 0 {vctrl:.5f}", ".control", "set num_threads=1", f"option method={METHOD}",
+              f"tran {tstep} {t_stop:.6g} 0 {LIM_TMAX}"] + END
+    for name, node, t in (("tu", "up", t_up), ("td", "dn", t_dn)):
+        lines += [f"meas tran {name}r when v({node})={half} rise=1 td={t - 1e-9:.6g}",
+                  f"meas tran {name}f when v({node})={half} fall=1 td={t - 1e-9:.6g}"]
+    lines += ['echo "tlim $&tur $&tuf $&tdr $&tdf"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_limit(log):
+    """(t_up, t_dn) in s from a limit deck's log: the width of UP's pulse and of DN's (fall minus rise at VDD/2).
+    One `tlim` line of four times, each rise within LIM_RISE after its edge and each width within LIM_RANGE; a
+    missing, repeated or garbled line (a failed meas prints an empty field) or a width outside fails."""
+    rows = pb.values(log, "tlim")
+    if len(rows) != 1 or len(rows[0]) != 4:
+        raise pb.SimError(f"limit: {len(rows)} tlim lines, {[len(r) for r in rows]} fields: one of four needed "
+                          "(a failed meas: no pulse, or one not ended)")
+    tur, tuf, tdr, tdf = rows[0]
+    _, _, t_up, t_dn, _ = limit_plan()
+    out = []
+    for name, rise, fall, edge in (("UP", tur, tuf, t_up), ("DN", tdr, tdf, t_dn)):
+        if not (edge < rise < edge + LIM_RISE):
+            raise pb.SimError(f"limit: {name} rose at {rise:.4g} s, not within {LIM_RISE:.2g} s of its edge at "
+                              f"{edge:.4g} s")
+        width = fall - rise
+        if not (LIM_RANGE[0] < width < LIM_RANGE[1]):
+            raise pb.SimError(f"limit: {name} pulse of {width * 1e9:.3f} ns, outside {LIM_RANGE[0] * 1e9:.0f}.."
+                              f"{LIM_RANGE[1] * 1e9:.0f} ns (no limit at work, or a glitch)")
+        out.append(width)
+    return tuple(out)
+
+
+def pulse_limit(e, vctrl, tag="tlim"):
+    """T_LIM: (t_up, t_dn) in s, the widths at VDD/2 of an unmatched UP pulse and of an unmatched DN pulse with
+    LIM high, PFD and pump with their drivers, VCTRL held at `vctrl`. One deck, one short transient."""
+    log, _ = run_robust(lambda ts: limit_deck(e, vctrl, ts), tag, e["dir"])
+    check_end(log, limit_plan()[-1], tag)
+    return parse_limit(log)

@@ -60,20 +60,20 @@ void Loop::apply(bool first) {
   } else if (!first && o_.lock != old.lock) {
     // the PFD's pulse limit follows lock: rising, it times a pulse on now from here; falling, a cut pulse resumes
     Pfd::Events ev;
-    if (o_.lock && pfd_.state != 0) push(t_ + PFD_LIMIT, LIMIT, double(pfd_.pulse));
+    if (o_.lock && pfd_.state != 0) push(t_ + p_.pfd_limit, LIMIT, double(pfd_.pulse));
     if (!o_.lock) pfd_.unlimit(t_, p_, ev);
     pump_events(ev);
   }
 }
 
-// An edge into the PFD; a pulse it begins while lock is high is cut PFD_LIMIT after the pump starts.
+// An edge into the PFD; a pulse it begins while lock is high is cut pfd_limit after the pump starts.
 void Loop::pfd_edge(bool is_ref) {
   if (o_.pre || o_.pfd_hold) return;
   Pfd::Events ev;
   long before = pfd_.pulse;
   pfd_.edge(is_ref, t_, filt_.vctrl, o_.trim, pump_, ev);
   pump_events(ev);
-  if (o_.lock && pfd_.pulse != before) push(t_ + p_.pfd_delay + PFD_LIMIT, LIMIT, double(pfd_.pulse));
+  if (o_.lock && pfd_.pulse != before) push(t_ + p_.pfd_delay + p_.pfd_limit, LIMIT, double(pfd_.pulse));
 }
 
 void Loop::pump_events(Pfd::Events& ev) {

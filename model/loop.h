@@ -48,7 +48,7 @@ struct Hooks {
   // that level, on the grid shifted by ref_shift periods (REF rising at t_ref0 + (k + ref_shift) T from then on).
   // While stopped no REF edge reaches the logic or the PFD; FB runs on, and the PFD and filter act on the logic's
   // outputs as at any time (an FB edge that no REF edge follows leaves the PFD's DN flop set: the pump sinks Icp
-  // until the logic holds the PFD, or for PFD_LIMIT while lock is high).
+  // until the logic holds the PFD, or for pfd_limit while lock is high).
   double ref_stop_from = INF, ref_stop_to = INF;
   int ref_stop_level = 0;
   double ref_shift = 0;

@@ -48,7 +48,7 @@ Params parse_params(const std::string& text, const std::string& name) {
   static const std::set<std::string> keys = {
       "corner", "vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "taps", "tap_r", "osc_v", "osc_band", "pump_v",
       "pump_icp", "pump_phase", "pump_charge", "trim_gain", "is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay",
-      "tune_pole", "tune_delay"};
+      "pfd_limit", "tune_pole", "tune_delay"};
   std::map<std::string, Record> rec;
   std::map<int, Record> bands;
   std::istringstream in(text);
@@ -151,6 +151,8 @@ Params parse_params(const std::string& text, const std::string& name) {
   p.pfd_delay = one("pfd_delay");
   p.div_delay = one("div_delay");
   if (p.pfd_delay < 0 || p.div_delay < 0) fail(name, rec["pfd_delay"].line, "delays must not be negative");
+  p.pfd_limit = positive("pfd_limit");
+  if (!(p.pfd_limit < 1.0 / p.f_ref)) fail(name, rec["pfd_limit"].line, "pfd_limit must be under a REF period");
   p.tune_pole = one("tune_pole");
   p.tune_delay = one("tune_delay");
   if (p.tune_pole < 0) fail(name, rec["tune_pole"].line, "tune_pole must not be negative");

@@ -17,6 +17,7 @@ struct Params {
   double trim_gain[8] = {0};                     // pump gain at trim t relative to trim 4
   double is_up = 0, is_dn = 0;                   // lock-aid currents into / out of VC at VMID
   double pfd_reset = 0, pfd_delay = 0, div_delay = 0;
+  double pfd_limit = 0;                          // the PFD's pulse limit T_LIM with lock high (s), RV-10
   double tune_pole = 0, tune_delay = 0;          // the tuning path VCTRL -> ring frequency: pole and delay (s), RV-8
 };
 

@@ -24,9 +24,9 @@ struct Pump {
 // net charge q(p, v, t) is then known: what the first part did not deliver is delivered over the reset pulse
 // (pfd_reset), after which the pump is off. An edge during the reset pulse is lost, as in the circuit (its flops
 // are held in reset). Held (PRE or pfd_hold), the flops are reset and the pump stops.
-// The pulse limit (RV-10, with the logic's lock high): PFD_LIMIT after the pump started, a pulse still on is cut
+// The pulse limit (RV-10, with the logic's lock high): pfd_limit after the pump started, a pulse still on is cut
 // (limit()) and its flop stays set; the other edge then resets both with no further charge, so the net charge
-// saturates at icp PFD_LIMIT with its sign. Lock falling with the pulse cut turns the pump on again (unlimit()),
+// saturates at icp pfd_limit with its sign. Lock falling with the pulse cut turns the pump on again (unlimit()),
 // as KILL falls in the circuit.
 struct Pfd {
   int state = 0;                      // 0: both flops reset; +1: UP set (REF first); -1: DN set (FB first)
@@ -40,9 +40,7 @@ struct Pfd {
   void unlimit(double t, const Params& p, Events& out);
   void reset(double t, const Params& p, Events& out);
 };
-
-// The limit's length: the pump's on-time of a cut pulse, charge over Icp of UP or DN held with LIM high (pll_pfd
-// with the drawn pump at its slower view, VCTRL held at 0.6 V, tt: 114 fC at 26.5 uA, output pulse 4.25-4.35 ns;
-// 3.25-3.6 ns at fast, 5.55-5.9 ns at slow over -40..125 C). The typical figure: the logic bench is cycle-based and
-// the limit acts only on a pulse that no locked loop makes (a reference lost in lock).
-constexpr double PFD_LIMIT = 4.3e-9;
+// The limit's length pfd_limit is the parameter file's (the model bench: the mean width at VDD/2 of UP and of DN
+// held with LIM high, bench/pumpchar.py's pulse_limit); the pump's on-time of a cut pulse, its charge over Icp, is
+// within a few per cent of it (hand runs of the pump bench's fixture, the drawn pump in its slower view, tt,
+// 2026-12-24: 114 fC at 26.5 uA, 4.30 ns, against an output pulse of 4.25-4.35 ns).

@@ -52,7 +52,7 @@ static std::string small_params(const std::string& extra_osc_v = "") {
   s += "pump_v 0 0.575 1.2\npump_icp 20e-6 25e-6 30e-6\n";
   s += "pump_phase -300e-12 0 100e-12 300e-12\npump_charge -7.5e-15 0 2e-15 8e-15\n";
   s += "trim_gain 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3\nis_up 37.5e-6\nis_dn 30e-6\n";
-  s += "pfd_reset 200e-12\npfd_delay 150e-12\ndiv_delay 450e-12\ntune_pole 0\ntune_delay 0\n";
+  s += "pfd_reset 200e-12\npfd_delay 150e-12\ndiv_delay 450e-12\npfd_limit 4.3e-9\ntune_pole 0\ntune_delay 0\n";
   return s;
 }
 
@@ -111,6 +111,7 @@ int main() {
     Params p = read_params(cases + "model_params_tt.txt");
     check(p.osc_f.size() == 16 && p.osc_v.size() == 20 && p.corner == "tt", "design-point file reads");
     near(p.c2_f, 1.3e-12, 1e-12, "design-point C2");
+    near(p.pfd_limit, 4.3e-9, 1e-12, "design-point pulse limit");
   } catch (const std::exception& e) {
     check(false, std::string("design-point file: ") + e.what());
   }
@@ -132,6 +133,18 @@ int main() {
            "a negative tuning pole fails");
     throws([&] { parse_params(with("tune_delay 0\n", ""), "x"); }, "missing key 'tune_delay'", "no tuning delay fails");
     near(parse_params(with("tune_pole 0\n", "tune_pole 6.5e-9\n"), "x").tune_pole, 6.5e-9, 1e-12, "tune_pole reads");
+    // the PFD's pulse limit (RV-10): required, a positive time under a REF period
+    near(parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 5.6e-9\n"), "x").pfd_limit, 5.6e-9, 1e-12,
+         "pfd_limit reads");
+    throws([&] { parse_params(with("pfd_limit 4.3e-9\n", ""), "x"); }, "missing key 'pfd_limit'", "no pulse limit fails");
+    throws([&] { parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 4.3n\n"), "x"); }, "not a number: '4.3n'",
+           "a garbled pulse limit fails");
+    throws([&] { parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 0\n"), "x"); }, "pfd_limit must be positive",
+           "a zero pulse limit fails");
+    throws([&] { parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 4.3e-9 5.6e-9\n"), "x"); },
+           "pfd_limit takes one number", "two pulse limits fail");
+    throws([&] { parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 25e-9\n"), "x"); },
+           "pfd_limit must be under a REF period", "a pulse limit over a REF period fails");
   }
 
   // ---- filter: exact step against the closed form ---------------------------------------------------------------
@@ -203,8 +216,8 @@ int main() {
       near(q, pu.charge(ph, 0.575, 4), 1e-9, "PFD delivers q(p) whole, p = " + std::to_string(ph * 1e12) + " ps");
       near(ev.front().first, t0 + p.pfd_delay, 1e-12, "pump starts pfd_delay after the first edge");
     }
-    // the pulse limit (RV-10): an FB edge with no REF edge for 20 ns, cut at PFD_LIMIT after the pump started,
-    // delivers -icp PFD_LIMIT (25 uA x 4.3 ns = -107.5 fC at VMID, trim 4) and the late REF edge adds nothing; a
+    // the pulse limit (RV-10): an FB edge with no REF edge for 20 ns, cut at pfd_limit after the pump started,
+    // delivers -icp pfd_limit (25 uA x 4.3 ns = -107.5 fC at VMID, trim 4) and the late REF edge adds nothing; a
     // limit armed for an earlier pulse is ignored
     {
       Pfd pfd;
@@ -214,12 +227,12 @@ int main() {
       long id = pfd.pulse;
       pfd.limit(id - 1, t0 + 1e-9, ev);                                  // stale: nothing
       check(ev.size() == 1 && !pfd.limited, "a limit armed for another pulse leaves the pulse on");
-      pfd.limit(id, t0 + p.pfd_delay + PFD_LIMIT, ev);
+      pfd.limit(id, t0 + p.pfd_delay + p.pfd_limit, ev);
       pfd.edge(true, t0 + 20e-9, 0.575, 4, pu, ev);                     // the partner, late
       double q = 0;
       for (size_t i = 0; i + 1 < ev.size(); ++i) q += ev[i].second * (ev[i + 1].first - ev[i].first);
       check(ev.size() == 2 && ev.back().second == 0 && pfd.state == 0, "a cut pulse: the pump off, both flops reset");
-      near(q, -pu.icp(0.575, 4) * PFD_LIMIT, 1e-9, "a cut DN pulse delivers -icp PFD_LIMIT");
+      near(q, -pu.icp(0.575, 4) * p.pfd_limit, 1e-9, "a cut DN pulse delivers -icp pfd_limit");
       near(q, -25e-6 * 4.3e-9, 1e-9, "... -107.5 fC by hand (icp 25 uA at VMID)");
       // a pulse ended by its partner before the limit: the limit finds it gone
       Pfd pf2;
@@ -227,7 +240,7 @@ int main() {
       pf2.edge(true, t0, 0.575, 4, pu, e2);
       pf2.edge(false, t0 + 250e-12, 0.575, 4, pu, e2);
       size_t n = e2.size();
-      pf2.limit(pf2.pulse, t0 + p.pfd_delay + PFD_LIMIT, e2);
+      pf2.limit(pf2.pulse, t0 + p.pfd_delay + p.pfd_limit, e2);
       check(e2.size() == n && !pf2.limited, "a pulse that ended before its limit is left alone");
     }
   }

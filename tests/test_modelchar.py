@@ -680,6 +680,26 @@ def test_tune_deck_runs_two_copies_with_their_own_band_lines():
         mc.tune_deck(e, 2, 0.5, "x", 5e-9)                       # a period too long for the windows
 
 
+def test_params_carry_the_pulse_limit_and_refuse_a_missing_or_bad_one(tmp_path):
+    """pfd_limit (RV-10): one time in s, required, positive and under a REF period, written and read back."""
+    text = (CASES / "model_params_tt.txt").read_text()
+    p = mc.read_params(text)
+    assert p["pfd_limit"] == pytest.approx(4.3e-9, rel=1e-12)
+    out = tmp_path / "p.txt"
+    mc.write_params(out, dict(p, pfd_limit=5.61e-9))
+    assert "\npfd_limit 5.61e-09\n" in out.read_text()
+    assert mc.read_params(out.read_text())["pfd_limit"] == pytest.approx(5.61e-9, rel=1e-9)
+    for bad in ("", "pfd_limit 4.3n\n", "pfd_limit 0\n", "pfd_limit -4.3e-9\n", "pfd_limit 4.3e-9 5e-9\n",
+                "pfd_limit 25e-9\n", "pfd_limit 4.3e-9\npfd_limit 4.3e-9\n"):
+        with pytest.raises(mc.ModelCharError):
+            mc.read_params(text.replace("pfd_limit 4.3e-9\n", bad))
+    for bad in (0.0, -4.3e-9, 20e-9, float("nan"), None):
+        with pytest.raises(mc.ModelCharError):
+            mc.write_params(tmp_path / "bad.txt", dict(p, pfd_limit=bad))
+    with pytest.raises(KeyError):
+        mc.write_params(tmp_path / "bad.txt", {k: v for k, v in p.items() if k != "pfd_limit"})
+
+
 def test_params_carry_the_tuning_path_and_refuse_a_negative_one(tmp_path):
     p = mc.read_params((CASES / "model_params_tt.txt").read_text())
     assert p["tune_pole"] == pytest.approx(7.3e-9) and p["tune_delay"] == 0

@@ -217,6 +217,8 @@ def bench(tmp_path, monkeypatch):
         monkeypatch.setattr(pc, "icp_at", lambda e, vs, trims=(4,): (
             calls.append(("icp", e["netlist"])), {(4, v): (27e-6, 27.1e-6) for v in vs})[1])
         monkeypatch.setattr(pc, "fc_currents", lambda e, vc: (calls.append(("fc", e["netlist"])), (38e-6, 38e-6))[1])
+        monkeypatch.setattr(pc, "pulse_limit", lambda e, v, tag="tlim": (
+            calls.append(("tlim", v, e["netlist"])), (4.31e-9, 4.36e-9))[1])
         return calls
     return setup
 
@@ -249,6 +251,9 @@ def test_main_prints_both_views_and_the_worse(bench, capsys, slow, fast):
     assert len(rip) == 1 and rip[0][1] == slow[0] and rip[0][2] == EXTRACTED   # at the slower view's crossing
     for name in ("lock", "icp", "fc"):
         assert [c[-1] for c in calls if c[0] == name] == [EXTRACTED]           # on the slower view
+    # the PFD's pulse limit: once, on the slower view at the lock point, UP's and DN's widths in ns
+    assert [c[1:] for c in calls if c[0] == "tlim"] == [(0.6, EXTRACTED)]
+    assert f["tlim_up_ns"] == 4.31 and f["tlim_dn_ns"] == 4.36
 
 
 def test_main_on_a_schematic_runs_one_view(bench, capsys):
@@ -259,6 +264,17 @@ def test_main_on_a_schematic_runs_one_view(bench, capsys):
     assert f["views"] == 1 and f["spe_ps"] == 7.3 and f["slope_pct"] == 103.5
     assert not any(k.endswith(("_slow_ps", "_fast_ps")) for k in f)
     assert [c[0] for c in calls if c[0].startswith("sweep")] == ["sweep"]
+    assert f["tlim_up_ns"] == 4.31 and [c[0] for c in calls].count("tlim") == 1
+
+
+def test_a_mismatch_sample_runs_no_pulse_limit(bench, capsys, tmp_path, monkeypatch):
+    calls = bench(EXTRACTED, {})
+    (tmp_path / "header.spice").write_text(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n.option seed=3\n")
+    monkeypatch.setattr(pc, "zero_sweep", lambda e, v, trim=4, tag="zero": {"zero": 5 * PS, "seconds": 1.0})
+    pump.main()
+    f = printed(capsys.readouterr().out)
+    assert f["mismatch_seed"] == 3 and "tlim_up_ns" not in f and "tlim_dn_ns" not in f
+    assert not any(c[0] == "tlim" for c in calls)
 
 
 def test_main_fails_when_a_view_fails(bench, monkeypatch):

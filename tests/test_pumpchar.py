@@ -260,3 +260,59 @@ def test_deck_of_the_phases_alone_measures_the_phases_and_nothing_held():
     assert "vlims lims 0 1.2" in deck          # the pulse limit on throughout, as in lock
     full = pc.sweep_deck(e, 0.6, 4)
     assert full.count("meas tran q") == len(pc.PHASES) and "meas tran iup" in full
+
+
+# ---- the PFD's pulse limit (limit_deck, parse_limit) -------------------------------------------------------------
+
+def _instances(deck):
+    return [ln.split()[0] for ln in deck.splitlines() if ln[:1].lower() in ("x", "v", "c")]
+
+
+def test_limit_deck_holds_up_then_dn_with_the_limit_on():
+    e = {"vdd": 1.2, "header": "* header", "netlist": "* netlist"}
+    deck = pc.limit_deck(e, 0.6)
+    ref, fb, t_up, t_dn, t_stop = pc.limit_plan()
+    # the shared fixture: the same instances in the same order as the sweep's deck (one chip in a mismatch run)
+    fixture_names = [ln.split()[0] for ln in pc.fixture(e, ref="0", fb="0", trim=4, vctrl_node="vctrl",
+                                                        lf_vctrl="vh")[3:] if ln[:1] in "vxc"]
+    assert _instances(deck)[:len(fixture_names)] == fixture_names
+    assert _instances(pc.sweep_deck(e, 0.6, 4))[:len(fixture_names)] == fixture_names
+    assert "vlims lims 0 1.2" in deck and "vhold vh 0 0.60000" in deck      # LIM high throughout, VCTRL held
+    # UP: REF's edge, FB's LIM_HELD later; DN: FB's edge, REF's LIM_HELD later; an uncut pulse is out of range
+    assert ref == [t_up, t_dn + pc.LIM_HELD] and fb == [t_up + pc.LIM_HELD, t_dn]
+    assert pc.LIM_HELD > pc.LIM_RANGE[1] and t_dn > t_up + pc.LIM_HELD + 5e-9
+    assert f"vrefs refs 0 pwl(0 0 {t_up:.6g} 0" in deck and f"vfbs fbs 0 pwl(0 0 {t_up + pc.LIM_HELD:.6g} 0" in deck
+    assert f"tran 20p {t_stop:.6g} 0 {pc.LIM_TMAX}" in deck and t_stop > t_dn + pc.LIM_HELD
+    # each output's rise and fall at VDD/2 after its own edge, as the PFD drives the pump
+    assert f"meas tran tur when v(up)=0.6 rise=1 td={t_up - 1e-9:.6g}" in deck
+    assert f"meas tran tuf when v(up)=0.6 fall=1 td={t_up - 1e-9:.6g}" in deck
+    assert f"meas tran tdr when v(dn)=0.6 rise=1 td={t_dn - 1e-9:.6g}" in deck
+    assert f"meas tran tdf when v(dn)=0.6 fall=1 td={t_dn - 1e-9:.6g}" in deck
+    assert 'echo "tlim $&tur $&tuf $&tdr $&tdf"' in deck and 'echo "tend $&tend"' in deck
+
+
+def _limit_log(up, dn, lag=0.2e-9):
+    _, _, t_up, t_dn, _ = pc.limit_plan()
+    return f"tend 6.6E-08\ntlim {t_up + lag:.6e} {t_up + lag + up:.6e} {t_dn + lag:.6e} {t_dn + lag + dn:.6e}\n"
+
+
+def test_parse_limit_known_answer():
+    """UP 4.35 ns and DN 4.40 ns wide: read as such (not the swapped pair, not half or twice)."""
+    t_up, t_dn = pc.parse_limit(_limit_log(4.35e-9, 4.40e-9))
+    assert t_up == pytest.approx(4.35e-9, abs=1e-14) and t_dn == pytest.approx(4.40e-9, abs=1e-14)
+
+
+@pytest.mark.parametrize("log", [
+    "",                                                               # no line: the deck did not run its measures
+    "tlim 5.2E-09 9.55E-09 4.62E-08\n",                               # a failed meas: an empty field
+    "tlim 5.2E-09 9.55E-09 4.62E-08 x\n",                             # garbled
+    _limit_log(4.3e-9, 4.3e-9) * 2,                                   # repeated
+    _limit_log(16.2e-9, 4.3e-9),                                      # UP not cut: no limit at work
+    _limit_log(4.3e-9, 0.3e-9),                                       # DN a glitch
+    _limit_log(4.3e-9, -4.3e-9),                                      # a fall before the rise
+    _limit_log(4.3e-9, 4.3e-9, lag=-0.5e-9),                          # a rise before its edge
+    _limit_log(4.3e-9, 4.3e-9, lag=3e-9),                             # a rise long after its edge
+])
+def test_parse_limit_refuses_a_missing_garbled_or_unreasonable_line(log):
+    with pytest.raises(pb.SimError):
+        pc.parse_limit(log)

@@ -262,6 +262,12 @@ unless a line says otherwise; the run is named where one made the figure.
   --corner tt`, 2026-12-24; extracted pump and ring, slower view): one DN pulse of 4.35 ns, VCTRL 643 -> 540 mV,
   CLKOUT's margin +97.3 MHz above the band's floor; logic bench: VCTRL 0.519-0.585 V, inside W. With the limit off
   (outside LOCKED) the PFD is the same circuit with one series device a pull-up (its reset pulse within 4 ps).
+  T_LIM is now measured by the pump bench at every corner (tlim_up_ns, tlim_dn_ns: UP held, then DN held, with LIM
+  high at the lock point, each output's width at VDD/2) and by the model bench the same way at VMID, which passes
+  the mean of the two to the model's parameter file (pfd_limit) in place of the constant 4.3 ns the loop model took.
+  Transistors, pump bench at tt (`signoff sim -j 1 signoff/pll.toml pump --corner tt --samples 0`, 2026-12-24;
+  extracted pump in its slower view): 4.27 ns UP, 4.35 ns DN, against 4.2 ns by hand (0.87 RT CT + 0.9 ns) and the
+  refloss bench's 4.35 ns; slow and fast not run here. The logic bench's design-point file takes 4.3 ns.
 - **LOST could hang with FB stopped as well (fixed before commit).** The first LOST state left only when the
   watchdog, on FB, let go: a REF that stopped and then an FB that stopped while it was left the logic in LOST after
   REF came back, through host writes, until reset (logic bench, found by its author). Fix: LOST runs monitor windows,

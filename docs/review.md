@@ -13,13 +13,22 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 
 "Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits of commit 73d11ee (the same circuits as
 CI's), each bench alone at its corners on a machine shared with other runs; "CI run" is named in the README. RV-17
-to RV-19 are later work (the pending list and the issues on REF loss and the tuning path).
+and RV-18 are in the next section, RV-19 is later work (the issue on the tuning path).
 
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
 | RV-14 | the extracted cells were simulated without the gate's fringe and overlap charge, faster than silicon | `make extract` writes each drawn cell's slower view (bench/views.py: pre_layout=1 on every MOS line; the kit's LV cards then keep lov and dlq, which pre_layout=0 shortens for an extraction that would carry the gate-to-contact coupling, and a capacitance-only one does not); signoff/pll.toml simulates that view in every bench; the ring, ring_top, pump and cp benches also run the faster view (pre_layout=0, Magic's), side by side, print both, and their rows read the worse (fmax, overlap and the push of the slower view or the worse of the two, fmin the larger, spe and slope the worse); the loop, Kvco, k, the lock point, the drift and the model are the slower view's. Hand check: 31-36 fF more a ring node, the top band 19-24% slower, against -17.5% simulated (docs/failures.md) | tests/test_views.py (the view set on every MOS line, a schematic and garbled values refused); tests/test_ring.py, test_ring_top.py, test_pump.py, test_cp.py (the worse view picked in both orders). Bench runs, slower / faster view: the top band at 0.80 V 976.5 / 1182.8 MHz (tt, -40 C), 852.5 / 1023.3 (slow, 125 C: range_high's margin 6.6%), the bottom band at 0.35 V 275.6 / 291.2 (tt), 228.3 / 239.5 (slow, 125 C); overlap 6.16% worst (slow 125 C, faster view); the 800 MHz lock point band 1 at 608 mV (tt), band 0 at 603-647 mV (slow), band 2 at 509-556 mV (fast); push +0.86% worst (slow -40 C). Pump at slow, 20 samples: spe_pump 46.4 ps (slower view; 43.3 faster), spur -73.7 dBc; cp bench spe_drawn 68.6 ps (fast 125 C, the faster view the worse). Model bench at slow (slower view): pm 58.5-59.8 deg, bw 1.53-1.71 MHz, rj 10.9 ps, lock 3.62 us, drift_margin 0.97% (0.81% with the settled table); trims 5 at every N. Clean-clone CI run of commit 73d11ee, every row met at three corners on the worse view: fmin 359.3 MHz worst (fast 125 C, faster view), fmax 852.5 (slow 125 C, slower view), overlap 6.16%, push +0.86%; lock 3.48 us; bandwidth 1.43-1.85 MHz; phase margin 57.4 deg at slow (RV-19's margin, later work); static phase error 14.6 ps (loop), 46.2 ps (pump, 20 samples); spur -67.7 dBc; random jitter 11.0 ps at slow (estimate); power 2.42 mW; model against transistors 9.8%. The drift margin at slow fell to 0.81% (pending drift_margin_slow: the lock points sit high in W in the fastest bands; the re-centring owed, a ring a few per cent faster at slow, is not made); the trims keep their spread (pending trim_centre). `make loop-full` on the slower view locked at every corner (datasheet) |
 | RV-15 | ring frequencies were read before the ring had settled | bench/settle.py: the last 5 periods of a run, taken only where the 5 before agree within 0.05% (settle_pct printed beside the figure); a point that does not settle runs again longer and fails if it still does not; the ring and ring_top benches, the model's oscillator table and drift decks, and the oscillator-path readings of pllbench (lock point, band search, refine) read through it, on PH (CLKOUT's sharp edges jump 5-7 ps a period at 60 steps, numerically); the model's table starts from N1 alone (the rail no longer lifted), COARSE_TMAX 35 ps | tests/test_settle.py (a known settling ramp rejected, a settled record accepted and read within 0.02%, a constant ring read exactly, the sign of the settle figure, garbled records refused); the readers' own tests in test_ring.py, test_ring_top.py, test_pllbench.py, test_modelchar.py. Extracted ring at tt, band 0, 0.80 V: windows ending at rises 16, 21, 26, 31 read 0.23, 0.09, 0.04, 0.02% above rises 81..86. Bench runs: worst settle figures 0.044% (ring bench, fast), 0.029% (ring_top), 0.026% (model table, slow); the model's table read 0-0.31% lower than before |
 | RV-16 | start-up released the loop before the ring's current had settled | the sequencer's bias wait sized from a transistor power-up bench: BIAS_CYC 800 -> 2500 REF periods (16 -> 50 us; the settle timer 12 bits, its width from the longest wait); a precharge was not taken (pll_vi has no port that knows BIAS, and a self-timed one would sit in the floor's filter path) | bench powerup (VDD 0 -> the corner's supply in 1 us; pll_bias, pll_vi, pll_lf at the VMID preset, the extracted ring in band 8; run A the ramp and wait without the ring, B/C/D short ring windows with the slow nodes held at their wait-end, settled and earlier values; split check within 0.02%); row powerup_settle <= 0.5% at every corner and both temperature ends. Bench runs: at 16 us the V-to-I current -12.9 / -5.5 (tt), -22.7 / -11.5 (slow), -5.3 / -1.6% (fast) at -40 / 125 C off settled, the ring -10.9 to -1.2%; within 0.5% 19.4-41.1 us after t = 0 (slow -40 C the last); at 50 us 0.121% worst (slow -40 C). tests/test_powerup.py; the sequencer test counts BIAS from the parameter; logic bench and flow hold (36,595 um2, setup +0.597 ns, hold +0.050 ns) |
+
+## Review of the logic's loose ends (RV-10's excursion, RV-17, RV-18)
+
+"Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits and RTL of commits 5dc68dd and 67cc934; "CI
+run" is named in the README.
+
+| # | finding | fix | test or run, and figure |
+|---|---|---|---|
+| RV-10 (the excursion before the flag) | when REF stopped in lock, the first FB edge with no REF edge set the PFD's DN and the pump sank Icp through R for the 8.6 FB periods before the watchdog's flag: VCTRL fell from 635 to 233 mV (row refloss_vctrl_lo, >= 350 mV) and CLKOUT to 42 MHz under the lock band's floor (refloss_clkout_lo); no logic can act before the missing edge is due | pll_pfd: a pulse limit enabled by LIM, the logic's lock (high only in LOCKED, low with the flag): a flop set for T_LIM (an RC timer: 4.3 ns at tt, 3.3-5.9 ns over corners and -40/125 C) raises KILL, which turns its output off and leaves the flop set, so an edge with no partner gives one pulse of T_LIM, and a partner edge later resets both (the net charge saturates at Icp T_LIM with its sign: a loop that slips past T_LIM is still pulled back). With LIM low the PFD is as before (the output stage's series device and the delay inverter sized so the reset pulse moves 4 ps or less). The loop model carries the same limit; the refloss bench runs the logic on to LOCKED before REF stops and fails if lock is not high there | refloss bench runs (transistors, the drawn pump and ring extracted in their slower view, the logic in d_cosim): VCTRL's lowest 540.0 / 546.8 / 466.3 mV (dips of 103 / 107 / 95 mV from lock points 643 / 654 / 561 mV) at tt / slow / fast, the DN pulse 4.35 / 5.55 / 3.41 ns, CLKOUT 97.3 / 84.3 / 75.5 MHz above the band's frequency at 0.35 V, the flag at 8.58 FB periods; hand figure Icp T_LIM over C2 and the drift on C1: 122 / 126 / 117 mV (within 30%). Pump bench runs (nominal devices): slope 103.6 / 104.5 / 102.2%, dead zone 0, reset pulse 217.5 / 303 / 159.5 ps. Logic bench (model): the REF-loss cases in lock hold VCTRL at 0.519-0.585 V, inside W (they were listed misses); the model's sweep at the design point unchanged byte for byte. docs/attempts/refloss_vctrl_lo-2.md |
 | RV-17 | the watchdog's `lost`, an FB flop, reached the sequencer's state update unsynchronised: a stop that ends just as the watchdog counts it raises `lost` with REF running again (up to 2 FB periods after REF's first falling edge after the stop), at a phase nothing ties to REF | pll_seq no longer reads `lost` (its port removed): lost_ref, through two flops, alone takes it to LOST, and a done at the edge that enters LOST is dropped. pll_cnt finds a stop in its own synchronised samples: a step of 6 or more FB edges between two consecutive REF samples (a running REF period holds at most 5 at FB up to 3.9 f_ref) begins the window again from the later sample; a step of 4 or 5 (a stop the watchdog can flag steps by at least 4) holds its done back 32 REF periods, until lost_ref can have taken the sequencer to LOST (FB down to 3.2 MHz); a step of 16 or more, read modulo 16, comes only with a flag up at least 15 ns before REF's return, so LOST restarts the window first. The margins take each crossing's bits within 2.8 ns of one another: the SDC bounds every FB-REF crossing at 2.5 ns (was 5 ns). The timing in normal operation is unchanged (no step reaches 4 below about 2.6 f_ref). Headers of pll_cnt, pll_seq, pll_wd and pll_ctrl and the SDC's comments say what is now true, the margins in pll_cnt's | sequencer test (tb_pll_seq, Icarus and Verilator, 59 passed, 2026-12-24): REF stuck high and low in LOCKED for 6 to 11 FB periods in quarter steps, the window ending 2, 3, 4 or 6 REF edges after the last before the stop, 168 runs: every REF edge's transition within the allowed set, no window that counts the stop's FB edges taken, no mon from a window's verdict, band and trim kept, relocked; 165 flagged (LOCKED, LOST, HOLD, ACQ, TRACK, LOCKED), 3 not (the window begun again, lock kept). Stops of 7 to 11 FB periods in a search window and in a CAL_LO window, high and low, 20 runs: each locked with band 10 and trim 2, as a clean start. A stop of 4 FB periods (no flag): the window held back 32 periods, then taken as a count (260, mon and lol for one window, argued in pll_cnt's header). The same bench on the old RTL fails two of the LOCKED groups (a window spanning a 6-FB-period stop taken, count 262, mon). Logic bench (model, tt): output identical line for line with the old RTL's, both built on the same working tree of 2026-12-24 (the ref_lost cases keep their verdicts). Flow bench (tt, 2026-12-24, RTL of this change): 0 route violations, setup +1.832 ns (slow; the worst path now the flag's crossing, lost to ls[0], 0.42 ns of its 2.5), hold +0.057 ns (fast), 37,221 um2 (2,686 cells; +626 um2 for 7 flops and the step's logic, under RV-11's 38,055) |
 | RV-18 | a loss of REF during HOLD discarded HOLD's outcome: HOLD's branch cleared hold_direct and hold_fail in the period that entered LOST, so the way back through HOLD went to PRESET (a pending direct write became a fresh search, a due CALFAIL another try) | HOLD clears its two flags and counts its try only when it is left for a state other than LOST (and not when a write restarts it, whose own values stand); LOST returns to HOLD with them kept | sequencer test (Icarus and Verilator, 2026-12-24): the sequencer enters HOLD at the third REF edge after REF's return and lost_ref takes it to LOST at the fourth (REF back 2, 9 and 16 ns before the flag's FB edge): a direct write pending (band 7, trim 5) goes LOCKED, HOLD, LOST, HOLD, ACQ, TRACK, LOCKED with band 7 and trim 5 (3 runs); a failed try at the count's last (the third failed calibration) goes CAL_HI, HOLD, LOST, HOLD, CALFAIL (3 runs). On the old RTL both fail: the write's runs go on to PRESET and a new search (band 10, trim 2); the calibration's runs lose the failed count to the raw flag's mask and take a fourth calibration before CALFAIL |
 
@@ -34,7 +43,7 @@ figures before it are commit 67ea345's.
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
 | RV-7 | every third loss of lock in a chip's life parked the PLL in CALFAIL | pll_seq: 8 monitor windows in a row in LOCKED with no bad one (41 us, longer than any relock, far shorter than the time between a die's temperature excursions) clear the try count | logic bench (model, design point): four drift excursions past a band edge and back (the table 1 -> 0.65 -> 1, 35%) each lose lock and relock in 37.0 us (bands 0, 4, 0, 4), calfail 0 at the end; with lock held only 15 us between them the third loss ends in CALFAIL (drift_short_hold: the clear is not unconditional). Sequencer test (Icarus and Verilator): four excursions relock in 2109 REF periods each, tries 1 after the loss, 1 after 7 held windows, 0 after 8; three losses after 7 windows each end in CALFAIL. Fault tries_clear (the clear removed) fails the logic bench (caught on a copy) |
-| RV-10 | a lost REF was invisible and could run CLKOUT to the V-to-I clamp | pll_wd: a 4-bit Gray count of REF's falling edges sampled on FB; 6 FB edges with no move raise `lost` (within 9 FB periods of REF's last falling edge), ORed into the outputs at once (lock 0, lol and mon 1, FCUP and FCDN 0, PFD held, filter preset to VMID); the sequencer's LOST state takes over with the same values, the watchdog lets go by handshake, and the loop relocks from the band and trim it held (or searches again after a search cut short), with no bias wait; with FB stopped as well, LOST ends on a window with no FB edge (no hang) | sequencer test: REF stopped high and low in LOCKED, ACQ inside a packet, SEARCH, BIAS and CALFAIL: flagged at the 9th FB edge every time, no output off its value until LOST ends, relock by 8 11 9 6 7 8 (LOCKED), 6 11 9 6 7 8 (ACQ), 2 11 1 2 ... 8 (SEARCH), the bias timer run on through LOST; no flag with FB at 195, 50 (edges on REF's falling edges) and 25 MHz over 2000 REF periods each. Logic bench (model): flagged in 9 FB periods (168-202 ns), VCTRL held at VMID (0.575 V) and the oscillator at -0.5% (inside the band's -12.3..+11.1%) from 100 ns after the flag, relock 11.9 us (kept band) or 32.0 us (search) after REF's return; REF and FB lost: CALFAIL with no hang, relock after FB returns and a write; 0 false entries into LOST over 36 runs. Transistors (refloss bench, tt): the flag at the core 8.57 FB periods after REF's last falling edge (row refloss_flag). Not met: before the flag the PFD's DN, set by the first FB edge with no REF edge, sinks Icp through R and VCTRL leaves W (transistors: 260 mV from 680; model: 0.163 V from 0.585), rows refloss_vctrl_lo and refloss_clkout_lo and the logic bench's listed misses on the pending list (ref_loss_excursion); no logic can act before the missing edge is due: the fix owed is analog |
+| RV-10 | a lost REF was invisible and could run CLKOUT to the V-to-I clamp | pll_wd: a 4-bit Gray count of REF's falling edges sampled on FB; 6 FB edges with no move raise `lost` (within 9 FB periods of REF's last falling edge), ORed into the outputs at once (lock 0, lol and mon 1, FCUP and FCDN 0, PFD held, filter preset to VMID); the sequencer's LOST state takes over with the same values, the watchdog lets go by handshake, and the loop relocks from the band and trim it held (or searches again after a search cut short), with no bias wait; with FB stopped as well, LOST ends on a window with no FB edge (no hang) | sequencer test: REF stopped high and low in LOCKED, ACQ inside a packet, SEARCH, BIAS and CALFAIL: flagged at the 9th FB edge every time, no output off its value until LOST ends, relock by 8 11 9 6 7 8 (LOCKED), 6 11 9 6 7 8 (ACQ), 2 11 1 2 ... 8 (SEARCH), the bias timer run on through LOST; no flag with FB at 195, 50 (edges on REF's falling edges) and 25 MHz over 2000 REF periods each. Logic bench (model): flagged in 9 FB periods (168-202 ns), VCTRL held at VMID (0.575 V) and the oscillator at -0.5% (inside the band's -12.3..+11.1%) from 100 ns after the flag, relock 11.9 us (kept band) or 32.0 us (search) after REF's return; REF and FB lost: CALFAIL with no hang, relock after FB returns and a write; 0 false entries into LOST over 36 runs. Transistors (refloss bench, tt): the flag at the core 8.57 FB periods after REF's last falling edge (row refloss_flag). Not met: before the flag the PFD's DN, set by the first FB edge with no REF edge, sinks Icp through R and VCTRL leaves W (transistors: 260 mV from 680; model: 0.163 V from 0.585), rows refloss_vctrl_lo and refloss_clkout_lo and the logic bench's listed misses on the pending list (ref_loss_excursion); no logic can act before the missing edge is due: the fix owed is analog (made since: the PFD's pulse limit in lock, the RV-10 row of the section above) |
 | RV-11 | budgets that did not add up | the calibration's arithmetic serial (one 28-bit adder over CAL_TRIM's 48-period tap wait, four passes of 11 steps: the gain check and the trim's three bits from the signs of (11 + 2m) 1000 D - 2 CAL_G_MILLI S); the flow prints the logic's power at its real clock rates; the README's power row is analog + logic | calibration test (tb_pll_cal, Icarus and Verilator): 0 mismatches against the one-cycle formula over every tie and edge and 5,000 random count pairs at four gains. Flow bench (commit 27857f1): 36,183 um2 against 57,083 (-36.6%; row flow_area <= 38,055), 2,595 cells, setup +0.604 ns, hold +0.049 ns, 0 route violations; power at real rates (REF and FB 50 MHz, inputs idle; the clock network, flops and leakage, data toggles left out: a rough 14 flop toggles a REF period add 4-5%) 0.935 mW slow, 1.420 mW fast, against 1.45 / 2.21 mW at the SDC's rates. CI time printed by step (make test) |
 | RV-8 | the phase margin left out the tuning path's lag | the model bench measures the path at N = 16's lock point in its characterisation (modelchar's tune deck: a 20 mV VCTRL step on one of two copies of the oscillator path, their clock edges compared, and an .ac of the V-to-I into the held rail) and fits a pole and delay (slow 4.92 ns pole + 4.88 ns delay, tt 4.01 + 3.66, fast 3.51 + 3.22; tt's fit -4.48 deg against -4.49 measured at the crossover); the linear loop, the event model (one pole of that lag on the oscillator's control) and the settling run's d_osc (an RC of the same lag; the stale Cvbp 60f gone, VBP loaded by a copy of the ring's source) take it; C2 1.3 -> 0.8 pF for the phase; VBN's 0.6 pF removed (with the floor's copy on its own diode it lagged the path to 9.2 ns at slow) | model/test_model.cpp: a hand-worked loop with a 5 ns pole and 2 ns delay (f_c 1.34729 MHz, 3.394 deg lost); tests/test_modelchar.py: a known lag read back, the fit refused when off. pm_deg with the path (model bench runs): 60.06-60.61 deg tt, 59.13-60.23 slow, 58.29-58.57 fast (3.3 deg over the row at fast; 55.5 deg at slow, N = 10, with C2 1.3 pF). The path against its hand figure for VBP alone: within 30% now, but only since VBN's pole joined the measured lag (pending `tune_path_hand_gap`) |
 | RV-9 | a loop calibrated at one temperature lost its band at the other | R_vi and R_fl are 77% rppd and 23% rsil in series (+844 ppm/K), so the tuning current falls with VR; R_X 22 kOhm (docs/attempts/drift_margin-1.md); the loop filter's R the same mix, so the bandwidth holds as IREF_CP falls with temperature | ring bench: drift at the lock point over the four ends, span 0.30-0.31% tt, 3.34-3.61% slow, 2.58-2.83% fast (was up to 20.1% at fast), df/dVDD at most 0.05 / 0.14 / 0.05 of Kvco at tt / slow / fast (vdd_sens_ratio; was 0.31); model bench: drift_margin_pct 7.01% tt, 2.43% slow, 4.89% fast (worst N and pair; was -7.7, -5.2, -10.8%), and the ramps from the worst pair's first end to its other (150 us, N = 16 and the worst N) held lock with no search, VCTRL inside W, bw_mhz and pm_deg at the far end inside their rows. Its cost in random jitter at slow (13.05 against 12.18 ps) is mended: 10.66 ps with the floor's copy filtered (docs/attempts/random_jitter-4.md) |
