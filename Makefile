@@ -168,17 +168,18 @@ $(MPL):
 	build/venv/bin/pip install -q gdstk==1.0.2 matplotlib==3.10.8
 	touch $@
 
-# Plots for the docs, from the files that the ring, loop and model benches leave in build/ (matplotlib, not needed
-# by CI). Run after `make signoff`: the ring bench's tt table, the loop bench's tt lock trace (its settling run),
-# the model bench's cold start at tt and its phase noise at slow.
-RINGLOG := build/signoff/pll/spec/ring/tt_temp_-40/command.log
+# Plots for the docs, from the files that the ring_table, loop and model benches leave in build/ (matplotlib, not
+# needed by CI). Run after `make signoff` and `make ring-table`: the ring's whole table at tt, the loop bench's tt
+# lock trace (its settling run), the model bench's cold start at tt and its phase noise at slow.
+RINGLOG := build/ring_table/spec/ring_table/tt_temp_-40/command.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
 MODELDIR := build/signoff/pll/spec/model/slow
 RUN      ?= CI run
+TABLE_RUN ?= make ring-table
 plots: $(MPL)
 	awk '$$1 == "table" { b = substr($$2, 2); print b, 0.35, $$4; print b, 0.40, $$6; print b, 0.75, $$8; print b, 0.80, $$10 }' \
 	  $(RINGLOG) > build/tuning_tt.txt
-	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring, tt, -40 C, extracted ring, slower view ($(RUN))" \
+	$(PLOTPY) docs/plot.py tuning build/tuning_tt.txt --source "bench ring_table, tt, -40 C, extracted ring, slower view ($(TABLE_RUN))" \
 	  -o docs/tuning_tt.png
 	$(PLOTPY) docs/plot.py lock $(LOOPDIR)/lock_trace.txt --source "bench loop, tt, settling run from a tap preset ($(RUN))" \
 	  -o docs/lock_tt.png
@@ -213,6 +214,16 @@ crossings: $(MPL) cosim layout extract
 	  $(XSIM) bench/crossings.toml search --corner $$c --out build/crossings/search_$$c; \
 	  $(XSIM) bench/crossings.toml locked --corner $$c --out build/crossings/locked_$$c; \
 	done
+
+# ---- the ring's whole table, outside CI ---------------------------------------------------------------------------
+# bench ring_table of bench/full.toml at every corner and both temperature ends (CI's ring bench runs what its rows
+# read: every band at W's ends, the lock point and the push); the slower view's Kvco and k of every band and the drift
+# at the lock point, in build/ring_table/spec/ring_table/CORNER_temp_T/command.log (docs/ring_table.py reads them).
+# Two runs at once, four ngspice runs each: about 6 minutes on 8 cores.
+.PHONY: ring-table
+ring-table: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+ring-table: layout extract
+	signoff sim -j 2 bench/full.toml ring_table --at temp=-40,125 --out build/ring_table
 
 # ---- the whole transistor loop, outside CI ----------------------------------------------------------------------
 # bench loop_full of bench/full.toml at tt, slow and fast side by side: the model bench's characterisation, then the

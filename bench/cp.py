@@ -7,16 +7,17 @@ added here as schematics from spice/, and pll_cp comes from $SIGNOFF_NETLIST alo
 the configuration's (extracted) one.
 
 At VCTRL = 0.35 and 0.80 V, untrimmed (trim 4, the reset value: specification row 4 reads the error untrimmed, and
-the pump bench sweeps at trim 4 too), pumpchar.sweep gives the net charge per REF cycle against phase over
--300..+300 ps through the PFD's reset overlap and the buffers' real edges; its zero crossing is the static phase
-error. The extracted pump is swept in both views (RV-14, bench/views.py, pump.view_netlists): the faster
-(pre_layout=0, as Magic writes it and cp.toml gives it) and the slower (pre_layout=1), two ngspice runs side by
-side. Prints each view's spe_035_{view}_ps and spe_080_{view}_ps (signed, REF leading positive) and spe_{view}_ps;
-the row's figures are the worse view's: spe_035_ps and spe_080_ps the larger magnitude with its sign, spe_ps the
-larger magnitude of all. For reading, each sweep's held currents, slope, dead zone and PFD reset with the view's
-name, and without it the slower view's currents and reset and the worse slope (farther from 100%) and dead zone.
-A schematic pll_cp (no pre_layout) has one view (views = 1). Exits non-zero when a variable is missing, a
-simulation fails, a line is not read or the crossing lies outside the sweep.
+the pump bench sweeps at trim 4 too), the net charge per REF cycle against phase through the PFD's reset overlap and
+the buffers' real edges, in the pump bench's 25 ps steps, gives the static phase error, its zero crossing. The row
+reads the crossing alone (within +-100 ps), so the sweep is the mismatch sample's (pumpchar.zero_sweep: -25..+50 ps,
+and the rest of +-100 ps on the crossing's side only where it lies outside them); the slope, dead zone, held
+currents and PFD timing are the pump bench's (at the lock point). The extracted pump is swept in both views (RV-14,
+bench/views.py, pump.view_netlists): the faster (pre_layout=0, as Magic writes it and cp.toml gives it) and the
+slower (pre_layout=1), two ngspice runs side by side. Prints each view's spe_035_{view}_ps and spe_080_{view}_ps
+(signed, REF leading positive) and spe_{view}_ps; the row's figures are the worse view's: spe_035_ps and spe_080_ps
+the larger magnitude with its sign, spe_ps the larger magnitude of all. A schematic pll_cp (no pre_layout) has one
+view (views = 1). Exits non-zero when a variable is missing, a simulation fails, a line is not read or the crossing
+lies outside +-100 ps.
 """
 import math
 import sys
@@ -72,30 +73,16 @@ def main():
     e = pb.env()
     nets = pump.view_netlists(pb.assemble(e["netlist"], DUT, OTHERS))
     keys = [(vctrl, name, view) for vctrl, name in POINTS for view in nets]
-    tag = (lambda name, view: f"sweep_{name}" if view == pump.ONE else f"sweep_{name}_{view}")
-    sweeps = pump.side_by_side([lambda k=k: pc.sweep(dict(e, netlist=nets[k[2]]), k[0], TRIM, tag=tag(k[1], k[2]))
-                                for k in keys])
+    tag = (lambda name, view: f"zero_{name}" if view == pump.ONE else f"zero_{name}_{view}")
+    sweeps = pump.side_by_side([lambda k=k: pc.zero_sweep(dict(e, netlist=nets[k[2]]), k[0], TRIM,
+                                                          tag=tag(k[1], k[2])) for k in keys])
     r = {(name, view): s for (_, name, view), s in zip(keys, sweeps)}
-    lead = next(iter(nets))                 # the slower view (or the one)
     lines = []
     for _, name in POINTS:
-        row = pump.worse({view: pump.view_figures(r[name, view]) for view in nets})
-        s = r[name, lead]
-        lines += [f"icp_{name}_ua = {s['icp'] * 1e6:.3f}",
-                  f"idn_{name}_ua = {s['idn'] * 1e6:.3f}",
-                  f"slope_{name}_pct = {row['slope_pct']:.1f}",
-                  f"deadzone_{name}_ps = {row['deadzone_ps']:.1f}",
-                  f"pfd_reset_{name}_ps = {s['pfd_reset'] * 1e12:.1f}",
-                  f"sweep_{name}_s = {max(r[name, view]['seconds'] for view in nets):.1f}"]
-        if lead != pump.ONE:
-            for view in nets:
-                s, f = r[name, view], pump.view_figures(r[name, view])
-                lines += [f"icp_{name}_{view}_ua = {s['icp'] * 1e6:.3f}",
-                          f"idn_{name}_{view}_ua = {s['idn'] * 1e6:.3f}",
-                          f"slope_{name}_{view}_pct = {f['slope_pct']:.1f}",
-                          f"deadzone_{name}_{view}_ps = {f['deadzone_ps']:.1f}",
-                          f"pfd_reset_{name}_{view}_ps = {s['pfd_reset'] * 1e12:.1f}",
-                          f"sweep_{name}_{view}_s = {s['seconds']:.1f}"]
+        for view in nets:
+            sfx = "" if view == pump.ONE else f"_{view}"
+            lines += [f"sweep_{name}{sfx}_s = {r[name, view]['seconds']:.1f}",
+                      f"zero_decks_{name}{sfx} = {r[name, view]['decks']}"]
     fig = view_figures({view: (r["035", view]["zero"], r["080", view]["zero"]) for view in nets})
     print(f"trim = {TRIM}")
     print(f"views = {len(nets)}")

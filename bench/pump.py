@@ -21,10 +21,11 @@ At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with 
    cycles; its component at f_ref over the last 4 (a straight drift taken out) gives
    spur_dbc = 20 log10(Kvco A1 / (2 f_ref)) (narrow-band FM).
 A mismatch sample (signoff's samples of rows spe_pump and ref_spur, the only rows that take samples) runs what
-those two rows read and nothing else: 1., the sweep over the phases that can hold the crossing the row allows
-(pumpchar.ZERO_PHASES: +-100 ps in the full sweep's 25 ps steps, so the crossing reads as the full sweep's) in both
-views, and 5.; it prints the spe, lock and spur lines and no slope, dead zone, held currents, IS or T_LIM (the
-nominal run's rows). A sample's crossing outside +-100 ps fails the run, as it would fail the row.
+those two rows read and nothing else: 1., the crossing in both views (pumpchar.zero_sweep: the full sweep's 25 ps
+steps over -25..+50 ps, and over the rest of +-100 ps on the crossing's side only where it lies outside them, so the
+crossing reads as the full sweep's), and 5.; it prints the spe, lock and spur lines (zero_decks_<view>: 1, or 2 where
+the second deck ran) and no slope, dead zone, held currents, IS or T_LIM (the nominal run's rows). A sample's
+crossing outside +-100 ps fails the run, as it would fail the row.
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -136,6 +137,7 @@ def sample_main(e, seed, nets, lead, band, v_lock, kvco, seen, start):
             print(f"spe_{v}_ps = {abs(z):.2f}")
             print(f"spe_signed_{v}_ps = {z:.2f}")
             print(f"sweep_{v}_s = {sweeps[v]['seconds']:.1f}")
+            print(f"zero_decks_{v} = {sweeps[v]['decks']}")
     print(f"ripple_a1_uv = {a1 * 1e6:.3f}")
     print(f"ripple_drift_mv_per_us = {drift * 1e-3:.3f}")
     print(f"spur_dbc = {spur:.1f}")

@@ -195,16 +195,17 @@ def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0
     return lines
 
 
-def sweep_plan(phases=None, held=True):
-    """Edge times of the sweep deck: two warm-up cycles at zero phase, one cycle a phase (PHASES unless `phases`),
-    then, with held, UP held and DN held. Returns (ref_edges, fb_edges, windows, t_up, t_dn, t_stop); windows[k] =
-    (from, to) of phase k; without held, t_up and t_dn are None and the run stops 5 ns after the last phase's cycle."""
+def sweep_plan(phases=None, held=True, warm=2):
+    """Edge times of the sweep deck: `warm` warm-up cycles at zero phase, one cycle a phase (PHASES unless
+    `phases`), then, with held, UP held and DN held. Returns (ref_edges, fb_edges, windows, t_up, t_dn, t_stop);
+    windows[k] = (from, to) of phase k; without held, t_up and t_dn are None and the run stops 5 ns after the last
+    phase's cycle."""
     phases = PHASES if phases is None else phases
     ref, fb, windows = [], [], []
-    for k in range(2):
+    for k in range(warm):
         ref.append(5e-9 + k * T_REF)
         fb.append(5e-9 + k * T_REF)
-    t0 = 5e-9 + 2 * T_REF
+    t0 = 5e-9 + warm * T_REF
     for k, p in enumerate(phases):
         tk = t0 + k * T_REF
         ref.append(tk)
@@ -263,11 +264,12 @@ def grid_source(edges, before=0.1e-9, after=0.8e-9):
     return [f"vgrid grid 0 pwl(0 0 {body})", "rgrid grid 0 1k"]
 
 
-def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True):
-    """The sweep's deck over `phases` (PHASES unless given); with held, the held currents and the PFD's timing too."""
+def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2):
+    """The sweep's deck over `phases` (PHASES unless given) after `warm` cycles at zero phase; with held, the held
+    currents and the PFD's timing too."""
     vdd = e["vdd"]
     phases = PHASES if phases is None else phases
-    ref, fb, windows, t_up, t_dn, t_stop = sweep_plan(phases, held)
+    ref, fb, windows, t_up, t_dn, t_stop = sweep_plan(phases, held, warm)
     lines = [f"* PFD and pump: net charge against phase, VCTRL held at {vctrl:.4f} V, trim {trim}"]
     # the PFD's pulse limit on over the phases, as in lock (the logic's lock high), and off 5 ns before UP is held:
     # the held currents are the pump's, not a PFD pulse (the limit would end them after about 4 ns)
@@ -350,21 +352,62 @@ def sweep(e, vctrl, trim=4, tag="sweep"):
             "seconds": secs}
 
 
-# A mismatch sample's rows read only the zero crossing (spe_pump) and the ripple there (ref_spur): the phases that
-# can hold the crossing the row allows (|p| <= 100 ps), in the full sweep's 25 ps steps, so the crossing reads as
-# the full sweep's (the same points either side of it), in 11 REF cycles of the full sweep's 22
-ZERO_PHASES = [k * 25e-12 for k in range(-4, 5)]
+# A mismatch sample's rows read only the zero crossing (spe_pump) and the ripple there (ref_spur). The crossing the
+# row allows lies within +-100 ps; it is sought in the full sweep's 25 ps steps, so that it reads as the full sweep's
+# (the same points either side of it, in the same cycles from the start): first over ZERO_FIRST, -25..+50 ps (the pump's own offset puts the crossing
+# at +1 to +21 ps at the nominal corners, and 59 of the 60 samples of the clean-clone CI run of commit b7db9f3
+# crossed there, in both views: -14.9 to +45.5 ps; one crossed at +65.2 ps, slow), then, only where the charge kept
+# one sign over it, over the rest of +-100 ps on the side that sign points to (ZERO_BELOW or ZERO_ABOVE). The charge
+# rises with phase (the nominal run's slope, fit_slope), so one sign over the first window puts the crossing on one
+# side of it; the two decks' points join into one table, read by zero_crossing.
+# Each deck first runs ZERO_WARM cycles at zero phase: from the operating point (the pump's switches off) the pump's
+# bias settles to its switching average over several cycles (IB_CP 23 mV lower, the mirrors' gates 10-20 mV off;
+# slow, nominal, hand deck of 2026-12-25): the net charge at zero phase in the 3rd, 5th, 7th, 9th, 11th and 13th
+# cycle lay 0.228, 0.141, 0.070, 0.031, 0.013 and 0.006 fC under its settled value, against 0.0305 fC a ps of
+# slope: 7.5, 4.6, 2.3, 1.0, 0.4 and 0.2 ps of crossing. The full sweep reads its crossing in the 11th and 12th
+# cycles; nine warm-up cycles put the first window's 0 and 25 ps there too.
+ZERO_WARM = 9
+ZERO_FIRST = [k * 25e-12 for k in (-1, 0, 1, 2)]
+ZERO_BELOW = [k * 25e-12 for k in (-4, -3, -2)]
+ZERO_ABOVE = [k * 25e-12 for k in (3, 4)]
+ZERO_PHASES = ZERO_BELOW + ZERO_FIRST + ZERO_ABOVE
+
+
+def zero_side(charges):
+    """Where a window's crossing lies from its charges (rising with phase): 0 inside it (a sign change, or a zero),
+    -1 below it (every charge positive), +1 above it (every charge negative)."""
+    q = np.asarray(charges, dtype=float)
+    if q.ndim != 1 or q.size < 2 or not np.all(np.isfinite(q)):
+        raise ValueError(f"charges {charges!r}: at least two finite values needed")
+    if np.all(q > 0):
+        return -1
+    if np.all(q < 0):
+        return 1
+    return 0
+
+
+def _phase_deck(e, vctrl, trim, phases, name):
+    log, secs = run_robust(lambda ts: sweep_deck(e, vctrl, trim, ts, phases, held=False, warm=ZERO_WARM), name,
+                           e["dir"])
+    check_end(log, sweep_plan(phases, held=False, warm=ZERO_WARM)[-1], name)
+    return parse_sweep(log, phases, held=False)[0], secs
 
 
 def zero_sweep(e, vctrl, trim=4, tag="zero"):
-    """The net charge over ZERO_PHASES alone and its zero crossing: {"vctrl", "trim", "phases", "charges", "zero",
-    "seconds"}. A crossing outside +-100 ps (no sign change in the table) fails."""
-    log, secs = run_robust(lambda ts: sweep_deck(e, vctrl, trim, ts, ZERO_PHASES, held=False), f"{tag}_{trim}",
-                           e["dir"])
-    check_end(log, sweep_plan(ZERO_PHASES, held=False)[-1], tag)
-    q = parse_sweep(log, ZERO_PHASES, held=False)[0]
-    return {"vctrl": vctrl, "trim": trim, "phases": list(ZERO_PHASES), "charges": q,
-            "zero": zero_crossing(ZERO_PHASES, q), "seconds": secs}
+    """The net charge over ZERO_FIRST, and over ZERO_BELOW or ZERO_ABOVE where the crossing lies outside it, and the
+    zero crossing: {"vctrl", "trim", "phases", "charges", "zero", "seconds", "decks"}. A crossing outside +-100 ps
+    (no sign change over the side's phases either) fails."""
+    q, secs = _phase_deck(e, vctrl, trim, ZERO_FIRST, f"{tag}_{trim}")
+    phases, charges, decks = list(ZERO_FIRST), list(q), 1
+    side = zero_side(q)
+    if side:
+        more = ZERO_BELOW if side < 0 else ZERO_ABOVE
+        q2, s2 = _phase_deck(e, vctrl, trim, more, f"{tag}_{'below' if side < 0 else 'above'}_{trim}")
+        table = sorted(zip(phases + more, charges + list(q2)))
+        phases, charges = [p for p, _ in table], [c for _, c in table]
+        secs, decks = secs + s2, 2
+    return {"vctrl": vctrl, "trim": trim, "phases": phases, "charges": charges,
+            "zero": zero_crossing(phases, charges), "seconds": secs, "decks": decks}
 
 
 def icp_deck(e, vctrls, trims, tstep="20p"):

@@ -1,11 +1,19 @@
-"""Bench `ring` of signoff/pll.toml: the oscillator side's tuning table, 800 MHz lock point, supply push and drift,
-on both views of the drawn ring (RV-14), every frequency from a settled window (RV-15).
+"""Bench `ring` of signoff/pll.toml: the oscillator side's coverage, 800 MHz lock point and supply push, on both
+views of the drawn ring (RV-14), every frequency from a settled window (RV-15).
 
 The circuit is bench/ring.sp; this script writes its control as ngspice decks of points (band, VCTRL, supply,
-temperature) and runs two decks at a time. The slower view (pre_layout=1, as $SIGNOFF_NETLIST gives it) runs the
-whole table, the lock point, the push and the drift; the faster (pre_layout=0) runs each band at 0.35 and 0.80 V,
-the bands around 800 MHz at 0.40 and 0.75 V and the push at its own lock point. The coverage rows read the worse
-view; Kvco, k, the lock point, power, duty and drift are the slower view's (the loop is designed from it).
+temperature) and runs four decks at a time.
+
+python3 bench/ring.py         (CI: what the rows read) each view, the slower (pre_layout=1, as $SIGNOFF_NETLIST
+                              gives it) and the faster (pre_layout=0), runs every band at 0.35 and 0.80 V (range_low,
+                              range_high, band_overlap), the bands whose span holds 800 MHz at 0.40 and 0.75 V (the
+                              lock point) and the push at its own lock point (vdd_push, duty); the rows read the worse
+                              view; the lock point, its Kvco, the push's sensitivity and the ring's power are the
+                              slower view's.
+python3 bench/ring.py table   (make ring-table, outside CI: bench ring_table of bench/full.toml) as above, and the
+                              slower view's whole table (every band at 0.35, 0.40, 0.75 and 0.80 V: Kvco and k of
+                              each band) and the drift at its lock point over the four ends (the other temperature
+                              end simulated in the same run, RV-9); docs/ring_table.py reads these runs.
 """
 import concurrent.futures as cf
 import math
@@ -481,37 +489,40 @@ def env_run():
     return e
 
 
-def measure(e, runner=None):
+def measure(e, runner=None, table=False):
     """Every view's points, WORKERS decks at a time. Returns {view: {"table": {(band, VCTRL): Result}, "lock": (band,
-    VCTRL), "push": [Result at 1.14 V, the corner's own, 1.26 V], "far": {(T, VDD): Result}, "reruns": n}}."""
+    VCTRL), "push": [Result at 1.14 V, the corner's own, 1.26 V], "far": {(T, VDD): Result}, "reruns": n}}. Each
+    view's table holds every band at 0.35 and 0.80 V and its candidates at 0.40 and 0.75 V; with table, the slower
+    (or schematic) view's holds every band at each of VCS, and "far" the drift's points."""
     vw = [(v, pb.assemble(n, DUT, OTHERS)) for v, n in view_netlists(e["netlist"])]
     vdd, temp = e["vdd"], e["temp"]
     bands = list(range(16))
     chunks = [bands[i:i + 4] for i in range(0, 16, 4)]
+    halves = [bands[:8], bands[8:]]
 
     def job(view, netlist, points, name):
         res, reruns = run_points(e, view, netlist, points, name, temp, runner)
         return {"points": points, "res": res, "reruns": reruns}
 
-    def table(done, names):
+    def table_of(done, names):
         return {(p.band, p.vc): r for n in names for p, r in zip(done[n]["points"], done[n]["res"])}
 
-    def fast_cand(done, netlist):
-        tab = table(done, fast_tables)
+    def cand(done, netlist, view, names):
+        tab = table_of(done, names)
         f035, f080 = ({b: tab[b, v].f for b in bands} for v in (W_LO, W_HI))
-        cand = candidates(f035, f080)
-        if not cand:
-            raise pb.SimError(f"fast view: no band holds {F_LOCK:g} MHz between 0.35 and 0.80 V")
+        found = candidates(f035, f080)
+        if not found:
+            raise pb.SimError(f"{view} view: no band holds {F_LOCK:g} MHz between 0.35 and 0.80 V")
         pts = []
-        for b in cand:
+        for b in found:
             for v in (0.40, 0.75):
                 est = interp_period(b, v, f035, f080)
                 pts.append(Point(b, v, vdd, rises_wanted(b, temp), est=est, fallback=est, u=1.04))
-        return job("fast", netlist, pts, "fast_cand")
+        return job(view, netlist, pts, f"{view}_cand")
 
     def at_lock(done, netlist, view, names, kind):
         """The push's (kind "push") or the drift's points at the lock point that the view's table gives."""
-        tab = table(done, names)
+        tab = table_of(done, names)
         lb, vlock = lock_point({b: r.f for (b, v), r in tab.items() if v == 0.40},
                                {b: r.f for (b, v), r in tab.items() if v == 0.75})
         pts = push_points(lb, vlock, vdd, temp) if kind == "push" else drift_points(lb, vlock, temp)
@@ -520,16 +531,16 @@ def measure(e, runner=None):
         return out
 
     jobs, tables = [], {}
-    halves = [bands[:8], bands[8:]]
-    fast_tables = [f"fast_b{h[0]}_{h[-1]}" for h in halves]
     for view, netlist in vw:
-        if view == "fast":
-            tables[view] = fast_tables + ["fast_cand"]
-            jobs += [(name, [], lambda d, n=netlist, h=h, name=name:
-                      job("fast", n, table_points(h, (W_LO, W_HI), vdd, temp), name))
-                     for h, name in zip(halves, fast_tables)]
-            jobs += [("fast_cand", fast_tables, lambda d, n=netlist: fast_cand(d, n)),
-                     ("fast_push", ["fast_cand"], lambda d, n=netlist: at_lock(d, n, "fast", tables["fast"], "push"))]
+        if view == "fast" or not table:
+            # every band at W's ends in two decks of eight, then the candidates at 0.40 and 0.75 V, then the push
+            ends = [f"{view}_b{h[0]}_{h[-1]}" for h in halves]
+            tables[view] = ends + [f"{view}_cand"]
+            jobs += [(name, [], lambda d, n=netlist, h=h, v=view, name=name:
+                      job(v, n, table_points(h, (W_LO, W_HI), vdd, temp), name)) for h, name in zip(halves, ends)]
+            jobs += [(f"{view}_cand", ends, lambda d, n=netlist, v=view, ends=ends: cand(d, n, v, ends)),
+                     (f"{view}_push", [f"{view}_cand"],
+                      lambda d, n=netlist, v=view: at_lock(d, n, v, tables[v], "push"))]
         else:
             tables[view] = [f"{view}_b{c[0]}_{c[-1]}" for c in chunks]
             jobs += [(name, [], lambda d, n=netlist, c=c, v=view, name=name:
@@ -537,10 +548,12 @@ def measure(e, runner=None):
             jobs += [(f"{view}_{kind}", tables[view],
                       lambda d, n=netlist, v=view, kind=kind: at_lock(d, n, v, tables[v], kind))
                      for kind in ("push", "drift")]
-    # a free worker takes the first job ready in this order: those that others wait on, then the tables, the fast
-    # view's push last (beside the slower view's push and drift, which wait on every band)
-    rank = {"fast_cand": 0, "slow_push": 1, "slow_drift": 1, "schematic_push": 1, "schematic_drift": 1,
-            "fast_b0_7": 2, "fast_b8_15": 2, "fast_push": 9}
+    # a free worker takes the first job ready in this order: those that others wait on (the candidates, then the
+    # lock point's push and drift), then the tables, the faster view's push last where the whole table runs (beside
+    # the slower view's push and drift, which wait on every band)
+    rank = {"slow_cand": 0, "schematic_cand": 0, "fast_cand": 0, "slow_push": 1, "slow_drift": 1,
+            "schematic_push": 1, "schematic_drift": 1, "fast_push": 9 if table else 1,
+            **({"fast_b0_7": 2, "fast_b8_15": 2} if table else {})}
     jobs.sort(key=lambda j: rank.get(j[0], 3))
     done = run_jobs(jobs)
 
@@ -548,53 +561,61 @@ def measure(e, runner=None):
     for view, _ in vw:
         p = done[f"{view}_push"]
         d = done.get(f"{view}_drift", {"points": [], "res": [], "reruns": 0})
-        out[view] = {"table": table(done, tables[view]), "lock": p["lock"], "push": p["res"],
+        out[view] = {"table": table_of(done, tables[view]), "lock": p["lock"], "push": p["res"],
                      "far": {(q.temp, q.vdd): r for q, r in zip(d["points"], d["res"])},
                      "reruns": sum(done[n]["reruns"] for n in tables[view]) + p["reruns"] + d["reruns"]}
     return out
 
 
-def report(e, got):
-    """The bench's printed lines from measure()'s results."""
+def report(e, got, table=False):
+    """The bench's printed lines from measure()'s results (table: the slower view's whole table and the drift)."""
     vdd, temp = e["vdd"], e["temp"]
     full = "schematic" if "schematic" in got else "slow"
     g = got[full]
-    fig, tlines = table_figures(g["table"])
     lb, vlock = g["lock"]
     fp = [r.f for r in g["push"]]
     push, sens = push_figures(fp)
-    drift, fe = drift_figures(fp, {k: r.f for k, r in g["far"].items()}, temp)
     kvl = (g["table"][lb, 0.75].f - g["table"][lb, 0.40].f) / 0.35
     lines = [f"run at {e['process']}, {vdd:g} V, {temp:g} C",
-             f"push band {lb} vctrl_mv {g6(1000 * vlock)} f114 {g6(fp[0])} fnom {g6(fp[1])} f126 {g6(fp[2])}",
-             f"drift band {lb} vctrl_mv {g6(1000 * vlock)} run at {g6(temp)} C: m40c_114 {g6(fe[0])} "
-             f"m40c_126 {g6(fe[1])} 125c_114 {g6(fe[2])} 125c_126 {g6(fe[3])} MHz",
-             "meas_failures = 0", *tlines]
-    own = {"fmin_mhz": fig["fmin"], "fmax_mhz": fig["fmax"], "overlap_pct": fig["overlap"], "vdd_push_pct": push}
-    views_fig = {full: own}
+             f"push band {lb} vctrl_mv {g6(1000 * vlock)} f114 {g6(fp[0])} fnom {g6(fp[1])} f126 {g6(fp[2])}"]
+    views_fig = {}
+    for view, g_ in got.items():
+        f035 = {b: g_["table"][b, W_LO].f for b in range(16)}
+        f080 = {b: g_["table"][b, W_HI].f for b in range(16)}
+        fmin, fmax, ov = coverage(f035, f080)
+        views_fig[view] = {"fmin_mhz": fmin, "fmax_mhz": fmax, "overlap_pct": ov,
+                           "vdd_push_pct": push_figures([r.f for r in g_["push"]])[0]}
+        if view != full or not table:
+            lines += [f"table_{view} b{b} f035 {g6(f035[b])} f080 {g6(f080[b])}" for b in range(16)]
+    if table:
+        fig, tlines = table_figures(g["table"])
+        drift, fe = drift_figures(fp, {k: r.f for k, r in g["far"].items()}, temp)
+        lines += [f"drift band {lb} vctrl_mv {g6(1000 * vlock)} run at {g6(temp)} C: m40c_114 {g6(fe[0])} "
+                  f"m40c_126 {g6(fe[1])} 125c_114 {g6(fe[2])} 125c_126 {g6(fe[3])} MHz", *tlines]
+    else:
+        # the ring and buffer's power in the band whose 0.80 V point is nearest 800 MHz, as table_figures reads it
+        b_mw = min(range(16), key=lambda b: abs(g["table"][b, W_HI].f - F_LOCK))
+        fig = {"ring_mw": g["table"][b_mw, W_HI].i_ring * g["table"][b_mw, W_HI].vdd * 1e3}
+        drift = {}
+    lines.append("meas_failures = 0")
+    rows = worse(views_fig[full], views_fig["fast"]) if "fast" in got else views_fig[full]
     if "fast" in got:
         fa = got["fast"]
-        f035 = {b: fa["table"][b, W_LO].f for b in range(16)}
-        f080 = {b: fa["table"][b, W_HI].f for b in range(16)}
-        fmin, fmax, ov = coverage(f035, f080)
-        fpush, _ = push_figures([r.f for r in fa["push"]])
-        views_fig["fast"] = {"fmin_mhz": fmin, "fmax_mhz": fmax, "overlap_pct": ov, "vdd_push_pct": fpush}
-        rows = worse(own, views_fig["fast"])
         flb, fvl = fa["lock"]
-        lines += [f"table_fast b{b} f035 {g6(f035[b])} f080 {g6(f080[b])}" for b in range(16)]
         lines.append(f"push_fast band {flb} vctrl_mv {g6(1000 * fvl)} f114 {g6(fa['push'][0].f)} "
                      f"fnom {g6(fa['push'][1].f)} f126 {g6(fa['push'][2].f)}")
-    else:
-        rows = own
     duty = g["push"][1].duty_pct
     lines += [f"fmin_mhz = {g6(rows['fmin_mhz'])}", f"fmax_mhz = {g6(rows['fmax_mhz'])}",
-              f"overlap_pct = {g6(rows['overlap_pct'])}", f"kmin_lo = {g6(fig['kmin_lo'])}",
-              f"kmin_hi = {g6(fig['kmin_hi'])}", f"ring_mw = {g6(fig['ring_mw'])}", f"lock_band = {lb}",
+              f"overlap_pct = {g6(rows['overlap_pct'])}"]
+    if table:
+        lines += [f"kmin_lo = {g6(fig['kmin_lo'])}", f"kmin_hi = {g6(fig['kmin_hi'])}"]
+    lines += [f"ring_mw = {g6(fig['ring_mw'])}", f"lock_band = {lb}",
               f"lock_vctrl_mv = {g6(1000 * vlock)}", f"f_lock_mhz = {g6(fp[1])}", f"f_vdd114_mhz = {g6(fp[0])}",
               f"f_vdd126_mhz = {g6(fp[2])}", f"vdd_sens_mhz_v = {g6(sens)}",
               f"vdd_push_pct = {g6(rows['vdd_push_pct'])}", f"duty_pct = {g6(duty)}"]
     lines += [f"{k} = {g6(v)}" for k, v in drift.items()]
-    lines += [f"kvco_lock_mhz_v = {g6(kvl)}", f"vdd_sens_ratio = {g6(abs(sens) / kvl)}", f"views = {len(got)}"]
+    lines += [f"kvco_lock_mhz_v = {g6(kvl)}", f"vdd_sens_ratio = {g6(abs(sens) / kvl)}", f"views = {len(got)}",
+              f"whole_table = {int(table)}"]
     for view, g_ in got.items():
         res = list(g_["table"].values()) + list(g_["push"]) + list(g_["far"].values())
         worst = max((r.settle_pct for r in res), key=abs)
@@ -609,11 +630,15 @@ def report(e, got):
     return lines
 
 
-def main():
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if args not in ([], ["table"]):
+        raise SystemExit("usage: python3 bench/ring.py [table]")
+    table = args == ["table"]
     start = time.time()
     e = env_run()
-    got = measure(e)
-    for line in report(e, got):
+    got = measure(e, table=table)
+    for line in report(e, got, table):
         print(line)
     print(f"run_s = {time.time() - start:.1f}")
 

@@ -4,9 +4,12 @@
         --schematic-run "TEXT" --extracted-run "TEXT" [--partial] [-o docs/tables/ring_drawn.md]
 
 A spec folder is a sign-off run's build/signoff/pll/spec/ (or a single bench's build/<name>/spec/). Read from it:
-  ring/<corner>_temp_<t>/command.log  the ring bench (bench/ring.py) at t = -40 and 125 C of every corner: its
-                                   "run at" line, its "table b<b> f035 .. f080 .." lines (the slower view's where
-                                   it runs two) and "name = value" figures, every one of which it prints;
+  ring_table/<corner>_temp_<t>/command.log  the ring bench's whole table (bench/ring.py table, `make ring-table`)
+                                   at t = -40 and 125 C of every corner, or ring/<corner>_temp_<t>/command.log, the
+                                   ring bench of a sign-off run made when it ran the whole table in CI: its "run at"
+                                   line, its "table b<b> f035 .. f080 .." lines (the slower view's where it runs
+                                   two) and "name = value" figures, every one of which it prints (CI's ring bench
+                                   now runs what its rows read, and its log fails here for want of them);
   ring/<corner>_temp_<t>/run.log   or, from a run of the deck bench before it (bench/ring.sp with its own control),
                                    its log, and run.sp beside it, the deck as it ran, read only where a figure is
                                    absent from the log: the figure is "not printed" only if no echo of that deck
@@ -220,9 +223,11 @@ def locate(dirs, rel, partial_ok=False):
 
 
 def ring_log(dirs, rel):
-    """The side's one ring bench log in folder rel: command.log (bench/ring.py) or run.log (the deck bench before
-    it); both, or neither, is an error."""
-    hits = [Path(d) / rel / n for d in dirs for n in ("command.log", "run.log") if (Path(d) / rel / n).exists()]
+    """The side's one ring bench log in folder rel (or ring_table/ in place of its ring/): command.log (bench/ring.py)
+    or run.log (the deck bench before it); two, or none, is an error."""
+    rels = [rel] + ([rel.replace("ring/", "ring_table/", 1)] if rel.startswith("ring/") else [])
+    hits = [Path(d) / r / n for d in dirs for r in rels for n in ("command.log", "run.log")
+            if (Path(d) / r / n).exists()]
     if len(hits) != 1:
         where = ", ".join(f"{Path(d) / rel / 'command.log'} or run.log" for d in dirs)
         raise RingTableError(f"{where}: missing" if not hits else f"{rel}: ring logs {', '.join(map(str, hits))}: one "

@@ -113,14 +113,16 @@ def test_assemble_refuses_a_block_file_that_defines_pll_cp(tmp_path):
 # ---- the bench's run, with ngspice replaced by a known log ---------------------------------------------------
 
 def fake_log(p0, icp=25e-6, tend=None, garble=False):
-    """A sweep deck's log whose charge crosses zero at p0 (s)."""
-    rows = [f"qcyc {k} {p:.4g} {icp * (p - p0):.6g}" for k, p in enumerate(pc.PHASES)]
-    if garble:
-        rows[5] = "qcyc 5 -1.75e-10 "                         # a failed meas prints an empty field
-    t_stop = pc.sweep_plan()[-1]
-    rows += [f"tend {t_stop if tend is None else tend:.6g}", f"icp {icp:.6g} {-icp:.6g}",
-             "pfdt 2.85e-07 2.852e-07 2.85e-07 2.852e-07 5.45e-07 5.4523e-07"]
-    return "\n".join(rows) + "\n"
+    """A phase deck's log, from the deck: its charge crosses zero at p0 (s) over the deck's own phases."""
+    def log(deck):
+        phases = [float(x) for x in re.findall(r"qcyc \d+ (\S+) ", deck)]
+        rows = [f"qcyc {k} {p:.4g} {icp * (p - p0):.6g}" for k, p in enumerate(phases)]
+        if garble:
+            rows[1] = f"qcyc 1 {phases[1]:.4g} "              # a failed meas prints an empty field
+        t_stop = pc.sweep_plan(phases, held=False, warm=pc.ZERO_WARM)[-1]
+        rows += [f"tend {t_stop if tend is None else tend:.6g}"]
+        return "\n".join(rows) + "\n"
+    return log
 
 
 @pytest.fixture
@@ -140,12 +142,12 @@ def figures_of(out):
 
 def fake_run(logs, decks):
     """pllbench.run replaced: the log of the deck's end (its VCTRL) and view (its pump's pre_layout), whatever the
-    order in which the two workers ask."""
+    order in which the two workers ask; decks[(end, view)]: the (name, deck) pairs run, in order."""
     def run(deck, name, folder, minutes=30):
         end = "035" if "vhold vh 0 0.35000" in deck else "080" if "vhold vh 0 0.80000" in deck else None
         view = "slow" if "pre_layout=1" in deck else "fast" if "pre_layout=0" in deck else pump.ONE
-        decks[(end, view)] = (name, deck)
-        return logs[end, view], 1.0
+        decks.setdefault((end, view), []).append((name, deck))
+        return logs[end, view](deck), 1.0
     return run
 
 
@@ -160,7 +162,11 @@ def test_main_prints_signed_ends_and_the_worst(signoff_env, monkeypatch, capsys)
     assert f["spe_ps"] == pytest.approx(70.0, abs=0.01)
     assert f["trim"] == 4 and f["views"] == 1                  # a schematic pll_cp: one view
     assert sorted(decks) == [("035", pump.ONE), ("080", pump.ONE)]
-    assert all(d.lower().count(".subckt pll_cp ") == 1 for _, d in decks.values())
+    assert all(d.lower().count(".subckt pll_cp ") == 1 for runs in decks.values() for _, d in runs)
+    # 30 ps lies in the first window; -70 ps below it: its side's deck runs too, and no other
+    assert [n for n, _ in decks["035", pump.ONE]] == ["zero_035_4"]
+    assert [n for n, _ in decks["080", pump.ONE]] == ["zero_080_4", "zero_080_below_4"]
+    assert f["zero_decks_035"] == 1 and f["zero_decks_080"] == 2
 
 
 # Magic's extraction as cp.toml gives it (pre_layout=0)
@@ -191,21 +197,20 @@ def test_main_sweeps_both_views_and_prints_the_worse(signoff_env, monkeypatch, c
         assert f[f"spe_035_{view}_ps"] == pytest.approx(a / PS, abs=0.01)
         assert f[f"spe_080_{view}_ps"] == pytest.approx(b / PS, abs=0.01)
         assert f[f"spe_{view}_ps"] == pytest.approx(max(abs(a), abs(b)) / PS, abs=0.01)
-    assert f["icp_035_slow_ua"] == pytest.approx(25.0) and f["icp_035_fast_ua"] == pytest.approx(20.0)
-    assert f["icp_035_ua"] == pytest.approx(25.0)              # the currents from the slower view
     assert sorted(decks) == [("035", "fast"), ("035", "slow"), ("080", "fast"), ("080", "slow")]
-    names = {k: name for k, (name, _) in decks.items()}
-    assert len(set(names.values())) == 4                       # each view's decks in its own files
+    names = [name for runs in decks.values() for name, _ in runs]
+    assert len(set(names)) == len(names)                       # each view's decks in its own files
     for end in ("035", "080"):                                 # one chip: the same lines, only pre_layout set
-        a, b = (re.sub(r"pre_layout=[01]", "", decks[end, v][1]) for v in ("slow", "fast"))
+        a, b = (re.sub(r"pre_layout=[01]", "", decks[end, v][0][1]) for v in ("slow", "fast"))
         assert a == b
 
 
 @pytest.mark.parametrize("log", [fake_log(0.0, garble=True),            # an unparsed line
-                                 fake_log(400 * PS),                    # the crossing outside the sweep
+                                 fake_log(120 * PS),                    # the crossing outside +-100 ps
+                                 fake_log(-400 * PS),
                                  fake_log(0.0, tend=1e-7)])             # a transient that stopped early
 def test_main_fails_on_a_bad_log(signoff_env, monkeypatch, log):
-    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (log, 1.0))
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes=30: (log(deck), 1.0))
     with pytest.raises((pb.SimError, ValueError)):
         cp.main()
 
@@ -216,7 +221,7 @@ def test_main_fails_when_one_view_fails(signoff_env, monkeypatch):
     def run(deck, name, folder, minutes=30):
         if "pre_layout=1" in deck and "vhold vh 0 0.80000" in deck:
             raise pb.SimError(f"{name}: ngspice failed")
-        return fake_log(10 * PS), 1.0
+        return fake_log(10 * PS)(deck), 1.0
     monkeypatch.setattr(pb, "run", run)
     with pytest.raises(pb.SimError):
         cp.main()

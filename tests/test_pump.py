@@ -270,7 +270,7 @@ def test_main_on_a_schematic_runs_one_view(bench, capsys):
 def test_a_mismatch_sample_runs_no_pulse_limit(bench, capsys, tmp_path, monkeypatch):
     calls = bench(EXTRACTED, {})
     (tmp_path / "header.spice").write_text(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n.option seed=3\n")
-    monkeypatch.setattr(pc, "zero_sweep", lambda e, v, trim=4, tag="zero": {"zero": 5 * PS, "seconds": 1.0})
+    monkeypatch.setattr(pc, "zero_sweep", lambda e, v, trim=4, tag="zero": {"zero": 5 * PS, "seconds": 1.0, "decks": 1})
     pump.main()
     f = printed(capsys.readouterr().out)
     assert f["mismatch_seed"] == 3 and "tlim_up_ns" not in f and "tlim_dn_ns" not in f

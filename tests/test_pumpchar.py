@@ -217,22 +217,95 @@ def _phases_log(phases, charges, extra=""):
 
 
 def test_zero_phases_hold_the_rows_crossings_in_the_full_sweeps_steps():
-    """+-100 ps in 25 ps steps: each of them a point of the full sweep, zero among them."""
+    """+-100 ps in 25 ps steps, in three windows that join without a gap or a repeat: each of them a point of the
+    full sweep, zero among the first."""
     ps = [round(p * 1e12) for p in pc.ZERO_PHASES]
     assert ps == [-100, -75, -50, -25, 0, 25, 50, 75, 100]
+    assert [round(p * 1e12) for p in pc.ZERO_FIRST] == [-25, 0, 25, 50]
     assert set(ps) <= {round(p * 1e12) for p in pc.PHASES}
 
 
 def test_sweep_plan_of_the_phases_alone():
-    """Two warm-up cycles and one a phase, and no held windows: 11 REF cycles for the nine phases, against the
-    full plan's 17 phases and its held windows."""
-    ref, fb, windows, t_up, t_dn, t_stop = pc.sweep_plan(pc.ZERO_PHASES, held=False)
+    """ZERO_WARM warm-up cycles and one a phase, and no held windows: 13 REF cycles for the first window's four
+    phases, against the full plan's 17 phases and its held windows."""
+    ref, fb, windows, t_up, t_dn, t_stop = pc.sweep_plan(pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM)
     assert t_up is None and t_dn is None
-    assert len(windows) == 9 and len(ref) == len(fb) == 11
-    assert t_stop == pytest.approx(5e-9 + 11 * pc.T_REF + 5e-9)
-    assert t_stop < 0.55 * pc.sweep_plan()[-1]
-    # FB lags REF by the phase in each phase's cycle (REF leading: positive phase)
-    assert [f - r for r, f in zip(ref[2:], fb[2:])] == pytest.approx(pc.ZERO_PHASES)
+    assert len(windows) == 4 and len(ref) == len(fb) == pc.ZERO_WARM + 4 == 13
+    assert t_stop == pytest.approx(5e-9 + 13 * pc.T_REF + 5e-9)
+    assert t_stop <= 0.6 * pc.sweep_plan()[-1]
+    # the warm-up at zero phase; then FB lags REF by the phase in each phase's cycle (REF leading: positive phase)
+    w = pc.ZERO_WARM
+    assert ref[:w] == pytest.approx(fb[:w], abs=1e-18)
+    assert [f - r for r, f in zip(ref[w:], fb[w:])] == pytest.approx(pc.ZERO_FIRST)
+
+
+def test_the_first_window_reads_its_crossing_in_the_full_sweeps_cycles():
+    """The pump's bias settles over the first cycles: 0 and 25 ps fall in the same cycles from the start in the
+    first window's deck as in the full sweep's (the 11th and 12th)."""
+    full = pc.sweep_plan()[2]
+    zero = pc.sweep_plan(pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM)[2]
+    for p in (0.0, 25e-12):
+        assert zero[pc.ZERO_FIRST.index(p)] == pytest.approx(full[pc.PHASES.index(p)], abs=1e-15)
+    assert round(full[pc.PHASES.index(0.0)][0] / pc.T_REF) == 10           # from 10 REF periods on: the 11th
+
+
+@pytest.mark.parametrize("q, side", [([-2, -1, 1, 2], 0), ([-2, 0, 1, 2], 0), ([1, 2, 3, 4], -1),
+                                     ([-4, -3, -2, -1], 1), ([3, 1], -1), ([-1, -3], 1)])
+def test_zero_side_known(q, side):
+    assert pc.zero_side([x * 1e-15 for x in q]) == side
+
+
+@pytest.mark.parametrize("q", [[], [1e-15], [1e-15, float("nan")], [[1e-15, 2e-15]], "abc"])
+def test_zero_side_garbled(q):
+    with pytest.raises((ValueError, TypeError)):
+        pc.zero_side(q)
+
+
+def fake_phase_runs(p0, slope=ICP, garble=None):
+    """pb.run answering each phase deck with charge slope (p - p0) a phase; the names of the decks run."""
+    runs = []
+
+    def run(deck, name, folder, minutes=10):
+        runs.append(name)
+        phases = [float(x) for x in __import__("re").findall(r"qcyc \d+ (\S+) ", deck)]
+        log = "".join(f"qcyc {k} {p:.4g} {slope * (p - p0):.6g}\n" for k, p in enumerate(phases))
+        t_stop = pc.sweep_plan(phases, held=False, warm=pc.ZERO_WARM)[-1]
+        log += f"tend {t_stop:.9g}\n"
+        if garble and name.startswith(garble):
+            log = log.replace("qcyc 1 ", "qcyc 7 ")
+        return log, 2.0
+    return run, runs
+
+
+@pytest.mark.parametrize("p0, decks, names", [
+    (8.49e-12, 1, ["zero_4"]), (-14.9e-12, 1, ["zero_4"]), (45.5e-12, 1, ["zero_4"]), (50e-12, 1, ["zero_4"]),
+    (65.17e-12, 2, ["zero_4", "zero_above_4"]), (-80e-12, 2, ["zero_4", "zero_below_4"]),
+    (-37.5e-12, 2, ["zero_4", "zero_below_4"]), (99e-12, 2, ["zero_4", "zero_above_4"])])
+def test_zero_sweep_reads_the_crossing_from_the_first_window_or_its_side(monkeypatch, tmp_path, p0, decks, names):
+    run, runs = fake_phase_runs(p0)
+    monkeypatch.setattr(pb, "run", run)
+    r = pc.zero_sweep({"vdd": 1.2, "header": "", "netlist": "", "dir": tmp_path}, 0.6, 4)
+    assert r["zero"] == pytest.approx(p0, abs=1e-16) and r["decks"] == decks and runs == names
+    assert r["seconds"] == 2.0 * decks
+    want = pc.ZERO_FIRST + ({"zero_above_4": pc.ZERO_ABOVE, "zero_below_4": pc.ZERO_BELOW}.get(names[-1], []))
+    assert r["phases"] == sorted(want) and len(r["charges"]) == len(want)
+
+
+@pytest.mark.parametrize("p0", [120e-12, -130e-12])
+def test_zero_sweep_fails_outside_the_rows_span(monkeypatch, tmp_path, p0):
+    run, runs = fake_phase_runs(p0)
+    monkeypatch.setattr(pb, "run", run)
+    with pytest.raises(ValueError):
+        pc.zero_sweep({"vdd": 1.2, "header": "", "netlist": "", "dir": tmp_path}, 0.6, 4)
+    assert len(runs) == 2
+
+
+@pytest.mark.parametrize("garble", ["zero_4", "zero_above_4"])
+def test_zero_sweep_fails_on_a_garbled_deck(monkeypatch, tmp_path, garble):
+    run, _ = fake_phase_runs(70e-12, garble=garble)
+    monkeypatch.setattr(pb, "run", run)
+    with pytest.raises(pb.SimError):
+        pc.zero_sweep({"vdd": 1.2, "header": "", "netlist": "", "dir": tmp_path}, 0.6, 4)
 
 
 def test_parse_of_the_phases_alone_known_crossing():

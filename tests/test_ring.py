@@ -317,7 +317,7 @@ def figures_of(out):
 def test_the_bench_prints_both_views_and_the_rows_read_the_worse(signoff_env, monkeypatch, capsys, scale):
     run, decks = fake_ngspice(scale)
     monkeypatch.setattr(pb, "run", run)
-    ring.main()
+    ring.main(["table"])
     out = capsys.readouterr().out
     fig = figures_of(out)
     slower = min(scale, key=scale.get)
@@ -352,34 +352,86 @@ def test_the_bench_prints_both_views_and_the_rows_read_the_worse(signoff_env, mo
 def test_the_bench_prints_every_figure_the_ring_table_reads(signoff_env, monkeypatch, capsys):
     run, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})
     monkeypatch.setattr(pb, "run", run)
-    ring.main()
+    ring.main(["table"])
     fig = figures_of(capsys.readouterr().out)
     for name, _, _ in ring_table.RING_ROWS:
         assert (f"k_b{int(fig['lock_band'])}" if name == "k_lock" else name) in fig, name
+
+
+@pytest.mark.parametrize("scale", [{"slow": 0.85, "fast": 1.0}, {"slow": 1.0, "fast": 0.85}])
+def test_ci_s_run_reads_what_the_rows_need_from_both_views(signoff_env, monkeypatch, capsys, scale):
+    """Without `table`: each view every band at W's ends and its candidates at 0.40 and 0.75 V, and its push; no
+    drift, no whole table; the same row figures, the worse view, as the whole run's."""
+    run, decks = fake_ngspice(scale)
+    monkeypatch.setattr(pb, "run", run)
+    ring.main([])
+    out = capsys.readouterr().out
+    fig = figures_of(out)
+    names = sorted(n for n, _ in decks)
+    assert names == sorted(["fast_b0_7", "fast_b8_15", "fast_cand", "fast_push",
+                            "slow_b0_7", "slow_b8_15", "slow_cand", "slow_push"])
+    for name in ("slow_b0_7", "slow_b8_15", "fast_b0_7", "fast_b8_15"):
+        deck = dict(decks)[name]
+        assert deck.count("\nreset") == 16 and "alterparam vc = 0.400000" not in deck
+    f15 = law(15, 0.35).f
+    assert fig["fmin_mhz"] == pytest.approx(f15 * max(scale.values()), rel=1e-5)
+    assert fig["fmin_slow_mhz"] == pytest.approx(f15 * scale["slow"], rel=1e-5)
+    assert fig["fmax_mhz"] == pytest.approx(law(0, 0.8).f * min(scale.values()), rel=1e-5)
+    assert fig["overlap_pct"] == pytest.approx(100 * (0.9 * 1.32 ** 0.8 - 1), rel=1e-4)
+    assert fig["vdd_push_pct"] == pytest.approx(100 * ((1 + 0.02 * 0.06) / (1 - 0.02 * 0.06) - 1), rel=1e-3)
+    assert fig["whole_table"] == 0 and fig["views"] == 2 and fig["duty_pct"] == pytest.approx(49.5, rel=1e-4)
+    assert not any(k.startswith(("drift_", "kmin_", "k_b", "kvco_b")) for k in fig)
+    assert sum(ln.startswith("table_slow b") for ln in out.splitlines()) == 16
+    assert not any(ln.startswith("table b") for ln in out.splitlines())
+    # the lock point and its Kvco are the slower view's, from its candidates
+    lb = int(fig["lock_band"])
+    assert fig["kvco_lock_mhz_v"] == pytest.approx((law(lb, 0.75).f - law(lb, 0.40).f) * scale["slow"] / 0.35,
+                                                   rel=1e-4)
+    assert fig["points_slow"] < 0.6 * 69
+
+
+def test_ci_s_run_and_the_whole_table_give_the_same_rows(signoff_env, monkeypatch, capsys):
+    got = []
+    for args in ([], ["table"]):
+        run, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})
+        monkeypatch.setattr(pb, "run", run)
+        ring.main(args)
+        got.append(figures_of(capsys.readouterr().out))
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "vdd_push_pct", "lock_band", "lock_vctrl_mv",
+                 "kvco_lock_mhz_v", "ring_mw", "duty_pct"):
+        assert got[0][name] == pytest.approx(got[1][name], rel=1e-9), name
 
 
 def test_a_schematic_runs_once_and_says_so(signoff_env, monkeypatch, capsys):
     (signoff_env / "cells.spice").write_text(SCHEMATIC)
     run, decks = fake_ngspice({"schematic": 0.9})
     monkeypatch.setattr(pb, "run", run)
-    ring.main()
+    ring.main([])
     fig = figures_of(capsys.readouterr().out)
     assert fig["views"] == 1 and "settle_pct" in fig and "fmax_slow_mhz" not in fig and "fmax_fast_mhz" not in fig
     assert fig["fmax_mhz"] == pytest.approx(law(0, 0.8).f * 0.9, rel=1e-5)
     assert not any(n.startswith("fast") for n, _ in decks)
+    assert sorted(n for n, _ in decks) == ["schematic_b0_7", "schematic_b8_15", "schematic_cand", "schematic_push"]
 
 
-def test_the_bench_fails_on_a_failed_simulation_and_prints_no_figure(signoff_env, monkeypatch, capsys):
+@pytest.mark.parametrize("args, failing", [([], "slow_b8_15"), (["table"], "slow_b8_11"), ([], "fast_cand")])
+def test_the_bench_fails_on_a_failed_simulation_and_prints_no_figure(signoff_env, monkeypatch, capsys, args,
+                                                                     failing):
     good, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})
 
     def run(deck, name, folder, minutes=30):
-        if name == "slow_b8_11":
+        if name == failing:
             raise pb.SimError(f"{name}: ngspice failed")
         return good(deck, name, folder, minutes)
     monkeypatch.setattr(pb, "run", run)
     with pytest.raises(pb.SimError):
-        ring.main()
+        ring.main(args)
     assert "fmax_mhz" not in capsys.readouterr().out
+
+
+def test_an_unknown_mode_is_refused():
+    with pytest.raises(SystemExit):
+        ring.main(["tables"])
 
 
 def test_run_jobs_takes_the_first_ready_job_and_raises_a_job_s_error():

@@ -286,3 +286,14 @@ def test_the_table_names_its_runs_and_no_build_folder(tmp_path):
     md = build(tmp_path)
     assert "RUN-S" in md and "RUN-E" in md
     assert str(tmp_path) not in md
+
+
+def test_the_whole_table_s_run_is_read_from_ring_table_and_not_beside_a_ring_run(tmp_path):
+    """`make ring-table` writes ring_table/<corner>_temp_<t>/: read there as from ring/; a log in both is refused."""
+    ring = command_side(tmp_path)
+    md = build(tmp_path)
+    ring.rename(ring.parent / "ring_table")
+    assert build(tmp_path) == md
+    shutil.copytree(ring.parent / "ring_table", ring)
+    with pytest.raises(rt.RingTableError, match="ring logs .*ring/.*ring_table/"):
+        build(tmp_path)
