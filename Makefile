@@ -171,7 +171,7 @@ $(MPL):
 # Plots for the docs, from the files that the ring_table, loop and model benches leave in build/ (matplotlib, not
 # needed by CI). Run after `make signoff` and `make ring-table`: the ring's whole table at tt, the loop bench's tt
 # lock trace (its settling run), the model bench's cold start at tt and its phase noise at slow.
-RINGLOG := build/ring_table/spec/ring_table/tt_temp_-40/command.log
+RINGLOG := build/ring_table/spec/ring_table/tt_temp_-40.0/command.log
 LOOPDIR := build/signoff/pll/spec/loop/tt
 MODELDIR := build/signoff/pll/spec/model/slow
 RUN      ?= CI run
@@ -218,7 +218,7 @@ crossings: $(MPL) cosim layout extract
 # ---- the ring's whole table, outside CI ---------------------------------------------------------------------------
 # bench ring_table of bench/full.toml at every corner and both temperature ends (CI's ring bench runs what its rows
 # read: every band at W's ends, the lock point and the push); the slower view's Kvco and k of every band and the drift
-# at the lock point, in build/ring_table/spec/ring_table/CORNER_temp_T/command.log (docs/ring_table.py reads them).
+# at the lock point, in build/ring_table/spec/ring_table/CORNER_temp_T.0/command.log (docs/ring_table.py reads them).
 # Two runs at once, four ngspice runs each: about 6 minutes on 8 cores.
 .PHONY: ring-table
 ring-table: export PATH := $(CURDIR)/build/venv/bin:$(PATH)

@@ -4,7 +4,7 @@
         --schematic-run "TEXT" --extracted-run "TEXT" [--partial] [-o docs/tables/ring_drawn.md]
 
 A spec folder is a sign-off run's build/signoff/pll/spec/ (or a single bench's build/<name>/spec/). Read from it:
-  ring_table/<corner>_temp_<t>/command.log  the ring bench's whole table (bench/ring.py table, `make ring-table`)
+  ring_table/<corner>_temp_<t>[.0]/command.log  the ring bench's whole table (bench/ring.py table, `make ring-table`)
                                    at t = -40 and 125 C of every corner, or ring/<corner>_temp_<t>/command.log, the
                                    ring bench of a sign-off run made when it ran the whole table in CI: its "run at"
                                    line, its "table b<b> f035 .. f080 .." lines (the slower view's where it runs
@@ -225,7 +225,10 @@ def locate(dirs, rel, partial_ok=False):
 def ring_log(dirs, rel):
     """The side's one ring bench log in folder rel (or ring_table/ in place of its ring/): command.log (bench/ring.py)
     or run.log (the deck bench before it); two, or none, is an error."""
-    rels = [rel] + ([rel.replace("ring/", "ring_table/", 1)] if rel.startswith("ring/") else [])
+    rels = [rel]
+    if rel.startswith("ring/"):                 # make ring-table's runs: signoff sim --at writes temp=-40 as -40.0
+        alt = rel.replace("ring/", "ring_table/", 1)
+        rels += [alt, re.sub(r"_temp_(-?\d+)$", r"_temp_\1.0", alt)]
     hits = [Path(d) / r / n for d in dirs for r in rels for n in ("command.log", "run.log")
             if (Path(d) / r / n).exists()]
     if len(hits) != 1:

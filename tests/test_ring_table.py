@@ -297,3 +297,15 @@ def test_the_whole_table_s_run_is_read_from_ring_table_and_not_beside_a_ring_run
     shutil.copytree(ring.parent / "ring_table", ring)
     with pytest.raises(rt.RingTableError, match="ring logs .*ring/.*ring_table/"):
         build(tmp_path)
+
+
+def test_the_whole_table_s_run_is_read_with_its_temperature_as_signoff_sim_writes_it(tmp_path):
+    """signoff sim --at temp=-40,125 names the folders tt_temp_-40.0 and tt_temp_125.0."""
+    ring = command_side(tmp_path)
+    md = build(tmp_path)
+    table = ring.parent / "ring_table"
+    table.mkdir()
+    for d in ring.iterdir():
+        d.rename(table / f"{d.name}.0")
+    ring.rmdir()
+    assert build(tmp_path) == md
