@@ -588,3 +588,23 @@ unless a line says otherwise; the run is named where one made the figure.
   corner. Fix owed, with CI's time (the next work): the ring table's start from N1 alone (the model's table settles
   within 6-8 ns from it, against 20-25 ns from the ring bench's start), the faster view's sweep at nominal devices
   only, and faults aimed at shorter benches.
+- **A mismatch sample's crossing was read before the pump's bias had settled (mended).** From commit 8594529 a
+  sample swept +-100 ps after two warm-up cycles, so its crossing fell in the 6th or 7th REF cycle of the deck. From
+  the operating point (the pump's switches off) the pump's bias reaches its switching average only over about ten
+  cycles: IB_CP ends 23 mV lower and the mirrors' gates 10-20 mV off. In a hand deck at slow (nominal devices,
+  2026-12-25), the net charge at zero phase was 0.070 fC under its settled value in the 7th cycle and 0.006 fC in the
+  13th, against 0.0305 fC a ps of slope. The samples therefore read 1-2 ps high at slow. Against the clean-clone CI
+  run of commit b7db9f3, a bench run of commit 830f1f2 (`signoff sim signoff/pll.toml pump --corner slow`) reads
+  sample 1 at 24.10 ps, not 25.14, sample 4 at 44.92, not 45.53, and the worst at 64.64, not 65.17. The error was
+  pessimistic, so no row was met by it. The full sweep (the nominal runs, the model's table) reads its crossing in
+  the 11th and 12th cycles, about 0.4 ps from settled. Fix: pumpchar.zero_sweep runs nine warm-up cycles, so the
+  first window's 0 and 25 ps points fall in the same cycles as the full sweep's (tests/test_pumpchar.py). It reads
+  the nominal pump at slow within 0.2 ps of the full sweep (20.56 / 17.90 against 20.76 / 18.06 ps, slower / faster
+  view, hand run) and the cp bench at fast within 0.3 ps (-63.84 against -63.60 ps at 125 C, 0.35 V; `signoff sim
+  signoff/cp.toml cp --corner fast`, 2026-12-25, against the CI run of commit b7db9f3).
+- **The circuit fault that must move a row of the model had been aimed at a pump row (fixed).** Commit 8594529 aimed
+  the mirror_ratio fault (the pump's current doubled) at the pump bench's own row pump_icp in place of the model
+  bench's bandwidth, to spare CI the model bench's three reruns. The specification asks for two circuit faults of
+  which one must move a row of the model; with band_msb on band_overlap (the ring bench), none did. Fix: mirror_ratio
+  fails spec:bandwidth again (signoff/pll.toml, the patch's header); pump_icp stays an own row. CI's faults take the
+  model bench's time again (docs/failures.md's CI-time notes).
