@@ -19,7 +19,7 @@ corner, under 9 mW at 800 MHz, and a bias settled within 0.5% before the loop is
 Every analog block is transistors; the logic is synthesisable SystemVerilog (start-up sequencer, band search, gain
 calibration, lock and loss-of-lock detection, frequency monitor, a REF watchdog, retries, registers) and goes
 through the kit's stock OpenROAD flow (`flow/`); the loop model is C++ around the Verilated logic, fed at each
-corner by block characterisations made in the same run. What is not met or not built yet (the lock aid's saving, the excursion before a lost REF is flagged) is in `signoff/pending`,
+corner by block characterisations made in the same run. What is not met or not built yet (the lock aid's saving; CI's time against the 30 minutes and 180 CPU-minutes asked of it) is in `signoff/pending`,
 which every CI run prints; the findings of the design reviews and their tests are in docs/review.md, the design's
 failures and their fixes in docs/failures.md.
 
@@ -59,14 +59,15 @@ bench on a drawn block. The ring, ring_top, pump and cp benches also run the fas
 extraction writes it) and their rows read the worse of the two: the ring rows give both views, and name the view
 where the faster one is the worse (the lowest band and the overlap). Every ring frequency is read from a settled
 window (RV-15: the last five periods against the five before, within 0.05%; in this run's ring benches the
-settle figures read -0.010 to -0.044%, and the ring bench ran no point again). "CI run" is `signoff run
+settle figures read -0.026 to +0.040%, and the ring bench ran no point again). "CI run" is `signoff run
 signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml`
-(SIGNOFF OPEN: aid_saving, not built yet, and the own rows refloss_vctrl_lo and refloss_clkout_lo, not met, fail,
-all three on the pending list; 36 of 39 spec items passed, the 4 faults caught) by `.ci/run` in a clean clone: the
-clean-clone CI run of commit 73d11ee,
-2026-12-24 (exit 0, 59.7 minutes on 8 cores: the PLL's spec check 2571 s and its faults 866 s, cp.toml and
-ring.toml beside it; the plots are drawn from the same run by `make plots`); every bench and corner is in the
-datasheet, and the review findings with their tests in the review table. Rows on the pending list are marked so.
+(SIGNOFF OPEN: aid_saving, not built yet, fails and is on the pending list; 39 of 40 spec items passed, the 4 faults
+caught) by `.ci/run` in a clean clone: the clean-clone CI run of commit 06d071c, 2026-12-25 (exit 0, 57.6 minutes on
+8 cores: the PLL's spec check 2384 s and its faults 942 s, cp.toml and ring.toml beside it; the plots are drawn from
+the same run by `make plots`); every bench and corner is in the datasheet, and the review findings with their tests
+in the review table. Rows on the pending list are marked so. Commits 73d11ee and e8af28e, named below for older
+runs, were an earlier session's commits; their work landed as commit 50a4293, and their hashes are not in this
+history.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
@@ -74,31 +75,33 @@ datasheet, and the review findings with their tests in the review table. Rows on
 | 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 977 / 974 (slow view; fast view 1183 / 1176) | 876 / 853 (slow view; fast view 1055 / 1023) | 1095 / 1112 (slow view; fast view 1334 / 1351) | extracted layout, slower view, ring bench | CI run |
 | 1 band overlap (-40 / 125 C) | >= 1% | 11.1 / 8.52 (fast view; slow view 13.4 / 10.8) | 8.32 / 6.16 (fast view; slow view 10.8 / 8.53) | 14.1 / 11.1 (fast view; slow view 16.3 / 13.2) | extracted layout, the faster view the worse, ring bench | CI run |
 | ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 976.6 / 974.1 (slow view; fast view 1182.9 / 1176.1) | 876.1 / 852.6 (slow view; fast view 1054.9 / 1023.3) | 1095.0 / 1112.1 (slow view; fast view 1334.0 / 1350.8) | extracted layout, slower view, ring bench of signoff/ring.toml | CI run |
-| 2 lock from a preset band, worst N and tap | <= 5 us | 2.94 | 3.48 | 2.56 | model (extracted pump and ring) | CI run |
-| 3 bandwidth, every N | 1-2 MHz | 1.49-1.66 | 1.56-1.85 | 1.43-1.62 | model (extracted pump and ring) | CI run |
-| 3 phase margin, every N, with the tuning path | >= 55 deg | 59.7 | 57.4 | 58.3 | model (extracted pump and ring) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | +3.1 | +14.6 | -0.2 | extracted pump and ring, settling run | CI run |
-| 4 static phase error, pump, 20 mismatch samples (the worse view) | <= 100 ps | 24.1 | 46.2 | 16.8 | extracted pump and ring, pump bench | CI run |
-| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C; the worse view) | <= 100 ps | 14.3 / 42.4 | 23.2 / 55.3 | 12.3 / 68.6 | extracted layout, cp bench | CI run |
-| 5 reference spur, 20 samples | <= -35 dBc | -71.9 | -73.7 | -67.7 | extracted pump and ring, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 9.8 at N = 15, scaled (9.6) | 11.0 at N = 15, scaled (10.2) | 9.1 at N = 11, scaled (8.4) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
+| 2 lock from a preset band, worst N and tap | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring) | CI run |
+| 3 bandwidth, every N | 1-2 MHz | 1.57-1.75 | 1.64-1.94 | 1.48-1.68 | model (extracted pump and ring) | CI run |
+| 3 phase margin, every N, with the tuning path | >= 55 deg | 59.3 | 56.5 | 58.4 | model (extracted pump and ring) | CI run |
+| 4 static phase error, settled loop | <= 100 ps | +4.9 | +16.4 | +0.8 | extracted pump and ring, settling run | CI run |
+| 4 static phase error, pump, 20 mismatch samples (the worse view) | <= 100 ps | 36.0 | 64.6 | 21.9 | extracted pump and ring, pump bench | CI run |
+| 4 static phase error, drawn pump alone at W's ends (-40 / 125 C; the worse view) | <= 100 ps | 14.3 / 39.5 | 18.7 / 55.3 | 11.3 / 63.8 | extracted layout, cp bench | CI run |
+| 5 reference spur, 20 samples | <= -35 dBc | -71.5 | -73.6 | -67.2 | extracted pump and ring, pump bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 9.6 at N = 15, scaled (9.4) | 10.8 at N = 15, scaled (10.0) | 8.9 at N = 11, scaled (8.3) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
 | 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked bench | CI run |
-| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.42 + 0.95..1.44 = 3.37..3.86 | 2.14 + 0.95 = 3.09 | 2.73 + 1.44 = 4.17 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.64 | 2.88 | 1.80 | extracted pump and ring, settling run | CI run |
-| lock held | >= 1 us | 4.34 | 5.14 | 4.20 | extracted pump and ring, settling run | CI run |
-| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 99.3 | 0; 94.4 | 0; 103.8 | extracted pump and ring, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 4.8 | 9.8 | 3.6 | model and transistors (extracted pump and ring), loop bench | CI run |
+| power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring, settling run | CI run |
+| lock held | >= 1 us | 4.34 | 5.09 | 4.20 | extracted pump and ring, settling run | CI run |
+| count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 100.0 | 0; 94.9 | 0; 104.4 | extracted pump and ring, locked bench | CI run |
+| model against transistors (phase response) | <= 20% | 5.4 | 9.6 | 4.2 | model and transistors (extracted pump and ring), loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
-| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +0.597 ns, +0.050 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
-| flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 36,595 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
-| REF stopped in lock: flag; VCTRL's low; CLKOUT less the band's floor (own rows, RV-10) | <= 9 FB periods; >= 350 mV; >= 0 MHz | 8.57; 233 (pending); -42.1 (pending) | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
+| flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.832 ns, +0.057 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
+| flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
+| REF stopped in lock: flag; VCTRL's low and high; CLKOUT less the band's floor, the band's top less CLKOUT (own rows, RV-10) | <= 9 FB periods; >= 350 and <= 800 mV; >= 0 and >= 0 MHz | 8.58; 540 and 650; +97.3 and +61.2 | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
 | start-up: the worse of the V-to-I's and the ring's error at the bias wait's end, 50 us (own row powerup_settle, -40 / 125 C) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup bench | CI run |
 | supply push at lock (own row, -40 / 125 C; the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring bench | CI run |
-| pump slope, nominal devices (own row, the worse view); 20 samples | 90-110% | 103.5; 100.9-104.6 | 103.7; 101.4-105.6 | 101.9; 97.7-104.1 | extracted pump and ring, pump bench | CI run |
+| pump's current, UP held at the lock point, nominal devices (own row pump_icp, pll_cp's budget 25 uA +-30%) | 17.5-32.5 uA | 27.2 | 23.9 | 30.2 | extracted pump and ring, pump bench | CI run |
+| the PFD's pulse limit in lock, UP / DN held with LIM high (T_LIM; the model takes their mean) | no row | 4.27 / 4.35 ns | 5.46 / 5.55 | 3.35 / 3.42 | extracted pump and ring, pump bench | CI run |
+| pump slope, nominal devices (own row, the worse view) | 90-110% | 103.6 | 104.5 | 102.2 | extracted pump and ring, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
 | drawn ring: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 14146 um2; 418 fF | | | extracted layout, signoff/ring.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 11.00 (worst N = 15, scaled; N = 13 own 10.91) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.78 (worst N = 15, scaled; N = 13 own 10.69) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
 | drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 4.79 | 0.81 | 4.77 | model (extracted pump and ring), from the oscillator path measured at the four ends | CI run |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout, the faster view, the only one
@@ -141,9 +144,9 @@ Random jitter is an estimate (bench/rj.py, in the model bench): the ring's impul
 kicks in one transient, each noise source from ngspice `.noise` at the cycle's bias points, shaped by the model's
 linear loop with the tuning path and integrated over 10 kHz to 25 MHz; other N scale N = 16's sources with that
 N's loop, the worst of them is simulated at its own lock point at slow, and the row reads the worst N. At slow,
-N = 16 (CI run of commit 73d11ee): 10.2 ps, of which the V-to-I (the ring's current) 7.9, the ring's current source
-4.5, the pump 3.3, the ring's own devices 2.7, the filter 1.4 and the bias 0.7 ps; the worst N by the scaled
-ranking, N = 13 (11.37 ps scaled), reads 10.91 ps at its own lock point, so the row reads N = 15, 11.00 ps (scaled). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
+N = 16 (CI run): 10.0 ps, of which the V-to-I (the ring's current) 7.8, the ring's current source 4.4, the pump 3.2,
+the ring's own devices 2.7, the filter 1.4 and the bias 0.7 ps; the worst N by the scaled ranking, N = 13 (11.14 ps
+scaled), reads 10.69 ps at its own lock point, so the row reads N = 15, 10.78 ps (scaled). docs/attempts/random_jitter-1..4.md hold the attempts that took it from 24.1 ps.
 
 ![phase noise by source, slow](docs/phase_noise_slow.png)
 
@@ -169,22 +172,36 @@ PLL from +-0.5 ns, about 5 minutes):
 
 The drawn pump: its GDS (`make layout`, gdstk, into build/layout/) and its sign-off (the kit's DRC, Magic's extraction,
 netgen's LVS, the cp bench at every corner, both temperature ends and both views, the layout fault; its spec
-check took 302 s beside the PLL's in the CI run of commit 73d11ee):
+check took 318 s beside the PLL's in the CI run):
 
     make layout && signoff run signoff/cp.toml
 
 The tests (the unit tests, the RTL's tests, the model's tests, the layout and its extraction, `signoff run
 signoff/cp.toml`, `signoff run signoff/ring.toml` and the whole `signoff run signoff/pll.toml` with their faults, each
-bench run's wall time, and the pending list): 59.7 minutes on 8 cores in the clean-clone CI run of commit 73d11ee,
-2026-12-24 (real 59m43s, user 437m16s, sys 3m16s; the PLL's spec check 42.9 minutes and its faults 14.4, the unit
-tests 4 s, the RTL's 86 s, the model's 24 s, cosim 11 s, logic 9 s, extraction 4 s). This run took longer than the
-runs before it (42.5-49.1 minutes: commit eb149f9 42.5, ff1054d 49.1 with spec 35.1 and faults 11.7): the ring,
-pump and cp benches now simulate both views of the drawn ring and pump, and every ring frequency waits for a settled
-window (the ring bench 609-646 s a run). Bringing CI's time back down is later work, not done here. Older runs:
-commit da84124, before the ring was drawn: 45.4, nothing else running; commit cb5072b: 49.3; commit c834f4e: 56
-minutes, of which the faults 20 (signoff runs a fault's corners two at a time, so the model bench's oscillator
-table runs in four decks side by side and the worst N's own random-jitter run is made at slow only;
-docs/failures.md).
+bench run's wall time, and the pending list). `make test` prints each step's wall time and its CPU time (user and
+system, children included) and their sums. In the clean-clone CI run of commit 06d071c, 2026-12-25, on 8 cores:
+57.6 minutes and 383.5 CPU-minutes (real 57m38s, user 380m50s, sys 2m47s), by step:
+
+| step | wall | CPU (user + system) |
+|---|---|---|
+| unit (pytest) | 3.7 s | 6.9 s |
+| test-rtl (lint, comparator, sequencer, calibration, reset) | 80.8 s | 80.6 s |
+| test-model | 18.3 s | 21.4 s |
+| cosim, model, logic, layout, extract | 18.5 s | 21.2 s |
+| signoff: pll.toml (spec 2384 s, faults 942 s), with cp.toml (spec 318 s) and ring.toml (spec 93 s) beside it | 3326 s | 22877 s (381.3 minutes) |
+| bench times, pending | 0.8 s | 1.2 s |
+
+Where the CPU goes (the run's processes sampled every 4 s, which catches about 90% of it): the pump bench 57
+CPU-minutes (the 60 mismatch samples and the three nominal runs), the loop bench 52, the model bench 48 and the
+mirror_ratio fault's three reruns of it 49, the ring bench 28 and the band_msb fault's six reruns of it 31, the locked
+bench 26, the divider 21, refloss 17, cp.toml's cp bench 9, the flow 6. CI's own bound, 30 minutes and 180
+CPU-minutes on 8 cores, is not met (pending `ci_time`; docs/failures.md). This machine ran the single-thread steps
+15-45% slower than in the run of commit b7db9f3 (40.1 minutes, 281 CPU-minutes, with the mirror_ratio fault then
+aimed at the pump's own row): unit 3.7 against 2.6 s, test-rtl 80.8 against 69.7 s, test-model 18.3 against 13.0 s. Older runs: commit 73d11ee
+59.7 minutes, 437 CPU-minutes (both views of the drawn cells and the settled windows new); eb149f9 42.5; ff1054d
+49.1; da84124, before the ring was drawn, 45.4; c834f4e 56 minutes, of which the faults 20 (signoff runs a fault's
+corners two at a time, so the model bench's oscillator table runs in four decks side by side and the worst N's own
+random-jitter run is made at slow only; docs/failures.md).
 
     make test
 
@@ -195,6 +212,10 @@ The longer transistor runs, outside CI (each records its figures in docs/datashe
                        # beside four benches being designed (commit e8af28e, 2026-12-24)
     make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
                        # (70 minutes beside a CI run, 2026-12-23)
+    make ring-table    # the ring's whole table (every band at 0.35, 0.40, 0.75 and 0.80 V in the slower view: Kvco
+                       # and k of each band) and the drift over the four ends, every corner and both temperature
+                       # ends: 5.8 minutes on 8 cores (commit 73f96e5, 2026-12-25; 6.9 on commit 06d071c, on the
+                       # slower machine of its CI run); CI's ring bench runs what its rows read
 
 Other targets: `make flow` (the logic through the kit's stock OpenROAD flow into build/flow/, about 7 minutes on 2
 cores), `make test-rtl` (lint, the comparator, sequencer and calibration tests in Icarus and Verilator, the reset test), `make

@@ -12,15 +12,19 @@ at the same corner. Each figure names its run and its source.
 
 Runs:
 - **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
-  signoff/pll.toml` (SIGNOFF OPEN: 36 of 39 spec items passed; aid_saving, not built yet, and the own rows
-  refloss_vctrl_lo and refloss_clkout_lo, not met, fail; all three are on the pending list) by `.ci/run`: the
-  clean-clone CI run of commit 73d11ee, 2026-12-24, exit 0, 59.7 minutes on 8 cores (real 59m43s, user 437m16s;
-  the PLL's spec check 2571 s, its faults 866 s, cp.toml and ring.toml beside it; the PLL's 4 faults caught, and the
-  pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their extracted layouts, slower view,
-  in every bench that uses them; the ring, ring_top, pump and cp benches run both views. Corners: tt (tt, 1.2 V, 27
-  C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and C); the ring, divider, cp and
-  powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner; the pump bench at 20 mismatch
-  samples a corner. The plots are drawn from this run's files by `make plots`.
+  signoff/pll.toml` (SIGNOFF OPEN: 39 of 40 spec items passed; aid_saving, not built yet, fails and is on the
+  pending list) by `.ci/run`: the clean-clone CI run of commit 06d071c, 2026-12-25, exit 0, 57.6 minutes on 8 cores
+  (real 57m38s, user 380m50s; the PLL's spec check 2384 s, its faults 942 s, cp.toml and ring.toml beside it; the
+  PLL's 4 faults caught, and the pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their
+  extracted layouts, slower view, in every bench that uses them; the ring, ring_top, pump and cp benches run both
+  views. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
+  C); the ring, divider, cp and powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner;
+  the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make plots`.
+- **CI run of commit 73d11ee**: the same commands, 2026-12-24, exit 0 in 59.7 minutes (spec 2571 s, faults 866 s),
+  before the PFD's pulse limit (RV-10) and the pump bench's shorter mismatch samples. 73d11ee and e8af28e were an
+  earlier session's commits whose work landed as commit 50a4293; their hashes are not in this history. Cited where a
+  row says so: figures the benches no longer print (a sample's slope, held current and mismatch over W; the cp
+  bench's slope).
 - **CI run of commit ff1054d**: the same commands, 2026-12-24, exit 0 in 49.1 minutes (spec 35.1, faults 11.7), the
   drawn pump and ring in the faster view only and the ring read over rises 11..16 (no settled window); the clean-clone
   run of commit eb149f9 (docs and comments changed only) gave every figure the same in 42.5 minutes. Cited below only
@@ -39,42 +43,45 @@ Runs:
 | 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C (the row reads the faster view, the worse; slower view in brackets) | <= 500 MHz | 291 / 293 (276 / 277) | 245 / 240 (233 / 228) | 350 / 359 (329 / 338) | extracted layout, ring, CI run |
 | 1 | highest band at VCTRL = 0.80 V, -40 / 125 C (slower view, the worse; faster view in brackets) | >= 800 MHz | 977 / 974 (1183 / 1176) | 876 / 853 (1055 / 1023) | 1095 / 1112 (1334 / 1351) | extracted layout, ring, CI run |
 | 1 | smallest overlap of adjacent bands, -40 / 125 C (faster view, the worse; slower view in brackets) | >= 1% | 11.1 / 8.52 (13.4 / 10.8) | 8.32 / 6.16 (10.8 / 8.53) | 14.1 / 11.1 (16.3 / 13.2) | extracted layout, ring, CI run |
-| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.94 | 3.48 | 2.56 | model (extracted pump and ring), model bench, CI run |
-| 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.49-1.66 | 1.56-1.85 | 1.43-1.62 | model (extracted pump and ring), CI run |
-| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.7-60.2 | 57.4-59.7 | 58.3-58.5 | model (extracted pump and ring), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +3.1 | +14.6 | -0.2 | extracted pump and ring (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -16.6..+24.1 | -14.1..+46.2 | -16.8..+10.9 | extracted pump and ring, pump, CI run |
-| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.7 / +14.3 | +7.8 / +23.2 | -12.3 / +2.2 | extracted layout, cp (signoff/cp.toml), CI run |
-| 4 | the same at 125 C | <= 100 ps | -42.4 / +26.1 | -23.0 / +55.3 | -68.6 / +11.3 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.0..-71.9 | -76.1..-73.7 | -70.2..-67.7 | extracted pump with the extracted ring's measured gain, pump, CI run |
-| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 9.8 at N = 15 (9.6) | 11.0 at N = 15 (10.2) | 9.1 at N = 11 (8.4) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
+| 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring), model bench, CI run |
+| 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.57-1.75 | 1.64-1.94 | 1.48-1.68 | model (extracted pump and ring), CI run |
+| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.3-60.0 | 56.5-59.1 | 58.35-58.43 | model (extracted pump and ring), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +4.9 | +16.4 | +0.8 | extracted pump and ring (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -13.3..+36.0 | -4.7..+64.6 | -16.5..+21.9 | extracted pump and ring, pump, CI run |
+| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.1 / +14.3 | +8.0 / +18.7 | -11.3 / +4.2 | extracted layout, cp (signoff/cp.toml), CI run |
+| 4 | the same at 125 C | <= 100 ps | -39.5 / +27.4 | -21.5 / +55.3 | -63.8 / +12.0 | extracted layout, cp, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.3..-71.5 | -75.6..-73.6 | -70.9..-67.2 | extracted pump with the extracted ring's measured gain, pump, CI run |
+| 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 9.6 at N = 15 (9.4) | 10.8 at N = 15 (10.0) | 8.9 at N = 11 (8.3) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked, CI run |
-| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.42 + 0.95..1.44 = 3.37..3.86 | 2.14 + 0.95 = 3.09 | 2.73 + 1.44 = 4.17 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.64 | 2.88 | 1.80 | extracted pump and ring (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 4.34 | 5.14 | 4.20 | extracted pump and ring (settling run), loop, CI run |
+| 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 4.34 | 5.09 | 4.20 | extracted pump and ring (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | extracted pump and ring, locked, CI run |
-| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 99.3 | 94.4 | 103.8 | extracted pump and ring, locked, CI run (model, same start: 101.4 / 97.0 / 105.8) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 4.8 | 9.8 | 3.6 | model and transistors (extracted pump and ring), loop, CI run |
+| - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 100.0 | 94.9 | 104.4 | extracted pump and ring, locked, CI run (model, same start: 102.5 / 98.3 / 106.7) |
+| - | model against transistors, phase response after the hand-over | <= 20% | 5.4 | 9.6 | 4.2 | model and transistors (extracted pump and ring), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
-| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +0.597 ns, +0.050 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
-| - | random jitter, stretch (gates nothing) | <= 12 ps | | 11.0 | | model estimate (extracted pump and ring), CI run: met |
+| - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.832 ns, +0.057 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
+| - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.8 | | model estimate (extracted pump and ring), CI run: met |
 | - | drift margin after calibration at one end of -40..125 C and 1.14..1.26 V, run at the others (row drift_margin, every corner since RV-9) | >= 0% | 4.79 | 0.81 | 4.77 | model (extracted pump and ring) from the oscillator path measured at the four ends, CI run |
 | own | divider count error, N = 10..16 at 800 and 1100 MHz | 0 | 0 | 0 | 0 | schematic, div, CI run |
 | own | divider top input frequency, -40 / 125 C (the sweep stops at 2800 MHz) | >= 2200 MHz | >= 2800 | >= 2800 | >= 2800 | schematic, div, CI run |
-| own | pump slope, nominal devices (the pump rows; the worse view) | 90-110% of Icp | 103.5 | 103.7 | 101.9 | extracted pump and ring, pump, CI run |
+| own | pump slope, nominal devices (the pump rows; the worse view) | 90-110% of Icp | 103.6 | 104.5 | 102.2 | extracted pump and ring, pump, CI run |
 | own | pump dead zone, nominal devices | 0 ps | 0 | 0 | 0 | extracted pump and ring, pump, CI run |
+| own | pump's current, UP held at the lock point, nominal devices (pump_icp; pll_cp's budget 25 uA +-30%) | 17.5-32.5 uA | 27.2 | 23.9 | 30.2 | extracted pump and ring, pump, CI run |
+| own | REF stopped in lock (tt): flag; VCTRL's low / high; CLKOUT less the band's floor; the band's top less CLKOUT (refloss_*) | <= 9 FB periods; >= 350 / <= 800 mV; >= 0; >= 0 MHz | 8.58; 540 / 650; +97.3; +61.2 | | | extracted pump and ring, logic in d_cosim, refloss, CI run |
+| own | logic area (flow_area, RV-11) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow, CI run |
 | own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | extracted pump (the search bench has no ring), search, CI run |
 | own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring, CI run |
 | own | start-up: the worse of the V-to-I current's and the ring's error at the bias wait's end (50 us), -40 / 125 C (powerup_settle) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup, CI run |
 
-The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.70-1.60 us at tt, 0.22-2.28
-at slow, 0.66-1.28 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
+The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.66-1.56 us at tt, 0.22-2.26
+at slow, 0.64-1.08 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
 the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 50 us, BIAS_CYC 2500, RV-16;
 then search, calibration, acquisition; model, coldstart_us of the model bench at N = 10..16): 71.5-77.3 us at tt,
 70.8-76.9 at slow, 71.0-71.7 at fast, CI run (36.9-43.8 us over N and corners with the 16 us wait, CI run of commit
-ff1054d). The pump's slope over the 20 mismatch samples (the worse view of each): 100.9-104.6 / 101.4-105.6 /
-97.7-104.1% (extracted pump and ring).
+ff1054d). The pump's slope over the 20 mismatch samples (the worse view of each; CI run of commit 73d11ee, a sample
+no longer prints it): 100.9-104.6 / 101.4-105.6 / 97.7-104.1% (extracted pump and ring).
 
 ## Loop (model bench, CI run; the parameter file the bench writes at each corner)
 
@@ -82,44 +89,49 @@ ff1054d). The pump's slope over the 20 mismatch samples (the worse view of each)
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF), measured on pll_lf | 13.95, 32.0, 0.86 | 16.8, 35.2, 0.94 | 11.8, 28.8, 0.79 |
 | taps VLO / VMID / VHI (V) | 0.484 / 0.579 / 0.674 | 0.459 / 0.548 / 0.636 | 0.510 / 0.610 / 0.712 |
-| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps; extracted pump); against the held current | 30.0 uA; 113.6% | 26.4 uA; 116.1% | 35.1 uA; 111.5% |
+| pump slope at VMID, trim 4 (Icp, from the charge sweep over +-150 ps, the PFD's limit on; extracted pump); against the held current | 31.6 uA; 119.7% | 27.8 uA; 122.5% | 36.5 uA; 116.1% |
 | lock-aid IS (up) | 38.3 uA | 32.6 uA | 45.5 uA |
-| PFD reset pulse; REF edge to half the pump's current | 219 ps; 278 ps | 305 ps; 385 ps | 161 ps; 207 ps |
+| PFD reset pulse; REF edge to half the pump's current | 218 ps; 311 ps | 303 ps; 431 ps | 160 ps; 232 ps |
+| PFD pulse limit T_LIM, UP / DN held with LIM high (the model takes the mean) | 4.27 / 4.35 ns | 5.46 / 5.55 ns | 3.35 / 3.42 ns |
 | divider CK-to-FB delay (800 MHz, N = 16) | 452 ps | 631 ps | 329 ps |
-| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.09 + 3.97 ns; 6.52 ns; -4.80 / -4.78 deg | 5.07 + 5.29 ns; 8.41 ns; -5.76 / -5.74 deg | 3.53 + 3.37 ns; 5.50 ns; -4.40 / -4.37 deg |
+| tuning path at N = 16's lock point (fitted pole + delay; the V-to-I's lag; phase at f_c measured / fitted) | 4.09 + 3.97 ns; 6.52 ns; -5.05 / -5.02 deg | 5.07 + 5.29 ns; 8.41 ns; -6.05 / -6.04 deg | 3.53 + 3.37 ns; 5.50 ns; -4.57 / -4.54 deg |
 | trim the cold start chose, N = 10..16 | 3-4 | 5-6 | 2-3 |
 | lock point at N = 16 (band, VCTRL; ring bench, slower view, at the corner's temperature beside it) | band 1, 0.634 V (ring bench: band 1, 0.608 V at -40 C) | band 0, 0.645 V (ring bench: band 0, 0.647 V) | band 2, 0.554 V (ring bench: band 2, 0.556 V) |
-| hand calculation at N = 16 (f_c, PM without delays) | 1.45 MHz, 70.1 deg | 1.60 MHz, 71.7 deg | 1.68 MHz, 69.0 deg |
-| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.49 MHz, 60.2 deg | 1.67 MHz, 58.8 deg | 1.62 MHz, 58.5 deg |
+| hand calculation at N = 16 (f_c, PM without delays) | 1.52 MHz, 70.4 deg | 1.68 MHz, 71.7 deg | 1.74 MHz, 69.3 deg |
+| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.57 MHz, 60.0 deg | 1.76 MHz, 58.1 deg | 1.68 MHz, 58.4 deg |
 | frequency at fixed VCTRL at the lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench, slower view) | span 0.66-0.69% | span 2.74-2.94% | span 2.66-2.95% |
 | supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench, slower view) | 0.061 / 0.011 | 0.148 / 0.095 | 0.012 / 0.042 |
 
 The hand figure leaves out the REF sampling delay, the loop's delays and the tuning path; the model's f_c agrees
-with it within 10% at every corner (+3.0, +4.6 and -3.4%). The loop bench's start (CI run): N = 16, the band and
+with it within 10% at every corner (+3.0, +4.5 and -3.4%). The PFD's pulse limit (RV-10) raised the slope near
+zero: at slow, VMID, trim 4, Icp over +-150 ps reads 26.37 uA with the PFD before the limit, 27.35 with the limit's
+cell and LIM low, 27.81 with LIM high (hand runs of the model's sweep deck, 2026-12-25), so the bandwidth at slow
+rose from 1.56-1.85 (CI run of commit 73d11ee) to 1.64-1.94 MHz and the phase margin fell from 57.4 to 56.5 deg
+(pending bandwidth_margin_slow; docs/failures.md). The loop bench's start (CI run): N = 16, the band and
 trim of the model's cold start (tt band 1 trim 3, slow band 0 trim 5, fast band 2 trim 3), VC = VCTRL at the tap the
 aid must act from (VLO at tt and slow, 484 and 459 mV; VHI at fast, 712 mV), FB lagging 1 ns, direct mode; the aid
 handed over at 1.37 / 1.39 / 1.27 us (one packet at each corner: up at tt and slow, down at fast); the settling test
-beside spe: slope +0.051 / -0.001 / +0.036 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
-slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +14.6 ps there and the
-pump bench's, with mismatch, up to +46.2 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
+beside spe: slope +0.213 / +0.519 / -0.006 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
+slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.4 ps there and the
+pump bench's, with mismatch, up to +64.6 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
 calibrated at -40 C, 1.26 V and run at 125 C, 1.14 V: 0.81% left (model, CI run).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.82 ps (N = 15, scaled) | 11.00 ps (N = 15, scaled) | 9.10 ps (N = 11, scaled) |
-| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.82 ps | N = 13: 10.91 / 11.37 ps | N = 11: not simulated / 9.10 ps |
-| rj at N = 16, rms 10 kHz-25 MHz | 9.58 ps | 10.18 ps | 8.42 ps |
-| V-to-I (the ring's current: mirror chain and floor) | 7.7 | 7.9 | 6.8 |
-| the ring's current source XMS | 4.2 | 4.5 | 3.7 |
-| the ring's own devices (white / flicker) | 2.3 (1.9 / 1.2) | 2.7 (2.3 / 1.4) | 1.8 (1.6 / 0.9) |
-| pump; bias; filter | 2.8; 0.6; 1.3 | 3.3; 0.7; 1.4 | 2.4; 0.4; 1.2 |
-| control path against its hand figure (white FM, first-order loop) | 8.8 / 7.2 | 9.1 / 7.3 | 7.8 / 6.4 |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.61 ps (N = 15, scaled) | 10.78 ps (N = 15, scaled) | 8.93 ps (N = 11, scaled) |
+| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.61 ps | N = 13: 10.69 / 11.14 ps | N = 11: not simulated / 8.93 ps |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.35 ps | 9.97 ps | 8.27 ps |
+| V-to-I (the ring's current: mirror chain and floor) | 7.5 | 7.8 | 6.7 |
+| the ring's current source XMS | 4.1 | 4.4 | 3.6 |
+| the ring's own devices (white / flicker) | 2.2 (1.9 / 1.1) | 2.7 (2.3 / 1.3) | 1.8 (1.6 / 0.9) |
+| pump; bias; filter | 2.8; 0.5; 1.3 | 3.2; 0.7; 1.4 | 2.4; 0.4; 1.2 |
+| control path against its hand figure (white FM, first-order loop) | 8.6 / 7.0 | 8.9 / 7.1 | 7.6 / 6.3 |
 | ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.28 | 1.29 |
 
-At slow the worst N by the scaled ranking, N = 13 (11.37 ps), reads 10.91 ps at its own lock point, so the row
-reads N = 15's scaled 11.00 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit ff1054d,
+At slow the worst N by the scaled ranking, N = 13 (11.14 ps), reads 10.69 ps at its own lock point, so the row
+reads N = 15's scaled 10.78 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit ff1054d,
 with the ring's faster view, read 10.82 ps at N = 12).
 
 An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
@@ -128,7 +140,7 @@ point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the
 loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2, delays and tuning path; other N scale
 N = 16's sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop, and at
 slow the worst of them is simulated at its own lock point (its band, VCTRL and rail). Phase noise by source at
-slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run of commit 73d11ee's rj_pn.txt, the pump and
+slow, N = 16: docs/phase_noise_slow.png (drawn from the CI run's rj_pn.txt, the pump and
 ring extracted, slower view). The three attempts that took the slow figure from 24.1 ps to 12.2 ps (the V-to-I's mirror chain and the
 ring's source at long L, the copies at 2 I_vi, a quieter floor) are in docs/attempts/random_jitter-1..3.md; their
 cost is pll_vi's power, 1.23 mW at tt (bench run), over its architecture budget of 0.3 mW and inside the 9 mW row. The fourth (docs/attempts/
@@ -136,15 +148,22 @@ random_jitter-4.md) took it from 13.05 ps (after the band held over temperature)
 floor's copy reaches VBP through its own diode and an RC-filtered mirror gate, and the loop filter's R follows
 R_vi's temperature law.
 
-## Oscillator (ring bench, CI run, -40 / 125 C, extracted layout of the ring)
+## Oscillator (the ring's whole table, make ring-table, -40 / 125 C, extracted layout of the ring)
 
 The ring is current-fed: one PMOS source (gate VBP, 2 I_vi) feeds its own rail VR (2 pF); three inverters between VR
 and VSS, 4-bit band bank 22.5/45/90/180 fF on every node; an AC-coupled output stage (40 fF into a VDD inverter held
 at its trip point by a replica) gives PH at full swing. Each point is read from a settled window (bench/settle.py,
-RV-15: the last five periods against the five before, within 0.05%); the settle figures printed in this run: -0.017
-to -0.043% (slower view) and -0.027 to -0.044% (faster view), no point run again (reruns 0). Kvco, k, the lock
-point, power, duty and drift are the slower view's (the loop is designed from it); the faster view gives its range,
-overlap, push and lock point beside them.
+RV-15: the last five periods against the five before, within 0.05%). CI's ring bench runs what its rows read: every
+band at 0.35 and 0.80 V in both views, the bands around 800 MHz at 0.40 and 0.75 V (the lock point) and the push
+there (README, CI run). The tables below are the whole table's: `make ring-table` (bench ring_table of
+bench/full.toml, `python3 bench/ring.py table`) on commit 73f96e5, 2026-12-25 (the circuits of the CI run; `make
+ring-table` on commit 06d071c, 6.9 minutes on 8 cores, read the same tables to their printed precision, and
+docs/tuning_tt.png is drawn from it), every
+corner at -40 and 125 C; its settle figures read 0.014-0.042% (slower view) and 0.009-0.030% (faster view) in
+magnitude, no point run again. Kvco, k, the lock point, power, duty and drift are the slower view's (the loop is
+designed from it); the faster view gives its range, overlap, push and lock point beside them. The CI run's ring bench
+read the same range, overlap, push, lock point and Kvco as these tables to the precision printed here (the same
+points, in other decks).
 
 | figure (extracted layout, slower view) | tt | slow | fast |
 |---|---|---|---|
@@ -152,18 +171,18 @@ overlap, push and lock point beside them.
 | smallest overlap of adjacent bands | 13.4 / 10.8% | 10.8 / 8.53% | 16.3 / 13.2% |
 | lock band and VCTRL of 800 MHz | 1 at 608 / 1 at 599 mV | 0 at 603 / 0 at 647 | 2 at 556 / 2 at 509 |
 | Kvco at the lock point | 405 / 370 MHz/V | 385 / 347 | 441 / 406 |
-| smallest k = d ln f / d ln I_vi over the bands, low end, high end of W | 0.838, 0.827 / 0.797, 0.786 | 0.846, 0.833 / 0.810, 0.797 | 0.829, 0.818 / 0.781, 0.771 |
-| supply sensitivity at the lock point (MHz/V); against Kvco there | +24.6 / +4.1; 0.061 / 0.011 | +57.1 / +32.9; 0.148 / 0.095 | -5.4 / -17.2; 0.012 / 0.042 |
-| supply push 1.14-1.26 V at the lock point | +0.37 / +0.06% | +0.86 / +0.49% | -0.08 / -0.26% |
-| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.66 / 0.69% | 2.74 / 2.94% | 2.66 / 2.95% |
-| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.5 / 49.8% | 48.2 / 49.5% | 50.1 / 50.0% |
+| smallest k = d ln f / d ln I_vi over the bands, low end, high end of W | 0.838, 0.827 / 0.798, 0.785 | 0.846, 0.832 / 0.812, 0.797 | 0.830, 0.818 / 0.782, 0.769 |
+| supply sensitivity at the lock point (MHz/V); against Kvco there | +24.5 / +4.3; 0.060 / 0.012 | +57.1 / +32.9; 0.148 / 0.095 | -5.1 / -17.0; 0.012 / 0.042 |
+| supply push 1.14-1.26 V at the lock point | +0.37 / +0.06% | +0.86 / +0.49% | -0.08 / -0.25% |
+| frequency at fixed VCTRL over the four ends (-40 / 125 C x 1.14 / 1.26 V), from this end's lock point | span 0.66 / 0.69% | 2.75 / 2.94% | 2.65 / 2.95% |
+| CLKOUT duty at the lock point (pll_buf's budget 45-55%) | 49.5 / 49.8% | 48.3 / 49.5% | 50.0 / 50.0% |
 | ring and buffer power at the band nearest 800 MHz, 0.80 V | 0.78 / 0.76 mW | 0.68 / 0.64 | 0.90 / 0.92 |
 
 | figure (extracted layout, faster view, pre_layout=0) | tt | slow | fast |
 |---|---|---|---|
 | range: bottom band at 0.35 V / top band at 0.80 V (MHz) | 291 / 1183; 293 / 1176 | 245 / 1055; 240 / 1023 | 350 / 1334; 359 / 1351 |
 | smallest overlap of adjacent bands | 11.1 / 8.52% | 8.32 / 6.16% | 14.1 / 11.1% |
-| supply push 1.14-1.26 V at its lock point | +0.31 / -0.01% | +0.79 / +0.42% | -0.10 / -0.28% |
+| supply push 1.14-1.26 V at its lock point | +0.31 / -0.00% | +0.79 / +0.41% | -0.10 / -0.28% |
 | lock band and VCTRL of 800 MHz | 2 at 521 / 2 at 514 mV | 1 at 517 / 1 at 562 | 4 at 621 / 4 at 592 |
 
 The rows read the worse view: the bottom band and the overlap from the faster view, the top band from the slower
@@ -176,25 +195,35 @@ drift_margin_pct in the loop section (0.81% at slow's worst pair).
 
 ## Pump (pump bench, CI run, 20 mismatch samples a corner, extracted pump and ring)
 
+A mismatch sample runs what its rows read: its lock point (band and VCTRL of 800 MHz on the sample's own ring), the
+crossing of zero net charge in both views (over -25..+50 ps, then the rest of +-100 ps on the side the charge points
+to), and the ripple there (ref_spur).
+
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Icp (UP held on) at the sample's lock point | 26.0-29.7 uA | 23.0-25.6 uA | 28.7-33.8 uA |
-| slope of charge against phase, slower / faster view | 100.9-104.6 / 99.8-103.5% | 101.4-105.6 / 100.3-104.4% | 98.3-104.1 / 97.7-103.4% |
-| static phase error at the lock point (signed), slower / faster view | -14.7..+24.1 / -16.6..+22.1 ps | -11.7..+46.2 / -14.1..+43.0 ps | -15.0..+10.9 / -16.8..+9.2 ps |
-| UP/DN mismatch over W | 0.70-7.13% | 0.94-6.45% | 0.90-8.05% |
-| reference spur | -73.0..-71.9 dBc | -76.1..-73.7 dBc | -70.2..-67.7 dBc |
+| lock band; VCTRL of 800 MHz | 1; 563-671 mV | 0; 573-686 mV | 2-3; 523-645 mV |
+| static phase error at the lock point (signed), slower / faster view | -11.9..+36.0 / -13.3..+33.9 ps | -2.5..+64.6 / -4.7..+61.2 ps | -15.0..+21.9 / -16.5..+20.4 ps |
+| reference spur | -73.3..-71.5 dBc | -75.6..-73.6 dBc | -70.9..-67.2 dBc |
+| Icp (UP held on) at the sample's lock point (CI run of commit 73d11ee) | 26.0-29.7 uA | 23.0-25.6 uA | 28.7-33.8 uA |
+| slope, slower / faster view (CI run of commit 73d11ee) | 100.9-104.6 / 99.8-103.5% | 101.4-105.6 / 100.3-104.4% | 98.3-104.1 / 97.7-103.4% |
+| UP/DN mismatch over W (CI run of commit 73d11ee) | 0.70-7.13% | 0.94-6.45% | 0.90-8.05% |
 
-The mismatch over W reaches 8.1% at the window's ends in the worst samples, against the block budget of 2%; the
-static phase error at the lock point stays within 47 ps (slow, sample 17, slower view). Nominal devices (CI's pump
-rows; the ring and pump in each view):
+The samples are other dies than those of the CI run of commit 73d11ee (-11.7..+46.2 ps at slow): the PFD's pulse
+limit added devices to the netlist, and each sample's draws follow it. The same 20 samples at slow with the PFD
+before the limit (a hand run of the pump bench on commit 06d071c with pll_pfd of commit 50a4293, 2026-12-25) read
+2.1-50.1 ps, mean 20.9 against this run's 24.9 ps, and no sample near its counterpart in this run: the worst of 20
+moved by the draws, not by the new cell (docs/failures.md). The mismatch over W reached 8.1% at the window's ends
+in the worst samples of the older run, against the block budget of 2%; the static phase error at the lock point
+stays within 65 ps (slow, sample 5, slower view). Nominal devices (CI's pump rows; the ring and pump in each view):
 
 | figure (nominal devices) | tt | slow | fast |
 |---|---|---|---|
 | lock band and VCTRL (slower view) | 1, 635 mV | 0, 647 mV | 2, 555 mV |
-| slope, slower / faster view | 103.5 / 102.4% | 103.7 / 102.6% | 101.9 / 101.1% |
-| static phase error (signed), slower / faster view | +7.3 / +6.0 ps | +19.4 / +17.1 ps | +1.9 / -0.01 ps |
-| Icp (UP held on); PFD reset pulse, slower / faster view | 27.2 uA; 219 / 220 ps | 23.9 uA; 305 / 306 ps | 30.2 uA; 161 / 161 ps |
-| UP/DN mismatch over W; reference spur (printed once) | 0.79%; -72.3 dBc | 0.97%; -74.8 dBc | 1.56%; -68.7 dBc |
+| slope, slower / faster view | 103.6 / 102.6% | 104.5 / 103.2% | 102.2 / 101.4% |
+| static phase error (signed), slower / faster view | +8.5 / +6.6 ps | +20.8 / +18.1 ps | +3.2 / +1.1 ps |
+| Icp (UP held on); PFD reset pulse, slower / faster view | 27.2 uA; 218 / 219 ps | 23.9 uA; 303 / 306 ps | 30.2 uA; 160 / 161 ps |
+| UP/DN mismatch over W; reference spur (printed once) | 0.80%; -72.4 dBc | 0.97%; -75.1 dBc | 1.56%; -68.7 dBc |
+| the PFD's pulse limit T_LIM, UP / DN held with LIM high | 4.27 / 4.35 ns | 5.46 / 5.55 ns | 3.35 / 3.42 ns |
 
 ## The drawn pump (signoff/cp.toml, CI run)
 
@@ -204,17 +233,23 @@ out) caught by LVS (CI run). Area 13164 um2 (90 x 146 um, the five 1 pF MIM capa
 capacitance 419 fF in all (pll_cp.wiring_fF, CI run; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
 PHU1 9.2 fF). Drawing: docs/pll_cp_layout.png; floor plan in docs/design.md.
 
-The cp bench of the CI run (signoff/cp.toml's row spe_drawn reads the worse view: 68.6 ps at worst, fast 125 C,
-against 100; the pump alone, untrimmed, driven through the PFD's real edges; extracted layout):
+The cp bench of the CI run (signoff/cp.toml's row spe_drawn reads the worse view: 63.8 ps at worst, fast 125 C,
+against 100; the pump alone, untrimmed, driven through the PFD's real edges; extracted layout). It reads the crossing
+of zero net charge over -25..+50 ps and, where the charge keeps one sign there, the rest of +-100 ps on its side
+(two decks at 125 C, 0.35 V at tt and fast, and at 125 C, 0.80 V at slow; one elsewhere); its slope is no longer
+printed (the rows below it are the CI run of commit 73d11ee's):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| static phase error at 0.35 / 0.80 V, -40 C, slower / faster view | -2.9, +14.3 / -7.7, +11.2 ps | +7.8, +23.2 / +1.4, +14.8 ps | -10.1, +2.2 / -12.3, +2.1 ps |
-| the same at 125 C | -40.9, +26.0 / -42.4, +26.1 ps | -20.5, +55.3 / -23.0, +52.2 ps | -66.6, +10.1 / -68.6, +11.3 ps |
-| slope at 0.35 / 0.80 V, -40 C, slower / faster view | 100.2, 102.8 / 99.4, 101.9% | 97.0, 100.8 / 96.4, 99.8% | 100.0, 102.8 / 99.5, 102.2% |
-| the same at 125 C | 99.5, 102.2 / 98.8, 101.4% | 100.1, 101.6 / 99.3, 100.9% | 95.0, 101.5 / 94.6, 101.1% |
+| static phase error at 0.35 / 0.80 V, -40 C, slower / faster view | -1.7, +14.3 / -7.1, +10.9 ps | +8.0, +18.7 / -2.2, +7.9 ps | -8.7, +4.2 / -11.3, +3.8 ps |
+| the same at 125 C | -37.0, +26.9 / -39.5, +27.4 ps | -18.0, +55.3 / -21.5, +52.1 ps | -60.5, +10.5 / -63.8, +12.0 ps |
+| slope at 0.35 / 0.80 V, -40 C, slower / faster view (CI run of commit 73d11ee) | 100.2, 102.8 / 99.4, 101.9% | 97.0, 100.8 / 96.4, 99.8% | 100.0, 102.8 / 99.5, 102.2% |
+| the same at 125 C (CI run of commit 73d11ee) | 99.5, 102.2 / 98.8, 101.4% | 100.1, 101.6 / 99.3, 100.9% | 95.0, 101.5 / 94.6, 101.1% |
 
-The two views differ by at most 8.4 ps in offset (slow, -40 C, 0.80 V) and 1.0 point in slope (CI run).
+The two views differ by at most 10.8 ps in offset (slow, -40 C, 0.80 V; CI run) and 1.0 point in slope (CI run of
+commit 73d11ee). Against the CI run of commit 73d11ee the offsets moved by up to 4.8 ps (fast, 125 C, 0.35 V, faster
+view: -63.8 against -68.6 ps): the PFD's pulse limit changed its output stage, and the crossing is now read after nine warm-up
+cycles (docs/failures.md).
 
 Extracted beside schematic (nominal devices; "schematic pump": commit 6305e84's benches with `--schematic`; the
 extracted column, the faster view, the only one simulated then, from the CI run of commit 549f2b0, the same circuits; both before the V-to-I's rsil mix and filtered
@@ -253,7 +288,7 @@ views, the row reading the slower, the worse; extracted layout, CI run; SIGNOFF 
 | slower (pre_layout=1; the row) | 976.6 / 974.1 MHz | 876.1 / 852.6 MHz | 1095.0 / 1112.1 MHz |
 | faster (pre_layout=0, Magic's own) | 1182.9 / 1176.1 MHz | 1054.9 / 1023.3 MHz | 1334.0 / 1350.8 MHz |
 | ring current, slower / faster view | 0.707 / 0.771; 0.691 / 0.752 mA | 0.624 / 0.674; 0.585 / 0.633 mA | 0.822 / 0.900; 0.838 / 0.916 mA |
-| settle figure, slower / faster view (bound 0.05%) | -0.018 / -0.025; -0.013 / -0.022% | -0.016 / -0.023; -0.010 / -0.018% | -0.021 / -0.029; -0.021 / -0.026% |
+| settle figure, slower / faster view (bound 0.05%) | -0.001 / +0.001; -0.003 / +0.000% | -0.014 / -0.025; -0.002 / 0.000% | +0.007 / +0.008; +0.002 / +0.006% |
 
 The limit is 800 MHz; the slower view leaves 52.6 MHz (6.6%) at slow, 125 C, where the faster view of the CI run
 of commit ff1054d (read over rises 11..16) left 225.1.
@@ -307,35 +342,38 @@ cold start is 34 us longer for it (model, above).
 
 ## Logic (RTL)
 
-`make test-rtl` (CI run): Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 43 passed, calibration test
+`make test-rtl` (CI run): Verilator lint clean (-Wall), comparator test 15 passed, sequencer test 59 passed, calibration test
 17 passed (the serial calibration against the one-cycle formula: every tie and edge and 5,000 random count pairs at
 four gains, 0 mismatches) (Icarus and Verilator each), reset test unknown_outputs = 0. Logic bench around the model
-(`logic`, CI run): 0 failed checks, 2 listed misses (below), monitor_missed 0, monitor_false 0 (110 locked windows at
+(`logic`, CI run): 50 cases, 0 failed checks, no listed misses, monitor_missed 0, monitor_false 0 (110 locked windows at
 N = 16 and 10), CALFAIL where calibration cannot succeed (no band fits, or a gain too weak to trim), relock after a
 drift past a band edge and after writes of N, four drift excursions past a band edge and back each relocked in 37.0
 us with calfail 0 at the end (RV-7), recovery from VCTRL = VDD in the top band, the next band taken when the searched
 band's lock point lies below VLO; REF stopped high and low in LOCKED, in ACQ inside a packet and in the search:
 flagged within 9 FB periods, VCTRL held at VMID and the oscillator inside the band's range from 100 ns after the
 flag, relock from the kept band 11.9 us after REF returns (32.0 us through a new search); REF and FB lost together:
-CALFAIL with no hang; no false flag over 36 runs. Listed misses (signoff/pending, ref_loss_excursion): before the
-flag, a REF stopped in lock leaves the PFD's DN on and VCTRL falls to 0.163-0.180 V, 142-168 ns under W (model).
+CALFAIL with no hang; no false flag over 36 runs. Before the flag, a REF stopped in lock now gives the PFD one DN
+pulse of T_LIM (RV-10): VCTRL stays at 0.519-0.585 V, inside W, the oscillator within -2.1% of N f_ref (model; in
+ACQ and the search, where the limit is off, 0.408-0.777 V, also inside W).
 
 REF stopped on transistors (`refloss`, tt, CI run; the whole PLL in lock at N = 16, extracted pump and ring in
-their slower view, REF stuck after three cycles, logic in d_cosim): flag at the core 8.57 FB periods after REF's
-last falling edge, stuck low and stuck high (row refloss_flag <= 9); VCTRL 642 -> 233 mV (stuck low; 246 stuck
-high) before the flag and 527 mV (538) at the tenth FB period, toward VMID; CLKOUT 646-773 MHz (stuck low) and
-651-802 MHz (stuck high) against the lock band's 688-864 MHz over W (band 1); over the whole run VCTRL 233-650 mV,
-CLKOUT's margins -42.1 MHz under the band's floor and +61.2 MHz under its top (rows refloss_vctrl_lo and
-refloss_clkout_lo not met: pending).
+their slower view, the logic in d_cosim run on to LOCKED before REF stops, REF stuck after three cycles): flag at
+the core 8.58 FB periods after REF's last falling edge, stuck low and stuck high (row refloss_flag <= 9); one DN
+pulse of 4.35 ns (stuck low; two, 4.54 ns in all, stuck high); VCTRL 643 -> 540 mV (103 mV, against the cell's hand
+figure of 120 mV) and 618 mV at the tenth FB period, toward VMID; over the whole run VCTRL 540-650 mV, CLKOUT
+785-802 MHz against the lock band's 688-864 MHz over W (band 1): margins +97.3 MHz over the band's floor and +61.2
+MHz under its top (rows refloss_vctrl_lo >= 350 mV, refloss_vctrl_hi <= 800 mV, refloss_clkout_lo and
+refloss_clkout_hi >= 0, all met; the CI run of commit 73d11ee, before the limit, read 233 mV and -42.1 MHz).
 
 Through the kit's stock OpenROAD flow (bench `flow`; placed and routed, extracted parasitics, 5% derate): route
-violations 0, worst setup slack +0.597 ns (slow corner), worst hold slack +0.050 ns (fast corner); 2,620 cells,
-36,595 um2 of standard cells (CI run; the RTL's one change since the CI run of commit ff1054d, 2,595 cells and
-36,183 um2, is RV-16's bias wait: BIAS_CYC 2500 and its timer 12 bits; was 57,083 um2 with the one-cycle calibration products: row
+violations 0, worst setup slack +1.832 ns (slow corner), worst hold slack +0.057 ns (fast corner); 2,686 cells,
+37,221 um2 of standard cells (CI run; 2,620 cells and 36,595 um2 in the CI run of commit 73d11ee, before RV-17 and
+RV-18's synchroniser and window restart; 2,595 and 36,183 um2 in the CI run of commit ff1054d, before RV-16's bias
+wait: BIAS_CYC 2500 and its timer 12 bits; was 57,083 um2 with the one-cycle calibration products: row
 flow_area <= 38,055, RV-11; the flop count, 345 in the docs before, is not printed by the flow bench). Power at the logic's real clock rates (REF and FB at 50 MHz, the strobe and every other input
 idle; OpenSTA's propagation, so the clock network, the flops' clock pins and leakage, with the data toggles of the
-counters that run in lock left out: a rough count of 14 flop toggles a REF period adds 4-5%): 0.951 mW at slow, 1.440
-mW at fast; with every clock at its SDC period (FB at 200 MHz) 1.47 and 2.24 mW (CI run). The IP in lock at 800 MHz is the
+counters that run in lock left out: a rough count of 14 flop toggles a REF period adds 4-5%): 0.968 mW at slow, 1.470
+mW at fast; with every clock at its SDC period (FB at 200 MHz) 1.49 and 2.27 mW (CI run). The IP in lock at 800 MHz is the
 locked bench's analog power plus this: the README's power row.
 
 ## Registers and status (pll_ctrl, rtl/pll_ctrl.sv)
@@ -395,7 +433,7 @@ every block transistors (the drawn pump extracted), the logic Verilated in d_cos
 Source: **schematic** with the **extracted pump**, every block on transistors.
 
 Run of 2026-12-24 on commit e8af28e (the drawn pump and ring extracted in their slower view, pre_layout=1, RV-14;
-the circuits of the CI run named above, commit 73d11ee, which changed pll_vi's comments and the bias wait (RV-16),
+the circuits of the CI run of commit 73d11ee, before the PFD's pulse limit; 73d11ee changed pll_vi's comments and the bias wait (RV-16),
 which the loop's direct-mode start does not pass through; the characterisation
 read the oscillator table before the settled window of RV-15 came in, which moves the table by 0-0.3%), 17:34-18:41
 UTC in a worktree of that commit, beside four benches being designed (load 5-8 on 8 cores, so the times are loaded

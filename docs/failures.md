@@ -607,4 +607,46 @@ unless a line says otherwise; the run is named where one made the figure.
   bench's bandwidth, to spare CI the model bench's three reruns. The specification asks for two circuit faults of
   which one must move a row of the model; with band_msb on band_overlap (the ring bench), none did. Fix: mirror_ratio
   fails spec:bandwidth again (signoff/pll.toml, the patch's header); pump_icp stays an own row. CI's faults take the
-  model bench's time again (docs/failures.md's CI-time notes).
+  model bench's time again (the CI-time note below).
+- **The pulse limit raised the loop's gain at every corner by 4-5% (found, not mended).** The clean-clone CI run of
+  commit 06d071c (2026-12-25) read the bandwidth at slow 1.64-1.94 MHz (1.941 at N = 10, 3% under the 2 MHz
+  limit) and the phase margin 56.5 deg (1.5 deg over 55), against 1.56-1.85 MHz and 57.4 deg in the CI run of
+  commit 73d11ee. The model agrees with its hand figure (N = 10 at slow: 1.929 MHz by hand, 1.941 in the model), so
+  the cause lies in what the model was given. The pump's slope over +-150 ps at VMID, trim 4, rose from 26.4 to
+  27.8 uA at slow (30.0 to 31.6 at tt, 35.1 to 36.5 at fast), while the held current stayed at 22.7 uA. Hand runs
+  of the model's sweep deck at slow (the extracted pump, slower view, 2026-12-25) gave 26.37 uA with pll_pfd of
+  commit 50a4293, 27.35 with the limit's cell and LIM low, and 27.81 with LIM high, as the deck runs it. The cell's
+  NOR output stage (its 16 um series PMOS) and the timer's gates on BU and BD raise the charge of short pulses near
+  zero. The pump bench's slope, fit beyond +-100 ps, moved only 0.7% (23.45 to 23.62 uA). Every row is still met.
+  The loop is re-centred with RV-19's phase margin of 60 deg (Icp R, C1/C2 and the zero's place), the work after
+  this (pending bandwidth_margin_slow).
+- **The pump's mismatch samples read higher, 64.6 against 46.2 ps at slow, with no change in the pump (explained).**
+  From commit 67cc934 the worst of the 20 samples at slow read 65.2 ps (CI run of commit b7db9f3) and 64.6 ps (CI
+  run of commit 06d071c), against 46.2 ps in the CI run of commit 73d11ee; tt 36.0 against 24.1 ps. The PFD's pulse
+  limit added devices to the netlist, and a sample's mismatch draws follow the netlist, so the 20 samples are other
+  dies. The pump bench of commit 06d071c at slow with pll_pfd of commit 50a4293 (a hand run, `signoff sim ... pump
+  --corner slow` in a scratch clone, 2026-12-25) read 2.1-50.1 ps, mean 20.9 ps, against 2.8-64.6, mean 24.9 ps
+  with the limit. No sample read near its counterpart (sample 12: 2.1 against 44.9 ps), so the draws differ, and the
+  means differ by less than one standard error of their difference (about 4.8 ps). The worst of 20 moves with the
+  draws. The row's margin is 35 ps.
+- **CI's time against the issue's 30 minutes and 180 CPU-minutes (not met).** The clean-clone CI run of commit
+  06d071c (2026-12-25, 8 cores) took 57.6 minutes and 383.5 CPU-minutes: the PLL's spec check 2384 s and its
+  faults 942 s. The run of commit b7db9f3 took 40.1 minutes and 281 CPU-minutes. Two things made the difference.
+  The mirror_ratio fault is aimed at the model bench's bandwidth again; its three reruns took 49 CPU-minutes
+  (sampled). And this machine ran slower: the single-thread steps took 15-45% longer (unit 3.7 against 2.6 s,
+  test-model 18.3 against 13.0 s), and the bench runs 20-60% longer in wall time (the loop bench 1028-1107 against 777-821 s a run,
+  the divider 269-300 against 190-224).
+  CPU by bench, from the run's processes sampled every 4 s (about 90% of the measured total): pump 57, loop 52,
+  model 48 (and 49 in the mirror_ratio fault), ring 28 (and 31 in band_msb's six reruns), locked 26, divider 21,
+  refloss 17, cp.toml's cp bench 9, flow 6, the rest under 5.
+  What was cut on the way (commits 8594529 and 830f1f2): a sample runs only its crossing and ripple, the ring
+  bench runs only what its rows read (its whole table is `make ring-table`), and the crossing sweeps run only the
+  side their sign points to.
+  Why 180 is out of reach without moving rows: the model bench (about 16 CPU-minutes a corner) runs six times, since
+  the specification asks for a circuit fault that moves a row of the model. The loop bench repeats the model
+  bench's characterisation (about 7 CPU-minutes a corner), because a bench measures what it uses in its own command
+  and the model's cold start needs the whole band table. band_msb must stay on band_overlap (DR-9) and reruns the
+  ring bench six times. The 60 pump samples cost about 50 CPU-minutes.
+  Levers left: an oscillator table of fewer V points, or a model that takes a partial band table in the loop bench;
+  the samples' lock point from the nominal ring's table (8 of their 35 CPU-seconds). The random-jitter runs (3-6
+  CPU-minutes a corner) stay in the model bench, whose figure rj_ps the row reads.

@@ -11,8 +11,10 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 
 ## Review of the drawn ring (RV-14 to RV-16)
 
-"Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits of commit 73d11ee (the same circuits as
-CI's), each bench alone at its corners on a machine shared with other runs; "CI run" is named in the README. RV-17
+"Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits of commit 73d11ee, each bench alone at its
+corners on a machine shared with other runs, and "CI run" in this section is the clean-clone CI run of that commit.
+73d11ee was an earlier session's commit whose work landed as commit 50a4293; its hash is not in this history. The
+figures of the latest CI run, commit 06d071c, are in the README. RV-17
 and RV-18 are in the next section, RV-19 is later work (the issue on the tuning path).
 
 | # | finding | fix | test or run, and figure |
@@ -28,7 +30,7 @@ run" is named in the README.
 
 | # | finding | fix | test or run, and figure |
 |---|---|---|---|
-| RV-10 (the excursion before the flag) | when REF stopped in lock, the first FB edge with no REF edge set the PFD's DN and the pump sank Icp through R for the 8.6 FB periods before the watchdog's flag: VCTRL fell from 635 to 233 mV (row refloss_vctrl_lo, >= 350 mV) and CLKOUT to 42 MHz under the lock band's floor (refloss_clkout_lo); no logic can act before the missing edge is due | pll_pfd: a pulse limit enabled by LIM, the logic's lock (high only in LOCKED, low with the flag): a flop set for T_LIM (an RC timer: 4.3 ns at tt, 3.3-5.9 ns over corners and -40/125 C) raises KILL, which turns its output off and leaves the flop set, so an edge with no partner gives one pulse of T_LIM, and a partner edge later resets both (the net charge saturates at Icp T_LIM with its sign: a loop that slips past T_LIM is still pulled back). With LIM low the PFD is as before (the output stage's series device and the delay inverter sized so the reset pulse moves 4 ps or less). The loop model carries the same limit; the refloss bench runs the logic on to LOCKED before REF stops and fails if lock is not high there | refloss bench runs (transistors, the drawn pump and ring extracted in their slower view, the logic in d_cosim): VCTRL's lowest 540.0 / 546.8 / 466.3 mV (dips of 103 / 107 / 95 mV from lock points 643 / 654 / 561 mV) at tt / slow / fast, the DN pulse 4.35 / 5.55 / 3.41 ns, CLKOUT 97.3 / 84.3 / 75.5 MHz above the band's frequency at 0.35 V, the flag at 8.58 FB periods; hand figure Icp T_LIM over C2 and the drift on C1: 122 / 126 / 117 mV (within 30%). Pump bench runs (nominal devices): slope 103.6 / 104.5 / 102.2%, dead zone 0, reset pulse 217.5 / 303 / 159.5 ps. Logic bench (model): the REF-loss cases in lock hold VCTRL at 0.519-0.585 V, inside W (they were listed misses); the model's sweep at the design point unchanged byte for byte. docs/attempts/refloss_vctrl_lo-2.md |
+| RV-10 (the excursion before the flag) | when REF stopped in lock, the first FB edge with no REF edge set the PFD's DN and the pump sank Icp through R for the 8.6 FB periods before the watchdog's flag: VCTRL fell from 635 to 233 mV (row refloss_vctrl_lo, >= 350 mV) and CLKOUT to 42 MHz under the lock band's floor (refloss_clkout_lo); no logic can act before the missing edge is due | pll_pfd: a pulse limit enabled by LIM, the logic's lock (high only in LOCKED, low with the flag): a flop set for T_LIM (an RC timer: 4.3 ns at tt, 3.3-5.9 ns over corners and -40/125 C) raises KILL, which turns its output off and leaves the flop set, so an edge with no partner gives one pulse of T_LIM, and a partner edge later resets both (the net charge saturates at Icp T_LIM with its sign: a loop that slips past T_LIM is still pulled back). With LIM low the PFD is as before (the output stage's series device and the delay inverter sized so the reset pulse moves 4 ps or less). The loop model carries the same limit; the refloss bench runs the logic on to LOCKED before REF stops and fails if lock is not high there | refloss bench runs (transistors, the drawn pump and ring extracted in their slower view, the logic in d_cosim): VCTRL's lowest 540.0 / 546.8 / 466.3 mV (dips of 103 / 107 / 95 mV from lock points 643 / 654 / 561 mV) at tt / slow / fast, the DN pulse 4.35 / 5.55 / 3.41 ns, CLKOUT 97.3 / 84.3 / 75.5 MHz above the band's frequency at 0.35 V, the flag at 8.58 FB periods; hand figure Icp T_LIM over C2 and the drift on C1: 122 / 126 / 117 mV (within 30%). Pump bench runs (nominal devices): slope 103.6 / 104.5 / 102.2%, dead zone 0, reset pulse 217.5 / 303 / 159.5 ps. Logic bench (model): the REF-loss cases in lock hold VCTRL at 0.519-0.585 V, inside W (they were listed misses); the model's sweep at the design point unchanged byte for byte. CI run of commit 06d071c: the four refloss rows and refloss_flag met at tt (VCTRL 540.0-650.4 mV, CLKOUT +97.3 MHz over the band's floor and +61.2 under its top, the flag at 8.58 FB periods), pump_slope 103.6 / 104.5 / 102.2%, pump_deadzone 0. docs/attempts/refloss_vctrl_lo-2.md |
 | RV-17 | the watchdog's `lost`, an FB flop, reached the sequencer's state update unsynchronised: a stop that ends just as the watchdog counts it raises `lost` with REF running again (up to 2 FB periods after REF's first falling edge after the stop), at a phase nothing ties to REF | pll_seq no longer reads `lost` (its port removed): lost_ref, through two flops, alone takes it to LOST, and a done at the edge that enters LOST is dropped. pll_cnt finds a stop in its own synchronised samples: a step of 6 or more FB edges between two consecutive REF samples (a running REF period holds at most 5 at FB up to 3.9 f_ref) begins the window again from the later sample; a step of 4 or 5 (a stop the watchdog can flag steps by at least 4) holds its done back 32 REF periods, until lost_ref can have taken the sequencer to LOST (FB down to 3.2 MHz); a step of 16 or more, read modulo 16, comes only with a flag up at least 15 ns before REF's return, so LOST restarts the window first. The margins take each crossing's bits within 2.8 ns of one another: the SDC bounds every FB-REF crossing at 2.5 ns (was 5 ns). The timing in normal operation is unchanged (no step reaches 4 below about 2.6 f_ref). Headers of pll_cnt, pll_seq, pll_wd and pll_ctrl and the SDC's comments say what is now true, the margins in pll_cnt's | sequencer test (tb_pll_seq, Icarus and Verilator, 59 passed, 2026-12-24): REF stuck high and low in LOCKED for 6 to 11 FB periods in quarter steps, the window ending 2, 3, 4 or 6 REF edges after the last before the stop, 168 runs: every REF edge's transition within the allowed set, no window that counts the stop's FB edges taken, no mon from a window's verdict, band and trim kept, relocked; 165 flagged (LOCKED, LOST, HOLD, ACQ, TRACK, LOCKED), 3 not (the window begun again, lock kept). Stops of 7 to 11 FB periods in a search window and in a CAL_LO window, high and low, 20 runs: each locked with band 10 and trim 2, as a clean start. A stop of 4 FB periods (no flag): the window held back 32 periods, then taken as a count (260, mon and lol for one window, argued in pll_cnt's header). The same bench on the old RTL fails two of the LOCKED groups (a window spanning a 6-FB-period stop taken, count 262, mon). Logic bench (model, tt): output identical line for line with the old RTL's, both built on the same working tree of 2026-12-24 (the ref_lost cases keep their verdicts). Flow bench (tt, 2026-12-24, RTL of this change): 0 route violations, setup +1.832 ns (slow; the worst path now the flag's crossing, lost to ls[0], 0.42 ns of its 2.5), hold +0.057 ns (fast), 37,221 um2 (2,686 cells; +626 um2 for 7 flops and the step's logic, under RV-11's 38,055) |
 | RV-18 | a loss of REF during HOLD discarded HOLD's outcome: HOLD's branch cleared hold_direct and hold_fail in the period that entered LOST, so the way back through HOLD went to PRESET (a pending direct write became a fresh search, a due CALFAIL another try) | HOLD clears its two flags and counts its try only when it is left for a state other than LOST (and not when a write restarts it, whose own values stand); LOST returns to HOLD with them kept | sequencer test (Icarus and Verilator, 2026-12-24): the sequencer enters HOLD at the third REF edge after REF's return and lost_ref takes it to LOST at the fourth (REF back 2, 9 and 16 ns before the flag's FB edge): a direct write pending (band 7, trim 5) goes LOCKED, HOLD, LOST, HOLD, ACQ, TRACK, LOCKED with band 7 and trim 5 (3 runs); a failed try at the count's last (the third failed calibration) goes CAL_HI, HOLD, LOST, HOLD, CALFAIL (3 runs). On the old RTL both fail: the write's runs go on to PRESET and a new search (band 10, trim 2); the calibration's runs lose the failed count to the raw flag's mask and take a fourth calibration before CALFAIL |
 
