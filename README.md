@@ -120,10 +120,10 @@ The transistor loop runs in the specification's two-run form in CI: the `loop` b
 oscillator and dividers behavioural (fitted at each corner to the oscillator path's transistor characterisation and
 the divider's delay, both made in the same command) and the `locked` bench runs ten REF cycles of the whole
 transistor PLL started in lock. The whole transistor deck from the same start is `make loop-full` (outside CI,
-9-13 minutes a simulated microsecond; docs/datasheet.md): on commit e8af28e (the pump and ring extracted in their
-slower view; the circuits of the CI run above) it locked in 2.54 / 3.44 / 2.08 us at tt / slow / fast, held lock
-to the run's end, read a static phase error of -10.0 / +2.3 / -9.8 ps and agreed with the model within 10.7 / 6.2 /
-1.7% (make loop-full, 2026-12-24). From a tap preset the lock aid pumps one packet and hands over at 1.27-1.39 us
+8-11 minutes a simulated microsecond; docs/datasheet.md): on commit 06d071c (the circuits of the CI run above) it
+locked in 2.54 / 3.44 / 2.06 us at tt / slow / fast, held lock to the run's end, read a static phase error of -8.9 /
++4.3 / -8.3 ps and agreed with the model within 7.0 / 4.1 / 3.3% (make loop-full, 52.5 minutes for the three
+corners side by side, 2026-12-25). From a tap preset the lock aid pumps one packet and hands over at 1.27-1.39 us
 (CI run's loop bench); with the PFD held while it acts, it is slower than the PFD alone from the
 taps (docs/review.md, RV-3).
 
@@ -208,8 +208,7 @@ random-jitter run is made at slow only; docs/failures.md).
 The longer transistor runs, outside CI (each records its figures in docs/datasheet.md, failures too):
 
     make loop-full     # the whole transistor loop (every block transistors, the logic in d_cosim) from the loop
-                       # bench's start at tt, slow and fast side by side: 63-67 minutes a corner
-                       # beside four benches being designed (commit e8af28e, 2026-12-24)
+                       # bench's start at tt, slow and fast side by side: 52.5 minutes (commit 06d071c, 2026-12-25)
     make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
                        # (70 minutes beside a CI run, 2026-12-23)
     make ring-table    # the ring's whole table (every band at 0.35, 0.40, 0.75 and 0.80 V in the slower view: Kvco

@@ -432,6 +432,27 @@ every block transistors (the drawn pump extracted), the logic Verilated in d_cos
 1.5 us, within 4-7 us. No row reads it; the same measurements as the loop bench (bench/model.py, mode `full`).
 Source: **schematic** with the **extracted pump**, every block on transistors.
 
+Run of 2026-12-25 on commit 06d071c (the circuits of the CI run: the pump and ring extracted in their slower view,
+the PFD with its pulse limit), 03:27-04:20 UTC, the three corners side by side (52.5 minutes, 172 CPU-minutes; no other
+simulation ran beside it). Source: **extracted layout** of the pump and ring (slower view),
+the other blocks **schematic**, every block on transistors, the logic in d_cosim. The logic's lock flag comes after
+these runs' end, so LIM stays low and the pulse limit is off throughout (acquisition and the aid's hand-over, as the
+limit intends); the refloss bench runs the whole PLL with LIM high.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band, trim; VC's preset tap | 1, 3; 484 mV | 0, 5; 459 mV | 2, 3; 712 mV |
+| lock (FB within 0.1%, phase within 100 ps from then on) / held to the run's end | 2.54 / 2.42 us | 3.44 / 2.53 us | 2.06 / 1.94 us |
+| the model's lock from the same start | 2.66 us | 3.44 us | 1.92 us |
+| static phase error (signed), settling test (bound 2 ps/us) | -8.9 ps, -0.21 ps/us | +4.3 ps, -0.96 ps/us | -8.3 ps, -0.14 ps/us |
+| aid: packets; hand-over | 1 up; 1.37 us | 1 up; 1.39 us | 1 down; 1.29 us |
+| model against transistors after the hand-over (step_error_pct; the row's limit 20%) | 7.0% | 4.1% | 3.3% |
+| loop transient's wall time; the bench's (run length) | 2740 s; 3133 s (4.96 us) | 2789 s; 3151 s (5.97 us) | 2549 s; 2971 s (4.00 us) |
+
+Each corner locked and held lock to the run's end. Against the CI run's settling run (behavioural ring and
+dividers: +4.9 / +16.4 / +0.8 ps) the whole deck's static phase error differs by 14, 12 and 9 ps, as in the runs
+below.
+
 Run of 2026-12-24 on commit e8af28e (the drawn pump and ring extracted in their slower view, pre_layout=1, RV-14;
 the circuits of the CI run of commit 73d11ee, before the PFD's pulse limit; 73d11ee changed pll_vi's comments and the bias wait (RV-16),
 which the loop's direct-mode start does not pass through; the characterisation
