@@ -2,7 +2,9 @@
 
 python3 bench/model.py model
   1. Characterises every block at this corner in this command (bench/modelchar.py; transistors, the drawn pump and ring extracted): the
-     oscillator path's frequency for all 16 bands at the osc_v points (0.25 V, W's ends, the three taps as
+     oscillator path's frequency of every band at VMID, then of the bands the logic's searches visit (table_bands:
+     every N's four trials, the band kept and the next, on the table and on it scaled +-6% for the drift's ends; a
+     band asked for later is run then, BandTable) at the osc_v points (0.25 V, W's ends, the three taps as
      measured, 0.95 V and VDD: the clamp), each from a window settled within 0.05% (RV-15, modelchar's osc_deck:
      osc_settle_max_pct, the largest settle figure of the table; drift_settle_max_pct the drift decks'); the PFD
      and pump's net charge per REF cycle against phase at VMID, trim 4, by the pump bench's own sweep
@@ -35,7 +37,8 @@ python3 bench/model.py model
   A failed simulation, a missing figure or a start of the lock sweep that does not lock exits non-zero.
 
 python3 bench/model.py loop
-  The model bench (above), then the corner's loop on transistors in the two-run form's settling run: pll_core_behav
+  The model bench (above) on the bands that N = 16's search visits (loop_bands; DR-10: the loop characterises what
+  its start uses), its sweep at N = 16 alone, and no drift or jitter; then the corner's loop on transistors in the two-run form's settling run: pll_core_behav
   (bench/behav: oscillator and dividers behavioural, fitted to this command's oscillator table of the band and its
   measured divider delay; bias, V-to-I, PFD, pumps and filter transistors), the logic as the RTL of pll_ctrl in
   d_cosim. Started from a product preset: N = 16, the band and trim of the model's cold start at N = 16, VC = VCTRL
@@ -64,6 +67,7 @@ python3 bench/model.py full
 """
 import concurrent.futures as cf
 import math
+import operator
 import re
 import subprocess
 import sys
@@ -93,8 +97,9 @@ MODEL_MINUTES = 5
 OSC_DECKS = 4                           # the oscillator table's decks, run side by side (characterise)
 
 
-def characterise(e):
-    """Every block at this corner; returns (params for the model, extra figures)."""
+def characterise(e, loop_n=None):
+    """Every block at this corner; returns (params for the model, extra figures). With loop_n (the loop bench),
+    the oscillator table holds only the bands that the logic's search for loop_n visits (loop_bands)."""
     t0 = time.time()
     vdd = e["vdd"]
     # at most four ngspice runs at once: the four decks of the oscillator table side by side (signoff's fault check
@@ -106,23 +111,27 @@ def characterise(e):
         blk = mc.parse_blocks(log_blocks)
         vlo, vmid, vhi = blk["taps"]
         osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
-        # the longest runs first: four decks of interleaved bands (every fourth band), each starting from its
-        # fastest band, its first period estimated at 1.15x a band; the next band of a deck starts 1.5x slower (the
-        # period grows about linearly with the code, so four bands are 1.7x at the bottom, 1.25x at the top: at
-        # least 48 steps a cycle against the 40 parse_osc asks); two decks of every second band took 7.2-7.8
-        # minutes each beside a CI run and three whole-deck runs (load 17 on 8 cores: 14 minutes); then the pump
-        # bench's sweep at VMID (bench/pumpchar.py), its held currents at W's ends and VMID, and the PFD's pulse
-        # limit at VMID (the pump bench's deck, one short transient)
-        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), osc_v, 1.0e-9 * 1.15 ** k,
+        # the oscillator table in two steps. First every band at VMID alone (the four decks of interleaved bands,
+        # every fourth band, each from its fastest band, its first period estimated from 0.8 ns x 1.15 a band, the
+        # next band of a deck 1.5x slower: at VMID each first estimate lies within 0.92-1.39x its period, 43-65
+        # steps a cycle against the 40 parse_osc asks, model bench in the CI run of commit 06d071c), beside the
+        # pump bench's sweep at VMID (bench/pumpchar.py), its held currents at W's ends and VMID, and the PFD's
+        # pulse limit at VMID (the pump bench's deck, one short transient). Then the whole curves (osc_v) of the
+        # bands that the logic's searches visit (table_bands), a deck a band, from VMID's period
+        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), [vmid], 0.8e-9 * 1.15 ** k,
                                                  band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
                  for k in range(OSC_DECKS)]
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         f_lim = pool.submit(pc.pulse_limit, e, vmid, "mc_tlim")
         log_div, _ = f_div.result()
-        osc, osc_settle = {}, []
+        f_mid, osc_settle = {}, []
         for k, f in enumerate(f_osc):
-            osc.update(mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), osc_v, settle_out=osc_settle))
+            f_mid.update({b: fs[0] for b, fs in mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), [vmid],
+                                                              settle_out=osc_settle).items()})
+        bands = loop_bands(f_mid, loop_n * pb.F_REF) if loop_n is not None else table_bands(f_mid)
+        osc = BandTable(band_curves(e, pool, bands, osc_v, vmid, f_mid, osc_settle),
+                        (e, osc_v, vmid, f_mid, osc_settle))
         # the tuning path at N = 16's lock point (RV-8; modelchar's tune_deck): after the table, queued behind the
         # pump's runs (about 35 s of one ngspice run)
         band_t, v_t, kvco_t = lock_band_point({"osc_v": osc_v, "osc_band": osc, "taps": blk["taps"],
@@ -164,8 +173,95 @@ def characterise(e):
               "tune_pole": tp["tau_p"], "tune_delay": tp["tau_d"]}
     extra = {"icp_small": icp_small, "icp_dc": blk["icp_dc_trim4"], "tap_rs": blk["tap_rs"], "tune": tp,
              "tlim_up": tlim_up, "tlim_dn": tlim_dn,
-             "osc_settle": max(map(abs, osc_settle)), "char_s": time.time() - t0}
+             "osc_seen": osc_settle, "char_s": time.time() - t0}
     return params, extra
+
+
+class BandTable(dict):
+    """The oscillator table, {band: [f at each osc_v point]}, holding the bands characterised (table_bands, or
+    loop_bands in the loop bench). A band asked for that is not there (a search that went another way than the
+    table's, on a count at the edge of a decision or on a table scaled to another temperature and supply) is
+    characterised there and then (band_curves), added, and the parameter file written again; the model stops on
+    such a band (pllmodel: 'band B is not in the oscillator table') and run_model runs it again once it is added."""
+
+    def __init__(self, curves, ctx):
+        super().__init__(curves)
+        self.ctx = ctx                           # (e, osc_v, vmid, f_mid, settle list), band_curves' arguments
+        self.path = None                         # the parameter file and its dict, once written
+        self.params = None
+
+    def __missing__(self, band):
+        b = operator.index(band)
+        if not 0 <= b < mc.N_BANDS:
+            raise KeyError(band)
+        e, osc_v, vmid, f_mid, seen = self.ctx
+        print(f"# band {b} is not in the oscillator table (its bands {sorted(self)}): its curve is run now")
+        with cf.ThreadPoolExecutor(max_workers=1) as pool:
+            self.update(band_curves(e, pool, [b], osc_v, vmid, f_mid, seen))
+        if self.path is not None:
+            mc.write_params(self.path, self.params, partial=True)
+        return dict.__getitem__(self, b)
+
+
+# the table's scale factors at which table_bands runs every N's search: the drift's four ends move the lock band's
+# frequency at VMID by -0.01 to +2.50% from the corner's (drift_vmid_pct, the model bench at tt, slow and fast in
+# the CI run of commit 06d071c); +-6% holds that twice over
+TABLE_SCALES = (0.94, 0.97, 1.0, 1.03, 1.06)
+
+
+def table_bands(f_mid):
+    """The model bench's bands: those of loop_bands for every N (10..16), on the table as measured and scaled by
+    TABLE_SCALES (the drift margin's and the ramps' searches run on the table moved to the drift's ends)."""
+    out = set()
+    for n in N_RANGE:
+        for s in TABLE_SCALES:
+            out.update(loop_bands({b: f * s for b, f in f_mid.items()}, n * pb.F_REF))
+    return sorted(out)
+
+
+def loop_bands(f_mid, target):
+    """The bands of the loop bench's table (DR-10: the loop characterises only what its start visits): the logic's
+    search for `target` (mc.logic_band) tries four bands at VMID, MSB first, and keeps the slowest still at or
+    above the target; the calibration's count at VLO may then take the next slower band. From each band's frequency
+    at VMID (f_mid[band]): the four trials, the band kept and the next slower one, ascending. The model's cold start
+    runs its search, calibration and acquisition in these bands alone (its reset band, 8, is the first trial)."""
+    band, seen = 0, set()
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if trial not in f_mid:
+            raise mc.ModelCharError(f"band {trial}'s frequency at VMID is missing")
+        seen.add(trial)
+        if f_mid[trial] >= target:
+            band = trial
+    seen.add(band)
+    if band < 15:
+        seen.add(band + 1)
+    return sorted(seen)
+
+
+def band_curves(e, pool, bands, osc_v, vmid, f_mid, settle_out):
+    """The table's curves of `bands` over osc_v, one deck a band side by side on `pool`, VMID's point (in osc_v)
+    taken from f_mid (the decks of every band at VMID alone, the same deck and reading); each band's first point
+    (0.25 V: 1.21-1.32x VMID's period at tt, slow and fast, model bench in the CI run of commit 06d071c) from a
+    period estimate 1.4x VMID's, so 51-56 steps a cycle against the 40 parse_osc asks, the rest from the point
+    before as in every deck of the table."""
+    if vmid not in osc_v:
+        raise mc.ModelCharError(f"VMID {vmid} is not a point of osc_v {osc_v}")
+    vs = [v for v in osc_v if v != vmid]
+    missing = [b for b in bands if b not in f_mid]
+    if missing:
+        raise mc.ModelCharError(f"bands {missing}: no frequency at VMID to start their curves from")
+    jobs = {b: pool.submit(pb.run, mc.osc_deck(e, [b], vs, 1.0 / f_mid[b], band_ratio=1.4), f"mc_osc_b{b}",
+                           e["dir"], 5) for b in bands}
+    out = {}
+    for b, f in jobs.items():
+        curve = dict(zip(vs, mc.parse_osc(f.result()[0], [b], vs, settle_out=settle_out)[b]))
+        curve[vmid] = f_mid[b]
+        fs = [curve[v] for v in osc_v]
+        if any(f1 < f0 * 0.999 for f0, f1 in zip(fs, fs[1:])):
+            raise mc.ModelCharError(f"band {b}: frequency falls with VCTRL: {fs}")
+        out[b] = fs
+    return out
 
 
 # The hand figures of the tuning path (RV-8). VBP: the diode XMPD (gm/ID about 7.4 at the ring's current, pll_vi)
@@ -296,28 +392,37 @@ def hand_loop(params, n, kvco, trim=4):
 
 
 def run_model(e, params_path, args, minutes=MODEL_MINUTES):
+    """pllmodel PARAMS ARGS; its output. Where the model stops on a band its table left out and this command's
+    table is e["osc_table"] (a BandTable, whose file PARAMS is), the band is characterised and added, and the model
+    runs again: at most three bands a call."""
     if not PLLMODEL.is_file():
         raise pb.SimError(f"{PLLMODEL} is missing: run 'make model' first")
-    try:
-        done = subprocess.run([str(PLLMODEL), str(params_path), *args], cwd=e["dir"], capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise pb.SimError(f"pllmodel {' '.join(args)} timed out after {minutes} minutes") from exc
-    (e["dir"] / f"pllmodel_{args[0]}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise pb.SimError(f"pllmodel {' '.join(args)} failed (exit {done.returncode}): {done.stderr[-500:]}")
-    return done.stdout
+    table = e.get("osc_table")
+    for added in range(4):
+        try:
+            done = subprocess.run([str(PLLMODEL), str(params_path), *args], cwd=e["dir"], capture_output=True,
+                                  text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired as exc:
+            raise pb.SimError(f"pllmodel {' '.join(args)} timed out after {minutes} minutes") from exc
+        (e["dir"] / f"pllmodel_{args[0]}.log").write_text(done.stdout + done.stderr)
+        if done.returncode == 0:
+            return done.stdout
+        m = MISSING_BAND.search(done.stderr)
+        if m is None or table is None or table.path != Path(params_path) or added == 3 or int(m.group(1)) in table:
+            break
+        table[int(m.group(1))]                   # characterised and written to PARAMS (BandTable.__missing__)
+    raise pb.SimError(f"pllmodel {' '.join(args)} failed (exit {done.returncode}): {done.stderr[-500:]}")
 
 
-def sweep_figures(out):
-    """The sweep's figures, checked: coldstart_us at each N, three lock_us at each N unless a start did not lock,
-    bw_mhz and pm_deg. Returns (figures, problems)."""
+def sweep_figures(out, n_range=N_RANGE):
+    """The sweep's figures, checked: coldstart_us at each N of n_range, three lock_us at each N unless a start did
+    not lock, bw_mhz and pm_deg. Returns (figures, problems)."""
     figs = mc.model_figures(out)
     count = {}
     for name, _ in figs:
         count[name] = count.get(name, 0) + 1
     problems = []
-    n_n = len(N_RANGE)
+    n_n = len(n_range)
     for name, need in (("coldstart_us", n_n), ("lock_us", 3 * n_n), ("bw_mhz", n_n), ("pm_deg", n_n)):
         if count.get(name, 0) < need:
             problems.append(f"{name}: {count.get(name, 0)} figures, {need} expected")
@@ -328,16 +433,26 @@ def sweep_figures(out):
     return figs, problems
 
 
-def model_bench(e, figures=True):
+MISSING_BAND = re.compile(r"band (\d+) is not in the oscillator table")
+
+
+def model_bench(e, figures=True, loop_n=None):
     """The model bench. With figures=False (the loop bench) the model's own figures print as comments, so that
-    no loop row judges a figure of the model (loop.lock_us is the transistor loop's)."""
-    params, extra = characterise(e)
+    no loop row judges a figure of the model (loop.lock_us is the transistor loop's). With loop_n (the loop bench),
+    the oscillator table holds only the bands that N = loop_n's start visits, and the sweep runs that N alone."""
+    params, extra = characterise(e, loop_n)
     path = e["dir"] / "pll_params.txt"
-    mc.write_params(path, params)
+    mc.write_params(path, params, partial=True)
     mc.read_params(path.read_text())             # the file reads back as the contract states
+    params["osc_band"].path, params["osc_band"].params = path, params
+    e["osc_table"] = params["osc_band"]          # run_model adds a band the model stops on
+    print(f"# the oscillator table's bands: {' '.join(str(b) for b in sorted(params['osc_band']))} (the bands the "
+          + ("logic's searches visit, N = 10..16, on the table and on it scaled by "
+             + ", ".join(f"{s:g}" for s in TABLE_SCALES) if loop_n is None else
+             f"search for N = {loop_n} visits, the band kept and the next") + ")")
     t0 = time.time()
-    out = run_model(e, path, ["sweep"])
-    figs, problems = sweep_figures(out)
+    out = run_model(e, path, ["sweep"] if loop_n is None else ["sweep", str(loop_n)])
+    figs, problems = sweep_figures(out, N_RANGE if loop_n is None else [loop_n])
     print("# figures of the model (build/model/pllmodel sweep), from the characterisation below")
     for line in out.splitlines():
         if line.startswith("#"):
@@ -368,11 +483,11 @@ def model_bench(e, figures=True):
     print(f"div_delay_ps = {params['div_delay'] * 1e12:.1f}")
     print(f"tlim_up_ns = {extra['tlim_up'] * 1e9:.3f}\ntlim_dn_ns = {extra['tlim_dn'] * 1e9:.3f}")
     print(f"pfd_limit_ns = {params['pfd_limit'] * 1e9:.3f}")
-    print(f"osc_settle_max_pct = {extra['osc_settle']:.4f}")
+    print(f"osc_settle_max_pct = {max(map(abs, extra['osc_seen'])):.4f}")
     print_tuning(extra["tune"])
     trims = {int(m.group(1)): int(m.group(2)) for m in
              re.finditer(r"^# N = (\d+): cold start chose band \d+, trim (\d+)", out, re.M)}
-    for n in (10, 16):
+    for n in (10, 16) if loop_n is None else (loop_n,):
         band, v_lock, kvco = lock_band_point(params, n)
         trim = trims.get(n, 4)
         bw, pmh = hand_loop(params, n, kvco, trim)
@@ -707,7 +822,7 @@ def main():
     e = pb.env()
     e["stdcells"] = pb.STDCELLS
     start = time.time()
-    params, path, sweep_out = model_bench(e, figures=(mode == "model"))
+    params, path, sweep_out = model_bench(e, figures=(mode == "model"), loop_n=None if mode == "model" else N_LOOP)
     if mode in ("loop", "full"):
         loop_bench(e, params, path, sweep_out, full=(mode == "full"))
     print(f"bench_wall_s = {time.time() - start:.0f}")

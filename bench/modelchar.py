@@ -570,13 +570,18 @@ def _num(x):
     return f"{float(x):.9g}"
 
 
-def write_params(path, p):
-    """Write the model's parameter file (the lead's contract, read by build/model/pllmodel) from dict p."""
+def write_params(path, p, partial=False):
+    """Write the model's parameter file (the lead's contract, read by build/model/pllmodel) from dict p. With
+    partial, osc_band may hold some of the bands only (the loop bench's table) and the file says osc_partial 1: the
+    model stops on a band left out."""
     lines = ["# PLL model parameters, characterised at one corner by bench/model.py (transistors: the drawn pump and ring extracted, the other blocks schematics)"]
     vs = list(p["osc_v"])
     if len(vs) < 3 or vs != sorted(vs) or len(set(vs)) != len(vs):
         raise ModelCharError(f"osc_v must be ascending, 3 or more points: {vs}")
-    if sorted(p["osc_band"]) != list(range(N_BANDS)):
+    if partial:
+        if not p["osc_band"] or not set(p["osc_band"]) <= set(range(N_BANDS)):
+            raise ModelCharError(f"osc_band must hold some of bands 0..15: {sorted(p['osc_band'])}")
+    elif sorted(p["osc_band"]) != list(range(N_BANDS)):
         raise ModelCharError("osc_band must hold bands 0..15")
     for k in ("pump_v", "pump_phase"):
         if list(p[k]) != sorted(p[k]):
@@ -593,7 +598,9 @@ def write_params(path, p):
     lines.append("taps " + " ".join(_num(x) for x in p["taps"]))
     lines.append(f"tap_r {_num(p['tap_r'])}")
     lines.append("osc_v " + " ".join(_num(x) for x in vs))
-    for b in range(N_BANDS):
+    if partial:
+        lines.append("osc_partial 1")
+    for b in sorted(p["osc_band"]):
         fs = p["osc_band"][b]
         if len(fs) != len(vs):
             raise ModelCharError(f"band {b}: {len(fs)} frequencies for {len(vs)} points")
@@ -620,6 +627,11 @@ def read_params(text):
         if not line:
             continue
         key, *rest = line.split()
+        if key == "osc_partial":
+            if rest not in (["0"], ["1"]) or "osc_partial" in out:
+                raise ModelCharError(f"line {lineno}: osc_partial takes 0 or 1, once")
+            out["osc_partial"] = rest[0] == "1"
+            continue
         if key not in REQUIRED_KEYS:
             raise ModelCharError(f"line {lineno}: unknown key {key!r}")
         if key == "corner":
@@ -647,7 +659,7 @@ def read_params(text):
     missing = [k for k in REQUIRED_KEYS if k not in out]
     if missing:
         raise ModelCharError(f"missing keys: {missing}")
-    if sorted(bands) != list(range(N_BANDS)):
+    if not out.get("osc_partial") and sorted(bands) != list(range(N_BANDS)):
         raise ModelCharError(f"bands {sorted(bands)}, 0..15 needed")
     scalars = ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "tap_r", "is_up", "is_dn", "pfd_reset", "pfd_delay",
                "div_delay", "pfd_limit", "tune_pole", "tune_delay")

@@ -12,7 +12,7 @@ Steps 1-4 run at two lock points of the corner: N = 16's, then the worst N's (be
    `# N = <N> linear:` line: the cold start's band; the ring sets its own rail VR there), VCTRL held. A short run
    gives the period T; then the same deck twice, side by side, without and with kicks: ISF_NODE_KICKS kicks of DQ (a
    10 ps current pulse, under 1% of q_max) into ring node N1 at phases (j + 1/2)/ISF_NODE_KICKS of the cycle, then
-   ISF_RAIL_KICKS into the ring's rail VR, each KICK_CYCLES cycles after the last (a kick's phase settles within 1% in
+   ISF_RAIL_KICKS into the ring's rail VR, each KICK_CYCLES cycles after the last (a kick's phase settles within 0.5% in
    6 cycles: the rail, 2 pF, takes its charge back through the ring). A kick's phase shift is the change of N1's
    rising crossings (at VR/2, cubic interpolation) against the unkicked run, from the crossings before it to those
    before the next kick: dphi = -2 pi dt / T. Gamma(x) = dphi q_max / dq, q_max = I_ring / (3 f): the charge each node
@@ -94,7 +94,10 @@ DQ = 0.5e-15                            # kick charge (C): about 0.4% of q_max (
 KICK_W = 10e-12                         # kick pulse width, 1 ps edges
 ISF_NODE_KICKS = 28                     # kicks into N1
 ISF_RAIL_KICKS = 8                      # kicks into VR
-KICK_CYCLES = 8                         # cycles from one kick to the next
+KICK_CYCLES = 6                         # cycles from one kick to the next: the offset left after a kick falls about
+                                        # 2.4x a cycle (173, 68, 28, 12.5, 5.8 fs after a 1.55 ps shift into N1;
+                                        # VR's alike; slow, the CI run of commit 06d071c), so the two crossings read
+                                        # before the next kick sit within 0.5% of the settled shift
 READ_CROSSINGS = 2                      # crossings averaged before each kick
 WARM = 20e-9                            # the oscillator settles (VR within 0.1 mV of its mean by 15 ns)
 STEPS = 200                             # time steps a ring cycle (jitter)

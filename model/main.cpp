@@ -1,6 +1,6 @@
 // pllmodel: the event-driven loop model around the Verilated pll_ctrl, and its linear analysis.
 //
-//   pllmodel PARAMS sweep
+//   pllmodel PARAMS sweep [N]
 //   pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]
 //   pllmodel PARAMS cold N OUT
 //   pllmodel PARAMS ramp N T_RAMP W_LO VMID W_HI A_LO A_MID A_HI B_LO B_MID B_HI
@@ -45,7 +45,7 @@ const int S_LOCKED = 8;              // pll_seq's LOCKED state (seq_state)
 
 int usage() {
   std::fprintf(stderr,
-               "usage: pllmodel PARAMS sweep\n"
+               "usage: pllmodel PARAMS sweep [N]\n"
                "       pllmodel PARAMS trace N BAND TRIM V0 PHASE_S T_STOP OUT [AID]\n"
                "       pllmodel PARAMS cold N OUT\n"
                "       pllmodel PARAMS ramp N T_RAMP W_LO VMID W_HI A_LO A_MID A_HI B_LO B_MID B_HI\n");
@@ -93,12 +93,13 @@ void cold_start(int n, Loop& cold) {
   });
 }
 
-int sweep(const Params& p) {
+// Every N = 10..16, or the one N given (the loop bench's, on its partial table).
+int sweep(const Params& p, int n_lo, int n_hi) {
   Oscillator osc(p);
   Pump pump(p);
   const char* tap_name[3] = {"VLO", "VMID", "VHI"};
   std::printf("# pllmodel sweep: parameters of corner %s (model figures)\n", p.corner.c_str());
-  for (int n = 10; n <= 16; ++n) {
+  for (int n = n_lo; n <= n_hi; ++n) {
     Loop cold(p);
     cold_start(n, cold);
     const Outputs& o = cold.out();
@@ -299,7 +300,11 @@ int main(int argc, char** argv) {
   try {
     Params p = read_params(argv[1]);
     std::string cmd = argv[2];
-    if (cmd == "sweep" && argc == 3) return sweep(p);
+    if (cmd == "sweep" && argc == 3) return sweep(p, 10, 16);
+    if (cmd == "sweep" && argc == 4) {
+      int n = arg_int(argv[3], "N", 10, 16);
+      return sweep(p, n, n);
+    }
     if (cmd == "trace") return trace(p, argc, argv);
     if (cmd == "cold") return cold(p, argc, argv);
     if (cmd == "ramp") return ramp(p, argc, argv);

@@ -4,8 +4,14 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
+#include <string>
 
-double Oscillator::freq(double v, int band) const { return interp_flat(p.osc_v, p.osc_f.at(band), v); }
+double Oscillator::freq(double v, int band) const {
+  if (!p.osc_have.at(band))
+    throw std::runtime_error("band " + std::to_string(band) + " is not in the oscillator table (osc_partial)");
+  return interp_flat(p.osc_v, p.osc_f.at(band), v);
+}
 
 double Oscillator::kvco(double v, int band) const {
   // half a millivolt either side: inside one segment the exact slope, at a point the mean of its two segments

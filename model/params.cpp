@@ -48,7 +48,8 @@ Params parse_params(const std::string& text, const std::string& name) {
   static const std::set<std::string> keys = {
       "corner", "vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "taps", "tap_r", "osc_v", "osc_band", "pump_v",
       "pump_icp", "pump_phase", "pump_charge", "trim_gain", "is_up", "is_dn", "pfd_reset", "pfd_delay", "div_delay",
-      "pfd_limit", "tune_pole", "tune_delay"};
+      "pfd_limit", "tune_pole", "tune_delay", "osc_partial"};
+  static const std::set<std::string> optional = {"osc_partial"};
   std::map<std::string, Record> rec;
   std::map<int, Record> bands;
   std::istringstream in(text);
@@ -76,9 +77,16 @@ Params parse_params(const std::string& text, const std::string& name) {
     }
   }
   for (const auto& k : keys)
-    if (k != "osc_band" && !rec.count(k)) fail(name, 0, "missing key '" + k + "'");
+    if (k != "osc_band" && !optional.count(k) && !rec.count(k)) fail(name, 0, "missing key '" + k + "'");
+  bool partial = false;
+  if (rec.count("osc_partial")) {
+    const Record& r = rec["osc_partial"];
+    if (r.words.size() != 2 || (r.words[1] != "0" && r.words[1] != "1")) fail(name, r.line, "osc_partial takes 0 or 1");
+    partial = r.words[1] == "1";
+  }
+  if (bands.empty()) fail(name, 0, "missing key 'osc_band'");
   for (int b = 0; b < 16; ++b)
-    if (!bands.count(b)) fail(name, 0, "missing key 'osc_band " + std::to_string(b) + "'");
+    if (!partial && !bands.count(b)) fail(name, 0, "missing key 'osc_band " + std::to_string(b) + "'");
 
   Params p;
   auto one = [&](const std::string& k) {
@@ -114,7 +122,10 @@ Params parse_params(const std::string& text, const std::string& name) {
   p.osc_v = list("osc_v", 3);
   ascending(name, rec["osc_v"].line, p.osc_v, "osc_v");
   p.osc_f.resize(16);
+  p.osc_have.assign(16, false);
   for (int b = 0; b < 16; ++b) {
+    if (!bands.count(b)) continue;               // left out of a partial table
+    p.osc_have[b] = true;
     const Record& r = bands[b];
     auto f = numbers(name, r, 2);
     if (f.size() != p.osc_v.size())

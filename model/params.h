@@ -1,5 +1,7 @@
-// Model parameters: one record a line of a text file, '#' starts a comment. Every key is required; an unknown,
-// repeated or missing key, a wrong count or an unparsed number is an error (std::runtime_error, naming file and line).
+// Model parameters: one record a line of a text file, '#' starts a comment. Every key is required but osc_partial;
+// an unknown, repeated or missing key, a wrong count or an unparsed number is an error (std::runtime_error, naming
+// file and line). osc_partial 1 lets the oscillator table leave bands out (the loop bench characterises only the
+// bands its start visits): the model stops with an error when the logic selects a band left out.
 #pragma once
 #include <string>
 #include <vector>
@@ -12,6 +14,7 @@ struct Params {
   double tap_r = 0;                              // tap source resistance through the preset gates
   std::vector<double> osc_v;                     // VCTRL points, ascending
   std::vector<std::vector<double>> osc_f;        // [band 0..15][point]: CLKOUT frequency, Hz
+  std::vector<bool> osc_have;                    // [band 0..15]: in the table (all, unless osc_partial)
   std::vector<double> pump_v, pump_icp;          // pump slope (A = C/s) at trim 4 against VCTRL
   std::vector<double> pump_phase, pump_charge;   // net charge per REF cycle (C) against phase (s), VMID, trim 4
   double trim_gain[8] = {0};                     // pump gain at trim t relative to trim 4

@@ -145,6 +145,24 @@ int main() {
            "pfd_limit takes one number", "two pulse limits fail");
     throws([&] { parse_params(with("pfd_limit 4.3e-9\n", "pfd_limit 25e-9\n"), "x"); },
            "pfd_limit must be under a REF period", "a pulse limit over a REF period fails");
+    // a partial oscillator table (the loop bench's): bands may be left out only under osc_partial 1, and the model
+    // stops on a band left out rather than read another's frequency
+    std::string part = with("osc_band 5 300e6 600e6 900e6\n", "") + "osc_partial 1\n";
+    throws([&] { parse_params(with("osc_band 5 300e6 600e6 900e6\n", ""), "x"); }, "missing key 'osc_band 5'",
+           "a band left out of a full table fails");
+    throws([&] { parse_params(with("osc_band 5 300e6 600e6 900e6\n", "") + "osc_partial 0\n", "x"); },
+           "missing key 'osc_band 5'", "a band left out under osc_partial 0 fails");
+    throws([&] { parse_params(small_params() + "osc_partial yes\n", "x"); }, "osc_partial takes 0 or 1",
+           "a garbled osc_partial fails");
+    try {
+      Params q = parse_params(part, "x");
+      check(!q.osc_have[5] && q.osc_have[3] && q.osc_have[4], "partial table: band 5 out, bands 3 and 4 in");
+      Oscillator o(q);
+      near(o.freq(0.25, 3), 150e6, 1e-12, "partial table: band 3 reads");
+      throws([&] { o.freq(0.5, 5); }, "band 5 is not in the oscillator table", "partial table: band 5 stops the model");
+    } catch (const std::exception& e) {
+      check(false, std::string("partial table: ") + e.what());
+    }
   }
 
   // ---- filter: exact step against the closed form ---------------------------------------------------------------

@@ -211,6 +211,70 @@ def test_write_params_round_trip(tmp_path):
         mc.write_params(tmp_path / "bad.txt", bad)
 
 
+
+def test_write_params_partial_table(tmp_path):
+    """The loop bench's table: some bands only, written with osc_partial 1; a full table may leave none out."""
+    p = mc.read_params((CASES / "model_params_tt.txt").read_text())
+    part = dict(p, osc_band={b: p["osc_band"][b] for b in (1, 2, 4, 8)})
+    with pytest.raises(mc.ModelCharError):
+        mc.write_params(tmp_path / "full.txt", part)                  # not declared partial
+    out = tmp_path / "part.txt"
+    mc.write_params(out, part, partial=True)
+    text = out.read_text()
+    assert "osc_partial 1" in text and "osc_band 3 " not in text
+    q = mc.read_params(text)
+    assert sorted(q["osc_band"]) == [1, 2, 4, 8]
+    assert q["osc_band"][4] == pytest.approx(p["osc_band"][4], rel=1e-8)
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params(text.replace("osc_partial 1", "osc_partial 0"))
+    with pytest.raises(mc.ModelCharError):
+        mc.read_params(text.replace("osc_partial 1", "osc_partial yes"))
+    with pytest.raises(mc.ModelCharError):
+        mc.write_params(tmp_path / "none.txt", dict(p, osc_band={}), partial=True)
+
+
+def test_loop_bands_follow_the_search():
+    """The search's four trials at VMID, the band kept and the next slower one: a known answer, a target on a band's
+    own frequency (kept: at or above), and a missing trial, which must fail."""
+    f_mid = {b: 900e6 * 0.93 ** b for b in range(16)}           # 900, 837, 778, 724, ... MHz
+    assert mb.loop_bands(f_mid, 800e6) == [1, 2, 4, 8]            # 8, 4, 2 fail; 1 kept; then 2
+    assert mb.loop_bands(f_mid, 700e6) == [2, 3, 4, 8]            # 8, 4 fail; 2 kept (778), 3 (724) kept; then 4
+    assert mb.loop_bands(f_mid, f_mid[3]) == [2, 3, 4, 8]          # band 3 exactly at the target is kept
+    assert mb.loop_bands(f_mid, 2e9) == [0, 1, 2, 4, 8]          # nothing reaches: band 0, and band 1 next
+    assert mb.loop_bands(f_mid, 100e6) == [8, 12, 14, 15]         # every trial passes: 8, 12, 14, 15 kept, the last
+    with pytest.raises(mc.ModelCharError):
+        mb.loop_bands({b: f for b, f in f_mid.items() if b != 4}, 800e6)
+
+
+def test_band_table_characterises_a_missing_band(tmp_path, monkeypatch):
+    """A band asked of the table that it left out is run (band_curves, here a stand-in that records the call) and
+    written to the parameter file; a band outside 0..15 is no band."""
+    calls = []
+
+    def curves(e, pool, bands, osc_v, vmid, f_mid, seen):
+        calls.append(list(bands))
+        return {b: [f_mid[b] * v / vmid for v in osc_v] for b in bands}
+
+    monkeypatch.setattr(mb, "band_curves", curves)
+    p = mc.read_params((CASES / "model_params_tt.txt").read_text())
+    vs = p["osc_v"]
+    vmid = vs[len(vs) // 2]
+    f_mid = {b: 800e6 - 20e6 * b for b in range(16)}
+    table = mb.BandTable({b: p["osc_band"][b] for b in (1, 2)}, ({}, vs, vmid, f_mid, []))
+    params = dict(p, osc_band=table)
+    path = tmp_path / "p.txt"
+    mc.write_params(path, params, partial=True)
+    table.path, table.params = path, params
+    assert table[1] == p["osc_band"][1] and calls == []
+    assert table[7][vs.index(vmid)] == pytest.approx(660e6)          # run, then read
+    assert calls == [[7]]
+    assert sorted(mc.read_params(path.read_text())["osc_band"]) == [1, 2, 7]
+    assert table[7][0] == pytest.approx(660e6 * vs[0] / vmid) and calls == [[7]]   # not run twice
+    with pytest.raises(KeyError):
+        table[16]
+    with pytest.raises(KeyError):
+        table[-1]
+
 # ---- the model's output -------------------------------------------------------------------------------------------
 
 def test_model_figures_and_garbage():
