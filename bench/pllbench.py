@@ -257,12 +257,14 @@ def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None):
     return "\n".join(lines + ctl) + "\n"
 
 
-def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, settle_out=None):
+def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, settle_out=None,
+               t_settle=CHAR_SETTLE):
     """The band's frequency at each VCTRL (oscillator path, settled readings); with_vlo: also the bias block's VLO
-    tap (V, at the operating point of the first run). tmax and per0 as char_deck's. settle_out: a list to which
-    each point's settle figure (%) is appended. A point not settled within the bound after its rerun, or not read,
-    fails."""
-    log, _ = run(char_deck(e, band, vctrls, per0=per0, tmax=tmax), f"char_{tag}_b{band}", e["dir"], minutes=5)
+    tap (V, at the operating point of the first run). tmax, per0 and t_settle as char_deck's. settle_out: a list to
+    which each point's settle figure (%) is appended. A point not settled within the bound after its rerun, or not
+    read, fails."""
+    log, _ = run(char_deck(e, band, vctrls, t_settle=t_settle, per0=per0, tmax=tmax), f"char_{tag}_b{band}",
+                 e["dir"], minutes=5)
     rows = values(log, "fchar")
     if len(rows) != len(vctrls):
         raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
@@ -285,13 +287,36 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, 
     return freqs, taps[0][0]
 
 
-def find_lock_band(e, f_target, tmax=None, settle_out=None):
+# find_lock_band's quick reads (quick=True): a trial band below one read before (less cap, so faster) is read from
+# QUICK_SETTLE on, its period guessed from the fastest of the trial bands read yet with more cap (at or above its
+# own period), and its decision taken where the reading lies QUICK_MARGIN or more from the target, else read again
+# in full. A trial band with no slower one read yet (the first, band 8) is read in full: a quick read of band 8 at
+# CHAR_PER0 ran too short at slow (seeds 1-3) and ran again twice as long. The ring's 5-period windows agree within
+# 0.05% from 4-6 ns (CHAR_SETTLE) and each quick reading passes the same settle bound, so a quick and a full reading
+# differ by well under QUICK_MARGIN; the 48 search readings of tt, slow and fast, nominal and seeds 1-3, lay 0.585%
+# (tt seed 1, band 1) or more from the target.
+QUICK_SETTLE = 6e-9
+QUICK_MARGIN = 0.002
+
+
+def find_lock_band(e, f_target, tmax=None, settle_out=None, quick=False):
     """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID.
-    settle_out as band_freqs'."""
+    settle_out as band_freqs'. quick: a trial band below one read before is read shorter first (QUICK_SETTLE,
+    QUICK_MARGIN), every reading settled all the same."""
     band = 0
+    periods = {}                   # quick: trial band -> its period read
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, settle_out=settle_out)[0]
+        slower = [p for b, p in periods.items() if b > trial]
+        f = None
+        if quick and slower:
+            f = band_freqs(e, trial, [W_MID], "search_quick", tmax=tmax, per0=min(slower), settle_out=settle_out,
+                           t_settle=QUICK_SETTLE)[0]
+            if abs(f / f_target - 1) < QUICK_MARGIN:
+                f = None
+        if f is None:
+            f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, settle_out=settle_out)[0]
+        periods[trial] = 1 / f
         if f >= f_target:          # still fast enough with more cap: keep the bit
             band = trial
     return band
@@ -329,7 +354,7 @@ LOCK_PER0 = 1.35      # lock_point's first period guess, over the target's perio
                       # inside W runs at 0.74 of it or faster at W_LO (0.86-0.89 at tt, band 0 and the next band)
 
 
-def lock_point(e, n, tmax=None, settle_out=None):
+def lock_point(e, n, tmax=None, settle_out=None, quick_search=False):
     """The lock band and the VCTRL that gives n * F_REF there, from three points across W.
 
     As the logic: the search picks the slowest band still at or above the target at VMID, so the lock point lies at
@@ -338,9 +363,9 @@ def lock_point(e, n, tmax=None, settle_out=None):
     0.35 V end at 814 MHz), the calibration's count at VLO takes the next slower band, whose lock point lies above
     VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails.
     tmax: as char_deck's (COARSE_TMAX where a frequency 0.1% low does no harm). settle_out: a list to which every
-    reading's settle figure (%) is appended, the search's too."""
+    reading's settle figure (%) is appended, the search's too. quick_search: find_lock_band's quick reads."""
     target = n * F_REF
-    band = find_lock_band(e, target, tmax, settle_out)
+    band = find_lock_band(e, target, tmax, settle_out, quick=quick_search)
     pts = [W_LO, W_MID, W_HI]
     per0 = LOCK_PER0 / target
     freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax, per0=per0, settle_out=settle_out)

@@ -25,7 +25,9 @@ those two rows read and nothing else: 1., the crossing in both views (pumpchar.z
 steps over -25..+50 ps, and over the rest of +-100 ps on the crossing's side only where it lies outside them, so the
 crossing reads as the full sweep's), and 5.; it prints the spe, lock and spur lines (zero_decks_<view>: 1, or 2 where
 the second deck ran) and no slope, dead zone, held currents, IS or T_LIM (the nominal run's rows). A sample's
-crossing outside +-100 ps fails the run, as it would fail the row.
+crossing outside +-100 ps fails the run, as it would fail the row. A sample's band search reads each trial band
+shorter first (pllbench.find_lock_band's quick reads, settled all the same; a reading within QUICK_MARGIN of the
+target is read again in full, so the band is the full search's).
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -153,7 +155,7 @@ def main():
     lead = next(iter(nets))                               # "slow", or ONE
     e = dict(e, netlist=nets[lead])
     seen = []
-    band, v_lock, freqs = pb.lock_point(e, N, tmax=pb.COARSE_TMAX, settle_out=seen)
+    band, v_lock, freqs = pb.lock_point(e, N, tmax=pb.COARSE_TMAX, settle_out=seen, quick_search=seed is not None)
     if not seen:
         raise pb.SimError("the lock point's readings gave no settle figure")
     pts = sorted(freqs)

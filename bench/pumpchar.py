@@ -264,9 +264,10 @@ def grid_source(edges, before=0.1e-9, after=0.8e-9):
     return [f"vgrid grid 0 pwl(0 0 {body})", "rgrid grid 0 1k"]
 
 
-def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2):
+def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2, grid_warm=None):
     """The sweep's deck over `phases` (PHASES unless given) after `warm` cycles at zero phase; with held, the held
-    currents and the PFD's timing too."""
+    currents and the PFD's timing too. grid_warm: the last so many warm-up cycles get GRID's steps around their
+    edges as the measured cycles do (None: every warm-up cycle)."""
     vdd = e["vdd"]
     phases = PHASES if phases is None else phases
     ref, fb, windows, t_up, t_dn, t_stop = sweep_plan(phases, held, warm)
@@ -280,7 +281,8 @@ def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2):
         lim = 1
     lines += fixture(e, ref=_pwl(ref, vdd, 7e-9), fb=_pwl(fb, vdd, 7e-9), trim=trim, vctrl_node="vctrl",
                      lf_vctrl="vh", lim=lim)
-    lines += grid_source(ref + fb)
+    t_grid = 0.0 if grid_warm is None else windows[0][0] - grid_warm * T_REF
+    lines += grid_source([t for t in ref + fb if t >= t_grid])
     lines += [f"vhold vh 0 {vctrl:.5f}", ".control", "set num_threads=1", f"option method={METHOD}",
               f"tran {tstep} {t_stop:.6g} 0 {TMAX}"] + END
     half = vdd / 2
@@ -366,7 +368,12 @@ def sweep(e, vctrl, trim=4, tag="sweep"):
 # cycle lay 0.228, 0.141, 0.070, 0.031, 0.013 and 0.006 fC under its settled value, against 0.0305 fC a ps of
 # slope: 7.5, 4.6, 2.3, 1.0, 0.4 and 0.2 ps of crossing. The full sweep reads its crossing in the 11th and 12th
 # cycles; nine warm-up cycles put the first window's 0 and 25 ps there too.
+# The warm-up's first seven cycles run without GRID's forced steps, the last two and the measured cycles with them:
+# a deck 9.3-9.8 against 13.2-13.5 CPU seconds, the crossing 0.06 and 0.19 ps from the deck gridded throughout in
+# the pump bench's mismatch samples 1 and 2 at tt, 0.03-0.33 ps in the cp bench at tt (both temperatures and
+# views; `signoff sim` runs of 2026-12-25), where the 20 ps grid itself reads 0.3 ps from a 10 ps one (tt, sample 1).
 ZERO_WARM = 9
+ZERO_WARM_GRID = 2
 ZERO_FIRST = [k * 25e-12 for k in (-1, 0, 1, 2)]
 ZERO_BELOW = [k * 25e-12 for k in (-4, -3, -2)]
 ZERO_ABOVE = [k * 25e-12 for k in (3, 4)]
@@ -387,8 +394,8 @@ def zero_side(charges):
 
 
 def _phase_deck(e, vctrl, trim, phases, name):
-    log, secs = run_robust(lambda ts: sweep_deck(e, vctrl, trim, ts, phases, held=False, warm=ZERO_WARM), name,
-                           e["dir"])
+    log, secs = run_robust(lambda ts: sweep_deck(e, vctrl, trim, ts, phases, held=False, warm=ZERO_WARM,
+                                                 grid_warm=ZERO_WARM_GRID), name, e["dir"])
     check_end(log, sweep_plan(phases, held=False, warm=ZERO_WARM)[-1], name)
     return parse_sweep(log, phases, held=False)[0], secs
 

@@ -278,7 +278,7 @@ def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
     # made-up bands at W's low end, VMID and high end: the search picks band 3 (880 MHz at VMID), whose 0.35 V end
     # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None, quick=False: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     seen = []
     band, v, freqs = pb.lock_point({}, 16, settle_out=seen)
@@ -290,13 +290,72 @@ def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
     # band 3 holds 800 MHz at about 0.40 V, inside W but below VLO (0.48 V): the logic's count at VLO takes band 4;
     # with VLO at 0.38 V the lock point lies above the tap and band 3 stays
     table = {3: [780e6, 880e6, 965e6], 4: [700e6, 790e6, 880e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None, quick=False: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, _ = pb.lock_point({}, 16)
     assert band == 4 and pb.W_MID < v < pb.W_HI
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.38))
     band, v, _ = pb.lock_point({}, 16)
     assert band == 3 and pb.W_LO < v < 0.48
+
+
+def _mid_freqs(table, quick_off=None, calls=None):
+    """band_freqs reading table[band] at W_MID; a quick read (tag search_quick) off by the factor quick_off[band]."""
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=pb.CHAR_PER0, settle_out=None,
+                   t_settle=pb.CHAR_SETTLE):
+        assert pts == [pb.W_MID] and not with_vlo
+        calls.append((tag, band, per0, t_settle))
+        if settle_out is not None:
+            settle_out.append(0.01)
+        f = table[band] * ((quick_off or {}).get(band, 1.0) if tag == "search_quick" else 1.0)
+        return [f]
+    return band_freqs
+
+
+# made-up bands at VMID, 1.1 GHz (band 0) down by about 6% a band
+MID = {b: 1.1e9 * 0.94 ** b for b in range(16)}
+
+
+@pytest.mark.parametrize("target", [1.2e9, 1.1e9, 1.0e9, 800e6, 801.5e6, 500e6, 450e6, 300e6])
+def test_quick_search_finds_the_full_searchs_band(monkeypatch, target):
+    full, quick = [], []
+    monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=full))
+    want = pb.find_lock_band({}, target)
+    monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=quick))
+    seen = []
+    assert pb.find_lock_band({}, target, settle_out=seen, quick=True) == want
+    assert [c[1] for c in quick] == [c[1] for c in full] and len(seen) == len(quick)   # the same trial bands
+    assert {c[0] for c in full} == {"search"} and all(c[3] == pb.CHAR_SETTLE for c in full)
+    assert quick[0] == full[0] == ("search", 8, pb.CHAR_PER0, pb.CHAR_SETTLE)    # band 8 in full: no guess yet
+    for k, (tag, band, per0, t_settle) in enumerate(quick[1:], 1):
+        slower = [1 / MID[b] for _, b, _, _ in quick[:k] if b > band]
+        if slower:                                    # below a band read: quick, its period from the next slower
+            assert (tag, t_settle) == ("search_quick", pb.QUICK_SETTLE)
+            assert per0 == pytest.approx(min(slower)) and per0 >= 1 / MID[band]
+        else:
+            assert (tag, per0, t_settle) == ("search", pb.CHAR_PER0, pb.CHAR_SETTLE)
+
+
+def test_quick_search_reads_again_where_the_margin_is_small(monkeypatch):
+    # band 1 at 1.034 GHz; a target 0.1% below it: the quick read (made 0.15% low) would drop the bit, the full read
+    # keeps it, and the full read decides
+    target = MID[1] * 0.999
+    calls = []
+    monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, {1: 0.9985}, calls))
+    assert pb.find_lock_band({}, target, quick=True) == 1
+    assert [c[:2] for c in calls if c[1] == 1] == [("search_quick", 1), ("search", 1)]
+    calls.clear()
+    assert pb.find_lock_band({}, target) == 1
+    # outside the margin the quick read alone decides
+    calls.clear()
+    pb.find_lock_band({}, MID[1] * 0.99, quick=True)
+    assert [c[:2] for c in calls if c[1] == 1] == [("search_quick", 1)]
+
+
+def test_quick_search_margin_and_settle():
+    # several settle bounds (0.05%) wide, and under the nearest search reading's 0.585%
+    assert 0.001 <= pb.QUICK_MARGIN <= 0.005
+    assert 4e-9 <= pb.QUICK_SETTLE < pb.CHAR_SETTLE
 
 
 def test_band_freqs_refuses_a_missing_vlo_tap(monkeypatch, tmp_path):

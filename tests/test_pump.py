@@ -205,15 +205,16 @@ def bench(tmp_path, monkeypatch):
             monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
         calls = []
 
-        def lock_point(e, n, tmax=None, settle_out=None):
+        def lock_point(e, n, tmax=None, settle_out=None, quick_search=False):
             calls.append(("lock", e["netlist"]))
+            calls.append(("quick", quick_search))
             settle_out.append(0.01)
             return 1, 0.6, {0.35: 6.8e8, 0.575: 7.9e8, 0.8: 8.8e8}
 
         monkeypatch.setattr(pb, "lock_point", lock_point)
         monkeypatch.setattr(pc, "sweep", fake_sweep(zeros, calls))
-        monkeypatch.setattr(pc, "ripple", lambda e, v, phase, trim=4: (
-            calls.append(("ripple", phase, e["netlist"])), (60e-6, 1e3))[1])
+        monkeypatch.setattr(pc, "ripple", lambda e, v, phase, trim=4, cycles=8: (
+            calls.append(("ripple", phase, e["netlist"], cycles)), (60e-6, 1e3))[1])
         monkeypatch.setattr(pc, "icp_at", lambda e, vs, trims=(4,): (
             calls.append(("icp", e["netlist"])), {(4, v): (27e-6, 27.1e-6) for v in vs})[1])
         monkeypatch.setattr(pc, "fc_currents", lambda e, vc: (calls.append(("fc", e["netlist"])), (38e-6, 38e-6))[1])
@@ -249,6 +250,7 @@ def test_main_prints_both_views_and_the_worse(bench, capsys, slow, fast):
     assert _blank(sweeps["sweep_slow"][1]) == _blank(sweeps["sweep_fast"][1])   # one chip: the same lines
     rip = [c for c in calls if c[0] == "ripple"]
     assert len(rip) == 1 and rip[0][1] == slow[0] and rip[0][2] == EXTRACTED   # at the slower view's crossing
+    assert rip[0][3] == 8                                 # the nominal run's ripple: its 8 cycles
     for name in ("lock", "icp", "fc"):
         assert [c[-1] for c in calls if c[0] == name] == [EXTRACTED]           # on the slower view
     # the PFD's pulse limit: once, on the slower view at the lock point, UP's and DN's widths in ns
@@ -275,6 +277,14 @@ def test_a_mismatch_sample_runs_no_pulse_limit(bench, capsys, tmp_path, monkeypa
     f = printed(capsys.readouterr().out)
     assert f["mismatch_seed"] == 3 and "tlim_up_ns" not in f and "tlim_dn_ns" not in f
     assert not any(c[0] == "tlim" for c in calls)
+    assert [c[3] for c in calls if c[0] == "ripple"] == [8] and "spur_dbc" in f   # the nominal run's ripple
+    assert [c[1] for c in calls if c[0] == "quick"] == [True]   # a sample's search: quick reads
+
+
+def test_the_nominal_run_searches_as_before(bench, capsys):
+    calls = bench(EXTRACTED, {"slow": (5 * PS, 1.0, 0.0), "fast": (5 * PS, 1.0, 0.0)})
+    pump.main()
+    assert [c[1] for c in calls if c[0] == "quick"] == [False]
 
 
 def test_main_fails_when_a_view_fails(bench, monkeypatch):

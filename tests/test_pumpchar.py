@@ -335,6 +335,27 @@ def test_deck_of_the_phases_alone_measures_the_phases_and_nothing_held():
     assert full.count("meas tran q") == len(pc.PHASES) and "meas tran iup" in full
 
 
+
+def test_grid_on_the_last_warm_up_cycles_only():
+    """grid_warm = 2: GRID's points around the last two warm-up cycles' edges and the measured ones, none around
+    the earlier warm-up edges; None grids every edge."""
+    e = {"vdd": 1.2, "header": "* header", "netlist": "* netlist"}
+
+    def grid_times(deck):
+        line = next(ln for ln in deck.splitlines() if ln.startswith("vgrid "))
+        nums = [float(w) for w in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+        return nums[2::2]                                    # past the source's own "0 0"
+
+    ref, _, windows, _, _, _ = pc.sweep_plan(pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM)
+    some = grid_times(pc.sweep_deck(e, 0.6, 4, phases=pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM, grid_warm=2))
+    every = grid_times(pc.sweep_deck(e, 0.6, 4, phases=pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM))
+    warm_edges = ref[:pc.ZERO_WARM]
+    assert min(every) < warm_edges[0] < warm_edges[1] and min(every) > warm_edges[0] - 0.2e-9
+    assert min(some) > warm_edges[-3] + 1e-9                         # the seventh warm-up edge and before: none
+    assert min(some) == pytest.approx(warm_edges[-2] - 0.1e-9, abs=1e-15)   # the eighth's: from 0.1 ns before
+    assert max(some) == pytest.approx(max(every))
+    assert len(every) > len(some) > 0
+
 # ---- the PFD's pulse limit (limit_deck, parse_limit) -------------------------------------------------------------
 
 def _instances(deck):
