@@ -3,17 +3,21 @@
 * CK comes from a pulse source through two inverters of the kit's smallest standard-cell size (inv_1 widths,
 * 0.74/1.12 um): real edges (~50-60 ps at the CK pin, like the ring buffer's CKD) and a real source impedance.
 * NDIV comes from sources through 1 kOhm; FB drives 10 fF. The divider has its own supply (vdiv) for the power.
-* For each run (from power-up, uic): FB rising edges (interpolated at VDD/2) after two FB periods of settling,
-* over the next three;
-* measured N = (last edge - first edge) / (edges - 1) / input period.
+* For each run (from power-up, uic, 40 steps an input period): FB rising edges (interpolated at VDD/2) over
+* 3 N input periods from N input periods + 0.3 ns on (from power-up FB's first one or two periods are off: a stray
+* rise, or a period up to 2 input periods long or short; those from N input periods on are exact at tt, slow and fast,
+* -40 and 125 C): 3 or 4 rises, each period between them read on its own as a count of input periods.
 * Prints
-*   count_error   largest |round(measured N) - N| over N = 10..16 at 800 MHz and at 1100 MHz in (a count)
-*   count_resid   largest |measured N - round(measured N)| over the same runs (clean counting reads ~1e-6)
-*   fmax_mhz      highest input frequency of the sweep (1300, 1600, then 400 MHz steps to 2800 MHz: the row's
-*                 2.2 GHz with a step above it; 2800 reads ">= 2800") at which N = 10 and N = 16 both count right
-*                 (count exact, residue < 0.01), every lower step too
+*   count_error   largest |round(period) - N| over N = 10..16 at 800 MHz and at 1100 MHz in (a count; a window with
+*                 fewer than 3 rises reads N)
+*   count_resid   largest |period - round(period)| over the same runs (clean counting reads below 1e-4: the
+*                 power-up's tail)
+*   fmax_mhz      highest input frequency of the sweep (1600, 2200, 2800 MHz: the row's 2.2 GHz and a step above
+*                 it; 2800 reads ">= 2800") at which N = 10 and N = 16 both count right (count exact, residue
+*                 < 0.01), every lower step too
 *   div_mw        power of both blocks from vdiv at 800 MHz in, N = 16
-*   fb_high_ns    FB high time at 800 MHz, N = 16; fb_high_min_ns / fb_low_min_ns: shortest over N = 10..16
+*   fb_high_ns    FB high time at 800 MHz, N = 16, rise to fall, each interpolated; fb_high_min_ns /
+*                 fb_low_min_ns: shortest over N = 10..16
 *   ckfb_delay_ps CK pin rising edge to FB rising edge at 800 MHz, N = 16 (through CK23)
 * Run by signoff (models, .temp, .param vdd and the cells come from it): signoff sim signoff/pll.toml div --corner tt
 
@@ -50,10 +54,12 @@ Cfb fb 0 10f
 set num_threads=1
 let vd = @vdiv[dc]
 let th = vd/2
+* time steps an input cycle (the step's upper bound): at 25, div_mw read 2% and ckfb_delay_ps 5 ps off (tt -40 C)
+let spc = 40
 * jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
 compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
 compose jn values 10 11 12 13 14 15 16 10 11 12 13 14 15 16
-compose sf values 1300e6 1600e6 2000e6 2400e6 2800e6
+compose sf values 1600e6 2200e6 2800e6
 let nchk = length(jf)
 let nsw = length(sf)
 let njob = nchk + 2*nsw
@@ -97,39 +103,64 @@ while k lt njob
     alterparam b4 = $&v4
     reset
     let tin = 1/fv
-    let t0 = 2*nn*tin + 0.3n
-    let tstop = 5*nn*tin + 0.6n
-    let tstep = tin/40
+    let t0 = nn*tin + 0.3n
+    let tstop = t0 + 3*nn*tin + 0.3n
+    let tstep = tin/spc
     tran $&tstep $&tstop 0 $&tstep uic
     let n1 = length(time) - 1
     let n2 = n1 - 1
     let tl = time[0,$&n2]
     let tr = time[1,$&n1]
     let dt = tr - tl
-    * FB rising edges in the window, interpolated at VDD/2
+    * FB edges in the window, interpolated at VDD/2
     let vf = v(fb)
     let vl = vf[0,$&n2]
     let vr = vf[1,$&n1]
     let r = (vl lt th) & (vr ge th) & (tl ge t0)
     let te = tl + (th - vl)*dt/(vr - vl + 1 - r)
-    let cnt = mean(r)*length(r)
+    let rf = (vl ge th) & (vr lt th) & (tl ge t0)
+    let tf = tl + (th - vl)*dt/(vr - vl - 1 + rf)
+    let cnt = floor(mean(r)*length(r) + 0.5)
     let nm = 0
     let thigh = 0
     let tfirst = 0
     let tlast = 0
-    if cnt ge 2
+    let w = 0*tl
+    * counting right, the window (3 N input periods) holds 3 or 4 rises: fewer is a count error
+    let err = nn
+    let res = 0
+    if cnt ge 3
       let tfirst = vecmin(te*r + (1 - r))
       let tlast = vecmax(te*r)
       let nm = (tlast - tfirst)/((cnt - 1)*tin)
       let w = (tl ge tfirst) & (tr le tlast)
-      let thigh = mean((vl ge th)*dt*w)*length(w)/(cnt - 1)
+      * high time: the falls between the first and last rise less the rises before the last
+      let fw = rf*(tf gt tfirst)*(tf lt tlast)
+      let rw = r*(te lt tlast)
+      let thigh = (mean(tf*fw) - mean(te*rw))*length(r)/(cnt - 1)
+      * each period on its own, rise by rise
+      let err = 0
+      let rr = r*(te gt tfirst)
+      let tp = tfirst
+      let j = 1
+      while j lt cnt
+        let tn = vecmin(te*rr + (1 - rr))
+        let pj = (tn - tp)/tin
+        let rj = floor(pj + 0.5)
+        if abs(rj - nn) gt err
+          let err = abs(rj - nn)
+        end
+        if abs(pj - rj) gt res
+          let res = abs(pj - rj)
+        end
+        let rr = rr*(te gt tn)
+        let tp = tn
+        let j = j + 1
+      end
     end
-    let nr = floor(nm + 0.5)
-    let err = abs(nr - nn)
-    let res = abs(nm - nr)
     let tper = nm*tin
     let tlow = tper - thigh
-    echo "run: fin_mhz $&fv N $&nn measured $&nm high_s $&thigh low_s $&tlow"
+    echo "run: fin_mhz $&fv N $&nn rises $&cnt measured $&nm error $&err resid $&res high_s $&thigh low_s $&tlow"
     if k lt nchk
       if err gt cerr
         let cerr = err

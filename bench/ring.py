@@ -6,10 +6,11 @@ temperature) and runs four decks at a time.
 
 python3 bench/ring.py         (CI: what the rows read) each view, the slower (pre_layout=1, as $SIGNOFF_NETLIST
                               gives it) and the faster (pre_layout=0), runs every band at 0.35 and 0.80 V (range_low,
-                              range_high, band_overlap), the bands whose span holds 800 MHz at 0.40 and 0.75 V (the
-                              lock point) and the push at its own lock point (vdd_push, duty); the rows read the worse
-                              view; the lock point, its Kvco, the push's sensitivity and the ring's power are the
-                              slower view's.
+                              range_high, band_overlap), the bands that can hold the lock point at 0.40 and 0.75 V
+                              (lock_candidates()) and the push at its own lock point (vdd_push; the faster view its
+                              ends alone, the slower also its own supply: duty); the rows read the worse view; the
+                              lock point, its Kvco, the push's sensitivity and the ring's power are the slower
+                              view's.
 python3 bench/ring.py table   (make ring-table, outside CI: bench ring_table of bench/full.toml) as above, and the
                               slower view's whole table (every band at 0.35, 0.40, 0.75 and 0.80 V: Kvco and k of
                               each band) and the drift at its lock point over the four ends (the other temperature
@@ -39,8 +40,13 @@ VDD_LO, VDD_HI = 1.14, 1.26             # the supply push's span (RV-6)
 TEMP_ENDS = (-40.0, 125.0)              # the drift's temperature ends (RV-9)
 I_VI = 48 / 13                          # I_vi / IREF_CP: pll_vi's XMCP is 13/12 of one of MPD's eight units at 2 I_vi
 V_RISE = 0.55                           # PH's threshold
-STEPS = 55                              # time steps a period, at least
+STEPS = 50                              # time steps a period, at least: against 55, 5-period windows read within
+                                        # 0.015% (mean -0.003%) and settle alike (slower view, fast -40 C, 32
+                                        # points, 2026-12-25)
 U_EST = 1.06                            # a period estimate's uncertainty: the step is for a period this much shorter
+CAND_TOL = 0.01                         # a band's 0.40 and 0.75 V frequencies against the line through its 0.35
+                                        # and 0.80 V points: within 0.12% at every corner and temperature end on
+                                        # both views (2026-12-25); 1% decides which bands can hold the lock point
 RETRY_RISES = 15                        # a point not settled runs again this many rises longer, once
 WORKERS = 4                             # ngspice runs at once, one thread each: the four decks of the slower view's
                                         # table, or the faster view's two and two of the slower's, side by side
@@ -55,8 +61,10 @@ def rises_wanted(band, temp):
     """Rises a point's run holds. From bench/ring.sp's one-node kick the last 11 rises read settled within 0.05%
     (settle.py) from rise 13 / 12 / 14 / 13 in bands 0 / 3 / 7 / 15 at -40 C and from rise 17 / 16 / 15 / 14 at
     125 C (extracted ring, slower view, tt, VCTRL 0.80 V; 0.35 V alike; 2026-12-24). This gives 21, 17, 16 and 16 at
-    -40 C and 26, 21, 20 and 19 at 125 C: two rises of margin or more; a point not settled runs again longer."""
-    return math.ceil((15 + 6 / (1 + band)) * (1 + 0.0013 * (temp + 40)))
+    -40 C and 24, 19, 18 and 17 at 125 C. Over every band at 0.35 and 0.80 V (slower view, 2026-12-25) these rises
+    read settle figures of 0.040% at worst at fast -40 C (0.054% a rise fewer), 0.016% at slow -40 C, 0.027% at fast
+    125 C and 0.015% at slow 125 C; a point not settled runs again longer."""
+    return math.ceil((15 + 6 / (1 + band)) * (1 + 0.0006 * (temp + 40)))
 
 
 def circuit(text):
@@ -142,7 +150,7 @@ def _block(k, p):
     # an estimate from an earlier point left unmeasured (its tp -1) takes the fallback
     refs = [] if p.est == "probe" or isinstance(p.est, float) else re.findall(r"tp\[\d+\]", p.est)
     out += ["if " + " or ".join(f"{x} le 0" for x in ["pe", *refs]), f"  let pe = {p.fallback:.6e}", "end", f"let nw = {p.rises}", *_run(p.u),
-            "* the estimate was off (too few rises, or under 55 steps a period): once more at the period found",
+            f"* the estimate was off (too few rises, or under {STEPS} steps a period): once more at the period found",
             "if nr lt nw - 2 or pf le 0 or pf lt tstep*" + str(STEPS),
             "  if pf gt 0", "    let pe = pf", "  else", "    if nr ge 2", "      let pe = tstop/(nr + 1)",
             "    else", "      let pe = 4*pe", "    end", "  end",
@@ -358,17 +366,46 @@ def candidates(f035, f080):
     return [b for b in sorted(f035) if f035[b] <= F_LOCK <= f080[b]]
 
 
+def interp_f(b, v, f035, f080):
+    """A band's frequency (MHz) at VCTRL v, linear between its 0.35 and 0.80 V points."""
+    return f035[b] + (f080[b] - f035[b]) * (v - W_LO) / (W_HI - W_LO)
+
+
 def interp_period(b, v, f035, f080):
     """A period estimate (s) at VCTRL v in band b, linear in frequency between its 0.35 and 0.80 V points."""
-    f = f035[b] + (f080[b] - f035[b]) * (v - W_LO) / (W_HI - W_LO)
-    return 1e-6 / f
+    return 1e-6 / interp_f(b, v, f035, f080)
 
 
-def push_points(lb, vlock, vnom, temp):
-    """The push's three points at the lock point: VDD 1.14 V, the corner's own (CLKOUT's duty read there), 1.26 V."""
+def lock_candidates(f035, f080, tol=CAND_TOL):
+    """Of candidates(), the bands that can be lock_point()'s where each band's 0.40 and 0.75 V frequencies lie within
+    tol of interp_f(): those that may straddle 800 MHz and whose middle may lie no farther from it than the farthest
+    that a band sure to straddle can have (every such band where none is sure)."""
+    est = {b: (interp_f(b, 0.40, f035, f080), interp_f(b, 0.75, f035, f080)) for b in candidates(f035, f080)}
+    could = [b for b, (lo, hi) in est.items() if lo * (1 - tol) <= F_LOCK <= hi * (1 + tol)]
+    dist = {b: abs(F_LOCK - (lo + hi) / 2) for b, (lo, hi) in est.items()}
+    spread = {b: tol * (lo + hi) / 2 for b, (lo, hi) in est.items()}
+    sure = [dist[b] + spread[b] for b, (lo, hi) in est.items() if lo * (1 + tol) <= F_LOCK <= hi * (1 - tol)]
+    bound = min(sure, default=math.inf)
+    return [b for b in could if dist[b] - spread[b] <= bound]
+
+
+def push_points(lb, vlock, vnom, temp, nominal=True):
+    """The push's points at the lock point: VDD 1.14 and 1.26 V and, with nominal, the corner's own (CLKOUT's duty
+    read there), one point where the corner's own is one of the ends (slow, fast), in rising supply."""
     est = 1e-6 / F_LOCK
-    return [Point(lb, vlock, v, rises_wanted(lb, temp), est=est, fallback=est, u=1.04, duty=(k == 1))
-            for k, v in enumerate((VDD_LO, vnom, VDD_HI))]
+    vdds = sorted({VDD_LO, VDD_HI} | ({round(vnom, 9)} if nominal else set()))
+    return [Point(lb, vlock, v, rises_wanted(lb, temp), est=est, fallback=est, u=1.04,
+                  duty=nominal and abs(v - vnom) < 1e-9) for v in vdds]
+
+
+def push_results(points, res, vnom):
+    """[Result at VDD 1.14 V, at the corner's own (None where not run), at 1.26 V] of push_points()' points."""
+    def at(v):
+        return next((r for p, r in zip(points, res) if abs(p.vdd - v) < 1e-9), None)
+    out = [at(VDD_LO), at(vnom), at(VDD_HI)]
+    if out[0] is None or out[2] is None:
+        raise pb.SimError(f"the push's points {[p.vdd for p in points]} hold no {VDD_LO:g} or {VDD_HI:g} V point")
+    return out
 
 
 def drift_points(lb, vlock, temp, ends=TEMP_ENDS):
@@ -491,9 +528,10 @@ def env_run():
 
 def measure(e, runner=None, table=False):
     """Every view's points, WORKERS decks at a time. Returns {view: {"table": {(band, VCTRL): Result}, "lock": (band,
-    VCTRL), "push": [Result at 1.14 V, the corner's own, 1.26 V], "far": {(T, VDD): Result}, "reruns": n}}. Each
-    view's table holds every band at 0.35 and 0.80 V and its candidates at 0.40 and 0.75 V; with table, the slower
-    (or schematic) view's holds every band at each of VCS, and "far" the drift's points."""
+    VCTRL), "push": [Result at 1.14 V, the corner's own (None where the faster view ran only the ends), 1.26 V],
+    "push_run": the push's Results as run, "far": {(T, VDD): Result}, "reruns": n}}. Each view's table holds every
+    band at 0.35 and 0.80 V and, at 0.40 and 0.75 V, the candidates that can hold the lock point; with table, the
+    slower (or schematic) view's holds every band at each of VCS, and "far" the drift's points."""
     vw = [(v, pb.assemble(n, DUT, OTHERS)) for v, n in view_netlists(e["netlist"])]
     vdd, temp = e["vdd"], e["temp"]
     bands = list(range(16))
@@ -513,21 +551,34 @@ def measure(e, runner=None, table=False):
         found = candidates(f035, f080)
         if not found:
             raise pb.SimError(f"{view} view: no band holds {F_LOCK:g} MHz between 0.35 and 0.80 V")
-        pts = []
-        for b in found:
-            for v in (0.40, 0.75):
-                est = interp_period(b, v, f035, f080)
-                pts.append(Point(b, v, vdd, rises_wanted(b, temp), est=est, fallback=est, u=1.04))
-        return job(view, netlist, pts, f"{view}_cand")
+
+        def points(bs):
+            return [Point(b, v, vdd, rises_wanted(b, temp), est=interp_period(b, v, f035, f080),
+                          fallback=interp_period(b, v, f035, f080), u=1.04) for b in bs for v in (0.40, 0.75)]
+        # the bands that can hold the lock point; should a point read off its line by more than CAND_TOL, the
+        # other candidates too
+        first = lock_candidates(f035, f080)
+        out = job(view, netlist, points(first), f"{view}_cand")
+        off = [p for p, r in zip(out["points"], out["res"])
+               if abs(r.f / interp_f(p.band, p.vc, f035, f080) - 1) > CAND_TOL]
+        rest = [b for b in found if b not in first]
+        if off and rest:
+            more = job(view, netlist, points(rest), f"{view}_cand_rest")
+            out = {k: out[k] + more[k] for k in ("points", "res", "reruns")}
+        return out
 
     def at_lock(done, netlist, view, names, kind):
         """The push's (kind "push") or the drift's points at the lock point that the view's table gives."""
         tab = table_of(done, names)
         lb, vlock = lock_point({b: r.f for (b, v), r in tab.items() if v == 0.40},
                                {b: r.f for (b, v), r in tab.items() if v == 0.75})
-        pts = push_points(lb, vlock, vdd, temp) if kind == "push" else drift_points(lb, vlock, temp)
+        # the faster view's push: its ends alone (vdd_push reads them; the duty and f_lock are the slower view's)
+        pts = push_points(lb, vlock, vdd, temp, nominal=view != "fast") if kind == "push" else \
+            drift_points(lb, vlock, temp)
         out = job(view, netlist, pts, f"{view}_{kind}") if pts else {"points": [], "res": [], "reruns": 0}
         out["lock"] = (lb, vlock)
+        if kind == "push":
+            out["push"] = push_results(out["points"], out["res"], vdd)
         return out
 
     jobs, tables = [], {}
@@ -561,7 +612,8 @@ def measure(e, runner=None, table=False):
     for view, _ in vw:
         p = done[f"{view}_push"]
         d = done.get(f"{view}_drift", {"points": [], "res": [], "reruns": 0})
-        out[view] = {"table": table_of(done, tables[view]), "lock": p["lock"], "push": p["res"],
+        out[view] = {"table": table_of(done, tables[view]), "lock": p["lock"], "push": p["push"],
+                     "push_run": p["res"],
                      "far": {(q.temp, q.vdd): r for q, r in zip(d["points"], d["res"])},
                      "reruns": sum(done[n]["reruns"] for n in tables[view]) + p["reruns"] + d["reruns"]}
     return out
@@ -584,7 +636,7 @@ def report(e, got, table=False):
         f080 = {b: g_["table"][b, W_HI].f for b in range(16)}
         fmin, fmax, ov = coverage(f035, f080)
         views_fig[view] = {"fmin_mhz": fmin, "fmax_mhz": fmax, "overlap_pct": ov,
-                           "vdd_push_pct": push_figures([r.f for r in g_["push"]])[0]}
+                           "vdd_push_pct": push_figures([r.f if r else math.nan for r in g_["push"]])[0]}
         if view != full or not table:
             lines += [f"table_{view} b{b} f035 {g6(f035[b])} f080 {g6(f080[b])}" for b in range(16)]
     if table:
@@ -603,7 +655,7 @@ def report(e, got, table=False):
         fa = got["fast"]
         flb, fvl = fa["lock"]
         lines.append(f"push_fast band {flb} vctrl_mv {g6(1000 * fvl)} f114 {g6(fa['push'][0].f)} "
-                     f"fnom {g6(fa['push'][1].f)} f126 {g6(fa['push'][2].f)}")
+                     f"f126 {g6(fa['push'][2].f)}")
     duty = g["push"][1].duty_pct
     lines += [f"fmin_mhz = {g6(rows['fmin_mhz'])}", f"fmax_mhz = {g6(rows['fmax_mhz'])}",
               f"overlap_pct = {g6(rows['overlap_pct'])}"]
@@ -617,7 +669,7 @@ def report(e, got, table=False):
     lines += [f"kvco_lock_mhz_v = {g6(kvl)}", f"vdd_sens_ratio = {g6(abs(sens) / kvl)}", f"views = {len(got)}",
               f"whole_table = {int(table)}"]
     for view, g_ in got.items():
-        res = list(g_["table"].values()) + list(g_["push"]) + list(g_["far"].values())
+        res = list(g_["table"].values()) + list(g_["push_run"]) + list(g_["far"].values())
         worst = max((r.settle_pct for r in res), key=abs)
         tag = "" if view == "schematic" else f"_{view}"
         if view != "schematic":

@@ -120,7 +120,7 @@ def test_every_meas_starts_from_a_sentinel_after_its_count():
 
 def test_rises_wanted_follows_band_and_temperature():
     assert [ring.rises_wanted(b, -40) for b in (0, 3, 7, 15)] == [21, 17, 16, 16]
-    assert [ring.rises_wanted(b, 125) for b in (0, 3, 7, 15)] == [26, 21, 20, 19]
+    assert [ring.rises_wanted(b, 125) for b in (0, 3, 7, 15)] == [24, 19, 18, 17]
 
 
 # ---- a point's log --------------------------------------------------------------------------------------------
@@ -160,8 +160,10 @@ def test_a_window_moving_more_than_the_bound_is_unsettled_either_way(ratio):
 
 def test_too_few_steps_or_no_rises_is_unsettled():
     pts = [ring.Point(0, 0.8, 1.2, 29)]
-    (r,) = ring.read("\n".join(point_lines(0, steps=50)), pts, -40.0)
+    (r,) = ring.read("\n".join(point_lines(0, steps=ring.STEPS * 0.98)), pts, -40.0)
     assert isinstance(r, ring.Unsettled) and "steps" in str(r)
+    (r,) = ring.read("\n".join(point_lines(0, steps=ring.STEPS * 0.995)), pts, -40.0)    # the step's rounding
+    assert not isinstance(r, ring.Unsettled)
     lines = point_lines(0)
     lines[1] = "ring_rises 0 " + " ".join(["-1"] + ["0"] * 10)
     (r,) = ring.read("\n".join(lines), pts, -40.0)
@@ -247,6 +249,33 @@ def test_the_lock_point_is_the_straddling_band_nearest_its_middle():
     assert ring.lock_point(f040, f075)[0] == 0
     with pytest.raises(pb.SimError):
         ring.lock_point({0: 810.0}, {0: 900.0})
+
+
+def test_lock_candidates_leave_out_the_bands_that_cannot_be_the_lock_point():
+    # band 1: 0.40 / 0.75 V on its line 721.1 / 868.9 MHz, sure to straddle, middle 5.1 MHz off 800 (bound 5.1 + 7.9);
+    # band 0: 0.40 V at 803.3 may straddle, its middle 85 off; band 2: 0.75 V at 791.1 cannot reach 800 within 1%
+    f035, f080 = {0: 780.0, 1: 700.0, 2: 640.0}, {0: 990.0, 1: 890.0, 2: 810.0}
+    assert ring.candidates(f035, f080) == [0, 1, 2]
+    assert ring.lock_candidates(f035, f080) == [1]
+    # band 0 moved so that its middle (810) may be as near as band 1's within the tolerance: both run
+    f035[0], f080[0] = 720.0, 900.0
+    assert ring.lock_candidates(f035, f080) == [0, 1]
+    assert ring.lock_candidates(f035, f080, tol=0.0) == [1]
+    # none sure to straddle: every band that may
+    f035, f080 = {0: 785.0, 1: 640.0}, {0: 990.0, 1: 812.0}
+    assert ring.lock_candidates(f035, f080) == [0, 1]
+
+
+def test_the_push_runs_each_supply_once_and_the_faster_view_only_its_ends():
+    pts = ring.push_points(0, 0.6, 1.14, 125.0)
+    assert [(p.vdd, p.duty) for p in pts] == [(1.14, True), (1.26, False)]          # slow: its own is 1.14 V
+    res = ["r114", "r126"]
+    assert ring.push_results(pts, res, 1.14) == ["r114", "r114", "r126"]
+    fast = ring.push_points(0, 0.6, 1.2, -40.0, nominal=False)
+    assert [(p.vdd, p.duty) for p in fast] == [(1.14, False), (1.26, False)]
+    assert ring.push_results(fast, res, 1.2) == ["r114", None, "r126"]
+    with pytest.raises(pb.SimError):
+        ring.push_results(fast[:1], res[:1], 1.2)
 
 
 def test_candidates_hold_800_mhz_and_a_flat_band_fails():
@@ -388,6 +417,36 @@ def test_ci_s_run_reads_what_the_rows_need_from_both_views(signoff_env, monkeypa
     assert fig["kvco_lock_mhz_v"] == pytest.approx((law(lb, 0.75).f - law(lb, 0.40).f) * scale["slow"] / 0.35,
                                                    rel=1e-4)
     assert fig["points_slow"] < 0.6 * 69
+
+
+def test_the_candidates_run_only_the_lock_band_unless_one_reads_off_its_line(signoff_env, monkeypatch, capsys):
+    run, decks = fake_ngspice({"slow": 1.0, "fast": 1.0})
+    monkeypatch.setattr(pb, "run", run)
+    ring.main([])
+    fig = figures_of(capsys.readouterr().out)
+    lb = int(fig["lock_band"])
+    cand = dict(decks)["slow_cand"]
+    assert re.findall(r"^\* point \d+: band (\d+)", cand, re.M) == [str(lb)] * 2
+    assert "slow_cand_rest" not in dict(decks) and "fast_cand_rest" not in dict(decks)
+    # the push: the slower view at 1.14, 1.2 and 1.26 V, the faster at its ends alone
+    assert dict(decks)["slow_push"].count("\nreset") == 3 and dict(decks)["fast_push"].count("\nreset") == 2
+
+    # the lock band's 0.40 V point 2% off its line: the other candidates run too; the lock band is the same
+    good, decks = fake_ngspice({"slow": 1.0, "fast": 1.0})
+
+    def off(deck, name, folder, minutes=30):
+        log, t = good(deck, name, folder, minutes)
+        if name == "slow_cand":
+            log = re.sub(r"^(ring_pt 0 \S+ )(\S+) (\S+)", lambda m: f"{m[1]}{float(m[2]) / 1.02:.6g} "
+                         f"{float(m[3]) / 1.02:.6g}", log, flags=re.M)
+            log = re.sub(r"^(ring_rises 0 \S+)((?: \S+)+)", lambda m: m[1] + "".join(
+                f" {float(x) / 1.02:.6g}" for x in m[2].split()), log, flags=re.M)
+        return log, t
+    monkeypatch.setattr(pb, "run", off)
+    ring.main([])
+    fig2 = figures_of(capsys.readouterr().out)
+    assert "slow_cand_rest" in dict(decks) and "fast_cand_rest" not in dict(decks)
+    assert fig2["lock_band"] == lb
 
 
 def test_ci_s_run_and_the_whole_table_give_the_same_rows(signoff_env, monkeypatch, capsys):
