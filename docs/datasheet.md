@@ -13,13 +13,16 @@ at the same corner. Each figure names its run and its source.
 Runs:
 - **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
   signoff/pll.toml` (SIGNOFF OPEN: 39 of 40 spec items passed; aid_saving, not built yet, fails and is on the
-  pending list) by `.ci/run`: the clean-clone CI run of commit 06d071c, 2026-12-25, exit 0, 57.6 minutes on 8 cores
-  (real 57m38s, user 380m50s; the PLL's spec check 2384 s, its faults 942 s, cp.toml and ring.toml beside it; the
+  pending list) by `.ci/run`: the clean-clone CI run of commit 081b4a7, 2026-12-25, exit 0, 43.0 minutes on 8 cores
+  (real 42m58s, user 284m13s; the PLL's spec check 2019 s, its faults 430 s, cp.toml and ring.toml beside it; the
   PLL's 4 faults caught, and the pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their
   extracted layouts, slower view, in every bench that uses them; the ring, ring_top, pump and cp benches run both
   views. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
   C); the ring, divider, cp and powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner;
   the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make plots`.
+- **CI run of commit 06d071c**: the same commands, 2026-12-25, exit 0 in 57.6 minutes (spec 2384 s, faults 942 s), the
+  same circuits as the CI run: its benches read every band of the oscillator table and the mirror_ratio fault reran
+  the model bench at three corners. Cited where a section says so.
 - **CI run of commit 73d11ee**: the same commands, 2026-12-24, exit 0 in 59.7 minutes (spec 2571 s, faults 866 s),
   before the PFD's pulse limit (RV-10) and the pump bench's shorter mismatch samples. 73d11ee and e8af28e were an
   earlier session's commits whose work landed as commit 50a4293; their hashes are not in this history. Cited where a
@@ -42,15 +45,15 @@ Runs:
 |---|---|---|---|---|---|---|
 | 1 | lowest band at VCTRL = 0.35 V, -40 / 125 C (the row reads the faster view, the worse; slower view in brackets) | <= 500 MHz | 291 / 293 (276 / 277) | 245 / 240 (233 / 228) | 350 / 359 (329 / 338) | extracted layout, ring, CI run |
 | 1 | highest band at VCTRL = 0.80 V, -40 / 125 C (slower view, the worse; faster view in brackets) | >= 800 MHz | 977 / 974 (1183 / 1176) | 876 / 853 (1055 / 1023) | 1095 / 1112 (1334 / 1351) | extracted layout, ring, CI run |
-| 1 | smallest overlap of adjacent bands, -40 / 125 C (faster view, the worse; slower view in brackets) | >= 1% | 11.1 / 8.52 (13.4 / 10.8) | 8.32 / 6.16 (10.8 / 8.53) | 14.1 / 11.1 (16.3 / 13.2) | extracted layout, ring, CI run |
+| 1 | smallest overlap of adjacent bands, -40 / 125 C (faster view, the worse; slower view in brackets) | >= 1% | 11.1 / 8.52 (13.4 / 10.8) | 8.31 / 6.15 (10.8 / 8.53) | 14.1 / 11.1 (16.3 / 13.2) | extracted layout, ring, CI run |
 | 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring), model bench, CI run |
-| 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.57-1.75 | 1.64-1.94 | 1.48-1.68 | model (extracted pump and ring), CI run |
-| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.3-60.0 | 56.5-59.1 | 58.35-58.43 | model (extracted pump and ring), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +4.9 | +16.4 | +0.8 | extracted pump and ring (settling run), loop, CI run |
-| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -13.3..+36.0 | -4.7..+64.6 | -16.5..+21.9 | extracted pump and ring, pump, CI run |
-| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.1 / +14.3 | +8.0 / +18.7 | -11.3 / +4.2 | extracted layout, cp (signoff/cp.toml), CI run |
-| 4 | the same at 125 C | <= 100 ps | -39.5 / +27.4 | -21.5 / +55.3 | -63.8 / +12.0 | extracted layout, cp, CI run |
-| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.3..-71.5 | -75.6..-73.6 | -70.9..-67.2 | extracted pump with the extracted ring's measured gain, pump, CI run |
+| 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.45-1.75 | 1.62-1.94 | 1.48-1.68 | model (extracted pump and ring), CI run |
+| 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.4-60.3 | 56.6-59.2 | 58.32-58.40 | model (extracted pump and ring), CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +4.9 | +16.5 | +0.8 | extracted pump and ring (settling run), loop, CI run |
+| 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -13.4..+36.1 | -4.9..+64.7 | -16.7..+21.9 | extracted pump and ring, pump, CI run |
+| 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.1 / +14.5 | +8.0 / +18.7 | -11.4 / +4.1 | extracted layout, cp (signoff/cp.toml), CI run |
+| 4 | the same at 125 C | <= 100 ps | -39.5 / +27.3 | -21.7 / +55.0 | -63.9 / +12.1 | extracted layout, cp, CI run |
+| 5 | reference spur, 20 mismatch samples | <= -35 dBc | -73.1..-71.5 | -75.6..-73.6 | -69.7..-67.2 | extracted pump with the extracted ring's measured gain, pump, CI run |
 | 6 | random jitter, rms 10 kHz-25 MHz, worst N (each N's own lock point where simulated, else N = 16's sources scaled; at N = 16) | <= 15 ps rms | 9.6 at N = 15 (9.4) | 10.8 at N = 15 (10.0) | 8.9 at N = 11 (8.3) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench, CI run |
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked, CI run |
@@ -72,14 +75,14 @@ Runs:
 | own | REF stopped in lock (tt): flag; VCTRL's low / high; CLKOUT less the band's floor; the band's top less CLKOUT (refloss_*) | <= 9 FB periods; >= 350 / <= 800 mV; >= 0; >= 0 MHz | 8.58; 540 / 650; +97.3; +61.2 | | | extracted pump and ring, logic in d_cosim, refloss, CI run |
 | own | logic area (flow_area, RV-11) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow, CI run |
 | own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | extracted pump (the search bench has no ring), search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.09 / -0.28 | extracted layout, ring, CI run |
 | own | start-up: the worse of the V-to-I current's and the ring's error at the bias wait's end (50 us), -40 / 125 C (powerup_settle) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup, CI run |
 
 The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.66-1.56 us at tt, 0.22-2.26
 at slow, 0.64-1.08 at fast: the aid, held to its specification's form (the PFD idle while it acts), is slower than
 the PFD alone from the taps (docs/review.md, RV-3). Cold start from reset (bias wait 50 us, BIAS_CYC 2500, RV-16;
 then search, calibration, acquisition; model, coldstart_us of the model bench at N = 10..16): 71.5-77.3 us at tt,
-70.8-76.9 at slow, 71.0-71.7 at fast, CI run (36.9-43.8 us over N and corners with the 16 us wait, CI run of commit
+71.0-77.8 at slow, 71.1-71.7 at fast, CI run (36.9-43.8 us over N and corners with the 16 us wait, CI run of commit
 ff1054d). The pump's slope over the 20 mismatch samples (the worse view of each; CI run of commit 73d11ee, a sample
 no longer prints it): 100.9-104.6 / 101.4-105.6 / 97.7-104.1% (extracted pump and ring).
 
@@ -98,39 +101,40 @@ no longer prints it): 100.9-104.6 / 101.4-105.6 / 97.7-104.1% (extracted pump an
 | trim the cold start chose, N = 10..16 | 3-4 | 5-6 | 2-3 |
 | lock point at N = 16 (band, VCTRL; ring bench, slower view, at the corner's temperature beside it) | band 1, 0.634 V (ring bench: band 1, 0.608 V at -40 C) | band 0, 0.645 V (ring bench: band 0, 0.647 V) | band 2, 0.554 V (ring bench: band 2, 0.556 V) |
 | hand calculation at N = 16 (f_c, PM without delays) | 1.52 MHz, 70.4 deg | 1.68 MHz, 71.7 deg | 1.74 MHz, 69.3 deg |
-| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.57 MHz, 60.0 deg | 1.76 MHz, 58.1 deg | 1.68 MHz, 58.4 deg |
+| model at N = 16 (with e^(-sT/2), the delays and the tuning path) | 1.57 MHz, 60.1 deg | 1.76 MHz, 58.1 deg | 1.68 MHz, 58.4 deg |
 | frequency at fixed VCTRL at the lock point over the four ends (-40 / 125 C, 1.14 / 1.26 V; ring bench, slower view) | span 0.66-0.69% | span 2.74-2.94% | span 2.66-2.95% |
 | supply sensitivity at the lock point against Kvco (vdd_sens_ratio, -40 / 125 C; ring bench, slower view) | 0.061 / 0.011 | 0.148 / 0.095 | 0.012 / 0.042 |
 
 The hand figure leaves out the REF sampling delay, the loop's delays and the tuning path; the model's f_c agrees
-with it within 10% at every corner (+3.0, +4.5 and -3.4%). The PFD's pulse limit (RV-10) raised the slope near
+with it within 10% at every corner (+3.0, +4.6 and -3.4%). The PFD's pulse limit (RV-10) raised the slope near
 zero: at slow, VMID, trim 4, Icp over +-150 ps reads 26.37 uA with the PFD before the limit, 27.35 with the limit's
 cell and LIM low, 27.81 with LIM high (hand runs of the model's sweep deck, 2026-12-25), so the bandwidth at slow
-rose from 1.56-1.85 (CI run of commit 73d11ee) to 1.64-1.94 MHz and the phase margin fell from 57.4 to 56.5 deg
+rose from 1.56-1.85 (CI run of commit 73d11ee) to 1.64-1.94 MHz (CI run of commit 06d071c; 1.62-1.94 in the CI run,
+the low end a drift ramp's far end) and the phase margin fell from 57.4 to 56.5-56.6 deg
 (pending bandwidth_margin_slow; docs/failures.md). The loop bench's start (CI run): N = 16, the band and
 trim of the model's cold start (tt band 1 trim 3, slow band 0 trim 5, fast band 2 trim 3), VC = VCTRL at the tap the
 aid must act from (VLO at tt and slow, 484 and 459 mV; VHI at fast, 712 mV), FB lagging 1 ns, direct mode; the aid
 handed over at 1.37 / 1.39 / 1.27 us (one packet at each corner: up at tt and slow, down at fast); the settling test
-beside spe: slope +0.213 / +0.519 / -0.006 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
-slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.4 ps there and the
-pump bench's, with mismatch, up to +64.6 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
+beside spe: slope -0.016 / +0.565 / -0.005 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
+slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.5 ps there and the
+pump bench's, with mismatch, up to +64.7 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
 calibrated at -40 C, 1.26 V and run at 125 C, 1.14 V: 0.81% left (model, CI run).
 
 ## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.61 ps (N = 15, scaled) | 10.78 ps (N = 15, scaled) | 8.93 ps (N = 11, scaled) |
-| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.61 ps | N = 13: 10.69 / 11.14 ps | N = 11: not simulated / 8.93 ps |
-| rj at N = 16, rms 10 kHz-25 MHz | 9.35 ps | 9.97 ps | 8.27 ps |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.60 ps (N = 15, scaled) | 10.78 ps (N = 15, scaled) | 8.92 ps (N = 11, scaled) |
+| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.60 ps | N = 13: 10.67 / 11.13 ps | N = 11: not simulated / 8.92 ps |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.35 ps | 9.96 ps | 8.26 ps |
 | V-to-I (the ring's current: mirror chain and floor) | 7.5 | 7.8 | 6.7 |
 | the ring's current source XMS | 4.1 | 4.4 | 3.6 |
-| the ring's own devices (white / flicker) | 2.2 (1.9 / 1.1) | 2.7 (2.3 / 1.3) | 1.8 (1.6 / 0.9) |
+| the ring's own devices (white / flicker) | 2.2 (1.9 / 1.1) | 2.6 (2.3 / 1.3) | 1.8 (1.6 / 0.9) |
 | pump; bias; filter | 2.8; 0.5; 1.3 | 3.2; 0.7; 1.4 | 2.4; 0.4; 1.2 |
 | control path against its hand figure (white FM, first-order loop) | 8.6 / 7.0 | 8.9 / 7.1 | 7.6 / 6.3 |
 | ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.28 | 1.29 |
 
-At slow the worst N by the scaled ranking, N = 13 (11.14 ps), reads 10.69 ps at its own lock point, so the row
+At slow the worst N by the scaled ranking, N = 13 (11.13 ps), reads 10.67 ps at its own lock point, so the row
 reads N = 15's scaled 10.78 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit ff1054d,
 with the ring's faster view, read 10.82 ps at N = 12).
 
@@ -181,8 +185,8 @@ points, in other decks).
 | figure (extracted layout, faster view, pre_layout=0) | tt | slow | fast |
 |---|---|---|---|
 | range: bottom band at 0.35 V / top band at 0.80 V (MHz) | 291 / 1183; 293 / 1176 | 245 / 1055; 240 / 1023 | 350 / 1334; 359 / 1351 |
-| smallest overlap of adjacent bands | 11.1 / 8.52% | 8.32 / 6.16% | 14.1 / 11.1% |
-| supply push 1.14-1.26 V at its lock point | +0.31 / -0.00% | +0.79 / +0.41% | -0.10 / -0.28% |
+| smallest overlap of adjacent bands | 11.1 / 8.52% | 8.31 / 6.15% | 14.1 / 11.1% |
+| supply push 1.14-1.26 V at its lock point | +0.31 / -0.00% | +0.79 / +0.41% | -0.09 / -0.28% |
 | lock band and VCTRL of 800 MHz | 2 at 521 / 2 at 514 mV | 1 at 517 / 1 at 562 | 4 at 621 / 4 at 592 |
 
 The rows read the worse view: the bottom band and the overlap from the faster view, the top band from the slower
@@ -202,8 +206,8 @@ to), and the ripple there (ref_spur).
 | figure | tt | slow | fast |
 |---|---|---|---|
 | lock band; VCTRL of 800 MHz | 1; 563-671 mV | 0; 573-686 mV | 2-3; 523-645 mV |
-| static phase error at the lock point (signed), slower / faster view | -11.9..+36.0 / -13.3..+33.9 ps | -2.5..+64.6 / -4.7..+61.2 ps | -15.0..+21.9 / -16.5..+20.4 ps |
-| reference spur | -73.3..-71.5 dBc | -75.6..-73.6 dBc | -70.9..-67.2 dBc |
+| static phase error at the lock point (signed), slower / faster view | -12.0..+36.1 / -13.4..+34.1 ps | -2.7..+64.7 / -4.9..+61.3 ps | -15.3..+21.9 / -16.7..+20.3 ps |
+| reference spur | -73.1..-71.5 dBc | -75.6..-73.6 dBc | -69.7..-67.2 dBc |
 | Icp (UP held on) at the sample's lock point (CI run of commit 73d11ee) | 26.0-29.7 uA | 23.0-25.6 uA | 28.7-33.8 uA |
 | slope, slower / faster view (CI run of commit 73d11ee) | 100.9-104.6 / 99.8-103.5% | 101.4-105.6 / 100.3-104.4% | 98.3-104.1 / 97.7-103.4% |
 | UP/DN mismatch over W (CI run of commit 73d11ee) | 0.70-7.13% | 0.94-6.45% | 0.90-8.05% |
@@ -233,7 +237,7 @@ out) caught by LVS (CI run). Area 13164 um2 (90 x 146 um, the five 1 pF MIM capa
 capacitance 419 fF in all (pll_cp.wiring_fF, CI run; VSS 193 and VDD 82 fF of it), VCTRL 25 fF, the switching nets 6-10 fF each (UP 6.7,
 PHU1 9.2 fF). Drawing: docs/pll_cp_layout.png; floor plan in docs/design.md.
 
-The cp bench of the CI run (signoff/cp.toml's row spe_drawn reads the worse view: 63.8 ps at worst, fast 125 C,
+The cp bench of the CI run (signoff/cp.toml's row spe_drawn reads the worse view: 63.9 ps at worst, fast 125 C,
 against 100; the pump alone, untrimmed, driven through the PFD's real edges; extracted layout). It reads the crossing
 of zero net charge over -25..+50 ps and, where the charge keeps one sign there, the rest of +-100 ps on its side
 (two decks at 125 C, 0.35 V at tt and fast, and at 125 C, 0.80 V at slow; one elsewhere); its slope is no longer
@@ -241,12 +245,12 @@ printed (the rows below it are the CI run of commit 73d11ee's):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| static phase error at 0.35 / 0.80 V, -40 C, slower / faster view | -1.7, +14.3 / -7.1, +10.9 ps | +8.0, +18.7 / -2.2, +7.9 ps | -8.7, +4.2 / -11.3, +3.8 ps |
-| the same at 125 C | -37.0, +26.9 / -39.5, +27.4 ps | -18.0, +55.3 / -21.5, +52.1 ps | -60.5, +10.5 / -63.8, +12.0 ps |
+| static phase error at 0.35 / 0.80 V, -40 C, slower / faster view | -1.7, +14.5 / -7.1, +11.2 ps | +8.0, +18.7 / -2.3, +7.7 ps | -8.8, +4.1 / -11.4, +3.7 ps |
+| the same at 125 C | -37.0, +26.7 / -39.5, +27.3 ps | -18.2, +55.0 / -21.7, +51.9 ps | -60.5, +10.7 / -63.9, +12.1 ps |
 | slope at 0.35 / 0.80 V, -40 C, slower / faster view (CI run of commit 73d11ee) | 100.2, 102.8 / 99.4, 101.9% | 97.0, 100.8 / 96.4, 99.8% | 100.0, 102.8 / 99.5, 102.2% |
 | the same at 125 C (CI run of commit 73d11ee) | 99.5, 102.2 / 98.8, 101.4% | 100.1, 101.6 / 99.3, 100.9% | 95.0, 101.5 / 94.6, 101.1% |
 
-The two views differ by at most 10.8 ps in offset (slow, -40 C, 0.80 V; CI run) and 1.0 point in slope (CI run of
+The two views differ by at most 11.0 ps in offset (slow, -40 C, 0.80 V; CI run) and 1.0 point in slope (CI run of
 commit 73d11ee). Against the CI run of commit 73d11ee the offsets moved by up to 4.8 ps (fast, 125 C, 0.35 V, faster
 view: -63.8 against -68.6 ps): the PFD's pulse limit changed its output stage, and the crossing is now read after nine warm-up
 cycles (docs/failures.md).
@@ -285,8 +289,8 @@ views, the row reading the slower, the worse; extracted layout, CI run; SIGNOFF 
 
 | view | tt | slow | fast |
 |---|---|---|---|
-| slower (pre_layout=1; the row) | 976.6 / 974.1 MHz | 876.1 / 852.6 MHz | 1095.0 / 1112.1 MHz |
-| faster (pre_layout=0, Magic's own) | 1182.9 / 1176.1 MHz | 1054.9 / 1023.3 MHz | 1334.0 / 1350.8 MHz |
+| slower (pre_layout=1; the row) | 976.5 / 974.0 MHz | 876.2 / 852.5 MHz | 1094.9 / 1111.9 MHz |
+| faster (pre_layout=0, Magic's own) | 1182.8 / 1176.0 MHz | 1054.9 / 1023.2 MHz | 1333.8 / 1350.5 MHz |
 | ring current, slower / faster view | 0.707 / 0.771; 0.691 / 0.752 mA | 0.624 / 0.674; 0.585 / 0.633 mA | 0.822 / 0.900; 0.838 / 0.916 mA |
 | settle figure, slower / faster view (bound 0.05%) | -0.001 / +0.001; -0.003 / +0.000% | -0.014 / -0.025; -0.002 / 0.000% | +0.007 / +0.008; +0.002 / +0.006% |
 
@@ -304,8 +308,8 @@ schematic no longer carries the estimated wire loads and fixed caps that the lay
 the kit's default pre_layout=1; the extraction adds 29-32 fF of wiring a node, which the slower view keeps beside
 the gate's own charge (RV-14: the faster view dropped part of that charge and ran 8% above the old schematic).
 The range holds with margin at every corner and both temperature ends in the worse view: the
-bottom band at 0.35 V at most 359.3 MHz (fast, 125 C, faster view; limit 500), the top at 0.80 V at least 852.5
-(slow, 125 C, slower view; limit 800), the overlap at least 6.16% (slow, 125 C, faster view; limit 1%), so the bands
+bottom band at 0.35 V at most 359.2 MHz (fast, 125 C, faster view; limit 500), the top at 0.80 V at least 852.5
+(slow, 125 C, slower view; limit 800), the overlap at least 6.15% (slow, 125 C, faster view; limit 1%), so the bands
 were not moved; the lock band at 800 MHz is band 1 at tt in the slower view (band 2 in the faster).
 
 ## Divider (div bench, CI run)

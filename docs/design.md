@@ -30,12 +30,12 @@ by hand from the loop equations below; measured figures live in the datasheet an
 - IREF_CP = I_vi / 3.69 (about 43 uA at VMID, tt; I_vi / 4 before the gain calibration was redrawn), sourced by pll_vi into an NMOS diode inside pll_cp; pll_fcpump mirrors
   the same diode's gate.
 - Pump: Icp = IREF_CP * (25/43) * (6 + TRIM)/10, about 25 uA at VMID, tt, TRIM = 4 (reset value; 26.4 uA
-  held, 31.6 uA as the charge sweep's slope over +-150 ps, in the CI run of commit 06d071c). M = I_vi/Icp
+  held, 31.6 uA as the charge sweep's slope over +-150 ps, in the CI runs of commits 06d071c and 081b4a7). M = I_vi/Icp
   = 6.9 at TRIM = 4. TRIM steps are 10% of nominal, 0.6x to 1.3x.
 - Loop filter: R = 14 kOhm at 27 C, R_vi's 77% rppd / 23% rsil mix (so R/R_vi, and with it f_c, holds over
   temperature while IREF_CP falls with I_vi), C1 = 32 pF, C2 = 0.8 pF cap_cmim (C1/C2 = 40; 1.3 pF and 25 before RV-8, DR-2).
   Zero 1/(2 pi R C1) = 0.355 MHz.
-- Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 56.5 deg (CI run of commit 06d071c; RV-19's 60 deg is owed) with
+- Crossover f_c = k (R/R_vi) f_ref C1/(C1+C2) / (2 pi M) = 1.41 MHz at k = 0.9 (DR-1); PM >= 56.5 deg (56.6 in the CI run of commit 081b4a7; RV-19's 60 deg is owed) with
   e^(-sT/2), the measured PFD and divider delays and the tuning path's lag (VCTRL to the ring's frequency through
   the V-to-I, VBP's gate and the rail: 5-8 ns, measured at each corner by the model bench; RV-8).
 - Lock aid (DR-7, RV-3): two counters of length K = 64 (REF and FB), restarted together each round through

@@ -100,6 +100,19 @@ unless a line says otherwise; the run is named where one made the figure.
   two of the four table decks at slow, side by side). COARSE_TMAX is 35 ps (0.04-0.10% low at tt, band 0; windows
   within 0.02%). The model bench at slow (signoff sim, 2026-12-24): the table 0.0-0.31% lower than the one read before (band
   0 0.21-0.31%, band 15 under 0.04%), largest settle figure 0.026%, no rerun; the lock points move 2.4-4.9 mV up.
+- **The ring bench's rises had less margin than its comment said, and it ran a push point twice (found with CI's
+  time).** Runs of 40 rises at every point showed the last 11 rises settled to 0.040% at fast, -40 C with the
+  rise counts chosen (0.054% with one fewer), against the comment's "two rises of margin or more" under the 0.05%
+  bound; at 125 C the worst was 0.017%, and 0.027% with two rises fewer. And at slow and fast the supply push ran
+  the corner's own supply (1.14 or 1.26 V) twice. Fix: two rises fewer at 125 C only, -40 C as it was, one push
+  point a supply (helper runs of `signoff sim ... ring` at every corner and temperature, 2026-12-25: frequencies
+  within 0.014%, overlap and push within 0.008 points of before).
+- **The tuning path's fit moves about 1% with the lock point.** With the oscillator table read in two steps (VMID
+  first), N = 16's lock point at tt moved by under 0.1 mV (the table's points by under 0.01%), and tune_tau_g_ns
+  read 7.878 against 7.974 ns (1.2%) and tune_rail_pf, from the small difference of two lags, 3.48 against 3.71 pF
+  (model bench at tt, 2026-12-25, against the CI run of commit 06d071c): the step's lag is read from a few dozen
+  edges after a 20 mV step, so it scatters by about 1%; the phase margin moved 0.05 deg with it. Not mended: the
+  loop's figures do not feel it.
 
 ## Divider (pll_div23, pll_swallow)
 
@@ -115,6 +128,14 @@ unless a line says otherwise; the run is named where one made the figure.
 - **Known limitation:** FB rises at the reload edge for P = 5..7 but one prescaler cycle later for P = 8, so the one
   FB period that straddles a change of N to or from 16 is two input periods off (16, 14, 11, ..., 13, 16 in a
   16 -> 11 -> 16 run at tt). The loop searches again after any change of N (DR-4), so it is accepted here.
+- **The divider bench's count averaged its periods, and its window began in power-up's tail.** It counted N as the
+  mean FB period over three periods after two of settling, so an alternating miscount (9, 11, 9, ...) would have
+  read 10; and its edge traces at tt and fast, 125 C showed FB's first one or two periods after power-up off (a
+  stray rise, or a period two input periods long or short), which the two settling periods hid. Fix (with CI's
+  time): each FB period of a window of 3 N input periods, from N input periods on, is counted alone, a window with
+  fewer than three rises fails the row, and the FB high time is read from interpolated edges. Every corner and
+  temperature still reads count_error 0 and fmax 2800 MHz (`signoff sim ... div`, 2026-12-25). The deck's count
+  has no unit test of its own: bench/div.sp is an ngspice control block, checked by its bench runs alone.
 
 ## Pump side (pll_pfd, pll_cp, pll_fcpump, pll_lf)
 
@@ -190,6 +211,15 @@ unless a line says otherwise; the run is named where one made the figure.
   that drives nothing) and 500 ps elsewhere, with one retry on another grid. A `meas integ` over a transient that
   stopped early returned 0 with no error: every deck now checks its end time. A kit sg13g2_buf_2 on FB stalled
   ngspice: buf_1.
+- **The spur figure is reproducible to about +-0.5-0.9 dB only, and the crossing to about 0.3 ps (found with CI's
+  time).** In the pump bench's ripple (8 REF cycles at a sample's crossing) the tone's amplitude A1 read 55.15,
+  56.81 and 60.68 uV with the crossing at 12.57, 12.52 and 12.46 ps (tt, mismatch sample 1), its drift not moving
+  steadily with the phase: numerical, most likely where FB's edge falls against the 20 ps grid of forced steps. The
+  grid itself moves the crossing: 12.573 ps at 20 ps against 12.864 ps at 10 ps. Running the crossing sweep's
+  warm-up without the grid moved a sample's spur by up to 0.9 dB (fast, sample 1); with the grid kept on the
+  warm-up's last two cycles the crossings moved 0.03-0.33 ps and the spurs 0.2 dB (pump samples 1 and 2 and the cp
+  bench at tt; hand runs of 2026-12-25). The rows' margins (-67 against -35 dBc, 64.6 against 100 ps) dwarf both;
+  the fix owed, a ripple read at a finer grid or over more cycles, was not made.
 
 ## Logic (pll_fc, pll_ctrl)
 
@@ -607,7 +637,11 @@ unless a line says otherwise; the run is named where one made the figure.
   bench's bandwidth, to spare CI the model bench's three reruns. The specification asks for two circuit faults of
   which one must move a row of the model; with band_msb on band_overlap (the ring bench), none did. Fix: mirror_ratio
   fails spec:bandwidth again (signoff/pll.toml, the patch's header); pump_icp stays an own row. CI's faults take the
-  model bench's time again (the CI-time note below).
+  model bench's time again (the CI-time note below). Later (commit fe0a175) the fault plants a quarter of the pump's
+  current and fails the model's random-jitter row, the slow corner's alone, so that signoff reruns the model bench
+  once: the loop's crossover falls to 0.56-0.65 MHz and the oscillator path's noise lifts rj_ps to 19.3 ps at slow
+  (patched copy, `signoff sim ... model --corner slow`, 2026-12-25). Twice the current, as before, widens the loop,
+  which by the same shaping would lower the estimate (not run).
 - **The pulse limit raised the loop's gain at every corner by 4-5% (found, not mended).** The clean-clone CI run of
   commit 06d071c (2026-12-25) read the bandwidth at slow 1.64-1.94 MHz (1.941 at N = 10, 3% under the 2 MHz
   limit) and the phase margin 56.5 deg (1.5 deg over 55), against 1.56-1.85 MHz and 57.4 deg in the CI run of
@@ -630,23 +664,12 @@ unless a line says otherwise; the run is named where one made the figure.
   means differ by less than one standard error of their difference (about 4.8 ps). The worst of 20 moves with the
   draws. The row's margin is 35 ps.
 - **CI's time against the issue's 30 minutes and 180 CPU-minutes (not met).** The clean-clone CI run of commit
-  06d071c (2026-12-25, 8 cores) took 57.6 minutes and 383.5 CPU-minutes: the PLL's spec check 2384 s and its
-  faults 942 s. The run of commit b7db9f3 took 40.1 minutes and 281 CPU-minutes. Two things made the difference.
-  The mirror_ratio fault is aimed at the model bench's bandwidth again; its three reruns took 49 CPU-minutes
-  (sampled). And this machine ran slower: the single-thread steps took 15-45% longer (unit 3.7 against 2.6 s,
-  test-model 18.3 against 13.0 s), and the bench runs 20-60% longer in wall time (the loop bench 1028-1107 against 777-821 s a run,
-  the divider 269-300 against 190-224).
-  CPU by bench, from the run's processes sampled every 4 s (about 90% of the measured total): pump 57, loop 52,
-  model 48 (and 49 in the mirror_ratio fault), ring 28 (and 31 in band_msb's six reruns), locked 26, divider 21,
-  refloss 17, cp.toml's cp bench 9, flow 6, the rest under 5.
-  What was cut on the way (commits 8594529 and 830f1f2): a sample runs only its crossing and ripple, the ring
-  bench runs only what its rows read (its whole table is `make ring-table`), and the crossing sweeps run only the
-  side their sign points to.
-  Why 180 is out of reach without moving rows: the model bench (about 16 CPU-minutes a corner) runs six times, since
-  the specification asks for a circuit fault that moves a row of the model. The loop bench repeats the model
-  bench's characterisation (about 7 CPU-minutes a corner), because a bench measures what it uses in its own command
-  and the model's cold start needs the whole band table. band_msb must stay on band_overlap (DR-9) and reruns the
-  ring bench six times. The 60 pump samples cost about 50 CPU-minutes.
-  Levers left: an oscillator table of fewer V points, or a model that takes a partial band table in the loop bench;
-  the samples' lock point from the nominal ring's table (8 of their 35 CPU-seconds). The random-jitter runs (3-6
-  CPU-minutes a corner) stay in the model bench, whose figure rj_ps the row reads.
+  06d071c took 57.6 minutes and 383.5 CPU-minutes: each bench ran more than its rows read. The model bench's
+  oscillator table ran all 16 bands though the searches visit 8 to 12; the loop bench ran the model bench's whole
+  characterisation for one start; the mirror_ratio fault, aimed at the bandwidth row, reran the model bench at three
+  corners; the divider and ring benches ran points no row read. Fix, in part (docs/attempts/ci_time-1.md): the
+  table of the bands the searches visit, the loop's of N = 16's alone (DR-10), the fault aimed at the slow corner's
+  random-jitter row, the divider and ring benches cut to their rows: the CI run of commit 081b4a7 took 43.0 minutes
+  and 286.5 CPU-minutes, by step and by bench in the README's test section. Still not met: the whole-transistor
+  benches and the ring's two views are what their rows ask for, and refloss, started last in row order, ends the
+  spec check.
