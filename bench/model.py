@@ -220,23 +220,24 @@ def table_bands(f_mid):
 
 
 def loop_bands(f_mid, target):
-    """The bands of the loop bench's table (DR-10: the loop characterises only what its start visits): the logic's
-    search for `target` (mc.logic_band) tries four bands at VMID, MSB first, and keeps the slowest still at or
-    above the target; the calibration's count at VLO may then take the next slower band. From each band's frequency
-    at VMID (f_mid[band]): the four trials, the band kept and the next slower one, ascending. The model's cold start
-    runs its search, calibration and acquisition in these bands alone (its reset band, 8, is the first trial)."""
-    band, seen = 0, set()
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if trial not in f_mid:
-            raise mc.ModelCharError(f"band {trial}'s frequency at VMID is missing")
-        seen.add(trial)
-        if f_mid[trial] >= target:
-            band = trial
-    seen.add(band)
-    if band < 15:
-        seen.add(band + 1)
-    return sorted(seen)
+    """The bands of the loop bench's table (DR-10: the loop characterises only what its start visits): the bands
+    that the logic's search for `target` (mc.logic_band, run here on each band's frequency at VMID, f_mid[band])
+    reads: its four trials at VMID, MSB first, the band kept, which the calibration's count at VLO reads, and the
+    next slower one, which that count may take (both outcomes kept: the count at VLO is not read here), ascending.
+    The model's cold start runs its search, calibration and acquisition in these bands alone (its reset band, 8, is
+    the first trial)."""
+    asked = set()
+
+    def freq(band, v):
+        asked.add(band)
+        if v == "vlo":
+            return math.inf                      # the count at VLO: take the next band too
+        if band not in f_mid:
+            raise mc.ModelCharError(f"band {band}'s frequency at VMID is missing")
+        return f_mid[band]
+
+    last = mc.logic_band(freq, "vlo", "vmid", target)
+    return sorted(asked | {last})
 
 
 def band_curves(e, pool, bands, osc_v, vmid, f_mid, settle_out):
