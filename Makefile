@@ -225,6 +225,15 @@ ring-table: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 ring-table: layout extract
 	signoff sim -j 2 bench/full.toml ring_table --at temp=-40,125 --out build/ring_table
 
+# ---- the random jitter at every corner, outside CI -----------------------------------------------------------------
+# bench model_rj of bench/full.toml at tt, slow and fast side by side: the model bench with its random-jitter estimate
+# at every corner (CI's model bench makes it at slow alone, the rows' corner); rj_ps and the phase noise by source in
+# build/rj_corners/spec/model_rj/CORNER/ (command.log, rj_pn.txt). About 12-15 minutes on 8 cores.
+.PHONY: rj-corners
+rj-corners: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+rj-corners: cosim model layout extract
+	signoff sim -j 3 bench/full.toml model_rj --out build/rj_corners
+
 # ---- the whole transistor loop, outside CI ----------------------------------------------------------------------
 # bench loop_full of bench/full.toml at tt, slow and fast side by side: the model bench's characterisation, then the
 # loop bench's start as the whole transistor deck (every block transistors), 4-7 us; about 45-50 minutes a corner

@@ -28,7 +28,9 @@ python3 bench/model.py model
      one ramp at N = 16 and one at the worst N (`pllmodel PARAMS ramp`: a cold start on the table moved to end A,
      the table moved along the measured drift to end B over RAMP_S, lock held with no search and VCTRL inside W):
      ramp_* figures, and bw_mhz and pm_deg at the far end with end A's band and trim (figures of the model).
-  5. The random jitter estimate (bench/rj.py: the ring's ISF from charge kicks, the sources by .noise, each
+  5. At the slow corner, the random-jitter rows' (rj.RJ_CORNERS; at every corner with `python3 bench/model.py
+     model_rj`, bench/full.toml's model_rj, `make rj-corners`, outside CI): the random jitter estimate (bench/rj.py:
+     the ring's ISF from charge kicks, the sources by .noise, each
      through the linear loop with the tuning path): N = 16 at its own lock point, every other N scaled from its
      sources, then at slow the worst scaled N other than 16 at its own lock point (RV-13; about 2 + 2.5 minutes): rj_ps (the
      largest of each N's best estimate: its own where simulated, else scaled), rj_n16_ps, rj_worstn_own_ps beside
@@ -44,7 +46,7 @@ python3 bench/model.py loop
   d_cosim. Started from a product preset: N = 16, the band and trim of the model's cold start at N = 16, VC = VCTRL
   at the tap (VLO or VHI) the aid must act from (the start of the two from which the model pumped more packets; on
   a tie, the one further from 800 MHz), FB lagging 1 ns, direct mode, aid enabled. The run lasts 1.3 x the model's
-  lock time from that start + 3.5 us, within 5.5..11 us. Prints
+  lock time from that start + 2.5 us, within 5.5..11 us. Prints
     fcup_pulses, fcdn_pulses   the aid's packets in the record; handover_us: the PFD's hold released for good;
     lock_us, held_us           pllmeas.lock_time on the record (transistors, settling run);
     spe_ps, spe_signed_ps      pllmeas.settled_phase_error over the last 25 FB edges, printed only when settled,
@@ -118,14 +120,18 @@ def characterise(e, loop_n=None):
         # pump bench's sweep at VMID (bench/pumpchar.py), its held currents at W's ends and VMID, and the PFD's
         # pulse limit at VMID (the pump bench's deck, one short transient). Then the whole curves (osc_v) of the
         # bands that the logic's searches visit (table_bands), a deck a band, from VMID's period
-        f_osc = [pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), [vmid], 0.8e-9 * 1.15 ** k,
-                                                 band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
-                 for k in range(OSC_DECKS)]
+        # (the loop bench reads instead only the bands its search visits, one at a time: search_mid)
+        f_osc = [] if loop_n is not None else [
+            pool.submit(pb.run, mc.osc_deck(e, list(range(k, 16, OSC_DECKS)), [vmid], 0.8e-9 * 1.15 ** k,
+                                            band_ratio=1.5), f"mc_osc{k}", e["dir"], 14)
+            for k in range(OSC_DECKS)]
         f_sweep = pool.submit(pc.sweep, e, vmid, 4, "mc_pump")
         f_held = pool.submit(pc.icp_at, e, [mc.W_LO, vmid, mc.W_HI], [4], "mc_icp")
         f_lim = pool.submit(pc.pulse_limit, e, vmid, "mc_tlim")
-        log_div, _ = f_div.result()
         f_mid, osc_settle = {}, []
+        if loop_n is not None:
+            f_mid = search_mid(e, vmid, loop_n * pb.F_REF, osc_settle)
+        log_div, _ = f_div.result()
         for k, f in enumerate(f_osc):
             f_mid.update({b: fs[0] for b, fs in mc.parse_osc(f.result()[0], list(range(k, 16, OSC_DECKS)), [vmid],
                                                               settle_out=osc_settle).items()})
@@ -240,6 +246,41 @@ def loop_bands(f_mid, target):
     return sorted(asked | {last})
 
 
+# The loop bench's reads at VMID (search_mid): the first trial band's period estimate, and the period ratio from one
+# band to the next that estimates each later trial's from the last one read. Band 8 at VMID read 1.86 / 2.27 / 2.73
+# ns at fast / tt / slow and the ratio a band 1.07-1.13 (the model bench in the CI run of commit b6990cd); an estimate
+# 0.9-1.45x the period keeps the reading's 40 steps a cycle (OSC_STEPS 60 a period expected) without a rerun.
+MID_FIRST_PER = 2.6e-9
+MID_BAND_RATIO = 1.08
+MID_LONG = 1.1              # each later estimate this much long: 0.99-1.23x over trials up to four bands apart
+
+
+def search_mid(e, vmid, target, settle_out):
+    """{band: frequency at VMID} of the bands that the logic's search for `target` visits (loop_bands' set: the four
+    trials, the band kept and the next slower one), each read alone at VMID (modelchar.osc_deck, one band, one
+    point), one after another as the search goes: the loop bench's search in place of the table of every band."""
+    got = {}
+
+    def read(band):
+        if band not in got:
+            if got:
+                near = min(got, key=lambda b: abs(b - band))
+                per0 = MID_LONG * MID_BAND_RATIO ** (band - near) / got[near]
+            else:
+                per0 = MID_FIRST_PER
+            log, _ = pb.run(mc.osc_deck(e, [band], [vmid], per0, band_ratio=1.0), f"mc_mid_b{band}", e["dir"], 5)
+            got[band] = mc.parse_osc(log, [band], [vmid], settle_out=settle_out)[band][0]
+        return got[band]
+
+    def freq(band, v):
+        return math.inf if v == "vlo" else read(band)   # the count at VLO: both outcomes kept, as loop_bands
+
+    mc.logic_band(freq, "vlo", "vmid", target)
+    for band in loop_bands(got, target):               # the band kept (asked at VLO alone above) and the next
+        read(band)
+    return got
+
+
 def band_curves(e, pool, bands, osc_v, vmid, f_mid, settle_out):
     """The table's curves of `bands` over osc_v, one deck a band side by side on `pool`, VMID's point (in osc_v)
     taken from f_mid (the decks of every band at VMID alone, the same deck and reading); each band's first point
@@ -297,23 +338,27 @@ def print_tuning(tp):
     print(f"tune_vbp_hand_ns = {hand * 1e9:.3f}")
 
 
-def drift_figures(e, params):
+def start_drift(e, params, pool):
+    """drift_figures' two decks (one a temperature end) started on `pool`: (band, points, [(temp, future)])."""
+    band, _, _ = lock_band_point(params, 16)
+    pts = [mc.W_LO, params["taps"][1], mc.W_HI]
+    return band, pts, [(t, pool.submit(pb.run, mc.drift_deck(e, band, pts, t), f"mc_drift{t}", e["dir"], 5))
+                       for t in mc.DRIFT_TEMPS]
+
+
+def drift_figures(e, params, started):
     """drift_margin_pct at every N (model, from a transistor measurement): the N = 16 lock band's frequency at
-    W's ends and VMID at both temperature ends and both supply ends (two decks, one a temperature, run side by
-    side), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them. Then the ramp
+    W's ends and VMID at both temperature ends and both supply ends (two decks, one a temperature, started by
+    start_drift beside the random-jitter runs), as ratios to this corner's table, then modelchar.drift_margin on the table scaled by them. Then the ramp
     (RV-9, pllmodel ramp on this command's parameter file) from drift_margin's worst pair of two different ends
     (A, B; the row's worst pair may be one end with itself, which is no ramp), at N = 16 and at the worst N: a cold start on the table at A, the table moved to B over modelchar.RAMP_S, lock held with no
     search or not; ramp_* figures, and bw_mhz and pm_deg at B's lock point with A's band and trim when held (the
     bandwidth and phase_margin rows read them beside the sweep's). Not held is printed plainly (ramp_held = 0)."""
-    band, _, _ = lock_band_point(params, 16)
-    pts = [mc.W_LO, params["taps"][1], mc.W_HI]
+    band, pts, runs = started
     base = [float(np.interp(v, params["osc_v"], params["osc_band"][band])) for v in pts]
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [(t, pool.submit(pb.run, mc.drift_deck(e, band, pts, t), f"mc_drift{t}", e["dir"], 5))
-                for t in mc.DRIFT_TEMPS]
-        table, seen = {}, []
-        for t, f in runs:
-            table.update(mc.parse_drift(f.result()[0], t, pts, settle_out=seen))
+    table, seen = {}, []
+    for t, f in runs:
+        table.update(mc.parse_drift(f.result()[0], t, pts, settle_out=seen))
     ratios = {end: [f / f0 for f, f0 in zip(fs, base)] for end, fs in table.items()}
     print(f"# drift (transistors): band {band}, f at W_LO, VMID, W_HI against this corner's table, at each end")
     for (t, vdd), r in sorted(ratios.items()):
@@ -437,10 +482,11 @@ def sweep_figures(out, n_range=N_RANGE):
 MISSING_BAND = re.compile(r"band (\d+) is not in the oscillator table")
 
 
-def model_bench(e, figures=True, loop_n=None):
+def model_bench(e, figures=True, loop_n=None, rj_every_corner=False):
     """The model bench. With figures=False (the loop bench) the model's own figures print as comments, so that
     no loop row judges a figure of the model (loop.lock_us is the transistor loop's). With loop_n (the loop bench),
-    the oscillator table holds only the bands that N = loop_n's start visits, and the sweep runs that N alone."""
+    the oscillator table holds only the bands that N = loop_n's start visits, and the sweep runs that N alone. The
+    random-jitter estimate runs at rj.RJ_CORNERS, or at any corner with rj_every_corner (mode model_rj)."""
     params, extra = characterise(e, loop_n)
     path = e["dir"] / "pll_params.txt"
     mc.write_params(path, params, partial=True)
@@ -497,8 +543,14 @@ def model_bench(e, figures=True, loop_n=None):
         print(f"bw_hand_n{n}_mhz = {bw / 1e6:.3f}\npm_hand_n{n}_deg = {pmh:.1f}")
     print(f"char_s = {extra['char_s']:.0f}")
     if figures:
-        drift_figures(e, params)
-        rj.estimate(e, params, out)            # random jitter, estimated (bench/rj.py): the model bench only
+        with cf.ThreadPoolExecutor(max_workers=2) as pool:        # the drift's two decks beside the jitter's runs
+            started = start_drift(e, params, pool)
+            if rj_every_corner or e["corner"] in rj.RJ_CORNERS:
+                rj.estimate(e, params, out)    # random jitter, estimated (bench/rj.py): the model bench only
+            else:
+                print(f"# random jitter: estimated at {', '.join(rj.RJ_CORNERS)} alone in CI (its rows' corner); "
+                      f"at {e['corner']} by `make rj-corners` (bench/full.toml's model_rj)")
+            drift_figures(e, params, started)
     if problems:
         for p in problems:
             print(f"model bench: {p}", file=sys.stderr)
@@ -513,8 +565,9 @@ N_LOOP = 16
 PHASE_START = 1e-9          # FB lagging REF at the first REF edge
 LOOP_US_MIN = 5.5           # settling run: at least this long, and 1.3 x the model's lock time + LOOP_HELD_US
 LOOP_US_MAX = 11.0          # ... but no longer (the run's wall time: about a minute a microsecond)
-LOOP_HELD_US = 3.5          # slow, CI run of 2026-12-22 with +2 us: the phase still crept -5.5 ps/us at 5.4 us
-                            # (-3 ps, approaching with about 1.6 us), over the settling test's 2 ps/us
+LOOP_HELD_US = 2.5          # the settling test on the CI run of commit b6990cd (+3.5 us) cut 1.0 / 1.5 / 2.0 us
+                            # short: settled at 0.28 / -0.45 / -3.4 ps/us at slow (the last over the test's 2 ps/us),
+                            # within 0.8 ps/us at tt and fast, spe within 0.2 ps of the whole record's
 FULL_US_MIN = 4.0           # the whole transistor deck (mode full): 1.3 x the model's lock time + FULL_HELD_US,
 FULL_US_MAX = 7.0           # within these (about 9 minutes a microsecond: a whole run in 40-65 minutes);
 FULL_HELD_US = 1.5          # held_us >= 1 us is then readable, the settling test of spe_ps mostly is not
@@ -818,12 +871,14 @@ def loop_bench(e, params, path, sweep_out, full=False):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("model", "loop", "full"):
-        raise SystemExit("usage: python3 bench/model.py model|loop|full")
+    if mode not in ("model", "model_rj", "loop", "full"):
+        raise SystemExit("usage: python3 bench/model.py model|model_rj|loop|full")
     e = pb.env()
     e["stdcells"] = pb.STDCELLS
     start = time.time()
-    params, path, sweep_out = model_bench(e, figures=(mode == "model"), loop_n=None if mode == "model" else N_LOOP)
+    model = mode in ("model", "model_rj")
+    params, path, sweep_out = model_bench(e, figures=model, loop_n=None if model else N_LOOP,
+                                          rj_every_corner=(mode == "model_rj"))
     if mode in ("loop", "full"):
         loop_bench(e, params, path, sweep_out, full=(mode == "full"))
     print(f"bench_wall_s = {time.time() - start:.0f}")

@@ -92,8 +92,10 @@ N_RJ = 16                               # 800 MHz
 STAGES = 3
 DQ = 0.5e-15                            # kick charge (C): about 0.4% of q_max (130 fC at slow)
 KICK_W = 10e-12                         # kick pulse width, 1 ps edges
-ISF_NODE_KICKS = 28                     # kicks into N1
-ISF_RAIL_KICKS = 8                      # kicks into VR
+ISF_NODE_KICKS = 24                     # kicks into N1: as many as NOISE_POINTS, at about the bias points' phases
+ISF_RAIL_KICKS = 4                      # kicks into VR: its ISF is flat over the cycle (8 kicks: within +-1.2% of
+                                        # their mean, the mean of every other one within 0.11%; slow, tt, fast, the
+                                        # CI run of commit b6990cd)
 KICK_CYCLES = 6                         # cycles from one kick to the next: the offset left after a kick falls about
                                         # 2.4x a cycle (173, 68, 28, 12.5, 5.8 fs after a 1.55 ps shift into N1;
                                         # VR's alike; slow, the CI run of commit 06d071c), so the two crossings read
@@ -594,6 +596,9 @@ def _wr_psd(path, freqs):
 
 # The corners where the worst N other than 16 is simulated at its own lock point (RV-13): the random-jitter rows'
 OWN_WORST_CORNERS = ("slow",)
+# The corners where CI's model bench makes the estimate at all: the random-jitter rows' (the specification sets random
+# jitter at the slow corner); bench/model.py's mode model_rj (`make rj-corners`, outside CI) makes it at any corner
+RJ_CORNERS = ("slow",)
 
 
 def estimate(e, params, sweep_out):

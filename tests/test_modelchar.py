@@ -568,7 +568,8 @@ def test_drift_figures_ramps_from_the_worst_pair(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(mb.pb, "run", fake_run)
     monkeypatch.setattr(mb, "run_model", fake_model)
     e = {"header": "* t\n.temp 27\n.param vdd=1.2\n", "netlist": "", "dir": tmp_path}
-    mb.drift_figures(e, p)
+    with mb.cf.ThreadPoolExecutor(max_workers=2) as pool:
+        mb.drift_figures(e, p, mb.start_drift(e, p, pool))
     out = capsys.readouterr().out
     assert [a[1] for a in calls] == ["14", "16"]
     assert [float(x) for x in calls[0][3:]] == pytest.approx([0.35, 0.55, 0.8] + [0.93] * 3 + [1.08] * 3)
@@ -584,7 +585,9 @@ def test_drift_figures_held_ramp_adds_the_far_end_to_the_rows(monkeypatch, capsy
         f"drift {name[8:]} {vdd} {v:.5f} {_reading(float(np.interp(v, p['osc_v'], p['osc_band'][0])))}\n"
         for vdd in mc.DRIFT_VDDS for v in (0.35, 0.55, 0.8)), None))
     monkeypatch.setattr(mb, "run_model", lambda e, path, args, minutes=5: RAMP_HELD)
-    mb.drift_figures({"header": "* t\n.temp 27\n", "netlist": "", "dir": tmp_path}, p)
+    e = {"header": "* t\n.temp 27\n", "netlist": "", "dir": tmp_path}
+    with mb.cf.ThreadPoolExecutor(max_workers=2) as pool:
+        mb.drift_figures(e, p, mb.start_drift(e, p, pool))
     out = capsys.readouterr().out
     assert re.search(r"(?m)^bw_mhz = 1.292$", out) and re.search(r"(?m)^pm_deg = 61.61$", out)
     assert "ramp_held = 1" in out and "NOT HELD" not in out
@@ -807,3 +810,40 @@ def test_pfd_phases_refuses_a_bad_period():
     for bad in (0.0, -20e-9, float("nan")):
         with pytest.raises(mc.ModelCharError):
             mb.pfd_phases([1e-9], 0, bad, [0.1])
+
+
+def test_search_mid_reads_the_search_s_bands_one_at_a_time(monkeypatch):
+    """The loop bench's search at VMID: the trials in the logic's order (8, 4, 2, 1 for 800 MHz on a table falling 7% a
+    band), then the bands loop_bands adds; each read once; the first from MID_FIRST_PER, each later one from the
+    nearest band read (MID_LONG x MID_BAND_RATIO a band); a reading that fails to parse fails the search."""
+    f_mid = {b: 900e6 * 0.93 ** b for b in range(16)}
+    reads = []
+    monkeypatch.setattr(mc, "osc_deck", lambda e, bands, vs, per0, band_ratio: (bands, per0, band_ratio))
+    monkeypatch.setattr(mb.pb, "run", lambda deck, name, folder, minutes: (deck, 0.0))
+
+    def parse(log, bands, vs, settle_out=None):
+        (band,), per0, ratio = log
+        assert bands == [band] and ratio == 1.0
+        reads.append((band, per0))
+        settle_out.append(0.01)
+        return {band: [f_mid[band]]}
+
+    monkeypatch.setattr(mc, "parse_osc", parse)
+    seen = []
+    got = mb.search_mid({"dir": Path("/nonexistent")}, 0.58, 800e6, seen)
+    assert [b for b, _ in reads] == [8, 4, 2, 1]
+    assert sorted(got) == mb.loop_bands(f_mid, 800e6) == [1, 2, 4, 8]
+    assert got[2] == f_mid[2] and len(seen) == 4
+    assert reads[0][1] == mb.MID_FIRST_PER
+    assert reads[1][1] == pytest.approx(mb.MID_LONG * mb.MID_BAND_RATIO ** -4 / f_mid[8])    # band 4 from band 8
+    assert reads[3][1] == pytest.approx(mb.MID_LONG * mb.MID_BAND_RATIO ** -1 / f_mid[2])    # band 1 from band 2
+    reads.clear()
+    mb.search_mid({"dir": Path("/nonexistent")}, 0.58, 2e9, [])                # nothing reaches 2 GHz: band 0, then 1
+    assert [b for b, _ in reads] == [8, 4, 2, 1, 0]
+
+    def garbled(log, bands, vs, settle_out=None):
+        raise mc.ModelCharError("osc point band 8, 0.58 V missing")
+
+    monkeypatch.setattr(mc, "parse_osc", garbled)
+    with pytest.raises(mc.ModelCharError, match="missing"):
+        mb.search_mid({"dir": Path("/nonexistent")}, 0.58, 800e6, [])

@@ -309,3 +309,20 @@ def test_the_whole_table_s_run_is_read_with_its_temperature_as_signoff_sim_write
         d.rename(table / f"{d.name}.0")
     ring.rmdir()
     assert build(tmp_path) == md
+
+
+def test_make_rj_corners_log_is_read_before_the_model_bench_s(tmp_path):
+    """A side holding make rj-corners' model_rj/ log reads it, not its model/ log (CI's model bench at tt prints no
+    rj_ps); model_rj/ in two folders of a side is an error, as for any file."""
+    spec_dirs(tmp_path)
+    model = tmp_path / "extr_model" / "model" / "tt" / "command.log"
+    model.write_text(model.read_text().replace("rj_ps = 10.411\n", ""))     # as CI's model bench at tt
+    rj_dir = tmp_path / "extr_ring" / "model_rj" / "tt"
+    rj_dir.mkdir(parents=True)
+    (rj_dir / "command.log").write_text(model.read_text() + "rj_ps = 9.876\n")
+    assert rows(build(tmp_path), "rj_ps")[0][2:] == ["10.656", "9.876"]
+    twice = tmp_path / "extr_model" / "model_rj" / "tt"
+    twice.mkdir(parents=True)
+    (twice / "command.log").write_text((rj_dir / "command.log").read_text())
+    with pytest.raises(rt.RingTableError, match="more than one folder"):
+        build(tmp_path)
