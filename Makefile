@@ -86,8 +86,9 @@ test-cal: lint
 	  tb/tb_pll_cal.sv rtl/pll_seq.sv >build/tb/verilator_cal.log
 	build/tb/vobj_cal/Vtb_pll_cal
 
-# Every RTL test.
-test-rtl: test-fc test-seq test-cal reset
+# Every RTL test: lint, then the four side by side (each one's output printed together when it ends).
+test-rtl:
+	$(MAKE) --no-print-directory -j4 --output-sync=target test-fc test-seq test-cal reset
 
 # The reset test (Icarus, four-state), as the sign-off bench `reset` runs it; prints unknown_outputs.
 reset:
