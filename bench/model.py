@@ -109,9 +109,11 @@ def characterise(e, loop_n=None):
     # mirror_ratio fault's model runs took 19 minutes of the 55)
     with cf.ThreadPoolExecutor(max_workers=4) as pool:
         f_div = pool.submit(pb.run, mc.div_deck(e), "mc_div", e["dir"], 5)
-        log_blocks, _ = pb.run(mc.blocks_deck(e), "mc_blocks", e["dir"], minutes=5)
-        blk = mc.parse_blocks(log_blocks)
-        vlo, vmid, vhi = blk["taps"]
+        # the blocks deck in two: the taps (which every deck below waits for) first, the trims beside the rest
+        f_trims = pool.submit(pb.run, mc.blocks_deck(e, "trims"), "mc_blocks_trims", e["dir"], 5)
+        log_taps, _ = pb.run(mc.blocks_deck(e, "taps"), "mc_blocks_taps", e["dir"], minutes=5)
+        taps = list(mc.one(log_taps, "taps", 3))             # parse_blocks checks them below, with the rest
+        vlo, vmid, vhi = taps
         osc_v = [0.25, mc.W_LO, vlo, vmid, vhi, mc.W_HI, 0.95, vdd]
         # the oscillator table in two steps. First every band at VMID alone (the four decks of interleaved bands,
         # every fourth band, each from its fastest band, its first period estimated from 0.8 ns x 1.15 a band, the
@@ -140,6 +142,9 @@ def characterise(e, loop_n=None):
                         (e, osc_v, vmid, f_mid, osc_settle))
         # the tuning path at N = 16's lock point (RV-8; modelchar's tune_deck): after the table, queued behind the
         # pump's runs (about 35 s of one ngspice run)
+        blk = mc.parse_blocks(log_taps + f_trims.result()[0])
+        if blk["taps"] != taps:
+            raise mc.ModelCharError(f"the blocks deck's taps {blk['taps']} are not the ones read first, {taps}")
         band_t, v_t, kvco_t = lock_band_point({"osc_v": osc_v, "osc_band": osc, "taps": blk["taps"],
                                                "f_ref": pb.F_REF}, N_LOOP)
         ms = rj.subckt_device(e["netlist"], "pll_ring", "XMS", ["VR", "VBP", "VDD", "VDD"])

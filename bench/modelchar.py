@@ -77,8 +77,13 @@ def _bits(code, width):
 
 # ---- blocks deck ------------------------------------------------------------------------------------------------
 
-def blocks_deck(e):
-    """Taps, their resistance, R, C1, C2, IS and the trim currents (see the module's docstring)."""
+def blocks_deck(e, part=None):
+    """Taps, their resistance, R, C1, C2, IS and the trim currents (see the module's docstring). part "taps": the
+    operating point, the taps' sweeps and the filter's AC point alone (what the other decks wait for: 6 of the 21
+    CPU-seconds, slow); part "trims": the lock aid's and the trims' operating points alone, the rest; None: both.
+    parse_blocks reads the two parts' logs joined as one."""
+    if part not in (None, "taps", "trims"):
+        raise ModelCharError(f"blocks deck part {part!r}: taps, trims or None")
     vdd = e["vdd"]
     lines = ["* model characterisation: taps, filter, lock-aid pump, pump trim currents", e["header"], e["netlist"],
              "vdd vdd 0 {vdd}"]
@@ -107,32 +112,31 @@ def blocks_deck(e):
               "vup5 up5 0 0", f"vupn5 upn5 0 {vdd}", "vdn5 dn5 0 0", f"vdnn5 dnn5 0 {vdd}",
               "vfu5 fcup5 0 0", "vfd5 fcdn5 0 0",
               "vt0 t0_5 0 0", "vt1 t1_5 0 0", f"vt2 t2_5 0 {vdd}"]
-    ctl = [".control", "set num_threads=1",
-           "op",
+    taps = ["op",
            'echo "taps $&v(vlo2) $&v(vmid2) $&v(vhi2)"',
            'echo "tapv $&v(vc1) $&v(vc2) $&v(vc3)"',
            "let ifc0 = i(vmfc)", "let icp0 = i(vmcp)",
            'echo "idle $&ifc0 $&icp0"']
     for k in (1, 2, 3):
-        ctl += [f"dc it{k} -{TAP_I:.3g} {TAP_I:.3g} {TAP_I:.3g}",
-                f"let dv = v(vc{k})", "let d0 = dv[0]", "let d1 = dv[1]", "let d2 = dv[2]",
-                f'echo "tapdc {k} $&d0 $&d1 $&d2"']
-    ctl += [f"ac lin 1 {AC_F:.6g} {AC_F:.6g}",
-            "let y1 = real(-i(vaa))", "let y2 = imag(-i(vaa))", "let y3 = real(i(vha))", "let y4 = imag(i(vha))",
-            "let y5 = real(-i(vab))", "let y6 = imag(-i(vab))", "let y7 = real(i(vhb))", "let y8 = imag(i(vhb))",
-            'echo "acy $&y1 $&y2 $&y3 $&y4 $&y5 $&y6 $&y7 $&y8"',
-            f"alter vfu5 dc={vdd}", "op", 'echo "isup $&i(vmfc)"', "alter vfu5 dc=0",
-            f"alter vfd5 dc={vdd}", "op", 'echo "isdn $&i(vmfc)"', "alter vfd5 dc=0"]
+        taps += [f"dc it{k} -{TAP_I:.3g} {TAP_I:.3g} {TAP_I:.3g}",
+                 f"let dv = v(vc{k})", "let d0 = dv[0]", "let d1 = dv[1]", "let d2 = dv[2]",
+                 f'echo "tapdc {k} $&d0 $&d1 $&d2"']
+    taps += [f"ac lin 1 {AC_F:.6g} {AC_F:.6g}",
+             "let y1 = real(-i(vaa))", "let y2 = imag(-i(vaa))", "let y3 = real(i(vha))", "let y4 = imag(i(vha))",
+             "let y5 = real(-i(vab))", "let y6 = imag(-i(vab))", "let y7 = real(i(vhb))", "let y8 = imag(i(vhb))",
+             'echo "acy $&y1 $&y2 $&y3 $&y4 $&y5 $&y6 $&y7 $&y8"']
+    trims = [f"alter vfu5 dc={vdd}", "op", 'echo "isup $&i(vmfc)"', "alter vfu5 dc=0",
+             f"alter vfd5 dc={vdd}", "op", 'echo "isdn $&i(vmfc)"', "alter vfd5 dc=0"]
     for t in range(8):
         b = _bits(t, 3)
-        ctl += [f"alter vt{i} dc={vdd * b[i]}" for i in range(3)]
+        trims += [f"alter vt{i} dc={vdd * b[i]}" for i in range(3)]
         # each op is a plot of its own: echo its current at once
-        ctl += [f"alter vup5 dc={vdd}", "alter vupn5 dc=0", "op", f'echo "trimup {t} $&i(vmcp)"',
-                "alter vup5 dc=0", f"alter vupn5 dc={vdd}",
-                f"alter vdn5 dc={vdd}", "alter vdnn5 dc=0", "op", f'echo "trimdn {t} $&i(vmcp)"',
-                "alter vdn5 dc=0", f"alter vdnn5 dc={vdd}"]
-    ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n"
+        trims += [f"alter vup5 dc={vdd}", "alter vupn5 dc=0", "op", f'echo "trimup {t} $&i(vmcp)"',
+                  "alter vup5 dc=0", f"alter vupn5 dc={vdd}",
+                  f"alter vdn5 dc={vdd}", "alter vdnn5 dc=0", "op", f'echo "trimdn {t} $&i(vmcp)"',
+                  "alter vdn5 dc=0", f"alter vdnn5 dc={vdd}"]
+    ctl = [".control", "set num_threads=1"] + (taps if part != "trims" else []) + (trims if part != "taps" else [])
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
 def tap_resistance(v_minus, v_zero, v_plus, di=TAP_I):

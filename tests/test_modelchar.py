@@ -847,3 +847,21 @@ def test_search_mid_reads_the_search_s_bands_one_at_a_time(monkeypatch):
     monkeypatch.setattr(mc, "parse_osc", garbled)
     with pytest.raises(mc.ModelCharError, match="missing"):
         mb.search_mid({"dir": Path("/nonexistent")}, 0.58, 800e6, [])
+
+
+def test_blocks_deck_parts_hold_the_whole_deck_s_reads():
+    """The blocks deck in two parts: the taps part holds the operating point, the tap sweeps and the AC point and no
+    trim; the trims part the lock aid's and the trims' operating points and no tap; both hold the same circuit; an
+    unknown part fails."""
+    e = {"header": "* t\n.param vdd=1.2\n", "netlist": "", "vdd": 1.2}
+    whole, taps, trims = mc.blocks_deck(e), mc.blocks_deck(e, "taps"), mc.blocks_deck(e, "trims")
+    ctl = lambda deck: deck.split(".control\n", 1)[1]
+    circuit = lambda deck: deck.split(".control\n", 1)[0]
+    assert circuit(taps) == circuit(trims) == circuit(whole)
+    assert 'echo "taps' in ctl(taps) and "tapdc 3" in ctl(taps) and "ac lin" in ctl(taps)
+    assert "trimup" not in ctl(taps) and "isup" not in ctl(taps)
+    assert "trimup 7" in ctl(trims) and "isdn" in ctl(trims) and "tapdc" not in ctl(trims) and "ac lin" not in ctl(trims)
+    body = lambda deck: [ln for ln in ctl(deck).splitlines() if ln not in ("set num_threads=1", ".endc", ".end")]
+    assert body(taps) + body(trims) == body(whole)
+    with pytest.raises(mc.ModelCharError):
+        mc.blocks_deck(e, "filter")
