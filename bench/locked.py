@@ -90,7 +90,7 @@ def main():
     print(f"v_lock_mv = {v_lock * 1e3:.1f}")
     print(f"lock_settle_max_pct = {max(map(abs, seen)):.4f}")
     deck = dict(n=N, band=band, trim=TRIM, v_vc=v_lock, v_vctrl=v_lock, aid=False, direct=True)
-    t_sw, t_fb = pb.fb_timing(e, **deck)
+    t_sw, t_fb = pb.fb_timing(e, probe_stop=pb.PROBE_STOP_LOCKED, **deck)
     cfg = {"deck": deck, "t_fb": t_fb}
     with ThreadPoolExecutor(max_workers=2) as pool:
         plus, minus = pool.map(lambda s: one_run(e, cfg, t_sw, s), (1, -1))

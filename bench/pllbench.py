@@ -35,7 +35,8 @@ REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's s
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
-                    r"^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node", re.M)
+                    r"^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node|"
+                    r"file was not read successfully", re.M)
 
 
 class SimError(RuntimeError):
@@ -449,7 +450,76 @@ STATUS = ("lock", "lol", "mon", "calfail")
 # clocking before the run; the run proper starts at t_sw).
 BOOT_EDGES = 12
 BOOT_PERIOD = 0.25e-9
-T_BOOT = 0.7e-9 + (BOOT_EDGES + 1) * BOOT_PERIOD
+BOOT_START = 0.7e-9
+T_BOOT = BOOT_START + (BOOT_EDGES + 1) * BOOT_PERIOD
+T_RST_FALL, T_RST_RISE, T_WE = 0.1e-9, 0.3e-9, 0.5e-9
+# d_source reads each row 0.1 ns ahead of its time (D_SOURCE_AHEAD) and stalls for good on a row at that time or
+# earlier (ngspice 45: the logic alone took neither reset nor write, 2026-12-25); so every edge but the hand-over
+# comes EDGE_LAG after its time above, the middle of a 20 ps edge starting there
+D_SOURCE_AHEAD = 1e-10
+EDGE_LAG = 10e-12
+# The logic's stimulus is digital (an XSPICE d_source reading a vector file), so that the analog solver never steps
+# through the burst's edges (the refloss bench at tt, 2026-12-25: a run of 513 ns took 28158 time points against
+# 36786 with the burst as an analog source, 285-291 CPU s against 412-420): one column a line, in this order. boot is the burst; run (low until T_BOOT's hand-over)
+# selects, for the logic's REF and FB inputs, the burst while low and the buffered REF and FB (through adc bridges)
+# once high; rst_n, we and cfg0..cfg15 (cfg_bits' order) enter the logic directly.
+STIM = ["boot", "run", "rst_n", "we"] + [f"cfg{i}" for i in range(16)]
+# the select: d_lut's output for the input word boot + 2 run + 4 clk (d_lut indexes its table by its inputs, the
+# first the least significant bit: a deck of the eight input states, ngspice 45, 2026-12-25): boot | (run & clk).
+# Its 1 ps (d_lut's least delay) comes after the adc bridge's 1 ps.
+SEL_TABLE = "".join(str((i & 1) | ((i >> 1) & (i >> 2) & 1)) for i in range(8))
+
+
+def logic_stimulus(cfg, boot_edges, boot_period, t_boot):
+    """The d_source vector file of the logic's stimulus (STIM's columns): rst_n low from T_RST_FALL to T_RST_RISE,
+    we high from T_WE, cfg the bits of cfg_bits throughout, boot_edges pulses on boot (rising at BOOT_START + k
+    boot_period, falling half a period later), each of those edges EDGE_LAG late; run high from t_boot on, which
+    must follow the last pulse."""
+    if len(cfg) != 16 or any(b not in (0, 1) for b in cfg):
+        raise SimError(f"configuration {cfg!r}: 16 bits needed")
+    last_fall = BOOT_START + (boot_edges - 0.5) * boot_period + EDGE_LAG
+    if not (boot_edges >= 1 and boot_period > 0 and t_boot > last_fall and T_WE < BOOT_START):
+        raise SimError(f"boot burst of {boot_edges} edges at {boot_period!r} s does not end before {t_boot!r} s")
+    state = {"boot": 0, "run": 0, "rst_n": 1, "we": 0, **{f"cfg{i}": b for i, b in enumerate(cfg)}}
+    edges = [(T_RST_FALL, {"rst_n": 0}), (T_RST_RISE, {"rst_n": 1}), (T_WE, {"we": 1})]
+    for k in range(boot_edges):
+        edges += [(BOOT_START + k * boot_period, {"boot": 1}), (BOOT_START + (k + 0.5) * boot_period, {"boot": 0})]
+    events = [(0.0, {})] + [(t + EDGE_LAG, change) for t, change in edges] + [(t_boot, {"run": 1})]
+    if not events[1][0] > D_SOURCE_AHEAD:
+        raise SimError(f"the stimulus' first edge at {events[1][0]!r} s: d_source needs it after {D_SOURCE_AHEAD} s")
+    lines = ["* " + " ".join(["time"] + STIM)]
+    for t, change in events:
+        state.update(change)
+        lines.append(f"{t:.9e} " + " ".join(f"{state[c]}s" for c in STIM))
+    return "\n".join(lines) + "\n"
+
+
+def read_stimulus(text):
+    """A logic_stimulus file read back: (times, {column: levels}) as arrays. Raises SimError on a garbled file (a
+    row of the wrong width, a level other than 0s or 1s, a time not after the one before, no rows)."""
+    times, rows = [], []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != len(STIM) + 1:
+            raise SimError(f"stimulus row {line!r}: {len(STIM) + 1} words expected")
+        try:
+            t = float(words[0])
+        except ValueError as exc:
+            raise SimError(f"stimulus row {line!r}: no time") from exc
+        if not math.isfinite(t) or (times and t <= times[-1]) or t < 0:
+            raise SimError(f"stimulus row {line!r}: its time is not after the row before")
+        if any(w not in ("0s", "1s") for w in words[1:]):
+            raise SimError(f"stimulus row {line!r}: levels 0s or 1s expected")
+        times.append(t)
+        rows.append([int(w[0]) for w in words[1:]])
+    if not times or times[0] != 0:
+        raise SimError("stimulus: no row at time 0")
+    if len(times) > 1 and not times[1] > D_SOURCE_AHEAD:
+        raise SimError(f"stimulus: a row at {times[1]} s, where d_source reads only rows after {D_SOURCE_AHEAD} s")
+    levels = np.array(rows)
+    return np.array(times), {c: levels[:, i] for i, c in enumerate(STIM)}
 
 
 def _ring_src(netlist):
@@ -477,6 +547,7 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     off) to reach LOCKED through TRACK's lock windows before the run proper, so the run starts with `lock` high as
     in a loop that has held lock (the refloss bench: REF stopped in LOCKED, RV-10); it must end before t_sw.
     The PFD's LIM (its pulse limit) is the logic's `lock` through a kit buffer, as in the product.
+    The logic's stimulus (logic_stimulus) is written beside the deck, in e["dir"], as <save's stem>_logic.vec.
 
     Saved (wrdata, in this order): v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold)
     v(pre0) v(pre1) v(lock_a) v(lim) v(xcore.up) v(xcore.dn)."""
@@ -485,12 +556,14 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     # of CAL_CYC = 256 REF periods in TRACK: about 540 boot edges (a cosim run of the logic alone, 2026-12-24);
     # 576 leave 36 to spare, and the refloss bench checks that lock is high when REF stops
     boot_edges, boot_period = (576, 0.06e-9) if lock_boot else (BOOT_EDGES, BOOT_PERIOD)
-    t_boot = 0.7e-9 + (boot_edges + 1) * boot_period
+    t_boot = BOOT_START + (boot_edges + 1) * boot_period
     if lock_boot and not t_boot < t_sw:
         raise SimError(f"the lock boot ends at {t_boot:.4g} s, not before t_sw = {t_sw:.4g} s")
     if not COSIM.exists():
         raise SimError(f"{COSIM} is missing: run 'make cosim' first")
     cfg = cfg_bits(n=n, band=band, trim=trim, aid=aid, direct=direct)
+    vec = Path(e["dir"]) / f"{Path(save).stem}_logic.vec"
+    vec.write_text(logic_stimulus(cfg, boot_edges, boot_period, t_boot))
     half = 0.5 / F_REF
     bref = f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : v(refc)"
     if ref_stop is not None:
@@ -508,9 +581,6 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
             raise SimError(f"ref_stop at {t_hold!r} s is not 1 ns after t_sw and inside the clock's "
                            f"{'high' if level else 'low'} part: REF would stop with a step")
         bref = f"bref refs 0 v = time < {t_sw:.6g} ? v(fb) : time < {t_hold:.6g} ? v(refc) : {vdd * level:.6g}"
-    boot = " ".join(f"{0.7e-9 + k * boot_period:.6g} 0 {0.7e-9 + k * boot_period + 20e-12:.6g} {vdd} "
-                    f"{0.7e-9 + (k + 0.5) * boot_period:.6g} {vdd} {0.7e-9 + (k + 0.5) * boot_period + 20e-12:.6g} 0"
-                    for k in range(boot_edges))
     lines = [f"* whole PLL, N = {n}, band {band}, trim {trim}, aid {int(bool(aid))}, direct {int(bool(direct))}",
              e["header"], e["netlist"],
              f".include {STDCELLS}",
@@ -524,26 +594,23 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
              f"vrefc refc 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p {half - 50e-12:.6g} {2 * half:.6g})",
              bref,
              "xrefbuf ref refs vddd 0 sg13g2_buf_2",
-             "* the logic: pll_ctrl as a d_cosim model, entered through adc bridges, left through kit buffers;",
-             "* its REF and FB inputs get the boot burst first, then the buffered REF and FB",
+             "* the logic: pll_ctrl as a d_cosim model, left through kit buffers. Its stimulus is digital: reset",
+             "* (a falling edge at 0.11 ns: its flops start at 0, so reset needs an edge), the host's write strobe",
+             "* at 0.51 ns (N, band, trim and the mode), the boot burst, and run, which hands its REF and FB inputs",
+             "* from the burst to the buffered REF and FB (through adc bridges)",
              "xfbbuf fbb fb vddd 0 sg13g2_buf_1",
-             f"vboot boot 0 pwl(0 0 {boot} {t_boot:.6g} 0)",
-             f"blref refl 0 v = time < {t_boot:.6g} ? v(boot) : v(ref)",
-             f"blfb fbl 0 v = time < {t_boot:.6g} ? v(boot) : v(fbb)",
-             "* reset: a falling edge at 0.1 ns resets the logic (its flops start at 0, so reset needs an edge);",
-             "* then the host's write strobe at 0.5 ns loads N, band, trim and the mode",
-             f"vrst rsts 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
-             f"vwe wes 0 pwl(0 0 0.5n 0 0.52n {vdd})"]
-    din = ["refl", "fbl", "rsts", "wes"]
-    for i, v in enumerate(cfg):
-        lines.append(f"vcfg{i} cfg{i} 0 {vdd * v}")
-        din.append(f"cfg{i}")
+             f"astim [{' '.join(STIM)}] stim",
+             f".model stim d_source(input_file=\"{vec}\")",
+             "aadc [ref fbb] [ref_q fbb_q] adcb",
+             f".model adcb adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1e-12 fall_delay=1e-12)",
+             "aselref [boot run ref_q] refl sel   $ boot | (run & ref_q)",
+             "aselfb [boot run fbb_q] fbl sel     $ boot | (run & fbb_q)",
+             f".model sel d_lut(table_values=\"{SEL_TABLE}\" rise_delay=1e-12 fall_delay=1e-12)"]
+    din = ["refl", "fbl"] + STIM[2:]
     if len(din) != 20 or len(DOUT) != 21:
         raise SimError(f"cosim vectors of {len(din)} and {len(DOUT)} bits, 20 and 21 expected")
     lines += [
-        f"aadc [{' '.join(din)}] [{' '.join(d + '_q' for d in din)}] adcb",
-        f".model adcb adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1e-12 fall_delay=1e-12)",
-        f"actrl [{' '.join(d + '_q' for d in din)}] [{' '.join(d + '_d' for d in DOUT)}] ctrl",
+        f"actrl [{' '.join(din)}] [{' '.join(d + '_d' for d in DOUT)}] ctrl",
         f".model ctrl d_cosim(simulation=\"{COSIM}\")",
         f"adac [{' '.join(d + '_d' for d in DOUT)}] [{' '.join(d + '_a' for d in DOUT)}] dacb",
         f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)"]
@@ -575,21 +642,35 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
     return "\n".join(lines) + "\n"
 
 
-def fb_timing(e, **deck):
-    """(t_sw, t_fb): a probe of 100 ns with REF copying FB throughout gives FB's edges; t_fb is the first FB
-    rising edge after 40 ns whose predecessor is also there (the divider is out of its power-up states), t_sw
-    12 ns after that predecessor (FB is high for 10 ns at N = 16, divider bench: REF and FB both low there).
+PROBE_AFTER = 40e-9     # fb_timing: FB's edges from here on are out of the divider's power-up states
+PROBE_STOP = 100e-9     # fb_timing's probe, for a start off the lock point (FB's period unknown)
+# fb_timing's probe for a start at the lock point (the locked and refloss benches): FB's period there read 20.05 ns
+# (the refloss bench's probe, tt, 2026-12-25), so FB's first rise after PROBE_AFTER and the next one come before
+# PROBE_AFTER + 2 REF periods and 0.1 ns; 2.1 periods leave FB's period 5% to run long. A probe too short for them
+# fails (no settled pair), never reads a wrong one.
+PROBE_STOP_LOCKED = PROBE_AFTER + 2.1 / F_REF
+
+
+def fb_timing(e, probe_stop=PROBE_STOP, **deck):
+    """(t_sw, t_fb): a probe to probe_stop with REF copying FB throughout gives FB's edges; t_fb is the first FB
+    rising edge after PROBE_AFTER whose predecessor is also there (the divider is out of its power-up states),
+    t_sw 12 ns after that predecessor (FB is high for 10 ns at N = 16, divider bench: REF and FB both low there).
     Up to the clock's first edge the probe and a run with the same `deck` (core_deck's configuration) are the
     same circuit from the same start, so a run whose clock's first edge comes at t_fb - phase starts `phase` off.
+    The probe's time steps do not depend on its length (ngspice's first and largest steps come from the 25 ps
+    step while the probe spans 50 of them): the refloss bench's probe at tt, run to 82 and to 100 ns, took the
+    same time points and values up to 81.99 ns and gave the same t_sw and t_fb to the last bit (2026-12-25).
     """
     import pllmeas as pm
-    probe = core_deck(e, ref_delay=1.0, t_stop=100e-9, save="probe.txt", t_sw=1.0, **deck)
+    if not probe_stop > PROBE_AFTER:
+        raise SimError(f"probe to {probe_stop!r} s: it must run past {PROBE_AFTER:.3g} s")
+    probe = core_deck(e, ref_delay=1.0, t_stop=probe_stop, save="probe.txt", t_sw=1.0, **deck)
     run(probe, "probe", e["dir"], minutes=10)
     t, vecs = pm.read_wrdata(e["dir"] / "probe.txt", 8)
     fb = pm.crossings(t, vecs[1], e["vdd"] / 2, "rise")
-    late = [k for k in range(len(fb) - 1) if fb[k] >= 40e-9]
+    late = [k for k in range(len(fb) - 1) if fb[k] >= PROBE_AFTER]
     if not late:
-        raise SimError(f"probe: FB edges {fb} give no settled pair after 40 ns")
+        raise SimError(f"probe: FB edges {fb} give no settled pair after {PROBE_AFTER * 1e9:.0f} ns")
     k = late[0]
     return fb[k] + 12e-9, fb[k + 1]
 

@@ -286,7 +286,7 @@ def main():
     print(f"band_f_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"band_f_hi_mhz = {f_hi / 1e6:.2f}")
     deck = dict(n=N, band=band, trim=TRIM, v_vc=v_lock, v_vctrl=v_lock, aid=False, direct=True, lock_boot=True)
-    t_sw, t_fb = pb.fb_timing(e, **deck)
+    t_sw, t_fb = pb.fb_timing(e, probe_stop=pb.PROBE_STOP_LOCKED, **deck)
     cfg = {"deck": deck, "t_fb": t_fb}
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda lv: one_run(e, cfg, t_sw, lv), (0, 1)))

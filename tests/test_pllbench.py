@@ -205,13 +205,21 @@ def test_core_deck_wires_pll_core_by_its_ports(tmp_path, monkeypatch):
     nodes = dict(zip(ports, inst[1:-1]))
     assert nodes["HOLD"] == "hold" and nodes["PRE1"] == "pre1" and nodes["FCUP"] == "fcup"
     assert nodes["VDD"] == "vdd" and nodes["VSS"] == "0" and nodes["VCTRL"] == "vctrl"
-    # the logic's vectors: 20 in, 21 out, in the cosim's order; the configuration sources carry cfg_bits
+    # the logic's vectors: 20 in, 21 out, in the cosim's order: REF and FB from the selects, then the digital
+    # source's reset, write and configuration lines, which carry cfg_bits
     ctrl = next(line for line in deck.splitlines() if line.startswith("actrl "))
     din, dout = re.findall(r"\[([^\]]*)\]", ctrl)
-    assert din.split()[:4] == ["refl_q", "fbl_q", "rsts_q", "wes_q"] and len(din.split()) == 20
+    assert din.split()[:4] == ["refl", "fbl", "rst_n", "we"] and len(din.split()) == 20
+    assert din.split()[4:] == [f"cfg{i}" for i in range(16)]
     assert len(dout.split()) == 21 and dout.split()[4] == "hold_d"
-    levels = [float(re.search(rf"^vcfg{i} cfg{i} 0 (\S+)$", deck, re.M).group(1)) for i in range(16)]
-    assert [round(v / 1.2) for v in levels] == pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True)
+    stim = next(line for line in deck.splitlines() if line.startswith("astim "))
+    assert re.findall(r"\[([^\]]*)\]", stim)[0].split() == pb.STIM
+    _, cols = pb.read_stimulus((tmp_path / "x_logic.vec").read_text())
+    assert [int(cols[f"cfg{i}"][-1]) for i in range(16)] == pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True)
+    # REF and FB reach the logic through adc bridges and the selects; no analog source carries logic stimulus
+    assert "aadc [ref fbb] [ref_q fbb_q] adcb" in deck
+    assert "aselref [boot run ref_q] refl sel" in deck and "aselfb [boot run fbb_q] fbl sel" in deck
+    assert not re.search(r"^(vboot|blref|blfb|vrst|vwe|vcfg)", deck, re.M)
     # HOLD reaches the core through a kit buffer; the status lines do not drive the core
     assert "xholdbuf hold hold_a vddd 0 sg13g2_buf_1" in deck
     assert "xlockbuf" not in deck
@@ -223,6 +231,12 @@ def test_core_deck_wires_pll_core_by_its_ports(tmp_path, monkeypatch):
     assert wr.split()[-4:] == ["v(lock_a)", "v(lim)", "v(xcore.up)", "v(xcore.dn)"]
 
 
+def edges(times, levels):
+    """(rises, falls) of one stimulus column."""
+    d = np.diff(levels)
+    return list(times[1:][d > 0]), list(times[1:][d < 0])
+
+
 def test_core_deck_lock_boot_runs_the_logic_to_lock_before_t_sw(tmp_path, monkeypatch):
     fake = tmp_path / "cosim.so"
     fake.write_text("")
@@ -231,14 +245,24 @@ def test_core_deck_lock_boot_runs_the_logic_to_lock_before_t_sw(tmp_path, monkey
               aid=False, direct=True, t_sw=52e-9)
 
     def boot(deck):
-        line = next(ln for ln in deck.splitlines() if ln.startswith("vboot "))
-        pts = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()]
-        rises = [t for (t, v), (_, v0) in zip(zip(pts[2::2], pts[3::2]), zip(pts[0::2], pts[1::2])) if v > v0]
-        t_end = float(re.search(r"blref refl 0 v = time < (\S+) \?", deck).group(1))
-        return rises, t_end
-    rises, t_end = boot(pb.core_deck(fake_env(tmp_path), **kw))
+        path = re.search(r'^\.model stim d_source\(input_file="([^"]+)"\)$', deck, re.M).group(1)
+        assert path == str(tmp_path / "x_logic.vec")
+        t, cols = pb.read_stimulus(Path(path).read_text())
+        rises, falls = edges(t, cols["boot"])
+        run_rises, run_falls = edges(t, cols["run"])
+        assert len(falls) == len(rises) and np.all(np.array(falls) > np.array(rises)) and not run_falls
+        assert len(run_rises) == 1 and run_rises[0] > falls[-1]          # the hand-over after the burst
+        return rises, falls, run_rises[0], t, cols
+    rises, falls, t_end, t, cols = boot(pb.core_deck(fake_env(tmp_path), **kw))
     assert len(rises) == pb.BOOT_EDGES and t_end == pytest.approx(pb.T_BOOT)
-    rises, t_end = boot(pb.core_deck(fake_env(tmp_path), lock_boot=True, **kw))
+    assert rises[0] == pytest.approx(0.71e-9) and np.diff(rises) == pytest.approx(0.25e-9, rel=1e-9)
+    assert np.array(falls) - np.array(rises) == pytest.approx(0.125e-9, rel=1e-9)
+    # reset low from 0.11 to 0.31 ns, the write strobe rising at 0.51 ns and staying high, all before the burst,
+    # each after d_source's look-ahead of 0.1 ns
+    assert edges(t, cols["rst_n"]) == ([pytest.approx(0.31e-9)], [pytest.approx(0.11e-9)]) and cols["rst_n"][0] == 1
+    assert edges(t, cols["we"]) == ([pytest.approx(0.51e-9)], []) and cols["we"][0] == 0
+    assert t[1] > pb.D_SOURCE_AHEAD
+    rises, falls, t_end, _, _ = boot(pb.core_deck(fake_env(tmp_path), lock_boot=True, **kw))
     # two windows of 256 REF periods and the write's own periods: 576 edges, 0.06 ns apart, over by 35.3 ns
     assert len(rises) == 576 and np.diff(rises) == pytest.approx(0.06e-9, rel=1e-3)
     assert t_end == pytest.approx(0.7e-9 + 577 * 0.06e-9) and t_end < kw["t_sw"]
@@ -247,11 +271,96 @@ def test_core_deck_lock_boot_runs_the_logic_to_lock_before_t_sw(tmp_path, monkey
         pb.core_deck(fake_env(tmp_path), lock_boot=True, **kw)
 
 
+def test_select_table_is_boot_or_run_and_clock():
+    # d_lut's word is boot + 2 run + 4 clk: the burst alone before the hand-over, the clock alone after it
+    table = pb.SEL_TABLE
+    assert table == "01010111"
+    word = lambda boot, run, clk: int(table[boot + 2 * run + 4 * clk])  # noqa: E731
+    assert word(1, 0, 0) == 1 and word(0, 0, 1) == 0              # before: the burst passes, the clock does not
+    assert word(0, 1, 1) == 1 and word(0, 1, 0) == 0              # after: the clock passes
+
+
+def test_logic_stimulus_refuses_a_burst_past_the_hand_over_and_a_bad_configuration():
+    cfg = pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True)
+    pb.read_stimulus(pb.logic_stimulus(cfg, 12, 0.25e-9, pb.T_BOOT))
+    with pytest.raises(pb.SimError):                      # the hand-over before the last pulse's fall
+        pb.logic_stimulus(cfg, 12, 0.25e-9, 0.7e-9 + 11.5 * 0.25e-9)
+    with pytest.raises(pb.SimError):
+        pb.logic_stimulus(cfg[:-1], 12, 0.25e-9, pb.T_BOOT)
+    with pytest.raises(pb.SimError):
+        pb.logic_stimulus(cfg[:-1] + [2], 12, 0.25e-9, pb.T_BOOT)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda rows: rows[:2] + [rows[2].replace("1s", "1x", 1)] + rows[3:],            # a level ngspice cannot read
+    lambda rows: rows[:2] + [rows[2].rsplit(" ", 1)[0]] + rows[3:],                 # a column missing
+    lambda rows: rows[:2] + [rows[3], rows[2]] + rows[4:],                          # two rows swapped in time
+    lambda rows: rows[:1] + rows[2:],                                               # no row at time 0
+    lambda rows: rows[:1],                                                          # no rows at all
+    lambda rows: rows[:2] + ["1e-x " + rows[2].split(" ", 1)[1]] + rows[3:],        # a time unreadable
+    lambda rows: rows[:2] + ["1e-10 " + rows[2].split(" ", 1)[1]] + rows[3:],       # d_source would stall on it
+])
+def test_read_stimulus_refuses_a_garbled_file(garble):
+    rows = pb.logic_stimulus(pb.cfg_bits(n=16, band=5, trim=4, aid=False, direct=True), 12, 0.25e-9,
+                             pb.T_BOOT).splitlines()
+    with pytest.raises(pb.SimError):
+        pb.read_stimulus("\n".join(garble(rows)) + "\n")
+
+
+def test_run_fails_when_the_digital_source_cannot_read_its_file(tmp_path, monkeypatch):
+    # d_source prints its error and runs on with every line at 0, exiting 0: the run must fail all the same
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'ERROR **'\necho ' D_SOURCE: source.in file was not read successfully. '\n"
+                    "exit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(pb.SimError):
+        pb.run("* deck\n.end\n", "t", tmp_path)
+
+
 def test_core_deck_refuses_without_the_cosim(tmp_path, monkeypatch):
     monkeypatch.setattr(pb, "COSIM", tmp_path / "absent.so")
     with pytest.raises(pb.SimError, match="make cosim"):
         pb.core_deck(fake_env(tmp_path), n=16, band=5, trim=4, v_vc=0.5, v_vctrl=0.5, ref_delay=60e-9,
                      t_stop=300e-9, save="x.txt")
+
+
+def fake_probe(tmp_path, monkeypatch, fb_rises, t_end):
+    """fb_timing against a stand-in ngspice run: FB (vector 2 of 8) a 10 ns pulse from each of fb_rises, sampled
+    every 50 ps to t_end; returns the probe's stop time as core_deck was asked for it."""
+    fake = tmp_path / "cosim.so"
+    fake.write_text("")
+    monkeypatch.setattr(pb, "COSIM", fake)
+    asked = {}
+
+    def run(deck, name, folder, minutes=30):
+        asked["stop"] = float(re.search(r"^tran 25p (\S+)$", deck, re.M).group(1))
+        t = np.arange(0, t_end + 1e-15, 50e-12)
+        fb = sum(((t >= r) & (t < r + 10e-9)) * 1.2 for r in fb_rises)
+        cols = [[t, fb if k == 1 else np.zeros_like(t)] for k in range(8)]
+        np.savetxt(folder / "probe.txt", np.column_stack([c for pair in cols for c in pair]))
+        return "", 0.0
+    monkeypatch.setattr(pb, "run", run)
+    return asked
+
+
+def test_fb_timing_takes_the_first_pair_after_40_ns_and_fails_on_a_probe_too_short(tmp_path, monkeypatch):
+    deck = dict(n=16, band=1, trim=4, v_vc=0.63, v_vctrl=0.63, aid=False, direct=True)
+    rises = [3.4e-9, 23.45e-9, 43.5e-9, 63.55e-9]
+    asked = fake_probe(tmp_path, monkeypatch, rises, pb.PROBE_STOP_LOCKED)
+    t_sw, t_fb = pb.fb_timing(fake_env(tmp_path), probe_stop=pb.PROBE_STOP_LOCKED, **deck)
+    assert asked["stop"] == pytest.approx(82e-9)                     # 40 ns and 2.1 REF periods
+    assert t_fb == pytest.approx(63.55e-9, abs=60e-12) and t_sw == pytest.approx(55.5e-9, abs=60e-12)
+    asked = fake_probe(tmp_path, monkeypatch, rises + [83.6e-9], 100e-9)
+    assert pb.fb_timing(fake_env(tmp_path), **deck)[1] == pytest.approx(63.55e-9, abs=60e-12)
+    assert asked["stop"] == pytest.approx(100e-9)                    # off the lock point: the long probe
+    # FB 10% slow and a rise just before 40 ns: the pair's second rise lies past the short probe, which fails
+    # rather than read a wrong pair
+    fake_probe(tmp_path, monkeypatch, [17.9e-9, 39.9e-9, 61.9e-9, 83.9e-9], pb.PROBE_STOP_LOCKED)
+    with pytest.raises(pb.SimError, match="no settled pair"):
+        pb.fb_timing(fake_env(tmp_path), probe_stop=pb.PROBE_STOP_LOCKED, **deck)
+    with pytest.raises(pb.SimError):
+        pb.fb_timing(fake_env(tmp_path), probe_stop=30e-9, **deck)
 
 
 def test_ref_delay_for_leads_or_lags():

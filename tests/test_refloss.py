@@ -149,7 +149,7 @@ def test_core_deck_stops_ref_only_when_asked(tmp_path, monkeypatch):
     fake = tmp_path / "pll_ctrl_cosim.so"     # the deck names the cosim model; no build is needed to write it
     fake.write_bytes(b"")
     monkeypatch.setattr(pb, "COSIM", fake)
-    e = {"header": "* h", "netlist": "* n", "vdd": VDD}
+    e = {"header": "* h", "netlist": "* n", "vdd": VDD, "dir": tmp_path}
     kw = dict(n=16, band=2, trim=4, v_vc=0.67, v_vctrl=0.67, ref_delay=63e-9, t_stop=400e-9, save="x.txt",
               aid=False, direct=True, t_sw=55e-9)
     brefs = lambda deck: [ln for ln in deck.splitlines() if ln.startswith("bref ")]  # noqa: E731
