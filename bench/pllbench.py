@@ -208,6 +208,78 @@ def settled_reading(nums, width=settle.WIDTH, bound=settle.BOUND_PCT):
     return {"f": f, "settle_pct": pct, "runs": int(runs), "spc": spc}
 
 
+# A point's record (band_freqs with records): every rise of PH in the point's last run, so that a later deck can
+# take the reading that a run of the same point to an earlier stop would give. The transient from the operating point
+# does not depend on its stop time (the same first and largest steps; DC sources alone), so a run to t holds the
+# same rises up to t as the longer run: band 1 at 0.575 V read by the search to 42 ns and by the lock deck to 29.4 ns
+# gave the same periods to the echo's six digits, and the lock decks that took their VMID point from the search's
+# record read v_lock and Kvco as before to 1e-15 (pump bench, tt nominal and samples 1 and 2, `signoff sim` runs of
+# 2026-12-25).
+
+def _record_lines(band, v):
+    """Control lines after a point's settled_point: each rise of PH in its last run counted by settled_point (nr),
+    echoed as 'frec <band> <v> k dt' (k from 1, dt the rise's time for k = 1 and the period since the rise before
+    it after), then 'frecend <band> <v> nr tend' with the run's end."""
+    return ["let kz = 1", "let rzp = 0",
+            "while kz le nr",
+            f"  meas tran rz when v(ph)={PH_RISE} rise=$&kz",
+            "  let dz = rz - rzp",
+            f'  echo "frec {band} {v} $&kz $&dz"',
+            "  let rzp = rz", "  let kz = kz + 1", "end",
+            "let tend = time[length(time) - 1]",
+            f'echo "frecend {band} {v} $&nr $&tend"']
+
+
+class Record:
+    """A point's rises (s, ascending) over a run that ended at t_end: band, VCTRL v, rises, t_end."""
+
+    def __init__(self, band, v, rises, t_end):
+        r = np.asarray(rises, dtype=float)
+        if r.ndim != 1 or r.size < 1 or not np.all(np.isfinite(r)) or not r[0] > 0 or np.any(np.diff(r) <= 0):
+            raise ValueError(f"band {band} at {v} V: rises {rises!r} are not positive and ascending")
+        if not (math.isfinite(t_end) and t_end >= r[-1]):
+            raise ValueError(f"band {band} at {v} V: the run's end {t_end!r} lies before its last rise")
+        self.band, self.v, self.rises, self.t_end = band, v, r, float(t_end)
+
+
+def parse_record(log, band, v):
+    """The Record of a point from its 'frec <band> <v> k dt' rows and its 'frecend <band> <v> nr tend' row
+    (_record_lines). Rows missing, out of order, not as many as counted, or a period not positive: ValueError."""
+    def mine(key):
+        return [r[2:] for r in values(log, key) if len(r) >= 2 and r[0] == band and abs(r[1] - v) < 1e-9]
+    rows, ends = mine("frec"), mine("frecend")
+    if len(ends) != 1 or len(ends[0]) != 2:
+        raise ValueError(f"band {band} at {v} V: {len(ends)} record end rows, one of two numbers needed")
+    nr, t_end = ends[0]
+    if any(len(r) != 2 for r in rows) or [r[0] for r in rows] != [float(k) for k in range(1, len(rows) + 1)]:
+        raise ValueError(f"band {band} at {v} V: record rows out of order or garbled")
+    if len(rows) != nr or nr < 1:
+        raise ValueError(f"band {band} at {v} V: {len(rows)} record rows for {nr:g} rises counted")
+    dts = np.array([r[1] for r in rows])
+    if not np.all(dts > 0):
+        raise ValueError(f"band {band} at {v} V: a rise or period not positive in its record")
+    return Record(band, v, np.cumsum(dts), t_end)
+
+
+def record_window(rec, t_stop, width=settle.WIDTH, bound=settle.BOUND_PCT):
+    """The reading that a run of rec's point stopped at t_stop would give (settled_point: the last 2 width + 1
+    rises up to t_stop), or None where that run would have run again (fewer rises, or the settle figure past
+    RERUN_SHARE of the bound) or where the record ends before t_stop. A dict of f, settle_pct and n, the count of
+    rises up to t_stop."""
+    if not (isinstance(rec, Record) and math.isfinite(t_stop) and t_stop > 0):
+        raise ValueError(f"record {rec!r} or stop {t_stop!r} not usable")
+    n = int(np.searchsorted(rec.rises, t_stop, side="right"))
+    if t_stop > rec.t_end or n < 2 * width + 1:
+        return None
+    r = rec.rises[n - 2 * width - 1:n]
+    t0, t1, t2 = r[0], r[width], r[-1]
+    pct = 100.0 * ((t1 - t0) / (t2 - t1) - 1.0)
+    if abs(pct) > RERUN_SHARE * bound:
+        return None
+    f, pct = settle.settled(r, width, bound)
+    return {"f": f, "settle_pct": pct, "n": n}
+
+
 CHAR_SETTLE = 12e-9    # char_deck: the start before its two windows. From one ring node held low (RING_KICK) the
                        # ring settles quickly: 5-period windows agree within 0.05% from 4-6 ns and 0.025% from 9-10 ns
                        # on (band 0, 0.35-0.80 V, tt, 20 ps steps; slow at 50 ps: 8-9 and 9-14 ns); the lock point's
@@ -215,14 +287,23 @@ CHAR_SETTLE = 12e-9    # char_deck: the start before its two windows. From one r
 CHAR_PER0 = 2.5e-9     # char_deck's first period guess where none is given: 400 MHz, below every band it reads
 
 
-def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None):
+def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, record=False, mid=None):
     """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; PH's rises
     read by settled_point over the last 2 settle.WIDTH + 1 of a run of t_settle and 2 WIDTH + 2 periods (per0, a
     guess at or above the first point's period; each next point from the period read). The print step is 20 ps;
-    tmax, the largest time step (default: ngspice's, the 20 ps print step); COARSE_TMAX is coarser."""
+    tmax, the largest time step (default: ngspice's, the 20 ps print step); COARSE_TMAX is coarser.
+    record: each point's rises are echoed too ('frec <band> <v> k dt' rows, _record_lines).
+    mid: a Record of this band at one of vctrls, from a run with the same tmax, not the first point: that point is
+    not run where the record holds the reading its run would give (its stop from the period read before it, at
+    most RERUN_SHARE of the bound between its windows, as settled_point's first run); the deck echoes
+    'fmid <band> <v> ok n tstop' (ok 1: the record's first n rises give the reading and the next point's period;
+    ok 0: the point was run as any other)."""
     vdd = e["vdd"]
     b = bits(band, 4)
     n = 2 * settle.WIDTH
+    if mid is not None:
+        if not isinstance(mid, Record) or mid.band != band or not any(abs(mid.v - v) < 1e-9 for v in vctrls[1:]):
+            raise SimError(f"band {band}: a record {mid!r} of another band or point, or of the first point")
     lines = [f"* oscillator path, band {band}", e["header"], e["netlist"],
              "vdd vdd 0 {vdd}", "vctl vctrl 0 0.5",
              "xbias ib_vi ib_cp vlo vmid vhi vdd 0 pll_bias",
@@ -247,36 +328,70 @@ def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None):
     ctl = [".control", "set num_threads=1", "option method=trap", "option rshunt=1e12",
            "* vectors that outlive the runs live in the const plot, so they are made before the first run",
            f"let per = {per0:.4g}", "let tstop = 0"]
+    if mid is not None:
+        ctl += ["compose mrec values " + " ".join(repr(float(t)) for t in mid.rises)]
     tran = "tran 20p $&tstop" + (f" 0 {tmax}" if tmax else "")
     for v in vctrls:
-        ctl += [f"alter vctl dc={v}", f"let tstop = {t_settle:.4g} + {n + 2}*per",
-                *settled_point(tran, f"fchar {band} {v}", f"{step_s:.4g}"),
-                "let vlotap = v(vlo)[0]",
-                'echo "vlotap $&vlotap"',
-                f"if nr ge {n + 1}", f"  let per = (sr{n} - sr{settle.WIDTH})/{settle.WIDTH}", "end"]
+        point = [f"alter vctl dc={v}", f"let tstop = {t_settle:.4g} + {n + 2}*per",
+                 *settled_point(tran, f"fchar {band} {v}", f"{step_s:.4g}"),
+                 *(_record_lines(band, v) if record else [])]
+        per_read = [f"if nr ge {n + 1}", f"  let per = (sr{n} - sr{settle.WIDTH})/{settle.WIDTH}", "end"]
+        if mid is not None and abs(mid.v - v) < 1e-9:
+            w = settle.WIDTH
+            ctl += [f"let tstop = {t_settle:.4g} + {n + 2}*per",
+                    "let nm = floor(mean(mrec le tstop)*length(mrec) + 0.5)", "let mok = 0",
+                    f"if nm ge {n + 1}", f"  if tstop le {float(mid.t_end)!r}",
+                    f"    let mpct = 100*((mrec[nm-{w + 1}] - mrec[nm-{n + 1}])/(mrec[nm-1] - mrec[nm-{w + 1}]) - 1)",
+                    f"    let mok = abs(mpct) le {RERUN_SHARE * settle.BOUND_PCT:.6g}", "  end", "end",
+                    f'echo "fmid {band} {v} $&mok $&nm $&tstop"',
+                    "if mok gt 0", f"  let per = (mrec[nm-1] - mrec[nm-{w + 1}])/{w}", "else",
+                    *("  " + ln for ln in point + per_read), "end",
+                    "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"']
+            continue
+        ctl += [*point, "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"', *per_read]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 
 def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, settle_out=None,
-               t_settle=CHAR_SETTLE):
+               t_settle=CHAR_SETTLE, records=None, mid=None):
     """The band's frequency at each VCTRL (oscillator path, settled readings); with_vlo: also the bias block's VLO
     tap (V, at the operating point of the first run). tmax, per0 and t_settle as char_deck's. settle_out: a list to
-    which each point's settle figure (%) is appended. A point not settled within the bound after its rerun, or not
-    read, fails."""
-    log, _ = run(char_deck(e, band, vctrls, t_settle=t_settle, per0=per0, tmax=tmax), f"char_{tag}_b{band}",
-                 e["dir"], minutes=5)
+    which each point's settle figure (%) is appended. records: a dict to which each point's Record is added, keyed
+    (band, v). mid: char_deck's, a point's Record read before, whose reading (record_window) the deck takes in
+    place of a run where it holds it. A point not settled within the bound after its rerun, or not read, fails."""
+    log, _ = run(char_deck(e, band, vctrls, t_settle=t_settle, per0=per0, tmax=tmax, record=records is not None,
+                           mid=mid), f"char_{tag}_b{band}", e["dir"], minutes=5)
     rows = values(log, "fchar")
-    if len(rows) != len(vctrls):
-        raise SimError(f"band {band}: {len(rows)} frequencies for {len(vctrls)} points")
-    freqs = []
-    for v, row in zip(vctrls, rows):
+    from_record = None
+    if mid is not None:
+        fm = values(log, "fmid")
+        if len(fm) != 1 or len(fm[0]) != 5 or fm[0][0] != band or abs(fm[0][1] - mid.v) > 1e-9 \
+                or fm[0][2] not in (0, 1):
+            raise SimError(f"band {band}: the record's point {mid.v} V was not decided ({fm})")
+        ok, nm, t_stop = fm[0][2:]
+        if ok:
+            w = record_window(mid, t_stop)
+            if w is None or w["n"] != nm:
+                raise SimError(f"band {band} at {mid.v} V: the deck read the record's first {nm:g} rises up to "
+                               f"{t_stop:.6g} s, here {w and w['n']} (a rounding at the window's edge)")
+            from_record = w
+    want = [v for v in vctrls if from_record is None or abs(v - mid.v) > 1e-9]
+    if len(rows) != len(want):
+        raise SimError(f"band {band}: {len(rows)} frequencies for {len(want)} points")
+    readings = {}
+    for v, row in zip(want, rows):
         if len(row) < 2 or row[0] != band or abs(row[1] - v) > 1e-9:
             raise SimError(f"band {band}: row {row} where band {band} at {v} V expected")
         try:
-            r = settled_reading(row[2:])
+            readings[v] = settled_reading(row[2:])
+            if records is not None:
+                records[(band, v)] = parse_record(log, band, v)
         except ValueError as exc:
             raise SimError(f"band {band} at {v} V: {exc}") from exc
+    freqs = []
+    for v in vctrls:
+        r = readings.get(v, from_record)
         freqs.append(r["f"])
         if settle_out is not None:
             settle_out.append(r["settle_pct"])
@@ -295,28 +410,35 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, 
 # CHAR_PER0 ran too short at slow (seeds 1-3) and ran again twice as long. The ring's 5-period windows agree within
 # 0.05% from 4-6 ns (CHAR_SETTLE) and each quick reading passes the same settle bound, so a quick and a full reading
 # differ by well under QUICK_MARGIN; the 48 search readings of tt, slow and fast, nominal and seeds 1-3, lay 0.585%
-# (tt seed 1, band 1) or more from the target.
+# (tt seed 1, band 1) or more from the target. lock_point has the last trial (bit 0: the lock band or the next
+# one) read in full from its own period guess instead, so that the lock deck takes that band's VMID point from it.
 QUICK_SETTLE = 6e-9
 QUICK_MARGIN = 0.002
 
 
-def find_lock_band(e, f_target, tmax=None, settle_out=None, quick=False):
+def find_lock_band(e, f_target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None):
     """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID.
     settle_out as band_freqs'. quick: a trial band below one read before is read shorter first (QUICK_SETTLE,
-    QUICK_MARGIN), every reading settled all the same."""
+    QUICK_MARGIN), every reading settled all the same; but the last trial (bit 0), given last_per0, is read in full
+    from that period guess (lock_point's, so that its record holds the lock deck's window at W_MID: that band is
+    always the lock band or the next one). records: band_freqs', filled with each trial's Record at W_MID."""
     band = 0
     periods = {}                   # quick: trial band -> its period read
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
         slower = [p for b, p in periods.items() if b > trial]
         f = None
-        if quick and slower:
+        per0 = CHAR_PER0
+        if quick and bit == 0 and last_per0 is not None:
+            per0 = last_per0
+        elif quick and slower:
             f = band_freqs(e, trial, [W_MID], "search_quick", tmax=tmax, per0=min(slower), settle_out=settle_out,
-                           t_settle=QUICK_SETTLE)[0]
+                           t_settle=QUICK_SETTLE, records=records)[0]
             if abs(f / f_target - 1) < QUICK_MARGIN:
                 f = None
         if f is None:
-            f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, settle_out=settle_out)[0]
+            f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, per0=per0, settle_out=settle_out,
+                           records=records)[0]
         periods[trial] = 1 / f
         if f >= f_target:          # still fast enough with more cap: keep the bit
             band = trial
@@ -363,16 +485,21 @@ def lock_point(e, n, tmax=None, settle_out=None, quick_search=False):
     where a band step is wider than the band's range below VMID: seen at the slow corner with mismatch, the band's
     0.35 V end at 814 MHz), the calibration's count at VLO takes the next slower band, whose lock point lies above
     VMID. The frequency at VLO is read from the fit over W. A target outside the final band's W fails.
+    Each band's W_MID point is the search's where the search read that band (its Record, band_freqs' mid): the
+    reading a run of the lock deck's own would give, taken from the search's longer run of the same point.
     tmax: as char_deck's (COARSE_TMAX where a frequency 0.1% low does no harm). settle_out: a list to which every
     reading's settle figure (%) is appended, the search's too. quick_search: find_lock_band's quick reads."""
     target = n * F_REF
-    band = find_lock_band(e, target, tmax, settle_out, quick=quick_search)
-    pts = [W_LO, W_MID, W_HI]
     per0 = LOCK_PER0 / target
-    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax, per0=per0, settle_out=settle_out)
+    records = {}
+    band = find_lock_band(e, target, tmax, settle_out, quick=quick_search, records=records, last_per0=per0)
+    pts = [W_LO, W_MID, W_HI]
+    freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax, per0=per0, settle_out=settle_out,
+                            mid=records.get((band, W_MID)))
     if next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
         band += 1
-        freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax, per0=per0, settle_out=settle_out)
+        freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax, per0=per0, settle_out=settle_out,
+                           mid=records.get((band, W_MID)))
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))

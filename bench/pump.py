@@ -3,8 +3,9 @@
 At the corner of $SIGNOFF_HEADER (one mismatch sample when signoff runs it with samples), in $SIGNOFF_DIR:
 1. the lock point at N = 16 (pllbench.lock_point: band search and VCTRL on the oscillator path, with the coarser
    time step COARSE_TMAX: frequencies 0.04-0.10% low, the lock point about 1 mV high, against which the pump's
-   figures do not move) and the ring's gain Kvco there: the slope at the lock point of the parabola through the
-   lock band's three points over W (within 0.5% of a two-point run at +-20 mV: tt, 339.4 against 341.0 MHz/V);
+   figures do not move; a band's VMID point taken from the search's run of it where the search read that band)
+   and the ring's gain Kvco there: the slope at the lock point of the parabola through the lock band's three
+   points over W (within 0.5% of a two-point run at +-20 mV: tt, 339.4 against 341.0 MHz/V);
 2. the charge-against-phase sweep at that VCTRL (pumpchar.sweep) in both views of the drawn cells (RV-14,
    bench/views.py): the slower (pre_layout=1, as signoff/pll.toml's netlist gives it) and the faster (pre_layout=0,
    as Magic writes it), two ngspice runs side by side. Each view's spe, spe_signed, slope and dead zone are printed
@@ -27,7 +28,9 @@ crossing reads as the full sweep's), and 5.; it prints the spe, lock and spur li
 the second deck ran) and no slope, dead zone, held currents, IS or T_LIM (the nominal run's rows). A sample's
 crossing outside +-100 ps fails the run, as it would fail the row. A sample's band search reads each trial band
 shorter first (pllbench.find_lock_band's quick reads, settled all the same; a reading within QUICK_MARGIN of the
-target is read again in full, so the band is the full search's).
+target is read again in full, so the band is the full search's), except the last (the lock band or the next one),
+read in full to the lock deck's length so that the lock deck takes its VMID point from that run. The crossing decks
+and the ripple drive the control lines, which do not switch there, with static levels (pumpchar.fixture's levels).
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf

@@ -5,12 +5,15 @@ sweep() (pump_phase, pump_charge, pump_icp, pfd_reset, pfd_delay). Python 3.11 a
 
 Every deck here is built on one fixture, the same devices in the same order: pll_bias, pll_vi, the kit buffers that
 drive REF, FB and the control lines, pll_pfd, pll_cp, pll_fcpump and pll_lf. With signoff's mismatch header each
-instance draws its own sample in order, so every deck of one run sees the same chip.
+instance draws its own sample in order, so every deck of one run sees the same chip. The decks in which no control
+line switches (the crossing decks and the ripple) drive those lines with static levels, each left-out buffer's
+draws made in its place (fixture's levels), so that they too see that chip.
 
 Conventions: phase p > 0 when REF leads FB (FB's edge later, UP the longer pulse); charge > 0 into VCTRL (the
 pump's current through the 0 V meter `vmeter`, from the pump's VCTRL pin into the held or filter node).
 """
 import math
+import re
 
 import numpy as np
 
@@ -149,15 +152,89 @@ def _bits(trim):
     return [(trim >> i) & 1 for i in range(3)]
 
 
-def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0, 0), fc_vc="vc", lim=0):
+# The control lines (HOLD, TRIM0-2, PRE0/1, FCUP, FCDN, LIM) reach the blocks through kit buffers, as the logic drives
+# them; a deck in which they never switch (the crossing decks and the ripple) gives them a static level through
+# LINE_R and a wire's LINE_C instead (as bench/ring.sp its band bits): 36 of the fixture's 243 MOS devices fewer to
+# evaluate at every Newton step, the same DC level on gates that draw no DC current. A mismatch header draws every
+# MOS instance's sample in deck order, and ngspice draws each agauss() on the kit's MOS lines of every .if branch:
+# 24 a MOS device, BUF1_DRAWS = 96 a sg13g2_buf_1 (a resistor of agauss() value read after one instance, and after
+# 0-96 draws of its own, tt mismatch header, ngspice 45, 2026-12-25). Each buffer left out is therefore replaced by a
+# subcircuit that draws as many values and simulates nothing, so that every block after it draws the same sample:
+# the pump's operating point in a crossing deck so built agreed with the buffered deck's to 1e-12 V (tt sample 1).
+# Against the buffered decks (`signoff sim` runs of 2026-12-25): the pump bench's crossings within 0.0003 ps at tt
+# (samples 1 and 2) and 0.022 ps at slow (sample 1; its +25 ps charge 0.7 aC apart), the ripple's A1 within 0.005%;
+# the cp bench's crossings within 0.015 ps (tt, both temperatures and views); a crossing deck 5-23% and the ripple
+# 11-18% less CPU (tt and slow, samples 1 and 2, each deck rerun three times beside the buffered one's).
+LEVEL_LINES = (("hold", "holds"), ("t0", "t0s"), ("t1", "t1s"), ("t2", "t2s"), ("p0", "p0s"), ("p1", "p1s"),
+               ("fcu", "fcus"), ("fcd", "fcds"), ("lim", "lims"))
+LINE_R = "1k"                                       # a static line's source impedance (a driver's, as ring.sp)
+LINE_C = "10f"                                      # and its wire
+BUF1_DRAWS = 96                                     # mismatch draws of one sg13g2_buf_1 (4 MOS x 24)
+_MOS_LIB = re.compile(r"^\s*\.lib\s+\S*cornerMOSlv\.lib\s+(mos_\w+)\s*$", re.I | re.M)
+
+
+def buffer_draws(header):
+    """Mismatch draws a sg13g2_buf_1 makes under `header`: BUF1_DRAWS where its low-voltage MOS section is a
+    *_mismatch one, 0 where it is a plain corner (mos_tt, mos_ss, ...) or where the header names no kit (a test's);
+    any other section (statistical, or two sections) is refused, as its draws are not known here."""
+    sections = _MOS_LIB.findall(header)
+    if not sections:
+        return 0
+    if len(sections) > 1:
+        raise ValueError(f"the header loads {len(sections)} MOS sections: {sections}")
+    name = sections[0].lower()
+    if name.endswith("_mismatch"):
+        return BUF1_DRAWS
+    if re.fullmatch(r"mos_(tt|ss|ff|sf|fs)", name):
+        return 0
+    raise ValueError(f"MOS section {sections[0]}: its mismatch draws are not known")
+
+
+def draws_subckt(n):
+    """A subcircuit buf_draws that draws n values (its parameters' agauss(), at each instance) and simulates a
+    1 TOhm resistor alone; its instance line is draws_instance's."""
+    params = " ".join(f"a{k}=0" for k in range(n))
+    return [f".subckt buf_draws n {params}", "rdraws n 0 1e12", ".ends buf_draws"]
+
+
+def draws_instance(name, n):
+    return f"{name} {name}_n buf_draws " + " ".join(f"a{k}='agauss(0,1,1)'" for k in range(n))
+
+
+def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0, 0), fc_vc="vc", lim=0,
+            levels=False):
     """The shared fixture: same instances, same order, in every deck. REF and FB are PWL sources (50 ps edges)
     through sg13g2_buf_1 cells (a buf_2 on FB once stalled ngspice at an FB edge); HOLD, TRIM and PRE from
     sg13g2_buf_1 cells on DC levels (0 or 1), the lock aid's lines too, or on a source given as text (`fc`); the
     PFD's LIM (its pulse limit, the logic's lock) the same way, 0 or 1 or a source as text (`lim`).
+    levels: the nine control lines are static levels through LINE_R and LINE_C, each buffer's mismatch draws made
+    in its place (LEVEL_LINES); every one of them must then be 0 or 1, not a source.
     The pump's VCTRL pin is `vctrl_node`, pll_lf's is `lf_vctrl`; the 0 V meter joins them. pll_fcpump's VC pin
     is `fc_vc` (pll_lf's VC unless a deck meters it)."""
     vdd = e["vdd"]
     t = _bits(trim)
+    if levels and not all(x in (0, 1) and not isinstance(x, bool) for x in (hold, *pre, *fc, lim)):
+        raise ValueError(f"static levels need 0 or 1 on every control line: hold {hold!r}, pre {pre!r}, "
+                         f"fc {fc!r}, lim {lim!r}")
+    if levels:
+        draws = buffer_draws(e["header"])
+        drivers = (draws_subckt(draws) if draws else []) + ["* the control lines: static levels (LEVEL_LINES)"]
+        for name, src in LEVEL_LINES:
+            node = {"t0": "trim0", "t1": "trim1", "t2": "trim2", "p0": "pre0", "p1": "pre1", "fcu": "fcup",
+                    "fcd": "fcdn"}.get(name, name)
+            if draws:
+                drivers.append(draws_instance(f"x{name}buf", draws))
+            drivers += [f"r{name}buf {src} {node} {LINE_R}", f"c{name}buf {node} 0 {LINE_C}"]
+    else:
+        drivers = ["xholdbuf hold holds vddd 0 sg13g2_buf_1",
+                   "xt0buf trim0 t0s vddd 0 sg13g2_buf_1",
+                   "xt1buf trim1 t1s vddd 0 sg13g2_buf_1",
+                   "xt2buf trim2 t2s vddd 0 sg13g2_buf_1",
+                   "xp0buf pre0 p0s vddd 0 sg13g2_buf_1",
+                   "xp1buf pre1 p1s vddd 0 sg13g2_buf_1",
+                   "xfcubuf fcup fcus vddd 0 sg13g2_buf_1",
+                   "xfcdbuf fcdn fcds vddd 0 sg13g2_buf_1",
+                   "xlimbuf lim lims vddd 0 sg13g2_buf_1"]
     lines = [e["header"], e["netlist"], f".include {pb.STDCELLS}",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}",
              f"vrefs refs 0 {ref}", f"vfbs fbs 0 {fb}",
@@ -171,15 +248,7 @@ def fixture(e, *, ref, fb, trim, vctrl_node, lf_vctrl, pre=(0, 0), hold=0, fc=(0
              f"xvi {lf_vctrl} ib_vi vbp vbn iref_cp vdd 0 pll_vi",
              "xrefbuf ref refs vddd 0 sg13g2_buf_1",
              "xfbbuf fb fbs vddd 0 sg13g2_buf_1",
-             "xholdbuf hold holds vddd 0 sg13g2_buf_1",
-             "xt0buf trim0 t0s vddd 0 sg13g2_buf_1",
-             "xt1buf trim1 t1s vddd 0 sg13g2_buf_1",
-             "xt2buf trim2 t2s vddd 0 sg13g2_buf_1",
-             "xp0buf pre0 p0s vddd 0 sg13g2_buf_1",
-             "xp1buf pre1 p1s vddd 0 sg13g2_buf_1",
-             "xfcubuf fcup fcus vddd 0 sg13g2_buf_1",
-             "xfcdbuf fcdn fcds vddd 0 sg13g2_buf_1",
-             "xlimbuf lim lims vddd 0 sg13g2_buf_1",
+             *drivers,
              "xpfd ref fb pre hold lim up upn dn dnn vdd 0 pll_pfd",
              f"xcp up upn dn dnn iref_cp ib_cp trim0 trim1 trim2 {vctrl_node} vdd 0 pll_cp",
              f"xfc fcup fcdn pre iref_cp {fc_vc} vdd 0 pll_fcpump",
@@ -267,7 +336,8 @@ def grid_source(edges, before=0.1e-9, after=0.8e-9):
 def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2, grid_warm=None):
     """The sweep's deck over `phases` (PHASES unless given) after `warm` cycles at zero phase; with held, the held
     currents and the PFD's timing too. grid_warm: the last so many warm-up cycles get GRID's steps around their
-    edges as the measured cycles do (None: every warm-up cycle)."""
+    edges as the measured cycles do (None: every warm-up cycle). Without held no control line switches (LIM on
+    throughout): they are static levels (fixture's levels)."""
     vdd = e["vdd"]
     phases = PHASES if phases is None else phases
     ref, fb, windows, t_up, t_dn, t_stop = sweep_plan(phases, held, warm)
@@ -280,7 +350,7 @@ def sweep_deck(e, vctrl, trim, tstep="20p", phases=None, held=True, warm=2, grid
     else:
         lim = 1
     lines += fixture(e, ref=_pwl(ref, vdd, 7e-9), fb=_pwl(fb, vdd, 7e-9), trim=trim, vctrl_node="vctrl",
-                     lf_vctrl="vh", lim=lim)
+                     lf_vctrl="vh", lim=lim, levels=not held)
     t_grid = 0.0 if grid_warm is None else windows[0][0] - grid_warm * T_REF
     lines += grid_source([t for t in ref + fb if t >= t_grid])
     lines += [f"vhold vh 0 {vctrl:.5f}", ".control", "set num_threads=1", f"option method={METHOD}",
@@ -489,7 +559,8 @@ def fc_currents(e, vc, tag="fcis"):
 
 
 def ripple_deck(e, vctrl, phase, trim, cycles, tstep="20p"):
-    """PFD, pump and loop filter free (no hold), REF and FB `phase` apart, `cycles` REF cycles."""
+    """PFD, pump and loop filter free (no hold), REF and FB `phase` apart, `cycles` REF cycles; no control line
+    switches (LIM on throughout): static levels (fixture's levels)."""
     vdd = e["vdd"]
     t0 = 5e-9
     ref = [t0 + k * T_REF for k in range(cycles)]
@@ -497,7 +568,7 @@ def ripple_deck(e, vctrl, phase, trim, cycles, tstep="20p"):
     t_stop = t0 + cycles * T_REF
     lines = [f"* ripple on VCTRL: PFD, pump and pll_lf, phase {phase * 1e12:.1f} ps, trim {trim}"]
     lines += fixture(e, ref=_pwl(ref, vdd, 7e-9), fb=_pwl(fb, vdd, 7e-9), trim=trim, vctrl_node="vctrl",
-                     lf_vctrl="vf", lim=1)                    # in lock: the PFD's pulse limit on
+                     lf_vctrl="vf", lim=1, levels=True)       # in lock: the PFD's pulse limit on
     lines += grid_source(ref + fb)
     lines += [f".ic v(vf)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(vc)={vctrl:.5f}",
               ".control", "set num_threads=1", f"option method={METHOD}",

@@ -376,7 +376,7 @@ def test_next_band_takes_the_slower_band_when_the_band_runs_above_the_target_at_
 
 
 def _table_freqs(table, vlo):
-    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None):
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None):
         if settle_out is not None:
             settle_out += [0.01 * band] * len(pts)
         return (table[band], vlo) if with_vlo else table[band]
@@ -387,7 +387,7 @@ def test_lock_point_moves_to_the_band_that_holds_the_target(monkeypatch):
     # made-up bands at W's low end, VMID and high end: the search picks band 3 (880 MHz at VMID), whose 0.35 V end
     # is 814 MHz, so 800 MHz lies only in band 4 (760 to 900 MHz over W)
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 800e6 + 5e6, 900e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None, quick=False: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, *a, **kw: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     seen = []
     band, v, freqs = pb.lock_point({}, 16, settle_out=seen)
@@ -399,7 +399,7 @@ def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
     # band 3 holds 800 MHz at about 0.40 V, inside W but below VLO (0.48 V): the logic's count at VLO takes band 4;
     # with VLO at 0.38 V the lock point lies above the tap and band 3 stays
     table = {3: [780e6, 880e6, 965e6], 4: [700e6, 790e6, 880e6]}
-    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, tmax=None, settle_out=None, quick=False: 3)
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, *a, **kw: 3)
     monkeypatch.setattr(pb, "band_freqs", _table_freqs(table, 0.48))
     band, v, _ = pb.lock_point({}, 16)
     assert band == 4 and pb.W_MID < v < pb.W_HI
@@ -411,7 +411,7 @@ def test_lock_point_moves_when_the_lock_lies_below_vlo_inside_w(monkeypatch):
 def _mid_freqs(table, quick_off=None, calls=None):
     """band_freqs reading table[band] at W_MID; a quick read (tag search_quick) off by the factor quick_off[band]."""
     def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=pb.CHAR_PER0, settle_out=None,
-                   t_settle=pb.CHAR_SETTLE):
+                   t_settle=pb.CHAR_SETTLE, records=None):
         assert pts == [pb.W_MID] and not with_vlo
         calls.append((tag, band, per0, t_settle))
         if settle_out is not None:
@@ -496,6 +496,206 @@ def test_band_freqs_hands_back_settle_figures_and_refuses_an_unsettled_point(mon
         monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes, log=bad: (log, 1.0))
         with pytest.raises(pb.SimError):
             pb.band_freqs(e, 3, [0.35, 0.575], "t")
+
+
+# ---- records: a point's rises, and the reading a shorter run of it would give (the lock deck's W_MID) ----------
+
+def rises_at(f, n, t1=2e-9, pct_at=None):
+    """n rises of a ring at f from t1; with pct_at = (k, pct) the periods before rise k run pct% slower."""
+    per = np.full(n - 1, 1 / f)
+    if pct_at:
+        k, pct = pct_at
+        per[:k - 1] *= 1 + pct / 100
+    return np.concatenate(([t1], t1 + np.cumsum(per)))
+
+
+def record_log(band, v, rises, t_end):
+    dts = np.diff(np.concatenate(([0.0], rises)))
+    rows = "".join(f"frec {band} {v} {k} {dt:.6g}\n" for k, dt in enumerate(dts, 1))
+    return rows + f"frecend {band} {v} {len(rises)} {t_end:.6g}\n"
+
+
+def test_record_window_reads_the_window_a_shorter_run_would_read():
+    # 30 rises at 800 MHz from 2 ns: a run stopped at 20.3 ns holds 15 of them, the window the last 11 of those
+    rec = pb.Record(1, 0.575, rises_at(800e6, 30), 40e-9)
+    w = pb.record_window(rec, 20.3e-9)
+    assert w["n"] == 15 and w["f"] == pytest.approx(800e6, rel=1e-12) and abs(w["settle_pct"]) < 1e-9
+    # the same as settled_point's reading of the same 11 rises (first rise and periods)
+    r = rec.rises[4:15]
+    row = (1.0, 15.0, 40.0, r[0], *np.diff(r))
+    assert w["f"] == pytest.approx(pb.settled_reading(row)["f"], rel=1e-14)
+    # a rise exactly at the stop is the run's (its record ends there); the next is not
+    assert pb.record_window(rec, rec.rises[14])["n"] == 15 and pb.record_window(rec, rec.rises[15] * 0.9999)["n"] == 15
+
+
+def test_record_window_settle_figure_has_its_sign_and_refuses_what_the_run_would_run_again():
+    # the window's first five periods 0.04% slower: the last five read 0.04% faster (+), and the other way round
+    rec = pb.Record(1, 0.575, rises_at(800e6, 30, pct_at=(10, 0.04)), 40e-9)
+    t = rec.rises[14] + 1e-12                              # rises 5..15: the slower periods end at rise 10
+    assert pb.record_window(rec, t)["settle_pct"] == pytest.approx(0.04, rel=1e-3)
+    rec = pb.Record(1, 0.575, rises_at(800e6, 30, pct_at=(10, -0.04)), 40e-9)
+    assert pb.record_window(rec, t)["settle_pct"] == pytest.approx(-0.04, rel=1e-3)
+    # past RERUN_SHARE of the bound (0.045%), either sign: settled_point would have run again: None
+    for pct in (0.047, -0.047):
+        rec = pb.Record(1, 0.575, rises_at(800e6, 30, pct_at=(10, pct)), 40e-9)
+        assert pb.record_window(rec, t) is None
+    rec = pb.Record(1, 0.575, rises_at(800e6, 30), 40e-9)
+    assert pb.record_window(rec, rec.rises[9] + 1e-12) is None        # 10 rises: one too few
+    assert pb.record_window(rec, 41e-9) is None                        # past the record's end
+    with pytest.raises(ValueError):
+        pb.record_window(rec, float("nan"))
+
+
+def test_parse_record_reads_its_own_rows_and_refuses_garbled_ones():
+    rises = rises_at(800e6, 20)
+    log = record_log(2, 0.575, rises_at(700e6, 15), 30e-9) + record_log(1, 0.575, rises, 30e-9)
+    rec = pb.parse_record(log, 1, 0.575)                # band 2's rows are not band 1's
+    assert rec.band == 1 and rec.v == 0.575 and rec.t_end == pytest.approx(30e-9)
+    assert rec.rises == pytest.approx(rises, rel=1e-5, abs=2e-14) and rec.rises.size == 20
+    good = record_log(1, 0.575, rises, 30e-9)
+    lines = good.splitlines(keepends=True)
+    for bad in ("".join(lines[:-1]),                                   # no end row
+                "".join(lines[:5] + lines[6:]),                        # a rise missing
+                "".join(lines[:4] + [lines[5], lines[4]] + lines[6:]),  # out of order
+                good.replace(" 20 3e-08", " 21 3e-08"),                # more counted than echoed
+                good.replace(lines[3].split()[-1], "-" + lines[3].split()[-1]),   # a period not positive
+                good.replace("frecend 1 0.575 20 3e-08", "frecend 1 0.575 20 1e-08"),   # ends before its rises
+                good + good.splitlines(keepends=True)[-1]):           # two end rows
+        with pytest.raises(ValueError):
+            pb.parse_record(bad, 1, 0.575)
+
+
+def test_char_deck_echoes_records_and_takes_a_recorded_point_from_its_record():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    deck = pb.char_deck(e, 1, [0.35, 0.575], record=True)
+    ctl = deck[deck.index(".control"):]
+    assert ctl.count("while kz le nr") == 2 and ctl.count('echo "frec 1 0.35 $&kz $&dz"') == 1
+    assert 'echo "frecend 1 0.575 $&nr $&tend"' in ctl
+    assert "while kz" not in pb.char_deck(e, 1, [0.35])
+    rec = pb.Record(1, 0.575, rises_at(800e6, 25), 33e-9)
+    deck = pb.char_deck(e, 1, [0.35, 0.575, 0.8], per0=1.6875e-9, mid=rec)
+    ctl = deck[deck.index(".control"):]
+    assert ctl.index("compose mrec values 2e-09 ") < ctl.index("tran ")      # in the const plot, before any run
+    # W_MID: its stop from the period read at W_LO, then the record's window where it holds the reading
+    mid = ctl[ctl.index("alter vctl dc=0.35"):]
+    mid = mid[mid.index("let tstop = 1.2e-08 + 12*per\nlet nm"):]
+    assert "let nm = floor(mean(mrec le tstop)*length(mrec) + 0.5)" in mid and "  if tstop le 3.3e-08\n" in mid
+    assert "let mok = abs(mpct) le 0.045" in mid and 'echo "fmid 1 0.575 $&mok $&nm $&tstop"' in mid
+    assert "let mpct = 100*((mrec[nm-6] - mrec[nm-11])/(mrec[nm-1] - mrec[nm-6]) - 1)" in mid
+    assert "if mok gt 0\n  let per = (mrec[nm-1] - mrec[nm-6])/5\nelse\n  alter vctl dc=0.575" in mid
+    assert ctl.count("alter vctl dc=") == 3 and ctl.count("vlotap $&vlotap") == 3
+    for bad in (pb.Record(2, 0.575, rec.rises, 33e-9),     # another band's
+                pb.Record(1, 0.35, rec.rises, 33e-9),      # the first point's: no period read before it
+                pb.Record(1, 0.6, rec.rises, 33e-9)):      # a point not in the deck
+        with pytest.raises(pb.SimError):
+            pb.char_deck(e, 1, [0.35, 0.575, 0.8], mid=bad)
+
+
+def _mid_log(rec, ok, n, t_stop, mid_row=False):
+    log = _fchar(1, 0.35, 7.2e8, pct=0.01) + "vlotap 0.48\n" + f"fmid 1 0.575 {ok} {n} {t_stop:.6g}\n"
+    if mid_row:
+        log += _fchar(1, 0.575, 8.1e8, pct=0.02)
+    return log + "vlotap 0.48\n" + _fchar(1, 0.8, 9.0e8, pct=-0.03) + "vlotap 0.48\n"
+
+
+def test_band_freqs_takes_the_recorded_point_from_the_window_the_deck_chose(monkeypatch, tmp_path):
+    e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
+    rec = pb.Record(1, 0.575, rises_at(805e6, 25, pct_at=(16, 0.01)), 33e-9)
+    t = rec.rises[20] + 1e-12              # 21 rises: the window rises 11..21, its first five periods 0.01% slower
+    decks = []
+
+    def run_with(log):
+        def run(deck, name, folder, minutes):
+            decks.append((deck, name))
+            return log, 1.0
+        monkeypatch.setattr(pb, "run", run)
+
+    run_with(_mid_log(rec, 1, 21, t))
+    seen = []
+    freqs, vlo = pb.band_freqs(e, 1, [0.35, 0.575, 0.8], "lock", with_vlo=True, settle_out=seen, mid=rec)
+    assert freqs == pytest.approx([7.2e8, 805e6, 9.0e8], rel=1e-6) and vlo == 0.48
+    assert seen == pytest.approx([0.01, 0.01, -0.03], abs=1e-4)            # in the points' order
+    assert "compose mrec" in decks[-1][0] and decks[-1][1] == "char_lock_b1"
+    # the deck ran the point (ok 0): its own row
+    run_with(_mid_log(rec, 0, 21, t, mid_row=True))
+    assert pb.band_freqs(e, 1, [0.35, 0.575, 0.8], "lock", mid=rec) == pytest.approx([7.2e8, 8.1e8, 9.0e8], rel=1e-6)
+    for bad in (_mid_log(rec, 1, 21, t).replace("fmid 1 0.575 1 21", "fmid 1 0.575 2 21"),  # not a decision
+                _mid_log(rec, 1, 21, t).replace(f"fmid 1 0.575 1 21 {t:.6g}\n", ""),       # no decision
+                _mid_log(rec, 1, 20, t),                                # the deck's count is not the record's
+                _mid_log(rec, 1, 21, t, mid_row=True),                  # read twice
+                _mid_log(rec, 0, 21, t),                                # run but not read
+                _mid_log(rec, 1, 21, 40e-9)):                           # a stop past the record
+        run_with(bad)
+        with pytest.raises(pb.SimError):
+            pb.band_freqs(e, 1, [0.35, 0.575, 0.8], "lock", mid=rec)
+
+
+def test_band_freqs_hands_back_each_point_s_record(monkeypatch, tmp_path):
+    e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
+    rises = rises_at(8.1e8, 25)
+    log = _fchar(3, 0.575, 8.1e8) + "vlotap 0.48\n" + record_log(3, 0.575, rises, 32e-9)
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (log, 1.0))
+    records = {}
+    pb.band_freqs(e, 3, [0.575], "search", records=records)
+    assert list(records) == [(3, 0.575)] and records[(3, 0.575)].rises == pytest.approx(rises, rel=1e-5)
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (_fchar(3, 0.575, 8.1e8), 1.0))
+    with pytest.raises(pb.SimError):                                        # asked for, not echoed
+        pb.band_freqs(e, 3, [0.575], "search", records={})
+
+
+def test_quick_search_reads_the_last_trial_in_full_to_the_lock_deck_s_length(monkeypatch):
+    # given last_per0, the bit-0 trial is read from CHAR_SETTLE with that guess (no quick read, no second read),
+    # so that its record holds the lock deck's W_MID window; the other trials as before; the same band found
+    for target in (800e6, 801.5e6, MID[1] * 0.999, MID[3] * 1.0005, 500e6):
+        full, quick, before = [], [], []
+        monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=full))
+        want = pb.find_lock_band({}, target)
+        monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=before))
+        pb.find_lock_band({}, target, quick=True)
+        monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=quick))
+        assert pb.find_lock_band({}, target, quick=True, records={}, last_per0=1.6875e-9) == want
+        assert quick[-1][0] == "search" and quick[-1][2:] == (1.6875e-9, pb.CHAR_SETTLE)
+        assert [c[1] for c in quick] == [c[1] for c in full] and quick[-1][1] % 2 == 1
+        last = quick[-1][1]
+        assert quick[:-1] == [c for c in before if c[1] != last]           # the other trials as before
+        # without quick, last_per0 changes nothing
+        calls = []
+        monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=calls))
+        pb.find_lock_band({}, target, last_per0=1.6875e-9)
+        assert calls == full
+    # every trial's reading hands its record to the dict given
+    got = []
+    monkeypatch.setattr(pb, "band_freqs", 
+                        lambda e, band, pts, tag, records=None, **kw: got.append(records) or [MID[band]])
+    recs = {}
+    pb.find_lock_band({}, 800e6, quick=True, records=recs, last_per0=1.6875e-9)
+    assert len(got) == 4 and all(r is recs for r in got)
+
+
+def test_lock_point_hands_the_search_s_records_to_the_lock_decks(monkeypatch):
+    # the search read bands 3 and 4 at W_MID: the lock deck of band 3 and, where it moves, of band 4 get their records
+    table = {3: [814e6, 880e6, 965e6], 4: [760e6, 805e6, 900e6]}
+    recs = {b: pb.Record(b, pb.W_MID, rises_at(table[b][1], 30), 40e-9) for b in (3, 4)}
+
+    def search(e, target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None):
+        assert last_per0 == pytest.approx(pb.LOCK_PER0 / target) and records == {}
+        records.update({(b, pb.W_MID): r for b, r in recs.items()})
+        records[(4, pb.W_LO)] = pb.Record(4, pb.W_LO, rises_at(760e6, 30), 60e-9)
+        return 3
+    got = []
+
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None):
+        got.append((tag, band, mid))
+        return (table[band], 0.48) if with_vlo else table[band]
+    monkeypatch.setattr(pb, "find_lock_band", search)
+    monkeypatch.setattr(pb, "band_freqs", band_freqs)
+    band, v, _ = pb.lock_point({}, 16, quick_search=True)
+    assert band == 4 and got == [("lock", 3, recs[3]), ("lock_next", 4, recs[4])]
+    # a band the search did not read: no record
+    recs.pop(4)
+    got.clear()
+    pb.lock_point({}, 16)
+    assert got == [("lock", 3, recs[3]), ("lock_next", 4, None)]
 
 
 # ---- the settling run's behavioural oscillator: the tuning path's lag and the ring's source on VBP (RV-8) ---------

@@ -1,5 +1,6 @@
 """Tests of the arithmetic that reads the pump bench's figures (bench/pumpchar.py)."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -189,6 +190,71 @@ def test_mismatch_seed():
     assert pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_ss\n.option seed=1 \n") is None
     with pytest.raises(pb.SimError):
         pump.mismatch_seed(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n")
+
+
+MISMATCH = ".lib /x/cornerMOSlv.lib mos_tt_mismatch\n.lib /x/cornerMOShv.lib mos_tt_mismatch\n.option seed=3\n"
+NOMINAL = ".lib /x/cornerMOSlv.lib mos_ss\n.lib /x/cornerMOShv.lib mos_ss\n"
+
+
+def test_buffer_draws_follow_the_header_s_mos_section():
+    assert pc.buffer_draws(MISMATCH) == pc.BUF1_DRAWS == 96
+    assert pc.buffer_draws(NOMINAL) == 0 and pc.buffer_draws("* header") == 0
+    for bad in (".lib /x/cornerMOSlv.lib mos_tt_stat\n",                             # draws not known
+                ".lib /x/cornerMOSlv.lib mos_tt\n.lib /x/cornerMOSlv.lib mos_tt_mismatch\n"):   # two sections
+        with pytest.raises(ValueError):
+            pc.buffer_draws(bad)
+
+
+def test_the_kit_s_buffer_makes_buf1_draws():
+    """ngspice draws every agauss() of the kit's MOS subcircuits, all .if branches (24 a device, measured): the
+    installed kit's sg13_lv_nmos and sg13_lv_pmos and the MOS lines of sg13g2_buf_1 give BUF1_DRAWS."""
+    models = pb.STDCELLS.parents[3] / "libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib"
+    text = models.read_text()
+    per = {}
+    for kind in ("nmos", "pmos"):
+        body = re.search(rf"^\.subckt sg13_lv_{kind}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+        per[kind] = body.count("agauss(")
+    cell = re.search(r"^\.subckt sg13g2_buf_1\b.*?^\.ends", pb.STDCELLS.read_text(), re.M | re.S | re.I).group(0)
+    kinds = re.findall(r"^X\S+ .* sg13_lv_(nmos|pmos) ", cell, re.M | re.I)
+    assert per == {"nmos": 24, "pmos": 24} and sorted(kinds) == ["nmos", "nmos", "pmos", "pmos"]
+    assert sum(per[k] for k in kinds) == pc.BUF1_DRAWS
+
+
+def test_fixture_levels_keep_the_instances_order_and_the_draws():
+    base = dict(ref="0", fb="0", trim=5, vctrl_node="vctrl", lf_vctrl="vh", lim=1)
+    names = lambda lines: [ln.split()[0] for ln in "\n".join(lines).splitlines() if ln[:1] == "x"]  # noqa: E731
+    e = {"header": MISMATCH, "netlist": "* n", "vdd": 1.2}
+    buffered, levels = pc.fixture(e, **base), pc.fixture(e, levels=True, **base)
+    # the same x instances in the same order: each left-out buffer's place holds its draws
+    assert names(levels) == names(buffered)
+    deck = "\n".join(levels)
+    assert deck.count("sg13g2_buf_1") == 2 and "xrefbuf ref refs vddd 0 sg13g2_buf_1" in deck
+    assert "xfbbuf fb fbs vddd 0 sg13g2_buf_1" in deck
+    draws = [ln for ln in deck.splitlines() if " buf_draws a0=" in ln]
+    assert len(draws) == 9 and all(ln.count("agauss(0,1,1)") == 96 for ln in draws)
+    assert ".subckt buf_draws n " in deck and deck.count("a95=0") == 1
+    # each line: its DC source through 1 kOhm, and a wire's 10 fF (trim 5: TRIM0 and TRIM2 high)
+    for src, node in (("holds", "hold"), ("t0s", "trim0"), ("t2s", "trim2"), ("lims", "lim"), ("fcds", "fcdn")):
+        assert re.search(rf"^r\w+ {src} {node} 1k$", deck, re.M) and re.search(rf"^c\w+ {node} 0 10f$", deck, re.M)
+    assert "vt0s t0s 0 1.2" in deck and "vt1s t1s 0 0.0" in deck and "vlims lims 0 1.2" in deck
+    # a nominal header draws nothing: no draws instances
+    nominal = "\n".join(pc.fixture(dict(e, header=NOMINAL), levels=True, **base))
+    assert "buf_draws" not in nominal and nominal.count("sg13g2_buf_1") == 2
+    # a line that switches (a source as text) cannot be a static level
+    with pytest.raises(ValueError):
+        pc.fixture(e, levels=True, **dict(base, lim="pwl(0 1.2 1n 0)"))
+    with pytest.raises(ValueError):
+        pc.fixture(e, levels=True, fc=("pulse(0 1.2 0 50p 50p 1n 2n)", 0), **base)
+
+
+def test_the_crossing_and_ripple_decks_take_static_levels_and_the_full_sweep_keeps_its_buffers():
+    e = {"header": MISMATCH, "netlist": "* n", "vdd": 1.2, "dir": None}
+    zero = pc.sweep_deck(e, 0.6, 4, phases=pc.ZERO_FIRST, held=False, warm=pc.ZERO_WARM, grid_warm=2)
+    ripple, _ = pc.ripple_deck(e, 0.6, 10e-12, 4, 8)
+    for deck in (zero, ripple):
+        assert deck.count("sg13g2_buf_1") == 2 and deck.count(" buf_draws a0=") == 9
+    assert pc.sweep_deck(e, 0.6, 4).count("sg13g2_buf_1") == 11       # LIM switches there
+    assert pc.icp_deck(e, [0.5], [4]).count("sg13g2_buf_1") == 11
 
 
 def test_fixture_drives_the_pfd_limit_as_asked():
