@@ -663,6 +663,30 @@ unless a line says otherwise; the run is named where one made the figure.
   with the limit. No sample read near its counterpart (sample 12: 2.1 against 44.9 ps), so the draws differ, and the
   means differ by less than one standard error of their difference (about 4.8 ps). The worst of 20 moves with the
   draws. The row's margin is 35 ps.
+- **The logic's boot burst was an analog waveform, and took a third of the refloss bench's time (found with CI's
+  time, 2026-12-25).** The whole-transistor decks (pllbench.core_deck) fed the logic's reset, write, configuration
+  and boot burst (576 short pulses up to 35 ns that run the logic on to LOCKED) as analog PWL sources and B-sources
+  into the adc bridges in front of d_cosim, so the analog solver stepped through every edge: the refloss probe held
+  14127 time points in 100 ns against 5681 for the locked bench's (a burst of 3 ns). Fix: the logic's stimulus is a
+  d_source vector file and d_lut selects (boot, or run and the clock) take REF and FB from their adc bridges; refloss
+  at tt 1009 -> 680 CPU-s and 599 -> 403 s alone (`signoff sim`, 2026-12-25). A pitfall on the way: d_source reads
+  each row 0.1 ns ahead and stalls for good, with no error, on a row at 0.1 ns; the first try's logic took neither
+  reset nor write. Every edge now comes 10 ps after its nominal time, and the stimulus refuses a row at 0.1 ns or
+  earlier. The runs' time base moved 11 ps: refloss's side figures by one last digit, the locked bench's phase
+  errors by up to 0.7 ps (the linear crossing reading's own 0.5 ps at 20 ps steps); no row's figure moved.
+- **Dropping a kit cell from a mismatch deck draws another die (found with CI's time, 2026-12-25).** The pump's
+  crossing and ripple decks drove nine static control lines through kit buffers (36 of about 243 devices); levels
+  through 1 kOhm do the same job, but ngspice draws every agauss() of the kit's MOS subcircuit in every .if branch
+  (24 draws a device, 96 a sg13g2_buf_1), so leaving the buffers out shifted every later device's draw: tt sample
+  1's crossing read -6.9 against 12.5 ps. Fix: each buffer left out is replaced by a subcircuit that makes its 96
+  draws and simulates nothing (pumpchar.fixture's levels); the pump's operating point then matches the buffered
+  deck's to 1e-12 V and the samples' crossings within 0.02 ps.
+- **The ripple's A1 is not settled at the ripple deck's 8 REF cycles (found, not mended; pending spur_settle).**
+  Read over the last four cycles of a 16-cycle run of the same deck, A1 moved 56.81 -> 55.06 and 59.62 -> 61.37 uV
+  (tt, samples 1 and 2) and 47.68 -> 49.44 and 52.89 -> 55.13 uV (slow): ref_spur reads up to 0.4 dB off (the worst
+  -67.2 dBc against -35). The drift at cycle 8 is still 0.9-1.3 mV/us and falls to -0.2..-0.4 by cycle 16: the
+  pump's bias settling from its operating point, the drift the crossing decks' nine warm-up cycles absorb. Fix owed:
+  12-16 warm-up cycles before the window, with a settling test printed beside A1 (hand runs, 2026-12-25).
 - **CI's time against the issue's 30 minutes and 180 CPU-minutes (not met).** The clean-clone CI run of commit
   06d071c took 57.6 minutes and 383.5 CPU-minutes: each bench ran more than its rows read. The model bench's
   oscillator table ran all 16 bands though the searches visit 8 to 12; the loop bench ran the model bench's whole
