@@ -2,7 +2,9 @@
 views of the drawn ring (RV-14), every frequency from a settled window (RV-15).
 
 The circuit is bench/ring.sp; this script writes its control as ngspice decks of points (band, VCTRL, supply,
-temperature) and runs four decks at a time.
+temperature) and runs four decks at a time. Each point sets ring.sp's sources by alter on the one circuit and starts
+its run from the operating point, which every deck finds from the first view's at 0.35 V (.nodeset: op_deck(), run
+first) in place of ngspice's gmin stepping.
 
 python3 bench/ring.py         (CI: what the rows read) each view, the slower (pre_layout=1, as $SIGNOFF_NETLIST
                               gives it) and the faster (pre_layout=0), runs every band at 0.35 and 0.80 V (range_low,
@@ -43,11 +45,21 @@ V_RISE = 0.55                           # PH's threshold
 STEPS = 50                              # time steps a period, at least: against 55, 5-period windows read within
                                         # 0.015% (mean -0.003%) and settle alike (slower view, fast -40 C, 32
                                         # points, 2026-12-25)
-U_EST = 1.06                            # a period estimate's uncertainty: the step is for a period this much shorter
+U_EST = 1.04                            # a period estimate's uncertainty: the step is for a period this much shorter;
+                                        # the table's estimates read 0.975-1.07 of the period found (640 points, every
+                                        # corner and temperature end, both views, ring bench, 2026-12-25): 50.7 steps
+                                        # a period at fewest
 CAND_TOL = 0.01                         # a band's 0.40 and 0.75 V frequencies against the line through its 0.35
                                         # and 0.80 V points: within 0.12% at every corner and temperature end on
                                         # both views (2026-12-25); 1% decides which bands can hold the lock point
 RETRY_RISES = 15                        # a point not settled runs again this many rises longer, once
+READ_END, TAIL = 0.5, 0.55              # a point is read up to its last rise before nw + READ_END estimated
+                                        # periods, and its run ends 0.05 of a period (2.5 steps) after, so that
+                                        # meas reads that rise from the samples past it: the rises that a run of
+                                        # nw + 1.5 read up to its last rise but one, 0.95 of a period a point
+                                        # shorter (every figure of the ring bench the same at a tail of 0.6, tt
+                                        # -40 C, both views, 2026-12-25)
+DUTY_TAIL = 1.5                         # the duty's point: CLKOUT's last cycles read from a run of nw + 1.5
 WORKERS = 4                             # ngspice runs at once, one thread each: the four decks of the slower view's
                                         # table, or the faster view's two and two of the slower's, side by side
 # period ratios from one VCTRL point to the next within a band (extracted ring, slower view, tt -40 C), for an
@@ -55,6 +67,9 @@ WORKERS = 4                             # ngspice runs at once, one thread each:
 R_V = {(0.35, 0.40): 0.971, (0.40, 0.75): 0.835, (0.75, 0.80): 0.977, (0.35, 0.80): 0.793}
 R_BAND = 1.08
 PROBE_STEP, PROBE_STOP = 30e-12, 20e-9  # a deck's first point: its period counted over 20 ns (>= 4 periods at 250 MHz)
+# ring.sp's sources that a point sets by alter, (name, its node): VCTRL, the supplies and the band lines; a reset
+# builds the circuit again, 0.17 s of CPU a point (hand decks on the extracted ring, tt -40 C, 2026-12-25)
+SOURCES = (("VC", "VCTRL"), ("VDD", "VDD"), ("VDDR", "VDDR"), *((f"VB{i}", f"B{i}S") for i in range(4)))
 
 
 def rises_wanted(band, temp):
@@ -69,7 +84,8 @@ def rises_wanted(band, temp):
 
 def circuit(text):
     """ring.sp's circuit: its lines after the title up to its `.end`. It must hold no control of its own, one .param
-    line with code, vc and vdds, and an .ic line (the ring's start kick)."""
+    line with code, vc and vdds, an .ic line (the ring's start kick) and the sources that the control sets by alter
+    (SOURCES)."""
     lines = text.splitlines()
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
     if len(ends) != 1:
@@ -82,6 +98,10 @@ def circuit(text):
         raise pb.SimError("bench/ring.sp's circuit has no .ic line (the ring's start kick)")
     if len(params) != 1 or not all(f"{p}=" in params[0].replace(" ", "") for p in ("code", "vc", "vdds")):
         raise pb.SimError(f"bench/ring.sp's circuit needs one .param line with code, vc and vdds: {params}")
+    lacking = [f"{n} {a}" for n, a in SOURCES
+               if sum(bool(re.match(rf"{n}\s+{a}\s+0\s", line.strip(), re.I)) for line in part) != 1]
+    if lacking:
+        raise pb.SimError(f"bench/ring.sp's circuit needs one source to ground each of {lacking}")
     return "\n".join(part)
 
 
@@ -122,25 +142,39 @@ def _count(vec, level, out):
             f"let {out} = floor(mean(up gt 0.5)*(np-1) + 0.5)"]
 
 
+def _last():
+    """nl: the rises of the last run up to READ_END estimated periods (each counted at its sample past PH's
+    threshold), the last of them the last read; after _count's lines for PH."""
+    return ["let tv = time", f"let tcut = (nw + {READ_END})*pe",
+            "let nl = floor(mean((up gt 0.5)*(tv[1,np-1] le tcut))*(np-1) + 0.5)"]
+
+
 def _period():
-    """pf: the period over the last five whole periods of the last run (rises nr-6..nr-1), -1 where it holds fewer."""
-    return ["let pf = -1", "if nr ge 8", "  let q = nr - 6", f"  meas tran ta when v(ph)={V_RISE} rise=$&q",
-            "  let q = nr - 1", f"  meas tran tb when v(ph)={V_RISE} rise=$&q", "  let pf = (tb - ta)/5", "end"]
+    """pf: the period over the last five whole periods of the last run (rises nl-5..nl), -1 where it holds fewer."""
+    return ["let pf = -1", "if nl ge 7", "  let q = nl - 5", f"  meas tran ta when v(ph)={V_RISE} rise=$&q",
+            f"  meas tran tb when v(ph)={V_RISE} rise=$&nl", "  let pf = (tb - ta)/5", "end"]
 
 
-def _run(margin):
-    return [f"let tstep = pe/({STEPS}*{margin})", "let tstop = (nw + 1.5)*pe", "tran $&tstep $&tstop",
-            *_count("v(ph)", V_RISE, "nr"), *_period()]
+def _run(margin, tail=TAIL):
+    return [f"let tstep = pe/({STEPS}*{margin})", f"let tstop = (nw + {tail})*pe", "tran $&tstep $&tstop",
+            *_count("v(ph)", V_RISE, "nr"), *_last(), *_period()]
 
 
-def _block(k, p):
-    """The control lines of point k: its run, once more where the estimate was off, and its echoed measures."""
+def _sources(p):
+    """The alter lines that set ring.sp's sources for point p: VCTRL, both supplies, and the supply on band line b
+    where bit b of its code is 1 (0 V elsewhere)."""
+    return ([f"alter vc dc = {p.vc:.6f}", f"alter vdd dc = {p.vdd:.6f}", f"alter vddr dc = {p.vdd:.6f}"]
+            + [f"alter vb{i} dc = {p.vdd * ((p.band >> i) & 1):.6f}" for i in range(4)])
+
+
+def _block(k, p, reset=False):
+    """The control lines of point k: its sources, its run, once more where the estimate was off, and its echoed
+    measures. reset: the circuit built again first (a deck whose points set their own temperature)."""
     out = [f"* point {k}: band {p.band}, VCTRL {p.vc:.6g} V, VDD {p.vdd:.6g} V"
-           + (f", {p.temp:g} C" if p.temp is not None else ""),
-           f"alterparam code = {p.band}", f"alterparam vc = {p.vc:.6f}", f"alterparam vdds = {p.vdd:.6f}", "reset",
-           "option method=trap"]
-    if p.temp is not None:
-        out.append(f"option temp={p.temp:g}")
+           + (f", {p.temp:g} C" if p.temp is not None else "")]
+    if reset:
+        out += ["reset", "option method=trap"] + ([f"option temp={p.temp:g}"] if p.temp is not None else [])
+    out += _sources(p)
     if p.est == "probe":
         out += [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g}", *_count("v(ph)", V_RISE, "nr"), "let pe = -1",
                 "if nr ge 4", "  let q = nr - 1", f"  meas tran ta when v(ph)={V_RISE} rise=2",
@@ -149,22 +183,27 @@ def _block(k, p):
         out.append(f"let pe = {p.est:.6e}" if isinstance(p.est, float) else f"let pe = {p.est}")
     # an estimate from an earlier point left unmeasured (its tp -1) takes the fallback
     refs = [] if p.est == "probe" or isinstance(p.est, float) else re.findall(r"tp\[\d+\]", p.est)
-    out += ["if " + " or ".join(f"{x} le 0" for x in ["pe", *refs]), f"  let pe = {p.fallback:.6e}", "end", f"let nw = {p.rises}", *_run(p.u),
+    # the duty's point keeps a tail of 1.5 periods: CLKOUT's last cycles are read from a run that long
+    tail = DUTY_TAIL if p.duty else TAIL
+    out += ["if " + " or ".join(f"{x} le 0" for x in ["pe", *refs]), f"  let pe = {p.fallback:.6e}", "end",
+            f"let nw = {p.rises}", *_run(p.u, tail),
             f"* the estimate was off (too few rises, or under {STEPS} steps a period): once more at the period found",
-            "if nr lt nw - 2 or pf le 0 or pf lt tstep*" + str(STEPS),
+            "if nl lt nw - 3 or pf le 0 or pf lt tstep*" + str(STEPS),
             "  if pf gt 0", "    let pe = pf", "  else", "    if nr ge 2", "      let pe = tstop/(nr + 1)",
             "    else", "      let pe = 4*pe", "    end", "  end",
-            *("  " + line for line in _run(1.02)), "end",
+            *("  " + line for line in _run(1.02, tail)), "end",
             f"let tp[{k}] = pf",
-            "* the last 11 rises but one (rise nr may be the count's and not meas's), each sentinel first"]
+            "* the last 11 rises up to nl, each sentinel first"]
     names = [f"x{i}" for i in range(11)]
-    out += [f"let {n} = -1" for n in names] + ["let iv = -1", "let ir = 1", "if nr ge 13"]
+    out += [f"let {n} = -1" for n in names] + ["let iv = -1", "let ir = 1", "if nl ge 12"]
     for i, n in enumerate(names):
-        out += [f"  let q = nr - {11 - i}", f"  meas tran {n} when v(ph)={V_RISE} rise=$&q"]
+        out += [f"  let q = nl - {10 - i}", f"  meas tran {n} when v(ph)={V_RISE} rise=$&q"] if i < 10 else \
+            [f"  meas tran {n} when v(ph)={V_RISE} rise=$&nl"]
     out += ["  meas tran iv avg i(VIREF) from=$&x5 to=$&x10", "  meas tran ir avg i(VDDR) from=$&x5 to=$&x10", "end"]
     out += [f"let p{i} = x{i} - x{i - 1}" for i in range(1, 11)]
-    out += ["let vs = v(vdd)[0]", "let tn = v(tempn)[0]", "let itc = -i(VTC)[0]",
-            f'echo "ring_pt {k} $&nr $&tstep $&pf $&vs $&tn $&itc"',
+    out += ["let vs = v(vdd)[0]", "let tn = v(tempn)[0]", "let itc = -i(VTC)[0]", "let vcs = v(vctrl)[0]",
+            "let bsum = v(b0s)[0] + 2*v(b1s)[0] + 4*v(b2s)[0] + 8*v(b3s)[0]",
+            f'echo "ring_pt {k} $&nl $&tstep $&pf $&vs $&tn $&itc"', f'echo "ring_src {k} $&vcs $&bsum"',
             f'echo "ring_rises {k} $&x0 ' + " ".join(f"$&p{i}" for i in range(1, 11)) + '"',
             f'echo "ring_amps {k} $&iv $&ir"']
     if p.duty:
@@ -182,21 +221,86 @@ def _block(k, p):
 
 
 def control(points):
-    """The control block: every point's block in turn; the vectors that outlive a run are made before the first."""
+    """The control block: every point's block in turn; the vectors that outlive a run are made before the first.
+    The points set their sources by alter on the one circuit; where a point sets its own temperature (the drift's),
+    every point builds the circuit again first (reset)."""
+    reset = any(p.temp is not None for p in points)
     out = [".control", "set num_threads=1",
            "* made here, in the const plot, so that they outlive each run's plot",
-           f"let tp = vector({len(points)})", "let pe = 0", "let nw = 0", "let nr = 0", "let pf = 0",
-           "let tstep = 0", "let tstop = 0"]
+           f"let tp = vector({len(points)})", "let pe = 0", "let nw = 0", "let nr = 0", "let nl = 0", "let pf = 0",
+           "let tstep = 0", "let tstop = 0", "let tcut = 0"] + ([] if reset else ["option method=trap"])
     for k, p in enumerate(points):
-        out += _block(k, p)
+        out += _block(k, p, reset)
     return "\n".join(out + [".endc"])
 
 
-def deck(title, header, netlist, points, ring_sp=None):
-    """A whole deck: a title, signoff's header, the netlist (one view), ring.sp's circuit and the points' control."""
+def _nodeset_lines(nodesets):
+    """.nodeset lines of {node: V}, none for None."""
+    if not nodesets:
+        return []
+    return ["* ---- the operating point's starting guess: the first view's operating point at this corner (op_deck)",
+            *(f".nodeset v({n})={v:.6g}" for n, v in sorted(nodesets.items()))]
+
+
+def deck(title, header, netlist, points, ring_sp=None, nodesets=None):
+    """A whole deck: a title, signoff's header, the netlist (one view), ring.sp's circuit, the operating point's
+    starting guesses where given ({node: V}) and the points' control."""
     text = Path(ring_sp or RING_SP).read_text()
     return "\n".join([f"* {title}", header, netlist, "* ---- bench/ring.sp's circuit, as in that file",
-                      circuit(text), "* ---- the points' control (bench/ring.py)", control(points), ".end"]) + "\n"
+                      circuit(text), *_nodeset_lines(nodesets), "* ---- the points' control (bench/ring.py)",
+                      control(points), ".end"]) + "\n"
+
+
+# ---- the operating point's starting guess ---------------------------------------------------------------------
+
+def op_deck(title, header, netlist, vc, vdd, ring_sp=None):
+    """A deck whose one short run prints the transient's operating point (ring.sp's kick held) in band 0 at VCTRL
+    vc and supply vdd: read_op() reads it, and the view's other decks take it as their .nodeset. From its own start
+    ngspice's Newton iteration fails and dynamic gmin stepping takes 0.2 s of CPU a point at 0.80 V and 0.9 s at
+    0.35 V; from the 0.35 V point's it converges in about 120 iterations, 0.07-0.13 s, at 0.35, 0.40, 0.75 and
+    0.80 V and at 1.14 and 1.26 V, VBP within 4 uV of gmin stepping's (hand decks on the extracted ring, slower
+    view, tt -40 C, 2026-12-25). Where it does not (the ring bench's runs at every corner
+    and temperature end, 2026-12-25: the push's 1.14 V point at fast -40 C alone), gmin stepping follows as
+    before."""
+    text = Path(ring_sp or RING_SP).read_text()
+    ctl = [".control", "set num_threads=1", "option method=trap", *_sources(Point(0, vc, vdd, 0)),
+           "tran 1e-12 1e-12", ".endc"]
+    return "\n".join([f"* {title}", header, netlist, "* ---- bench/ring.sp's circuit, as in that file",
+                      circuit(text), "* ---- its operating point (bench/ring.py)", *ctl, ".end"]) + "\n"
+
+
+OP_FIXED = re.compile(r"^(vctrl|vdd|vddr|b[0-3]s?)$")     # nodes that the sources set: the band lines vary by point
+
+
+def read_op(log):
+    """{node: V} of the one operating point that ngspice printed in a log ("Initial Transient Solution"), without
+    branch currents, the devices' own nodes (names with #) and the nodes that the points' sources set (OP_FIXED).
+    A log with none or two, a garbled line, or one without VBP and PH raises SimError."""
+    parts = log.split("Initial Transient Solution")
+    if len(parts) != 2:
+        raise pb.SimError(f"{len(parts) - 1} operating points printed, one needed")
+    lines = parts[1].splitlines()
+    head = next((k for k, line in enumerate(lines) if line.split() == ["Node", "Voltage"]), None)
+    if head is None:
+        raise pb.SimError("the operating point's table has no head")
+    out = {}
+    for line in lines[head + 2:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise pb.SimError(f"garbled operating-point line: {line!r}")
+        try:
+            v = float(words[1])
+        except ValueError:
+            raise pb.SimError(f"garbled operating-point line: {line!r}") from None
+        if not math.isfinite(v):
+            raise pb.SimError(f"operating point not finite: {line!r}")
+        if "#" not in words[0] and not OP_FIXED.match(words[0]):
+            out[words[0]] = v
+    if not {"vbp", "ph"} <= set(out):
+        raise pb.SimError(f"the operating point lacks VBP or PH: {sorted(out)[:8]}")
+    return out
 
 
 # ---- reading a deck's log -------------------------------------------------------------------------------------
@@ -241,6 +345,7 @@ def read(log, points, temp):
     own temperature (points with temp None)."""
     n = len(points)
     pts, rises, amps = _rows(log, "ring_pt", n, 6), _rows(log, "ring_rises", n, 11), _rows(log, "ring_amps", n, 2)
+    src = _rows(log, "ring_src", n, 2)
     duty = _rows(log, "ring_duty", [k for k, p in enumerate(points) if p.duty], 3)
     out = []
     for k, p in enumerate(points):
@@ -250,6 +355,10 @@ def read(log, points, temp):
         if abs(vdd - p.vdd) > 1e-6 or abs(tn - want_t) > 0.01 or abs(itc / want_i - 1) > 1e-4:
             raise pb.SimError(f"point {k}: ran at {vdd:g} V, temper {tn:g} C, RTC {itc:.6g} A; asked {p.vdd:g} V, "
                               f"{want_t:g} C ({want_i:.6g} A)")
+        vc, bsum = src[k]
+        if abs(vc - p.vc) > 1e-6 or abs(bsum - p.band * p.vdd) > 1e-5:
+            raise pb.SimError(f"point {k}: ran at VCTRL {vc:g} V, band lines {bsum:g} V (1, 2, 4, 8 times B0..B3); "
+                              f"asked {p.vc:g} V, band {p.band} ({p.band * p.vdd:g} V)")
         x0, *per = rises[k]
         try:
             if x0 <= 0 or min(per) <= 0 or tstep <= 0:
@@ -286,12 +395,13 @@ def f_last(r):
     return w / (r[-1] - r[-1 - w])
 
 
-def run_points(e, view, netlist, points, name, temp, runner=None):
+def run_points(e, view, netlist, points, name, temp, runner=None, nodesets=None):
     """The points' Results from one deck, each settled: the unsettled ones run again once, RETRY_RISES longer at the
-    period found, in a deck of their own; one still unsettled raises SimError. Returns (results, reruns)."""
+    period found, in a deck of their own; one still unsettled raises SimError. Returns (results, reruns).
+    nodesets: the operating point's starting guess ({node: V}, read_op()) or None."""
     runner = runner or pb.run
     title = f"ring: {name}, {view} view"
-    log, _ = runner(deck(title, e["header"], netlist, points), name, e["dir"], 20)
+    log, _ = runner(deck(title, e["header"], netlist, points, nodesets=nodesets), name, e["dir"], 20)
     res = read(log, points, temp)
     again = [k for k, r in enumerate(res) if isinstance(r, Unsettled)]
     if again:
@@ -301,7 +411,8 @@ def run_points(e, view, netlist, points, name, temp, runner=None):
             period = res[k].period or 4 * (p.est if isinstance(p.est, float) else p.fallback)
             redo.append(Point(p.band, p.vc, p.vdd, p.rises + RETRY_RISES, est=float(period), fallback=float(period),
                               u=1.02, temp=p.temp, duty=p.duty))
-        log, _ = runner(deck(title + ", run again longer", e["header"], netlist, redo), name + "_again", e["dir"], 20)
+        log, _ = runner(deck(title + ", run again longer", e["header"], netlist, redo, nodesets=nodesets),
+                        name + "_again", e["dir"], 20)
         for k, r in zip(again, read(log, redo, temp)):
             if isinstance(r, Unsettled):
                 raise pb.SimError(f"{name} ({view} view), band {points[k].band}, VCTRL {points[k].vc:g} V, run "
@@ -531,15 +642,21 @@ def measure(e, runner=None, table=False):
     VCTRL), "push": [Result at 1.14 V, the corner's own (None where the faster view ran only the ends), 1.26 V],
     "push_run": the push's Results as run, "far": {(T, VDD): Result}, "reruns": n}}. Each view's table holds every
     band at 0.35 and 0.80 V and, at 0.40 and 0.75 V, the candidates that can hold the lock point; with table, the
-    slower (or schematic) view's holds every band at each of VCS, and "far" the drift's points."""
+    slower (or schematic) view's holds every band at each of VCS, and "far" the drift's points. Every deck starts
+    its operating points from the first view's at 0.35 V (op_deck)."""
     vw = [(v, pb.assemble(n, DUT, OTHERS)) for v, n in view_netlists(e["netlist"])]
     vdd, temp = e["vdd"], e["temp"]
     bands = list(range(16))
     chunks = [bands[i:i + 4] for i in range(0, 16, 4)]
     halves = [bands[:8], bands[8:]]
+    run = runner or pb.run
 
-    def job(view, netlist, points, name):
-        res, reruns = run_points(e, view, netlist, points, name, temp, runner)
+    def op(view, netlist):
+        log, _ = run(op_deck(f"ring: op, {view} view", e["header"], netlist, W_LO, vdd), "op", e["dir"], 20)
+        return read_op(log)
+
+    def job(view, netlist, points, name, done):
+        res, reruns = run_points(e, view, netlist, points, name, temp, runner, done["op"])
         return {"points": points, "res": res, "reruns": reruns}
 
     def table_of(done, names):
@@ -558,12 +675,12 @@ def measure(e, runner=None, table=False):
         # the bands that can hold the lock point; should a point read off its line by more than CAND_TOL, the
         # other candidates too
         first = lock_candidates(f035, f080)
-        out = job(view, netlist, points(first), f"{view}_cand")
+        out = job(view, netlist, points(first), f"{view}_cand", done)
         off = [p for p, r in zip(out["points"], out["res"])
                if abs(r.f / interp_f(p.band, p.vc, f035, f080) - 1) > CAND_TOL]
         rest = [b for b in found if b not in first]
         if off and rest:
-            more = job(view, netlist, points(rest), f"{view}_cand_rest")
+            more = job(view, netlist, points(rest), f"{view}_cand_rest", done)
             out = {k: out[k] + more[k] for k in ("points", "res", "reruns")}
         return out
 
@@ -575,34 +692,38 @@ def measure(e, runner=None, table=False):
         # the faster view's push: its ends alone (vdd_push reads them; the duty and f_lock are the slower view's)
         pts = push_points(lb, vlock, vdd, temp, nominal=view != "fast") if kind == "push" else \
             drift_points(lb, vlock, temp)
-        out = job(view, netlist, pts, f"{view}_{kind}") if pts else {"points": [], "res": [], "reruns": 0}
+        out = job(view, netlist, pts, f"{view}_{kind}", done) if pts else {"points": [], "res": [], "reruns": 0}
         out["lock"] = (lb, vlock)
         if kind == "push":
             out["push"] = push_results(out["points"], out["res"], vdd)
         return out
 
-    jobs, tables = [], {}
+    # the operating point's guess for both views: the first view's (the two views' operating points differ by 33 uV
+    # at most, on the buffer's and the divider's nodes, and each view's runs converge alike from either: extracted
+    # ring, tt -40 C, 2026-12-25)
+    op_job = "op"
+    jobs, tables = [(op_job, [], lambda d, v=vw[0][0], n=vw[0][1]: op(v, n))], {}
     for view, netlist in vw:
         if view == "fast" or not table:
             # every band at W's ends in two decks of eight, then the candidates at 0.40 and 0.75 V, then the push
             ends = [f"{view}_b{h[0]}_{h[-1]}" for h in halves]
             tables[view] = ends + [f"{view}_cand"]
-            jobs += [(name, [], lambda d, n=netlist, h=h, v=view, name=name:
-                      job(v, n, table_points(h, (W_LO, W_HI), vdd, temp), name)) for h, name in zip(halves, ends)]
+            jobs += [(name, [op_job], lambda d, n=netlist, h=h, v=view, name=name:
+                      job(v, n, table_points(h, (W_LO, W_HI), vdd, temp), name, d)) for h, name in zip(halves, ends)]
             jobs += [(f"{view}_cand", ends, lambda d, n=netlist, v=view, ends=ends: cand(d, n, v, ends)),
                      (f"{view}_push", [f"{view}_cand"],
                       lambda d, n=netlist, v=view: at_lock(d, n, v, tables[v], "push"))]
         else:
             tables[view] = [f"{view}_b{c[0]}_{c[-1]}" for c in chunks]
-            jobs += [(name, [], lambda d, n=netlist, c=c, v=view, name=name:
-                      job(v, n, table_points(c, VCS, vdd, temp), name)) for c, name in zip(chunks, tables[view])]
+            jobs += [(name, [op_job], lambda d, n=netlist, c=c, v=view, name=name:
+                      job(v, n, table_points(c, VCS, vdd, temp), name, d)) for c, name in zip(chunks, tables[view])]
             jobs += [(f"{view}_{kind}", tables[view],
                       lambda d, n=netlist, v=view, kind=kind: at_lock(d, n, v, tables[v], kind))
                      for kind in ("push", "drift")]
-    # a free worker takes the first job ready in this order: those that others wait on (the candidates, then the
-    # lock point's push and drift), then the tables, the faster view's push last where the whole table runs (beside
-    # the slower view's push and drift, which wait on every band)
-    rank = {"slow_cand": 0, "schematic_cand": 0, "fast_cand": 0, "slow_push": 1, "slow_drift": 1,
+    # a free worker takes the first job ready in this order: the operating points, then those that others wait on
+    # (the candidates, then the lock point's push and drift), then the tables, the faster view's push last where
+    # the whole table runs (beside the slower view's push and drift, which wait on every band)
+    rank = {"op": -1, "slow_cand": 0, "schematic_cand": 0, "fast_cand": 0, "slow_push": 1, "slow_drift": 1,
             "schematic_push": 1, "schematic_drift": 1, "fast_push": 9 if table else 1,
             **({"fast_b0_7": 2, "fast_b8_15": 2} if table else {})}
     jobs.sort(key=lambda j: rank.get(j[0], 3))

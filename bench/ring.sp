@@ -1,5 +1,6 @@
 * ring: the oscillator side (pll_bias, pll_vi, pll_ring, pll_buf, with pll_div23 as load), the circuit alone
-* bench/ring.py and bench/ring_top.py add the control (code: the band, vc: VCTRL, vdds: the supply, by alterparam);
+* bench/ring.py and bench/ring_top.py add the control, which sets VC, VDD, VDDR and the band lines VB0..VB3 by
+* alter for each point (code: the band, vc: VCTRL, vdds: the supply, their values before it);
 * signoff supplies models, .temp, .param vdd and the cells. I_vi = 48/13 * IREF_CP (pll_vi: XMCP is 13/12 of one of
 * MPD's eight units at 2 I_vi), read through VIREF.
 .param code=0 vc=0.575 vdds={vdd}

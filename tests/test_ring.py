@@ -49,6 +49,15 @@ def test_the_circuit_refuses_a_file_it_cannot_cut(text):
         ring.circuit(text)
 
 
+@pytest.mark.parametrize("old,new", [("VB2 B2S 0", "* VB2 B2S 0"), ("VC  VCTRL 0", "VC  VCTRLX 0"),
+                                     ("VDDR VDDR 0 {vdds}", "VDDR VDDR 0 {vdds}\nVDDR VDDR 0 {vdds}")])
+def test_the_circuit_needs_each_source_the_control_sets_once(old, new):
+    text = (ROOT / "bench/ring.sp").read_text()
+    assert old in text
+    with pytest.raises(pb.SimError, match="source"):
+        ring.circuit(text.replace(old, new, 1))
+
+
 def test_an_extracted_ring_gives_both_views_and_a_schematic_one():
     vw = dict(ring.view_netlists(EXTRACTED))
     assert list(vw) == ["slow", "fast"]
@@ -77,11 +86,14 @@ def test_a_deck_of_each_view_holds_its_netlist_the_circuit_and_each_point():
         assert lines[0] == f"* test {view}" and lines[-1] == ".end" and lines.count(".end") == 1
         assert view_of(d) == view
         assert d.index("* header") < d.index(".subckt pll_ring") < d.index("XR VBP") < d.index(".control")
-        assert lines.count("reset") == 8 and lines.count("set num_threads=1") == 1
+        # the points set VCTRL, the supplies and the band lines by alter on the one circuit: no reset
+        assert "reset" not in lines and lines.count("set num_threads=1") == 1
+        assert not any(ln.startswith("alterparam") for ln in lines) and ".nodeset" not in d
         for p in pts:
-            assert f"alterparam code = {p.band}" in lines and f"alterparam vc = {p.vc:.6f}" in lines
-        assert "alterparam vdds = 1.200000" in lines and "option temp" not in d
-        assert lines.count("option method=trap") == 8
+            assert f"alter vc dc = {p.vc:.6f}" in lines
+        assert lines.count("alter vb0 dc = 1.200000") == 4 and lines.count("alter vb1 dc = 0.000000") == 8
+        assert lines.count("alter vdd dc = 1.200000") == 8 and lines.count("alter vddr dc = 1.200000") == 8
+        assert "option temp" not in d and lines.count("option method=trap") == 1
     # the first point counts its period in a probe run; the others estimate it from the points before
     ctl = ring.control(pts).splitlines()
     assert "tran 3e-11 2e-08" in ctl and ctl.count("tran 3e-11 2e-08") == 1
@@ -97,9 +109,73 @@ def test_a_drift_point_sets_its_temperature_and_a_push_point_reads_the_duty():
                                                       (1.14, 125.0, False), (1.26, 125.0, False)]
     ctl = ring.control(pts)
     assert ctl.count("option temp=125") == 2 and ctl.count('echo "ring_duty') == 1
+    # a deck whose points set their own temperature builds the circuit again before each, then sets the sources
+    blocks = ctl.split("* point ")[1:]
+    assert all(b.splitlines()[1:3] == ["reset", "option method=trap"] for b in blocks)
+    assert all("alter vc dc = 0.600000" in b.split("tran ")[0] for b in blocks)
+    assert "option temp" not in ring.control(pts[:3]) and "reset" not in ring.control(pts[:3])
     assert "meas tran tc0 when v(clkout)=0.6 rise=$&q" in ctl
     assert ring.drift_points(1, 0.6, 27.0) and len(ring.drift_points(1, 0.6, 27.0)) == 4   # neither end its own
     assert ring.drift_points(1, 0.6, 125.0)[0].temp == -40.0
+
+
+def test_a_deck_takes_the_operating_point_s_guess_and_the_op_deck_prints_one():
+    pts = ring.table_points([0, 1], (0.35,), 1.2, -40.0)
+    d = ring.deck("t", "* header\n", EXTRACTED, pts, nodesets={"vbp": 0.655456, "xr.vr": 0.707046})
+    lines = d.splitlines()
+    assert lines.index(".nodeset v(vbp)=0.655456") < lines.index(".control")
+    assert ".nodeset v(xr.vr)=0.707046" in lines and d.count(".nodeset") == 2
+    op = ring.op_deck("t op", "* header\n", EXTRACTED, 0.35, 1.14).splitlines()
+    assert op[0] == "* t op" and op[-1] == ".end" and op.count("tran 1e-12 1e-12") == 1
+    for own in ("alter vc dc = 0.350000", "alter vdd dc = 1.140000", "alter vddr dc = 1.140000",
+                "alter vb0 dc = 0.000000", "alter vb3 dc = 0.000000", ".ic v(xr.n1)=0"):
+        assert own in op
+    assert "reset" not in op and ".nodeset" not in "\n".join(op)
+
+
+# ngspice's print of a transient's operating point, as bench/ring.py's op deck makes it (shortened)
+OP_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+vctrl                                     0.35
+b0s                                          0
+b0                                           0
+b3                                           0
+vbp                                   0.655456
+ph                                     0.61942
+xr.vr                                 0.707046
+xr.n1                                        0
+xbias.xrb.dt                                 0
+vdd#branch                         -0.00131297
+
+No. of Data Rows : 3
+"""
+
+
+def test_the_operating_point_is_read_to_a_known_answer():
+    got = ring.read_op(OP_LOG)
+    # the nodes the sources set (VCTRL, the supplies, the band lines) and branch currents are left out
+    assert got == {"vbp": 0.655456, "ph": 0.61942, "xr.vr": 0.707046, "xr.n1": 0.0, "xbias.xrb.dt": 0.0}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("Initial Transient Solution", "Initial Solution"),           # none printed
+    lambda t: t + t[t.index("Initial"):],                                            # two
+    lambda t: t.replace("0.655456", "0.65x456"),                                     # a garbled value
+    lambda t: t.replace("ph                                     0.61942", "ph 0.61942 V"),
+    lambda t: t.replace("vbp                                   0.655456\n", ""),    # no VBP
+    lambda t: t.replace("0.655456", "nan"),
+    lambda t: t.replace("Node                                   Voltage", "Node"),    # no head
+])
+def test_a_missing_or_garbled_operating_point_fails(edit):
+    with pytest.raises(pb.SimError):
+        ring.read_op(edit(OP_LOG))
 
 
 def test_every_meas_starts_from_a_sentinel_after_its_count():
@@ -111,11 +187,28 @@ def test_every_meas_starts_from_a_sentinel_after_its_count():
         name = ctl[k].split()[2]
         if name in ("ta", "tb", "tr", "tf"):          # the period's estimate, the duty's pieces: guarded by a count
             guard = max(j for j in range(k) if ctl[j].strip().startswith("if n"))
-            assert re.match(r"if n[rc] ge \d+", ctl[guard].strip())
+            assert re.match(r"if n[rlc] ge \d+", ctl[guard].strip())
             continue
         sentinel = max(j for j in range(k) if ctl[j].strip().startswith(f"let {name} = "))
         count = max(j for j in range(k) if ctl[j].strip().startswith(("let nr = floor", "let nc = floor")))
         assert count < sentinel < k
+
+
+def test_a_run_is_read_up_to_its_last_rise_before_nw_and_a_half_periods():
+    """A run holds nw + 0.55 estimated periods (the duty's point nw + 1.5); nl, the last rise read, is the last whose
+    count's sample lies before nw + 0.5 periods; the window and the period end at nl."""
+    pts = ring.table_points([0], (0.35,), 1.2, -40.0) + ring.push_points(0, 0.6, 1.2, -40.0)
+    blocks = ring.control(pts).split("* point ")[1:]
+    assert [b.count("let tstop = (nw + 0.55)*pe") for b in blocks] == [2, 2, 0, 2]
+    assert [b.count("let tstop = (nw + 1.5)*pe") for b in blocks] == [0, 0, 2, 0] and pts[2].duty
+    ctl = ring.control(pts[:1]).splitlines()
+    last = ctl.index("let tcut = (nw + 0.5)*pe")
+    assert ctl[last - 2].startswith("let nr = floor") and ctl[last - 1] == "let tv = time"
+    assert ctl[last + 1] == "let nl = floor(mean((up gt 0.5)*(tv[1,np-1] le tcut))*(np-1) + 0.5)"
+    assert "  meas tran tb when v(ph)=0.55 rise=$&nl" in ctl and "  let q = nl - 5" in ctl
+    assert "  let q = nl - 10" in ctl and "  meas tran x10 when v(ph)=0.55 rise=$&nl" in ctl and "if nl ge 12" in ctl
+    assert "if nl lt nw - 3 or pf le 0 or pf lt tstep*50" in ctl
+    assert 'echo "ring_pt 0 $&nl $&tstep $&pf $&vs $&tn $&itc"' in ctl
 
 
 def test_rises_wanted_follows_band_and_temperature():
@@ -126,15 +219,16 @@ def test_rises_wanted_follows_band_and_temperature():
 # ---- a point's log --------------------------------------------------------------------------------------------
 
 def point_lines(k, period=1.25 * NS, early=None, vdd=1.2, temp=-40.0, steps=58.0, iv=40e-6, ir=-6e-4, nr=30,
-                duty=None):
-    """A deck's echo lines for point k: rises of `period` (the five before the last five of `early`)."""
+                duty=None, vc=0.8, band=0):
+    """A deck's echo lines for point k: rises of `period` (the five before the last five of `early`); the sources'
+    line last (VCTRL and the band lines' sum, 1, 2, 4 and 8 times B0..B3)."""
     early = early or period
     r0 = 20 * NS
     per = [early] * 5 + [period] * 5
     itc = 1e-3 / (1 + 1e-3 * (temp - 27))
     out = [f"ring_pt {k} {nr} {period / steps:.6g} {period:.6g} {vdd:.6g} {temp:.6g} {itc:.6g}",
            f"ring_rises {k} {r0:.6g} " + " ".join(f"{p:.6g}" for p in per),
-           f"ring_amps {k} {iv:.6g} {ir:.6g}"]
+           f"ring_amps {k} {iv:.6g} {ir:.6g}", f"ring_src {k} {vc:.6g} {band * vdd:.6g}"]
     if duty is not None:
         out.append(f"ring_duty {k} {r0:.6g} {r0 + 4 * period:.6g} {4 * period * duty / 100:.6g}")
     return out
@@ -172,12 +266,14 @@ def test_too_few_steps_or_no_rises_is_unsettled():
 
 @pytest.mark.parametrize("edit", [
     lambda ls: ls[:1] + ls[2:],                                          # a line missing
+    lambda ls: ls[:3],                                                   # the sources' line missing
     lambda ls: ls + ls[1:2],                                             # a line twice
-    lambda ls: [ls[0], ls[1].replace(" 1.25e-09", " $&p3", 1), ls[2]],   # a value echoed unexpanded
-    lambda ls: [ls[0], ls[1].rsplit(" ", 1)[0], ls[2]],                  # a value short
+    lambda ls: [ls[0], ls[1].replace(" 1.25e-09", " $&p3", 1), *ls[2:]],   # a value echoed unexpanded
+    lambda ls: [ls[0], ls[1].rsplit(" ", 1)[0], *ls[2:]],                # a value short
     lambda ls: [ls[0].replace("ring_pt 0", "ring_pt 1"), *ls[1:]],       # another point's
-    lambda ls: [ls[0], ls[1], "ring_amps 0 nan -6e-4"],
-    lambda ls: [ls[0], ls[1], "ring_amps 0 -1 1"],                        # currents left at their sentinels
+    lambda ls: [ls[0], ls[1], "ring_amps 0 nan -6e-4", ls[3]],
+    lambda ls: [ls[0], ls[1], "ring_amps 0 -1 1", ls[3]],                 # currents left at their sentinels
+    lambda ls: [*ls[:3], "ring_src 0 0.8"],                              # the band lines' sum short
 ])
 def test_a_missing_or_garbled_value_fails(edit):
     with pytest.raises(pb.SimError):
@@ -190,6 +286,16 @@ def test_a_point_run_at_another_supply_or_temperature_fails(kw):
         ring.read("\n".join(point_lines(0, **kw)), [ring.Point(0, 0.8, 1.2, 29)], -40.0)
 
 
+@pytest.mark.parametrize("kw", [{"vc": 0.35}, {"band": 1}, {"vc": 0.800002}])
+def test_a_point_run_at_another_vctrl_or_band_fails(kw):
+    """The sources are set by alter: a point whose VCTRL or band lines read other than asked at t = 0 fails."""
+    with pytest.raises(pb.SimError, match="asked"):
+        ring.read("\n".join(point_lines(0, **kw)), [ring.Point(0, 0.8, 1.2, 29)], -40.0)
+    # band 5 (B0 and B2 at the supply, 1 + 4 times 1.26 V) read as such
+    (r,) = ring.read("\n".join(point_lines(0, band=5, vdd=1.26)), [ring.Point(5, 0.8, 1.26, 29)], -40.0)
+    assert r.f == pytest.approx(800.0, rel=1e-5)
+
+
 def test_the_temperature_s_known_answer_is_checked():
     lines = point_lines(0, temp=125.0)
     lines[0] = lines[0].rsplit(" ", 1)[0] + f" {1e-3 / (1 + 1e-3 * (-40 - 27)):.6g}"   # temper 125, RTC at -40 C
@@ -200,7 +306,7 @@ def test_the_temperature_s_known_answer_is_checked():
 def test_an_unsettled_point_runs_again_longer_once_then_fails():
     e = {"header": "* h\n", "dir": Path("."), "vdd": 1.2}
     pts = [ring.Point(0, 0.35, 1.2, 29), ring.Point(0, 0.8, 1.2, 29, est="tp[0]*0.793")]
-    logs = iter(["\n".join(point_lines(0) + point_lines(1, early=1.25 * NS * 1.002)),
+    logs = iter(["\n".join(point_lines(0, vc=0.35) + point_lines(1, early=1.25 * NS * 1.002)),
                  "\n".join(point_lines(0, period=1.26 * NS))])
     decks = []
     runner = lambda deck, name, folder, minutes: (decks.append((name, deck)), (next(logs), 1.0))[1]
@@ -208,7 +314,7 @@ def test_an_unsettled_point_runs_again_longer_once_then_fails():
     assert reruns == 1 and [n for n, _ in decks] == ["t", "t_again"]
     assert res[0].f == pytest.approx(800.0, rel=1e-5) and res[1].f == pytest.approx(1e3 / 1.26, rel=1e-5)
     assert "let nw = 44" in decks[1][1] and "let pe = 1.250000e-09" in decks[1][1]   # 15 rises more, its period
-    logs = iter(["\n".join(point_lines(0) + point_lines(1, early=1.25 * NS * 1.002)),
+    logs = iter(["\n".join(point_lines(0, vc=0.35) + point_lines(1, early=1.25 * NS * 1.002)),
                  "\n".join(point_lines(0, early=1.25 * NS * 1.002))])
     with pytest.raises(pb.SimError, match="run again 15 rises longer"):
         ring.run_points(e, "slow", EXTRACTED, pts, "t", -40.0, runner)
@@ -325,6 +431,8 @@ def fake_ngspice(scale):
     def run(deck, name, folder, minutes=30):
         decks.append((name, deck))
         view = view_of(deck)
+        if name == "op":
+            return OP_LOG, 1.0
         out = []
         for m in re.finditer(r"^\* point (\d+): band (\d+), VCTRL (\S+) V, VDD (\S+) V(?:, (\S+) C)?$", deck, re.M):
             k, b, v, vdd = int(m.group(1)), int(m.group(2)), float(m.group(3)), float(m.group(4))
@@ -333,7 +441,7 @@ def fake_ngspice(scale):
             f = r.f * scale[view] * (1 + 0.02 * (vdd - 1.2)) * (1 - 1e-4 * (temp + 40))
             block = deck.split(f"* point {k}:")[1].split("* point ")[0]
             out += point_lines(k, period=1e-6 / f, vdd=vdd, temp=temp, iv=r.i_vi / ring.I_VI, ir=-r.i_ring,
-                               duty=49.5 if "ring_duty" in block else None)
+                               duty=49.5 if "ring_duty" in block else None, vc=v, band=b)
         return "\n".join(out), 1.0
     return run, decks
 
@@ -369,13 +477,19 @@ def test_the_bench_prints_both_views_and_the_rows_read_the_worse(signoff_env, mo
     # Kvco and the lock point are the slower view's: pre_layout=1
     assert fig["kvco_b0_mhzv"] == pytest.approx((law(0, 0.75).f - law(0, 0.40).f) * scale["slow"] / 0.35, rel=1e-4)
     names = sorted(n for n, _ in decks)
-    assert names == sorted(["fast_b0_7", "fast_b8_15", "fast_cand", "fast_push", "slow_b0_3", "slow_b4_7",
-                            "slow_b8_11", "slow_b12_15", "slow_push", "slow_drift"])
+    assert names == sorted(["op", "fast_b0_7", "fast_b8_15", "fast_cand", "fast_push", "slow_b0_3",
+                            "slow_b4_7", "slow_b8_11", "slow_b12_15", "slow_push", "slow_drift"])
+    assert view_of(dict(decks)["op"]) == "slow"                          # the first view's operating point
     # the faster view runs each band at 0.35 and 0.80 V (two decks of eight bands), and only its candidates at
-    # 0.40 and 0.75 V
+    # 0.40 and 0.75 V; every deck but the op decks starts from the view's operating point
     for name in ("fast_b0_7", "fast_b8_15"):
         deck = dict(decks)[name]
-        assert deck.count("\nreset") == 16 and "alterparam vc = 0.400000" not in deck
+        assert not re.search(r"^reset$", deck, re.M) and len(re.findall(r"^\* point \d+:", deck, re.M)) == 16
+        assert "alter vc dc = 0.400000" not in deck
+    for name, deck in decks:
+        assert (".nodeset v(vbp)=0.655456" in deck) == (name != "op"), name
+    # the drift's points set their temperature: that deck builds the circuit again before each
+    assert len(re.findall(r"^reset$", dict(decks)["slow_drift"], re.M)) == 2
 
 
 def test_the_bench_prints_every_figure_the_ring_table_reads(signoff_env, monkeypatch, capsys):
@@ -397,11 +511,12 @@ def test_ci_s_run_reads_what_the_rows_need_from_both_views(signoff_env, monkeypa
     out = capsys.readouterr().out
     fig = figures_of(out)
     names = sorted(n for n, _ in decks)
-    assert names == sorted(["fast_b0_7", "fast_b8_15", "fast_cand", "fast_push",
+    assert names == sorted(["op", "fast_b0_7", "fast_b8_15", "fast_cand", "fast_push",
                             "slow_b0_7", "slow_b8_15", "slow_cand", "slow_push"])
     for name in ("slow_b0_7", "slow_b8_15", "fast_b0_7", "fast_b8_15"):
         deck = dict(decks)[name]
-        assert deck.count("\nreset") == 16 and "alterparam vc = 0.400000" not in deck
+        assert not re.search(r"^reset$", deck, re.M) and len(re.findall(r"^\* point \d+:", deck, re.M)) == 16
+        assert "alter vc dc = 0.400000" not in deck and ".nodeset v(vbp)=0.655456" in deck
     f15 = law(15, 0.35).f
     assert fig["fmin_mhz"] == pytest.approx(f15 * max(scale.values()), rel=1e-5)
     assert fig["fmin_slow_mhz"] == pytest.approx(f15 * scale["slow"], rel=1e-5)
@@ -429,7 +544,7 @@ def test_the_candidates_run_only_the_lock_band_unless_one_reads_off_its_line(sig
     assert re.findall(r"^\* point \d+: band (\d+)", cand, re.M) == [str(lb)] * 2
     assert "slow_cand_rest" not in dict(decks) and "fast_cand_rest" not in dict(decks)
     # the push: the slower view at 1.14, 1.2 and 1.26 V, the faster at its ends alone
-    assert dict(decks)["slow_push"].count("\nreset") == 3 and dict(decks)["fast_push"].count("\nreset") == 2
+    assert [len(re.findall(r"^\* point \d+:", dict(decks)[n], re.M)) for n in ("slow_push", "fast_push")] == [3, 2]
 
     # the lock band's 0.40 V point 2% off its line: the other candidates run too; the lock band is the same
     good, decks = fake_ngspice({"slow": 1.0, "fast": 1.0})
@@ -470,10 +585,12 @@ def test_a_schematic_runs_once_and_says_so(signoff_env, monkeypatch, capsys):
     assert fig["views"] == 1 and "settle_pct" in fig and "fmax_slow_mhz" not in fig and "fmax_fast_mhz" not in fig
     assert fig["fmax_mhz"] == pytest.approx(law(0, 0.8).f * 0.9, rel=1e-5)
     assert not any(n.startswith("fast") for n, _ in decks)
-    assert sorted(n for n, _ in decks) == ["schematic_b0_7", "schematic_b8_15", "schematic_cand", "schematic_push"]
+    assert sorted(n for n, _ in decks) == ["op", "schematic_b0_7", "schematic_b8_15", "schematic_cand",
+                                           "schematic_push"]
 
 
-@pytest.mark.parametrize("args, failing", [([], "slow_b8_15"), (["table"], "slow_b8_11"), ([], "fast_cand")])
+@pytest.mark.parametrize("args, failing", [([], "slow_b8_15"), (["table"], "slow_b8_11"), ([], "fast_cand"),
+                                           ([], "op")])
 def test_the_bench_fails_on_a_failed_simulation_and_prints_no_figure(signoff_env, monkeypatch, capsys, args,
                                                                      failing):
     good, _ = fake_ngspice({"slow": 0.85, "fast": 1.0})

@@ -27,13 +27,13 @@ def view_of(deck):
 
 
 def log(period, early=None, vdd=1.2, temp=-40.0, steps=58.0, ir=-5.1e-4):
-    """The deck's echo lines for its one point: five periods of `early`, then five of `period`."""
+    """The deck's echo lines for its one point (band 0 at 0.80 V): five periods of `early`, then five of `period`."""
     early = early or period
     itc = 1e-3 / (1 + 1e-3 * (temp - 27))
     per = [early] * 5 + [period] * 5
     return "\n".join([f"ring_pt 0 30 {period / steps:.6g} {period:.6g} {vdd:.6g} {temp:.6g} {itc:.6g}",
                       f"ring_rises 0 2e-08 " + " ".join(f"{p:.6g}" for p in per),
-                      f"ring_amps 0 5e-05 {ir:.6g}"])
+                      f"ring_amps 0 5e-05 {ir:.6g}", "ring_src 0 0.8 0"])
 
 
 def runner(periods, decks):
@@ -51,7 +51,9 @@ def test_the_point_is_band_0_at_0_80_v_from_a_probe():
     p = rt.point(-40.0, 1.2)
     assert (p.band, p.vc, p.vdd, p.est, p.rises) == (0, 0.80, 1.2, "probe", ring.rises_wanted(0, -40.0))
     ctl = ring.control([p]).splitlines()
-    for own in ("alterparam code = 0", "alterparam vc = 0.800000", "alterparam vdds = 1.200000", "reset",
+    assert "reset" not in ctl and not any(line.startswith("alterparam") for line in ctl)
+    for own in ("alter vc dc = 0.800000", "alter vdd dc = 1.200000", "alter vddr dc = 1.200000",
+                "alter vb0 dc = 0.000000", "alter vb3 dc = 0.000000",
                 "option method=trap", "tran 3e-11 2e-08", "let nw = 21", "tran $&tstep $&tstop",
                 "  meas tran iv avg i(VIREF) from=$&x5 to=$&x10", "  meas tran ir avg i(VDDR) from=$&x5 to=$&x10"):
         assert own in ctl
