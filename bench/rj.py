@@ -10,10 +10,11 @@ Steps 1-4 run at two lock points of the corner: N = 16's, then the worst N's (be
 1. ISF (transient, transistors). The oscillator path of the model's characterisation (modelchar.osc_path: bias, V-to-I,
    ring, buffer into 100 fF, prescaler as load) at N's lock point of the corner (the band and VCTRL of the model's
    `# N = <N> linear:` line: the cold start's band; the ring sets its own rail VR there), VCTRL held. A short run
-   gives the period T; then the same deck twice, side by side, without and with kicks: ISF_NODE_KICKS kicks of DQ (a
-   10 ps current pulse, under 1% of q_max) into ring node N1 at phases (j + 1/2)/ISF_NODE_KICKS of the cycle, then
-   ISF_RAIL_KICKS into the ring's rail VR, each KICK_CYCLES cycles after the last (a kick's phase settles within 0.5% in
-   6 cycles: the rail, 2 pF, takes its charge back through the ring). A kick's phase shift is the change of N1's
+   gives the period T; then the same deck without kicks and, side by side with it, ISF_KICK_DECKS copies that share
+   the kicks: ISF_NODE_KICKS kicks of DQ (a 10 ps current pulse, under 1% of q_max) into ring node N1 at phases
+   (j + 1/2)/ISF_NODE_KICKS of the cycle, then ISF_RAIL_KICKS into the ring's rail VR, in each deck each KICK_CYCLES
+   cycles after the last (a kick's phase settles within 0.5% in 6 cycles: the rail, 2 pF, takes its charge back
+   through the ring). A kick's phase shift is the change of N1's
    rising crossings (at VR/2, cubic interpolation) against the unkicked run, from the crossings before it to those
    before the next kick: dphi = -2 pi dt / T. Gamma(x) = dphi q_max / dq, q_max = I_ring / (3 f): the charge each node
    takes from VR a cycle (f = I_ring / (3 C_node VR)). Printed: isf_rms, isf_dc, against the rough 1/sqrt(2 * 3) of a
@@ -100,6 +101,11 @@ KICK_CYCLES = 6                         # cycles from one kick to the next: the 
                                         # 2.4x a cycle (173, 68, 28, 12.5, 5.8 fs after a 1.55 ps shift into N1;
                                         # VR's alike; slow, the CI run of commit 06d071c), so the two crossings read
                                         # before the next kick sit within 0.5% of the settled shift
+ISF_KICK_DECKS = 3                      # the kicks shared among this many kicked decks, run side by side with the
+                                        # reference deck (which runs as long as the longest): each kick is read
+                                        # against the reference alone, so a kick's shift does not depend on the
+                                        # deck it is in; the ISF's wall time about 0.45x and its CPU 0.9x of one
+                                        # kicked deck of all the kicks (cycles run: 4 x 88 against 2 x 196)
 READ_CROSSINGS = 2                      # crossings averaged before each kick
 WARM = 20e-9                            # the oscillator settles (VR within 0.1 mV of its mean by 15 ns)
 STEPS = 200                             # time steps a ring cycle (jitter)
@@ -203,6 +209,23 @@ def kick_shifts(ref, kicked, kicks, period, n_read=READ_CROSSINGS, guard=0.0):
         dphis.append(-2 * math.pi * (after.mean() - before.mean()) / period)
         settles.append(abs(after[-1] - after[-2]))
     return np.array(xs), np.array(dphis), np.array(settles)
+
+
+def kick_plan(t_first, period, xs, decks):
+    """The kicks (phases xs, fractions of a cycle, in order) shared among `decks` kicked decks, in contiguous runs
+    of as near equal size as can be (the first ones one longer): [[(k, centre time)] a deck]. In each deck its i-th
+    kick falls KICK_CYCLES (i + 1) cycles after t_first (the pre-run's first rising crossing of N1 after WARM), at
+    its phase: t_first + ((i + 1) KICK_CYCLES + x) period. Fewer kicks than decks, or no deck, is an error."""
+    n = len(xs)
+    if decks < 1 or n < decks or not period > 0:
+        raise RjError(f"{n} kicks among {decks} decks at a period of {period}")
+    size, extra = divmod(n, decks)
+    plan, k = [], 0
+    for j in range(decks):
+        m = size + (j < extra)
+        plan.append([(k + i, t_first + ((i + 1) * KICK_CYCLES + xs[k + i]) * period) for i in range(m)])
+        k += m
+    return plan
 
 
 def periodic(x, y, grid):
@@ -550,32 +573,46 @@ def _ring_isf(e, band, vctrl, pool, n=N_RJ):
         raise RjError(f"pre-run: {c.size} rising crossings of N1 after {WARM * 1e9:.0f} ns")
     period = float(np.mean(np.diff(c)))
     t_first = c[0]
+    nodes = ["xr.n1"] * ISF_NODE_KICKS + ["xr.vr"] * ISF_RAIL_KICKS
     xs = [(j + 0.5) / ISF_NODE_KICKS for j in range(ISF_NODE_KICKS)] + \
          [(j + 0.5) / ISF_RAIL_KICKS for j in range(ISF_RAIL_KICKS)]
-    times = [t_first + (k + 1) * KICK_CYCLES * period + x * period for k, x in enumerate(xs)]
-    t_node, t_rail = times[:ISF_NODE_KICKS], times[ISF_NODE_KICKS:]
-    t_stop = times[-1] + (KICK_CYCLES + 0.5) * period
-    kicks = {"xr.n1": t_node, "xr.vr": t_rail}
+    plan = kick_plan(t_first, period, xs, ISF_KICK_DECKS)
+    times = [0.0] * len(xs)
+    for chunk in plan:
+        for k, t in chunk:
+            times[k] = t
+    t_stop = max(chunk[-1][1] for chunk in plan) + (KICK_CYCLES + 0.5) * period
     fr = pool.submit(_run, isf_deck(e, band, vctrl, period, t_stop, "rj_isf_ref.txt"), "rj_isf_ref", d, 10)
-    fk = pool.submit(_run, isf_deck(e, band, vctrl, period, t_stop, "rj_isf_kick.txt", kicks), "rj_isf_kick", d, 10)
+    fks = []
+    for j, chunk in enumerate(plan):
+        kicks = {}
+        for k, t in chunk:
+            kicks.setdefault(nodes[k], []).append(t)
+        fks.append(pool.submit(_run, isf_deck(e, band, vctrl, period, t_stop, f"rj_isf_kick{j}.txt", kicks),
+                               f"rj_isf_kick{j}", d, 10))
     fr.result()
-    fk.result()
+    for f in fks:
+        f.result()
     tr, (n1r, n3r, vrr) = pm.read_wrdata(d / "rj_isf_ref.txt", 3, single_scale=True)
-    tk, (n1k, _, _) = pm.read_wrdata(d / "rj_isf_kick.txt", 3, single_scale=True)
     level = 0.5 * float(np.mean(vrr[tr > WARM]))
-    cr, ck = crossings_cubic(tr, n1r, level), crossings_cubic(tk, n1k, level)
+    cr = crossings_cubic(tr, n1r, level)
     per = float(np.mean(np.diff(cr[cr > WARM])))
-    x, dphi, settle = kick_shifts(cr, ck, times, per, guard=KICK_W / 2)
+    x, dphi, settle = (np.zeros(len(xs)) for _ in range(3))
+    for j, chunk in enumerate(plan):
+        tk, (n1k, _, _) = pm.read_wrdata(d / f"rj_isf_kick{j}.txt", 3, single_scale=True)
+        ks = [k for k, _ in chunk]
+        x[ks], dphi[ks], settle[ks] = kick_shifts(cr, crossings_cubic(tk, n1k, level), [t for _, t in chunk], per,
+                                                  guard=KICK_W / 2)
     big = float(np.max(np.abs(dphi))) * per / (2 * math.pi)
     if np.any(settle > SETTLE_FRAC * big + 2e-15):
         raise RjError(f"a kick's phase had not settled before the next (largest change {np.max(settle) * 1e15:.2f} fs "
                       f"against {big * 1e15:.0f} fs)")
     # bias points: the cycle before the first kick (unkicked run), N1's rising crossing as phase 0
-    c0 = cr[cr < times[0] - period][-1]
+    c0 = cr[cr < min(times) - period][-1]
     tb = c0 + (np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS * per
     points = [(float(np.interp(tj, tr, n3r)), float(np.interp(tj, tr, n1r)), float(np.interp(tj, tr, vrr)))
               for tj in tb]
-    m = (tr > WARM) & (tr < times[0])
+    m = (tr > WARM) & (tr < min(times))
     with open(d / "rj_isf.txt", "w") as fh:
         fh.write(f"# kick node, phase (rad), dphi (rad) for {DQ:.3g} C, settle (fs); period {per:.6e} s\n")
         for k in range(len(times)):
@@ -663,7 +700,7 @@ def simulate(e, band, v_lock, trim, n=N_RJ):
     """Every ngspice run of the estimate at one lock point (band, VCTRL, the cold start's trim; N sets the ISF
     pre-run's first guess of the period), in e['dir']: (ISF tables and bias points, the control deck's log)."""
     d = e["dir"]
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:         # at most two ngspice runs at once
+    with cf.ThreadPoolExecutor(max_workers=1 + ISF_KICK_DECKS) as pool:    # the ISF's decks side by side
         f_cp = pool.submit(_run, pump_deck(e, v_lock, trim), "rj_cp", d, 5, True)
         f_lf = pool.submit(_run, filter_deck(e, v_lock), "rj_lf", d, 5, True)
         f_cp.result()

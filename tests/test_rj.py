@@ -427,3 +427,25 @@ def test_scaled_figures_move_the_ring_with_n_and_the_control_path_with_kvco():
     assert ctl[16] == pytest.approx(want(a, 16), rel=1e-3)
     assert ctl[8] == pytest.approx(want(a, 8), rel=1e-3)
     assert ctl[12] == pytest.approx(want(4 * a, 12), rel=1e-3)
+
+
+def test_kick_plan_shares_the_kicks_among_the_decks_in_order():
+    """28 kicks among 3 decks: 10, 9, 9 in order; each deck's i-th kick (i + 1) KICK_CYCLES cycles after t_first at
+    its own phase; every kick once; fewer kicks than decks, no deck or no period fails."""
+    xs = [(j + 0.5) / 24 for j in range(24)] + [(j + 0.5) / 4 for j in range(4)]
+    t0, per = 20e-9, 1.25e-9
+    plan = rj.kick_plan(t0, per, xs, 3)
+    assert [len(c) for c in plan] == [10, 9, 9]
+    assert [k for c in plan for k, _ in c] == list(range(28))
+    k, t = plan[1][0]                                         # deck 1's first kick: kick 10, one gap in
+    assert k == 10 and t == pytest.approx(t0 + (rj.KICK_CYCLES + xs[10]) * per)
+    k, t = plan[2][-1]                                        # deck 2's last: the last rail kick, nine gaps in
+    assert k == 27 and t == pytest.approx(t0 + (9 * rj.KICK_CYCLES + xs[27]) * per)
+    assert all(b[1] > a[1] for c in plan for a, b in zip(c, c[1:]))
+    one = rj.kick_plan(t0, per, xs, 1)                        # one deck: the kicks one after another
+    assert one[0][27][1] == pytest.approx(t0 + (28 * rj.KICK_CYCLES + xs[27]) * per)
+    for bad in ((xs[:2], 3), (xs, 0)):
+        with pytest.raises(rj.RjError):
+            rj.kick_plan(t0, per, *bad)
+    with pytest.raises(rj.RjError):
+        rj.kick_plan(t0, 0.0, xs, 3)
