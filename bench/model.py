@@ -207,6 +207,9 @@ class BandTable(dict):
             raise KeyError(band)
         e, osc_v, vmid, f_mid, seen = self.ctx
         print(f"# band {b} is not in the oscillator table (its bands {sorted(self)}): its curve is run now")
+        if b not in f_mid:
+            # the loop bench read only its search's bands at VMID (search_mid): this band's VMID point first
+            mid_read(e, b, vmid, f_mid, seen)
         with cf.ThreadPoolExecutor(max_workers=1) as pool:
             self.update(band_curves(e, pool, [b], osc_v, vmid, f_mid, seen))
         if self.path is not None:
@@ -260,6 +263,21 @@ MID_BAND_RATIO = 1.08
 MID_LONG = 1.1              # each later estimate this much long: 0.99-1.23x over trials up to four bands apart
 
 
+def mid_read(e, band, vmid, got, settle_out):
+    """Band `band`'s frequency at VMID, read alone (modelchar.osc_deck, one band, one point) unless `got` ({band:
+    frequency at VMID}) holds it, and added to `got`: the period estimate MID_FIRST_PER where `got` is empty, else
+    from the nearest band read (MID_LONG x MID_BAND_RATIO a band)."""
+    if band not in got:
+        if got:
+            near = min(got, key=lambda b: abs(b - band))
+            per0 = MID_LONG * MID_BAND_RATIO ** (band - near) / got[near]
+        else:
+            per0 = MID_FIRST_PER
+        log, _ = pb.run(mc.osc_deck(e, [band], [vmid], per0, band_ratio=1.0), f"mc_mid_b{band}", e["dir"], 5)
+        got[band] = mc.parse_osc(log, [band], [vmid], settle_out=settle_out)[band][0]
+    return got[band]
+
+
 def search_mid(e, vmid, target, settle_out):
     """{band: frequency at VMID} of the bands that the logic's search for `target` visits (loop_bands' set: the four
     trials, the band kept and the next slower one), each read alone at VMID (modelchar.osc_deck, one band, one
@@ -267,15 +285,7 @@ def search_mid(e, vmid, target, settle_out):
     got = {}
 
     def read(band):
-        if band not in got:
-            if got:
-                near = min(got, key=lambda b: abs(b - band))
-                per0 = MID_LONG * MID_BAND_RATIO ** (band - near) / got[near]
-            else:
-                per0 = MID_FIRST_PER
-            log, _ = pb.run(mc.osc_deck(e, [band], [vmid], per0, band_ratio=1.0), f"mc_mid_b{band}", e["dir"], 5)
-            got[band] = mc.parse_osc(log, [band], [vmid], settle_out=settle_out)[band][0]
-        return got[band]
+        return mid_read(e, band, vmid, got, settle_out)
 
     def freq(band, v):
         return math.inf if v == "vlo" else read(band)   # the count at VLO: both outcomes kept, as loop_bands

@@ -275,6 +275,44 @@ def test_band_table_characterises_a_missing_band(tmp_path, monkeypatch):
     with pytest.raises(KeyError):
         table[-1]
 
+def test_band_table_reads_vmid_first_for_a_band_the_search_left_out(monkeypatch):
+    """The loop bench's table knows VMID only of its search's bands: a band asked later without one is read at VMID
+    first (mid_read, from the nearest band read), then its curve runs from it; a VMID reading that fails to parse
+    fails the table."""
+    vs = [0.25, 0.4, 0.58, 0.7]
+    vmid = 0.58
+    f_mid = {b: 900e6 * 0.93 ** b for b in (2, 3, 4, 8)}
+    truth = 900e6 * 0.93 ** 0
+    reads, calls = [], []
+    monkeypatch.setattr(mc, "osc_deck", lambda e, bands, v, per0, band_ratio: (bands, v, per0))
+    monkeypatch.setattr(mb.pb, "run", lambda deck, name, folder, minutes: (deck, 0.0))
+
+    def parse(log, bands, v, settle_out=None):
+        reads.append(log)
+        return {bands[0]: [truth]}
+
+    def curves(e, pool, bands, osc_v, vm, fm, seen):
+        calls.append((list(bands), fm[bands[0]]))
+        return {b: [fm[b] * x / vm for x in osc_v] for b in bands}
+
+    monkeypatch.setattr(mc, "parse_osc", parse)
+    monkeypatch.setattr(mb, "band_curves", curves)
+    table = mb.BandTable({b: [f] * 4 for b, f in f_mid.items()}, ({"dir": Path("/nonexistent")}, vs, vmid, f_mid, []))
+    assert table[0][vs.index(vmid)] == pytest.approx(truth)
+    assert len(reads) == 1 and reads[0][0] == [0] and reads[0][1] == [vmid]
+    assert reads[0][2] == pytest.approx(mb.MID_LONG * mb.MID_BAND_RATIO ** -2 / f_mid[2])   # from band 2
+    assert calls == [([0], truth)] and f_mid[0] == truth
+    table[0]
+    assert len(reads) == 1                                               # not read twice
+
+    def garbled(log, bands, v, settle_out=None):
+        raise mc.ModelCharError("osc point band 9, 0.58 V missing")
+
+    monkeypatch.setattr(mc, "parse_osc", garbled)
+    with pytest.raises(mc.ModelCharError, match="missing"):
+        table[9]
+
+
 # ---- the model's output -------------------------------------------------------------------------------------------
 
 def test_model_figures_and_garbage():

@@ -687,6 +687,14 @@ unless a line says otherwise; the run is named where one made the figure.
   -67.2 dBc against -35). The drift at cycle 8 is still 0.9-1.3 mV/us and falls to -0.2..-0.4 by cycle 16: the
   pump's bias settling from its operating point, the drift the crossing decks' nine warm-up cycles absorb. Fix owed:
   12-16 warm-up cycles before the window, with a settling test printed beside A1 (hand runs, 2026-12-25).
+- **The loop bench's table knew VMID of its search's bands alone, and a band asked later had nothing to start from
+  (found by the clean-clone CI run of commit b00d11f, 2026-12-25).** With CI's time the loop bench read at VMID
+  only the bands that the logic's search for N = 16 visits (search_mid), where the whole table's first step had read
+  every band there. At fast the model's sweep at N = 16 went to band 0, outside the table of bands 2, 3, 4 and 8;
+  the table runs such a band's curve from its VMID period, had none, and the bench failed (spe_loop, lock_corners,
+  lock_held and model_agreement without a value at fast; tt and slow, on which the change had been run, never left
+  their table). Fix: a band asked later without a VMID reading is read there first, from the nearest band read
+  (mid_read, the search's own reading), then its curve runs; a test asks the table for such a band.
 - **CI's time against the issue's 30 minutes and 180 CPU-minutes (not met).** The clean-clone CI run of commit
   06d071c took 57.6 minutes and 383.5 CPU-minutes: each bench ran more than its rows read. The model bench's
   oscillator table ran all 16 bands though the searches visit 8 to 12; the loop bench ran the model bench's whole
