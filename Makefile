@@ -229,7 +229,8 @@ ring-table: layout extract
 # ---- the random jitter at every corner, outside CI -----------------------------------------------------------------
 # bench model_rj of bench/full.toml at tt, slow and fast side by side: the model bench with its random-jitter estimate
 # at every corner (CI's model bench makes it at slow alone, the rows' corner); rj_ps and the phase noise by source in
-# build/rj_corners/spec/model_rj/CORNER/ (command.log, rj_pn.txt). About 12-15 minutes on 8 cores.
+# build/rj_corners/spec/model_rj/CORNER/ (command.log, rj_pn.txt). About 4 minutes on 8 cores (tt and fast alone:
+# 213 s, commit d72314c).
 .PHONY: rj-corners
 rj-corners: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 rj-corners: cosim model layout extract

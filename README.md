@@ -59,12 +59,13 @@ bench on a drawn block. The ring, ring_top, pump and cp benches also run the fas
 extraction writes it) and their rows read the worse of the two: the ring rows give both views, and name the view
 where the faster one is the worse (the lowest band and the overlap). Every ring frequency is read from a settled
 window (RV-15: the last five periods against the five before, within 0.05%; in this run's ring benches the
-settle figures read -0.025 to +0.035%, and the ring bench ran no point again). "CI run" is `signoff run
+settle figures read -0.027 to +0.034%, and the ring bench ran no point again). "CI run" is `signoff run
 signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml`
 (SIGNOFF OPEN: aid_saving, not built yet, fails and is on the pending list; 39 of 40 spec items passed, the 4 faults
-caught) by `.ci/run` in a clean clone: the clean-clone CI run of commit 081b4a7, 2026-12-25 (exit 0, 43.0 minutes on
-8 cores: the PLL's spec check 2019 s and its faults 430 s, cp.toml and ring.toml beside it; the plots are drawn from
-the same run by `make plots`); every bench and corner is in the datasheet, and the review findings with their tests
+caught) by `.ci/run` in a clean clone: the clean-clone CI run of commit d72314c, 2026-12-25 (exit 0, 29.7 minutes on
+8 cores: the PLL's spec check 1473 s and its faults 226 s, cp.toml and ring.toml beside it; the lock, cold-start and
+phase-noise plots are drawn from the same run by `make plots`' commands); the random-jitter estimate at tt and fast
+is `make rj-corners`' (CI makes it at slow, its rows' corner); every bench and corner is in the datasheet, and the review findings with their tests
 in the review table. Rows on the pending list are marked so. Commits 73d11ee and e8af28e, named below for older
 runs, were an earlier session's commits; their work landed as commit 50a4293, and their hashes are not in this
 history.
@@ -74,7 +75,7 @@ history.
 | 1 lowest band at 0.35 V (-40 / 125 C) | <= 500 MHz | 291 / 293 (fast view; slow view 276 / 277) | 245 / 240 (fast view; slow view 233 / 228) | 350 / 359 (fast view; slow view 329 / 338) | extracted layout, the faster view the worse, ring bench | CI run |
 | 1 highest band at 0.80 V (-40 / 125 C) | >= 800 MHz | 977 / 974 (slow view; fast view 1183 / 1176) | 876 / 853 (slow view; fast view 1055 / 1023) | 1095 / 1112 (slow view; fast view 1334 / 1351) | extracted layout, slower view, ring bench | CI run |
 | 1 band overlap (-40 / 125 C) | >= 1% | 11.1 / 8.52 (fast view; slow view 13.4 / 10.8) | 8.31 / 6.15 (fast view; slow view 10.8 / 8.53) | 14.1 / 11.1 (fast view; slow view 16.3 / 13.2) | extracted layout, the faster view the worse, ring bench | CI run |
-| ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 976.5 / 974.0 (slow view; fast view 1182.8 / 1176.0) | 876.2 / 852.5 (slow view; fast view 1054.9 / 1023.2) | 1094.9 / 1111.9 (slow view; fast view 1333.8 / 1350.5) | extracted layout, slower view, ring bench of signoff/ring.toml | CI run |
+| ring_top_drawn: the drawn ring's fastest band at 0.80 V (own row of signoff/ring.toml, -40 / 125 C) | >= 800 MHz | 976.5 / 974.0 (slow view; fast view 1182.8 / 1175.9) | 876.2 / 852.5 (slow view; fast view 1054.9 / 1023.2) | 1094.9 / 1111.9 (slow view; fast view 1333.8 / 1350.5) | extracted layout, slower view, ring bench of signoff/ring.toml | CI run |
 | 2 lock from a preset band, worst N and tap | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring) | CI run |
 | 3 bandwidth, every N | 1-2 MHz | 1.45-1.75 | 1.62-1.94 | 1.48-1.68 | model (extracted pump and ring) | CI run |
 | 3 phase margin, every N, with the tuning path | >= 55 deg | 59.4 | 56.6 | 58.3 | model (extracted pump and ring) | CI run |
@@ -82,12 +83,12 @@ history.
 | 4 static phase error, pump, 20 mismatch samples (the worse view) | <= 100 ps | 36.1 | 64.7 | 21.9 | extracted pump and ring, pump bench | CI run |
 | 4 static phase error, drawn pump alone at W's ends (-40 / 125 C; the worse view) | <= 100 ps | 14.5 / 39.5 | 18.7 / 55.0 | 11.4 / 63.9 | extracted layout, cp bench | CI run |
 | 5 reference spur, 20 samples | <= -35 dBc | -71.5 | -73.6 | -67.2 | extracted pump and ring, pump bench | CI run |
-| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 9.6 at N = 15, scaled (9.4) | 10.8 at N = 15, scaled (10.0) | 8.9 at N = 11, scaled (8.3) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run |
+| 6 random jitter (estimate, worst N; at N = 16) | <= 15 ps | 9.6 at N = 15, scaled (9.3) | 10.8 at N = 15, scaled (9.9) | 8.9 at N = 11, scaled (8.3) | model estimate (ISF and .noise on the extracted pump and ring, the other blocks schematics), model bench | CI run (slow); make rj-corners (tt, fast) |
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
 | 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked bench | CI run |
 | power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
 | lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring, settling run | CI run |
-| lock held | >= 1 us | 4.34 | 5.09 | 4.20 | extracted pump and ring, settling run | CI run |
+| lock held | >= 1 us | 3.34 | 4.09 | 3.70 | extracted pump and ring, settling run | CI run |
 | count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 100.0 | 0; 94.9 | 0; 104.4 | extracted pump and ring, locked bench | CI run |
 | model against transistors (phase response) | <= 20% | 5.5 | 9.6 | 4.3 | model and transistors (extracted pump and ring), loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
@@ -95,13 +96,13 @@ history.
 | flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
 | REF stopped in lock: flag; VCTRL's low and high; CLKOUT less the band's floor, the band's top less CLKOUT (own rows, RV-10) | <= 9 FB periods; >= 350 and <= 800 mV; >= 0 and >= 0 MHz | 8.58; 540 and 650; +97.3 and +61.2 | | | extracted pump and ring, logic in d_cosim, refloss bench | CI run |
 | start-up: the worse of the V-to-I's and the ring's error at the bias wait's end, 50 us (own row powerup_settle, -40 / 125 C) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup bench | CI run |
-| supply push at lock (own row, -40 / 125 C; the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.09 / -0.28 | extracted layout, ring bench | CI run |
+| supply push at lock (own row, -40 / 125 C; the worse view) | +-5% | +0.37 / +0.07 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring bench | CI run |
 | pump's current, UP held at the lock point, nominal devices (own row pump_icp, pll_cp's budget 25 uA +-30%) | 17.5-32.5 uA | 27.2 | 23.9 | 30.2 | extracted pump and ring, pump bench | CI run |
 | the PFD's pulse limit in lock, UP / DN held with LIM high (T_LIM; the model takes their mean) | no row | 4.27 / 4.35 ns | 5.46 / 5.55 | 3.35 / 3.42 | extracted pump and ring, pump bench | CI run |
 | pump slope, nominal devices (own row, the worse view) | 90-110% | 103.6 | 104.5 | 102.2 | extracted pump and ring, pump bench | CI run |
 | drawn pump: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 13164 um2; 419 fF | | | extracted layout, signoff/cp.toml | CI run |
 | drawn ring: DRC, LVS; area; wiring capacitance | 0 errors, matched | clean, matched; 14146 um2; 418 fF | | | extracted layout, signoff/ring.toml | CI run |
-| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.78 (worst N = 15, scaled; N = 13 own 10.69) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
+| random jitter stretch (12 ps, gates nothing) | <= 12 ps | | 10.75 (worst N = 15, scaled; N = 13 own 10.64) | | model estimate with the tuning path (extracted pump and ring) | CI run (met) |
 | drift margin over -40..125 C and 1.14..1.26 V (row drift_margin, every corner since RV-9) | >= 0% | 4.79 | 0.81 | 4.77 | model (extracted pump and ring), from the oscillator path measured at the four ends | CI run |
 
 The drawn pump's figures beside its schematic's (nominal devices; extracted layout, the faster view, the only one
@@ -179,27 +180,29 @@ check took 318 s beside the PLL's in the CI run):
 The tests (the unit tests, the RTL's tests, the model's tests, the layout and its extraction, `signoff run
 signoff/cp.toml`, `signoff run signoff/ring.toml` and the whole `signoff run signoff/pll.toml` with their faults, each
 bench run's wall time, and the pending list). `make test` prints each step's wall time and its CPU time (user and
-system, children included) and their sums. In the clean-clone CI run of commit 081b4a7, 2026-12-25, on 8 cores:
-43.0 minutes and 286.5 CPU-minutes (real 42m58s, user 284m13s, sys 2m15s), by step:
+system, children included) and their sums. In the clean-clone CI run of commit d72314c, 2026-12-25, on 8 cores:
+29.7 minutes and 214.1 CPU-minutes (real 29m43s, user 212m05s, sys 2m02s), by step:
 
 | step | wall | CPU (user + system) |
 |---|---|---|
-| unit (pytest) | 3.4 s | 6.0 s |
-| test-rtl (lint, comparator, sequencer, calibration, reset) | 81.8 s | 81.7 s |
-| test-model | 16.9 s | 19.9 s |
-| cosim, model, logic, layout, extract | 17.8 s | 20.6 s |
-| signoff: pll.toml (spec 2019 s, faults 430 s), with cp.toml (spec 224 s) and ring.toml (spec 80 s) beside it | 2450 s | 17051 s (284.2 minutes) |
-| bench times, pending | 0.8 s | 1.2 s |
+| unit (pytest) | 4.8 s | 7.6 s |
+| test-rtl (lint, then the comparator, sequencer, calibration and reset tests side by side) | 29.9 s | 89.9 s |
+| test-model | 18.9 s | 22.3 s |
+| cosim, model, logic, layout, extract | 19.1 s | 21.3 s |
+| signoff: pll.toml (spec 1473 s, faults 226 s), with cp.toml (spec 220 s) and ring.toml (spec 93 s) beside it | 1700.6 s | 12695 s (211.6 minutes) |
+| bench times, pending | 0.7 s | 1.0 s |
 
-Where the CPU goes (the run's processes sampled every 4 s, which caught 254 of the 286.5 CPU-minutes): the pump
-bench 42 CPU-minutes (the 60 mismatch samples and the three nominal runs), the loop bench 39, the model bench 38 and
-the mirror_ratio fault's one rerun of it 12, the ring bench 26 and the band_msb fault's six reruns of it 24, the locked
-bench 24, refloss 16, the divider 14, cp.toml's cp bench 6, the flow 6. The PLL's spec check ends with refloss: its
-one run starts at 22 minutes, after every bench run of the locked rows (signoff starts them in row order), and takes
-12. CI's own bound, 30 minutes and 180 CPU-minutes on 8 cores, is not met (pending `ci_time`; what was cut and what
-is left, docs/attempts/ci_time-1.md). The run before, of commit 06d071c on the same machine: 57.6 minutes and 383.5
-CPU-minutes. Older runs: b7db9f3 40.1 minutes, 281 CPU-minutes (a faster machine: the single-thread steps ran 15-45%
-faster); 73d11ee 59.7 minutes, 437 CPU-minutes; eb149f9 42.5; ff1054d 49.1; da84124, before the ring was drawn, 45.4.
+Where the CPU goes (the run's processes sampled every 4 s, which caught 183 of the 214 CPU-minutes): the pump
+bench 30 CPU-minutes (the 60 mismatch samples and the three nominal runs), the loop bench 30, the model bench 25 and
+the mirror_ratio fault's one rerun of it 8, the locked bench 21, the ring bench 15 and the band_msb fault's six
+reruns of it 13, refloss 11, the divider 11, cp.toml's cp bench 5, the flow 6. The PLL's spec check ends with
+refloss: its one run starts at 17.5 minutes, after every bench run of the locked rows (signoff starts them in row
+order), and takes 8.4; the faults then take 3.6. CI's own bound is 30 minutes and 180 CPU-minutes on 8 cores: the
+wall time is met in this run, by 17 seconds, and the CPU time is not (pending `ci_time`; what was cut and what is
+left, docs/attempts/ci_time-1.md and ci_time-2.md). Earlier runs on the same machine: commit 081b4a7 43.0 minutes
+and 286.5 CPU-minutes; b6990cd 48.7 and 324.6 (a slower day); 06d071c 57.6 and 383.5. Older runs: b7db9f3 40.1
+minutes, 281 CPU-minutes (a faster machine: the single-thread steps ran 15-45% faster); 73d11ee 59.7 minutes, 437
+CPU-minutes; eb149f9 42.5; ff1054d 49.1; da84124, before the ring was drawn, 45.4.
 
     make test
 
@@ -209,6 +212,8 @@ The longer transistor runs, outside CI (each records its figures in docs/datashe
                        # bench's start at tt, slow and fast side by side: 52.5 minutes (commit 06d071c, 2026-12-25)
     make crossings     # each block's shortest bench at the corner crossings (docs/crossings.md): about 70 minutes
                        # (70 minutes beside a CI run, 2026-12-23)
+    make rj-corners    # the model bench with its random-jitter estimate at tt, slow and fast side by side (CI
+                       # makes it at slow alone, its rows' corner): the datasheet's tt and fast columns
     make ring-table    # the ring's whole table (every band at 0.35, 0.40, 0.75 and 0.80 V in the slower view: Kvco
                        # and k of each band) and the drift over the four ends, every corner and both temperature
                        # ends: 5.8 minutes on 8 cores (commit 73f96e5, 2026-12-25; 6.9 on commit 06d071c, on the

@@ -13,13 +13,21 @@ at the same corner. Each figure names its run and its source.
 Runs:
 - **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
   signoff/pll.toml` (SIGNOFF OPEN: 39 of 40 spec items passed; aid_saving, not built yet, fails and is on the
-  pending list) by `.ci/run`: the clean-clone CI run of commit 081b4a7, 2026-12-25, exit 0, 43.0 minutes on 8 cores
-  (real 42m58s, user 284m13s; the PLL's spec check 2019 s, its faults 430 s, cp.toml and ring.toml beside it; the
+  pending list) by `.ci/run`: the clean-clone CI run of commit d72314c, 2026-12-25, exit 0, 29.7 minutes on 8 cores
+  (real 29m43s, user 212m05s; the PLL's spec check 1473 s, its faults 226 s, cp.toml and ring.toml beside it; the
   PLL's 4 faults caught, and the pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their
   extracted layouts, slower view, in every bench that uses them; the ring, ring_top, pump and cp benches run both
   views. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
   C); the ring, divider, cp and powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner;
-  the pump bench at 20 mismatch samples a corner. The plots are drawn from this run's files by `make plots`.
+  the pump bench at 20 mismatch samples a corner; the random-jitter estimate at slow alone (its rows' corner). The
+  lock, cold-start and phase-noise plots are drawn from this run's files by `make plots`' commands.
+- **CI run of commit 081b4a7**: the same commands, 2026-12-25, exit 0 in 43.0 minutes (spec 2019 s, faults 430 s), the
+  same circuits: every row's figure as in the CI run at its printed precision but for the lock held (4.34 / 5.09 /
+  4.20 us: its settling run was 1 us longer), the supply push at tt, 125 C (+0.06%) and the random-jitter estimate
+  (its ISF from 36 kicks in one deck: 10.78 ps at slow; tt and fast estimated in CI then).
+- **rj-corners**: `make rj-corners`' runs at tt and fast (bench/full.toml's model_rj: the model bench with its
+  random-jitter estimate; `signoff sim -j 2 bench/full.toml model_rj --corner tt,fast`) of commit d72314c,
+  2026-12-25.
 - **CI run of commit 06d071c**: the same commands, 2026-12-25, exit 0 in 57.6 minutes (spec 2384 s, faults 942 s), the
   same circuits as the CI run: its benches read every band of the oscillator table and the mirror_ratio fault reran
   the model bench at three corners. Cited where a section says so.
@@ -59,7 +67,7 @@ Runs:
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked, CI run |
 | 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
 | - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 4.34 | 5.09 | 4.20 | extracted pump and ring (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 3.34 | 4.09 | 3.70 | extracted pump and ring (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | extracted pump and ring, locked, CI run |
 | - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 100.0 | 94.9 | 104.4 | extracted pump and ring, locked, CI run (model, same start: 102.5 / 98.3 / 106.7) |
 | - | model against transistors, phase response after the hand-over | <= 20% | 5.4 | 9.6 | 4.2 | model and transistors (extracted pump and ring), loop, CI run |
@@ -75,7 +83,7 @@ Runs:
 | own | REF stopped in lock (tt): flag; VCTRL's low / high; CLKOUT less the band's floor; the band's top less CLKOUT (refloss_*) | <= 9 FB periods; >= 350 / <= 800 mV; >= 0; >= 0 MHz | 8.58; 540 / 650; +97.3; +61.2 | | | extracted pump and ring, logic in d_cosim, refloss, CI run |
 | own | logic area (flow_area, RV-11) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow, CI run |
 | own | one band-search step: VCTRL - VMID | <= 5 mV | 0.0003 | 0.0084 | 0.00005 | extracted pump (the search bench has no ring), search, CI run |
-| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.06 | +0.86 / +0.49 | -0.09 / -0.28 | extracted layout, ring, CI run |
+| own | supply push at the 800 MHz lock point, 1.14-1.26 V, -40 / 125 C (the worse view) | +-5% | +0.37 / +0.07 | +0.86 / +0.49 | -0.10 / -0.28 | extracted layout, ring, CI run |
 | own | start-up: the worse of the V-to-I current's and the ring's error at the bias wait's end (50 us), -40 / 125 C (powerup_settle) | <= 0.5% | 0.019 / 0.002 | 0.121 / 0.017 | 0.001 / 0.003 | schematics of pll_bias, pll_vi, pll_lf and the extracted ring (slower view), powerup, CI run |
 
 The model's lock from the same starts with the aid disabled (lock_noaid_us, CI run): 0.66-1.56 us at tt, 0.22-2.26
@@ -115,31 +123,32 @@ the low end a drift ramp's far end) and the phase margin fell from 57.4 to 56.5-
 trim of the model's cold start (tt band 1 trim 3, slow band 0 trim 5, fast band 2 trim 3), VC = VCTRL at the tap the
 aid must act from (VLO at tt and slow, 484 and 459 mV; VHI at fast, 712 mV), FB lagging 1 ns, direct mode; the aid
 handed over at 1.37 / 1.39 / 1.27 us (one packet at each corner: up at tt and slow, down at fast); the settling test
-beside spe: slope -0.016 / +0.565 / -0.005 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
+beside spe: slope +0.400 / -0.220 / -0.009 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
 slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.5 ps there and the
 pump bench's, with mismatch, up to +64.7 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
 calibrated at -40 C, 1.26 V and run at 125 C, 1.14 V: 0.81% left (model, CI run).
 
-## Random jitter (model estimate, bench/rj.py in the model bench, CI run)
+## Random jitter (model estimate, bench/rj.py in the model bench: slow from the CI run, tt and fast from rj-corners)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.60 ps (N = 15, scaled) | 10.78 ps (N = 15, scaled) | 8.92 ps (N = 11, scaled) |
-| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.60 ps | N = 13: 10.67 / 11.13 ps | N = 11: not simulated / 8.92 ps |
-| rj at N = 16, rms 10 kHz-25 MHz | 9.35 ps | 9.96 ps | 8.26 ps |
+| rj at the worst N (the row: each N's own lock point where simulated, else N = 16's sources scaled) | 9.58 ps (N = 15, scaled) | 10.75 ps (N = 15, scaled) | 8.92 ps (N = 11, scaled) |
+| the worst N other than 16 by the scaled ranking: own / scaled (own at slow only) | N = 15: not simulated / 9.58 ps | N = 13: 10.64 / 11.10 ps | N = 11: not simulated / 8.92 ps |
+| rj at N = 16, rms 10 kHz-25 MHz | 9.33 ps | 9.93 ps | 8.26 ps |
 | V-to-I (the ring's current: mirror chain and floor) | 7.5 | 7.8 | 6.7 |
 | the ring's current source XMS | 4.1 | 4.4 | 3.6 |
-| the ring's own devices (white / flicker) | 2.2 (1.9 / 1.1) | 2.6 (2.3 / 1.3) | 1.8 (1.6 / 0.9) |
+| the ring's own devices (white / flicker) | 2.1 (1.8 / 1.2) | 2.5 (2.1 / 1.3) | 1.8 (1.5 / 1.0) |
 | pump; bias; filter | 2.8; 0.5; 1.3 | 3.2; 0.7; 1.4 | 2.4; 0.4; 1.2 |
 | control path against its hand figure (white FM, first-order loop) | 8.6 / 7.0 | 8.9 / 7.1 | 7.6 / 6.3 |
-| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.29 | 1.28 | 1.29 |
+| ISF rms (three-stage rule of thumb 0.41; the ring is current-fed) | 1.28 | 1.26 | 1.28 |
 
-At slow the worst N by the scaled ranking, N = 13 (11.13 ps), reads 10.67 ps at its own lock point, so the row
-reads N = 15's scaled 10.78 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit ff1054d,
-with the ring's faster view, read 10.82 ps at N = 12).
+At slow the worst N by the scaled ranking, N = 13 (11.10 ps), reads 10.64 ps at its own lock point, so the row
+reads N = 15's scaled 10.75 ps, under the 15 ps row and the 12 ps stretch (CI run; the CI run of commit 081b4a7, with
+the ISF from one kicked deck, read 10.78 ps; that of commit ff1054d, with the ring's faster view, 10.82 ps at N = 12).
+CI makes the estimate at slow alone, the rows' corner; tt's and fast's are `make rj-corners`' (run rj-corners).
 
-An estimate, not a measurement: the ring's ISF from 36 kicks of 0.5 fC in one transient (28 into a ring node, 8
-into its rail), the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
+An estimate, not a measurement: the ring's ISF from 28 kicks of 0.5 fC (24 into a ring node, 4 into its rail)
+shared among three transients run beside an unkicked one, the sources by `.noise` at 24 bias points of the cycle (the ring's inverters) and at the held lock
 point (V-to-I, bias, the pump on and off weighted by the reset pulse's duty, the filter), each shaped by the linear
 loop of model/linear.h with the corner's characterised Icp, Kvco, R, C1, C2, delays and tuning path; other N scale
 N = 16's sources (the ring's by (f_N / 800 MHz)^2, the control path's by that N's Kvco) with that N's loop, and at
@@ -290,7 +299,7 @@ views, the row reading the slower, the worse; extracted layout, CI run; SIGNOFF 
 | view | tt | slow | fast |
 |---|---|---|---|
 | slower (pre_layout=1; the row) | 976.5 / 974.0 MHz | 876.2 / 852.5 MHz | 1094.9 / 1111.9 MHz |
-| faster (pre_layout=0, Magic's own) | 1182.8 / 1176.0 MHz | 1054.9 / 1023.2 MHz | 1333.8 / 1350.5 MHz |
+| faster (pre_layout=0, Magic's own) | 1182.8 / 1175.9 MHz | 1054.9 / 1023.2 MHz | 1333.8 / 1350.5 MHz |
 | ring current, slower / faster view | 0.707 / 0.771; 0.691 / 0.752 mA | 0.624 / 0.674; 0.585 / 0.633 mA | 0.822 / 0.900; 0.838 / 0.916 mA |
 | settle figure, slower / faster view (bound 0.05%) | -0.001 / +0.001; -0.003 / +0.000% | -0.014 / -0.025; -0.002 / 0.000% | +0.007 / +0.008; +0.002 / +0.006% |
 

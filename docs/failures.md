@@ -702,6 +702,9 @@ unless a line says otherwise; the run is named where one made the figure.
   corners; the divider and ring benches ran points no row read. Fix, in part (docs/attempts/ci_time-1.md): the
   table of the bands the searches visit, the loop's of N = 16's alone (DR-10), the fault aimed at the slow corner's
   random-jitter row, the divider and ring benches cut to their rows: the CI run of commit 081b4a7 took 43.0 minutes
-  and 286.5 CPU-minutes, by step and by bench in the README's test section. Still not met: the whole-transistor
-  benches and the ring's two views are what their rows ask for, and refloss, started last in row order, ends the
-  spec check.
+  and 286.5 CPU-minutes. Second attempt (docs/attempts/ci_time-2.md): the logic's stimulus as a digital vector
+  file, the pump samples' static lines as levels, the ring's points by alter from one operating point, the jitter
+  estimate at its rows' corner alone with its ISF in three decks side by side, the loop's search read band by band:
+  the CI run of commit d72314c took 29.7 minutes and 214.1 CPU-minutes, by step and by bench in the README's test
+  section. The wall time met by 17 seconds; the CPU time not: the whole-transistor benches and the ring's two views
+  are what their rows ask for, and the pump's samples each search their lock band afresh.
