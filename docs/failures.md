@@ -135,7 +135,10 @@ unless a line says otherwise; the run is named where one made the figure.
   time): each FB period of a window of 3 N input periods, from N input periods on, is counted alone, a window with
   fewer than three rises fails the row, and the FB high time is read from interpolated edges. Every corner and
   temperature still reads count_error 0 and fmax 2800 MHz (`signoff sim ... div`, 2026-12-25). The deck's count
-  has no unit test of its own: bench/div.sp is an ngspice control block, checked by its bench runs alone.
+  now has tests of its own (tests/test_div.py): its control block run in ngspice on stand-in dividers of known
+  periods (exact; one count long; one count long above 2 GHz; FB stuck), each figure to a known answer; a copy of
+  the block with rise and fall swapped reads FB high 13.98 against 6.02 ns, and one that truncates the count reads
+  count_error 1.
 
 ## Pump side (pll_pfd, pll_cp, pll_fcpump, pll_lf)
 
