@@ -287,7 +287,56 @@ CHAR_SETTLE = 12e-9    # char_deck: the start before its two windows. From one r
 CHAR_PER0 = 2.5e-9     # char_deck's first period guess where none is given: 400 MHz, below every band it reads
 
 
-def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, record=False, mid=None):
+# char_deck's operating point from a guess (nodesets): a sample's band search reads band 8 first, and every later deck
+# of its lock point starts ngspice's Newton iteration from that run's operating point (.nodeset) in place of dynamic
+# gmin stepping, which took 0.5 s of CPU a point (fast sample 7, band 8 at 0.575 V, a deck alone, 2026-12-25)
+OP_SET = re.compile(r"^(vdd|vctrl|b[0-3]s?)$")          # the nodes that char_deck's sources set
+
+
+def op_guess(log):
+    """{node: V}: the first operating point that a char_deck run printed ("Initial Transient Solution"), without
+    branch currents and devices' own nodes (names with #), the nodes that the deck's sources set (OP_SET) and the
+    ring's kick node (its .ic). A log with none, a garbled line, or one without VBP and PH raises
+    SimError."""
+    parts = log.split("Initial Transient Solution")
+    if len(parts) < 2:
+        raise SimError("no operating point printed")
+    lines = parts[1].splitlines()
+    head = next((k for k, line in enumerate(lines) if line.split() == ["Node", "Voltage"]), None)
+    if head is None:
+        raise SimError("the operating point's table has no head")
+    out = {}
+    for line in lines[head + 2:]:
+        words = line.split()
+        if not words:
+            break
+        try:
+            v = float(words[1]) if len(words) == 2 else math.nan
+        except ValueError:
+            v = math.nan
+        if not math.isfinite(v):
+            raise SimError(f"garbled operating-point line: {line!r}")
+        if "#" not in words[0] and not OP_SET.match(words[0]) and words[0] != f"xring.{RING_KICK}":
+            out[words[0]] = v
+    if not {"vbp", "ph"} <= set(out):
+        raise SimError(f"the operating point lacks VBP or PH: {sorted(out)[:8]}")
+    return out
+
+
+def _early_lines(band, target, k):
+    """Control lines after W_LO's and W_MID's points (periods pt0, pt1; the VLO tap vl0): eskip 1 where early_next
+    holds, by a hair more (1e-4 of the target: the deck's unrounded edges against the echo's six digits), else 0;
+    echoed as 'fearly <band> <eskip>'."""
+    h = W_MID - W_LO
+    return ["let fe0 = 1/pt0", "let fe1 = 1/pt1", f"let sv = (vl0 - {W_LO})/{h:.6g}", "let eskip = 0",
+            "if sv gt 0", "  if sv lt 1", "    if fe1 gt fe0",
+            f"      let elow = fe0 + sv*(fe1 - fe0) - sv*(1 - sv)/2*{k:.6g}*(fe1 - fe0)",
+            f"      let eskip = elow gt {target * (1 + 1e-4):.9g}", "    end", "  end", "end",
+            f'echo "fearly {band} $&eskip"']
+
+
+def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, record=False, mid=None,
+              nodesets=None, early=None):
     """Frequency of one band at each VCTRL: the ring with its V-to-I, bias, buffer and prescaler load; PH's rises
     read by settled_point over the last 2 settle.WIDTH + 1 of a run of t_settle and 2 WIDTH + 2 periods (per0, a
     guess at or above the first point's period; each next point from the period read). The print step is 20 ps;
@@ -297,7 +346,10 @@ def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, 
     not run where the record holds the reading its run would give (its stop from the period read before it, at
     most RERUN_SHARE of the bound between its windows, as settled_point's first run); the deck echoes
     'fmid <band> <v> ok n tstop' (ok 1: the record's first n rises give the reading and the next point's period;
-    ok 0: the point was run as any other)."""
+    ok 0: the point was run as any other).
+    nodesets: {node: V} (op_guess), the operating point's starting guess, or None (ngspice's own start).
+    early: (target, k) with vctrls W_LO, W_MID, W_HI: W_HI's point is left out where early_next(.., k) holds on the
+    first two (_early_lines, echoed 'fearly <band> <skip>'); None: every point run."""
     vdd = e["vdd"]
     b = bits(band, 4)
     n = 2 * settle.WIDTH
@@ -316,6 +368,8 @@ def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, 
              "cload clkout 0 100f",
              "xdiv ckd 0 ck23 vdd 0 pll_div23",
              f".ic v(xring.{RING_KICK})=0"]
+    if nodesets:
+        lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(nodesets.items())]
     for i, v in enumerate(b):
         lines.append(f"vb{i} b{i}s 0 {vdd * v}\nrb{i} b{i}s b{i} 1k\ncb{i} b{i} 0 10f")   # the bit line's load (ring.sp)
     step = str(tmax or "20p")
@@ -331,37 +385,51 @@ def char_deck(e, band, vctrls, t_settle=CHAR_SETTLE, per0=CHAR_PER0, tmax=None, 
     if mid is not None:
         ctl += ["compose mrec values " + " ".join(repr(float(t)) for t in mid.rises)]
     tran = "tran 20p $&tstop" + (f" 0 {tmax}" if tmax else "")
-    for v in vctrls:
+    if early is not None:
+        if list(vctrls) != [W_LO, W_MID, W_HI]:
+            raise SimError(f"band {band}: the early decision reads W's three points in order, not {vctrls}")
+        ctl += ["let pt0 = 0", "let pt1 = 0", "let vl0 = 0", "let eskip = 0"]
+    for i, v in enumerate(vctrls):
         point = [f"alter vctl dc={v}", f"let tstop = {t_settle:.4g} + {n + 2}*per",
                  *settled_point(tran, f"fchar {band} {v}", f"{step_s:.4g}"),
                  *(_record_lines(band, v) if record else [])]
         per_read = [f"if nr ge {n + 1}", f"  let per = (sr{n} - sr{settle.WIDTH})/{settle.WIDTH}", "end"]
         if mid is not None and abs(mid.v - v) < 1e-9:
             w = settle.WIDTH
-            ctl += [f"let tstop = {t_settle:.4g} + {n + 2}*per",
-                    "let nm = floor(mean(mrec le tstop)*length(mrec) + 0.5)", "let mok = 0",
-                    f"if nm ge {n + 1}", f"  if tstop le {float(mid.t_end)!r}",
-                    f"    let mpct = 100*((mrec[nm-{w + 1}] - mrec[nm-{n + 1}])/(mrec[nm-1] - mrec[nm-{w + 1}]) - 1)",
-                    f"    let mok = abs(mpct) le {RERUN_SHARE * settle.BOUND_PCT:.6g}", "  end", "end",
-                    f'echo "fmid {band} {v} $&mok $&nm $&tstop"',
-                    "if mok gt 0", f"  let per = (mrec[nm-1] - mrec[nm-{w + 1}])/{w}", "else",
-                    *("  " + ln for ln in point + per_read), "end",
-                    "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"']
-            continue
-        ctl += [*point, "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"', *per_read]
+            blk = [f"let tstop = {t_settle:.4g} + {n + 2}*per",
+                   "let nm = floor(mean(mrec le tstop)*length(mrec) + 0.5)", "let mok = 0",
+                   f"if nm ge {n + 1}", f"  if tstop le {float(mid.t_end)!r}",
+                   f"    let mpct = 100*((mrec[nm-{w + 1}] - mrec[nm-{n + 1}])/(mrec[nm-1] - mrec[nm-{w + 1}]) - 1)",
+                   f"    let mok = abs(mpct) le {RERUN_SHARE * settle.BOUND_PCT:.6g}", "  end", "end",
+                   f'echo "fmid {band} {v} $&mok $&nm $&tstop"',
+                   "if mok gt 0", f"  let per = (mrec[nm-1] - mrec[nm-{w + 1}])/{w}", "else",
+                   *("  " + ln for ln in point + per_read), "end",
+                   "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"']
+        else:
+            blk = [*point, "let vlotap = v(vlo)[0]", 'echo "vlotap $&vlotap"', *per_read]
+        if early is None:
+            ctl += blk
+        elif i < 2:
+            ctl += blk + [f"let pt{i} = per"] + (["let vl0 = vlotap"] if i == 0 else [])
+        else:
+            ctl += _early_lines(band, *early) + ["if eskip lt 0.5", *("  " + ln for ln in blk), "end"]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 
 def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, settle_out=None,
-               t_settle=CHAR_SETTLE, records=None, mid=None):
+               t_settle=CHAR_SETTLE, records=None, mid=None, nodesets=None, op_out=None, early=None):
     """The band's frequency at each VCTRL (oscillator path, settled readings); with_vlo: also the bias block's VLO
     tap (V, at the operating point of the first run). tmax, per0 and t_settle as char_deck's. settle_out: a list to
     which each point's settle figure (%) is appended. records: a dict to which each point's Record is added, keyed
     (band, v). mid: char_deck's, a point's Record read before, whose reading (record_window) the deck takes in
-    place of a run where it holds it. A point not settled within the bound after its rerun, or not read, fails."""
+    place of a run where it holds it. nodesets: char_deck's. op_out: a dict that takes the run's operating point
+    (op_guess). early: char_deck's; where the deck left W_HI's point out its frequency is None (and no settle
+    figure). A point not settled within the bound after its rerun, or not read, fails."""
     log, _ = run(char_deck(e, band, vctrls, t_settle=t_settle, per0=per0, tmax=tmax, record=records is not None,
-                           mid=mid), f"char_{tag}_b{band}", e["dir"], minutes=5)
+                           mid=mid, nodesets=nodesets, early=early), f"char_{tag}_b{band}", e["dir"], minutes=5)
+    if op_out is not None:
+        op_out.update(op_guess(log))
     rows = values(log, "fchar")
     from_record = None
     if mid is not None:
@@ -376,7 +444,13 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, 
                 raise SimError(f"band {band} at {mid.v} V: the deck read the record's first {nm:g} rises up to "
                                f"{t_stop:.6g} s, here {w and w['n']} (a rounding at the window's edge)")
             from_record = w
-    want = [v for v in vctrls if from_record is None or abs(v - mid.v) > 1e-9]
+    skipped = []
+    if early is not None:
+        fe = values(log, "fearly")
+        if len(fe) != 1 or len(fe[0]) != 2 or fe[0][0] != band or fe[0][1] not in (0, 1):
+            raise SimError(f"band {band}: the early decision was not echoed ({fe})")
+        skipped = [W_HI] if fe[0][1] else []
+    want = [v for v in vctrls if (from_record is None or abs(v - mid.v) > 1e-9) and v not in skipped]
     if len(rows) != len(want):
         raise SimError(f"band {band}: {len(rows)} frequencies for {len(want)} points")
     readings = {}
@@ -391,6 +465,9 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, 
             raise SimError(f"band {band} at {v} V: {exc}") from exc
     freqs = []
     for v in vctrls:
+        if v in skipped:
+            freqs.append(None)
+            continue
         r = readings.get(v, from_record)
         freqs.append(r["f"])
         if settle_out is not None:
@@ -398,7 +475,7 @@ def band_freqs(e, band, vctrls, tag, with_vlo=False, tmax=None, per0=CHAR_PER0, 
     if not with_vlo:
         return freqs
     taps = values(log, "vlotap")
-    if len(taps) != len(vctrls) or len(taps[0]) != 1 or not 0 < taps[0][0] < e["vdd"]:
+    if len(taps) != len(vctrls) - len(skipped) or len(taps[0]) != 1 or not 0 < taps[0][0] < e["vdd"]:
         raise SimError(f"band {band}: the VLO tap was not read ({taps})")
     return freqs, taps[0][0]
 
@@ -416,29 +493,40 @@ QUICK_SETTLE = 6e-9
 QUICK_MARGIN = 0.002
 
 
-def find_lock_band(e, f_target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None):
+def find_lock_band(e, f_target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None, guess=None,
+                   last_settle=CHAR_SETTLE):
     """Binary search (MSB first, as the logic's band search) for the band that holds f_target nearest VMID.
     settle_out as band_freqs'. quick: a trial band below one read before is read shorter first (QUICK_SETTLE,
     QUICK_MARGIN), every reading settled all the same; but the last trial (bit 0), given last_per0, is read in full
     from that period guess (lock_point's, so that its record holds the lock deck's window at W_MID: that band is
-    always the lock band or the next one). records: band_freqs', filled with each trial's Record at W_MID."""
+    always the lock band or the next one); with last_settle other than CHAR_SETTLE (lock_point's LOCK_SETTLE) read
+    from that start, and again in full within QUICK_MARGIN of the target as a quick read. records: band_freqs',
+    filled with each trial's Record at W_MID.
+    guess: a dict, empty, that takes the first trial's operating point (op_guess), from which every later trial
+    starts (char_deck's nodesets); None: each run from ngspice's own start."""
     band = 0
     periods = {}                   # quick: trial band -> its period read
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
+        ops = {} if guess is None else {"nodesets": guess} if guess else {"op_out": guess}
         slower = [p for b, p in periods.items() if b > trial]
         f = None
         per0 = CHAR_PER0
         if quick and bit == 0 and last_per0 is not None:
             per0 = last_per0
+            if last_settle != CHAR_SETTLE:
+                f = band_freqs(e, trial, [W_MID], "search_last", tmax=tmax, per0=per0, settle_out=settle_out,
+                               t_settle=last_settle, records=records, **ops)[0]
+                if abs(f / f_target - 1) < QUICK_MARGIN:
+                    f = None
         elif quick and slower:
             f = band_freqs(e, trial, [W_MID], "search_quick", tmax=tmax, per0=min(slower), settle_out=settle_out,
-                           t_settle=QUICK_SETTLE, records=records)[0]
+                           t_settle=QUICK_SETTLE, records=records, **ops)[0]
             if abs(f / f_target - 1) < QUICK_MARGIN:
                 f = None
         if f is None:
             f = band_freqs(e, trial, [W_MID], "search", tmax=tmax, per0=per0, settle_out=settle_out,
-                           records=records)[0]
+                           records=records, **ops)[0]
         periods[trial] = 1 / f
         if f >= f_target:          # still fast enough with more cap: keep the bit
             band = trial
@@ -473,6 +561,12 @@ def solve(f, target, lo, hi):
     return 0.5 * (lo + hi)
 
 
+# A sample's lock decks (lock_point with quick_search), and the search's last trial read to their length, start
+# their two windows after LOCK_SETTLE: long records of the lock bands' three points (tt sample 2, bands 0 and 1; slow
+# sample 1, band 0; fast sample 2, band 2; runs of 57-65 ns, 2026-12-25) read at the stops of 8 ns against those of
+# CHAR_SETTLE gave frequencies within 0.01%, v_lock within 0.05 mV and Kvco within 0.08%, every settle figure within
+# 0.032% (6 ns: 0.036%, too near the rerun's 0.045%)
+LOCK_SETTLE = 8e-9
 LOCK_PER0 = 1.35      # lock_point's first period guess, over the target's period: the band that holds the target
                       # inside W runs at 0.74 of it or faster at W_LO (0.86-0.89 at tt, band 0 and the next band)
 
@@ -488,21 +582,53 @@ def lock_point(e, n, tmax=None, settle_out=None, quick_search=False):
     Each band's W_MID point is the search's where the search read that band (its Record, band_freqs' mid): the
     reading a run of the lock deck's own would give, taken from the search's longer run of the same point.
     tmax: as char_deck's (COARSE_TMAX where a frequency 0.1% low does no harm). settle_out: a list to which every
-    reading's settle figure (%) is appended, the search's too. quick_search: find_lock_band's quick reads."""
+    reading's settle figure (%) is appended, the search's too. quick_search: find_lock_band's quick reads, every
+    deck after the search's first from that run's operating point (find_lock_band's guess), the lock decks and the
+    search's last trial from LOCK_SETTLE, and the next band taken early where W_LO and W_MID decide it
+    (early_next)."""
     target = n * F_REF
     per0 = LOCK_PER0 / target
     records = {}
-    band = find_lock_band(e, target, tmax, settle_out, quick=quick_search, records=records, last_per0=per0)
+    guess = {} if quick_search else None
+    t_settle = LOCK_SETTLE if quick_search else CHAR_SETTLE
+    band = find_lock_band(e, target, tmax, settle_out, quick=quick_search, records=records, last_per0=per0,
+                          guess=guess, last_settle=t_settle)
+    ops = {"nodesets": guess} if guess else {}
+    early = (target, EARLY_K) if quick_search and band < 15 else None
     pts = [W_LO, W_MID, W_HI]
     freqs, vlo = band_freqs(e, band, pts, "lock", with_vlo=True, tmax=tmax, per0=per0, settle_out=settle_out,
-                            mid=records.get((band, W_MID)))
-    if next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
+                            t_settle=t_settle, mid=records.get((band, W_MID)), early=early, **ops)
+    if freqs[2] is None and not early_next(freqs[0], freqs[1], vlo, target):
+        raise SimError(f"band {band}: W_HI left out, where W_LO and W_MID ({freqs[:2]}) do not decide the next band")
+    if freqs[2] is None or next_band(quad_fit(pts, freqs)(vlo), target) and band < 15:
         band += 1
         freqs = band_freqs(e, band, pts, "lock_next", tmax=tmax, per0=per0, settle_out=settle_out,
-                           mid=records.get((band, W_MID)))
+                           t_settle=t_settle, mid=records.get((band, W_MID)), **ops)
     fit = quad_fit(pts, freqs)
     v_lock = solve(fit, target, W_LO, W_HI)
     return band, v_lock, dict(zip(pts, freqs))
+
+
+# early_next's allowance for the curve's bend over W: the second difference f(W_HI) - 2 f(W_MID) + f(W_LO) lay
+# between -4.9% and -2.1% of f(W_MID) - f(W_LO) in all 89 lock decks of the CI run of commit d72314c (tt, slow and
+# fast, nominal and 20 samples each, 2026-12-25); 25% either way is five times the widest
+EARLY_K = 0.25
+
+
+def early_next(f_lo, f_mid, vlo, target, k=EARLY_K):
+    """True where next_band would take the next band whatever f(W_HI) is within the allowance: the parabola through
+    W's three points at VLO is the chord of W_LO and W_MID at VLO plus s (s - 1) / 2 times the second difference
+    (s = (VLO - W_LO) / (W_MID - W_LO), VLO between them), so with |second difference| <= k (f_mid - f_lo) it is
+    at least the chord less s (1 - s) / 2 k (f_mid - f_lo); True where that exceeds the target. False where VLO
+    lies outside (W_LO, W_MID) or the frequency does not rise from W_LO to W_MID."""
+    for x in (f_lo, f_mid, vlo, target, k):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ValueError(f"early_next: {x!r} is not a finite number")
+    s = (vlo - W_LO) / (W_MID - W_LO)
+    if not (0 < s < 1 and f_mid > f_lo and k >= 0):
+        return False
+    rise = f_mid - f_lo
+    return f_lo + s * rise - s * (1 - s) / 2 * k * rise > target
 
 
 def next_band(f_vlo, target):

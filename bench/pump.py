@@ -29,7 +29,9 @@ the second deck ran) and no slope, dead zone, held currents, IS or T_LIM (the no
 crossing outside +-100 ps fails the run, as it would fail the row. A sample's band search reads each trial band
 shorter first (pllbench.find_lock_band's quick reads, settled all the same; a reading within QUICK_MARGIN of the
 target is read again in full, so the band is the full search's), except the last (the lock band or the next one),
-read in full to the lock deck's length so that the lock deck takes its VMID point from that run. The crossing decks
+read in full to the lock deck's length so that the lock deck takes its VMID point from that run; every deck after
+the search's first starts from that run's operating point (pllbench.op_guess), and a lock deck whose W_LO and W_MID
+points already decide the next band (pllbench.early_next) leaves its W_HI point out. The crossing decks
 and the ripple drive the control lines, which do not switch there, with static levels (pumpchar.fixture's levels).
 Prints name = number lines; exits non-zero when a simulation or a measurement fails.
 """

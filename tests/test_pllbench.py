@@ -376,7 +376,9 @@ def test_next_band_takes_the_slower_band_when_the_band_runs_above_the_target_at_
 
 
 def _table_freqs(table, vlo):
-    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None):
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None,
+                   early=None, t_settle=None):
+        assert early is None and t_settle == pb.CHAR_SETTLE     # as before outside a sample's lock point
         if settle_out is not None:
             settle_out += [0.01 * band] * len(pts)
         return (table[band], vlo) if with_vlo else table[band]
@@ -677,25 +679,35 @@ def test_lock_point_hands_the_search_s_records_to_the_lock_decks(monkeypatch):
     table = {3: [814e6, 880e6, 965e6], 4: [760e6, 805e6, 900e6]}
     recs = {b: pb.Record(b, pb.W_MID, rises_at(table[b][1], 30), 40e-9) for b in (3, 4)}
 
-    def search(e, target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None):
+    op = {"vbp": 0.76, "ph": 0.0}
+
+    def search(e, target, tmax=None, settle_out=None, quick=False, records=None, last_per0=None, guess=None,
+               last_settle=None):
         assert last_per0 == pytest.approx(pb.LOCK_PER0 / target) and records == {}
+        assert last_settle == (pb.LOCK_SETTLE if quick else pb.CHAR_SETTLE)
+        assert (guess == {}) if quick else (guess is None)       # a sample's search hands its first op back
         records.update({(b, pb.W_MID): r for b, r in recs.items()})
         records[(4, pb.W_LO)] = pb.Record(4, pb.W_LO, rises_at(760e6, 30), 60e-9)
+        if quick:
+            guess.update(op)
         return 3
     got = []
 
-    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None):
-        got.append((tag, band, mid))
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None,
+                   nodesets=None, early=None, t_settle=None):
+        assert (early == (800e6, pb.EARLY_K)) if nodesets and tag == "lock" else early is None
+        assert t_settle == (pb.LOCK_SETTLE if nodesets else pb.CHAR_SETTLE)
+        got.append((tag, band, mid, nodesets))
         return (table[band], 0.48) if with_vlo else table[band]
     monkeypatch.setattr(pb, "find_lock_band", search)
     monkeypatch.setattr(pb, "band_freqs", band_freqs)
     band, v, _ = pb.lock_point({}, 16, quick_search=True)
-    assert band == 4 and got == [("lock", 3, recs[3]), ("lock_next", 4, recs[4])]
-    # a band the search did not read: no record
+    assert band == 4 and got == [("lock", 3, recs[3], op), ("lock_next", 4, recs[4], op)]
+    # a band the search did not read: no record; without quick_search, no operating-point guess
     recs.pop(4)
     got.clear()
     pb.lock_point({}, 16)
-    assert got == [("lock", 3, recs[3]), ("lock_next", 4, None)]
+    assert got == [("lock", 3, recs[3], None), ("lock_next", 4, None, None)]
 
 
 # ---- the settling run's behavioural oscillator: the tuning path's lag and the ring's source on VBP (RV-8) ---------
@@ -728,3 +740,192 @@ def test_ring_src_reads_xms_and_refuses_a_changed_ring():
         pb._ring_src(RING.replace("XMS VR VBP", "XMS VX VBP"))
     with pytest.raises(pb.SimError):
         pb._ring_src("* no ring\n")
+
+
+# ---- the operating point's guess (op_guess, char_deck's nodesets) -------------------------------------------------
+
+OP_LOG = """Circuit: * oscillator path, band 8
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+vctrl                                    0.575
+vlo                                   0.484215
+vbp                                   0.761951
+ph                                  3.2e-08
+xring.n1                                     0
+xring.vr                              0.639707
+b3s                                        1.2
+b3                                         1.2
+vctl#branch                        8.01303e-13
+
+No. of Data Rows : 1009
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vbp                                        0.5
+ph                                         0.1
+"""
+
+
+def test_op_guess_reads_the_first_operating_point_without_the_nodes_the_deck_sets():
+    assert pb.op_guess(OP_LOG) == {"vlo": 0.484215, "vbp": 0.761951, "ph": 3.2e-08, "xring.vr": 0.639707}
+
+
+@pytest.mark.parametrize("bad", [
+    OP_LOG.replace("0.761951", "nan"),                       # a node not finite
+    OP_LOG.replace("xring.vr                              0.639707", "xring.vr"),   # garbled
+    OP_LOG.split("Initial Transient Solution")[0],          # none printed
+    OP_LOG.replace("vbp                                   0.761951\n", "", 1),   # VBP missing
+    OP_LOG.replace("Node                                   Voltage", "Node", 1)])   # no head
+def test_op_guess_refuses_a_missing_or_garbled_table(bad):
+    with pytest.raises(pb.SimError):
+        pb.op_guess(bad)
+
+
+def test_char_deck_starts_from_the_guess_where_given():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    deck = pb.char_deck(e, 3, [0.5], nodesets={"vbp": 0.761951, "xring.vr": 0.5})
+    assert ".nodeset v(vbp)=0.761951\n.nodeset v(xring.vr)=0.5\n" in deck
+    assert deck.index(".nodeset") < deck.index(".control")
+    assert ".nodeset" not in pb.char_deck(e, 3, [0.5])
+
+
+def test_the_quick_search_hands_its_first_operating_point_to_every_later_trial(monkeypatch):
+    calls = []
+
+    def band_freqs(e, band, pts, tag, tmax=None, per0=pb.CHAR_PER0, settle_out=None, t_settle=pb.CHAR_SETTLE,
+                   records=None, nodesets=None, op_out=None):
+        calls.append((band, nodesets and dict(nodesets), op_out is not None))
+        if op_out is not None:
+            op_out.update({"vbp": 0.76, "ph": 0.0})
+        return [MID[band]]
+    monkeypatch.setattr(pb, "band_freqs", band_freqs)
+    guess = {}
+    assert pb.find_lock_band({}, 800e6, quick=True, guess=guess) == pb.find_lock_band({}, 800e6, quick=True) \
+        and guess == {"vbp": 0.76, "ph": 0.0}
+    first, *later = calls[:4]
+    assert first == (8, None, True) and later and all(c == (c[0], guess, False) for c in later)
+    assert all(c[1:] == (None, False) for c in calls[4:])       # without a guess dict: ngspice's own start
+
+
+# ---- the next band decided early (early_next, char_deck's early) -------------------------------------------------
+
+def test_early_next_known_answer():
+    # VLO at 0.485 V: s = 0.6; chord 760 + 0.6 * 100 = 820 MHz; allowance 0.6 * 0.4 / 2 * 0.25 * 100 = 3 MHz
+    assert pb.early_next(760e6, 860e6, 0.485, 816.9e6) is True
+    assert pb.early_next(760e6, 860e6, 0.485, 817.1e6) is False
+    assert pb.early_next(760e6, 860e6, 0.485, 816.9e6, k=0.5) is False       # twice the allowance: 814 MHz
+    # VLO outside (W_LO, W_MID), or no rise: never early
+    assert pb.early_next(760e6, 860e6, 0.30, 700e6) is False
+    assert pb.early_next(760e6, 860e6, 0.60, 700e6) is False
+    assert pb.early_next(860e6, 760e6, 0.485, 700e6) is False
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "760e6", True])
+def test_early_next_refuses_a_missing_number(bad):
+    with pytest.raises(ValueError):
+        pb.early_next(bad, 860e6, 0.485, 800e6)
+
+
+def test_early_next_agrees_with_next_band_on_every_bend_within_the_allowance():
+    rng = np.random.default_rng(1)
+    pts = [pb.W_LO, pb.W_MID, pb.W_HI]
+    for _ in range(4000):
+        f_lo = rng.uniform(600e6, 900e6)
+        rise = rng.uniform(20e6, 150e6)
+        vlo = rng.uniform(0.40, 0.55)
+        target = rng.uniform(f_lo, f_lo + rise)
+        if not pb.early_next(f_lo, f_lo + rise, vlo, target):
+            continue
+        for bend in (-pb.EARLY_K, -0.03, 0.0, pb.EARLY_K):
+            f_hi = 2 * (f_lo + rise) - f_lo + bend * rise
+            assert pb.next_band(pb.quad_fit(pts, [f_lo, f_lo + rise, f_hi])(vlo), target) == 1
+
+
+def test_char_deck_leaves_w_hi_out_where_the_first_two_decide():
+    e = {"header": "* h", "netlist": "* n", "vdd": 1.2}
+    deck = pb.char_deck(e, 0, [pb.W_LO, pb.W_MID, pb.W_HI], early=(800e6, 0.25))
+    ctl = deck[deck.index(".control"):]
+    assert "let pt0 = per\nlet vl0 = vlotap\n" in ctl and "let pt1 = per\n" in ctl
+    assert "let elow = fe0 + sv*(fe1 - fe0) - sv*(1 - sv)/2*0.25*(fe1 - fe0)" in ctl
+    assert "let eskip = elow gt 800080000" in ctl and 'echo "fearly 0 $&eskip"' in ctl
+    # W_HI's point runs only where eskip is 0, after the decision
+    tail = ctl[ctl.index("if eskip lt 0.5"):]
+    assert ctl.index('echo "fearly') < ctl.index("if eskip lt 0.5") and "alter vctl dc=0.8" in tail
+    assert "alter vctl dc=0.8" not in ctl[:ctl.index("if eskip lt 0.5")]
+    with pytest.raises(pb.SimError):
+        pb.char_deck(e, 0, [pb.W_LO, pb.W_HI], early=(800e6, 0.25))
+
+
+def _early_log(skip, band=0):
+    log = _fchar(band, 0.35, 760e6) + "vlotap 0.485\n" + _fchar(band, 0.575, 860e6) + "vlotap 0.485\n"
+    log += f"fearly {band} {skip}\n"
+    if not skip:
+        log += _fchar(band, 0.8, 955e6) + "vlotap 0.485\n"
+    return log
+
+
+def test_band_freqs_reads_a_left_out_w_hi_as_none(monkeypatch, tmp_path):
+    e = {"header": "", "netlist": "", "vdd": 1.2, "dir": tmp_path}
+    pts = [pb.W_LO, pb.W_MID, pb.W_HI]
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (_early_log(1), 1.0))
+    seen = []
+    freqs, vlo = pb.band_freqs(e, 0, pts, "t", with_vlo=True, early=(800e6, 0.25), settle_out=seen)
+    assert freqs[2] is None and freqs[:2] == pytest.approx([760e6, 860e6], rel=1e-6) and len(seen) == 2
+    monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes: (_early_log(0), 1.0))
+    freqs, vlo = pb.band_freqs(e, 0, pts, "t", with_vlo=True, early=(800e6, 0.25))
+    assert freqs == pytest.approx([760e6, 860e6, 955e6], rel=1e-6)
+    # no decision echoed, a decision other than 0 or 1, two decisions, W_HI read where the deck said it left it out
+    for bad in (_early_log(1).replace("fearly 0 1\n", ""), _early_log(1).replace("fearly 0 1", "fearly 0 2"),
+                _early_log(0) + "fearly 0 0\n", _early_log(1) + _fchar(0, 0.8, 955e6)):
+        monkeypatch.setattr(pb, "run", lambda deck, name, folder, minutes, b=bad: (b, 1.0))
+        with pytest.raises(pb.SimError):
+            pb.band_freqs(e, 0, pts, "t", with_vlo=True, early=(800e6, 0.25))
+
+
+def test_lock_point_takes_the_next_band_early_and_checks_the_deck_s_decision(monkeypatch):
+    table = {0: [760e6, 860e6, None], 1: [700e6, 790e6, 880e6]}
+    monkeypatch.setattr(pb, "find_lock_band", lambda e, target, *a, guess=None, **kw: guess.update({"vbp": 1}) or 0)
+    monkeypatch.setattr(pb, "band_freqs", _table_freqs_early(table, 0.485))
+    band, v, freqs = pb.lock_point({}, 16, quick_search=True)
+    assert band == 1 and pb.W_MID < v < pb.W_HI and freqs[pb.W_HI] == 880e6
+    # a deck that left W_HI out where W_LO and W_MID do not decide (chord 802 MHz at VLO, allowance 2.1): fails
+    table[0] = [760e6, 830e6, None]
+    with pytest.raises(pb.SimError):
+        pb.lock_point({}, 16, quick_search=True)
+
+
+def _table_freqs_early(table, vlo):
+    def band_freqs(e, band, pts, tag, with_vlo=False, tmax=None, per0=None, settle_out=None, mid=None,
+                   nodesets=None, early=None, t_settle=None):
+        return (table[band], vlo) if with_vlo else table[band]
+    return band_freqs
+
+
+def test_the_last_trial_reads_from_last_settle_and_again_in_full_near_the_target(monkeypatch):
+    # band 1 the last trial (bit 0) for a target between band 1 and band 0 at VMID; from LOCK_SETTLE (tag
+    # search_last) at the lock point's guess; within QUICK_MARGIN (band 1 made 0.1% above the target) read in full
+    calls = []
+    monkeypatch.setattr(pb, "band_freqs", _mid_freqs(MID, calls=calls))
+    target = 0.5 * (MID[0] + MID[1])
+    per0 = pb.LOCK_PER0 / target
+    band = pb.find_lock_band({}, target, quick=True, last_per0=per0, last_settle=pb.LOCK_SETTLE)
+    assert band == 0 and calls[-1] == ("search_last", 1, per0, pb.LOCK_SETTLE)
+    calls.clear()
+    target = MID[1] / 1.001
+    assert pb.find_lock_band({}, target, quick=True, last_per0=per0, last_settle=pb.LOCK_SETTLE) == 1
+    assert calls[-2:] == [("search_last", 1, per0, pb.LOCK_SETTLE), ("search", 1, per0, pb.CHAR_SETTLE)]
+    # CHAR_SETTLE (the default): the last trial read in full at once, as before
+    calls.clear()
+    pb.find_lock_band({}, target, quick=True, last_per0=per0)
+    assert [c for c in calls if c[1] == 1] == [("search", 1, per0, pb.CHAR_SETTLE)]
+
+
+def test_lock_settle_is_shorter_than_the_full_read_and_not_under_the_quick_read():
+    assert pb.QUICK_SETTLE < pb.LOCK_SETTLE < pb.CHAR_SETTLE
