@@ -578,7 +578,9 @@ def model_bench(e, figures=True, loop_n=None, rj_every_corner=False):
 
 N_LOOP = 16
 PHASE_START = 1e-9          # FB lagging REF at the first REF edge
-LOOP_US_MIN = 5.5           # settling run: at least this long, and 1.3 x the model's lock time + LOOP_HELD_US
+LOOP_US_MIN = 4.5           # settling run: 1.3 x the model's lock time + LOOP_HELD_US, at least this long: fast's
+                            # 5.00 us (model lock 1.92 us) held spe within 0.01 ps of a 5.5 us run, slope -0.02
+                            # ps/us (2026-12-25); tt's 5.96 and slow's 6.97 us are above it
 LOOP_US_MAX = 11.0          # ... but no longer (the run's wall time: about a minute a microsecond)
 LOOP_HELD_US = 2.5          # the settling test on the CI run of commit b6990cd (+3.5 us) cut 1.0 / 1.5 / 2.0 us
                             # short: settled at 0.28 / -0.45 / -3.4 ps/us at slow (the last over the test's 2 ps/us),
@@ -792,6 +794,15 @@ def model_reduction(e, path, band, trim, v_lock):
     return pm.two_run_reduction(pes[0], pes[1], LOCKED_CYCLES)
 
 
+def run_us(m_lock_us, full=False):
+    """The run's length (us) from the model's lock time m_lock_us (us): 1.3 x it + the held time, within the
+    form's bounds (the settling run's LOOP_US_*, the whole transistor deck's FULL_US_*)."""
+    if not (isinstance(m_lock_us, (int, float)) and math.isfinite(m_lock_us) and m_lock_us > 0):
+        raise pb.SimError(f"the model's lock time {m_lock_us!r} us is not a positive number")
+    lo, held, hi = (FULL_US_MIN, FULL_HELD_US, FULL_US_MAX) if full else (LOOP_US_MIN, LOOP_HELD_US, LOOP_US_MAX)
+    return min(max(lo, 1.3 * m_lock_us + held), hi)
+
+
 def loop_bench(e, params, path, sweep_out, full=False):
     """The settling run (full False: oscillator and dividers behavioural) or the whole transistor deck (full True,
     every block transistors), from the same start; the same figures from either record."""
@@ -811,12 +822,11 @@ def loop_bench(e, params, path, sweep_out, full=False):
         raise pb.SimError("the model's trace from the loop's start does not lock within 20 us")
     m_lock_us = (tr[k_lock, 0] + tr[k_lock, 1] - tr[0, 0]) * 1e6
     print(f"model_lock_us = {m_lock_us:.3f}")
+    loop_us = run_us(m_lock_us, full)
     if full:
-        loop_us = min(max(FULL_US_MIN, 1.3 * m_lock_us + FULL_HELD_US), FULL_US_MAX)
         behav = None
         print("loop_form = full\n# the whole transistor deck: every block transistors (pll_core), the logic in d_cosim")
     else:
-        loop_us = min(max(LOOP_US_MIN, 1.3 * m_lock_us + LOOP_HELD_US), LOOP_US_MAX)
         # the settling run: oscillator and dividers behavioural, fitted to this corner's table of the band (VDD,
         # the clamp, left out: d_osc wants distinct points, and behav_models extends the last slope to VDD)
         fit = {v: f for v, f in zip(params["osc_v"][:-1], params["osc_band"][band])}

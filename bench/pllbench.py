@@ -30,6 +30,13 @@ W_LO, W_MID, W_HI = 0.35, 0.575, 0.80     # tuning window W and its middle (docs
 # low at 0.35, 0.575 and 0.80 V against 20 ps; the period's numerical scatter keeps 5-period windows within 0.02% of
 # each other (fast, band 0, 0.80 V), which at 40 ps reached 0.055% and at 50 ps (0.17% low) 0.165%: past the bound
 COARSE_TMAX = "35p"
+# The behavioural decks' largest time step (core_deck with behav). d_osc is called at the analog time points and
+# schedules each edge from a call at least 3/4 of a half period after the edge before; a step longer than the quarter
+# left misses the edge and delays it. 125 ps is that quarter at 1 GHz; the settling runs' oscillator stayed at or
+# below 0.87 GHz (VCTRL 0.46-0.84 V at tt, slow and fast, 2026-12-25). The settling run at fast (2026-12-25): 68
+# against 78 thousand time points at 100 ps (ngspice's default there, the print step), lock, hand-over and spe the
+# same, FB's phase within 3 ps cycle by cycle; 500 ps moved the start phase 75 ps and the lock 0.26 us
+BEHAV_TMAX = "125p"
 RING_KICK = "n1"                           # a ring node held low in the operating point, so the ring starts at once
 REF_BUF_DELAY = 40e-12                     # the kit's sg13g2_buf_2 from REF's source to the PFD (approximate)
 
@@ -887,8 +894,9 @@ def core_deck(e, *, n, band, trim, v_vc, v_vctrl, ref_delay, t_stop, save, aid=T
         # again (transient op past the bench's 10 minutes); with 10 GOhm it converges by gmin stepping in
         # seconds (docs/crossings.md, section 3).
         ".control", "set num_threads=1", "option method=trap", "option rshunt=1e10",
-        # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps
-        f"tran {'100p' if behav else '25p'} {t_stop:.6g}",
+        # 25 ps (>= 50 steps a ring cycle) on transistors; the behavioural oscillator needs no ring steps, but a
+        # step ceiling of its own (BEHAV_TMAX)
+        f"tran 100p {t_stop:.6g} 0 {BEHAV_TMAX}" if behav else f"tran 25p {t_stop:.6g}",
         f"wrdata {save} v(ref) v(fb) v(vctrl) v(xcore.vc) i(vdd) v(clkout) v(fcup) v(fcdn) v(hold) v(pre0) "
         "v(pre1) v(lock_a) v(lim) v(xcore.up) v(xcore.dn)",
         ".endc", ".end"]

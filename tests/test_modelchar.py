@@ -388,6 +388,22 @@ def test_step_error_known_and_both_orders():
         mb.step_error_pct([0.0] * 8, [0.0] * 8, 0)                      # nothing to compare against
 
 
+def test_run_us_known_answers():
+    # the settling run: 1.3 x the model's lock time + 2.5 us (fast's 1.92 us: 4.996 us; tt's 2.66 us: 5.958 us),
+    # 4.5 us at least and 11 us at most
+    assert mb.run_us(1.92) == pytest.approx(4.996)
+    assert mb.run_us(2.66) == pytest.approx(5.958)
+    assert mb.run_us(0.5) == pytest.approx(4.5)
+    assert mb.run_us(8.0) == pytest.approx(11.0)
+    # the whole transistor deck: + 1.5 us, within 4-7 us
+    assert mb.run_us(1.92, full=True) == pytest.approx(4.0)              # 3.996, below the floor
+    assert mb.run_us(2.66, full=True) == pytest.approx(4.958)
+    assert mb.run_us(5.0, full=True) == pytest.approx(7.0)
+    for bad in (0.0, -1.0, float("nan"), float("inf"), None, "2.0"):
+        with pytest.raises(mb.pb.SimError):
+            mb.run_us(bad)
+
+
 def test_trace_lock_known_answer():
     t = np.arange(40) * 20e-9
     pe = np.where(np.arange(40) < 12, 1e-9 * 0.7 ** np.arange(40), 50e-12)

@@ -929,3 +929,20 @@ def test_the_last_trial_reads_from_last_settle_and_again_in_full_near_the_target
 
 def test_lock_settle_is_shorter_than_the_full_read_and_not_under_the_quick_read():
     assert pb.QUICK_SETTLE < pb.LOCK_SETTLE < pb.CHAR_SETTLE
+
+
+def test_core_deck_step_ceiling_behavioural_only(tmp_path, monkeypatch):
+    fake = tmp_path / "cosim.so"
+    fake.write_text("")
+    monkeypatch.setattr(pb, "COSIM", fake)
+    env = dict(fake_env(tmp_path), netlist=RING)
+    kw = dict(n=16, band=5, trim=4, v_vc=0.55, v_vctrl=0.61, ref_delay=60e-9, t_stop=3e-6, save="x.txt", aid=True,
+              direct=True, t_sw=52e-9)
+    behav = ({0.35: 700e6, 0.575: 800e6, 0.8: 900e6}, 450e-12, 7.5e-9)
+    tran = [ln for ln in pb.core_deck(env, behav=behav, **kw).splitlines() if ln.startswith("tran ")]
+    assert tran == ["tran 100p 3e-06 0 125p"]
+    # the whole transistor deck keeps ngspice's own ceiling (its 25 ps print step), no TMAX
+    tran = [ln for ln in pb.core_deck(env, **kw).splitlines() if ln.startswith("tran ")]
+    assert tran == ["tran 25p 3e-06"]
+    # d_osc's margin: the ceiling at most a quarter of a half period at 1 GHz (125 ps), so no edge is missed there
+    assert float(pb.BEHAV_TMAX[:-1]) * 1e-12 <= 0.25 * 0.5 / 1e9 + 1e-18

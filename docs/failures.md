@@ -711,3 +711,12 @@ unless a line says otherwise; the run is named where one made the figure.
   the CI run of commit d72314c took 29.7 minutes and 214.1 CPU-minutes, by step and by bench in the README's test
   section. The wall time met by 17 seconds; the CPU time not: the whole-transistor benches and the ring's two views
   are what their rows ask for, and the pump's samples each search their lock band afresh.
+- **A 500 ps step ceiling moved the settling run's FB edges (tried for CI's time, 2026-12-25, fast).** ngspice's
+  ceiling there was the 100 ps print step, and two thirds of the run's time points sat on it between REF edges; at
+  500 ps the start phase read 924.6 against 999.7 ps, the lock 2.06 against 1.80 us, and the phase differed by up
+  to 18 ns during the pull-in. Cause (read from d_osc's source; the run agrees): d_osc is called at the analog
+  time points and schedules each edge from a call at least 3/4 of a half period after the edge before; a longer
+  step misses the edge and delays it. Fix: the behavioural decks' ceiling is a quarter of a half period at 1 GHz,
+  125 ps (pllbench.BEHAV_TMAX). Also tried on the same deck and dropped: `set xtrtol=7` (14% fewer points, but the
+  locked phase scattered +-3.5 ps a cycle where it had been steady, and the settling slope moved 0.96 ps/us) and
+  the KLU solver (no faster: 304 against 298 CPU-s at tt).
