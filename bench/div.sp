@@ -3,10 +3,10 @@
 * CK comes from a pulse source through two inverters of the kit's smallest standard-cell size (inv_1 widths,
 * 0.74/1.12 um): real edges (~50-60 ps at the CK pin, like the ring buffer's CKD) and a real source impedance.
 * NDIV comes from sources through 1 kOhm; FB drives 10 fF. The divider has its own supply (vdiv) for the power.
-* For each run (from power-up, uic, 40 steps an input period): FB rising edges (interpolated at VDD/2) over
-* 3 N input periods from N input periods + 0.3 ns on (from power-up FB's first one or two periods are off: a stray
-* rise, or a period up to 2 input periods long or short; those from N input periods on are exact at tt, slow and fast,
-* -40 and 125 C): 3 or 4 rises, each period between them read on its own as a count of input periods.
+* For each run (from power-up, uic, 40 steps an input period, 20 in the sweep): FB rising edges (interpolated at
+* VDD/2) over 3 N input periods from N input periods + 0.3 ns on (from power-up FB's first one or two periods are
+* off: a stray rise, or a period up to 2 input periods long or short; those from N input periods on are exact at tt,
+* slow and fast, -40 and 125 C): 3 or 4 rises, each period between them read on its own as a count of input periods.
 * Prints
 *   count_error   largest |round(period) - N| over N = 10..16 at 800 MHz and at 1100 MHz in (a count; a window with
 *                 fewer than 3 rises reads N)
@@ -54,8 +54,11 @@ Cfb fb 0 10f
 set num_threads=1
 let vd = @vdiv[dc]
 let th = vd/2
-* time steps an input cycle (the step's upper bound): at 25, div_mw read 2% and ckfb_delay_ps 5 ps off (tt -40 C)
-let spc = 40
+* time steps an input cycle (the step's upper bound) in the runs of N = 10..16: at 25, div_mw read 2% and
+* ckfb_delay_ps 5 ps off (tt -40 C); at 20 in the 1100 MHz runs, count_resid read 1.4e-3 (tt -40 C, 2026-12-25)
+let spct = 40
+* ... and in the sweep's, which read a count alone: at 20 their residues as at 40 (under 3e-5, tt, 2026-12-25)
+let spcc = 20
 * jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
 compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
 compose jn values 10 11 12 13 14 15 16 10 11 12 13 14 15 16
@@ -89,6 +92,10 @@ while k lt njob
     end
   end
   if run eq 1
+    let spc = spct
+    if k ge nchk
+      let spc = spcc
+    end
     let pp = floor(nn/2)
     let v0 = nn - 2*pp
     let v1 = pp - 2*floor(pp/2)
@@ -160,7 +167,7 @@ while k lt njob
     end
     let tper = nm*tin
     let tlow = tper - thigh
-    echo "run: fin_mhz $&fv N $&nn rises $&cnt measured $&nm error $&err resid $&res high_s $&thigh low_s $&tlow"
+    echo "run: fin_mhz $&fv N $&nn spc $&spc points $&n1 rises $&cnt measured $&nm error $&err resid $&res high_s $&thigh low_s $&tlow"
     if k lt nchk
       if err gt cerr
         let cerr = err

@@ -35,15 +35,20 @@ def stand_in(period, high, text=None):
                       ctl, ".end"]) + "\n"
 
 
-def run(deck, tmp_path):
-    """The deck's printed figures {name: value}; ngspice missing or failing fails."""
+def run_log(deck, tmp_path):
+    """The deck's printed output; ngspice missing or failing fails."""
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
     path = tmp_path / "div_stand_in.sp"
     path.write_text(deck)
     done = subprocess.run([exe, "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    return done.stdout
+
+
+def run(deck, tmp_path):
+    """The deck's printed figures {name: value}; ngspice missing or failing fails."""
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", run_log(deck, tmp_path), re.M)}
 
 
 def test_a_divider_of_known_periods_reads_its_count_times_delay_and_power(tmp_path):
@@ -85,3 +90,18 @@ def test_a_deck_without_its_control_block_or_ck_source_fails():
     for cut in (r"^\.control$.*?^\.endc$", r"^Vck ckin 0 pulse\(.*$"):
         with pytest.raises(ValueError):
             stand_in("1", "0.5", re.sub(cut, "", text, flags=re.M | re.S))
+
+
+def test_the_sweep_steps_coarser_than_the_runs_of_n_10_to_16(tmp_path):
+    """The 800 and 1100 MHz runs (the count's residue, FB's high and low times, CK to FB, the power) at 40 steps an
+    input period at most, the sweep's six (a count alone) at 20: each run's time points over its length in input
+    periods (4 N + 0.6 ns of them) are its printed steps a period and 10 to 18 more (the sources' breakpoints:
+    13.5-14.6 at 40, 13.1-15.9 at 20)."""
+    log = run_log(stand_in(f"{N_EXPR}/fin", f"0.3*{N_EXPR}/fin"), tmp_path)
+    runs = [(float(m.group(1)), int(m.group(2)), float(m.group(3)), float(m.group(4)))
+            for m in re.finditer(r"^run: fin_mhz (\S+) N (\S+) spc (\S+) points (\S+) ", log, re.M)]
+    assert [r[0] for r in runs] == [800e6] * 7 + [1100e6] * 7 + [1600e6] * 2 + [2200e6] * 2 + [2800e6] * 2
+    for fin, n, spc, points in runs:
+        per_period = points / (4 * n + 0.6e-9 * fin)
+        assert spc == (40 if fin < 1.5e9 else 20)
+        assert 10 <= per_period - spc <= 18, (fin, n, per_period)
