@@ -746,7 +746,9 @@ TUNE_SETTLE = 15e-9               # the rail settles within about 10 ns (OSC_SET
 TUNE_STEP = 45e-9                 # ... to the step (24 periods at 800 MHz)
 TUNE_TAIL = 60e-9                 # after the step, the lag is read on edges from here (several tau_g: < 1e-3 left)
 TUNE_STOP = 140e-9                # ... to the run's end (64 periods; tau_g within 0.02 ns for tails of 30..150 ns
-                                  # at slow, band 1, 0.548 V, 2026-12-23)
+                                  # at slow, band 1, 0.548 V, 2026-12-23; at fast, band 2, 0.544 V, it reads 6.51 to
+                                  # 6.91 ns over windows from 75-135 ns on to 110-200 ns, this one the highest: no
+                                  # run ending at 110 or 120 ns holds it within 1%, 2026-12-25)
 TUNE_DGDS = 5e-3                  # VR moved by this to read XMS's output conductance
 TUNE_AC = (1e5, 1e8, 10)          # .ac from, to, points a decade
 TUNE_FIT_F = 4e6                  # the fit's top frequency, twice the loop's crossover and more: above it the
