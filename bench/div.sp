@@ -57,7 +57,8 @@ let th = vd/2
 * time steps an input cycle (the step's upper bound) in the runs of N = 10..16: at 25, div_mw read 2% and
 * ckfb_delay_ps 5 ps off (tt -40 C); at 20 in the 1100 MHz runs, count_resid read 1.4e-3 (tt -40 C, 2026-12-25)
 let spct = 40
-* ... and in the sweep's, which read a count alone: at 20 their residues as at 40 (under 3e-5, tt, 2026-12-25)
+* ... and in the sweep's, which read a count alone: at 20 their residues as at 40 (under 7e-5 at tt, slow and fast,
+* 2026-12-25); at 10, 1600 MHz N = 10 read residues of 0.014-0.017 at -40 C (tt, slow, fast): fmax 0
 let spcc = 20
 * jobs: N = 10..16 at 800 MHz, the same at 1100 MHz, then the fmax sweep (N = 10 and 16 at each step)
 compose jf values 800e6 800e6 800e6 800e6 800e6 800e6 800e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6 1100e6
