@@ -62,8 +62,8 @@ window (RV-15: the last five periods against the five before, within 0.05%; in t
 settle figures read -0.027 to +0.034%, and the ring bench ran no point again). "CI run" is `signoff run
 signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run signoff/pll.toml`
 (SIGNOFF OPEN: aid_saving, not built yet, fails and is on the pending list; 39 of 40 spec items passed, the 4 faults
-caught) by `.ci/run` in a clean clone: the clean-clone CI run of commit d72314c, 2026-12-25 (exit 0, 29.7 minutes on
-8 cores: the PLL's spec check 1473 s and its faults 226 s, cp.toml and ring.toml beside it; the lock, cold-start and
+caught) by `.ci/run` in a clean clone: the clean-clone CI run of commit 6d4735f, 2026-12-25 (exit 0, 28.1 minutes on
+8 cores: the PLL's spec check 1385 s and its faults 216 s, cp.toml and ring.toml beside it; the lock, cold-start and
 phase-noise plots are drawn from the same run by `make plots`' commands); the random-jitter estimate at tt and fast
 is `make rj-corners`' (CI makes it at slow, its rows' corner); every bench and corner is in the datasheet, and the review findings with their tests
 in the review table. Rows on the pending list are marked so. Commits 73d11ee and e8af28e, named below for older
@@ -79,7 +79,7 @@ history.
 | 2 lock from a preset band, worst N and tap | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring) | CI run |
 | 3 bandwidth, every N | 1-2 MHz | 1.45-1.75 | 1.62-1.94 | 1.48-1.68 | model (extracted pump and ring) | CI run |
 | 3 phase margin, every N, with the tuning path | >= 55 deg | 59.4 | 56.6 | 58.3 | model (extracted pump and ring) | CI run |
-| 4 static phase error, settled loop | <= 100 ps | +4.9 | +16.5 | +0.8 | extracted pump and ring, settling run | CI run |
+| 4 static phase error, settled loop | <= 100 ps | +4.9 | +16.4 | +0.8 | extracted pump and ring, settling run | CI run |
 | 4 static phase error, pump, 20 mismatch samples (the worse view) | <= 100 ps | 36.1 | 64.7 | 21.9 | extracted pump and ring, pump bench | CI run |
 | 4 static phase error, drawn pump alone at W's ends (-40 / 125 C; the worse view) | <= 100 ps | 14.5 / 39.5 | 18.7 / 55.0 | 11.4 / 63.9 | extracted layout, cp bench | CI run |
 | 5 reference spur, 20 samples | <= -35 dBc | -71.5 | -73.6 | -67.2 | extracted pump and ring, pump bench | CI run |
@@ -87,10 +87,10 @@ history.
 | 7 monitor: 2% missed / locked flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench | CI run |
 | 8 power at 800 MHz (the row gates the analog part) | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked bench | CI run |
 | power of the IP in lock: analog (locked bench) + logic (flow at real clock rates, its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring, and OpenROAD flow of pll_ctrl | CI run |
-| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring, settling run | CI run |
-| lock held | >= 1 us | 3.34 | 4.09 | 3.70 | extracted pump and ring, settling run | CI run |
+| lock on transistors from a tap, aid acting | <= 4 us | 2.62 | 2.86 | 1.80 | extracted pump and ring, settling run | CI run |
+| lock held | >= 1 us | 3.34 | 4.11 | 3.20 | extracted pump and ring, settling run | CI run |
 | count in lock; 0.5 ns taken out in 10 cycles | 0; >= 20% | 0; 100.0 | 0; 94.9 | 0; 104.4 | extracted pump and ring, locked bench | CI run |
-| model against transistors (phase response) | <= 20% | 5.5 | 9.6 | 4.3 | model and transistors (extracted pump and ring), loop bench | CI run |
+| model against transistors (phase response) | <= 20% | 5.4 | 9.6 | 4.3 | model and transistors (extracted pump and ring), loop bench | CI run |
 | logic bench; reset test | 0; 0 | 0; 0 | | | model and RTL; Icarus | CI run |
 | flow: route violations, setup and hold slack (slow and fast corners, 5% derate) | 0, >= 0, >= 0 | 0, +1.832 ns, +0.057 ns | | | OpenROAD flow of pll_ctrl (routed, extracted), flow bench | CI run |
 | flow: logic area (own row, RV-11: a third under 57,083) | <= 38,055 um2 | 37,221 | | | OpenROAD flow of pll_ctrl, flow bench | CI run |
@@ -180,29 +180,30 @@ check took 318 s beside the PLL's in the CI run):
 The tests (the unit tests, the RTL's tests, the model's tests, the layout and its extraction, `signoff run
 signoff/cp.toml`, `signoff run signoff/ring.toml` and the whole `signoff run signoff/pll.toml` with their faults, each
 bench run's wall time, and the pending list). `make test` prints each step's wall time and its CPU time (user and
-system, children included) and their sums. In the clean-clone CI run of commit d72314c, 2026-12-25, on 8 cores:
-29.7 minutes and 214.1 CPU-minutes (real 29m43s, user 212m05s, sys 2m02s), by step:
+system, children included) and their sums. In the clean-clone CI run of commit 6d4735f, 2026-12-25, on 8 cores:
+28.1 minutes and 202.8 CPU-minutes (real 28m04s, user 200m52s, sys 1m58s), by step:
 
 | step | wall | CPU (user + system) |
 |---|---|---|
-| unit (pytest) | 4.8 s | 7.6 s |
-| test-rtl (lint, then the comparator, sequencer, calibration and reset tests side by side) | 29.9 s | 89.9 s |
-| test-model | 18.9 s | 22.3 s |
-| cosim, model, logic, layout, extract | 19.1 s | 21.3 s |
-| signoff: pll.toml (spec 1473 s, faults 226 s), with cp.toml (spec 220 s) and ring.toml (spec 93 s) beside it | 1700.6 s | 12695 s (211.6 minutes) |
-| bench times, pending | 0.7 s | 1.0 s |
+| unit (pytest) | 5.5 s | 8.5 s |
+| test-rtl (lint, then the comparator, sequencer, calibration and reset tests side by side) | 28.4 s | 88.2 s |
+| test-model | 19.6 s | 23.3 s |
+| cosim, model, logic, layout, extract | 20.5 s | 23.0 s |
+| signoff: pll.toml (spec 1385 s, faults 216 s), with cp.toml (spec 206 s) and ring.toml (spec 80 s) beside it | 1601.9 s | 12018 s (200.3 minutes) |
+| bench times, pending | 0.6 s | 0.9 s |
 
-Where the CPU goes (the run's processes sampled every 4 s, which caught 183 of the 214 CPU-minutes): the pump
-bench 30 CPU-minutes (the 60 mismatch samples and the three nominal runs), the loop bench 30, the model bench 25 and
-the mirror_ratio fault's one rerun of it 8, the locked bench 21, the ring bench 15 and the band_msb fault's six
-reruns of it 13, refloss 11, the divider 11, cp.toml's cp bench 5, the flow 6. The PLL's spec check ends with
-refloss: its one run starts at 17.5 minutes, after every bench run of the locked rows (signoff starts them in row
-order), and takes 8.4; the faults then take 3.6. CI's own bound is 30 minutes and 180 CPU-minutes on 8 cores: the
-wall time is met in this run, by 17 seconds, and the CPU time is not (pending `ci_time`; what was cut and what is
-left, docs/attempts/ci_time-1.md and ci_time-2.md). Earlier runs on the same machine: commit 081b4a7 43.0 minutes
-and 286.5 CPU-minutes; b6990cd 48.7 and 324.6 (a slower day); 06d071c 57.6 and 383.5. Older runs: b7db9f3 40.1
-minutes, 281 CPU-minutes (a faster machine: the single-thread steps ran 15-45% faster); 73d11ee 59.7 minutes, 437
-CPU-minutes; eb149f9 42.5; ff1054d 49.1; da84124, before the ring was drawn, 45.4.
+Where the CPU goes (the run's processes sampled every 4 s, which caught 178 of the 203 CPU-minutes): the loop bench
+29 CPU-minutes, the pump bench 27 (the 60 mismatch samples and the three nominal runs), the model bench 25 and the
+mirror_ratio fault's one rerun of it 8, the locked bench 19, the ring bench 15 and the band_msb fault's six reruns
+of it 13, refloss 10, the divider 9, cp.toml's cp bench 5, the flow 5. The PLL's spec check ends with refloss: its
+one run starts 16.7 minutes into the run, after every bench run of the locked rows (signoff starts them in row
+order), and takes 7.7; the faults then take 3.4. CI's own bound is 30 minutes and 180 CPU-minutes on 8 cores: the
+wall time is met, the CPU time is not (pending `ci_time`; three recorded attempts, docs/attempts/ci_time-1.md to
+ci_time-3.md, the last naming what is left). Earlier runs on the same machine: commits d72314c and 06453b6 29.7
+minutes and 214 CPU-minutes; 081b4a7 43.0 and 286.5; b6990cd 48.7 and 324.6 (a slower day); 06d071c 57.6 and
+383.5. Older runs: b7db9f3 40.1 minutes, 281 CPU-minutes (a faster machine: the single-thread steps ran 15-45%
+faster); 73d11ee 59.7 minutes, 437 CPU-minutes; eb149f9 42.5; ff1054d 49.1; da84124, before the ring was drawn,
+45.4.
 
     make test
 

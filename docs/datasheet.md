@@ -13,18 +13,23 @@ at the same corner. Each figure names its run and its source.
 Runs:
 - **CI run**: `signoff run signoff/cp.toml` and `signoff run signoff/ring.toml` (each SIGNOFF PASS) and `signoff run
   signoff/pll.toml` (SIGNOFF OPEN: 39 of 40 spec items passed; aid_saving, not built yet, fails and is on the
-  pending list) by `.ci/run`: the clean-clone CI run of commit d72314c, 2026-12-25, exit 0, 29.7 minutes on 8 cores
-  (real 29m43s, user 212m05s; the PLL's spec check 1473 s, its faults 226 s, cp.toml and ring.toml beside it; the
+  pending list) by `.ci/run`: the clean-clone CI run of commit 6d4735f, 2026-12-25, exit 0, 28.1 minutes on 8 cores
+  (real 28m04s, user 200m52s; the PLL's spec check 1385 s, its faults 216 s, cp.toml and ring.toml beside it; the
   PLL's 4 faults caught, and the pump's and the ring's layout faults caught by LVS). pll_cp and pll_ring are their
   extracted layouts, slower view, in every bench that uses them; the ring, ring_top, pump and cp benches run both
   views. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs R and C), fast (ff, 1.26 V, -40 C, bcs R and
   C); the ring, divider, cp and powerup benches and signoff/ring.toml's ring bench at -40 and 125 C of each corner;
   the pump bench at 20 mismatch samples a corner; the random-jitter estimate at slow alone (its rows' corner). The
   lock, cold-start and phase-noise plots are drawn from this run's files by `make plots`' commands.
+- **CI runs of commits d72314c and 06453b6**: the same commands, 2026-12-25, exit 0 in 29.7 minutes each (spec
+  1473 and 1468 s), the same circuits, every figure of the two the same: as the CI run's but the settling run's
+  (spe +4.94 ps at tt and +16.45 at slow, lock 2.88 us and held 4.09 us at slow, held 3.70 us at fast, the model's
+  agreement 5.5% at tt: the run's step ceiling and length since) and the mismatch samples' crossings and spurs
+  within 0.02 ps and 0.1 dB (their lock point's shorter reads since).
 - **CI run of commit 081b4a7**: the same commands, 2026-12-25, exit 0 in 43.0 minutes (spec 2019 s, faults 430 s), the
-  same circuits: every row's figure as in the CI run at its printed precision but for the lock held (4.34 / 5.09 /
-  4.20 us: its settling run was 1 us longer), the supply push at tt, 125 C (+0.06%) and the random-jitter estimate
-  (its ISF from 36 kicks in one deck: 10.78 ps at slow; tt and fast estimated in CI then).
+  same circuits: every row's figure as in the runs of d72314c and 06453b6 at its printed precision but for the lock
+  held (4.34 / 5.09 / 4.20 us: its settling run was 1 us longer), the supply push at tt, 125 C (+0.06%) and the
+  random-jitter estimate (its ISF from 36 kicks in one deck: 10.78 ps at slow; tt and fast estimated in CI then).
 - **rj-corners**: `make rj-corners`' runs at tt and fast (bench/full.toml's model_rj: the model bench with its
   random-jitter estimate; `signoff sim -j 2 bench/full.toml model_rj --corner tt,fast`) of commit d72314c,
   2026-12-25.
@@ -57,7 +62,7 @@ Runs:
 | 2 | lock from a preset band, worst over N = 10..16 and the VLO, VMID, VHI starts | <= 5 us | 2.92 | 3.44 | 2.54 | model (extracted pump and ring), model bench, CI run |
 | 3 | bandwidth, every N and lock point (and the drift ramps' far ends) | 1-2 MHz | 1.45-1.75 | 1.62-1.94 | 1.48-1.68 | model (extracted pump and ring), CI run |
 | 3 | phase margin, every N and lock point, with the tuning path | >= 55 deg | 59.4-60.3 | 56.6-59.2 | 58.32-58.40 | model (extracted pump and ring), CI run |
-| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +4.9 | +16.5 | +0.8 | extracted pump and ring (settling run), loop, CI run |
+| 4 | static phase error, settled transistor loop (signed) | <= 100 ps | +4.9 | +16.4 | +0.8 | extracted pump and ring (settling run), loop, CI run |
 | 4 | static phase error, pump with its PFD, 20 mismatch samples (signed range, the worse view of each sample) | <= 100 ps | -13.4..+36.1 | -4.9..+64.7 | -16.7..+21.9 | extracted pump and ring, pump, CI run |
 | 4 | static phase error of the drawn pump alone at VCTRL = 0.35 / 0.80 V, untrimmed, -40 C (the worse view) | <= 100 ps | -7.1 / +14.5 | +8.0 / +18.7 | -11.4 / +4.1 | extracted layout, cp (signoff/cp.toml), CI run |
 | 4 | the same at 125 C | <= 100 ps | -39.5 / +27.3 | -21.7 / +55.0 | -63.9 / +12.1 | extracted layout, cp, CI run |
@@ -66,11 +71,11 @@ Runs:
 | 7 | frequency monitor: 2% missed / locked loop flagged | 0 / 0 | 0 / 0 | | | model and RTL, logic bench, CI run |
 | 8 | power in lock at 800 MHz, 100 fF | <= 9 mW | 2.42 | 2.14 | 2.73 | extracted pump and ring, locked, CI run |
 | 8 | the IP in lock: analog above + logic (flow, real clock rates; its slow / fast corner) | <= 9 mW | 2.42 + 0.97..1.47 = 3.39..3.89 | 2.14 + 0.97 = 3.10 | 2.73 + 1.47 = 4.20 | extracted pump and ring; OpenROAD flow of pll_ctrl, CI run |
-| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.88 | 1.80 | extracted pump and ring (settling run), loop, CI run |
-| - | lock held at the end of the run | >= 1 us | 3.34 | 4.09 | 3.70 | extracted pump and ring (settling run), loop, CI run |
+| - | lock, transistor loop from a tap preset with the aid acting (lock_tt, lock_corners) | <= 4 us | 2.62 | 2.86 | 1.80 | extracted pump and ring (settling run), loop, CI run |
+| - | lock held at the end of the run | >= 1 us | 3.34 | 4.11 | 3.20 | extracted pump and ring (settling run), loop, CI run |
 | - | ring cycles per FB cycle - 16, ten REF cycles in lock | 0 | 0 | 0 | 0 | extracted pump and ring, locked, CI run |
 | - | 0.5 ns taken out in ten REF cycles (two runs, +-0.5 ns) | >= 20% | 100.0 | 94.9 | 104.4 | extracted pump and ring, locked, CI run (model, same start: 102.5 / 98.3 / 106.7) |
-| - | model against transistors, phase response after the hand-over | <= 20% | 5.4 | 9.6 | 4.2 | model and transistors (extracted pump and ring), loop, CI run |
+| - | model against transistors, phase response after the hand-over | <= 20% | 5.4 | 9.6 | 4.3 | model and transistors (extracted pump and ring), loop, CI run |
 | - | logic bench failed checks; reset test unknown outputs | 0; 0 | 0; 0 | | | logic bench; Icarus, CI run |
 | - | flow: route violations, setup and hold slack at slow and fast with a 5% derate | 0, >= 0, >= 0 | 0, +1.832 ns, +0.057 ns | | | OpenROAD flow of pll_ctrl, flow bench, CI run |
 | - | random jitter, stretch (gates nothing) | <= 12 ps | | 10.8 | | model estimate (extracted pump and ring), CI run: met |
@@ -123,8 +128,8 @@ the low end a drift ramp's far end) and the phase margin fell from 57.4 to 56.5-
 trim of the model's cold start (tt band 1 trim 3, slow band 0 trim 5, fast band 2 trim 3), VC = VCTRL at the tap the
 aid must act from (VLO at tt and slow, 484 and 459 mV; VHI at fast, 712 mV), FB lagging 1 ns, direct mode; the aid
 handed over at 1.37 / 1.39 / 1.27 us (one packet at each corner: up at tt and slow, down at fast); the settling test
-beside spe: slope +0.400 / -0.220 / -0.009 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
-slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.5 ps there and the
+beside spe: slope -0.006 / -0.240 / -0.025 ps/us (bound 2). With the ring in its slower view the N = 16 lock point at
+slow sits in band 0 at 0.645 V, above VMID (0.548 V): the settled loop's static phase error is +16.4 ps there and the
 pump bench's, with mismatch, up to +64.7 ps (both inside 100 ps). The drift margin's worst pair at slow is N = 15,
 calibrated at -40 C, 1.26 V and run at 125 C, 1.14 V: 0.81% left (model, CI run).
 

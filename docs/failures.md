@@ -709,8 +709,12 @@ unless a line says otherwise; the run is named where one made the figure.
   file, the pump samples' static lines as levels, the ring's points by alter from one operating point, the jitter
   estimate at its rows' corner alone with its ISF in three decks side by side, the loop's search read band by band:
   the CI run of commit d72314c took 29.7 minutes and 214.1 CPU-minutes, by step and by bench in the README's test
-  section. The wall time met by 17 seconds; the CPU time not: the whole-transistor benches and the ring's two views
-  are what their rows ask for, and the pump's samples each search their lock band afresh.
+  section. Third attempt (docs/attempts/ci_time-3.md): a sample's lock point from shorter reads and an early
+  decision on the next band, the settling run at d_osc's own step limit, the divider's speed sweep at 20 steps a
+  period: the CI run of commit 6d4735f took 28.1 minutes and 202.8 CPU-minutes. The wall time met; the CPU time not,
+  after three attempts: the whole-transistor benches and the ring's two views are what their rows ask for, the
+  loop and model benches each characterise the corner in their own command, and the pump's samples each search
+  their lock band afresh.
 - **A 500 ps step ceiling moved the settling run's FB edges (tried for CI's time, 2026-12-25, fast).** ngspice's
   ceiling there was the 100 ps print step, and two thirds of the run's time points sat on it between REF edges; at
   500 ps the start phase read 924.6 against 999.7 ps, the lock 2.06 against 1.80 us, and the phase differed by up

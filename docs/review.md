@@ -14,7 +14,7 @@ the same corner (schematic), run through the C++ model around the Verilated logi
 "Bench runs" here are `signoff sim` runs of 2026-12-24 on the circuits of commit 73d11ee, each bench alone at its
 corners on a machine shared with other runs, and "CI run" in this section is the clean-clone CI run of that commit.
 73d11ee was an earlier session's commit whose work landed as commit 50a4293; its hash is not in this history. The
-figures of the latest CI run, commit d72314c, are in the README. RV-17
+figures of the latest CI run, commit 6d4735f, are in the README. RV-17
 and RV-18 are in the next section, RV-19 is later work (the issue on the tuning path).
 
 | # | finding | fix | test or run, and figure |
@@ -75,7 +75,7 @@ figures before it are commit 67ea345's.
 | DR-7 | the aid's charge per decision was unbudgeted | proportional packet, equal subtracted latency, dead band of one count, IS = 1.5 Icp; hand-over after one packet (RV-3) | comparator test (`make test-fc`, 15 passed); logic bench (model): no packet at +-0.5%, a packet of the right sign at +-3, 10, 30%; the 3% case is marginal at K = 64 (one of 40 FB phases gave no packet in a scratch test, docs/failures.md) |
 | DR-8 | band search ran with the pump pushing into the PRE tie | PRE and HOLD hold the PFD in reset; the aid held outside acquisition and gated by PRE in pll_fcpump | search bench: VCTRL - VMID <= 0.0084 mV at every corner (row `search_step`) |
 | DR-9 | the planned band fault could not fail its row | fault `band_msb`: the MSB cap doubled (16 units of 22.5 fF) on every stage; the ring bench runs a point again with a longer window when its period outgrows the run (with the fault, band 8 at slow -40 C first left its meas unmeasured and the row errored) | CI faults step (CI run): `band_msb` overlap_pct -21.1 to -29.0% at every corner and both temperature ends against >= 1%, caught; `mirror_ratio` 2.49-2.99 MHz against 1-2 MHz, caught; `monitor_sign` 2 missed, caught |
-| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717), then the pump sweep cut from 25 phases to 17; with the flow and the jitter estimate added (commit a6579d0) 44.2 minutes unshared, the pump bench's 63 runs 44% of the spec step's CPU time. the clean-clone run of commit 549f2b0 (the oscillator read after its rail settles: the ring runs 316-426 s, the model bench 672-764 s a corner) took 48.7 minutes, its first 13-18 beside two whole-transistor runs (spec step 2022 s, faults 816 s). signoff starts the benches in the order of the rows that read them, so the locked, flow and divider runs (8-11 minutes each) start after the pump's 60 samples and set the spec step's end: not near 30 minutes. The loop bench now characterises only the bands N = 16's start visits (this finding's fix), and the model bench only those the searches visit: the clean-clone run of commit 081b4a7 took 43.0 minutes and 286.5 CPU-minutes, against 57.6 and 383.5 for commit 06d071c (docs/attempts/ci_time-1.md); then, with the logic's stimulus as a vector file, the pump samples' static lines as levels, the ring's points by alter and the jitter at its rows' corner alone, the clean-clone run of commit d72314c took 29.7 minutes and 214.1 CPU-minutes (docs/attempts/ci_time-2.md): the 30 minutes met by 17 seconds, the 180 CPU-minutes not |
+| DR-10 | CI time budget did not close | benches budgeted by simulated time; the loop bench's settling run in the two-run form; the settling run's CLKOUT undriven, shorter oscillator runs, one pump sweep for both benches (docs/failures.md) | CI prints each bench run's wall time (`make times`); the clean-clone run of commit 2c0c607 took 34.0 minutes on 8 cores (spec step 1588 s, faults 396 s), against 46 and 50 before; with the pump drawn (its extraction in every pump run, 63 a CI run) 43.6 minutes (commit 057f717), then the pump sweep cut from 25 phases to 17; with the flow and the jitter estimate added (commit a6579d0) 44.2 minutes unshared, the pump bench's 63 runs 44% of the spec step's CPU time. the clean-clone run of commit 549f2b0 (the oscillator read after its rail settles: the ring runs 316-426 s, the model bench 672-764 s a corner) took 48.7 minutes, its first 13-18 beside two whole-transistor runs (spec step 2022 s, faults 816 s). signoff starts the benches in the order of the rows that read them, so the locked, flow and divider runs (8-11 minutes each) start after the pump's 60 samples and set the spec step's end: not near 30 minutes. The loop bench now characterises only the bands N = 16's start visits (this finding's fix), and the model bench only those the searches visit: the clean-clone run of commit 081b4a7 took 43.0 minutes and 286.5 CPU-minutes, against 57.6 and 383.5 for commit 06d071c (docs/attempts/ci_time-1.md); then, with the logic's stimulus as a vector file, the pump samples' static lines as levels, the ring's points by alter and the jitter at its rows' corner alone, the clean-clone run of commit d72314c took 29.7 minutes and 214.1 CPU-minutes (docs/attempts/ci_time-2.md), and, with the samples' lock point and the settling run's step cut, that of commit 6d4735f 28.1 and 202.8 (ci_time-3.md): the 30 minutes met, the 180 CPU-minutes not |
 
 ## Second review of the plan
 

@@ -75,7 +75,7 @@ Met: the wall time, by 17 seconds in this run (a slower day, as b6990cd's, would
   (pump sweep, blocks, divider, tuning path), and the settling run. A bench measures what it uses in its own
   command, so the two benches' shared runs stay twice.
 - The locked bench (7 a corner, ten REF cycles twice) and refloss (11, two runs of about 0.5 us of the whole
-  transistor PLL): the whole-transistor decks at their 20 ps ceiling; a larger step moved FB edges by up to 40 ps.
+  transistor PLL): the whole-transistor decks at their 25 ps step ceiling; a larger step moved FB edges by up to 40 ps.
 - The ring bench and band_msb's reruns (28): both views at both temperature ends, as the rows ask.
 - The divider (11): N = 10..16 at 800 and 1100 MHz and the speed sweep, 40 steps an input period.
 
