@@ -300,14 +300,14 @@ CHAR_PER0 = 2.5e-9     # char_deck's first period guess where none is given: 400
 OP_SET = re.compile(r"^(vdd|vctrl|b[0-3]s?)$")          # the nodes that char_deck's sources set
 
 
-def op_guess(log):
-    """{node: V}: the first operating point that a char_deck run printed ("Initial Transient Solution"), without
-    branch currents and devices' own nodes (names with #), the nodes that the deck's sources set (OP_SET) and the
-    ring's kick node (its .ic). A log with none, a garbled line, or one without VBP and PH raises
-    SimError."""
+def op_table(log, skip, first=False):
+    """{node: V} of the operating point that ngspice printed in a log ("Initial Transient Solution"), without branch
+    currents, the devices' own nodes (names with #) and the nodes for which skip(name) is true: the one printed, or
+    with first the first of those printed. None printed (or more than one where one is asked), a garbled or
+    non-finite line, or a table without VBP and PH raises SimError."""
     parts = log.split("Initial Transient Solution")
-    if len(parts) < 2:
-        raise SimError("no operating point printed")
+    if len(parts) < 2 or (len(parts) > 2 and not first):
+        raise SimError(f"{len(parts) - 1} operating points printed, {'one at least' if first else 'one'} needed")
     lines = parts[1].splitlines()
     head = next((k for k, line in enumerate(lines) if line.split() == ["Node", "Voltage"]), None)
     if head is None:
@@ -323,11 +323,17 @@ def op_guess(log):
             v = math.nan
         if not math.isfinite(v):
             raise SimError(f"garbled operating-point line: {line!r}")
-        if "#" not in words[0] and not OP_SET.match(words[0]) and words[0] != f"xring.{RING_KICK}":
+        if "#" not in words[0] and not skip(words[0]):
             out[words[0]] = v
     if not {"vbp", "ph"} <= set(out):
         raise SimError(f"the operating point lacks VBP or PH: {sorted(out)[:8]}")
     return out
+
+
+def op_guess(log):
+    """{node: V}: the first operating point that a char_deck run printed (op_table), without the nodes that the
+    deck's sources set (OP_SET) and the ring's kick node (its .ic)."""
+    return op_table(log, lambda name: OP_SET.match(name) or name == f"xring.{RING_KICK}", first=True)
 
 
 def _early_lines(band, target, k):

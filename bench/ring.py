@@ -273,34 +273,9 @@ OP_FIXED = re.compile(r"^(vctrl|vdd|vddr|b[0-3]s?)$")     # nodes that the sourc
 
 
 def read_op(log):
-    """{node: V} of the one operating point that ngspice printed in a log ("Initial Transient Solution"), without
-    branch currents, the devices' own nodes (names with #) and the nodes that the points' sources set (OP_FIXED).
-    A log with none or two, a garbled line, or one without VBP and PH raises SimError."""
-    parts = log.split("Initial Transient Solution")
-    if len(parts) != 2:
-        raise pb.SimError(f"{len(parts) - 1} operating points printed, one needed")
-    lines = parts[1].splitlines()
-    head = next((k for k, line in enumerate(lines) if line.split() == ["Node", "Voltage"]), None)
-    if head is None:
-        raise pb.SimError("the operating point's table has no head")
-    out = {}
-    for line in lines[head + 2:]:
-        words = line.split()
-        if not words:
-            break
-        if len(words) != 2:
-            raise pb.SimError(f"garbled operating-point line: {line!r}")
-        try:
-            v = float(words[1])
-        except ValueError:
-            raise pb.SimError(f"garbled operating-point line: {line!r}") from None
-        if not math.isfinite(v):
-            raise pb.SimError(f"operating point not finite: {line!r}")
-        if "#" not in words[0] and not OP_FIXED.match(words[0]):
-            out[words[0]] = v
-    if not {"vbp", "ph"} <= set(out):
-        raise pb.SimError(f"the operating point lacks VBP or PH: {sorted(out)[:8]}")
-    return out
+    """{node: V} of the one operating point that ngspice printed in a log (pllbench.op_table), without the nodes
+    that the points' sources set (OP_FIXED)."""
+    return pb.op_table(log, OP_FIXED.match)
 
 
 # ---- reading a deck's log -------------------------------------------------------------------------------------
