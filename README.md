@@ -198,7 +198,8 @@ mirror_ratio fault's one rerun of it 8, the locked bench 19, the ring bench 15 a
 of it 13, refloss 10, the divider 9, cp.toml's cp bench 5, the flow 5. The PLL's spec check ends with refloss: its
 one run starts 16.7 minutes into the run, after every bench run of the locked rows (signoff starts them in row
 order), and takes 7.7; the faults then take 3.4. CI's own bound is 30 minutes and 180 CPU-minutes on 8 cores: the
-wall time is met, the CPU time is not (pending `ci_time`; three recorded attempts, docs/attempts/ci_time-1.md to
+wall time is met, the CPU time is not (the run of commit 18f0c62, the same circuits and figures, 27.1 minutes
+and 193.4 CPU-minutes; pending `ci_time`; three recorded attempts, docs/attempts/ci_time-1.md to
 ci_time-3.md, the last naming what is left). Earlier runs on the same machine: commits d72314c and 06453b6 29.7
 minutes and 214 CPU-minutes; 081b4a7 43.0 and 286.5; b6990cd 48.7 and 324.6 (a slower day); 06d071c 57.6 and
 383.5. Older runs: b7db9f3 40.1 minutes, 281 CPU-minutes (a faster machine: the single-thread steps ran 15-45%

@@ -48,7 +48,10 @@ the divider 1.4 and the loop 1.2 under the run of 06453b6 (213.8 -> 202.8 in all
 runs 16.7-24.4, the faults 24.5-27.9.
 
 Not met: 202.8 against 180 CPU-minutes, after three recorded attempts (286.5, 214.1, 202.8); the wall time is met,
-28.1 against 30 minutes. The best figure is this run's. What is left, by size, and why this attempt could not take
+28.1 against 30 minutes. The clean-clone CI run of commit 18f0c62 (one parser of ngspice's operating point in place
+of two, nothing else run differently) gave every figure of the three configurations the same in 27.1 minutes and
+193.4 CPU-minutes: runs of the same circuits on this machine differ by about 5%, so the best figure, 193.4, is
+not met either. What is left, by size, and why this attempt could not take
 it (each still counted as the rows ask, at every corner, sample and view):
 - The loop bench (10 CPU-minutes a corner): its characterisation is the model bench's at the same corner (pump
   sweep, blocks, divider, tuning path, the bands N = 16's search visits), which a bench must measure in its own
