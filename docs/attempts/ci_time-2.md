@@ -15,7 +15,7 @@ point), the divider bench 123 a temperature end. A larger time step for the whol
 dropped: at a 50 ps ceiling the locked run's FB edges moved up to 40 ps.
 
 What changed (commits a66968a, e67e483, 6533970, f6e785e, 0688226, b00d11f and 4740f3f; each measured first at one
-corner, alone, by the same wrapper or by /usr/bin/time around `signoff sim`, every row's figure compared before and
+corner, alone, by the same wrapper or by GNU time around `signoff sim`, every row's figure compared before and
 after):
 
 - The random-jitter estimate runs at slow alone, the one corner of its rows (random_jitter and its stretch); tt's
