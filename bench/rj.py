@@ -577,10 +577,7 @@ def _ring_isf(e, band, vctrl, pool, n=N_RJ):
     xs = [(j + 0.5) / ISF_NODE_KICKS for j in range(ISF_NODE_KICKS)] + \
          [(j + 0.5) / ISF_RAIL_KICKS for j in range(ISF_RAIL_KICKS)]
     plan = kick_plan(t_first, period, xs, ISF_KICK_DECKS)
-    times = [0.0] * len(xs)
-    for chunk in plan:
-        for k, t in chunk:
-            times[k] = t
+    times = [t for chunk in plan for _, t in chunk]          # kick_plan's runs are contiguous, in kick order
     t_stop = max(chunk[-1][1] for chunk in plan) + (KICK_CYCLES + 0.5) * period
     fr = pool.submit(_run, isf_deck(e, band, vctrl, period, t_stop, "rj_isf_ref.txt"), "rj_isf_ref", d, 10)
     fks = []
